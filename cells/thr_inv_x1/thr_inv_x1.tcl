@@ -1,0 +1,56 @@
+# thr_inv_x1 layout: one NMOS in the ptap ring, one PMOS above the ntap strip, gates
+# contacted towards each other and joined by the A bar; Y joins the drains on a bar
+# near the right edge. fault "open_drain" leaves the NMOS drain off Y.
+proc thr_inv_x1::draw {sizes {fault ""}} {
+    set l 0.13
+    set n [gen::mos nmos xn [dict get $sizes mn] $l 1 $tpl::dev_x $tpl::nmos_y top]
+    set p [gen::mos pmos xp [dict get $sizes mp] $l 1 $tpl::dev_x $tpl::pmos_y bot]
+
+    set m1w [rules::um M1.a]
+    set g [lindex [dict get $n gate_x] 0]
+    set pad_half [expr {[rules::um Cnt.a] / 2.0 + [rules::um M1.c1]}]
+    set na [dict get $n activ]
+    set pa [dict get $p activ]
+
+    # A: gate pad to gate pad, across both tie strips (no contacts there).
+    set ax1 [expr {$g - $m1w / 2.0}]
+    set ax2 [expr {$g + $m1w / 2.0}]
+    gen::rect metal1 $ax1 [lindex [dict get $n pad] 0] $ax2 [lindex [dict get $p pad] 1]
+
+    # Width: the ring's right strip keeps its pSD clear of the NMOS Activ.
+    set ring_in [expr {$tpl::ptap_w / 2.0 + [rules::um pSD.c1] + [rules::um pSD.d]}]
+    set w [tpl::sites_for [expr {max([lindex $na 2], [lindex $pa 2]) + $ring_in}]]
+
+    # Y: a bar as far right as the neighbour's VDD strap allows, away from A to cut the
+    # A-Y (Miller) coupling, joined to each drain stripe by a jog inside the Activ span.
+    set yx2 [expr {$w - $tpl::vdd_strap_w - [rules::um M1.b]}]
+    set yx1 [expr {$yx2 - $m1w}]
+    set dx [lindex [dict get $n sd_x] 1]
+    set ybot [expr {[lindex $na 1] + [rules::um Cnt.c]}]
+    set ytop [expr {[lindex $pa 3] - [rules::um Cnt.c]}]
+    set jog_h [rules::um Cnt.a]
+    foreach a [list $na $pa] {
+        if {$fault eq "open_drain" && $a eq $na} { continue }
+        set jy [expr {([lindex $a 1] + [lindex $a 3] - $jog_h) / 2.0}]
+        gen::rect metal1 $dx $jy $yx2 [expr {$jy + $jog_h}]
+    }
+    if {$fault eq "open_drain"} {
+        set ybot [expr {[lindex $na 3] + [rules::um M1.b]}]
+    }
+    gen::rect metal1 $yx1 $ybot $yx2 $ytop
+
+    # Sources to the rails, overlapping the source stripes.
+    set sx [lindex [dict get $n sd_x] 0]
+    set hw [expr {$pad_half}]
+    gen::rect metal1 [expr {$sx - $hw}] 0 [expr {$sx + $hw}] [expr {([lindex $na 1] + [lindex $na 3]) / 2.0}]
+    gen::rect metal1 [expr {$sx - $hw}] [expr {([lindex $pa 1] + [lindex $pa 3]) / 2.0}] [expr {$sx + $hw}] [tpl::height]
+
+    gen::rails $w
+    gen::ptap_ring $w
+    gen::nwell_and_ntap $w
+    gen::psd_region $w
+    set ay [expr {($tpl::ptap_top_y + $tpl::ntap_y) / 2.0}]
+    gen::port_on metal1 A $ax1 [expr {$ay - $m1w / 2.0}] $ax2 [expr {$ay + $m1w / 2.0}] input signal
+    gen::port_on metal1 Y $yx1 [expr {$ay - $m1w / 2.0}] $yx2 [expr {$ay + $m1w / 2.0}] output signal
+    return $w
+}

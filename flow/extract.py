@@ -1,0 +1,52 @@
+"""Extract one cell from a GDS with Magic (C-only parasitics): DIR/CELL.spice.
+
+    python3 flow/extract.py --gds G --cell C --out DIR"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+
+def extract(gds, cell, out_dir) -> Path:
+    gds, out_dir = Path(gds).resolve(), Path(out_dir).resolve()
+    if not gds.is_file():
+        raise SystemExit(f"extract: --gds {gds} does not exist")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("nokit: PDK_ROOT is not set")
+    rc = Path(root) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    netlist = out_dir / f"{cell}.spice"
+    netlist.unlink(missing_ok=True)  # a stale netlist must not pass for a fresh one
+    env = dict(os.environ, PDK="ihp-sg13g2", EXTRACT_GDS=str(gds), EXTRACT_CELL=cell,
+               EXTRACT_OUT=str(out_dir))
+    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc),
+                           str(HERE / "magic/extract.tcl")],
+                          cwd=out_dir, env=env, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True)
+    log = out_dir / "magic.log"
+    log.write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        why = [ln for ln in proc.stderr.splitlines() if ln.startswith("extract.tcl:")]
+        raise SystemExit(f"extract: magic failed (exit {proc.returncode}) on {gds} cell {cell}: "
+                         f"{why[-1] if why else 'no message'}; see {log}")
+    if not netlist.is_file() or not re.search(rf"^\.subckt\s+{re.escape(cell)}\s+\S", netlist.read_text(), re.M | re.I):
+        raise SystemExit(f"extract: {netlist} has no .subckt {cell} with pins (from {gds}); see {log}")
+    return netlist
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--gds", required=True)
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args()
+    print(extract(a.gds, a.cell, a.out))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

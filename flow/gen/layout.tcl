@@ -1,0 +1,150 @@
+# Drawing procs shared by every cell generator. One proc draws one thing; the numbers
+# come from the template (tpl::) and the kit's rule table (rules::). Microns throughout.
+
+namespace eval gen {
+    variable psd_hints {}
+}
+
+proc gen::rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Grid snap to the kit's 5 nm grid, so derived coordinates never land off-grid.
+proc gen::snap {v} {
+    set g [rules::um grid]
+    return [expr {round($v / $g) * $g}]
+}
+
+# A row of contacts of type cnt centred on y, between x1 and x2, at pitch; returns count.
+proc gen::contact_row {cnt x1 x2 y pitch} {
+    set a [rules::um Cnt.a]
+    set n [expr {int(floor(($x2 - $x1 - $a) / $pitch + 1e-9)) + 1}]
+    set span [expr {($n - 1) * $pitch + $a}]
+    set x0 [snap [expr {($x1 + $x2 - $span) / 2.0}]]
+    for {set i 0} {$i < $n} {incr i} {
+        set cx [expr {$x0 + $i * $pitch}]
+        rect $cnt $cx [expr {$y - $a / 2.0}] [expr {$cx + $a}] [expr {$y + $a / 2.0}]
+    }
+    return $n
+}
+
+# VSS and VDD rails on Metal1, centred on the bottom and top cell edges.
+proc gen::rails {w} {
+    set h [tpl::height]
+    set hw [expr {$tpl::rail_w / 2.0}]
+    rect metal1 0 -$hw $w $hw
+    rect metal1 0 [expr {$h - $hw}] $w [expr {$h + $hw}]
+    port_on metal1 VSS 0 -$hw $w $hw inout ground
+    port_on metal1 VDD 0 [expr {$h - $hw}] $w [expr {$h + $hw}] inout power
+}
+
+# Continuous ptap ring around the NMOS group. Its bottom strip is contacted to the VSS
+# rail at every site; the diffusion carries the tie round the sides and the top strip.
+proc gen::ptap_ring {w} {
+    set hw [expr {$tpl::ptap_w / 2.0}]
+    set top0 $tpl::ptap_top_y
+    set top1 [expr {$top0 + $tpl::ptap_w}]
+    rect psd -$hw -$hw [expr {$w + $hw}] $hw
+    rect psd -$hw -$hw $hw $top1
+    rect psd [expr {$w - $hw}] -$hw [expr {$w + $hw}] $top1
+    rect psd -$hw $top0 [expr {$w + $hw}] $top1
+    contact_row psc 0 $w 0 $tpl::ptap_cnt_pitch
+}
+
+# NWell from its fixed edge to the top cell edge, the ntap strip along its lower edge,
+# and the Metal1 strap that ties the strip to VDD on the left cell edge.
+proc gen::nwell_and_ntap {w} {
+    set h [tpl::height]
+    set nwe [rules::um NW.e]
+    rect nwell 0 $tpl::nwell_y $w $h
+    set y0 $tpl::ntap_y
+    set y1 [expr {$y0 + $tpl::ntap_w}]
+    rect nsd $nwe $y0 [expr {$w - $nwe}] $y1
+    set a [rules::um Cnt.a]
+    set cy [expr {($y0 + $y1) / 2.0}]
+    set cx1 [expr {$tpl::ntap_cnt_x + $a}]
+    rect nsc $tpl::ntap_cnt_x [expr {$cy - $a / 2.0}] $cx1 [expr {$cy + $a / 2.0}]
+    set endcap [rules::um M1.c1]
+    rect metal1 0 [expr {$cy - $a / 2.0 - $endcap}] $cx1 [expr {$cy + $a / 2.0 + $endcap}]
+    rect metal1 0 [expr {$cy - $a / 2.0 - $endcap}] $tpl::vdd_strap_w $h
+}
+
+# The PMOS region's pSD, fixed edge to the top edge across the full width. Magic derives
+# pSD only around p-diffusion, so the region goes out as a mask hint with the GDS.
+proc gen::psd_region {w} {
+    variable psd_hints
+    lappend psd_hints 0 $tpl::psd_y $w [tpl::height]
+}
+
+# One transistor from the kit's generator, placed so that its Activ's lower-left corner
+# lands on (x, y). gate is "top" or "bot": the side its gate contact is on.
+# Returns a dict: activ {x1 y1 x2 y2}, gate_x {..} (gate centres), sd_x {..} (S/D stripe
+# centres, left to right), pad {y1 y2} (the Metal1 pad on the gate contacts).
+proc gen::mos {kind name w l nf x y gate} {
+    set parent [cellname list self]
+    set before [cellname list allcells]
+    box values 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $nf m 1 \
+        topc [expr {$gate eq "top"}] botc [expr {$gate eq "bot"}] \
+        guard 0 viasrc 0 viadrn 0 viagate 0 doports 0
+    set devcell [lindex [lmap c [cellname list allcells] {expr {$c in $before ? [continue] : $c}}] 0]
+    select cell $name
+    delete
+    # Measure the device in its own coordinates, then place it and flatten it in.
+    load $devcell
+    set act [layer_bbox [expr {$kind eq "nmos" ? "ndiff,nmos" : "pdiff,pmos"}]]
+    set fet [layer_bbox $kind]
+    set m1 [layer_bbox m1]
+    load $parent
+    set dx [expr {$x - [lindex $act 0]}]
+    set dy [expr {$y - [lindex $act 1]}]
+    box values 0 0 0 0
+    getcell $devcell child [lindex $act 0] [lindex $act 1] parent $x $y
+    select cell ${devcell}_0
+    flatten -doinplace
+    set gate_pitch [expr {$l + 2 * [rules::um Cnt.f] + [rules::um Cnt.a]}]
+    set gx {}
+    set sdx {}
+    set g0 [expr {[lindex $fet 0] + $dx + $l / 2.0}]
+    for {set i 0} {$i < $nf} {incr i} { lappend gx [expr {$g0 + $i * $gate_pitch}] }
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend sdx [expr {$g0 - $gate_pitch / 2.0 + $i * $gate_pitch}]
+    }
+    set ay1 [expr {[lindex $act 3] + $dy}]
+    if {$gate eq "top"} {
+        set pad [list [expr {[lindex $m1 3] + $dy - [rules::um Cnt.a]}] [expr {[lindex $m1 3] + $dy}]]
+    } else {
+        set pad [list [expr {[lindex $m1 1] + $dy}] [expr {[lindex $m1 1] + $dy + [rules::um Cnt.a]}]]
+    }
+    return [dict create activ [list $x $y [expr {[lindex $act 2] + $dx}] $ay1] \
+                gate_x $gx sd_x $sdx pad $pad]
+}
+
+# Bounding box of the given layers in the current edit cell.
+proc gen::layer_bbox {layers} {
+    select top cell
+    select area $layers
+    set bb [select bbox]
+    select clear
+    return $bb
+}
+
+# Metal1 label made a port, with its LEF class and use.
+proc gen::port_on {layer name x1 y1 x2 y2 class use} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+    port $name class $class
+    port $name use $use
+}
+
+# Cell outline, flatten, mask hints, GDS out.
+proc gen::finish {cell w gds} {
+    variable psd_hints
+    select top cell
+    property FIXED_BBOX [list 0 0 $w [tpl::height]]
+    if {[llength $psd_hints]} { property MASKHINTS_PSD $psd_hints }
+    gds datestamp 0
+    gds write $gds
+}

@@ -1,0 +1,38 @@
+# Build one cell's layout in Magic and write its GDS.
+# env: THR_CELL (name), THR_CELLDIR (folder with NAME.spec.tcl and NAME.tcl),
+#      THR_SIZES (dict "dev width ..."; default: the spec's seed widths),
+#      THR_FAULT (planted fault name, or empty), THR_GDS (output path).
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. rules.tcl]
+source [file join $here .. .. template thr_template.tcl]
+source [file join $here .. gen layout.tcl]
+
+proc fail {msg} { puts stderr "build.tcl: $msg"; quit -noprompt; exit 1 }
+
+if {[catch {
+    set cell $env(THR_CELL)
+    set dir $env(THR_CELLDIR)
+    set gds $env(THR_GDS)
+    set fault [expr {[info exists env(THR_FAULT)] ? $env(THR_FAULT) : ""}]
+    set tfails [tpl::check]
+    if {[llength $tfails]} { error "template/thr_template.tcl breaks: [join $tfails {; }]" }
+    set spec {}
+    source [file join $dir $cell.spec.tcl]
+    namespace eval ::$cell {}
+    source [file join $dir $cell.tcl]
+    set sizes {}
+    dict for {dev d} [dict get $spec devices] { dict set sizes $dev [dict get $d w] }
+    if {[info exists env(THR_SIZES)] && $env(THR_SIZES) ne ""} {
+        dict for {dev w} $env(THR_SIZES) {
+            if {![dict exists $spec devices $dev]} { error "THR_SIZES: device '$dev' is not in $cell.spec.tcl devices" }
+            dict set sizes $dev $w
+        }
+    }
+    load $cell
+    set w [${cell}::draw $sizes $fault]
+    gen::finish $cell $w $gds
+    puts "THR_WIDTH $w"
+} msg]} {
+    fail $msg
+}
+quit -noprompt

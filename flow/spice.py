@@ -1,0 +1,57 @@
+"""Thin ngspice runner: one run folder per deck, the kit's .spiceinit beside it,
+one thread, results taken from the .meas lines ngspice prints."""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+CORNERS_MOS = ("mos_tt", "mos_ff", "mos_ss", "mos_fs", "mos_sf")
+CORNERS_RES = ("res_typ", "res_bcs", "res_wcs")
+
+
+def kit_dir() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("nokit: PDK_ROOT is not set")
+    kit = Path(root) / "ihp-sg13g2"
+    if not (kit / "libs.tech/ngspice/.spiceinit").exists():
+        raise SystemExit(f"nokit: {kit}/libs.tech/ngspice/.spiceinit is missing")
+    return kit
+
+
+def check_corner(corner: str, allowed=CORNERS_MOS, where: str = "corner") -> str:
+    if corner not in allowed:
+        raise ValueError(f"{where}: unknown corner '{corner}' (known: {', '.join(allowed)})")
+    return corner
+
+
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def run(deck: str, run_dir: Path, name: str = "bench") -> dict:
+    """Write deck into run_dir/name.sp, run ngspice in batch mode, return .meas values.
+
+    The deck must carry `set num_threads=1` in its .control block (ngspice 45 ignores
+    OMP_NUM_THREADS); a deck without it is refused rather than run on two threads."""
+    if "num_threads=1" not in deck:
+        raise ValueError(f"{name}.sp: deck does not set num_threads=1")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_dir() / "libs.tech/ngspice/.spiceinit", run_dir / ".spiceinit")
+    (run_dir / f"{name}.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, env=env,
+                          capture_output=True, text=True)
+    (run_dir / f"{name}.out").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {run_dir}/{name}.sp (exit {proc.returncode}); see {name}.out")
+    values = {}
+    for key, val in _MEAS.findall(proc.stdout):
+        values[key.lower()] = float(val)
+    failed = sorted(set(re.findall(r"^\s*(\w+)\s*=\s*failed\b", proc.stdout + proc.stderr, re.M | re.I)))
+    if failed:
+        raise RuntimeError(f"{run_dir}/{name}.sp: measurement failed: {', '.join(failed)}")
+    if not values:
+        raise RuntimeError(f"{run_dir}/{name}.sp: ngspice printed no .meas value; see {name}.out")
+    return values

@@ -1,0 +1,27 @@
+"""Figures measured by `make kitcheck` (build/kitcheck/kitcheck.json) against
+flow/kitcheck/targets.json, one test per figure."""
+import json
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RESULTS = ROOT / "build/kitcheck/kitcheck.json"
+TARGETS = json.loads((ROOT / "flow/kitcheck/targets.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def measured():
+    if not RESULTS.exists():
+        pytest.fail(f"{RESULTS} is missing: run `make kitcheck` first")
+    return json.loads(RESULTS.read_text())
+
+
+@pytest.mark.parametrize("key", sorted(TARGETS))
+def test_figure(measured, key):
+    t = TARGETS[key]
+    assert key in measured, f"{RESULTS}: no figure '{key}'"
+    tol = t["tol_abs"] if "tol_abs" in t else t["tol_rel"] * abs(t["target"])
+    got = measured[key]["measured"]
+    assert got == pytest.approx(t["target"], abs=tol), \
+        f"{key} ({t['corner']}): measured {got:.6g} {t['unit']}, target {t['target']} ± {tol:g}"
