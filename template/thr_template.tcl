@@ -50,6 +50,24 @@ proc tpl::height {} {
     return [expr {$track_pitch * $tracks}]
 }
 
+# Nearest Metal1 (horizontal) track to y, nearest Metal2 (vertical) track to x.
+proc tpl::m1_track_near {y} {
+    variable track_pitch
+    variable m1_track_y0
+    return [expr {$m1_track_y0 + round(($y - $m1_track_y0) / $track_pitch) * $track_pitch}]
+}
+proc tpl::m2_track_near {x} {
+    variable site_w
+    variable m2_track_x0
+    return [expr {$m2_track_x0 + round(($x - $m2_track_x0) / $site_w) * $site_w}]
+}
+# The pin row: the Metal1 track over the ptap ring's top strip, clear of every device pad.
+proc tpl::pin_track_y {} {
+    variable ptap_top_y
+    variable ptap_w
+    return [m1_track_near [expr {$ptap_top_y + $ptap_w / 2.0}]]
+}
+
 # Round a width up to whole sites.
 proc tpl::sites_for {w} {
     variable site_w

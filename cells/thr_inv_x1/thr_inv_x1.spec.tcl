@@ -2,12 +2,16 @@
 dict set spec cell      thr_inv_x1
 dict set spec function  "Y = !A"
 dict set spec pins      {A {input signal} Y {output signal} VDD {inout power} VSS {inout ground}}
-# device: kind, length, seed width, width range, width step (um)
+# device (named as in the CDL): kind, length, seed width, width range, width step (um)
 dict set spec devices   {
-    mn {kind nmos l 0.13 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
-    mp {kind pmos l 0.13 w 1.12 w_min 0.80 w_max 1.38 w_step 0.02}
+    MN0 {kind nmos l 0.13 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
+    MP0 {kind pmos l 0.13 w 1.12 w_min 0.80 w_max 1.38 w_step 0.02}
 }
 # bench: the target load, and the input slew (20-80 %) the cell is judged at
 dict set spec bench     {load_ff 4 slew_ps 84 corners {mos_tt mos_ss}}
-# loop: candidates tried (by count, the seed size first), RNG seed, cost weights against the seed
-dict set spec loop      {candidates 3 seed 1 weights {delay 1.0 energy 1.0 area 0.25 ipeak 0.25}}
+# loop: candidates tried (by count, the seed size first), RNG seed, draw spread around the
+# seed (common scale, N/P skew), cost weights against the seed
+dict set spec loop      {candidates 3 seed 1 scale 0.05 skew 0.03 weights {delay 1.0 energy 1.0 area 0.25 ipeak 0.25}}
+# reference: the kit cell this one is judged against, post-layout, same bench; the loop
+# penalises any figure over max_ratio x the reference's (at the target load, mos_tt)
+dict set spec reference {cell sg13g2_inv_1 max_ratio {tplh 1.05 tphl 1.05 energy 1.05} penalty 20.0}

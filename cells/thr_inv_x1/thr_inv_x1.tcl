@@ -1,10 +1,9 @@
 # thr_inv_x1 layout: one NMOS in the ptap ring, one PMOS above the ntap strip, gates
 # contacted towards each other and joined by the A bar; Y joins the drains on a bar
-# near the right edge. fault "open_drain" leaves the NMOS drain off Y.
-proc thr_inv_x1::draw {sizes {fault ""}} {
-    set l 0.13
-    set n [gen::mos nmos xn [dict get $sizes mn] $l 1 $tpl::dev_x $tpl::nmos_y top]
-    set p [gen::mos pmos xp [dict get $sizes mp] $l 1 $tpl::dev_x $tpl::pmos_y bot]
+# near the right edge. Pins land on Metal2 tracks in the template's pin row. fault "open_drain" leaves the NMOS drain off Y.
+proc thr_inv_x1::draw {spec sizes {fault ""}} {
+    set n [gen::mos nmos xn [dict get $sizes MN0] [dict get $spec devices MN0 l] 1 $tpl::dev_x $tpl::nmos_y top]
+    set p [gen::mos pmos xp [dict get $sizes MP0] [dict get $spec devices MP0 l] 1 $tpl::dev_x $tpl::pmos_y bot]
 
     set m1w [rules::um M1.a]
     set g [lindex [dict get $n gate_x] 0]
@@ -22,9 +21,11 @@ proc thr_inv_x1::draw {sizes {fault ""}} {
     set w [tpl::sites_for [expr {max([lindex $na 2], [lindex $pa 2]) + $ring_in}]]
 
     # Y: a bar as far right as the neighbour's VDD strap allows, away from A to cut the
-    # A-Y (Miller) coupling, joined to each drain stripe by a jog inside the Activ span.
+    # A-Y (Miller) coupling, joined to each drain stripe by a jog inside the Activ span;
+    # its pin lands on the Metal2 track beyond it, below the strap.
     set yx2 [expr {$w - $tpl::vdd_strap_w - [rules::um M1.b]}]
     set yx1 [expr {$yx2 - $m1w}]
+    set yt [tpl::m2_track_near $yx2]
     set dx [lindex [dict get $n sd_x] 1]
     set ybot [expr {[lindex $na 1] + [rules::um Cnt.c]}]
     set ytop [expr {[lindex $pa 3] - [rules::um Cnt.c]}]
@@ -49,8 +50,7 @@ proc thr_inv_x1::draw {sizes {fault ""}} {
     gen::ptap_ring $w
     gen::nwell_and_ntap $w
     gen::psd_region $w
-    set ay [expr {($tpl::ptap_top_y + $tpl::ntap_y) / 2.0}]
-    gen::port_on metal1 A $ax1 [expr {$ay - $m1w / 2.0}] $ax2 [expr {$ay + $m1w / 2.0}] input signal
-    gen::port_on metal1 Y $yx1 [expr {$ay - $m1w / 2.0}] $yx2 [expr {$ay + $m1w / 2.0}] output signal
+    gen::pin_pad A [tpl::m2_track_near $g] $ax1 $ax2 input signal
+    gen::pin_pad Y $yt $yx1 $yx2 output signal
     return $w
 }

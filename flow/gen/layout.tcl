@@ -139,6 +139,17 @@ proc gen::port_on {layer name x1 y1 x2 y2 class use} {
     port $name use $use
 }
 
+# A signal pin: a Metal1 landing centred on a Metal2 track at the pin row, wide enough
+# for a Via1 with its end-cap enclosure, joined to the pin's bar (x1..x2), made a port.
+proc gen::pin_pad {name xt x1 x2 class use} {
+    set h [expr {[rules::um V1.a] / 2.0 + [rules::um V1.c1]}]
+    set yt [tpl::pin_track_y]
+    set px1 [expr {min($x1, $xt - $h)}]
+    set px2 [expr {max($x2, $xt + $h)}]
+    rect metal1 $px1 [expr {$yt - $h}] $px2 [expr {$yt + $h}]
+    port_on metal1 $name $px1 [expr {$yt - $h}] $px2 [expr {$yt + $h}] $class $use
+}
+
 # Cell outline, flatten, mask hints, GDS out.
 proc gen::finish {cell w gds} {
     variable psd_hints

@@ -28,8 +28,15 @@ if {[catch {
             dict set sizes $dev $w
         }
     }
+    dict for {dev w} $sizes {
+        set kind [dict get $spec devices $dev kind]
+        set room [tpl::${kind}_w_max]
+        if {$w > $room + 1e-9} {
+            error "$cell.spec.tcl: device $dev w = $w exceeds the template's $kind window ($room um)"
+        }
+    }
     load $cell
-    set w [${cell}::draw $sizes $fault]
+    set w [${cell}::draw $spec $sizes $fault]
     gen::finish $cell $w $gds
     puts "THR_WIDTH $w"
 } msg]} {

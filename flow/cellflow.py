@@ -1,0 +1,185 @@
+"""One cell from spec to signed-off, extracted, measured layout.
+
+    python3 flow/cellflow.py candidate --cell C --sizes "MN0 0.74 MP0 1.12" --run-dir D
+        build + extract + bench at the spec's target load and FO4, typical corner; prints JSON
+        (the sizing loop, flow/loop.tcl, calls this once per candidate)
+    python3 flow/cellflow.py signoff --cell C --sizes-from build/C/loop.json --out build/C
+        DRC (alone, abutted), LVS, planted-fault LVS, extraction, bench at every corner;
+        writes build/C/C.gds and build/C/signoff.json
+    python3 flow/cellflow.py reference --cell C --out build/C/ref
+        the spec's kit reference cell through the same extraction and bench"""
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import bench  # noqa: E402
+import extract  # noqa: E402
+import signoff  # noqa: E402
+
+FAULT = "open_drain"
+
+
+def cell_dir(cell) -> Path:
+    d = ROOT / "cells" / cell
+    if not (d / f"{cell}.spec.tcl").is_file():
+        raise SystemExit(f"cellflow: cells/{cell}/{cell}.spec.tcl does not exist")
+    return d
+
+
+def load_spec(cell) -> dict:
+    path = cell_dir(cell) / f"{cell}.spec.tcl"
+    proc = subprocess.run(["tclsh", str(HERE / "spec.tcl"), str(path)], capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise SystemExit(proc.stderr.strip())
+    return json.loads(proc.stdout)
+
+
+def magic_env(**extra):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("nokit: PDK_ROOT is not set")
+    return dict(os.environ, PDK="ihp-sg13g2", **extra), \
+        str(Path(root) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc")
+
+
+def build_layout(cell, sizes: dict, gds: Path, fault="") -> float:
+    """Generate the layout with Magic; returns the cell width (um)."""
+    gds = Path(gds).resolve()
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    gds.unlink(missing_ok=True)
+    env, rc = magic_env(THR_CELL=cell, THR_CELLDIR=str(cell_dir(cell)), THR_GDS=str(gds),
+                        THR_SIZES=" ".join(f"{k} {v}" for k, v in sizes.items()), THR_FAULT=fault)
+    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(HERE / "magic/build.tcl")],
+                          cwd=gds.parent, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    (gds.parent / f"{gds.stem}.magic.out").write_text(proc.stdout + proc.stderr)
+    m = re.search(r"^THR_WIDTH (\S+)", proc.stdout, re.M)
+    err = re.search(r"^build.tcl: (.*)$", proc.stdout + proc.stderr, re.M)
+    if err or not m or not gds.is_file():
+        raise RuntimeError(err.group(1) if err else f"magic left no {gds}; see {gds.stem}.magic.out")
+    return float(m.group(1))
+
+
+def height() -> float:
+    out = subprocess.run(["tclsh"], input=f"source {HERE/'rules.tcl'}; source {ROOT/'template/thr_template.tcl'};"
+                         " puts [tpl::height]", capture_output=True, text=True, check=True).stdout
+    return float(out)
+
+
+def sized_cdl(cell, sizes: dict, out: Path) -> Path:
+    """The hand CDL with the widths of the sized devices put in (matched by device name)."""
+    src = cell_dir(cell) / f"{cell}.cdl"
+    lines, seen = [], set()
+    for line in src.read_text().splitlines():
+        name = line.split()[0] if line.strip() else ""
+        if name in sizes:
+            line = re.sub(r"\bw=\S+", f"w={sizes[name]}u", line)
+            seen.add(name)
+        lines.append(line)
+    missing = set(sizes) - seen
+    if missing:
+        raise SystemExit(f"{src}: no device line for {', '.join(sorted(missing))} named in the spec")
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def candidate(cell, sizes, run_dir) -> dict:
+    spec = load_spec(cell)
+    run_dir = Path(run_dir)
+    gds = run_dir / f"{cell}.gds"
+    width = build_layout(cell, sizes, gds)
+    netlist = extract.extract(gds, cell, run_dir / "extract")
+    b = bench.bench(netlist, cell, "mos_tt", run_dir / "bench", spec["bench"]["slew_ps"])
+    r, fo4 = b["loads"]["4f"], b["loads"]["fo4"]
+    return {"width_um": width, "area_um2": round(width * height(), 4),
+            "tplh_ps": r["tplh_ps"], "tphl_ps": r["tphl_ps"], "energy_fj": r["energy_fj"], "ipeak_ua": r["ipeak_ua"],
+            "fo4_tplh_ps": fo4["tplh_ps"], "fo4_tphl_ps": fo4["tphl_ps"], "fo4_energy_fj": fo4["energy_fj"]}
+
+
+def reference(cell, out) -> dict:
+    """The spec's kit reference cell, extracted from the kit GDS by the same recipe and
+    run through the same bench at the same corners and slew."""
+    spec = load_spec(cell)
+    ref = spec["reference"]["cell"]
+    kit_gds = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+    netlist = extract.extract(kit_gds, ref, Path(out) / "extract")
+    return bench.bench_cell(netlist, ref, spec["bench"]["corners"], Path(out) / "bench", spec["bench"]["slew_ps"])
+
+
+def run_signoff(cell, sizes, out) -> dict:
+    spec = load_spec(cell)
+    out = Path(out)
+    gds = out / f"{cell}.gds"
+    width = build_layout(cell, sizes, gds)
+    res = {"cell": cell, "sizes": sizes, "width_um": width, "height_um": height()}
+    res["area_um2"] = round(width * res["height_um"], 4)
+    res["drc"] = signoff.drc(gds, cell, out / "drc")
+    grid = out / f"{cell}_abut.gds"
+    res["drc_abut"] = signoff.drc(grid, signoff.abut_grid(gds, cell, grid), out / "drc_abut")
+    cdl = sized_cdl(cell, sizes, out / f"{cell}.sized.cdl")
+    res["lvs"] = signoff.lvs(gds, cdl, cell, out / "lvs")
+    fault_gds = out / "fault" / f"{cell}.gds"
+    build_layout(cell, sizes, fault_gds, fault=FAULT)
+    res["lvs_fault"] = dict(signoff.lvs(fault_gds, cdl, cell, out / "fault/lvs"), fault=FAULT)
+    netlist = extract.extract(gds, cell, out / "extract")
+    res["bench"] = bench.bench_cell(netlist, cell, spec["bench"]["corners"], out / "bench",
+                                    spec["bench"]["slew_ps"])
+    (out / "signoff.json").write_text(json.dumps(res, indent=1) + "\n")
+    return res
+
+
+def parse_sizes(text, spec, where):
+    words = text.split()
+    if len(words) % 2:
+        raise SystemExit(f"{where}: sizes must be pairs 'DEVICE WIDTH ...'")
+    sizes = {}
+    for dev, w in zip(words[::2], words[1::2]):
+        if dev not in spec["devices"]:
+            raise SystemExit(f"{where}: device {dev} is not in the spec's devices")
+        sizes[dev] = float(w)
+    return sizes
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    c = sub.add_parser("candidate")
+    c.add_argument("--cell", required=True)
+    c.add_argument("--sizes", required=True)
+    c.add_argument("--run-dir", required=True)
+    r = sub.add_parser("reference")
+    r.add_argument("--cell", required=True)
+    r.add_argument("--out", required=True)
+    s = sub.add_parser("signoff")
+    s.add_argument("--cell", required=True)
+    s.add_argument("--sizes-from", required=True, help="loop.json written by flow/loop.tcl")
+    s.add_argument("--out", required=True)
+    a = ap.parse_args()
+    spec = load_spec(a.cell)
+    try:
+        if a.cmd == "candidate":
+            print(json.dumps(candidate(a.cell, parse_sizes(a.sizes, spec, "--sizes"), a.run_dir)))
+        elif a.cmd == "reference":
+            reference(a.cell, a.out)
+        else:
+            src = Path(a.sizes_from)
+            if not src.is_file():
+                raise SystemExit(f"--sizes-from: {src} does not exist (run the sizing loop first)")
+            chosen = json.loads(src.read_text()).get("chosen")
+            if not isinstance(chosen, dict):
+                raise SystemExit(f"{src}: field chosen is missing")
+            sizes = parse_sizes(" ".join(f"{k} {v}" for k, v in chosen.items()), spec, f"{src}: chosen")
+            r = run_signoff(a.cell, sizes, a.out)
+            print(json.dumps({k: r[k] for k in ("drc", "drc_abut", "lvs", "lvs_fault")}))
+    except (RuntimeError, ValueError, FileNotFoundError) as e:
+        sys.exit(f"cellflow {a.cmd} {a.cell}: {e}")
+
+
+if __name__ == "__main__":
+    main()

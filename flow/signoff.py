@@ -1,0 +1,68 @@
+"""Sign-off with the kit's own KLayout decks, verdicts parsed (run_lvs.py exits 0 on a
+mismatch; run_drc.py exits 1 on violations, so neither exit code is trusted alone)."""
+import os
+import subprocess
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+
+def _kit_py():
+    py = os.environ.get("PYTHON_EXE")
+    root = os.environ.get("PDK_ROOT")
+    if not py or not root:
+        raise SystemExit("nokit: PYTHON_EXE and PDK_ROOT must be set for the kit's KLayout decks")
+    return py, Path(root) / "ihp-sg13g2/libs.tech/klayout/tech"
+
+
+def _run(cmd, log: Path):
+    proc = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log.write_text(proc.stdout + proc.stderr)
+    return proc
+
+
+def drc(gds, top, run_dir) -> dict:
+    """The full deck with its extra rules, density off (a block property after fill).
+    Returns {"clean": bool, "violations": {rule: count}}."""
+    py, tech = _kit_py()
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for old in run_dir.glob("*.lyrdb"):
+        old.unlink()
+    proc = _run([py, str(tech / "drc/run_drc.py"), f"--path={gds}", f"--topcell={top}",
+                 f"--run_dir={run_dir}", "--no_density", "--density_thr=1"], run_dir / "drc.out")
+    dbs = list(run_dir.glob("*_full.lyrdb"))
+    if proc.returncode not in (0, 1) or len(dbs) != 1:
+        raise RuntimeError(f"run_drc.py on {gds} did not finish (exit {proc.returncode}); see {run_dir}/drc.out")
+    counts = {}
+    for item in ET.parse(dbs[0]).getroot().iter("item"):
+        rule = item.findtext("category").strip("'")
+        counts[rule] = counts.get(rule, 0) + 1
+    if (proc.returncode == 0) != (not counts):
+        raise RuntimeError(f"run_drc.py exit {proc.returncode} disagrees with {dbs[0]} ({counts})")
+    return {"clean": not counts, "violations": counts}
+
+
+def lvs(gds, cdl, top, run_dir) -> dict:
+    """Returns {"match": bool}; raises if the deck gave no verdict."""
+    py, tech = _kit_py()
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    proc = _run([py, str(tech / "lvs/run_lvs.py"), f"--layout={gds}", f"--netlist={cdl}",
+                 f"--topcell={top}", f"--run_dir={run_dir}"], run_dir / "lvs.out")
+    text = (run_dir / "lvs.out").read_text()
+    if "Congratulations! Netlists match." in text:
+        return {"match": True}
+    if "Netlists don't match" in text:
+        return {"match": False}
+    raise RuntimeError(f"run_lvs.py on {gds} gave no verdict (exit {proc.returncode}); see {run_dir}/lvs.out")
+
+
+def abut_grid(gds, cell, out) -> str:
+    py, _ = _kit_py()
+    proc = subprocess.run([py, str(HERE / "abut.py"), "--gds", str(gds), "--cell", cell, "--out", str(out)],
+                          capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise RuntimeError(f"abut.py on {gds}: {proc.stderr.strip()}")
+    return proc.stdout.strip()

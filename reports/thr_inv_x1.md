@@ -1,0 +1,34 @@
+# thr_inv_x1 beside sg13g2_inv_1
+
+Post-layout against post-layout: both cells extracted by the same Magic recipe (C parasitics, flow/magic/extract.tcl) and run through flow/bench/inv_tran.sp at 27 C, VDD 1.2 V, 84 ps input slew (20-80 %). Loads: 4 fF, and FO4 (four copies of the same cell). Energy per transition = VDD charge over one rise+fall cycle x VDD / 2. Cin by charge, Miller included.
+
+Sizes (chosen by the sizing loop, reports/loop/thr_inv_x1.tsv): MN0 W=0.70 um, MP0 W=1.06 um.
+
+| | thr_inv_x1 | sg13g2_inv_1 | ratio |
+|---|---|---|---|
+| area (um2) | 9.677 (1.92 x 5.04) | 5.443 (1.44 x 3.78) | 1.78 |
+
+| corner | load | figure | thr_inv_x1 | sg13g2_inv_1 | ratio | target | met |
+|---|---|---|---|---|---|---|---|
+| mos_tt | 4 fF | tpLH (ps) | 57.35 | 55.04 | 1.042 | <= 1.05 | yes |
+| mos_tt | 4 fF | tpHL (ps) | 54.18 | 52.06 | 1.041 | <= 1.05 | yes |
+| mos_tt | 4 fF | energy/transition (fJ) | 4.85 | 4.73 | 1.025 | <= 1.05 | yes |
+| mos_tt | 4 fF | peak I(VDD) (uA) | 144.38 | 145.29 | 0.994 | - | - |
+| mos_tt | 4 fF | Cin (charge, Miller incl.) (fF) | 4.17 | 4.18 | 1.000 | - | - |
+| mos_tt | FO4 | tpLH (ps) | 83.93 | 80.92 | 1.037 | <= 1.05 | yes |
+| mos_tt | FO4 | tpHL (ps) | 75.98 | 73.32 | 1.036 | <= 1.05 | yes |
+| mos_tt | FO4 | energy/transition (fJ) | 14.17 | 14.05 | 1.008 | <= 1.05 | yes |
+| mos_tt | FO4 | peak I(VDD) (uA) | 201.20 | 209.80 | 0.959 | - | - |
+| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 4.18 | 4.18 | 1.000 | - | - |
+| mos_ss | 4 fF | tpLH (ps) | 67.30 | 64.89 | 1.037 | <= 1.05 | yes |
+| mos_ss | 4 fF | tpHL (ps) | 62.89 | 60.51 | 1.039 | <= 1.05 | yes |
+| mos_ss | 4 fF | energy/transition (fJ) | 4.85 | 4.72 | 1.027 | <= 1.05 | yes |
+| mos_ss | 4 fF | peak I(VDD) (uA) | 139.44 | 141.44 | 0.986 | - | - |
+| mos_ss | 4 fF | Cin (charge, Miller incl.) (fF) | 4.04 | 4.03 | 1.002 | - | - |
+| mos_ss | FO4 | tpLH (ps) | 95.76 | 91.99 | 1.041 | <= 1.05 | yes |
+| mos_ss | FO4 | tpHL (ps) | 85.68 | 82.27 | 1.041 | <= 1.05 | yes |
+| mos_ss | FO4 | energy/transition (fJ) | 13.79 | 13.65 | 1.011 | <= 1.05 | yes |
+| mos_ss | FO4 | peak I(VDD) (uA) | 169.75 | 177.57 | 0.956 | - | - |
+| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 4.04 | 4.03 | 1.002 | - | - |
+
+Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (open_drain) LVS mismatch, as it must.
