@@ -4,6 +4,7 @@ import json
 from pathlib import Path
 
 import pytest
+from conftest import mark_open
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "build/kitcheck/kitcheck.json"
@@ -18,7 +19,8 @@ def measured():
 
 
 @pytest.mark.parametrize("key", sorted(TARGETS))
-def test_figure(measured, key):
+def test_figure(request, measured, key):
+    mark_open(request, f"kitcheck.{key}")
     t = TARGETS[key]
     assert key in measured, f"{RESULTS}: no figure '{key}'"
     tol = t["tol_abs"] if "tol_abs" in t else t["tol_rel"] * abs(t["target"])

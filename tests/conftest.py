@@ -1,0 +1,50 @@
+"""Shared by the tests: paths, build results, and the one list of open figures."""
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+CELLS = sorted(p.name for p in (ROOT / "cells").iterdir() if (p / f"{p.name}.spec.tcl").is_file())
+
+
+def open_figures() -> dict:
+    """Rows of OPEN_FIGURES.md by figure id."""
+    rows = {}
+    for line in (ROOT / "OPEN_FIGURES.md").read_text().splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) == 4 and line.startswith("|") and cells[0] not in ("figure", "") \
+                and not re.fullmatch(r"-+", cells[0]):
+            rows[cells[0]] = dict(zip(("figure", "target", "measured", "blocks"), cells))
+    return rows
+
+
+def mark_open(request, figure_id):
+    """A figure listed in OPEN_FIGURES.md is a strict expected failure naming its row."""
+    row = open_figures().get(figure_id)
+    if row:
+        request.node.add_marker(pytest.mark.xfail(
+            strict=True, reason=f"OPEN_FIGURES.md row '{figure_id}': target {row['target']}, "
+                                f"measured {row['measured']}, blocked by: {row['blocks']}"))
+
+
+def build_json(*parts):
+    path = BUILD.joinpath(*parts)
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} is missing: run `make` first")
+    return json.loads(path.read_text())
+
+
+def tcl(script: str) -> str:
+    proc = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, cwd=ROOT)
+    assert proc.returncode == 0, proc.stderr
+    return proc.stdout.strip()
+
+
+def spec(cell) -> dict:
+    out = subprocess.run(["tclsh", "flow/spec.tcl", f"cells/{cell}/{cell}.spec.tcl"], cwd=ROOT,
+                         capture_output=True, text=True, check=True).stdout
+    return json.loads(out)

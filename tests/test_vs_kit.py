@@ -1,0 +1,49 @@
+"""Our cells against the kit's own cells, post-layout, same bench: each target a test.
+A figure over its target fails unless OPEN_FIGURES.md lists it."""
+import sys
+
+import pytest
+from conftest import BUILD, CELLS, ROOT, mark_open
+
+sys.path.insert(0, str(ROOT / "flow"))
+import report  # noqa: E402
+
+
+def cases():
+    out = []
+    for cell in CELLS:
+        if not (BUILD / cell / "signoff.json").is_file():
+            out.append(pytest.param(cell, None, id=f"{cell}-not-built"))
+            continue
+        for row in report.comparisons(cell, BUILD / cell)[3]:
+            if row["target"]:
+                out.append(pytest.param(cell, row, id=row["id"]))
+    return out
+
+
+@pytest.mark.parametrize("cell,row", cases())
+def test_figure_within_target_of_kit_cell(request, cell, row):
+    if row is None:
+        pytest.fail(f"build/{cell}/signoff.json is missing: run `make` first")
+    mark_open(request, row["id"])
+    assert row["ratio"] <= row["target"], (
+        f"{row['id']}: {row['ours']:.3f} vs kit {row['kit']:.3f} {row['unit']} = {row['ratio']:.3f}x, "
+        f"target <= {row['target']}x")
+
+
+def test_open_figure_rows_name_real_figures():
+    """A row of OPEN_FIGURES.md must name a figure some test measures, with the value the
+    run measured (so the list never goes stale)."""
+    from conftest import open_figures
+    known = {}
+    for p in cases():
+        cell, row = p.values
+        if row:
+            known[row["id"]] = f"{row['ratio']:.3f}x"
+    import json
+    kit = json.loads((ROOT / "flow/kitcheck/targets.json").read_text())
+    kit_ids = {f"kitcheck.{k}" for k in kit}
+    for fid, row in open_figures().items():
+        assert fid in known or fid in kit_ids, f"OPEN_FIGURES.md row '{fid}' names no measured figure"
+        if fid in known:
+            assert row["measured"] == known[fid], f"OPEN_FIGURES.md row '{fid}': measured now {known[fid]}"
