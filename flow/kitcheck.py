@@ -46,7 +46,7 @@ def run_vth(corner: str, out: Path) -> float:
     if "{CORNER}" not in deck:
         raise ValueError(f"{DECKS}/nmos_idvg.sp: no {{CORNER}} placeholder")
     run_dir = out / f"nmos_idvg_{corner}"
-    spice.run(deck.replace("{CORNER}", corner), run_dir, "nmos_idvg")
+    spice.run(deck.replace("{CORNER}", corner), run_dir, "nmos_idvg", expect_meas=False)
     rows = (run_dir / "idvg.dat").read_text().split("\n")[1:]  # first line: vector names
     pts = [tuple(map(float, r.split()[:2])) for r in rows if r.strip()]
     if len(pts) < 100:

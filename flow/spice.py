@@ -29,11 +29,12 @@ def check_corner(corner: str, allowed=CORNERS_MOS, where: str = "corner") -> str
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def run(deck: str, run_dir: Path, name: str = "bench") -> dict:
+def run(deck: str, run_dir: Path, name: str = "bench", expect_meas: bool = True) -> dict:
     """Write deck into run_dir/name.sp, run ngspice in batch mode, return .meas values.
 
     The deck must carry `set num_threads=1` in its .control block (ngspice 45 ignores
-    OMP_NUM_THREADS); a deck without it is refused rather than run on two threads."""
+    OMP_NUM_THREADS); a deck without it is refused rather than run on two threads.
+    expect_meas=False for a deck that writes its results to a file (wrdata) instead."""
     if "num_threads=1" not in deck:
         raise ValueError(f"{name}.sp: deck does not set num_threads=1")
     run_dir = Path(run_dir)
@@ -52,6 +53,6 @@ def run(deck: str, run_dir: Path, name: str = "bench") -> dict:
     failed = sorted(set(re.findall(r"^\s*(\w+)\s*=\s*failed\b", proc.stdout + proc.stderr, re.M | re.I)))
     if failed:
         raise RuntimeError(f"{run_dir}/{name}.sp: measurement failed: {', '.join(failed)}")
-    if not values:
+    if expect_meas and not values:
         raise RuntimeError(f"{run_dir}/{name}.sp: ngspice printed no .meas value; see {name}.out")
     return values
