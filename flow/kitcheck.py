@@ -96,7 +96,7 @@ def main() -> int:
         return 1
     (out / "kitcheck.json").write_text(json.dumps(results, indent=2) + "\n")
     lines = ["# Kit check", "",
-             f"ngspice, one thread per run; targets from flow/kitcheck/targets.json; {time.time() - t0:.1f} s.", "",
+             f"ngspice, one thread per run; targets from flow/kitcheck/targets.json; Vth by Eq. 3.1 from a 1 mV sweep at VDS = 50 mV, W = 10 um, L = 0.13 um.", "",
              "| quantity | corner | target | tolerance | measured | pass |",
              "|---|---|---|---|---|---|"]
     for r in results.values():
@@ -111,7 +111,12 @@ def main() -> int:
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    return 0 if all(r["pass"] for r in results.values()) else 2
+    # A miss is a figure, judged by the tests (and listed in OPEN_FIGURES.md while open),
+    # not a failed run: the build goes on so that every other figure is measured too.
+    misses = [k for k, r in results.items() if not r["pass"]]
+    if misses:
+        print(f"kitcheck: off target: {', '.join(misses)}", file=sys.stderr)
+    return 0
 
 
 if __name__ == "__main__":

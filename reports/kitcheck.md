@@ -1,6 +1,6 @@
 # Kit check
 
-ngspice, one thread per run; targets from flow/kitcheck/targets.json; 0.1 s.
+ngspice, one thread per run; targets from flow/kitcheck/targets.json; Vth by Eq. 3.1 from a 1 mV sweep at VDS = 50 mV, W = 10 um, L = 0.13 um.
 
 | quantity | corner | target | tolerance | measured | pass |
 |---|---|---|---|---|---|
