@@ -1,6 +1,7 @@
 # thr_inv_x1 layout: one NMOS in the ptap ring, one PMOS above the ntap strip, gates
 # contacted towards each other and joined by the A bar; Y joins the drains on a bar
-# near the right edge. Pins land on Metal2 tracks in the template's pin row. fault "open_drain" leaves the NMOS drain off Y.
+# near the right edge. Pins land on Metal2 tracks in the template's pin row.
+# fault "open_drain" leaves the NMOS drain off Y (the planted LVS fault).
 proc thr_inv_x1::draw {spec sizes {fault ""}} {
     set n [gen::mos nmos xn [dict get $sizes MN0] [dict get $spec devices MN0 l] 1 $tpl::dev_x $tpl::nmos_y top]
     set p [gen::mos pmos xp [dict get $sizes MP0] [dict get $spec devices MP0 l] 1 $tpl::dev_x $tpl::pmos_y bot]
@@ -42,9 +43,10 @@ proc thr_inv_x1::draw {spec sizes {fault ""}} {
 
     # Sources to the rails, overlapping the source stripes.
     set sx [lindex [dict get $n sd_x] 0]
-    set hw [expr {$pad_half}]
-    gen::rect metal1 [expr {$sx - $hw}] 0 [expr {$sx + $hw}] [expr {([lindex $na 1] + [lindex $na 3]) / 2.0}]
-    gen::rect metal1 [expr {$sx - $hw}] [expr {([lindex $pa 1] + [lindex $pa 3]) / 2.0}] [expr {$sx + $hw}] [tpl::height]
+    set sx1 [expr {$sx - $pad_half}]
+    set sx2 [expr {$sx + $pad_half}]
+    gen::rect metal1 $sx1 0 $sx2 [expr {([lindex $na 1] + [lindex $na 3]) / 2.0}]
+    gen::rect metal1 $sx1 [expr {([lindex $pa 1] + [lindex $pa 3]) / 2.0}] $sx2 [tpl::height]
 
     gen::rails $w
     gen::ptap_ring $w
