@@ -9,6 +9,7 @@
     python3 flow/cellflow.py reference --cell C --out build/C/ref
         the spec's kit reference cell through the same extraction and bench"""
 import argparse
+import functools
 import json
 import os
 import re
@@ -20,6 +21,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import bench  # noqa: E402
+import spice  # noqa: E402
 import extract  # noqa: E402
 import signoff  # noqa: E402
 
@@ -42,11 +44,8 @@ def load_spec(cell) -> dict:
 
 
 def magic_env(**extra):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SystemExit("nokit: PDK_ROOT is not set")
     return dict(os.environ, PDK="ihp-sg13g2", **extra), \
-        str(Path(root) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc")
+        str(spice.kit_dir() / "libs.tech/magic/ihp-sg13g2.magicrc")
 
 
 def build_layout(cell, sizes: dict, gds: Path, fault="") -> float:
@@ -66,6 +65,7 @@ def build_layout(cell, sizes: dict, gds: Path, fault="") -> float:
     return float(m.group(1))
 
 
+@functools.lru_cache(maxsize=None)
 def height() -> float:
     out = subprocess.run(["tclsh"], input=f"source {HERE/'rules.tcl'}; source {ROOT/'template/thr_template.tcl'};"
                          " puts [tpl::height]", capture_output=True, text=True, check=True).stdout
@@ -107,7 +107,7 @@ def reference(cell, out) -> dict:
     run through the same bench at the same corners and slew."""
     spec = load_spec(cell)
     ref = spec["reference"]["cell"]
-    kit_gds = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+    kit_gds = spice.kit_dir() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
     netlist = extract.extract(kit_gds, ref, Path(out) / "extract")
     return bench.bench_cell(netlist, ref, spec["bench"]["corners"], Path(out) / "bench", spec["bench"]["slew_ps"])
 

@@ -4,7 +4,6 @@ python3 flow/kitcheck.py --out build/kitcheck --report reports/kitcheck.md"""
 import argparse
 import json
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -74,7 +73,6 @@ def main() -> int:
     out = Path(args.out).resolve()
     spice.kit_dir()
     targets = load_targets()
-    t0 = time.time()
     jobs = {}
     with ThreadPoolExecutor(max_workers=min(args.jobs, 3)) as pool:  # each ngspice: 1 thread
         for key, t in targets.items():

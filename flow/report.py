@@ -4,7 +4,6 @@ post-layout (both extracted by the same Magic recipe, run through the same bench
     python3 flow/report.py --cell C --build build/C --out reports/C.md"""
 import argparse
 import json
-import os
 import re
 import sys
 from pathlib import Path
@@ -20,7 +19,7 @@ LOAD_NAMES = {"4f": "4 fF", "fo4": "FO4"}
 
 
 def kit_area(cell) -> float:
-    lef = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+    lef = cellflow.spice.kit_dir() / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
     m = re.search(rf"MACRO {cell}\n(?:.*\n)*?\s*SIZE ([\d.]+) BY ([\d.]+)", lef.read_text())
     if not m:
         raise SystemExit(f"{lef}: no SIZE for MACRO {cell}")
