@@ -3,8 +3,9 @@
 #   make                  kit check, every cell, the library views and reports
 #   make cell CELL=NAME   one cell (build/NAME/, its views and report)
 #   make block            the routed, signed-off block (block/, reports/block.md)
+#   make tdc_line         the TDC delay line, ours beside the kit's (reports/tdc_line.md)
 #   make kitcheck         the kit check alone
-#   make test             make, make block, then the tests
+#   make test             make, make block, make block_timing, make tdc_line, then the tests
 # Targets are files under build/ with their real prerequisites: a second `make` with
 # nothing changed runs no flow step, and a touched spec rebuilds that cell alone.
 # Files written into the repo (views, reports, loop tables) are written by those rules.
@@ -52,7 +53,7 @@ DATASHEET := flow/datasheet.py flow/liberty_read.py flow/layout_svg.py flow/kit.
 CHAR := flow/liberty/char.py flow/liberty/arc.sp flow/liberty/leak.sp flow/liberty/corners.tcl flow/spice.py \
         flow/cellflow.py $(RULES)
 
-.PHONY: all kit kitcheck cell liberty block block_timing test clean $(CELLS:%=cell-%)
+.PHONY: all kit kitcheck cell liberty block block_timing tdc_line test clean $(CELLS:%=cell-%)
 
 all: build/kitcheck/kitcheck.json $(CELLS:%=cell-%) build/lib/views.done build/abut_all/drc.json build/liberty/liberty.done \
      reports/liberty_check.md
@@ -147,10 +148,13 @@ build/abut_all/drc.json: $(CELLS:%=build/%/signoff.json) $(SIGNOFF)
 
 # The block: build/block/ (routed DEF, GDS, sign-off), reports/block.md.
 BLOCK_STA := flow/block/sta.py flow/block/sta.tcl flow/block/rcx.tcl flow/block/sdf_tb.v
+# The TDC line's own files (the block shares the rest of flow/block/ with it).
+TDC_SPEC := block/thr_tdc_line.spec.tcl
+TDC_ONLY := block/thr_tdc_line.v $(TDC_SPEC) flow/block/tdc_line.py flow/block/tdc_line_tran.sp flow/block/line_spec.tcl
 block: build/block/block.json
 
-build/block/block.json: build/lib/views.done $(CELLS:%=build/%/signoff.json) $(wildcard block/*) \
-                        $(filter-out $(BLOCK_STA),$(wildcard flow/block/*)) \
+build/block/block.json: build/lib/views.done $(CELLS:%=build/%/signoff.json) $(filter-out $(TDC_ONLY),$(wildcard block/*)) \
+                        $(filter-out $(BLOCK_STA) $(TDC_ONLY),$(wildcard flow/block/*)) \
                         $(SIGNOFF) $(EXTRACT) $(RULES) flow/spice.py flow/spec.tcl template/thr_template.tcl | kit
 	$(PY) flow/block/run.py --out build/block --report reports/block.md
 
@@ -163,12 +167,36 @@ build/block_sta/block_sta.json: build/block/block.json build/liberty/liberty.don
         flow/spec.tcl flow/gates.py flow/spice.py flow/kit.py | kit
 	$(PY) flow/block/sta.py --block build/block --out build/block_sta --report reports/block_timing.md
 
+# The TDC delay line: block/thr_tdc_line.v of the spec's stage cell (ours) and of its
+# reference (the kit's), each placed and routed, signed off (DRC, LVS and its planted fault),
+# extracted and run through flow/block/tdc_line_tran.sp at every corner of the spec; the
+# FO1 floor of the kit inverter; build/tdc_line/tdc_line.json and reports/tdc_line.md.
+# The two lines run at once under make -j2.
+TDC_STAGE := $(shell sed -n 's/^dict set spec stage  *\([A-Za-z_0-9]*\).*/\1/p' $(TDC_SPEC))
+TDC_FLOW := $(TDC_ONLY) flow/block/run.py flow/block/settings.py flow/block/pnr.tcl flow/block/stream.py \
+            $(SIGNOFF) $(EXTRACT) $(RULES) flow/spice.py flow/spec.tcl flow/gates.py template/thr_template.tcl
+tdc_line: build/tdc_line/tdc_line.json
+
+build/tdc_line/ours/line.json: build/lib/views.done build/$(TDC_STAGE)/signoff.json $(TDC_FLOW) | kit
+	$(PY) flow/block/tdc_line.py line --which ours --out build/tdc_line/ours
+
+build/tdc_line/kit/line.json: $(TDC_FLOW) | kit
+	$(PY) flow/block/tdc_line.py line --which kit --out build/tdc_line/kit
+
+build/tdc_line/floor/floor.json: $(TDC_FLOW) | kit
+	$(PY) flow/block/tdc_line.py floor --out build/tdc_line/floor
+
+build/tdc_line/tdc_line.json: build/tdc_line/ours/line.json build/tdc_line/kit/line.json build/tdc_line/floor/floor.json \
+                              flow/block/tdc_line.py flow/gates.py $(TDC_SPEC) | kit
+	$(PY) flow/block/tdc_line.py report --ours build/tdc_line/ours --kit build/tdc_line/kit \
+	    --floor build/tdc_line/floor --out $@ --report reports/tdc_line.md
+
 $(VENV)/.done: requirements-test.txt
 	$(PY) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements-test.txt
 	touch $@
 
-test: all block block_timing $(VENV)/.done
+test: all block block_timing tdc_line $(VENV)/.done
 	$(VENV)/bin/python -m pytest -q -rxXs tests
 
 clean:

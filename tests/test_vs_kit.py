@@ -53,6 +53,12 @@ def test_open_figure_rows_name_real_figures():
         for which in ("limit", "target"):
             known[f"block.sta_vs_spice.{which}"] = \
                 f"{100 * v['error']:+.2f} % (STA {v['sta_ps']:.1f} ps, ngspice {v['spice_ps']:.1f} ps)"
+    line = BUILD / "tdc_line/tdc_line.json"
+    if line.is_file():
+        t = json.loads(line.read_text())
+        for c, sect in t["spec"]["corners"].items():
+            known[f"tdc_line.lsb_ratio.{sect}"] = f"{t['judged'][c]['lsb_ratio']:.3f}x"
+            known[f"tdc_line.mismatch.{sect}"] = f"{100 * t['ours']['sim'][c]['mismatch']:.2f} %"
     for fid, row in open_figures().items():
         assert fid in known or fid in kit_ids, f"OPEN_FIGURES.md row '{fid}' names no measured figure"
         if fid in known:

@@ -1,4 +1,5 @@
-# Place and route the block with plain OpenROAD, from the views alone (tech LEF + our LEF).
+# Place and route a block with plain OpenROAD, from the views alone (tech LEF + a cell LEF:
+# ours, or the kit's for the kit-cell TDC line).
 #   openroad -exit -no_init flow/block/pnr.tcl     with THR_BLOCK_SETTINGS=<run>/settings.tcl
 # The settings file (written by flow/block/run.py from flow/block/settings.py) sets cfg(*).
 # Writes into cfg(out): TOP.def, TOP.odb, TOP.v, TOP.raw.cdl, pnr.tcl.out values in pnr.json.
@@ -26,8 +27,11 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 # ---- taps where rows need them: every cell carries its own ties, so taps are only for rows
 # longer than the latch-up distance LU.b (tapcell's checkerboard pitch). In 26Q2
 # -disallow_one_site_gaps is deprecated (TAP-0017, DPL-0003) and one-site gaps are avoided
-# by default: run.py checks the placed rows for them.
-tapcell -tapcell_master $cfg(tap_master) -distance $cfg(tap_distance)
+# by default: run.py checks the placed rows for them. No tap master: no taps (a block of
+# the kit's cells, which carry their own ties).
+if {$cfg(tap_master) ne ""} {
+    tapcell -tapcell_master $cfg(tap_master) -distance $cfg(tap_distance)
+}
 
 # ---- power: Metal1 followpins at the template's rail width, Metal2 straps to the die edge
 # that are the block's VDD/VSS pins
@@ -43,10 +47,21 @@ add_pdn_connect -grid grid -layers [list Metal1 $cfg(strap_layer)]
 pdngen
 
 # ---- signal pins, placement
+# pins held to a side of the die where the block asks (the TDC line: in left, out right,
+# so the stages are placed in their order along the row)
+foreach {pin side} $cfg(pin_sides) {
+    set_io_pin_constraint -pin_names $pin -region $side:*
+}
 place_pins -hor_layers $cfg(pin_hor) -ver_layers $cfg(pin_ver)
 global_placement -density $cfg(place_density)
 detailed_placement
 check_placement -verbose
+# Filler cells where the library has them (the kit's: its cells' NWell reaches past their
+# edges, and a two-site gap leaves NWell closer than NW.b).
+if {$cfg(fillers) ne ""} {
+    filler_placement $cfg(fillers)
+    check_placement -verbose
+}
 
 # ---- routing
 set_routing_layers -signal $cfg(signal_layers)

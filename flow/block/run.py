@@ -9,7 +9,9 @@ extracted netlists build/CELL/extract/CELL.spice. --lef/--cdl/--gds/--cell-spice
 them with provisional views (development only: the report then says so).
 Writes OUT/block.json (every figure), OUT/* (runs) and the report. Settings:
 flow/block/settings.py. Steps: flow/block/pnr.tcl (OpenROAD), stream.py, density.py (KLayout
-Python), seal_fill.py (klayout binary, $KLAYOUT: the kit's filler macros), chain_tran.sp (ngspice)."""
+Python), seal_fill.py (klayout binary, $KLAYOUT: the kit's filler macros), chain_tran.sp (ngspice).
+route_and_signoff() (place and route, GDS, DRC, LVS with its planted fault) takes any block of
+settings.py: the TDC line (flow/block/tdc_line.py) is built by it too."""
 import argparse
 import json
 import os
@@ -48,12 +50,17 @@ def run(cmd, log: Path, env=None, cwd=None):
 
 
 # ---------------------------------------------------------------- netlist and views
-def netlist_for_openroad(src: Path, dst: Path) -> Path:
+def netlist_for_openroad(src: Path, dst: Path, defines: dict = None) -> Path:
     """The block netlist without its `ifdef USE_POWER_PINS blocks (power is connected by
-    the PDN's global connections); OpenROAD's Verilog reader has no preprocessor."""
+    the PDN's global connections) and with each `NAME of defines replaced by its value (the
+    TDC line's `TDC_STAGE: its stage cell); OpenROAD's Verilog reader has no preprocessor."""
     text = re.sub(r"^`ifdef USE_POWER_PINS\n.*?^`endif\n", "", src.read_text(), flags=re.S | re.M)
+    for name, value in (defines or {}).items():
+        if f"`{name}" not in text:
+            fail(f"{src}: `{name} is defined for it but never used")
+        text = re.sub(rf"`{name}\b", value, text)
     if "`" in text:
-        fail(f"{src}: a compiler directive other than `ifdef USE_POWER_PINS is left")
+        fail(f"{src}: a compiler directive other than `ifdef USE_POWER_PINS (or an undefined macro) is left")
     dst.write_text(text)
     return dst
 
@@ -112,15 +119,25 @@ def def_checks(def_path: Path, t: dict, lef: Path) -> dict:
 
 
 # ---------------------------------------------------------------- sign-off
-def block_cdl(raw: Path, lib_cdl: Path, dst: Path) -> str:
+def block_cdl(raw: Path, lib_cdl: Path, dst: Path, masters=None) -> str:
     """The block subcircuit first, then the cells' (KIT_NOTES: masters first gives an empty
-    schematic). Returns the block subcircuit text."""
+    schematic): all of lib_cdl, or only the .SUBCKTs of masters (the kit's CDL holds every
+    kit cell). Returns the block subcircuit text."""
     text = raw.read_text()
-    m = re.search(r"^\.SUBCKT .*?^\.ENDS.*?$", text, re.M | re.S)
+    m = re.search(r"^\.SUBCKT (\S+).*?^\.ENDS.*?$", text, re.M | re.S)
     if not m:
         fail(f"{raw}: no .SUBCKT")
-    dst.write_text("* thr_chain block: OpenROAD write_cdl, then the cells' CDL (lib/thrumline.cdl)\n"
-                   + m.group(0) + "\n\n" + lib_cdl.read_text())
+    cells = lib_cdl.read_text()
+    if masters is not None:
+        subs = []
+        for name in sorted(masters):
+            sub = re.search(rf"^\.SUBCKT {re.escape(name)}\s.*?^\.ENDS.*?$", cells, re.M | re.S | re.I)
+            if not sub:
+                fail(f"{lib_cdl}: no .SUBCKT {name}")
+            subs.append(sub.group(0))
+        cells = "\n\n".join(subs) + "\n"
+    dst.write_text(f"* {m.group(1)} block: OpenROAD write_cdl, then the cells' CDL ({lib_cdl.name})\n"
+                   + m.group(0) + "\n\n" + cells)
     return m.group(0)
 
 
@@ -225,6 +242,60 @@ def wire_caps(block_spice: Path, top: str) -> dict:
     return {n: round(sum(sorted(c)), 3) for n, c in sorted(caps.items())}
 
 
+# ---------------------------------------------------------------- place, route, sign off
+def route_and_signoff(block: dict, t: dict, views: dict, out: Path, defines: dict = None,
+                      placed_cdl_only: bool = False) -> dict:
+    """Steps shared by every block (block: a dict of flow/block/settings.py, CHAIN or LINE;
+    t: its grid, S.template() or S.kit_grid()): place and route with pnr.tcl, the placed rows
+    checked, the GDS streamed with the cells' GDS merged in, DRC (full deck, density off),
+    LVS (deep, top ports checked) against the block CDL and against a planted fault.
+    Writes OUT/TOP.{def,odb,v,gds,cdl}; returns {pnr, def, drc, lvs, lvs_fault}."""
+    top = block["top"]
+    res = {}
+    # 1. place and route
+    netlist = netlist_for_openroad(block["netlist"], out / f"{top}.v.in", defines)
+    copies = kit_copies(out)
+    settings_tcl = out / "settings.tcl"
+    settings_tcl.write_text(S.tcl_settings(t, views, netlist, out, block))
+    env = dict(os.environ, THR_BLOCK_SETTINGS=str(settings_tcl), OMP_WAIT_POLICY="passive",
+               OMP_NUM_THREADS=str(S.THREADS))
+    run([kit.tool("OPENROAD"), "-exit", "-no_init", HERE / "pnr.tcl"], out / "pnr.log", env=env, cwd=out)
+    pnr = json.loads((out / "pnr.json").read_text())
+    log = (out / "pnr.log").read_text()
+    taps = 0
+    if block["tap_master"]:
+        m = re.search(r"Inserted (\d+) tapcells", log)
+        if not m:
+            fail(f"no tapcell count in {out / 'pnr.log'}")
+        taps = int(m.group(1))
+    die, core = pnr["die_um"], pnr["core_um"]
+    core_area = (core[2] - core[0]) * (core[3] - core[1])
+    res["pnr"] = {"drvs": pnr["drvs"], "masters": pnr["masters"], "taps_inserted": taps,
+                  "die_um": die, "core_um": core,
+                  "die_area_um2": round((die[2] - die[0]) * (die[3] - die[1]), 4),
+                  "core_area_um2": round(core_area, 4), "cell_area_um2": pnr["cell_area_um2"],
+                  "utilisation": round(pnr["cell_area_um2"] / core_area, 4)}
+    res["def"] = def_checks(out / f"{top}.def", t, views["lef"])
+
+    # 2. GDS of the routed block, cells merged in
+    lefs = ["--lef", views["tech_lef"], "--lef", views["lef"]]
+    gds = out / f"{top}.gds"
+    run([kit.klayout_python(), HERE / "stream.py", "--lyt", copies["lyt"], "--def", out / f"{top}.def", *lefs,
+         "--gds", views["gds"], "--top", top, "--out", gds], out / "stream.log")
+
+    # 3. DRC (full deck, extra rules on, density off) on the routed GDS
+    res["drc"] = signoff.drc(gds, top, out / "drc")
+
+    # 4. LVS against the block CDL, and a planted fault
+    cdl = out / f"{top}.cdl"
+    # placed_cdl_only: the cells' CDL holds many more cells than the block places (the kit's)
+    block_cdl(out / f"{top}.raw.cdl", views["cdl"], cdl, pnr["masters"] if placed_cdl_only else None)
+    res["lvs"] = signoff.lvs(gds, cdl, top, out / "lvs", deep=True)
+    fault = planted_fault(cdl, out / f"{top}.fault.cdl", block["fault_instance"])
+    res["lvs_fault"] = {**fault, **signoff.lvs(gds, out / f"{top}.fault.cdl", top, out / "lvs_fault", deep=True)}
+    return res
+
+
 # ---------------------------------------------------------------- main
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -265,43 +336,10 @@ def main():
                                        "signal_layers": S.SIGNAL_LAYERS, "strap_layer": S.STRAP_LAYER,
                                        "strap_w_um": S.STRAP_W, "seed": S.SEED}}
 
-    # 1. place and route
-    netlist = netlist_for_openroad(S.NETLIST, out / f"{top}.v.in")
-    copies = kit_copies(out)
-    settings_tcl = out / "settings.tcl"
-    settings_tcl.write_text(S.tcl_settings(t, views, netlist, out))
-    env = dict(os.environ, THR_BLOCK_SETTINGS=str(settings_tcl), OMP_WAIT_POLICY="passive",
-               OMP_NUM_THREADS=str(S.THREADS))
-    run([kit.tool("OPENROAD"), "-exit", "-no_init", HERE / "pnr.tcl"], out / "pnr.log", env=env, cwd=out)
-    pnr = json.loads((out / "pnr.json").read_text())
-    log = (out / "pnr.log").read_text()
-    m = re.search(r"Inserted (\d+) tapcells", log)
-    if not m:
-        fail(f"no tapcell count in {out / 'pnr.log'}")
-    die, core = pnr["die_um"], pnr["core_um"]
-    core_area = (core[2] - core[0]) * (core[3] - core[1])
-    res["pnr"] = {"drvs": pnr["drvs"], "masters": pnr["masters"], "taps_inserted": int(m.group(1)),
-                  "die_um": die, "core_um": core,
-                  "die_area_um2": round((die[2] - die[0]) * (die[3] - die[1]), 4),
-                  "core_area_um2": round(core_area, 4), "cell_area_um2": pnr["cell_area_um2"],
-                  "utilisation": round(pnr["cell_area_um2"] / core_area, 4)}
-    res["def"] = def_checks(out / f"{top}.def", t, views["lef"])
-
-    # 2. GDS of the routed block, cells merged in
-    lefs = ["--lef", views["tech_lef"], "--lef", views["lef"]]
-    gds = out / f"{top}.gds"
-    run([kit.klayout_python(), HERE / "stream.py", "--lyt", copies["lyt"], "--def", out / f"{top}.def", *lefs,
-         "--gds", views["gds"], "--top", top, "--out", gds], out / "stream.log")
-
-    # 3. DRC (full deck, extra rules on, density off) on the routed GDS
-    res["drc"] = signoff.drc(gds, top, out / "drc")
-
-    # 4. LVS against the block CDL, and a planted fault
-    cdl = out / f"{top}.cdl"
-    block_cdl(out / f"{top}.raw.cdl", views["cdl"], cdl)
-    res["lvs"] = signoff.lvs(gds, cdl, top, out / "lvs", deep=True)
-    fault = planted_fault(cdl, out / f"{top}.fault.cdl", S.FAULT_INSTANCE)
-    res["lvs_fault"] = {**fault, **signoff.lvs(gds, out / f"{top}.fault.cdl", top, out / "lvs_fault", deep=True)}
+    # 1-4. place and route, GDS, DRC, LVS and its planted fault
+    res.update(route_and_signoff(S.CHAIN, t, views, out))
+    die = res["pnr"]["die_um"]
+    gds, cdl = out / f"{top}.gds", out / f"{top}.cdl"
 
     # 5. fill (the kit's filler macros inside a temporary EdgeSeal ring around the die), then
     #    DRC with density on and every density figure measured

@@ -1,9 +1,16 @@
-"""Every setting of the routed block, in one place. Geometry is counted in grid units
-(SITE widths in x, Metal1 tracks in y) so that the die and the rows stay on the cell grid;
-the template numbers (site width, track pitch, rail width) are read from
-template/thr_template.tcl with tclsh, never retyped here."""
+"""Every setting of the routed blocks, in one place. Geometry is counted in grid units
+(SITE widths in x, Metal1 tracks or rows in y) so that the die and the rows stay on the cell
+grid; the grid numbers (site width, track pitch, rail width) are read from
+template/thr_template.tcl with tclsh for our cells, and from the kit's LEF for the kit's
+cells (kit_grid), never retyped here.
+
+Two blocks are built by the same scripts (flow/block/run.py, pnr.tcl, stream.py): thr_chain
+(make block; the module-level names below, CHAIN) and the TDC delay line thr_tdc_line (make
+tdc_line; LINE, built once from our cells and once from the kit's, flow/block/tdc_line.py).
+A block is a dict of its own: top, netlist, floorplan counts, tap master, planted fault."""
 import functools
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -34,7 +41,7 @@ CELL_SPICE = "build/{cell}/extract/{cell}.spice"
 CORE_SITES = 40          # core width in SITEs
 CORE_ROWS = 3            # rows of cells
 MARGIN_SITES = 5         # die edge to core, left and right, in SITEs
-MARGIN_TRACKS = 12        # die edge to core, bottom and top, in Metal1 tracks (one row: IFP snaps the core to whole rows)
+MARGIN_ROWS = 1          # die edge to core, bottom and top, in rows (IFP snaps the core to whole rows)
 
 # Power: Metal1 followpins at the template's rail width; Metal2 straps to the die edge,
 # which are the block's VDD/VSS pins.
@@ -47,7 +54,7 @@ STRAP_OFFSET_SITES = 4   # first strap from the core's left edge
 SIGNAL_LAYERS = "Metal2-Metal5"
 PIN_HOR = "Metal3"
 PIN_VER = "Metal4"
-TAP_MASTER = "thr_tap"   # tapcell master; taps at most the latch-up distance LU.b apart
+TAP_MASTER = "thr_tap"   # tapcell master; taps at most the latch-up distance LU.b apart ("": no taps)
 PLACE_DENSITY = 0.6      # global placement target density
 SEED = 42                # detailed route seed (-or_seed)
 THREADS = 2              # openroad threads (at most 3 cores for the whole run)
@@ -56,6 +63,48 @@ THREADS = 2              # openroad threads (at most 3 cores for the whole run)
 DRC_MP = 2
 FAULT_INSTANCE = "u3"    # the planted LVS fault: this instance's A and Y nets swapped in the CDL
 CORNER = "mos_tt"
+
+# thr_chain as a block dict (what pnr.tcl and the sign-off steps of run.py take).
+CHAIN = {"top": TOP, "netlist": NETLIST, "core_sites": CORE_SITES, "core_rows": CORE_ROWS,
+         "margin_sites": MARGIN_SITES, "margin_rows": MARGIN_ROWS, "tap_master": TAP_MASTER,
+         "strap_pitch_sites": STRAP_PITCH_SITES, "strap_offset_sites": STRAP_OFFSET_SITES,
+         "fault_instance": FAULT_INSTANCE}
+
+# ---------------------------------------------------------------- the TDC delay line
+# thr_tdc_line: 8 stages in one row. Its bench conditions (stage cell, reference cell, tap
+# load, input edge, corners, targets) are in LINE_SPEC; here only how it is built.
+LINE_SPEC = "block/thr_tdc_line.spec.tcl"
+LINE = {"top": "thr_tdc_line", "netlist": ROOT / "block/thr_tdc_line.v",
+        # one row: 8 stages of 3-4 SITEs each (kit inv_1 3, thr_inv_x1 4) fill at most 67 %
+        # of 48 SITEs, 76 % of the 42 between the straps (at 40, detailed placement found no
+        # legal place)
+        "core_sites": 48, "core_rows": 1, "margin_sites": MARGIN_SITES, "margin_rows": MARGIN_ROWS,
+        # No taps: every stage carries its own ties (each cell is DRC clean alone, LU.*
+        # included); tapcell put its one tap of this row in the line's way (first run: stage
+        # 8 was pushed between stages 3 and 4).
+        "tap_master": "", "fault_instance": "s4",
+        # Metal2 straps at the two ends of the row only: VDD one SITE in from the left, the
+        # other net half a pitch on, three SITEs in from the right (pdngen wants the offset
+        # plus half a pitch plus the strap width inside the core). Detailed placement keeps
+        # cells from under a strap, so straps inside the row would split the line into
+        # groups with longer wires between them, an uneven tap load.
+        "strap_offset_sites": 1, "strap_pitch_sites": 2 * (48 - 4),
+        # in on the left edge, out on the right: the placer then orders the stages along the
+        # row (with out free, it put stage 8 between stages 3 and 4, first run)
+        "pin_sides": {"in": "left", "out": "right"}}
+# The kit line: the kit's views (paths under the kit). The kit's cells carry their own
+# substrate and well ties too (a lone sg13g2_inv_1 passes LU.a/LU.b). The gaps get the
+# kit's filler cells (those of the ORFS platform's FILL_CELLS without the decaps, which
+# would add devices): its cells' NWell reaches past their edges, and a two-site gap left
+# NW.b violated (first run). Our cells' NWell edges are the template's (a gap is DRC clean).
+KIT_VIEWS = {
+    "tech_lef": "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
+    "lef": "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+    "cdl": "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl",
+    "gds": "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds",
+}
+KIT_LINE = {**LINE, "fillers": ["sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_fill_4",
+                                                   "sg13g2_fill_8"]}
 
 
 def template() -> dict:
@@ -89,29 +138,64 @@ def bench() -> dict:
     return {"slew_ps": float(s["input"]["transition_ps"]), "load_ff": float(s["output"]["load_ff"])}
 
 
-def floorplan(t: dict) -> dict:
+def kit_grid(tech_lef: Path, cell_lef: Path, cell: str) -> dict:
+    """The grid of the kit's cells, as template() gives ours: SITE (name, width, height) of
+    cell in the kit's cell LEF, Metal1 (horizontal) and Metal2 (vertical) pitch and offset
+    from the tech LEF, and the rail width: the height of the cell's VDD rectangle on
+    Metal1 that spans the cell's width (its abutment rail)."""
+    tech, lef = Path(tech_lef).read_text(), Path(cell_lef).read_text()
+
+    def layer(name):
+        m = re.search(rf"^LAYER {name}\b(.*?)^END {name}\b", tech, re.M | re.S)
+        if not m:
+            raise SystemExit(f"settings: {tech_lef}: no LAYER {name}")
+        pitch, offset = re.search(r"PITCH\s+([\d.]+)", m.group(1)), re.search(r"OFFSET\s+([\d.]+)", m.group(1))
+        return float(pitch.group(1)), float(offset.group(1)) if offset else 0.0
+
+    macro = re.search(rf"^MACRO {re.escape(cell)}$(.*?)^END {re.escape(cell)}$", lef, re.M | re.S)
+    if not macro:
+        raise SystemExit(f"settings: {cell_lef}: no MACRO {cell}")
+    site = re.search(r"^\s*SITE (\S+) ;", macro.group(1), re.M).group(1)
+    sw, sh = map(float, re.search(rf"^SITE\s+{site}\b.*?SIZE\s+([\d.]+) BY ([\d.]+)", lef, re.M | re.S).groups())
+    width = float(re.search(r"SIZE ([\d.]+) BY", macro.group(1)).group(1))
+    vdd = re.search(r"PIN VDD\b(.*?)END VDD", macro.group(1), re.S).group(1)
+    rails = [float(y1) - float(y0) for x0, y0, x1, y1 in
+             re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", vdd)
+             if float(x0) <= 0 and float(x1) >= width]
+    if len(rails) != 1:
+        raise SystemExit(f"settings: {cell_lef}: MACRO {cell} has {len(rails)} VDD rails across the cell, not 1")
+    m1_pitch, m1_off = layer("Metal1")
+    m2_pitch, m2_off = layer("Metal2")
+    if abs(m2_pitch - sw) > 1e-9:
+        raise SystemExit(f"settings: Metal2 pitch {m2_pitch} is not the SITE width {sw}: tracks would leave the grid")
+    return {"site_w": sw, "track_pitch": m1_pitch, "rail_w": round(rails[0], 4), "row_h": sh, "site": site,
+            "m1_track_y0": m1_off, "m2_track_x0": m2_off}
+
+
+def floorplan(t: dict, block: dict = CHAIN) -> dict:
     """Die and core boxes (um) from the grid counts."""
-    sx, ty = t["site_w"], t["track_pitch"]
-    cx0, cy0 = MARGIN_SITES * sx, MARGIN_TRACKS * ty
-    cx1, cy1 = cx0 + CORE_SITES * sx, cy0 + CORE_ROWS * t["row_h"]
+    sx = t["site_w"]
+    cx0, cy0 = block["margin_sites"] * sx, block["margin_rows"] * t["row_h"]
+    cx1, cy1 = cx0 + block["core_sites"] * sx, cy0 + block["core_rows"] * t["row_h"]
     die = (0.0, 0.0, round(cx1 + cx0, 3), round(cy1 + cy0, 3))
     core = (round(cx0, 3), round(cy0, 3), round(cx1, 3), round(cy1, 3))
     return {"die": die, "core": core}
 
 
-def tcl_settings(t: dict, views: dict, netlist: Path, out: Path) -> str:
+def tcl_settings(t: dict, views: dict, netlist: Path, out: Path, block: dict = CHAIN) -> str:
     """The settings as Tcl variables for the OpenROAD scripts (written beside the run)."""
-    fp = floorplan(t)
+    fp = floorplan(t, block)
     v = {
-        "top": TOP, "netlist": str(netlist), "tech_lef": str(views["tech_lef"]), "lef": str(views["lef"]),
+        "top": block["top"], "netlist": str(netlist), "tech_lef": str(views["tech_lef"]), "lef": str(views["lef"]),
         "cdl": str(views["cdl"]), "out": str(out),
         "site": t["site"], "site_w": t["site_w"], "track_pitch": t["track_pitch"], "rail_w": t["rail_w"],
         "m1_track_y0": t["m1_track_y0"], "m2_track_x0": t["m2_track_x0"],
         "die": " ".join(map(str, fp["die"])), "core": " ".join(map(str, fp["core"])),
         "strap_layer": STRAP_LAYER, "strap_w": STRAP_W,
-        "strap_pitch": round(STRAP_PITCH_SITES * t["site_w"], 3),
-        "strap_offset": round(STRAP_OFFSET_SITES * t["site_w"], 3),
+        "strap_pitch": round(block["strap_pitch_sites"] * t["site_w"], 3),
+        "strap_offset": round(block["strap_offset_sites"] * t["site_w"], 3),
         "signal_layers": SIGNAL_LAYERS, "pin_hor": PIN_HOR, "pin_ver": PIN_VER,
-        "tap_master": TAP_MASTER, "tap_distance": rules.um("LU.b"), "place_density": PLACE_DENSITY, "seed": SEED, "threads": THREADS,
+        "tap_master": block["tap_master"], "fillers": " ".join(block.get("fillers", [])),
+        "pin_sides": " ".join(f"{pin} {side}" for pin, side in block.get("pin_sides", {}).items()), "tap_distance": rules.um("LU.b"), "place_density": PLACE_DENSITY, "seed": SEED, "threads": THREADS,
     }
     return "".join(f"set cfg({k}) {{{val}}}\n" for k, val in v.items())

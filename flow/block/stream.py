@@ -1,4 +1,5 @@
-"""Stream the routed DEF out to GDS with KLayout, our cells' GDS merged in.
+"""Stream the routed DEF out to GDS with KLayout, the cells' GDS merged in (ours, or the
+kit's for the kit-cell TDC line).
 Runs under $PYTHON_EXE (the klayout module):
 
     stream.py --lyt T.lyt --def B.def --lef tech.lef --lef lib.lef --gds cells.gds --top TOP --out B.gds

@@ -1,0 +1,65 @@
+# TDC delay line: thr_tdc_line
+
+`in` -> 8 x thr_inv_x1 (stand-in for thr_tdc_dly until it is in the library) -> `out` (block/thr_tdc_line.v), beside the same netlist of 8 x sg13g2_inv_1. Conditions and targets: block/thr_tdc_line.spec.tcl. Written by flow/block/tdc_line.py; figures in build/tdc_line/tdc_line.json.
+
+Both lines are placed and routed by the same OpenROAD script (flow/block/pnr.tcl), ours from lib/thrumline.lef, the kit's from its own LEF (libs.ref/sg13g2_stdcell/lef); their GDS merged from build/lib/thrumline.gds and from the kit's GDS; both extracted by the same Magic recipe (flow/extract.py, C only) and run through the same deck (flow/block/tdc_line_tran.sp).
+
+Placement: one row, `in` held to the die's left edge and `out` to its right so that the stages are placed in their order, Metal2 power straps at the two ends of the row only (placement keeps cells from under a strap: a strap inside the row would split the line). No tap cells: every stage carries its own ties. The kit line's gaps hold the kit's filler cells (sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8): the kit cells' NWell reaches past their edges, and a two-site gap violates NW.b. Our cells' gaps need none.
+
+Tap load: the taps t1..t7 are internal nets of the block and tap 8 is `out`. They are not block ports: a port would run a wire from every tap to the die edge, a load that no capture flop beside the line puts on it, and unequal from tap to tap. In the ngspice deck of the extracted routed block, each tap net (found by following the line from `in`, stage by stage) is brought out and carries a 2 fF capacitor to ground: the capture-flop input, 2 fF until the capture flop exists. The next stage's input is on it besides, in the extracted netlist.
+
+Edges: one rising and, 1000 ps later, one falling edge on `in`, 20-80 % 84 ps; 27 C, VDD 1.2 V. Stage k's delay = t50(tap k) - t50(tap k-1) (tap 0 is `in`). The figures are taken over the middle six stages (2..7; stage 1 is driven by the ideal ramp, stage 8 drives `out`'s wire to the die edge) and both edges: tpLH = the stage delays whose output rises, tpHL = those whose output falls (six of each), LSB = the mean of all twelve, rise/fall mismatch = |mean tpLH - mean tpHL| / LSB.
+
+## Sign-off (the kit's KLayout decks)
+
+| check | ours (thr_inv_x1) | kit (sg13g2_inv_1) |
+|---|---|---|
+| DRC, full deck with extra rules, density off, routed GDS | clean | clean |
+| LVS (deep, top ports checked) against the block CDL | match | match |
+| LVS of the planted fault (s4: nets on A and Y swapped) | mismatch (caught) | mismatch (caught) |
+
+## Placement and routing
+
+| figure | ours (thr_inv_x1) | kit (sg13g2_inv_1) |
+|---|---|---|
+| cells | thr_inv_x1 8 | sg13g2_fill_1 8, sg13g2_fill_2 4, sg13g2_fill_4 2, sg13g2_inv_1 8 |
+| die | 27.84 x 15.12 um | 27.84 x 11.34 um |
+| rows | 1 on SITE ThrumSite | 1 on SITE CoreSite |
+| detailed-route violations | 0 | 0 |
+| tap nets | thr_inv_x1_1/A, thr_inv_x1_2/A, thr_inv_x1_3/A, thr_inv_x1_4/A, thr_inv_x1_5/A, thr_inv_x1_6/A, thr_inv_x1_7/A, out | sg13g2_inv_1_4/Y, sg13g2_inv_1_3/Y, sg13g2_inv_1_2/Y, sg13g2_inv_1_1/Y, sg13g2_inv_1_6/A, sg13g2_inv_1_7/A, sg13g2_inv_1_7/Y, out |
+| capacitance the routing adds per tap, t1..t8 (top-level C of the extracted block, fF) | 0.024, 0.010, 0.034, -0.046, 0.013, 0.011, 0.048, 0.577 | 0.071, 0.074, 0.067, 0.065, 0.144, 0.067, 0.077, 0.482 |
+
+## Figures
+
+Target: LSB <= 1.05 x the kit line's, rise/fall mismatch <= 2 %, at every corner.
+
+| corner | line | mean tpLH | mean tpHL | LSB | LSB / kit line's | mismatch | LSB / floor | met |
+|---|---|---|---|---|---|---|---|---|
+| mos_tt | ours (thr_inv_x1) | 42.76 ps | 43.21 ps | 42.99 ps | 1.063 | 1.05 % | 1.396 | no (LSB) |
+| mos_tt | kit (sg13g2_inv_1) | 40.25 ps | 40.65 ps | 40.45 ps | 1 | 1.00 % | 1.314 | - |
+| mos_ss | ours (thr_inv_x1) | 52.57 ps | 53.75 ps | 53.16 ps | 1.066 | 2.21 % | 1.414 | no (LSB, mismatch) |
+| mos_ss | kit (sg13g2_inv_1) | 49.38 ps | 50.40 ps | 49.89 ps | 1 | 2.05 % | 1.327 | - |
+
+## Stage delays (ps)
+
+Stage k, output edge: after the rising input edge even stages' outputs rise; after the falling edge odd stages' outputs rise.
+
+| corner | line | edge | stage 2 | stage 3 | stage 4 | stage 5 | stage 6 | stage 7 |
+|---|---|---|---|---|---|---|---|---|
+| mos_tt | ours (thr_inv_x1) | tpLH | 41.86 | 42.97 | 42.84 | 42.93 | 42.95 | 43.00 |
+| mos_tt | ours (thr_inv_x1) | tpHL | 42.84 | 43.29 | 43.21 | 43.24 | 43.31 | 43.37 |
+| mos_tt | kit (sg13g2_inv_1) | tpLH | 39.69 | 40.27 | 40.33 | 40.54 | 40.39 | 40.25 |
+| mos_tt | kit (sg13g2_inv_1) | tpHL | 40.54 | 40.56 | 40.63 | 40.83 | 40.74 | 40.60 |
+| mos_ss | ours (thr_inv_x1) | tpLH | 50.22 | 53.09 | 52.93 | 53.03 | 53.07 | 53.10 |
+| mos_ss | ours (thr_inv_x1) | tpHL | 52.56 | 54.02 | 53.90 | 53.92 | 54.01 | 54.07 |
+| mos_ss | kit (sg13g2_inv_1) | tpLH | 47.28 | 49.70 | 49.76 | 50.02 | 49.85 | 49.65 |
+| mos_ss | kit (sg13g2_inv_1) | tpHL | 49.20 | 50.53 | 50.59 | 50.82 | 50.73 | 50.52 |
+
+## The floor
+
+The physical floor of a single-line TDC's LSB: the FO1 stage delay of sg13g2_inv_1 post-layout (its GDS in the kit extracted with the same Magic recipe), in the same deck: 8 stages, each driving the next one alone (no routing, no tap load), the mean over stages 2..7 and both edges.
+
+| corner | mean tpLH | mean tpHL | FO1 stage delay (floor) |
+|---|---|---|---|
+| mos_tt | 30.55 ps | 31.02 ps | 30.78 ps |
+| mos_ss | 37.17 ps | 38.03 ps | 37.60 ps |
