@@ -32,7 +32,7 @@ into `build/venv`; `.ci/run` reaches Debian's archive only when a package above 
 missing. Nothing else is fetched.
 
     make          # main job: kit check, every cell through sign-off, views, Liberty, datasheets, reports
-    make test     # the tests (runs `make` and `make block` first)
+    make test     # the tests (runs `make`, `make block`, `make block_timing` and `make tdc_line` first)
 
 `.ci/run` (what CI runs) installs the missing Debian packages, then `make -j$(nproc) test`,
 and prints `OPEN_FIGURES.md`. It passes with an empty `HOME`. `make test` from a fresh clone
@@ -44,7 +44,7 @@ sign-off, Liberty of thr_inv_x4, then the Liberty check) sets the pace.
 
 Other targets: `make kitcheck`, `make cell CELL=thr_inv_x1` (one cell into
 `build/thr_inv_x1/`, layout in `build/thr_inv_x1/thr_inv_x1.gds`), `make liberty`,
-`make block`, `make block_timing`, `make clean`. Tools are called through one variable each (`PY`,
+`make block`, `make block_timing`, `make tdc_line`, `make clean`. Tools are called through one variable each (`PY`,
 `TCLSH`, `MAGIC`, `NGSPICE`, `OPENROAD`, `STA`, `KLAYOUT`, `IVERILOG`, `VVP`, `YOSYS`),
 exported to every Python and Tcl step.
 
@@ -162,6 +162,18 @@ SDF drives an iverilog simulation (`-gspecify -ginterconnect`) of the block netl
 Verilog views, whose output edge must land within 1 ps of STA's arrival (and without the SDF
 shows the zero placeholders). `reports/block_timing.md` has the figures.
 
+`make tdc_line` builds the TDC delay line `block/thr_tdc_line.v` (8 inverting stages in one
+row; the stage is `` `TDC_STAGE ``, defined by the flow) twice with the same steps as the
+block (flow/block/run.py's place-and-route and sign-off, flow/extract.py): once of the
+stage cell of `block/thr_tdc_line.spec.tcl` from our views, once of its reference
+`sg13g2_inv_1` from the kit's LEF, GDS and CDL. Each tap (an internal net, traced along the
+line in the extracted netlist) carries the capture-flop load (2 fF) in the deck
+`flow/block/tdc_line_tran.sp`; one rising and one falling edge at mos_tt and mos_ss give the
+stage delays, the LSB (mean stage delay of the middle six stages, both edges) and the rise/fall
+mismatch (|mean tpLH - mean tpHL| / LSB), beside the kit line's and the FO1 floor of the kit
+inverter post-layout. `reports/tdc_line.md` has the figures; `tests/independent/figures/tdc_check.py`
+re-measures them.
+
 ## Adding a cell
 
 1. `cells/NAME/NAME.spec.tcl`: copy a cell's spec of the same kind; set the pins (in
@@ -184,7 +196,7 @@ shows the zero placeholders). `reports/block_timing.md` has the figures.
 `reports/kitcheck.md` (kit check), `reports/NAME.md` (cells against the kit),
 `reports/loop/NAME.tsv` (loop runs), `reports/liberty_check.md` (Liberty against
 independent simulation), `reports/block.md` (the routed block), `reports/block_timing.md`
-(its STA, STA against ngspice, SDF). A target not
+(its STA, STA against ngspice, SDF), `reports/tdc_line.md` (the TDC delay line beside the kit's). A target not
 yet met is a row of `OPEN_FIGURES.md`, the one list of open figures; its test is a strict
 expected failure naming the row.
 
