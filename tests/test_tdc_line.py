@@ -48,7 +48,7 @@ def test_built_from_the_spec(line):
         masters = x["pnr"]["masters"]
         assert masters[x["stage"]] == SPEC["stages"]
         assert set(masters) - {x["stage"]} <= set(x["settings"]["fillers"])
-    assert ours["settings"]["core_sites"] == kit["settings"]["core_sites"]
+    assert ours["settings"]["core_rows"] == kit["settings"]["core_rows"] == 1
 
 
 def test_netlist_names_no_cell():
@@ -217,18 +217,19 @@ def test_spec_error_names_file_line_field(tmp_path, old, new, field):
 
 # ---------------------------------------------------------------- make
 def test_make_tdc_line_is_incremental():
-    """After make tdc_line nothing reruns; the line's spec reruns the lines, never the block."""
+    """After make tdc_line nothing reruns; the line's spec reruns both lines; the line's own
+    files are no prerequisite of the block."""
     def dry(*args):
         proc = subprocess.run(["make", "--no-print-directory", "-n", *args], cwd=ROOT, capture_output=True, text=True)
         assert proc.returncode == 0, proc.stderr
         return [ln for ln in proc.stdout.splitlines() if re.search(r"\bflow/\S+\.py\b", ln)]
     assert dry("tdc_line") == []
-    steps = dry("-W", "block/thr_tdc_line.spec.tcl", "tdc_line", "block")
+    steps = dry("-W", "block/thr_tdc_line.spec.tcl", "tdc_line")
     assert any("tdc_line.py line --which ours" in s for s in steps)
     assert any("tdc_line.py line --which kit" in s for s in steps)
-    assert not any("flow/block/run.py" in s for s in steps)
-    assert not any("flow/block/" in s for s in dry("-W", "block/thr_tdc_line.v", "-W", "flow/block/tdc_line.py",
-                                                   "block"))
+    own = ["block/thr_tdc_line.v", "block/thr_tdc_line.spec.tcl", "flow/block/tdc_line.py",
+           "flow/block/tdc_line_tran.sp", "flow/block/line_spec.tcl"]
+    assert dry(*[x for f in own for x in ("-W", f)], "block") == dry("block")
 
 
 # ---------------------------------------------------------------- independent re-measure

@@ -10,6 +10,7 @@ tdc_line; LINE, built once from our cells and once from the kit's, flow/block/td
 A block is a dict of its own: top, netlist, floorplan counts, tap master, planted fault."""
 import functools
 import json
+import math
 import re
 import subprocess
 import sys
@@ -75,23 +76,38 @@ CHAIN = {"top": TOP, "netlist": NETLIST, "core_sites": CORE_SITES, "core_rows": 
 # load, input edge, corners, targets) are in LINE_SPEC; here only how it is built.
 LINE_SPEC = "block/thr_tdc_line.spec.tcl"
 LINE = {"top": "thr_tdc_line", "netlist": ROOT / "block/thr_tdc_line.v",
-        # one row: 8 stages of 3-4 SITEs each (kit inv_1 3, thr_inv_x1 4) fill at most 67 %
-        # of 48 SITEs, 76 % of the 42 between the straps (at 40, detailed placement found no
-        # legal place)
-        "core_sites": 48, "core_rows": 1, "margin_sites": MARGIN_SITES, "margin_rows": MARGIN_ROWS,
+        # one row, its width from the stage cell's (line_block)
+        "core_rows": 1, "margin_sites": MARGIN_SITES, "margin_rows": MARGIN_ROWS,
         # No taps: every stage carries its own ties (each cell is DRC clean alone, LU.*
         # included); tapcell put its one tap of this row in the line's way (first run: stage
         # 8 was pushed between stages 3 and 4).
         "tap_master": "", "fault_instance": "s4",
-        # Metal2 straps at the two ends of the row only: VDD one SITE in from the left, the
-        # other net half a pitch on, three SITEs in from the right (pdngen wants the offset
-        # plus half a pitch plus the strap width inside the core). Detailed placement keeps
-        # cells from under a strap, so straps inside the row would split the line into
-        # groups with longer wires between them, an uneven tap load.
-        "strap_offset_sites": 1, "strap_pitch_sites": 2 * (48 - 4),
+        # Metal2 straps at the two ends of the row only (line_block). Detailed placement
+        # keeps cells from under a strap, so straps inside the row would split the line
+        # into groups with longer wires between them, an uneven tap load.
+        "strap_offset_sites": 1,
         # in on the left edge, out on the right: the placer then orders the stages along the
         # row (with out free, it put stage 8 between stages 3 and 4, first run)
         "pin_sides": {"in": "left", "out": "right"}}
+# The stages fill this much of the row between the straps. The placer keeps them in order
+# only with room to spare: 8 x thr_inv_x1 in 40 SITEs with straps inside found no legal
+# place; 8 x sg13g2_inv_1, 24 of 32 SITEs (75 %), put stage 8 between stages 5 and 6; 57 %
+# and 74 % kept the order (first runs).
+LINE_FILL = 0.6
+# SITEs of the row that the straps take or leave outside them: 2 left of the VDD strap's
+# far edge, 4 from the VSS strap's near edge to the row's end (pdngen wants the offset plus
+# half a pitch plus the strap width inside the core).
+LINE_STRAP_SITES = 6
+
+
+def line_block(line: dict, stage_sites: int, stages: int) -> dict:
+    """The line's block dict for a stage cell stage_sites wide: a row wide enough for the
+    stages at LINE_FILL between the straps; VDD strap one SITE in from the left, the other
+    net half a pitch on, three SITEs in from the right."""
+    core = math.ceil(stages * stage_sites / LINE_FILL) + LINE_STRAP_SITES
+    return {**line, "core_sites": core, "strap_pitch_sites": 2 * (core - 4)}
+
+
 # The kit line: the kit's views (paths under the kit). The kit's cells carry their own
 # substrate and well ties too (a lone sg13g2_inv_1 passes LU.a/LU.b). The gaps get the
 # kit's filler cells (those of the ORFS platform's FILL_CELLS without the decaps, which

@@ -171,11 +171,19 @@ def line_views(which: str, spec: dict):
     """Views, grid, stage cell and block settings, for our line or the kit's."""
     if which == "ours":
         views = {k: Path(f()).resolve() for k, f in S.VIEWS.items()}
-        return views, S.template(), spec["stage"], S.LINE
-    k = kit.kit_dir()
-    views = {name: k / p for name, p in S.KIT_VIEWS.items()}
-    cell = spec["reference"]["stage"]
-    return views, S.kit_grid(views["tech_lef"], views["lef"], cell), cell, S.KIT_LINE
+        cell, grid, line = spec["stage"], S.template(), S.LINE
+    else:
+        k = kit.kit_dir()
+        views = {name: k / p for name, p in S.KIT_VIEWS.items()}
+        cell = spec["reference"]["stage"]
+        grid, line = S.kit_grid(views["tech_lef"], views["lef"], cell), S.KIT_LINE
+    if not views["lef"].is_file():
+        fail(f"lef: {views['lef']} is missing (make builds the library views first)")
+    m = re.search(rf"^MACRO {re.escape(cell)}$.*?^\s*SIZE ([\d.]+) BY", views["lef"].read_text(), re.M | re.S)
+    if not m:
+        fail(f"{views['lef']}: no MACRO {cell} (is the stage cell in the library?)")
+    sites = round(float(m.group(1)) / grid["site_w"])
+    return views, grid, cell, S.line_block(line, sites, spec["stages"])
 
 
 def run_line(which: str, out: Path):
