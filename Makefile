@@ -44,12 +44,12 @@ VENV := build/venv
 RULES := flow/rules.tcl flow/rules.py flow/kit.py
 GEN := $(RULES) template/thr_template.tcl flow/gen/layout.tcl flow/magic/build.tcl flow/spec.tcl
 EXTRACT := flow/extract.py flow/magic/extract.tcl
-BENCH := flow/bench.py flow/bench/inv_tran.sp flow/spice.py
+BENCH := flow/bench.py flow/bench/arc_tran.sp flow/bench/tie_dc.sp flow/logic.py flow/spice.py
 CELLFLOW := flow/cellflow.py $(GEN) $(EXTRACT) $(BENCH)
 SIGNOFF := flow/signoff.py flow/abut.py
 VIEWS := flow/views.py template/thr_template.tcl
 DATASHEET := flow/datasheet.py flow/liberty_read.py flow/layout_svg.py flow/kit.py flow/spec.tcl flow/cellflow.py
-CHAR := flow/liberty/char.py flow/liberty/arc.sp flow/liberty/leak.sp flow/liberty/corners.tcl flow/spice.py \
+CHAR := flow/liberty/char.py flow/logic.py flow/liberty/arc.sp flow/liberty/leak.sp flow/liberty/corners.tcl flow/spice.py \
         flow/cellflow.py $(RULES)
 
 .PHONY: all kit kitcheck cell liberty block block_timing test clean $(CELLS:%=cell-%)
@@ -105,7 +105,7 @@ build/$(1)/ref/bench/mos_tt/bench.json: cells/$(1)/$(1).spec.tcl $(EXTRACT) $(BE
 build/$(1)/loop/loop.json: build/$(1)/ref/bench/mos_tt/bench.json cells/$(1)/$(1).tcl flow/loop.tcl $(CELLFLOW)
 	$(TCLSH) flow/loop.tcl $(1) reports/loop/$(1).tsv build/$(1)/loop build/$(1)/ref/bench/mos_tt/bench.json
 
-reports/$(1).md: build/$(1)/signoff.json build/$(1)/ref/bench/mos_tt/bench.json build/$(1)/loop/loop.json flow/report.py
+reports/$(1).md: build/$(1)/signoff.json build/$(1)/ref/bench/mos_tt/bench.json build/$(1)/loop/loop.json flow/report.py flow/gates.py
 	$(PY) flow/report.py --cell $(1) --build build/$(1) --out $$@
 endif
 endef

@@ -1,11 +1,14 @@
 """One cell from spec to signed-off, extracted, measured layout.
 
     python3 flow/cellflow.py candidate --cell C --sizes "MN0 0.74 MP0 1.12" --run-dir D
-        build + extract + bench at the spec's target load and FO4, typical corner; prints JSON
+        build + extract + bench at the spec's target load and FO4, typical corner; prints JSON:
+        {"width_um", "area_um2", tplh_ps, tphl_ps, energy_fj, ipeak_ua, fo4_tplh_ps, fo4_tphl_ps,
+         fo4_energy_fj (the worst arc: each figure the max over the arcs), "arcs": {"A->Y": {the
+         same figures of that arc}}}; a tie: {"width_um", "area_um2", v_out_v, r_out_kohm, leak_pw}
         (the sizing loop, flow/loop.tcl, calls this once per candidate)
     python3 flow/cellflow.py signoff --cell C --out build/C
         the spec's chosen sizes: DRC (alone, abutted), LVS against the committed CDL view,
-        planted-fault LVS, extraction, bench at every corner; writes build/C/C.gds and
+        planted-fault LVS, extraction, bench (flow/bench.py) at every corner; writes build/C/C.gds and
         build/C/signoff.json (a cell without devices: DRC, LVS and extraction only)
     python3 flow/cellflow.py reference --cell C --out build/C/ref
         the spec's kit reference cell through the same extraction and bench"""
@@ -94,28 +97,51 @@ def cdl_view(cell) -> Path:
     return src
 
 
+# The figures of one arc the loop weighs and targets, flat: at the target load by name, at
+# FO4 with the prefix fo4_.
+LOOP_FIGURES = ("tplh_ps", "tphl_ps", "energy_fj", "ipeak_ua")
+LOOP_FIGURES_FO4 = ("tplh_ps", "tphl_ps", "energy_fj")
+TIE_FIGURES = ("v_out_v", "r_out_kohm", "leak_pw")
+
+
+def flat(loads: dict) -> dict:
+    return {**{k: loads["target"][k] for k in LOOP_FIGURES}, **{f"fo4_{k}": loads["fo4"][k] for k in LOOP_FIGURES_FO4}}
+
+
+def bench_args(spec) -> dict:
+    """The bench's conditions from a spec; a function the bench cannot evaluate is a spec error."""
+    try:
+        return bench.bench_spec(spec)
+    except ValueError as e:
+        raise SystemExit(f"cellflow: {e}")
+
+
 def candidate(cell, sizes, run_dir) -> dict:
+    """Build, extract and bench one sizing at mos_tt. Returns the area and, for a cell with
+    arcs, the worst-arc figures flat (each the max over the arcs, at the target load and
+    with the prefix fo4_ at FO4) and the same per arc under "arcs"; for a tie, its DC figures."""
     spec = load_spec(cell)
     run_dir = Path(run_dir)
     gds = run_dir / f"{cell}.gds"
     width = build_layout(cell, sizes, gds)
     netlist = extract.extract(gds, cell, run_dir / "extract")
-    b = bench.bench(netlist, cell, "mos_tt", run_dir / "bench", spec["bench"]["slew_ps"], spec["bench"]["load_ff"])
-    r, fo4 = b["loads"]["target"], b["loads"]["fo4"]
-    return {"width_um": width, "area_um2": round(width * height(), 4),
-            "tplh_ps": r["tplh_ps"], "tphl_ps": r["tphl_ps"], "energy_fj": r["energy_fj"], "ipeak_ua": r["ipeak_ua"],
-            "fo4_tplh_ps": fo4["tplh_ps"], "fo4_tphl_ps": fo4["tphl_ps"], "fo4_energy_fj": fo4["energy_fj"]}
+    b = bench.bench(netlist, cell, "mos_tt", run_dir / "bench", **bench_args(spec))
+    res = {"width_um": width, "area_um2": round(width * height(), 4)}
+    if "tie" in b:
+        return {**res, **{k: b["tie"][k] for k in TIE_FIGURES}}
+    return {**res, **flat(b["worst"]), "arcs": {name: flat(a) for name, a in b["arcs"].items()}}
 
 
 def reference(cell, out) -> dict:
     """The spec's kit reference cell, extracted from the kit GDS by the same recipe and
-    run through the same bench at the same corners and slew."""
+    run through the same bench at the same corners and slew, its pins named through the
+    spec's reference pin_map (our pin -> the kit's)."""
     spec = load_spec(cell)
     ref = spec["reference"]["cell"]
     kit_gds = kit.kit_dir() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
     netlist = extract.extract(kit_gds, ref, Path(out) / "extract")
-    return bench.bench_cell(netlist, ref, spec["bench"]["corners"], Path(out) / "bench", spec["bench"]["slew_ps"],
-                            spec["bench"]["load_ff"])
+    return bench.bench_cell(netlist, ref, spec["bench"]["corners"], Path(out) / "bench",
+                            pin_map=spec["reference"].get("pin_map", {}), **bench_args(spec))
 
 
 def run_signoff(cell, out) -> dict:
@@ -142,8 +168,7 @@ def run_signoff(cell, out) -> dict:
     res["lvs"]["cdl"] = str(cdl.relative_to(ROOT))
     netlist = extract.extract(gds, cell, out / "extract")
     if sizes:
-        res["bench"] = bench.bench_cell(netlist, cell, spec["bench"]["corners"], out / "bench",
-                                        spec["bench"]["slew_ps"], spec["bench"]["load_ff"])
+        res["bench"] = bench.bench_cell(netlist, cell, spec["bench"]["corners"], out / "bench", **bench_args(spec))
     (out / "signoff.json").write_text(json.dumps(res, indent=1) + "\n")
     return res
 

@@ -21,6 +21,11 @@ def ratio_ok(ours: float, kit: float, max_ratio: float) -> bool:
     return ours / kit <= max_ratio
 
 
+def mismatch_ok(tplh: float, tphl: float, max_mismatch: float) -> bool:
+    """Rise against fall delay of one arc: |tplh - tphl| / their mean <= max_mismatch."""
+    return abs(tplh - tphl) / ((tplh + tphl) / 2) <= max_mismatch
+
+
 def never_worse(seed_cost: float, chosen_cost: float) -> bool:
     """The sizing loop's result against its seed: the chosen cost is not above the seed's."""
     return chosen_cost <= seed_cost

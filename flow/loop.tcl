@@ -4,6 +4,12 @@
 # candidates and writes the same table.
 #   tclsh flow/loop.tcl CELL TABLE.tsv RUN_DIR REFERENCE_BENCH.json
 # (the kit reference cell's bench at mos_tt, whose figures set the targets) and writes TABLE.tsv (every size tried) and RUN_DIR/loop.json (the chosen sizes).
+# Targets apply per arc: each arc's tplh, tphl and energy at the target load and FO4 against
+# max_ratio x the kit cell's same arc (and, with reference max_mismatch, each arc's rise/fall
+# mismatch at the target load). TABLE.tsv has one row per candidate: the worst arc's figures
+# (each the max over the arcs), the optional worst mismatch, each arc's miss (miss_A->Y),
+# target_miss, cost. A tie has no arcs: its row has area, leakage, output level and
+# resistance, and no targets.
 package require json
 if {![info exists ::env(PY)]} { set ::env(PY) python3 }
 
@@ -46,25 +52,58 @@ proc measure {cell sizes dir} {
     return [::json::json2dict [lindex [split [string trim $out] \n] end]]
 }
 
+# Weighted figures against the seed's: each weight of the spec over the figures this cell
+# has (a tie has no delay, energy or peak current; only a tie has leakage here).
 proc cost {m seed weights} {
     set c 0.0
-    foreach {k key} {delay delay energy energy_fj area area_um2 ipeak ipeak_ua} {
-        set c [expr {$c + [dict get $weights $k] * [dict get $m $key] / [dict get $seed $key]}]
+    foreach {k key} {delay delay energy energy_fj area area_um2 ipeak ipeak_ua leakage leak_pw} {
+        if {[dict exists $weights $k] && [dict exists $m $key]} {
+            set c [expr {$c + [dict get $weights $k] * [dict get $m $key] / [dict get $seed $key]}]
+        }
     }
     return $c
 }
 
-# How far the figures stand over their targets (max_ratio x the kit reference's), summed
-# over the target load and FO4.
-proc target_miss {m ref max_ratio} {
+# How far one arc's figures stand over their targets (max_ratio x the kit reference's same
+# arc), summed over the target load and FO4.
+proc arc_miss {a ref_arc max_ratio} {
     set miss 0.0
     foreach {load prefix} {target "" fo4 fo4_} {
         foreach {k key} {tplh tplh_ps tphl tphl_ps energy energy_fj} {
-            set limit [expr {[dict get $max_ratio $k] * [dict get $ref $load $key]}]
-            set miss [expr {$miss + max(0.0, [dict get $m $prefix$key] / $limit - 1.0)}]
+            set limit [expr {[dict get $max_ratio $k] * [dict get $ref_arc $load $key]}]
+            set miss [expr {$miss + max(0.0, [dict get $a $prefix$key] / $limit - 1.0)}]
         }
     }
     return $miss
+}
+
+# Rise/fall mismatch of one arc at the target load: |tplh - tphl| / their mean.
+proc mismatch {a} {
+    set lh [dict get $a tplh_ps]
+    set hl [dict get $a tphl_ps]
+    return [expr {abs($lh - $hl) / (($lh + $hl) / 2.0)}]
+}
+
+# The candidate's misses: per arc (arc_miss), the worst mismatch, and target_miss, the sum
+# of every arc's miss and, with a max_mismatch, of how far each arc's mismatch stands over it.
+proc target_miss {m ref max_ratio max_mismatch} {
+    set total 0.0
+    set per_arc {}
+    set worst_mm 0.0
+    dict for {name a} [dict get $m arcs] {
+        if {![dict exists $ref arcs $name]} {
+            error "loop: the kit reference has no arc $name (its arcs: [dict keys [dict get $ref arcs]]); check reference pin_map"
+        }
+        set miss [arc_miss $a [dict get $ref arcs $name] $max_ratio]
+        dict set per_arc $name $miss
+        set total [expr {$total + $miss}]
+        if {$max_mismatch ne ""} {
+            set mm [mismatch $a]
+            set worst_mm [expr {max($worst_mm, $mm)}]
+            set total [expr {$total + max(0.0, $mm / $max_mismatch - 1.0)}]
+        }
+    }
+    return [dict create total $total per_arc $per_arc mismatch $worst_mm]
 }
 
 proc main {cell table run_dir ref_json} {
@@ -72,9 +111,12 @@ proc main {cell table run_dir ref_json} {
     set spec [spec::load [file join $here .. cells $cell $cell.spec.tcl]]
     if {![file readable $ref_json]} { error "loop: reference bench $ref_json is missing (run the reference first)" }
     set fh [open $ref_json]
-    set ref [dict get [::json::json2dict [read $fh]] loads]
+    set ref [::json::json2dict [read $fh]]
     close $fh
-    set max_ratio [dict get $spec reference max_ratio]
+    # A tie (no inputs) has no arcs and so no targets.
+    set arcs [spec::has_inputs $spec]
+    set max_ratio [expr {$arcs ? [dict get $spec reference max_ratio] : {}}]
+    set max_mismatch [expr {[dict exists $spec reference max_mismatch] ? [dict get $spec reference max_mismatch] : ""}]
     set penalty [dict get $spec reference penalty]
     set devices [dict get $spec devices]
     set n [dict get $spec loop candidates]
@@ -95,17 +137,28 @@ proc main {cell table run_dir ref_json} {
     set rows {}
     set best -1
     set seed_m {}
+    set arc_names {}
     set i 0
     foreach sizes $tried {
         set m [measure $cell $sizes [file join $run_dir cand$i]]
-        if {[dict size $m]} {
+        if {[dict size $m] && $arcs} {
             dict set m delay [expr {([dict get $m tplh_ps] + [dict get $m tphl_ps]) / 2.0}]
+            if {![llength $arc_names]} { set arc_names [dict keys [dict get $m arcs]] }
+        }
+        if {[dict size $m]} {
             if {$i == 0} { set seed_m $m }
         } elseif {$i == 0} {
             error "loop: the seed sizing of $cell failed; nothing to compare against"
         }
         if {[dict size $m]} {
-            dict set m miss [target_miss $m $ref $max_ratio]
+            if {$arcs} {
+                set t [target_miss $m $ref $max_ratio $max_mismatch]
+                dict set m miss [dict get $t total]
+                dict set m per_arc [dict get $t per_arc]
+                dict set m mismatch [dict get $t mismatch]
+            } else {
+                dict set m miss 0.0
+            }
             set c [expr {[cost $m $seed_m $weights] + $penalty * [dict get $m miss]}]
             dict set m cost $c
             if {$best < 0 || $c < [dict get [lindex $rows $best] m cost] - 1e-12} { set best $i }
@@ -114,23 +167,42 @@ proc main {cell table run_dir ref_json} {
         incr i
     }
 
+    if {$arcs} {
+        set figures {tplh_ps tphl_ps energy_fj area_um2 ipeak_ua fo4_tplh_ps fo4_tphl_ps fo4_energy_fj}
+        set extra [concat [expr {$max_mismatch ne "" ? "mismatch" : ""}] [lmap a $arc_names {string cat miss_$a}]]
+    } else {
+        set figures {area_um2 leak_pw v_out_v r_out_kohm}
+        set extra {}
+    }
     set fh [open $table w]
-    puts $fh "# $cell sizing loop: seed [dict get $spec loop seed], $n candidates, typical corner (mos_tt), [dict get $spec bench load_ff] fF target load (and FO4), [dict get $spec bench slew_ps] ps input slew"
-    puts $fh "# cost = sum of weight x figure / seed's figure ($weights)"
-    puts $fh "#      + $penalty x target_miss; target_miss = sum, at the target load and FO4, of how far tplh, tphl, energy stand over max_ratio x [dict get $spec reference cell]'s ($max_ratio)"
+    if {$arcs} {
+        puts $fh "# $cell sizing loop: seed [dict get $spec loop seed], $n candidates, typical corner (mos_tt), [dict get $spec bench load_ff] fF target load[expr {[dict exists $spec bench load_cells] ? " + [dict get $spec bench load_cells] x $cell" : ""}] (and FO4), [dict get $spec bench slew_ps] ps input slew"
+        puts $fh "# figures: the worst arc's (each the max over the arcs [join $arc_names {, }]); miss_ARC: that arc's target miss"
+        puts $fh "# cost = sum of weight x figure / seed's figure ($weights)"
+        puts $fh "#      + $penalty x target_miss; target_miss = sum over the arcs, at the target load and FO4, of how far each arc's tplh, tphl, energy stand over max_ratio x [dict get $spec reference cell]'s same arc ($max_ratio)"
+        if {$max_mismatch ne ""} {
+            puts $fh "#      + how far each arc's rise/fall mismatch (|tplh - tphl| / their mean at the target load; column mismatch: the worst arc's) stands over max_mismatch $max_mismatch"
+        }
+    } else {
+        puts $fh "# $cell sizing loop: seed [dict get $spec loop seed], $n candidates, typical corner (mos_tt), tie bench (DC: output level, output resistance, leakage)"
+        puts $fh "# cost = sum of weight x figure / seed's figure ($weights), over the figures a tie has (area, leakage)"
+        puts $fh "#      no targets: a tie has no inputs and so no timing arcs (target_miss 0)"
+    }
     puts $fh [join [concat candidate [lmap dev [dict keys $devices] {string cat ${dev}_w_um}] \
-        {tplh_ps tphl_ps energy_fj area_um2 ipeak_ua fo4_tplh_ps fo4_tphl_ps fo4_energy_fj target_miss cost passed chosen}] \t]
+        $figures $extra {target_miss cost passed chosen}] \t]
     set i 0
     foreach r $rows {
         set m [dict get $r m]
         set line [list $i {*}[dict values [dict get $r sizes]]]
         if {[dict size $m]} {
-            foreach k {tplh_ps tphl_ps energy_fj area_um2 ipeak_ua fo4_tplh_ps fo4_tphl_ps fo4_energy_fj} {
-                lappend line [format %.3f [dict get $m $k]]
+            foreach k $figures {
+                lappend line [format [expr {$k eq "r_out_kohm" || $k eq "v_out_v" ? "%.4f" : "%.3f"}] [dict get $m $k]]
             }
+            if {$max_mismatch ne ""} { lappend line [format %.4f [dict get $m mismatch]] }
+            foreach a $arc_names { lappend line [format %.4f [dict get $m per_arc $a]] }
             lappend line [format %.4f [dict get $m miss]] [format %.4f [dict get $m cost]] yes
         } else {
-            lappend line - - - - - - - - - - no
+            lappend line {*}[lrepeat [expr {[llength $figures] + [llength $extra] + 2}] -] no
         }
         lappend line [expr {$i == $best ? "yes" : "no"}]
         puts $fh [join $line \t]
@@ -147,13 +219,16 @@ proc main {cell table run_dir ref_json} {
     puts "loop: $cell chose candidate $best ($chosen)"
 }
 
-if {[llength $argv] != 4} {
-    puts stderr "usage: tclsh flow/loop.tcl CELL TABLE.tsv RUN_DIR REFERENCE_BENCH.json"
-    exit 2
-}
-lassign $argv cell table run_dir ref_json
-file mkdir $run_dir [file dirname $table]
-if {[catch {main $cell $table $run_dir $ref_json} msg]} {
-    puts stderr $msg
-    exit 1
+# Run as a script; sourced (the tests), only the procs are defined.
+if {[info exists argv0] && [file tail $argv0] eq "loop.tcl"} {
+    if {[llength $argv] != 4} {
+        puts stderr "usage: tclsh flow/loop.tcl CELL TABLE.tsv RUN_DIR REFERENCE_BENCH.json"
+        exit 2
+    }
+    lassign $argv cell table run_dir ref_json
+    file mkdir $run_dir [file dirname $table]
+    if {[catch {main $cell $table $run_dir $ref_json} msg]} {
+        puts stderr $msg
+        exit 1
+    }
 }

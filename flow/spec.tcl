@@ -132,8 +132,18 @@ proc spec::load {file} {
     foreach dev [dict keys [dict get $spec chosen]] {
         if {![dict exists $spec devices $dev]} { error "[where chosen.$dev]: field chosen.$dev names no device" }
     }
-    need $spec bench.load_ff {[spec::isnum $v] && $v > 0} "must be a positive load in fF"
-    need $spec bench.slew_ps {[spec::isnum $v] && $v > 0} "must be a positive slew in ps"
+    # A tie (no input pins) has no timing arcs: its bench is DC, with no load or slew.
+    set arcs [has_inputs $spec]
+    foreach {k what} {load_ff "a positive load in fF" slew_ps "a positive slew in ps"} {
+        if {$arcs || [dict exists $spec bench $k]} {
+            need $spec bench.$k {[spec::isnum $v] && $v > 0} "must be $what"
+        }
+    }
+    if {[dict exists $spec bench load_cells]} {
+        need $spec bench.load_cells {[string is integer -strict $v] && $v >= 0} \
+            "must be a whole number >= 0 (copies of the cell added to the target load)"
+        if {!$arcs} { error "[where bench.load_cells]: field bench.load_cells: a cell without inputs has no load copies" }
+    }
     need $spec bench.corners "\[llength \$v\] > 0 && \[llength \[lmap c \$v {expr {\$c in {$corners} ? \[continue\] : \$c}}\]\] == 0" \
         "every corner must be one of: $corners"
     need $spec loop.candidates {[string is integer -strict $v] && $v >= 1} "must be a whole number >= 1"
@@ -141,15 +151,48 @@ proc spec::load {file} {
     foreach k {scale skew} {
         need $spec loop.$k {[spec::isnum $v] && $v >= 0 && $v < 1} "must be a fraction from 0 to below 1"
     }
-    foreach k {delay energy area ipeak} {
+    # Weights of the loop's cost: a tie has no delay or energy; leakage is optional.
+    foreach k [expr {$arcs ? {delay energy area ipeak} : {area}}] {
         need $spec loop.weights.$k {[spec::isnum $v] && $v >= 0} "must be a number >= 0"
     }
+    foreach k {delay energy ipeak leakage} {
+        if {[dict exists $spec loop weights $k]} {
+            need $spec loop.weights.$k {[spec::isnum $v] && $v >= 0} "must be a number >= 0"
+        }
+    }
     need $spec reference.cell {[string length $v] > 0} "must name the kit reference cell"
-    foreach k {tplh tphl energy} {
-        need $spec reference.max_ratio.$k {[spec::isnum $v] && $v > 0} "must be a positive ratio"
+    if {$arcs || [dict exists $spec reference max_ratio]} {
+        foreach k {tplh tphl energy} {
+            need $spec reference.max_ratio.$k {[spec::isnum $v] && $v > 0} "must be a positive ratio"
+        }
     }
     need $spec reference.penalty {[spec::isnum $v] && $v >= 0} "must be a number >= 0"
+    if {[dict exists $spec reference pin_map]} {
+        set pins [dict keys [dict get $spec pins]]
+        need $spec reference.pin_map {[llength $v] % 2 == 0} "must be pairs OUR_PIN KIT_PIN"
+        dict for {ours theirs} [dict get $spec reference pin_map] {
+            if {$ours ni $pins} {
+                error "[where reference.pin_map]: field reference.pin_map = '[dict get $spec reference pin_map]': $ours is not a pin of the cell ($pins)"
+            }
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $theirs]} {
+                error "[where reference.pin_map]: field reference.pin_map = '[dict get $spec reference pin_map]': '$theirs' is not a pin name"
+            }
+        }
+    }
+    if {[dict exists $spec reference max_mismatch]} {
+        need $spec reference.max_mismatch {[spec::isnum $v] && $v > 0 && $v < 1} \
+            "must be a fraction above 0 and below 1 (|tplh - tphl| / their mean at the target load)"
+        if {!$arcs} { error "[where reference.max_mismatch]: field reference.max_mismatch: a cell without inputs has no delays" }
+    }
     return $spec
+}
+
+# A cell with input signal pins has timing arcs; a tie (outputs only) has none.
+proc spec::has_inputs {spec} {
+    dict for {pin d} [dict get $spec pins] {
+        if {[lindex $d 0] eq "input" && [lindex $d 1] eq "signal"} { return 1 }
+    }
+    return 0
 }
 
 # JSON for the Python side. pins become an ordered list of {name, direction, use}.
@@ -169,15 +212,22 @@ proc spec::json {spec} {
         }]]
         lappend o chosen [json::write object {*}[dict get $spec chosen]]
         set b [dict get $spec bench]
-        lappend o bench [json::write object load_ff [dict get $b load_ff] slew_ps [dict get $b slew_ps] \
-            corners [json::write array {*}[lmap c [dict get $b corners] {$s $c}]]]
+        set bo {}
+        foreach k {load_ff slew_ps load_cells} { if {[dict exists $b $k]} { lappend bo $k [dict get $b $k] } }
+        lappend o bench [json::write object {*}$bo corners [json::write array {*}[lmap c [dict get $b corners] {$s $c}]]]
         set l [dict get $spec loop]
         lappend o loop [json::write object {*}[dict map {k v} $l {
             expr {$k eq "weights" ? [json::write object {*}$v] : $v}
         }]]
         set r [dict get $spec reference]
-        lappend o reference [json::write object cell [$s [dict get $r cell]] \
-            max_ratio [json::write object {*}[dict get $r max_ratio]] penalty [dict get $r penalty]]
+        set ro [list cell [$s [dict get $r cell]]]
+        if {[dict exists $r max_ratio]} { lappend ro max_ratio [json::write object {*}[dict get $r max_ratio]] }
+        lappend ro penalty [dict get $r penalty]
+        if {[dict exists $r pin_map]} {
+            lappend ro pin_map [json::write object {*}[dict map {k v} [dict get $r pin_map] {$s $v}]]
+        }
+        if {[dict exists $r max_mismatch]} { lappend ro max_mismatch [dict get $r max_mismatch] }
+        lappend o reference [json::write object {*}$ro]
     }
     return [json::write object {*}$o]
 }

@@ -31,7 +31,8 @@ def test_kit_check_tolerance(key, side):
 
 
 def ratio_targets():
-    return [pytest.param(c, k, v, id=f"{c}.{k}") for c in SIZED for k, v in spec(c)["reference"]["max_ratio"].items()]
+    return [pytest.param(c, k, v, id=f"{c}.{k}") for c in SIZED
+            for k, v in spec(c)["reference"].get("max_ratio", {}).items()]
 
 
 @pytest.mark.parametrize("cell,figure,max_ratio", ratio_targets())

@@ -21,9 +21,19 @@ def test_every_size_tried_is_listed(cell):
     rows = table(ROOT / "reports/loop" / f"{cell}.tsv")
     assert 1 <= len(rows) <= s["loop"]["candidates"]
     assert sum(r["chosen"] == "yes" for r in rows) == 1
+    # a tie has no arcs: area, leakage and its output instead of delays and energy
+    tie = "tplh_ps" not in rows[0]
+    figures = ("area_um2", "leak_pw", "v_out_v", "r_out_kohm") if tie else \
+        ("tplh_ps", "tphl_ps", "energy_fj", "area_um2", "ipeak_ua")
     for r in rows:
-        for k in ("tplh_ps", "tphl_ps", "energy_fj", "area_um2", "ipeak_ua", "cost", "passed"):
+        for k in (*figures, "target_miss", "cost", "passed"):
             assert r[k] not in ("", None), f"{cell} candidate {r['candidate']}: no {k}"
+        if not tie:
+            arcs = [k for k in r if k.startswith("miss_")]
+            assert arcs, f"{cell}: no per-arc miss column"
+            if r["passed"] == "yes":
+                # target_miss: every arc's miss (and the mismatch's, when the spec sets one)
+                assert float(r["target_miss"]) >= sum(float(r[k]) for k in arcs) - 1e-3
     seed = rows[0]
     for dev, d in s["devices"].items():
         assert float(seed[f"{dev}_w_um"]) == pytest.approx(d["w"]), "candidate 0 must be the seed sizing"

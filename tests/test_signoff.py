@@ -56,9 +56,15 @@ def test_extracted_netlist_simulates(so):
         return
     assert re.search(r"^C\S*\s", netlist, re.M), "no parasitic capacitance extracted"
     for corner in s["bench"]["corners"]:
-        for load, fig in r["bench"][corner]["loads"].items():
-            for key in ("tplh_ps", "tphl_ps", "energy_fj", "ipeak_ua", "cin_ff"):
-                assert fig[key] > 0, f"{cell} {corner} {load}: {key} = {fig[key]}"
+        b = r["bench"][corner]
+        if "tie" in b:
+            assert b["tie"]["r_out_kohm"] > 0 and b["tie"]["leak_pw"] > 0, f"{cell} {corner}: {b['tie']}"
+            continue
+        assert b["arcs"], f"{cell} {corner}: no arc benched"
+        for arc, a in b["arcs"].items():
+            for load in ("target", "fo4"):
+                for key in ("tplh_ps", "tphl_ps", "energy_fj", "ipeak_ua", "cin_ff"):
+                    assert a[load][key] > 0, f"{cell} {corner} {arc} {load}: {key} = {a[load][key]}"
 
 
 def test_every_cell_abuts_every_other():

@@ -30,6 +30,8 @@ ROOT = FLOW.parent
 sys.path.insert(0, str(FLOW))
 import gates  # noqa: E402
 import kit  # noqa: E402
+from logic import evaluate  # noqa: E402,F401
+from logic import cell_logic as logic_of  # noqa: E402
 import spice  # noqa: E402
 from cellflow import cell_dir, height, load_spec  # noqa: E402
 
@@ -157,64 +159,12 @@ def kit_attr(lib_text: str, attr: str, where: str) -> float:
 
 
 # ---------------------------------------------------------------- logic
-def evaluate(func: str, state: dict) -> int:
-    """The value of a spec function's right-hand side (! & ^ | over pins, 0, 1) in state."""
-    toks = re.findall(r"\w+|[!&|^()]", func)
-    pos = 0
-
-    def atom():
-        nonlocal pos
-        t = toks[pos]
-        pos += 1
-        if t == "!":
-            return 1 - atom()
-        if t == "(":
-            v = level(0)
-            pos += 1  # ")"
-            return v
-        return int(t) if t in ("0", "1") else state[t]
-
-    ops = [("|", lambda a, b: a | b), ("^", lambda a, b: a ^ b), ("&", lambda a, b: a & b)]
-
-    def level(i):
-        nonlocal pos
-        if i == len(ops):
-            return atom()
-        v = level(i + 1)
-        while pos < len(toks) and toks[pos] == ops[i][0]:
-            pos += 1
-            v = ops[i][1](v, level(i + 1))
-        return v
-
-    return level(0)
-
-
 def cell_logic(spec: dict) -> dict:
-    """Inputs, outputs, each output's function, and the timing arcs: for each input and
-    output, the first state of the other inputs that lets the input through, and the sense."""
-    sig = [p for p in spec["pins"] if p["use"] == "signal"]
-    ins = [p["name"] for p in sig if p["direction"] == "input"]
-    outs = [p["name"] for p in sig if p["direction"] == "output"]
-    funcs = {}
-    for part in filter(str.strip, spec["function"].split(";")):
-        o, rhs = (s.strip() for s in part.split("=", 1))
-        funcs[o] = rhs
-    arcs = []
-    for o in outs:
-        for i in ins:
-            others = [x for x in ins if x != i]
-            for bits in itertools.product((0, 1), repeat=len(others)):
-                side = dict(zip(others, bits))
-                try:
-                    lo, hi = evaluate(funcs[o], {**side, i: 0}), evaluate(funcs[o], {**side, i: 1})
-                except (KeyError, IndexError) as e:
-                    fail(f"cells/{spec['cell']}/{spec['cell']}.spec.tcl: field function = '{spec['function']}': "
-                         f"cannot evaluate {o} ({type(e).__name__} {e}: an unknown pin or a missing operand)")
-                if lo != hi:
-                    arcs.append({"input": i, "output": o, "side": side,
-                                 "sense": "positive_unate" if hi else "negative_unate"})
-                    break
-    return {"inputs": ins, "outputs": outs, "functions": funcs, "arcs": arcs}
+    """flow/logic.py's cell_logic; a function it cannot evaluate stops the characterizer."""
+    try:
+        return logic_of(spec)
+    except ValueError as e:
+        fail(str(e))
 
 
 # ---------------------------------------------------------------- decks

@@ -115,7 +115,8 @@ every figure of the cell and block reports the same way.
   tool variables. `flow/gates.py`: every pass/fail limit, shared by the checks and their
   past-the-limit tests.
 - `flow/gen/layout.tcl`: drawing procs, one thing each. `flow/magic/build.tcl`,
-  `flow/magic/extract.tcl`, `flow/bench/inv_tran.sp`, `flow/kitcheck/*.sp`.
+  `flow/magic/extract.tcl`, `flow/bench/arc_tran.sp` (one timing arc) and `flow/bench/tie_dc.sp`
+  (a tie's output), run by `flow/bench.py`; `flow/logic.py` (arcs from a spec's function), `flow/kitcheck/*.sp`.
 - `flow/loop.tcl`: the sizing loop; `flow/cellflow.py`: candidate, reference, sign-off and
   abutment steps; `flow/signoff.py`: the kit's DRC and LVS with their verdicts parsed;
   `flow/views.py`: LEF, Verilog and the merged library; `flow/block/`: the routed block.

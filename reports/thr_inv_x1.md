@@ -1,6 +1,8 @@
 # thr_inv_x1 beside sg13g2_inv_1
 
-Post-layout against post-layout: both cells extracted by the same Magic recipe (C parasitics, flow/magic/extract.tcl) and run through flow/bench/inv_tran.sp at 27 C, VDD 1.2 V, 84 ps input slew (20-80 %). Loads: 4 fF, and FO4 (four copies of the same cell). Energy per transition = VDD charge over one rise+fall cycle x VDD / 2. Cin by charge, Miller included.
+Post-layout against post-layout: both cells extracted by the same Magic recipe (C parasitics, flow/magic/extract.tcl) and run through flow/bench/arc_tran.sp at 27 C, VDD 1.2 V, 84 ps input slew (20-80 %). Loads: 4 fF, and FO4 (four copies of the same cell). Energy per transition = VDD charge over one rise+fall cycle x VDD / 2. Cin by charge, Miller included.
+
+Arcs (from the function `Y = !A`; other inputs held at the first state that lets the input through): A->Y (negative unate). Figures are named by the output edge (tpLH: the output rises); each arc is compared with the kit cell's same arc.
 
 Sizes (the spec's chosen, from the sizing loop, reports/loop/thr_inv_x1.tsv): MN0 W=0.70 um, MP0 W=1.06 um.
 
