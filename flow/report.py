@@ -66,7 +66,7 @@ def comparisons(cell, build: Path):
                 a, b = ours_b["tie"][key], kit_b["tie"][key]
                 rows.append({"id": f"{cell}.{corner}.tie.{key}", "corner": corner, "load": "tie", "arc": None,
                              "key": key, "figure": name, "unit": unit, "ours": a, "kit": b,
-                             "ratio": a / b if b else None, "target": None, "met": None})
+                             "ratio": a / b if abs(b) > 1e-3 else None, "target": None, "met": None})
             continue
         single = len(ours_b["arcs"]) == 1
         for load in ("target", "fo4"):

@@ -102,3 +102,67 @@ def test_failed_loop_keeps_the_table(tmp_path):
                            str(tmp_path / "no-reference.json")], cwd=ROOT, capture_output=True, text=True)
     assert proc.returncode != 0 and "no-reference.json" in proc.stderr
     assert table.read_text() == before
+
+
+# The optional fields of a spec for cells of several inputs, buffers and the TDC cell:
+# reference pin_map (our pin -> the kit cell's), reference max_mismatch, bench load_cells.
+@pytest.mark.parametrize("old,new,field", [
+    ("penalty 20.0}", "penalty 20.0 pin_map {Q X}}", "reference.pin_map"),
+    ("penalty 20.0}", "penalty 20.0 pin_map {Y}}", "reference.pin_map"),
+    ("penalty 20.0}", "penalty 20.0 pin_map {Y 9x}}", "reference.pin_map"),
+    ("penalty 20.0}", "penalty 20.0 max_mismatch 0}", "reference.max_mismatch"),
+    ("penalty 20.0}", "penalty 20.0 max_mismatch 1.5}", "reference.max_mismatch"),
+    ("penalty 20.0}", "penalty 20.0 max_mismatch two}", "reference.max_mismatch"),
+    ("slew_ps 84 corners", "slew_ps 84 load_cells -1 corners", "bench.load_cells"),
+    ("slew_ps 84 corners", "slew_ps 84 load_cells 1.5 corners", "bench.load_cells"),
+])
+def test_broken_optional_field_names_file_line_and_field(tmp_path, old, new, field):
+    path = broken_spec(tmp_path, "thr_inv_x1", old, new)
+    line = next(i for i, ln in enumerate(path.read_text().splitlines(), 1) if new in ln)
+    proc = subprocess.run(["tclsh", "flow/spec.tcl", str(path)], cwd=ROOT, capture_output=True, text=True)
+    assert proc.returncode != 0
+    assert f"{path}:{line}:" in proc.stderr and f"field {field}" in proc.stderr, proc.stderr
+
+
+def test_optional_fields_read():
+    import json
+    path = ROOT / "build/test_bad_input" / "thr_inv_x1.spec.tcl"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    src = (ROOT / "cells/thr_inv_x1/thr_inv_x1.spec.tcl").read_text()
+    path.write_text(src.replace("penalty 20.0}", "penalty 20.0 pin_map {Y X} max_mismatch 0.02}")
+                       .replace("slew_ps 84 corners", "slew_ps 84 load_cells 1 corners"))
+    s = json.loads(subprocess.run(["tclsh", "flow/spec.tcl", str(path)], cwd=ROOT, capture_output=True, text=True,
+                                  check=True).stdout)
+    assert s["reference"]["pin_map"] == {"Y": "X"} and s["reference"]["max_mismatch"] == 0.02
+    assert s["bench"]["load_cells"] == 1
+
+
+TIE_SPEC = """dict set spec cell      thr_tiex
+dict set spec function  "L_HI = 1"
+dict set spec pins      {L_HI {output signal} VDD {inout power} VSS {inout ground}}
+dict set spec devices   {MP0 {kind pmos l 0.13 nf 1 w 1.0 w_min 0.5 w_max 2.0 w_step 0.02}}
+dict set spec chosen    {MP0 1.0}
+dict set spec bench     {corners {mos_tt mos_ss}}
+dict set spec loop      {candidates 2 seed 1 scale 0.05 skew 0.03 weights {area 1.0 leakage 1.0}}
+dict set spec reference {cell sg13g2_tiehi penalty 0}
+"""
+
+
+@pytest.mark.parametrize("old,new,field", [
+    ("", "", None),
+    ("{corners {mos_tt mos_ss}}", "{load_cells 1 corners {mos_tt mos_ss}}", "bench.load_cells"),
+    ("penalty 0}", "penalty 0 max_mismatch 0.02}", "reference.max_mismatch"),
+    ("weights {area 1.0 leakage 1.0}", "weights {leakage 1.0}", "loop.weights.area"),
+    ("leakage 1.0}", "leakage -1}", "loop.weights.leakage"),
+])
+def test_tie_spec_has_no_arc_fields(tmp_path, old, new, field):
+    """A tie (no inputs): no load, slew or max_ratio needed; load copies and a mismatch limit
+    are refused (no arcs), naming the field."""
+    path = tmp_path / "thr_tiex.spec.tcl"
+    path.write_text(TIE_SPEC.replace(old, new) if old else TIE_SPEC)
+    proc = subprocess.run(["tclsh", "flow/spec.tcl", str(path)], cwd=ROOT, capture_output=True, text=True)
+    if field is None:
+        assert proc.returncode == 0, proc.stderr
+        return
+    line = next(i for i, ln in enumerate(path.read_text().splitlines(), 1) if new in ln)
+    assert proc.returncode != 0 and f"{path}:{line}:" in proc.stderr and f"field {field}" in proc.stderr, proc.stderr

@@ -41,6 +41,7 @@ CELL_REPORTS = {c: p.read_text() for c, p in F.cell_reports().items()}
 PARSED = {c: F.parse_cell_report(t) for c, t in CELL_REPORTS.items()}
 BLOCK_TEXT = (ROOT / "reports/block.md").read_text()
 LABEL = {k: lab for lab, k in F.FIGURE_KEYS.items()}
+TIE_LABEL = {k: lab for lab, k in F.TIE_KEYS.items()}
 KEYS = list(F.FIGURE_KEYS.values())
 
 
@@ -77,19 +78,41 @@ def test_printed_figures_agree(measured, report):
     assert not bad, "\n".join(bad)
 
 
+def target_load(rep) -> str:
+    return f"{rep['target_load_ff']:g} fF" + (f" + {rep['load_cells']} x cell" if rep["load_cells"] else "")
+
+
+def figure_base(cell, f) -> str:
+    if f["load"] == "tie":
+        return f"{cell}.{f['corner']}.tie.{f['key']}"
+    return f"{cell}.{f['corner']}.{f['load']}.{f['arc'] + '.' if f['arc'] else ''}{f['key']}"
+
+
 @pytest.mark.parametrize("cell", sorted(CELL_REPORTS))
 def test_every_cell_figure_is_compared(measured, cell):
-    """Every row of the figures table (every corner and load printed) has its ours, kit and
-    ratio compared, and the areas and sizes are compared."""
+    """Every row of the figures table (every corner, load and arc printed) has its ours, kit
+    and ratio compared (a tie's zero-volt level has no ratio), every arc of the spec is
+    printed, and the areas and sizes are compared."""
     ids = {c["id"] for c in F.compare_all(measured)}
     rep = PARSED[cell]
     assert {f["corner"] for f in rep["figures"]} <= set(CORNERS)
-    assert {f["load"] for f in rep["figures"]} == {f"{rep['target_load_ff']:g} fF", "FO4"}
+    if rep["kind"] == "tie":
+        assert {f["key"] for f in rep["figures"]} == set(F.TIE_KEYS.values())
+    else:
+        assert {f["load"] for f in rep["figures"]} == {target_load(rep), "FO4"}
+        arcs = [a["name"] for a in F.cell_arcs(cell)]
+        assert {f["arc"] for f in rep["figures"]} == (set(arcs) if rep["multi"] else {None}) and \
+            rep["multi"] == (len(arcs) > 1)
     for f in rep["figures"]:
-        base = f"{cell}.{f['corner']}.{f['load']}.{f['key']}"
-        assert {f"{base}.ours", f"{base}.kit", f"{base}.ratio"} <= ids, base
+        base = figure_base(cell, f)
+        assert {f"{base}.ours", f"{base}.kit"} <= ids, base
+        if f["ratio"] is not None:
+            assert f"{base}.ratio" in ids, base
         if f["target"] is not None:
             assert {f"{base}.target", f"{base}.met"} <= ids, base
+    for w in rep["worst"]:
+        base = f"{cell}.{w['corner']}.{w['load']}.worst.{w['key']}"
+        assert {f"{base}.ours", f"{base}.kit", f"{base}.ratio", f"{base}.ours.arc"} <= ids, base
     assert {f"{cell}.area.ours", f"{cell}.area.kit", f"{cell}.area.ratio"} <= ids
     assert {f"{cell}.size.{d}" for d in rep["sizes"]} <= ids and rep["sizes"]
 
@@ -141,58 +164,118 @@ def _like(old: str, value: float) -> str:
     return f"{value:.{len(old.split('.')[1]) if '.' in old else 0}f}"
 
 
-def plant_cell(text: str, corner: str, load: str, key: str, side: str, new) -> str:
-    """The cell report with one figure cell replaced; new: a function of the printed text."""
-    col = {"ours": 3, "kit": 4, "ratio": 5}[side]
+def plant_cell(text: str, corner: str, load: str, key: str, side: str, new, arc=None) -> str:
+    """The cell report with one figure cell replaced; new: a function of the printed text.
+    arc: the row of that arc (a report of several arcs); load "tie": a tie's row."""
+    if load == "tie":
+        lead, col = [corner, TIE_LABEL[key]], {"ours": 2, "kit": 3, "ratio": 4}[side]
+    else:
+        lead = [corner, load] + ([arc] if arc else []) + [LABEL[key]]
+        col = {"ours": 3, "kit": 4, "ratio": 5}[side] + (1 if arc else 0)
     out, hits = [], 0
     for ln in text.splitlines():
         cells = ln.strip().strip("|").split("|")
-        if ln.startswith("|") and len(cells) == 8 and [c.strip() for c in cells[:3]] == [corner, load, LABEL[key]]:
+        if ln.startswith("|") and len(cells) == {2: 5, 3: 8, 4: 9}[len(lead)] and \
+                [c.strip() for c in cells[:len(lead)]] == lead:
             cells[col] = f" {new(cells[col].strip())} "
             ln, hits = "|" + "|".join(cells) + "|", hits + 1
         out.append(ln)
-    assert hits == 1, (corner, load, key)
+    assert hits == 1, (corner, load, arc, key)
     return "\n".join(out) + "\n"
 
 
 def cell_cases(target_only=True, sides=("ours", "kit")):
+    """(cell, load, arc, side) of every arc report: arc None in a one-arc report (its rows
+    carry no arc), each arc's name in a report of several."""
     for cell, rep in PARSED.items():
-        for load in (f"{rep['target_load_ff']:g} fF", "FO4"):
+        if rep["kind"] == "tie":
+            continue
+        arcs = [a["name"] for a in F.cell_arcs(cell)] if rep["multi"] else [None]
+        for load in (target_load(rep), "FO4"):
             if target_only and load == "FO4":
                 continue
-            for side in sides:
-                yield cell, load, side
+            for arc in arcs:
+                for side in sides:
+                    yield cell, load, arc, side
+
+
+def case_id(cell, load, arc, key, side) -> str:
+    return f"{cell}.mos_tt.{load}.{arc + '.' if arc else ''}{key}.{side}"
+
+
+def measured_arc(measured, cell, load, arc, side) -> dict:
+    m = measured["cells"][cell]["mos_tt"][load][side]
+    return m[arc] if arc else next(iter(m.values()))
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5], ids=["x2", "x0.5"])
 @pytest.mark.parametrize("key", KEYS)
-@pytest.mark.parametrize("cell,load,side", list(cell_cases(sides=("ours", "kit", "ratio"))))
-def test_planted_scaled_figure_fails(measured, cell, load, side, key, factor):
-    text = plant_cell(CELL_REPORTS[cell], "mos_tt", load, key, side, lambda s: _like(s, float(s) * factor))
-    assert f"{cell}.mos_tt.{load}.{key}.{side}" in failing(measured, {cell: text})
+@pytest.mark.parametrize("cell,load,arc,side", list(cell_cases(sides=("ours", "kit", "ratio"))))
+def test_planted_scaled_figure_fails(measured, cell, load, arc, side, key, factor):
+    text = plant_cell(CELL_REPORTS[cell], "mos_tt", load, key, side, lambda s: _like(s, float(s) * factor), arc)
+    assert case_id(cell, load, arc, key, side) in failing(measured, {cell: text})
 
 
-@pytest.mark.parametrize("cell,load,side", list(cell_cases(target_only=False)))
-def test_planted_swapped_edges_fail(measured, cell, load, side):
-    """tpLH and tpHL swapped: both delays, and the sign of tpLH - tpHL, fail."""
-    rep = {(f["corner"], f["load"], f["key"]): f for f in PARSED[cell]["figures"]}
-    lh, hl = rep[("mos_tt", load, "tplh_ps")][side], rep[("mos_tt", load, "tphl_ps")][side]
-    text = plant_cell(CELL_REPORTS[cell], "mos_tt", load, "tplh_ps", side, lambda s: hl)
-    text = plant_cell(text, "mos_tt", load, "tphl_ps", side, lambda s: lh)
+@pytest.mark.parametrize("cell,load,arc,side", list(cell_cases(target_only=False)))
+def test_planted_swapped_edges_fail(measured, cell, load, arc, side):
+    """tpLH and tpHL swapped: the sign of tpLH - tpHL fails, and both delays fail where the
+    two edges stand further apart than twice the delay tolerance (a buffer's edges may sit
+    within 1 % of each other: there the sign is what tells them apart)."""
+    rep = {(f["corner"], f["load"], f["arc"], f["key"]): f for f in PARSED[cell]["figures"]}
+    lh, hl = rep[("mos_tt", load, arc, "tplh_ps")][side], rep[("mos_tt", load, arc, "tphl_ps")][side]
+    text = plant_cell(CELL_REPORTS[cell], "mos_tt", load, "tplh_ps", side, lambda s: hl, arc)
+    text = plant_cell(text, "mos_tt", load, "tphl_ps", side, lambda s: lh, arc)
     bad = failing(measured, {cell: text})
-    assert {f"{cell}.mos_tt.{load}.tplh_ps.{side}", f"{cell}.mos_tt.{load}.tphl_ps.{side}",
-            f"{cell}.mos_tt.{load}.tplh-tphl.{side}"} <= set(bad)
+    want = {case_id(cell, load, arc, "tplh-tphl", side)}
+    if abs(float(lh) / float(hl) - 1) > 2 * F.TOL["delay"]:
+        want |= {case_id(cell, load, arc, "tplh_ps", side), case_id(cell, load, arc, "tphl_ps", side)}
+    assert want <= set(bad)
 
 
 @pytest.mark.parametrize("wrong", ["iabs_min_ua", "i_reverse_max_ua"],
                          ids=["min-of-abs", "largest-reverse-current"])
-@pytest.mark.parametrize("cell,load,side", list(cell_cases(target_only=False)))
-def test_planted_min_for_max_peak_fails(measured, cell, load, side, wrong):
+@pytest.mark.parametrize("cell,load,arc,side", list(cell_cases(target_only=False)))
+def test_planted_min_for_max_peak_fails(measured, cell, load, arc, side, wrong):
     """Peak I(VDD) replaced by the min of |I(VDD)| over the cycle (simulated in the deck), or by
     the other extreme of the signed current (the largest current back into the supply)."""
-    value = measured["cells"][cell]["mos_tt"][load][side][wrong]
-    text = plant_cell(CELL_REPORTS[cell], "mos_tt", load, "ipeak_ua", side, lambda s: _like(s, value))
-    assert f"{cell}.mos_tt.{load}.ipeak_ua.{side}" in failing(measured, {cell: text})
+    value = measured_arc(measured, cell, load, arc, side)[wrong]
+    text = plant_cell(CELL_REPORTS[cell], "mos_tt", load, "ipeak_ua", side, lambda s: _like(s, value), arc)
+    assert case_id(cell, load, arc, "ipeak_ua", side) in failing(measured, {cell: text})
+
+
+TIE_CASES = [(c, k, side) for c, rep in PARSED.items() if rep["kind"] == "tie" for k in F.TIE_KEYS.values()
+             for side in ("ours", "kit")
+             if not (k == "v_out_v" and rep["output"] == "L_LO")]  # 0 V scaled is 0 V
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5], ids=["x2", "x0.5"])
+@pytest.mark.parametrize("cell,key,side", TIE_CASES)
+def test_planted_tie_figure_fails(measured, cell, key, side, factor):
+    text = plant_cell(CELL_REPORTS[cell], "mos_tt", "tie", key, side, lambda s: _like(s, float(s) * factor))
+    assert f"{cell}.mos_tt.tie.{key}.{side}" in failing(measured, {cell: text})
+
+
+def arcs_apart(rep, load, key) -> bool:
+    """The printed arcs of this figure differ by more than twice its tolerance."""
+    v = [float(f["ours"]) for f in rep["figures"] if (f["corner"], f["load"], f["key"]) == ("mos_tt", load, key)]
+    return max(v) / min(v) - 1 > 2 * F.TOL[F.FIGURE_TOL[key]]
+
+
+# the worst rows whose arcs stand apart (where they do not, either arc is the max)
+WORST_CASES = [(c, w["load"], w["key"]) for c, rep in PARSED.items() for w in rep["worst"]
+               if w["corner"] == "mos_tt" and w["key"] in ("tplh_ps", "tphl_ps", "energy_fj")
+               and arcs_apart(rep, w["load"], w["key"])]
+
+
+@pytest.mark.parametrize("cell,load,key", WORST_CASES)
+def test_planted_min_arc_for_worst_fails(measured, cell, load, key):
+    """The worst-arc row given the smallest arc's figure (a min taken for the max) fails."""
+    m = measured["cells"][cell]["mos_tt"][load]["ours"]
+    lo = min(f[key] for f in m.values())
+    text, n = re.subn(rf"^(\| mos_tt \| {re.escape(load)} \| {re.escape(LABEL[key])} \| )([\d.]+)( \|)",
+                      lambda g: g.group(1) + f"{lo:.2f}" + g.group(3), CELL_REPORTS[cell], flags=re.M)
+    assert n == 1
+    assert f"{cell}.mos_tt.{load}.worst.{key}.ours" in failing(measured, {cell: text})
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5], ids=["x2", "x0.5"])

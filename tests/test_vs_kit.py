@@ -1,4 +1,6 @@
-"""Our cells against the kit's own cells, post-layout, same bench: each target a test.
+"""Our cells against the kit's own cells, post-layout, same bench: each target a test, per arc
+(ids CELL.CORNER.LOAD.FIGURE for a one-arc cell, CELL.CORNER.LOAD.ARC.FIGURE for several
+arcs, CELL.CORNER.target[.ARC].mismatch for a rise/fall mismatch limit; flow/report.py).
 A figure over its target fails unless OPEN_FIGURES.md lists it."""
 import sys
 
@@ -26,6 +28,9 @@ def test_figure_within_target_of_kit_cell(request, cell, row):
     if row is None:
         pytest.fail(f"build/{cell}/signoff.json is missing: run `make` first")
     mark_open(request, row["id"])
+    if row.get("kind") == "limit":  # a limit of its own (the rise/fall mismatch), not a ratio to the kit's
+        assert row["met"], f"{row['id']}: {row['measured']} (kit {100 * row['kit']:.2f} %), target <= {100 * row['target']:.2f} %"
+        return
     assert row["met"], (
         f"{row['id']}: {row['ours']:.3f} vs kit {row['kit']:.3f} {row['unit']} = {row['ratio']:.3f}x, "
         f"target <= {row['target']}x")
@@ -39,7 +44,7 @@ def test_open_figure_rows_name_real_figures():
     for p in cases():
         cell, row = p.values
         if row:
-            known[row["id"]] = f"{row['ratio']:.3f}x"
+            known[row["id"]] = row["measured"]
     import json
     kit = json.loads((ROOT / "flow/kitcheck/targets.json").read_text())
     kit_ids = {f"kitcheck.{k}" for k in kit}

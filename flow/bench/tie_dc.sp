@@ -16,6 +16,10 @@
 .lib cornerMOSlv.lib @CORNER@
 .include @NETLIST@
 
+* The output moves by tens of mV under the test current: the default reltol (1e-3 of
+* 1.2 V) would leave a mV of that unconverged.
+.option reltol=1e-7 vntol=1e-10 abstol=1e-16
+
 Vdd vdd 0 {vdd}
 Iload @IFROM@ @ITO@ DC 0
 

@@ -1,6 +1,7 @@
 """Independent re-measurement of every figure that reports/*.md prints, and the comparison
 of the printed figures with it. Shares no code with flow/: its own decks
-(inverter_cycle.sp, chain_edges.sp, kitcheck_vth.sp, rppd_r.sp beside this file), its own
+(arc_cycle.sp: one timing arc of a cell, its arcs derived here from the spec's function;
+tie_level.sp: a tie's output; chain_edges.sp, kitcheck_vth.sp, rppd_r.sp beside this file), its own
 ngspice runner, its own parsers of the committed reports, LEF, DEF, SPEF and SDF, its own
 OpenSTA, OpenRCX and iverilog scripts (sta_check.tcl, rcx_check.tcl, sdf_edge_tb.v).
 
@@ -41,7 +42,10 @@ MAX_NGSPICE = 2  # at most two ngspice processes at once
 #  - a ratio of two figures: the sum of the two figures' tolerances.
 #  - rppd (kit check): 0.1 %; the printed rounding is 1 Ohm of 9941 (0.005 %), and the kit's
 #    other resistor corners (res_bcs, res_wcs) are 10 % away.
-TOL = {"delay": 0.01, "chain": 0.004, "energy": 0.01, "cin": 0.01, "ipeak": 0.02, "rppd": 0.001}
+#  - rout, leak (a tie's output resistance and leakage, DC): 1 %; the printed rounding is
+#    0.0001 kOhm of >= 0.5 and 0.01 pW of >= 10; a DC point has no time step to differ by.
+TOL = {"delay": 0.01, "chain": 0.004, "energy": 0.01, "cin": 0.01, "ipeak": 0.02, "rppd": 0.001,
+       "rout": 0.01, "leak": 0.01}
 # Tolerances, absolute, |printed - measured| <= tol. Why each value:
 #  - vth_v (kit check, V): 0.2 mV; the printed rounding is 0.05 mV, this deck's finer sweep
 #    moves Vth by < 1 uV (V0 is stationary at the gm maximum); the nearest wrong figures
@@ -51,7 +55,13 @@ TOL = {"delay": 0.01, "chain": 0.004, "energy": 0.01, "cin": 0.01, "ipeak": 0.02
 #  - sdf_vs_sta_ps: 1 ps, the issue's limit for the SDF simulation against the STA arrival.
 # Figures that come from a tool run here the same way (OpenSTA, OpenRCX, iverilog, the
 # SPEF and Magic netlists) are compared with rounds_to: the printed digits, no more.
-TOL_ABS = {"vth_v": 0.0002, "spice_error": TOL["chain"], "sdf_vs_sta_ps": 1.0}
+#  - v_out_v (a tie's output level with no load, V): 1 mV; the printed rounding is 0.1 mV; a
+#    tie's output sits at its rail (a wrong level, the other rail, is 1.2 V away).
+#  - mismatch_pct (|tpLH - tpHL| / mean, in %-points): 0.3; both delays within 0.15 % of
+#    this deck's (the flow's 5 ps step), which moves the mismatch by at most 0.3 %-points; a
+#    swapped or doubled delay moves it by tens.
+TOL_ABS = {"vth_v": 0.0002, "spice_error": TOL["chain"], "sdf_vs_sta_ps": 1.0, "v_out_v": 0.001,
+           "mismatch_pct": 0.3}
 # The block timing report takes its STA figures from OpenSTA's text at 1 fs (6 digits in ns)
 # and subtracts them; this check reads the path's arrivals unrounded. So a printed STA
 # figure may sit up to 2 fs further from this run's value than its own rounding: two 1 fs
@@ -172,38 +182,115 @@ def _need(pattern: str, text: str, what: str, flags=0):
 
 FIGURE_KEYS = {"tpLH (ps)": "tplh_ps", "tpHL (ps)": "tphl_ps", "energy/transition (fJ)": "energy_fj",
                "peak I(VDD) (uA)": "ipeak_ua", "Cin (charge, Miller incl.) (fF)": "cin_ff"}
-FIGURE_TOL = {"tplh_ps": "delay", "tphl_ps": "delay", "energy_fj": "energy", "ipeak_ua": "ipeak", "cin_ff": "cin"}
+TIE_KEYS = {"output level, no load (V)": "v_out_v", "output resistance (kOhm)": "r_out_kohm",
+            "leakage (pW)": "leak_pw"}
+FIGURE_TOL = {"tplh_ps": "delay", "tphl_ps": "delay", "energy_fj": "energy", "ipeak_ua": "ipeak", "cin_ff": "cin",
+              "r_out_kohm": "rout", "leak_pw": "leak"}
 
 
 def parse_cell_report(text: str) -> dict:
-    """The conditions the report states and every figure it prints (as printed text)."""
+    """The conditions the report states and every figure it prints (as printed text). Three
+    forms: one arc (corner | load | figure ...), several arcs (corner | load | arc | figure ...,
+    then the worst arc of each figure), a tie (corner | figure | ours | kit | ratio)."""
     head = _need(r"^# (\S+) beside (\S+)$", text, "title", re.M)
     cell, kit_cell = head.group(1), head.group(2)
-    cond = _need(r"at (\d+) C, VDD ([\d.]+) V, ([\d.]+) ps input slew \(20-80 %\)\. Loads: ([\d.]+) fF, and FO4",
-                 text, "bench conditions")
-    defs = {"energy": "Energy per transition = VDD charge over one rise+fall cycle x VDD / 2.",
-            "cin": "Cin by charge, Miller included."}
-    for k, d in defs.items():
-        if d not in text:
-            raise ValueError(f"report of {cell}: the {k} definition changed (expected {d!r}); "
-                             "re-read it before comparing")
     sizes = {m[0]: m[1] for m in re.findall(r"(M[NP]\d+) W=([\d.]+) um", _need(r"^Sizes .*$", text, "sizes", re.M).group(0))}
     area_row = [r for r in _table_rows(text, f"| | {cell} | {kit_cell} | ratio |") if r[0] == "area (um2)"]
     if not area_row:
         raise ValueError(f"report of {cell}: no area row")
     a = area_row[0]
     ma, mk = re.fullmatch(r"([\d.]+) \(([\d.]+) x ([\d.]+)\)", a[1]), re.fullmatch(r"([\d.]+) \(([\d.]+) x ([\d.]+)\)", a[2])
+    rep = {"cell": cell, "kit_cell": kit_cell, "sizes": sizes, "area": {"ours": ma.groups(), "kit": mk.groups(),
+                                                                          "ratio": a[3]}, "worst": [], "mismatch": []}
+    tie = re.search(r"flow/bench/tie_dc\.sp at (\d+) C, VDD ([\d.]+) V\. .*?under a ([\d.]+) uA DC load current "
+                    r"\((drawn out of|pushed into) (\w+)\)", text)
+    if tie:
+        if "No delay or energy targets: a tie cell has no inputs, hence no timing arcs." not in text:
+            raise ValueError(f"report of {cell}: a tie report must say it has no targets")
+        figures = []
+        for r in _table_rows(text, f"| corner | figure | {cell} | {kit_cell} | ratio |"):
+            corner, fig, ours, kit_v, ratio = r
+            if fig not in TIE_KEYS:
+                raise ValueError(f"report of {cell}: unknown tie figure {fig!r}")
+            figures.append({"corner": corner, "load": "tie", "arc": None, "key": TIE_KEYS[fig], "ours": ours,
+                            "kit": kit_v, "ratio": None if ratio == "-" else ratio, "target": None, "met": None})
+        return {**rep, "kind": "tie", "temp_c": float(tie.group(1)), "vdd": float(tie.group(2)),
+                "itest_ua": float(tie.group(3)), "draws": tie.group(4) == "drawn out of", "output": tie.group(5),
+                "figures": figures}
+    cond = _need(r"at (\d+) C, VDD ([\d.]+) V, ([\d.]+) ps input slew \(20-80 %\)\. "
+                 r"Loads: ([\d.]+) fF(?: plus (\d+) x \S+ \(each its own supply\))?, and FO4",
+                 text, "bench conditions")
+    defs = {"energy": "Energy per transition = VDD charge over one rise+fall cycle x VDD / 2.",
+            "cin": "Cin by charge, Miller included.",
+            "edges": "Figures are named by the output edge (tpLH: the output rises)"}
+    for k, d in defs.items():
+        if d not in text:
+            raise ValueError(f"report of {cell}: the {k} definition changed (expected {d!r}); "
+                             "re-read it before comparing")
     figures = []
-    for r in _table_rows(text, f"| corner | load | figure | {cell} | {kit_cell} | ratio | target | met |"):
-        corner, load, fig, ours, kit_v, ratio, target, met = r
+    multi = f"| corner | load | arc | figure | {cell} | {kit_cell} | ratio | target | met |"
+    rows = _table_rows(text, multi) if multi in text else \
+        [r[:2] + [None] + r[2:] for r in _table_rows(text, f"| corner | load | figure | {cell} | {kit_cell} | ratio | target | met |")]
+    for r in rows:
+        corner, load, arc, fig, ours, kit_v, ratio, target, met = r
         if fig not in FIGURE_KEYS:
             raise ValueError(f"report of {cell}: unknown figure {fig!r}")
-        figures.append({"corner": corner, "load": load, "key": FIGURE_KEYS[fig], "ours": ours, "kit": kit_v,
-                        "ratio": ratio, "target": None if target == "-" else target.removeprefix("<= "),
+        figures.append({"corner": corner, "load": load, "arc": arc, "key": FIGURE_KEYS[fig], "ours": ours,
+                        "kit": kit_v, "ratio": ratio, "target": None if target == "-" else target.removeprefix("<= "),
                         "met": None if met == "-" else met})
-    return {"cell": cell, "kit_cell": kit_cell, "temp_c": float(cond.group(1)), "vdd": float(cond.group(2)),
-            "slew_ps": float(cond.group(3)), "target_load_ff": float(cond.group(4)), "sizes": sizes,
-            "area": {"ours": ma.groups(), "kit": mk.groups(), "ratio": a[3]}, "figures": figures}
+    worst_head = f"| corner | load | figure | {cell} | arc | {kit_cell} | arc | ratio |"
+    if worst_head in text:
+        for corner, load, fig, ours, arc, kit_v, kit_arc, ratio in _table_rows(text, worst_head):
+            rep["worst"].append({"corner": corner, "load": load, "key": FIGURE_KEYS[fig], "ours": ours, "arc": arc,
+                                 "kit": kit_v, "kit_arc": kit_arc, "ratio": ratio})
+    mm_head = f"| corner | arc | {cell} (%) | {kit_cell} (%) | target (%) | met |"
+    if mm_head in text:
+        for corner, arc, ours, kit_v, target, met in _table_rows(text, mm_head):
+            rep["mismatch"].append({"corner": corner, "arc": arc, "ours": ours, "kit": kit_v,
+                                    "target": target.removeprefix("<= "), "met": met})
+    return {**rep, "kind": "arcs", "multi": multi in text, "temp_c": float(cond.group(1)),
+            "vdd": float(cond.group(2)), "slew_ps": float(cond.group(3)), "target_load_ff": float(cond.group(4)),
+            "load_cells": int(cond.group(5) or 0), "figures": figures}
+
+
+# ---------------------------------------------------------------- a cell's logic, read here
+def spec_text(cell: str) -> str:
+    return (ROOT / "cells" / cell / f"{cell}.spec.tcl").read_text()
+
+
+def truth(rhs: str, state: dict) -> int:
+    """A spec function's value: ! & ^ | bind as Python's ~ & ^ | do (tightest first); bit 0."""
+    if not re.fullmatch(r"[\w\s!&|^()]+", rhs):
+        raise ValueError(f"function {rhs!r}: unknown operator")
+    return eval(rhs.replace("!", "~"), {"__builtins__": {}}, dict(state)) & 1  # noqa: S307 (own spec text)
+
+
+def cell_arcs(cell: str) -> list:
+    """The cell's arcs, derived here from its spec file: each input to the output, the other
+    inputs at the first state (0 before 1, pin order) that lets it through, and the sense."""
+    text = spec_text(cell)
+    rhs_all = _need(r'^dict set spec function\s+"([^"]*)"', text, f"{cell} function", re.M).group(1)
+    out, rhs = (x.strip() for x in rhs_all.split("=", 1))
+    pins = re.findall(r"(\w+) \{(input|output|inout) (signal|power|ground)\}",
+                      _need(r"^dict set spec pins\s+\{(.*)\}\s*$", text, f"{cell} pins", re.M).group(1))
+    ins = [p for p, d, u in pins if d == "input" and u == "signal"]
+    arcs = []
+    for i in ins:
+        others = [x for x in ins if x != i]
+        for n in range(2 ** len(others)):
+            side = {p: (n >> (len(others) - 1 - k)) & 1 for k, p in enumerate(others)}
+            lo, hi = truth(rhs, {**side, i: 0}), truth(rhs, {**side, i: 1})
+            if lo != hi:
+                arcs.append({"name": f"{i}->{out}", "input": i, "output": out, "side": side,
+                             "inverting": lo == 1})
+                break
+    return arcs
+
+
+def spec_pin_map(cell: str) -> dict:
+    m = re.search(r"^dict set spec reference \{.*?\bpin_map \{([^}]*)\}", spec_text(cell), re.M)
+    f = m.group(1).split() if m else []
+    return dict(zip(f[::2], f[1::2]))
 
 
 def parse_block_report(text: str) -> dict:
@@ -312,26 +399,51 @@ def top_level_caps(netlist: Path, top: str) -> dict:
 TSTEP_PS = 1.0  # 1 ps: delays within 0.05 %, peak current within 0.1 % of a 0.5 ps run
 
 
-def measure_inverter(netlist: Path, cell: str, corner: str, slew_ps: float, load: str, run_dir: Path) -> dict:
-    """One cell, one corner, one load ("4 fF" or "FO4"): every figure the cell report prints,
-    plus the min of |I(VDD)| and the largest reverse I(VDD) (for the planted cases)."""
-    dut = instance("Xdut", netlist, cell, {"A": "a", "Y": "y", "VDD": "vdd_dut", "VSS": "0"})
+def arc_pins(arc: dict, inp: str, out: str, vdd: str, pin_map: dict) -> dict:
+    conn = {arc["input"]: inp, arc["output"]: out, "VDD": vdd, "VSS": "0",
+            **{p: ("vside_hi" if b else "0") for p, b in arc["side"].items()}}
+    return {pin_map.get(p, p): n for p, n in conn.items()}
+
+
+def measure_arc(netlist: Path, cell: str, corner: str, slew_ps: float, load: str, arc: dict, pin_map: dict,
+                run_dir: Path) -> dict:
+    """One arc of a cell, one corner, one load ("4 fF", "2 fF + 1 x cell" or "FO4"): every
+    figure the cell report prints, plus the min of |I(VDD)| and the largest reverse I(VDD)
+    (for the planted cases). pin_map: the report's pin names -> the netlist's."""
+    dut = instance("Xdut", netlist, cell, arc_pins(arc, "a", "y", "vdd_dut", pin_map))
+    copies = lambda n: [instance(f"Xload_{i}", netlist, cell, arc_pins(arc, "y", f"y_load_{i}", "vdd_load", pin_map))  # noqa: E731
+                        for i in range(n)]
     if load == "FO4":
-        ld = "\n".join(instance(f"Xfo4_{i}", netlist, cell, {"A": "y", "Y": f"y_fo4_{i}", "VDD": "vdd_load",
-                                                               "VSS": "0"}) for i in range(4))
+        ld = "\n".join(copies(4))
     else:
-        load_ff = float(_need(r"^([\d.]+) fF$", load, "load").group(1))
-        ld = f"Cload y 0 {load_ff:g}f"
-    deck = Template((HERE / "inverter_cycle.sp").read_text()).substitute(
+        m = _need(r"^([\d.]+) fF(?: \+ (\d+) x cell)?$", load, "load")
+        ld = "\n".join([f"Cload y 0 {float(m.group(1)):g}f"] + copies(int(m.group(2) or 0)))
+    deck = Template((HERE / "arc_cycle.sp").read_text()).substitute(
         corner=corner, netlist=netlist.resolve(), slew_ps=f"{slew_ps:g}", dut=dut, load=ld,
         tstep_ps=f"{TSTEP_PS:g}", tstop_ps="2700")
     v = ngspice(deck, run_dir, "cycle")
-    return {"tplh_ps": (v["t_y_up"] - v["t_a_down"]) * 1e12, "tphl_ps": (v["t_y_down"] - v["t_a_up"]) * 1e12,
+    # the output edge each input edge causes: opposite for an inverting arc
+    after_up, after_down = ("t_y_down", "t_y_up") if arc["inverting"] else ("t_y_up", "t_y_down")
+    lh = v[after_down] - v["t_a_down"] if arc["inverting"] else v[after_up] - v["t_a_up"]
+    hl = v[after_up] - v["t_a_up"] if arc["inverting"] else v[after_down] - v["t_a_down"]
+    return {"tplh_ps": lh * 1e12, "tphl_ps": hl * 1e12,
             "energy_fj": v["q_vdd_cycle"] * VDD / 2 * 1e15,
             "ipeak_ua": max(v["isq_max"], 0.0) ** 0.5 * 1e3,
             "iabs_min_ua": max(v["isq_min"], 0.0) ** 0.5 * 1e3,
             "i_reverse_max_ua": max(-v["i_min"], 0.0) * 1e6,
             "cin_ff": (v["q_a_up"] - v["q_a_down"]) / (2 * VDD) * 1e15}
+
+
+def measure_tie(netlist: Path, cell: str, corner: str, output: str, draws: bool, itest_ua: float, pin_map: dict,
+                run_dir: Path) -> dict:
+    """A tie's output level, output resistance at the report's test current and leakage."""
+    conn = {pin_map.get(p, p): n for p, n in {output: "o", "VDD": "vdd_dut", "VSS": "0"}.items()}
+    deck = Template((HERE / "tie_level.sp").read_text()).substitute(
+        corner=corner, netlist=netlist.resolve(), dut=instance("Xdut", netlist, cell, conn),
+        isrc="o 0" if draws else "0 o", itest_ua=f"{itest_ua:g}", istep_ua=f"{itest_ua / 2:g}")
+    v = ngspice(deck, run_dir, "tie")
+    return {"v_out_v": v["v_unloaded"], "r_out_kohm": abs(v["v_unloaded"] - v["v_at_itest"]) / (itest_ua * 1e-6) / 1e3,
+            "leak_pw": v["i_vdd_unloaded"] * VDD * 1e12}
 
 
 def measure_chain(includes: list, chain: str, nodes: list, corner: str, slew_ps: float, load_ff: float,
@@ -914,6 +1026,48 @@ def block_timing_jobs(rep: dict, run_root: Path) -> dict:
     return jobs
 
 
+def cell_jobs(run_root: Path, corners) -> dict:
+    """The ngspice runs of every cell report: (cell, corner, load, side, arc) -> (function, args)."""
+    jobs = {}
+    for cell, path in cell_reports().items():
+        rep = parse_cell_report(path.read_text())
+        nets = {"ours": (ROOT / "build" / cell / "extract" / f"{cell}.spice", cell, {}),
+                "kit": (ROOT / "build" / cell / "ref/extract" / f"{rep['kit_cell']}.spice", rep["kit_cell"],
+                        spec_pin_map(cell))}
+        arcs = cell_arcs(cell) if rep["kind"] == "arcs" else [{"name": "tie"}]
+        for f in rep["figures"]:
+            if f["corner"] not in corners:
+                continue
+            for side, (nl, sub, pmap) in nets.items():
+                for arc in arcs:
+                    key = (cell, f["corner"], f["load"], side, arc["name"])
+                    if key in jobs:
+                        continue
+                    tag = re.sub(r"\W+", "", f["load"].replace(" ", "").replace("+", "p")).lower()
+                    rd = run_root / cell / f"{side}_{f['corner']}_{tag}_{arc['name'].replace('->', '_')}"
+                    if rep["kind"] == "tie":
+                        jobs[key] = (measure_tie, nl, sub, f["corner"], rep["output"], rep["draws"], rep["itest_ua"],
+                                     pmap, rd)
+                    else:
+                        jobs[key] = (measure_arc, nl, sub, f["corner"], rep["slew_ps"], f["load"], arc, pmap, rd)
+    return jobs
+
+
+def run_jobs(jobs: dict) -> dict:
+    with ThreadPoolExecutor(MAX_NGSPICE) as pool:
+        futures = {k: pool.submit(j[0], *j[1:]) for k, j in jobs.items()}
+        return {k: f.result() for k, f in futures.items()}
+
+
+def cells_measured(results: dict) -> dict:
+    """Cell results by cell -> corner -> load -> side -> arc."""
+    out = {}
+    for k, v in results.items():
+        if len(k) == 5:
+            out.setdefault(k[0], {}).setdefault(k[1], {}).setdefault(k[2], {}).setdefault(k[3], {})[k[4]] = v
+    return out
+
+
 def measure_all(run_root: Path, corners=("mos_tt", "mos_ss")) -> dict:
     """Every cell report's figures (ours and the kit cell's, every load printed, the given
     corners), the block's chain delays and its layer densities, the kit check's Vth and
@@ -926,20 +1080,7 @@ def measure_all(run_root: Path, corners=("mos_tt", "mos_ss")) -> dict:
         raise SystemExit("nokit: FLOW_HOME is not set (the flow folder whose platforms/ihp-sg13g2 the timing "
                          "report names)")
     run_root = Path(run_root)
-    jobs = {}
-    for cell, path in cell_reports().items():
-        rep = parse_cell_report(path.read_text())
-        nets = {"ours": (ROOT / "build" / cell / "extract" / f"{cell}.spice", cell),
-                "kit": (ROOT / "build" / cell / "ref/extract" / f"{rep['kit_cell']}.spice", rep["kit_cell"])}
-        for f in rep["figures"]:
-            if f["corner"] not in corners:
-                continue
-            for side, (nl, sub) in nets.items():
-                key = (cell, f["corner"], f["load"], side)
-                if key not in jobs:
-                    tag = "fo4" if f["load"] == "FO4" else f["load"].replace(" ", "")
-                    jobs[key] = (measure_inverter, nl, sub, f["corner"], rep["slew_ps"], f["load"],
-                                 run_root / cell / f"{side}_{f['corner']}_{tag}")
+    jobs = cell_jobs(run_root, corners)
     block = parse_block_report((ROOT / "reports/block.md").read_text())
     for k, job in block_jobs(block, run_root).items():
         jobs[("block", k)] = job
@@ -949,16 +1090,12 @@ def measure_all(run_root: Path, corners=("mos_tt", "mos_ss")) -> dict:
     timing = parse_block_timing_report((ROOT / "reports/block_timing.md").read_text())
     for k, job in block_timing_jobs(timing, run_root / "block_timing").items():
         jobs[("block_timing", k)] = job
-    with ThreadPoolExecutor(MAX_NGSPICE) as pool:
-        futures = {k: pool.submit(j[0], *j[1:]) for k, j in jobs.items()}
-        results = {k: f.result() for k, f in futures.items()}
-    out = {"cells": {}, "block": {}, "kitcheck": {}, "block_timing": {**block_wire_caps(),
-                                                                       "rc_files": rc_file_facts(timing)}}
+    results = run_jobs(jobs)
+    out = {"cells": cells_measured(results), "block": {}, "kitcheck": {},
+           "block_timing": {**block_wire_caps(), "rc_files": rc_file_facts(timing)}}
     for k, v in results.items():
         if k[0] in ("block", "kitcheck", "block_timing"):
             out[k[0]][k[1]] = v
-        else:
-            out["cells"].setdefault(k[0], {}).setdefault(k[1], {}).setdefault(k[2], {})[k[3]] = v
     (run_root / "measured.json").write_text(json.dumps(out, indent=1) + "\n")
     return out
 
@@ -973,44 +1110,118 @@ def rel_diff(printed: str, measured: float) -> float:
 
 
 def spec_max_ratio(cell: str) -> dict:
-    text = (ROOT / "cells" / cell / f"{cell}.spec.tcl").read_text()
-    m = _need(r"^dict set spec reference \{.*?\bmax_ratio \{([^}]*)\}", text, f"{cell} spec max_ratio", re.M)
-    f = m.group(1).split()
+    m = re.search(r"^dict set spec reference \{.*?\bmax_ratio \{([^}]*)\}", spec_text(cell), re.M)
+    f = m.group(1).split() if m else []  # a tie sets none
     return {f[i]: float(f[i + 1]) for i in range(0, len(f), 2)}
+
+
+def spec_max_mismatch(cell: str):
+    m = re.search(r"^dict set spec reference \{.*?\bmax_mismatch ([\d.]+)", spec_text(cell), re.M)
+    return float(m.group(1)) if m else None
+
+
+def mismatch_of(f: dict) -> float:
+    return abs(f["tplh_ps"] - f["tphl_ps"]) / ((f["tplh_ps"] + f["tphl_ps"]) / 2)
 
 
 def compare_cell(rep: dict, meas: dict) -> list:
     """Every figure of one parsed cell report against the measurements (meas: corner -> load
-    -> side -> figures) and the LEF / extracted netlist; one entry per check."""
+    -> side -> arc -> figures; a tie's load and arc are "tie") and the LEF / extracted netlist;
+    one entry per check."""
     cell, kit_cell, out = rep["cell"], rep["kit_cell"], []
     max_ratio = spec_max_ratio(cell)
     rows = {}
+    only_arc = None if rep["kind"] == "tie" else [a["name"] for a in cell_arcs(cell)]
     for f in rep["figures"]:
         m = meas.get(f["corner"], {}).get(f["load"])
         if m is None:
             continue
-        base = f"{cell}.{f['corner']}.{f['load']}.{f['key']}"
-        tol = TOL[FIGURE_TOL[f["key"]]]
+        if rep["kind"] == "tie":
+            arc, base = "tie", f"{cell}.{f['corner']}.tie.{f['key']}"
+        elif f["arc"] is None:
+            if len(only_arc) != 1:
+                check(out, f"{cell}.arcs", False, "one arc printed", only_arc, "the spec's arcs")
+                continue
+            arc, base = only_arc[0], f"{cell}.{f['corner']}.{f['load']}.{f['key']}"
+        else:
+            arc, base = f["arc"], f"{cell}.{f['corner']}.{f['load']}.{f['arc']}.{f['key']}"
+            if arc not in m["ours"]:
+                check(out, base, False, arc, sorted(m["ours"]), "an arc of the spec")
+                continue
+        got = {side: m[side][arc][f["key"]] for side in ("ours", "kit")}
         for side in ("ours", "kit"):
-            check(out, f"{base}.{side}", agrees(float(f[side]), m[side][f["key"]], tol), f[side],
-                  m[side][f["key"]], f"within {tol:.1%}")
-        ratio = m["ours"][f["key"]] / m["kit"][f["key"]]
-        check(out, f"{base}.ratio", agrees(float(f["ratio"]), ratio, 2 * tol), f["ratio"], ratio,
-              f"within {2 * tol:.1%}")
+            if f["key"] == "v_out_v":
+                tol = TOL_ABS["v_out_v"]
+                check(out, f"{base}.{side}", within(float(f[side]), got[side], tol), f[side], got[side],
+                      f"within {tol * 1e3:g} mV")
+            else:
+                tol = TOL[FIGURE_TOL[f["key"]]]
+                check(out, f"{base}.{side}", agrees(float(f[side]), got[side], tol), f[side], got[side],
+                      f"within {tol:.1%}")
+        if f["key"] == "v_out_v" and abs(got["kit"]) <= TOL_ABS["v_out_v"]:
+            # a tie-low's level: 0 V beside 0 V has no ratio, and none may be printed
+            check(out, f"{base}.ratio", f["ratio"] is None, f["ratio"], None, "no ratio to a 0 V level")
+        else:
+            tol = 2 * TOL[FIGURE_TOL.get(f["key"], "rout")]
+            ratio = got["ours"] / got["kit"] if got["kit"] else None
+            check(out, f"{base}.ratio", f["ratio"] is not None and ratio is not None and
+                  agrees(float(f["ratio"]), ratio, tol), f["ratio"], ratio, f"within {tol:.1%}")
+        if rep["kind"] == "tie":
+            continue
+        ratio = got["ours"] / got["kit"]
         want = max_ratio.get(f["key"].split("_")[0])  # the spec's target, None where it sets none
         if f["target"] is not None or want is not None:
             check(out, f"{base}.target", f["target"] is not None and want is not None and rounds_to(f["target"], want),
                   f["target"], want, "the spec's max_ratio")
             met = None if want is None else ("yes" if ratio <= want else "no")
             check(out, f"{base}.met", f["met"] == met, f["met"], ratio, f"measured ratio <= {want}")
-        rows.setdefault((f["corner"], f["load"]), {})[f["key"]] = f
-    # the sign of tpLH - tpHL, printed against measured (a swapped pair flips it)
-    for (corner, load), figs in rows.items():
+        rows.setdefault((f["corner"], f["load"], arc, f["arc"] is not None), {})[f["key"]] = f
+    # the sign of tpLH - tpHL, printed against measured (a swapped pair flips it), per arc
+    for (corner, load, arc, named), figs in rows.items():
         if "tplh_ps" in figs and "tphl_ps" in figs:
             for side in ("ours", "kit"):
                 p = float(figs["tplh_ps"][side]) - float(figs["tphl_ps"][side])
-                q = meas[corner][load][side]["tplh_ps"] - meas[corner][load][side]["tphl_ps"]
-                check(out, f"{cell}.{corner}.{load}.tplh-tphl.{side}", same_sign(p, q), f"{p:+.2f}", q, "same sign")
+                q = meas[corner][load][side][arc]["tplh_ps"] - meas[corner][load][side][arc]["tphl_ps"]
+                cid = f"{cell}.{corner}.{load}.{arc + '.' if named else ''}tplh-tphl.{side}"
+                check(out, cid, same_sign(p, q), f"{p:+.2f}", q, "same sign")
+    # the worst arc of each figure: the largest over the measured arcs, and the arc it is
+    # (unless another arc is within the figure's tolerance of it)
+    for w in rep["worst"]:
+        m = meas.get(w["corner"], {}).get(w["load"])
+        if m is None:
+            continue
+        tol = TOL[FIGURE_TOL[w["key"]]]
+        base = f"{cell}.{w['corner']}.{w['load']}.worst.{w['key']}"
+        best = {}
+        for side, arc_col in (("ours", "arc"), ("kit", "kit_arc")):
+            vals = {a: f[w["key"]] for a, f in m[side].items()}
+            top = max(vals.values())
+            best[side] = top
+            check(out, f"{base}.{side}", agrees(float(w[side]), top, tol), w[side], top, f"within {tol:.1%} of the max")
+            near = {a for a, v in vals.items() if v >= top * (1 - tol)}
+            check(out, f"{base}.{side}.arc", w[arc_col] in near, w[arc_col], sorted(near), "the arc of the max")
+        check(out, f"{base}.ratio", agrees(float(w["ratio"]), best["ours"] / best["kit"], 2 * tol), w["ratio"],
+              best["ours"] / best["kit"], f"within {2 * tol:.1%}")
+    # the rise/fall mismatch at the target load, per arc
+    limit = spec_max_mismatch(cell)
+    target_load = next((f["load"] for f in rep["figures"] if f["load"] != "FO4"), None)
+    for mm in rep["mismatch"]:
+        m = meas.get(mm["corner"], {}).get(target_load)
+        if m is None:
+            continue
+        base = f"{cell}.{mm['corner']}.target.{mm['arc']}.mismatch"
+        tol = TOL_ABS["mismatch_pct"]
+        for side in ("ours", "kit"):
+            got = 100 * mismatch_of(m[side][mm["arc"]])
+            check(out, f"{base}.{side}", within(float(mm[side]), got, tol), mm[side], got, f"within {tol} %-points")
+        check(out, f"{base}.target", limit is not None and rounds_to(mm["target"], 100 * limit), mm["target"],
+              limit, "the spec's max_mismatch")
+        got = mismatch_of(m["ours"][mm["arc"]])
+        check(out, f"{base}.met", mm["met"] == ("yes" if limit is not None and got <= limit else "no"), mm["met"],
+              got, f"measured mismatch <= {limit}")
+    if limit is not None and rep["kind"] == "arcs":
+        check(out, f"{cell}.mismatch.printed", bool(rep["mismatch"]), len(rep["mismatch"]), limit,
+              "a mismatch row per corner and arc when the spec sets max_mismatch")
     # areas: ours from cells/CELL/CELL.lef, the kit's from the kit LEF
     ours_lef = lef_sizes(ROOT / "cells" / cell / f"{cell}.lef")[cell]
     kit_lef = lef_sizes(kit() / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")[kit_cell]
@@ -1021,11 +1232,21 @@ def compare_cell(rep: dict, meas: dict) -> list:
         check(out, f"{cell}.area.{side}.h", rounds_to(h, size[1]), h, size[1], "LEF SIZE")
     r = ours_lef[0] * ours_lef[1] / (kit_lef[0] * kit_lef[1])
     check(out, f"{cell}.area.ratio", rounds_to(rep["area"]["ratio"], r), rep["area"]["ratio"], r, "LEF SIZE ratio")
-    # sizes: total device width of each kind in the extracted netlist of the signed-off cell
+    # sizes: the printed widths of each device kind summed, against the total width of that
+    # kind in the extracted netlist of the signed-off cell (Magic does not keep device names)
     widths = device_widths(ROOT / "build" / cell / "extract" / f"{cell}.spice", cell)
+    model = {"MN": "sg13_lv_nmos", "MP": "sg13_lv_pmos"}
+    printed = {}
     for dev, w in rep["sizes"].items():
-        model = {"MN": "sg13_lv_nmos", "MP": "sg13_lv_pmos"}[dev[:2]]
-        check(out, f"{cell}.size.{dev}", rounds_to(w, widths.get(model, 0.0)), w, widths.get(model), "extracted W")
+        printed[model[dev[:2]]] = printed.get(model[dev[:2]], 0.0) + float(w)
+    for dev, w in rep["sizes"].items():
+        k = model[dev[:2]]
+        same_kind = [d for d in rep["sizes"] if model[d[:2]] == k]
+        if len(same_kind) == 1:
+            check(out, f"{cell}.size.{dev}", rounds_to(w, widths.get(k, 0.0)), w, widths.get(k), "extracted W")
+        else:
+            check(out, f"{cell}.size.{dev}", within(printed[k], widths.get(k, 0.0), 0.005 * len(same_kind) + 1e-9),
+                  w, widths.get(k), f"extracted W of every {k} (the printed {', '.join(same_kind)} summed)")
     return out
 
 

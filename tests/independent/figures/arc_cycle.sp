@@ -1,12 +1,15 @@
-* Independent re-measurement of the figures a cell report (reports/CELL.md) prints for an
-* inverter: one full input cycle on A, one load per run. Written for
+* Independent re-measurement of the figures a cell report (reports/CELL.md) prints for one
+* timing arc of a cell: one full input cycle on the arc's input (node a), the other inputs
+* held where they let it through (high on vside_hi, low on 0), one load per run. Written for
 * tests/test_figures_independent.py; shares nothing with flow/bench/.
 * Filled by tests/independent/figures/figcheck.py (Python string.Template; the names below
 * appear in the deck as dollar-brace placeholders):
 *   corner    cornerMOSlv.lib section          netlist  extracted netlist (.include)
 *   slew_ps   input 20-80 % time, ps (the report's)
-*   dut       the cell instance, pins A=a Y=y VDD=vdd_dut VSS=0, ordered by port name
-*   load      the load on y: a capacitor, or four copies of the cell on their own supply
+*   dut       the cell instance: the arc's input on a, its output on y, VDD on vdd_dut, VSS on
+*             0, side inputs on vside_hi or 0; ordered by port name
+*   load      the load on y: a capacitor (and copies of the cell), or four copies of the cell,
+*             each with the arc's input on y, on their own supply
 *   tstep_ps, tstop_ps  transient step and stop
 * Definitions, as the report states them:
 *   delays 50 % in to 50 % out; the input a linear ramp, 20-80 % = slew, 0-100 % = slew/0.6;
@@ -32,7 +35,11 @@ Vmeter_vdd vsup   vdd_dut  0
 * Supply of the FO4 load cells (their own, so their energy is not the DUT's).
 Vsupply_load vdd_load 0 {supply}
 
-* A: low, rises at tedge (Y falls), falls at tedge+half (Y rises); the cycle is [tedge, tedge+2*half].
+* Side inputs held high: a source of their own, so the DUT's VDD pin is the only charge counted.
+Vside_hi vside_hi 0 {supply}
+
+* a: low, rises at tedge, falls at tedge+half; the cycle is [tedge, tedge+2*half]. Which
+* crossing of y follows which of a is the arc's sense, applied in figcheck.py.
 Vstim  astim 0 PWL(0 0 {tedge} 0 {tedge+ramp} {supply} {tedge+half} {supply} {tedge+half+ramp} 0)
 Vmeter_a astim a 0
 
