@@ -82,8 +82,9 @@ def test_cdl_view_off_the_spec_is_refused(tmp_path, monkeypatch):
 
 
 def test_unknown_corner_names_the_flag():
-    proc = subprocess.run(["python3", "flow/bench.py", "--netlist", "x.spice", "--cell", "x", "--corner",
-                           "mos_hot", "--slew-ps", "84", "--load-ff", "4", "--out", "build/nowhere"],
+    proc = subprocess.run(["python3", "flow/bench.py", "--netlist", "x.spice", "--cell", "x", "--function", "Y = !A",
+                           "--inputs", "A", "--corner", "mos_hot", "--slew-ps", "84", "--load-ff", "4",
+                           "--out", "build/nowhere"],
                           cwd=ROOT, capture_output=True, text=True)
     assert proc.returncode != 0 and "--corner" in proc.stderr and "mos_hot" in proc.stderr
 

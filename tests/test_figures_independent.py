@@ -243,16 +243,21 @@ def test_planted_min_for_max_peak_fails(measured, cell, load, arc, side, wrong):
     assert case_id(cell, load, arc, "ipeak_ua", side) in failing(measured, {cell: text})
 
 
-TIE_CASES = [(c, k, side) for c, rep in PARSED.items() if rep["kind"] == "tie" for k in F.TIE_KEYS.values()
-             for side in ("ours", "kit")
-             if not (k == "v_out_v" and rep["output"] == "L_LO")]  # 0 V scaled is 0 V
-
-
 @pytest.mark.parametrize("factor", [2.0, 0.5], ids=["x2", "x0.5"])
-@pytest.mark.parametrize("cell,key,side", TIE_CASES)
-def test_planted_tie_figure_fails(measured, cell, key, side, factor):
-    text = plant_cell(CELL_REPORTS[cell], "mos_tt", "tie", key, side, lambda s: _like(s, float(s) * factor))
-    assert f"{cell}.mos_tt.tie.{key}.{side}" in failing(measured, {cell: text})
+@pytest.mark.parametrize("cell", sorted(CELL_REPORTS))
+def test_planted_tie_figure_fails(measured, cell, factor):
+    """A tie's figure x2 or x0.5 fails (its 0 V level aside: 0 V scaled is 0 V). A cell with
+    arcs has no tie rows."""
+    rep = PARSED[cell]
+    if rep["kind"] != "tie":
+        assert not [f for f in rep["figures"] if f["load"] == "tie"]
+        return
+    for key in F.TIE_KEYS.values():
+        if key == "v_out_v" and rep["output"] == "L_LO":
+            continue
+        for side in ("ours", "kit"):
+            text = plant_cell(CELL_REPORTS[cell], "mos_tt", "tie", key, side, lambda s: _like(s, float(s) * factor))
+            assert f"{cell}.mos_tt.tie.{key}.{side}" in failing(measured, {cell: text}), (key, side)
 
 
 def arcs_apart(rep, load, key) -> bool:
@@ -261,21 +266,25 @@ def arcs_apart(rep, load, key) -> bool:
     return max(v) / min(v) - 1 > 2 * F.TOL[F.FIGURE_TOL[key]]
 
 
-# the worst rows whose arcs stand apart (where they do not, either arc is the max)
-WORST_CASES = [(c, w["load"], w["key"]) for c, rep in PARSED.items() for w in rep["worst"]
-               if w["corner"] == "mos_tt" and w["key"] in ("tplh_ps", "tphl_ps", "energy_fj")
-               and arcs_apart(rep, w["load"], w["key"])]
-
-
-@pytest.mark.parametrize("cell,load,key", WORST_CASES)
-def test_planted_min_arc_for_worst_fails(measured, cell, load, key):
-    """The worst-arc row given the smallest arc's figure (a min taken for the max) fails."""
-    m = measured["cells"][cell]["mos_tt"][load]["ours"]
-    lo = min(f[key] for f in m.values())
-    text, n = re.subn(rf"^(\| mos_tt \| {re.escape(load)} \| {re.escape(LABEL[key])} \| )([\d.]+)( \|)",
-                      lambda g: g.group(1) + f"{lo:.2f}" + g.group(3), CELL_REPORTS[cell], flags=re.M)
-    assert n == 1
-    assert f"{cell}.mos_tt.{load}.worst.{key}.ours" in failing(measured, {cell: text})
+@pytest.mark.parametrize("cell", sorted(CELL_REPORTS))
+def test_planted_min_arc_for_worst_fails(measured, cell):
+    """The worst-arc row given the smallest arc's figure (a min taken for the max) fails,
+    for every worst row whose arcs stand apart (where they do not, either arc is the max).
+    A one-arc report has no worst rows."""
+    rep = PARSED[cell]
+    if rep["kind"] != "arcs" or not rep["multi"]:
+        assert not rep["worst"]
+        return
+    assert rep["worst"]
+    for w in rep["worst"]:
+        load, key = w["load"], w["key"]
+        if w["corner"] != "mos_tt" or key not in ("tplh_ps", "tphl_ps", "energy_fj") or not arcs_apart(rep, load, key):
+            continue
+        lo = min(f[key] for f in measured["cells"][cell]["mos_tt"][load]["ours"].values())
+        text, n = re.subn(rf"^(\| mos_tt \| {re.escape(load)} \| {re.escape(LABEL[key])} \| )([\d.]+)( \|)",
+                          lambda g: g.group(1) + f"{lo:.2f}" + g.group(3), CELL_REPORTS[cell], flags=re.M)
+        assert n == 1
+        assert f"{cell}.mos_tt.{load}.worst.{key}.ours" in failing(measured, {cell: text}), (load, key)
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5], ids=["x2", "x0.5"])
