@@ -68,8 +68,3 @@ def settled(v_end: float, rail: float, vdd: float, frac: float) -> bool:
     """A characterization run's output at the end of a half period: within frac x VDD of
     the rail it is heading for."""
     return abs(v_end - rail) <= frac * vdd
-
-
-def mismatch_ok(mismatch: float, max_mismatch: float) -> bool:
-    """The TDC line's rise/fall mismatch, |mean tpLH - mean tpHL| / LSB: at most max_mismatch."""
-    return mismatch <= max_mismatch

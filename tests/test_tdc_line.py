@@ -125,9 +125,9 @@ def test_lsb_within_target_of_kit_line(request, line, corner):
 def test_rise_fall_mismatch_within_target(request, line, corner):
     sect = SPEC["corners"][corner]
     mark_open(request, f"tdc_line.mismatch.{sect}")
-    m = line["ours"]["sim"][corner]["mismatch"]
-    assert gates.mismatch_ok(m, SPEC["targets"]["mismatch"]), \
-        f"mismatch {100 * m:.2f} %, target <= {100 * SPEC['targets']['mismatch']:g} %"
+    o = line["ours"]["sim"][corner]
+    assert gates.mismatch_ok(o["mean_tplh_ps"], o["mean_tphl_ps"], SPEC["targets"]["mismatch"]), \
+        f"mismatch {100 * o['mismatch']:.2f} %, target <= {100 * SPEC['targets']['mismatch']:g} %"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -141,7 +141,8 @@ def test_judged_as_the_gates_say(line):
     for c in CORNERS:
         o, k, j = line["ours"]["sim"][c], line["kit"]["sim"][c], line["judged"][c]
         assert j["lsb_ok"] == gates.ratio_ok(o["lsb_ps"], k["lsb_ps"], SPEC["targets"]["lsb_ratio"])
-        assert j["mismatch_ok"] == gates.mismatch_ok(o["mismatch"], SPEC["targets"]["mismatch"])
+        assert j["mismatch_ok"] == gates.mismatch_ok(o["mean_tplh_ps"], o["mean_tphl_ps"], SPEC["targets"]["mismatch"])
+        assert j["mismatch_ok"] == (o["mismatch"] <= SPEC["targets"]["mismatch"])
 
 
 # ---------------------------------------------------------------- the definitions and gates
@@ -175,18 +176,15 @@ def test_lsb_ratio_gate():
 
 @pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
 def test_mismatch_gate(side):
-    """Mismatch 2.01 % (for 2 %) fails, 1.99 % passes; the definition's absolute value makes
-    tpLH above tpHL and below it the same."""
+    """The line's mismatch 2.01 % (for 2 %) fails, 1.99 % passes, with tpLH above tpHL and
+    below it: the cells' gate (flow/gates.py mismatch_ok) on the line's two means."""
     lim = SPEC["targets"]["mismatch"]
-    assert not gates.mismatch_ok(lim + 0.0001, lim)
-    assert gates.mismatch_ok(lim - 0.0001, lim)
     lsb = 40.0
-    d = lsb * (lim + 0.0001)
-    st = planted_stages(lsb + side * d / 2, lsb - side * d / 2)
-    assert not gates.mismatch_ok(tdc_line.figures(st, 2, 7)["mismatch"], lim)
-    d = lsb * (lim - 0.0001)
-    st = planted_stages(lsb + side * d / 2, lsb - side * d / 2)
-    assert gates.mismatch_ok(tdc_line.figures(st, 2, 7)["mismatch"], lim)
+    for over, ok in ((lim + 0.0001, False), (lim - 0.0001, True)):
+        d = lsb * over
+        f = tdc_line.figures(planted_stages(lsb + side * d / 2, lsb - side * d / 2), 2, 7)
+        assert f["mismatch"] == pytest.approx(over, abs=1e-12)
+        assert gates.mismatch_ok(f["mean_tplh_ps"], f["mean_tphl_ps"], lim) is ok
 
 
 # ---------------------------------------------------------------- the spec

@@ -113,8 +113,8 @@ def figures(stages: dict, first: int, last: int) -> dict:
         (tphl if k % 2 == 0 else tplh).append(d["f"])
     mean_lh, mean_hl = sum(tplh) / len(tplh), sum(tphl) / len(tphl)
     lsb = (sum(tplh) + sum(tphl)) / (len(tplh) + len(tphl))
-    return {"tplh_ps": tplh, "tphl_ps": tphl, "mean_tplh_ps": round(mean_lh, 4), "mean_tphl_ps": round(mean_hl, 4),
-            "lsb_ps": round(lsb, 4), "mismatch": abs(mean_lh - mean_hl) / lsb}
+    return {"tplh_ps": tplh, "tphl_ps": tphl, "mean_tplh_ps": mean_lh, "mean_tphl_ps": mean_hl,
+            "lsb_ps": lsb, "mismatch": abs(mean_lh - mean_hl) / lsb}
 
 
 # ---------------------------------------------------------------- the extracted line
@@ -245,8 +245,10 @@ def judge(ours: dict, kit_line: dict, floor: dict, spec: dict) -> dict:
         o, k, f = ours["sim"][c], kit_line["sim"][c], floor["sim"][c]
         out[c] = {"lsb_ratio": round(o["lsb_ps"] / k["lsb_ps"], 4),
                   "lsb_ok": gates.ratio_ok(o["lsb_ps"], k["lsb_ps"], t["lsb_ratio"]),
-                  "mismatch_ok": gates.mismatch_ok(o["mismatch"], t["mismatch"]),
-                  "kit_mismatch_ok": gates.mismatch_ok(k["mismatch"], t["mismatch"]),
+                  # the LSB is the mean of mean tpLH and mean tpHL (as many of each): the line's
+                  # mismatch is the cells' gate applied to the two means
+                  "mismatch_ok": gates.mismatch_ok(o["mean_tplh_ps"], o["mean_tphl_ps"], t["mismatch"]),
+                  "kit_mismatch_ok": gates.mismatch_ok(k["mean_tplh_ps"], k["mean_tphl_ps"], t["mismatch"]),
                   "lsb_over_floor": round(o["lsb_ps"] / f["lsb_ps"], 4),
                   "kit_lsb_over_floor": round(k["lsb_ps"] / f["lsb_ps"], 4)}
     return out
