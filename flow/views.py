@@ -1,9 +1,9 @@
 """The cell views that other tools read: LEF (abstract) and Verilog (function), and the
 merged library.
 
-    python3 flow/views.py cell --cell C --build build/C --out cells/C
+    python3 flow/views.py cell --cell C --build build/C --out cells/C [--spec S]
         cells/C/C.lef and cells/C/C.v from the signed-off GDS (build/C/C.gds), the extracted
-        netlist (build/C/extract/C.spice) and the spec
+        netlist (build/C/extract/C.spice) and the spec (cells/C/C.spec.tcl, or S)
     python3 flow/views.py lib --cells "C1 C2" --out lib --gds build/lib/thrumline.gds
         lib/thrumline.{lef,v,cdl} from the committed cell views, and the cells' signed-off
         GDS merged into one library GDS
@@ -14,6 +14,7 @@ OBS is every other routing-metal shape. Output is sorted, so the same GDS gives 
 bytes."""
 import argparse
 import functools
+import json
 import re
 import subprocess
 import sys
@@ -174,10 +175,13 @@ def lef_macro(spec: dict, gds: Path, netlist: Path) -> list:
             out.append("    SHAPE ABUTMENT ;")
         else:
             gate, diff = antenna(devs, p["name"])
+            # The areas a router sees from each layer the pin's port lies on (Metal1, and
+            # Metal2 where the generator lands a pin on a Metal2 track).
+            layers = list(pins[p["name"]])
             if p["direction"] in ("input", "inout") and gate > 0:
-                out += ["    ANTENNAMODEL OXIDE1 ;", f"    ANTENNAGATEAREA {num(gate)} LAYER Metal1 ;"]
+                out += ["    ANTENNAMODEL OXIDE1 ;"] + [f"    ANTENNAGATEAREA {num(gate)} LAYER {ly} ;" for ly in layers]
             if p["direction"] in ("output", "inout") and diff > 0:
-                out.append(f"    ANTENNADIFFAREA {num(diff)} LAYER Metal1 ;")
+                out += [f"    ANTENNADIFFAREA {num(diff)} LAYER {ly} ;" for ly in layers]
         out.append("    PORT")
         for layer, boxes in pins[p["name"]].items():
             out.append(f"      LAYER {layer} ;")
@@ -261,7 +265,11 @@ def verilog(spec: dict) -> list:
     if pwr:
         out += ["`ifdef USE_POWER_PINS"] + [f"  {p['direction']} {p['name']};" for p in pwr] + ["`endif"]
     out += [f"  assign {o} = {e};" for o, e in funcs]
-    out += ["  specify"] + [f"    ({i} => {o}) = (0, 0);" for i in ins for o in outs] + ["  endspecify", "endmodule"]
+    # One path per input the output's function names (none for a tie: an empty block, as the
+    # kit writes for sg13g2_tiehi). No polarity (+=>, -=>): the kit's views give none, and
+    # an SDF IOPATH gives the rise and fall delays of the output whatever the sense.
+    paths = [(i, o) for o, e in funcs for i in ins if re.search(rf"\b{i}\b", e)]
+    out += ["  specify"] + [f"    ({i} => {o}) = (0, 0);" for i, o in paths] + ["  endspecify", "endmodule"]
     return out
 
 
@@ -277,8 +285,18 @@ def write(path: Path, lines: list):
     path.write_text("\n".join(lines) + "\n")
 
 
-def cell_views(cell, build, out):
-    spec = load_spec(cell)
+def load_spec_file(path: Path) -> dict:
+    """A spec from any file, checked by flow/spec.tcl as cells/NAME/NAME.spec.tcl is."""
+    proc = subprocess.run([kit.tool("TCLSH"), str(HERE / "spec.tcl"), str(path)], capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise ValueError(proc.stderr.strip())
+    return json.loads(proc.stdout)
+
+
+def cell_views(cell, build, out, spec_path=None):
+    spec = load_spec_file(spec_path) if spec_path else load_spec(cell)
+    if spec["cell"] != cell:
+        raise ValueError(f"{spec_path}: the spec is of cell {spec['cell']}, not {cell}")
     build, out = Path(build), Path(out)
     write(out / f"{cell}.lef", lef_header() + lef_macro(spec, build / f"{cell}.gds",
                                                          build / "extract" / f"{cell}.spice") + ["", "END LIBRARY"])
@@ -322,6 +340,7 @@ def main():
     c.add_argument("--cell", required=True)
     c.add_argument("--build", required=True)
     c.add_argument("--out", required=True)
+    c.add_argument("--spec", help="the spec file (default cells/CELL/CELL.spec.tcl)")
     lb = sub.add_parser("lib")
     lb.add_argument("--cells", required=True, help="cell names, space separated")
     lb.add_argument("--out", required=True)
@@ -329,7 +348,7 @@ def main():
     a = ap.parse_args()
     try:
         if a.cmd == "cell":
-            cell_views(a.cell, a.build, a.out)
+            cell_views(a.cell, a.build, a.out, a.spec)
         else:
             lib_views(a.cells.split(), a.out, a.gds)
     except (ValueError, FileNotFoundError, RuntimeError) as e:  # RuntimeError: klayout could not read

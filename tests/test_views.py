@@ -10,6 +10,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -92,10 +93,12 @@ def parse_lef(text: str) -> dict:
             keys = {"DIRECTION": "direction", "USE": "use", "SHAPE": "shape", "ANTENNAMODEL": "model"}
             if k in keys:
                 pin[keys[k]] = w[1]
-            elif k == "ANTENNAGATEAREA":
-                pin["gate"] = float(w[1])
-            elif k == "ANTENNADIFFAREA":
-                pin["diff"] = float(w[1])
+            elif k in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
+                key = "gate" if k == "ANTENNAGATEAREA" else "diff"
+                if pin.get(key, float(w[1])) != float(w[1]):
+                    pin[key + "_differs"] = True
+                pin[key] = float(w[1])
+                pin.setdefault(key + "_layers", []).append(w[3] if len(w) > 3 and w[2] == "LAYER" else None)
         elif k == "CLASS":
             macro["class"] = " ".join(w[1:])
         elif k == "SIZE":
@@ -126,13 +129,14 @@ for name, num in metals.items():
         if it.shape().is_text():
             t = it.shape().text.transformed(it.trans()); out["texts"].append([name, t.string, t.x, t.y])
         it.next()
-# Diffusion area of each Metal1-labelled net, from the drawn geometry: Activ not under
-# GatPoly, contacted (Cont) from the net's Metal1; the net grows through Via1/Metal2.
+# Diffusion area of each net labelled on Metal1 or Metal2, from the drawn geometry: Activ
+# not under GatPoly, contacted (Cont) from the net's Metal1; the net grows through Via1/Metal2.
 m1 = (reg(8, 0) + reg(8, 2)).merged(); v1 = reg(19, 0); m2 = (reg(10, 0) + reg(10, 2)).merged()
 diff = (reg(1, 0) - reg(5, 0)).merged(); cont = reg(6, 0)
-for name, s, x, y in [t for t in out["texts"] if t[0] == "Metal1"]:
-    net1 = m1.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
-    net2 = db.Region()
+for name, s, x, y in [t for t in out["texts"] if t[0] in ("Metal1", "Metal2")]:
+    at = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+    net1 = m1.interacting(at) if name == "Metal1" else m1.interacting(v1.interacting(m2.interacting(at)))
+    net2 = db.Region() if name == "Metal1" else m2.interacting(at)
     while True:
         n2 = m2.interacting(v1.interacting(net1)); n1 = m1.interacting(v1.interacting(n2)) + net1
         if n1.merged().area() == net1.merged().area() and n2.area() == net2.area(): break
@@ -143,8 +147,8 @@ print(json.dumps(out))
 
 
 @functools.lru_cache(maxsize=None)
-def gds(cell) -> dict:
-    path = need(BUILD / cell / f"{cell}.gds")
+def gds(cell, path=None) -> dict:
+    path = need(BUILD / cell / f"{cell}.gds") if path is None else path
     py = tool("PYTHON_EXE", "python3")
     p = subprocess.run([py, "-c", GDS_DUMP, str(path), cell, json.dumps(METALS)], capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
@@ -212,6 +216,12 @@ def check_pin_attrs(m, s) -> list:
             probs.append(f"input {p['name']}: ANTENNAGATEAREA {d.get('gate')} model {d.get('model')}")
         if p["use"] == "signal" and p["direction"] == "output" and not d.get("diff", 0) > 0:
             probs.append(f"output {p['name']}: ANTENNADIFFAREA {d.get('diff')}")
+        for key in ("gate", "diff"):
+            # one area, stated for each layer the pin's port lies on (a router enters there)
+            if d.get(key) is not None and (d.get(key + "_differs") or sorted(d[key + "_layers"], key=str)
+                                           != sorted(d["rects"])):
+                probs.append(f"pin {p['name']}: antenna {key} area on layers {d[key + '_layers']}, "
+                             f"port on {sorted(d['rects'])}")
     if [p for p in m["pins"]] != [p["name"] for p in s["pins"]]:
         probs.append(f"LEF pin order {list(m['pins'])} is not the spec's")
     return probs
@@ -545,3 +555,109 @@ def test_antenna_tolerance_edges(inv, key, side):
         return re.sub(rf"(PIN {pin}\n.*?{key}) \S+", lambda x: f"{x.group(1)} {want * f:.8f}", text, count=1, flags=re.S)
     assert check_antenna(lef_of(cell, planted(1 + side * 0.0101)), cell, s, g)
     assert not check_antenna(lef_of(cell, planted(1 + side * 0.0099)), cell, s, g)
+
+
+# ---------------------------------------------------------------- pins and wires on Metal2
+# A cell whose input and output pins land on Metal2 (over a Via1) and which wires a net on
+# Metal2, as the row generator does where Metal1 cannot pass: made from a real cell's GDS.
+METAL2_PLANT = r"""
+import json, sys
+import klayout.db as db
+src, dst, cell, pins = sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4].split()
+ly = db.Layout(); ly.read(src); top = ly.cell(cell); top.flatten(True)
+L = {k: ly.layer(*v) for k, v in {"m1": (8, 0), "m1pin": (8, 2), "m1txt": (8, 25), "via1": (19, 0),
+                                   "m2": (10, 0), "m2pin": (10, 2), "m2txt": (10, 25)}.items()}
+def snap(v): return int(round(v / 5.0)) * 5
+moved = {}
+for pin in pins:
+    txt = [s for s in top.shapes(L["m1txt"]).each() if s.is_text() and s.text.string == pin][0]
+    t = txt.text
+    box = [s for s in top.shapes(L["m1pin"]).each() if s.is_box() and s.box.contains(db.Point(t.x, t.y))][0]
+    b = box.box
+    top.shapes(L["m1pin"]).erase(box); top.shapes(L["m1txt"]).erase(txt)
+    top.shapes(L["m2"]).insert(b); top.shapes(L["m2pin"]).insert(b)
+    top.shapes(L["m2txt"]).insert(db.Text(pin, db.Trans(db.Vector(t.x, t.y))))
+    cx, cy = snap(b.center().x), snap(b.center().y)
+    top.shapes(L["via1"]).insert(db.Box(cx - 95, cy - 95, cx + 95, cy + 95))
+    moved[pin] = [b.left, b.bottom, b.right, b.top]
+bnd = db.Region(top.begin_shapes_rec(ly.layer(189, 4))).bbox()
+# an internal Metal2 wire in a band clear of the moved pins
+for y0 in range(bnd.top - 700, bnd.bottom, -100):
+    wire = db.Box(bnd.left + 100, y0, bnd.right - 100, y0 + 200)
+    if not any(db.Box(*r).overlaps(wire) or db.Box(*r).touches(wire) for r in moved.values()):
+        break
+top.shapes(L["m2"]).insert(wire)
+opt = db.SaveLayoutOptions(); opt.gds2_write_timestamps = False
+ly.write(dst, opt)
+print(json.dumps({"pins": moved, "wire": [wire.left, wire.bottom, wire.right, wire.top]}))
+"""
+
+
+def test_metal2_pins_and_wires(tmp_path):
+    """views.py on a cell with its signal pins on Metal2 and a Metal2 wire inside: the pins'
+    PORT on Metal2 with their antenna areas stated there, the wire (and the Metal1 under the
+    moved pins) in OBS, every shape where the GDS has it."""
+    cells = signal_cells()
+    if not cells:
+        pytest.skip("no cell with signal pins")
+    cell = cells[0]
+    pins = pins_of(cell, "signal", "input")[:1] + pins_of(cell, "signal", "output")[:1]
+    build = tmp_path / "build"
+    (build / "extract").mkdir(parents=True)
+    shutil.copy(need(BUILD / cell / "extract" / f"{cell}.spice"), build / "extract")
+    p = subprocess.run([tool("PYTHON_EXE", "python3"), "-c", METAL2_PLANT, str(need(BUILD / cell / f"{cell}.gds")),
+                        str(build / f"{cell}.gds"), cell, " ".join(pins)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    planted = json.loads(p.stdout)
+    subprocess.run([tool("PY", "python3"), "flow/views.py", "cell", "--cell", cell, "--build", str(build), "--out",
+                    str(tmp_path / "out"), "--spec", f"cells/{cell}/{cell}.spec.tcl"], cwd=ROOT, check=True)
+    m, s = lef_of(cell, (tmp_path / "out" / f"{cell}.lef").read_text()), spec(cell)
+    g = gds(cell, str(build / f"{cell}.gds"))
+    assert check_size(m, g) + check_pin_shapes(m, g) + check_pin_names(m, g) + check_layers(m) == []
+    assert check_pin_attrs(m, s) + check_antenna(m, cell, s, g) == []
+    for pin, box in planted["pins"].items():
+        assert m["pins"][pin]["rects"] == {"Metal2": [tuple(box)]}, pin
+        assert m["pins"][pin].get("gate_layers", m["pins"][pin].get("diff_layers")) == ["Metal2"], m["pins"][pin]
+        # the pin's Metal1 stays in the cell, now as blockage
+        cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+        assert any(r[0] <= cx <= r[2] and r[1] <= cy <= r[3] for r in m["obs"].get("Metal1", [])), pin
+    assert m["obs"].get("Metal2") == [tuple(planted["wire"])]
+
+
+# ---------------------------------------------------------------- Verilog of every cell kind
+KINDS = {  # function, pins (signal), the outputs per input state (state i: input k = bit k of i)
+    "nand2": ("Y = !(A & B)", [("A", "input"), ("B", "input"), ("Y", "output")], ["1", "1", "1", "0"]),
+    "buffer": ("Y = A", [("A", "input"), ("Y", "output")], ["0", "1"]),
+    "inverter": ("Y = !A", [("A", "input"), ("Y", "output")], ["1", "0"]),
+    "tiehi": ("L_HI = 1", [("L_HI", "output")], ["1"]),
+    "tielo": ("L_LO = 0", [("L_LO", "output")], ["0"]),
+}
+
+
+@pytest.mark.parametrize("kind", sorted(KINDS))
+def test_verilog_of_every_cell_kind(kind, tmp_path, monkeypatch):
+    """flow/views.py's module for each kind of the library's cells (two inputs, non-inverting,
+    inverting, constant outputs): iverilog and Yosys read it with and without power pins, it
+    has a specify path from every input to the output and none for a tie, and iverilog gives
+    the function's truth table."""
+    function, sig, states = KINDS[kind]
+    cell = f"thr_test_{kind}"
+    pins = [{"name": n, "direction": d, "use": "signal"} for n, d in sig] + \
+        [{"name": "VDD", "direction": "inout", "use": "power"}, {"name": "VSS", "direction": "inout", "use": "ground"}]
+    vfile = tmp_path / f"{cell}.v"
+    # flow/views.py's own module writer, under the flow's Python (it needs the klayout module)
+    script = ("import json, sys; sys.path.insert(0, 'flow'); import views; "
+              "print('\\n'.join(views.v_header() + ['`celldefine'] + views.verilog(json.loads(sys.argv[1])) "
+              "+ ['`endcelldefine']))")
+    p = subprocess.run([tool("PY", "python3"), "-c", script, json.dumps({"cell": cell, "function": function, "pins": pins})],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    vfile.write_text(p.stdout)
+    monkeypatch.setattr(sys.modules[__name__], "spec", lambda c: {"pins": pins})
+    assert check_parsers(vfile, tmp_path) == []
+    assert check_arcs(vfile.read_text(), cell) == []
+    body = re.search(r"specify(.*?)endspecify", vfile.read_text(), re.S).group(1)
+    assert sorted(re.findall(r"\((\w+) => (\w+)\)", body)) == sorted((n, sig[-1][0]) for n, d in sig if d == "input")
+    assert verilog_states(vfile, cell, tmp_path) == states
+    if kind.startswith("tie"):
+        assert f"assign {sig[0][0]} = 1'b{states[0]};" in vfile.read_text()
