@@ -14,7 +14,8 @@
    max_capacitance: the load at which the worse output transition reaches max_transition,
    input transition the largest index_1.
    leakage_power: VDD x supply current at DC, per input state (pW); cell_leakage_power is
-   their mean. */
+   their mean. A cell without inputs (a tie) has one state, so cell_leakage_power alone, and
+   no timing, internal_power or max_capacitance: its output never switches. */
 library (thrumline_tt_1p20V_27C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);

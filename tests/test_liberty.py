@@ -19,6 +19,15 @@ LIBS = {c: ROOT / "lib" / f"{d['lib']}.lib" for c, d in CORNERS["corners"].items
 KIT_LIB = kit.kit_dir() / "libs.ref/sg13g2_stdcell/lib" / CORNERS["kit_lib"]
 
 
+def inputs_of(cell) -> list:
+    return [p["name"] for p in spec(cell)["pins"] if p["direction"] == "input" and p["use"] == "signal"]
+
+
+# Sized cells with inputs have arcs and tables; sized cells without (ties) have neither.
+TIMED = [c for c in SIZED if inputs_of(c)]
+TIES = [c for c in SIZED if not inputs_of(c)]
+
+
 def cell_block(text: str, cell: str) -> str:
     m = re.search(rf"^  cell \({cell}\) \{{\n(.*?)^  \}}\n", text, re.M | re.S)
     assert m, f"no cell {cell}"
@@ -63,7 +72,7 @@ def kit_index(text: str) -> list:
 
 
 @pytest.mark.parametrize("corner", sorted(LIBS))
-@pytest.mark.parametrize("cell", SIZED)
+@pytest.mark.parametrize("cell", TIMED)
 def test_tables_span_the_kit_cells(corner, cell):
     """Every table's index_1 and index_2 span the kit reference cell's (its first and last
     entries exactly), with as many points, each the same ratio above the one before (to the
@@ -76,8 +85,9 @@ def test_tables_span_the_kit_cells(corner, cell):
     ours = cell_block(LIBS[corner].read_text(), cell)
     tables = re.findall(r"(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power) \(\w+\) \{\s*"
                         r'index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\);\s*values \((.*?)\);', ours, re.S)
-    assert sorted(t[0] for t in tables) == sorted(["cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                                                   "rise_power", "fall_power"])
+    arcs = len(re.findall(r"\btiming \(\) \{", ours))
+    assert arcs >= 1 and sorted(t[0] for t in tables) == sorted(["cell_rise", "cell_fall", "rise_transition",
+                                                                 "fall_transition", "rise_power", "fall_power"] * arcs)
     for kind, i1, i2, values in tables:
         for ours_i, kit_i in ((kit_index(i1), kit_index(next(iter(k1)))),
                               (kit_index(i2), kit_index(next(iter(k2))))):
@@ -103,11 +113,38 @@ def test_cell_entries(corner, cell):
             assert f"direction : {p['direction']};" in pin
         else:
             assert re.search(rf"pg_pin \({p['name']}\) \{{\s*pg_type : primary_{p['use']};", block)
-    for attr in ("cell_footprint", "cell_leakage_power", "capacitance", "rise_capacitance", "fall_capacitance",
-                 "max_capacitance", "max_transition", "function", "timing_sense"):
+    timed = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "max_transition",
+             "timing_sense")
+    for attr in ("cell_footprint", "cell_leakage_power", "function") + (timed if cell in TIMED else ()):
         assert re.search(rf"\b{attr} : ", block), f"{cell}: no {attr}"
-    assert len(re.findall(r"leakage_power \(\) \{", block)) == 2 ** sum(
-        1 for p in s["pins"] if p["direction"] == "input" and p["use"] == "signal")
+    ins = inputs_of(cell)
+    # leakage per input state; a cell without inputs has one state, cell_leakage_power alone
+    assert len(re.findall(r"leakage_power \(\) \{", block)) == (2 ** len(ins) if ins else 0)
+    # every input has an arc to the output, with its sense from the function
+    logic = char.cell_logic(s)
+    got = re.findall(r'timing \(\) \{\s*related_pin : "(\w+)";\s*timing_sense : (\w+);', block)
+    assert got == [(a["input"], a["sense"]) for a in logic["arcs"]]
+    assert sorted(re.findall(r'internal_power \(\) \{\s*related_pin : "(\w+)";', block)) == sorted(ins)
+
+
+@pytest.mark.parametrize("corner", sorted(LIBS))
+def test_tie_entries(corner):
+    """Every tie: its output's constant function, leakage, area, pg_pins; no arc, table,
+    max_capacitance or input pin."""
+    for cell in TIES:
+        tie_entry_problems(cell_block(LIBS[corner].read_text(), cell), spec(cell))
+
+
+def tie_entry_problems(block: str, s: dict):
+    out = [p["name"] for p in s["pins"] if p["direction"] == "output" and p["use"] == "signal"]
+    const = s["function"].split("=")[1].strip()
+    assert const in ("0", "1") and len(out) == 1, s["function"]
+    assert re.findall(r"^\s*pin \((\w+)\) \{", block, re.M) == out
+    assert re.search(rf'pin \({out[0]}\) \{{\s*direction : output;.*?function : "{const}";', block, re.S)
+    assert re.search(r"cell_leakage_power : [\d.e+-]+;", block) and re.search(r"area : [\d.]+;", block)
+    for absent in ("timing ()", "internal_power ()", "max_capacitance", "capacitance :", "leakage_power ()",
+                   "driver_type"):
+        assert absent not in block, absent
 
 
 @pytest.mark.parametrize("corner", sorted(LIBS))
@@ -212,3 +249,26 @@ def test_settled_gate_just_past_its_limit(rail):
     assert not gates.settled(rail + toward * 0.0101 * 1.2, rail, 1.2, char.SETTLE_FRAC)
     assert gates.settled(rail + toward * 0.0099 * 1.2, rail, 1.2, char.SETTLE_FRAC)
     assert not gates.settled(rail - toward * 0.0101 * 1.2, rail, 1.2, char.SETTLE_FRAC)
+
+
+def test_a_tie_entry_as_written(tmp_path):
+    """The characterizer's entry of a tie (devices, one output, no input), written beside a
+    real cell: the entry test above holds, and OpenSTA and OpenROAD read it without a
+    warning. (Runs before any tie cell exists; the committed ties are held by test_tie_entries.)"""
+    real = json.loads((BUILD / "liberty" / TIMED[0] / "tt.json").read_text())
+    pins = [{"name": "L_HI", "direction": "output", "use": "signal"},
+            {"name": "VDD", "direction": "inout", "use": "power"}, {"name": "VSS", "direction": "inout", "use": "ground"}]
+    tie = {"cell": "thr_tiehi", "class": "CORE", "function": "L_HI = 1", "pins": pins, "devices": {"MN0": {}}}
+    entry = {"spec": tie, "area": 7.2576, "reference": "sg13g2_tiehi", "logic": char.cell_logic(tie), "arcs": [],
+             "leakage": [{"state": {}, "pw": 57.8}]}
+    lib = {**real["lib"], "cells": {TIMED[0]: real["cell"], "thr_tiehi": entry}}
+    path = tmp_path / f"{real['lib']['name']}.lib"
+    char.write_liberty(lib, path)
+    block = cell_block(path.read_text(), "thr_tiehi")
+    tie_entry_problems(block, tie)
+    assert "cell_leakage_power : 57.8;" in block and 'function : "1";' in block
+    for tool in ("STA", "OPENROAD"):
+        p = subprocess.run([kit.tool(tool), "-no_splash", "-no_init", "-exit"], capture_output=True, text=True,
+                           input=f"read_liberty {path}\nputs CELLS=[llength [get_lib_cells */*]]\nexit\n")
+        out = p.stdout + p.stderr
+        assert p.returncode == 0 and not re.search(r"warning|error", out, re.I) and "CELLS=2" in out, out

@@ -322,33 +322,49 @@ def max_capacitance(job, points, max_tr, run_dir: Path, pool_run) -> dict:
                        f"(last {xs[-1]:g} pF, transition off by {ys[-1]:g} ns)")
 
 
-def characterize(cell: str, out: Path, jobs: int) -> dict:
+def load_spec_file(path: Path) -> dict:
+    """A spec read from any file (flow/spec.tcl checks it as it checks cells/NAME/NAME.spec.tcl)."""
+    proc = subprocess.run([kit.tool("TCLSH"), str(FLOW / "spec.tcl"), str(path)], capture_output=True, text=True)
+    if proc.returncode != 0:
+        fail(proc.stderr.strip())
+    return json.loads(proc.stdout)
+
+
+def characterize(cell: str, out: Path, jobs: int, spec_path: Path = None, build: Path = None) -> dict:
     """One cell at every corner: OUT/<corner>.json ({"lib": library attributes, "cell": the
-    cell's entry}) and OUT/char_time.json."""
+    cell's entry}) and OUT/char_time.json. The spec is cells/CELL/CELL.spec.tcl unless
+    spec_path names another; the signed-off cell (signoff.json, extract/CELL.spice) is
+    build/CELL unless build names another folder."""
     lspec = load_corners()
     kit_text = kit_liberty(lspec["kit_lib"]).read_text()
     kwhere = f"kit Liberty {lspec['kit_lib']}"
     max_tr = kit_attr(kit_text, "default_max_transition", kwhere)
-    spec = load_spec(cell)
-    width = json.loads((ROOT / "build" / cell / "signoff.json").read_text())["width_um"]
+    spec = load_spec_file(spec_path) if spec_path else load_spec(cell)
+    build = Path(build).resolve() if build else ROOT / "build" / cell
+    signed = json.loads((build / "signoff.json").read_text())
+    # the cell's own height where sign-off records it (every cell of the template has tpl::height)
+    area = round(signed["width_um"] * signed.get("height_um", height()), 6)
     t_start = time.monotonic()
     pool = ThreadPoolExecutor(max(1, jobs))
     per_corner, tasks = {}, []
     for cname, corner in lspec["corners"].items():
-        entry = {"spec": spec, "area": round(width * height(), 6)}
+        entry = {"spec": spec, "area": area}
         per_corner[cname] = {"lib": {"name": corner["lib"], "corner": cname, **corner, "default_max_transition": max_tr,
                                      "kit_lib": lspec["kit_lib"]}, "cell": entry}
         if not spec.get("devices"):
             continue
-        netlist = ROOT / "build" / cell / "extract" / f"{cell}.spice"
+        netlist = build / "extract" / f"{cell}.spice"
         if not netlist.is_file():
             fail(f"{netlist} is missing: sign {cell} off first")
         ref = spec["reference"]["cell"]
-        i1, i2 = table_indices(kit_text, ref, kwhere)
         logic = cell_logic(spec)
-        entry.update({"reference": ref, "index_1": i1, "index_2": i2, "logic": logic, "arcs": [], "leakage": []})
-        job = {"cell": cell, "spec": spec, "netlist": str(netlist), "corner": corner, "logic": logic,
-               "index_1": i1, "index_2": i2}
+        entry.update({"reference": ref, "logic": logic, "arcs": [], "leakage": []})
+        job = {"cell": cell, "spec": spec, "netlist": str(netlist), "corner": corner, "logic": logic}
+        if logic["arcs"]:
+            # A cell without arcs (a tie: no inputs) has no tables; its kit cell has none either.
+            i1, i2 = table_indices(kit_text, ref, kwhere)
+            entry.update({"index_1": i1, "index_2": i2})
+            job.update({"index_1": i1, "index_2": i2})
         for k, arc in enumerate(logic["arcs"]):
             a = {"arc": arc, "points": {}}
             entry["arcs"].append(a)
@@ -439,7 +455,8 @@ HEADER = """/* {name}: Thrumline cells at {mos}, VDD {vdd:g} V, {temp:g} C.
    max_capacitance: the load at which the worse output transition reaches max_transition,
    input transition the largest index_1.
    leakage_power: VDD x supply current at DC, per input state (pW); cell_leakage_power is
-   their mean. */"""
+   their mean. A cell without inputs (a tie) has one state, so cell_leakage_power alone, and
+   no timing, internal_power or max_capacitance: its output never switches. */"""
 
 
 def write_liberty(lib: dict, path: Path):
@@ -489,26 +506,38 @@ def liberty_cell(cell: str, e: dict, lib: dict, templates: dict) -> list:
     spec = e["spec"]
     L = [f"  cell ({cell}) {{", f"    area : {num(e['area'])};"]
     pg = [p for p in spec["pins"] if p["use"] != "signal"]
-    if "index_1" not in e:
+    if "leakage" not in e:
         L += ["    is_well_tap : true;", "    dont_use : true;", "    dont_touch : true;"] \
             if "WELLTAP" in spec["class"] else []
     else:
         leaks = e["leakage"]
         L += [f'    cell_footprint : "{_footprint(spec)}";',
               f"    cell_leakage_power : {num(sum(lk['pw'] for lk in leaks) / len(leaks))};"]
-        for lk in leaks:
+        # A cell without inputs (a tie) has one state: cell_leakage_power says it all, as in
+        # the kit's sg13g2_tiehi/tielo (a leakage_power group would need an empty `when`).
+        for lk in [lk for lk in leaks if lk["state"]]:
             when = "&".join(p if b else f"!{p}" for p, b in lk["state"].items())
             L += ["    leakage_power () {", f"      value : {num(lk['pw'])};", f'      when : "{when}";', "    }"]
     for p in pg:
         L += [f"    pg_pin ({p['name']}) {{", f"      pg_type : primary_{p['use'] if p['use'] == 'power' else 'ground'};",
               f"      voltage_name : {'VDD' if p['use'] == 'power' else 'VSS'};", "    }"]
-    if "index_1" not in e:
+    if "leakage" not in e:
         return L + ["  }"]
-    i1, i2 = e["index_1"], e["index_2"]
-    tname = templates[(tuple(i1), tuple(i2))]
     vdd_pin = next(p["name"] for p in pg if p["use"] == "power")
     vss_pin = next(p["name"] for p in pg if p["use"] == "ground")
     logic = e["logic"]
+    if not e["arcs"]:
+        # A tie: a constant output, no arcs, no tables; no max_capacitance either (its output
+        # never switches, and the kit's ties give none). No driver_type: the kit writes
+        # open_drain (pull-down only) on its tiehi and open_source on its tielo, the reverse of
+        # what the cells do; a tool that reads it would be misled.
+        for out in logic["outputs"]:
+            L += [f"    pin ({out}) {{", "      direction : output;",
+                  f"      related_power_pin : {vdd_pin};", f"      related_ground_pin : {vss_pin};",
+                  f'      function : "{_liberty_function(logic["functions"][out])}";', "    }"]
+        return L + ["  }"]
+    i1, i2 = e["index_1"], e["index_2"]
+    tname = templates[(tuple(i1), tuple(i2))]
     for pin in logic["inputs"]:
         caps = [(a["points"][1][0]["rise_capacitance"], a["points"][1][0]["fall_capacitance"])
                 for a in e["arcs"] if a["arc"]["input"] == pin]
@@ -562,14 +591,18 @@ def main():
     r.add_argument("--out", required=True)
     r.add_argument("--jobs", type=int, default=int(os.environ.get("THR_JOBS") or len(os.sched_getaffinity(0))),
                    help="ngspice runs at once (default: THR_JOBS, else the cores this process may use)")
+    r.add_argument("--spec", type=Path, help="the spec file (default cells/CELL/CELL.spec.tcl)")
+    r.add_argument("--build", type=Path, help="the signed-off cell's folder: signoff.json, extract/CELL.spice "
+                   "(default build/CELL)")
     m = sub.add_parser("merge")
     m.add_argument("--cells", required=True)
     m.add_argument("--in", dest="indir", required=True)
     m.add_argument("--lib-dir", required=True)
     a = ap.parse_args()
     if a.cmd == "run":
-        cell_dir(a.cell)
-        print(json.dumps(characterize(a.cell, Path(a.out).resolve(), a.jobs)))
+        if a.spec is None:
+            cell_dir(a.cell)
+        print(json.dumps(characterize(a.cell, Path(a.out).resolve(), a.jobs, a.spec, a.build)))
     else:
         print("\n".join(merge(a.cells.split(), Path(a.indir), Path(a.lib_dir))))
 
