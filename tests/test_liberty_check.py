@@ -20,28 +20,48 @@ import lc_gates  # noqa: E402
 import lc_liberty  # noqa: E402
 import lc_report  # noqa: E402
 
-CORNERS = {"tt": ("mos_tt", ROOT / "lib/thrumline_tt_1p20V_27C.lib"),
-           "ss": ("mos_ss", ROOT / "lib/thrumline_ss_1p20V_27C.lib")}
+# THR_LIBCHECK_ROOT=D judges another library the same way (how the checker was proved on kit
+# stand-ins before the cells existed): D/lib/thrumline_{tt,ss}_1p20V_27C.lib, the checker's
+# runs in D/libcheck/{tt,ss}, the report D/liberty_check.md.
+_OTHER = os.environ.get("THR_LIBCHECK_ROOT")
+LIB_DIR = Path(_OTHER) / "lib" if _OTHER else ROOT / "lib"
+LIBCHECK = Path(_OTHER) / "libcheck" if _OTHER else BUILD / "libcheck"
+REPORT = Path(_OTHER) / "liberty_check.md" if _OTHER else ROOT / "reports/liberty_check.md"
+CORNERS = {"tt": ("mos_tt", LIB_DIR / "thrumline_tt_1p20V_27C.lib"),
+           "ss": ("mos_ss", LIB_DIR / "thrumline_ss_1p20V_27C.lib")}
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib" \
     / "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
 def sims(corner: str) -> dict:
-    path = BUILD / "libcheck" / corner / "sims.json"
+    path = LIBCHECK / corner / "sims.json"
     if not path.is_file():
-        pytest.fail(f"{path.relative_to(ROOT)} is missing: run `make` first")
+        pytest.fail(f"{path} is missing: run `make` first")
     return json.loads(path.read_text())
 
 
 def lib_text(corner: str) -> str:
     path = CORNERS[corner][1]
     if not path.is_file():
-        pytest.fail(f"{path.relative_to(ROOT)} is missing: run `make` first")
+        pytest.fail(f"{path} is missing: run `make` first")
     return path.read_text()
 
 
 def timed_cells(text: str) -> list:
-    return sorted(lc_compare.plan(text))
+    """Cells with timing arcs."""
+    lib = lc_liberty.parse(text)
+    return sorted(c for c in lc_compare.plan(text) if lc_compare.arcs(lib.child("cell", c)))
+
+
+def tie_cells(text: str) -> list:
+    """Cells with a signal pin and no input (constant outputs)."""
+    return sorted(c for c, p in lc_compare.plan(text).items() if not p["pins"]["inputs"])
+
+
+def cell_arcs(text: str) -> list:
+    """(cell, related input pin) of every timing arc of every cell."""
+    lib = lc_liberty.parse(text)
+    return [(c, r) for c in timed_cells(text) for _, _, _, r in lc_compare.arcs(lib.child("cell", c))]
 
 
 # ---------------------------------------------------------------------------------------
@@ -50,9 +70,9 @@ def timed_cells(text: str) -> list:
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 def test_committed_liberty_passes(corner):
     """check.json of `make` says pass, every entry ok, for the committed Liberty as it is now."""
-    path = BUILD / "libcheck" / corner / "check.json"
+    path = LIBCHECK / corner / "check.json"
     if not path.is_file():
-        pytest.fail(f"{path.relative_to(ROOT)} is missing: run `make` first")
+        pytest.fail(f"{path} is missing: run `make` first")
     check = json.loads(path.read_text())
     misses = [e for e in check["entries"] if not e["ok"]]
     assert check["verdict"] == "pass" and not misses, misses[:10]
@@ -64,41 +84,56 @@ def test_committed_liberty_passes(corner):
 
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 def test_every_table_type_and_entry_compared(corner):
-    """Every cell with a timing arc: all six table types at the four corners and at sampled
-    interior points, capacitances, leakage per state, max_capacitance, max_transition, sense."""
-    check = lc_compare.compare(lib_text(corner), sims(corner))
-    for cell in timed_cells(lib_text(corner)):
+    """Every arc of every cell: all six table types at the four corners and at sampled
+    interior points, sense; every input: capacitances, max_transition; every output with
+    arcs: max_capacitance; every input state: function and leakage; a cell without inputs
+    (a tie): function, cell_leakage_power, and no arc."""
+    text = lib_text(corner)
+    check = lc_compare.compare(text, sims(corner))
+    plan = lc_compare.plan(text)
+    arcs = cell_arcs(text)
+    for cell, p in plan.items():
         got = {}
         for e in check["entries"]:
             if e["cell"] == cell:
                 got.setdefault(e["type"], []).append(e)
-        for kind in lc_compare.TABLES:
-            points = [e["where"].split()[-1] for e in got.get(kind, [])]
-            assert len(points) >= 4 + lc_compare.SAMPLE_PER_TABLE, (cell, kind, points)
-        for kind in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "timing_sense",
-                     "cell_leakage_power", "max_transition", "function", "step_halving"):
-            assert got.get(kind), (cell, kind)
-        assert len(got["leakage_power"]) == 2, got["leakage_power"]
+        ins = p["pins"]["inputs"]
+        assert len(got.get("function", [])) == 2 ** len(ins), (cell, got.get("function"))
+        assert got.get("cell_leakage_power"), cell
+        assert all(e["ok"] for e in got.get("timing_arc", [])), cell
+        if not ins:
+            assert not [r for c, r in arcs if c == cell] and not got.get("max_capacitance"), cell
+            continue
+        assert len(got["leakage_power"]) == 2 ** len(ins), got["leakage_power"]
+        for related in [r for c, r in arcs if c == cell]:
+            arc = f"{related}->{p['pins']['output']}"
+            for kind in lc_compare.TABLES:
+                points = [e["where"].split()[-1] for e in got.get(kind, []) if e["where"].startswith(arc + " ")]
+                assert len(points) >= 4 + lc_compare.SAMPLE_PER_TABLE, (cell, arc, kind, points)
+            for kind in ("timing_sense", "timing_arc", "step_halving"):
+                assert [e for e in got.get(kind, []) if e["where"].startswith(arc)], (cell, arc, kind)
+        for kind in ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition"):
+            assert sorted(e["where"].split()[1] for e in got.get(kind, [])) == sorted(ins), (cell, kind)
+        assert got.get("max_capacitance"), cell
 
 
 def test_step_halving_within_one_percent():
     """The checker's own accuracy: halving its time step moves no result by more than 1 %."""
     for corner in CORNERS:
-        check = json.loads((BUILD / "libcheck" / corner / "check.json").read_text())
+        check = json.loads((LIBCHECK / corner / "check.json").read_text())
         steps = [e for e in check["entries"] if e["type"] == "step_halving"]
         assert steps and all(e["ok"] for e in steps)
         assert max(abs(e["ratio"] - 1) for e in steps) <= lc_gates.STEP_TOL
 
 
 def test_report_reproducible_and_current():
-    folders = [BUILD / "libcheck" / c for c in sorted(CORNERS, key=lambda c: c != "tt")]
+    folders = [LIBCHECK / c for c in sorted(CORNERS, key=lambda c: c != "tt")]
     text, ok = lc_report.render(folders)
     assert lc_report.render(folders)[0] == text
     assert ok
     assert not re.search(r"/(work|opt|tmp|home|root|usr)/", text), "machine path in the report"
     assert not re.search(r"\b20\d\d-\d\d-\d\d\b|\d\d:\d\d:\d\d", text), "a date or time in the report"
-    committed = ROOT / "reports/liberty_check.md"
-    assert committed.is_file() and committed.read_text() == text, "reports/liberty_check.md is not current"
+    assert REPORT.is_file() and REPORT.read_text() == text, f"{REPORT.name} is not current"
 
 
 def test_plan_reads_indices_only():
@@ -227,69 +262,98 @@ def cell_span(text: str, cell: str) -> tuple:
     return m.start(), block_span(text, m.start())
 
 
-def group_span(text: str, cell: str, kind: str) -> tuple:
+def arc_span(text: str, cell: str, related: str, group: str) -> tuple:
+    """The timing or internal_power group of cell whose related_pin is related."""
     c0, c1 = cell_span(text, cell)
-    m = re.compile(rf"\b{kind} \([^)]*\) \{{").search(text, c0, c1)
+    for m in re.compile(rf"\b{group} \(\s*\) \{{").finditer(text, c0, c1):
+        end = block_span(text, m.start())
+        if re.search(rf'related_pin : "?{related}"?\s*;', text[m.start():end]):
+            return m.start(), end
+    raise AssertionError(f"{cell}: no {group} group related to {related}")
+
+
+def group_span(text: str, cell: str, kind: str, related: str) -> tuple:
+    """The table group kind of the arc related -> output of cell."""
+    a0, a1 = arc_span(text, cell, related, "timing" if kind in lc_compare.TIMING_TABLES else "internal_power")
+    m = re.compile(rf"\b{kind} \([^)]*\) \{{").search(text, a0, a1)
     return m.start(), block_span(text, m.start())
 
 
-def values_of(text: str, cell: str, kind: str) -> str:
-    g0, g1 = group_span(text, cell, kind)
+def values_of(text: str, cell: str, kind: str, related: str) -> str:
+    g0, g1 = group_span(text, cell, kind, related)
     m = re.compile(r"values \(.*?\);", re.S).search(text, g0, g1)
     return m.group(0)
 
 
-def set_values(text: str, cell: str, kind: str, new: str) -> str:
-    g0, g1 = group_span(text, cell, kind)
+def set_values(text: str, cell: str, kind: str, new: str, related: str) -> str:
+    g0, g1 = group_span(text, cell, kind, related)
     m = re.compile(r"values \(.*?\);", re.S).search(text, g0, g1)
     return text[:m.start()] + new + text[m.end():]
 
 
-def scale(text, cell, kind, factor):
-    vals = values_of(text, cell, kind)
+def scale(text, cell, kind, factor, related):
+    vals = values_of(text, cell, kind, related)
     new = re.sub(r"-?\d+\.?\d*(?:e-?\d+)?", lambda n: f"{float(n.group(0)) * factor:.6g}", vals)
-    return set_values(text, cell, kind, new)
+    return set_values(text, cell, kind, new, related)
 
 
-def swap(text, cell, a, b):
-    va, vb = values_of(text, cell, a), values_of(text, cell, b)
-    return set_values(set_values(text, cell, a, "@SWAP@"), cell, b, va).replace("@SWAP@", vb)
+def swap(text, cell, a, b, related):
+    va, vb = values_of(text, cell, a, related), values_of(text, cell, b, related)
+    return set_values(set_values(text, cell, a, "@SWAP@", related), cell, b, va, related).replace("@SWAP@", vb)
 
 
-def in_cell(text, cell, pattern, repl):
-    c0, c1 = cell_span(text, cell)
+def in_span(text, span, pattern, repl):
+    c0, c1 = span
     new, n = re.subn(pattern, repl, text[c0:c1])
     assert n >= 1, pattern
     return text[:c0] + new + text[c1:]
+
+
+def in_cell(text, cell, pattern, repl):
+    return in_span(text, cell_span(text, cell), pattern, repl)
 
 
 def smallest_index(text, cell, which):
     return lc_liberty.numbers(re.search(rf'{which} \("([^"]*)"\)', text[slice(*cell_span(text, cell))]).group(1))[0]
 
 
+def flip_sense(text, cell, related):
+    other = {"negative_unate": "positive_unate", "positive_unate": "negative_unate"}
+    return in_span(text, arc_span(text, cell, related, "timing"), r"timing_sense : (\w+)",
+                   lambda m: f"timing_sense : {other[m.group(1)]}")
+
+
+# name: (mutate(text, cell, related input of one arc), entry types of which one must fail)
 MUTATIONS = {
-    "cell_rise<->cell_fall": (lambda t, c: swap(t, c, "cell_rise", "cell_fall"), {"cell_rise", "cell_fall"}),
-    "rise_transition<->fall_transition": (lambda t, c: swap(t, c, "rise_transition", "fall_transition"),
+    "cell_rise<->cell_fall": (lambda t, c, r: swap(t, c, "cell_rise", "cell_fall", r), {"cell_rise", "cell_fall"}),
+    "rise_transition<->fall_transition": (lambda t, c, r: swap(t, c, "rise_transition", "fall_transition", r),
                                           {"rise_transition", "fall_transition"}),
-    "rise_power<->fall_power": (lambda t, c: swap(t, c, "rise_power", "fall_power"), {"rise_power", "fall_power"}),
-    "timing_sense flipped": (lambda t, c: in_cell(t, c, r"timing_sense : negative_unate", "timing_sense : positive_unate"),
-                             {"timing_sense"}),
-    "max_capacitance renamed min_capacitance": (lambda t, c: in_cell(t, c, r"\bmax_capacitance :", "min_capacitance :"),
+    "rise_power<->fall_power": (lambda t, c, r: swap(t, c, "rise_power", "fall_power", r), {"rise_power", "fall_power"}),
+    "timing_sense flipped": (flip_sense, {"timing_sense"}),
+    "max_capacitance renamed min_capacitance": (lambda t, c, r: in_cell(t, c, r"\bmax_capacitance :", "min_capacitance :"),
                                                 {"max_capacitance"}),
     "max_capacitance = smallest index_2": (
-        lambda t, c: in_cell(t, c, r"max_capacitance : [-0-9.e]+", f"max_capacitance : {smallest_index(t, c, 'index_2')}"),
+        lambda t, c, r: in_cell(t, c, r"max_capacitance : [-0-9.e]+",
+                                f"max_capacitance : {smallest_index(t, c, 'index_2')}"),
         {"max_capacitance"}),
     "max_transition = smallest index_1": (
-        lambda t, c: in_cell(t, c, r"max_transition : [-0-9.e]+", f"max_transition : {smallest_index(t, c, 'index_1')}"),
+        lambda t, c, r: in_cell(t, c, r"max_transition : [-0-9.e]+",
+                                f"max_transition : {smallest_index(t, c, 'index_1')}"),
         {"max_transition"}),
-    "max_transition renamed min_transition": (lambda t, c: in_cell(t, c, r"\bmax_transition :", "min_transition :"),
+    "max_transition renamed min_transition": (lambda t, c, r: in_cell(t, c, r"\bmax_transition :", "min_transition :"),
                                               {"max_transition"}),
-    "capacitance doubled": (lambda t, c: in_cell(t, c, r"(\n\s*capacitance : )([-0-9.e]+)",
-                                                 lambda m: f"{m.group(1)}{float(m.group(2)) * 2:.6g}"), {"capacitance"}),
+    "capacitance doubled": (lambda t, c, r: in_span(t, cell_span(t, c), rf"(pin \({r}\) \{{[^}}]*?\n\s*capacitance : )([-0-9.e]+)",
+                                                   lambda m: f"{m.group(1)}{float(m.group(2)) * 2:.6g}"), {"capacitance"}),
+    "function negated": (lambda t, c, r: in_cell(t, c, r'function : "([^"]*)"', r'function : "!(\1)"'), {"function"}),
+    "one leakage_power x2": (lambda t, c, r: in_cell(t, c, r"(leakage_power \(\) \{\s*value : )([-0-9.e]+)",
+                                                      lambda m: f"{m.group(1)}{float(m.group(2)) * 2:.6g}"),
+                             {"leakage_power"}),
+    "arc deleted": (lambda t, c, r: t[:arc_span(t, c, r, "timing")[0]] + t[arc_span(t, c, r, "timing")[1]:],
+                    {"timing_arc"}),
 }
 for _kind in lc_compare.TABLES:
     for _f in (2, 0.5):
-        MUTATIONS[f"{_kind} x{_f}"] = (lambda t, c, k=_kind, f=_f: scale(t, c, k, f), {_kind})
+        MUTATIONS[f"{_kind} x{_f}"] = (lambda t, c, r, k=_kind, f=_f: scale(t, c, k, f, r), {_kind})
 
 
 def judge(text, corner):
@@ -299,22 +363,55 @@ def judge(text, corner):
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 @pytest.mark.parametrize("name", list(MUTATIONS))
 def test_mutation_fails(corner, name):
+    """Each mutation, on each arc of each cell in turn (the second arc of a two-input cell,
+    a positive-unate arc of a buffer alike), makes the checker fail that cell."""
     mutate, expect = MUTATIONS[name]
     text = lib_text(corner)
-    for cell in timed_cells(text):
-        bad = mutate(text, cell)
+    arcs = cell_arcs(text)
+    assert arcs, "no timing arc in the Liberty"
+    for cell, related in arcs:
+        bad = mutate(text, cell, related)
         assert bad != text
         result = judge(bad, corner)
         failed = {e["type"] for e in result["entries"] if not e["ok"] and e["cell"] == cell}
-        assert result["verdict"] == "fail", f"{name} on {cell} at {corner} passed the checker"
-        assert failed & (expect | {f"order {a}/{b}" for a, b in lc_compare.ORDER_PAIRS}), failed
+        assert result["verdict"] == "fail", f"{name} on {cell} arc {related} at {corner} passed the checker"
+        assert failed & (expect | {f"order {a}/{b}" for a, b in lc_compare.ORDER_PAIRS}), (cell, related, failed)
+
+
+# A cell without inputs (a tie): its output level and its leakage.
+TIE_MUTATIONS = {
+    "function 1<->0": (lambda t, c: in_cell(t, c, r'function : "([01])"',
+                                            lambda m: f'function : "{1 - int(m.group(1))}"'), {"function"}),
+    "cell_leakage_power x2": (lambda t, c: in_cell(t, c, r"cell_leakage_power : ([-0-9.e]+)",
+                                                   lambda m: f"cell_leakage_power : {float(m.group(1)) * 2:.6g}"),
+                              {"cell_leakage_power"}),
+    "cell_leakage_power x0.5": (lambda t, c: in_cell(t, c, r"cell_leakage_power : ([-0-9.e]+)",
+                                                     lambda m: f"cell_leakage_power : {float(m.group(1)) * 0.5:.6g}"),
+                                {"cell_leakage_power"}),
+    "a timing arc added": (lambda t, c: in_cell(t, c, r"(function : \"[01]\";)",
+                                                r'\1\n      timing () {\n        related_pin : "VDD";\n'
+                                                r'        timing_type : combinational;\n      }'), {"timing_arc"}),
+    "a max_capacitance added": (lambda t, c: in_cell(t, c, r"(function : \"[01]\";)", r"\1\n      max_capacitance : 0.3;"),
+                                {"max_capacitance"}),
+}
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("name", list(TIE_MUTATIONS))
+def test_tie_mutation_fails(corner, name):
+    mutate, expect = TIE_MUTATIONS[name]
+    text = lib_text(corner)
+    for cell in tie_cells(text):
+        bad = mutate(text, cell)
+        assert bad != text
+        failed = {e["type"] for e in judge(bad, corner)["entries"] if not e["ok"] and e["cell"] == cell}
+        assert failed & expect, (cell, name, failed)
 
 
 def test_library_max_transition_mutation_fails():
     """The library's default_max_transition replaced by the smallest index_1 value."""
     text = lib_text("tt")
-    first = lc_compare.plan(text)
-    cell = sorted(first)[0]
+    cell = timed_cells(text)[0]
     bad = re.sub(r"default_max_transition : [-0-9.e]+",
                  f"default_max_transition : {smallest_index(text, cell, 'index_1')}", text)
     assert bad != text
@@ -323,40 +420,40 @@ def test_library_max_transition_mutation_fails():
 
 @pytest.mark.parametrize("kind", lc_compare.TABLES)
 def test_ss_table_in_tt_file_fails(kind):
-    """The real ss Liberty's table of one type written into the tt file."""
+    """The real ss Liberty's table of one type, of one arc, written into the tt file."""
     tt, ss = lib_text("tt"), lib_text("ss")
-    for cell in timed_cells(tt):
-        bad = set_values(tt, cell, kind, values_of(ss, cell, kind))
+    for cell, related in cell_arcs(tt):
+        bad = set_values(tt, cell, kind, values_of(ss, cell, kind, related), related)
         assert bad != tt
         result = judge(bad, "tt")
-        assert result["verdict"] == "fail", f"ss {kind} of {cell} in the tt file passed the checker"
+        assert result["verdict"] == "fail", f"ss {kind} of {cell} arc {related} in the tt file passed the checker"
         assert kind in {e["type"] for e in result["entries"] if not e["ok"]}
 
 
 def test_ss_cell_in_tt_file_fails():
     tt, ss = lib_text("tt"), lib_text("ss")
-    for cell in timed_cells(tt):
+    for cell in timed_cells(tt) + tie_cells(tt):
         t0, t1 = cell_span(tt, cell)
         s0, s1 = cell_span(ss, cell)
-        assert judge(tt[:t0] + ss[s0:s1] + tt[t1:], "tt")["verdict"] == "fail"
+        assert judge(tt[:t0] + ss[s0:s1] + tt[t1:], "tt")["verdict"] == "fail", cell
 
 
 def test_swap_caught_by_tolerance_or_order_gate():
     """cell_rise/cell_fall swapped: which gates catch it (the order gate must, where the
     simulated rise and fall differ by more than ORDER_MIN_GAP)."""
     text = lib_text("tt")
-    for cell in timed_cells(text):
-        result = judge(swap(text, cell, "cell_rise", "cell_fall"), "tt")
-        assert "order cell_rise/cell_fall" in {e["type"] for e in result["entries"] if not e["ok"]}
+    for cell, related in cell_arcs(text):
+        result = judge(swap(text, cell, "cell_rise", "cell_fall", related), "tt")
+        assert "order cell_rise/cell_fall" in {e["type"] for e in result["entries"] if not e["ok"]}, (cell, related)
 
 
 def test_cli_judges_cached_sims(tmp_path):
     """check.py --sims: a mutated Liberty against the cached simulations exits 1, the real one 0."""
     bad = tmp_path / "thrumline_tt_1p20V_27C.lib"
-    cell = timed_cells(lib_text("tt"))[0]
-    bad.write_text(scale(lib_text("tt"), cell, "cell_rise", 2))
+    cell, related = cell_arcs(lib_text("tt"))[0]
+    bad.write_text(scale(lib_text("tt"), cell, "cell_rise", 2, related))
     for lib, rc in ((bad, 1), (CORNERS["tt"][1], 0)):
         proc = subprocess.run([sys.executable, str(CHECKER / "check.py"), "--lib", str(lib), "--corner", "mos_tt",
-                               "--out", str(tmp_path / "out"), "--sims", str(BUILD / "libcheck/tt/sims.json")],
+                               "--out", str(tmp_path / "out"), "--sims", str(LIBCHECK / "tt/sims.json")],
                               capture_output=True, text=True)
         assert proc.returncode == rc, proc.stdout + proc.stderr

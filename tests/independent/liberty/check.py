@@ -21,31 +21,45 @@ import lc_sim  # noqa: E402
 
 
 def simulate(lib_text: str, corner: str, runs: Path, build: Path, jobs: int) -> dict:
-    """Every run the plan asks for; depends on the Liberty's indices only."""
+    """Every run the plan asks for; depends on the Liberty's indices and names only. First the
+    DC states of every cell, which say (from the simulated cell alone) which inputs move the
+    output and at which state of the other inputs; then every such arc at every planned point."""
     lc_sim.set_jobs(jobs)
     kit = lc_compare.kit_values(lc_sim.kit_liberty().read_text())
     target = float(kit["default_max_transition"])
     plan = lc_compare.plan(lib_text)
     sims = {"corner": corner, "vdd": lc_sim.VDD, "temp": lc_sim.TEMP, "kit": kit, "cells": {}}
-    tasks = []
-    for cell, p in plan.items():
+    netlists = {}
+    for cell in plan:
         netlist = build / cell / "extract" / f"{cell}.spice"
         if not netlist.is_file():
             raise SystemExit(f"{netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist} is missing: "
                              f"run `make` first")
-        entry = {"netlist": str(netlist.relative_to(ROOT)) if netlist.is_relative_to(ROOT) else netlist.name,
-                 "netlist_sha256": lc_sim.sha256(netlist), "points": {}, "halving": []}
-        sims["cells"][cell] = entry
-        base = runs / cell
-        for k, (slew, load) in sorted(p["points"].items()):
-            tasks.append((entry["points"], k, lc_sim.table_point, (base / "points" / k, netlist, cell, corner, slew, load)))
-        tasks.append((entry, "dc", lc_sim.dc_states, (base / "dc", netlist, cell, corner)))
-        tasks.append((entry, "max_capacitance", lc_sim.max_capacitance,
-                      (base / "maxcap", netlist, cell, corner, p["maxcap_slew"], target, p["maxcap_start_load"])))
-        for k in p["halving"]:
-            slew, load = p["points"][k]
-            tasks.append((entry["halving"], k, lambda *a: lc_sim.table_point(*a, step_scale=0.5),
-                          (base / "halved" / k, netlist, cell, corner, slew, load)))
+        netlists[cell] = netlist
+        sims["cells"][cell] = {"netlist": str(netlist.relative_to(ROOT)) if netlist.is_relative_to(ROOT) else netlist.name,
+                               "netlist_sha256": lc_sim.sha256(netlist), "arcs": {}}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        dcs = {cell: pool.submit(lc_sim.dc_states, runs / cell / "dc", netlists[cell], cell, corner, p["pins"])
+               for cell, p in plan.items()}
+        for cell, fut in dcs.items():
+            sims["cells"][cell]["dc"] = fut.result()
+    tasks = []
+    for cell, p in plan.items():
+        entry = sims["cells"][cell]
+        netlist = netlists[cell]
+        for related, found in lc_compare.dc_arcs(entry["dc"]["states"], p["pins"]["inputs"], lc_sim.VDD).items():
+            arc = entry["arcs"][related] = {**found, "points": {}, "halving": []}
+            dut = (cell, lc_sim.arc_nets(p["pins"], related, found["side"]))
+            # the first arc's runs where a one-input cell has always had them
+            base = runs / cell if related == p["pins"]["inputs"][0] else runs / cell / f"arc_{related}"
+            for k, (slew, load) in sorted(p["points"].items()):
+                tasks.append((arc["points"], k, lc_sim.table_point, (base / "points" / k, netlist, dut, corner, slew, load)))
+            tasks.append((arc, "max_capacitance", lc_sim.max_capacitance,
+                          (base / "maxcap", netlist, dut, corner, p["maxcap_slew"], target, p["maxcap_start_load"])))
+            for k in p["halving"]:
+                slew, load = p["points"][k]
+                tasks.append((arc["halving"], k, lambda *a: lc_sim.table_point(*a, step_scale=0.5),
+                              (base / "halved" / k, netlist, dut, corner, slew, load)))
     # The max_capacitance searches are sequential chains: start them first.
     tasks.sort(key=lambda t: t[1] != "max_capacitance")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -57,7 +71,8 @@ def simulate(lib_text: str, corner: str, runs: Path, build: Path, jobs: int) -> 
             else:
                 dest[k] = result
     for entry in sims["cells"].values():
-        entry["halving"].sort(key=lambda h: h["key"])
+        for arc in entry["arcs"].values():
+            arc["halving"].sort(key=lambda h: h["key"])
     return sims
 
 

@@ -2,6 +2,7 @@
 the simulated values (compare). The plan reads only a Liberty's table indices (input slews,
 loads) and cell/pin names, never its values; compare is a pure function of (Liberty text,
 simulated values), so a mutated Liberty is judged against the same cached simulations."""
+import itertools
 import random
 
 import lc_gates as gates
@@ -64,21 +65,32 @@ def sample(cell_name: str, kind: str, n1: int, n2: int) -> list:
     return corners + sorted(rng.sample(rest, min(SAMPLE_PER_TABLE, len(rest))))
 
 
+def cell_pins(cell) -> dict:
+    """{"inputs", "output", "power", "ground"}: the pin names the decks connect, in file order.
+    The decks load one output: a cell of several outputs is refused."""
+    pins = signal_pins(cell)
+    inputs = [p.name for p in pins if p.attr("direction") == "input"]
+    outputs = [p.name for p in pins if p.attr("direction") == "output"]
+    pg = {t: [g.name for g in cell.children("pg_pin") if g.attr("pg_type") == t]
+          for t in ("primary_power", "primary_ground")}
+    if len(outputs) != 1 or len(pg["primary_power"]) != 1 or len(pg["primary_ground"]) != 1:
+        raise SystemExit(f"{cell.name}: the checker's decks drive inputs and load one output, with one supply "
+                         f"and one ground pin; cell has outputs {outputs}, pg_pins {pg}")
+    return {"inputs": inputs, "output": outputs[0], "power": pg["primary_power"][0],
+            "ground": pg["primary_ground"][0]}
+
+
 def plan(lib_text: str) -> dict:
-    """Per cell with signal pins: the (slew, load) points to simulate and the special runs.
-    Reads table indices only. Cells of more than one input are refused (the decks drive A)."""
+    """Per cell with signal pins: its pins, the (slew, load) points to simulate (the same
+    for every arc: the union over the tables of all its arcs) and the special runs. Reads
+    table indices and names only. Which inputs have arcs, and at which state of the other
+    inputs, the checker finds by its own DC simulation (check.py), not from the Liberty."""
     lib = liberty.parse(lib_text)
     tpls = liberty.templates(lib)
     out = {}
     for cell in lib.children("cell"):
-        pins = signal_pins(cell)
-        if not pins:
+        if not signal_pins(cell):
             continue
-        inputs = [p.name for p in pins if p.attr("direction") == "input"]
-        outputs = [p.name for p in pins if p.attr("direction") == "output"]
-        if inputs != ["A"] or outputs != ["Y"]:
-            raise SystemExit(f"{cell.name}: the checker's decks drive one input A and load one output Y; "
-                             f"cell has inputs {inputs}, outputs {outputs}")
         points = {}
         special = {}
         for _, timing, power, _ in arcs(cell):
@@ -86,7 +98,7 @@ def plan(lib_text: str) -> dict:
                 t = liberty.table(g, tpls)
                 for i, j in sample(cell.name, kind, len(t.index_1), len(t.index_2)):
                     points[key(t.index_1[i], t.index_2[j])] = (t.index_1[i], t.index_2[j])
-                if kind == "cell_rise":
+                if kind == "cell_rise" and not special:
                     # capacitance point (index_1[1], index_2[0]); max_capacitance at the largest slew,
                     # searched from the largest load; step halving at two opposite corners.
                     cap = (t.index_1[1], t.index_2[0])
@@ -94,7 +106,25 @@ def plan(lib_text: str) -> dict:
                     special = {"cap_point": key(*cap), "maxcap_slew": t.index_1[-1],
                                "maxcap_start_load": t.index_2[-1],
                                "halving": [key(t.index_1[0], t.index_2[0]), key(t.index_1[-1], t.index_2[-1])]}
-        out[cell.name] = {"points": points, **special}
+        out[cell.name] = {"pins": cell_pins(cell), "points": points, **special}
+    return out
+
+
+def dc_arcs(states: list, inputs: list, vdd: float) -> dict:
+    """From the simulated DC states alone: {input: {"side": state of the other inputs,
+    "sense": unateness at that state}} for each input that moves the output, at the first
+    state of the other inputs (counting order, file order of the pins) that lets it through."""
+    level = {tuple(st["inputs"][p] for p in inputs): gates.logic_level(st["output_volts"], vdd)
+             for st in states}
+    out = {}
+    for pin in inputs:
+        others = [p for p in inputs if p != pin]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, bits))
+            lo, hi = (level[tuple({**side, pin: v}[p] for p in inputs)] for v in (0, 1))
+            if lo is not None and hi is not None and lo != hi:
+                out[pin] = {"side": side, "sense": "positive_unate" if hi else "negative_unate"}
+                break
     return out
 
 
@@ -165,23 +195,31 @@ def compare(lib_text: str, sims: dict) -> dict:
         if sim_cell is None:
             add("simulation", cell.name, "", False, note="no simulation of this cell")
             continue
-        pts = sim_cell["points"]
-        missing = [k for k in planned[cell.name]["points"] if k not in pts]
-        if missing:
-            add("simulation", cell.name, ",".join(missing), False,
-                note="the Liberty's table indices ask for points that were not simulated")
-        for k, p in sorted(pts.items()):
-            add("settled", cell.name, k, all(gates.settled(p[y], vdd) for y in ("y_end_h1", "y_end_h2")),
-                lib=None, sim=[p["y_end_h1"], p["y_end_h2"]])
+        pl = planned[cell.name]
+        pins = pl["pins"]
+        out_pin = cell.child("pin", pins["output"])
+        sim_arcs = sim_cell["arcs"]
+        for related, sa in sorted(sim_arcs.items()):
+            missing = [k for k in pl["points"] if k not in sa["points"]]
+            if missing:
+                add("simulation", cell.name, f"{related}->{pins['output']} " + ",".join(missing), False,
+                    note="the Liberty's table indices ask for points that were not simulated")
+            for k, p in sorted(sa["points"].items()):
+                add("settled", cell.name, f"{related}->{pins['output']} {k}",
+                    all(gates.settled(p[y], vdd) for y in ("y_end_h1", "y_end_h2")),
+                    lib=None, sim=[p["y_end_h1"], p["y_end_h2"]])
 
-        # Input pins: capacitances at the capacitance point, max_transition.
-        cap = pts.get(planned[cell.name].get("cap_point", ""), None)
+        # Input pins: capacitances at the capacitance point of the pin's own arc, max_transition.
         for pin in cell.children("pin"):
             if pin.attr("direction") == "input":
+                sa = sim_arcs.get(pin.name)
+                cap = sa["points"].get(pl.get("cap_point", "")) if sa else None
                 if cap is None:
-                    add("capacitance", cell.name, pin.name, False, note="no capacitance point simulated")
+                    add("capacitance", cell.name, f"pin {pin.name}", False,
+                        note="no capacitance point simulated" if sa else
+                        "the simulated cell's output does not depend on this input")
                 else:
-                    where = f"pin {pin.name} at {planned[cell.name]['cap_point']}"
+                    where = f"pin {pin.name} at {pl['cap_point']}"
                     tol_check("rise_capacitance", cell.name, where, pin.attr("rise_capacitance"), cap["rise_capacitance"])
                     tol_check("fall_capacitance", cell.name, where, pin.attr("fall_capacitance"), cap["fall_capacitance"])
                     tol_check("capacitance", cell.name, where, pin.attr("capacitance"),
@@ -196,36 +234,41 @@ def compare(lib_text: str, sims: dict) -> dict:
                     if pin.attr(a) is not None:
                         add("capacitance", cell.name, f"pin {pin.name} {a}", False,
                             note="no independent measurement of an output pin capacitance")
-                mc = sim_cell.get("max_capacitance", {})
-                ok_run = mc.get("converged", False)
-                if not ok_run:
+                if not sim_arcs:
+                    # A constant output (a tie) never switches: no load limit to re-derive.
+                    if pin.attr("max_capacitance") is not None:
+                        add("max_capacitance", cell.name, f"pin {pin.name}", False,
+                            note="a max_capacitance on an output that never switches (no arc simulated)")
+                    continue
+                # The output's limit is the tightest of its arcs (each: the load at which the
+                # worse output transition reaches the target at the largest slew).
+                mcs = [sa.get("max_capacitance", {}) for _, sa in sorted(sim_arcs.items())]
+                if not all(mc.get("converged", False) for mc in mcs):
                     add("max_capacitance", cell.name, f"pin {pin.name}", False, note="max_capacitance search did not converge")
                 else:
-                    tol_check("max_capacitance", cell.name, f"pin {pin.name}", pin.attr("max_capacitance"), mc["load"])
+                    tol_check("max_capacitance", cell.name, f"pin {pin.name}", pin.attr("max_capacitance"),
+                              min(mc["load"] for mc in mcs))
 
         # DC states: function and leakage.
         states = sim_cell["dc"]["states"]
         levels = []
         for st in states:
-            level = gates.logic_level(st["Y_volts"], vdd)
+            level = gates.logic_level(st["output_volts"], vdd)
             levels.append(level)
             ins = {n: bool(v) for n, v in st["inputs"].items()}
-            where = " ".join(f"{n}={v}" for n, v in st["inputs"].items())
-            for pin in cell.children("pin"):
-                if pin.attr("direction") != "output":
-                    continue
-                f = pin.attr("function")
-                if f is None or level is None:
-                    add("function", cell.name, where, False, lib=f, sim=st["Y_volts"],
-                        note="function missing" if f is None else "simulated output is not a logic level")
-                    continue
-                try:
-                    want = liberty.evaluate(f, ins)
-                except liberty.LibertyError as exc:
-                    add("function", cell.name, where, False, lib=f, note=str(exc))
-                    continue
-                add("function", cell.name, where, want == level, lib=f"{pin.name}={int(want)} ({f})",
-                    sim=f"{pin.name}={int(level)} ({st['Y_volts']:.4g} V)")
+            where = " ".join(f"{n}={v}" for n, v in st["inputs"].items()) or "no inputs"
+            f = out_pin.attr("function")
+            if f is None or level is None:
+                add("function", cell.name, where, False, lib=f, sim=st["output_volts"],
+                    note="function missing" if f is None else "simulated output is not a logic level")
+                continue
+            try:
+                want = liberty.evaluate(f, ins)
+            except liberty.LibertyError as exc:
+                add("function", cell.name, where, False, lib=f, note=str(exc))
+                continue
+            add("function", cell.name, where, want == level, lib=f"{out_pin.name}={int(want)} ({f})",
+                sim=f"{out_pin.name}={int(level)} ({st['output_volts']:.4g} V)")
         leaks = cell.children("leakage_power")
         covered = [0] * len(states)
         for lp in leaks:
@@ -234,7 +277,7 @@ def compare(lib_text: str, sims: dict) -> dict:
             for n, st in enumerate(states):
                 if levels[n] is None:
                     continue
-                pinvals = {**{k: bool(v) for k, v in st["inputs"].items()}, "Y": levels[n]}
+                pinvals = {**{k: bool(v) for k, v in st["inputs"].items()}, out_pin.name: levels[n]}
                 try:
                     if when is None or liberty.evaluate(when, pinvals):
                         matches.append(n)
@@ -250,19 +293,38 @@ def compare(lib_text: str, sims: dict) -> dict:
                 continue
             covered[matches[0]] += 1
             tol_check("leakage_power", cell.name, f"when {when}", lp.attr("value"), states[matches[0]]["leakage_pw"])
-        for n, c in enumerate(covered):
-            if c != 1:
-                add("leakage_power", cell.name, " ".join(f"{k}={v}" for k, v in states[n]["inputs"].items()), False,
-                    note=f"state covered by {c} leakage_power entries, not one")
+        if leaks or pins["inputs"]:
+            # every input state has its entry (a cell without inputs may say it in cell_leakage_power alone)
+            for n, c in enumerate(covered):
+                if c != 1:
+                    add("leakage_power", cell.name, " ".join(f"{k}={v}" for k, v in states[n]["inputs"].items()), False,
+                        note=f"state covered by {c} leakage_power entries, not one")
         tol_check("cell_leakage_power", cell.name, "cell", cell.attr("cell_leakage_power"),
                   sum(s["leakage_pw"] for s in states) / len(states))
 
-        # Timing arcs: sense, every table at every simulated point, rise/fall order.
+        # Timing arcs: the Liberty's arcs are the simulated ones (every input the simulated
+        # output depends on); sense, every table at every simulated point, rise/fall order.
         cell_arcs = arcs(cell)
-        if not cell_arcs:
-            add("timing_sense", cell.name, "", False, note="no timing arc")
+        lib_related = [r for _, _, _, r in cell_arcs]
+        for related in sorted(set(sim_arcs) | set(lib_related)):
+            n = lib_related.count(related)
+            add("timing_arc", cell.name, f"{related}->{pins['output']}", related in sim_arcs and n == 1,
+                lib=n, sim=int(related in sim_arcs),
+                note=None if related in sim_arcs and n == 1 else
+                f"{n} timing groups in the Liberty; the simulated output "
+                f"{'depends' if related in sim_arcs else 'does not depend'} on {related}")
+        if not pins["inputs"]:
+            # A cell without inputs: no timing or power groups at all.
+            for pin in cell.children("pin"):
+                for g in pin.children("timing") + pin.children("internal_power"):
+                    add("timing_arc", cell.name, f"pin {pin.name} {g.kind}", False,
+                        note="a cell without inputs has no arcs")
         for pin, timing, power, related in cell_arcs:
             arc = f"{related}->{pin.name}"
+            sa = sim_arcs.get(related)
+            if sa is None:
+                continue
+            pts = sa["points"]
             add("timing_sense", cell.name, arc, timing.attr("timing_sense") == sim_sense(pts),
                 lib=timing.attr("timing_sense"), sim=sim_sense(pts))
             # the decks simulate a combinational arc
@@ -302,16 +364,16 @@ def compare(lib_text: str, sims: dict) -> dict:
                             lib=ta.at(i, j) - tb.at(i, j), sim=p[a] - p[b],
                             note=None if gates.order_judged(p[a], p[b]) else "not judged: simulated gap below ORDER_MIN_GAP")
 
-        # The checker's own accuracy: halving the fine time step.
-        for h in sim_cell.get("halving", []):
-            base = pts.get(h["key"])
-            if base is None:
-                add("step_halving", cell.name, h["key"], False, note="base point not simulated")
-                continue
-            for q in TABLES + ["rise_capacitance", "fall_capacitance"]:
-                add("step_halving", cell.name, f"{h['key']} {q}", gates.step_stable(base[q], h["result"][q]),
-                    lib=h["result"][q], sim=base[q], limit=gates.STEP_TOL, ratio=True,
-                    note="here lib = the result at half the time step, sim = at the normal step")
+            # The checker's own accuracy: halving the fine time step.
+            for h in sa.get("halving", []):
+                base = pts.get(h["key"])
+                if base is None:
+                    add("step_halving", cell.name, f"{arc} {h['key']}", False, note="base point not simulated")
+                    continue
+                for q in TABLES + ["rise_capacitance", "fall_capacitance"]:
+                    add("step_halving", cell.name, f"{arc} {h['key']} {q}", gates.step_stable(base[q], h["result"][q]),
+                        lib=h["result"][q], sim=base[q], limit=gates.STEP_TOL, ratio=True,
+                        note="here lib = the result at half the time step, sim = at the normal step")
     verdict = "pass" if entries and all(e["ok"] for e in entries) else "fail"
     return {"entries": entries, "verdict": verdict}
 

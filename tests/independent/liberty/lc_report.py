@@ -19,7 +19,7 @@ import lc_gates  # noqa: E402
 RATIO_TYPES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
                "capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "leakage_power",
                "cell_leakage_power", "step_halving"]
-OTHER_TYPES = ["max_transition", "timing_sense", "timing_type", "function", "order cell_rise/cell_fall",
+OTHER_TYPES = ["max_transition", "timing_arc", "timing_sense", "timing_type", "function", "order cell_rise/cell_fall",
                "order rise_transition/fall_transition", "order rise_power/fall_power", "library", "settled",
                "simulation", "parse", "not simulated"]
 
@@ -53,7 +53,7 @@ def corner_rows(check: dict) -> list:
         judged = [e for e in es if "not judged" not in (e.get("note") or "")]
         verdict = "pass" if all(e["ok"] for e in es) else "FAIL"
         what = f"{len(judged)} judged" if len(judged) != len(es) else "all equal" if t in (
-            "max_transition", "timing_sense", "timing_type", "function", "library") else \
+            "max_transition", "timing_arc", "timing_sense", "timing_type", "function", "library") else \
             ", ".join(sorted({e["cell"] for e in es})) + ": " + es[0]["note"] if t == "not simulated" else "all judged"
         rows.append(f"| {check['corner']} | {t} | {len(es)} | - | {what} | | {verdict} |")
     return rows
@@ -70,11 +70,15 @@ def render(folders: list) -> tuple:
         "(`decks/edge_pair.sp`: one input slew and load, both edges, charges by in-circuit integrators;",
         "`decks/dc_states.sp`: DC states), its own ngspice runner and its own Liberty parser.",
         "",
-        f"Simulated per cell and corner: the four table corners plus {lc_compare.SAMPLE_PER_TABLE} "
-        f"interior points per table type (seed `{lc_compare.SEED}`), each compared for all six table "
-        "types; the capacitance point (index_1[1], index_2[0]); both DC input states; "
+        f"Simulated per cell and corner: every DC input state (function, leakage), which also tells "
+        "which inputs move the output and at which state of the other inputs (the first, counting "
+        "from all low); then per such arc the four table corners plus "
+        f"{lc_compare.SAMPLE_PER_TABLE} interior points per table type (seed `{lc_compare.SEED}`), "
+        "each compared for all six table types; the capacitance point (index_1[1], index_2[0]); "
         "max_capacitance re-derived (the load where the worse output 20-80 % time reaches the kit's "
-        "default_max_transition at the largest index_1). The points come from the Liberty's indices only.",
+        "default_max_transition at the largest index_1; the output's is the smallest over its arcs). "
+        "The points come from the Liberty's indices only. A cell without inputs (a tie): its DC state "
+        "alone, and no arc, table or max_capacitance may be in its Liberty entry.",
         "",
         f"Limits: delay and transition ±{lc_gates.DELAY_TOL * 100:g} %, power and capacitance "
         f"±{lc_gates.CAP_TOL * 100:g} %; rise/fall order of every table pair where the simulated gap "
@@ -88,13 +92,21 @@ def render(folders: list) -> tuple:
     ]
     for c in checks:
         lines += corner_rows(c)
-    lines += ["", "| corner | Liberty | cell | points simulated | max_capacitance found (pF) | verdict |",
-              "|---|---|---|---|---|---|"]
+    lines += ["", "| corner | Liberty | cell | arc | other inputs | sense (DC) | points simulated | "
+              "max_capacitance found (pF) | verdict |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for c, s in zip(checks, sims):
         for cell in sorted(s["cells"]):
-            mc = s["cells"][cell].get("max_capacitance", {})
-            lines.append(f"| {c['corner']} | {c['lib']} | {cell} | {len(s['cells'][cell]['points'])} | "
-                         f"{mc.get('load', float('nan')):.4g} | {c['verdict']} |")
+            entry = s["cells"][cell]
+            out = entry["dc"]["output"]
+            if not entry["arcs"]:
+                lines.append(f"| {c['corner']} | {c['lib']} | {cell} | none: {out} constant | - | - | "
+                             f"{len(entry['dc']['states'])} DC state | - | {c['verdict']} |")
+            for related, arc in sorted(entry["arcs"].items()):
+                mc = arc.get("max_capacitance", {})
+                side = " ".join(f"{p}={v}" for p, v in arc["side"].items()) or "-"
+                lines.append(f"| {c['corner']} | {c['lib']} | {cell} | {related}->{out} | {side} | {arc['sense']} | "
+                             f"{len(arc['points'])} | {mc.get('load', float('nan')):.4g} | {c['verdict']} |")
     ok = all(c["verdict"] == "pass" for c in checks)
     lines += ["", f"Verdict: **{'pass' if ok else 'FAIL'}** "
               f"({sum(len(c['entries']) for c in checks)} comparisons, "

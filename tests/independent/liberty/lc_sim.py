@@ -5,6 +5,7 @@ Nothing here reads a Liberty value: a table point is simulated from its input sl
 load alone, so the results can be cached and any Liberty text (a mutated one too) judged
 against them. Results are in Liberty units: ns, pF, pJ, pW, V."""
 import hashlib
+import itertools
 import os
 import re
 import shutil
@@ -31,6 +32,11 @@ FINE_RELTOL = 1e-4
 STEPS_PER_EDGE = 40
 SETTLE_EDGES = 25        # each half lasts this many slowest-edge 20-80 % times after the ramp
 MIN_TMAX_NS = 5e-5
+# ngspice 45 now and then gives up with "Timestep too small" as a step lands a hair before a
+# breakpoint (an input ramp's corner); the same run with a slightly smaller largest step goes
+# through. Such a run is made again with these fractions of its step, in turn; the step used
+# is recorded with the point (tmax_ns), and the step-halving check bounds what it can move.
+TIMESTEP_RETRY = (1.0, 0.9, 0.81)
 MEAS = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)", re.M)
 _slots = threading.BoundedSemaphore(2)
 
@@ -109,14 +115,31 @@ EDGE_MEAS = ["delay_h1", "delay_h2", "slope_h1", "slope_h2", "y_start", "y_end_h
              "qin_0", "qin_rise_end", "qin_1", "qin_fall_end"]
 
 
-def edge_run(run_dir: Path, deck: str, netlist: Path, cell: str, corner: str, slew: float, load: float,
+def arc_nets(pins: dict, related: str, side: dict) -> dict:
+    """The deck's nets for one arc: the related input on a, the output on y, the supply on
+    vdd, ground on 0, every other input on hi (its own source at VDD, so that its current is
+    not counted as the cell's supply charge) or 0. pins: {"inputs", "output", "power", "ground"}."""
+    nets = {pins["output"]: "y", pins["power"]: "vdd", pins["ground"]: "0", related: "a"}
+    nets.update({p: ("hi" if v else "0") for p, v in side.items()})
+    return nets
+
+
+def edge_run(run_dir: Path, deck: str, netlist: Path, dut: tuple, corner: str, slew: float, load: float,
              thalf: float, tmax: float, reltol: float) -> dict:
+    """dut: (cell name, {port: net}). The .meas values, and tmax_ns: the largest time step
+    the run was made with (see TIMESTEP_RETRY)."""
     tstop = 0.1 + 2.02 * thalf     # a little past the last .meas time, so FIND AT= is inside
-    fields = dict(vdd=fmt(VDD), temp=fmt(TEMP), reltol=fmt(reltol), corner=corner, netlist=str(netlist),
-                  instance=instance(netlist, cell, {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "0"}),
-                  slew=fmt(slew), load=fmt(load), span=fmt(SLEW_SPAN), thalf=fmt(thalf),
-                  tstep=fmt(min(tmax, tstop / 1000)) + "n", tstop=fmt(tstop) + "n", tmax=fmt(tmax) + "n")
-    return run(run_dir, deck, "edge_pair.sp", fields, EDGE_MEAS)
+    for k, shrink in enumerate(TIMESTEP_RETRY):
+        t = tmax if shrink == 1.0 else float(f"{tmax * shrink:.3g}")
+        fields = dict(vdd=fmt(VDD), temp=fmt(TEMP), reltol=fmt(reltol), corner=corner, netlist=str(netlist),
+                      instance=instance(netlist, dut[0], dut[1]),
+                      slew=fmt(slew), load=fmt(load), span=fmt(SLEW_SPAN), thalf=fmt(thalf),
+                      tstep=fmt(min(t, tstop / 1000)) + "n", tstop=fmt(tstop) + "n", tmax=fmt(t) + "n")
+        try:
+            return {**run(run_dir, deck, "edge_pair.sp", fields, EDGE_MEAS), "tmax_ns": t}
+        except RuntimeError:
+            if k == len(TIMESTEP_RETRY) - 1 or "Timestep too small" not in (run_dir / f"{deck}.out").read_text():
+                raise
 
 
 def edge_results(m: dict, load: float) -> dict:
@@ -143,42 +166,59 @@ def edge_results(m: dict, load: float) -> dict:
     return out
 
 
-def table_point(run_dir: Path, netlist: Path, cell: str, corner: str, slew: float, load: float,
+def table_point(run_dir: Path, netlist: Path, dut: tuple, corner: str, slew: float, load: float,
                 step_scale: float = 1.0) -> dict:
     """One (slew, load) point: a coarse run to find the edges, then the fine run whose time
     step and hold time come from the coarse edges (never from a Liberty value).
     step_scale < 1 shrinks the fine time step (the step-halving check)."""
     tramp = slew / SLEW_SPAN
-    coarse = edge_results(edge_run(run_dir, "coarse", netlist, cell, corner, slew, load,
+    coarse = edge_results(edge_run(run_dir, "coarse", netlist, dut, corner, slew, load,
                                    thalf=tramp + COARSE_SETTLE_NS, tmax=(tramp + COARSE_SETTLE_NS) / 50,
                                    reltol=COARSE_RELTOL), load)
     edges = [coarse["rise_transition"], coarse["fall_transition"]]
     delays = [abs(coarse["cell_rise"]), abs(coarse["cell_fall"])]
     tmax = max(MIN_TMAX_NS, min(edges) / STEPS_PER_EDGE) * step_scale
     thalf = float(f"{tramp + max(delays) + SETTLE_EDGES * max(edges) + 0.1:.3g}")
-    fine = edge_results(edge_run(run_dir, "fine", netlist, cell, corner, slew, load, thalf=thalf,
-                                 tmax=float(f"{tmax:.3g}"), reltol=FINE_RELTOL), load)
-    fine.update(slew=slew, load=load, thalf_ns=thalf, tmax_ns=float(f"{tmax:.3g}"))
+    run_fine = edge_run(run_dir, "fine", netlist, dut, corner, slew, load, thalf=thalf,
+                        tmax=float(f"{tmax:.3g}"), reltol=FINE_RELTOL)
+    fine = edge_results(run_fine, load)
+    fine.update(slew=slew, load=load, thalf_ns=thalf, tmax_ns=run_fine["tmax_ns"])
     return fine
 
 
-def dc_states(run_dir: Path, netlist: Path, cell: str, corner: str) -> dict:
-    """Output level and leakage (VDD x |I(VDD)|, pW) with A low and A high."""
-    fields = dict(vdd=fmt(VDD), temp=fmt(TEMP), corner=corner, netlist=str(netlist),
-                  instance=instance(netlist, cell, {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "0"}))
-    m = run(run_dir, "dc", "dc_states.sp", fields, ["i_vdd_a0", "i_vdd_a1", "y_a0", "y_a1"])
-    return {"states": [{"inputs": {"A": a}, "Y_volts": m[f"y_a{a}"],
-                        "leakage_pw": abs(m[f"i_vdd_a{a}"]) * VDD * 1e12} for a in (0, 1)]}
+def dc_states(run_dir: Path, netlist: Path, cell: str, corner: str, pins: dict) -> dict:
+    """Output level and leakage (VDD x |I(VDD)|, pW) in every input state: one run per state
+    of the inputs after the first, each sweeping the first input low and high (a cell without
+    inputs: one run, sweeping a source connected to nothing). pins: {"inputs", "output",
+    "power", "ground"}. States in counting order, the first input the most significant."""
+    ins = pins["inputs"]
+    first, rest = (ins[0], ins[1:]) if ins else (None, [])
+    states = {}
+    for bits in itertools.product((0, 1), repeat=len(rest)):
+        fixed = dict(zip(rest, bits))
+        nets = {pins["output"]: "y", pins["power"]: "vdd", pins["ground"]: "0",
+                **({first: "a"} if first else {}), **{p: ("hi" if v else "0") for p, v in fixed.items()}}
+        fields = dict(vdd=fmt(VDD), temp=fmt(TEMP), corner=corner, netlist=str(netlist),
+                      instance=instance(netlist, cell, nets))
+        name = "dc" + "".join(f"_{p}{v}" for p, v in fixed.items())
+        m = run(run_dir / name if rest else run_dir, "dc", "dc_states.sp", fields,
+                ["i_vdd_a0", "i_vdd_a1", "y_a0", "y_a1"])
+        for a in ((0, 1) if first else (0,)):
+            state = {**({first: a} if first else {}), **fixed}
+            states[tuple(state[p] for p in ins)] = {
+                "inputs": {p: state[p] for p in ins}, "output_volts": m[f"y_a{a}"],
+                "leakage_pw": abs(m[f"i_vdd_a{a}"]) * VDD * 1e12}
+    return {"output": pins["output"], "states": [states[k] for k in sorted(states)]}
 
 
-def max_capacitance(run_dir: Path, netlist: Path, cell: str, corner: str, slew: float, target: float,
+def max_capacitance(run_dir: Path, netlist: Path, dut: tuple, corner: str, slew: float, target: float,
                     start_load: float, iterations: int = 8) -> dict:
     """The load at which the worse output 20-80 % time reaches target (ns) at input slew:
     secant steps from start_load (the largest table load), at most `iterations` runs."""
     tried = []
 
     def worse(load):
-        r = table_point(run_dir / f"load{len(tried)}", netlist, cell, corner, slew, load)
+        r = table_point(run_dir / f"load{len(tried)}", netlist, dut, corner, slew, load)
         t = max(r["rise_transition"], r["fall_transition"])
         tried.append({"load": load, "worse_transition": t})
         return t

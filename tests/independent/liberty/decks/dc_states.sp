@@ -1,12 +1,15 @@
-* Independent Liberty check: DC states of a single-input cell (function, leakage).
-* lc_sim.py fills in every dollar-sign name (string.Template); the rest is plain SPICE.
-* A is swept over its two logic levels; the output is unloaded.
+* Independent Liberty check: DC states of a cell (function, leakage), one state of the
+* other inputs per run. lc_sim.py fills in every dollar-sign name (string.Template); the rest
+* is plain SPICE. The instance has the first input on a (swept over its two logic levels),
+* the other inputs on hi (their own source, so their current is not the cell's supply
+* current) or 0, the output on y (unloaded). A cell without inputs leaves a unconnected.
 .param vdd=$vdd
 .temp $temp
 .lib cornerMOSlv.lib $corner
 .include $netlist
 
 Vdd vdd 0 {vdd}
+Vhi hi  0 {vdd}
 Va  a   0 0
 $instance
 

@@ -1,8 +1,11 @@
-* Independent Liberty check: one NLDM table point (input slew, output load) of a single-input
-* cell, both input edges in one run. Written for tests/independent/liberty alone.
+* Independent Liberty check: one NLDM table point (input slew, output load) of one timing
+* arc of a cell, both input edges in one run. Written for tests/independent/liberty alone.
 * lc_sim.py fills in every dollar-sign name (string.Template); the rest is plain SPICE.
 *   $netlist  the cell's Magic-extracted netlist     $corner  cornerMOSlv.lib section
-*   $instance the cell instance, pins in the extracted .subckt's order, on nets a y vdd 0
+*   $instance the cell instance, pins in the extracted .subckt's order: the arc's input on a,
+*             its output on y, supply vdd, ground 0, every other input on hi or 0 (the
+*             state that lets the arc through; hi is its own source, so that a side input's
+*             current is not counted in the supply's charge)
 *   $slew     input 20-80 % time (ns)                $load    output load (pF)
 *   $span     (upper - lower slew threshold) / 100 = 0.6: the 0-100 % ramp is slew/span
 *   $thalf    time each input level is held (ns)      $tmax, $reltol  accuracy of the run
@@ -16,6 +19,7 @@
 .include $netlist
 
 Vdd  vdd 0 {vdd}
+Vhi  hi  0 {vdd}
 Va   a   0 PWL(0 0 {t0} 0 {t0+tramp} {vdd} {t0+thalf} {vdd} {t0+thalf+tramp} 0)
 $instance
 * A 0 V source in series with the load gives the load's current.

@@ -5,7 +5,7 @@ which shares no code with the characterizer or `flow/`: its own decks with `.mea
 (`decks/edge_pair.sp`: one input slew and load, both edges, charges by in-circuit integrators;
 `decks/dc_states.sp`: DC states), its own ngspice runner and its own Liberty parser.
 
-Simulated per cell and corner: the four table corners plus 4 interior points per table type (seed `thrumline-libcheck-1`), each compared for all six table types; the capacitance point (index_1[1], index_2[0]); both DC input states; max_capacitance re-derived (the load where the worse output 20-80 % time reaches the kit's default_max_transition at the largest index_1). The points come from the Liberty's indices only.
+Simulated per cell and corner: every DC input state (function, leakage), which also tells which inputs move the output and at which state of the other inputs (the first, counting from all low); then per such arc the four table corners plus 4 interior points per table type (seed `thrumline-libcheck-1`), each compared for all six table types; the capacitance point (index_1[1], index_2[0]); max_capacitance re-derived (the load where the worse output 20-80 % time reaches the kit's default_max_transition at the largest index_1; the output's is the smallest over its arcs). The points come from the Liberty's indices only. A cell without inputs (a tie): its DC state alone, and no arc, table or max_capacitance may be in its Liberty entry.
 
 Limits: delay and transition ±5 %, power and capacitance ±10 %; rise/fall order of every table pair where the simulated gap exceeds 2 %; max_transition equal to the kit's default_max_transition; the checker's own step halving ±1 %.
 Ratio = Liberty / simulation (step_halving: half-step result / normal-step result); worst = farthest from 1.
@@ -24,8 +24,9 @@ Ratio = Liberty / simulation (step_halving: half-step result / normal-step resul
 | mos_tt | max_capacitance | 2 | 1.0001 | thr_inv_x4 pin Y | ±10 % | pass |
 | mos_tt | leakage_power | 4 | 1.0000 | thr_inv_x4 when !A | ±10 % | pass |
 | mos_tt | cell_leakage_power | 2 | 1.0000 | thr_inv_x4 cell | ±10 % | pass |
-| mos_tt | step_halving | 32 | 0.9977 | thr_inv_x4 2.5074ns@1.2pF fall_power | ±1 % | pass |
+| mos_tt | step_halving | 32 | 0.9977 | thr_inv_x4 A->Y 2.5074ns@1.2pF fall_power | ±1 % | pass |
 | mos_tt | max_transition | 3 | - | all equal | | pass |
+| mos_tt | timing_arc | 2 | - | all equal | | pass |
 | mos_tt | timing_sense | 2 | - | all equal | | pass |
 | mos_tt | timing_type | 2 | - | all equal | | pass |
 | mos_tt | function | 4 | - | all equal | | pass |
@@ -47,8 +48,9 @@ Ratio = Liberty / simulation (step_halving: half-step result / normal-step resul
 | mos_ss | max_capacitance | 2 | 1.0002 | thr_inv_x1 pin Y | ±10 % | pass |
 | mos_ss | leakage_power | 4 | 1.0000 | thr_inv_x4 when A | ±10 % | pass |
 | mos_ss | cell_leakage_power | 2 | 1.0000 | thr_inv_x4 cell | ±10 % | pass |
-| mos_ss | step_halving | 32 | 1.0007 | thr_inv_x1 2.5074ns@0.3pF fall_power | ±1 % | pass |
+| mos_ss | step_halving | 32 | 1.0007 | thr_inv_x1 A->Y 2.5074ns@0.3pF fall_power | ±1 % | pass |
 | mos_ss | max_transition | 3 | - | all equal | | pass |
+| mos_ss | timing_arc | 2 | - | all equal | | pass |
 | mos_ss | timing_sense | 2 | - | all equal | | pass |
 | mos_ss | timing_type | 2 | - | all equal | | pass |
 | mos_ss | function | 4 | - | all equal | | pass |
@@ -59,11 +61,11 @@ Ratio = Liberty / simulation (step_halving: half-step result / normal-step resul
 | mos_ss | settled | 48 | - | all judged | | pass |
 | mos_ss | not simulated | 1 | - | thr_tap: no signal pins: nothing to simulate | | pass |
 
-| corner | Liberty | cell | points simulated | max_capacitance found (pF) | verdict |
-|---|---|---|---|---|---|
-| mos_tt | thrumline_tt_1p20V_27C.lib | thr_inv_x1 | 23 | 0.5805 | pass |
-| mos_tt | thrumline_tt_1p20V_27C.lib | thr_inv_x4 | 25 | 2.324 | pass |
-| mos_ss | thrumline_ss_1p20V_27C.lib | thr_inv_x1 | 23 | 0.4784 | pass |
-| mos_ss | thrumline_ss_1p20V_27C.lib | thr_inv_x4 | 25 | 1.916 | pass |
+| corner | Liberty | cell | arc | other inputs | sense (DC) | points simulated | max_capacitance found (pF) | verdict |
+|---|---|---|---|---|---|---|---|---|
+| mos_tt | thrumline_tt_1p20V_27C.lib | thr_inv_x1 | A->Y | - | negative_unate | 23 | 0.5805 | pass |
+| mos_tt | thrumline_tt_1p20V_27C.lib | thr_inv_x4 | A->Y | - | negative_unate | 25 | 2.324 | pass |
+| mos_ss | thrumline_ss_1p20V_27C.lib | thr_inv_x1 | A->Y | - | negative_unate | 23 | 0.4784 | pass |
+| mos_ss | thrumline_ss_1p20V_27C.lib | thr_inv_x4 | A->Y | - | negative_unate | 25 | 1.916 | pass |
 
-Verdict: **pass** (1110 comparisons, 0 misses).
+Verdict: **pass** (1114 comparisons, 0 misses).
