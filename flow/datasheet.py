@@ -1,6 +1,6 @@
 """One datasheet page per cell: cells/C/C.datasheet.md with its SVG pictures beside it.
 
-    python3 flow/datasheet.py --cell C --out cells/C [--lib L.lib ...] [--report R.md] [--gds G.gds]
+    python3 flow/datasheet.py --cell C --out cells/C [--lib L.lib ...] [--report R.md] [--gds G.gds] [--spec S]
 
 Reads the committed Liberty files (every lib/thrumline_*.lib, one per corner; or the --lib
 files), the cell's committed report (reports/C.md, cells with devices) and its signed-off
@@ -18,6 +18,7 @@ in a <title>. The values are printed exactly as the source holds them (scaled by
 ten for ps/fF/fJ), never rounded, so tests/test_datasheet.py can look each one up and
 compare for equality. No timestamps, no machine paths: the same sources give the same bytes."""
 import argparse
+import json
 import math
 import re
 import subprocess
@@ -407,7 +408,7 @@ def timing_arcs(cell, cells) -> list:
     return found[0]
 
 
-def page(cell, spec, corners, report) -> str:
+def page(cell, spec, corners, report, m2_pins=False) -> str:
     keys = [k for k, _, _ in corners]
     cells = [cell_group(lib, cell) for _, _, lib in corners]
     c0 = cells[0]
@@ -453,8 +454,9 @@ def page(cell, spec, corners, report) -> str:
             funcs.append(f"{code(p.name + ' = ' + p.attr('function'))} (Liberty {code('function')} of pin {p.name})")
     if funcs:
         out += ["Function: " + "; ".join(funcs) + f"; the spec says {code(spec['function'])}.", ""]
+    has_inputs = any(p.attrs.get("direction") == "input" for p in c0.children("pin"))
     out += ["Pins, with the input capacitance (Liberty " + code("capacitance") + ") at each corner:"
-            if c0.children("pin") else "Pins (power and ground only):", ""]
+            if has_inputs else "Pins (no inputs):" if c0.children("pin") else "Pins (power and ground only):", ""]
     rows = []
     pg = {g.name: g for g in c0.children("pg_pin")}
     for p in spec["pins"]:
@@ -490,8 +492,21 @@ def page(cell, spec, corners, report) -> str:
     out += ["## Layout", "", f"![layout of {cell}]({cell}.layout.svg)", "",
             f"Drawn by {code('flow/layout_svg.py')} from the signed-off layout {code(f'build/{cell}/{cell}.gds')}: "
             "each drawn layer of the device and first-metal stack that the cell has (legend) merged into polygons, "
-            "one colour a layer; the pin names from the Metal1 text; the dashed box is the placement boundary "
-            "(prBoundary).", ""]
+            "one colour a layer; the pin names from the Metal1 text"
+            + ("; in italics, from the Metal2 text (pins on Metal2 tracks)" if m2_pins else "")
+            + "; the dashed box is the placement boundary (prBoundary).", ""]
+
+    # A constant output (a tie): its level, and why there is no timing.
+    consts = [p for p in c0.children("pin") if p.attrs.get("function") in ("0", "1")]
+    if consts and not arcs:
+        out += ["## Output level", ""]
+        for p in consts:
+            high = p.attr("function") == "1"
+            out += [f"Pin {p.name} holds logic {code(p.attr('function'))} (Liberty {code('function')}), "
+                    + ("the supply VDD (" + code("nom_voltage") + " under Corners characterized)" if high
+                       else "the ground VSS") + ". The cell has no "
+                    "inputs, hence no timing arcs, no delay or energy tables and no "
+                    f"{code('max_capacitance')}: its output never switches.", ""]
 
     # Timing and energy
     if arcs:
@@ -552,9 +567,13 @@ def page(cell, spec, corners, report) -> str:
 
     # Leakage
     leak = c0.children("leakage_power")
-    if leak or "cell_leakage_power" in c0.attrs:
+    if leak:
         out += ["## Leakage", "", "Static power from VDD at each input state (Liberty " + code("leakage_power") +
                 "), and " + code("cell_leakage_power") + ":", ""]
+    elif "cell_leakage_power" in c0.attrs:
+        out += ["## Leakage", "", "Static power from VDD (Liberty " + code("cell_leakage_power") +
+                "; the cell has no inputs, so this one state is all):", ""]
+    if leak or "cell_leakage_power" in c0.attrs:
         rows = [corner_row(corners, cell, f"when {code(g.attr('when'))}",
                            f"leakage_power[when={g.attr('when')}]/value", "pW", 1) for g in leak]
         if "cell_leakage_power" in c0.attrs:
@@ -565,24 +584,32 @@ def page(cell, spec, corners, report) -> str:
     return "\n".join(out).rstrip("\n") + "\n"
 
 
-def write(cell, out: Path, libs, report, gds) -> list:
-    spec = load_spec(cell)
+def load_spec_file(path: Path) -> dict:
+    """A spec from any file, checked by flow/spec.tcl as cells/NAME/NAME.spec.tcl is."""
+    proc = subprocess.run([kit.tool("TCLSH"), str(HERE / "spec.tcl"), str(path)], capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise SystemExit(proc.stderr.strip())
+    return json.loads(proc.stdout)
+
+
+def write(cell, out: Path, libs, report, gds, spec=None) -> list:
+    spec = spec or load_spec(cell)
     corners = corner_libs(libs)
     if not corners:
         raise SystemExit("no Liberty files (lib/thrumline_*.lib)")
     plots = {}
     for pin, related in timing_arcs(cell, [cell_group(lib, cell) for _, _, lib in corners]):
         plots.update(arc_plots(cell, corners, pin, related, f"{related}-{pin}"))
-    text = page(cell, spec, corners, report)
     out.mkdir(parents=True, exist_ok=True)
+    layout = out / f"{cell}.layout.svg"
+    subprocess.run([kit.klayout_python(), str(HERE / "layout_svg.py"), "--gds", str(gds), "--cell", cell,
+                    "--out", str(layout)], check=True)
+    text = page(cell, spec, corners, report, 'class="Metal2-pins"' in layout.read_text())
     written = [out / f"{cell}.datasheet.md"]
     written[0].write_text(text)
     for name, svg in plots.items():
         (out / name).write_text(svg)
         written.append(out / name)
-    layout = out / f"{cell}.layout.svg"
-    subprocess.run([kit.klayout_python(), str(HERE / "layout_svg.py"), "--gds", str(gds), "--cell", cell,
-                    "--out", str(layout)], check=True)
     written.append(layout)
     # An SVG of this cell that this run did not write is stale (an arc that is gone).
     for old in out.glob(f"{cell}.*.svg"):
@@ -598,17 +625,19 @@ def main():
     ap.add_argument("--lib", action="append", help="a Liberty file (repeat); default every lib/thrumline_*.lib")
     ap.add_argument("--report", help="default reports/CELL.md when the cell has devices")
     ap.add_argument("--gds", help="default build/CELL/CELL.gds")
+    ap.add_argument("--spec", help="the spec file (default cells/CELL/CELL.spec.tcl)")
     a = ap.parse_args()
+    spec = load_spec_file(Path(a.spec)) if a.spec else load_spec(a.cell)
     libs = a.lib or sorted((ROOT / "lib").glob("thrumline_*.lib"))
     report = Path(a.report) if a.report else ROOT / "reports" / f"{a.cell}.md"
     if not report.is_file():
-        if a.report or "devices" in load_spec(a.cell):
+        if a.report or "devices" in spec:
             raise SystemExit(f"{report} is missing")
         report = None
     gds = Path(a.gds) if a.gds else ROOT / "build" / a.cell / f"{a.cell}.gds"
     if not gds.is_file():
         raise SystemExit(f"{rel(gds)} is missing: run `make` first")
-    write(a.cell, Path(a.out), libs, report, gds)
+    write(a.cell, Path(a.out), libs, report, gds, spec)
 
 
 if __name__ == "__main__":

@@ -25,6 +25,9 @@ LAYERS = (("NWell", "#9fd4a3", 0.35), ("pSD", "#e8c46a", 0.30), ("Activ", "#2e8b
           ("Via1", "#ff8c00", 0.90), ("Metal2", "#8e44ad", 0.45))
 BOUNDARY = "prBoundary.boundary"
 PIN_TEXT = "Metal1.text"
+# A pin the generator lands on a Metal2 track carries its name on Metal2 (grouped, so that
+# the page can say so).
+PIN_TEXT_M2 = "Metal2.text"
 PX_PER_UM = 80          # drawing scale; every cell has the same height, so the same scale
 LEGEND_W = 150          # px right of the cell for the legend
 
@@ -109,6 +112,20 @@ def svg(gds: Path, cell: str) -> str:
     for s, x, y in sorted(texts):
         out.append(f'<text x="{x}" y="{flip(y)}" font-size="{font}" text-anchor="middle" '
                    f'dominant-baseline="middle" font-weight="bold" fill="#000000">{s}</text>')
+    texts2 = []
+    it = top.begin_shapes_rec(ly.layer(*layers[PIN_TEXT_M2])) if PIN_TEXT_M2 in layers else None
+    while it is not None and not it.at_end():
+        if it.shape().is_text():
+            t = it.shape().text.transformed(it.trans())
+            if (t.string, t.x, t.y) not in texts:
+                texts2.append((t.string, t.x, t.y))
+        it.next()
+    if texts2:
+        out.append('<g class="Metal2-pins">')
+        for s, x, y in sorted(texts2):
+            out.append(f'<text x="{x}" y="{flip(y)}" font-size="{font}" text-anchor="middle" '
+                       f'dominant-baseline="middle" font-weight="bold" font-style="italic" fill="#000000">{s}</text>')
+        out.append("</g>")
     # Legend, right of the cell: the layers this cell draws, top layer first.
     lx, ly_ = view.right + round(0.2 / ly.dbu), view.bottom + round(0.3 / ly.dbu)
     step, sw = round(0.4 / ly.dbu), round(0.25 / ly.dbu)

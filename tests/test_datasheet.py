@@ -10,6 +10,7 @@ names the files), or `reports/C.md` row `k1 · k2`, the report row with those le
 which the page row must repeat cell for cell. Values are exact: page = source x scale.
 In the SVGs every plotted point and legend value has a <title> `corner: route = value`,
 and every other number is an axis tick (class tick)."""
+import json
 import os
 import re
 import subprocess
@@ -20,7 +21,7 @@ from functools import lru_cache
 from pathlib import Path
 
 import pytest
-from conftest import BUILD, CELLS, ROOT
+from conftest import BUILD, CELLS, ROOT, spec
 
 PICTURE_LIMIT = 100_000  # bytes: every picture on a page stays under 100 kB
 NUMBER = re.compile(r"(?<![\w.])-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?(?!\w)(?!\.\d)")
@@ -308,17 +309,21 @@ def test_page_has_every_part(cell):
     """Function, pins, area, layout, delay/transition/energy plots, the kit cell's figures,
     leakage, every corner's Liberty file; every picture it shows exists and is small."""
     text = page_path(cell).read_text()
-    sized = "\ndict set spec devices" in (ROOT / "cells" / cell / f"{cell}.spec.tcl").read_text()
+    sized = cell in SIZED_PAGES
     heads = ["## Corners characterized", "## Function and pins", "## Area and pin limits", "## Layout", "## Leakage"]
     if sized:
-        heads += ["## Delay and transition against load", "## Energy against load", "## Beside "]
+        heads += ["## Beside "]
+    if cell in TIMED_PAGES:
+        heads += ["## Delay and transition against load", "## Energy against load"]
+    elif sized:
+        heads += ["## Output level"]  # a tie: devices, no inputs
     for h in heads:
         assert h in text, f"{cell}: no section {h!r}"
     libs = {str(p.relative_to(ROOT)) for p in (ROOT / "lib").glob("thrumline_*.lib")}
     assert libs and {str(p.relative_to(ROOT)) for p in corner_files(text).values()} == libs
     shown = re.findall(r"!\[[^\]]*\]\(([^)]+)\)", text)
     assert f"{cell}.layout.svg" in shown
-    if sized:
+    if cell in TIMED_PAGES:
         for tag in ("delay", "transition", "energy"):
             assert any(re.fullmatch(rf"{cell}\.{tag}\.\w+-\w+\.svg", s) for s in shown), (cell, tag)
     for s in shown:
@@ -330,6 +335,9 @@ def test_page_has_every_part(cell):
 # ------------------------------------------------------------ planted faults must fail
 
 SIZED_PAGES = [c for c in CELLS if "\ndict set spec devices" in (ROOT / "cells" / c / f"{c}.spec.tcl").read_text()]
+# Sized cells with inputs: timing arcs, input capacitances, plots (a tie has devices and none of these).
+TIMED_PAGES = [c for c in SIZED_PAGES
+               if any(p["direction"] == "input" and p["use"] == "signal" for p in spec(c)["pins"])]
 
 
 def first_liberty_number(text: str):
@@ -375,7 +383,7 @@ def test_planted_wrong_number_fails(cell):
     assert missed == [], f"a wrong number passed: {missed}"
 
 
-@pytest.mark.parametrize("cell", SIZED_PAGES)
+@pytest.mark.parametrize("cell", TIMED_PAGES)
 def test_planted_wrong_liberty_number_fails(cell):
     text = page_path(cell).read_text()
     line, num, _ = first_liberty_number(text)
@@ -385,7 +393,7 @@ def test_planted_wrong_liberty_number_fails(cell):
     assert problems and any(bump_last_digit(num) in p for p in problems), problems
 
 
-@pytest.mark.parametrize("cell", SIZED_PAGES)
+@pytest.mark.parametrize("cell", TIMED_PAGES)
 def test_planted_route_to_another_entry_fails(cell):
     """The capacitance row named as rise_capacitance: the file holds another number there."""
     text = page_path(cell).read_text()
@@ -395,7 +403,7 @@ def test_planted_route_to_another_entry_fails(cell):
     assert any("rise_capacitance" in p for p in problems), problems
 
 
-@pytest.mark.parametrize("cell", SIZED_PAGES)
+@pytest.mark.parametrize("cell", TIMED_PAGES)
 def test_planted_route_the_file_does_not_hold_fails(cell):
     """A number naming the input pin's max_capacitance, which the Liberty does not have."""
     text = page_path(cell).read_text()
@@ -414,7 +422,7 @@ def test_planted_report_row_the_report_does_not_hold_fails(cell):
     assert any("holds no row" in p for p in problems), problems
 
 
-@pytest.mark.parametrize("cell", SIZED_PAGES)
+@pytest.mark.parametrize("cell", TIMED_PAGES)
 def test_planted_number_without_source_fails(cell):
     text = page_path(cell).read_text()
     assert check_page(text + "\nThe delay is 42.5 ps.\n", {})
@@ -423,7 +431,7 @@ def test_planted_number_without_source_fails(cell):
     assert check_page(text.replace(line, line.replace(src, "-")), {})
 
 
-@pytest.mark.parametrize("cell", SIZED_PAGES)
+@pytest.mark.parametrize("cell", TIMED_PAGES)
 def test_planted_wrong_svg_point_fails(cell):
     text, svgs = page_path(cell).read_text(), page_svgs(cell)
     name = next(n for n in svgs if ".delay." in n)
@@ -455,3 +463,35 @@ def test_committed_page_is_what_the_generator_writes(cell, tmp_path):
     assert sorted(fresh) == sorted(committed)
     for name in fresh:
         assert fresh[name] == committed[name], f"cells/{cell}/{name} is stale: run flow/datasheet.py"
+
+
+def test_a_tie_page_as_written(tmp_path):
+    """The page of a tie (devices, one constant output, no input), from Liberty files the
+    characterizer writes with such an entry beside a real cell: every number holds, each
+    planted wrong number fails, and it has the output level and leakage but no timing.
+    (Runs before any tie cell exists; the committed ties' pages are held by the tests above.)"""
+    sys.path.insert(0, str(ROOT / "flow"))
+    sys.path.insert(0, str(ROOT / "flow/liberty"))
+    import char
+    import datasheet
+    real_cell = next(c for c in CELLS if (BUILD / "liberty" / c / "tt.json").is_file()
+                     and json.loads((BUILD / "liberty" / c / "tt.json").read_text())["cell"].get("arcs"))
+    pins = [{"name": "L_LO", "direction": "output", "use": "signal"},
+            {"name": "VDD", "direction": "inout", "use": "power"}, {"name": "VSS", "direction": "inout", "use": "ground"}]
+    tie = {"cell": "thr_tielo", "class": "CORE", "function": "L_LO = 0", "pins": pins, "devices": {"MN0": {}}}
+    paths = []
+    for corner, pw in (("tt", 57.848), ("ss", 15.25)):
+        real = json.loads((BUILD / "liberty" / real_cell / f"{corner}.json").read_text())
+        entry = {"spec": tie, "area": 7.2576, "reference": "sg13g2_tielo", "logic": char.cell_logic(tie),
+                 "arcs": [], "leakage": [{"state": {}, "pw": pw}]}
+        path = tmp_path / f"{real['lib']['name']}.lib"
+        char.write_liberty({**real["lib"], "cells": {real_cell: real["cell"], "thr_tielo": entry}}, path)
+        paths.append(path)
+    text = datasheet.page("thr_tielo", tie, datasheet.corner_libs(paths), None)
+    assert check_page(text, {}) == []
+    for h in ("## Function and pins", "## Area and pin limits", "## Output level", "## Leakage"):
+        assert h in text, h
+    assert "## Delay" not in text and "## Energy" not in text
+    assert "| cell_leakage_power | 57.848 | 15.25 | pW |" in text
+    planted = list(planted_numbers(text))
+    assert len(planted) >= 4 and [w for w, p in planted if not check_page(p, {})] == []
