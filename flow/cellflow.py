@@ -49,13 +49,16 @@ def load_spec(cell) -> dict:
     return json.loads(proc.stdout)
 
 
-def build_layout(cell, sizes: dict, gds: Path, fault="") -> float:
-    """Generate the layout with Magic; returns the cell width (um)."""
+def build_layout(cell, sizes: dict, gds: Path, fault="", celldir=None, plan_dir=None) -> float:
+    """Generate the layout with Magic; returns the cell width (um). celldir: the folder of
+    the cell's spec and generator (default cells/CELL); plan_dir: where the row generator
+    keeps the plans it searched (default build/plans/CELL)."""
     gds = Path(gds).resolve()
     gds.parent.mkdir(parents=True, exist_ok=True)
     gds.unlink(missing_ok=True)
-    env = kit.magic_env(THR_CELL=cell, THR_CELLDIR=str(cell_dir(cell)), THR_GDS=str(gds),
-                        THR_SIZES=" ".join(f"{k} {v}" for k, v in sizes.items()), THR_FAULT=fault)
+    env = kit.magic_env(THR_CELL=cell, THR_CELLDIR=str(celldir or cell_dir(cell)), THR_GDS=str(gds),
+                        THR_SIZES=" ".join(f"{k} {v}" for k, v in sizes.items()), THR_FAULT=fault,
+                        THR_PLAN_DIR=str(plan_dir or ROOT / "build" / "plans" / cell))
     proc = subprocess.run([kit.tool("MAGIC"), "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()),
                            str(HERE / "magic/build.tcl")],
                           cwd=gds.parent, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True)

@@ -85,13 +85,13 @@ proc gen::psd_region {w} {
 # gate "none").
 proc gen::mos {kind name w l nf x y gate} {
     set parent [cellname list self]
-    set before [cellname list allcells]
     box values 0 0 0 0
     magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $nf m 1 \
         topc [expr {$gate eq "top"}] botc [expr {$gate eq "bot"}] \
         guard 0 viasrc 0 viadrn 0 viagate 0 doports 0
-    set devcell [lindex [lmap c [cellname list allcells] {expr {$c in $before ? [continue] : $c}}] 0]
+    # The generated cell: new, or one made before for a device of the same parameters.
     select cell $name
+    set devcell [lindex [what -list] 2 0 1]
     delete
     # Measure the device in its own coordinates, then place it and flatten it in.
     load $devcell
@@ -102,8 +102,11 @@ proc gen::mos {kind name w l nf x y gate} {
     set dx [expr {$x - [lindex $act 0]}]
     set dy [expr {$y - [lindex $act 1]}]
     box values 0 0 0 0
+    # Devices of equal parameters share one generated cell: name this use, so the flatten
+    # takes this device and no other.
     getcell $devcell child [lindex $act 0] [lindex $act 1] parent $x $y
-    select cell ${devcell}_0
+    identify use_$name
+    select cell use_$name
     flatten -doinplace
     set gate_pitch [expr {$l + 2 * [rules::um Cnt.f] + [rules::um Cnt.a]}]
     set gx {}

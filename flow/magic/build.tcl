@@ -6,6 +6,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. rules.tcl]
 source [file join $here .. .. template thr_template.tcl]
 source [file join $here .. gen layout.tcl]
+source [file join $here .. gen row.tcl]
 
 proc fail {msg} { puts stderr "build.tcl: $msg"; quit -noprompt; exit 1 }
 
@@ -36,10 +37,11 @@ if {[catch {
         }
     }
     load $cell
-    set w [${cell}::draw $spec $sizes $fault]
+    if {[catch {${cell}::draw $spec $sizes $fault} w]} { error "$cell.tcl: $w" }
     gen::finish $cell $w $gds
     puts "THR_WIDTH $w"
 } msg]} {
+    if {[info exists env(THR_DEBUG)]} { puts stderr $::errorInfo }
     fail $msg
 }
 quit -noprompt

@@ -1,0 +1,1282 @@
+# The row generator: a cell from its devices' topology and sizes alone.
+#
+# A cell file hands row::cell its devices (name -> gate, source, drain nets; kind, length
+# and fingers come from the spec, widths from the sizes) and optionally the order of each
+# row. row::cell then
+#   1. orders each row (given, or searched: the order and flips that share the most
+#      diffusion between neighbours on the same net and align the most gate columns
+#      between the rows), places every device with magic::gencell, shares a source/drain
+#      stripe between neighbours on the same net and breaks the diffusion where nets differ;
+#   2. contacts every stripe that carries a routed or rail net (a stripe whose net lives on
+#      that shared diffusion alone, the middle of a series stack, gets no contact);
+#   3. puts one gate contact per device in the gate band facing the ties (fingers joined by
+#      a poly bar), at a place free of the other nets;
+#   4. routes every net through the channel between the rows: horizontal Metal1 trunks on
+#      the channel tracks, vertical Metal1 drops, and Metal2 drops (with Via1) where Metal1
+#      cannot pass; found by a bounded search over drop layers, trunk tracks and gate
+#      contact places, every candidate checked shape by shape against the kit's spacings;
+#   5. lands each signal pin on a Metal1 track x Metal2 track crossing in the pin row;
+#   6. draws the template: rails, the ptap ring, the NWell with its ntap strip contacted
+#      along its whole length within the kit's latch-up reach (LU.d) and strapped to VDD,
+#      and the pSD region.
+# All numbers come from the template (tpl::) and the kit's rule table (rules::).
+# Shapes are lists {layer x1 y1 x2 y2 net}, microns.
+
+namespace eval row {
+    variable here [file dirname [file normalize [info script]]]
+    variable g          ;# geometry, filled by row::geom
+    variable fixed {}   ;# shapes the router must respect
+    variable budget 0   ;# search nodes left
+}
+
+# ------------------------------------------------------------------ geometry
+proc row::geom {} {
+    variable g
+    set r rules::um
+    set cnt [$r Cnt.a]
+    dict set g cnt $cnt
+    dict set g cnt_act [$r Cnt.c]                       ;# Activ enclosure of Cont
+    dict set g stripe_half [expr {$cnt / 2.0 + [$r M1.c1]}]
+    dict set g end_ext [expr {$cnt / 2.0 + [$r Cnt.c]}]  ;# stripe centre to Activ end
+    dict set g act_gap [$r Act.b]
+    dict set g m1w [$r M1.a]
+    dict set g m1s [$r M1.b]
+    dict set g m2w [$r Mn.a]
+    dict set g m2s [$r Mn.b]
+    dict set g v1 [$r V1.a]
+    dict set g v1s [$r V1.b]
+    dict set g polys [$r Gat.b]
+    dict set g gatd [$r Gat.d]
+    # Via1 landings: Metal1 side enclosure and end cap, Metal2 the same.
+    dict set g v1_m1_side [expr {[$r V1.a] / 2.0 + [$r V1.c]}]
+    dict set g v1_m1_end [expr {[$r V1.a] / 2.0 + [$r V1.c1]}]
+    dict set g v1_m2_side [expr {[$r V1.a] / 2.0 + [$r Mn.c]}]
+    dict set g v1_m2_end [expr {[$r V1.a] / 2.0 + [$r Vn.c1]}]
+    # The gate band: poly pad Cont + 2 Cnt.d tall, Gat.d off the Activ.
+    dict set g band_h [expr {$cnt + 2 * [$r Cnt.d]}]
+    dict set g pad_poly_half [expr {$cnt / 2.0 + [$r Cnt.d]}]
+    dict set g pad_m1_half [expr {$cnt / 2.0 + [$r M1.c1]}]
+    # Abutment: Metal1 of a cell stays half a space off its edges; beside the VDD strap
+    # of a neighbour (a cell edge) a whole space.
+    dict set g edge_m1 [expr {[$r M1.b] / 2.0}]
+    dict set g edge_m2 [expr {[$r Mn.b] / 2.0}]
+    dict set g m1_area [$r M1.d]
+    dict set g m2_area [$r Mn.d]
+}
+
+proc row::G {k} { variable g; return [dict get $g $k] }
+
+# Gate column pitch half: stripe centre to gate centre for a gate of length l.
+proc row::half_pitch {l} {
+    return [expr {$l / 2.0 + [rules::um Cnt.f] + [rules::um Cnt.a] / 2.0}]
+}
+
+# ------------------------------------------------------------------ topology
+# devs: name -> dict kind g s d l nf wf (finger width). Returns the nets of the stripes of
+# device dev in orientation flip (0: source on the left).
+proc row::stripe_nets {dev flip} {
+    set nets {}
+    set a [expr {$flip ? [dict get $dev d] : [dict get $dev s]}]
+    set b [expr {$flip ? [dict get $dev s] : [dict get $dev d]}]
+    for {set i 0} {$i <= [dict get $dev nf]} {incr i} {
+        lappend nets [expr {$i % 2 ? $b : $a}]
+    }
+    return $nets
+}
+
+# A row as items, left to right: {stripe net NET devs {..}} and {gate net NET dev D l L}.
+# order: list of {name flip}.
+proc row::items {devs order} {
+    set items {}
+    set prev ""
+    foreach o $order {
+        lassign $o name flip
+        set d [dict get $devs $name]
+        set nets [stripe_nets $d $flip]
+        if {$prev ne "" && [lindex $nets 0] eq $prev} {
+            # Shared stripe: the last item is that stripe.
+            set last [lindex $items end]
+            dict lappend last devs $name
+            lset items end $last
+        } else {
+            if {$prev ne ""} { lappend items [dict create type break] }
+            lappend items [dict create type stripe net [lindex $nets 0] devs [list $name]]
+        }
+        for {set i 0} {$i < [dict get $d nf]} {incr i} {
+            lappend items [dict create type gate net [dict get $d g] dev $name l [dict get $d l] finger $i]
+            lappend items [dict create type stripe net [lindex $nets [expr {$i + 1}]] devs [list $name]]
+        }
+        set prev [lindex $nets end]
+    }
+    return $items
+}
+
+# x of every item of a row; extra: index -> slack added before that item.
+proc row::positions {items x0 extra} {
+    set xs {}
+    set x $x0
+    set prev ""
+    set i 0
+    foreach it $items {
+        if {[dict exists $extra $i]} { set x [expr {$x + [dict get $extra $i]}] }
+        set t [dict get $it type]
+        if {$t eq "break"} {
+            lappend xs {}
+            set x [expr {$x + 2 * [G end_ext] + [G act_gap]}]
+            set prev break
+            incr i
+            continue
+        }
+        if {$prev eq "stripe" && $t eq "gate"} {
+            set x [expr {$x + [half_pitch [dict get $it l]]}]
+        } elseif {$prev eq "gate" && $t eq "stripe"} {
+            set x [expr {$x + [half_pitch $lastl]}]
+        }
+        if {$t eq "gate"} { set lastl [dict get $it l] }
+        lappend xs [gen::snap $x]
+        set prev $t
+        incr i
+    }
+    return $xs
+}
+
+# Align the gate columns of the two rows where the same gate net follows in the same
+# order (longest common subsequence of the device gate nets). Returns {xsN xsP}.
+proc row::align {itN itP x0} {
+    set gN {}; set gP {}
+    set i 0
+    foreach it $itN { if {[dict get $it type] eq "gate" && [dict get $it finger] == 0} { lappend gN [list $i [dict get $it net]] }; incr i }
+    set i 0
+    foreach it $itP { if {[dict get $it type] eq "gate" && [dict get $it finger] == 0} { lappend gP [list $i [dict get $it net]] }; incr i }
+    set pairs [lcs_pairs $gN $gP]
+    set eN {}; set eP {}
+    foreach p $pairs {
+        lassign $p iN iP
+        set xsN [positions $itN $x0 $eN]
+        set xsP [positions $itP $x0 $eP]
+        set dx [expr {[lindex $xsP $iP] - [lindex $xsN $iN]}]
+        if {abs($dx) < 1e-6} { continue }
+        if {$dx > 0} {
+            set k [slack_at $itN $iN]
+            dict incr eN $k 0
+            dict set eN $k [expr {[dict get $eN $k] + $dx}]
+        } else {
+            set k [slack_at $itP $iP]
+            dict incr eP $k 0
+            dict set eP $k [expr {[dict get $eP $k] - $dx}]
+        }
+    }
+    return [list [positions $itN $x0 $eN] [positions $itP $x0 $eP] [llength $pairs]]
+}
+
+# Where slack before gate i goes: before the gate, unless the stripe before it starts an
+# island (then before that stripe, so the diffusion end stays minimal).
+proc row::slack_at {items i} {
+    set j [expr {$i - 1}]
+    if {$j == 0 || [dict get [lindex $items [expr {$j - 1}]] type] eq "break"} { return $j }
+    return $i
+}
+
+proc row::lcs_pairs {a b} {
+    set n [llength $a]; set m [llength $b]
+    for {set i 0} {$i <= $n} {incr i} { for {set j 0} {$j <= $m} {incr j} { set L($i,$j) 0 } }
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        for {set j [expr {$m - 1}]} {$j >= 0} {incr j -1} {
+            if {[lindex $a $i 1] eq [lindex $b $j 1]} {
+                set L($i,$j) [expr {$L([expr {$i+1}],[expr {$j+1}]) + 1}]
+            } else {
+                set L($i,$j) [expr {max($L([expr {$i+1}],$j), $L($i,[expr {$j+1}]))}]
+            }
+        }
+    }
+    set pairs {}
+    set i 0; set j 0
+    while {$i < $n && $j < $m} {
+        if {[lindex $a $i 1] eq [lindex $b $j 1]} {
+            lappend pairs [list [lindex $a $i 0] [lindex $b $j 0]]
+            incr i; incr j
+        } elseif {$L([expr {$i+1}],$j) >= $L($i,[expr {$j+1}])} { incr i } else { incr j }
+    }
+    return $pairs
+}
+
+# ------------------------------------------------------------------ ordering
+# Every order and flip of a row's devices (up to max_exhaustive devices; beyond, the
+# given order with the best flips), scored by diffusion breaks.
+proc row::row_orders {devs names} {
+    set out {}
+    if {[llength $names] <= 5} { set perms [permutations $names] } else { set perms [list $names] }
+    foreach p $perms {
+        set n [llength $p]
+        for {set f 0} {$f < (1 << $n)} {incr f} {
+            set o {}
+            for {set k 0} {$k < $n} {incr k} { lappend o [list [lindex $p $k] [expr {($f >> $k) & 1}]] }
+            set breaks 0
+            set prev ""
+            foreach e $o {
+                set nets [stripe_nets [dict get $devs [lindex $e 0]] [lindex $e 1]]
+                if {$prev ne "" && [lindex $nets 0] ne $prev} { incr breaks }
+                set prev [lindex $nets end]
+            }
+            lappend out [list $breaks $o]
+        }
+    }
+    return [lsort -integer -index 0 $out]
+}
+
+proc row::permutations {l} {
+    if {[llength $l] <= 1} { return [list $l] }
+    set out {}
+    for {set i 0} {$i < [llength $l]} {incr i} {
+        set rest [lreplace $l $i $i]
+        foreach p [permutations $rest] { lappend out [concat [list [lindex $l $i]] $p] }
+    }
+    return $out
+}
+
+# Candidate (N order, P order) pairs, best first: fewest breaks, then most aligned gate
+# columns, then narrowest.
+proc row::orders {devs given} {
+    set ns {}; set ps {}
+    dict for {name d} $devs { if {[dict get $d kind] eq "nmos"} { lappend ns $name } else { lappend ps $name } }
+    if {[dict exists $given nmos]} { set oN [list [list 0 [lmap n [dict get $given nmos] {parse_o $n}]]] } else { set oN [row_orders $devs $ns] }
+    if {[dict exists $given pmos]} { set oP [list [list 0 [lmap n [dict get $given pmos] {parse_o $n}]]] } else { set oP [row_orders $devs $ps] }
+    set x0 [expr {$tpl::dev_x + [G end_ext]}]
+    set cands {}
+    set seen {}
+    foreach a [lrange $oN 0 63] {
+        foreach b [lrange $oP 0 63] {
+            set key [list [lindex $a 1] [lindex $b 1]]
+            set itN [items $devs [lindex $a 1]]
+            set itP [items $devs [lindex $b 1]]
+            lassign [align $itN $itP $x0] xsN xsP nal
+            set span [expr {max([lindex $xsN end], [lindex $xsP end])}]
+            lappend cands [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {-$nal}] $span $key]
+        }
+    }
+    set cands [lsort -real -index 2 $cands]
+    set cands [lsort -integer -index 1 $cands]
+    set cands [lsort -integer -index 0 $cands]
+    return [lmap c $cands {lindex $c 3}]
+}
+
+# "MN0" or "MN0:f" (flipped: drain on the left).
+proc row::parse_o {s} {
+    if {[string match *:f $s]} { return [list [string range $s 0 end-2] 1] }
+    return [list $s 0]
+}
+
+# ------------------------------------------------------------------ shapes
+proc row::R {layer x1 y1 x2 y2 net} {
+    return [list $layer [gen::snap $x1] [gen::snap $y1] [gen::snap $x2] [gen::snap $y2] $net]
+}
+
+proc row::space_of {layer} {
+    switch -- $layer {
+        m1 { return [G m1s] }
+        m2 { return [G m2s] }
+        via1 { return [G v1s] }
+        default { return 0 }
+    }
+}
+
+# 1 when shapes a and b break a spacing rule (or short two nets).
+proc row::clash {a b} {
+    lassign $a la ax1 ay1 ax2 ay2 na
+    lassign $b lb bx1 by1 bx2 by2 nb
+    if {$la ne $lb} { return 0 }
+    set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+    set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+    set touch [expr {$dx <= 1e-6 && $dy <= 1e-6}]
+    if {$touch} {
+        if {$la eq "via1"} { return [expr {!($ax1 == $bx1 && $ay1 == $by1 && $ax2 == $bx2 && $ay2 == $by2)}] }
+        return [expr {$na ne $nb}]
+    }
+    # One net's metal near itself is a notch, which fill_notches closes.
+    if {$na eq $nb && $la ne "via1"} { return 0 }
+    set s [space_of $la]
+    if {$dx > 0 && $dy > 0} { set d [expr {hypot($dx, $dy)}] } else { set d [expr {max($dx, $dy)}] }
+    return [expr {$d < $s - 1e-6}]
+}
+
+proc row::clashes {shapes placed} {
+    if {![llength $shapes]} { return 0 }
+    # Only what lies near the shapes' bounding box can clash.
+    set bx1 1e9; set by1 1e9; set bx2 -1e9; set by2 -1e9
+    foreach s $shapes {
+        lassign $s - x1 y1 x2 y2
+        set bx1 [expr {min($bx1, $x1)}]; set by1 [expr {min($by1, $y1)}]
+        set bx2 [expr {max($bx2, $x2)}]; set by2 [expr {max($by2, $y2)}]
+    }
+    set r 0.3
+    foreach p $placed {
+        lassign $p - px1 py1 px2 py2
+        if {$px1 > $bx2 + $r || $px2 < $bx1 - $r || $py1 > $by2 + $r || $py2 < $by1 - $r} { continue }
+        foreach s $shapes {
+            if {[clash $s $p]} { return 1 }
+        }
+    }
+    return 0
+}
+
+# A Via1 at (x, y) with its landings; dir "v": Metal2 runs vertically from it (end caps
+# along y on Metal2, along x on Metal1), "h": Metal2 runs horizontally.
+proc row::via {x y net {m1dir h} {m2dir v}} {
+    set h [expr {[G v1] / 2.0 + [rules::um Mn.c]}]
+    set s [list [R via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] $net]]
+    if {$m1dir eq "h"} {
+        lappend s [R m1 [expr {$x - [G v1_m1_end]}] [expr {$y - [G v1_m1_side]}] [expr {$x + [G v1_m1_end]}] [expr {$y + [G v1_m1_side]}] $net]
+    } else {
+        lappend s [R m1 [expr {$x - [G v1_m1_side]}] [expr {$y - [G v1_m1_end]}] [expr {$x + [G v1_m1_side]}] [expr {$y + [G v1_m1_end]}] $net]
+    }
+    if {$m2dir eq "v"} {
+        lappend s [R m2 [expr {$x - [G v1_m2_side]}] [expr {$y - [G v1_m2_end]}] [expr {$x + [G v1_m2_side]}] [expr {$y + [G v1_m2_end]}] $net]
+    } else {
+        lappend s [R m2 [expr {$x - [G v1_m2_end]}] [expr {$y - [G v1_m2_side]}] [expr {$x + [G v1_m2_end]}] [expr {$y + [G v1_m2_side]}] $net]
+    }
+    return $s
+}
+
+proc row::vwire {layer x y1 y2 net} {
+    set h [expr {($layer eq "m1" ? [G m1w] : [G m2w]) / 2.0}]
+    return [R $layer [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}] $net]
+}
+proc row::hwire {layer y x1 x2 net} {
+    set h [expr {($layer eq "m1" ? [G m1w] : [G m2w]) / 2.0}]
+    return [R $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}] $net]
+}
+
+proc row::cost_of {shapes} {
+    set c 0.0
+    foreach s $shapes {
+        lassign $s l x1 y1 x2 y2
+        set len [expr {max($x2 - $x1, $y2 - $y1)}]
+        switch -- $l { m1 { set c [expr {$c + $len}] } m2 { set c [expr {$c + 1.2 * $len}] } via1 { set c [expr {$c + 0.3}] } }
+    }
+    return $c
+}
+
+# ------------------------------------------------------------------ the layout model
+# One candidate order placed: rows, stripes, gate groups, bands, tracks.
+proc row::model {devs order pins rails {slack {}}} {
+    lassign $order oN oP
+    set itN [items $devs $oN]
+    set itP [items $devs $oP]
+    lassign [align $itN $itP [expr {$tpl::dev_x + [G end_ext]}]] xsN xsP
+    # Slack: room for one more Metal1 column after each boundary x in slack (or before
+    # everything, for "start"), in both rows.
+    set d [expr {[G m1w] + [G m1s]}]
+    foreach X $slack {
+        foreach v {xsN xsP} {
+            set $v [lmap x [set $v] {expr {$x eq "" ? "" : ($X eq "start" || $x > $X + 1e-6 ? [gen::snap [expr {$x + $d}]] : $x)}}]
+        }
+    }
+    set m [dict create devs $devs stripes {} groups {} dev_x {}]
+    set maxw [dict create N 0 P 0]
+    dict for {name d} $devs {
+        set r [expr {[dict get $d kind] eq "nmos" ? "N" : "P"}]
+        dict set maxw $r [expr {max([dict get $maxw $r], [dict get $d wf])}]
+    }
+    dict set m maxw $maxw
+    foreach r {N P} its [list $itN $itP] xs [list $xsN $xsP] {
+        set y0 [expr {$r eq "N" ? $tpl::nmos_y : $tpl::pmos_y}]
+        set rail [dict get $rails $r]
+        set n [llength $its]
+        for {set i 0} {$i < $n} {incr i} {
+            set it [lindex $its $i]
+            set x [lindex $xs $i]
+            switch -- [dict get $it type] {
+                stripe {
+                    set h [tcl::mathfunc::min {*}[lmap d [dict get $it devs] {dict get $devs $d wf}]]
+                    set end none
+                    if {$i == 0} { set end left } elseif {$i == $n - 1} { set end right }
+                    set cc [G cnt_act]
+                    dict lappend m stripes [dict create row $r x $x net [dict get $it net] devs [dict get $it devs] \
+                        h $h y0 $y0 ylo [expr {$y0 + $cc}] yhi [expr {$y0 + $h - $cc}] end $end \
+                        rail [expr {[dict get $it net] eq $rail}]]
+                }
+                gate {
+                    set dev [dict get $it dev]
+                    if {[dict get $it finger] == 0} {
+                        dict set m dev_x $dev $x
+                        dict set m groups $dev [dict create row $r net [dict get $it net] dev $dev l [dict get $it l] fingers {}]
+                    }
+                    dict set m groups $dev fingers [concat [dict get $m groups $dev fingers] [list $x]]
+                }
+            }
+        }
+    }
+    # Gate bands: N above the tallest NMOS, P below the PMOS (bottom-aligned).
+    set bh [G band_h]
+    set n1 [expr {$tpl::nmos_y + [dict get $maxw N] + [G gatd]}]
+    set p2 [expr {$tpl::pmos_y - [G gatd]}]
+    dict set m band N [list $n1 [expr {$n1 + $bh}]]
+    dict set m band P [list [expr {$p2 - $bh}] $p2]
+    # Channel tracks: the pin row, the next Metal1 track, and the highest track that clears
+    # the PMOS gate contacts.
+    set t0 [tpl::pin_track_y]
+    set t1 [expr {$t0 + $tpl::track_pitch}]
+    set pad_lo [expr {$p2 - $bh + [rules::um Cnt.d]}]
+    set t2 [gen::snap [expr {$pad_lo - [G m1s] - [G m1w] / 2.0}]]
+    set npad_hi [expr {$n1 + $bh - [rules::um Cnt.d]}]
+    if {$t0 - [G m1w] / 2.0 - $npad_hi < [G m1s] - 1e-9} { error "row: the NMOS gate contacts reach into the pin row" }
+    set tracks [list $t0 $t1]
+    if {$t2 - $t1 >= [G m1w] + [G m1s] - 1e-9} { lappend tracks $t2 }
+    dict set m tracks $tracks
+    dict set m wbase [tpl::sites_for [expr {[activ_right $m] + $tpl::ptap_w / 2.0 + [rules::um pSD.c1] + [rules::um pSD.d]}]]
+    # Nets: stripes with contacts, internal stripes, routed nets and their terminals.
+    set count {}
+    foreach s [dict get $m stripes] { if {![dict get $s rail]} { dict lappend count [dict get $s net] s } }
+    dict for {dev gr} [dict get $m groups] { dict lappend count [dict get $gr net] g }
+    foreach p $pins { dict lappend count $p p }
+    set routed {}
+    dict for {net c} $count {
+        if {$net in [dict values $rails]} { continue }
+        if {[llength $c] >= 2 || "p" in $c} { lappend routed $net }
+        if {$c eq "g"} { error "row: net $net is only a gate: nothing drives it" }
+    }
+    dict set m routed $routed
+    foreach s [dict get $m stripes] {
+        set other [dict get $rails [expr {[dict get $s row] eq "N" ? "P" : "N"}]]
+        if {[dict get $s net] eq $other} { error "row: a [dict get $s row]MOS stripe on $other: only the row's own rail is drawn" }
+    }
+    dict set m stripes [lmap s [dict get $m stripes] {
+        set net [dict get $s net]
+        dict set s contact [expr {[dict get $s rail] || $net in $routed}]
+        set s
+    }]
+    return $m
+}
+
+# Where slack may go: x of stripes that end a device in both rows (shared by two devices,
+# or the last before a diffusion break), and the row start.
+proc row::boundaries {m} {
+    set at {}
+    foreach s [dict get $m stripes] {
+        if {[llength [dict get $s devs]] == 2 || [dict get $s end] eq "none" && 0} { dict lappend at [dict get $s row] [dict get $s x] }
+    }
+    set out {}
+    if {[dict exists $at N] && [dict exists $at P]} {
+        foreach x [dict get $at N] { if {[lsearch -real -exact [dict get $at P] $x] >= 0} { lappend out $x } }
+    }
+    return [concat $out start]
+}
+
+# Right end of the device rows (largest Activ x).
+proc row::activ_right {m} {
+    set x 0
+    foreach s [dict get $m stripes] { set x [expr {max($x, [dict get $s x] + [G end_ext])}] }
+    return $x
+}
+
+# Shapes the router must respect that do not depend on its choices: rails, contacted
+# stripes, their rail straps, the ntap strap and contact of the template, tie columns.
+proc row::fixed_shapes {m wmax ties} {
+    set h [tpl::height]
+    set hw [expr {$tpl::rail_w / 2.0}]
+    set f [list [R m1 -1 -$hw $wmax $hw VSS] [R m1 -1 [expr {$h - $hw}] $wmax [expr {$h + $hw}] VDD]]
+    set sh [G stripe_half]
+    foreach s [dict get $m stripes] {
+        if {![dict get $s contact]} { continue }
+        set x [dict get $s x]
+        lappend f [R m1 [expr {$x - $sh}] [dict get $s ylo] [expr {$x + $sh}] [dict get $s yhi] [dict get $s net]]
+        if {[dict get $s rail]} {
+            set ym [expr {([dict get $s ylo] + [dict get $s yhi]) / 2.0}]
+            if {[dict get $s row] eq "N"} { lappend f [R m1 [expr {$x - $sh}] 0 [expr {$x + $sh}] $ym VSS] } \
+            else { lappend f [R m1 [expr {$x - $sh}] $ym [expr {$x + $sh}] $h VDD] }
+        }
+    }
+    # The template's ntap contact and VDD strap at the left edge (gen::nwell_and_ntap).
+    set a [rules::um Cnt.a]
+    set cy [expr {$tpl::ntap_y + $tpl::ntap_w / 2.0}]
+    set e [rules::um M1.c1]
+    lappend f [R m1 0 [expr {$cy - $a / 2.0 - $e}] [expr {$tpl::ntap_cnt_x + $a}] [expr {$cy + $a / 2.0 + $e}] VDD]
+    lappend f [R m1 0 [expr {$cy - $a / 2.0 - $e}] $tpl::vdd_strap_w $h VDD]
+    return [concat $f [tie_shapes $m $ties]]
+}
+
+# Tie columns: ntap contacts under VDD stripes, ptap top-strip contacts over VSS stripes,
+# each strapped to its stripe on Metal1. ties: {ntap {x ..} ptap {x ..}}.
+proc row::tie_shapes {m ties} {
+    set f {}
+    set a [rules::um Cnt.a]
+    set ph [G pad_m1_half]
+    set ncy [expr {$tpl::ntap_y + $tpl::ntap_w / 2.0}]
+    set pcy [expr {$tpl::ptap_top_y + $tpl::ptap_w / 2.0}]
+    foreach x [dict get $ties ntap] {
+        lappend f [R m1 [expr {$x - $ph}] [expr {$ncy - $a / 2.0}] [expr {$x + $ph}] [expr {$ncy + $a / 2.0}] VDD]
+        lappend f [vwire m1 $x $ncy [expr {$tpl::pmos_y + [G cnt_act] + 0.01}] VDD]
+    }
+    foreach x [dict get $ties ptap] {
+        lappend f [R m1 [expr {$x - $ph}] [expr {$pcy - $a / 2.0}] [expr {$x + $ph}] [expr {$pcy + $a / 2.0}] VSS]
+        set top [tcl::mathfunc::min {*}[lmap s [dict get $m stripes] {expr {[dict get $s row] eq "N" && abs([dict get $s x] - $x) < 1e-6 ? [dict get $s yhi] : 99}}]]
+        lappend f [vwire m1 $x [expr {$top - 0.01}] $pcy VSS]
+    }
+    return $f
+}
+
+# Latch-up: contacts on the ntap strip (and on the ptap ring's top strip) so that no point
+# of either tie Activ lies farther than LU.d from a contact, measured along the diffusion.
+# The template's left contact covers the start of the ntap strip; the ptap ring's top strip
+# is reached from the bottom strip's contacts through the side strips. Further contacts sit
+# on rail stripes (VDD above the ntap strip, VSS below the ptap top strip), chosen left to right.
+proc row::choose_ties {m w} {
+    set reach [rules::um LU.d]
+    set a [rules::um Cnt.a]
+    set nvdd {}; set nvss {}
+    foreach s [dict get $m stripes] {
+        if {![dict get $s rail]} { continue }
+        if {[dict get $s row] eq "P"} { lappend nvdd [dict get $s x] } else { lappend nvss [dict get $s x] }
+    }
+    set ties [dict create ntap {} ptap {}]
+    # ntap strip from NW.e to w - NW.e; the template contact's right edge covers to there + reach.
+    set end [expr {$w - [rules::um NW.e]}]
+    set covered [expr {$tpl::ntap_cnt_x + $a + $reach}]
+    while {$covered < $end} {
+        set pick {}
+        foreach x [lsort -real $nvdd] { if {$x - $a / 2.0 - $reach <= $covered && $x + $a / 2.0 + $reach > $covered} { set pick $x } }
+        if {$pick eq ""} { error "row: no VDD stripe within LU.d of x = [format %.2f $covered] to tie the ntap strip to" }
+        dict lappend ties ntap $pick
+        set covered [expr {$pick + $a / 2.0 + $reach}]
+    }
+    # ptap top strip: reached from the corners through the side strips.
+    set rise [expr {$tpl::ptap_top_y + $tpl::ptap_w / 2.0}]
+    set covered [expr {$reach - $rise}]
+    set end [expr {$w - ($reach - $rise)}]
+    while {$covered < $end} {
+        set pick {}
+        foreach x [lsort -real $nvss] { if {$x - $a / 2.0 - $reach <= $covered && $x + $a / 2.0 + $reach > $covered} { set pick $x } }
+        if {$pick eq ""} { error "row: no VSS stripe within LU.d of x = [format %.2f $covered] to tie the ptap ring's top strip to" }
+        dict lappend ties ptap $pick
+        set covered [expr {$pick + $a / 2.0 + $reach}]
+    }
+    return $ties
+}
+
+# ------------------------------------------------------------------ gate contacts
+# Where a device's gate contact may sit: over each of its fingers and each of its stripes.
+proc row::pad_candidates {m dev} {
+    set gr [dict get $m groups $dev]
+    set xs [dict get $gr fingers]
+    foreach s [dict get $m stripes] { if {$dev in [dict get $s devs]} { lappend xs [dict get $s x] } }
+    set exact $xs
+    # Nearest to where the gate's net comes from (its stripes), else the device's middle.
+    set from [lmap t [dict get $m stripes] {expr {[dict get $t net] eq [dict get $gr net] ? [dict get $t x] : [continue]}}]
+    if {[llength $from]} {
+        set c [expr {[tcl::mathop::+ {*}$from] / double([llength $from])}]
+    } else {
+        set c [expr {([lindex [dict get $gr fingers] 0] + [lindex [dict get $gr fingers] end]) / 2.0}]
+    }
+    # Between the columns too, where slack left room: every grid step of a contact pad's
+    # half width around the fingers.
+    set step [gen::snap [expr {[G pad_m1_half] / 2.0}]]
+    for {set x [expr {[lindex [dict get $gr fingers] 0] - 0.26}]} {$x <= [lindex [dict get $gr fingers] end] + 0.26} {set x [expr {$x + $step}]} {
+        lappend xs [gen::snap $x]
+    }
+    set scored {}
+    foreach x [lsort -real -unique $xs] {
+        # Fewer routed stripes of other nets close by first (they would need Metal2), then
+        # nearer the device's middle.
+        set near 0
+        foreach s [dict get $m stripes] {
+            if {[dict get $s row] eq [dict get $gr row] && [dict get $s contact] && ![dict get $s rail] \
+                    && [dict get $s end] eq "none" && [dict get $s net] ne [dict get $gr net] && abs([dict get $s x] - $x) < 0.39} { incr near }
+        }
+        set grid [expr {[lsearch -real -exact $exact $x] < 0}]
+        lappend scored [list $near $grid [expr {abs($x - $c)}] $x]
+    }
+    set scored [lsort -real -index 2 $scored]
+    set scored [lsort -integer -index 0 $scored]
+    # Distinct places only (a contact's width apart), at most six.
+    set out {}
+    foreach s $scored {
+        set x [lindex $s 3]
+        set far 1
+        foreach o $out { if {abs($o - $x) < 2 * [G pad_m1_half] - 1e-6} { set far 0; break } }
+        if {$far} { lappend out $x }
+        if {[llength $out] >= 6} { break }
+    }
+    return $out
+}
+
+proc row::pad_cy {m row} {
+    lassign [dict get $m band $row] y1 y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+proc row::poly_extent {m dev x} {
+    set gr [dict get $m groups $dev]
+    set l [dict get $gr l]
+    set pp [G pad_poly_half]
+    return [list [expr {min([lindex [dict get $gr fingers] 0] - $l / 2.0, $x - $pp)}] \
+                 [expr {max([lindex [dict get $gr fingers] end] + $l / 2.0, $x + $pp)}]]
+}
+
+proc row::pad_m1 {m dev x} {
+    set gr [dict get $m groups $dev]
+    set cy [pad_cy $m [dict get $gr row]]
+    set h [G pad_m1_half]
+    set a [expr {[rules::um Cnt.a] / 2.0}]
+    return [R m1 [expr {$x - $h}] [expr {$cy - $a}] [expr {$x + $h}] [expr {$cy + $a}] [dict get $gr net]]
+}
+
+# Legal combinations of gate contact places (dict dev -> x), best first, at most limit.
+proc row::pad_combos {m fixed limit} {
+    set devs [lsort -command [list row::by_x $m] [dict keys [dict get $m groups]]]
+    set cands {}
+    foreach d $devs { dict set cands $d [pad_candidates $m $d] }
+    set out {}
+    pad_dfs $m $fixed $devs $cands {} out $limit
+    return $out
+}
+proc row::by_x {m a b} {
+    set xa [dict get $m dev_x $a]; set xb [dict get $m dev_x $b]
+    if {$xa < $xb} { return -1 } elseif {$xa > $xb} { return 1 } else { return [string compare $a $b] }
+}
+proc row::pad_dfs {m fixed devs cands chosen outvar limit} {
+    upvar $outvar out
+    if {[llength $out] >= $limit} { return }
+    if {![llength $devs]} { lappend out $chosen; return }
+    set d [lindex $devs 0]
+    set gr [dict get $m groups $d]
+    foreach x [dict get $cands $d] {
+        set ok 1
+        set pm [pad_m1 $m $d $x]
+        if {[clashes [list $pm] $fixed]} { continue }
+        lassign [poly_extent $m $d $x] a1 a2
+        dict for {o ox} $chosen {
+            set go [dict get $m groups $o]
+            if {[dict get $go row] ne [dict get $gr row]} { continue }
+            lassign [poly_extent $m $o $ox] b1 b2
+            set gap [expr {max($b1 - $a2, $a1 - $b2)}]
+            if {[dict get $go net] ne [dict get $gr net] || $gap > 1e-6} {
+                if {$gap < [G polys] - 1e-6} { set ok 0; break }
+            }
+            if {[clash $pm [pad_m1 $m $o $ox]]} { set ok 0; break }
+        }
+        if {!$ok} { continue }
+        pad_dfs $m $fixed [lrange $devs 1 end] $cands [dict merge $chosen [dict create $d $x]] out $limit
+        if {[llength $out] >= $limit} { return }
+    }
+}
+
+# ------------------------------------------------------------------ routing
+# Terminals of net: {kind stripe|pad row N|P x .. ylo/yhi (stripe) cy (pad) end ..}.
+proc row::terminals {m pads net cut} {
+    set t {}
+    foreach s [dict get $m stripes] {
+        if {[dict get $s net] ne $net || ![dict get $s contact]} { continue }
+        if {[dict get $s row] in $cut} { continue }
+        lappend t [dict create kind stripe row [dict get $s row] x [dict get $s x] ylo [dict get $s ylo] \
+                       yhi [dict get $s yhi] end [dict get $s end]]
+    }
+    dict for {dev x} $pads {
+        set gr [dict get $m groups $dev]
+        if {[dict get $gr net] ne $net} { continue }
+        lappend t [dict create kind pad row [dict get $gr row] x $x cy [pad_cy $m [dict get $gr row]]]
+    }
+    return $t
+}
+
+# The ways one terminal can reach track y (or, for "end", the y it must reach), each a
+# list {x shapes}: x is where the drop meets the track.
+proc row::drop_choices {m term y net order} {
+    set x [dict get $term x]
+    set N [expr {[dict get $term row] eq "N"}]
+    set dir [expr {$N ? 1 : -1}]
+    set hw [expr {[G m1w] / 2.0}]
+    set out {}
+    foreach how $order {
+        switch -- $how {
+            m1 {
+                if {[dict get $term kind] eq "stripe"} {
+                    set y0 [expr {$N ? [dict get $term yhi] - $hw : [dict get $term ylo] + $hw}]
+                } else { set y0 [dict get $term cy] }
+                lappend out [list $x m1 [list [vwire m1 $x $y0 [expr {$y + $dir * $hw}] $net]]]
+            }
+            m2 {
+                if {[dict get $term kind] eq "stripe"} {
+                    set len [expr {[dict get $term yhi] - [dict get $term ylo]}]
+                    if {$len < 2 * [G v1_m1_end] - 1e-9} { continue }
+                    set yv [expr {$N ? [dict get $term yhi] - [G v1_m1_end] : [dict get $term ylo] + [G v1_m1_end]}]
+                    set s [via $x $yv $net v]
+                } else {
+                    set yv [dict get $term cy]
+                    # The gate pad grows to carry the via, to at least Metal1's minimum area.
+                    set hx [G v1_m1_end]
+                    set hy [expr {max([G v1_m1_side], [G m1_area] / (4.0 * $hx))}]
+                    set s [concat [list [R m1 [expr {$x - $hx}] [expr {$yv - $hy}] [expr {$x + $hx}] [expr {$yv + $hy}] $net]] \
+                               [lrange [via $x $yv $net h] 0 0] [lrange [via $x $yv $net v] 2 2]]
+                }
+                # Metal2 long enough for its minimum area.
+                set ylen [expr {abs($y - $yv)}]
+                if {[G m2w] * ($ylen + 2 * [G v1_m2_end]) < [G m2_area] - 1e-9} { continue }
+                lappend s [vwire m2 $x $yv [expr {$y + $dir * [G m2w] / 2.0}] $net]
+                lappend out [list $x m2 $s]
+            }
+            exit {
+                if {[dict get $term kind] ne "stripe" || [dict get $term end] eq "none"} { continue }
+                set e [dict get $term end]
+                set ym [expr {([dict get $term ylo] + [dict get $term yhi]) / 2.0}]
+                set sgn [expr {$e eq "right" ? 1 : -1}]
+                # Farthest first within the cell's width (away from the gates: less Miller
+                # coupling), then outwards beyond it.
+                set inside {}; set outside {}
+                set strap [expr {[G m1s] + $tpl::vdd_strap_w}]
+                for {set d 0.34} {$d < 1.5} {set d [expr {$d + 0.05}]} {
+                    set xe [gen::snap [expr {$x + $sgn * $d}]]
+                    if {$xe - $hw >= $strap - 1e-6 && $xe + $hw <= [dict get $m wbase] - $strap + 1e-6} { set inside [linsert $inside 0 $xe] } \
+                    else { lappend outside $xe }
+                }
+                # The edge of the cell's own width itself.
+                set xmax [expr {$sgn > 0 ? [dict get $m wbase] - $strap - $hw : $strap + $hw}]
+                if {$sgn * ($xmax - $x) >= 0.34 - 1e-6} { set inside [linsert $inside 0 [gen::snap $xmax]] }
+                # Beyond the right edge the cell grows; never beyond the left one.
+                if {$sgn < 0} { set outside {} }
+                foreach xe [concat [lrange $inside 0 1] [lrange $outside 0 1]] {
+                    lappend out [list $xe m1 [list [hwire m1 $ym $x $xe $net] [vwire m1 $xe $ym [expr {$y + $dir * $hw}] $net]]]
+                }
+            }
+        }
+    }
+    return $out
+}
+
+# The options of one net: {cost shapes}, cheapest first.
+proc row::net_options {m net terms placed_fixed is_pin} {
+    set opts {}
+    set t0 [lindex [dict get $m tracks] 0]
+    # Direct: one NMOS-side and one PMOS-side terminal in the same column.
+    if {[llength $terms] == 2} {
+        lassign $terms a b
+        if {[dict get $a row] ne [dict get $b row] && abs([dict get $a x] - [dict get $b x]) < 1e-6} {
+            if {[dict get $a row] eq "P"} { lassign [list $b $a] a b }
+            set x [dict get $a x]
+            set hw [expr {[G m1w] / 2.0}]
+            set ya [expr {[dict get $a kind] eq "stripe" ? [dict get $a yhi] - $hw : [dict get $a cy]}]
+            set yb [expr {[dict get $b kind] eq "stripe" ? [dict get $b ylo] + $hw : [dict get $b cy]}]
+            lappend opts [list [vwire m1 $x $ya $yb $net]]
+            # On Metal2, a via at each end (stripes long enough to carry one).
+            set ends {}
+            foreach t [list $a $b] N {1 0} {
+                if {[dict get $t kind] eq "stripe"} {
+                    if {[dict get $t yhi] - [dict get $t ylo] < 2 * [G v1_m1_end] - 1e-9} { set ends {}; break }
+                    set yv [expr {$N ? [dict get $t yhi] - [G v1_m1_end] : [dict get $t ylo] + [G v1_m1_end]}]
+                    lappend ends [list $yv [via $x $yv $net v]]
+                } else { set ends {}; break }
+            }
+            if {[llength $ends] == 2} {
+                set sh [concat [lindex $ends 0 1] [lindex $ends 1 1] [list [vwire m2 $x [lindex $ends 0 0] [lindex $ends 1 0] $net]]]
+                if {![clashes $sh $placed_fixed]} { lappend opts $sh }
+            }
+        }
+    }
+    set single [expr {[llength $terms] == 1}]
+    set own [lmap p $placed_fixed {expr {[lindex $p 5] eq $net ? $p : [continue]}}]
+    foreach y [dict get $m tracks] {
+        foreach tl {m1 m2} {
+            # Each terminal's ways to the trunk that keep clear of the fixed shapes.
+            set per {}
+            set ok 1
+            foreach term $terms {
+                set cs {}
+                foreach c [drop_choices $m $term $y $net {m1 exit m2}] {
+                    lassign $c cx cl sh
+                    # A drop that arrives on the other layer than the trunk's lands on a via.
+                    if {$cl ne $tl} {
+                        set sh [concat $sh [expr {$tl eq "m1" ? [via $cx $y $net h v] : [via $cx $y $net v h]}]]
+                    }
+                    set sh [with_fills $sh $own]
+                    if {[clashes $sh $placed_fixed] || [self_clash $sh]} { continue }
+                    lappend cs [list $cx $sh]
+                    if {[llength $cs] >= 5} { break }
+                }
+                if {![llength $cs]} { set ok 0; break }
+                lappend per $cs
+            }
+            if {!$ok} { continue }
+            foreach combo [lrange [product $per] 0 23] {
+                set shapes {}
+                set xs {}
+                foreach c $combo { lappend xs [lindex $c 0]; set shapes [concat $shapes [lindex $c 1]] }
+                set xs [lsort -real -unique $xs]
+                if {[llength $xs] > 1} {
+                    lappend shapes [hwire $tl $y [lindex $xs 0] [lindex $xs end] $net]
+                } elseif {$tl eq "m2"} { continue }
+                if {$single && $y != $t0 && !$is_pin} { continue }
+                set shapes [with_fills $shapes $own]
+                if {[self_clash $shapes] || [clashes $shapes $placed_fixed]} { continue }
+                lappend opts $shapes
+            }
+        }
+    }
+    set out {}
+    # Pin landings for the cheapest routes only.
+    set opts [lsort -unique $opts]
+    set opts [lmap o [lrange [lsort -real -index 0 [lmap o $opts {list [cost_of $o] $o}]] 0 11] {lindex $o 1}]
+    foreach shapes $opts {
+        if {$is_pin} {
+            foreach l [landings $m $net $shapes $placed_fixed] { lappend out [list [cost_of [concat $shapes $l]] [concat $shapes $l]] }
+        } else {
+            lappend out [list [cost_of $shapes] $shapes]
+        }
+    }
+    return [lrange [lsort -real -index 0 $out] 0 39]
+}
+
+# Every combination of one item from each list (first lists vary slowest).
+proc row::product {lists} {
+    set out [list {}]
+    foreach l $lists {
+        set next {}
+        foreach p $out { foreach x $l { lappend next [concat $p [list $x]] } }
+        set out $next
+    }
+    return $out
+}
+
+# Same-net shapes on one layer that face each other closer than the spacing form a notch:
+# fill the gap between them (over their common span, at least a wire wide). Returns the
+# shapes with the fills.
+# shapes plus the fills that close their notches, with each other and with own (the same
+# net's shapes already drawn).
+proc row::with_fills {shapes own} {
+    set all [fill_notches [concat $own $shapes]]
+    return [concat $shapes [lrange $all [expr {[llength $own] + [llength $shapes]}] end]]
+}
+
+proc row::fill_notches {shapes} {
+    set n [llength $shapes]
+    set add {}
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $shapes $i] la ax1 ay1 ax2 ay2 na
+        if {$la ni {m1 m2}} { continue }
+        set mw [expr {$la eq "m1" ? [G m1w] : [G m2w]}]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $shapes $j] lb bx1 by1 bx2 by2 nb
+            if {$lb ne $la || $nb ne $na} { continue }
+            set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+            set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+            if {($dx <= 1e-6 && $dy <= 1e-6) || max($dx, $dy) >= [space_of $la] - 1e-6} { continue }
+            set ox1 [expr {max($ax1, $bx1)}]; set ox2 [expr {min($ax2, $bx2)}]
+            set oy1 [expr {max($ay1, $by1)}]; set oy2 [expr {min($ay2, $by2)}]
+            if {$ox2 > $ox1 + 1e-6} {
+                if {$ox2 - $ox1 < $mw} { set c [expr {($ox1 + $ox2) / 2.0}]; set ox1 [expr {$c - $mw / 2.0}]; set ox2 [expr {$c + $mw / 2.0}] }
+                lappend add [R $la $ox1 [expr {min($ay2, $by2)}] $ox2 [expr {max($ay1, $by1)}] $na]
+            } elseif {$oy2 > $oy1 + 1e-6} {
+                if {$oy2 - $oy1 < $mw} { set c [expr {($oy1 + $oy2) / 2.0}]; set oy1 [expr {$c - $mw / 2.0}]; set oy2 [expr {$c + $mw / 2.0}] }
+                lappend add [R $la [expr {min($ax2, $bx2)}] $oy1 [expr {max($ax1, $bx1)}] $oy2 $na]
+            }
+        }
+    }
+    return [concat $shapes $add]
+}
+
+# Same-net shapes that neither touch nor keep the spacing (a notch).
+proc row::self_clash {shapes} {
+    set n [llength $shapes]
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            if {[clash [lindex $shapes $i] [lindex $shapes $j]]} { return 1 }
+        }
+    }
+    return 0
+}
+
+# Pin landings on the pin row (the first channel track) at a Metal2 track: a Via1-sized
+# Metal1 square, joined to the net's Metal1 where it crosses the row, with the Metal2 of a
+# router's via kept clear. Returns shape lists, best three.
+proc row::landings {m net shapes fixed} {
+    set hw [expr {[G m1w] / 2.0}]
+    set h [G v1_m1_end]
+    set own [lmap p $fixed {expr {[lindex $p 5] eq $net ? $p : [continue]}}]
+    set out {}
+    # The two lowest channel tracks are Metal1 tracks of the template's grid.
+    foreach t0 [lrange [dict get $m tracks] 0 1] {
+        set pres {}
+        foreach s $shapes {
+            lassign $s l x1 y1 x2 y2
+            if {$l eq "m1" && $y1 <= $t0 - $hw + 1e-6 && $y2 >= $t0 + $hw - 1e-6} { lappend pres [list $x1 $x2 {}] }
+            # A Metal2 drop crossing the track comes down on a via.
+            if {$l eq "m2" && $x2 - $x1 <= [G m2w] + 1e-6 && $y1 <= $t0 - [G v1_m2_end] + 1e-6 && $y2 >= $t0 + [G v1_m2_end] - 1e-6} {
+                set xv [expr {($x1 + $x2) / 2.0}]
+                lappend pres [list [expr {$xv - $hw}] [expr {$xv + $hw}] [via $xv $t0 $net h v]]
+            }
+        }
+        foreach p $pres {
+            lassign $p a b vs
+            # The Metal2 tracks just outside the crossing and the one inside it, if any.
+            set kl [expr {int(floor(($a - $tpl::m2_track_x0) / $tpl::site_w))}]
+            set kr [expr {int(ceil(($b - $tpl::m2_track_x0) / $tpl::site_w))}]
+            foreach k [lsort -integer -unique [list [expr {$kl - 1}] $kl [expr {$kl + 1}] $kr [expr {$kr + 1}]]] {
+                if {$k < 0} { continue }
+                set xt [expr {$tpl::m2_track_x0 + $k * $tpl::site_w}]
+                set xc [expr {min(max($xt, $a + $hw), $b - $hw)}]
+                set l [list [concat [R m1 [expr {$xt - $h}] [expr {$t0 - $h}] [expr {$xt + $h}] [expr {$t0 + $h}] $net] pin]]
+                if {abs($xc - $xt) > 1e-6} { lappend l [hwire m1 $t0 $xc $xt $net] }
+                set l [with_fills [concat $l $vs] [concat $own $shapes]]
+                set keep [R m2 [expr {$xt - [G v1_m2_side]}] [expr {$t0 - [G v1_m2_end]}] [expr {$xt + [G v1_m2_side]}] [expr {$t0 + [G v1_m2_end]}] "pin:$net"]
+                if {[clashes $l $fixed] || [self_clash [concat $shapes $l]] || [clashes [list $keep] $shapes]} { continue }
+                lappend out [list [cost_of $l] [concat $l [list $keep]]]
+            }
+        }
+    }
+    return [lmap o [lrange [lsort -real -index 0 $out] 0 3] {lindex $o 1}]
+}
+
+# Branch and bound over the nets' options; returns {cost shapes} or {}.
+proc row::route {m pads fixed pins cut_net cut_rows} {
+    variable budget
+    set nets {}
+    foreach net [dict get $m routed] {
+        set cut [expr {$net eq $cut_net ? $cut_rows : {}}]
+        set terms [terminals $m $pads $net $cut]
+        if {![llength $terms]} { continue }
+        lappend nets [list $net $terms]
+    }
+    set padshapes {}
+    dict for {dev x} $pads { lappend padshapes [pad_m1 $m $dev $x] }
+    set base [concat $fixed $padshapes]
+    set opts {}
+    foreach n $nets {
+        lassign $n net terms
+        set o [net_options $m $net $terms $base [expr {$net in $pins}]]
+        if {![llength $o]} { return {} }
+        lappend opts [list [llength $o] $net $o]
+    }
+    # Fewest options first.
+    set opts [lsort -integer -index 0 $opts]
+    set best [list 1e9 {}]
+    set lb 0.0
+    foreach o $opts { set lb [expr {$lb + [lindex $o 2 0 0]}] }
+    route_dfs $opts 0 $base 0.0 {} best
+    if {[lindex $best 0] >= 1e9} { return {} }
+    return $best
+}
+proc row::route_dfs {opts i placed cost chosen bestvar} {
+    variable budget
+    upvar $bestvar best
+    if {$i == [llength $opts]} {
+        if {$cost < [lindex $best 0]} { set best [list $cost $chosen] }
+        return
+    }
+    # Lower bound: the cheapest option of every net left.
+    set lb $cost
+    foreach o [lrange $opts $i end] { set lb [expr {$lb + [lindex $o 2 0 0]}] }
+    if {$lb >= [lindex $best 0]} { return }
+    foreach opt [lindex $opts $i 2] {
+        if {[incr budget -1] <= 0} { return }
+        lassign $opt c shapes
+        if {$cost + $c >= [lindex $best 0]} { break }
+        if {[clashes $shapes $placed]} { continue }
+        route_dfs $opts [expr {$i + 1}] [concat $placed $shapes] [expr {$cost + $c}] [concat $chosen $shapes] best
+    }
+}
+
+# ------------------------------------------------------------------ drawing
+proc row::paint {layer x1 y1 x2 y2} {
+    gen::rect $layer [gen::snap $x1] [gen::snap $y1] [gen::snap $x2] [gen::snap $y2]
+}
+
+proc row::draw_devices {m} {
+    set devs [dict get $m devs]
+    set ext [rules::sd_extension]
+    set placed {}
+    dict for {name d} $devs {
+        set r [expr {[dict get $d kind] eq "nmos" ? "N" : "P"}]
+        set y0 [expr {$r eq "N" ? $tpl::nmos_y : $tpl::pmos_y}]
+        set gx [dict get $m dev_x $name]
+        set ax [gen::snap [expr {$gx - [dict get $d l] / 2.0 - $ext}]]
+        dict set placed $name [gen::mos [dict get $d kind] x$name [dict get $d wf] [dict get $d l] [dict get $d nf] $ax $y0 none]
+    }
+    # The generator's own source/drain contacts go: shared stripes of devices of different
+    # widths, stacks without contacts and the router's drops need them redrawn per stripe.
+    foreach r {N P} {
+        set y0 [expr {$r eq "N" ? $tpl::nmos_y : $tpl::pmos_y}]
+        set diff [expr {$r eq "N" ? "ndiff" : "pdiff"}]
+        set top [expr {$y0 + [dict get $m maxw $r]}]
+        box values -1 $y0 [expr {[activ_right $m] + 1}] $top
+        erase ndc
+        erase pdc
+        erase metal1
+        # Every device's source/drain regions back to diffusion.
+        dict for {name dv} $placed {
+            set d [dict get $devs $name]
+            if {($r eq "N") != ([dict get $d kind] eq "nmos")} { continue }
+            lassign [dict get $dv activ] ax1 ay1 ax2 ay2
+            set l [dict get $d l]
+            set edges [list $ax1]
+            foreach g [dict get $dv gate_x] { lappend edges [expr {$g - $l / 2.0}] [expr {$g + $l / 2.0}] }
+            lappend edges $ax2
+            foreach {a b} $edges { paint $diff $a $ay1 $b $ay2 }
+        }
+    }
+    # Shared stripes: fill any slack between the two devices at the lower height, and keep
+    # the taller device's diffusion Gat.d clear of the shorter one's gate above its height.
+    foreach s [dict get $m stripes] {
+        set ds [dict get $s devs]
+        if {[llength $ds] != 2} { continue }
+        lassign $ds d1 d2
+        set diff [expr {[dict get $s row] eq "N" ? "ndiff" : "pdiff"}]
+        set a1 [dict get $placed $d1 activ]
+        set a2 [dict get $placed $d2 activ]
+        set y0 [dict get $s y0]
+        set h [dict get $s h]
+        if {[lindex $a2 0] > [lindex $a1 2] + 1e-6} { paint $diff [lindex $a1 2] $y0 [lindex $a2 0] [expr {$y0 + $h}] }
+        set h1 [dict get $devs $d1 wf]
+        set h2 [dict get $devs $d2 wf]
+        if {abs($h1 - $h2) < 1e-6} { continue }
+        set gd [G gatd]
+        if {$h1 < $h2} {
+            set g [expr {[lindex [dict get $placed $d1 gate_x] end] + [dict get $devs $d1 l] / 2.0}]
+            box values $g [expr {$y0 + $h1}] [expr {$g + $gd}] [expr {$y0 + $h2}]
+        } else {
+            set g [expr {[lindex [dict get $placed $d2 gate_x] 0] - [dict get $devs $d2 l] / 2.0}]
+            box values [expr {$g - $gd}] [expr {$y0 + $h2}] $g [expr {$y0 + $h1}]
+        }
+        erase $diff
+    }
+    # Contacts and Metal1 of every stripe that carries a rail or a routed net.
+    set sh [G stripe_half]
+    set a2 [expr {[rules::um Cnt.a] / 2.0}]
+    set h [tpl::height]
+    foreach s [dict get $m stripes] {
+        if {![dict get $s contact]} { continue }
+        set x [dict get $s x]
+        set cnt [expr {[dict get $s row] eq "N" ? "ndc" : "pdc"}]
+        paint metal1 [expr {$x - $sh}] [dict get $s ylo] [expr {$x + $sh}] [dict get $s yhi]
+        paint $cnt [expr {$x - $a2}] [dict get $s ylo] [expr {$x + $a2}] [dict get $s yhi]
+        if {[dict get $s rail]} {
+            set ym [expr {([dict get $s ylo] + [dict get $s yhi]) / 2.0}]
+            if {[dict get $s row] eq "N"} { paint metal1 [expr {$x - $sh}] 0 [expr {$x + $sh}] $ym } \
+            else { paint metal1 [expr {$x - $sh}] $ym [expr {$x + $sh}] $h }
+        }
+    }
+}
+
+# Gates: every finger carried into its band, a device's fingers and its contact joined by
+# a poly bar, the contact itself (poly pad, contact, Metal1 pad).
+proc row::draw_gates {m pads} {
+    set cnt2 [expr {[rules::um Cnt.a] / 2.0}]
+    set pp [G pad_poly_half]
+    dict for {dev x} $pads {
+        set gr [dict get $m groups $dev]
+        set r [dict get $gr row]
+        lassign [dict get $m band $r] b1 b2
+        set l [dict get $gr l]
+        set d [dict get $m devs $dev]
+        set wf [dict get $d wf]
+        foreach f [dict get $gr fingers] {
+            if {$r eq "N"} { paint poly [expr {$f - $l / 2.0}] [expr {$tpl::nmos_y + $wf}] [expr {$f + $l / 2.0}] $b2 } \
+            else { paint poly [expr {$f - $l / 2.0}] $b1 [expr {$f + $l / 2.0}] $tpl::pmos_y }
+        }
+        lassign [poly_extent $m $dev $x] p1 p2
+        paint poly $p1 $b1 $p2 $b2
+        set cy [expr {($b1 + $b2) / 2.0}]
+        lassign [pad_m1 $m $dev $x] - mx1 my1 mx2 my2
+        paint metal1 $mx1 $my1 $mx2 $my2
+        paint pc [expr {$x - $cnt2}] [expr {$cy - $cnt2}] [expr {$x + $cnt2}] [expr {$cy + $cnt2}]
+    }
+}
+
+proc row::draw_shapes {shapes} {
+    foreach l {m1 m2 via1} {
+        foreach s $shapes {
+            lassign $s sl x1 y1 x2 y2 net
+            if {$sl ne $l || [string match pin:* $net]} { continue }
+            paint [dict get {m1 metal1 m2 metal2 via1 via1} $l] $x1 $y1 $x2 $y2
+        }
+    }
+}
+
+proc row::draw_ties {m ties} {
+    set a [rules::um Cnt.a]
+    set ncy [expr {$tpl::ntap_y + $tpl::ntap_w / 2.0}]
+    set pcy [expr {$tpl::ptap_top_y + $tpl::ptap_w / 2.0}]
+    foreach x [dict get $ties ntap] { paint nsc [expr {$x - $a / 2.0}] [expr {$ncy - $a / 2.0}] [expr {$x + $a / 2.0}] [expr {$ncy + $a / 2.0}] }
+    foreach x [dict get $ties ptap] { paint psc [expr {$x - $a / 2.0}] [expr {$pcy - $a / 2.0}] [expr {$x + $a / 2.0}] [expr {$pcy + $a / 2.0}] }
+    draw_shapes [tie_shapes $m $ties]
+}
+
+# Cell width: the devices inside the ptap ring's right strip, every Metal1 and Metal2 shape
+# half a space off the edge and a whole space off a neighbour's VDD strap; whole sites.
+proc row::width {m shapes} {
+    set ring_in [expr {$tpl::ptap_w / 2.0 + [rules::um pSD.c1] + [rules::um pSD.d]}]
+    set w [expr {[activ_right $m] + $ring_in}]
+    set strap_lo [expr {$tpl::ntap_y + $tpl::ntap_w / 2.0 - [rules::um Cnt.a] / 2.0 - [rules::um M1.c1]}]
+    foreach s $shapes {
+        lassign $s l x1 y1 x2 y2 net
+        if {[string match pin:* $net]} { continue }
+        switch -- $l {
+            m1 {
+                set e [expr {$y2 > $strap_lo ? [G m1s] + $tpl::vdd_strap_w : [G edge_m1]}]
+                set w [expr {max($w, $x2 + $e)}]
+            }
+            m2 { set w [expr {max($w, $x2 + [G edge_m2])}] }
+        }
+    }
+    return [tpl::sites_for $w]
+}
+
+# ------------------------------------------------------------------ the cell
+# devnets: device -> {g NET s NET d NET}; given: {nmos {MN0 MN1:f} pmos {..}} or {};
+# fault "open_drain": the first output's drain stripes in the NMOS row (the PMOS row when
+# the NMOS row has none) are left off it. Returns the cell width.
+proc row::cell {spec sizes devnets {given {}} {fault ""}} {
+    variable budget
+    geom
+    set pins {}
+    set outs {}
+    dict for {p pd} [dict get $spec pins] {
+        if {[lindex $pd 1] eq "signal"} { lappend pins $p }
+        if {[lindex $pd 0] eq "output"} { lappend outs $p }
+    }
+    if {$fault ni {"" open_drain no_ties}} { error "row: unknown fault '$fault' (known: open_drain, no_ties)" }
+    set seed_sizes [dict map {name d} [dict get $spec devices] {dict get $d w}]
+    set devs [devices $spec $seed_sizes $devnets]
+    # The plan (order, slack, gate contact places) is searched at the seed sizes, so every
+    # size the loop tries is laid out the same way and compared fairly; it is replayed at
+    # the sizes asked for, searched afresh only where it no longer routes there.
+    set plan [cached_plan $devs $given $pins $outs]
+    set devs [devices $spec $sizes $devnets]
+    if {[catch {replay $devs $plan $pins} best]} {
+        set best [search $devs $given $pins $outs]
+    }
+    lassign $best cost shapes pads m order ties slack
+    # The planted fault: the first output's drain stripes in the NMOS row (the PMOS row when
+    # it has none) lose their contacts, so the routed output no longer reaches them.
+    if {$fault eq "open_drain"} {
+        set out [lindex $outs 0]
+        set rows [lsort -unique [lmap s [dict get $m stripes] {expr {[dict get $s net] eq $out ? [dict get $s row] : [continue]}}]]
+        set cut [expr {"N" in $rows ? "N" : "P"}]
+        dict set m stripes [lmap s [dict get $m stripes] {
+            if {[dict get $s net] eq $out && [dict get $s row] eq $cut} { dict set s contact 0 }
+            set s
+        }]
+    }
+    set w [width $m $shapes]
+    # The ties were chosen for the estimated width; the final one must still be covered.
+    set ties2 [choose_ties $m $w]
+    if {$ties2 ne $ties} { error "row: tie columns changed with the final width $w" }
+    draw_devices $m
+    draw_gates $m $pads
+    draw_shapes $shapes
+    # no_ties (a planted fault for the latch-up test): the tie columns left out.
+    if {$fault ne "no_ties"} { draw_ties $m $ties }
+    foreach s $shapes {
+        lassign $s l x1 y1 x2 y2 net
+        if {[lindex $s 6] eq "pin"} {
+            set dir [lindex [dict get $spec pins $net] 0]
+            gen::port_on metal1 $net $x1 $y1 $x2 $y2 $dir signal
+        }
+    }
+    gen::rails $w
+    gen::ptap_ring $w
+    gen::nwell_and_ntap $w
+    gen::psd_region $w
+    puts "row: order $order, slack {$slack}, ties $ties, routing cost [format %.3f $cost]"
+    return $w
+}
+
+# Devices with their nets and finger widths at sizes (device -> total width).
+proc row::devices {spec sizes devnets} {
+    set devs {}
+    dict for {name nets} $devnets {
+        if {![dict exists $spec devices $name]} { error "row: device $name is not in the spec's devices" }
+        set d [dict get $spec devices $name]
+        set nf [dict get $d nf]
+        dict set devs $name [dict create kind [dict get $d kind] l [dict get $d l] nf $nf \
+            wf [gen::snap [expr {[dict get $sizes $name] / $nf}]] \
+            g [dict get $nets g] s [dict get $nets s] d [dict get $nets d]]
+    }
+    dict for {name d} [dict get $spec devices] {
+        if {![dict exists $devs $name]} { error "row: spec device $name has no nets in the cell file" }
+    }
+    return $devs
+}
+
+# The plan {order slack pads} for devs, from the plan folder (THR_PLAN_DIR) when a run with
+# the same inputs and the same generator already found it; the search is deterministic,
+# so a stored plan is exactly what a new search would find.
+proc row::cached_plan {devs given pins outs} {
+    variable here
+    set key [list $devs $given $pins $outs]
+    foreach f [list [file join $here row.tcl] [file join $here layout.tcl] [file join $here .. .. template thr_template.tcl]] {
+        set fh [open $f]; lappend key [read $fh]; close $fh
+    }
+    lappend key $rules::source
+    set file ""
+    if {[info exists ::env(THR_PLAN_DIR)] && $::env(THR_PLAN_DIR) ne "" && ![catch {package require md5}]} {
+        file mkdir $::env(THR_PLAN_DIR)
+        set file [file join $::env(THR_PLAN_DIR) [string tolower [md5::md5 -hex $key]].plan]
+        if {[file readable $file]} {
+            set fh [open $file]; set plan [read $fh]; close $fh
+            return $plan
+        }
+    }
+    lassign [search $devs $given $pins $outs] - - pads - order - slack
+    set plan [list $order $slack $pads]
+    if {$file ne ""} {
+        set tmp $file.[pid]
+        set fh [open $tmp w]; puts -nonewline $fh $plan; close $fh
+        file rename -force $tmp $file
+    }
+    return $plan
+}
+
+# The plan laid out at devs' sizes: the same order, slack and contact places, routed anew.
+proc row::replay {devs plan pins} {
+    variable budget
+    lassign $plan order slack pads
+    set m [model $devs $order $pins {N VSS P VDD} $slack]
+    set w0 [tpl::sites_for [expr {[activ_right $m] + 1.0}]]
+    set ties [choose_ties $m $w0]
+    set fixed [fixed_shapes $m [expr {$w0 + 2.0}] $ties]
+    set budget 20000
+    set r [route $m $pads $fixed $pins "" {}]
+    if {![llength $r]} { error "plan does not route at these sizes" }
+    return [list [lindex $r 0] [lindex $r 1] $pads $m $order $ties $slack]
+}
+
+# The search: orders, slack, gate contact places, routes. Returns
+# {cost shapes pads model order ties slack} of the cheapest layout at the least slack.
+proc row::search {devs given pins outs} {
+    variable budget
+    set rails {N VSS P VDD}
+    set why "no order"
+    set orders [lrange [orders $devs $given] 0 5]
+    # Zero slack first; then one extra column at each device boundary, then at the start.
+    set levels [list {}]
+    if {![catch {model $devs [lindex $orders 0] $pins $rails} m0]} {
+        foreach b [boundaries $m0] { lappend levels [list $b] }
+    }
+    set best {}
+    set routed_orders 0
+    foreach slack $levels {
+        foreach order $orders {
+            if {[catch {model $devs $order $pins $rails $slack} m]} { set why $m; continue }
+            set w0 [tpl::sites_for [expr {[activ_right $m] + 1.0}]]
+            if {[catch {choose_ties $m $w0} ties]} { set why $ties; continue }
+            set fixed [fixed_shapes $m [expr {$w0 + 2.0}] $ties]
+            set budget 20000
+            set found 0
+            foreach pads [pad_combos $m $fixed 12] {
+                set r [route $m $pads $fixed $pins "" {}]
+                if {[llength $r]} {
+                    incr found
+                    if {[llength $best] == 0 || [lindex $r 0] < [lindex $best 0]} {
+                        set best [list [lindex $r 0] [lindex $r 1] $pads $m $order $ties $slack]
+                    }
+                }
+                # The first few contact places that route are enough for one order.
+                if {$found >= 4 || $budget <= 0} { break }
+            }
+            if {$found} { incr routed_orders }
+            if {$routed_orders >= 3} { break }
+        }
+        if {[llength $best]} { break }
+        set why "no routing found"
+    }
+    if {![llength $best]} { error "row: cannot build the cell: $why" }
+    return $best
+}

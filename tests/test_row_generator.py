@@ -1,0 +1,176 @@
+"""The row generator (flow/gen/row.tcl): a cell from topology and sizes alone.
+
+Structure (ordering, shared diffusion, aligned gates, contacts, ties) is checked in tclsh on
+the generator's own model; the latch-up ties of a cell wider than the kit's reach, the
+planted missing ties and the plan cache are checked on layouts built by Magic and signed
+off by the kit's DRC; the regenerated inverters against their hand-placed figures."""
+import json
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+from conftest import ROOT, tcl
+
+sys.path.insert(0, str(ROOT / "flow"))
+
+LOAD = ("source flow/rules.tcl; source template/thr_template.tcl; source flow/gen/layout.tcl; "
+        "source flow/gen/row.tcl; row::geom;")
+
+
+def model(devices: str, order: str = "", pins="A B Y"):
+    """Best order's model of devices ({name {kind nmos g A s VSS d Y l 0.13 nf 1 wf 0.74}}),
+    as a flat dict of facts printed by Tcl."""
+    script = LOAD + f"""
+        set devs {{{devices}}}
+        set o [lindex [row::orders $devs {{{order}}}] 0]
+        set m [row::model $devs $o {{{pins}}} {{N VSS P VDD}}]
+        puts "order $o"
+        foreach s [dict get $m stripes] {{ puts "stripe [dict get $s row] [dict get $s x] [dict get $s net] [dict get $s contact] [llength [dict get $s devs]]" }}
+        dict for {{d gr}} [dict get $m groups] {{ puts "gate [dict get $gr row] [lindex [dict get $gr fingers] 0] [dict get $gr net]" }}
+    """
+    out = tcl(script)
+    stripes = [line.split()[1:] for line in out.splitlines() if line.startswith("stripe ")]
+    gates = [line.split()[1:] for line in out.splitlines() if line.startswith("gate ")]
+    return stripes, gates
+
+
+NAND2 = ("MN0 {kind nmos g A s n1 d Y l 0.13 nf 1 wf 0.74} MN1 {kind nmos g B s VSS d n1 l 0.13 nf 1 wf 0.74} "
+         "MP0 {kind pmos g A s VDD d Y l 0.13 nf 1 wf 1.12} MP1 {kind pmos g B s VDD d Y l 0.13 nf 1 wf 1.12}")
+
+
+def test_nand2_stack_shares_diffusion_and_its_middle_node_has_no_contact():
+    stripes, gates = model(NAND2)
+    nrow = [s for s in stripes if s[0] == "N"]
+    prow = [s for s in stripes if s[0] == "P"]
+    # One island a row: three stripes for two devices, no diffusion break.
+    assert len(nrow) == 3 and len(prow) == 3
+    middle = [s for s in nrow if s[2] == "n1"]
+    assert len(middle) == 1 and middle[0][3] == "0" and middle[0][4] == "2", middle
+    # Every other stripe is contacted.
+    assert all(s[3] == "1" for s in stripes if s[2] != "n1")
+
+
+def test_shared_gate_nets_are_aligned_between_the_rows():
+    _, gates = model(NAND2)
+    x = {}
+    for row, gx, net in gates:
+        x.setdefault(net, {})[row] = float(gx)
+    for net in ("A", "B"):
+        assert x[net]["N"] == pytest.approx(x[net]["P"], abs=1e-9), f"gate {net} not aligned: {x[net]}"
+
+
+def test_a_given_order_is_kept():
+    out = tcl(LOAD + f"set devs {{{NAND2}}}; puts [row::orders $devs {{nmos {{MN1 MN0:f}} pmos {{MP0 MP1:f}}}}]")
+    assert out == "{{{MN1 0} {MN0 1}} {{MP0 0} {MP1 1}}}"
+
+
+def test_buffer_stages_share_the_rail_stripe():
+    buf = ("MN0 {kind nmos g A s VSS d mid l 0.13 nf 1 wf 0.64} MN1 {kind nmos g mid s VSS d Y l 0.13 nf 2 wf 0.74} "
+           "MP0 {kind pmos g A s VDD d mid l 0.13 nf 1 wf 1.0} MP1 {kind pmos g mid s VDD d Y l 0.13 nf 2 wf 1.12}")
+    stripes, _ = model(buf, pins="A Y")
+    shared = [s for s in stripes if s[4] == "2"]
+    assert {s[2] for s in shared} == {"VSS", "VDD"}, shared
+
+
+@pytest.mark.parametrize("bad, message", [
+    ("MN0 {kind nmos g A s VSS d Y l 0.13 nf 1 wf 0.74} MP0 {kind pmos g X s VDD d Y l 0.13 nf 1 wf 1.12}",
+     "net X is only a gate"),
+    ("MN0 {kind nmos g A s VDD d Y l 0.13 nf 1 wf 0.74} MP0 {kind pmos g A s VDD d Y l 0.13 nf 1 wf 1.12}",
+     "NMOS stripe on VDD"),
+])
+def test_topology_errors_name_the_fault(bad, message):
+    proc = subprocess.run(["tclsh"], input=LOAD + f"""
+        set devs {{{bad}}}
+        set o [lindex [row::orders $devs {{}}] 0]
+        if {{[catch {{row::model $devs $o {{A Y}} {{N VSS P VDD}}}} msg]}} {{ puts "ERR $msg" }}""",
+                          capture_output=True, text=True, cwd=ROOT)
+    assert "ERR" in proc.stdout and message in proc.stdout, proc.stdout + proc.stderr
+
+
+def test_cell_file_device_missing_from_the_spec_is_named(tmp_path):
+    import cellflow
+    d = tmp_path / "thr_wide_probe"
+    shutil.copytree(ROOT / "tests/fixtures/cells/thr_wide_probe", d)
+    gen = d / "thr_wide_probe.tcl"
+    gen.write_text(gen.read_text().replace("MP0 {g A s VDD d Y}", "MP0 {g A s VDD d Y}\n        MP9 {g A s VDD d Y}"))
+    with pytest.raises(RuntimeError, match=r"thr_wide_probe.tcl: row: device MP9 is not in the spec's devices"):
+        cellflow.build_layout("thr_wide_probe", {"MN0": 17.76, "MP0": 26.88}, tmp_path / "x.gds", celldir=d)
+
+
+def test_latch_up_reach_comes_from_the_kit_rule():
+    src = (ROOT / "flow/gen/row.tcl").read_text()
+    assert "rules::um LU.d" in src
+    assert not re.search(r"reach\s+[\d.]+", src)
+
+
+# ---------------------------------------------------------------- built and signed off
+WIDE = ROOT / "tests/fixtures/cells/thr_wide_probe"
+WIDE_SIZES = {"MN0": 17.76, "MP0": 26.88}
+
+
+@pytest.fixture(scope="module")
+def wide(tmp_path_factory):
+    """The fixture cell wider than twice LU.d, built, and built again without its ties."""
+    import cellflow
+    import signoff
+    run = ROOT / "build/test_row_generator"
+    shutil.rmtree(run, ignore_errors=True)
+    res = {}
+    for fault in ("", "no_ties"):
+        gds = run / (fault or "good") / "thr_wide_probe.gds"
+        width = cellflow.build_layout("thr_wide_probe", WIDE_SIZES, gds, fault=fault, celldir=WIDE)
+        log = (gds.parent / "thr_wide_probe.magic.out").read_text()
+        res[fault or "good"] = {"width": width, "log": log,
+                                "drc": signoff.drc(gds, "thr_wide_probe", gds.parent / "drc")}
+    return res
+
+
+def test_wide_cell_is_wider_than_twice_the_latch_up_reach(wide):
+    reach = float(tcl("source flow/rules.tcl; puts [rules::um LU.d]"))
+    assert wide["good"]["width"] > 2 * reach
+
+
+def test_wide_cell_ties_meet_every_latch_up_rule(wide):
+    ties = re.search(r"ties ntap \{?([\d. ]*)\}? ptap", wide["good"]["log"])
+    assert ties and ties.group(1).split(), "the generator placed no tie column in a cell wider than LU.d"
+    drc = wide["good"]["drc"]
+    assert drc["clean"], f"DRC of the wide cell: {drc['violations']}"
+
+
+def test_wide_cell_without_its_ties_fails_latch_up(wide):
+    """The planted fault: the same cell with its tie columns left out must fail LU.d."""
+    v = wide["no_ties"]["drc"]["violations"]
+    assert any(rule.startswith("LU.") for rule in v), f"no latch-up violation without ties: {v}"
+
+
+def test_plan_cache_replays_exactly_what_a_search_finds(tmp_path):
+    """A build that finds its plan in the cache writes the same layout as one that searched."""
+    import cellflow
+    spec = cellflow.load_spec("thr_tdc_dly")
+    a = tmp_path / "searched/thr_tdc_dly.gds"
+    b = tmp_path / "cached/thr_tdc_dly.gds"
+    cellflow.build_layout("thr_tdc_dly", spec["chosen"], a, plan_dir=tmp_path / "plans")
+    assert len(list((tmp_path / "plans").glob("*.plan"))) == 1
+    cellflow.build_layout("thr_tdc_dly", spec["chosen"], b, plan_dir=tmp_path / "plans")
+    assert a.read_bytes() == b.read_bytes()
+
+
+def test_inverters_lose_nothing_to_the_row_generator():
+    """thr_inv_x1 and thr_inv_x4, regenerated through the row generator, are no worse
+    beside their kit cells than the hand-placed layouts were (committed numbers)."""
+    before = json.loads((ROOT / "tests/fixtures/inverters_before_row_generator.json").read_text())["figures"]
+    for cell, rows in before.items():
+        md = (ROOT / "reports" / f"{cell}.md").read_text()
+        now = {}
+        for m in re.finditer(r"^\| (mos_\w+) \| (\S+ fF|FO4) \| (tpLH|tpHL|energy/transition) \((?:ps|fJ)\) \| "
+                             r"([\d.]+) \| ([\d.]+) \| ([\d.]+) \|", md, re.M):
+            corner, load, fig, ours, kit, ratio = m.groups()
+            key = {"tpLH": "tplh_ps", "tpHL": "tphl_ps", "energy/transition": "energy_fj"}[fig]
+            now[f"{corner}.{'fo4' if load == 'FO4' else 'target'}.{key}"] = (float(ours), float(kit))
+        assert set(now) == set(rows), f"{cell}: figures {sorted(set(rows) ^ set(now))} missing"
+        worse = {k: (now[k][0], r["ours"]) for k, r in rows.items()
+                 if now[k][1] != r["kit"] or now[k][0] > r["ours"]}
+        assert not worse, f"{cell}: worse than the hand-placed layout (now, before): {worse}"

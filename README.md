@@ -8,7 +8,10 @@ specify blocks, Liberty from our own ngspice runs, a one-page datasheet) and a s
 that OpenROAD places and routes from those views alone, timed by OpenSTA and simulated
 with SDF.
 
-Cells now: `thr_inv_x1`, `thr_inv_x4` (inverters), `thr_tap` (a tap cell of the template).
+Cells now: `thr_inv_x1`, `thr_inv_x4` (inverters), `thr_buf_x2`, `thr_buf_x8` (buffers),
+`thr_nand2_x1`, `thr_tdc_dly` (the TDC delay stage, an inverter sized for equal rise and
+fall), `thr_tiehi`, `thr_tielo` (ties, their output through a device), `thr_tap` (a tap cell
+of the template).
 
 ## Set-up on a fresh machine
 
@@ -63,7 +66,8 @@ once.
   `chosen` (the sizes the loop chose, which every view carries), bench load and slew,
   loop budget and seed, kit reference cell and targets. A spec error names its file,
   line and field (`cells/x/x.spec.tcl:10: field devices.MP0.kind = 'pfet': ...`).
-- `NAME.tcl`: the generator, topology and sizes only (no number typed in).
+- `NAME.tcl`: the generator: the devices' gate/source/drain nets (and, if wanted, the order
+  of each row), handed to the row generator; no coordinate, no number typed in.
 - `NAME.cdl`: the hand-written schematic at the chosen sizes.
 - `NAME.lef`, `NAME.v`: written by `make` from the signed-off layout and the spec.
 - `NAME.datasheet.md` with `NAME.*.svg` (layout picture, delay, transition and energy
@@ -114,6 +118,29 @@ every figure of the cell and block reports the same way.
   `sg13g2_tech_default.json`, never typed in. `flow/kit.py`: the one kit lookup and the
   tool variables. `flow/gates.py`: every pass/fail limit, shared by the checks and their
   past-the-limit tests.
+- `flow/gen/row.tcl`: the row generator. From a cell file's devices (gate, source, drain
+  nets; kind, length, fingers from the spec; widths from the sizes) it orders each row
+  (the given order, or a search over orders and flips for the fewest diffusion breaks and
+  the most gate columns aligned between the rows), places every device with
+  `magic::gencell sg13g2::sg13_lv_nmos/pmos`, shares a source/drain stripe between
+  neighbours on the same net, contacts every stripe that carries a rail or a routed net (a
+  series stack's middle node stays contactless), joins each device's fingers with a poly bar
+  and one gate contact in the band facing the ties, and routes every net through the
+  channel between the rows: Metal1 trunks on three channel tracks, Metal1 drops, and Metal2
+  drops or trunks (with Via1) where Metal1 cannot pass. The route is a bounded
+  branch-and-bound over drop layers, trunk tracks and gate-contact places, every candidate
+  checked shape by shape against the kit's spacings (notches between one net's shapes are
+  filled); where nothing routes, one Metal1 column of slack goes in at a device boundary.
+  Signal pins land on a Metal1 track x Metal2 track crossing of the two lowest channel
+  tracks, with the Metal2 of a router's via kept clear. The ntap strip is contacted along
+  its whole length within the kit's latch-up reach (`LU.d`, read from the rule table): the
+  template's contact at the left edge, then tie columns under VDD source stripes (and
+  ptap contacts on the ring's top strip over VSS stripes), each strapped on Metal1. The
+  plan (order, slack, contact places) is searched at the spec's seed sizes and replayed at
+  every size the loop tries, so the candidates differ in widths only; plans are kept under
+  `build/plans/` (a stored plan is what the deterministic search finds). Planted faults:
+  `open_drain` (the output's NMOS drain stripes, or PMOS ones in a cell with none, lose
+  their contacts) and `no_ties` (tie columns left out; the latch-up test).
 - `flow/gen/layout.tcl`: drawing procs, one thing each. `flow/magic/build.tcl`,
   `flow/magic/extract.tcl`, `flow/bench/arc_tran.sp` (one timing arc) and `flow/bench/tie_dc.sp`
   (a tie's output), run by `flow/bench.py`; `flow/logic.py` (arcs from a spec's function), `flow/kitcheck/*.sp`.
