@@ -43,7 +43,7 @@ VENV := build/venv
 
 # What each step reads, by step.
 RULES := flow/rules.tcl flow/rules.py flow/kit.py
-GEN := $(RULES) template/thr_template.tcl flow/gen/layout.tcl flow/magic/build.tcl flow/spec.tcl
+GEN := $(RULES) template/thr_template.tcl flow/gen/layout.tcl flow/gen/row.tcl flow/magic/build.tcl flow/spec.tcl
 EXTRACT := flow/extract.py flow/magic/extract.tcl
 BENCH := flow/bench.py flow/bench/arc_tran.sp flow/bench/tie_dc.sp flow/logic.py flow/spice.py
 CELLFLOW := flow/cellflow.py $(GEN) $(EXTRACT) $(BENCH)

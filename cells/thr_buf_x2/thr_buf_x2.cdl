@@ -2,8 +2,8 @@
 * the ng fingers). Pin order A Y VDD VSS, as in the spec and every view.
 .SUBCKT thr_buf_x2 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
-MN0 mid A VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MP0 mid A VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
-MN1 Y mid VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
-MP1 Y mid VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
+MN0 mid A VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+MP0 mid A VDD VDD sg13_lv_pmos w=0.96u l=0.13u ng=1 m=1
+MN1 Y mid VSS VSS sg13_lv_nmos w=1.44u l=0.13u ng=2 m=1
+MP1 Y mid VDD VDD sg13_lv_pmos w=2.08u l=0.13u ng=2 m=1
 .ENDS

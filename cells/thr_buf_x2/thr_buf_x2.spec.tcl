@@ -12,7 +12,7 @@ dict set spec devices   {
     MP1 {kind pmos l 0.13 nf 2 w 2.24 w_min 1.80 w_max 2.76 w_step 0.04}
 }
 # the sizing loop's choice (reports/loop/thr_buf_x2.tsv)
-dict set spec chosen    {MN0 0.64 MP0 1.00 MN1 1.48 MP1 2.24}
+dict set spec chosen    {MN0 0.60 MP0 0.96 MN1 1.44 MP1 2.08}
 dict set spec bench     {load_ff 8 slew_ps 84 corners {mos_tt mos_ss}}
 dict set spec loop      {candidates 4 seed 1 scale 0.05 skew 0.03 weights {delay 1.0 energy 1.0 area 0.25 ipeak 0.25}}
 # reference: the kit cell, whose output pin is X

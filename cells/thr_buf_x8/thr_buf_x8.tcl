@@ -6,5 +6,5 @@ proc thr_buf_x8::draw {spec sizes {fault ""}} {
         MP0 {g A s VDD d mid}
         MN1 {g mid s VSS d Y}
         MP1 {g mid s VDD d Y}
-    } {nmos {MN0:f MN1} pmos {MP0:f MP1}} $fault]
+    } {nmos {MN0 MN1} pmos {MP0 MP1}} $fault]
 }

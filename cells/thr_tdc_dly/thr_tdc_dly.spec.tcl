@@ -18,7 +18,7 @@ dict set spec chosen    {MN0 0.74 MP0 1.24}
 # bench: the TDC tap load: the next stage (load_cells 1) and a capture-flop input, 2 fF
 # until the capture flop exists
 dict set spec bench     {load_ff 2 load_cells 1 slew_ps 84 corners {mos_tt mos_ss}}
-dict set spec loop      {candidates 4 seed 1 scale 0.04 skew 0.06 weights {delay 1.0 energy 0.5 area 0.25 ipeak 0.25}}
+dict set spec loop      {candidates 8 seed 1 scale 0.08 skew 0.08 weights {delay 1.0 energy 0.5 area 0.25 ipeak 0.25}}
 # reference: the kit inverter (the stage of the kit-cell line); max_mismatch: |tplh - tphl|
 # over their mean at the target load
 dict set spec reference {cell sg13g2_inv_1 max_ratio {tplh 1.05 tphl 1.05 energy 1.05} max_mismatch 0.02 penalty 20.0}

@@ -367,8 +367,19 @@ proc row::model {devs order pins rails {slack {}}} {
     # everything, for "start"), in both rows.
     set d [expr {[G m1w] + [G m1s]}]
     foreach X $slack {
-        foreach v {xsN xsP} {
-            set $v [lmap x [set $v] {expr {$x eq "" ? "" : ($X eq "start" || $x > $X + 1e-6 ? [gen::snap [expr {$x + $d}]] : $x)}}]
+        foreach v {xsN xsP} its [list $itN $itP] {
+            set xs [set $v]
+            # Everything right of X moves; a stripe at X that starts an island moves with it.
+            set cut [llength $xs]
+            for {set i 0} {$i < [llength $xs]} {incr i} {
+                set x [lindex $xs $i]
+                if {$x ne "" && ($X eq "start" || $x > $X + 1e-6)} { set cut $i; break }
+            }
+            set j [expr {$cut - 1}]
+            if {$j >= 0 && [dict get [lindex $its $j] type] eq "stripe" && ($j == 0 || [dict get [lindex $its [expr {$j - 1}]] type] eq "break")} {
+                set cut $j
+            }
+            set $v [concat [lrange $xs 0 [expr {$cut - 1}]] [lmap x [lrange $xs $cut end] {expr {$x eq "" ? "" : [gen::snap [expr {$x + $d}]]}}]]
         }
     }
     set m [dict create devs $devs stripes {} groups {} dev_x {}]
@@ -620,44 +631,64 @@ proc row::pad_m1 {m dev x} {
     return [R m1 [expr {$x - $h}] [expr {$cy - $a}] [expr {$x + $h}] [expr {$cy + $a}] [dict get $gr net]]
 }
 
-# Legal combinations of gate contact places (dict dev -> x), best first, at most limit.
+# Legal combinations of gate contact places (dict dev -> x), best first (the least sum of
+# each device's preference rank), at most limit.
 proc row::pad_combos {m fixed limit} {
     set devs [lsort -command [list row::by_x $m] [dict keys [dict get $m groups]]]
-    set cands {}
-    foreach d $devs { dict set cands $d [pad_candidates $m $d] }
+    # Fewer places a device the more devices there are, to bound the product.
+    set n [llength $devs]
+    set per [expr {$n <= 4 ? 6 : ($n <= 6 ? 4 : ($n <= 9 ? 3 : 2))}]
+    set lists {}
+    foreach d $devs {
+        set c [lrange [pad_candidates $m $d] 0 [expr {$per - 1}]]
+        set legal {}
+        set i 0
+        foreach x $c {
+            if {![clashes [list [pad_m1 $m $d $x]] $fixed]} { lappend legal [list $i $x] }
+            incr i
+        }
+        lappend lists $legal
+    }
+    set ranked {}
+    foreach combo [product $lists] {
+        lappend ranked [list [tcl::mathop::+ 0 {*}[lmap c $combo {lindex $c 0}]] [lmap c $combo {lindex $c 1}]]
+    }
     set out {}
-    pad_dfs $m $fixed $devs $cands {} out $limit
+    foreach r [lsort -integer -index 0 $ranked] {
+        set xs [lindex $r 1]
+        if {[pads_legal $m $devs $xs]} {
+            set chosen {}
+            foreach d $devs x $xs { dict set chosen $d $x }
+            lappend out $chosen
+            if {[llength $out] >= $limit} { break }
+        }
+    }
     return $out
 }
 proc row::by_x {m a b} {
     set xa [dict get $m dev_x $a]; set xb [dict get $m dev_x $b]
     if {$xa < $xb} { return -1 } elseif {$xa > $xb} { return 1 } else { return [string compare $a $b] }
 }
-proc row::pad_dfs {m fixed devs cands chosen outvar limit} {
-    upvar $outvar out
-    if {[llength $out] >= $limit} { return }
-    if {![llength $devs]} { lappend out $chosen; return }
-    set d [lindex $devs 0]
-    set gr [dict get $m groups $d]
-    foreach x [dict get $cands $d] {
-        set ok 1
-        set pm [pad_m1 $m $d $x]
-        if {[clashes [list $pm] $fixed]} { continue }
+# Gate contacts of one band keep the poly and Metal1 spacings of different nets (and close
+# the gap within one net's poly).
+proc row::pads_legal {m devs xs} {
+    set n [llength $devs]
+    for {set i 0} {$i < $n} {incr i} {
+        set d [lindex $devs $i]; set x [lindex $xs $i]
+        set gr [dict get $m groups $d]
         lassign [poly_extent $m $d $x] a1 a2
-        dict for {o ox} $chosen {
+        set pm [pad_m1 $m $d $x]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set o [lindex $devs $j]; set ox [lindex $xs $j]
             set go [dict get $m groups $o]
             if {[dict get $go row] ne [dict get $gr row]} { continue }
             lassign [poly_extent $m $o $ox] b1 b2
             set gap [expr {max($b1 - $a2, $a1 - $b2)}]
-            if {[dict get $go net] ne [dict get $gr net] || $gap > 1e-6} {
-                if {$gap < [G polys] - 1e-6} { set ok 0; break }
-            }
-            if {[clash $pm [pad_m1 $m $o $ox]]} { set ok 0; break }
+            if {([dict get $go net] ne [dict get $gr net] || $gap > 1e-6) && $gap < [G polys] - 1e-6} { return 0 }
+            if {[clash $pm [pad_m1 $m $o $ox]]} { return 0 }
         }
-        if {!$ok} { continue }
-        pad_dfs $m $fixed [lrange $devs 1 end] $cands [dict merge $chosen [dict create $d $x]] out $limit
-        if {[llength $out] >= $limit} { return }
     }
+    return 1
 }
 
 # ------------------------------------------------------------------ routing
@@ -772,9 +803,11 @@ proc row::net_options {m net terms placed_fixed is_pin} {
         }
     }
     set single [expr {[llength $terms] == 1}]
+    set class {}
     set own [lmap p $placed_fixed {expr {[lindex $p 5] eq $net ? $p : [continue]}}]
     foreach y [dict get $m tracks] {
         foreach tl {m1 m2} {
+            set opts_key "$y $tl"
             # Each terminal's ways to the trunk that keep clear of the fixed shapes.
             set per {}
             set ok 1
@@ -807,13 +840,21 @@ proc row::net_options {m net terms placed_fixed is_pin} {
                 set shapes [with_fills $shapes $own]
                 if {[self_clash $shapes] || [clashes $shapes $placed_fixed]} { continue }
                 lappend opts $shapes
+                dict lappend class $opts_key [llength $opts]
             }
         }
     }
     set out {}
-    # Pin landings for the cheapest routes only.
-    set opts [lsort -unique $opts]
-    set opts [lmap o [lrange [lsort -real -index 0 [lmap o $opts {list [cost_of $o] $o}]] 0 11] {lindex $o 1}]
+    # Pin landings for the cheapest routes of each track and trunk layer only (so that the
+    # dearer Metal2 trunks stay among the choices when Metal1 ones block other nets).
+    set keep {}
+    set ndirect [expr {[llength $opts] - [llength [concat {*}[dict values $class]]]}]
+    for {set i 0} {$i < $ndirect} {incr i} { lappend keep [lindex $opts $i] }
+    dict for {k idx} $class {
+        set group [lmap i $idx {set o [lindex $opts [expr {$i - 1}]]; list [cost_of $o] $o}]
+        foreach o [lrange [lsort -real -index 0 $group] 0 2] { lappend keep [lindex $o 1] }
+    }
+    set opts [lsort -unique $keep]
     foreach shapes $opts {
         if {$is_pin} {
             foreach l [landings $m $net $shapes $placed_fixed] { lappend out [list [cost_of [concat $shapes $l]] [concat $shapes $l]] }
@@ -1109,7 +1150,8 @@ proc row::width {m shapes} {
         if {[string match pin:* $net]} { continue }
         switch -- $l {
             m1 {
-                set e [expr {$y2 > $strap_lo ? [G m1s] + $tpl::vdd_strap_w : [G edge_m1]}]
+                # Within a spacing of the neighbour's strap (from its lower end up).
+                set e [expr {$y2 > $strap_lo - [G m1s] ? [G m1s] + $tpl::vdd_strap_w : [G edge_m1]}]
                 set w [expr {max($w, $x2 + $e)}]
             }
             m2 { set w [expr {max($w, $x2 + [G edge_m2])}] }
