@@ -764,7 +764,9 @@ proc row::drop_choices {m term y net order} {
                 if {$sgn * ($xmax - $x) >= 0.34 - 1e-6} { set inside [linsert $inside 0 [gen::snap $xmax]] }
                 # Beyond the right edge the cell grows; never beyond the left one.
                 if {$sgn < 0} { set outside {} }
-                foreach xe [concat [lrange $inside 0 1] [lrange $outside 0 1]] {
+                # One place inside the width (the farthest: the route's cost would pull it
+                # back towards the gates), and beyond it on the right.
+                foreach xe [concat [lrange $inside 0 0] [lrange $outside 0 1]] {
                     lappend out [list $xe m1 [list [hwire m1 $ym $x $xe $net] [vwire m1 $xe $ym [expr {$y + $dir * $hw}] $net]]]
                 }
             }
