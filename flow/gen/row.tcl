@@ -650,12 +650,11 @@ proc row::pad_combos {m fixed limit} {
         lappend lists $legal
     }
     set ranked {}
-    foreach combo [product $lists] {
-        lappend ranked [list [tcl::mathop::+ 0 {*}[lmap c $combo {lindex $c 0}]] [lmap c $combo {lindex $c 1}]]
+    foreach combo [product $lists 4000] {
+        lappend ranked [lmap c $combo {lindex $c 1}]
     }
     set out {}
-    foreach r [lsort -integer -index 0 $ranked] {
-        set xs [lindex $r 1]
+    foreach xs $ranked {
         if {[pads_legal $m $devs $xs]} {
             set chosen {}
             foreach d $devs x $xs { dict set chosen $d $x }
@@ -712,6 +711,7 @@ proc row::terminals {m pads net cut} {
 # The ways one terminal can reach track y (or, for "end", the y it must reach), each a
 # list {x shapes}: x is where the drop meets the track.
 proc row::drop_choices {m term y net order} {
+    if {[dict get $term kind] eq "column"} { return [column_choices $term $net] }
     set x [dict get $term x]
     set N [expr {[dict get $term row] eq "N"}]
     set dir [expr {$N ? 1 : -1}]
@@ -775,6 +775,50 @@ proc row::drop_choices {m term y net order} {
     return $out
 }
 
+# A column: an NMOS-side and a PMOS-side terminal of one net at the same x, joined by one
+# vertical through the whole channel (Metal1, or Metal2 with a via at each end); a trunk
+# meets it wherever it crosses.
+proc row::column_choices {term net} {
+    set a [dict get $term a]
+    set b [dict get $term b]
+    set x [dict get $a x]
+    set hw [expr {[G m1w] / 2.0}]
+    set ya [expr {[dict get $a kind] eq "stripe" ? [dict get $a yhi] - $hw : [dict get $a cy]}]
+    set yb [expr {[dict get $b kind] eq "stripe" ? [dict get $b ylo] + $hw : [dict get $b cy]}]
+    set out [list [list $x m1 [list [vwire m1 $x $ya $yb $net]]]]
+    if {[dict get $a kind] eq "stripe" && [dict get $b kind] eq "stripe" \
+            && [dict get $a yhi] - [dict get $a ylo] >= 2 * [G v1_m1_end] - 1e-9 \
+            && [dict get $b yhi] - [dict get $b ylo] >= 2 * [G v1_m1_end] - 1e-9} {
+        set y1 [expr {[dict get $a yhi] - [G v1_m1_end]}]
+        set y2 [expr {[dict get $b ylo] + [G v1_m1_end]}]
+        lappend out [list $x m2 [concat [via $x $y1 $net v] [via $x $y2 $net v] [list [vwire m2 $x $y1 $y2 $net]]]]
+    }
+    return $out
+}
+
+# Terminals with their columns merged (see column_choices), for nets of more than two.
+proc row::units {terms} {
+    if {[llength $terms] <= 2} { return $terms }
+    set out {}
+    set used {}
+    set n [llength $terms]
+    for {set i 0} {$i < $n} {incr i} {
+        if {$i in $used} { continue }
+        set a [lindex $terms $i]
+        set pair -1
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set b [lindex $terms $j]
+            if {$j ni $used && [dict get $b row] ne [dict get $a row] && abs([dict get $b x] - [dict get $a x]) < 1e-6} { set pair $j; break }
+        }
+        if {$pair < 0} { lappend out $a; continue }
+        lappend used $pair
+        set b [lindex $terms $pair]
+        if {[dict get $a row] eq "P"} { lassign [list $b $a] a b }
+        lappend out [dict create kind column row C x [dict get $a x] a $a b $b]
+    }
+    return $out
+}
+
 # The options of one net: {cost shapes}, cheapest first.
 proc row::net_options {m net terms placed_fixed is_pin} {
     set opts {}
@@ -813,7 +857,7 @@ proc row::net_options {m net terms placed_fixed is_pin} {
             # Each terminal's ways to the trunk that keep clear of the fixed shapes.
             set per {}
             set ok 1
-            foreach term $terms {
+            foreach term [units $terms] {
                 set cs {}
                 foreach c [drop_choices $m $term $y $net {m1 exit m2}] {
                     lassign $c cx cl sh
@@ -830,7 +874,7 @@ proc row::net_options {m net terms placed_fixed is_pin} {
                 lappend per $cs
             }
             if {!$ok} { continue }
-            foreach combo [lrange [product $per] 0 23] {
+            foreach combo [product $per 24] {
                 set shapes {}
                 set xs {}
                 foreach c $combo { lappend xs [lindex $c 0]; set shapes [concat $shapes [lindex $c 1]] }
@@ -867,15 +911,27 @@ proc row::net_options {m net terms placed_fixed is_pin} {
     return [lrange [lsort -real -index 0 $out] 0 39]
 }
 
-# Every combination of one item from each list (first lists vary slowest).
-proc row::product {lists} {
-    set out [list {}]
-    foreach l $lists {
-        set next {}
-        foreach p $out { foreach x $l { lappend next [concat $p [list $x]] } }
-        set out $next
+# Combinations of one item from each list, best first: by the sum of the items' places in
+# their lists (all first items, then one second item, ...), at most limit of them.
+proc row::product {lists {limit 1000000}} {
+    set out {}
+    set most [tcl::mathop::+ 0 {*}[lmap l $lists {expr {[llength $l] - 1}}]]
+    for {set r 0} {$r <= $most && [llength $out] < $limit} {incr r} {
+        product_at $lists 0 $r {} out $limit
     }
     return $out
+}
+proc row::product_at {lists i r prefix outvar limit} {
+    upvar $outvar out
+    if {[llength $out] >= $limit} { return }
+    if {$i == [llength $lists]} {
+        if {$r == 0} { lappend out $prefix }
+        return
+    }
+    set l [lindex $lists $i]
+    for {set k 0} {$k <= $r && $k < [llength $l]} {incr k} {
+        product_at $lists [expr {$i + 1}] [expr {$r - $k}] [concat $prefix [list [lindex $l $k]]] out $limit
+    }
 }
 
 # Same-net shapes on one layer that face each other closer than the spacing form a notch:

@@ -99,8 +99,22 @@ slew), per arc `timing_sense`, `cell_rise`/`cell_fall`, `rise_transition`/`fall_
 and `internal_power` (named by the output edge; rise_power = VDD x (supply charge - charge
 into the load), fall_power = VDD x supply charge, so rise + fall + C_load VDD^2 is one
 cycle's supply energy; fall_power is negative where the input couples charge back into
-VDD). `thr_tap`: area, pg_pins, `is_well_tap : true`. Read without warnings by OpenSTA and
+VDD). A cell of several inputs (`thr_nand2_x1`) has one timing and internal_power group per
+arc, the other inputs at their first sensitizing state, capacitance per input pin, leakage
+per input state and `max_capacitance` from its tightest arc; a non-inverting cell
+(`thr_buf_*`) has positive-unate arcs whose `cell_rise` follows the output edge. A tie
+(`thr_tiehi`, `thr_tielo`) has area, footprint, pg_pins, leakage and its output pin with
+function "1" or "0", and no timing, internal power or `max_capacitance` (as the kit's; the
+kit's `driver_type` on its ties is left out because it names the opposite drive).
+`thr_tap`: area, pg_pins, `is_well_tap : true`. Read without warnings by OpenSTA and
 OpenROAD, and by Yosys (`read_liberty -lib`, `stat -liberty`).
+
+The cell bench (`flow/bench.py`, `flow/bench/arc_tran.sp`) measures every arc of a
+single-output cell (each input, both edges, the other inputs held at their sensitizing
+levels from the spec's function), at the spec's load (plus `load_cells` copies of the cell
+where the spec asks, e.g. the TDC tap: the next stage and 2 fF) and at FO4; the worst arc
+is reported and the loop's targets apply per arc. Ties go through a DC bench
+(`flow/bench/tie_dc.sp`): output level, output resistance at 10 uA, leakage.
 
 `tests/independent/liberty/check.py` proves the files against simulation that shares no
 code with the characterizer or `flow/` (its own decks, runner and Liberty parser): sampled
@@ -108,7 +122,8 @@ points of every table type plus the table corners, every capacitance and leakage
 `max_capacitance` and `max_transition`, `timing_sense`; delay and transition within 5 %,
 power and capacitance within 10 %. Worst ratios per entry type: `reports/liberty_check.md`.
 Mutated files (edges swapped, a table x2 or x0.5, sense flipped, a max entry replaced by
-its min, the ss table in the tt file) must fail it. `tests/independent/figures/` re-measures
+its min, the ss table in the tt file) must fail it, on a multi-input and a buffer cell too;
+for a tie, its function and leakage. `tests/independent/figures/` re-measures
 every figure of the cell and block reports the same way.
 
 - `template/thr_template.tcl`: every number of the cell template (5.04 um = 12 tracks of
