@@ -97,7 +97,7 @@ def test_cell_file_device_missing_from_the_spec_is_named(tmp_path):
     gen = d / "thr_wide_probe.tcl"
     gen.write_text(gen.read_text().replace("MP0 {g A s VDD d Y}", "MP0 {g A s VDD d Y}\n        MP9 {g A s VDD d Y}"))
     with pytest.raises(RuntimeError, match=r"thr_wide_probe.tcl: row: device MP9 is not in the spec's devices"):
-        cellflow.build_layout("thr_wide_probe", {"MN0": 17.76, "MP0": 26.88}, tmp_path / "x.gds", celldir=d)
+        cellflow.build_layout("thr_wide_probe", wide_sizes(), tmp_path / "x.gds", celldir=d)
 
 
 def test_latch_up_reach_comes_from_the_kit_rule():
@@ -108,7 +108,12 @@ def test_latch_up_reach_comes_from_the_kit_rule():
 
 # ---------------------------------------------------------------- built and signed off
 WIDE = ROOT / "tests/fixtures/cells/thr_wide_probe"
-WIDE_SIZES = {"MN0": 17.76, "MP0": 26.88}
+
+
+def wide_sizes() -> dict:
+    out = subprocess.run(["tclsh", str(ROOT / "flow/spec.tcl"), str(WIDE / "thr_wide_probe.spec.tcl")],
+                         capture_output=True, text=True, check=True).stdout
+    return json.loads(out)["chosen"]
 
 
 @pytest.fixture(scope="module")
@@ -121,16 +126,20 @@ def wide(tmp_path_factory):
     res = {}
     for fault in ("", "no_ties"):
         gds = run / (fault or "good") / "thr_wide_probe.gds"
-        width = cellflow.build_layout("thr_wide_probe", WIDE_SIZES, gds, fault=fault, celldir=WIDE)
+        width = cellflow.build_layout("thr_wide_probe", wide_sizes(), gds, fault=fault, celldir=WIDE)
         log = (gds.parent / "thr_wide_probe.magic.out").read_text()
         res[fault or "good"] = {"width": width, "log": log,
                                 "drc": signoff.drc(gds, "thr_wide_probe", gds.parent / "drc")}
     return res
 
 
-def test_wide_cell_is_wider_than_twice_the_latch_up_reach(wide):
+def test_wide_cell_is_wider_than_the_template_contacts_reach(wide):
+    """Wider than the left ntap contact and the ring's corners reach (LU.d along the tie
+    diffusion): without further contacts both tie strips would break LU.d."""
     reach = float(tcl("source flow/rules.tcl; puts [rules::um LU.d]"))
-    assert wide["good"]["width"] > 2 * reach
+    corner_reach = float(tcl("source flow/rules.tcl; source template/thr_template.tcl; "
+                             "puts [expr {[rules::um LU.d] - $tpl::ptap_top_y - $tpl::ptap_w / 2.0}]"))
+    assert wide["good"]["width"] > reach + 1.0 and wide["good"]["width"] > 2 * corner_reach
 
 
 def test_wide_cell_ties_meet_every_latch_up_rule(wide):
@@ -155,7 +164,19 @@ def test_plan_cache_replays_exactly_what_a_search_finds(tmp_path):
     cellflow.build_layout("thr_tdc_dly", spec["chosen"], a, plan_dir=tmp_path / "plans")
     assert len(list((tmp_path / "plans").glob("*.plan"))) == 1
     cellflow.build_layout("thr_tdc_dly", spec["chosen"], b, plan_dir=tmp_path / "plans")
-    assert a.read_bytes() == b.read_bytes()
+    # Same geometry on every layer (the generated device cells' names differ from run to run).
+    script = (f"import klayout.db as db\n"
+              f"la, lb = db.Layout(), db.Layout(); la.read('{a}'); lb.read('{b}')\n"
+              f"ta, tb = la.cell('thr_tdc_dly'), lb.cell('thr_tdc_dly')\n"
+              f"bad = []\n"
+              f"for li in la.layer_indexes():\n"
+              f"    info = la.get_info(li); lj = lb.find_layer(info)\n"
+              f"    ra = db.Region(ta.begin_shapes_rec(li)); rb = db.Region() if lj is None else db.Region(tb.begin_shapes_rec(lj))\n"
+              f"    if not (ra ^ rb).is_empty(): bad.append(str(info))\n"
+              f"print('DIFF', bad)\n")
+    import kit
+    out = subprocess.run([str(kit.klayout_python()), "-c", script], capture_output=True, text=True)
+    assert "DIFF []" in out.stdout, out.stdout + out.stderr
 
 
 def test_inverters_lose_nothing_to_the_row_generator():

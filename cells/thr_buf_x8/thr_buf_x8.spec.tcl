@@ -6,8 +6,8 @@ dict set spec pins      {A {input signal} Y {output signal} VDD {inout power} VS
 # device (named as in the CDL): kind, length, fingers, seed width, width range, width step (um);
 # w is the total width over all fingers; the seed is sg13g2_buf_8's
 dict set spec devices   {
-    MN0 {kind nmos l 0.13 nf 3 w 2.22 w_min 1.80 w_max 2.52 w_step 0.02}
-    MP0 {kind pmos l 0.13 nf 3 w 3.36 w_min 2.70 w_max 4.14 w_step 0.02}
+    MN0 {kind nmos l 0.13 nf 3 w 2.22 w_min 1.80 w_max 2.52 w_step 0.06}
+    MP0 {kind pmos l 0.13 nf 3 w 3.36 w_min 2.70 w_max 4.14 w_step 0.06}
     MN1 {kind nmos l 0.13 nf 8 w 5.92 w_min 4.80 w_max 6.72 w_step 0.04}
     MP1 {kind pmos l 0.13 nf 8 w 8.96 w_min 7.20 w_max 11.04 w_step 0.04}
 }

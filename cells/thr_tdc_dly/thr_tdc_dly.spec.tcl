@@ -14,7 +14,7 @@ dict set spec devices   {
     MP0 {kind pmos l 0.13 nf 1 w 1.24 w_min 0.90 w_max 1.38 w_step 0.02}
 }
 # the sizing loop's choice (reports/loop/thr_tdc_dly.tsv)
-dict set spec chosen    {MN0 0.74 MP0 1.24}
+dict set spec chosen    {MN0 0.68 MP0 1.14}
 # bench: the TDC tap load: the next stage (load_cells 1) and a capture-flop input, 2 fF
 # until the capture flop exists
 dict set spec bench     {load_ff 2 load_cells 1 slew_ps 84 corners {mos_tt mos_ss}}

@@ -459,12 +459,11 @@ proc row::model {devs order pins rails {slack {}}} {
     return $m
 }
 
-# Where slack may go: x of stripes that end a device in both rows (shared by two devices,
-# or the last before a diffusion break), and the row start.
+# Where slack may go: x of stripes shared by two devices in both rows, and the row start.
 proc row::boundaries {m} {
     set at {}
     foreach s [dict get $m stripes] {
-        if {[llength [dict get $s devs]] == 2 || [dict get $s end] eq "none" && 0} { dict lappend at [dict get $s row] [dict get $s x] }
+        if {[llength [dict get $s devs]] == 2} { dict lappend at [dict get $s row] [dict get $s x] }
     }
     set out {}
     if {[dict exists $at N] && [dict exists $at P]} {
@@ -607,7 +606,13 @@ proc row::pad_candidates {m dev} {
         if {$far} { lappend out $x }
         if {[llength $out] >= 6} { break }
     }
-    return $out
+    # The device's two end stripes always: the classic place, clear of its own drains; first
+    # for a multi-finger device whose gate comes from outside the cell (an input pin).
+    set ends [lsort -real [lmap t [dict get $m stripes] {expr {$dev in [dict get $t devs] ? [dict get $t x] : [continue]}}]]
+    set ends [list [lindex $ends end] [lindex $ends 0]]
+    set rest [lmap x $out {expr {[lsearch -real -exact $ends $x] < 0 ? $x : [continue]}}]
+    if {[llength [dict get $gr fingers]] > 1 && ![llength $from]} { return [concat $ends $rest] }
+    return [concat $rest $ends]
 }
 
 proc row::pad_cy {m row} {
@@ -735,7 +740,8 @@ proc row::drop_choices {m term y net order} {
                     set yv [dict get $term cy]
                     # The gate pad grows to carry the via, to at least Metal1's minimum area.
                     set hx [G v1_m1_end]
-                    set hy [expr {max([G v1_m1_side], [G m1_area] / (4.0 * $hx))}]
+                    set g [rules::um grid]
+                    set hy [expr {max([G v1_m1_side], ceil([G m1_area] / (4.0 * $hx) / $g - 1e-9) * $g)}]
                     set s [concat [list [R m1 [expr {$x - $hx}] [expr {$yv - $hy}] [expr {$x + $hx}] [expr {$yv + $hy}] $net]] \
                                [lrange [via $x $yv $net h] 0 0] [lrange [via $x $yv $net v] 2 2]]
                 }
@@ -1068,8 +1074,33 @@ proc row::route_dfs {opts i placed cost chosen bestvar} {
         lassign $opt c shapes
         if {$cost + $c >= [lindex $best 0]} { break }
         if {[clashes $shapes $placed]} { continue }
+        set c [expr {$c + [coupling $shapes $placed]}]
         route_dfs $opts [expr {$i + 1}] [concat $placed $shapes] [expr {$cost + $c}] [concat $chosen $shapes] best
     }
+}
+
+# Signal nets side by side on one layer, closer than a reach: their coupling capacitance
+# (the Miller charge of an input beside an output) priced like wire, so the cheapest route
+# keeps nets apart where it can. Rails and keep-outs are not counted.
+proc row::coupling {shapes placed} {
+    set reach [expr {2 * [G m1s] + [G m1w]}]
+    set c 0.0
+    foreach s $shapes {
+        lassign $s l ax1 ay1 ax2 ay2 na
+        if {$l ni {m1 m2} || $na in {VDD VSS}} { continue }
+        foreach p $placed {
+            lassign $p lp bx1 by1 bx2 by2 nb
+            if {$lp ne $l || $nb eq $na || $nb in {VDD VSS} || [string match pin:* $nb]} { continue }
+            set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+            set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+            if {$dx > 0 && $dy <= 0 && $dx < $reach} {
+                set c [expr {$c + (-$dy) * ($reach - $dx) / $reach}]
+            } elseif {$dy > 0 && $dx <= 0 && $dy < $reach} {
+                set c [expr {$c + (-$dx) * ($reach - $dy) / $reach}]
+            }
+        }
+    }
+    return $c
 }
 
 # ------------------------------------------------------------------ drawing

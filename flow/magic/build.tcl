@@ -32,6 +32,10 @@ if {[catch {
         set kind [dict get $spec devices $dev kind]
         set nf [dict get $spec devices $dev nf]
         set room [tpl::${kind}_w_max]
+        set wf [expr {$w / $nf}]
+        if {abs($wf - [gen::snap $wf]) > 1e-9} {
+            error "$cell.spec.tcl: device $dev w = $w over $nf fingers is off the kit's grid a finger ([rules::um grid] um): make devices.$dev w and w_step whole grid steps a finger"
+        }
         if {$w / $nf > $room + 1e-9} {
             error "$cell.spec.tcl: device $dev w = $w over $nf finger(s) exceeds the template's $kind window ($room um a finger)"
         }
