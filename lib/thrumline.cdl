@@ -1,5 +1,25 @@
 * thrumline: every cell
 
+* thr_buf_x2: Y = A. Hand-written schematic at the spec's chosen sizes (w is the total width over
+* the ng fingers). Pin order A Y VDD VSS, as in the spec and every view.
+.SUBCKT thr_buf_x2 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 mid A VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+MP0 mid A VDD VDD sg13_lv_pmos w=0.96u l=0.13u ng=1 m=1
+MN1 Y mid VSS VSS sg13_lv_nmos w=1.44u l=0.13u ng=2 m=1
+MP1 Y mid VDD VDD sg13_lv_pmos w=2.08u l=0.13u ng=2 m=1
+.ENDS
+
+* thr_buf_x8: Y = A. Hand-written schematic at the spec's chosen sizes (w is the total width over
+* the ng fingers). Pin order A Y VDD VSS, as in the spec and every view.
+.SUBCKT thr_buf_x8 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 mid A VSS VSS sg13_lv_nmos w=2.10u l=0.13u ng=3 m=1
+MP0 mid A VDD VDD sg13_lv_pmos w=3.18u l=0.13u ng=3 m=1
+MN1 Y mid VSS VSS sg13_lv_nmos w=5.76u l=0.13u ng=8 m=1
+MP1 Y mid VDD VDD sg13_lv_pmos w=8.28u l=0.13u ng=8 m=1
+.ENDS
+
 * thr_inv_x1: Y = !A. Hand-written schematic at the sizes the loop chose (the spec's chosen).
 * Pin order A Y VDD VSS, as in the spec and every view.
 .SUBCKT thr_inv_x1 A Y VDD VSS
@@ -17,8 +37,46 @@ MN0 Y A VSS VSS sg13_lv_nmos w=2.76u l=0.13u ng=4 m=1
 MP0 Y A VDD VDD sg13_lv_pmos w=4.24u l=0.13u ng=4 m=1
 .ENDS
 
+* thr_nand2_x1: Y = !(A & B). Hand-written schematic at the spec's chosen sizes.
+* Pin order A B Y VDD VSS, as in the spec and every view.
+.SUBCKT thr_nand2_x1 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN0 Y A n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN1 n1 B VSS VSS sg13_lv_nmos w=0.76u l=0.13u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP1 Y B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ENDS
+
 * thr_tap: well and substrate ties only; no devices. Pin order VDD VSS, as in the spec
 * and every view.
 .SUBCKT thr_tap VDD VSS
 *.PININFO VDD:B VSS:B
+.ENDS
+
+* thr_tdc_dly: Y = !A, the TDC delay stage. Hand-written schematic at the spec's chosen sizes.
+* Pin order A Y VDD VSS, as in the spec and every view.
+.SUBCKT thr_tdc_dly A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=0.68u l=0.13u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos w=1.14u l=0.13u ng=1 m=1
+.ENDS
+
+* thr_tiehi: L_HI = 1 through MP1. Hand-written schematic at the spec's chosen sizes.
+* Pin order L_HI VDD VSS, as in the spec and every view.
+.SUBCKT thr_tiehi L_HI VDD VSS
+*.PININFO L_HI:O VDD:B VSS:B
+MN0 net1 net1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+MN1 net3 net2 VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
+MP0 net2 net1 VDD VDD sg13_lv_pmos w=0.66u l=0.13u ng=1 m=1
+MP1 L_HI net3 VDD VDD sg13_lv_pmos w=1.16u l=0.13u ng=1 m=1
+.ENDS
+
+* thr_tielo: L_LO = 0 through MN1. Hand-written schematic at the spec's chosen sizes.
+* Pin order L_LO VDD VSS, as in the spec and every view.
+.SUBCKT thr_tielo L_LO VDD VSS
+*.PININFO L_LO:O VDD:B VSS:B
+MN0 net3 net2 VSS VSS sg13_lv_nmos w=0.38u l=0.13u ng=1 m=1
+MN1 L_LO net1 VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1 m=1
+MP0 net2 net2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+MP1 net1 net3 VDD VDD sg13_lv_pmos w=1.04u l=0.13u ng=1 m=1
 .ENDS

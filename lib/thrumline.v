@@ -2,6 +2,42 @@
 `timescale 1ns/1fs
 `celldefine
 `ifdef USE_POWER_PINS
+module thr_buf_x2 (A, Y, VDD, VSS);
+`else
+module thr_buf_x2 (A, Y);
+`endif
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  assign Y = A;
+  specify
+    (A => Y) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+`celldefine
+`ifdef USE_POWER_PINS
+module thr_buf_x8 (A, Y, VDD, VSS);
+`else
+module thr_buf_x8 (A, Y);
+`endif
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  assign Y = A;
+  specify
+    (A => Y) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+`celldefine
+`ifdef USE_POWER_PINS
 module thr_inv_x1 (A, Y, VDD, VSS);
 `else
 module thr_inv_x1 (A, Y);
@@ -38,6 +74,26 @@ endmodule
 `endcelldefine
 `celldefine
 `ifdef USE_POWER_PINS
+module thr_nand2_x1 (A, B, Y, VDD, VSS);
+`else
+module thr_nand2_x1 (A, B, Y);
+`endif
+  input A;
+  input B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  assign Y = ~(A & B);
+  specify
+    (A => Y) = (0, 0);
+    (B => Y) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+`celldefine
+`ifdef USE_POWER_PINS
 module thr_tap (VDD, VSS);
 `else
 module thr_tap ();
@@ -46,6 +102,56 @@ module thr_tap ();
   inout VDD;
   inout VSS;
 `endif
+  specify
+  endspecify
+endmodule
+`endcelldefine
+`celldefine
+`ifdef USE_POWER_PINS
+module thr_tdc_dly (A, Y, VDD, VSS);
+`else
+module thr_tdc_dly (A, Y);
+`endif
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+`celldefine
+`ifdef USE_POWER_PINS
+module thr_tiehi (L_HI, VDD, VSS);
+`else
+module thr_tiehi (L_HI);
+`endif
+  output L_HI;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  assign L_HI = 1'b1;
+  specify
+  endspecify
+endmodule
+`endcelldefine
+`celldefine
+`ifdef USE_POWER_PINS
+module thr_tielo (L_LO, VDD, VSS);
+`else
+module thr_tielo (L_LO);
+`endif
+  output L_LO;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  assign L_LO = 1'b0;
   specify
   endspecify
 endmodule

@@ -195,3 +195,12 @@ def test_inverters_lose_nothing_to_the_row_generator():
         worse = {k: (now[k][0], r["ours"]) for k, r in rows.items()
                  if now[k][1] != r["kit"] or now[k][0] > r["ours"]}
         assert not worse, f"{cell}: worse than the hand-placed layout (now, before): {worse}"
+
+
+def test_size_off_the_grid_a_finger_is_named(tmp_path):
+    """2.08 um over three fingers is 0.6933 um a finger, off the kit's 5 nm grid: the build
+    stops naming the spec field rather than drawing a device LVS would not match."""
+    import cellflow
+    sizes = dict(cellflow.load_spec("thr_buf_x8")["chosen"], MN0=2.08)
+    with pytest.raises(RuntimeError, match=r"thr_buf_x8.spec.tcl: device MN0 w = 2.08 over 3 fingers is off the kit's grid"):
+        cellflow.build_layout("thr_buf_x8", sizes, tmp_path / "x.gds")

@@ -31,7 +31,7 @@ MACRO thr_inv_x1
     ANTENNADIFFAREA 0.5984 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.42 1.745 1.825 2.035 ;
+        RECT 1.535 1.745 1.825 2.035 ;
     END
   END Y
   PIN VDD
@@ -56,12 +56,12 @@ MACRO thr_inv_x1
     LAYER Metal1 ;
       RECT 0.38 0.22 0.64 1.11 ;
       RECT 0.89 0.55 1.15 0.75 ;
-      RECT 1.42 0.55 1.58 0.75 ;
       RECT 0.89 0.75 1.58 0.91 ;
       RECT 0.89 0.91 1.15 1.11 ;
       RECT 1.42 0.91 1.58 1.745 ;
       RECT 0.635 1.32 0.895 1.48 ;
       RECT 0.685 1.48 0.845 1.745 ;
+      RECT 1.42 1.745 1.535 2.035 ;
       RECT 0.685 2.035 0.845 2.98 ;
       RECT 1.42 2.035 1.58 3.73 ;
       RECT 0 2.56 0.47 2.82 ;
@@ -71,7 +71,6 @@ MACRO thr_inv_x1
       RECT 0.89 3.35 1.15 3.73 ;
       RECT 0.89 3.73 1.58 3.89 ;
       RECT 0.89 3.89 1.15 4.27 ;
-      RECT 1.42 3.89 1.58 4.27 ;
   END
 END thr_inv_x1
 

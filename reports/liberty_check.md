@@ -12,60 +12,74 @@ Ratio = Liberty / simulation (step_halving: half-step result / normal-step resul
 
 | corner | entry type | compared | worst ratio | at | limit | verdict |
 |---|---|---|---|---|---|---|
-| mos_tt | cell_rise | 48 | 1.0009 | thr_inv_x1 A->Y 0.09537ns@0.3pF | ±5 % | pass |
-| mos_tt | cell_fall | 48 | 1.0010 | thr_inv_x1 A->Y 0.09537ns@0.3pF | ±5 % | pass |
-| mos_tt | rise_transition | 48 | 0.9983 | thr_inv_x1 A->Y 0.216ns@0.001pF | ±5 % | pass |
-| mos_tt | fall_transition | 48 | 1.0026 | thr_inv_x4 A->Y 0.0186ns@0.001pF | ±5 % | pass |
-| mos_tt | rise_power | 48 | 0.9989 | thr_inv_x4 A->Y 0.09537ns@1.2pF | ±10 % | pass |
-| mos_tt | fall_power | 48 | 0.9884 | thr_inv_x1 A->Y 1.107ns@0.04481pF | ±10 % | pass |
-| mos_tt | capacitance | 2 | 0.9997 | thr_inv_x1 pin A at 0.04212ns@0.001pF | ±10 % | pass |
-| mos_tt | rise_capacitance | 2 | 0.9996 | thr_inv_x1 pin A at 0.04212ns@0.001pF | ±10 % | pass |
-| mos_tt | fall_capacitance | 2 | 0.9996 | thr_inv_x4 pin A at 0.04212ns@0.001pF | ±10 % | pass |
-| mos_tt | max_capacitance | 2 | 1.0001 | thr_inv_x4 pin Y | ±10 % | pass |
-| mos_tt | leakage_power | 4 | 1.0000 | thr_inv_x4 when !A | ±10 % | pass |
-| mos_tt | cell_leakage_power | 2 | 1.0000 | thr_inv_x4 cell | ±10 % | pass |
-| mos_tt | step_halving | 32 | 0.9977 | thr_inv_x4 A->Y 2.5074ns@1.2pF fall_power | ±1 % | pass |
-| mos_tt | max_transition | 3 | - | all equal | | pass |
-| mos_tt | timing_arc | 2 | - | all equal | | pass |
-| mos_tt | timing_sense | 2 | - | all equal | | pass |
-| mos_tt | timing_type | 2 | - | all equal | | pass |
-| mos_tt | function | 4 | - | all equal | | pass |
-| mos_tt | order cell_rise/cell_fall | 48 | - | 41 judged | | pass |
-| mos_tt | order rise_transition/fall_transition | 48 | - | 47 judged | | pass |
-| mos_tt | order rise_power/fall_power | 48 | - | all judged | | pass |
+| mos_tt | cell_rise | 179 | 1.0015 | thr_nand2_x1 B->Y 0.04212ns@0.1159pF | ±5 % | pass |
+| mos_tt | cell_fall | 179 | 1.0010 | thr_buf_x2 A->Y 0.0186ns@0.6pF | ±5 % | pass |
+| mos_tt | rise_transition | 179 | 0.9924 | thr_buf_x2 A->Y 2.5074ns@0.02449pF | ±5 % | pass |
+| mos_tt | fall_transition | 179 | 0.9901 | thr_buf_x2 A->Y 2.5074ns@0.02449pF | ±5 % | pass |
+| mos_tt | rise_power | 179 | 0.9911 | thr_nand2_x1 B->Y 0.04212ns@0.3pF | ±10 % | pass |
+| mos_tt | fall_power | 179 | 1.0200 | thr_nand2_x1 A->Y 0.09537ns@0.3pF | ±10 % | pass |
+| mos_tt | capacitance | 7 | 0.9995 | thr_buf_x2 pin A at 0.04212ns@0.001pF | ±10 % | pass |
+| mos_tt | rise_capacitance | 7 | 0.9995 | thr_buf_x2 pin A at 0.04212ns@0.001pF | ±10 % | pass |
+| mos_tt | fall_capacitance | 7 | 0.9996 | thr_buf_x2 pin A at 0.04212ns@0.001pF | ±10 % | pass |
+| mos_tt | max_capacitance | 6 | 0.9998 | thr_nand2_x1 pin Y | ±10 % | pass |
+| mos_tt | leakage_power | 14 | 1.0003 | thr_nand2_x1 when A&!B | ±10 % | pass |
+| mos_tt | cell_leakage_power | 8 | 1.0001 | thr_nand2_x1 cell | ±10 % | pass |
+| mos_tt | step_halving | 112 | 0.9977 | thr_inv_x4 A->Y 2.5074ns@1.2pF fall_power | ±1 % | pass |
+| mos_tt | max_transition | 8 | - | all equal | | pass |
+| mos_tt | timing_arc | 7 | - | all equal | | pass |
+| mos_tt | timing_sense | 7 | - | all equal | | pass |
+| mos_tt | timing_type | 7 | - | all equal | | pass |
+| mos_tt | function | 16 | - | all equal | | pass |
+| mos_tt | order cell_rise/cell_fall | 179 | - | 158 judged | | pass |
+| mos_tt | order rise_transition/fall_transition | 179 | - | 163 judged | | pass |
+| mos_tt | order rise_power/fall_power | 179 | - | all judged | | pass |
 | mos_tt | library | 17 | - | all equal | | pass |
-| mos_tt | settled | 48 | - | all judged | | pass |
+| mos_tt | settled | 179 | - | all judged | | pass |
 | mos_tt | not simulated | 1 | - | thr_tap: no signal pins: nothing to simulate | | pass |
-| mos_ss | cell_rise | 48 | 1.0009 | thr_inv_x1 A->Y 0.0186ns@0.04481pF | ±5 % | pass |
-| mos_ss | cell_fall | 48 | 1.0012 | thr_inv_x1 A->Y 0.0186ns@0.04481pF | ±5 % | pass |
-| mos_ss | rise_transition | 48 | 1.0012 | thr_inv_x4 A->Y 0.04212ns@0.00326pF | ±5 % | pass |
-| mos_ss | fall_transition | 48 | 0.9988 | thr_inv_x4 A->Y 2.5074ns@0.001pF | ±5 % | pass |
-| mos_ss | rise_power | 48 | 0.9991 | thr_inv_x4 A->Y 0.04212ns@0.3681pF | ±10 % | pass |
-| mos_ss | fall_power | 48 | 1.0076 | thr_inv_x1 A->Y 2.5074ns@0.04481pF | ±10 % | pass |
-| mos_ss | capacitance | 2 | 0.9996 | thr_inv_x4 pin A at 0.04212ns@0.001pF | ±10 % | pass |
-| mos_ss | rise_capacitance | 2 | 0.9995 | thr_inv_x1 pin A at 0.04212ns@0.001pF | ±10 % | pass |
-| mos_ss | fall_capacitance | 2 | 0.9995 | thr_inv_x4 pin A at 0.04212ns@0.001pF | ±10 % | pass |
-| mos_ss | max_capacitance | 2 | 1.0002 | thr_inv_x1 pin Y | ±10 % | pass |
-| mos_ss | leakage_power | 4 | 1.0000 | thr_inv_x4 when A | ±10 % | pass |
-| mos_ss | cell_leakage_power | 2 | 1.0000 | thr_inv_x4 cell | ±10 % | pass |
-| mos_ss | step_halving | 32 | 1.0007 | thr_inv_x1 A->Y 2.5074ns@0.3pF fall_power | ±1 % | pass |
-| mos_ss | max_transition | 3 | - | all equal | | pass |
-| mos_ss | timing_arc | 2 | - | all equal | | pass |
-| mos_ss | timing_sense | 2 | - | all equal | | pass |
-| mos_ss | timing_type | 2 | - | all equal | | pass |
-| mos_ss | function | 4 | - | all equal | | pass |
-| mos_ss | order cell_rise/cell_fall | 48 | - | 45 judged | | pass |
-| mos_ss | order rise_transition/fall_transition | 48 | - | all judged | | pass |
-| mos_ss | order rise_power/fall_power | 48 | - | all judged | | pass |
+| mos_ss | cell_rise | 179 | 1.0018 | thr_nand2_x1 B->Y 0.04212ns@0.1159pF | ±5 % | pass |
+| mos_ss | cell_fall | 179 | 1.0015 | thr_buf_x8 A->Y 0.0186ns@0.6559pF | ±5 % | pass |
+| mos_ss | rise_transition | 179 | 0.9906 | thr_buf_x8 A->Y 2.5074ns@0.003659pF | ±5 % | pass |
+| mos_ss | fall_transition | 179 | 0.9927 | thr_buf_x8 A->Y 2.5074ns@0.003659pF | ±5 % | pass |
+| mos_ss | rise_power | 179 | 0.9908 | thr_nand2_x1 B->Y 0.09537ns@0.1159pF | ±10 % | pass |
+| mos_ss | fall_power | 179 | 1.0085 | thr_nand2_x1 A->Y 0.0186ns@0.3pF | ±10 % | pass |
+| mos_ss | capacitance | 7 | 0.9995 | thr_buf_x2 pin A at 0.04212ns@0.001pF | ±10 % | pass |
+| mos_ss | rise_capacitance | 7 | 0.9994 | thr_buf_x2 pin A at 0.04212ns@0.001pF | ±10 % | pass |
+| mos_ss | fall_capacitance | 7 | 0.9995 | thr_inv_x4 pin A at 0.04212ns@0.001pF | ±10 % | pass |
+| mos_ss | max_capacitance | 6 | 1.0019 | thr_buf_x8 pin Y | ±10 % | pass |
+| mos_ss | leakage_power | 14 | 1.0000 | thr_nand2_x1 when A&!B | ±10 % | pass |
+| mos_ss | cell_leakage_power | 8 | 1.0000 | thr_nand2_x1 cell | ±10 % | pass |
+| mos_ss | step_halving | 112 | 1.0018 | thr_nand2_x1 A->Y 2.5074ns@0.3pF fall_power | ±1 % | pass |
+| mos_ss | max_transition | 8 | - | all equal | | pass |
+| mos_ss | timing_arc | 7 | - | all equal | | pass |
+| mos_ss | timing_sense | 7 | - | all equal | | pass |
+| mos_ss | timing_type | 7 | - | all equal | | pass |
+| mos_ss | function | 16 | - | all equal | | pass |
+| mos_ss | order cell_rise/cell_fall | 179 | - | 159 judged | | pass |
+| mos_ss | order rise_transition/fall_transition | 179 | - | 164 judged | | pass |
+| mos_ss | order rise_power/fall_power | 179 | - | all judged | | pass |
 | mos_ss | library | 17 | - | all equal | | pass |
-| mos_ss | settled | 48 | - | all judged | | pass |
+| mos_ss | settled | 179 | - | all judged | | pass |
 | mos_ss | not simulated | 1 | - | thr_tap: no signal pins: nothing to simulate | | pass |
 
 | corner | Liberty | cell | arc | other inputs | sense (DC) | points simulated | max_capacitance found (pF) | verdict |
 |---|---|---|---|---|---|---|---|---|
+| mos_tt | thrumline_tt_1p20V_27C.lib | thr_buf_x2 | A->Y | - | positive_unate | 25 | 1.16 | pass |
+| mos_tt | thrumline_tt_1p20V_27C.lib | thr_buf_x8 | A->Y | - | positive_unate | 28 | 4.639 | pass |
 | mos_tt | thrumline_tt_1p20V_27C.lib | thr_inv_x1 | A->Y | - | negative_unate | 23 | 0.5805 | pass |
 | mos_tt | thrumline_tt_1p20V_27C.lib | thr_inv_x4 | A->Y | - | negative_unate | 25 | 2.324 | pass |
+| mos_tt | thrumline_tt_1p20V_27C.lib | thr_nand2_x1 | A->Y | B=1 | negative_unate | 26 | 0.4595 | pass |
+| mos_tt | thrumline_tt_1p20V_27C.lib | thr_nand2_x1 | B->Y | A=1 | negative_unate | 26 | 0.4601 | pass |
+| mos_tt | thrumline_tt_1p20V_27C.lib | thr_tdc_dly | A->Y | - | negative_unate | 26 | 0.623 | pass |
+| mos_tt | thrumline_tt_1p20V_27C.lib | thr_tiehi | none: L_HI constant | - | - | 1 DC state | - | pass |
+| mos_tt | thrumline_tt_1p20V_27C.lib | thr_tielo | none: L_LO constant | - | - | 1 DC state | - | pass |
+| mos_ss | thrumline_ss_1p20V_27C.lib | thr_buf_x2 | A->Y | - | positive_unate | 25 | 0.9475 | pass |
+| mos_ss | thrumline_ss_1p20V_27C.lib | thr_buf_x8 | A->Y | - | positive_unate | 28 | 3.791 | pass |
 | mos_ss | thrumline_ss_1p20V_27C.lib | thr_inv_x1 | A->Y | - | negative_unate | 23 | 0.4784 | pass |
 | mos_ss | thrumline_ss_1p20V_27C.lib | thr_inv_x4 | A->Y | - | negative_unate | 25 | 1.916 | pass |
+| mos_ss | thrumline_ss_1p20V_27C.lib | thr_nand2_x1 | A->Y | B=1 | negative_unate | 26 | 0.3912 | pass |
+| mos_ss | thrumline_ss_1p20V_27C.lib | thr_nand2_x1 | B->Y | A=1 | negative_unate | 26 | 0.3914 | pass |
+| mos_ss | thrumline_ss_1p20V_27C.lib | thr_tdc_dly | A->Y | - | negative_unate | 26 | 0.5135 | pass |
+| mos_ss | thrumline_ss_1p20V_27C.lib | thr_tiehi | none: L_HI constant | - | - | 1 DC state | - | pass |
+| mos_ss | thrumline_ss_1p20V_27C.lib | thr_tielo | none: L_LO constant | - | - | 1 DC state | - | pass |
 
-Verdict: **pass** (1114 comparisons, 0 misses).
+Verdict: **pass** (4028 comparisons, 0 misses).

@@ -12,25 +12,25 @@ Sizes (the spec's chosen, from the sizing loop, reports/loop/thr_inv_x1.tsv): MN
 
 | corner | load | figure | thr_inv_x1 | sg13g2_inv_1 | ratio | target | met |
 |---|---|---|---|---|---|---|---|
-| mos_tt | 4 fF | tpLH (ps) | 57.35 | 55.04 | 1.042 | <= 1.05 | yes |
-| mos_tt | 4 fF | tpHL (ps) | 54.18 | 52.06 | 1.041 | <= 1.05 | yes |
-| mos_tt | 4 fF | energy/transition (fJ) | 4.85 | 4.73 | 1.025 | <= 1.05 | yes |
-| mos_tt | 4 fF | peak I(VDD) (uA) | 144.38 | 145.29 | 0.994 | - | - |
+| mos_tt | 4 fF | tpLH (ps) | 57.28 | 55.04 | 1.041 | <= 1.05 | yes |
+| mos_tt | 4 fF | tpHL (ps) | 54.12 | 52.06 | 1.040 | <= 1.05 | yes |
+| mos_tt | 4 fF | energy/transition (fJ) | 4.84 | 4.73 | 1.022 | <= 1.05 | yes |
+| mos_tt | 4 fF | peak I(VDD) (uA) | 144.28 | 145.29 | 0.993 | - | - |
 | mos_tt | 4 fF | Cin (charge, Miller incl.) (fF) | 4.17 | 4.18 | 1.000 | - | - |
-| mos_tt | FO4 | tpLH (ps) | 83.93 | 80.92 | 1.037 | <= 1.05 | yes |
-| mos_tt | FO4 | tpHL (ps) | 75.98 | 73.32 | 1.036 | <= 1.05 | yes |
-| mos_tt | FO4 | energy/transition (fJ) | 14.17 | 14.05 | 1.008 | <= 1.05 | yes |
-| mos_tt | FO4 | peak I(VDD) (uA) | 201.20 | 209.80 | 0.959 | - | - |
+| mos_tt | FO4 | tpLH (ps) | 83.87 | 80.92 | 1.036 | <= 1.05 | yes |
+| mos_tt | FO4 | tpHL (ps) | 75.93 | 73.32 | 1.036 | <= 1.05 | yes |
+| mos_tt | FO4 | energy/transition (fJ) | 14.15 | 14.05 | 1.007 | <= 1.05 | yes |
+| mos_tt | FO4 | peak I(VDD) (uA) | 201.23 | 209.80 | 0.959 | - | - |
 | mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 4.18 | 4.18 | 1.000 | - | - |
-| mos_ss | 4 fF | tpLH (ps) | 67.30 | 64.89 | 1.037 | <= 1.05 | yes |
-| mos_ss | 4 fF | tpHL (ps) | 62.89 | 60.51 | 1.039 | <= 1.05 | yes |
-| mos_ss | 4 fF | energy/transition (fJ) | 4.85 | 4.72 | 1.027 | <= 1.05 | yes |
-| mos_ss | 4 fF | peak I(VDD) (uA) | 139.44 | 141.44 | 0.986 | - | - |
+| mos_ss | 4 fF | tpLH (ps) | 67.23 | 64.89 | 1.036 | <= 1.05 | yes |
+| mos_ss | 4 fF | tpHL (ps) | 62.82 | 60.51 | 1.038 | <= 1.05 | yes |
+| mos_ss | 4 fF | energy/transition (fJ) | 4.84 | 4.72 | 1.024 | <= 1.05 | yes |
+| mos_ss | 4 fF | peak I(VDD) (uA) | 139.38 | 141.44 | 0.985 | - | - |
 | mos_ss | 4 fF | Cin (charge, Miller incl.) (fF) | 4.04 | 4.03 | 1.002 | - | - |
-| mos_ss | FO4 | tpLH (ps) | 95.76 | 91.99 | 1.041 | <= 1.05 | yes |
-| mos_ss | FO4 | tpHL (ps) | 85.68 | 82.27 | 1.041 | <= 1.05 | yes |
-| mos_ss | FO4 | energy/transition (fJ) | 13.79 | 13.65 | 1.011 | <= 1.05 | yes |
-| mos_ss | FO4 | peak I(VDD) (uA) | 169.75 | 177.57 | 0.956 | - | - |
+| mos_ss | FO4 | tpLH (ps) | 95.69 | 91.99 | 1.040 | <= 1.05 | yes |
+| mos_ss | FO4 | tpHL (ps) | 85.63 | 82.27 | 1.041 | <= 1.05 | yes |
+| mos_ss | FO4 | energy/transition (fJ) | 13.78 | 13.65 | 1.010 | <= 1.05 | yes |
+| mos_ss | FO4 | peak I(VDD) (uA) | 169.78 | 177.57 | 0.956 | - | - |
 | mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 4.04 | 4.03 | 1.002 | - | - |
 
 Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (open_drain) LVS mismatch, as it must.

@@ -35,7 +35,7 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 
 | pin | direction | use | tt | ss | unit | source |
 |---|---|---|---|---|---|---|
-| A | input | signal | 3.77941 | 3.43546 | fF | `cell(thr_inv_x1)/pin(A)/capacitance * 1000` |
+| A | input | signal | 3.78286 | 3.43819 | fF | `cell(thr_inv_x1)/pin(A)/capacitance * 1000` |
 | Y | output | signal | - | - | - | - |
 | VDD | inout | power (`pg_pin`, `primary_power`) | - | - | - | - |
 | VSS | inout | ground (`pg_pin`, `primary_ground`) | - | - | - | - |
@@ -45,10 +45,10 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 | quantity | tt | ss | unit | source |
 |---|---|---|---|---|
 | area | 9.6768 | 9.6768 | um² | `cell(thr_inv_x1)/area` |
-| A rise_capacitance | 3.85673 | 3.50169 | fF | `cell(thr_inv_x1)/pin(A)/rise_capacitance * 1000` |
-| A fall_capacitance | 3.70208 | 3.36922 | fF | `cell(thr_inv_x1)/pin(A)/fall_capacitance * 1000` |
+| A rise_capacitance | 3.86037 | 3.50466 | fF | `cell(thr_inv_x1)/pin(A)/rise_capacitance * 1000` |
+| A fall_capacitance | 3.70536 | 3.37173 | fF | `cell(thr_inv_x1)/pin(A)/fall_capacitance * 1000` |
 | A max_transition | 2507.4 | 2507.4 | ps | `cell(thr_inv_x1)/pin(A)/max_transition * 1000` |
-| Y max_capacitance | 580.483 | 478.473 | fF | `cell(thr_inv_x1)/pin(Y)/max_capacitance * 1000` |
+| Y max_capacitance | 580.501 | 478.493 | fF | `cell(thr_inv_x1)/pin(Y)/max_capacitance * 1000` |
 
 Footprint `thr_inv`.
 
@@ -92,25 +92,25 @@ From `reports/thr_inv_x1.md` (thr_inv_x1 beside sg13g2_inv_1): both cells post-l
 
 | corner | load | figure | thr_inv_x1 | sg13g2_inv_1 | ratio | target | met | source |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | 4 fF | tpLH (ps) | 57.35 | 55.04 | 1.042 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · 4 fF · tpLH (ps)` |
-| mos_tt | 4 fF | tpHL (ps) | 54.18 | 52.06 | 1.041 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · 4 fF · tpHL (ps)` |
-| mos_tt | 4 fF | energy/transition (fJ) | 4.85 | 4.73 | 1.025 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · 4 fF · energy/transition (fJ)` |
-| mos_tt | 4 fF | peak I(VDD) (uA) | 144.38 | 145.29 | 0.994 | - | - | `reports/thr_inv_x1.md` row `mos_tt · 4 fF · peak I(VDD) (uA)` |
+| mos_tt | 4 fF | tpLH (ps) | 57.28 | 55.04 | 1.041 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · 4 fF · tpLH (ps)` |
+| mos_tt | 4 fF | tpHL (ps) | 54.12 | 52.06 | 1.040 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · 4 fF · tpHL (ps)` |
+| mos_tt | 4 fF | energy/transition (fJ) | 4.84 | 4.73 | 1.022 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · 4 fF · energy/transition (fJ)` |
+| mos_tt | 4 fF | peak I(VDD) (uA) | 144.28 | 145.29 | 0.993 | - | - | `reports/thr_inv_x1.md` row `mos_tt · 4 fF · peak I(VDD) (uA)` |
 | mos_tt | 4 fF | Cin (charge, Miller incl.) (fF) | 4.17 | 4.18 | 1.000 | - | - | `reports/thr_inv_x1.md` row `mos_tt · 4 fF · Cin (charge, Miller incl.) (fF)` |
-| mos_tt | FO4 | tpLH (ps) | 83.93 | 80.92 | 1.037 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · FO4 · tpLH (ps)` |
-| mos_tt | FO4 | tpHL (ps) | 75.98 | 73.32 | 1.036 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · FO4 · tpHL (ps)` |
-| mos_tt | FO4 | energy/transition (fJ) | 14.17 | 14.05 | 1.008 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · FO4 · energy/transition (fJ)` |
-| mos_tt | FO4 | peak I(VDD) (uA) | 201.20 | 209.80 | 0.959 | - | - | `reports/thr_inv_x1.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
+| mos_tt | FO4 | tpLH (ps) | 83.87 | 80.92 | 1.036 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · FO4 · tpLH (ps)` |
+| mos_tt | FO4 | tpHL (ps) | 75.93 | 73.32 | 1.036 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · FO4 · tpHL (ps)` |
+| mos_tt | FO4 | energy/transition (fJ) | 14.15 | 14.05 | 1.007 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · FO4 · energy/transition (fJ)` |
+| mos_tt | FO4 | peak I(VDD) (uA) | 201.23 | 209.80 | 0.959 | - | - | `reports/thr_inv_x1.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
 | mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 4.18 | 4.18 | 1.000 | - | - | `reports/thr_inv_x1.md` row `mos_tt · FO4 · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | 4 fF | tpLH (ps) | 67.30 | 64.89 | 1.037 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · 4 fF · tpLH (ps)` |
-| mos_ss | 4 fF | tpHL (ps) | 62.89 | 60.51 | 1.039 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · 4 fF · tpHL (ps)` |
-| mos_ss | 4 fF | energy/transition (fJ) | 4.85 | 4.72 | 1.027 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · 4 fF · energy/transition (fJ)` |
-| mos_ss | 4 fF | peak I(VDD) (uA) | 139.44 | 141.44 | 0.986 | - | - | `reports/thr_inv_x1.md` row `mos_ss · 4 fF · peak I(VDD) (uA)` |
+| mos_ss | 4 fF | tpLH (ps) | 67.23 | 64.89 | 1.036 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · 4 fF · tpLH (ps)` |
+| mos_ss | 4 fF | tpHL (ps) | 62.82 | 60.51 | 1.038 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · 4 fF · tpHL (ps)` |
+| mos_ss | 4 fF | energy/transition (fJ) | 4.84 | 4.72 | 1.024 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · 4 fF · energy/transition (fJ)` |
+| mos_ss | 4 fF | peak I(VDD) (uA) | 139.38 | 141.44 | 0.985 | - | - | `reports/thr_inv_x1.md` row `mos_ss · 4 fF · peak I(VDD) (uA)` |
 | mos_ss | 4 fF | Cin (charge, Miller incl.) (fF) | 4.04 | 4.03 | 1.002 | - | - | `reports/thr_inv_x1.md` row `mos_ss · 4 fF · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | FO4 | tpLH (ps) | 95.76 | 91.99 | 1.041 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · FO4 · tpLH (ps)` |
-| mos_ss | FO4 | tpHL (ps) | 85.68 | 82.27 | 1.041 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · FO4 · tpHL (ps)` |
-| mos_ss | FO4 | energy/transition (fJ) | 13.79 | 13.65 | 1.011 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · FO4 · energy/transition (fJ)` |
-| mos_ss | FO4 | peak I(VDD) (uA) | 169.75 | 177.57 | 0.956 | - | - | `reports/thr_inv_x1.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
+| mos_ss | FO4 | tpLH (ps) | 95.69 | 91.99 | 1.040 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · FO4 · tpLH (ps)` |
+| mos_ss | FO4 | tpHL (ps) | 85.63 | 82.27 | 1.041 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · FO4 · tpHL (ps)` |
+| mos_ss | FO4 | energy/transition (fJ) | 13.78 | 13.65 | 1.010 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · FO4 · energy/transition (fJ)` |
+| mos_ss | FO4 | peak I(VDD) (uA) | 169.78 | 177.57 | 0.956 | - | - | `reports/thr_inv_x1.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
 | mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 4.04 | 4.03 | 1.002 | - | - | `reports/thr_inv_x1.md` row `mos_ss · FO4 · Cin (charge, Miller incl.) (fF)` |
 
 ## Leakage

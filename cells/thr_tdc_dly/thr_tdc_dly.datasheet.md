@@ -1,0 +1,129 @@
+# thr_tdc_dly
+
+Function `Y = !A`, a cell of the Thrumline library (IHP SG13G2); its nearest kit cell is `sg13g2_inv_1`.
+
+Written by `flow/datasheet.py` from the committed Liberty files and `reports/thr_tdc_dly.md`. Every number on this page stands in a table whose last column names its source: a route into the Liberty file of the column's corner (group by group, e.g. `cell(NAME)/pin(A)/capacitance * 1000`; the factor turns ns to ps, pF to fF, pJ to fJ, exactly), or the report row with the same key cells. Values are printed as the source holds them, not rounded; `tests/test_datasheet.py` looks each one up. In the plots, every point and legend value names its route in its tooltip; axis tick labels are scale marks.
+
+## Corners characterized
+
+| corner | Liberty file | library | operating conditions |
+|---|---|---|---|
+| tt | `lib/thrumline_tt_1p20V_27C.lib` | `thrumline_tt_1p20V_27C` | `thrumline_tt_1p20V_27C` |
+| ss | `lib/thrumline_ss_1p20V_27C.lib` | `thrumline_ss_1p20V_27C` | `thrumline_ss_1p20V_27C` |
+
+| quantity | tt | ss | unit | source |
+|---|---|---|---|---|
+| nom_voltage | 1.2 | 1.2 | V | `nom_voltage` |
+| nom_temperature | 27 | 27 | C | `nom_temperature` |
+| nom_process | 1 | 1 |  | `nom_process` |
+| default_max_transition | 2507.4 | 2507.4 | ps | `default_max_transition * 1000` |
+| input_threshold_pct_rise | 50 | 50 | % | `input_threshold_pct_rise` |
+| input_threshold_pct_fall | 50 | 50 | % | `input_threshold_pct_fall` |
+| output_threshold_pct_rise | 50 | 50 | % | `output_threshold_pct_rise` |
+| output_threshold_pct_fall | 50 | 50 | % | `output_threshold_pct_fall` |
+| slew_lower_threshold_pct_rise | 20 | 20 | % | `slew_lower_threshold_pct_rise` |
+| slew_upper_threshold_pct_rise | 80 | 80 | % | `slew_upper_threshold_pct_rise` |
+| slew_lower_threshold_pct_fall | 20 | 20 | % | `slew_lower_threshold_pct_fall` |
+| slew_upper_threshold_pct_fall | 80 | 80 | % | `slew_upper_threshold_pct_fall` |
+| slew_derate_from_library | 1 | 1 |  | `slew_derate_from_library` |
+
+## Function and pins
+
+Function: `Y = !A` (Liberty `function` of pin Y); the spec says `Y = !A`.
+
+Pins, with the input capacitance (Liberty `capacitance`) at each corner:
+
+| pin | direction | use | tt | ss | unit | source |
+|---|---|---|---|---|---|---|
+| A | input | signal | 3.8817 | 3.52613 | fF | `cell(thr_tdc_dly)/pin(A)/capacitance * 1000` |
+| Y | output | signal | - | - | - | - |
+| VDD | inout | power (`pg_pin`, `primary_power`) | - | - | - | - |
+| VSS | inout | ground (`pg_pin`, `primary_ground`) | - | - | - | - |
+
+## Area and pin limits
+
+| quantity | tt | ss | unit | source |
+|---|---|---|---|---|
+| area | 9.6768 | 9.6768 | um² | `cell(thr_tdc_dly)/area` |
+| A rise_capacitance | 3.92601 | 3.56574 | fF | `cell(thr_tdc_dly)/pin(A)/rise_capacitance * 1000` |
+| A fall_capacitance | 3.8374 | 3.48652 | fF | `cell(thr_tdc_dly)/pin(A)/fall_capacitance * 1000` |
+| A max_transition | 2507.4 | 2507.4 | ps | `cell(thr_tdc_dly)/pin(A)/max_transition * 1000` |
+| Y max_capacitance | 623.056 | 513.518 | fF | `cell(thr_tdc_dly)/pin(Y)/max_capacitance * 1000` |
+
+Footprint `thr_tdc_dly`.
+
+## Layout
+
+![layout of thr_tdc_dly](thr_tdc_dly.layout.svg)
+
+Drawn by `flow/layout_svg.py` from the signed-off layout `build/thr_tdc_dly/thr_tdc_dly.gds`: each drawn layer of the device and first-metal stack that the cell has (legend) merged into polygons, one colour a layer; the pin names from the Metal1 text; the dashed box is the placement boundary (prBoundary).
+
+## Delay and transition against load
+
+Arc A to Y: `timing_sense` `negative_unate`, `timing_type` `combinational`. Input slews plotted (the smallest, middle and largest `index_1` entry) and the load range (`index_2`):
+
+| quantity | tt | ss | unit | source |
+|---|---|---|---|---|
+| input slew smallest | 18.6 | 18.6 | ps | `cell(thr_tdc_dly)/pin(Y)/timing[related_pin=A]/cell_rise/index_1[0] * 1000` |
+| input slew middle | 216 | 216 | ps | `cell(thr_tdc_dly)/pin(Y)/timing[related_pin=A]/cell_rise/index_1[3] * 1000` |
+| input slew largest | 2507.4 | 2507.4 | ps | `cell(thr_tdc_dly)/pin(Y)/timing[related_pin=A]/cell_rise/index_1[6] * 1000` |
+| load smallest | 1 | 1 | fF | `cell(thr_tdc_dly)/pin(Y)/timing[related_pin=A]/cell_rise/index_2[0] * 1000` |
+| load largest | 300 | 300 | fF | `cell(thr_tdc_dly)/pin(Y)/timing[related_pin=A]/cell_rise/index_2[6] * 1000` |
+
+![delay A-Y](thr_tdc_dly.delay.A-Y.svg)
+
+![transition A-Y](thr_tdc_dly.transition.A-Y.svg)
+
+Delay: `cell_rise` / `cell_fall`, from the input crossing to the output crossing at the library's `input_threshold_pct_*` / `output_threshold_pct_*`. Transition: `rise_transition` / `fall_transition` between the `slew_lower_threshold_pct_*` and `slew_upper_threshold_pct_*` (under Corners characterized). Solid lines and filled points: the first corner; dashed lines and open points: the other (legend).
+
+## Energy against load
+
+![energy A-Y](thr_tdc_dly.energy.A-Y.svg)
+
+Plotted: the raw `internal_power` tables of pin Y related to A, `rise_power` (Y rises) and `fall_power` (Y falls), in fJ (`pJ * 1000`), and their sum, the internal energy of one full cycle. Neither counts the load's share: the supply energy of a full cycle is `rise_power + fall_power + C_load * VDD^2` (VDD = `nom_voltage`); the Liberty file's header says how the split between the edges is measured. Values below zero are in the tables as characterized: by that split, the supply took charge back over that transition.
+
+## Beside sg13g2_inv_1, at the same bench
+
+From `reports/thr_tdc_dly.md` (thr_tdc_dly beside sg13g2_inv_1): both cells post-layout, the same Magic extraction and the same ngspice bench; the bench conditions are in the report.
+
+|  | thr_tdc_dly | sg13g2_inv_1 | ratio | source |
+|---|---|---|---|---|
+| area (um2) | 9.677 (1.92 x 5.04) | 5.443 (1.44 x 3.78) | 1.78 | `reports/thr_tdc_dly.md` row `area (um2)` |
+
+| corner | load | figure | thr_tdc_dly | sg13g2_inv_1 | ratio | target | met | source |
+|---|---|---|---|---|---|---|---|---|
+| mos_tt | 2 fF + 1 x cell | tpLH (ps) | 59.62 | 58.91 | 1.012 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_tt · 2 fF + 1 x cell · tpLH (ps)` |
+| mos_tt | 2 fF + 1 x cell | tpHL (ps) | 58.67 | 55.15 | 1.064 | <= 1.05 | no | `reports/thr_tdc_dly.md` row `mos_tt · 2 fF + 1 x cell · tpHL (ps)` |
+| mos_tt | 2 fF + 1 x cell | energy/transition (fJ) | 6.57 | 6.33 | 1.038 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_tt · 2 fF + 1 x cell · energy/transition (fJ)` |
+| mos_tt | 2 fF + 1 x cell | peak I(VDD) (uA) | 164.46 | 160.57 | 1.024 | - | - | `reports/thr_tdc_dly.md` row `mos_tt · 2 fF + 1 x cell · peak I(VDD) (uA)` |
+| mos_tt | 2 fF + 1 x cell | Cin (charge, Miller incl.) (fF) | 4.29 | 4.18 | 1.026 | - | - | `reports/thr_tdc_dly.md` row `mos_tt · 2 fF + 1 x cell · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | FO4 | tpLH (ps) | 81.93 | 80.92 | 1.012 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_tt · FO4 · tpLH (ps)` |
+| mos_tt | FO4 | tpHL (ps) | 77.94 | 73.32 | 1.063 | <= 1.05 | no | `reports/thr_tdc_dly.md` row `mos_tt · FO4 · tpHL (ps)` |
+| mos_tt | FO4 | energy/transition (fJ) | 14.53 | 14.05 | 1.034 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_tt · FO4 · energy/transition (fJ)` |
+| mos_tt | FO4 | peak I(VDD) (uA) | 214.25 | 209.80 | 1.021 | - | - | `reports/thr_tdc_dly.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
+| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 4.29 | 4.18 | 1.027 | - | - | `reports/thr_tdc_dly.md` row `mos_tt · FO4 · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | 2 fF + 1 x cell | tpLH (ps) | 69.07 | 68.25 | 1.012 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_ss · 2 fF + 1 x cell · tpLH (ps)` |
+| mos_ss | 2 fF + 1 x cell | tpHL (ps) | 67.06 | 63.26 | 1.060 | <= 1.05 | no | `reports/thr_tdc_dly.md` row `mos_ss · 2 fF + 1 x cell · tpHL (ps)` |
+| mos_ss | 2 fF + 1 x cell | energy/transition (fJ) | 6.47 | 6.22 | 1.040 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_ss · 2 fF + 1 x cell · energy/transition (fJ)` |
+| mos_ss | 2 fF + 1 x cell | peak I(VDD) (uA) | 154.43 | 150.99 | 1.023 | - | - | `reports/thr_tdc_dly.md` row `mos_ss · 2 fF + 1 x cell · peak I(VDD) (uA)` |
+| mos_ss | 2 fF + 1 x cell | Cin (charge, Miller incl.) (fF) | 4.14 | 4.03 | 1.028 | - | - | `reports/thr_tdc_dly.md` row `mos_ss · 2 fF + 1 x cell · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | FO4 | tpLH (ps) | 93.46 | 91.99 | 1.016 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_ss · FO4 · tpLH (ps)` |
+| mos_ss | FO4 | tpHL (ps) | 88.04 | 82.27 | 1.070 | <= 1.05 | no | `reports/thr_tdc_dly.md` row `mos_ss · FO4 · tpHL (ps)` |
+| mos_ss | FO4 | energy/transition (fJ) | 14.15 | 13.65 | 1.037 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_ss · FO4 · energy/transition (fJ)` |
+| mos_ss | FO4 | peak I(VDD) (uA) | 181.16 | 177.57 | 1.020 | - | - | `reports/thr_tdc_dly.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
+| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 4.14 | 4.03 | 1.028 | - | - | `reports/thr_tdc_dly.md` row `mos_ss · FO4 · Cin (charge, Miller incl.) (fF)` |
+
+| corner | arc | thr_tdc_dly (%) | sg13g2_inv_1 (%) | target (%) | met | source |
+|---|---|---|---|---|---|---|
+| mos_tt | A->Y | 1.61 | 6.59 | <= 2.00 | yes | `reports/thr_tdc_dly.md` row `mos_tt` |
+| mos_ss | A->Y | 2.94 | 7.58 | <= 2.00 | no | `reports/thr_tdc_dly.md` row `mos_ss` |
+
+## Leakage
+
+Static power from VDD at each input state (Liberty `leakage_power`), and `cell_leakage_power`:
+
+| state | tt | ss | unit | source |
+|---|---|---|---|---|
+| when `!A` | 41.1325 | 7.80547 | pW | `cell(thr_tdc_dly)/leakage_power[when=!A]/value` |
+| when `A` | 60.5656 | 3.76577 | pW | `cell(thr_tdc_dly)/leakage_power[when=A]/value` |
+| cell_leakage_power | 50.849 | 5.78562 | pW | `cell(thr_tdc_dly)/cell_leakage_power` |

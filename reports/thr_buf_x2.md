@@ -1,0 +1,36 @@
+# thr_buf_x2 beside sg13g2_buf_2
+
+Post-layout against post-layout: both cells extracted by the same Magic recipe (C parasitics, flow/magic/extract.tcl) and run through flow/bench/arc_tran.sp at 27 C, VDD 1.2 V, 84 ps input slew (20-80 %). Loads: 8 fF, and FO4 (four copies of the same cell). Energy per transition = VDD charge over one rise+fall cycle x VDD / 2. Cin by charge, Miller included.
+
+Arcs (from the function `Y = A`; other inputs held at the first state that lets the input through): A->Y (positive unate). Figures are named by the output edge (tpLH: the output rises); each arc is compared with the kit cell's same arc.
+
+Sizes (the spec's chosen, from the sizing loop, reports/loop/thr_buf_x2.tsv): MN0 W=0.60 um, MP0 W=0.96 um, MN1 W=1.44 um, MP1 W=2.08 um.
+
+| | thr_buf_x2 | sg13g2_buf_2 | ratio |
+|---|---|---|---|
+| area (um2) | 16.934 (3.36 x 5.04) | 9.072 (2.4 x 3.78) | 1.87 |
+
+| corner | load | figure | thr_buf_x2 | sg13g2_buf_2 | ratio | target | met |
+|---|---|---|---|---|---|---|---|
+| mos_tt | 8 fF | tpLH (ps) | 106.47 | 104.07 | 1.023 | <= 1.05 | yes |
+| mos_tt | 8 fF | tpHL (ps) | 110.28 | 110.40 | 0.999 | <= 1.05 | yes |
+| mos_tt | 8 fF | energy/transition (fJ) | 17.25 | 17.59 | 0.981 | <= 1.05 | yes |
+| mos_tt | 8 fF | peak I(VDD) (uA) | 289.53 | 310.24 | 0.933 | - | - |
+| mos_tt | 8 fF | Cin (charge, Miller incl.) (fF) | 3.71 | 3.99 | 0.931 | - | - |
+| mos_tt | FO4 | tpLH (ps) | 112.37 | 109.01 | 1.031 | <= 1.05 | yes |
+| mos_tt | FO4 | tpHL (ps) | 115.19 | 114.73 | 1.004 | <= 1.05 | yes |
+| mos_tt | FO4 | energy/transition (fJ) | 22.31 | 23.45 | 0.952 | <= 1.05 | yes |
+| mos_tt | FO4 | peak I(VDD) (uA) | 311.30 | 332.03 | 0.938 | - | - |
+| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 3.71 | 3.99 | 0.931 | - | - |
+| mos_ss | 8 fF | tpLH (ps) | 124.88 | 121.86 | 1.025 | <= 1.05 | yes |
+| mos_ss | 8 fF | tpHL (ps) | 130.61 | 130.72 | 0.999 | <= 1.05 | yes |
+| mos_ss | 8 fF | energy/transition (fJ) | 17.14 | 17.47 | 0.981 | <= 1.05 | yes |
+| mos_ss | 8 fF | peak I(VDD) (uA) | 239.30 | 256.89 | 0.932 | - | - |
+| mos_ss | 8 fF | Cin (charge, Miller incl.) (fF) | 3.59 | 3.86 | 0.930 | - | - |
+| mos_ss | FO4 | tpLH (ps) | 131.26 | 127.04 | 1.033 | <= 1.05 | yes |
+| mos_ss | FO4 | tpHL (ps) | 135.82 | 135.19 | 1.005 | <= 1.05 | yes |
+| mos_ss | FO4 | energy/transition (fJ) | 21.84 | 22.95 | 0.951 | <= 1.05 | yes |
+| mos_ss | FO4 | peak I(VDD) (uA) | 256.50 | 272.91 | 0.940 | - | - |
+| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 3.59 | 3.86 | 0.930 | - | - |
+
+Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (open_drain) LVS mismatch, as it must.
