@@ -155,7 +155,7 @@ block: build/block/block.json
 
 build/block/block.json: build/lib/views.done $(CELLS:%=build/%/signoff.json) $(filter-out $(TDC_ONLY),$(wildcard block/*)) \
                         $(filter-out $(BLOCK_STA) $(TDC_ONLY),$(wildcard flow/block/*)) \
-                        $(SIGNOFF) $(EXTRACT) $(RULES) flow/spice.py flow/spec.tcl template/thr_template.tcl | kit
+                        $(SIGNOFF) $(EXTRACT) $(RULES) flow/spice.py flow/spec.tcl flow/logic.py template/thr_template.tcl | kit
 	$(PY) flow/block/run.py --out build/block --report reports/block.md
 
 # Its timing: OpenRCX parasitics, OpenSTA at every corner of block/thr_chain.spec.tcl, STA

@@ -1,27 +1,35 @@
-// thr_chain: the routed test block of Thrumline. in -> 8 x thr_inv_x1 -> 2 x thr_inv_x4 -> out.
-// Ten inversions: out follows in. Made only of our cells (lib/thrumline.v ports A Y VDD VSS).
+// thr_chain: the routed test block of Thrumline, every cell of the library in it.
+//   in -> thr_buf_x2 -> thr_nand2_x1 (B from thr_tiehi) -> thr_tdc_dly -> 3 x thr_inv_x1
+//      -> thr_inv_x4 -> thr_buf_x8 -> out;   thr_tielo -> lo.   (thr_tap: placed by tapcell.)
+// Six inversions (the NAND2 with B held high, thr_tdc_dly, the inverters): out follows in.
+// The NAND2's B comes from thr_tiehi, never from a rail: its gate sees a device's channel.
+// thr_tielo drives the output port lo, the static low input of a neighbouring block (e.g. an
+// enable or a mode pin held off): inside this block a tied-low input of the one logic gate
+// there is (the NAND2) would make its output a constant and cut the chain, so the port is
+// the only load that keeps the cell doing a tie's job. Ports: lib/thrumline.v.
 module thr_chain (
 `ifdef USE_POWER_PINS
     inout VDD,
     inout VSS,
 `endif
     input  in,
-    output out
+    output out,
+    output lo
 );
-    wire n1, n2, n3, n4, n5, n6, n7, n8, n9;
-    thr_inv_x1 u0 (
+    wire n1, n2, n3, n4, n5, n6, n7, hi;
+    thr_buf_x2 u0 (
 `ifdef USE_POWER_PINS
         .VDD(VDD), .VSS(VSS),
 `endif
         .A(in), .Y(n1)
     );
-    thr_inv_x1 u1 (
+    thr_nand2_x1 u1 (
 `ifdef USE_POWER_PINS
         .VDD(VDD), .VSS(VSS),
 `endif
-        .A(n1), .Y(n2)
+        .A(n1), .B(hi), .Y(n2)
     );
-    thr_inv_x1 u2 (
+    thr_tdc_dly u2 (
 `ifdef USE_POWER_PINS
         .VDD(VDD), .VSS(VSS),
 `endif
@@ -45,28 +53,28 @@ module thr_chain (
 `endif
         .A(n5), .Y(n6)
     );
-    thr_inv_x1 u6 (
+    thr_inv_x4 u6 (
 `ifdef USE_POWER_PINS
         .VDD(VDD), .VSS(VSS),
 `endif
         .A(n6), .Y(n7)
     );
-    thr_inv_x1 u7 (
+    thr_buf_x8 u7 (
 `ifdef USE_POWER_PINS
         .VDD(VDD), .VSS(VSS),
 `endif
-        .A(n7), .Y(n8)
+        .A(n7), .Y(out)
     );
-    thr_inv_x4 u8 (
+    thr_tiehi t0 (
 `ifdef USE_POWER_PINS
         .VDD(VDD), .VSS(VSS),
 `endif
-        .A(n8), .Y(n9)
+        .L_HI(hi)
     );
-    thr_inv_x4 u9 (
+    thr_tielo t1 (
 `ifdef USE_POWER_PINS
         .VDD(VDD), .VSS(VSS),
 `endif
-        .A(n9), .Y(out)
+        .L_LO(lo)
     );
 endmodule

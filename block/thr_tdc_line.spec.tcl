@@ -7,9 +7,8 @@
 dict set spec block     thr_tdc_line
 
 # The stage: thr_tdc_dly, the library's TDC delay cell (inverting, sized for matched rise and
-# fall). Until it is in the library its stand-in is thr_inv_x1 (same pins A Y VDD VSS);
-# the swap is this one line.
-dict set spec stage     thr_inv_x1
+# fall at the tap load; pins A Y VDD VSS).
+dict set spec stage     thr_tdc_dly
 # The same line of the kit's cells. thr_tdc_dly inverts, so the kit's inverter.
 dict set spec reference {stage sg13g2_inv_1}
 # 8 stages; the figures are taken over the middle six (2..7): stage 1 is driven by the

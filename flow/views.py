@@ -116,7 +116,10 @@ def read_gds(gds: Path, cell: str):
             pins.setdefault(hit[0], {}).setdefault(name, []).append(b)
         rest = drawn - pin
         if not rest.is_empty():
-            obs[name] = rest
+            # a flat copy: a region read through a shape iterator keeps reading ly, which is
+            # freed when this returns; drawn - (no pin) is such a region, and came back empty
+            # (Metal2 OBS of the row generator's cells written without a RECT)
+            obs[name] = db.Region([db.Polygon(x) for x in rest.each()])
     return bnd, pins, obs
 
 

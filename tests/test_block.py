@@ -4,10 +4,15 @@ import re
 import sys
 
 import pytest
-from conftest import BUILD, ROOT, build_json, mark_open, tcl
+from conftest import BUILD, CELLS, ROOT, build_json, mark_open, tcl
 
+# Importing flow/block/run.py must not write flow/block/__pycache__: the Makefile lists
+# flow/block/* as prerequisites of the block.
+sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "flow"))
+sys.path.insert(0, str(ROOT / "flow/block"))
 import gates  # noqa: E402
+import run as block_run  # noqa: E402  (flow/block/run.py)
 
 TOP = "thr_chain"
 # Every density rule of the kit's density deck (rule_decks/density.drc), as flow/block/density.py
@@ -50,10 +55,74 @@ def test_built_from_the_library_views(blk):
 
 
 def test_cells_of_the_netlist(blk):
+    """Every cell of the library is placed, as the netlist's instances; thr_tap where tapcell
+    puts it: in rows longer than LU.b (20 um). This block's rows (40 SITEs, 19.2 um) need none,
+    every cell carrying its own ties. (A 44-SITE core got two taps, each at a row's end one
+    SITE diagonal from a cell of the next row: NW.b, Act.b and pSD.b across the shared rail,
+    first run; the core stays at 40.)"""
     masters = blk["pnr"]["masters"]
-    assert masters.get("thr_inv_x1") == 8 and masters.get("thr_inv_x4") == 2
-    assert set(masters) <= {"thr_inv_x1", "thr_inv_x4", "thr_tap"}
+    text = (ROOT / "block/thr_chain.v").read_text()
+    counts = {}
+    for i in block_run.instances(re.sub(r"^`ifdef USE_POWER_PINS\n.*?^`endif\n", "", text, flags=re.S | re.M),
+                                 "block/thr_chain.v"):
+        counts[i["cell"]] = counts.get(i["cell"], 0) + 1
+    assert {m: n for m, n in masters.items() if m != "thr_tap"} == counts
     assert masters.get("thr_tap", 0) == blk["pnr"]["taps_inserted"]
+    missing = set(CELLS) - {"thr_tap"} - set(masters)
+    assert not missing, f"library cells not in the block: {sorted(missing)}"
+
+
+def test_chain_as_the_netlist(blk):
+    """block.json's chain is the netlist's: the NAND2's B held high by thr_tiehi, thr_tielo on
+    the port lo, an even count of inversions from in to out."""
+    c = blk["chain"]
+    assert [s["cell"] for s in c["stages"]] == ["thr_buf_x2", "thr_nand2_x1", "thr_tdc_dly"] + ["thr_inv_x1"] * 3 \
+        + ["thr_inv_x4", "thr_buf_x8"]
+    nand = c["stages"][1]
+    assert nand["input"] == "A" and nand["side"] == {"B": {"inst": "t0", "cell": "thr_tiehi", "net": "hi", "level": 1}}
+    assert c["tie_ports"] == {"lo": {"inst": "t1", "cell": "thr_tielo", "level": 0}}
+    assert sum(s["inverting"] for s in c["stages"]) % 2 == 0
+
+
+CHAIN_V = ROOT / "block/thr_chain.v"
+
+
+def plant_netlist(tmp_path, old, new):
+    text = CHAIN_V.read_text()
+    for o, n in zip(old.split(" && "), new.split(" && ")):
+        assert o in text, o
+        text = text.replace(o, n, 1)
+    p = tmp_path / "thr_chain.v"
+    p.write_text(text)
+    return p
+
+
+@pytest.mark.parametrize("old,new,message", [
+    # the NAND2's B held at 0 blocks the arc A -> Y
+    ("thr_tiehi t0 && .L_HI(hi)", "thr_tielo t0 && .L_LO(hi)", r"u1\.B \(net hi\) is not held at 1 by a tie cell"),
+    # a pin the cell does not have
+    (".L_HI(hi)", ".L_LO(hi)", r"t0 \(thr_tiehi\) connects \['L_LO'\]"),
+    (".L_HI(hi)", ".L_HI(hi2)", r"u1\.B \(net hi\) is not held at 1 by a tie cell"),
+    # the tie on the port drives nothing the chain or a port sees
+    (".L_LO(lo)", ".L_LO(lo2)", r"tie outputs \['lo2'\] drive nothing"),
+    # a stage's output on two inputs: the chain would not be the delay of every stage
+    (".A(n5), .Y(n6)", ".A(n4), .Y(n6)", r"net n4 drives 2 cell inputs"),
+])
+def test_chain_walk_refuses_a_broken_chain(tmp_path, old, new, message):
+    with pytest.raises(SystemExit, match=message):
+        block_run.chain_of(plant_netlist(tmp_path, old, new), "in", "out")
+
+
+def test_chain_walk_refuses_a_cell_off_the_chain(tmp_path):
+    extra = "    thr_inv_x1 x9 (\n        .A(hi), .Y(n9)\n    );\nendmodule"
+    with pytest.raises(SystemExit, match=r"instances \['x9'\] are neither a chain stage"):
+        block_run.chain_of(plant_netlist(tmp_path, "endmodule", extra), "in", "out")
+
+
+def test_chain_walk_takes_the_netlist(tmp_path):
+    c = block_run.chain_of(plant_netlist(tmp_path, "endmodule", "endmodule"), "in", "out")
+    assert block_run.describe(c) == ("`in` -> thr_buf_x2 -> thr_nand2_x1 (B from thr_tiehi) -> thr_tdc_dly -> "
+                                     "3 x thr_inv_x1 -> thr_inv_x4 -> thr_buf_x8 -> `out`; thr_tielo -> `lo`")
 
 
 def test_no_detailed_route_violations(blk):
@@ -112,15 +181,35 @@ def test_planted_swap_fails_lvs(blk):
 
 
 def test_output_follows_input(blk):
-    """Ten inversions: a rising edge on in gives a rising out, post-route and at cell level."""
+    """Six inversions: a rising edge on in gives a rising out, post-route and at cell level."""
     for chain in ("post_route", "cell_level"):
         assert blk["sim"][chain]["out_rises"], f"{chain}: {blk['sim'][chain]}"
+
+
+# A tie's output on a port, post-route: within this of its rail. A tie through a device
+# sits at its rail with no load (nA of leakage through kOhm); 10 % of VDD is a gate's
+# noise margin, and the wrong rail is 1.2 V away.
+TIE_LEVEL_TOL_V = 0.12
+
+
+def test_tie_port_holds_its_level(blk):
+    levels = blk["sim"]["post_route"]["tie_ports_v"]
+    assert set(levels) == {"lo"}
+    for port, v in levels.items():
+        want = 1.2 * blk["chain"]["tie_ports"][port]["level"]
+        assert gates.within_tolerance(v, want, TIE_LEVEL_TOL_V), f"{port}: {v} V"
+
+
+def test_tie_level_gate_just_past_its_limit():
+    assert not gates.within_tolerance(TIE_LEVEL_TOL_V * 1.01, 0.0, TIE_LEVEL_TOL_V)
+    assert not gates.within_tolerance(1.2 - TIE_LEVEL_TOL_V * 1.01, 1.2, TIE_LEVEL_TOL_V)
+    assert gates.within_tolerance(TIE_LEVEL_TOL_V * 0.99, 0.0, TIE_LEVEL_TOL_V)
 
 
 def test_cell_level_sum_is_the_chain(blk):
     """The stage delays add up to the cell-level chain's own in-to-out delay."""
     c = blk["sim"]["cell_level"]
-    assert len(c["stage_ps"]) == 10 and all(d > 0 for d in c["stage_ps"])
+    assert len(c["stage_ps"]) == len(blk["chain"]["stages"]) and all(d > 0 for d in c["stage_ps"])
     assert c["sum_ps"] == pytest.approx(c["tchain_ps"], abs=0.5)
 
 

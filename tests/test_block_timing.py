@@ -9,6 +9,7 @@ import sys
 
 import pytest
 from conftest import BUILD, ROOT, build_json, mark_open
+from conftest import spec as cell_spec
 
 # Importing flow/block/sta.py must not write flow/block/__pycache__: the Makefile lists
 # flow/block/* as prerequisites of the block.
@@ -239,10 +240,28 @@ def test_sta_vs_spice_is_the_report_figure(res):
 
 
 # ---------------------------------------------------------------- SDF
+def sdf_entries_of_the_netlist() -> tuple:
+    """(IOPATH, INTERCONNECT) entries the block's SDF must hold, counted on block/thr_chain.v and
+    the cells' specs: one IOPATH per input and output of each cell (a tie has none), one
+    INTERCONNECT per input pin and output port a net reaches from its driver."""
+    text = re.sub(r"^`ifdef USE_POWER_PINS\n.*?^`endif\n", "", (ROOT / "block/thr_chain.v").read_text(),
+                  flags=re.S | re.M)
+    outputs = re.findall(r"^\s*output\s+(\w+)", text, re.M)
+    iopath = interconnect = 0
+    for cell, conns in re.findall(r"^\s*(thr_\w+)\s+\w+\s*\((.*?)\);", text, re.M | re.S):
+        pins = {p["name"]: p["direction"] for p in cell_spec(cell)["pins"] if p["use"] == "signal"}
+        ins = [p for p, d in pins.items() if d == "input"]
+        iopath += len(ins) * (len(pins) - len(ins))
+        interconnect += len(ins)
+    return iopath, interconnect + len(outputs)
+
+
 def test_sdf_digits_and_entries(res):
     s = res["sdf"]
     assert s["decimals"] == [sta.DIGITS] and s["timescale"] == "1ns"
-    assert s["iopath"] == 10 and s["interconnect"] == 11
+    # in -> buf_x2 -> nand2 (two arcs) -> tdc_dly -> 3 inv_x1 -> inv_x4 -> buf_x8 -> out: 9;
+    # eight stage inputs, the NAND2's B from the tie, out and lo: 11
+    assert (s["iopath"], s["interconnect"]) == sdf_entries_of_the_netlist() == (9, 11)
 
 
 def test_views_resolve_a_femtosecond():

@@ -51,7 +51,7 @@ def needed_files():
            ROOT / "build/block/thr_chain.odb", F.BLOCK_SPEF]
     for c, rep in PARSED.items():
         out += [BUILD / c / "extract" / f"{c}.spice", BUILD / c / "ref/extract" / f"{rep['kit_cell']}.spice"]
-    out += [BUILD / c / "extract" / f"{c}.spice" for c in set(F.parse_block_report(BLOCK_TEXT)["cells"])]
+    out += [BUILD / c / "extract" / f"{c}.spice" for c in F.parse_block_report(BLOCK_TEXT)["all_cells"]]
     return out
 
 
@@ -126,6 +126,8 @@ def test_every_block_figure_is_compared(measured):
             "block.utilisation", "block.die.area", "block.core.area", "block.route_violations"} <= ids
     assert {f"block.density.{r}.measured" for r in rep["density"]} <= ids and rep["density"]
     assert {f"block.wire_c.{n}" for n in rep["wire_c_ff"]} <= ids
+    assert {"block.chain.cells", "block.tie.ports"} <= ids
+    assert {f"block.tie.{p}{x}" for p in rep["tie_levels"] for x in ("", ".level")} <= ids and rep["tie_levels"]
 
 
 # The sections of reports/block.md whose figures compare_block checks. A new section (new
@@ -367,6 +369,24 @@ def test_planted_block_layout_figure_fails(measured, row, pattern, cid, factor):
                       BLOCK_TEXT, flags=re.M)
     assert n == 1
     assert cid in failing(measured, {"block": text})
+
+
+def test_planted_block_tie_level_fails(measured):
+    """The tie port's voltage printed at the other rail fails the printed-value check; its
+    logic level printed as the other one fails the rail check."""
+    text, n = re.subn(r"(`lo` \(thr_tielo, logic 0\) )([\d.]+)( V)", r"\g<1>1.200\3", BLOCK_TEXT)
+    assert n == 1
+    assert "block.tie.lo" in failing(measured, {"block": text})
+    text = BLOCK_TEXT.replace("`lo` (thr_tielo, logic 0)", "`lo` (thr_tielo, logic 1)")
+    assert text != BLOCK_TEXT
+    assert "block.tie.lo.level" in failing(measured, {"block": text})
+
+
+def test_planted_block_chain_line_fails(measured):
+    """A chain line naming another cell than the DEF places fails block.chain.cells."""
+    text = BLOCK_TEXT.replace("-> thr_inv_x4 ->", "-> thr_inv_x1 ->", 1)
+    assert text != BLOCK_TEXT
+    assert "block.chain.cells" in failing(measured, {"block": text})
 
 
 def test_unplanted_reports_pass_through_the_planting_path(measured):

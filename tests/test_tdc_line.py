@@ -205,7 +205,7 @@ def spec_error(tmp_path, old, new):
     ("{first 2 last 7}", "{first 2 last 8}", "measure.last"),
     ("{first 2 last 7}", "{first 1 last 7}", "measure.first"),
     ("ss mos_ss}", "ss mos_tt}", "corners.ss"),
-    ("dict set spec stage     thr_inv_x1", "dict set spec stage     {}", "stage"),
+    ("dict set spec stage     thr_tdc_dly", "dict set spec stage     {}", "stage"),
 ])
 def test_spec_error_names_file_line_field(tmp_path, old, new, field):
     err = spec_error(tmp_path, old, new)

@@ -120,8 +120,11 @@ gds, cell, metals = sys.argv[1], sys.argv[2], json.loads(sys.argv[3])
 ly = db.Layout(); ly.read(gds); top = ly.cell(cell)
 def reg(l, d): return db.Region(top.begin_shapes_rec(ly.layer(l, d)))
 bnd = reg(189, 4).bbox()
-out = {"boundary": [bnd.left, bnd.bottom, bnd.right, bnd.top], "pins": [], "texts": [], "diff": {}}
+out = {"boundary": [bnd.left, bnd.bottom, bnd.right, bnd.top], "pins": [], "texts": [], "diff": {}, "obs_area": {}}
 for name, num in metals.items():
+    # what the LEF's OBS must cover on this layer: every drawn shape outside the pin shapes
+    # (dbu^2, the database unit being 1 nm)
+    out["obs_area"][name] = (reg(num, 0) - reg(num, 2)).merged().area()
     for p in reg(num, 2).each():
         b = p.bbox(); out["pins"].append([name, b.left, b.bottom, b.right, b.top, p.is_box()])
     it = top.begin_shapes_rec(ly.layer(num, 25))
@@ -186,6 +189,19 @@ def check_pin_shapes(m, g) -> list:
     for key in sorted(set(want) | set(have), key=str):
         if key[0] is not None and want.get(key, []) != have.get(key, []):
             probs.append(f"pin {key[0]} on {key[1]}: LEF {have.get(key, [])} != GDS {want.get(key, [])}")
+    return probs
+
+
+def check_obs(m, g) -> list:
+    """OBS per layer against the GDS's drawn shapes outside the pins, by area (the LEF's OBS
+    rectangles are a non-overlapping decomposition of them): an OBS that misses a wire lets
+    the router over it."""
+    probs = []
+    for layer, want in sorted(g.get("obs_area", {}).items()):
+        have = sum((r[2] - r[0]) * (r[3] - r[1]) for r in m["obs"].get(layer, []) if r[0] != "POLYGON")
+        if have != want:
+            probs.append(f"OBS on {layer}: {have} nm2 of rectangles, the GDS has {want} nm2 outside the pins")
+    probs += [f"OBS LAYER {layer} without a shape" for layer, rs in m["obs"].items() if not rs]
     return probs
 
 
@@ -363,7 +379,7 @@ def write_fresh_cell(cell, out: Path):
 @pytest.mark.parametrize("cell", CELLS)
 def test_lef_geometry(cell):
     m, g = lef_of(cell), gds(cell)
-    assert check_size(m, g) + check_pin_shapes(m, g) + check_pin_names(m, g) + check_layers(m) == []
+    assert check_size(m, g) + check_pin_shapes(m, g) + check_pin_names(m, g) + check_layers(m) + check_obs(m, g) == []
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -456,6 +472,27 @@ def test_planted_size_off_by_one_grid(inv, d):
     for bad_size in (f"SIZE {w + d:.3f} BY {h} ;", f"SIZE {w} BY {h + d:.3f} ;"):
         bad = head + f"MACRO {cell}\n" + macro.replace(size.group(0), bad_size)
         assert check_size(lef_of(cell, bad), gds(cell)), bad_size
+
+
+@pytest.mark.parametrize("plant", ["one_rect_missing", "layer_empty", "rect_grown"])
+def test_planted_obs(inv, plant):
+    """An OBS that misses a drawn shape (one rectangle, or every one of a layer, as views.py
+    once wrote Metal2) or covers more than the GDS fails check_obs; the committed one passes."""
+    cell, text = inv
+    m = lef_of(cell, text)
+    assert check_obs(m, gds(cell)) == []
+    obs = text[text.index("  OBS\n"):text.index(f"END {cell}\n")]
+    last_layer = re.findall(r"^    LAYER (\S+) ;\n((?:\s+RECT .*\n)+)", obs, re.M)[-1]
+    rects = last_layer[1].splitlines(keepends=True)
+    if plant == "one_rect_missing":
+        bad_obs = obs.replace(rects[0], "", 1)
+    elif plant == "layer_empty":
+        bad_obs = obs.replace(last_layer[1], "", 1)
+    else:
+        f = rects[0].split()
+        grown = rects[0].replace(f" {f[3]} ", f" {float(f[3]) + 0.01:g} ", 1)
+        bad_obs = obs.replace(rects[0], grown, 1)
+    assert check_obs(lef_of(cell, text.replace(obs, bad_obs)), gds(cell)), plant
 
 
 @pytest.mark.parametrize("plant", ["shift", "missing", "extra"])

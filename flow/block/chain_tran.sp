@@ -1,12 +1,13 @@
-* One rising edge on `in` through the thr_chain inverter chain, 16 fF on `out`.
+* One rising edge on `in` through the thr_chain chain of stages, 16 fF on `out`.
 * Filled in by flow/block/run.py, which replaces:
 *   @INCLUDES@  .include lines (the extracted block, or the cells' own extracted netlists)
 *   @CORNER@    cornerMOSlv.lib section          @SLEW@  input 20-80 % time, ps
 *   @LOAD@      load on out, fF                  @STOP@  end of the transient, ps
 *   @CHAIN@     the circuit between nodes in, out, vdd, 0: the routed block as one
-*               instance, or the chain of cell instances (nodes n1..n9 between stages);
-*               every instance is connected by pin name (Magic's port order is not the CDL's)
-*   @MEAS@      per-stage .meas lines (cell-level chain only)
+*               instance (its other ports on nodes of their names), or the block's cell
+*               instances on the nets of block/thr_chain.v (ties included); every instance
+*               is connected by pin name (Magic's port order is not the CDL's)
+*   @MEAS@      per-stage .meas lines (cell-level chain), tie ports' levels (post-route)
 * Input: ideal ramp with the block timing spec's input transition (block/thr_chain.spec.tcl, as
 * the SDC's set_input_transition), full 0-100 % ramp = slew/0.6; @LOAD@ is the spec's output load.
 * Temperature 27 C, VDD 1.2 V.

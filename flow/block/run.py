@@ -31,9 +31,8 @@ import kit  # noqa: E402
 import rules  # noqa: E402
 import signoff  # noqa: E402
 import spice  # noqa: E402
+import logic  # noqa: E402
 from extract import extract  # noqa: E402
-
-CELLS_IN_CHAIN = ["thr_inv_x1"] * 8 + ["thr_inv_x4"] * 2
 
 
 def fail(msg):
@@ -75,6 +74,116 @@ def kit_copies(out: Path) -> dict:
         fail(f"{tech / 'sg13g2.lyt'}: no <map-file>sg13g2.map</map-file> to make absolute")
     lyt.write_text(text.replace("<map-file>sg13g2.map</map-file>", f"<map-file>{mp.resolve()}</map-file>"))
     return {"lyt": lyt, "map": mp}
+
+
+def instances(netlist_text: str, where) -> list:
+    """The instances of a flat structural Verilog module (the block netlist after
+    netlist_for_openroad): [{name, cell, conn {pin: net}}], named connections only."""
+    out = []
+    for cell, name, body in re.findall(r"^\s*(\w+)\s+(\w+)\s*\((.*?)\);", netlist_text, re.M | re.S):
+        if cell in ("module", "input", "output", "inout", "wire"):
+            continue
+        conn = dict(re.findall(r"\.(\w+)\s*\(\s*(\w+)\s*\)", body))
+        if not conn:
+            fail(f"{where}: instance {name} of {cell} has no named connections")
+        out.append({"name": name, "cell": cell, "conn": conn})
+    return out
+
+
+def ports(netlist_text: str) -> list:
+    """The module's signal ports, in declaration order."""
+    return re.findall(r"^\s*(?:input|output)\s+(\w+)\s*,?\s*$", netlist_text, re.M)
+
+
+def cell_logic(cell: str) -> dict:
+    """A cell's pins and arcs from its spec (flow/spec.tcl checks it; flow/logic.py its function)."""
+    proc = subprocess.run([kit.tool("TCLSH"), str(ROOT / "flow/spec.tcl"), str(ROOT / f"cells/{cell}/{cell}.spec.tcl")],
+                          capture_output=True, text=True)
+    if proc.returncode != 0:
+        fail(proc.stderr.strip())
+    spec = json.loads(proc.stdout)
+    return {**logic.cell_logic(spec), "cell": cell}
+
+
+def chain_of(netlist: Path, in_port: str, out_port: str) -> dict:
+    """The block as a chain: from in_port, stage by stage (the one instance with an input on
+    the net, through its arc to its output) to out_port; every other input of a stage held by
+    a tie cell at the state that lets the arc through (the arc's side state of flow/logic.py);
+    every tie's output on a stage's side input or on a block port. Anything else (a fan-out,
+    a loop, a cell off the chain, a side input held at the blocking state) stops the run: the
+    chain delay would not be the delay of every stage."""
+    text = re.sub(r"^`ifdef USE_POWER_PINS\n.*?^`endif\n", "", netlist.read_text(), flags=re.S | re.M)
+    insts = instances(text, netlist)
+    logic_of = {c: cell_logic(c) for c in sorted({i["cell"] for i in insts})}
+    block_ports = ports(text)
+    ties = {}  # net -> (instance, cell, level)
+    for i in insts:
+        lg = logic_of[i["cell"]]
+        if set(i["conn"]) - {"VDD", "VSS"} != set(lg["inputs"] + lg["outputs"]):
+            fail(f"{netlist}: {i['name']} ({i['cell']}) connects {sorted(i['conn'])}; its signal pins are "
+                 f"{sorted(lg['inputs'] + lg['outputs'])}")
+        if not lg["inputs"]:
+            for o, level in lg["levels"].items():
+                ties[i["conn"][o]] = {"inst": i["name"], "cell": i["cell"], "pin": o, "net": i["conn"][o],
+                                      "level": level}
+    stages, net, used, seen = [], in_port, set(), {in_port}
+    while net != out_port:
+        nxt = [(i, p) for i in insts for p in logic_of[i["cell"]]["inputs"] if i["conn"].get(p) == net]
+        if len(nxt) != 1:
+            fail(f"{netlist}: net {net} drives {len(nxt)} cell inputs; a chain stage drives one")
+        i, pin = nxt[0]
+        lg = logic_of[i["cell"]]
+        arc = [a for a in lg["arcs"] if a["input"] == pin]
+        if len(arc) != 1:
+            fail(f"{netlist}: {i['name']} ({i['cell']}): {len(arc)} arcs from {pin}")
+        arc = arc[0]
+        side = {}
+        for p, state in arc["side"].items():
+            tie = ties.get(i["conn"].get(p))
+            if not tie or tie["level"] != state:
+                fail(f"{netlist}: {i['name']}.{p} (net {i['conn'].get(p)}) is not held at {state} by a tie cell: "
+                     f"the arc {pin} -> {arc['output']} is not let through")
+            side[p] = tie
+            used.add(tie["net"])
+        net = i["conn"][arc["output"]]
+        if net in seen:
+            fail(f"{netlist}: the chain loops at net {net}")
+        seen.add(net)
+        stages.append({"inst": i["name"], "cell": i["cell"], "input": pin, "output": arc["output"],
+                       "in_net": i["conn"][pin], "out_net": net, "inverting": arc["sense"] == "negative_unate",
+                       "side": {p: {"inst": t["inst"], "cell": t["cell"], "net": t["net"], "level": t["level"]}
+                                for p, t in side.items()}})
+    tie_ports = {n: t for n, t in ties.items() if n in block_ports}
+    placed = {s["inst"] for s in stages} | {ties[n]["inst"] for n in used | set(tie_ports)}
+    if set(ties) - used - set(tie_ports):
+        fail(f"{netlist}: tie outputs {sorted(set(ties) - used - set(tie_ports))} drive nothing")
+    off = sorted(i["name"] for i in insts if i["name"] not in placed)
+    if off:
+        fail(f"{netlist}: instances {off} are neither a chain stage nor a tie that holds one or drives a port")
+    return {"in": in_port, "out": out_port, "ports": block_ports, "stages": stages,
+            "ties": [ties[n] for n in sorted(ties)],
+            "tie_ports": {n: {"inst": t["inst"], "cell": t["cell"], "level": t["level"]} for n, t in sorted(tie_ports.items())},
+            "cells": sorted({i["cell"] for i in insts})}
+
+
+def describe(chain: dict) -> str:
+    """The chain in one line: runs of one cell counted, side inputs named by their tie."""
+    parts, prev, count = [], None, 0
+    words = []
+    for s in chain["stages"]:
+        side = ", ".join(f"{p} from {t['cell']}" for p, t in s["side"].items())
+        words.append(s["cell"] + (f" ({side})" if side else ""))
+    for w in words + [None]:
+        if w == prev:
+            count += 1
+            continue
+        if prev is not None:
+            parts.append(f"{count} x {prev}" if count > 1 else prev)
+        prev, count = w, 1
+    line = f"`{chain['in']}` -> " + " -> ".join(parts) + f" -> `{chain['out']}`"
+    for n, t in chain["tie_ports"].items():
+        line += f"; {t['cell']} -> `{n}`"
+    return line
 
 
 # ---------------------------------------------------------------- DEF checks
@@ -198,28 +307,39 @@ def polarity(v: dict) -> dict:
     return {"vout_start_v": round(start, 4), "vout_end_v": round(end, 4), "out_rises": rises}
 
 
-def simulate(block_spice: Path, cell_spice: dict, out: Path, top: str) -> dict:
+def simulate(block_spice: Path, cell_spice: dict, chain: dict, out: Path, top: str) -> dict:
     slew = S.bench()["slew_ps"]  # the block's timing spec, as the SDC's set_input_transition
     stop = 1500.0
-    # post-route: the extracted block as one instance
+    # post-route: the extracted block as one instance; every port on the node of its name,
+    # and each tie port's level at the end of the run
     pins = subckt_pins(block_spice, top)
-    conn = {"in": "in", "out": "out", "VDD": "vdd", "VSS": "0"}
-    chain = instance("Xblock", top, pins, conn, block_spice)
-    v = spice.run(deck([block_spice], chain, "", slew, stop), out / "post_route", "chain")
-    post = {"tchain_ps": round(v["tchain"] * 1e12, 3), **polarity(v)}
+    conn = {**{p: p for p in chain["ports"]}, "VDD": "vdd", "VSS": "0"}
+    line = instance("Xblock", top, pins, conn, block_spice)
+    tie_meas = "\n".join(f".meas tran vtie_{n} FIND v({n}) AT={stop:g}p" for n in chain["tie_ports"])
+    v = spice.run(deck([block_spice], line, tie_meas, slew, stop), out / "post_route", "chain")
+    post = {"tchain_ps": round(v["tchain"] * 1e12, 3), **polarity(v),
+            "tie_ports_v": {n: round(v[f"vtie_{n}".lower()], 4) for n in chain["tie_ports"]}}
 
-    # cell level: the cells' own extracted netlists, no routing, stage by stage
-    nodes = ["in"] + [f"n{i}" for i in range(1, len(CELLS_IN_CHAIN))] + ["out"]
+    # cell level: the cells' own extracted netlists, no routing, on the netlist's own nets;
+    # each stage's delay from its input's edge to its output's (the arc's sense sets the edges)
     lines, meas = [], []
-    for i, cell in enumerate(CELLS_IN_CHAIN):
-        pins = subckt_pins(cell_spice[cell], cell)
-        lines.append(instance(f"Xs{i}", cell, pins, {"A": nodes[i], "Y": nodes[i + 1], "VDD": "vdd", "VSS": "0"},
-                              cell_spice[cell]))
-        a, y = ("RISE", "FALL") if i % 2 == 0 else ("FALL", "RISE")
-        meas.append(f".meas tran td{i} TRIG v({nodes[i]}) VAL={{vdd/2}} {a}=1 TARG v({nodes[i + 1]}) VAL={{vdd/2}} {y}=1")
-    includes = sorted(set(cell_spice[c] for c in CELLS_IN_CHAIN))
+    for i, s in enumerate(chain["stages"]):
+        conn = {s["input"]: s["in_net"], s["output"]: s["out_net"], "VDD": "vdd", "VSS": "0",
+                **{p: t["net"] for p, t in s["side"].items()}}
+        lines.append(instance(f"X{s['inst']}", s["cell"], subckt_pins(cell_spice[s["cell"]], s["cell"]), conn,
+                              cell_spice[s["cell"]]))
+    for t in chain["ties"]:
+        lines.append(instance(f"X{t['inst']}", t["cell"], subckt_pins(cell_spice[t["cell"]], t["cell"]),
+                              {t["pin"]: t["net"], "VDD": "vdd", "VSS": "0"}, cell_spice[t["cell"]]))
+    edge = "RISE"
+    for i, s in enumerate(chain["stages"]):
+        out_edge = {"RISE": "FALL", "FALL": "RISE"}[edge] if s["inverting"] else edge
+        meas.append(f".meas tran td{i} TRIG v({s['in_net']}) VAL={{vdd/2}} {edge}=1 "
+                    f"TARG v({s['out_net']}) VAL={{vdd/2}} {out_edge}=1")
+        edge = out_edge
+    includes = sorted(set(str(cell_spice[c]) for c in chain["cells"]))
     v = spice.run(deck(includes, "\n".join(lines), "\n".join(meas), slew, stop), out / "cell_level", "chain")
-    stages = [round(v[f"td{i}"] * 1e12, 3) for i in range(len(CELLS_IN_CHAIN))]
+    stages = [round(v[f"td{i}"] * 1e12, 3) for i in range(len(chain["stages"]))]
     cell = {"stage_ps": stages, "sum_ps": round(sum(stages), 3), "tchain_ps": round(v["tchain"] * 1e12, 3),
             **polarity(v)}
     return {"corner": S.CORNER, "temp_c": 27, "vdd_v": 1.2, "load_ff": S.bench()["load_ff"], "slew_ps": slew,
@@ -319,7 +439,9 @@ def main():
         if getattr(a, k):
             views[k] = Path(getattr(a, k)).resolve()
             provisional.append(k)
-    cell_spice = {c: (ROOT / S.CELL_SPICE.format(cell=c)).resolve() for c in set(CELLS_IN_CHAIN)}
+    spec = S.timing_spec()
+    chain = chain_of(S.NETLIST, spec["input"]["port"], spec["output"]["port"])
+    cell_spice = {c: (ROOT / S.CELL_SPICE.format(cell=c)).resolve() for c in chain["cells"]}
     for kv in a.cell_spice:
         c, p = kv.split("=", 1)
         cell_spice[c] = Path(p).resolve()
@@ -330,7 +452,7 @@ def main():
 
     top = S.TOP
     t = S.template()
-    res = {"top": top, "provisional_views": provisional,
+    res = {"top": top, "provisional_views": provisional, "chain": chain, "chain_line": describe(chain),
            "views": {k: str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p) for k, p in views.items()},
            "template": t, "settings": {"core_sites": S.CORE_SITES, "core_rows": S.CORE_ROWS,
                                        "signal_layers": S.SIGNAL_LAYERS, "strap_layer": S.STRAP_LAYER,
@@ -377,7 +499,7 @@ def main():
     # 6. post-route simulation beside the cell-level chain
     block_spice = extract(gds, top, out / "extract")
     res["wire_c_ff"] = wire_caps(block_spice, top)
-    res["sim"] = simulate(block_spice, cell_spice, out / "sim", top)
+    res["sim"] = simulate(block_spice, cell_spice, chain, out / "sim", top)
 
     (out / "block.json").write_text(json.dumps(res, indent=1) + "\n")
     report(res, Path(a.report))
@@ -389,7 +511,7 @@ def report(r: dict, path: Path):
     L = ["# Routed block: thr_chain", ""]
     if r["provisional_views"]:
         L += [f"**Provisional views** ({', '.join(r['provisional_views'])}): these figures are not the library's.", ""]
-    L += ["`in` -> 8 x thr_inv_x1 -> 2 x thr_inv_x4 -> `out` (block/thr_chain.v), placed and routed with plain",
+    L += [r["chain_line"] + " (block/thr_chain.v), placed and routed with plain",
           "OpenROAD from the kit's tech LEF and lib/thrumline.lef; GDS by KLayout from the DEF with",
           "build/lib/thrumline.gds merged in. Written by flow/block/run.py; figures in build/block/block.json.", "",
           "## Placement and routing", "",
@@ -438,8 +560,14 @@ def report(r: dict, path: Path):
           f"| cell level (cells' own extracted netlists, no routing): sum of stage delays | "
           f"{'rises' if cl['out_rises'] else 'DOES NOT RISE'} | {cl['sum_ps']:.1f} ps |",
           f"| ratio post-route / cell-level sum | | {s['ratio']:.3f} |", "",
-          "Stage delays, cell level (ps): " + ", ".join(f"{x:.1f}" for x in cl["stage_ps"]) + ".", "",
-          "Capacitance the routing adds per signal net (top-level C of the extracted block, fF): "
+          "Stage delays, cell level (ps): " + ", ".join(f"{x:.1f}" for x in cl["stage_ps"]) + ".", ""]
+    if pr["tie_ports_v"]:
+        L += ["Tie outputs on ports, post-route, at the end of the run: "
+              + ", ".join(f"`{n}` ({r['chain']['tie_ports'][n]['cell']}, logic {r['chain']['tie_ports'][n]['level']}) "
+                          f"{vv:.3f} V" for n, vv in pr["tie_ports_v"].items()) + ".", ""]
+    L += [
+          "Capacitance the routing adds per signal net (top-level C of the extracted block, fF; a name "
+          "INST/a_X_Y# is a cell's internal node, coupled to the routing that passes over the cell): "
           + ", ".join(f"{n} {c:.3f}" for n, c in r["wire_c_ff"].items()) + ".", ""]
     path.write_text("\n".join(L))
 

@@ -412,8 +412,12 @@ def simulate_sdf(out: Path, netlist: Path, sdf, spec: dict, interconnect=True) -
     when sdf is given; the out rise after the in rise at T_EDGE_NS, in ps."""
     out.mkdir(parents=True, exist_ok=True)
     tb = (HERE / "sdf_tb.v").read_text()
+    others = [q for q in re.findall(r"^\s*(?:input|output)\s+(?:wire\s+)?(\w+)\s*;", netlist.read_text(), re.M)
+              if q not in (spec["input"]["port"], spec["output"]["port"])]
     for k, v in {"@TOP@": S.TOP, "@IN@": spec["input"]["port"], "@OUT@": spec["output"]["port"],
-                 "@T_EDGE@": f"{T_EDGE_NS:g}", "@T_STOP@": f"{T_STOP_NS:g}"}.items():
+                 "@T_EDGE@": f"{T_EDGE_NS:g}", "@T_STOP@": f"{T_STOP_NS:g}",
+                 "@OTHER_WIRES@": "".join(f"wire other_{q};" for q in others) or "// no other ports",
+                 "@OTHER@": "".join(f", .{q}(other_{q})" for q in others)}.items():
         tb = tb.replace(k, v)
     (out / "tb.v").write_text(tb)
     # -gspecify: the views' specify paths exist to be annotated; -ginterconnect: without it
@@ -442,26 +446,32 @@ def simulate_sdf(out: Path, netlist: Path, sdf, spec: dict, interconnect=True) -
 
 
 # ---------------------------------------------------------------- 6. diagnostics
-def magic_net_c(block_spice: Path, netlist: Path, spec: dict) -> dict:
+def magic_net_c(block_spice: Path, netlist: Path, chain: dict) -> dict:
     """The Magic extraction's top-level capacitance per net (fF, coupling counted to ground as
-    STA counts it), the nets renamed to the routed netlist's by walking the chain from the input."""
+    STA counts it), the nets renamed to the routed netlist's by walking the chain of `make block`
+    (block.json "chain") from the input: each stage's output, and the tie net on each of its
+    side inputs; a tie on a port is named by the port."""
     text = block_spice.read_text()
     sub = re.search(rf"^\.subckt\s+{S.TOP}\b.*?^\.ends", text, re.M | re.S | re.I).group(0)
     pins = {m[0]: m[1].split() for m in re.findall(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.M | re.I)}
     inst = [ln.split() for ln in sub.splitlines() if ln.startswith("X")]
-    conn = [dict(zip(pins[f[-1]], f[1:-1])) for f in inst]
+    conn = [(f[-1], dict(zip(pins[f[-1]], f[1:-1]))) for f in inst]
+    names, net = {chain["in"]: chain["in"]}, chain["in"]
+    for s in chain["stages"]:
+        nxt = [c for cell, c in conn if cell == s["cell"] and c.get(s["input"]) == net]
+        if len(nxt) != 1:
+            fail(f"{block_spice}: {len(nxt)} instances of {s['cell']} with {s['input']} on net {net} "
+                 f"(stage {s['inst']} of the chain)")
+        for p, tie in s["side"].items():
+            names[nxt[0][p]] = tie["net"]
+        net = nxt[0][s["output"]]
+        names[net] = s["out_net"]
+    for port in chain["tie_ports"]:
+        names[port] = port
     v = netlist.read_text()
-    ours = {a: y for a, y in re.findall(r"\.A\((\w+)\),\s*\.Y\((\w+)\)", v)}
-    names, net, ours_net = {}, spec["input"]["port"], spec["input"]["port"]
-    while True:
-        names[net] = ours_net
-        nxt = [c for c in conn if c.get("A") == net]
-        if len(nxt) != 1 or ours_net not in ours:
-            break
-        net, ours_net = nxt[0]["Y"], ours[ours_net]
-    nets = set(re.findall(r"\.[AY]\((\w+)\)", v))
+    nets = set(re.findall(r"\.(?!VDD|VSS)\w+\((\w+)\)", v))
     if set(names.values()) != nets:
-        fail(f"{block_spice}: the chain walk from {spec['input']['port']} named {sorted(names.values())}, "
+        fail(f"{block_spice}: the chain walk from {chain['in']} named {sorted(names.values())}, "
              f"the netlist has {sorted(nets)}")
     caps = {}
     for a, b, c in re.findall(r"^C\d+\s+(\S+)\s+(\S+)\s+([-\d.eE+]+)f?\s*$", sub, re.M):
@@ -598,7 +608,7 @@ def main():
     bare = parse_report(run_sta(out / "diag_no_parasitics", libs[cmp_corner], None, sdc, netlist, cmp_corner,
                                 "none", spec).read_text())
     cl = sim["cell_level"]
-    magic_c = magic_net_c(block_spice, netlist, spec)
+    magic_c = magic_net_c(block_spice, netlist, blk["chain"])
     extra = out / "diag_magic_c" / "magic_net_c.sdc"
     extra.parent.mkdir(parents=True)
     extra.write_text("# the Magic extraction's top-level C per net (block/extract), as lumped wire load\n"

@@ -293,9 +293,29 @@ def spec_pin_map(cell: str) -> dict:
     return dict(zip(f[::2], f[1::2]))
 
 
+def parse_chain_line(line: str) -> dict:
+    """The block report's chain line: `in` -> STAGE -> ... -> `out`[; TIE -> `port`]..., a
+    STAGE being [N x ]CELL[ (PIN from TIECELL, ...)]: the stages in order (runs expanded), each
+    with its side inputs' tie cells, and the tie cells on ports."""
+    head, *tails = line.split("; ")
+    parts = head.split(" -> ")
+    if parts[0] != "`in`" or parts[-1] != "`out`":
+        raise ValueError(f"block report: chain line {line!r} does not run from `in` to `out`")
+    stages = []
+    for part in parts[1:-1]:
+        m = _need(r"^(?:(\d+) x )?(\w+)(?: \((.*)\))?$", part, f"chain stage {part!r}")
+        side = dict(re.findall(r"(\w+) from (\w+)", m.group(3) or ""))
+        stages += [{"cell": m.group(2), "side": side}] * int(m.group(1) or 1)
+    tie_ports = {}
+    for tail in tails:
+        m = _need(r"^(\w+) -> `(\w+)`$", tail, f"chain tie {tail!r}")
+        tie_ports[m.group(2)] = m.group(1)
+    return {"stages": stages, "tie_ports": tie_ports}
+
+
 def parse_block_report(text: str) -> dict:
-    chain = _need(r"`in` -> (\d+) x (\S+) -> (\d+) x (\S+) -> `out`", text, "chain")
-    cells = [chain.group(2)] * int(chain.group(1)) + [chain.group(4)] * int(chain.group(3))
+    chain = parse_chain_line(_need(r"^(`in` -> .*?) \(block/thr_chain\.v\)", text, "chain", re.M).group(1))
+    cells = [s["cell"] for s in chain["stages"]]
     cond = _need(r"^(mos_\w+), (\d+) C, VDD ([\d.]+) V, input 20-80 % ([\d.]+) ps, ([\d.]+) fF on out, "
                  r"rising edge on in \(50 %-50 %\)\.$", text, "chain conditions", re.M)
     post = _need(r"^\| post-route .*? \| (rises|DOES NOT RISE) \(([\d.]+) -> ([\d.]+) V\) \| ([\d.]+) ps \|$",
@@ -305,13 +325,19 @@ def parse_block_report(text: str) -> dict:
     ratio = _need(r"^\| ratio post-route / cell-level sum \| \| ([\d.]+) \|$", text, "ratio", re.M)
     stages = _need(r"^Stage delays, cell level \(ps\): (.*)\.$", text, "stage delays", re.M).group(1).split(", ")
     wire = _need(r"^Capacitance the routing adds per signal net .*?: (.*)\.$", text, "wire C", re.M).group(1)
+    ties = re.search(r"^Tie outputs on ports, post-route, at the end of the run: (.*)\.$", text, re.M)
+    tie_levels = {m[0]: {"cell": m[1], "level": int(m[2]), "v": m[3]} for m in
+                  re.findall(r"`(\w+)` \((\S+), logic ([01])\) ([\d.-]+) V", ties.group(1))} if ties else {}
     pr = dict(_table_rows(text, "| figure | value |"))
     density = {r[0]: {"layer": r[1], "required": r[2], "measured": r[3], "met": r[4]}
                for r in _table_rows(text, "| rule | layer | required | measured | met |")}
     fills = _need(r"^Fill: .*? Fill shapes (.*)\.$", text, "fill shapes", re.M).group(1)
     chip = _need(r"^Chip area for density: layout extent, ([\d.]+) um2\.", text, "chip area", re.M).group(1)
     return {"density": density, "fill_shapes": dict(f.rsplit(" ", 1) for f in fills.split(", ")),
-            "density_chip_um2": chip,"cells": cells, "corner": cond.group(1), "temp_c": float(cond.group(2)), "vdd": float(cond.group(3)),
+            "density_chip_um2": chip, "cells": cells, "stages": chain["stages"], "tie_ports": chain["tie_ports"],
+            "all_cells": sorted(set(cells) | {t for s in chain["stages"] for t in s["side"].values()}
+                                | set(chain["tie_ports"].values())),
+            "tie_levels": tie_levels, "corner": cond.group(1), "temp_c": float(cond.group(2)), "vdd": float(cond.group(3)),
             "slew_ps": float(cond.group(4)), "load_ff": float(cond.group(5)),
             "post_route": {"rises": post.group(1) == "rises", "v_before": post.group(2), "v_after": post.group(3),
                            "delay_ps": post.group(4)},
@@ -447,17 +473,20 @@ def measure_tie(netlist: Path, cell: str, corner: str, output: str, draws: bool,
 
 
 def measure_chain(includes: list, chain: str, nodes: list, corner: str, slew_ps: float, load_ff: float,
-                  run_dir: Path) -> dict:
+                  run_dir: Path, levels=()) -> dict:
     """50 % crossing times of every node in nodes, for the rising (first crossing) and falling
-    (second crossing) edge on in; out before the edge and settled after it."""
+    (second crossing) edge on in; out before the edge and settled after it; each node of
+    levels (a tie's port) where out is read settled."""
     cross = "\n".join(f".meas tran t_{n}_{k} WHEN v({n})={{supply/2}} CROSS={k}" for n in nodes for k in (1, 2))
+    cross += "".join(f"\n.meas tran v_level_{n} FIND v({n}) AT={{tedge+half-1p}}" for n in levels)
     deck = Template((HERE / "chain_edges.sp").read_text()).substitute(
         corner=corner, includes="\n".join(f".include {Path(p).resolve()}" for p in includes),
         slew_ps=f"{slew_ps:g}", load_ff=f"{load_ff:g}", chain=chain, crossings=cross,
         tstep_ps=f"{TSTEP_PS:g}", tstop_ps="2800")
     v = ngspice(deck, run_dir, "chain")
     return {"rise": [v[f"t_{n}_1".lower()] * 1e12 for n in nodes], "fall": [v[f"t_{n}_2".lower()] * 1e12 for n in nodes],
-            "v_out_before": v["v_out_before"], "v_out_settled": v["v_out_settled"]}
+            "v_out_before": v["v_out_before"], "v_out_settled": v["v_out_settled"],
+            "levels": {n: v[f"v_level_{n}".lower()] for n in levels}}
 
 
 def measure_density(gds: Path, top: str) -> dict:
@@ -497,18 +526,49 @@ def kit_density_window(rule: str):
     return None
 
 
+def spec_pins(cell: str) -> dict:
+    """Signal pins of a cell's spec by direction: {"input": [...], "output": [...]}."""
+    pins = re.findall(r"(\w+) \{(input|output|inout) (signal|power|ground)\}",
+                      _need(r"^dict set spec pins\s+\{(.*)\}\s*$", spec_text(cell), f"{cell} pins", re.M).group(1))
+    return {d: [p for p, dd, u in pins if dd == d and u == "signal"] for d in ("input", "output")}
+
+
+def block_instance(netlist: Path, top: str) -> str:
+    """The extracted block as one instance: every signal port on the node of its name."""
+    return instance("Xblock", netlist, top, {p: {"VDD": "vdd", "VSS": "0"}.get(p, p) for p in ports(netlist, top)})
+
+
 def block_jobs(rep: dict, run_root: Path) -> dict:
     top = "thr_chain"
     block_spice = ROOT / "build/block/extract" / f"{top}.spice"
-    post = (measure_chain, [block_spice], instance("Xblock", block_spice, top, {"in": "in", "out": "out",
-                                                                                  "VDD": "vdd", "VSS": "0"}),
-            ["in", "out"], rep["corner"], rep["slew_ps"], rep["load_ff"], run_root / "block_post_route")
-    nodes = ["in"] + [f"s{i}" for i in range(1, len(rep["cells"]))] + ["out"]
+    post = (measure_chain, [block_spice], block_instance(block_spice, top), ["in", "out"], rep["corner"],
+            rep["slew_ps"], rep["load_ff"], run_root / "block_post_route", sorted(rep["tie_ports"]))
+    # the cells in a row as the report's chain line names them: each stage enters on its input
+    # that no tie holds; each side input on a tie cell of its own; the tie cells on ports
+    # drive a node of the port's name
+    nodes = ["in"] + [f"s{i}" for i in range(1, len(rep["stages"]))] + ["out"]
     lines, includes = [], []
-    for i, c in enumerate(rep["cells"]):
+
+    def netlist(c):
         nl = ROOT / "build" / c / "extract" / f"{c}.spice"
-        includes += [nl] if nl not in includes else []
-        lines.append(instance(f"Xstage{i}", nl, c, {"A": nodes[i], "Y": nodes[i + 1], "VDD": "vdd", "VSS": "0"}))
+        if nl not in includes:
+            includes.append(nl)
+        return nl
+    for i, st in enumerate(rep["stages"]):
+        c = st["cell"]
+        pins = spec_pins(c)
+        free = [p for p in pins["input"] if p not in st["side"]]
+        if len(free) != 1 or len(pins["output"]) != 1:
+            raise ValueError(f"block report: stage {i} {c}: inputs {pins['input']} with {sorted(st['side'])} tied")
+        conn = {free[0]: nodes[i], pins["output"][0]: nodes[i + 1], "VDD": "vdd", "VSS": "0"}
+        for p, tie in st["side"].items():
+            conn[p] = f"tie{i}_{p}"
+            lines.append(instance(f"Xtie{i}_{p}", netlist(tie), tie,
+                                  {spec_pins(tie)["output"][0]: conn[p], "VDD": "vdd", "VSS": "0"}))
+        lines.append(instance(f"Xstage{i}", netlist(c), c, conn))
+    for port, tie in rep["tie_ports"].items():
+        lines.append(instance(f"Xtie_{port}", netlist(tie), tie,
+                              {spec_pins(tie)["output"][0]: port, "VDD": "vdd", "VSS": "0"}))
     cell = (measure_chain, includes, "\n".join(lines), nodes, rep["corner"], rep["slew_ps"], rep["load_ff"],
             run_root / "block_cell_level")
     density = (measure_density, ROOT / "build/block" / f"{top}.filled.gds", top)
@@ -832,7 +892,13 @@ def simulate_sdf(sdf, flags: list, run_dir: Path) -> dict:
     run_dir = Path(run_dir).resolve()
     sdf = Path(sdf).resolve() if sdf else None
     run_dir.mkdir(parents=True, exist_ok=True)
-    defs = ["-DDUT_TOP=thr_chain", "-DIN_PORT=in", "-DOUT_PORT=out", "-DEDGE_AT=5"]
+    # every other port of the block on a net of its own (an output left unconnected has no
+    # net for its INTERCONNECT entry to end on: iverilog says "Could not find intermodpath")
+    block_v = (ROOT / "build/block/thr_chain.v").read_text()
+    others = [q for q in re.findall(r"^\s*(?:input|output)\s+(?:wire\s+)?(\w+)\s*;", block_v, re.M)
+              if q not in ("in", "out")]
+    defs = ["-DDUT_TOP=thr_chain", "-DIN_PORT=in", "-DOUT_PORT=out", "-DEDGE_AT=5",
+            "-DOTHER_PORTS=" + "".join(f", .{q}(tb_{q})" for q in others)]
     if sdf:
         defs.append(f'-DSDF_PATH="{sdf}"')
     for cmd in ([os.environ.get("IVERILOG") or "iverilog", *flags, *defs, "-o", "tb.vvp", str(HERE / "sdf_edge_tb.v"),
@@ -898,30 +964,47 @@ def spef_net_caps(spef: Path) -> dict:
 def magic_chain_caps(netlist: Path, top: str, verilog: Path, in_port: str) -> dict:
     """The Magic extraction's top-level C per signal net (fF, top_level_caps: a capacitor
     between two nets counts for both), named as the routed Verilog names them: both chains
-    are walked from the input, instance by instance through their A and Y pins."""
+    are walked from the input, instance by instance from A to Y, and every signal pin of
+    each pair of instances met (a side input's tie net too) names its Magic net; a net that
+    carries a port's name is that port."""
     caps = top_level_caps(netlist, top)
     text = netlist.read_text().replace("\n+", " ")
     body = _need(rf"^\.subckt\s+{re.escape(top)}\b.*?^\.ends", text, f"{netlist} .subckt {top}",
                  re.M | re.S | re.I).group(0)
-    magic_next = {}
+    magic = []
     for ln in body.splitlines():
         f = ln.split()
         if f and f[0].upper().startswith("X"):
-            conn = dict(zip(ports(netlist, f[-1]), f[1:-1]))
-            magic_next[conn["A"]] = conn["Y"]
+            magic.append((f[-1], dict(zip(ports(netlist, f[-1]), f[1:-1]))))
     v = verilog.read_text()
-    verilog_next = dict(re.findall(r"\.A\((\w+)\),\s*\.Y\((\w+)\)", v))
-    names, m_net, v_net = {}, in_port, in_port
+    ver = [(cell, dict(re.findall(r"\.(\w+)\s*\(\s*(\w+)\s*\)", conns)))
+           for cell, conns in re.findall(r"^\s*(\w+)\s+\\?\S+\s*\((.*?)\);", v, re.M | re.S) if cell != "module"]
+    port_names = set(re.findall(r"^\s*(?:input|output)\s+(?:wire\s+)?(\w+)", v, re.M))
+    names = {p: p for p in port_names}
+    # a cell's internal node that routing passes over comes out as a port of the cell's
+    # subcircuit that its spec does not have (Magic's INST/a_X_Y#): its coupling is no net's
+    at_pin, internal = set(), set()
+    for c, k in magic:
+        own = set(re.findall(r"(\w+) \{(?:input|output|inout) (?:signal|power|ground)\}", spec_text(c)))
+        for port, net in k.items():
+            (at_pin if port in own else internal).add(net)
+    internal -= at_pin
+    m_net, v_net = in_port, in_port
     while True:
-        names[m_net] = v_net
-        if m_net not in magic_next or v_net not in verilog_next:
-            if (m_net in magic_next) != (v_net in verilog_next):
-                raise ValueError(f"{netlist} and {verilog}: the chains end at different depths")
+        m_next = [(c, k) for c, k in magic if k.get("A") == m_net]
+        v_next = [(c, k) for c, k in ver if k.get("A") == v_net]
+        if not m_next and not v_next:
             break
-        m_net, v_net = magic_next[m_net], verilog_next[v_net]
-    if set(caps) - set(names):
-        raise ValueError(f"{netlist}: nets {sorted(set(caps) - set(names))} off the chain")
-    return {names[n]: c for n, c in caps.items()}
+        if len(m_next) != 1 or len(v_next) != 1 or m_next[0][0] != v_next[0][0]:
+            raise ValueError(f"{netlist} and {verilog}: the chains part at {m_net} / {v_net}")
+        (_, mk), (_, vk) = m_next[0], v_next[0]
+        for pin, net in vk.items():
+            if pin not in ("VDD", "VSS"):
+                names[mk[pin]] = net
+        m_net, v_net = mk["Y"], vk["Y"]
+    if set(caps) - set(names) - internal:
+        raise ValueError(f"{netlist}: nets {sorted(set(caps) - set(names) - internal)} off the chain")
+    return {names[n]: c for n, c in caps.items() if n in names}
 
 
 def magic_coupling(netlist: Path, top: str) -> list:
@@ -948,8 +1031,7 @@ def measure_grounded_chain(netlist: Path, top: str, corner: str, slew_ps: float,
     grounded = run_dir / f"{top}.grounded.spice"
     grounded.write_text(text.replace(sub, re.sub(r"^(C\S*)\s+(\S+)\s+(\S+)\s+([-+\d.eE]+)f\s*$", split, sub,
                                                  flags=re.M)))
-    block = instance("Xblock", grounded, top, {"in": "in", "out": "out", "VDD": "vdd", "VSS": "0"})
-    v = measure_chain([grounded], block, ["in", "out"], corner, slew_ps, load_ff, run_dir)
+    v = measure_chain([grounded], block_instance(grounded, top), ["in", "out"], corner, slew_ps, load_ff, run_dir)
     return {"delay_ps": v["rise"][1] - v["rise"][0], "v_out_before": v["v_out_before"],
             "v_out_settled": v["v_out_settled"]}
 
@@ -1270,6 +1352,14 @@ def compare_block(rep: dict, meas: dict) -> list:
         check(out, f"block.stage{i}", agrees(float(p), m, tol), p, m, f"within {tol:.1%}")
     check(out, "block.cell_level.sum", agrees(float(rep["cell_level"]["sum_ps"]), sum(stages), tol),
           rep["cell_level"]["sum_ps"], sum(stages), f"within {tol:.1%}")
+    for port, tl in rep["tie_levels"].items():
+        lv = post["levels"].get(port)
+        check(out, f"block.tie.{port}", lv is not None and rounds_to(tl["v"], lv), tl["v"], lv, "rounded")
+        want = VDD if tl["level"] else 0.0
+        check(out, f"block.tie.{port}.level", lv is not None and abs(lv - want) < 0.1 * VDD, tl["level"], lv,
+              "within 10 % of VDD of its rail")
+    check(out, "block.tie.ports", sorted(rep["tie_levels"]) == sorted(rep["tie_ports"]), sorted(rep["tie_levels"]),
+          sorted(rep["tie_ports"]), "chain line")
     cl_rises = cl["v_out_before"] < 0.1 * VDD and cl["v_out_settled"] > 0.9 * VDD
     check(out, "block.cell_level.rises", rep["cell_level"]["rises"] == cl_rises, rep["cell_level"]["rises"], cl_rises, "")
     ratio = post_ps / sum(stages)
@@ -1290,6 +1380,12 @@ def compare_block(rep: dict, meas: dict) -> list:
     printed = {re.fullmatch(r"cells: (\S+)", k).group(1) for k in pr if k.startswith("cells: ")}
     check(out, "block.cells.every_master_printed", set(placed) - {"thr_tap"} <= printed, sorted(printed),
           sorted(placed), "DEF COMPONENTS")
+    # the chain line names every placed cell but the taps, as many times as the DEF places it
+    named = {}
+    for c in rep["cells"] + [x for s in rep["stages"] for x in s["side"].values()] + list(rep["tie_ports"].values()):
+        named[c] = named.get(c, 0) + 1
+    check(out, "block.chain.cells", named == {k: n for k, n in placed.items() if k != "thr_tap"}, named,
+          placed, "DEF COMPONENTS")
     taps = pr["taps inserted (tapcell, thr_tap, at most LU.b apart)"]
     check(out, "block.taps", int(taps) == d["masters"].get("thr_tap", 0), taps, d["masters"].get("thr_tap", 0),
           "DEF COMPONENTS")

@@ -3,6 +3,7 @@
 // tests/independent/figures/figcheck.py; shares nothing with flow/block/.
 // Everything comes from the command line (iverilog -D):
 //   DUT_TOP, IN_PORT, OUT_PORT   the block and its ports
+//   OTHER_PORTS                  ", .port(tb_port)" for each other port (implicit nets), or empty
 //   EDGE_AT                      time of the input edge, ns (the chain settles before it)
 //   SDF_PATH                     "file.sdf" to annotate; undefined: no annotation
 // Prints one line: RESULT t_in_fs=... t_out_fs=... (integer femtoseconds; -1: no edge).
@@ -10,7 +11,7 @@
 module sdf_edge_tb;
   reg stim = 1'b0;
   wire resp;
-  `DUT_TOP dut (.`IN_PORT(stim), .`OUT_PORT(resp));
+  `DUT_TOP dut (.`IN_PORT(stim), .`OUT_PORT(resp) `OTHER_PORTS);
   // 64-bit femtosecond counts: $realtime in ns as a real loses nothing at this range, but
   // integers print and compare exactly
   reg [63:0] t_in_fs = 0;

@@ -171,12 +171,18 @@ in flipped rows sharing the rails, DRC clean (`build/abut_all/`).
 
 ## The block
 
-`make block` places and routes `block/thr_chain.v` (8 x `thr_inv_x1`, 2 x `thr_inv_x4`,
-taps where the rows need them) with OpenROAD from `lib/thrumline.lef` and the kit's tech
+`make block` places and routes `block/thr_chain.v`, every cell of the library in it: `in` ->
+`thr_buf_x2` -> `thr_nand2_x1` (its B from `thr_tiehi`) -> `thr_tdc_dly` -> 3 x `thr_inv_x1` ->
+`thr_inv_x4` -> `thr_buf_x8` -> `out`, and `thr_tielo` on the output port `lo` (a neighbouring
+block's static input; `thr_tap` where tapcell finds a row longer than LU.b, none in these rows),
+with OpenROAD from `lib/thrumline.lef` and the kit's tech
 LEF, merges our cell GDS, and signs it off: KLayout DRC; fill by the kit's own filler macros (inside an EdgeSeal
 marker drawn around the die for the fill and removed after), then the densities and LVS
 of the filled block; LVS against OpenROAD's CDL of the block (and a planted swap that must
-fail); Magic extraction and one edge through the chain in ngspice. `reports/block.md` has the figures.
+fail); Magic extraction and one edge through the chain in ngspice (the chain walked from the
+netlist: each stage's arc from its cell's function, each side input held by a tie at the state
+that lets the arc through), beside the cells' own netlists on the same nets. `reports/block.md`
+has the figures.
 
 `make block_timing` times it: `block/thr_chain.spec.tcl` states the block's timing conditions
 once (virtual clock, input and output delays, input transition, output load, derates,
