@@ -547,10 +547,10 @@ def test_planted_antenna_2x(inv, key):
 
 
 def test_planted_wrong_function(inv, tmp_path):
-    """A buffer in place of the cell's function must disagree with the extracted netlist."""
+    """The complement of the cell's function must disagree with the extracted netlist (a
+    buffer in its place was no change when the first signal cell became thr_buf_x2)."""
     cell, _ = inv
-    first = pins_of(cell, "signal", "input")[0]
-    v = re.sub(r"assign (\w+) = [^;]+;", rf"assign \1 = {first};", (ROOT / "cells" / cell / f"{cell}.v").read_text())
+    v = re.sub(r"assign (\w+) = ([^;]+);", r"assign \1 = ~(\2);", (ROOT / "cells" / cell / f"{cell}.v").read_text())
     (tmp_path / "bad.v").write_text(v)
     assert check_function(tmp_path / "bad.v", cell, tmp_path)
 
@@ -658,7 +658,13 @@ def test_metal2_pins_and_wires(tmp_path):
         # the pin's Metal1 stays in the cell, now as blockage
         cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
         assert any(r[0] <= cx <= r[2] and r[1] <= cy <= r[3] for r in m["obs"].get("Metal1", [])), pin
-    assert m["obs"].get("Metal2") == [tuple(planted["wire"])]
+    # the wire in the Metal2 OBS, beside the cell's own Metal2 (the row generator's), and the
+    # OBS every shape the GDS has outside the pins
+    wire = tuple(planted["wire"])
+    covered = sum(max(0, min(r[2], wire[2]) - max(r[0], wire[0])) * max(0, min(r[3], wire[3]) - max(r[1], wire[1]))
+                  for r in m["obs"].get("Metal2", []))
+    assert covered == (wire[2] - wire[0]) * (wire[3] - wire[1])
+    assert check_obs(m, g) == []
 
 
 # ---------------------------------------------------------------- Verilog of every cell kind

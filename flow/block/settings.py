@@ -48,8 +48,12 @@ MARGIN_ROWS = 1          # die edge to core, bottom and top, in rows (IFP snaps 
 # which are the block's VDD/VSS pins.
 STRAP_LAYER = "Metal2"
 STRAP_W = 0.80           # strap width (um)
-STRAP_PITCH_SITES = 20   # one VDD+VSS pair per this many SITEs
-STRAP_OFFSET_SITES = 4   # first strap from the core's left edge
+# One VDD strap one SITE in from the core's left edge and the VSS strap half a pitch on, three
+# SITEs in from its right edge (as the TDC line's, line_block): detailed placement keeps cells
+# from under a strap, and thr_buf_x8 (16 SITEs) found no place between the 20-SITE pairs of
+# straps this block had (8 SITEs between two straps; DPL-0036, first run).
+STRAP_OFFSET_SITES = 1   # first strap from the core's left edge
+STRAP_PITCH_SITES = 2 * (CORE_SITES - 4)   # one VDD+VSS pair per this many SITEs
 
 # Signals.
 SIGNAL_LAYERS = "Metal2-Metal5"

@@ -1,6 +1,6 @@
 # TDC delay line: thr_tdc_line
 
-`in` -> 8 x thr_inv_x1 (stand-in for thr_tdc_dly until it is in the library) -> `out` (block/thr_tdc_line.v), beside the same netlist of 8 x sg13g2_inv_1. Conditions and targets: block/thr_tdc_line.spec.tcl. Written by flow/block/tdc_line.py; figures in build/tdc_line/tdc_line.json.
+`in` -> 8 x thr_tdc_dly -> `out` (block/thr_tdc_line.v), beside the same netlist of 8 x sg13g2_inv_1. Conditions and targets: block/thr_tdc_line.spec.tcl. Written by flow/block/tdc_line.py; figures in build/tdc_line/tdc_line.json.
 
 Both lines are placed and routed by the same OpenROAD script (flow/block/pnr.tcl), ours from lib/thrumline.lef, the kit's from its own LEF (libs.ref/sg13g2_stdcell/lef); their GDS merged from build/lib/thrumline.gds and from the kit's GDS; both extracted by the same Magic recipe (flow/extract.py, C only) and run through the same deck (flow/block/tdc_line_tran.sp).
 
@@ -12,7 +12,7 @@ Edges: one rising and, 1000 ps later, one falling edge on `in`, 20-80 % 84 ps; 2
 
 ## Sign-off (the kit's KLayout decks)
 
-| check | ours (thr_inv_x1) | kit (sg13g2_inv_1) |
+| check | ours (thr_tdc_dly) | kit (sg13g2_inv_1) |
 |---|---|---|
 | DRC, full deck with extra rules, density off, routed GDS | clean | clean |
 | LVS (deep, top ports checked) against the block CDL | match | match |
@@ -20,14 +20,14 @@ Edges: one rising and, 1000 ps later, one falling edge on `in`, 20-80 % 84 ps; 2
 
 ## Placement and routing
 
-| figure | ours (thr_inv_x1) | kit (sg13g2_inv_1) |
+| figure | ours (thr_tdc_dly) | kit (sg13g2_inv_1) |
 |---|---|---|
-| cells | thr_inv_x1 8 | sg13g2_fill_1 6, sg13g2_fill_2 4, sg13g2_fill_4 2, sg13g2_inv_1 8 |
+| cells | thr_tdc_dly 8 | sg13g2_fill_1 6, sg13g2_fill_2 4, sg13g2_fill_4 2, sg13g2_inv_1 8 |
 | die | 33.6 x 15.12 um | 26.88 x 11.34 um |
 | rows | 1 on SITE ThrumSite | 1 on SITE CoreSite |
 | detailed-route violations | 0 | 0 |
-| tap nets | thr_inv_x1_1/A, thr_inv_x1_2/A, thr_inv_x1_3/A, thr_inv_x1_4/A, thr_inv_x1_5/A, thr_inv_x1_6/A, thr_inv_x1_7/A, out | sg13g2_inv_1_7/Y, sg13g2_inv_1_6/Y, sg13g2_inv_1_5/Y, sg13g2_inv_1_4/Y, sg13g2_inv_1_3/Y, sg13g2_inv_1_2/Y, sg13g2_inv_1_1/Y, out |
-| capacitance the routing adds per tap, t1..t8 (top-level C of the extracted block, fF) | 0.012, 0.007, 0.006, 0.012, -0.048, 0.016, 0.025, 0.577 | 0.072, 0.074, 0.067, 0.065, 0.144, 0.067, 0.078, 0.456 |
+| tap nets | thr_tdc_dly_1/A, thr_tdc_dly_2/A, thr_tdc_dly_3/A, thr_tdc_dly_4/A, thr_tdc_dly_5/A, thr_tdc_dly_6/A, thr_tdc_dly_7/A, out | sg13g2_inv_1_7/Y, sg13g2_inv_1_6/Y, sg13g2_inv_1_5/Y, sg13g2_inv_1_4/Y, sg13g2_inv_1_3/Y, sg13g2_inv_1_2/Y, sg13g2_inv_1_1/Y, out |
+| capacitance the routing adds per tap, t1..t8 (top-level C of the extracted block, fF) | 0.014, 0.008, 0.007, 0.013, -0.047, 0.017, 0.026, 0.573 | 0.072, 0.074, 0.067, 0.065, 0.144, 0.067, 0.078, 0.456 |
 
 ## Figures
 
@@ -35,9 +35,9 @@ Target: LSB <= 1.05 x the kit line's, rise/fall mismatch <= 2 %, at every corner
 
 | corner | line | mean tpLH | mean tpHL | LSB | LSB / kit line's | mismatch | LSB / floor | met |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | ours (thr_inv_x1) | 42.72 ps | 43.17 ps | 42.94 ps | 1.062 | 1.05 % | 1.395 | no (LSB) |
+| mos_tt | ours (thr_tdc_dly) | 40.67 ps | 42.33 ps | 41.50 ps | 1.026 | 4.00 % | 1.348 | no (mismatch) |
 | mos_tt | kit (sg13g2_inv_1) | 40.25 ps | 40.65 ps | 40.45 ps | 1 | 1.00 % | 1.314 | - |
-| mos_ss | ours (thr_inv_x1) | 52.52 ps | 53.69 ps | 53.10 ps | 1.064 | 2.21 % | 1.412 | no (LSB, mismatch) |
+| mos_ss | ours (thr_tdc_dly) | 50.04 ps | 52.43 ps | 51.23 ps | 1.027 | 4.66 % | 1.363 | no (mismatch) |
 | mos_ss | kit (sg13g2_inv_1) | 49.38 ps | 50.40 ps | 49.89 ps | 1 | 2.05 % | 1.327 | - |
 
 ## Stage delays (ps)
@@ -46,12 +46,12 @@ Stage k, output edge: after the rising input edge even stages' outputs rise; aft
 
 | corner | line | edge | stage 2 | stage 3 | stage 4 | stage 5 | stage 6 | stage 7 |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | ours (thr_inv_x1) | tpLH | 41.84 | 42.86 | 42.95 | 42.80 | 42.92 | 42.91 |
-| mos_tt | ours (thr_inv_x1) | tpHL | 42.82 | 43.19 | 43.29 | 43.16 | 43.24 | 43.30 |
+| mos_tt | ours (thr_tdc_dly) | tpLH | 39.95 | 40.79 | 40.87 | 40.74 | 40.85 | 40.82 |
+| mos_tt | ours (thr_tdc_dly) | tpHL | 42.22 | 42.31 | 42.41 | 42.29 | 42.37 | 42.40 |
 | mos_tt | kit (sg13g2_inv_1) | tpLH | 39.69 | 40.27 | 40.33 | 40.54 | 40.39 | 40.25 |
 | mos_tt | kit (sg13g2_inv_1) | tpHL | 40.54 | 40.56 | 40.63 | 40.83 | 40.74 | 40.60 |
-| mos_ss | ours (thr_inv_x1) | tpLH | 50.19 | 52.97 | 53.06 | 52.87 | 53.02 | 53.00 |
-| mos_ss | ours (thr_inv_x1) | tpHL | 52.52 | 53.90 | 53.99 | 53.83 | 53.92 | 53.98 |
+| mos_ss | ours (thr_tdc_dly) | tpLH | 47.92 | 50.44 | 50.54 | 50.38 | 50.50 | 50.46 |
+| mos_ss | ours (thr_tdc_dly) | tpHL | 51.21 | 52.64 | 52.73 | 52.59 | 52.68 | 52.71 |
 | mos_ss | kit (sg13g2_inv_1) | tpLH | 47.28 | 49.70 | 49.76 | 50.02 | 49.85 | 49.65 |
 | mos_ss | kit (sg13g2_inv_1) | tpHL | 49.20 | 50.53 | 50.59 | 50.82 | 50.73 | 50.53 |
 
