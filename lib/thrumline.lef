@@ -77,6 +77,9 @@ MACRO thr_buf_x2
       RECT 1.74 3.35 2 4.25 ;
       RECT 2.25 3.35 2.51 4.82 ;
     LAYER Metal2 ;
+      RECT 0.41 0.72 0.61 2.62 ;
+      RECT 0.41 2.62 2.41 2.82 ;
+      RECT 0.41 2.82 0.61 3.64 ;
   END
 END thr_buf_x2
 
@@ -179,6 +182,11 @@ MACRO thr_buf_x8
       RECT 6.33 3.35 6.59 4.245 ;
       RECT 6.84 3.35 7.1 4.82 ;
     LAYER Metal2 ;
+      RECT 1.26 0.82 1.46 2.21 ;
+      RECT 2.28 0.82 2.48 2.21 ;
+      RECT 1.26 2.21 3.03 2.41 ;
+      RECT 1.26 2.41 1.46 3.64 ;
+      RECT 2.28 2.41 2.48 3.64 ;
   END
 END thr_buf_x8
 
@@ -404,6 +412,8 @@ MACRO thr_nand2_x1
       RECT 0.89 3.35 1.15 4.33 ;
       RECT 1.4 3.35 1.66 4.82 ;
     LAYER Metal2 ;
+      RECT 0.92 2.62 2.165 2.82 ;
+      RECT 0.92 2.82 1.12 3.64 ;
   END
 END thr_nand2_x1
 
@@ -569,6 +579,8 @@ MACRO thr_tiehi
       RECT 1.91 3.78 2.61 3.94 ;
       RECT 1.91 3.94 2.17 4.37 ;
     LAYER Metal2 ;
+      RECT 0.92 1.79 1.485 1.99 ;
+      RECT 0.92 1.99 1.12 3.64 ;
   END
 END thr_tiehi
 
@@ -634,6 +646,8 @@ MACRO thr_tielo
       RECT 1.74 3.35 2 4.82 ;
       RECT 2.25 3.35 2.51 4.25 ;
     LAYER Metal2 ;
+      RECT 0.88 2.21 2.48 2.41 ;
+      RECT 2.28 2.41 2.48 3.64 ;
   END
 END thr_tielo
 

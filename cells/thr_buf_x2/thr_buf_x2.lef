@@ -77,6 +77,9 @@ MACRO thr_buf_x2
       RECT 1.74 3.35 2 4.25 ;
       RECT 2.25 3.35 2.51 4.82 ;
     LAYER Metal2 ;
+      RECT 0.41 0.72 0.61 2.62 ;
+      RECT 0.41 2.62 2.41 2.82 ;
+      RECT 0.41 2.82 0.61 3.64 ;
   END
 END thr_buf_x2
 

@@ -107,6 +107,11 @@ MACRO thr_buf_x8
       RECT 6.33 3.35 6.59 4.245 ;
       RECT 6.84 3.35 7.1 4.82 ;
     LAYER Metal2 ;
+      RECT 1.26 0.82 1.46 2.21 ;
+      RECT 2.28 0.82 2.48 2.21 ;
+      RECT 1.26 2.21 3.03 2.41 ;
+      RECT 1.26 2.41 1.46 3.64 ;
+      RECT 2.28 2.41 2.48 3.64 ;
   END
 END thr_buf_x8
 

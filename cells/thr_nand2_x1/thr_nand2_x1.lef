@@ -92,6 +92,8 @@ MACRO thr_nand2_x1
       RECT 0.89 3.35 1.15 4.33 ;
       RECT 1.4 3.35 1.66 4.82 ;
     LAYER Metal2 ;
+      RECT 0.92 2.62 2.165 2.82 ;
+      RECT 0.92 2.82 1.12 3.64 ;
   END
 END thr_nand2_x1
 

@@ -72,6 +72,8 @@ MACRO thr_tiehi
       RECT 1.91 3.78 2.61 3.94 ;
       RECT 1.91 3.94 2.17 4.37 ;
     LAYER Metal2 ;
+      RECT 0.92 1.79 1.485 1.99 ;
+      RECT 0.92 1.99 1.12 3.64 ;
   END
 END thr_tiehi
 

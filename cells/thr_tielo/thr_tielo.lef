@@ -70,6 +70,8 @@ MACRO thr_tielo
       RECT 1.74 3.35 2 4.82 ;
       RECT 2.25 3.35 2.51 4.25 ;
     LAYER Metal2 ;
+      RECT 0.88 2.21 2.48 2.41 ;
+      RECT 2.28 2.41 2.48 3.64 ;
   END
 END thr_tielo
 

@@ -96,6 +96,12 @@ proc gen::mos {kind name w l nf x y gate} {
     # Measure the device in its own coordinates, then place it and flatten it in.
     load $devcell
     set act [layer_bbox [expr {$kind eq "nmos" ? "ndiff,nmos" : "pdiff,pmos"}]]
+    # The generator rounds widths to its own grid: a width it did not draw would pass DRC
+    # and fail LVS, so stop here and name it.
+    set drawn [expr {[lindex $act 3] - [lindex $act 1]}]
+    if {abs($drawn - $w) > 1e-6} {
+        error "magic::gencell sg13_lv_$kind drew w = [format %.3f $drawn] um a finger for the [format %.3f $w] um asked: give the device a width a finger the generator draws (w_step a multiple of fingers x 0.01 um)"
+    }
     set fet [layer_bbox $kind]
     set m1 [layer_bbox m1]
     load $parent

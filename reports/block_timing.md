@@ -48,11 +48,11 @@ RC data that exists for this kit (read from the files by flow/block/sta.py):
 
 | rules | wire C | STA |
 |---|---|---|
-| the platform's (used) | 13.48 fF | 443.9 ps |
-| kit ihp-sg13g2.max.magic.rules | 33.01 fF | 484.1 ps |
-| kit ihp-sg13g2.min.magic.rules | 25.85 fF | 468.6 ps |
-| kit ihp-sg13g2.nom.magic.rules | 29.65 fF | 476.7 ps |
-| (Magic's C extraction, the ngspice reference) | 16.35 fF | 446.8 ps |
+| the platform's (used) | 15.39 fF | 444.4 ps |
+| kit ihp-sg13g2.max.magic.rules | 41.27 fF | 492.8 ps |
+| kit ihp-sg13g2.min.magic.rules | 32.46 fF | 475.1 ps |
+| kit ihp-sg13g2.nom.magic.rules | 37.11 fF | 484.4 ps |
+| (Magic's C extraction, the ngspice reference) | 20.61 fF | 451.0 ps |
 
 ## Path delay in -> out
 
@@ -60,8 +60,8 @@ RC data that exists for this kit (read from the files by flow/block/sta.py):
 
 | corner | in rises (out rises) | in falls (out falls) | out transition (rise) | worst slack: max transition, max capacitance | pins violating a limit |
 |---|---|---|---|---|---|
-| tt | 443.9 ps | 452.9 ps | 23.4 ps | 115.5 ps, 2.45 fF | 0 |
-| ss | 529.2 ps | 544.1 ps | 27.5 ps | 111.9 ps, 2.45 fF | 0 |
+| tt | 444.4 ps | 451.8 ps | 24.2 ps | 115.5 ps, 2.38 fF | 0 |
+| ss | 530.2 ps | 543.4 ps | 28.5 ps | 113.0 ps, 2.38 fF | 0 |
 
 ## STA against ngspice
 
@@ -69,25 +69,25 @@ The post-route ngspice run of `make block` (Magic C extraction of the routed GDS
 
 | figure | value |
 |---|---|
-| STA (tt, OpenRCX SPEF) | 443.9 ps |
-| ngspice post-route | 470.1 ps |
-| error STA / ngspice - 1 | -5.58 % (limit 5 %, target 3 %) |
+| STA (tt, OpenRCX SPEF) | 444.4 ps |
+| ngspice post-route | 476.6 ps |
+| error STA / ngspice - 1 | -6.76 % (limit 5 %, target 3 %) |
 
 Where the difference comes from, step by step from the ngspice figure to the STA figure (same corner,
 edge and load):
 
 | run | in -> out | step |
 |---|---|---|
-| ngspice, post-route (Magic C extraction as extracted) | 470.1 ps | |
-| ngspice, the same with the 82 capacitors between signal nets (7.69 fF) each split into two to VSS, as STA grounds coupling | 466.4 ps | -3.7 ps: the coupling's Miller effect, which STA does not see |
-| STA, Magic's capacitance per net (coupling counted to ground) as wire load | 446.8 ps | -19.7 ps: the cells' timing model (Liberty NLDM tables) |
-| STA, OpenRCX SPEF (the figure above) | 443.9 ps | -2.9 ps: OpenRCX's wire capacitance against Magic's on the same routing |
+| ngspice, post-route (Magic C extraction as extracted) | 476.6 ps | |
+| ngspice, the same with the 88 capacitors between signal nets (9.92 fF) each split into two to VSS, as STA grounds coupling | 471.8 ps | -4.9 ps: the coupling's Miller effect, which STA does not see |
+| STA, Magic's capacitance per net (coupling counted to ground) as wire load | 451.0 ps | -20.7 ps: the cells' timing model (Liberty NLDM tables) |
+| STA, OpenRCX SPEF (the figure above) | 444.4 ps | -6.7 ps: OpenRCX's wire capacitance against Magic's on the same routing |
 
-The cells' timing model without any wire: STA with no parasitics against the ngspice chain of the cells' own netlists (no routing), 412.3 ps against 425.5 ps (-3.10 %).
+The cells' timing model without any wire: STA with no parasitics against the ngspice chain of the cells' own netlists (no routing), 410.5 ps against 424.0 ps (-3.20 %).
 
-Stage delays, no parasitics, STA / ngspice (ps): 98.6/98.0, 47.9/46.9, 37.6/38.8, 30.2/33.7, 31.6/33.2, 58.0/54.8, 39.1/41.8, 69.3/78.4.
+Stage delays, no parasitics, STA / ngspice (ps): 98.0/97.3, 46.4/45.7, 37.8/39.2, 30.5/34.0, 31.5/33.2, 57.7/54.6, 38.3/40.9, 70.2/79.0.
 
-Wire capacitance per net (fF), OpenRCX / Magic: hi 1.14/0.87, in 2.49/3.72, lo 1.13/1.33, n1 0.43/0.51, n2 1.79/1.81, n3 1.57/2.18, n4 0.97/1.12, n5 0.81/0.62, n6 0.67/0.71, n7 0.93/1.10, out 1.55/2.39; total 13.48/16.35.
+Wire capacitance per net (fF), OpenRCX / Magic: hi 1.58/2.11, in 2.88/4.14, lo 1.35/1.91, n1 0.42/0.49, n2 1.76/1.80, n3 2.06/3.34, n4 0.78/0.74, n5 0.86/0.73, n6 0.51/0.50, n7 1.56/2.35, out 1.62/2.51; total 15.39/20.61.
 
 ## SDF
 
@@ -95,8 +95,8 @@ OpenSTA `write_sdf` at tt: 9 IOPATH and 11 INTERCONNECT entries, TIMESCALE 1ns, 
 
 | simulation | in -> out | against STA |
 |---|---|---|
-| with SDF | 443.911 ps | +0.000 ps (limit 1 ps) |
+| with SDF | 444.371 ps | -0.001 ps (limit 1 ps) |
 | without SDF (specify placeholders) | 0.000 ps | zero delays: the annotation is what moves the edge |
-| with SDF, without -ginterconnect | 439.039 ps | -4.872 ps: the INTERCONNECT entries (4.872 ps on this path) are dropped, 11 SDF errors |
+| with SDF, without -ginterconnect | 440.122 ps | -4.250 ps: the INTERCONNECT entries (4.249 ps on this path) are dropped, 11 SDF errors |
 
 SDF messages with -ginterconnect: 0 errors, 0 warnings.

@@ -27,7 +27,7 @@ Edges: one rising and, 1000 ps later, one falling edge on `in`, 20-80 % 84 ps; 2
 | rows | 1 on SITE ThrumSite | 1 on SITE CoreSite |
 | detailed-route violations | 0 | 0 |
 | tap nets | thr_tdc_dly_1/A, thr_tdc_dly_2/A, thr_tdc_dly_3/A, thr_tdc_dly_4/A, thr_tdc_dly_5/A, thr_tdc_dly_6/A, thr_tdc_dly_7/A, out | sg13g2_inv_1_7/Y, sg13g2_inv_1_6/Y, sg13g2_inv_1_5/Y, sg13g2_inv_1_4/Y, sg13g2_inv_1_3/Y, sg13g2_inv_1_2/Y, sg13g2_inv_1_1/Y, out |
-| capacitance the routing adds per tap, t1..t8 (top-level C of the extracted block, fF) | 0.014, 0.008, 0.007, 0.013, -0.047, 0.017, 0.026, 0.573 | 0.072, 0.074, 0.067, 0.065, 0.144, 0.067, 0.078, 0.456 |
+| capacitance the routing adds per tap, t1..t8 (top-level C of the extracted block, fF) | 0.011, 0.005, 0.005, 0.011, -0.050, 0.014, 0.023, 0.573 | 0.072, 0.074, 0.067, 0.065, 0.144, 0.067, 0.078, 0.456 |
 
 ## Figures
 
@@ -35,9 +35,9 @@ Target: LSB <= 1.05 x the kit line's, rise/fall mismatch <= 2 %, at every corner
 
 | corner | line | mean tpLH | mean tpHL | LSB | LSB / kit line's | mismatch | LSB / floor | met |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | ours (thr_tdc_dly) | 40.67 ps | 42.33 ps | 41.50 ps | 1.026 | 4.00 % | 1.348 | no (mismatch) |
+| mos_tt | ours (thr_tdc_dly) | 41.82 ps | 43.58 ps | 42.70 ps | 1.056 | 4.13 % | 1.387 | no (LSB, mismatch) |
 | mos_tt | kit (sg13g2_inv_1) | 40.25 ps | 40.65 ps | 40.45 ps | 1 | 1.00 % | 1.314 | - |
-| mos_ss | ours (thr_tdc_dly) | 50.04 ps | 52.43 ps | 51.23 ps | 1.027 | 4.66 % | 1.363 | no (mismatch) |
+| mos_ss | ours (thr_tdc_dly) | 51.52 ps | 54.08 ps | 52.80 ps | 1.058 | 4.84 % | 1.404 | no (LSB, mismatch) |
 | mos_ss | kit (sg13g2_inv_1) | 49.38 ps | 50.40 ps | 49.89 ps | 1 | 2.05 % | 1.327 | - |
 
 ## Stage delays (ps)
@@ -46,12 +46,12 @@ Stage k, output edge: after the rising input edge even stages' outputs rise; aft
 
 | corner | line | edge | stage 2 | stage 3 | stage 4 | stage 5 | stage 6 | stage 7 |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | ours (thr_tdc_dly) | tpLH | 39.95 | 40.79 | 40.87 | 40.74 | 40.85 | 40.82 |
-| mos_tt | ours (thr_tdc_dly) | tpHL | 42.22 | 42.31 | 42.41 | 42.29 | 42.37 | 42.40 |
+| mos_tt | ours (thr_tdc_dly) | tpLH | 40.94 | 41.97 | 42.06 | 41.91 | 42.02 | 42.02 |
+| mos_tt | ours (thr_tdc_dly) | tpHL | 43.34 | 43.59 | 43.69 | 43.56 | 43.64 | 43.69 |
 | mos_tt | kit (sg13g2_inv_1) | tpLH | 39.69 | 40.27 | 40.33 | 40.54 | 40.39 | 40.25 |
 | mos_tt | kit (sg13g2_inv_1) | tpHL | 40.54 | 40.56 | 40.63 | 40.83 | 40.74 | 40.60 |
-| mos_ss | ours (thr_tdc_dly) | tpLH | 47.92 | 50.44 | 50.54 | 50.38 | 50.50 | 50.46 |
-| mos_ss | ours (thr_tdc_dly) | tpHL | 51.21 | 52.64 | 52.73 | 52.59 | 52.68 | 52.71 |
+| mos_ss | ours (thr_tdc_dly) | tpLH | 49.30 | 51.95 | 52.05 | 51.87 | 52.00 | 51.98 |
+| mos_ss | ours (thr_tdc_dly) | tpHL | 52.80 | 54.31 | 54.40 | 54.24 | 54.34 | 54.39 |
 | mos_ss | kit (sg13g2_inv_1) | tpLH | 47.28 | 49.70 | 49.76 | 50.02 | 49.85 | 49.65 |
 | mos_ss | kit (sg13g2_inv_1) | tpHL | 49.20 | 50.53 | 50.59 | 50.82 | 50.73 | 50.53 |
 
