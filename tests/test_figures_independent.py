@@ -548,8 +548,9 @@ def test_every_block_timing_figure_is_compared(measured):
     assert {f"block_timing.steps.{x}" for x in ("post_route", "grounded", "grounded_step", "coupling_caps",
                                                  "coupling_ff", "magic_c", "magic_c_step", "rcx", "rcx_step")} <= ids
     assert {f"block_timing.no_parasitics.{x}" for x in ("sta", "spice", "error")} <= ids
-    assert len(TIMING["stages"]) == 10
+    assert len(TIMING["stages"]) == len(F.parse_block_report(BLOCK_TEXT)["stages_ps"])
     assert {f"block_timing.stage{i}.{x}" for i in range(len(TIMING["stages"])) for x in ("sta", "spice")} <= ids
+    # the block's signal nets: in, n1..n7, out, hi (thr_tiehi to the NAND2's B) and lo (thr_tielo)
     assert len(TIMING["wire_c"]) == 11
     assert {f"block_timing.wire_c.{n}.{x}" for n in TIMING["wire_c"] for x in ("rcx", "magic")} <= ids
     assert {"block_timing.wire_c.total.rcx", "block_timing.wire_c.total.magic"} <= ids
@@ -605,7 +606,6 @@ SCALED = [
     (("re", r"^(\| ngspice, post-route \(Magic C extraction as extracted\) \| )([\d.]+)( ps)"),
      "block_timing.steps.post_route"),
     (("re", r"^(\| ngspice, the same with .*? \| )([\d.]+)( ps)"), "block_timing.steps.grounded"),
-    (("re", r"^(\| ngspice, the same with .*? ps \| )([-+][\d.]+)( ps)"), "block_timing.steps.grounded_step"),
     (("re", r"^(\| ngspice, the same with the \d+ capacitors between signal nets \()([\d.]+)( fF)"),
      "block_timing.steps.coupling_ff"),
     (("re", r"^(\| STA, Magic's capacitance .*? \| )([\d.]+)( ps)"), "block_timing.steps.magic_c"),
@@ -617,8 +617,8 @@ SCALED = [
     (("re", r"^(The cells' timing model .*? ps \()([-+][\d.]+)( %)"), "block_timing.no_parasitics.error"),
     (("re", r"^(Stage delays, no parasitics, STA / ngspice \(ps\): )([\d.]+)(/)"), "block_timing.stage0.sta"),
     (("re", r"^(Stage delays, no parasitics, STA / ngspice \(ps\): [\d.]+/)([\d.]+)(,)"), "block_timing.stage0.spice"),
-    (("re", r"^(Wire capacitance per net .*?: in )([\d.]+)(/)"), "block_timing.wire_c.in.rcx"),
-    (("re", r"^(Wire capacitance per net .*?: in [\d.]+/)([\d.]+)(,)"), "block_timing.wire_c.in.magic"),
+    (("re", r"^(Wire capacitance per net .*?[:,] in )([\d.]+)(/)"), "block_timing.wire_c.in.rcx"),
+    (("re", r"^(Wire capacitance per net .*?[:,] in [\d.]+/)([\d.]+)(,)"), "block_timing.wire_c.in.magic"),
     (("re", r"^(Wire capacitance per net .*?; total )([\d.]+)(/)"), "block_timing.wire_c.total.rcx"),
     (("re", r"^(Wire capacitance per net .*?; total [\d.]+/)([\d.]+)(\.)"), "block_timing.wire_c.total.magic"),
     (("re", r"^(\| kit ihp-sg13g2\.max\.magic\.rules \| )([\d.]+)( fF)"),
@@ -646,6 +646,21 @@ def test_planted_block_timing_scaled_fails(measured, where, cid, factor):
     text = plant_timing(where, lambda s: _like(s, float(s) * factor))
     assert text != TIMING_TEXT
     assert cid in timing_failing(measured, text)
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_planted_grounded_step_just_past_its_tolerance(measured, side):
+    """The coupling's step (ngspice with coupling grounded minus as extracted) printed just past
+    its tolerance either way fails, just inside passes. (A x2 plant is no test of it: the step
+    is a few ps, inside the tolerance the two chain delays it is taken from carry.)"""
+    g = measured["block_timing"]["spice_grounded"]["delay_ps"]
+    post = measured["block"]["post_route"]["rise"][1] - measured["block"]["post_route"]["rise"][0]
+    tol = F.step_tol(g, post)
+    pattern = r"^(\| ngspice, the same with .*? ps \| )([-+][\d.]+)( ps)"
+    past = sub_once(TIMING_TEXT, pattern, lambda s: f"{g - post + side * (tol + 0.1):+.1f}")
+    inside = sub_once(TIMING_TEXT, pattern, lambda s: f"{g - post + side * (tol - 0.1):+.1f}")
+    assert "block_timing.steps.grounded_step" in timing_failing(measured, past)
+    assert "block_timing.steps.grounded_step" not in timing_failing(measured, inside)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])

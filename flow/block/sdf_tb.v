@@ -1,10 +1,11 @@
 // One rising edge on the block's input; prints when it rises and when the output rises (ns,
 // six decimals: the 1 fs precision).
 // Filled in by flow/block/sta.py, which replaces @TOP@, @IN@, @OUT@, @T_EDGE@ (ns),
-// @T_STOP@ (ns), and @OTHER@ (", .PORT(other_PORT)" for every other port of the block, each on
-// a wire of its own: an output left unconnected has no net for its INTERCONNECT entry to
-// end on, and iverilog says "Could not find intermodpath"). With -DSDF_FILE="path" the block is annotated by $sdf_annotate; without it
-// the views' specify placeholders (zero delays) stand.
+// @T_STOP@ (ns), @OTHER_WIRES@ and @OTHER@ (", .PORT(other_PORT)" for every other port of the
+// block, each on a wire of its own: an output left unconnected has no net for its
+// INTERCONNECT entry to end on, and iverilog says "Could not find intermodpath").
+// With -DSDF_FILE="path" the block is annotated by $sdf_annotate; without it the views'
+// specify placeholders (zero delays) stand.
 `timescale 1ns/1fs
 module tb;
   reg a = 1'b0;

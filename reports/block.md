@@ -48,8 +48,8 @@ Chip area for density: layout extent, 604.8 um2. Window rules (AFil.g2/g3, MnFil
 | AFil.g2 | Activ | >= 25 % | 16.071 % | no | no (window larger than the block) |
 | AFil.g3 | Activ | <= 65 % | 16.071 % | yes | no (window larger than the block) |
 | GFil.g | GatPoly | >= 15 % | 6.019 % | no | yes |
-| M1.j | Metal1 | >= 35 % | 14.914 % | no | yes |
-| M1.k | Metal1 | <= 60 % | 14.914 % | yes | no |
+| M1.j | Metal1 | >= 35 % | 14.918 % | no | yes |
+| M1.k | Metal1 | <= 60 % | 14.918 % | yes | no |
 | M2.j | Metal2 | >= 35 % | 17.735 % | no | yes |
 | M3.j | Metal3 | >= 35 % | 27.606 % | no | yes |
 | M4.j | Metal4 | >= 35 % | 42.328 % | yes | no |
@@ -58,12 +58,12 @@ Chip area for density: layout extent, 604.8 um2. Window rules (AFil.g2/g3, MnFil
 | M3.k | Metal3 | <= 60 % | 27.606 % | yes | no |
 | M4.k | Metal4 | <= 60 % | 42.328 % | yes | no |
 | M5.k | Metal5 | <= 60 % | 42.328 % | yes | no |
-| M1Fil.h | Metal1 | >= 25 % | 14.914 % | no | no (window larger than the block) |
+| M1Fil.h | Metal1 | >= 25 % | 14.918 % | no | no (window larger than the block) |
 | M2Fil.h | Metal2 | >= 25 % | 17.735 % | no | no (window larger than the block) |
 | M3Fil.h | Metal3 | >= 25 % | 27.606 % | yes | no (window larger than the block) |
 | M4Fil.h | Metal4 | >= 25 % | 42.328 % | yes | no (window larger than the block) |
 | M5Fil.h | Metal5 | >= 25 % | 42.328 % | yes | no (window larger than the block) |
-| M1Fil.k | Metal1 | <= 75 % | 14.914 % | yes | no (window larger than the block) |
+| M1Fil.k | Metal1 | <= 75 % | 14.918 % | yes | no (window larger than the block) |
 | M2Fil.k | Metal2 | <= 75 % | 17.735 % | yes | no (window larger than the block) |
 | M3Fil.k | Metal3 | <= 75 % | 27.606 % | yes | no (window larger than the block) |
 | M4Fil.k | Metal4 | <= 75 % | 42.328 % | yes | no (window larger than the block) |
@@ -80,12 +80,12 @@ mos_tt, 27 C, VDD 1.2 V, input 20-80 % 84 ps, 16 fF on out, rising edge on in (5
 
 | chain | out | delay |
 |---|---|---|
-| post-route (Magic C extraction of the routed GDS) | rises (0.000 -> 1.200 V) | 470.1 ps |
-| cell level (cells' own extracted netlists, no routing): sum of stage delays | rises | 425.5 ps |
+| post-route (Magic C extraction of the routed GDS) | rises (0.000 -> 1.200 V) | 469.8 ps |
+| cell level (cells' own extracted netlists, no routing): sum of stage delays | rises | 425.0 ps |
 | ratio post-route / cell-level sum | | 1.105 |
 
-Stage delays, cell level (ps): 98.0, 46.9, 38.8, 33.7, 33.2, 54.8, 41.8, 78.4.
+Stage delays, cell level (ps): 98.0, 46.8, 38.7, 33.6, 33.1, 54.7, 41.7, 78.4.
 
 Tie outputs on ports, post-route, at the end of the run: `lo` (thr_tielo, logic 0) 0.000 V.
 
-Capacitance the routing adds per signal net (top-level C of the extracted block, fF; a name INST/a_X_Y# is a cell's internal node, coupled to the routing that passes over the cell): in 3.722, lo 1.326, out 2.387, thr_buf_x2_0/Y 0.506, thr_buf_x2_0/a_72_96# 0.457, thr_buf_x8_0/a_234_96# 0.469, thr_inv_x1_1/A 2.178, thr_inv_x1_1/Y 1.121, thr_inv_x1_2/A 0.622, thr_inv_x4_0/A 0.712, thr_inv_x4_0/Y 1.095, thr_nand2_x1_0/a_166_96# 0.004, thr_tdc_dly_0/A 1.806, thr_tiehi_0/L_HI 0.873, thr_tiehi_0/a_166_656# 0.074, thr_tiehi_0/a_268_96# 0.065, thr_tiehi_0/a_72_96# 0.093, thr_tielo_0/a_140_60# 0.116, thr_tielo_0/a_242_582# 0.017, thr_tielo_0/a_336_96# 0.096.
+Capacitance the routing adds per signal net (top-level C of the extracted block, fF; a name INST/a_X_Y# is a cell's internal node, coupled to the routing that passes over the cell): in 3.722, lo 1.325, out 2.387, thr_buf_x2_0/Y 0.506, thr_buf_x2_0/a_72_96# 0.457, thr_buf_x8_0/a_234_96# 0.469, thr_inv_x1_1/A 2.193, thr_inv_x1_1/Y 1.136, thr_inv_x1_2/A 0.622, thr_inv_x4_0/A 0.711, thr_inv_x4_0/Y 1.096, thr_nand2_x1_0/a_166_96# 0.004, thr_tdc_dly_0/A 1.806, thr_tiehi_0/L_HI 0.874, thr_tiehi_0/a_166_656# 0.073, thr_tiehi_0/a_268_96# 0.066, thr_tiehi_0/a_72_96# 0.093, thr_tielo_0/a_140_60# 0.116, thr_tielo_0/a_242_582# 0.017, thr_tielo_0/a_336_96# 0.098.

@@ -48,11 +48,11 @@ RC data that exists for this kit (read from the files by flow/block/sta.py):
 
 | rules | wire C | STA |
 |---|---|---|
-| the platform's (used) | 13.48 fF | 443.9 ps |
-| kit ihp-sg13g2.max.magic.rules | 33.01 fF | 484.1 ps |
-| kit ihp-sg13g2.min.magic.rules | 25.85 fF | 468.6 ps |
-| kit ihp-sg13g2.nom.magic.rules | 29.65 fF | 476.7 ps |
-| (Magic's C extraction, the ngspice reference) | 16.35 fF | 446.8 ps |
+| the platform's (used) | 13.48 fF | 443.5 ps |
+| kit ihp-sg13g2.max.magic.rules | 33.01 fF | 483.6 ps |
+| kit ihp-sg13g2.min.magic.rules | 25.85 fF | 468.1 ps |
+| kit ihp-sg13g2.nom.magic.rules | 29.65 fF | 476.3 ps |
+| (Magic's C extraction, the ngspice reference) | 16.38 fF | 446.5 ps |
 
 ## Path delay in -> out
 
@@ -60,8 +60,8 @@ RC data that exists for this kit (read from the files by flow/block/sta.py):
 
 | corner | in rises (out rises) | in falls (out falls) | out transition (rise) | worst slack: max transition, max capacitance | pins violating a limit |
 |---|---|---|---|---|---|
-| tt | 443.9 ps | 452.9 ps | 23.4 ps | 115.5 ps, 2.45 fF | 0 |
-| ss | 529.2 ps | 544.1 ps | 27.5 ps | 111.9 ps, 2.45 fF | 0 |
+| tt | 443.5 ps | 452.5 ps | 23.4 ps | 115.5 ps, 2.45 fF | 0 |
+| ss | 528.7 ps | 543.6 ps | 27.5 ps | 111.9 ps, 2.45 fF | 0 |
 
 ## STA against ngspice
 
@@ -69,25 +69,25 @@ The post-route ngspice run of `make block` (Magic C extraction of the routed GDS
 
 | figure | value |
 |---|---|
-| STA (tt, OpenRCX SPEF) | 443.9 ps |
-| ngspice post-route | 470.1 ps |
-| error STA / ngspice - 1 | -5.58 % (limit 5 %, target 3 %) |
+| STA (tt, OpenRCX SPEF) | 443.5 ps |
+| ngspice post-route | 469.8 ps |
+| error STA / ngspice - 1 | -5.60 % (limit 5 %, target 3 %) |
 
 Where the difference comes from, step by step from the ngspice figure to the STA figure (same corner,
 edge and load):
 
 | run | in -> out | step |
 |---|---|---|
-| ngspice, post-route (Magic C extraction as extracted) | 470.1 ps | |
-| ngspice, the same with the 82 capacitors between signal nets (7.69 fF) each split into two to VSS, as STA grounds coupling | 466.4 ps | -3.7 ps: the coupling's Miller effect, which STA does not see |
-| STA, Magic's capacitance per net (coupling counted to ground) as wire load | 446.8 ps | -19.7 ps: the cells' timing model (Liberty NLDM tables) |
-| STA, OpenRCX SPEF (the figure above) | 443.9 ps | -2.9 ps: OpenRCX's wire capacitance against Magic's on the same routing |
+| ngspice, post-route (Magic C extraction as extracted) | 469.8 ps | |
+| ngspice, the same with the 82 capacitors between signal nets (7.69 fF) each split into two to VSS, as STA grounds coupling | 466.1 ps | -3.7 ps: the coupling's Miller effect, which STA does not see |
+| STA, Magic's capacitance per net (coupling counted to ground) as wire load | 446.5 ps | -19.6 ps: the cells' timing model (Liberty NLDM tables) |
+| STA, OpenRCX SPEF (the figure above) | 443.5 ps | -3.0 ps: OpenRCX's wire capacitance against Magic's on the same routing |
 
-The cells' timing model without any wire: STA with no parasitics against the ngspice chain of the cells' own netlists (no routing), 412.3 ps against 425.5 ps (-3.10 %).
+The cells' timing model without any wire: STA with no parasitics against the ngspice chain of the cells' own netlists (no routing), 411.8 ps against 425.0 ps (-3.10 %).
 
-Stage delays, no parasitics, STA / ngspice (ps): 98.6/98.0, 47.9/46.9, 37.6/38.8, 30.2/33.7, 31.6/33.2, 58.0/54.8, 39.1/41.8, 69.3/78.4.
+Stage delays, no parasitics, STA / ngspice (ps): 98.6/98.0, 47.8/46.8, 37.5/38.7, 30.1/33.6, 31.5/33.1, 58.0/54.7, 39.1/41.7, 69.3/78.4.
 
-Wire capacitance per net (fF), OpenRCX / Magic: hi 1.14/0.87, in 2.49/3.72, lo 1.13/1.33, n1 0.43/0.51, n2 1.79/1.81, n3 1.57/2.18, n4 0.97/1.12, n5 0.81/0.62, n6 0.67/0.71, n7 0.93/1.10, out 1.55/2.39; total 13.48/16.35.
+Wire capacitance per net (fF), OpenRCX / Magic: hi 1.14/0.87, in 2.49/3.72, lo 1.13/1.33, n1 0.43/0.51, n2 1.79/1.81, n3 1.57/2.19, n4 0.97/1.14, n5 0.81/0.62, n6 0.67/0.71, n7 0.93/1.10, out 1.55/2.39; total 13.48/16.38.
 
 ## SDF
 
@@ -95,8 +95,8 @@ OpenSTA `write_sdf` at tt: 9 IOPATH and 11 INTERCONNECT entries, TIMESCALE 1ns, 
 
 | simulation | in -> out | against STA |
 |---|---|---|
-| with SDF | 443.911 ps | +0.000 ps (limit 1 ps) |
+| with SDF | 443.465 ps | -0.001 ps (limit 1 ps) |
 | without SDF (specify placeholders) | 0.000 ps | zero delays: the annotation is what moves the edge |
-| with SDF, without -ginterconnect | 439.039 ps | -4.872 ps: the INTERCONNECT entries (4.872 ps on this path) are dropped, 11 SDF errors |
+| with SDF, without -ginterconnect | 438.598 ps | -4.868 ps: the INTERCONNECT entries (4.867 ps on this path) are dropped, 11 SDF errors |
 
 SDF messages with -ginterconnect: 0 errors, 0 warnings.

@@ -27,7 +27,7 @@ Edges: one rising and, 1000 ps later, one falling edge on `in`, 20-80 % 84 ps; 2
 | rows | 1 on SITE ThrumSite | 1 on SITE CoreSite |
 | detailed-route violations | 0 | 0 |
 | tap nets | thr_tdc_dly_1/A, thr_tdc_dly_2/A, thr_tdc_dly_3/A, thr_tdc_dly_4/A, thr_tdc_dly_5/A, thr_tdc_dly_6/A, thr_tdc_dly_7/A, out | sg13g2_inv_1_7/Y, sg13g2_inv_1_6/Y, sg13g2_inv_1_5/Y, sg13g2_inv_1_4/Y, sg13g2_inv_1_3/Y, sg13g2_inv_1_2/Y, sg13g2_inv_1_1/Y, out |
-| capacitance the routing adds per tap, t1..t8 (top-level C of the extracted block, fF) | 0.014, 0.008, 0.007, 0.013, -0.047, 0.017, 0.026, 0.573 | 0.072, 0.074, 0.067, 0.065, 0.144, 0.067, 0.078, 0.456 |
+| capacitance the routing adds per tap, t1..t8 (top-level C of the extracted block, fF) | 0.013, 0.007, 0.007, 0.013, -0.048, 0.017, 0.025, 0.574 | 0.072, 0.074, 0.067, 0.065, 0.144, 0.067, 0.078, 0.456 |
 
 ## Figures
 
@@ -35,9 +35,9 @@ Target: LSB <= 1.05 x the kit line's, rise/fall mismatch <= 2 %, at every corner
 
 | corner | line | mean tpLH | mean tpHL | LSB | LSB / kit line's | mismatch | LSB / floor | met |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | ours (thr_tdc_dly) | 40.67 ps | 42.33 ps | 41.50 ps | 1.026 | 4.00 % | 1.348 | no (mismatch) |
+| mos_tt | ours (thr_tdc_dly) | 40.58 ps | 42.24 ps | 41.41 ps | 1.024 | 4.01 % | 1.345 | no (mismatch) |
 | mos_tt | kit (sg13g2_inv_1) | 40.25 ps | 40.65 ps | 40.45 ps | 1 | 1.00 % | 1.314 | - |
-| mos_ss | ours (thr_tdc_dly) | 50.04 ps | 52.43 ps | 51.23 ps | 1.027 | 4.66 % | 1.363 | no (mismatch) |
+| mos_ss | ours (thr_tdc_dly) | 49.93 ps | 52.31 ps | 51.12 ps | 1.025 | 4.65 % | 1.359 | no (mismatch) |
 | mos_ss | kit (sg13g2_inv_1) | 49.38 ps | 50.40 ps | 49.89 ps | 1 | 2.05 % | 1.327 | - |
 
 ## Stage delays (ps)
@@ -46,12 +46,12 @@ Stage k, output edge: after the rising input edge even stages' outputs rise; aft
 
 | corner | line | edge | stage 2 | stage 3 | stage 4 | stage 5 | stage 6 | stage 7 |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | ours (thr_tdc_dly) | tpLH | 39.95 | 40.79 | 40.87 | 40.74 | 40.85 | 40.82 |
-| mos_tt | ours (thr_tdc_dly) | tpHL | 42.22 | 42.31 | 42.41 | 42.29 | 42.37 | 42.40 |
+| mos_tt | ours (thr_tdc_dly) | tpLH | 39.88 | 40.69 | 40.78 | 40.65 | 40.75 | 40.73 |
+| mos_tt | ours (thr_tdc_dly) | tpHL | 42.14 | 42.21 | 42.31 | 42.19 | 42.27 | 42.30 |
 | mos_tt | kit (sg13g2_inv_1) | tpLH | 39.69 | 40.27 | 40.33 | 40.54 | 40.39 | 40.25 |
 | mos_tt | kit (sg13g2_inv_1) | tpHL | 40.54 | 40.56 | 40.63 | 40.83 | 40.74 | 40.60 |
-| mos_ss | ours (thr_tdc_dly) | tpLH | 47.92 | 50.44 | 50.54 | 50.38 | 50.50 | 50.46 |
-| mos_ss | ours (thr_tdc_dly) | tpHL | 51.21 | 52.64 | 52.73 | 52.59 | 52.68 | 52.71 |
+| mos_ss | ours (thr_tdc_dly) | tpLH | 47.82 | 50.33 | 50.42 | 50.26 | 50.38 | 50.35 |
+| mos_ss | ours (thr_tdc_dly) | tpHL | 51.10 | 52.52 | 52.61 | 52.46 | 52.55 | 52.59 |
 | mos_ss | kit (sg13g2_inv_1) | tpLH | 47.28 | 49.70 | 49.76 | 50.02 | 49.85 | 49.65 |
 | mos_ss | kit (sg13g2_inv_1) | tpHL | 49.20 | 50.53 | 50.59 | 50.82 | 50.73 | 50.53 |
 
