@@ -17,7 +17,7 @@ MP1 Y mid VDD VDD sg13_lv_pmos w=2.08u l=0.13u ng=2 m=1
 MN0 mid A VSS VSS sg13_lv_nmos w=2.10u l=0.13u ng=3 m=1
 MP0 mid A VDD VDD sg13_lv_pmos w=3.18u l=0.13u ng=3 m=1
 MN1 Y mid VSS VSS sg13_lv_nmos w=5.76u l=0.13u ng=8 m=1
-MP1 Y mid VDD VDD sg13_lv_pmos w=8.28u l=0.13u ng=8 m=1
+MP1 Y mid VDD VDD sg13_lv_pmos w=8.32u l=0.13u ng=8 m=1
 .ENDS
 
 * thr_inv_x1: Y = !A. Hand-written schematic at the sizes the loop chose (the spec's chosen).

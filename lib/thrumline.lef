@@ -173,13 +173,13 @@ MACRO thr_buf_x8
       RECT 1.74 3.35 2 4.82 ;
       RECT 2.25 3.35 2.51 4.27 ;
       RECT 2.76 3.35 3.02 4.82 ;
-      RECT 3.27 3.35 3.53 4.245 ;
+      RECT 3.27 3.35 3.53 4.25 ;
       RECT 3.78 3.35 4.04 4.82 ;
-      RECT 4.29 3.35 4.55 4.245 ;
+      RECT 4.29 3.35 4.55 4.25 ;
       RECT 4.8 3.35 5.06 4.82 ;
-      RECT 5.31 3.35 5.57 4.245 ;
+      RECT 5.31 3.35 5.57 4.25 ;
       RECT 5.82 3.35 6.08 4.82 ;
-      RECT 6.33 3.35 6.59 4.245 ;
+      RECT 6.33 3.35 6.59 4.25 ;
       RECT 6.84 3.35 7.1 4.82 ;
     LAYER Metal2 ;
       RECT 1.26 0.82 1.46 2.21 ;

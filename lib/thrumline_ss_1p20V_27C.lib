@@ -256,7 +256,7 @@ library (thrumline_ss_1p20V_27C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "A";
-      max_capacitance : 3.79811;
+      max_capacitance : 3.79812;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -265,52 +265,52 @@ library (thrumline_ss_1p20V_27C) {
           index_1 ("0.0186, 0.04212, 0.09537, 0.216, 0.489, 1.107, 2.5074");
           index_2 ("0.001, 0.003659, 0.01339, 0.04899, 0.1793, 0.6559, 2.4");
           values ( \
-            "0.0723063, 0.0744317, 0.0810982, 0.100498, 0.162303, 0.381616, 1.18157", \
-            "0.0830195, 0.0851435, 0.0917954, 0.111135, 0.172934, 0.392312, 1.19228", \
-            "0.107893, 0.109997, 0.116584, 0.135779, 0.197535, 0.417099, 1.21716", \
-            "0.159598, 0.161939, 0.169061, 0.188634, 0.250052, 0.469673, 1.2699", \
-            "0.24018, 0.243348, 0.252746, 0.275867, 0.338031, 0.556731, 1.35663", \
-            "0.356214, 0.360562, 0.373695, 0.404921, 0.472574, 0.689603, 1.48794", \
-            "0.516083, 0.521556, 0.539002, 0.582756, 0.668645, 0.884922, 1.68033" \
+            "0.0723119, 0.0744369, 0.0811026, 0.100501, 0.162307, 0.38162, 1.18157", \
+            "0.0830251, 0.0851486, 0.0917997, 0.111139, 0.172938, 0.392316, 1.19228", \
+            "0.107898, 0.110002, 0.116589, 0.135783, 0.197538, 0.417103, 1.21717", \
+            "0.159605, 0.161945, 0.169066, 0.188638, 0.250056, 0.469677, 1.2699", \
+            "0.240188, 0.243356, 0.252752, 0.275871, 0.338035, 0.556735, 1.35663", \
+            "0.356226, 0.360573, 0.373704, 0.404926, 0.472578, 0.689607, 1.48795", \
+            "0.516099, 0.521571, 0.539014, 0.582765, 0.668651, 0.884927, 1.68033" \
           );
         }
         rise_transition (thr_7x7_1_delay) {
           index_1 ("0.0186, 0.04212, 0.09537, 0.216, 0.489, 1.107, 2.5074");
           index_2 ("0.001, 0.003659, 0.01339, 0.04899, 0.1793, 0.6559, 2.4");
           values ( \
-            "0.0194396, 0.0209513, 0.0264987, 0.0478557, 0.131844, 0.444851, 1.59134", \
-            "0.0194491, 0.0209657, 0.0265087, 0.0478717, 0.131845, 0.444852, 1.59134", \
-            "0.0195089, 0.021034, 0.0266026, 0.0479343, 0.13185, 0.444851, 1.59134", \
-            "0.0244698, 0.0257294, 0.030431, 0.049642, 0.131975, 0.444851, 1.59134", \
-            "0.038163, 0.0394416, 0.0438009, 0.0597845, 0.135264, 0.445192, 1.59134", \
-            "0.0623266, 0.0639166, 0.0690562, 0.0839726, 0.146542, 0.448005, 1.59168", \
-            "0.101893, 0.103742, 0.110361, 0.128647, 0.180392, 0.455348, 1.59435" \
+            "0.0194434, 0.0209552, 0.0265024, 0.0478597, 0.131848, 0.444856, 1.59135", \
+            "0.0194529, 0.0209695, 0.0265126, 0.0478757, 0.13185, 0.444856, 1.59135", \
+            "0.0195124, 0.0210375, 0.0266063, 0.0479384, 0.131854, 0.444856, 1.59135", \
+            "0.0244727, 0.0257324, 0.0304342, 0.0496458, 0.131979, 0.444856, 1.59135", \
+            "0.0381666, 0.0394448, 0.043804, 0.0597878, 0.135268, 0.445197, 1.59135", \
+            "0.0623313, 0.0639212, 0.06906, 0.0839757, 0.146546, 0.44801, 1.59168", \
+            "0.101899, 0.103748, 0.110366, 0.128651, 0.180395, 0.455353, 1.59435" \
           );
         }
         cell_fall (thr_7x7_1_delay) {
           index_1 ("0.0186, 0.04212, 0.09537, 0.216, 0.489, 1.107, 2.5074");
           index_2 ("0.001, 0.003659, 0.01339, 0.04899, 0.1793, 0.6559, 2.4");
           values ( \
-            "0.0829956, 0.0852347, 0.0921749, 0.110888, 0.162221, 0.333272, 0.953644", \
-            "0.0934224, 0.0956573, 0.102574, 0.121244, 0.172601, 0.343677, 0.964055", \
-            "0.117799, 0.120017, 0.126873, 0.145444, 0.196861, 0.368056, 0.988482", \
-            "0.170193, 0.172538, 0.1797, 0.198593, 0.250169, 0.421523, 1.04205", \
-            "0.252463, 0.255478, 0.26449, 0.28681, 0.341203, 0.512568, 1.13257", \
-            "0.367786, 0.371823, 0.384036, 0.413272, 0.475013, 0.647141, 1.26593", \
-            "0.52041, 0.525487, 0.541569, 0.581673, 0.660368, 0.837811, 1.45373" \
+            "0.0830015, 0.0852402, 0.0921794, 0.110892, 0.162224, 0.333275, 0.953647", \
+            "0.0934284, 0.0956628, 0.102578, 0.121247, 0.172604, 0.34368, 0.964058", \
+            "0.117805, 0.120022, 0.126877, 0.145448, 0.196864, 0.368059, 0.988485", \
+            "0.1702, 0.172544, 0.179704, 0.198596, 0.250172, 0.421526, 1.04205", \
+            "0.252471, 0.255486, 0.264496, 0.286814, 0.341207, 0.512571, 1.13257", \
+            "0.367798, 0.371834, 0.384045, 0.413278, 0.475017, 0.647145, 1.26594", \
+            "0.520425, 0.525501, 0.541581, 0.581681, 0.660374, 0.837816, 1.45374" \
           );
         }
         fall_transition (thr_7x7_1_delay) {
           index_1 ("0.0186, 0.04212, 0.09537, 0.216, 0.489, 1.107, 2.5074");
           index_2 ("0.001, 0.003659, 0.01339, 0.04899, 0.1793, 0.6559, 2.4");
           values ( \
-            "0.0217921, 0.0231381, 0.0278008, 0.0437826, 0.102203, 0.324377, 1.14454", \
-            "0.0217993, 0.0231476, 0.0278148, 0.0438058, 0.102208, 0.324378, 1.14454", \
-            "0.0218313, 0.0231913, 0.0278945, 0.0439008, 0.102229, 0.324378, 1.14454", \
-            "0.0255981, 0.026748, 0.0308062, 0.0455199, 0.102584, 0.324386, 1.14454", \
-            "0.0393337, 0.0404376, 0.0441892, 0.0570533, 0.108869, 0.325394, 1.14454", \
-            "0.0642394, 0.0655018, 0.0696076, 0.0815668, 0.125294, 0.331121, 1.14568", \
-            "0.104861, 0.106283, 0.11136, 0.125409, 0.163704, 0.344958, 1.1508" \
+            "0.0217955, 0.0231416, 0.027804, 0.0437857, 0.102206, 0.324381, 1.14454", \
+            "0.0218027, 0.023151, 0.0278179, 0.0438088, 0.102211, 0.324381, 1.14454", \
+            "0.0218347, 0.0231947, 0.0278977, 0.0439038, 0.102232, 0.324381, 1.14454", \
+            "0.0256013, 0.0267509, 0.030809, 0.0455228, 0.102587, 0.32439, 1.14454", \
+            "0.0393369, 0.0404407, 0.044192, 0.057056, 0.108872, 0.325397, 1.14454", \
+            "0.0642435, 0.0655057, 0.0696109, 0.0815696, 0.125297, 0.331124, 1.14569", \
+            "0.104867, 0.106289, 0.111365, 0.125412, 0.163707, 0.344961, 1.15081" \
           );
         }
       }
@@ -320,26 +320,26 @@ library (thrumline_ss_1p20V_27C) {
           index_1 ("0.0186, 0.04212, 0.09537, 0.216, 0.489, 1.107, 2.5074");
           index_2 ("0.001, 0.003659, 0.01339, 0.04899, 0.1793, 0.6559, 2.4");
           values ( \
-            "0.0308547, 0.0310891, 0.0318126, 0.033464, 0.0352572, 0.0359628, 0.036132", \
-            "0.030427, 0.0306586, 0.0313602, 0.032893, 0.0346836, 0.035508, 0.035688", \
-            "0.029768, 0.0299588, 0.0305273, 0.0317911, 0.0335532, 0.034728, 0.035088", \
-            "0.0292095, 0.0293279, 0.0297144, 0.030699, 0.0323496, 0.0338832, 0.034572", \
-            "0.0295224, 0.0295549, 0.0297278, 0.0303577, 0.0317244, 0.0334248, 0.034488", \
-            "0.0318192, 0.0316809, 0.0314971, 0.0316301, 0.0325368, 0.0341364, 0.03552", \
-            "0.0390152, 0.0385142, 0.0374814, 0.0366727, 0.0368304, 0.0380304, 0.039552" \
+            "0.0308558, 0.0310901, 0.0318136, 0.0334648, 0.0352584, 0.0359628, 0.036132", \
+            "0.030428, 0.0306597, 0.031361, 0.0328937, 0.0346848, 0.035508, 0.035688", \
+            "0.0297689, 0.0299596, 0.030528, 0.0317917, 0.0335544, 0.034728, 0.035088", \
+            "0.0292102, 0.0293286, 0.0297151, 0.0306996, 0.0323496, 0.0338844, 0.034572", \
+            "0.0295229, 0.0295555, 0.0297284, 0.0303583, 0.0317256, 0.033426, 0.034488", \
+            "0.0318192, 0.0316812, 0.0314975, 0.0316306, 0.0325368, 0.0341364, 0.03552", \
+            "0.0390144, 0.0385138, 0.0374814, 0.0366732, 0.0368304, 0.0380304, 0.039552" \
           );
         }
         fall_power (thr_7x7_1_power) {
           index_1 ("0.0186, 0.04212, 0.09537, 0.216, 0.489, 1.107, 2.5074");
           index_2 ("0.001, 0.003659, 0.01339, 0.04899, 0.1793, 0.6559, 2.4");
           values ( \
-            "0.0472794, 0.0475475, 0.0484178, 0.0503131, 0.051998, 0.052651, 0.0528311", \
-            "0.046851, 0.0471106, 0.0479412, 0.0497387, 0.051478, 0.0521843, 0.0523718", \
-            "0.0463016, 0.0465256, 0.0472139, 0.0487595, 0.0506046, 0.0515744, 0.0518722", \
-            "0.0458284, 0.0459667, 0.04643, 0.0476574, 0.049579, 0.050993, 0.0515348", \
-            "0.0462671, 0.0462914, 0.046482, 0.0472762, 0.0489883, 0.0507601, 0.0516378", \
-            "0.0488488, 0.0486571, 0.0483739, 0.0485401, 0.0497454, 0.0516078, 0.0528563", \
-            "0.056478, 0.0559302, 0.054705, 0.0536617, 0.0539845, 0.055551, 0.0570814" \
+            "0.0472892, 0.0475572, 0.0484276, 0.0503226, 0.0520074, 0.0526603, 0.0528404", \
+            "0.0468608, 0.0471204, 0.0479509, 0.0497482, 0.0514872, 0.0521935, 0.0523812", \
+            "0.0463114, 0.0465353, 0.0472235, 0.048769, 0.0506138, 0.0515838, 0.0518814", \
+            "0.0458383, 0.0459762, 0.0464395, 0.0476668, 0.0495882, 0.0510024, 0.0515442", \
+            "0.0462763, 0.0463007, 0.0464914, 0.0472855, 0.0489977, 0.0507694, 0.051647", \
+            "0.0488574, 0.048666, 0.048383, 0.0485494, 0.0497546, 0.051617, 0.0528656", \
+            "0.0564858, 0.0559384, 0.0547138, 0.0536708, 0.0539936, 0.0555602, 0.0570906" \
           );
         }
       }

@@ -256,7 +256,7 @@ library (thrumline_tt_1p20V_27C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "A";
-      max_capacitance : 4.6392;
+      max_capacitance : 4.63919;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -265,52 +265,52 @@ library (thrumline_tt_1p20V_27C) {
           index_1 ("0.0186, 0.04212, 0.09537, 0.216, 0.489, 1.107, 2.5074");
           index_2 ("0.001, 0.003659, 0.01339, 0.04899, 0.1793, 0.6559, 2.4");
           values ( \
-            "0.0591994, 0.0610037, 0.0666574, 0.0828649, 0.133147, 0.310407, 0.956628", \
-            "0.0694812, 0.0712832, 0.076918, 0.0930466, 0.143318, 0.320653, 0.9669", \
-            "0.0931892, 0.0949625, 0.100523, 0.11651, 0.166733, 0.344238, 0.99059", \
-            "0.135907, 0.138066, 0.144601, 0.161763, 0.211943, 0.389251, 1.03567", \
-            "0.197347, 0.200123, 0.208652, 0.229798, 0.281787, 0.458404, 1.10421", \
-            "0.283322, 0.286692, 0.29749, 0.325355, 0.384713, 0.560179, 1.20477", \
-            "0.403686, 0.407514, 0.4204, 0.456465, 0.53331, 0.712982, 1.35561" \
+            "0.0592041, 0.0610081, 0.0666611, 0.0828679, 0.13315, 0.310409, 0.95663", \
+            "0.0694859, 0.0712876, 0.0769217, 0.0930496, 0.143321, 0.320655, 0.966903", \
+            "0.0931939, 0.0949668, 0.100527, 0.116513, 0.166736, 0.344241, 0.990593", \
+            "0.135913, 0.138071, 0.144605, 0.161766, 0.211946, 0.389254, 1.03568", \
+            "0.197354, 0.20013, 0.208658, 0.229802, 0.28179, 0.458408, 1.10421", \
+            "0.283332, 0.286701, 0.297498, 0.32536, 0.384717, 0.560182, 1.20478", \
+            "0.403698, 0.407525, 0.42041, 0.456473, 0.533314, 0.712986, 1.35562" \
           );
         }
         rise_transition (thr_7x7_1_delay) {
           index_1 ("0.0186, 0.04212, 0.09537, 0.216, 0.489, 1.107, 2.5074");
           index_2 ("0.001, 0.003659, 0.01339, 0.04899, 0.1793, 0.6559, 2.4");
           values ( \
-            "0.016572, 0.0178682, 0.0225186, 0.0399414, 0.108232, 0.36411, 1.30184", \
-            "0.0165872, 0.0178759, 0.0225398, 0.0399689, 0.108235, 0.36411, 1.30184", \
-            "0.0169559, 0.0182406, 0.0228505, 0.0401301, 0.108252, 0.36411, 1.30184", \
-            "0.0238689, 0.0250103, 0.0289262, 0.0438578, 0.108944, 0.364111, 1.30184", \
-            "0.0365242, 0.0378129, 0.0420907, 0.0553571, 0.113576, 0.364911, 1.30184", \
-            "0.0571762, 0.058574, 0.0635831, 0.07816, 0.127085, 0.367994, 1.3026", \
-            "0.0913056, 0.0926647, 0.0980399, 0.115952, 0.162177, 0.378348, 1.30577" \
+            "0.0165752, 0.0178712, 0.0225218, 0.0399447, 0.108236, 0.364113, 1.30184", \
+            "0.0165904, 0.0178789, 0.022543, 0.0399722, 0.108239, 0.364113, 1.30185", \
+            "0.0169588, 0.0182439, 0.0228536, 0.0401334, 0.108255, 0.364113, 1.30185", \
+            "0.0238716, 0.0250131, 0.028929, 0.0438608, 0.108947, 0.364114, 1.30184", \
+            "0.0365276, 0.0378161, 0.0420938, 0.0553598, 0.113579, 0.364914, 1.30184", \
+            "0.0571803, 0.0585781, 0.0635869, 0.0781629, 0.127088, 0.367997, 1.3026", \
+            "0.0913103, 0.0926695, 0.0980447, 0.115956, 0.16218, 0.378352, 1.30578" \
           );
         }
         cell_fall (thr_7x7_1_delay) {
           index_1 ("0.0186, 0.04212, 0.09537, 0.216, 0.489, 1.107, 2.5074");
           index_2 ("0.001, 0.003659, 0.01339, 0.04899, 0.1793, 0.6559, 2.4");
           values ( \
-            "0.068119, 0.0699677, 0.0756962, 0.0910731, 0.132529, 0.268758, 0.761907", \
-            "0.0778642, 0.0797073, 0.085411, 0.100737, 0.142212, 0.278476, 0.771637", \
-            "0.100556, 0.102377, 0.108017, 0.123253, 0.164787, 0.301177, 0.794397", \
-            "0.143221, 0.145298, 0.151634, 0.167997, 0.210225, 0.346573, 0.839813", \
-            "0.202577, 0.20515, 0.213082, 0.232912, 0.278536, 0.415682, 0.90803", \
-            "0.280426, 0.28352, 0.293396, 0.318868, 0.37225, 0.510674, 1.00267", \
-            "0.37913, 0.382688, 0.394531, 0.427207, 0.496029, 0.643585, 1.13413" \
+            "0.0681239, 0.0699722, 0.0757, 0.0910759, 0.132531, 0.26876, 0.761909", \
+            "0.0778691, 0.0797118, 0.0854147, 0.100739, 0.142214, 0.278478, 0.77164", \
+            "0.100561, 0.102381, 0.10802, 0.123255, 0.164789, 0.301179, 0.794399", \
+            "0.143226, 0.145303, 0.151638, 0.168, 0.210227, 0.346576, 0.839816", \
+            "0.202585, 0.205156, 0.213087, 0.232916, 0.278539, 0.415685, 0.908032", \
+            "0.280435, 0.283528, 0.293404, 0.318873, 0.372254, 0.510677, 1.00267", \
+            "0.379141, 0.382699, 0.39454, 0.427213, 0.496033, 0.643588, 1.13413" \
           );
         }
         fall_transition (thr_7x7_1_delay) {
           index_1 ("0.0186, 0.04212, 0.09537, 0.216, 0.489, 1.107, 2.5074");
           index_2 ("0.001, 0.003659, 0.01339, 0.04899, 0.1793, 0.6559, 2.4");
           values ( \
-            "0.0183054, 0.0194401, 0.0233082, 0.0363657, 0.0837416, 0.264266, 0.931985", \
-            "0.0183133, 0.0194515, 0.0233309, 0.0364001, 0.0837501, 0.264267, 0.931985", \
-            "0.0184515, 0.0195978, 0.0235097, 0.0365574, 0.0837919, 0.264267, 0.931985", \
-            "0.0246746, 0.0256734, 0.0290667, 0.0406147, 0.0851882, 0.264313, 0.931985", \
-            "0.0376682, 0.0387114, 0.042198, 0.0527775, 0.0929086, 0.266447, 0.931987", \
-            "0.0588978, 0.0599847, 0.0638691, 0.0751947, 0.109892, 0.272442, 0.934018", \
-            "0.0933656, 0.0944414, 0.0986218, 0.112264, 0.14637, 0.289266, 0.939265" \
+            "0.0183083, 0.0194429, 0.0233109, 0.0363682, 0.0837442, 0.264269, 0.931987", \
+            "0.0183164, 0.0194543, 0.0233336, 0.0364026, 0.0837527, 0.264269, 0.931987", \
+            "0.0184545, 0.0196009, 0.0235124, 0.0365599, 0.0837945, 0.26427, 0.931987", \
+            "0.0246774, 0.025676, 0.029069, 0.040617, 0.0851907, 0.264316, 0.931987", \
+            "0.0376712, 0.0387143, 0.0422006, 0.0527797, 0.0929111, 0.26645, 0.931989", \
+            "0.0589013, 0.0599883, 0.0638724, 0.0751972, 0.109894, 0.272444, 0.934021", \
+            "0.0933699, 0.0944457, 0.098626, 0.112268, 0.146372, 0.289269, 0.939268" \
           );
         }
       }
@@ -320,26 +320,26 @@ library (thrumline_tt_1p20V_27C) {
           index_1 ("0.0186, 0.04212, 0.09537, 0.216, 0.489, 1.107, 2.5074");
           index_2 ("0.001, 0.003659, 0.01339, 0.04899, 0.1793, 0.6559, 2.4");
           values ( \
-            "0.0314369, 0.0316381, 0.032314, 0.0339996, 0.035898, 0.036684, 0.036888", \
-            "0.0309494, 0.0311429, 0.0317724, 0.0332755, 0.0351648, 0.0361224, 0.036384", \
-            "0.0304524, 0.0305763, 0.0310055, 0.0321584, 0.034002, 0.0353628, 0.035844", \
-            "0.0309792, 0.0309825, 0.0311099, 0.031777, 0.0333276, 0.034986, 0.035808", \
-            "0.0341398, 0.0339096, 0.0335342, 0.033489, 0.0344052, 0.0360468, 0.037212", \
-            "0.0434416, 0.0428143, 0.0413934, 0.0400313, 0.0398748, 0.0410136, 0.04236", \
-            "0.0662677, 0.0652392, 0.0623728, 0.0581784, 0.0559968, 0.0559524, 0.057084" \
+            "0.0314378, 0.0316389, 0.0323148, 0.0340003, 0.035898, 0.0366852, 0.036888", \
+            "0.0309503, 0.0311438, 0.0317732, 0.0332762, 0.035166, 0.0361236, 0.036384", \
+            "0.0304532, 0.030577, 0.0310062, 0.0321592, 0.0340032, 0.0353628, 0.035844", \
+            "0.0309796, 0.0309829, 0.0311105, 0.0317776, 0.0333276, 0.034986, 0.035808", \
+            "0.0341396, 0.0339096, 0.0335346, 0.0334896, 0.0344052, 0.0360468, 0.037212", \
+            "0.0434405, 0.0428135, 0.0413933, 0.0400316, 0.039876, 0.0410136, 0.04236", \
+            "0.0662659, 0.0652376, 0.0623719, 0.0581784, 0.055998, 0.0559524, 0.057084" \
           );
         }
         fall_power (thr_7x7_1_power) {
           index_1 ("0.0186, 0.04212, 0.09537, 0.216, 0.489, 1.107, 2.5074");
           index_2 ("0.001, 0.003659, 0.01339, 0.04899, 0.1793, 0.6559, 2.4");
           values ( \
-            "0.0484812, 0.0486769, 0.0494068, 0.0512561, 0.0531218, 0.0539123, 0.0541451", \
-            "0.0480263, 0.0482089, 0.0488845, 0.0505843, 0.0524994, 0.0533893, 0.0536519", \
-            "0.0476132, 0.0477386, 0.0482186, 0.049591, 0.0515923, 0.0528296, 0.0532555", \
-            "0.0483731, 0.0483424, 0.0484438, 0.049252, 0.0510814, 0.0527095, 0.0534103", \
-            "0.0519966, 0.0516854, 0.0511148, 0.051021, 0.0522196, 0.0539963, 0.0550165", \
-            "0.0617977, 0.0611284, 0.0594761, 0.0576995, 0.0576629, 0.0590906, 0.060364", \
-            "0.0848582, 0.0838613, 0.0809786, 0.0761946, 0.0736974, 0.0739975, 0.0752257" \
+            "0.0484908, 0.0486865, 0.0494164, 0.0512656, 0.0531311, 0.0539215, 0.0541544", \
+            "0.0480359, 0.0482185, 0.048894, 0.0505937, 0.0525088, 0.0533987, 0.0536612", \
+            "0.0476227, 0.047748, 0.0482281, 0.0496003, 0.0516016, 0.052839, 0.0532649", \
+            "0.0483822, 0.0483515, 0.0484531, 0.0492612, 0.0510907, 0.0527189, 0.0534197", \
+            "0.0520049, 0.051694, 0.0511238, 0.0510302, 0.0522289, 0.0540055, 0.0550258", \
+            "0.0618053, 0.0611362, 0.0594845, 0.0577085, 0.0576721, 0.0590999, 0.0603733", \
+            "0.0848652, 0.0838685, 0.0809864, 0.0762035, 0.0737065, 0.0740068, 0.075235" \
           );
         }
       }

@@ -346,10 +346,18 @@ def test_planted_block_scaled_fails(measured, factor):
 
 def test_planted_block_swapped_edge_fails(measured):
     """The falling edge on `in` in place of the rising one the report states: the post-route
-    delay, the sum and every single stage delay each fail."""
+    delay, the sum and every single stage delay each fail. Where the chain's two edges come
+    out closer than the check's tolerance (no number can tell them apart), the stated edge
+    itself is planted: the report's "rises" turned "DOES NOT RISE" must fail."""
+    post_rise = chain_delays(measured, "post_route", "rise")[0]
     post_fall = chain_delays(measured, "post_route", "fall")[0]
-    assert "block.post_route.delay" in failing(measured, {"block": plant_post_route(BLOCK_TEXT,
-                                                                                    lambda s: _like(s, post_fall))})
+    if abs(post_fall / post_rise - 1) > F.TOL["chain"]:
+        assert "block.post_route.delay" in failing(measured, {"block": plant_post_route(BLOCK_TEXT,
+                                                                                        lambda s: _like(s, post_fall))})
+    else:
+        flipped, n = re.subn(r"^(\| post-route .*\| )rises( \()", r"\1DOES NOT RISE\2", BLOCK_TEXT, flags=re.M)
+        assert n == 1
+        assert "block.post_route.rises" in failing(measured, {"block": flipped})
     fall = chain_delays(measured, "cell_level", "fall")
     assert "block.cell_level.sum" in failing(measured, {"block": plant_sum(BLOCK_TEXT, lambda s: _like(s, sum(fall)))})
     for i, f in enumerate(fall):

@@ -12,7 +12,7 @@ dict set spec devices   {
     MP1 {kind pmos l 0.13 nf 8 w 8.96 w_min 7.20 w_max 11.04 w_step 0.08}
 }
 # the sizing loop's choice (reports/loop/thr_buf_x8.tsv)
-dict set spec chosen    {MN0 2.22 MP0 3.36 MN1 5.92 MP1 8.96}
+dict set spec chosen    {MN0 2.10 MP0 3.18 MN1 5.76 MP1 8.32}
 dict set spec bench     {load_ff 32 slew_ps 84 corners {mos_tt mos_ss}}
 dict set spec loop      {candidates 4 seed 1 scale 0.05 skew 0.03 weights {delay 1.0 energy 1.0 area 0.25 ipeak 0.25}}
 # reference: the kit cell, whose output pin is X

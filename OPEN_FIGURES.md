@@ -7,17 +7,24 @@ figure is met, its test passes unexpectedly and fails the run until the row is r
 
 | figure | target | measured | what blocks it |
 |---|---|---|---|
-| block.density.AFil.g | >= 35 % | 16.071 % | the kit's filler fits 3 Activ fill squares (3.4 um) beside the cells of a 24 x 25.2 um block, smaller than one 800 um density window |
-| block.density.AFil.g2 | >= 25 % | 16.071 % | the kit's filler fits 3 Activ fill squares (3.4 um) beside the cells of a 24 x 25.2 um block, smaller than one 800 um density window |
-| block.density.GFil.g | >= 15 % | 6.019 % | the kit's filler fits 3 GatPoly fill shapes beside the cells of a 24 x 25.2 um block, smaller than one density window |
-| block.density.M1.j | >= 35 % | 14.918 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 25.2 um block is smaller than one 800 um density window |
-| block.density.M2.j | >= 35 % | 17.735 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 25.2 um block is smaller than one 800 um density window |
-| block.density.M3.j | >= 35 % | 27.606 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 25.2 um block is smaller than one 800 um density window |
-| block.density.M1Fil.h | >= 25 % | 14.918 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 25.2 um block is smaller than one 800 um density window |
-| block.density.M2Fil.h | >= 25 % | 17.735 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 25.2 um block is smaller than one 800 um density window |
+| block.density.AFil.g | >= 35 % | 15.947 % | the kit's filler fits 3 Activ fill squares (3.4 um) beside the cells of a 24 x 25.2 um block, smaller than one 800 um density window |
+| block.density.AFil.g2 | >= 25 % | 15.947 % | the kit's filler fits 3 Activ fill squares (3.4 um) beside the cells of a 24 x 25.2 um block, smaller than one 800 um density window |
+| block.density.GFil.g | >= 15 % | 6.016 % | the kit's filler fits 3 GatPoly fill shapes beside the cells of a 24 x 25.2 um block, smaller than one density window |
+| block.density.M1.j | >= 35 % | 14.750 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 25.2 um block is smaller than one 800 um density window |
+| block.density.M2.j | >= 35 % | 18.303 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 25.2 um block is smaller than one 800 um density window |
+| block.density.M3.j | >= 35 % | 27.540 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 25.2 um block is smaller than one 800 um density window |
+| block.density.M1Fil.h | >= 25 % | 14.750 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 25.2 um block is smaller than one 800 um density window |
+| block.density.M2Fil.h | >= 25 % | 18.303 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 25.2 um block is smaller than one 800 um density window |
 | block.density.TM1.c | >= 25 % | 16.534 % | TopMetal fill shapes (5 x 10 um) fit only twice in a 24 x 25.2 um die |
 | block.density.TM2.c | >= 25 % | 16.534 % | TopMetal fill shapes (5 x 10 um) fit only twice in a 24 x 25.2 um die |
-| block.sta_vs_spice.limit | STA in -> out within 5 % of ngspice (tt) | -5.60 % (STA 443.5 ps, ngspice 469.8 ps) | the cells' Liberty NLDM tables against real edges, -19.6 ps (worst stage thr_buf_x8: 69.3 ps STA vs 78.4 ps ngspice with no wires); STA grounds the 7.7 fF of coupling between signal nets, whose Miller effect costs 3.7 ps in ngspice; OpenRCX with the platform's only rules finds 13.5 fF of wire C where Magic finds 16.4 fF (-3.0 ps). reports/block_timing.md splits it step by step |
-| block.sta_vs_spice.target | STA in -> out within 3 % of ngspice (tt) | -5.60 % (STA 443.5 ps, ngspice 469.8 ps) | as block.sta_vs_spice.limit |
-| tdc_line.mismatch.mos_tt | rise/fall mismatch <= 2 % (mos_tt) | 4.01 % | in the routed line tpHL 42.24 ps against tpLH 40.58 ps: thr_tdc_dly is sized for matched edges in its cell bench (an 84 ps ideal ramp on A), but in the line each stage is driven by the previous stage's own, faster edge (the kit line: 1.00 %) |
-| tdc_line.mismatch.mos_ss | rise/fall mismatch <= 2 % (mos_ss) | 4.65 % | in the routed line tpHL 52.31 ps against tpLH 49.93 ps: thr_tdc_dly is sized for matched edges in its cell bench (an 84 ps ideal ramp on A), but in the line each stage is driven by the previous stage's own, faster edge (the kit line: 2.05 %) |
+| block.sta_vs_spice.limit | STA in -> out within 5 % of ngspice (tt) | -6.76 % (STA 444.4 ps, ngspice 476.6 ps) | the cells' Liberty NLDM tables against real edges, -20.7 ps; STA grounds the 9.9 fF of coupling between signal nets, whose Miller effect costs 4.9 ps in ngspice; OpenRCX with the platform's only rules finds 15.4 fF of wire C where Magic finds 20.6 fF (-6.7 ps). reports/block_timing.md splits it step by step |
+| block.sta_vs_spice.target | STA in -> out within 3 % of ngspice (tt) | -6.76 % (STA 444.4 ps, ngspice 476.6 ps) | as block.sta_vs_spice.limit |
+| tdc_line.mismatch.mos_tt | rise/fall mismatch <= 2 % (mos_tt) | 4.13 % | in the routed line tpHL 43.6 ps against tpLH 42.0 ps (stages 3..7): thr_tdc_dly is sized for matched edges in its cell bench, an 84 ps ideal ramp on A for both edges; in the line a stage whose output falls is driven by its predecessor's rising edge, the slower one (the kit inverter at the tap load: rise 44 ps, fall 34 ps), so the falls come out slower. Sizing it on a bench that drives each edge with a stage's own edge is the next step (the kit line: 1.00 %) |
+| tdc_line.mismatch.mos_ss | rise/fall mismatch <= 2 % (mos_ss) | 4.84 % | as tdc_line.mismatch.mos_tt: tpHL 54.3 ps against tpLH 52.0 ps (the kit line: 2.05 %) |
+| tdc_line.lsb_ratio.mos_tt | LSB <= 1.05 x the kit-cell line's (mos_tt) | 1.056x | LSB 42.70 ps against the kit line's 40.45 ps: the slower edge of thr_tdc_dly, its fall (its NMOS is narrower than the kit inverter's so that the rise and fall match in the cell bench), and its output wire reaching past its in-cell ties; matching the edges in the line (tdc_line.mismatch) is the same work |
+| tdc_line.lsb_ratio.mos_ss | LSB <= 1.05 x the kit-cell line's (mos_ss) | 1.058x | as tdc_line.lsb_ratio.mos_tt: 52.80 ps against 49.89 ps |
+| thr_tdc_dly.mos_tt.target.tphl_ps | tpHL <= 1.05 x sg13g2_inv_1 at the tap load (2 fF + 1 stage), mos_tt | 1.064x | sized for equal rise and fall (1.6 % apart) rather than for speed: its NMOS (0.68 um) is narrower than the kit inverter's (0.74 um), whose own edges are 6.6 % apart at this load, so its fall is slower; the loop's candidates that meet the fall miss the 2 % mismatch |
+| thr_tdc_dly.mos_tt.fo4.tphl_ps | tpHL <= 1.05 x sg13g2_inv_1 at FO4, mos_tt | 1.063x | as thr_tdc_dly.mos_tt.target.tphl_ps |
+| thr_tdc_dly.mos_ss.target.tphl_ps | tpHL <= 1.05 x sg13g2_inv_1 at the tap load, mos_ss | 1.060x | as thr_tdc_dly.mos_tt.target.tphl_ps |
+| thr_tdc_dly.mos_ss.fo4.tphl_ps | tpHL <= 1.05 x sg13g2_inv_1 at FO4, mos_ss | 1.070x | as thr_tdc_dly.mos_tt.target.tphl_ps |
+| thr_tdc_dly.mos_ss.target.mismatch | rise/fall mismatch <= 2 % at the tap load (mos_ss) | 2.94 % | matched at mos_tt (1.6 %), where the loop sizes; at mos_ss the PMOS slows more than the NMOS and the edges part. A loop over both corners is the next step |

@@ -31,9 +31,9 @@ build/lib/thrumline.gds merged in. Written by flow/block/run.py; figures in buil
 | check | verdict |
 |---|---|
 | DRC, full deck with extra rules, routed GDS | clean |
-| LVS (deep, top ports checked) against the block CDL | MISMATCH |
+| LVS (deep, top ports checked) against the block CDL | match |
 | LVS of the planted fault (u3: nets on A and Y swapped) | mismatch (caught) |
-| LVS of the filled GDS | MISMATCH |
+| LVS of the filled GDS | match |
 | DRC of the filled GDS, non-density rules | clean |
 
 ## Density after fill
@@ -48,8 +48,8 @@ Chip area for density: layout extent, 604.8 um2. Window rules (AFil.g2/g3, MnFil
 | AFil.g2 | Activ | >= 25 % | 15.947 % | no | no (window larger than the block) |
 | AFil.g3 | Activ | <= 65 % | 15.947 % | yes | no (window larger than the block) |
 | GFil.g | GatPoly | >= 15 % | 6.016 % | no | yes |
-| M1.j | Metal1 | >= 35 % | 14.749 % | no | yes |
-| M1.k | Metal1 | <= 60 % | 14.749 % | yes | no |
+| M1.j | Metal1 | >= 35 % | 14.750 % | no | yes |
+| M1.k | Metal1 | <= 60 % | 14.750 % | yes | no |
 | M2.j | Metal2 | >= 35 % | 18.303 % | no | yes |
 | M3.j | Metal3 | >= 35 % | 27.540 % | no | yes |
 | M4.j | Metal4 | >= 35 % | 42.328 % | yes | no |
@@ -58,12 +58,12 @@ Chip area for density: layout extent, 604.8 um2. Window rules (AFil.g2/g3, MnFil
 | M3.k | Metal3 | <= 60 % | 27.540 % | yes | no |
 | M4.k | Metal4 | <= 60 % | 42.328 % | yes | no |
 | M5.k | Metal5 | <= 60 % | 42.328 % | yes | no |
-| M1Fil.h | Metal1 | >= 25 % | 14.749 % | no | no (window larger than the block) |
+| M1Fil.h | Metal1 | >= 25 % | 14.750 % | no | no (window larger than the block) |
 | M2Fil.h | Metal2 | >= 25 % | 18.303 % | no | no (window larger than the block) |
 | M3Fil.h | Metal3 | >= 25 % | 27.540 % | yes | no (window larger than the block) |
 | M4Fil.h | Metal4 | >= 25 % | 42.328 % | yes | no (window larger than the block) |
 | M5Fil.h | Metal5 | >= 25 % | 42.328 % | yes | no (window larger than the block) |
-| M1Fil.k | Metal1 | <= 75 % | 14.749 % | yes | no (window larger than the block) |
+| M1Fil.k | Metal1 | <= 75 % | 14.750 % | yes | no (window larger than the block) |
 | M2Fil.k | Metal2 | <= 75 % | 18.303 % | yes | no (window larger than the block) |
 | M3Fil.k | Metal3 | <= 75 % | 27.540 % | yes | no (window larger than the block) |
 | M4Fil.k | Metal4 | <= 75 % | 42.328 % | yes | no (window larger than the block) |

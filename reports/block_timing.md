@@ -51,7 +51,7 @@ RC data that exists for this kit (read from the files by flow/block/sta.py):
 | the platform's (used) | 15.39 fF | 444.4 ps |
 | kit ihp-sg13g2.max.magic.rules | 41.27 fF | 492.8 ps |
 | kit ihp-sg13g2.min.magic.rules | 32.46 fF | 475.1 ps |
-| kit ihp-sg13g2.nom.magic.rules | 37.11 fF | 484.4 ps |
+| kit ihp-sg13g2.nom.magic.rules | 37.11 fF | 484.5 ps |
 | (Magic's C extraction, the ngspice reference) | 20.61 fF | 451.0 ps |
 
 ## Path delay in -> out
@@ -95,8 +95,8 @@ OpenSTA `write_sdf` at tt: 9 IOPATH and 11 INTERCONNECT entries, TIMESCALE 1ns, 
 
 | simulation | in -> out | against STA |
 |---|---|---|
-| with SDF | 444.371 ps | -0.001 ps (limit 1 ps) |
+| with SDF | 444.374 ps | -0.001 ps (limit 1 ps) |
 | without SDF (specify placeholders) | 0.000 ps | zero delays: the annotation is what moves the edge |
-| with SDF, without -ginterconnect | 440.122 ps | -4.250 ps: the INTERCONNECT entries (4.249 ps on this path) are dropped, 11 SDF errors |
+| with SDF, without -ginterconnect | 440.125 ps | -4.250 ps: the INTERCONNECT entries (4.249 ps on this path) are dropped, 11 SDF errors |
 
 SDF messages with -ginterconnect: 0 errors, 0 warnings.

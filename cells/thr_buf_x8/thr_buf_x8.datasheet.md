@@ -48,7 +48,7 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 | A rise_capacitance | 9.81342 | 9.18183 | fF | `cell(thr_buf_x8)/pin(A)/rise_capacitance * 1000` |
 | A fall_capacitance | 9.517 | 8.93467 | fF | `cell(thr_buf_x8)/pin(A)/fall_capacitance * 1000` |
 | A max_transition | 2507.4 | 2507.4 | ps | `cell(thr_buf_x8)/pin(A)/max_transition * 1000` |
-| Y max_capacitance | 4639.2 | 3798.11 | fF | `cell(thr_buf_x8)/pin(Y)/max_capacitance * 1000` |
+| Y max_capacitance | 4639.19 | 3798.12 | fF | `cell(thr_buf_x8)/pin(Y)/max_capacitance * 1000` |
 
 Footprint `thr_buf`.
 
@@ -92,25 +92,25 @@ From `reports/thr_buf_x8.md` (thr_buf_x8 beside sg13g2_buf_8): both cells post-l
 
 | corner | load | figure | thr_buf_x8 | sg13g2_buf_8 | ratio | target | met | source |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | 32 fF | tpLH (ps) | 104.41 | 101.89 | 1.025 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · 32 fF · tpLH (ps)` |
-| mos_tt | 32 fF | tpHL (ps) | 111.80 | 110.54 | 1.011 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · 32 fF · tpHL (ps)` |
-| mos_tt | 32 fF | energy/transition (fJ) | 63.55 | 65.08 | 0.976 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · 32 fF · energy/transition (fJ)` |
-| mos_tt | 32 fF | peak I(VDD) (uA) | 1137.17 | 1201.56 | 0.946 | - | - | `reports/thr_buf_x8.md` row `mos_tt · 32 fF · peak I(VDD) (uA)` |
+| mos_tt | 32 fF | tpLH (ps) | 104.42 | 101.89 | 1.025 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · 32 fF · tpLH (ps)` |
+| mos_tt | 32 fF | tpHL (ps) | 111.81 | 110.54 | 1.011 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · 32 fF · tpHL (ps)` |
+| mos_tt | 32 fF | energy/transition (fJ) | 63.55 | 65.08 | 0.977 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · 32 fF · energy/transition (fJ)` |
+| mos_tt | 32 fF | peak I(VDD) (uA) | 1137.07 | 1201.56 | 0.946 | - | - | `reports/thr_buf_x8.md` row `mos_tt · 32 fF · peak I(VDD) (uA)` |
 | mos_tt | 32 fF | Cin (charge, Miller incl.) (fF) | 12.19 | 12.43 | 0.981 | - | - | `reports/thr_buf_x8.md` row `mos_tt · 32 fF · Cin (charge, Miller incl.) (fF)` |
 | mos_tt | FO4 | tpLH (ps) | 105.83 | 103.20 | 1.025 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · FO4 · tpLH (ps)` |
 | mos_tt | FO4 | tpHL (ps) | 112.84 | 111.53 | 1.012 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · FO4 · tpHL (ps)` |
-| mos_tt | FO4 | energy/transition (fJ) | 75.75 | 77.98 | 0.971 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · FO4 · energy/transition (fJ)` |
-| mos_tt | FO4 | peak I(VDD) (uA) | 1161.04 | 1227.61 | 0.946 | - | - | `reports/thr_buf_x8.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
+| mos_tt | FO4 | energy/transition (fJ) | 75.76 | 77.98 | 0.972 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · FO4 · energy/transition (fJ)` |
+| mos_tt | FO4 | peak I(VDD) (uA) | 1160.94 | 1227.61 | 0.946 | - | - | `reports/thr_buf_x8.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
 | mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 12.19 | 12.43 | 0.981 | - | - | `reports/thr_buf_x8.md` row `mos_tt · FO4 · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | 32 fF | tpLH (ps) | 121.82 | 118.71 | 1.026 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · 32 fF · tpLH (ps)` |
+| mos_ss | 32 fF | tpLH (ps) | 121.83 | 118.71 | 1.026 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · 32 fF · tpLH (ps)` |
 | mos_ss | 32 fF | tpHL (ps) | 132.09 | 130.47 | 1.012 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · 32 fF · tpHL (ps)` |
-| mos_ss | 32 fF | energy/transition (fJ) | 62.97 | 64.49 | 0.976 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · 32 fF · energy/transition (fJ)` |
-| mos_ss | 32 fF | peak I(VDD) (uA) | 943.12 | 1000.99 | 0.942 | - | - | `reports/thr_buf_x8.md` row `mos_ss · 32 fF · peak I(VDD) (uA)` |
+| mos_ss | 32 fF | energy/transition (fJ) | 62.97 | 64.49 | 0.977 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · 32 fF · energy/transition (fJ)` |
+| mos_ss | 32 fF | peak I(VDD) (uA) | 943.04 | 1000.99 | 0.942 | - | - | `reports/thr_buf_x8.md` row `mos_ss · 32 fF · peak I(VDD) (uA)` |
 | mos_ss | 32 fF | Cin (charge, Miller incl.) (fF) | 11.78 | 11.99 | 0.982 | - | - | `reports/thr_buf_x8.md` row `mos_ss · 32 fF · Cin (charge, Miller incl.) (fF)` |
 | mos_ss | FO4 | tpLH (ps) | 122.87 | 119.63 | 1.027 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · FO4 · tpLH (ps)` |
-| mos_ss | FO4 | tpHL (ps) | 132.64 | 130.95 | 1.013 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · FO4 · tpHL (ps)` |
-| mos_ss | FO4 | energy/transition (fJ) | 73.94 | 76.08 | 0.972 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · FO4 · energy/transition (fJ)` |
-| mos_ss | FO4 | peak I(VDD) (uA) | 955.97 | 1013.11 | 0.944 | - | - | `reports/thr_buf_x8.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
+| mos_ss | FO4 | tpHL (ps) | 132.65 | 130.95 | 1.013 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · FO4 · tpHL (ps)` |
+| mos_ss | FO4 | energy/transition (fJ) | 73.95 | 76.08 | 0.972 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · FO4 · energy/transition (fJ)` |
+| mos_ss | FO4 | peak I(VDD) (uA) | 955.88 | 1013.11 | 0.944 | - | - | `reports/thr_buf_x8.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
 | mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 11.78 | 11.99 | 0.982 | - | - | `reports/thr_buf_x8.md` row `mos_ss · FO4 · Cin (charge, Miller incl.) (fF)` |
 
 ## Leakage
