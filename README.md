@@ -229,10 +229,13 @@ re-measures them.
    `.SUBCKT` order), class, function; for a cell with devices: devices with seed widths
    and ranges, the bench load, the loop budget and seed, the kit reference cell and its
    targets, and for now `chosen` = the seed widths.
-2. `cells/NAME/NAME.tcl`: `proc NAME::draw {spec sizes {fault ""}}` drawing with the
-   `gen::` procs and returning the width; all numbers from `tpl::` and `rules::`. Draw the
-   planted fault (`open_drain`: the output cut from the NMOS drains; a tie-only cell:
-   `rail_short`).
+2. `cells/NAME/NAME.tcl`: `proc NAME::draw {spec sizes {fault ""}}` returning
+   `[row::cell $spec $sizes {DEV {g NET s NET d NET} ...} {} $fault]`: the devices' nets
+   only (optionally the rows' order, e.g. `{nmos {MN0 MN1:f} pmos {MP0 MP1}}`, `:f` for a
+   flipped device). The row generator draws the planted `open_drain` fault itself. Widths
+   a finger must be ones Magic's device generator draws (whole 0.01 um: `w_step` a multiple
+   of fingers x 0.01 um); the build stops naming the device otherwise. A cell without
+   devices (the tap) draws with the `gen::` procs (its fault: `rail_short`).
 3. `cells/NAME/NAME.cdl`: the schematic, pins in the spec's order, widths = `chosen`.
 4. `make cell CELL=NAME`; read `reports/loop/NAME.tsv`, put the chosen row's widths into
    the spec's `chosen` and the CDL, `make` again (sign-off, views, Liberty and datasheet
