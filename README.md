@@ -39,11 +39,12 @@ missing. Nothing else is fetched.
 
 `.ci/run` (what CI runs) installs the missing Debian packages, then `make -j$(nproc) test`,
 and prints `OPEN_FIGURES.md`. It passes with an empty `HOME`. `make test` from a fresh clone
-takes about 4 minutes on 8 cores and about 7.5 on 2 (437 s measured with `.ci/run` held to
-two cores; it prints the time it took): the steps of different cells run at once, the
-Liberty characterization spreads its ngspice runs over the cores (about 2 minutes of the
-2-core run, thr_inv_x4 the longest), and the longest chain (reference, sizing loop,
-sign-off, Liberty of thr_inv_x4, then the Liberty check) sets the pace.
+takes about 12 minutes on 8 cores (707 s measured) and about 24 on 2 (1431 s measured with
+`.ci/run` held to two cores; it prints the time it took): the steps of different cells run
+at once, the Liberty characterization spreads its ngspice runs over the cores, and the
+longest chains are the sizing loops (each candidate laid out, extracted and benched; the
+row generator's search for a cell's plan, once per cell, takes up to about 3 minutes for
+thr_buf_x8) and the tests (about 6 minutes, the latch-up test's wide cell among them).
 
 Other targets: `make kitcheck`, `make cell CELL=thr_inv_x1` (one cell into
 `build/thr_inv_x1/`, layout in `build/thr_inv_x1/thr_inv_x1.gds`), `make liberty`,
