@@ -63,11 +63,18 @@ proc gen::nwell_and_ntap {w} {
     rect nsd $nwe $y0 [expr {$w - $nwe}] $y1
     set a [rules::um Cnt.a]
     set cy [expr {($y0 + $y1) / 2.0}]
-    set cx1 [expr {$tpl::ntap_cnt_x + $a}]
-    rect nsc $tpl::ntap_cnt_x [expr {$cy - $a / 2.0}] $cx1 [expr {$cy + $a / 2.0}]
-    set endcap [rules::um M1.c1]
-    rect metal1 0 [expr {$cy - $a / 2.0 - $endcap}] $cx1 [expr {$cy + $a / 2.0 + $endcap}]
-    rect metal1 0 [expr {$cy - $a / 2.0 - $endcap}] $tpl::vdd_strap_w $h
+    rect nsc $tpl::ntap_cnt_x [expr {$cy - $a / 2.0}] [expr {$tpl::ntap_cnt_x + $a}] [expr {$cy + $a / 2.0}]
+    foreach r [ntap_strap] { rect metal1 {*}$r }
+}
+
+# The Metal1 of the ntap contact and of its strap up the left cell edge to VDD, as
+# {x1 y1 x2 y2} rectangles (drawn by gen::nwell_and_ntap, kept clear by the row router).
+proc gen::ntap_strap {} {
+    set a [rules::um Cnt.a]
+    set cy [expr {$tpl::ntap_y + $tpl::ntap_w / 2.0}]
+    set y1 [expr {$cy - $a / 2.0 - [rules::um M1.c1]}]
+    set y2 [expr {$cy + $a / 2.0 + [rules::um M1.c1]}]
+    return [list [list 0 $y1 [expr {$tpl::ntap_cnt_x + $a}] $y2] [list 0 $y1 $tpl::vdd_strap_w [tpl::height]]]
 }
 
 # The PMOS region's pSD, fixed edge to the top edge across the full width. Magic derives

@@ -496,12 +496,8 @@ proc row::fixed_shapes {m wmax ties} {
             else { lappend f [R m1 [expr {$x - $sh}] $ym [expr {$x + $sh}] $h VDD] }
         }
     }
-    # The template's ntap contact and VDD strap at the left edge (gen::nwell_and_ntap).
-    set a [rules::um Cnt.a]
-    set cy [expr {$tpl::ntap_y + $tpl::ntap_w / 2.0}]
-    set e [rules::um M1.c1]
-    lappend f [R m1 0 [expr {$cy - $a / 2.0 - $e}] [expr {$tpl::ntap_cnt_x + $a}] [expr {$cy + $a / 2.0 + $e}] VDD]
-    lappend f [R m1 0 [expr {$cy - $a / 2.0 - $e}] $tpl::vdd_strap_w $h VDD]
+    # The template's ntap contact and VDD strap at the left edge.
+    foreach r [gen::ntap_strap] { lappend f [R m1 {*}$r VDD] }
     return [concat $f [tie_shapes $m $ties]]
 }
 
@@ -697,11 +693,10 @@ proc row::pads_legal {m devs xs} {
 
 # ------------------------------------------------------------------ routing
 # Terminals of net: {kind stripe|pad row N|P x .. ylo/yhi (stripe) cy (pad) end ..}.
-proc row::terminals {m pads net cut} {
+proc row::terminals {m pads net} {
     set t {}
     foreach s [dict get $m stripes] {
         if {[dict get $s net] ne $net || ![dict get $s contact]} { continue }
-        if {[dict get $s row] in $cut} { continue }
         lappend t [dict create kind stripe row [dict get $s row] x [dict get $s x] ylo [dict get $s ylo] \
                        yhi [dict get $s yhi] end [dict get $s end]]
     }
@@ -1030,12 +1025,10 @@ proc row::landings {m net shapes fixed} {
 }
 
 # Branch and bound over the nets' options; returns {cost shapes} or {}.
-proc row::route {m pads fixed pins cut_net cut_rows} {
-    variable budget
+proc row::route {m pads fixed pins} {
     set nets {}
     foreach net [dict get $m routed] {
-        set cut [expr {$net eq $cut_net ? $cut_rows : {}}]
-        set terms [terminals $m $pads $net $cut]
+        set terms [terminals $m $pads $net]
         if {![llength $terms]} { continue }
         lappend nets [list $net $terms]
     }
@@ -1052,8 +1045,6 @@ proc row::route {m pads fixed pins cut_net cut_rows} {
     # Fewest options first.
     set opts [lsort -integer -index 0 $opts]
     set best [list 1e9 {}]
-    set lb 0.0
-    foreach o $opts { set lb [expr {$lb + [lindex $o 2 0 0]}] }
     route_dfs $opts 0 $base 0.0 {} best
     if {[lindex $best 0] >= 1e9} { return {} }
     return $best
@@ -1364,7 +1355,7 @@ proc row::replay {devs plan pins} {
     set ties [choose_ties $m $w0]
     set fixed [fixed_shapes $m [expr {$w0 + 2.0}] $ties]
     set budget 20000
-    set r [route $m $pads $fixed $pins "" {}]
+    set r [route $m $pads $fixed $pins]
     if {![llength $r]} { error "plan does not route at these sizes" }
     return [list [lindex $r 0] [lindex $r 1] $pads $m $order $ties $slack]
 }
@@ -1392,7 +1383,7 @@ proc row::search {devs given pins outs} {
             set budget 20000
             set found 0
             foreach pads [pad_combos $m $fixed 12] {
-                set r [route $m $pads $fixed $pins "" {}]
+                set r [route $m $pads $fixed $pins]
                 if {[llength $r]} {
                     incr found
                     if {[llength $best] == 0 || [lindex $r 0] < [lindex $best 0]} {
