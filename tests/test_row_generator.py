@@ -204,3 +204,14 @@ def test_size_off_the_grid_a_finger_is_named(tmp_path):
     sizes = dict(cellflow.load_spec("thr_buf_x8")["chosen"], MN0=2.08)
     with pytest.raises(RuntimeError, match=r"thr_buf_x8.spec.tcl: device MN0 w = 2.08 over 3 fingers is off the kit's grid"):
         cellflow.build_layout("thr_buf_x8", sizes, tmp_path / "x.gds")
+
+
+def test_width_the_device_generator_rounds_is_named(tmp_path):
+    """8.28 um over eight fingers is 1.035 um a finger: on the kit's 5 nm grid, but Magic's
+    generator draws 1.04 um, a device LVS would not match. The build stops naming it; the
+    neighbouring 8.32 um (1.04 um a finger) builds."""
+    import cellflow
+    chosen = cellflow.load_spec("thr_buf_x8")["chosen"]
+    with pytest.raises(RuntimeError, match=r"drew w = 1\.040 um a finger for the 1\.035 um asked"):
+        cellflow.build_layout("thr_buf_x8", dict(chosen, MP1=8.28), tmp_path / "x.gds")
+    assert cellflow.build_layout("thr_buf_x8", dict(chosen, MP1=8.32), tmp_path / "y.gds") > 0
