@@ -134,6 +134,7 @@ proc spec::load {file} {
     }
     # A tie (no input pins) has no timing arcs: its bench is DC, with no load or slew.
     set arcs [has_inputs $spec]
+    if {[is_pfd $spec]} { return [load_pfd $spec] }
     foreach {k what} {load_ff "a positive load in fF" slew_ps "a positive slew in ps"} {
         if {$arcs || [dict exists $spec bench $k]} {
             need $spec bench.$k {[spec::isnum $v] && $v > 0} "must be $what"
@@ -187,6 +188,47 @@ proc spec::load {file} {
     return $spec
 }
 
+# A phase detector (bench kind pfd) is benched by its transfer curve, not per arc.
+proc spec::is_pfd {spec} {
+    expr {[dict exists $spec bench kind] && [dict get $spec bench kind] eq "pfd"}
+}
+# The PFD's bench, loop and reference fields (flow/pfd/): the bench sweeps the phase
+# error, the reference is the same PFD built of kit cells.
+proc spec::load_pfd {spec} {
+    variable corners
+    foreach {k what} {load_ff "a positive load in fF" slew_ps "a positive slew in ps" period_ps "a positive period in ps"} {
+        need $spec bench.$k {[spec::isnum $v] && $v > 0} "must be $what"
+    }
+    need $spec bench.cycles {[string is integer -strict $v] && $v >= 2} "must be a whole number of periods >= 2"
+    need $spec bench.settle "\[string is integer -strict \$v\] && \$v >= 1 && \$v < [dict get $spec bench cycles]" \
+        "must be a whole number of periods >= 1 and below bench.cycles"
+    set half [expr {[dict get $spec bench period_ps] / 2.0}]
+    need $spec bench.phases_ps "\[llength \$v\] >= 3 && \[llength \[lmap p \$v {expr {\[spec::isnum \$p\] && abs(\$p) < $half ? \[continue\] : \$p}}\]\] == 0 && 0 in \$v" \
+        "must be at least three phases (ps) within half a period, 0 among them"
+    need $spec bench.corners "\[llength \$v\] > 0 && \[llength \[lmap c \$v {expr {\$c in {$corners} ? \[continue\] : \$c}}\]\] == 0" \
+        "every corner must be one of: $corners"
+    need $spec loop.candidates {[string is integer -strict $v] && $v >= 1} "must be a whole number >= 1"
+    need $spec loop.seed {[string is integer -strict $v] && $v >= 0} "must be a whole number >= 0"
+    foreach k {scale skew} {
+        need $spec loop.$k {[spec::isnum $v] && $v >= 0 && $v < 1} "must be a fraction from 0 to below 1"
+    }
+    foreach k {delay energy area ipeak} {
+        need $spec loop.weights.$k {[spec::isnum $v] && $v >= 0} "must be a number >= 0"
+    }
+    need $spec reference.kind {$v eq "pfd"} "must be pfd (the bench's kind)"
+    need $spec reference.cell {[string length $v] > 0} "must name the kit reference cell"
+    need $spec reference.cells {[llength $v] > 0 && [llength [lmap c $v {expr {[regexp {^sg13g2_\w+$} $c] ? [continue] : $c}}]] == 0} \
+        "must list the kit cells of the reference PFD"
+    foreach k {min_pulse ref_up energy area} {
+        need $spec reference.max_ratio.$k {[spec::isnum $v] && $v > 0} "must be a positive ratio"
+    }
+    need $spec reference.gain_min {[spec::isnum $v] && $v > 0} "must be a positive slope"
+    need $spec reference.gain_max "\[spec::isnum \$v\] && \$v > [dict get $spec reference gain_min]" "must be a slope above gain_min"
+    need $spec reference.dead_zone_ps {[spec::isnum $v] && $v >= 0} "must be a phase >= 0 (ps)"
+    need $spec reference.penalty {[spec::isnum $v] && $v >= 0} "must be a number >= 0"
+    return $spec
+}
+
 # A cell with input signal pins has timing arcs; a tie (outputs only) has none.
 proc spec::has_inputs {spec} {
     dict for {pin d} [dict get $spec pins] {
@@ -213,7 +255,9 @@ proc spec::json {spec} {
         lappend o chosen [json::write object {*}[dict get $spec chosen]]
         set b [dict get $spec bench]
         set bo {}
-        foreach k {load_ff slew_ps load_cells} { if {[dict exists $b $k]} { lappend bo $k [dict get $b $k] } }
+        foreach k {load_ff slew_ps load_cells period_ps cycles settle} { if {[dict exists $b $k]} { lappend bo $k [dict get $b $k] } }
+        if {[dict exists $b kind]} { lappend bo kind [$s [dict get $b kind]] }
+        if {[dict exists $b phases_ps]} { lappend bo phases_ps [json::write array {*}[dict get $b phases_ps]] }
         lappend o bench [json::write object {*}$bo corners [json::write array {*}[lmap c [dict get $b corners] {$s $c}]]]
         set l [dict get $spec loop]
         lappend o loop [json::write object {*}[dict map {k v} $l {
@@ -227,6 +271,9 @@ proc spec::json {spec} {
             lappend ro pin_map [json::write object {*}[dict map {k v} [dict get $r pin_map] {$s $v}]]
         }
         if {[dict exists $r max_mismatch]} { lappend ro max_mismatch [dict get $r max_mismatch] }
+        if {[dict exists $r kind]} { lappend ro kind [$s [dict get $r kind]] }
+        if {[dict exists $r cells]} { lappend ro cells [json::write array {*}[lmap c [dict get $r cells] {$s $c}]] }
+        foreach k {gain_min gain_max dead_zone_ps} { if {[dict exists $r $k]} { lappend ro $k [dict get $r $k] } }
         lappend o reference [json::write object {*}$ro]
     }
     return [json::write object {*}$o]
