@@ -1,26 +1,30 @@
 # thr_pfd: the tri-state phase-frequency detector of the PLL. UP rises on REF's rising edge,
 # DN on FB's; once both are high the reset (rstb = !(UP & DN), inverted) clears both.
 # Flip-flop style: true single-phase clock with D tied high (eight devices a flip-flop, no
-# clock inverters): the reset path is four gate delays (NAND, inverter, y, qb) before the
-# output stage, so the minimum UP/DN pulse and the energy per cycle stay below a static
-# master-slave flip-flop's. Its nodes y and qb are dynamic in one phase: REF and FB must
-# keep toggling (the datasheet states the slowest reference the bench holds).
+# clock inverters) and its own reset inverter from the NAND's rstb: the reset path is four
+# gate delays (NAND, inverter, y, qb) before the output stage, so the minimum UP/DN pulse
+# and the energy per cycle stay below a static master-slave flip-flop's. Its nodes y and qb
+# are dynamic in one phase: REF and FB must keep toggling.
 dict set spec cell      thr_pfd
 dict set spec function  "tri-state PFD: UP rises on REF rising, DN on FB rising, both cleared once both are high"
 # pins in .SUBCKT order (the same order in every view): name {direction use}
 dict set spec pins      {REF {input signal} FB {input signal} UP {output signal} DN {output signal} VDD {inout power} VSS {inout ground}}
 # device (named as in the CDL): kind, length, fingers, seed width, width range, width step (um)
 dict set spec devices   {
-    MPU_REF {kind pmos l 0.13 nf 1 w 0.50 w_min 0.40 w_max 0.74 w_step 0.02}
+    MPU_RI  {kind pmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 1.00 w_step 0.02}
+    MNU_RI  {kind nmos l 0.13 nf 1 w 0.50 w_min 0.40 w_max 0.74 w_step 0.02}
     MPU_RST {kind pmos l 0.13 nf 1 w 0.50 w_min 0.40 w_max 0.74 w_step 0.02}
+    MPU_REF {kind pmos l 0.13 nf 1 w 0.50 w_min 0.40 w_max 0.74 w_step 0.02}
     MPU_Y   {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.38 w_step 0.02}
     MPU_OUT {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.38 w_step 0.02}
     MNU_RST {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
     MNU_REF {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
     MNU_Y   {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
     MNU_OUT {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
-    MPD_FB  {kind pmos l 0.13 nf 1 w 0.50 w_min 0.40 w_max 0.74 w_step 0.02}
+    MPD_RI  {kind pmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 1.00 w_step 0.02}
+    MND_RI  {kind nmos l 0.13 nf 1 w 0.50 w_min 0.40 w_max 0.74 w_step 0.02}
     MPD_RST {kind pmos l 0.13 nf 1 w 0.50 w_min 0.40 w_max 0.74 w_step 0.02}
+    MPD_FB  {kind pmos l 0.13 nf 1 w 0.50 w_min 0.40 w_max 0.74 w_step 0.02}
     MPD_Y   {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.38 w_step 0.02}
     MPD_OUT {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.38 w_step 0.02}
     MND_RST {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
@@ -31,14 +35,12 @@ dict set spec devices   {
     MPR_DN  {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.38 w_step 0.02}
     MNR_UP  {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
     MNR_DN  {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
-    MPR_INV {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.38 w_step 0.02}
-    MNR_INV {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
 }
 # the sizing loop's choice (reports/loop/thr_pfd.tsv)
 dict set spec chosen    {
-    MPU_REF 0.50 MPU_RST 0.50 MPU_Y 1.12 MPU_OUT 1.12 MNU_RST 0.74 MNU_REF 0.74 MNU_Y 0.74 MNU_OUT 0.74
-    MPD_FB 0.50 MPD_RST 0.50 MPD_Y 1.12 MPD_OUT 1.12 MND_RST 0.74 MND_FB 0.74 MND_Y 0.74 MND_OUT 0.74
-    MPR_UP 1.12 MPR_DN 1.12 MNR_UP 0.74 MNR_DN 0.74 MPR_INV 1.12 MNR_INV 0.74
+    MPU_RI 0.74 MNU_RI 0.50 MPU_RST 0.50 MPU_REF 0.50 MPU_Y 1.12 MPU_OUT 1.12 MNU_RST 0.74 MNU_REF 0.74
+    MNU_Y 0.74 MNU_OUT 0.74 MPD_RI 0.74 MND_RI 0.50 MPD_RST 0.50 MPD_FB 0.50 MPD_Y 1.12 MPD_OUT 1.12
+    MND_RST 0.74 MND_FB 0.74 MND_Y 0.74 MND_OUT 0.74 MPR_UP 1.12 MPR_DN 1.12 MNR_UP 0.74 MNR_DN 0.74
 }
 # bench (flow/pfd/): REF and FB square waves of period_ps, FB delayed by each phase of
 # phases_ps (positive: REF leads, UP wider); UP and DN each loaded with load_ff (a charge

@@ -19,14 +19,28 @@
 #   6. draws the template: rails, the ptap ring, the NWell with its ntap strip contacted
 #      along its whole length within the kit's latch-up reach (LU.d) and strapped to VDD,
 #      and the pSD region.
+# A dense cell (the PFD's 24 devices) asks for more in its given orders:
+#   tie        in both rows' orders: a break wide enough for the tie columns' Metal1 to
+#              pass, where the ties go instead of beside rail stripes (whose neighbours'
+#              gate contacts a tie column would block);
+#   spread 1   every signal stripe keeps a column's room (Metal1 beside a gate contact,
+#              Metal2 beside a via) from its gates, gate contacts stay off signal stripes,
+#              input pin gates sit on Metal2 tracks and slack comes in whole sites;
+#   over {NET N|P ..}  the net's columns join on a Metal2 trunk over that row (outside the
+#              channel and its pin landings), for nets that span other nets' columns.
 # All numbers come from the template (tpl::) and the kit's rule table (rules::).
 # Shapes are lists {layer x1 y1 x2 y2 net}, microns.
 
 namespace eval row {
     variable here [file dirname [file normalize [info script]]]
+    variable O          ;# the route's options: shapes, box, clash with the fixed, coupling
+    variable P          ;# option pairs met in the route's search: {clash coupling}
     variable g          ;# geometry, filled by row::geom
     variable fixed {}   ;# shapes the router must respect
     variable budget 0   ;# search nodes left
+    variable relax {}   ;# nets whose stripes keep a Metal1 column's room from the gates beside them
+    variable over {}    ;# nets routed over a row: NET -> N|P
+    variable ongrid {}  ;# input pins whose gate columns sit on Metal2 tracks
 }
 
 # ------------------------------------------------------------------ geometry
@@ -71,6 +85,21 @@ proc row::half_pitch {l} {
     return [expr {$l / 2.0 + [rules::um Cnt.f] + [rules::um Cnt.a] / 2.0}]
 }
 
+# Stripe centre to gate centre: the contacted pitch, or (a stripe of a net in relax) room
+# for the stripe's own Metal1 column beside the gate's contact pad, so that every column of
+# a dense cell can cross the channel on Metal1 and Metal2 stays free for long trunks.
+proc row::stripe_gate {net l} {
+    variable relax
+    set d [half_pitch $l]
+    if {$net in $relax} {
+        # Metal1 beside the contact pad, and Metal2 beside a via's Metal2 landing.
+        set m1 [expr {[G m1w] / 2.0 + [G m1s] + [G pad_m1_half]}]
+        set m2 [expr {[G m2w] / 2.0 + [G m2s] + [G v1_m2_end]}]
+        set d [expr {max($d, [gen::snap [expr {max($m1, $m2)}]])}]
+    }
+    return $d
+}
+
 # ------------------------------------------------------------------ topology
 # devs: name -> dict kind g s d l nf wf (finger width). Returns the nets of the stripes of
 # device dev in orientation flip (0: source on the left).
@@ -91,6 +120,13 @@ proc row::items {devs order} {
     set prev ""
     foreach o $order {
         lassign $o name flip
+        # "tie": a break wide enough for a tie column's Metal1 to pass between the islands.
+        if {$name eq "tie"} {
+            if {$prev eq ""} { error "row: a tie gap must sit between devices of the row" }
+            lappend items [dict create type break tie 1]
+            set prev ""
+            continue
+        }
         set d [dict get $devs $name]
         set nets [stripe_nets $d $flip]
         if {$prev ne "" && [lindex $nets 0] eq $prev} {
@@ -113,6 +149,7 @@ proc row::items {devs order} {
 
 # x of every item of a row; extra: index -> slack added before that item.
 proc row::positions {items x0 extra} {
+    variable ongrid
     set xs {}
     set x $x0
     set prev ""
@@ -122,17 +159,33 @@ proc row::positions {items x0 extra} {
         set t [dict get $it type]
         if {$t eq "break"} {
             lappend xs {}
-            set x [expr {$x + 2 * [G end_ext] + [G act_gap]}]
+            if {[dict exists $it tie]} {
+                # Stripe to stripe: their Metal1, a wire between, a space each side; the
+                # tie's x is the gap's middle.
+                set gap [expr {max(2 * [G stripe_half] + 2 * [G m1s] + [G m1w], 2 * [G end_ext] + [G act_gap])}]
+                lset xs end [gen::snap [expr {$x + $gap / 2.0}]]
+                set x [expr {$x + $gap}]
+            } else {
+                set x [expr {$x + 2 * [G end_ext] + [G act_gap]}]
+            }
             set prev break
             incr i
             continue
         }
         if {$prev eq "stripe" && $t eq "gate"} {
-            set x [expr {$x + [half_pitch [dict get $it l]]}]
+            set x [expr {$x + [stripe_gate $lastnet [dict get $it l]]}]
         } elseif {$prev eq "gate" && $t eq "stripe"} {
-            set x [expr {$x + [half_pitch $lastl]}]
+            set x [expr {$x + [stripe_gate [dict get $it net] $lastl]}]
         }
-        if {$t eq "gate"} { set lastl [dict get $it l] }
+        if {$t eq "stripe"} { set lastnet [dict get $it net] }
+        if {$t eq "gate"} {
+            set lastl [dict get $it l]
+            # A spread cell's input pin gates sit on Metal2 tracks: their pins land there.
+            if {[dict get $it net] in $ongrid && [dict get $it finger] == 0} {
+                set k [expr {ceil(($x - $tpl::m2_track_x0) / $tpl::site_w - 1e-6)}]
+                set x [expr {$tpl::m2_track_x0 + $k * $tpl::site_w}]
+            }
+        }
         lappend xs [gen::snap $x]
         set prev $t
         incr i
@@ -366,6 +419,9 @@ proc row::model {devs order pins rails {slack {}}} {
     # Slack: room for one more Metal1 column after each boundary x in slack (or before
     # everything, for "start"), in both rows.
     set d [expr {[G m1w] + [G m1s]}]
+    # Whole sites where gates sit on Metal2 tracks, so that they stay there.
+    variable ongrid
+    if {[llength $ongrid]} { set d [expr {ceil($d / $tpl::site_w - 1e-9) * $tpl::site_w}] }
     foreach X $slack {
         foreach v {xsN xsP} its [list $itN $itP] {
             set xs [set $v]
@@ -382,7 +438,7 @@ proc row::model {devs order pins rails {slack {}}} {
             set $v [concat [lrange $xs 0 [expr {$cut - 1}]] [lmap x [lrange $xs $cut end] {expr {$x eq "" ? "" : [gen::snap [expr {$x + $d}]]}}]]
         }
     }
-    set m [dict create devs $devs stripes {} groups {} dev_x {}]
+    set m [dict create devs $devs stripes {} groups {} dev_x {} gaps {N {} P {}}]
     set maxw [dict create N 0 P 0]
     dict for {name d} $devs {
         set r [expr {[dict get $d kind] eq "nmos" ? "N" : "P"}]
@@ -397,6 +453,9 @@ proc row::model {devs order pins rails {slack {}}} {
             set it [lindex $its $i]
             set x [lindex $xs $i]
             switch -- [dict get $it type] {
+                break {
+                    if {[dict exists $it tie]} { dict set m gaps $r [concat [dict get $m gaps $r] [list $x]] }
+                }
                 stripe {
                     set h [tcl::mathfunc::min {*}[lmap d [dict get $it devs] {dict get $devs $d wf}]]
                     set end none
@@ -511,10 +570,16 @@ proc row::tie_shapes {m ties} {
     set pcy [expr {$tpl::ptap_top_y + $tpl::ptap_w / 2.0}]
     foreach x [dict get $ties ntap] {
         lappend f [R m1 [expr {$x - $ph}] [expr {$ncy - $a / 2.0}] [expr {$x + $ph}] [expr {$ncy + $a / 2.0}] VDD]
-        lappend f [vwire m1 $x $ncy [expr {$tpl::pmos_y + [G cnt_act] + 0.01}] VDD]
+        # Up to the VDD stripe above, or through a tie gap to the rail.
+        set y2 [expr {[lsearch -real -exact [dict get $m gaps P] $x] >= 0 ? [tpl::height] : $tpl::pmos_y + [G cnt_act] + 0.01}]
+        lappend f [vwire m1 $x $ncy $y2 VDD]
     }
     foreach x [dict get $ties ptap] {
         lappend f [R m1 [expr {$x - $ph}] [expr {$pcy - $a / 2.0}] [expr {$x + $ph}] [expr {$pcy + $a / 2.0}] VSS]
+        if {[lsearch -real -exact [dict get $m gaps N] $x] >= 0} {
+            lappend f [vwire m1 $x 0 $pcy VSS]
+            continue
+        }
         set top [tcl::mathfunc::min {*}[lmap s [dict get $m stripes] {expr {[dict get $s row] eq "N" && abs([dict get $s x] - $x) < 1e-6 ? [dict get $s yhi] : 99}}]]
         lappend f [vwire m1 $x [expr {$top - 0.01}] $pcy VSS]
     }
@@ -534,6 +599,10 @@ proc row::choose_ties {m w} {
         if {![dict get $s rail]} { continue }
         if {[dict get $s row] eq "P"} { lappend nvdd [dict get $s x] } else { lappend nvss [dict get $s x] }
     }
+    # A row with tie gaps (asked for by the cell) ties there alone: its rail stripes sit
+    # between gates whose contacts a tie column would block.
+    if {[llength [dict get $m gaps P]]} { set nvdd [dict get $m gaps P] }
+    if {[llength [dict get $m gaps N]]} { set nvss [dict get $m gaps N] }
     set ties [dict create ntap {} ptap {}]
     # ntap strip from NW.e to w - NW.e; the template contact's right edge covers to there + reach.
     set end [expr {$w - [rules::um NW.e]}]
@@ -580,7 +649,18 @@ proc row::pad_candidates {m dev} {
         lappend xs [gen::snap $x]
     }
     set scored {}
+    # A spread cell keeps every signal stripe's Metal1 column free: no contact beside one.
+    variable relax
+    set clear [expr {[G pad_m1_half] + [G m1s] + [G m1w] / 2.0 - 1e-6}]
     foreach x [lsort -real -unique $xs] {
+        if {[llength $relax]} {
+            set blocked 0
+            foreach s [dict get $m stripes] {
+                if {[dict get $s contact] && ![dict get $s rail] && [dict get $s net] ne [dict get $gr net] \
+                        && abs([dict get $s x] - $x) < $clear} { set blocked 1; break }
+            }
+            if {$blocked} { continue }
+        }
         # Fewer routed stripes of other nets close by first (they would need Metal2), then
         # nearer the device's middle.
         set near 0
@@ -593,8 +673,12 @@ proc row::pad_candidates {m dev} {
     }
     set scored [lsort -real -index 2 $scored]
     set scored [lsort -integer -index 0 $scored]
-    # Distinct places only (a contact's width apart), at most six.
+    # Distinct places only (a contact's width apart), at most six; a spread cell's fingers
+    # first (its contacts at the contacted pitch clear each other).
     set out {}
+    if {[llength $relax]} {
+        set out [lmap s $scored {expr {[lindex $s 1] == 0 && [lsearch -real -exact [dict get $gr fingers] [lindex $s 3]] >= 0 ? [lindex $s 3] : [continue]}}]
+    }
     foreach s $scored {
         set x [lindex $s 3]
         set far 1
@@ -606,6 +690,16 @@ proc row::pad_candidates {m dev} {
     # for a multi-finger device whose gate comes from outside the cell (an input pin).
     set ends [lsort -real [lmap t [dict get $m stripes] {expr {$dev in [dict get $t devs] ? [dict get $t x] : [continue]}}]]
     set ends [list [lindex $ends end] [lindex $ends 0]]
+    if {[llength $relax]} {
+        set ends [lmap x $ends {
+            set keep 1
+            foreach s [dict get $m stripes] {
+                if {[dict get $s contact] && ![dict get $s rail] && [dict get $s net] ne [dict get $gr net] \
+                        && abs([dict get $s x] - $x) < $clear} { set keep 0; break }
+            }
+            expr {$keep ? $x : [continue]}
+        }]
+    }
     set rest [lmap x $out {expr {[lsearch -real -exact $ends $x] < 0 ? $x : [continue]}}]
     if {[llength [dict get $gr fingers]] > 1 && ![llength $from]} { return [concat $ends $rest] }
     return [concat $rest $ends]
@@ -633,60 +727,91 @@ proc row::pad_m1 {m dev x} {
 }
 
 # Legal combinations of gate contact places (dict dev -> x), best first (the least sum of
-# each device's preference rank), at most limit.
+# each device's preference rank), at most limit. Enumerated rank sum by rank sum, each
+# partial combination checked against the devices already placed, so an illegal pair cuts
+# every combination that holds it (a wide cell has many devices and few legal products).
 proc row::pad_combos {m fixed limit} {
     set devs [lsort -command [list row::by_x $m] [dict keys [dict get $m groups]]]
     # Fewer places a device the more devices there are, to bound the product.
     set n [llength $devs]
-    set per [expr {$n <= 4 ? 6 : ($n <= 6 ? 4 : ($n <= 9 ? 3 : 2))}]
+    set per [expr {$n <= 4 ? 6 : ($n <= 6 ? 4 : 3)}]
     set lists {}
     foreach d $devs {
-        set c [lrange [pad_candidates $m $d] 0 [expr {$per - 1}]]
         set legal {}
-        set i 0
-        foreach x $c {
-            if {![clashes [list [pad_m1 $m $d $x]] $fixed]} { lappend legal [list $i $x] }
-            incr i
+        foreach x [pad_candidates $m $d] {
+            if {![clashes [list [pad_m1 $m $d $x]] $fixed]} { lappend legal $x }
         }
-        lappend lists $legal
-    }
-    set ranked {}
-    foreach combo [product $lists 4000] {
-        lappend ranked [lmap c $combo {lindex $c 1}]
+        lappend lists [lrange $legal 0 [expr {$per - 1}]]
     }
     set out {}
-    foreach xs $ranked {
-        if {[pads_legal $m $devs $xs]} {
+    set most [tcl::mathop::+ 0 {*}[lmap l $lists {expr {[llength $l] - 1}}]]
+    set visits 20000
+    for {set r 0} {$r <= $most && [llength $out] < $limit && $visits > 0} {incr r} {
+        pads_at $m $devs $lists 0 $r {} out $limit visits
+    }
+    if {[llength $out]} {
+        return [lmap xs $out {
             set chosen {}
             foreach d $devs x $xs { dict set chosen $d $x }
-            lappend out $chosen
-            if {[llength $out] >= $limit} { break }
-        }
+            set chosen
+        }]
     }
-    return $out
+    # Many devices whose best places clash in many pairs leave no legal combination among
+    # the first few rank sums: then each row apart (the bands never meet), depth first
+    # with each device's places in rank order, and the rows' combinations paired best first.
+    set per_row {}
+    foreach r {N P} {
+        set rdevs {}; set rlists {}
+        foreach d $devs l $lists {
+            if {[dict get $m groups $d row] eq $r} { lappend rdevs $d; lappend rlists $l }
+        }
+        set found {}
+        set visits 20000
+        pads_at $m $rdevs $rlists 0 -1 {} found $limit visits
+        if {![llength $found]} { return {} }
+        lappend per_row [lmap xs $found {
+            set chosen {}
+            foreach d $rdevs x $xs { dict set chosen $d $x }
+            set chosen
+        }]
+    }
+    return [lmap pair [product $per_row $limit] {dict merge {*}$pair}]
+}
+proc row::pads_at {m devs lists i r prefix outvar limit visitsvar} {
+    upvar $outvar out $visitsvar visits
+    if {[llength $out] >= $limit || [incr visits -1] <= 0} { return }
+    if {$i == [llength $lists]} {
+        if {$r <= 0} { lappend out $prefix }
+        return
+    }
+    set l [lindex $lists $i]
+    set d [lindex $devs $i]
+    # r < 0: any rank sum (depth first).
+    for {set k 0} {($r < 0 || $k <= $r) && $k < [llength $l]} {incr k} {
+        set x [lindex $l $k]
+        if {![pad_fits $m $devs $prefix $d $x]} { continue }
+        pads_at $m $devs $lists [expr {$i + 1}] [expr {$r < 0 ? -1 : $r - $k}] [concat $prefix [list $x]] out $limit visits
+    }
 }
 proc row::by_x {m a b} {
     set xa [dict get $m dev_x $a]; set xb [dict get $m dev_x $b]
     if {$xa < $xb} { return -1 } elseif {$xa > $xb} { return 1 } else { return [string compare $a $b] }
 }
 # Gate contacts of one band keep the poly and Metal1 spacings of different nets (and close
-# the gap within one net's poly).
-proc row::pads_legal {m devs xs} {
-    set n [llength $devs]
-    for {set i 0} {$i < $n} {incr i} {
-        set d [lindex $devs $i]; set x [lindex $xs $i]
-        set gr [dict get $m groups $d]
-        lassign [poly_extent $m $d $x] a1 a2
-        set pm [pad_m1 $m $d $x]
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            set o [lindex $devs $j]; set ox [lindex $xs $j]
-            set go [dict get $m groups $o]
-            if {[dict get $go row] ne [dict get $gr row]} { continue }
-            lassign [poly_extent $m $o $ox] b1 b2
-            set gap [expr {max($b1 - $a2, $a1 - $b2)}]
-            if {([dict get $go net] ne [dict get $gr net] || $gap > 1e-6) && $gap < [G polys] - 1e-6} { return 0 }
-            if {[clash $pm [pad_m1 $m $o $ox]]} { return 0 }
-        }
+# the gap within one net's poly): device d's contact at x against those placed (devs'
+# first ones at xs).
+proc row::pad_fits {m devs xs d x} {
+    set gr [dict get $m groups $d]
+    lassign [poly_extent $m $d $x] a1 a2
+    set pm [pad_m1 $m $d $x]
+    foreach o $devs ox $xs {
+        if {$ox eq ""} { break }
+        set go [dict get $m groups $o]
+        if {[dict get $go row] ne [dict get $gr row]} { continue }
+        lassign [poly_extent $m $o $ox] b1 b2
+        set gap [expr {max($b1 - $a2, $a1 - $b2)}]
+        if {([dict get $go net] ne [dict get $gr net] || $gap > 1e-6) && $gap < [G polys] - 1e-6} { return 0 }
+        if {[clash $pm [pad_m1 $m $o $ox]]} { return 0 }
     }
     return 1
 }
@@ -1035,8 +1160,21 @@ proc row::route {m pads fixed pins} {
     set padshapes {}
     dict for {dev x} $pads { lappend padshapes [pad_m1 $m $dev $x] }
     set base [concat $fixed $padshapes]
-    set opts {}
+    # Nets routed over the PMOS row go first, as fixed shapes for the channel's nets.
+    variable over
+    set over_shapes {}
+    set channel_nets {}
     foreach n $nets {
+        lassign $n net terms
+        if {![dict exists $over $net]} { lappend channel_nets $n; continue }
+        lassign [over_route $m $net $terms $base [dict get $over $net] [expr {$net in $pins}]] sh rest
+        if {![llength $sh]} { return {} }
+        set base [concat $base $sh]
+        set over_shapes [concat $over_shapes $sh]
+        if {[llength $rest]} { lappend channel_nets [list $net $rest] }
+    }
+    set opts {}
+    foreach n $channel_nets {
         lassign $n net terms
         set o [net_options $m $net $terms $base [expr {$net in $pins}]]
         if {![llength $o]} { return {} }
@@ -1044,54 +1182,186 @@ proc row::route {m pads fixed pins} {
     }
     # Fewest options first.
     set opts [lsort -integer -index 0 $opts]
+    # Every option already keeps clear of the fixed shapes and contacts it was made
+    # against; what the search adds is each option against the ones chosen before it,
+    # worked out once a pair (route_pair) and looked up from then on.
+    variable O
+    variable P
+    array unset O
+    array unset P
+    set i 0
+    foreach o $opts {
+        set k 0
+        foreach opt [lindex $o 2] {
+            lassign $opt c shapes
+            set O($i,$k) $shapes
+            set O($i,$k,bb) [bbox $shapes]
+            set O($i,$k,clash) [clashes $shapes $base]
+            set O($i,$k,terms) [lmap s $shapes {coupling_terms $s $base}]
+            incr k
+        }
+        incr i
+    }
     set best [list 1e9 {}]
-    route_dfs $opts 0 $base 0.0 {} best
+    route_dfs $opts 0 0.0 {} best
+    array unset O
+    array unset P
     if {[lindex $best 0] >= 1e9} { return {} }
-    return $best
+    if {![llength $over_shapes]} { return $best }
+    return [list [expr {[lindex $best 0] + [cost_of $over_shapes]}] [concat $over_shapes [lindex $best 1]]]
 }
-proc row::route_dfs {opts i placed cost chosen bestvar} {
+
+# A net routed over a row (given over {NET N|P ..}): each of its columns crosses the
+# channel on Metal1, and each of its terminals on that row's side reaches, on Metal2, a
+# trunk over the row at the height of a via in the net's own stripes there, clear of the
+# channel's tracks and pin landings. Terminals on the other side alone are left to the
+# channel, with the nearest column: returns {shapes channel_terminals} (shapes {} if they
+# clash; no channel terminals when the trunk joins them all).
+proc row::over_route {m net terms base row is_pin} {
+    set ends {}
+    set left {}
+    set columns {}
+    set shapes {}
+    foreach u [units $terms] {
+        if {[dict get $u kind] eq "column"} {
+            lassign [lindex [column_choices $u $net] 0] - - sh
+            set shapes [concat $shapes $sh]
+            lappend ends [dict get $u [expr {$row eq "N" ? "a" : "b"}]]
+            lappend columns $u
+        } elseif {[dict get $u row] eq $row} {
+            lappend ends $u
+        } else {
+            lappend left $u
+        }
+    }
+    set channel {}
+    if {[llength $left]} {
+        if {![llength $columns]} { error "row: net $net is routed over the ${row}MOS row but has no column to join its other side" }
+        set mx [expr {[tcl::mathop::+ {*}[lmap u $left {dict get $u x}]] / double([llength $left])}]
+        set anchor [lindex [lsort -real -index 1 [lmap c $columns {list $c [expr {abs([dict get $c x] - $mx)}]}]] 0 0]
+        set channel [concat $left [list [dict get $anchor a] [dict get $anchor b]]]
+    }
+    set ys [lmap t $ends {
+        if {[dict get $t kind] ne "stripe"} { continue }
+        expr {$row eq "P" ? [dict get $t yhi] - [G v1_m1_end] : [dict get $t ylo] + [G v1_m1_end]}
+    }]
+    if {![llength $ys]} { error "row: net $net is routed over the ${row}MOS row but has no stripe there to carry its trunk" }
+    set y [expr {$row eq "P" ? [tcl::mathfunc::min {*}$ys] : [tcl::mathfunc::max {*}$ys]}]
+    set xs {}
+    foreach t $ends {
+        set x [dict get $t x]
+        lappend xs $x
+        if {[dict get $t kind] eq "stripe"} {
+            set shapes [concat $shapes [via $x $y $net v v]]
+        } else {
+            set cy [dict get $t cy]
+            # The Metal1 landing lies along the band, clear of the stripes above and below.
+            set shapes [concat $shapes [via $x $cy $net h v] [list [vwire m2 $x $cy $y $net]]]
+        }
+    }
+    set xs [lsort -real $xs]
+    lappend shapes [hwire m2 $y [lindex $xs 0] [lindex $xs end] $net]
+    set shapes [with_fills $shapes {}]
+    if {[clashes $shapes $base] || [self_clash $shapes]} { return [list {} {}] }
+    # A pin lands where its columns cross the pin row (with the channel's part, if any).
+    if {$is_pin && ![llength $channel]} {
+        set l [lindex [landings $m $net $shapes $base] 0]
+        if {![llength $l]} { return [list {} {}] }
+        set shapes [concat $shapes $l]
+    }
+    return [list $shapes $channel]
+}
+
+proc row::route_dfs {opts i cost chosen bestvar} {
     variable budget
+    variable O
     upvar $bestvar best
     if {$i == [llength $opts]} {
-        if {$cost < [lindex $best 0]} { set best [list $cost $chosen] }
+        if {$cost < [lindex $best 0]} {
+            set shapes {}
+            foreach ik $chosen { set shapes [concat $shapes $O($ik)] }
+            set best [list $cost $shapes]
+        }
         return
     }
     # Lower bound: the cheapest option of every net left.
     set lb $cost
     foreach o [lrange $opts $i end] { set lb [expr {$lb + [lindex $o 2 0 0]}] }
     if {$lb >= [lindex $best 0]} { return }
+    set k -1
     foreach opt [lindex $opts $i 2] {
+        incr k
         if {[incr budget -1] <= 0} { return }
-        lassign $opt c shapes
+        set c [lindex $opt 0]
         if {$cost + $c >= [lindex $best 0]} { break }
-        if {[clashes $shapes $placed]} { continue }
-        set c [expr {$c + [coupling $shapes $placed]}]
-        route_dfs $opts [expr {$i + 1}] [concat $placed $shapes] [expr {$cost + $c}] [concat $chosen $shapes] best
+        if {$O($i,$k,clash)} { continue }
+        set ok 1
+        foreach jk $chosen {
+            if {[lindex [route_pair $i,$k $jk] 0]} { set ok 0; break }
+        }
+        if {!$ok} { continue }
+        # The coupling to the fixed shapes and then to each chosen option, summed in the
+        # order of the shapes as drawn.
+        set cp 0.0
+        set n [llength $O($i,$k,terms)]
+        for {set s 0} {$s < $n} {incr s} {
+            foreach v [lindex $O($i,$k,terms) $s] { set cp [expr {$cp + $v}] }
+            foreach jk $chosen {
+                set pt [lindex [route_pair $i,$k $jk] 1]
+                if {[llength $pt]} { foreach v [lindex $pt $s] { set cp [expr {$cp + $v}] } }
+            }
+        }
+        set c [expr {$c + $cp}]
+        route_dfs $opts [expr {$i + 1}] [expr {$cost + $c}] [concat $chosen [list $i,$k]] best
     }
+}
+# Option a against option b (chosen before it): {clash terms}, terms the coupling of each
+# shape of a to b's shapes (empty when they lie too far apart to matter).
+proc row::route_pair {a b} {
+    variable O
+    variable P
+    if {[info exists P($a,$b)]} { return $P($a,$b) }
+    lassign $O($a,bb) ax1 ay1 ax2 ay2
+    lassign $O($b,bb) bx1 by1 bx2 by2
+    set r [expr {max(0.3, 2 * [G m1s] + [G m1w])}]
+    if {$bx1 > $ax2 + $r || $bx2 < $ax1 - $r || $by1 > $ay2 + $r || $by2 < $ay1 - $r} {
+        return [set P($a,$b) {0 {}}]
+    }
+    set clash [clashes $O($a) $O($b)]
+    set terms [lmap s $O($a) {coupling_terms $s $O($b)}]
+    return [set P($a,$b) [list $clash $terms]]
+}
+proc row::bbox {shapes} {
+    set bx1 1e9; set by1 1e9; set bx2 -1e9; set by2 -1e9
+    foreach s $shapes {
+        lassign $s - x1 y1 x2 y2
+        set bx1 [expr {min($bx1, $x1)}]; set by1 [expr {min($by1, $y1)}]
+        set bx2 [expr {max($bx2, $x2)}]; set by2 [expr {max($by2, $y2)}]
+    }
+    return [list $bx1 $by1 $bx2 $by2]
 }
 
 # Signal nets side by side on one layer, closer than a reach: their coupling capacitance
 # (the Miller charge of an input beside an output) priced like wire, so the cheapest route
 # keeps nets apart where it can. Rails and keep-outs are not counted.
-proc row::coupling {shapes placed} {
+# The terms: one shape against each placed shape it runs beside, in the placed order.
+proc row::coupling_terms {s placed} {
     set reach [expr {2 * [G m1s] + [G m1w]}]
-    set c 0.0
-    foreach s $shapes {
-        lassign $s l ax1 ay1 ax2 ay2 na
-        if {$l ni {m1 m2} || $na in {VDD VSS}} { continue }
-        foreach p $placed {
-            lassign $p lp bx1 by1 bx2 by2 nb
-            if {$lp ne $l || $nb eq $na || $nb in {VDD VSS} || [string match pin:* $nb]} { continue }
-            set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
-            set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
-            if {$dx > 0 && $dy <= 0 && $dx < $reach} {
-                set c [expr {$c + (-$dy) * ($reach - $dx) / $reach}]
-            } elseif {$dy > 0 && $dx <= 0 && $dy < $reach} {
-                set c [expr {$c + (-$dx) * ($reach - $dy) / $reach}]
-            }
+    set out {}
+    lassign $s l ax1 ay1 ax2 ay2 na
+    if {$l ni {m1 m2} || $na in {VDD VSS}} { return $out }
+    foreach p $placed {
+        lassign $p lp bx1 by1 bx2 by2 nb
+        if {$lp ne $l || $nb eq $na || $nb in {VDD VSS} || [string match pin:* $nb]} { continue }
+        set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+        set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+        if {$dx > 0 && $dy <= 0 && $dx < $reach} {
+            lappend out [expr {(-$dy) * ($reach - $dx) / $reach}]
+        } elseif {$dy > 0 && $dx <= 0 && $dy < $reach} {
+            lappend out [expr {(-$dx) * ($reach - $dy) / $reach}]
         }
     }
-    return $c
+    return $out
 }
 
 # ------------------------------------------------------------------ drawing
@@ -1130,6 +1400,19 @@ proc row::draw_devices {m} {
             foreach g [dict get $dv gate_x] { lappend edges [expr {$g - $l / 2.0}] [expr {$g + $l / 2.0}] }
             lappend edges $ax2
             foreach {a b} $edges { paint $diff $a $ay1 $b $ay2 }
+        }
+    }
+    # A spread cell's stripes lie farther from their gates than the generator's contacts:
+    # each device's diffusion reaches out to its stripes' ends.
+    variable relax
+    if {[llength $relax]} {
+        set ee [G end_ext]
+        dict for {name dv} $placed {
+            set d [dict get $devs $name]
+            set xs [lmap s [dict get $m stripes] {expr {$name in [dict get $s devs] ? [dict get $s x] : [continue]}}]
+            set diff [expr {[dict get $d kind] eq "nmos" ? "ndiff" : "pdiff"}]
+            lassign [dict get $dv activ] ax1 ay1 ax2 ay2
+            paint $diff [expr {min($ax1, [tcl::mathfunc::min {*}$xs] - $ee)}] $ay1 [expr {max($ax2, [tcl::mathfunc::max {*}$xs] + $ee)}] $ay2
         }
     }
     # Shared stripes: fill any slack between the two devices at the lower height, and keep
@@ -1254,6 +1537,13 @@ proc row::cell {spec sizes devnets {given {}} {fault ""}} {
         if {[lindex $pd 0] eq "output"} { lappend outs $p }
     }
     if {$fault ni {"" open_drain no_ties}} { error "row: unknown fault '$fault' (known: open_drain, no_ties)" }
+    variable relax [relax_nets $given $devnets $pins]
+    # given over {NET N|P ..}: nets whose trunk runs over a row (see over_route).
+    variable over [expr {[dict exists $given over] ? [dict get $given over] : {}}]
+    variable ongrid {}
+    if {[llength $relax]} {
+        dict for {p pd} [dict get $spec pins] { if {[lindex $pd 0] eq "input" && [lindex $pd 1] eq "signal"} { lappend ongrid $p } }
+    }
     set seed_sizes [dict map {name d} [dict get $spec devices] {dict get $d w}]
     set devs [devices $spec $seed_sizes $devnets]
     # The plan (order, slack, gate contact places) is searched at the seed sizes, so every
@@ -1298,6 +1588,22 @@ proc row::cell {spec sizes devnets {given {}} {fault ""}} {
     gen::psd_region $w
     puts "row: order $order, slack {$slack}, ties $ties, routing cost [format %.3f $cost]"
     return $w
+}
+
+# given spread 1: the signal nets whose stripes keep a Metal1 column's room from their
+# gates (every net a gate or pin uses, or on more than one stripe pair; not the rails and
+# not a stack's middle node).
+proc row::relax_nets {given devnets pins} {
+    if {![dict exists $given spread] || ![dict get $given spread]} { return {} }
+    set seen {}
+    dict for {dev n} $devnets { foreach k {g s d} { dict lappend seen [dict get $n $k] $k } }
+    foreach p $pins { dict lappend seen $p p }
+    set out {}
+    dict for {net ks} $seen {
+        if {$net in {VDD VSS}} { continue }
+        if {"g" in $ks || "p" in $ks || [llength $ks] > 2} { lappend out $net }
+    }
+    return $out
 }
 
 # Devices with their nets and finger widths at sizes (device -> total width).
