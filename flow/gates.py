@@ -68,3 +68,33 @@ def settled(v_end: float, rail: float, vdd: float, frac: float) -> bool:
     """A characterization run's output at the end of a half period: within frac x VDD of
     the rail it is heading for."""
     return abs(v_end - rail) <= frac * vdd
+
+
+# ---- the phase-frequency detector (flow/pfd/): its transfer curve, UP - DN against phase
+def pfd_sign_ok(phases: list, nets: list) -> bool:
+    """The right sign at every nonzero phase: UP - DN > 0 where REF leads (phase > 0),
+    < 0 where FB leads."""
+    return all((n > 0) if p > 0 else (n < 0) for p, n in zip(phases, nets) if p != 0)
+
+
+def pfd_monotonic(phases: list, nets: list) -> bool:
+    """UP - DN never falls as the phase grows."""
+    order = sorted(range(len(phases)), key=lambda i: phases[i])
+    return all(nets[b] >= nets[a] for a, b in zip(order, order[1:]))
+
+
+def pfd_point_ok(phase: float, net: float) -> bool:
+    """One point outside the dead zone: the right sign and at least half the ideal
+    magnitude (|UP - DN| >= |phase| / 2)."""
+    return phase != 0 and (net > 0) == (phase > 0) and abs(net) >= abs(phase) / 2
+
+
+def at_most(value, limit: float) -> bool:
+    """A figure with an absolute upper limit; a figure that could not be found (None) fails."""
+    return value is not None and value <= limit
+
+
+def output_stuck(level_v: float, vdd: float, width_ps, period_ps: float) -> bool:
+    """A PFD output whose reset does not clear it: high (above VDD/2) where a cycle ends,
+    or a pulse as long as a period. width_ps None: no pulse measured (it never fell)."""
+    return level_v > vdd / 2 or (width_ps is not None and width_ps >= period_ps)
