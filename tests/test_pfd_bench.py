@@ -298,6 +298,10 @@ def test_report_states_conditions_and_every_figure(dev):
     assert (rep["period_ps"], rep["slew_ps"], rep["load_ff"], rep["cycles"], rep["settle"]) == \
         (b["period_ps"], b["slew_ps"], b["load_ff"], b["cycles"], b["settle"])
     assert f"Load: {b['load_ff']:g} fF on each of UP and DN." in text
+    assert "(.subckt thr_pfd), the hand-written CDL schematic (no layout yet: no parasitics)." in text
+    with pytest.raises(ValueError, match="neither a Magic extraction"):
+        PR.netlist_kind(ROOT / "cells/thr_pfd/thr_pfd.cdl")
+    assert PR.netlist_kind(dev["ref"]["netlist"]).startswith("Magic's extraction")
     assert rep["corners"] == [DEV_CORNER]
     keys = {k for _, k in rep["figures"]}
     assert keys == {"gain", "sign_ok", "monotonic", "dead_zone_ps", "min_pulse_ps", "ref_up_ps", "fb_dn_ps",

@@ -52,6 +52,17 @@ def rel(path: str) -> str:
         return str(p)
 
 
+def netlist_kind(path: str) -> str:
+    """What a netlist is, from the first line its writer puts there (Magic's ext2spice, or
+    flow/pfd/schematic.py before the layout exists)."""
+    first = Path(path).read_text().split("\n", 1)[0]
+    if first.startswith("* NGSPICE file created from"):
+        return "Magic's extraction of the layout (C parasitics)"
+    if "development netlist" in first:
+        return "the hand-written CDL schematic (no layout yet: no parasitics)"
+    raise ValueError(f"{path}: neither a Magic extraction nor flow/pfd/schematic.py's netlist ({first!r})")
+
+
 def load(ours_dir: Path, ref_dir: Path, corners) -> tuple:
     ours, ref_all = {}, json.loads((Path(ref_dir) / "reference.json").read_text())
     for c in corners:
@@ -113,9 +124,10 @@ def report(cell: str, spec: dict, ours: dict, ref: dict, area_um2) -> str:
     span, at = first["gain_span_ps"], first["ref_up_phase_ps"]
     ex = rel(ref["extract_dir"])
     out = [f"# {cell}: tri-state PFD, ours and the kit-cell PFD", "",
-           f"Ours: `{rel(first['netlist'])}` (.subckt {first['subckt']}). The kit-cell PFD: two {flop} (D tied "
+           f"Ours: `{rel(first['netlist'])}` (.subckt {first['subckt']}), {netlist_kind(first['netlist'])}. "
+           f"The kit-cell PFD: two {flop} (D tied "
            f"high, CLK on REF / FB, Q on UP / DN) and one {nand} driving both RESET_B from UP and DN, each kit "
-           f"cell extracted from the kit GDS by the same Magic recipe as ours (`{ex}/{flop}.spice`, "
+           f"cell extracted from the kit GDS by flow/extract.py, our cells' recipe (`{ex}/{flop}.spice`, "
            f"`{ex}/{nand}.spice`), wired with our pins.", "",
            f"Bench: flow/pfd/pfd_tran.sp at {first['temp_c']:g} C, VDD {first['vdd_v']:g} V. REF and FB square "
            f"waves of {first['period_ps']:g} ps, {first['slew_ps']:g} ps ramps (20-80 %); FB delayed by the phase "

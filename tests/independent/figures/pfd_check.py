@@ -84,7 +84,7 @@ DEFINITIONS = ("UP and DN widths: 50 % rise to 50 % fall, the mean over the meas
 def parse_report(text: str) -> dict:
     """Conditions, netlists and every printed figure of the PFD report (figures as printed text)."""
     head = F._need(r"^# (\S+): tri-state PFD, ours and the kit-cell PFD$", text, "title", re.M)
-    ours = F._need(r"^Ours: `([^`]+)` \(\.subckt (\S+)\)\.", text, "our netlist", re.M)
+    ours = F._need(r"^Ours: `([^`]+)` \(\.subckt (\S+)\), ", text, "our netlist", re.M)
     kit = F._need(r"The kit-cell PFD: two (\S+) \(D tied high, CLK on REF / FB, Q on UP / DN\) and one (\S+) "
                   r"driving both RESET_B from UP and DN, .*?\(`([^`]+)/\1\.spice`, `\3/\2\.spice`\)", text,
                   "kit PFD", re.S)
