@@ -4,12 +4,16 @@
         build + extract + bench at the spec's target load and FO4, typical corner; prints JSON:
         {"width_um", "area_um2", tplh_ps, tphl_ps, energy_fj, ipeak_ua, fo4_tplh_ps, fo4_tphl_ps,
          fo4_energy_fj (the worst arc: each figure the max over the arcs), "arcs": {"A->Y": {the
-         same figures of that arc}}}; a tie: {"width_um", "area_um2", v_out_v, r_out_kohm, leak_pw}
-        (the sizing loop, flow/loop.tcl, calls this once per candidate)
+         same figures of that arc}}}; a tie: {"width_um", "area_um2", v_out_v, r_out_kohm, leak_pw};
+        a phase detector (bench kind pfd): {"width_um", "area_um2", and flow/pfd/bench.py's
+        ref_up_ps, fb_dn_ps, min_pulse_ps, energy_fj, ipeak_ua, gain, dead_zone_ps, sign_ok,
+        monotonic} (the sizing loop, flow/loop.tcl, calls this once per candidate)
     python3 flow/cellflow.py signoff --cell C --out build/C
         the spec's chosen sizes: DRC (alone, abutted), LVS against the committed CDL view,
         planted-fault LVS, extraction, bench (flow/bench.py) at every corner; writes build/C/C.gds and
-        build/C/signoff.json (a cell without devices: DRC, LVS and extraction only)
+        build/C/signoff.json (a cell without devices: DRC, LVS and extraction only; a phase
+        detector: flow/pfd/bench.py at every corner, and its planted REF/FB swap extracted and
+        benched at mos_tt, under bench_fault)
     python3 flow/cellflow.py reference --cell C --out build/C/ref
         the spec's kit reference cell through the same extraction and bench"""
 import argparse
@@ -28,10 +32,31 @@ import kit  # noqa: E402
 import spice  # noqa: E402
 import extract  # noqa: E402
 import signoff  # noqa: E402
+import importlib.util  # noqa: E402
 
-# The planted LVS fault of a cell with devices, and of a tie-only cell.
+# The planted LVS fault of a cell with devices, and of a tie-only cell; a phase detector's
+# is REF and FB swapped (its generator's fault), which its transfer curve's sign must show.
 FAULT = "open_drain"
 FAULT_TIES = "rail_short"
+FAULT_PFD = "swap_ref_fb"
+
+
+@functools.lru_cache(maxsize=None)
+def pfd_bench():
+    """flow/pfd/bench.py (named apart from flow/bench.py)."""
+    s = importlib.util.spec_from_file_location("pfd_bench", HERE / "pfd" / "bench.py")
+    m = importlib.util.module_from_spec(s)
+    s.loader.exec_module(m)
+    return m
+
+
+def is_pfd(spec) -> bool:
+    return spec.get("bench", {}).get("kind") == "pfd"
+
+
+# The figures of a PFD candidate the loop weighs and targets (flow/pfd/bench.py).
+PFD_FIGURES = ("ref_up_ps", "fb_dn_ps", "min_pulse_ps", "energy_fj", "ipeak_ua", "gain", "dead_zone_ps",
+               "sign_ok", "monotonic")
 
 
 def cell_dir(cell) -> Path:
@@ -128,8 +153,11 @@ def candidate(cell, sizes, run_dir) -> dict:
     gds = run_dir / f"{cell}.gds"
     width = build_layout(cell, sizes, gds)
     netlist = extract.extract(gds, cell, run_dir / "extract")
-    b = bench.bench(netlist, cell, "mos_tt", run_dir / "bench", **bench_args(spec))
     res = {"width_um": width, "area_um2": round(width * height(), 4)}
+    if is_pfd(spec):
+        b = pfd_bench().bench(netlist, cell, "mos_tt", run_dir / "bench", spec)
+        return {**res, **{k: b[k] for k in PFD_FIGURES}}
+    b = bench.bench(netlist, cell, "mos_tt", run_dir / "bench", **bench_args(spec))
     if "tie" in b:
         return {**res, **{k: b["tie"][k] for k in TIE_FIGURES}}
     return {**res, **flat(b["worst"]), "arcs": {name: flat(a) for name, a in b["arcs"].items()}}
@@ -140,6 +168,9 @@ def reference(cell, out) -> dict:
     run through the same bench at the same corners and slew, its pins named through the
     spec's reference pin_map (our pin -> the kit's)."""
     spec = load_spec(cell)
+    if is_pfd(spec):
+        # The same PFD of kit cells: OUT/bench/CORNER/bench.json and OUT/bench/reference.json.
+        return pfd_bench().reference(spec, Path(out) / "bench")
     ref = spec["reference"]["cell"]
     kit_gds = kit.kit_dir() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
     netlist = extract.extract(kit_gds, ref, Path(out) / "extract")
@@ -160,17 +191,25 @@ def run_signoff(cell, out) -> dict:
     grid = out / f"{cell}_abut.gds"
     res["drc_abut"] = signoff.drc(grid, signoff.abut_grid([gds], grid, f"{cell}_abut"), out / "drc_abut")
     fault_gds = out / "fault" / f"{cell}.gds"
-    build_layout(cell, sizes, fault_gds, fault=FAULT if sizes else FAULT_TIES)
+    fault = FAULT_PFD if is_pfd(spec) else (FAULT if sizes else FAULT_TIES)
+    build_layout(cell, sizes, fault_gds, fault=fault)
     if sizes:
         res["lvs"] = signoff.lvs(gds, cdl, cell, out / "lvs")
-        res["lvs_fault"] = dict(signoff.lvs(fault_gds, cdl, cell, out / "fault/lvs"), fault=FAULT)
+        res["lvs_fault"] = dict(signoff.lvs(fault_gds, cdl, cell, out / "fault/lvs"), fault=fault)
     else:
         ctx = spec["lvs_context"]
         res["lvs"] = dict(lvs_in_context(cell, gds, ctx, out / "lvs"), context=ctx)
         res["lvs_fault"] = dict(lvs_in_context(cell, fault_gds, ctx, out / "fault/lvs"), fault=FAULT_TIES)
     res["lvs"]["cdl"] = str(cdl.relative_to(ROOT))
     netlist = extract.extract(gds, cell, out / "extract")
-    if sizes:
+    if is_pfd(spec):
+        pb = pfd_bench()
+        res["bench"] = pb.bench_cell(netlist, cell, spec["bench"]["corners"], out / "bench", spec)
+        # The planted REF/FB swap on its extracted layout: the transfer curve's sign must flip.
+        fnl = extract.extract(fault_gds, cell, out / "fault" / "extract")
+        fb = pb.bench(fnl, cell, "mos_tt", out / "fault" / "bench", spec, transfer_only=True)
+        res["bench_fault"] = {"fault": fault, "corner": "mos_tt", **{k: fb[k] for k in ("sign_ok", "gain", "monotonic")}}
+    elif sizes:
         res["bench"] = bench.bench_cell(netlist, cell, spec["bench"]["corners"], out / "bench", **bench_args(spec))
     (out / "signoff.json").write_text(json.dumps(res, indent=1) + "\n")
     return res

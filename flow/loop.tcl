@@ -9,7 +9,9 @@
 # mismatch at the target load). TABLE.tsv has one row per candidate: the worst arc's figures
 # (each the max over the arcs), the optional worst mismatch, each arc's miss (miss_A->Y),
 # target_miss, cost. A tie has no arcs: its row has area, leakage, output level and
-# resistance, and no targets.
+# resistance, and no targets. A phase detector (bench kind pfd) is benched by
+# flow/pfd/bench.py: its row has REF->UP, FB->DN, minimum pulse, energy per cycle, peak
+# current, area, gain and dead zone, and its targets are the kit PFD's (pfd_miss).
 package require json
 if {![info exists ::env(PY)]} { set ::env(PY) python3 }
 
@@ -106,6 +108,26 @@ proc target_miss {m ref max_ratio max_mismatch} {
     return [dict create total $total per_arc $per_arc mismatch $worst_mm]
 }
 
+# A phase detector's misses (bench kind pfd; figures from flow/pfd/bench.py at mos_tt): how
+# far the minimum pulse, REF->UP and FB->DN (both against the kit PFD's REF->UP ratio),
+# energy per cycle and area stand over max_ratio x the kit PFD's; how far the gain lies
+# outside gain_min..gain_max; 1 for a wrong sign or a non-monotonic point anywhere; 1 for
+# a dead zone past dead_zone_ps. ref: the kit PFD's bench at mos_tt plus its area_um2.
+proc pfd_miss {m ref r} {
+    set mr [dict get $r max_ratio]
+    set miss 0.0
+    foreach {k key limit} [list min_pulse min_pulse_ps [dict get $ref min_pulse_ps] \
+                               ref_up ref_up_ps [dict get $ref ref_up_ps] ref_up fb_dn_ps [dict get $ref fb_dn_ps] \
+                               energy energy_fj [dict get $ref energy_fj] area area_um2 [dict get $ref area_um2]] {
+        set miss [expr {$miss + max(0.0, [dict get $m $key] / ([dict get $mr $k] * $limit) - 1.0)}]
+    }
+    set g [dict get $m gain]
+    set miss [expr {$miss + max(0.0, [dict get $r gain_min] - $g) + max(0.0, $g - [dict get $r gain_max])}]
+    foreach k {sign_ok monotonic} { if {![dict get $m $k]} { set miss [expr {$miss + 1.0}] } }
+    set dz [dict get $m dead_zone_ps]
+    if {$dz eq "null" || $dz > [dict get $r dead_zone_ps]} { set miss [expr {$miss + 1.0}] }
+    return $miss
+}
 proc main {cell table run_dir ref_json} {
     global rng_state here
     set spec [spec::load [file join $here .. cells $cell $cell.spec.tcl]]
@@ -113,8 +135,15 @@ proc main {cell table run_dir ref_json} {
     set fh [open $ref_json]
     set ref [::json::json2dict [read $fh]]
     close $fh
+    # A phase detector: its kit PFD's area beside the bench (flow/pfd/bench.py reference).
+    set pfd [spec::is_pfd $spec]
+    if {$pfd} {
+        set fh [open [file join [file dirname [file dirname $ref_json]] reference.json]]
+        dict set ref area_um2 [dict get [::json::json2dict [read $fh]] area_um2]
+        close $fh
+    }
     # A tie (no inputs) has no arcs and so no targets.
-    set arcs [spec::has_inputs $spec]
+    set arcs [expr {!$pfd && [spec::has_inputs $spec]}]
     set max_ratio [expr {$arcs ? [dict get $spec reference max_ratio] : {}}]
     set max_mismatch [expr {[dict exists $spec reference max_mismatch] ? [dict get $spec reference max_mismatch] : ""}]
     set penalty [dict get $spec reference penalty]
@@ -145,13 +174,18 @@ proc main {cell table run_dir ref_json} {
             dict set m delay [expr {([dict get $m tplh_ps] + [dict get $m tphl_ps]) / 2.0}]
             if {![llength $arc_names]} { set arc_names [dict keys [dict get $m arcs]] }
         }
+        if {[dict size $m] && $pfd} {
+            dict set m delay [expr {([dict get $m ref_up_ps] + [dict get $m fb_dn_ps]) / 2.0}]
+        }
         if {[dict size $m]} {
             if {$i == 0} { set seed_m $m }
         } elseif {$i == 0} {
             error "loop: the seed sizing of $cell failed; nothing to compare against"
         }
         if {[dict size $m]} {
-            if {$arcs} {
+            if {$pfd} {
+                dict set m miss [pfd_miss $m $ref [dict get $spec reference]]
+            } elseif {$arcs} {
                 set t [target_miss $m $ref $max_ratio $max_mismatch]
                 dict set m miss [dict get $t total]
                 dict set m per_arc [dict get $t per_arc]
@@ -167,7 +201,10 @@ proc main {cell table run_dir ref_json} {
         incr i
     }
 
-    if {$arcs} {
+    if {$pfd} {
+        set figures {ref_up_ps fb_dn_ps min_pulse_ps energy_fj ipeak_ua area_um2 gain dead_zone_ps}
+        set extra {}
+    } elseif {$arcs} {
         set figures {tplh_ps tphl_ps energy_fj area_um2 ipeak_ua fo4_tplh_ps fo4_tphl_ps fo4_energy_fj}
         set extra [concat [expr {$max_mismatch ne "" ? "mismatch" : ""}] [lmap a $arc_names {string cat miss_$a}]]
     } else {
@@ -175,7 +212,13 @@ proc main {cell table run_dir ref_json} {
         set extra {}
     }
     set fh [open $table w]
-    if {$arcs} {
+    if {$pfd} {
+        set b [dict get $spec bench]
+        puts $fh "# $cell sizing loop: seed [dict get $spec loop seed], $n candidates, typical corner (mos_tt), PFD bench (flow/pfd/pfd_tran.sp): period [dict get $b period_ps] ps, [dict get $b load_ff] fF on UP and DN, [dict get $b slew_ps] ps input slew, phases [join [dict get $b phases_ps] {, }] ps"
+        puts $fh "# figures: REF->UP and FB->DN (at +-200 ps), minimum pulse (at 0 ps), energy per reference cycle and peak I(VDD) (at 0 ps), area, gain (over |phase| <= 200 ps), dead zone"
+        puts $fh "# cost = sum of weight x figure / seed's figure ($weights; delay = the mean of REF->UP and FB->DN)"
+        puts $fh "#      + $penalty x target_miss; target_miss = how far the minimum pulse, REF->UP, FB->DN, energy and area stand over max_ratio x the kit PFD's ([dict get $spec reference max_ratio]), the gain outside [dict get $spec reference gain_min]..[dict get $spec reference gain_max], 1 for a wrong sign or a non-monotonic point, 1 for a dead zone past [dict get $spec reference dead_zone_ps] ps"
+    } elseif {$arcs} {
         puts $fh "# $cell sizing loop: seed [dict get $spec loop seed], $n candidates, typical corner (mos_tt), [dict get $spec bench load_ff] fF target load[expr {[dict exists $spec bench load_cells] ? " + [dict get $spec bench load_cells] x $cell" : ""}] (and FO4), [dict get $spec bench slew_ps] ps input slew"
         puts $fh "# figures: the worst arc's (each the max over the arcs [join $arc_names {, }]); miss_ARC: that arc's target miss"
         puts $fh "# cost = sum of weight x figure / seed's figure ($weights)"
@@ -196,7 +239,9 @@ proc main {cell table run_dir ref_json} {
         set line [list $i {*}[dict values [dict get $r sizes]]]
         if {[dict size $m]} {
             foreach k $figures {
-                lappend line [format [expr {$k eq "r_out_kohm" || $k eq "v_out_v" ? "%.4f" : "%.3f"}] [dict get $m $k]]
+                set v [dict get $m $k]
+                if {$v eq "null"} { lappend line none; continue }
+                lappend line [format [expr {$k in {r_out_kohm v_out_v gain} ? "%.4f" : "%.3f"}] $v]
             }
             if {$max_mismatch ne ""} { lappend line [format %.4f [dict get $m mismatch]] }
             foreach a $arc_names { lappend line [format %.4f [dict get $m per_arc $a]] }

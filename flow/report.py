@@ -30,6 +30,15 @@ TIE_FIGURES = (("v_out_v", "output level, no load", "V"), ("r_out_kohm", "output
 RATIO_TARGET = {"tplh_ps": "tplh", "tphl_ps": "tphl", "energy_fj": "energy"}
 
 
+def pfd_report():
+    """flow/pfd/report.py."""
+    import importlib.util
+    s = importlib.util.spec_from_file_location("pfd_report", HERE / "pfd" / "report.py")
+    m = importlib.util.module_from_spec(s)
+    s.loader.exec_module(m)
+    return m
+
+
 def load_name(spec, load) -> str:
     if load == "fo4":
         return "FO4"
@@ -113,6 +122,25 @@ def main():
     ap.add_argument("--build", required=True)
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
+    spec = cellflow.load_spec(a.cell)
+    if cellflow.is_pfd(spec):
+        # A phase detector: its transfer curve and figures beside the kit-cell PFD's.
+        so = json.loads((Path(a.build) / "signoff.json").read_text())
+        out = pfd_report().write(a.cell, spec, Path(a.build) / "bench", Path(a.build) / "ref" / "bench",
+                                 so["area_um2"], Path(a.out))
+        sizes = ", ".join(f"{k} W={v:.2f} um" for k, v in so["sizes"].items())
+        bf = so["bench_fault"]
+        out.write_text(out.read_text() + "\n".join([
+            f"Sizes (the spec's chosen, from the sizing loop, reports/loop/{a.cell}.tsv): {sizes}.", "",
+            f"Layout: {so['width_um']:.2f} x {so['height_um']:.2f} um. Sign-off: "
+            f"DRC alone {'clean' if so['drc']['clean'] else so['drc']['violations']}, "
+            f"DRC abutted {'clean' if so['drc_abut']['clean'] else so['drc_abut']['violations']}, "
+            f"LVS {'match' if so['lvs']['match'] else 'MISMATCH'}, planted fault ({so['lvs_fault']['fault']}: REF "
+            f"clocks the DN flip-flop, FB the UP one) LVS "
+            f"{'mismatch, as it must' if not so['lvs_fault']['match'] else 'MATCH (fault not caught)'}; the same "
+            f"fault extracted and benched at {bf['corner']}: right sign {'yes' if bf['sign_ok'] else 'no'}, gain "
+            f"{bf['gain']:.4f} ({'caught, as it must be' if not bf['sign_ok'] else 'NOT caught'}).", ""]))
+        return
     spec, so, ref, rows = comparisons(a.cell, Path(a.build))
     karea, ksize = kit_area(ref)
     sizes = ", ".join(f"{k} W={v:.2f} um" for k, v in so["sizes"].items())

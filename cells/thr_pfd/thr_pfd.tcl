@@ -37,9 +37,9 @@ proc thr_pfd::draw {spec sizes {fault ""}} {
         MNR_UP  {g UP s VSS d rn}
         MNR_DN  {g DN s rn d rstb}
     }] {
-        nmos {MNU_RI:f MNU_RST MNU_REF MNU_Y MNU_OUT MNR_UP MNR_DN MND_OUT:f tie MND_Y:f MND_FB:f MND_RST:f MND_RI}
-        pmos {MPU_RI:f MPU_RST MPU_REF MPU_Y MPU_OUT MPR_UP:f MPR_DN MPD_OUT:f tie MPD_Y:f MPD_FB:f MPD_RST:f MPD_RI}
+        nmos {MNU_RI:f MNU_RST MNU_REF MNU_Y tie MNU_OUT MNR_UP MNR_DN MND_OUT:f tie MND_Y:f MND_FB:f MND_RST:f MND_RI}
+        pmos {MPU_RI:f MPU_RST MPU_REF MPU_Y tie MPU_OUT MPR_UP:f MPR_DN MPD_OUT:f tie MPD_Y:f MPD_FB:f MPD_RST:f MPD_RI}
         spread 1
-        over {rstb P uy N DN N dy N}
+        over {rstb P uy N UP N DN N dy N}
     } $fault]
 }

@@ -1236,7 +1236,8 @@ proc row::over_route {m net terms base row is_pin} {
     }
     set channel {}
     if {[llength $left]} {
-        if {![llength $columns]} { error "row: net $net is routed over the ${row}MOS row but has no column to join its other side" }
+        # No column to join the other side here (another contact place may give one).
+        if {![llength $columns]} { return [list {} {}] }
         set mx [expr {[tcl::mathop::+ {*}[lmap u $left {dict get $u x}]] / double([llength $left])}]
         set anchor [lindex [lsort -real -index 1 [lmap c $columns {list $c [expr {abs([dict get $c x] - $mx)}]}]] 0 0]
         set channel [concat $left [list [dict get $anchor a] [dict get $anchor b]]]
@@ -1245,7 +1246,7 @@ proc row::over_route {m net terms base row is_pin} {
         if {[dict get $t kind] ne "stripe"} { continue }
         expr {$row eq "P" ? [dict get $t yhi] - [G v1_m1_end] : [dict get $t ylo] + [G v1_m1_end]}
     }]
-    if {![llength $ys]} { error "row: net $net is routed over the ${row}MOS row but has no stripe there to carry its trunk" }
+    if {![llength $ys]} { return [list {} {}] }
     set y [expr {$row eq "P" ? [tcl::mathfunc::min {*}$ys] : [tcl::mathfunc::max {*}$ys]}]
     set xs {}
     foreach t $ends {

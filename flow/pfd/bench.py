@@ -152,9 +152,11 @@ def mean(xs):
     return sum(xs) / len(xs)
 
 
-def run_phase(netlist, subckt, corner, phase_ps, run_dir, c, pin_map) -> dict:
+def run_phase(netlist, subckt, corner, phase_ps, run_dir, c, pin_map, delays=True) -> dict:
     """One phase: each measured cycle's widths, delays and window-end levels (a crossing
-    ngspice did not find is None), their means, energy and peak current."""
+    ngspice did not find is None), their means, energy and peak current. delays=False (a
+    PFD whose inputs may drive the other output: the planted REF/FB swap): the widths alone
+    are checked and averaged, REF->UP and FB->DN left out."""
     t = time.monotonic()
     v = spice.run(fill(netlist, subckt, corner, phase_ps, c, pin_map), Path(run_dir), "pfd")
     for k in ("energy", "ipeak"):
@@ -172,18 +174,19 @@ def run_phase(netlist, subckt, corner, phase_ps, run_dir, c, pin_map) -> dict:
     point = {"phase_ps": phase_ps, "cycles": cyc, "energy_fj": round(v["energy"] * 1e15, 4),
              "ipeak_ua": round(v["ipeak"] * 1e6, 3), "run_s": round(time.monotonic() - t, 2)}
     point["stuck"] = stuck_reasons(point, c["period_ps"])
+    kept = ("up_ps", "dn_ps", "ref_up_ps", "fb_dn_ps") if delays else ("up_ps", "dn_ps")
     if not point["stuck"]:
         for x in cyc:
-            missing = [m for m in ("up_ps", "dn_ps", "ref_up_ps", "fb_dn_ps") if x[m] is None]
+            missing = [m for m in kept if x[m] is None]
             if missing:
                 raise RuntimeError(f"{run_dir}/pfd.sp: cycle {x['k']}: no {', '.join(missing)} (an output that "
                                    f"never rose); see pfd.out")
-            for m in ("ref_up_ps", "fb_dn_ps"):
+            for m in kept[2:]:
                 # the rising edge found after the cycle's start belongs to this cycle
                 if not 0 < x[m] < c["period_ps"] / 2:
                     raise RuntimeError(f"{run_dir}/pfd.sp: cycle {x['k']}: {m} = {x[m]} ps, not within half a "
                                        f"period of its input's edge (a pulse missing from this cycle)")
-        for m in ("up_ps", "dn_ps", "ref_up_ps", "fb_dn_ps"):
+        for m in kept:
             point[m] = round(mean([x[m] for x in cyc]), 3)
         point["net_ps"] = round(point["up_ps"] - point["dn_ps"], 3)
     return point
@@ -228,31 +231,37 @@ def dead_zone(phases, nets):
 def figures(transfer: list) -> dict:
     """The corner's figures from its transfer points (sorted by phase; see the module doc)."""
     by = {p["phase_ps"]: p for p in transfer}
-    phases = [p["phase_ps"] for p in transfer]
-    nets = [p["net_ps"] for p in transfer]
-    span = [(p, n) for p, n in zip(phases, nets) if abs(p) <= GAIN_SPAN_PS]
     zero = by[0.0]
     which = "UP" if zero["up_ps"] >= zero["dn_ps"] else "DN"
-    return {"gain": round(least_squares_slope(*zip(*span)), 5), "gain_span_ps": GAIN_SPAN_PS,
-            "sign_ok": gates.pfd_sign_ok(phases, nets), "monotonic": gates.pfd_monotonic(phases, nets),
-            "dead_zone_ps": dead_zone(phases, nets),
+    return {**transfer_figures(transfer),
             "min_pulse_ps": max(zero["up_ps"], zero["dn_ps"]), "min_pulse_of": which,
             "ref_up_ps": by[float(REF_UP_PHASE_PS)]["ref_up_ps"], "fb_dn_ps": by[float(-REF_UP_PHASE_PS)]["fb_dn_ps"],
             "ref_up_phase_ps": REF_UP_PHASE_PS, "energy_fj": zero["energy_fj"], "ipeak_ua": zero["ipeak_ua"]}
 
 
-def bench(netlist, subckt, corner, out_dir, spec, pin_map=None) -> dict:
+def transfer_figures(transfer: list) -> dict:
+    """The transfer curve's figures alone: gain, sign, monotonic, dead zone."""
+    phases = [p["phase_ps"] for p in transfer]
+    nets = [p["net_ps"] for p in transfer]
+    span = [(p, n) for p, n in zip(phases, nets) if abs(p) <= GAIN_SPAN_PS]
+    return {"gain": round(least_squares_slope(*zip(*span)), 5), "gain_span_ps": GAIN_SPAN_PS,
+            "sign_ok": gates.pfd_sign_ok(phases, nets), "monotonic": gates.pfd_monotonic(phases, nets),
+            "dead_zone_ps": dead_zone(phases, nets)}
+
+
+def bench(netlist, subckt, corner, out_dir, spec, pin_map=None, transfer_only=False) -> dict:
     """One corner, every phase of the spec's sweep: out_dir/p<phase>/pfd.sp (+ .out) and
     out_dir/bench.json; the figures (module doc). Raises Stuck after writing bench.json
-    when an output is stuck."""
+    when an output is stuck. transfer_only: the transfer curve and its figures alone (no
+    delays, pulse, energy or current: for a PFD that may be wired wrong)."""
     spice.check_corner(corner, where="corner")
     c = conditions(spec)
     netlist, out_dir, pin_map = Path(netlist).resolve(), Path(out_dir), dict(pin_map or {})
     instance(netlist, subckt, pin_map)  # a netlist the bench cannot wire fails before any run
     t = time.monotonic()
     with ThreadPoolExecutor(max_workers=jobs()) as pool:
-        futs = [pool.submit(run_phase, netlist, subckt, corner, p, out_dir / f"p{p:g}", c, pin_map)
-                for p in c["phases_ps"]]
+        futs = [pool.submit(run_phase, netlist, subckt, corner, p, out_dir / f"p{p:g}", c, pin_map,
+                            not transfer_only) for p in c["phases_ps"]]
         transfer = [f.result() for f in futs]
     res = {"cell": spec["cell"], "subckt": subckt, "corner": corner, "temp_c": TEMP_C, "vdd_v": VDD,
            "netlist": str(netlist), "pin_map": pin_map, **{k: c[k] for k in ("period_ps", "slew_ps", "load_ff",
@@ -261,7 +270,7 @@ def bench(netlist, subckt, corner, out_dir, spec, pin_map=None) -> dict:
     stuck = [r for p in transfer for r in p["stuck"]]
     res["stuck"] = bool(stuck)
     if not stuck:
-        res.update(figures(transfer))
+        res.update(transfer_figures(transfer) if transfer_only else figures(transfer))
     res["run_s"] = round(time.monotonic() - t, 2)
     out_dir.mkdir(parents=True, exist_ok=True)
     (out_dir / "bench.json").write_text(json.dumps(res, indent=1) + "\n")
