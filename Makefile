@@ -45,7 +45,7 @@ VENV := build/venv
 RULES := flow/rules.tcl flow/rules.py flow/kit.py
 GEN := $(RULES) template/thr_template.tcl flow/gen/layout.tcl flow/gen/row.tcl flow/magic/build.tcl flow/spec.tcl
 EXTRACT := flow/extract.py flow/magic/extract.tcl
-BENCH := flow/bench.py flow/bench/arc_tran.sp flow/bench/tie_dc.sp flow/logic.py flow/spice.py
+BENCH := flow/bench.py flow/bench/arc_tran.sp flow/bench/tie_dc.sp flow/logic.py flow/spice.py flow/pfd/bench.py flow/pfd/pfd_tran.sp flow/gates.py
 CELLFLOW := flow/cellflow.py $(GEN) $(EXTRACT) $(BENCH)
 SIGNOFF := flow/signoff.py flow/abut.py
 VIEWS := flow/views.py template/thr_template.tcl
@@ -106,7 +106,8 @@ build/$(1)/ref/bench/mos_tt/bench.json: cells/$(1)/$(1).spec.tcl $(EXTRACT) $(BE
 build/$(1)/loop/loop.json: build/$(1)/ref/bench/mos_tt/bench.json cells/$(1)/$(1).tcl flow/loop.tcl $(CELLFLOW)
 	$(TCLSH) flow/loop.tcl $(1) reports/loop/$(1).tsv build/$(1)/loop build/$(1)/ref/bench/mos_tt/bench.json
 
-reports/$(1).md: build/$(1)/signoff.json build/$(1)/ref/bench/mos_tt/bench.json build/$(1)/loop/loop.json flow/report.py flow/gates.py
+reports/$(1).md: build/$(1)/signoff.json build/$(1)/ref/bench/mos_tt/bench.json build/$(1)/loop/loop.json flow/report.py \
+                 flow/pfd/report.py flow/gates.py
 	$(PY) flow/report.py --cell $(1) --build build/$(1) --out $$@
 endif
 endef

@@ -34,13 +34,16 @@ proc snap_width {w d} {
 
 # A draw around the seed: all widths scaled together by up to +-scale (drive against
 # load), each then skewed by up to +-skew (the N/P balance), snapped to its step.
-proc draw_sizes {devices scale skew} {
+proc draw_sizes {devices scale skew {match {}}} {
     set f [expr {1.0 + $scale * (2.0 * [rng_next] - 1.0)}]
     set sizes {}
     dict for {dev d} $devices {
         set g [expr {$f * (1.0 + $skew * (2.0 * [rng_next] - 1.0))}]
         dict set sizes $dev [snap_width [expr {[dict get $d w] * $g}] $d]
     }
+    # Matched devices (loop match: DEVICE LEADER ...) take their leader's draw, so that
+    # matched halves of a cell (a PFD's UP and DN flip-flops) stay alike.
+    dict for {dev lead} $match { dict set sizes $dev [dict get $sizes $lead] }
     return $sizes
 }
 
@@ -157,7 +160,8 @@ proc main {cell table run_dir ref_json} {
     for {set i 1} {$i < $n} {incr i} {
         # Redraw a repeat, a bounded number of times.
         for {set k 0} {$k < 16} {incr k} {
-            set s [draw_sizes $devices [dict get $spec loop scale] [dict get $spec loop skew]]
+            set s [draw_sizes $devices [dict get $spec loop scale] [dict get $spec loop skew] \
+                       [expr {[dict exists $spec loop match] ? [dict get $spec loop match] : {}}]]
             if {$s ni $tried} { break }
         }
         if {$s ni $tried} { lappend tried $s }

@@ -152,6 +152,7 @@ proc spec::load {file} {
     foreach k {scale skew} {
         need $spec loop.$k {[spec::isnum $v] && $v >= 0 && $v < 1} "must be a fraction from 0 to below 1"
     }
+    check_match $spec
     # Weights of the loop's cost: a tie has no delay or energy; leakage is optional.
     foreach k [expr {$arcs ? {delay energy area ipeak} : {area}}] {
         need $spec loop.weights.$k {[spec::isnum $v] && $v >= 0} "must be a number >= 0"
@@ -215,6 +216,7 @@ proc spec::load_pfd {spec} {
     foreach k {delay energy area ipeak} {
         need $spec loop.weights.$k {[spec::isnum $v] && $v >= 0} "must be a number >= 0"
     }
+    check_match $spec
     need $spec reference.kind {$v eq "pfd"} "must be pfd (the bench's kind)"
     need $spec reference.cell {[string length $v] > 0} "must name the kit reference cell"
     need $spec reference.cells {[llength $v] > 0 && [llength [lmap c $v {expr {[regexp {^sg13g2_\w+$} $c] ? [continue] : $c}}]] == 0} \
@@ -227,6 +229,25 @@ proc spec::load_pfd {spec} {
     need $spec reference.dead_zone_ps {[spec::isnum $v] && $v >= 0} "must be a phase >= 0 (ps)"
     need $spec reference.penalty {[spec::isnum $v] && $v >= 0} "must be a number >= 0"
     return $spec
+}
+
+# loop match {DEVICE LEADER ..}: each device takes its leader's drawn width; both devices of
+# the spec, of one kind and one width range, a leader not itself matched.
+proc spec::check_match {spec} {
+    if {![dict exists $spec loop match]} { return }
+    set m [need $spec loop.match {[llength $v] % 2 == 0} "must be pairs DEVICE LEADER"]
+    set devs [dict get $spec devices]
+    dict for {dev lead} $m {
+        foreach d [list $dev $lead] {
+            if {![dict exists $devs $d]} { error "[where loop.match]: field loop.match: $d is not a device of the spec" }
+        }
+        if {[dict exists $m $lead]} { error "[where loop.match]: field loop.match: leader $lead is itself matched" }
+        foreach k {kind w w_min w_max w_step nf l} {
+            if {[dict get $devs $dev $k] ne [dict get $devs $lead $k]} {
+                error "[where loop.match]: field loop.match: $dev and $lead differ in $k"
+            }
+        }
+    }
 }
 
 # A cell with input signal pins has timing arcs; a tie (outputs only) has none.
@@ -261,7 +282,11 @@ proc spec::json {spec} {
         lappend o bench [json::write object {*}$bo corners [json::write array {*}[lmap c [dict get $b corners] {$s $c}]]]
         set l [dict get $spec loop]
         lappend o loop [json::write object {*}[dict map {k v} $l {
-            expr {$k eq "weights" ? [json::write object {*}$v] : $v}
+            switch -- $k {
+                weights { json::write object {*}$v }
+                match { json::write object {*}[dict map {a b} $v {$s $b}] }
+                default { set v }
+            }
         }]]
         set r [dict get $spec reference]
         set ro [list cell [$s [dict get $r cell]]]

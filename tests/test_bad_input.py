@@ -167,3 +167,38 @@ def test_tie_spec_has_no_arc_fields(tmp_path, old, new, field):
         return
     line = next(i for i, ln in enumerate(path.read_text().splitlines(), 1) if new in ln)
     assert proc.returncode != 0 and f"{path}:{line}:" in proc.stderr and f"field {field}" in proc.stderr, proc.stderr
+
+
+# A phase detector's bench and reference fields (bench kind pfd), each broken alone.
+@pytest.mark.parametrize("old,new,field", [
+    ("period_ps 2000", "period_ps 0", "bench.period_ps"),
+    ("cycles 6 settle 3", "cycles 6 settle 6", "bench.settle"),
+    ("cycles 6", "cycles 1", "bench.cycles"),
+    ("phases_ps {-400", "phases_ps {-1400", "bench.phases_ps"),
+    ("0 5 10 20", "1 5 10 20", "bench.phases_ps"),
+    ("corners {mos_tt mos_ss}}", "corners {mos_tt mos_hot}}", "bench.corners"),
+    ("kind pfd cells", "kind arcs cells", "reference.kind"),
+    ("sg13g2_dfrbp_1 sg13g2_dfrbp_1 sg13g2_nand2_1}", "sg13g2_dfrbp_1 dfrbp sg13g2_nand2_1}", "reference.cells"),
+    ("ref_up 1.0", "ref_up -1", "reference.max_ratio.ref_up"),
+    ("area 0.8}", "}", "reference.max_ratio.area"),
+    ("gain_max 1.1", "gain_max 0.8", "reference.gain_max"),
+    ("dead_zone_ps 5", "dead_zone_ps -5", "reference.dead_zone_ps"),
+])
+def test_broken_pfd_spec_names_file_line_and_field(tmp_path, old, new, field):
+    path = broken_spec(tmp_path, "thr_pfd", old, new)
+    proc = subprocess.run(["tclsh", "flow/spec.tcl", str(path)], cwd=ROOT, capture_output=True, text=True)
+    assert proc.returncode != 0
+    assert str(path) in proc.stderr and f"field {field}" in proc.stderr, proc.stderr
+
+
+@pytest.mark.parametrize("old,new,message", [
+    ("match {MPD_RI MPU_RI", "match {MPD_RI MPX_RI", "MPX_RI is not a device"),
+    ("match {MPD_RI MPU_RI", "match {MPD_RI MNU_RI", "MPD_RI and MNU_RI differ in kind"),
+    ("MPR_DN MPR_UP MNR_DN MNR_UP}", "MPR_DN MPR_UP MNR_DN MNR_UP MPU_RI MPD_RI}", "is itself matched"),
+    ("MPR_DN MPR_UP MNR_DN MNR_UP}", "MPR_DN MPR_UP MNR_DN}", "must be pairs"),
+])
+def test_broken_loop_match_names_the_field(tmp_path, old, new, message):
+    path = broken_spec(tmp_path, "thr_pfd", old, new)
+    proc = subprocess.run(["tclsh", "flow/spec.tcl", str(path)], cwd=ROOT, capture_output=True, text=True)
+    assert proc.returncode != 0
+    assert str(path) in proc.stderr and "loop.match" in proc.stderr and message in proc.stderr, proc.stderr

@@ -215,3 +215,84 @@ def test_width_the_device_generator_rounds_is_named(tmp_path):
     with pytest.raises(RuntimeError, match=r"drew w = 1\.040 um a finger for the 1\.035 um asked"):
         cellflow.build_layout("thr_buf_x8", dict(chosen, MP1=8.28), tmp_path / "x.gds")
     assert cellflow.build_layout("thr_buf_x8", dict(chosen, MP1=8.32), tmp_path / "y.gds") > 0
+
+
+# ---------------------------------------------------------------- dense cells (the PFD's)
+# Two inverters side by side with a tie gap between them: A->m in the first, m->Y in the second.
+TWO_INV = ("MN0 {kind nmos g A s VSS d m l 0.13 nf 1 wf 0.74} MP0 {kind pmos g A s VDD d m l 0.13 nf 1 wf 1.12} "
+           "MN1 {kind nmos g m s VSS d Y l 0.13 nf 1 wf 0.74} MP1 {kind pmos g m s VDD d Y l 0.13 nf 1 wf 1.12}")
+
+
+def dense_facts(given: str, pins="A Y", inputs="A"):
+    """Stripes, gates, tie gaps and ties of TWO_INV under a given order with the dense-cell
+    options (tie, spread), as row::cell sets them up."""
+    script = LOAD + f"""
+        set devs {{{TWO_INV}}}
+        set given {{{given}}}
+        set devnets [dict map {{n d}} $devs {{dict filter $d key g s d}}]
+        set row::relax [row::relax_nets $given $devnets {{{pins}}}]
+        set row::ongrid [expr {{[llength $row::relax] ? {{{inputs}}} : {{}}}}]
+        set o [lindex [row::orders $devs $given] 0]
+        set m [row::model $devs $o {{{pins}}} {{N VSS P VDD}}]
+        foreach s [dict get $m stripes] {{ puts "stripe [dict get $s row] [dict get $s x] [dict get $s net]" }}
+        dict for {{d gr}} [dict get $m groups] {{ puts "gate [dict get $gr row] [lindex [dict get $gr fingers] 0] [dict get $gr net]" }}
+        puts "gaps [dict get $m gaps N] | [dict get $m gaps P]"
+        puts "ties [row::choose_ties $m 9.12]"
+        puts "relax $row::relax"
+        puts "clear [expr {{max([row::G m1w] / 2.0 + [row::G m1s] + [row::G pad_m1_half], [row::G m2w] / 2.0 + [row::G m2s] + [row::G v1_m2_end])}}]"
+        puts "m2grid $tpl::m2_track_x0 $tpl::site_w"
+    """
+    out = tcl(script)
+    facts = {"stripe": [], "gate": []}
+    for line in out.splitlines():
+        k, _, rest = line.partition(" ")
+        if k in ("stripe", "gate"):
+            facts[k].append(rest.split())
+        else:
+            facts[k] = rest
+    return facts
+
+
+def test_a_tie_gap_is_wide_enough_for_a_tie_column_and_carries_the_ties():
+    f = dense_facts("nmos {MN0:f tie MN1} pmos {MP0:f tie MP1}")
+    gn, gp = (part.split() for part in f["gaps"].split("|"))
+    assert gn == gp and len(gn) == 1, f["gaps"]
+    x = float(gn[0])
+    # The gap's neighbours: stripes a wire and two spaces (and the stripes' own Metal1) away.
+    xs = sorted(float(s[1]) for s in f["stripe"] if s[0] == "N")
+    left = max(v for v in xs if v < x)
+    right = min(v for v in xs if v > x)
+    need = tcl(LOAD + "puts [expr {2 * [row::G stripe_half] + 2 * [row::G m1s] + [row::G m1w]}]")
+    assert right - left >= float(need) - 1e-6
+    # With a gap in both rows, the ties go there and nowhere else.
+    ties = f["ties"].split()
+    assert ties[0] == "ntap" and all(abs(float(v) - x) < 1e-6 for v in ties[1:] if v not in ("ptap",)), ties
+
+
+def test_a_tie_gap_between_no_devices_is_refused():
+    out = tcl(LOAD + f"set devs {{{TWO_INV}}}; catch {{row::items $devs {{{{tie 0}} {{MN0 0}}}}}} msg; puts $msg")
+    assert "tie gap must sit between devices" in out, out
+
+
+def test_spread_keeps_signal_stripes_a_column_away_and_rails_at_the_contacted_pitch():
+    dense = dense_facts("nmos {MN0:f MN1} pmos {MP0:f MP1} spread 1")
+    plain = dense_facts("nmos {MN0:f MN1} pmos {MP0:f MP1}")
+    assert set(dense["relax"].split()) == {"A", "m", "Y"}
+    clear = float(dense["clear"])
+    for f, relaxed in ((dense, True), (plain, False)):
+        gates = {(g[0], g[2]): float(g[1]) for g in f["gate"]}
+        for row, x, net in f["stripe"]:
+            near = min(abs(float(x) - gx) for (r, _), gx in gates.items() if r == row)
+            if net in ("VSS", "VDD") or not relaxed:
+                assert near < clear - 1e-6, (row, x, net)
+            else:
+                assert near >= clear - 1e-6, (row, x, net, near, clear)
+
+
+def test_spread_puts_input_pin_gates_on_metal2_tracks():
+    f = dense_facts("nmos {MN0:f MN1} pmos {MP0:f MP1} spread 1")
+    x0, pitch = (float(v) for v in f["m2grid"].split())
+    for row, x, net in f["gate"]:
+        if net == "A":
+            k = (float(x) - x0) / pitch
+            assert abs(k - round(k)) < 1e-6, (row, x)

@@ -48,7 +48,11 @@ dict set spec chosen    {
 dict set spec bench     {kind pfd load_ff 2 slew_ps 84 period_ps 2000 cycles 6 settle 3
     phases_ps {-400 -300 -200 -100 -50 -20 -10 -5 0 5 10 20 50 100 200 300 400}
     corners {mos_tt mos_ss}}
-dict set spec loop      {candidates 4 seed 1 scale 0.10 skew 0.10 weights {delay 1.0 energy 1.0 area 0.25 ipeak 0.25}}
+# loop: every draw keeps the DN flip-flop (and the NAND's DN devices) matched to the UP one's:
+# a mismatch between the halves is a static phase offset, which the dead zone target sees
+dict set spec loop      {candidates 4 seed 1 scale 0.10 skew 0.10 weights {delay 1.0 energy 1.0 area 0.25 ipeak 0.25}
+    match {MPD_RI MPU_RI MND_RI MNU_RI MPD_RST MPU_RST MPD_FB MPU_REF MPD_Y MPU_Y MPD_OUT MPU_OUT
+           MND_RST MNU_RST MND_FB MNU_REF MND_Y MNU_Y MND_OUT MNU_OUT MPR_DN MPR_UP MNR_DN MNR_UP}}
 # reference: the same PFD of kit cells (two sg13g2_dfrbp_1, D high, reset by one
 # sg13g2_nand2_1), through the same bench; targets: minimum pulse, REF->UP delay and energy
 # per cycle at most the kit PFD's, area at most 0.8x the kit cells' sum, gain within

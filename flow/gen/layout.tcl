@@ -92,6 +92,10 @@ proc gen::psd_region {w} {
 # gate "none").
 proc gen::mos {kind name w l nf x y gate} {
     set parent [cellname list self]
+    # Canonical numbers: the generator names its cells by a hash of the parameter text,
+    # and a width like 0.7000000000000001 was seen to take the name of another width's cell.
+    set w [format %g [format %.3f $w]]
+    set l [format %g [format %.3f $l]]
     box values 0 0 0 0
     magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $nf m 1 \
         topc [expr {$gate eq "top"}] botc [expr {$gate eq "bot"}] \
@@ -107,7 +111,7 @@ proc gen::mos {kind name w l nf x y gate} {
     # and fail LVS, so stop here and name it.
     set drawn [expr {[lindex $act 3] - [lindex $act 1]}]
     if {abs($drawn - $w) > 1e-6} {
-        error "magic::gencell sg13_lv_$kind drew w = [format %.3f $drawn] um a finger for the [format %.3f $w] um asked: give the device a width a finger the generator draws (w_step a multiple of fingers x 0.01 um)"
+        error "[string range $name 1 end]: magic::gencell sg13_lv_$kind drew w = [format %.3f $drawn] um a finger for the [format %.3f $w] um asked: give the device a width a finger the generator draws (w_step a multiple of fingers x 0.01 um)"
     }
     set fet [layer_bbox $kind]
     set m1 [layer_bbox m1]
