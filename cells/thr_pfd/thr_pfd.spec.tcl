@@ -38,9 +38,9 @@ dict set spec devices   {
 }
 # the sizing loop's choice (reports/loop/thr_pfd.tsv)
 dict set spec chosen    {
-    MPU_RI 0.74 MNU_RI 0.50 MPU_RST 0.50 MPU_REF 0.50 MPU_Y 1.12 MPU_OUT 1.12 MNU_RST 0.74 MNU_REF 0.74
-    MNU_Y 0.74 MNU_OUT 0.74 MPD_RI 0.74 MND_RI 0.50 MPD_RST 0.50 MPD_FB 0.50 MPD_Y 1.12 MPD_OUT 1.12
-    MND_RST 0.74 MND_FB 0.74 MND_Y 0.74 MND_OUT 0.74 MPR_UP 1.12 MPR_DN 1.12 MNR_UP 0.74 MNR_DN 0.74
+    MPU_RI 0.64 MNU_RI 0.46 MPU_RST 0.48 MPU_REF 0.42 MPU_Y 1.00 MPU_OUT 0.92 MNU_RST 0.64 MNU_REF 0.64
+    MNU_Y 0.72 MNU_OUT 0.70 MPD_RI 0.64 MND_RI 0.46 MPD_RST 0.48 MPD_FB 0.42 MPD_Y 1.00 MPD_OUT 0.92
+    MND_RST 0.64 MND_FB 0.64 MND_Y 0.72 MND_OUT 0.70 MPR_UP 0.98 MPR_DN 0.98 MNR_UP 0.72 MNR_DN 0.72
 }
 # bench (flow/pfd/): REF and FB square waves of period_ps, FB delayed by each phase of
 # phases_ps (positive: REF leads, UP wider); UP and DN each loaded with load_ff (a charge
