@@ -438,7 +438,7 @@ proc row::model {devs order pins rails {slack {}}} {
             set $v [concat [lrange $xs 0 [expr {$cut - 1}]] [lmap x [lrange $xs $cut end] {expr {$x eq "" ? "" : [gen::snap [expr {$x + $d}]]}}]]
         }
     }
-    set m [dict create devs $devs stripes {} groups {} dev_x {} gaps {N {} P {}}]
+    set m [dict create devs $devs stripes {} groups {} dev_x {} gaps {N {} P {}} alone {}]
     set maxw [dict create N 0 P 0]
     dict for {name d} $devs {
         set r [expr {[dict get $d kind] eq "nmos" ? "N" : "P"}]
@@ -562,6 +562,42 @@ proc row::fixed_shapes {m wmax ties} {
 
 # Tie columns: ntap contacts under VDD stripes, ptap top-strip contacts over VSS stripes,
 # each strapped to its stripe on Metal1. ties: {ntap {x ..} ptap {x ..}}.
+# A stripe's Metal1, bottom and top: over its contacts; a signal stripe whose net leaves it
+# on a Metal2 via alone (no routed Metal1 of its net touches it: alone 1) and too short for
+# Metal1's minimum area (a narrow device's) lengthened away from the channel, towards its rail.
+proc row::stripe_m1_y {s alone} {
+    set y1 [dict get $s ylo]
+    set y2 [dict get $s yhi]
+    set need [expr {[G m1_area] / (2.0 * [G stripe_half])}]
+    if {[dict get $s rail] || !$alone || $y2 - $y1 >= $need - 1e-9} { return [list $y1 $y2] }
+    set g [rules::um grid]
+    set more [expr {ceil(($need - ($y2 - $y1)) / $g - 1e-9) * $g}]
+    if {[dict get $s row] eq "N"} { set y1 [expr {$y1 - $more}] } else { set y2 [expr {$y2 + $more}] }
+    return [list [gen::snap $y1] [gen::snap $y2]]
+}
+
+# Contacted signal stripes ("ROW X") that no routed Metal1 of their net touches.
+proc row::alone_stripes {m shapes} {
+    set sh [G stripe_half]
+    set out {}
+    foreach s [dict get $m stripes] {
+        if {![dict get $s contact] || [dict get $s rail]} { continue }
+        set x [dict get $s x]
+        set a [R m1 [expr {$x - $sh}] [dict get $s ylo] [expr {$x + $sh}] [dict get $s yhi] [dict get $s net]]
+        set touched 0
+        foreach b $shapes {
+            if {[lindex $b 0] ne "m1" || [lindex $b 5] ne [dict get $s net]} { continue }
+            lassign $b - bx1 by1 bx2 by2
+            if {$bx1 <= [lindex $a 3] + 1e-6 && $bx2 >= [lindex $a 1] - 1e-6 && $by1 <= [lindex $a 4] + 1e-6 && $by2 >= [lindex $a 2] - 1e-6 \
+                    && !($bx1 >= [lindex $a 1] - 1e-6 && $bx2 <= [lindex $a 3] + 1e-6 && $by1 >= [lindex $a 2] - 1e-6 && $by2 <= [lindex $a 4] + 1e-6)} {
+                set touched 1; break
+            }
+        }
+        if {!$touched} { lappend out "[dict get $s row] $x" }
+    }
+    return $out
+}
+
 proc row::tie_shapes {m ties} {
     set f {}
     set a [rules::um Cnt.a]
@@ -1449,7 +1485,9 @@ proc row::draw_devices {m} {
         if {![dict get $s contact]} { continue }
         set x [dict get $s x]
         set cnt [expr {[dict get $s row] eq "N" ? "ndc" : "pdc"}]
-        paint metal1 [expr {$x - $sh}] [dict get $s ylo] [expr {$x + $sh}] [dict get $s yhi]
+        set alone [expr {[lsearch -exact [dict get $m alone] "[dict get $s row] $x"] >= 0}]
+        lassign [stripe_m1_y $s $alone] y1 y2
+        paint metal1 [expr {$x - $sh}] $y1 [expr {$x + $sh}] $y2
         paint $cnt [expr {$x - $a2}] [dict get $s ylo] [expr {$x + $a2}] [dict get $s yhi]
         if {[dict get $s rail]} {
             set ym [expr {([dict get $s ylo] + [dict get $s yhi]) / 2.0}]
@@ -1567,6 +1605,7 @@ proc row::cell {spec sizes devnets {given {}} {fault ""}} {
             set s
         }]
     }
+    dict set m alone [alone_stripes $m $shapes]
     set w [width $m $shapes]
     # The ties were chosen for the estimated width; the final one must still be covered.
     set ties2 [choose_ties $m $w]

@@ -11,7 +11,9 @@ with SDF.
 Cells now: `thr_inv_x1`, `thr_inv_x4` (inverters), `thr_buf_x2`, `thr_buf_x8` (buffers),
 `thr_nand2_x1`, `thr_tdc_dly` (the TDC delay stage, an inverter sized for equal rise and
 fall), `thr_tiehi`, `thr_tielo` (ties, their output through a device), `thr_tap` (a tap cell
-of the template).
+of the template), `thr_pfd` (the PLL's tri-state phase-frequency detector: two
+true-single-phase-clock flip-flops with D tied high, each with its own reset inverter, reset
+by the NAND of UP and DN).
 
 ## Set-up on a fresh machine
 
@@ -157,6 +159,15 @@ every figure of the cell and block reports the same way.
   `build/plans/` (a stored plan is what the deterministic search finds). Planted faults:
   `open_drain` (the output's NMOS drain stripes, or PMOS ones in a cell with none, lose
   their contacts) and `no_ties` (tie columns left out; the latch-up test).
+  A dense cell (thr_pfd's 24 devices in one row pair) asks for more in its given orders:
+  `tie` (a break wide enough for the tie columns' Metal1, where the ties go instead of beside
+  rail stripes, whose neighbours' gate contacts a tie column would block), `spread 1` (every
+  signal stripe a column's room from its gates, so that every column can cross the channel
+  on Metal1 or Metal2; input pin gates on Metal2 tracks; slack in whole sites) and
+  `over {NET N|P ..}` (the net's columns joined on a Metal2 trunk over that row, outside the
+  channel and its pin landings: for a net that spans other nets' columns, such as the PFD's
+  rstb). The search keeps every option's clash and coupling with the others it meets, so
+  the routed PFD takes seconds.
 - `flow/gen/layout.tcl`: drawing procs, one thing each. `flow/magic/build.tcl`,
   `flow/magic/extract.tcl`, `flow/bench/arc_tran.sp` (one timing arc) and `flow/bench/tie_dc.sp`
   (a tie's output), run by `flow/bench.py`; `flow/logic.py` (arcs from a spec's function), `flow/kitcheck/*.sp`.
@@ -168,10 +179,13 @@ every figure of the cell and block reports the same way.
 
 1. (cells with devices) the kit reference cell (e.g. `sg13g2_inv_1`) extracted from the
    kit GDS by the same Magic recipe and run through the same bench, at the spec's load
-   and FO4;
+   and FO4 (a phase detector: the same PFD built of the kit cells its spec names, each
+   extracted the same way, through the PFD bench);
 2. (cells with devices) the sizing loop: at most N candidates (N, seed, spread and
    weights from the spec), each generated, extracted and simulated; every size tried goes
    to `reports/loop/NAME.tsv`; a test holds its choice equal to the spec's `chosen`;
+   matched devices (the spec's `loop match`, e.g. the PFD's DN half to its UP half) take
+   their leader's draw;
 3. sign-off of the chosen sizes: KLayout DRC (full deck with extra rules, density off: a
    block property after fill) of the cell alone and of an abutment grid; KLayout LVS
    against the committed CDL view, and of a planted fault (must fail); Magic extraction
@@ -181,6 +195,18 @@ every figure of the cell and block reports the same way.
 4. its LEF and Verilog views; `reports/NAME.md`: the cell beside the kit cell;
 5. its Liberty entries at every corner (`build/liberty/NAME/`), merged with every other
    cell's into `lib/thrumline_*.lib`, then its datasheet `cells/NAME/NAME.datasheet.md`.
+
+The PFD (`thr_pfd`, spec `bench kind pfd`) has its own bench, `flow/pfd/pfd_tran.sp` run by
+`flow/pfd/bench.py`: REF and FB square waves of one period (2 ns) with FB delayed by each
+phase of the spec's sweep (-400 to +400 ps, with -20, -10, -5, 0, 5, 10, 20), UP and DN each
+loaded with 2 fF (a charge-pump switch gate), 6 periods of which the last 3 are measured.
+Per phase: the mean UP and DN widths and UP-DN; per corner: the gain (slope over |phase|
+<= 200 ps), the sign and monotony at every point, the dead zone, the minimum pulse at 0 ps,
+REF->UP and FB->DN (at +-200 ps), energy per reference cycle and peak supply current at
+0 ps. An output its reset does not clear (the reset path cut) stops the bench. Its planted
+fault is REF and FB swapped by the generator: LVS must fail, and the fault's extracted
+transfer curve, benched at mos_tt, must show the wrong sign. `reports/thr_pfd.md` has both
+PFDs side by side and `reports/thr_pfd.transfer.svg` their transfer curves.
 
 Across cells: an abutment grid of every cell beside every other, N/FN in a row and S/FS
 in flipped rows sharing the rails, DRC clean (`build/abut_all/`).
