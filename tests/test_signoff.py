@@ -60,6 +60,11 @@ def test_extracted_netlist_simulates(so):
         if "tie" in b:
             assert b["tie"]["r_out_kohm"] > 0 and b["tie"]["leak_pw"] > 0, f"{cell} {corner}: {b['tie']}"
             continue
+        if s["bench"].get("kind") == "pfd":
+            assert not b["stuck"] and b["sign_ok"] and b["monotonic"], f"{cell} {corner}: {b}"
+            for key in ("min_pulse_ps", "ref_up_ps", "fb_dn_ps", "energy_fj", "ipeak_ua"):
+                assert b[key] > 0, f"{cell} {corner}: {key} = {b[key]}"
+            continue
         assert b["arcs"], f"{cell} {corner}: no arc benched"
         for arc, a in b["arcs"].items():
             for load in ("target", "fo4"):
@@ -82,3 +87,18 @@ def test_every_cell_abuts_every_other():
     insts, kinds = map(int, out.split())
     # 3 rows x (n^2 ordered pairs x 4 orientation pairs x 2 cells); N, FN, S, FS of every cell
     assert insts == 3 * len(CELLS) ** 2 * 8 and kinds == 4 * len(CELLS)
+
+
+PFDS = [c for c in SIZED if spec(c)["bench"].get("kind") == "pfd"]
+
+
+@pytest.mark.parametrize("cell", PFDS)
+def test_planted_ref_fb_swap_flips_the_transfer_curve(cell):
+    """The planted REF/FB swap, extracted from its layout and benched: UP-DN takes the wrong
+    sign (and LVS fails it, test_planted_fault_fails_lvs)."""
+    r = build_json(cell, "signoff.json")
+    f = r["bench_fault"]
+    assert f["fault"] == r["lvs_fault"]["fault"] == "swap_ref_fb"
+    assert f["sign_ok"] is False and f["gain"] < 0, f
+    # the true layout's curve has the right sign at the same corner
+    assert r["bench"][f["corner"]]["sign_ok"] is True and r["bench"][f["corner"]]["gain"] > 0
