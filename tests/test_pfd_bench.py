@@ -1,14 +1,19 @@
 """The PFD bench (flow/pfd/bench.py, pfd_tran.sp), its report (flow/pfd/report.py) and the
-independent re-measure of the report (tests/independent/figures/pfd_check.py, its own deck
-pfd_edges.sp).
+independent re-measure of the committed report (tests/independent/figures/pfd_check.py, its
+own deck pfd_edges.sp).
 
-Every PFD limit of flow/gates.py is fed a case just past it on each side. The bench runs on
-thr_pfd's schematic (flow/pfd/schematic.py: the CDL as an ngspice netlist) until its layout
-exists, and on the kit-cell PFD extracted from the kit GDS; a planted fault (the DN flip-flop's
-reset devices' gates tied to VSS: the reset path cut) must raise Stuck. A report built here
-from those runs (at mos_tt, over pfd_check.py's phases) is re-measured independently, and
-planted reports (a figure x2 or x0.5, an edge or sense swapped, a min taken for a max, a
-target flipped) must fail that comparison."""
+Every PFD limit of flow/gates.py is fed a case just past it on each side. The benches of
+record are made by `make`, and read here, not run again: the sign-off's on thr_pfd's
+extracted layout (build/thr_pfd/bench/CORNER/bench.json; its planted REF/FB swap extracted and
+benched under build/thr_pfd/fault/) and the kit-cell PFD's (build/thr_pfd/ref/bench/). The
+committed reports/thr_pfd.md is re-measured independently (pfd_check.py's phases, every
+corner it prints: ours and the kit PFD from the netlists it names, the planted swap's sign
+and gain, the layout's size), and planted copies of its text (a figure x2 or x0.5, a delay to
+the wrong edge, the sense flipped, UP and DN swapped, a min taken for a max, a dead zone, a
+verdict or met flipped, an area) must fail that comparison. The schematic
+(flow/pfd/schematic.py: the CDL as an ngspice netlist, gates tied off where a fault asks) is
+kept for what it alone can plant: a cut reset path, which must raise Stuck (a reduced phase
+list, both corners)."""
 import importlib.util
 import json
 import re
@@ -17,7 +22,7 @@ import sys
 import xml.etree.ElementTree as ET
 
 import pytest
-from conftest import BUILD, ROOT, spec
+from conftest import BUILD, ROOT, build_json, spec
 
 sys.path.insert(0, str(ROOT / "flow"))
 sys.path.insert(0, str(ROOT / "tests/independent/figures"))
@@ -39,11 +44,10 @@ SCH = _load("pfd_schematic", "flow/pfd/schematic.py")
 CELL = "thr_pfd"
 SPEC = spec(CELL)
 REF = SPEC["reference"]
-# The runs of these tests: the check's phases (it must find each in the printed table), one corner.
-DEV_CORNER = "mos_tt"
-DEV_SPEC = {**SPEC, "bench": {**SPEC["bench"], "phases_ps": list(P.PHASES_PS), "corners": [DEV_CORNER]}}
-DEV = BUILD / "test_pfd"
-CUT = {"MND_RST": "VSS", "MPD_RST": "VSS"}  # the DN flip-flop's reset devices held off / on: no reset
+CORNERS = list(SPEC["bench"]["corners"])
+CELL_BUILD = BUILD / CELL
+REPORT = ROOT / "reports" / f"{CELL}.md"
+CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
 
 
 # ---------------------------------------------------------------- the gates, just past their limits
@@ -199,7 +203,7 @@ def test_netlist_without_the_pins_is_refused(tmp_path):
     nl = tmp_path / "x.spice"
     nl.write_text(".subckt thr_pfd REF FB UP VDD VSS\n.ends\n")
     with pytest.raises(ValueError, match=r"x\.spice: \.subckt thr_pfd pins"):
-        PB.bench(nl, CELL, "mos_tt", tmp_path / "b", DEV_SPEC)
+        PB.bench(nl, CELL, "mos_tt", tmp_path / "b", SPEC)
 
 
 def test_unknown_gate_device_is_refused(tmp_path):
@@ -224,48 +228,68 @@ def test_deck_fill(tmp_path):
     assert re.search(r"^Xdut ref fb up dn vdd 0 thr_pfd$", deck, re.M)
 
 
-# ---------------------------------------------------------------- runs: ours (schematic), the kit PFD
-DEV_REPORT = DEV / "report" / f"{CELL}.md"
+def test_independent_check_jobs_are_a_count(monkeypatch):
+    """pfd_check.py reads THR_JOBS itself (no code shared with flow/)."""
+    for bad in ("0", "x", "-1"):
+        monkeypatch.setenv("THR_JOBS", bad)
+        with pytest.raises(ValueError, match="THR_JOBS"):
+            P.jobs()
+    monkeypatch.setenv("THR_JOBS", "2")
+    assert P.jobs() == 2
+    monkeypatch.delenv("THR_JOBS")
+    assert P.jobs() == 3
 
 
-def dev_text() -> str:
-    return DEV_REPORT.read_text()
-
-
+# ---------------------------------------------------------------- the benches of record (made by make)
 @pytest.fixture(scope="module")
-def dev():
-    shutil.rmtree(DEV, ignore_errors=True)
-    nl = SCH.cdl_to_spice(ROOT / "cells/thr_pfd/thr_pfd.cdl", CELL, DEV / "sch" / f"{CELL}.spice")
-    ours = PB.bench_cell(nl, CELL, [DEV_CORNER], DEV / "ours", DEV_SPEC)
-    ref = PB.reference(DEV_SPEC, DEV / "ref")
-    PR.write(CELL, DEV_SPEC, DEV / "ours", DEV / "ref", None, DEV_REPORT)
-    return {"ours": ours[DEV_CORNER], "kit": ref["corners"][DEV_CORNER], "ref": ref, "netlist": nl}
+def benches():
+    return {"ours": {c: build_json(CELL, "bench", c, "bench.json") for c in CORNERS},
+            "kit": {c: build_json(CELL, "ref", "bench", c, "bench.json") for c in CORNERS},
+            "ref": build_json(CELL, "ref", "bench", "reference.json"),
+            "signoff": build_json(CELL, "signoff.json"),
+            "fault": build_json(CELL, "fault", "bench", "bench.json")}
 
 
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("side", ["ours", "kit"])
-def test_both_pfds_work(dev, side):
-    r = dev[side]
-    assert not r["stuck"] and r["sign_ok"] and r["monotonic"]
-    assert gates.in_range(r["gain"], REF["gain_min"], REF["gain_max"])
+def test_both_pfds_work(benches, side, corner):
+    """Both pulse and clear at every phase of the sweep, every cycle alike; the kit PFD, the
+    reference of every ratio, also has the right sign, a monotonic curve and a gain in range
+    (ours is held to those as targets in tests/test_vs_kit.py, where OPEN_FIGURES.md applies)."""
+    r = benches[side][corner]
+    assert r["corner"] == corner and not r["stuck"]
+    if side == "kit":
+        assert r["sign_ok"] and r["monotonic"] and gates.in_range(r["gain"], REF["gain_min"], REF["gain_max"])
     assert r["min_pulse_ps"] > 0 and r["ref_up_ps"] > 0 and r["energy_fj"] > 0
+    assert [p["phase_ps"] for p in r["transfer"]] == sorted(float(p) for p in SPEC["bench"]["phases_ps"])
     # every measured cycle alike: the first `settle` periods were enough
     for p in r["transfer"]:
         for key in ("up_ps", "dn_ps"):
             vals = [x[key] for x in p["cycles"]]
             assert max(vals) - min(vals) < 0.01, (p["phase_ps"], key, vals)
-    assert json.loads((DEV / ("ours" if side == "ours" else "ref") / DEV_CORNER / "bench.json").read_text()) == r
 
 
-def test_phase_sense(dev):
+def test_bench_of_record_is_the_extracted_layout(benches):
+    """Ours is benched on Magic's extraction of the signed-off layout, and the sign-off
+    record holds the same runs."""
+    for c in CORNERS:
+        r = benches["ours"][c]
+        assert PB.Path(r["netlist"]).resolve() == (CELL_BUILD / "extract" / f"{CELL}.spice").resolve()
+        assert PR.netlist_kind(r["netlist"]).startswith("Magic's extraction")
+        assert benches["signoff"]["bench"][c] == r
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_phase_sense(benches, corner):
     """REF leading (phase > 0) makes UP the wider pulse, by about the phase."""
-    by = {p["phase_ps"]: p for p in dev["ours"]["transfer"]}
+    by = {p["phase_ps"]: p for p in benches["ours"][corner]["transfer"]}
     assert by[200.0]["up_ps"] - by[200.0]["dn_ps"] == pytest.approx(200.0, abs=5.0)
     assert by[-200.0]["dn_ps"] - by[-200.0]["up_ps"] == pytest.approx(200.0, abs=5.0)
 
 
-def test_kit_pfd_wired_as_stated(dev):
+def test_kit_pfd_wired_as_stated(benches):
     """The wrapper: two flops, CLK on REF / FB, D high, Q on UP / DN, RESET_B from the NAND of UP and DN."""
-    nl = PB.Path(dev["ref"]["netlist"])
+    nl = ROOT / benches["ref"]["netlist"]
     text = nl.read_text()
     flop, nand = PB.kit_cells(SPEC)
     pins = {c: PB.spice.subckt_pins(nl, c) for c in (flop, nand)}
@@ -276,64 +300,144 @@ def test_kit_pfd_wired_as_stated(dev):
     assert inst["Xdn"]["CLK"] == "FB" and inst["Xdn"]["Q"] == "DN" and inst["Xdn"]["D"] == "VDD"
     assert inst["Xup"]["RESET_B"] == inst["Xdn"]["RESET_B"] == inst["Xrst"]["Y"]
     assert {inst["Xrst"]["A"], inst["Xrst"]["B"]} == {"UP", "DN"}
-    assert dev["ref"]["area_um2"] == pytest.approx(sum(PB.kit_lef_area(c) for c in REF["cells"]))
+    assert benches["ref"]["area_um2"] == pytest.approx(sum(PB.kit_lef_area(c) for c in REF["cells"]))
+    for c in CORNERS:
+        assert benches["kit"][c] == benches["ref"]["corners"][c]
 
 
-def test_cut_reset_is_stuck(tmp_path):
-    """The reset path cut (the DN flip-flop's reset devices held at VSS) raises Stuck naming
-    the output, and bench.json records it."""
-    nl = SCH.cdl_to_spice(ROOT / "cells/thr_pfd/thr_pfd.cdl", CELL, tmp_path / "cut" / f"{CELL}.spice", CUT)
-    few = {**DEV_SPEC, "bench": {**DEV_SPEC["bench"], "phases_ps": [-200.0, 0.0, 200.0]}}
-    with pytest.raises(PB.Stuck, match=r"thr_pfd at mos_tt: stuck output.*\bDN at phase"):
-        PB.bench(nl, CELL, "mos_tt", tmp_path / "b", few)
+def test_planted_swap_flips_the_sign(benches):
+    """The planted REF/FB swap, extracted and benched by the sign-off: every nonzero phase of
+    the wrong sign, a negative gain, and the sign-off record says so."""
+    f = benches["fault"]
+    assert PB.Path(f["netlist"]).resolve() == (CELL_BUILD / "fault" / "extract" / f"{CELL}.spice").resolve()
+    assert not f["stuck"] and not f["sign_ok"] and "ref_up_ps" not in f
+    assert all((p["net_ps"] < 0) == (p["phase_ps"] > 0) for p in f["transfer"] if p["phase_ps"])
+    assert f["gain"] < 0
+    bf = benches["signoff"]["bench_fault"]
+    assert bf["fault"] == "swap_ref_fb" and not benches["signoff"]["lvs_fault"]["match"]
+    assert (bf["corner"], bf["sign_ok"], bf["gain"]) == (f["corner"], f["sign_ok"], f["gain"])
+
+
+# ---------------------------------------------------------------- the schematic: a cut reset path
+# A reduced sweep (the bench needs 0 and +-200 ps): a stuck output shows at every phase.
+FEW = {**SPEC, "bench": {**SPEC["bench"], "phases_ps": [-200.0, 0.0, 200.0]}}
+# Planted cuts (device -> the net its gate is tied to instead of its own) and the output
+# they leave high. Each flip-flop's reset is its own inverter's output (ru, rd) of the NAND's
+# rstb.
+CUTS = {
+    # the DN flip-flop's reset devices: NMOS held off, PMOS held on
+    "dn_reset_devices": ({"MND_RST": "VSS", "MPD_RST": "VSS"}, "DN"),
+    # the same in the UP flip-flop
+    "up_reset_devices": ({"MNU_RST": "VSS", "MPU_RST": "VSS"}, "UP"),
+    # the NAND cut off the DN flip-flop's reset inverter: rd held low, DN's reset never asserts
+    "dn_reset_inverter": ({"MPD_RI": "VDD", "MND_RI": "VDD"}, "DN"),
+}
+
+
+def cut_netlist(path, gate):
+    nl = SCH.cdl_to_spice(CDL, CELL, path, gate)
+    lines = {w[0]: w for w in (ln.split() for ln in nl.read_text().splitlines()) if w and w[0].startswith("X")}
+    for dev, net in gate.items():
+        assert lines["X" + dev][2] == net, lines["X" + dev]
+    return nl
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_schematic_without_a_cut_is_not_stuck(tmp_path, corner):
+    """The control: the same schematic and sweep uncut clears both outputs."""
+    r = PB.bench(cut_netlist(tmp_path / f"{CELL}.spice", {}), CELL, corner, tmp_path / "b", FEW)
+    assert not r["stuck"] and r["sign_ok"] and r["monotonic"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cut", sorted(CUTS))
+def test_cut_reset_is_stuck(tmp_path, cut, corner):
+    """A cut reset path raises Stuck naming the output left high, and bench.json records it
+    (that output alone, at every phase) with no figures."""
+    gate, out = CUTS[cut]
+    nl = cut_netlist(tmp_path / "cut" / f"{CELL}.spice", gate)
+    with pytest.raises(PB.Stuck, match=rf"^thr_pfd at {corner}: stuck output, the reset does not clear it: "
+                                       rf"{out} at phase"):
+        PB.bench(nl, CELL, corner, tmp_path / "b", FEW)
     res = json.loads((tmp_path / "b/bench.json").read_text())
-    assert res["stuck"] and "gain" not in res
+    assert res["stuck"] and "gain" not in res and "min_pulse_ps" not in res
+    assert all(p["stuck"] for p in res["transfer"])
+    assert all(r.startswith(f"{out} at phase") for p in res["transfer"] for r in p["stuck"])
 
 
-# ---------------------------------------------------------------- the report
-def test_report_states_conditions_and_every_figure(dev):
-    text = dev_text()
-    rep = P.parse_report(text)
+# ---------------------------------------------------------------- the committed report
+REPORT_TEXT = REPORT.read_text()
+
+
+def test_committed_report_is_what_the_flow_writes(tmp_path):
+    """reports/thr_pfd.md and its SVG are flow/report.py's output from the build's benches
+    and sign-off, byte for byte (so the checks below on the committed text check the build)."""
+    import subprocess
+    out = tmp_path / f"{CELL}.md"
+    proc = subprocess.run(["python3", "flow/report.py", "--cell", CELL, "--build", str(CELL_BUILD), "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stderr
+    assert out.read_text() == REPORT_TEXT
+    svg = f"{CELL}.transfer.svg"
+    assert (tmp_path / svg).read_text() == (REPORT.parent / svg).read_text()
+
+
+def test_report_states_conditions_and_every_figure(benches):
+    rep = P.parse_report(REPORT_TEXT)
     b = SPEC["bench"]
     assert (rep["period_ps"], rep["slew_ps"], rep["load_ff"], rep["cycles"], rep["settle"]) == \
         (b["period_ps"], b["slew_ps"], b["load_ff"], b["cycles"], b["settle"])
-    assert f"Load: {b['load_ff']:g} fF on each of UP and DN." in text
-    assert "(.subckt thr_pfd), the hand-written CDL schematic (no layout yet: no parasitics)." in text
-    with pytest.raises(ValueError, match="neither a Magic extraction"):
-        PR.netlist_kind(ROOT / "cells/thr_pfd/thr_pfd.cdl")
-    assert PR.netlist_kind(dev["ref"]["netlist"]).startswith("Magic's extraction")
-    assert rep["corners"] == [DEV_CORNER]
+    assert f"Load: {b['load_ff']:g} fF on each of UP and DN." in REPORT_TEXT
+    assert f"Ours: `build/{CELL}/extract/{CELL}.spice` (.subckt {CELL}), Magic's extraction of the layout " \
+           "(C parasitics)." in REPORT_TEXT
+    assert rep["kit_dir"] == f"build/{CELL}/ref/bench/extract"
+    assert rep["corners"] == sorted(CORNERS)
     keys = {k for _, k in rep["figures"]}
     assert keys == {"gain", "sign_ok", "monotonic", "dead_zone_ps", "min_pulse_ps", "ref_up_ps", "fb_dn_ps",
                     "energy_fj", "ipeak_ua", "stuck"}
-    assert sorted(rep["transfer"][DEV_CORNER]) == sorted(P.PHASES_PS)
-    assert "open" == rep["area"]["met"] and rep["area"]["ours"] == "no layout yet"
+    for c in CORNERS:
+        assert sorted(rep["transfer"][c]) == sorted(float(p) for p in b["phases_ps"])
+    so = benches["signoff"]
+    assert rep["area"]["ours"] == f"{so['area_um2']:.3f}"
+    assert rep["layout"] == {"width": f"{so['width_um']:.2f}", "height": f"{so['height_um']:.2f}"}
+    assert rep["fault"]["name"] == "swap_ref_fb" and rep["fault"]["corner"] == so["bench_fault"]["corner"]
 
 
-def test_report_area_given(dev, tmp_path):
-    ours, ref = PR.load(DEV / "ours", DEV / "ref", [DEV_CORNER])
-    lim, kit = REF["max_ratio"]["area"], dev["ref"]["area_um2"]
+def test_netlist_kind(tmp_path, benches):
+    """The report names what ours is: Magic's extraction, or (before the layout) the schematic."""
+    nl = SCH.cdl_to_spice(CDL, CELL, tmp_path / f"{CELL}.spice")
+    assert PR.netlist_kind(nl).startswith("the hand-written CDL schematic")
+    with pytest.raises(ValueError, match="neither a Magic extraction"):
+        PR.netlist_kind(CDL)
+    assert PR.netlist_kind(ROOT / benches["ref"]["netlist"]).startswith("Magic's extraction")
+
+
+def test_report_area_given(benches):
+    ours, ref = PR.load(CELL_BUILD / "bench", CELL_BUILD / "ref/bench", CORNERS)
+    lim, kit = REF["max_ratio"]["area"], benches["ref"]["area_um2"]
     for area, met in ((kit * lim * 1.001, "no"), (kit * lim * 0.999, "yes")):
-        text = PR.report(CELL, DEV_SPEC, ours, ref, area)
+        text = PR.report(CELL, SPEC, ours, ref, area)
         row = next(ln for ln in text.splitlines() if ln.startswith("| area (um2) |"))
         assert row.endswith(f"| {met} |"), row
+    row = next(ln for ln in PR.report(CELL, SPEC, ours, ref, None).splitlines() if ln.startswith("| area (um2) |"))
+    assert row.startswith("| area (um2) | no layout yet |") and row.endswith("| open |")
 
 
-def test_transfer_svg(dev):
-    root = ET.parse(DEV_REPORT.parent / f"{CELL}.transfer.svg").getroot()
+def test_transfer_svg():
+    root = ET.parse(REPORT.parent / f"{CELL}.transfer.svg").getroot()
     ns = "{http://www.w3.org/2000/svg}"
     lines = root.findall(f"{ns}polyline")
-    assert len(lines) == 2  # ours and the kit PFD's, one corner
-    assert all(len(pl.get("points").split()) == len(P.PHASES_PS) for pl in lines)
-    assert f"![UP-DN against phase]({CELL}.transfer.svg)" in dev_text()
+    assert len(lines) == 2 * len(CORNERS)  # ours and the kit PFD's, each corner
+    assert all(len(pl.get("points").split()) == len(SPEC["bench"]["phases_ps"]) for pl in lines)
+    assert f"![UP-DN against phase]({CELL}.transfer.svg)" in REPORT_TEXT
 
 
-# ---------------------------------------------------------------- independent re-measure
+# ---------------------------------------------------------------- independent re-measure of the committed report
 @pytest.fixture(scope="module")
-def measured(dev):
+def measured():
     run = BUILD / "test_pfd_check"
     shutil.rmtree(run, ignore_errors=True)
-    return P.measure(run, dev_text())
+    return P.measure(run, REPORT_TEXT)
 
 
 def failing(measured, text) -> set:
@@ -341,33 +445,46 @@ def failing(measured, text) -> set:
 
 
 def test_report_agrees_with_independent_measure(measured):
-    checks = P.compare(measured, dev_text())
+    checks = P.compare(measured, REPORT_TEXT)
     bad = [f"{c['id']}: printed {c['printed']}, independent {c['measured']} ({c['how']})"
            for c in checks if not c["ok"]]
     assert not bad, "\n".join(bad)
 
 
 def test_every_figure_is_compared(measured):
-    ids = {c["id"] for c in P.compare(measured, dev_text())}
-    c = DEV_CORNER
+    ids = {c["id"] for c in P.compare(measured, REPORT_TEXT)}
+    for c in CORNERS:
+        for side in ("ours", "kit"):
+            base = f"pfd.{c}.{side}"
+            assert {f"{base}.{k}" for k in ("gain", "gain.table", "sign_ok", "monotonic", "dead_zone_ps",
+                                            "min_pulse_ps", "ref_up_ps", "fb_dn_ps", "energy_fj", "ipeak_ua",
+                                            "stuck")} <= ids
+            assert {f"{base}.transfer.{p:g}.{k}" for p in P.PHASES_PS for k in ("up", "dn", "net")} <= ids
+        assert {f"pfd.{c}.ratio.{k}" for k in ("min_pulse_ps", "ref_up_ps", "fb_dn_ps", "energy_fj", "ipeak_ua",
+                                               "gain", "dead_zone_ps")} <= ids
+        assert {f"pfd.{c}.met.{k}" for k in ("gain", "sign_ok", "monotonic", "dead_zone_ps", "min_pulse_ps",
+                                             "ref_up_ps", "energy_fj", "stuck")} <= ids
+    assert {"pfd.area.kit", "pfd.area.ours", "pfd.area.ratio", "pfd.area.met", "pfd.layout.width",
+            "pfd.layout.height"} <= ids
+    assert {"pfd.fault.stuck", "pfd.fault.sign_ok", "pfd.fault.gain", "pfd.fault.caught"} <= ids
+
+
+def test_measured_where_the_report_says(measured):
+    """Both corners for ours and the kit PFD, the planted swap at its stated corner alone."""
     for side in ("ours", "kit"):
-        base = f"pfd.{c}.{side}"
-        assert {f"{base}.{k}" for k in ("gain", "gain.table", "sign_ok", "monotonic", "dead_zone_ps", "min_pulse_ps",
-                                        "ref_up_ps", "fb_dn_ps", "energy_fj", "ipeak_ua", "stuck")} <= ids
-        assert {f"{base}.transfer.{p:g}.{k}" for p in P.PHASES_PS for k in ("up", "dn", "net")} <= ids
-    assert {f"pfd.{c}.ratio.{k}" for k in ("min_pulse_ps", "ref_up_ps", "fb_dn_ps", "energy_fj", "ipeak_ua", "gain",
-                                           "dead_zone_ps")} <= ids
-    assert {f"pfd.{c}.met.{k}" for k in ("gain", "sign_ok", "monotonic", "dead_zone_ps", "min_pulse_ps", "ref_up_ps",
-                                         "energy_fj", "stuck")} <= ids
-    assert {"pfd.area.kit", "pfd.area.ours", "pfd.area.met"} <= ids
+        assert sorted(measured[side]) == sorted(CORNERS)
+        assert all(sorted(measured[side][c]) == sorted(P.PHASES_PS) for c in CORNERS)
+    assert sorted(measured["fault"]) == [P.parse_report(REPORT_TEXT)["fault"]["corner"]]
+    run = BUILD / "test_pfd_check/fault/mos_tt/p200/pfd.sp"
+    assert f".include {(CELL_BUILD / 'fault/extract' / f'{CELL}.spice').resolve()}" in run.read_text()
 
 
-SECTIONS = [f"Transfer at {DEV_CORNER}"]
+SECTIONS = [f"Transfer at {c}" for c in CORNERS]
 
 
 def test_no_unchecked_section():
     """A new section (new figures) fails here until pfd_check.py compares them too."""
-    assert re.findall(r"^## (.*)$", dev_text(), re.M) == SECTIONS
+    assert re.findall(r"^## (.*)$", REPORT_TEXT, re.M) == SECTIONS
 
 
 # planted reports
@@ -389,132 +506,247 @@ def scaled(s: str, f: float) -> str:
     return f"{float(m.group(1)) * f:.{d}f}{m.group(2)}"
 
 
+def printed(corner, side, key) -> str:
+    return P.parse_report(REPORT_TEXT)["figures"][(corner, key)][side]
+
+
 LABELS = {"gain": "gain, UP-DN", "min_pulse_ps": "minimum pulse", "ref_up_ps": "REF->UP", "fb_dn_ps": "FB->DN",
           "energy_fj": "energy per cycle", "ipeak_ua": "peak I(VDD)"}
+SIDES = [("ours", 2), ("kit", 3)]
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5], ids=["x2", "x0.5"])
 @pytest.mark.parametrize("key", sorted(LABELS))
-@pytest.mark.parametrize("side,col", [("ours", 2), ("kit", 3)])
-def test_planted_scaled_figure_fails(measured, key, side, col, factor):
-    text = plant(dev_text(), DEV_CORNER, LABELS[key], col, lambda s: scaled(s, factor))
-    assert f"pfd.{DEV_CORNER}.{side}.{key}" in failing(measured, text)
+@pytest.mark.parametrize("side,col", SIDES)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_planted_scaled_figure_fails(measured, corner, key, side, col, factor):
+    text = plant(REPORT_TEXT, corner, LABELS[key], col, lambda s: scaled(s, factor))
+    assert f"pfd.{corner}.{side}.{key}" in failing(measured, text)
 
 
 @pytest.mark.parametrize("key", ["min_pulse_ps", "ref_up_ps", "energy_fj", "gain"])
-def test_planted_ratio_fails(measured, key):
-    text = plant(dev_text(), DEV_CORNER, LABELS[key], 4, lambda s: scaled(s, 2.0))
-    assert f"pfd.{DEV_CORNER}.ratio.{key}" in failing(measured, text)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_planted_ratio_fails(measured, corner, key):
+    text = plant(REPORT_TEXT, corner, LABELS[key], 4, lambda s: scaled(s, 2.0))
+    assert f"pfd.{corner}.ratio.{key}" in failing(measured, text)
 
 
-@pytest.mark.parametrize("side,col", [("ours", 2), ("kit", 3)])
-def test_planted_delay_to_the_other_edge_fails(measured, dev, side, col):
-    """REF->UP taken to UP's fall (its rise plus the pulse width at +200 ps)."""
-    r = dev[side]
-    by = {p["phase_ps"]: p for p in r["transfer"]}
-    wrong = r["ref_up_ps"] + by[200.0]["up_ps"]
-    text = plant(dev_text(), DEV_CORNER, LABELS["ref_up_ps"], col, lambda s: f"{wrong:.2f}")
-    assert f"pfd.{DEV_CORNER}.{side}.ref_up_ps" in failing(measured, text)
-
-
-def transfer_rows(text):
-    sect = text.split(f"## Transfer at {DEV_CORNER}\n", 1)[1]
+def transfer_rows(text, corner):
+    sect = text.split(f"## Transfer at {corner}\n", 1)[1].split("\n## ", 1)[0]
     return [ln for ln in sect.splitlines() if re.match(r"^\| -?\d", ln)]
 
 
+def transfer_printed(corner, side, phase, key) -> float:
+    return float(P.parse_report(REPORT_TEXT)["transfer"][corner][phase][side][key])
+
+
+@pytest.mark.parametrize("side,col", SIDES)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_planted_delay_to_the_other_edge_fails(measured, corner, side, col):
+    """REF->UP taken to UP's fall (its rise plus the pulse width at +200 ps)."""
+    wrong = float(printed(corner, side, "ref_up_ps")) + transfer_printed(corner, side, 200.0, "up")
+    text = plant(REPORT_TEXT, corner, LABELS["ref_up_ps"], col, lambda s: f"{wrong:.2f}")
+    assert f"pfd.{corner}.{side}.ref_up_ps" in failing(measured, text)
+
+
 @pytest.mark.parametrize("side,first", [("ours", 1), ("kit", 4)])
-def test_planted_sense_flipped_fails(measured, side, first):
+@pytest.mark.parametrize("corner", CORNERS)
+def test_planted_sense_flipped_fails(measured, corner, side, first):
     """UP-DN printed as DN-UP (and the gain negated): the transfer rows and the gain fail."""
-    text = dev_text()
-    for row in transfer_rows(text):
+    text = REPORT_TEXT
+    for row in transfer_rows(text, corner):
         cells = P._cells(row)
         cells[first + 2] = f"{-float(cells[first + 2]):.2f}"
         text = text.replace(row, "| " + " | ".join(cells) + " |")
     bad = failing(measured, text)
-    assert {f"pfd.{DEV_CORNER}.{side}.transfer.5.net", f"pfd.{DEV_CORNER}.{side}.transfer.-5.net",
-            f"pfd.{DEV_CORNER}.{side}.gain.table", f"pfd.{DEV_CORNER}.{side}.sign_ok"} <= bad
-    text = plant(dev_text(), DEV_CORNER, LABELS["gain"], 2 if side == "ours" else 3, lambda s: scaled(s, -1.0))
-    assert {f"pfd.{DEV_CORNER}.{side}.gain", f"pfd.{DEV_CORNER}.{side}.gain.table"} <= failing(measured, text)
+    assert {f"pfd.{corner}.{side}.transfer.5.net", f"pfd.{corner}.{side}.transfer.-5.net",
+            f"pfd.{corner}.{side}.gain.table", f"pfd.{corner}.{side}.sign_ok"} <= bad
+    text = plant(REPORT_TEXT, corner, LABELS["gain"], 2 if side == "ours" else 3, lambda s: scaled(s, -1.0))
+    assert {f"pfd.{corner}.{side}.gain", f"pfd.{corner}.{side}.gain.table"} <= failing(measured, text)
 
 
 @pytest.mark.parametrize("side,first", [("ours", 1), ("kit", 4)])
-def test_planted_up_dn_swapped_fails(measured, side, first):
-    text = dev_text()
-    for row in transfer_rows(text):
+@pytest.mark.parametrize("corner", CORNERS)
+def test_planted_up_dn_swapped_fails(measured, corner, side, first):
+    text = REPORT_TEXT
+    for row in transfer_rows(text, corner):
         cells = P._cells(row)
         cells[first], cells[first + 1] = cells[first + 1], cells[first]
         text = text.replace(row, "| " + " | ".join(cells) + " |")
     bad = failing(measured, text)
-    assert {f"pfd.{DEV_CORNER}.{side}.transfer.{p}.{k}" for p in ("5", "-5", "200") for k in ("up", "dn")} <= bad
+    assert {f"pfd.{corner}.{side}.transfer.{p}.{k}" for p in ("5", "-5", "200") for k in ("up", "dn")} <= bad
 
 
-@pytest.mark.parametrize("side,col", [("ours", 2), ("kit", 3)])
-def test_planted_min_for_max_peak_current_fails(measured, side, col):
+@pytest.mark.parametrize("side,col", SIDES)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_planted_min_for_max_peak_current_fails(measured, corner, side, col):
     """Peak I(VDD) replaced by the min of |I(VDD)| over the measured cycles (simulated here)."""
-    low = measured[side][DEV_CORNER][0.0]["iabs_min_ua"]
-    text = plant(dev_text(), DEV_CORNER, LABELS["ipeak_ua"], col, lambda s: f"{low:.2f}")
-    assert f"pfd.{DEV_CORNER}.{side}.ipeak_ua" in failing(measured, text)
+    low = measured[side][corner][0.0]["iabs_min_ua"]
+    text = plant(REPORT_TEXT, corner, LABELS["ipeak_ua"], col, lambda s: f"{low:.2f}")
+    assert f"pfd.{corner}.{side}.ipeak_ua" in failing(measured, text)
 
 
-@pytest.mark.parametrize("side,col", [("ours", 2), ("kit", 3)])
-def test_planted_min_for_max_pulse_fails(measured, dev, side, col):
-    """The minimum pulse taken as the narrowest pulse of the sweep instead of the pulse at 0
-    ps; and, where UP and DN at 0 ps stand apart by more than twice the tolerance, the smaller
-    of the two (where they do not, either is the larger within the tolerance)."""
-    r = dev[side]
-    narrowest = min(min(p["up_ps"], p["dn_ps"]) for p in r["transfer"])
-    assert abs(narrowest - r["min_pulse_ps"]) > 2 * P.TOL_ABS["width_ps"]
-    text = plant(dev_text(), DEV_CORNER, LABELS["min_pulse_ps"], col,
-                 lambda s: f"{narrowest:.2f} {s.split()[1]}")
-    assert f"pfd.{DEV_CORNER}.{side}.min_pulse_ps" in failing(measured, text)
-    z = {p["phase_ps"]: p for p in r["transfer"]}[0.0]
-    if abs(z["up_ps"] - z["dn_ps"]) > 2 * P.TOL_ABS["width_ps"]:
-        small, which = min((z["up_ps"], "UP"), (z["dn_ps"], "DN"))
-        text = plant(dev_text(), DEV_CORNER, LABELS["min_pulse_ps"], col, lambda s: f"{small:.2f} ({which})")
-        assert f"pfd.{DEV_CORNER}.{side}.min_pulse_ps" in failing(measured, text)
+@pytest.mark.parametrize("side,col", SIDES)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_planted_min_for_max_pulse_fails(measured, corner, side, col):
+    """The minimum pulse taken as the narrowest pulse of the printed sweep instead of the
+    pulse at 0 ps; and, where UP and DN at 0 ps stand apart by more than twice the tolerance,
+    the smaller of the two (where they do not, either is the larger within the tolerance)."""
+    table = P.parse_report(REPORT_TEXT)["transfer"][corner]
+    narrowest = min(min(float(r[side]["up"]), float(r[side]["dn"])) for r in table.values())
+    mp = float(printed(corner, side, "min_pulse_ps").split()[0])
+    assert abs(narrowest - mp) > 2 * P.TOL_ABS["width_ps"]
+    text = plant(REPORT_TEXT, corner, LABELS["min_pulse_ps"], col, lambda s: f"{narrowest:.2f} {s.split()[1]}")
+    assert f"pfd.{corner}.{side}.min_pulse_ps" in failing(measured, text)
+    up, dn = (float(table[0.0][side][k]) for k in ("up", "dn"))
+    if abs(up - dn) > 2 * P.TOL_ABS["width_ps"]:
+        small, which = min((up, "UP"), (dn, "DN"))
+        text = plant(REPORT_TEXT, corner, LABELS["min_pulse_ps"], col, lambda s: f"{small:.2f} ({which})")
+        assert f"pfd.{corner}.{side}.min_pulse_ps" in failing(measured, text)
 
 
-def test_planted_dead_zone_fails(measured):
+@pytest.mark.parametrize("corner", CORNERS)
+def test_planted_dead_zone_fails(measured, corner):
     """The printed table's +-5 ps points at less than half the phase (a dead zone of the next
     |phase|) under a printed dead zone of 5 ps: the table check and the rows fail."""
-    text = dev_text()
-    for row in transfer_rows(text):
+    text = REPORT_TEXT
+    for row in transfer_rows(text, corner):
         cells = P._cells(row)
         if cells[0] in ("5", "-5"):
             cells[3] = f"{float(cells[0]) * 0.49:.2f}"
             text = text.replace(row, "| " + " | ".join(cells) + " |")
     bad = failing(measured, text)
-    assert {f"pfd.{DEV_CORNER}.ours.dead_zone_ps", f"pfd.{DEV_CORNER}.ours.transfer.5.net"} <= bad
+    assert {f"pfd.{corner}.ours.dead_zone_ps", f"pfd.{corner}.ours.transfer.5.net"} <= bad
 
 
 @pytest.mark.parametrize("label,key", [("stuck output", "stuck"), ("monotonic", "monotonic"),
                                        ("right sign", "sign_ok")])
-def test_planted_verdict_flipped_fails(measured, label, key):
-    text = plant(dev_text(), DEV_CORNER, label, 2, lambda s: "yes" if s == "no" else "no")
-    assert f"pfd.{DEV_CORNER}.ours.{key}" in failing(measured, text)
+@pytest.mark.parametrize("side,col", SIDES)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_planted_verdict_flipped_fails(measured, corner, side, col, label, key):
+    text = plant(REPORT_TEXT, corner, label, col, lambda s: "yes" if s == "no" else "no")
+    assert f"pfd.{corner}.{side}.{key}" in failing(measured, text)
 
 
-@pytest.mark.parametrize("key", ["gain", "dead_zone_ps", "min_pulse_ps", "ref_up_ps", "energy_fj", "stuck"])
-def test_planted_met_flipped_fails(measured, key):
-    label = {**LABELS, "dead_zone_ps": "dead zone", "stuck": "stuck output"}[key]
-    text = plant(dev_text(), DEV_CORNER, label, 6, lambda s: "no" if s == "yes" else "yes")
-    assert f"pfd.{DEV_CORNER}.met.{key}" in failing(measured, text)
+@pytest.mark.parametrize("key", ["gain", "sign_ok", "monotonic", "dead_zone_ps", "min_pulse_ps", "ref_up_ps",
+                                 "energy_fj", "stuck"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_planted_met_flipped_fails(measured, corner, key):
+    label = {**LABELS, "dead_zone_ps": "dead zone", "stuck": "stuck output", "sign_ok": "right sign",
+             "monotonic": "monotonic"}[key]
+    text = plant(REPORT_TEXT, corner, label, 6, lambda s: "no" if s == "yes" else "yes")
+    assert f"pfd.{corner}.met.{key}" in failing(measured, text)
 
 
-def test_planted_kit_area_fails(measured):
-    text = re.sub(r"(\| area \(um2\) \| [^|]+ \| )([\d.]+)", lambda m: m.group(1) + scaled(m.group(2), 2.0),
-                  dev_text())
-    assert "pfd.area.kit" in failing(measured, text)
+# the area and the layout line
+AREA_ROW = re.compile(r"^(\| area \(um2\) \| )([^|]+?)( \| )([\d.]+)( \([^|]*\) \| )([^|]+?)( \| [^|]+ \| )(\w+)( \|)$",
+                      re.M)
+
+
+def plant_area(text, col, fn):
+    """The area row with one group replaced: 2 ours, 4 kit, 6 ratio, 8 met."""
+    return AREA_ROW.sub(lambda m: "".join(fn(g) if i == col else g for i, g in enumerate(m.groups(), 1)), text,
+                        count=1)
+
+
+@pytest.mark.parametrize("col,cid", [(2, "pfd.area.ours"), (4, "pfd.area.kit"), (6, "pfd.area.ratio")])
+@pytest.mark.parametrize("factor", [2.0, 0.5], ids=["x2", "x0.5"])
+def test_planted_area_fails(measured, col, cid, factor):
+    text = plant_area(REPORT_TEXT, col, lambda s: scaled(s, factor))
+    assert text != REPORT_TEXT and cid in failing(measured, text)
+
+
+def test_planted_area_met_flipped_fails(measured):
+    text = plant_area(REPORT_TEXT, 8, lambda s: "no" if s == "yes" else "yes")
+    assert text != REPORT_TEXT and "pfd.area.met" in failing(measured, text)
 
 
 def test_planted_area_without_layout_fails(measured):
-    text = re.sub(r"(\| area \(um2\) \| )no layout yet( \|.*\| )open( \|)", r"\g<1>80.000\g<2>yes\g<3>", dev_text())
+    """'no layout yet' while the layout exists (its sign-off record, its LEF) fails, the
+    layout line and sign-off paragraph taken out with it."""
+    text = plant_area(plant_area(REPORT_TEXT, 2, lambda s: "no layout yet"), 8, lambda s: "open")
+    text = "\n".join(ln for ln in text.splitlines() if not ln.startswith("Layout: "))
     assert "pfd.area.ours" in failing(measured, text)
 
 
+@pytest.mark.parametrize("key", ["width", "height"])
+def test_planted_layout_size_fails(measured, key):
+    m = re.search(r"^Layout: ([\d.]+) x ([\d.]+) um\.", REPORT_TEXT, re.M)
+    i = 1 if key == "width" else 2
+    text = REPORT_TEXT[:m.start(i)] + scaled(m.group(i), 2.0) + REPORT_TEXT[m.end(i):]
+    assert f"pfd.layout.{key}" in failing(measured, text)
+
+
+def test_area_source_lef_first_then_signoff_record(measured, monkeypatch, tmp_path):
+    """Ours from the cell's LEF once it is written (a LEF of another size fails), else from the
+    sign-off record; with neither, a printed area fails and 'no layout yet' passes."""
+    so = json.loads((CELL_BUILD / "signoff.json").read_text())
+    monkeypatch.setattr(P, "ROOT", tmp_path)
+    ids = ("pfd.area.ours", "pfd.layout.width")
+    lef = tmp_path / "cells" / CELL / f"{CELL}.lef"
+    lef.parent.mkdir(parents=True)
+    for w, ok in ((so["width_um"], True), (2 * so["width_um"], False)):
+        lef.write_text(f"MACRO {CELL}\n  CLASS CORE ;\n  SIZE {w:.3f} BY {so['height_um']:.3f} ;\nEND {CELL}\n")
+        checks = {c["id"]: c for c in P.compare(measured, REPORT_TEXT)}
+        assert all(checks[i]["ok"] is ok for i in ids), [checks[i] for i in ids]
+        assert checks[ids[0]]["how"].endswith(f"cells/{CELL}/{CELL}.lef")
+    lef.unlink()
+    record = tmp_path / "build" / CELL / "signoff.json"
+    record.parent.mkdir(parents=True)
+    record.write_text(json.dumps({"width_um": so["width_um"], "height_um": so["height_um"]}))
+    checks = {c["id"]: c for c in P.compare(measured, REPORT_TEXT)}
+    assert all(checks[i]["ok"] for i in ids) and checks[ids[0]]["how"].endswith(f"build/{CELL}/signoff.json")
+    record.write_text(json.dumps({"width_um": "15.84"}))
+    with pytest.raises(ValueError, match=r"signoff\.json: field width_um"):
+        P.compare(measured, REPORT_TEXT)
+    record.unlink()
+    assert "pfd.area.ours" in failing(measured, REPORT_TEXT)
+    text = plant_area(plant_area(REPORT_TEXT, 2, lambda s: "no layout yet"), 8, lambda s: "open")
+    text = "\n".join(ln for ln in text.splitlines() if not ln.startswith("Layout: "))
+    assert not {"pfd.area.ours", "pfd.area.met"} & failing(measured, text)
+
+
+# the sign-off paragraph's bench claim: the planted swap's sign and gain
+FAULT_CLAIM = re.compile(r"(benched at \S+: right sign )(yes|no)(, gain )([-\d.]+)( \()"
+                         r"(caught, as it must be|NOT caught)(\)\.)")
+
+
+def plant_fault(fn_by_group: dict) -> str:
+    def sub(m):
+        return "".join(fn_by_group.get(i, lambda s: s)(g) for i, g in enumerate(m.groups(), 1))
+    text = FAULT_CLAIM.sub(sub, REPORT_TEXT, count=1)
+    assert text != REPORT_TEXT or not fn_by_group
+    return text
+
+
+@pytest.mark.parametrize("fn", [lambda s: scaled(s, 2.0), lambda s: scaled(s, 0.5), lambda s: scaled(s, -1.0)],
+                         ids=["x2", "x0.5", "negated"])
+def test_planted_fault_gain_fails(measured, fn):
+    assert "pfd.fault.gain" in failing(measured, plant_fault({4: fn}))
+
+
+def test_planted_fault_sign_fails(measured):
+    assert "pfd.fault.sign_ok" in failing(measured, plant_fault({2: lambda s: "yes" if s == "no" else "no"}))
+
+
+def test_planted_fault_verdict_fails(measured):
+    flip = {"caught, as it must be": "NOT caught", "NOT caught": "caught, as it must be"}
+    assert "pfd.fault.caught" in failing(measured, plant_fault({6: flip.get}))
+
+
+def test_sign_off_claim_must_be_there():
+    """A report with a layout must carry the layout line and the fault's bench claim."""
+    with pytest.raises(ValueError, match="sign-off bench claim"):
+        P.parse_report(FAULT_CLAIM.sub("benched.", REPORT_TEXT))
+    with pytest.raises(ValueError, match="no layout line"):
+        P.parse_report(re.sub(r"^Layout: [\d.]+ x [\d.]+ um\. ", "", REPORT_TEXT, flags=re.M))
+
+
 def test_unplanted_passes_through_the_planting_path(measured):
-    text = plant(dev_text(), DEV_CORNER, LABELS["energy_fj"], 2, lambda s: s)
+    text = plant(REPORT_TEXT, CORNERS[0], LABELS["energy_fj"], 2, lambda s: s)
     assert not failing(measured, text)
+    assert not failing(measured, plant_fault({}))
+    assert not failing(measured, plant_area(REPORT_TEXT, 2, lambda s: s))
 
 
 @pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])

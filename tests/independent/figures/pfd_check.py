@@ -1,27 +1,34 @@
-"""Independent re-measurement of every figure reports/thr_pfd.md prints, and the comparison
+"""Independent re-measurement of the figures reports/thr_pfd.md prints, and the comparison
 of the printed figures with it. Shares no code with flow/: its own deck (pfd_edges.sp beside
 this file: every REF and FB edge written out as PWL points, the waveforms written with wrdata,
 no .meas), its own reading of the waveforms (50 % crossings by linear interpolation, the
 supply charge by the trapezoid rule), its own wiring of the kit-cell PFD from the kit cells'
-extracted netlists the report names, its own parser of the report and of the kit LEF. The
+extracted netlists the report names, its own parser of the report and of the LEF files. The
 ngspice runner and the markdown helpers are figcheck.py's (also independent of flow/).
 
-Simulated at PHASES_PS (zero, the dead-zone resolution, the linear range and the points
-REF->UP and FB->DN are read at), both corners the report prints, ours and the kit PFD's:
-UP, DN and UP-DN at each, the minimum pulse (the larger of UP and DN at 0), REF->UP at the
-positive end, FB->DN at the negative end, energy per cycle and peak I(VDD) at 0, stuck
-outputs, and the gain as the least-squares slope over the phases simulated here. Recomputed
-from the printed transfer table: gain, sign, monotonic, dead zone (with this file's own
-definitions). Every ratio and met of the figures table is recomputed from the measured values
-and the printed targets; the kit's area from the kit LEF, ours from the cell's LEF once it
-has a layout.
+Simulated at PHASES_PS (zero, the dead-zone resolution and the next phase, and the points
+REF->UP and FB->DN are read at), every corner the report prints, ours (the netlist the
+report names) and the kit PFD's (wired here from the kit cells' netlists it names): UP, DN and
+UP-DN at each, the minimum pulse (the larger of UP and DN at 0), REF->UP at the positive end,
+FB->DN at the negative end, energy per cycle and peak I(VDD) at 0, stuck outputs, and the
+gain as the least-squares slope over the phases simulated here. Recomputed from the printed
+transfer table: gain, sign, monotonic, dead zone (with this file's own definitions). Every
+ratio and met of the figures table is recomputed from the measured values and the printed
+targets; the kit's area from the kit LEF; ours from the cell's LEF once it is written, until
+then from the layout's size in the sign-off record (build/CELL/signoff.json), which the
+report's layout line must state too. The sign-off paragraph's bench claim, the planted REF/FB
+swap's sign and gain, is re-measured on that fault's extracted netlist (FAULT_NETLIST) at the
+corner it names: UP and DN widths alone (with the inputs swapped, REF->UP and FB->DN have no
+meaning).
 
     python3 tests/independent/figures/pfd_check.py --out build/pfd_check [--report reports/thr_pfd.md]
 
-prints every comparison and exits non-zero when a printed figure disagrees. The test
+prints every comparison and exits non-zero when a printed figure disagrees. The runs go over
+at most THR_JOBS (default 3) ngspice processes of one thread each. The test
 tests/test_pfd_bench.py calls measure() and compare() directly."""
 import argparse
 import json
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -34,27 +41,34 @@ import figcheck as F  # noqa: E402
 
 ROOT = F.ROOT
 REPORT = ROOT / "reports/thr_pfd.md"
-PHASES_PS = (-200.0, -50.0, -5.0, 0.0, 5.0, 50.0, 200.0)
-# 1 ps: half the flow's step.
-TSTEP_PS = 1.0
-# Tolerances. Why each value (first run: thr_pfd's schematic and the kit-cell PFD extracted,
-# mos_tt and mos_ss, against the flow's bench):
+PHASES_PS = (-200.0, -10.0, -5.0, 0.0, 5.0, 10.0, 200.0)
+# 2 ps, the flow's step too: on the committed report (thr_pfd extracted and the kit-cell PFD,
+# mos_tt and mos_ss, the 7 phases) a 1 ps run of this deck moved a width by 0.05 ps at most
+# from the flow's 2 ps figures, the peak current by 0.09 %, and took twice as long (1 min 53 s
+# against 60 s on 3 processes); --tstep-ps 1 repeats it.
+TSTEP_PS = 2.0
+# The planted REF/FB swap the sign-off paragraph speaks of, extracted by the sign-off (the
+# report does not print its path).
+FAULT_NETLIST = "build/{cell}/fault/extract/{cell}.spice"
+# Tolerances. Why each value (first run on the schematic, rerun on the extracted layout: the
+# committed report, both corners, against this deck at 1 ps and at 2 ps):
 #  - width_ps (UP, DN, UP-DN, minimum pulse, REF->UP, FB->DN), absolute: 0.2 ps. The printed
 #    rounding is 0.005 ps; this deck's 1 ps step against the flow's 2 ps moved a width by
-#    0.055 ps at most on the first run. The nearest wrong figures are far beyond: UP and DN
-#    swapped at +-5 ps are 4.5 ps apart or more, UP-DN of the wrong sense at +-5 ps is off by
-#    9 ps, a delay to the other edge of the output is off by a pulse width (> 150 ps).
+#    0.05 ps at most, at 2 ps by 0.006 ps (its own edges and crossings). The nearest wrong
+#    figures are far beyond: UP and DN swapped at +-5 ps are 4.0 ps apart or more, UP-DN of
+#    the wrong sense at +-5 ps is off by 7.9 ps or more, a delay to the other edge of the
+#    output is off by a pulse width (> 240 ps).
 #  - gain_table, absolute: 0.0003. The gain recomputed from the printed table, whose values
 #    carry 0.005 ps of rounding each over a 400 ps span (1.3e-5 at most), against a gain
 #    printed to 4 decimals (5e-5).
 #  - gain_subset, absolute: 0.01. The slope over this file's 7 phases against the printed one
-#    over every phase within +-200 ps: the curve bends by about 1 ps near 0 (0.0015 apart
-#    between the two sets of points on the first run). A factor of 2 or a flipped sense is
-#    off by 0.5 or 2.
-#  - energy, relative: 0.2 %. The printed rounding is 0.001 fJ of >= 70; the trapezoid rule on
-#    this deck's points against ngspice's integral on the flow's: 0.006 % on the first run.
+#    over every phase within +-200 ps: the curve bends by about 1 ps near 0 (0.0042 apart
+#    between the two sets of points, ours at mos_ss). A factor of 2 or a flipped sense is off
+#    by 0.5 or 2.
+#  - energy, relative: 0.2 %. The printed rounding is 0.001 fJ of >= 100; the trapezoid rule on
+#    this deck's points against ngspice's integral on the flow's: 0.007 % at most.
 #  - ipeak, relative: 1 %: the max of a sampled current depends on where the time points
-#    fall (0.08 % on the first run); the min of |I(VDD)| over the cycles is about 0.
+#    fall (0.09 % at 1 ps); the min of |I(VDD)| over the cycles is about 0.
 #  - a ratio: the sum of its two figures' relative tolerances (a width's 0.2 ps over the
 #    figure's own size), and the printed rounding.
 TOL_ABS = {"width_ps": 0.2, "gain_table": 0.0003, "gain_subset": 0.01}
@@ -124,7 +138,28 @@ def parse_report(text: str) -> dict:
             "period_ps": float(b.group(3)), "slew_ps": float(b.group(4)), "load_ff": float(b.group(5)),
             "cycles": int(b.group(6)), "settle": int(b.group(7)), "gain_span_ps": span, "at_ps": at,
             "area": {"ours": area[1], "kit": area[2], "ratio": area[3], "target": area[4], "met": area[5]},
-            "figures": figures, "transfer": transfer, "corners": corners}
+            "figures": figures, "transfer": transfer, "corners": corners, **parse_signoff(text, area[1])}
+
+
+def parse_signoff(text: str, area_ours: str) -> dict:
+    """The layout line and the sign-off paragraph's bench claim (the planted REF/FB swap's
+    sign and gain): none before the layout exists, both once the report prints an area."""
+    lay = re.search(r"^Layout: ([\d.]+) x ([\d.]+) um\. Sign-off: ", text, re.M)
+    fault = re.search(r"planted fault \((\w+): REF clocks the DN flip-flop, FB the UP one\) LVS [^;]*; the same fault "
+                      r"extracted and benched at (\S+): right sign (yes|no), gain ([-\d.]+) "
+                      r"\((caught, as it must be|NOT caught)\)\.", text)
+    if area_ours == "no layout yet":
+        if lay or fault:
+            raise ValueError("PFD report: no layout in the area row, but a layout line or sign-off paragraph")
+        return {"layout": None, "fault": None}
+    if not lay or not fault:
+        missing = "layout line" if not lay else "sign-off bench claim"
+        raise ValueError(f"PFD report: an area ({area_ours}) but no {missing} "
+                         "(Layout: W x H um. Sign-off: ... the same fault extracted and benched at CORNER: right sign "
+                         "yes/no, gain G (caught, as it must be | NOT caught).)")
+    return {"layout": {"width": lay.group(1), "height": lay.group(2)},
+            "fault": {"name": fault.group(1), "corner": fault.group(2), "sign_ok": fault.group(3),
+                      "gain": fault.group(4), "verdict": fault.group(5)}}
 
 
 def path_of(printed: str) -> Path:
@@ -147,10 +182,23 @@ def kit_pfd(rep: dict) -> tuple:
     return [flop_nl, nand_nl], "\n".join(lines)
 
 
-def our_pfd(rep: dict) -> tuple:
-    nl = path_of(rep["netlist"])
+def our_pfd(rep: dict, nl: Path = None) -> tuple:
+    """Ours (the netlist the report names, or another netlist of the same cell)."""
+    nl = nl or path_of(rep["netlist"])
     return [nl], F.instance("Xours", nl, rep["subckt"], {"REF": "ref", "FB": "fb", "UP": "up", "DN": "dn",
                                                         "VDD": "vsupply", "VSS": "0"})
+
+
+def fault_netlist(rep: dict) -> Path:
+    return ROOT / FAULT_NETLIST.format(cell=rep["cell"])
+
+
+def jobs() -> int:
+    """THR_JOBS (default 3): at most that many ngspice runs at once."""
+    v = os.environ.get("THR_JOBS") or "3"
+    if not v.isdigit() or int(v) < 1:
+        raise ValueError(f"THR_JOBS={v!r}: a whole number of processes, at least 1")
+    return int(v)
 
 
 # ---------------------------------------------------------------- one run
@@ -203,8 +251,10 @@ def integral(t: list, v: list, a: float, b: float) -> float:
     return sum((x1 - x0) * (y0 + y1) / 2 for (x0, y0), (x1, y1) in zip(pts, pts[1:]))
 
 
-def simulate(rep: dict, corner: str, includes: list, dut: str, phase: float, run_dir: Path) -> dict:
-    """One phase: the pulses of each measured cycle, energy and peak supply current over them."""
+def simulate(rep: dict, corner: str, includes: list, dut: str, phase: float, run_dir: Path, delays=True) -> dict:
+    """One phase: the pulses of each measured cycle, energy and peak supply current over them.
+    delays=False (a PFD whose inputs may clock the other output, the planted swap): no
+    REF->UP or FB->DN."""
     P, vdd, n = rep["period_ps"], rep["vdd_v"], rep["cycles"]
     t0 = P  # this deck's own start: a period of both inputs low first
     ref_first, fb_first = t0, t0 + phase
@@ -249,29 +299,34 @@ def simulate(rep: dict, corner: str, includes: list, dut: str, phase: float, run
     if not stuck:
         for o in ("up", "dn"):
             out[o] = sum(c[o] for c in cycles) / len(cycles)
-            out[f"{o}_delay"] = sum(c[f"{o}_delay"] for c in cycles) / len(cycles)
+            if delays:
+                out[f"{o}_delay"] = sum(c[f"{o}_delay"] for c in cycles) / len(cycles)
         out["net"] = out["up"] - out["dn"]
     return out
 
 
 def measure(run_root: Path, text: str = None, phases=PHASES_PS) -> dict:
-    """Every side, corner and phase the check re-measures; {side: {corner: {phase: run}}}."""
+    """Every side, corner and phase the check re-measures: {side: {corner: {phase: run}}},
+    sides ours, kit and (once the report has a sign-off paragraph) fault, the planted swap
+    at the corner the paragraph names. The kit PFD's runs, the longest, go first."""
     F.kit()
     rep = parse_report(text or REPORT.read_text())
     run_root = Path(run_root)
     run_root.mkdir(parents=True, exist_ok=True)
-    sides = {"ours": our_pfd(rep), "kit": kit_pfd(rep)}
-    for s, (inc, _) in sides.items():
+    sides = {"kit": (*kit_pfd(rep), rep["corners"], True), "ours": (*our_pfd(rep), rep["corners"], True)}
+    if rep["fault"]:
+        sides["fault"] = (*our_pfd(rep, fault_netlist(rep)), [rep["fault"]["corner"]], False)
+    for s, (inc, _, _, _) in sides.items():
         for p in inc:
             if not Path(p).is_file():
                 raise FileNotFoundError(f"{p} is missing (the report's {s} netlist)")
-    jobs = {(s, c, ph): (rep, c, inc, dut, ph, run_root / s / c / f"p{ph:g}")
-            for s, (inc, dut) in sides.items() for c in rep["corners"] for ph in phases}
-    with ThreadPoolExecutor(F.MAX_NGSPICE) as pool:
-        futs = {k: pool.submit(simulate, *j) for k, j in jobs.items()}
-        runs = {k: f.result() for k, f in futs.items()}
+    runs = {(s, c, ph): (rep, c, inc, dut, ph, run_root / s / c / f"p{ph:g}", delays)
+            for s, (inc, dut, corners, delays) in sides.items() for c in corners for ph in phases}
+    with ThreadPoolExecutor(jobs()) as pool:
+        futs = {k: pool.submit(simulate, *j) for k, j in runs.items()}
+        done = {k: f.result() for k, f in futs.items()}
     out = {}
-    for (s, c, ph), r in runs.items():
+    for (s, c, ph), r in done.items():
         out.setdefault(s, {}).setdefault(c, {})[ph] = r
     (run_root / "measured.json").write_text(json.dumps({s: {c: {f"{p:g}": r for p, r in d.items()}
                                                             for c, d in x.items()} for s, x in out.items()},
@@ -302,12 +357,19 @@ def dead_zone_of(table: dict):
 
 
 def lef_area(lef: Path, macro: str) -> float:
+    w, h = lef_size(lef, macro)
+    return w * h
+
+
+def lef_size(lef: Path, macro: str) -> tuple:
     text = lef.read_text()
     m = re.search(rf"^MACRO {re.escape(macro)}\s*$(.*?)^END {re.escape(macro)}\s*$", text, re.M | re.S)
     if not m:
         raise ValueError(f"{lef}: no MACRO {macro}")
     s = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", m.group(1), re.M)
-    return float(s.group(1)) * float(s.group(2))
+    if not s:
+        raise ValueError(f"{lef}: MACRO {macro} has no SIZE")
+    return float(s.group(1)), float(s.group(2))
 
 
 def within(printed: float, measured: float, tol: float) -> bool:
@@ -322,13 +384,12 @@ def _num(s: str) -> float:
 def compare(meas: dict, text: str = None) -> list:
     rep = parse_report(text or REPORT.read_text())
     out, tw = [], TOL_ABS["width_ps"]
-    kit_lef = F.kit() / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
     at = rep["at_ps"]
     for c in rep["corners"]:
         for side in ("ours", "kit"):
-            if not {at, -at, 0.0} <= set(meas[side][c]):
+            if not {at, -at, 0.0} <= set(meas[side].get(c, {})):
                 raise ValueError(f"PFD report: REF->UP at +{at:g} ps, FB->DN at -{at:g} ps and the pulse at 0 ps, "
-                                 f"but this check simulated {sorted(meas[side][c])}")
+                                 f"but this check simulated {sorted(meas[side].get(c, {}))} at {c}")
         got = {}
         for side in ("ours", "kit"):
             m = meas[side][c]
@@ -426,32 +487,88 @@ def compare(meas: dict, text: str = None) -> list:
                 ok = o[key] / k[key] <= lim
             F.check(out, f"pfd.{c}.met.{key}", f["met"] == ("yes" if ok else "no"), f["met"], ok,
                     "the measured figures against the printed target")
-    # area: the kit's from the kit LEF; ours from the cell's LEF once it has a layout
-    a = rep["area"]
-    kit_sum = sum(lef_area(kit_lef, x) for x in (rep["flop"], rep["flop"], rep["nand"]))
-    F.check(out, "pfd.area.kit", F.rounds_to(a["kit"].split()[0], kit_sum), a["kit"], kit_sum, "the kit LEF's SIZEs")
-    lef = ROOT / "cells" / rep["cell"] / f"{rep['cell']}.lef"
-    if a["ours"] == "no layout yet":
-        F.check(out, "pfd.area.ours", not lef.is_file(), a["ours"], str(lef.relative_to(ROOT)) if lef.is_file() else
-                "no LEF", "no layout: no LEF view")
-        F.check(out, "pfd.area.met", a["met"] == "open", a["met"], "open", "no layout: open")
-    else:
-        ours = lef_area(lef, rep["cell"]) if lef.is_file() else None
-        F.check(out, "pfd.area.ours", ours is not None and F.rounds_to(a["ours"], ours), a["ours"], ours, "the LEF")
-        if ours is not None:
-            F.check(out, "pfd.area.ratio", F.rounds_to(a["ratio"], ours / kit_sum), a["ratio"], ours / kit_sum,
-                    "rounded")
-            lim = float(re.fullmatch(r"<= ([\d.]+) x kit", a["target"]).group(1))
-            F.check(out, "pfd.area.met", a["met"] == ("yes" if ours / kit_sum <= lim else "no"), a["met"],
-                    ours / kit_sum, "against the printed target")
+    compare_fault(out, rep, meas)
+    compare_area(out, rep)
     return out
 
 
+def layout_size(cell: str):
+    """(width, height, source) of our layout: the cell's LEF SIZE once it is written, until
+    then the sign-off record's; None when neither exists."""
+    lef = ROOT / "cells" / cell / f"{cell}.lef"
+    if lef.is_file():
+        w, h = lef_size(lef, cell)
+        return w, h, str(lef.relative_to(ROOT))
+    record = ROOT / "build" / cell / "signoff.json"
+    if record.is_file():
+        so = json.loads(record.read_text())
+        for k in ("width_um", "height_um"):
+            if not isinstance(so.get(k), (int, float)):
+                raise ValueError(f"{record}: field {k} = {so.get(k)!r}: must be a number (um)")
+        return so["width_um"], so["height_um"], str(record.relative_to(ROOT))
+    return None
+
+
+def compare_area(out: list, rep: dict):
+    """The kit's area from the kit LEF; ours and the layout line from layout_size()."""
+    a = rep["area"]
+    kit_lef = F.kit() / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+    kit_sum = sum(lef_area(kit_lef, x) for x in (rep["flop"], rep["flop"], rep["nand"]))
+    F.check(out, "pfd.area.kit", F.rounds_to(a["kit"].split()[0], kit_sum), a["kit"], kit_sum, "the kit LEF's SIZEs")
+    size = layout_size(rep["cell"])
+    if a["ours"] == "no layout yet":
+        F.check(out, "pfd.area.ours", size is None, a["ours"], size and size[2],
+                "no layout: no LEF, no sign-off record")
+        F.check(out, "pfd.area.met", a["met"] == "open", a["met"], "open", "no layout: open")
+        return
+    if size is None:
+        F.check(out, "pfd.area.ours", False, a["ours"], None, "an area printed, but no LEF and no sign-off record")
+        return
+    w, h, src = size
+    ours = w * h
+    F.check(out, "pfd.area.ours", F.rounds_to(a["ours"], ours), a["ours"], ours, f"width x height of {src}")
+    F.check(out, "pfd.area.ratio", F.rounds_to(a["ratio"], ours / kit_sum), a["ratio"], ours / kit_sum, "rounded")
+    lim = float(re.fullmatch(r"<= ([\d.]+) x kit", a["target"]).group(1))
+    F.check(out, "pfd.area.met", a["met"] == ("yes" if ours / kit_sum <= lim else "no"), a["met"], ours / kit_sum,
+            "against the printed target")
+    for key, v in (("width", w), ("height", h)):
+        F.check(out, f"pfd.layout.{key}", F.rounds_to(rep["layout"][key], v), rep["layout"][key], v, src)
+
+
+def compare_fault(out: list, rep: dict, meas: dict):
+    """The sign-off paragraph's bench claim: the planted swap's sign and gain at its corner,
+    from its own widths (this file's definitions), and the verdict that follows from the sign."""
+    f = rep["fault"]
+    if not f:
+        return
+    c = f["corner"]
+    m = meas.get("fault", {}).get(c)
+    if not m:
+        raise ValueError(f"PFD report: the planted fault benched at {c}, but this check did not simulate it there")
+    stuck = [x for r in m.values() for x in r["stuck"]]
+    F.check(out, "pfd.fault.stuck", not stuck, "a sign and a gain", stuck[:1] or "no",
+            "the swapped PFD's outputs still pulse and clear")
+    if stuck:
+        return
+    sign = all(right_sign(p, r["net"]) for p, r in m.items() if p)
+    F.check(out, "pfd.fault.sign_ok", f["sign_ok"] == ("yes" if sign else "no"), f["sign_ok"], sign,
+            f"UP-DN at the {len(m)} phases simulated here")
+    inside = {p: r["net"] for p, r in m.items() if abs(p) <= rep["gain_span_ps"]}
+    g = slope(list(inside), list(inside.values()))
+    F.check(out, "pfd.fault.gain", within(float(f["gain"]), g, TOL_ABS["gain_subset"]), f["gain"], g,
+            f"slope over {len(inside)} phases simulated here, within {TOL_ABS['gain_subset']:g}")
+    F.check(out, "pfd.fault.caught", f["verdict"] == ("NOT caught" if sign else "caught, as it must be"),
+            f["verdict"], not sign, "caught where the sign is wrong")
+
+
 def main():
+    global TSTEP_PS
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", required=True)
     ap.add_argument("--report", default=str(REPORT))
+    ap.add_argument("--tstep-ps", type=float, default=TSTEP_PS, help=f"the transient's step (default {TSTEP_PS:g})")
     a = ap.parse_args()
+    TSTEP_PS = a.tstep_ps
     text = Path(a.report).read_text()
     checks = compare(measure(Path(a.out), text), text)
     for c in checks:
