@@ -130,7 +130,7 @@ def main():
                                  so["area_um2"], Path(a.out))
         sizes = ", ".join(f"{k} W={v:.2f} um" for k, v in so["sizes"].items())
         bf = so["bench_fault"]
-        out.write_text(out.read_text() + "\n".join([
+        out.write_text(out.read_text().rstrip("\n") + "\n\n" + "\n".join([
             f"Sizes (the spec's chosen, from the sizing loop, reports/loop/{a.cell}.tsv): {sizes}.", "",
             f"Layout: {so['width_um']:.2f} x {so['height_um']:.2f} um. Sign-off: "
             f"DRC alone {'clean' if so['drc']['clean'] else so['drc']['violations']}, "
