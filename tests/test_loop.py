@@ -21,14 +21,17 @@ def test_every_size_tried_is_listed(cell):
     rows = table(ROOT / "reports/loop" / f"{cell}.tsv")
     assert 1 <= len(rows) <= s["loop"]["candidates"]
     assert sum(r["chosen"] == "yes" for r in rows) == 1
-    # a tie has no arcs: area, leakage and its output instead of delays and energy
-    tie = "tplh_ps" not in rows[0]
+    # a tie has no arcs: area, leakage and its output instead of delays and energy; a phase
+    # detector: its PFD bench's figures, its targets the kit PFD's (no per-arc misses)
+    pfd = s["bench"].get("kind") == "pfd"
+    tie = not pfd and "tplh_ps" not in rows[0]
     figures = ("area_um2", "leak_pw", "v_out_v", "r_out_kohm") if tie else \
-        ("tplh_ps", "tphl_ps", "energy_fj", "area_um2", "ipeak_ua")
+        ("ref_up_ps", "fb_dn_ps", "min_pulse_ps", "energy_fj", "ipeak_ua", "area_um2", "gain", "dead_zone_ps") if pfd \
+        else ("tplh_ps", "tphl_ps", "energy_fj", "area_um2", "ipeak_ua")
     for r in rows:
         for k in (*figures, "target_miss", "cost", "passed"):
             assert r[k] not in ("", None), f"{cell} candidate {r['candidate']}: no {k}"
-        if not tie:
+        if not tie and not pfd:
             arcs = [k for k in r if k.startswith("miss_")]
             assert arcs, f"{cell}: no per-arc miss column"
             if r["passed"] == "yes":
@@ -64,3 +67,45 @@ def test_loop_choice_is_the_committed_spec(cell):
     the layout and the CDL view carry) are what the loop chose."""
     chosen = build_json(cell, "loop", "loop.json")["chosen"]
     assert {k: pytest.approx(v) for k, v in chosen.items()} == spec(cell)["chosen"]
+
+
+PFDS = [c for c in CELLS if spec(c)["bench"].get("kind") == "pfd"]
+
+
+@pytest.mark.parametrize("cell", PFDS)
+def test_pfd_loop_keeps_matched_halves(cell):
+    """Every candidate of a PFD draws its matched devices (the DN half) at their leaders' widths."""
+    match = spec(cell)["loop"]["match"]
+    for r in table(ROOT / "reports/loop" / f"{cell}.tsv"):
+        for dev, lead in match.items():
+            assert r[f"{dev}_w_um"] == r[f"{lead}_w_um"], (r["candidate"], dev, lead)
+
+
+def pfd_miss(m, ref, r):
+    out = subprocess.run(["tclsh"], input="source flow/loop.tcl; puts [pfd_miss {%s} {%s} {%s}]" % (
+        " ".join(f"{k} {v}" for k, v in m.items()), " ".join(f"{k} {v}" for k, v in ref.items()),
+        " ".join(f"{k} {{{' '.join(f'{a} {b}' for a, b in v.items())}}}" if isinstance(v, dict) else f"{k} {v}"
+                 for k, v in r.items() if k in ("max_ratio", "gain_min", "gain_max", "dead_zone_ps"))),
+        cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    return float(out)
+
+
+# The loop's PFD targets (pfd_miss), each fed a case just past its limit on each side.
+PFD_OK = {"min_pulse_ps": 100.0, "ref_up_ps": 100.0, "fb_dn_ps": 100.0, "energy_fj": 100.0, "area_um2": 80.0,
+          "gain": 1.0, "sign_ok": "true", "monotonic": "true", "dead_zone_ps": 5.0}
+PFD_REF = {"min_pulse_ps": 100.0, "ref_up_ps": 100.0, "fb_dn_ps": 100.0, "energy_fj": 100.0, "area_um2": 100.0}
+
+
+@pytest.mark.parametrize("key,value,missed", [
+    ("min_pulse_ps", 100.001, True), ("min_pulse_ps", 99.999, False),
+    ("ref_up_ps", 100.001, True), ("fb_dn_ps", 100.001, True), ("energy_fj", 100.001, True),
+    ("area_um2", 80.001, True), ("area_um2", 79.999, False),
+    ("gain", 0.899, True), ("gain", 0.901, False), ("gain", 1.101, True), ("gain", 1.099, False),
+    ("sign_ok", "false", True), ("monotonic", "false", True),
+    ("dead_zone_ps", 5.001, True), ("dead_zone_ps", "null", True),
+])
+def test_pfd_targets_past_their_limits(key, value, missed):
+    r = spec(PFDS[0])["reference"] if PFDS else pytest.skip("no PFD")
+    m = {**PFD_OK, key: value}
+    assert (pfd_miss(m, PFD_REF, {**r, "max_ratio": {**r["max_ratio"], "area": 0.8, "min_pulse": 1.0, "ref_up": 1.0,
+                                                     "energy": 1.0}}) > 0) == missed
