@@ -50,7 +50,8 @@ CELLFLOW := flow/cellflow.py $(GEN) $(EXTRACT) $(BENCH)
 SIGNOFF := flow/signoff.py flow/abut.py
 VIEWS := flow/views.py template/thr_template.tcl
 DATASHEET := flow/datasheet.py flow/liberty_read.py flow/layout_svg.py flow/kit.py flow/spec.tcl flow/cellflow.py
-CHAR := flow/liberty/char.py flow/logic.py flow/liberty/arc.sp flow/liberty/leak.sp flow/liberty/corners.tcl flow/spice.py \
+CHAR := flow/liberty/char.py flow/liberty/char_pfd.py flow/logic.py flow/liberty/arc.sp flow/liberty/leak.sp \
+        flow/liberty/pfd_arc.sp flow/liberty/pfd_pulse.sp flow/liberty/pfd_leak.sp flow/liberty/corners.tcl flow/spice.py \
         flow/cellflow.py $(RULES)
 
 .PHONY: all kit kitcheck cell liberty block block_timing tdc_line test clean $(CELLS:%=cell-%)
@@ -121,7 +122,7 @@ build/lib/views.done: $(CELLS:%=build/%/views.done) $(foreach c,$(CELLS),cells/$
 # rules), merged into lib/thrumline_<corner>_<vdd>V_<temp>C.lib (committed).
 liberty: build/liberty/liberty.done
 
-build/liberty/liberty.done: $(CELLS:%=build/liberty/%/char.done) flow/liberty/char.py flow/liberty/corners.tcl
+build/liberty/liberty.done: $(CELLS:%=build/liberty/%/char.done) flow/liberty/char.py flow/liberty/char_pfd.py flow/liberty/corners.tcl
 	$(PY) flow/liberty/char.py merge --cells "$(CELLS)" --in build/liberty --lib-dir lib
 	touch $@
 

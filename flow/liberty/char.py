@@ -12,7 +12,8 @@ that write_liberty() puts at the top of every file. Cells with devices are chara
 a cell without signal pins (a tap) gets its area and pg_pins. Table indices (index_1 input
 transition, index_2 load) span the range of the tables of each cell's kit reference cell
 (its spec's `reference`) in the kit's Liberty, with as many points, spaced geometrically;
-default_max_transition is the kit Liberty's."""
+default_max_transition is the kit Liberty's. A tri-state PFD (a spec whose bench kind is pfd)
+has clocked arcs, min_pulse_width and state leakage of its own: flow/liberty/char_pfd.py."""
 import argparse
 import itertools
 import json
@@ -34,6 +35,8 @@ from logic import evaluate  # noqa: E402,F401
 from logic import cell_logic as logic_of  # noqa: E402
 import spice  # noqa: E402
 from cellflow import cell_dir, height, load_spec  # noqa: E402
+sys.path.insert(0, str(HERE))
+import char_pfd  # noqa: E402
 
 CORNERS = HERE / "corners.tcl"
 ARC, LEAK = HERE / "arc.sp", HERE / "leak.sp"
@@ -272,6 +275,52 @@ def max_capacitance(job, points, max_tr, run_dir: Path, pool_run) -> dict:
                        f"(last {xs[-1]:g} pF, transition off by {ys[-1]:g} ns)")
 
 
+def is_pfd(spec: dict) -> bool:
+    """A phase-frequency detector (bench kind pfd): characterized by flow/liberty/char_pfd.py."""
+    return spec.get("bench", {}).get("kind") == "pfd"
+
+
+def start_pfd(pool, cell: str, spec: dict, netlist: str, corner: dict, entry: dict, kit_text: str, kwhere: str,
+              out: Path) -> tuple:
+    """A PFD's runs at one corner into the pool: every table point, every min_pulse_width
+    search (one pool task each: its trials run in turn), every leakage state."""
+    try:
+        char_pfd.roles(spec)
+    except ValueError as e:
+        fail(str(e))
+    me = sys.modules[__name__]
+    i1, i2 = table_indices(kit_text, spec["reference"]["cell"], kwhere)
+    entry.update({"reference": spec["reference"]["cell"], "kind": "pfd", "index_1": i1, "index_2": i2,
+                  "pfd_arcs": char_pfd.arc_names(spec), "points": {}, "mpw": [], "leakage": []})
+    job = {"cell": cell, "spec": spec, "netlist": netlist, "corner": corner, "index_1": i1, "index_2": i2,
+           "run_dir": out / "pfd"}
+    futs = {(r, c): pool.submit(char_pfd.run_point, me, job, s, ld, out / "pfd" / f"p{r}_{c}")
+            for r, s in enumerate(i1) for c, ld in enumerate(i2)}
+    for clock in char_pfd.roles(spec)["clocks"]:
+        for high in (True, False):
+            for r, s in enumerate(char_pfd.mpw_slews(i1)):
+                entry["mpw"].append({"pin": clock, "high": high, "slew": s, "future": pool.submit(
+                    char_pfd.min_pulse_width, me, job, clock, high, s, out / "mpw" / f"{clock}_{r}")})
+    for state in char_pfd.states(spec):
+        name = "_".join(f"{p}{b}" for p, b in state.items())
+        entry["leakage"].append({"state": state, "future": pool.submit(char_pfd.run_leak, me, job, state,
+                                                                       out / "leak" / name)})
+    return job, entry, futs
+
+
+def finish_pfd(pool, outer, job: dict, entry: dict, futs: dict, max_tr: float):
+    """A PFD's results at one corner: table points, then each output's max_capacitance search
+    (its runs in the pool), the min_pulse_width searches (leakage is collected with every cell's)."""
+    me = sys.modules[__name__]
+    entry["points"] = {k: f.result() for k, f in futs.items()}
+    searches = {o: outer.submit(char_pfd.max_capacitance, me, job, entry["points"], max_tr, o,
+                                job["run_dir"], lambda j, s, ld, d: pool.submit(char_pfd.run_point, me, j, s, ld, d).result())
+                for o in char_pfd.roles(job["spec"])["outputs"]}
+    entry["max_capacitance"] = {o: f.result() for o, f in searches.items()}
+    for m in entry["mpw"]:
+        m.update(m.pop("future").result())
+
+
 def load_spec_file(path: Path) -> dict:
     """A spec read from any file (flow/spec.tcl checks it as it checks cells/NAME/NAME.spec.tcl)."""
     proc = subprocess.run([kit.tool("TCLSH"), str(FLOW / "spec.tcl"), str(path)], capture_output=True, text=True)
@@ -296,7 +345,7 @@ def characterize(cell: str, out: Path, jobs: int, spec_path: Path = None, build:
     area = round(signed["width_um"] * signed.get("height_um", height()), 6)
     t_start = time.monotonic()
     pool = ThreadPoolExecutor(max(1, jobs))
-    per_corner, tasks = {}, []
+    per_corner, tasks, pfd_tasks = {}, [], []
     for cname, corner in lspec["corners"].items():
         entry = {"spec": spec, "area": area}
         per_corner[cname] = {"lib": {"name": corner["lib"], "corner": cname, **corner, "default_max_transition": max_tr,
@@ -307,6 +356,10 @@ def characterize(cell: str, out: Path, jobs: int, spec_path: Path = None, build:
         if not netlist.is_file():
             fail(f"{netlist} is missing: sign {cell} off first")
         ref = spec["reference"]["cell"]
+        if is_pfd(spec):
+            pfd_tasks.append(start_pfd(pool, cell, spec, str(netlist), corner, entry, kit_text, kwhere,
+                                       out / cname))
+            continue
         logic = cell_logic(spec)
         entry.update({"reference": ref, "logic": logic, "arcs": [], "leakage": []})
         job = {"cell": cell, "spec": spec, "netlist": str(netlist), "corner": corner, "logic": logic}
@@ -330,7 +383,7 @@ def characterize(cell: str, out: Path, jobs: int, spec_path: Path = None, build:
     try:
         # table points first, then each arc's max_capacitance search (its runs in the same pool)
         searches = []
-        with ThreadPoolExecutor(max(1, len(tasks))) as outer:
+        with ThreadPoolExecutor(max(1, len(tasks) + 2 * len(pfd_tasks))) as outer:
             for job, a, futs, rd in tasks:
                 pts = {k: f.result() for k, f in futs.items()}
                 a["points"] = pts
@@ -338,6 +391,8 @@ def characterize(cell: str, out: Path, jobs: int, spec_path: Path = None, build:
                                                  lambda j, s, ld, d: pool.submit(run_point, j, s, ld, d).result())))
             for a, f in searches:
                 a["max_capacitance"] = f.result()
+            for job, entry, futs in pfd_tasks:
+                finish_pfd(pool, outer, job, entry, futs, max_tr)
         for c in per_corner.values():
             for lk in c["cell"].get("leakage", []):
                 lk["pw"] = lk.pop("future").result()
@@ -349,6 +404,9 @@ def characterize(cell: str, out: Path, jobs: int, spec_path: Path = None, build:
     out.mkdir(parents=True, exist_ok=True)
     for cname, c in per_corner.items():
         entry = c["cell"]
+        if entry.get("kind") == "pfd":
+            entry["points"] = [[entry["points"][(r, k)] for k in range(len(entry["index_2"]))]
+                               for r in range(len(entry["index_1"]))]
         for a in entry.get("arcs", []):
             a["points"] = [[a["points"][(r, k)] for k in range(len(entry["index_2"]))]
                            for r in range(len(entry["index_1"]))]
@@ -410,7 +468,12 @@ HEADER = """/* {name}: Thrumline cells at {mos}, VDD {vdd:g} V, {temp:g} C.
 
 
 def write_liberty(lib: dict, path: Path):
+    pfds = [e for e in lib["cells"].values() if e.get("kind") == "pfd"]
     L = HEADER.format(**lib).splitlines()
+    if pfds:
+        # said only where a PFD is in the library, so that the other cells' files keep their bytes
+        L[-1:] = [L[-1][:-len(" */")]] + char_pfd.HEADER.splitlines()
+        L[-1] += " */"
     L += [f"library ({lib['name']}) {{",
           "  delay_model : table_lookup;",
           "  capacitive_load_unit (1,pf);",
@@ -445,8 +508,16 @@ def write_liberty(lib: dict, path: Path):
                   f"    variable_1 : {var1};", "    variable_2 : total_output_net_capacitance;",
                   f'    index_1 ("{", ".join(num(x) for x in i1)}");', f'    index_2 ("{", ".join(num(x) for x in i2)}");',
                   "  }"]
+    one_d = char_pfd.templates(pfds) if pfds else []
+    for name, kind, var1, idx, _ in one_d:
+        L += [f"  {kind} ({name}) {{", f"    variable_1 : {var1};",
+              f'    index_1 ("{", ".join(num(x) for x in idx)}");', "  }"]
     for cell, entry in lib["cells"].items():
-        L += liberty_cell(cell, entry, lib, templates)
+        if entry.get("kind") == "pfd":
+            L += char_pfd.liberty_cell(sys.modules[__name__], cell, entry, lib,
+                                       templates[(tuple(entry["index_1"]), tuple(entry["index_2"]))], one_d)
+        else:
+            L += liberty_cell(cell, entry, lib, templates)
     L += ["}"]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")
