@@ -252,7 +252,43 @@ def parse_function(text: str, inputs: list) -> list:
     return out
 
 
+def pfd_verilog(spec: dict) -> list:
+    """A tri-state PFD (bench kind pfd): two clocks, two outputs in the spec's pin order, the
+    first clock setting the first output. Behaviour: each output set on its clock's rising
+    edge, both cleared once both are set; unknown until both clocks have risen once, as the
+    cell's own state at power-up. The specify paths are the Liberty's rising_edge arcs
+    (flow/liberty/char_pfd.py): each clock's rise sets its output and clears the other
+    (an SDF IOPATH from OpenSTA gives the rise of the one and the fall of the other). No
+    $width check for the Liberty's min_pulse_width: OpenSTA 3.1.0 writes its SDF WIDTH as 0
+    for a clock pin without setup or hold checks, and iverilog does not run timing checks.
+    The lagging output's brief reset pulse (both outputs high for the reset time) is not
+    modelled: its set and clear fall in one time step."""
+    cell = spec["cell"]
+    sig = [p for p in spec["pins"] if p["use"] == "signal"]
+    pwr = [p for p in spec["pins"] if p["use"] != "signal"]
+    clocks = [p["name"] for p in sig if p["direction"] == "input"]
+    outs = [p["name"] for p in sig if p["direction"] == "output"]
+    if len(clocks) != 2 or len(outs) != 2:
+        raise ValueError(f"{cell}: a PFD has two clock inputs and two outputs (has {clocks}, {outs})")
+    (a, b), (qa, qb) = clocks, outs
+    out = ["`ifdef USE_POWER_PINS", f"module {cell} ({', '.join(p['name'] for p in spec['pins'])});", "`else",
+           f"module {cell} ({', '.join(p['name'] for p in sig)});", "`endif"]
+    out += [f"  {p['direction']} {p['name']};" for p in sig]
+    if pwr:
+        out += ["`ifdef USE_POWER_PINS"] + [f"  {p['direction']} {p['name']};" for p in pwr] + ["`endif"]
+    out += [f"  reg {qa}_q, {qb}_q;", f"  wire clear = {qa}_q & {qb}_q;",
+            f"  always @(posedge {a} or posedge clear) if (clear) {qa}_q <= 1'b0; else {qa}_q <= 1'b1;",
+            f"  always @(posedge {b} or posedge clear) if (clear) {qb}_q <= 1'b0; else {qb}_q <= 1'b1;",
+            f"  assign {qa} = {qa}_q;", f"  assign {qb} = {qb}_q;",
+            "  specify"]
+    out += [f"    (posedge {c} => ({q} : 1'b{1 if own else 0})) = (0, 0);"
+            for q, own_clock in ((qa, a), (qb, b)) for c, own in ((own_clock, True), (b if own_clock == a else a, False))]
+    return out + ["  endspecify", "endmodule"]
+
+
 def verilog(spec: dict) -> list:
+    if spec.get("bench", {}).get("kind") == "pfd":
+        return pfd_verilog(spec)
     cell = spec["cell"]
     sig = [p for p in spec["pins"] if p["use"] == "signal"]
     pwr = [p for p in spec["pins"] if p["use"] != "signal"]
