@@ -17,6 +17,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 sys.path.insert(0, str(HERE))
 import lc_compare  # noqa: E402
+import lc_pfd  # noqa: E402
 import lc_sim  # noqa: E402
 
 
@@ -28,16 +29,19 @@ def simulate(lib_text: str, corner: str, runs: Path, build: Path, jobs: int) -> 
     kit = lc_compare.kit_values(lc_sim.kit_liberty().read_text())
     target = float(kit["default_max_transition"])
     plan = lc_compare.plan(lib_text)
+    pfds = lc_pfd.plan(lib_text)
     sims = {"corner": corner, "vdd": lc_sim.VDD, "temp": lc_sim.TEMP, "kit": kit, "cells": {}}
     netlists = {}
-    for cell in plan:
+    for cell in list(plan) + list(pfds):
         netlist = build / cell / "extract" / f"{cell}.spice"
         if not netlist.is_file():
             raise SystemExit(f"{netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist} is missing: "
                              f"run `make` first")
         netlists[cell] = netlist
         sims["cells"][cell] = {"netlist": str(netlist.relative_to(ROOT)) if netlist.is_relative_to(ROOT) else netlist.name,
-                               "netlist_sha256": lc_sim.sha256(netlist), "arcs": {}}
+                               "netlist_sha256": lc_sim.sha256(netlist)}
+        if cell in plan:
+            sims["cells"][cell]["arcs"] = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         dcs = {cell: pool.submit(lc_sim.dc_states, runs / cell / "dc", netlists[cell], cell, corner, p["pins"])
                for cell, p in plan.items()}
@@ -71,8 +75,14 @@ def simulate(lib_text: str, corner: str, runs: Path, build: Path, jobs: int) -> 
             else:
                 dest[k] = result
     for entry in sims["cells"].values():
-        for arc in entry["arcs"].values():
+        for arc in entry.get("arcs", {}).values():
             arc["halving"].sort(key=lambda h: h["key"])
+    # PFD cells (lc_pfd): their runs are chains (bisections, secant searches) handed to a
+    # wider pool; lc_sim's own limit keeps ngspice to `jobs` processes at once
+    if pfds:
+        with ThreadPoolExecutor(max_workers=8) as pool:
+            for cell, entry in lc_pfd.simulate(pool, runs, netlists, lib_text, corner, target).items():
+                sims["cells"][cell].update(entry)
     return sims
 
 

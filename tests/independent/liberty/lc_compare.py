@@ -7,6 +7,7 @@ import random
 
 import lc_gates as gates
 import lc_liberty as liberty
+import lc_pfd
 
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"]
 TIMING_TABLES, POWER_TABLES = TABLES[:4], TABLES[4:]
@@ -89,8 +90,8 @@ def plan(lib_text: str) -> dict:
     tpls = liberty.templates(lib)
     out = {}
     for cell in lib.children("cell"):
-        if not signal_pins(cell):
-            continue
+        if not signal_pins(cell) or lc_pfd.is_pfd(cell):
+            continue  # a PFD: lc_pfd.plan
         points = {}
         special = {}
         for _, timing, power, _ in arcs(cell):
@@ -187,7 +188,15 @@ def compare(lib_text: str, sims: dict) -> dict:
         lib=lib.attr("nom_temperature"), sim=sims["temp"])
 
     planned = plan(lib_text)
+    pfd_planned = lc_pfd.plan(lib_text)
     for cell in lib.children("cell"):
+        if cell.name in pfd_planned:
+            sim_cell = sims["cells"].get(cell.name)
+            if sim_cell is None or sim_cell.get("kind") != "pfd":
+                add("simulation", cell.name, "", False, note="no PFD simulation of this cell")
+            else:
+                lc_pfd.compare_cell(cell, pfd_planned[cell.name], sim_cell, add, tol_check, kit, tpls)
+            continue
         if cell.name not in planned:
             add("not simulated", cell.name, "", True, note="no signal pins: nothing to simulate")
             continue

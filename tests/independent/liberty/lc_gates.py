@@ -9,7 +9,8 @@ CAP_TOL = 0.10           # capacitance, rise_/fall_capacitance, max_capacitance
 TOL = {"cell_rise": DELAY_TOL, "cell_fall": DELAY_TOL, "rise_transition": DELAY_TOL,
        "fall_transition": DELAY_TOL, "rise_power": POWER_TOL, "fall_power": POWER_TOL,
        "leakage_power": POWER_TOL, "cell_leakage_power": POWER_TOL, "capacitance": CAP_TOL,
-       "rise_capacitance": CAP_TOL, "fall_capacitance": CAP_TOL, "max_capacitance": CAP_TOL}
+       "rise_capacitance": CAP_TOL, "fall_capacitance": CAP_TOL, "max_capacitance": CAP_TOL,
+       "pin_fall_power": POWER_TOL}
 # Rise/fall order: where the simulated rise and fall values differ by more than this (of the
 # larger magnitude), the Liberty's rise-minus-fall must have the same sign. 2 % is 20x the
 # checker's own numerical noise (step halving moves results by < 0.1 %), and it catches a
@@ -26,6 +27,14 @@ LOGIC_MARGIN = 0.1
 MAXCAP_REL = 1e-3
 # Values that must be equal (max_transition = the kit's default_max_transition), relative.
 SAME_REL = 1e-9
+# min_pulse_width: the Liberty's width against the narrowest width this checker found to
+# work, within DELAY_TOL of it plus an allowance: the interval its bisection left (the
+# widest width that failed to the narrowest that worked), and MPW_RAMP_FRAC of the ramp.
+# A pulse narrower than its ramp turns back before the rail, its extreme moving by
+# VDD / (2 x ramp) per unit of width: 2 % of the ramp is the width over which that extreme
+# moves by 1 % of VDD, a difference two simulations of such a pulse may show (at the largest
+# slew the narrowest working high pulse is a few ps, its extreme a hair above 50 %).
+MPW_RAMP_FRAC = 0.02
 
 
 def within(lib: float, sim: float, tol: float) -> bool:
@@ -71,3 +80,14 @@ def logic_level(volts: float, vdd: float, margin: float = LOGIC_MARGIN):
 def converged(transition: float, target: float, rel: float = MAXCAP_REL) -> bool:
     """The max_capacitance search has reached the target transition."""
     return abs(transition - target) <= rel * target
+
+
+def mpw_allowance(slew: float, resolution: float, frac: float = MPW_RAMP_FRAC) -> float:
+    """The absolute allowance (ns) of a min_pulse_width at input slew (20-80 %, ns): frac of
+    its 0-100 % ramp, plus the bisection's resolution."""
+    return frac * slew / 0.6 + resolution
+
+
+def mpw_within(lib: float, sim: float, allowance: float, tol: float = DELAY_TOL) -> bool:
+    """|lib - sim| <= tol x sim + allowance."""
+    return abs(lib - sim) <= tol * abs(sim) + allowance

@@ -18,8 +18,9 @@ import lc_gates  # noqa: E402
 
 RATIO_TYPES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
                "capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "leakage_power",
-               "cell_leakage_power", "step_halving"]
-OTHER_TYPES = ["max_transition", "timing_arc", "timing_sense", "timing_type", "function", "order cell_rise/cell_fall",
+               "cell_leakage_power", "rise_constraint", "fall_constraint", "pin_fall_power", "step_halving"]
+OTHER_TYPES = ["max_transition", "timing_arc", "timing_sense", "timing_type", "clock", "min_pulse_width",
+               "function", "order cell_rise/cell_fall",
                "order rise_transition/fall_transition", "order rise_power/fall_power", "library", "settled",
                "simulation", "parse", "not simulated"]
 
@@ -39,7 +40,13 @@ def corner_rows(check: dict) -> list:
             continue
         with_ratio = [e for e in es if "ratio" in e]
         verdict = "pass" if all(e["ok"] for e in es) else "FAIL"
-        if with_ratio:
+        if with_ratio and t in ("rise_constraint", "fall_constraint"):
+            # a width near zero (a pulse just crossing 50 %) makes any ratio large: the worst is
+            # the entry that uses most of its limit (5 % plus the allowance)
+            w = max(with_ratio, key=lambda e: float(e["note"].rsplit(" ", 1)[1].rstrip("%")))
+            rows.append(f"| {check['corner']} | {t} | {len(es)} | {w['ratio']:.4f} | {w['cell']} {w['where']} "
+                        f"({w['note'].split('; ')[-1]}) | ±5 % + allowance | {verdict} |")
+        elif with_ratio:
             w = worst(with_ratio)
             limit = f"±{w['limit'] * 100:g} %"
             rows.append(f"| {check['corner']} | {t} | {len(es)} | {w['ratio']:.4f} | {w['cell']} {w['where']} | "
@@ -56,6 +63,17 @@ def corner_rows(check: dict) -> list:
             "max_transition", "timing_arc", "timing_sense", "timing_type", "function", "library") else \
             ", ".join(sorted({e["cell"] for e in es})) + ": " + es[0]["note"] if t == "not simulated" else "all judged"
         rows.append(f"| {check['corner']} | {t} | {len(es)} | - | {what} | | {verdict} |")
+    return rows
+
+
+def pfd_rows(check: dict, cell: str, entry: dict) -> list:
+    """A PFD's arcs in the arc table: set and clear arcs, rising_edge, the other clock not held."""
+    (a, b), (qa, qb) = entry["roles"]["clocks"], entry["roles"]["outputs"]
+    rows = []
+    for arc, what in ((f"{a}->{qa}", "set"), (f"{b}->{qa}", "clear"), (f"{b}->{qb}", "set"), (f"{a}->{qb}", "clear")):
+        mc = entry["max_capacitance"].get(arc.split("->")[1], {})
+        rows.append(f"| {check['corner']} | {check['lib']} | {cell} | {arc} | rising_edge ({what}) | - | "
+                    f"{len(entry['points'])} | {mc.get('load', float('nan')):.4g} | {check['verdict']} |")
     return rows
 
 
@@ -98,6 +116,9 @@ def render(folders: list) -> tuple:
     for c, s in zip(checks, sims):
         for cell in sorted(s["cells"]):
             entry = s["cells"][cell]
+            if entry.get("kind") == "pfd":
+                lines += pfd_rows(c, cell, entry)
+                continue
             out = entry["dc"]["output"]
             if not entry["arcs"]:
                 lines.append(f"| {c['corner']} | {c['lib']} | {cell} | none: {out} constant | - | - | "
