@@ -23,8 +23,10 @@ def inputs_of(cell) -> list:
     return [p["name"] for p in spec(cell)["pins"] if p["direction"] == "input" and p["use"] == "signal"]
 
 
-# Sized cells with inputs have arcs and tables; sized cells without (ties) have neither.
-TIMED = [c for c in SIZED if inputs_of(c)]
+# Sized cells with inputs have arcs and tables; sized cells without (ties) have neither. A
+# PFD (bench kind pfd) has clocked arcs of its own: tests/test_liberty_pfd.py.
+PFDS = [c for c in SIZED if spec(c).get("bench", {}).get("kind") == "pfd"]
+TIMED = [c for c in SIZED if inputs_of(c) and c not in PFDS]
 TIES = [c for c in SIZED if not inputs_of(c)]
 
 
@@ -101,7 +103,7 @@ def test_tables_span_the_kit_cells(corner, cell):
 
 
 @pytest.mark.parametrize("corner", sorted(LIBS))
-@pytest.mark.parametrize("cell", SIZED)
+@pytest.mark.parametrize("cell", [c for c in SIZED if c not in PFDS])
 def test_cell_entries(corner, cell):
     s = spec(cell)
     block = cell_block(LIBS[corner].read_text(), cell)

@@ -283,7 +283,8 @@ def verilog_module(text, cell) -> str:
 
 def check_arcs(vtext, cell) -> list:
     body = re.search(r"specify(.*?)endspecify", verilog_module(vtext, cell), re.S)
-    arcs = set(re.findall(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)", body.group(1) if body else ""))
+    # (A => Y), and an edge-sensitive path (posedge A => (Y : data)) of a clocked cell (the PFD)
+    arcs = set(re.findall(r"\(\s*(?:(?:pos|neg)edge\s+)?(\w+)\s*=>\s*\(?\s*(\w+)", body.group(1) if body else ""))
     ins, outs = pins_of(cell, "signal", "input"), pins_of(cell, "signal", "output")
     if body is None:
         return ["no specify block"]
@@ -396,7 +397,8 @@ def test_verilog(cell, tmp_path):
     vfile = need(ROOT / "cells" / cell / f"{cell}.v")
     assert check_parsers(vfile, tmp_path) == []
     assert check_arcs(vfile.read_text(), cell) == []
-    if pins_of(cell, "signal", "output"):
+    # a PFD's outputs are no function of its inputs: tests/test_pfd_views.py runs its sequence
+    if pins_of(cell, "signal", "output") and spec(cell).get("bench", {}).get("kind") != "pfd":
         assert check_function(vfile, cell, tmp_path) == []
 
 

@@ -110,6 +110,34 @@ kit's `driver_type` on its ties is left out because it names the opposite drive)
 `thr_tap`: area, pg_pins, `is_well_tap : true`. Read without warnings by OpenSTA and
 OpenROAD, and by Yosys (`read_liberty -lib`, `stat -liberty`).
 
+The PFD (`thr_pfd`, a spec whose bench kind is `pfd`; `flow/liberty/char_pfd.py` with
+`pfd_arc.sp`, `pfd_pulse.sp`, `pfd_leak.sp`, the file's header says every condition): both
+inputs `clock : true`; per output two `timing_type : rising_edge` arcs (timing_sense
+non_unate, as the kit's clocked arcs): the set arc from its own clock with `cell_rise` and
+`rise_transition` only (REF->UP, FB->DN, the other clock late), and the reset arc from the
+other clock with `cell_fall` and `fall_transition` only (FB->UP, REF->DN: through the other
+output, the NAND, the inverter and the flip-flop), each with its own `internal_power` (a set
+arc's rise_power, a reset arc's fall_power, the other output's reset glitch included); 7x7
+tables on the `index_1`/`index_2` of the kit's `sg13g2_dfrbp_1` (its spec's reference
+cell), both outputs carrying the table's load, one run per point through a fixed sequence
+of both clocks' edges. Each clock has `capacitance` as the other cells', a `min_pulse_width`
+timing group (related_pin the clock itself; `rise_constraint` the narrowest high pulse after
+which the output is set and then resets, `fall_constraint` the narrowest low pulse after
+which the next rising edge still sets it; 1-D over the constrained pin's transition at 4 of
+`index_1`, as the kit's are 1-D; each by 9 bisection steps) and an input-pin `fall_power`
+(its falling edge's precharge). Leakage in the 12 states of clocks and outputs, each set by
+edges and averaged after a hold (the flip-flops keep their state on floating nodes). No
+`function` and no `ff` group: the outputs are no Boolean function of the pins, and an ff's
+clear would have to name the other output. OpenSTA 3.1.0 reads the min_pulse_width tables
+(it interpolates them at the pin's slew) but computes width checks only on a clock pin that
+also clocks a setup or hold check, which a PFD has not: it reports a required width of 0
+and writes WIDTH 0 into SDF (`tests/test_liberty_pfd.py` holds both). The PFD's Verilog
+(`flow/views.py`) is a behavioural model (each output set on its clock's rising edge, both
+cleared once both are set) with edge-sensitive specify paths for the same four arcs, which
+OpenSTA's SDF annotates in iverilog (`tests/test_pfd_views.py`). Until its layout is signed
+off, the tests characterize and check its schematic (`tests/pfd_schematic.py`, kept under
+`build/pfd_schematic/`; about 10 minutes the first time).
+
 The cell bench (`flow/bench.py`, `flow/bench/arc_tran.sp`) measures every arc of a
 single-output cell (each input, both edges, the other inputs held at their sensitizing
 levels from the spec's function), at the spec's load (plus `load_cells` copies of the cell
@@ -121,7 +149,13 @@ is reported and the loop's targets apply per arc. Ties go through a DC bench
 code with the characterizer or `flow/` (its own decks, runner and Liberty parser): sampled
 points of every table type plus the table corners, every capacitance and leakage entry,
 `max_capacitance` and `max_transition`, `timing_sense`; delay and transition within 5 %,
-power and capacitance within 10 %. Worst ratios per entry type: `reports/liberty_check.md`.
+power and capacitance within 10 %. A PFD (`lc_pfd.py`, its own decks `pfd_events.sp`,
+`pfd_pulse.sp`, `pfd_hold.sp`): which clock sets which output found by simulation, the set
+and reset arcs' tables at sampled points, that outputs move on rising clock edges only
+(rising_edge), capacitances, the falling-edge power, min_pulse_width by its own bisection
+(within 5 % plus 2 % of the ramp and its bisection's interval: a pulse narrower than its
+ramp turns back before the rail, and at the largest slew the narrowest working high pulse
+is a few ps), leakage per state, max_capacitance. Worst ratios per entry type: `reports/liberty_check.md`.
 Mutated files (edges swapped, a table x2 or x0.5, sense flipped, a max entry replaced by
 its min, the ss table in the tt file) must fail it, on a multi-input and a buffer cell too;
 for a tie, its function and leakage. `tests/independent/figures/` re-measures
