@@ -498,13 +498,24 @@ def test_mpw_gate(side):
 
 
 @pytest.mark.parametrize("rail", [0.0, 1.2])
-def test_pulse_trial_gate(rail):
-    """A pulse trial's output within 10 % of VDD of its rail passes (char), 10.1 % off fails;
-    the checker's own margin is the same fraction."""
-    toward = -1 if rail else 1
-    assert gates.settled(rail + toward * 0.099 * 1.2, rail, 1.2, char_pfd.PULSE_FRAC)
-    assert not gates.settled(rail + toward * 0.101 * 1.2, rail, 1.2, char_pfd.PULSE_FRAC)
-    assert lc_pfd.PULSE_MARGIN == char_pfd.PULSE_FRAC == 0.1
+@pytest.mark.parametrize("side", [+1, -1], ids=["toward", "beyond"])
+def test_pulse_trial_gate(rail, side):
+    """A pulse trial's output within 9.9 % of VDD of its rail passes, 10.1 % off fails, on
+    either side of the rail: char's (gates.settled at PULSE_FRAC) and the checker's own
+    (lc_gates.pulse_level)."""
+    d = side * (-1 if rail else 1) * 1.2
+    assert gates.settled(rail + 0.099 * d, rail, 1.2, char_pfd.PULSE_FRAC)
+    assert not gates.settled(rail + 0.101 * d, rail, 1.2, char_pfd.PULSE_FRAC)
+    assert lc_gates.pulse_level(rail + 0.099 * d, rail, 1.2)
+    assert not lc_gates.pulse_level(rail + 0.101 * d, rail, 1.2)
+    assert char_pfd.PULSE_FRAC == lc_gates.PULSE_MARGIN == 0.1
+
+
+def test_falling_edge_gate():
+    """An output on a falling clock edge: 0.1 % of VDD below half of it stays clear, 0.1 % above
+    was set."""
+    assert lc_gates.stays_clear(0.6 - 0.0012, 1.2)
+    assert not lc_gates.stays_clear(0.6 + 0.0012, 1.2)
 
 
 def test_pulse_shapes():

@@ -35,6 +35,9 @@ SAME_REL = 1e-9
 # moves by 1 % of VDD, a difference two simulations of such a pulse may show (at the largest
 # slew the narrowest working high pulse is a few ps, its extreme a hair above 50 %).
 MPW_RAMP_FRAC = 0.02
+# A PFD's pulse trial: its output must be within this fraction of VDD of the rail it must
+# reach (set, or cleared again) for the flip-flop to count as working.
+PULSE_MARGIN = 0.1
 
 
 def within(lib: float, sim: float, tol: float) -> bool:
@@ -91,3 +94,13 @@ def mpw_allowance(slew: float, resolution: float, frac: float = MPW_RAMP_FRAC) -
 def mpw_within(lib: float, sim: float, allowance: float, tol: float = DELAY_TOL) -> bool:
     """|lib - sim| <= tol x sim + allowance."""
     return abs(lib - sim) <= tol * abs(sim) + allowance
+
+
+def pulse_level(volts: float, rail: float, vdd: float, margin: float = PULSE_MARGIN) -> bool:
+    """A pulse trial's output at the rail it must reach: |volts - rail| <= margin x VDD."""
+    return abs(volts - rail) <= margin * vdd
+
+
+def stays_clear(volts: float, vdd: float) -> bool:
+    """A PFD output on a falling clock edge: never reaching half of VDD (it was not set)."""
+    return volts < vdd / 2

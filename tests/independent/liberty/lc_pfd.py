@@ -38,10 +38,8 @@ HOLD_NS, AVERAGE_NS, EDGE_GAP_NS = 200.0, 50.0, 2.0
 COARSE_TMAX_NS, COARSE_RELTOL, COARSE_TRTOL = 0.02, 1e-3, 7
 FINE_STEPS_PER_EDGE, FINE_TMAX_MIN_NS, FINE_TMAX_NS = 10, 0.001, 0.02
 FINE_RELTOL, FINE_TRTOL = 1e-5, 0.1
-# A pulse trial passes when its output is within this fraction of VDD of the rail it must
-# reach; the bisection: first trial width = the ramp + MPW_FIRST_NS, doubled at most
-# MPW_DOUBLINGS times, then MPW_STEPS halvings.
-PULSE_MARGIN = 0.1
+# The bisection: first trial width = the ramp + MPW_FIRST_NS, doubled at most MPW_DOUBLINGS
+# times, then MPW_STEPS halvings (a trial's verdict: lc_gates.pulse_level).
 MPW_FIRST_NS, MPW_DOUBLINGS, MPW_STEPS = 0.5, 3, 12
 MAXCAP_RUNS = 8
 
@@ -302,8 +300,8 @@ def pulse_trial(run_dir, netlist, cell, roles, p, corner, clk, high, slew, width
     fields.update(pwl_a=pwl(own), pwl_b=pwl(other), load=sim.fmt(load), t_set=sim.fmt(t_set),
                   t_clear=sim.fmt(t_clear))
     m = run_retrying(run_dir, "pulse", "pfd_pulse.sp", fields, ["qa_set", "qa_clear", "qb_clear"])
-    return (abs(m["qa_set"] - vdd) <= PULSE_MARGIN * vdd and abs(m["qa_clear"]) <= PULSE_MARGIN * vdd
-            and abs(m["qb_clear"]) <= PULSE_MARGIN * vdd)
+    return (gates.pulse_level(m["qa_set"], vdd, vdd) and gates.pulse_level(m["qa_clear"], 0.0, vdd)
+            and gates.pulse_level(m["qb_clear"], 0.0, vdd))
 
 
 def min_pulse(run_dir, netlist, cell, roles, p, corner, clk, high, slew, load, fast, load_max) -> dict:
@@ -451,8 +449,9 @@ def compare_cell(cell, pl: dict, s: dict, add, tol_check, kit: dict, tpls: dict)
                 rail = vdd if (q, w) in (("qa", 1), ("qb", 5)) else 0.0
                 ok &= abs(v - rail) <= gates.SETTLED_V if (q, w) in moved else gates.logic_level(v, vdd) == (rail > 0)
         add("settled", name, f"PFD {k}", ok, sim=r["levels"])
-        add("timing_type", name, f"falling clocks {k}", r["max_on_falls"] < vdd / 2, sim=r["max_on_falls"],
-            note=None if r["max_on_falls"] < vdd / 2 else "an output rose on a falling clock edge")
+        clear = gates.stays_clear(r["max_on_falls"], vdd)
+        add("timing_type", name, f"falling clocks {k}", clear, sim=r["max_on_falls"],
+            note=None if clear else "an output rose on a falling clock edge")
 
     # output pins: no function, the arcs, their type, sense and tables
     lib_arcs = {}
