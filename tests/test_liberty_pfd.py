@@ -3,9 +3,8 @@ entry, the tools that read it, and its proof against the independent checker
 (tests/independent/liberty/lc_pfd.py), mutated copies of it that must fail the checker,
 and every gate of both fed a case just past its limit.
 
-The Liberty and the checker's runs are `make`'s once the committed Liberty holds the PFD;
-until its layout is signed off, those of its schematic (tests/pfd_schematic.py, made once
-and kept under build/pfd_schematic/)."""
+The Liberty and the checker's runs are `make`'s: the committed Liberty files and
+build/libcheck/CORNER/."""
 import json
 import re
 import subprocess
@@ -25,7 +24,6 @@ import lc_compare  # noqa: E402
 import lc_gates  # noqa: E402
 import lc_liberty  # noqa: E402
 import lc_pfd  # noqa: E402
-import pfd_schematic  # noqa: E402
 
 CELL = "thr_pfd"
 CORNERS = {"tt": "mos_tt", "ss": "mos_ss"}
@@ -38,9 +36,8 @@ KIT_LIB = kit.kit_dir() / "libs.ref/sg13g2_stdcell/lib" / char.load_corners()["k
 @pytest.fixture(scope="module")
 def source():
     committed = ROOT / "lib" / "thrumline_tt_1p20V_27C.lib"
-    if committed.is_file() and f"cell ({CELL})" in committed.read_text():
-        return {"lib": ROOT / "lib", "libcheck": BUILD / "libcheck", "liberty": BUILD / "liberty"}
-    return pfd_schematic.make()
+    assert f"cell ({CELL})" in committed.read_text(), f"{committed} holds no {CELL}: run make"
+    return {"lib": ROOT / "lib", "libcheck": BUILD / "libcheck", "liberty": BUILD / "liberty"}
 
 
 def lib_path(source, corner):

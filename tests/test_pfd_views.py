@@ -10,7 +10,7 @@ import sys
 
 import pytest
 from conftest import ROOT
-from test_liberty_pfd import source  # noqa: F401  (the PFD's Liberty: committed, or its schematic's)
+from test_liberty_pfd import source  # noqa: F401  (the PFD's committed Liberty)
 
 sys.path.insert(0, str(ROOT / "flow"))
 import kit  # noqa: E402

@@ -136,9 +136,7 @@ also clocks a setup or hold check, which a PFD has not: it reports a required wi
 and writes WIDTH 0 into SDF (`tests/test_liberty_pfd.py` holds both). The PFD's Verilog
 (`flow/views.py`) is a behavioural model (each output set on its clock's rising edge, both
 cleared once both are set) with edge-sensitive specify paths for the same four arcs, which
-OpenSTA's SDF annotates in iverilog (`tests/test_pfd_views.py`). Until its layout is signed
-off, the tests characterize and check its schematic (`tests/pfd_schematic.py`, kept under
-`build/pfd_schematic/`; about 10 minutes the first time).
+OpenSTA's SDF annotates in iverilog (`tests/test_pfd_views.py`).
 
 The cell bench (`flow/bench.py`, `flow/bench/arc_tran.sp`) measures every arc of a
 single-output cell (each input, both edges, the other inputs held at their sensitizing
