@@ -94,8 +94,10 @@ build/liberty/$(1)/char.done: build/$(1)/signoff.json cells/$(1)/$(1).spec.tcl $
 	$(PY) flow/liberty/char.py run --cell $(1) --out build/liberty/$(1)
 	touch $$@
 
-# The one-page datasheet: its numbers from this cell's Liberty entries (merged first) and report.
-build/$(1)/datasheet.done: build/liberty/$(1)/char.done build/$(1)/signoff.json cells/$(1)/$(1).spec.tcl $(DATASHEET) \
+# The one-page datasheet: its numbers from this cell's Liberty entries (merged first) and report
+# (a PFD's also from its LEF view).
+build/$(1)/datasheet.done: build/liberty/$(1)/char.done build/$(1)/signoff.json build/$(1)/views.done \
+                           cells/$(1)/$(1).spec.tcl $(DATASHEET) \
                            $(if $(filter $(1),$(SIZED)),reports/$(1).md) | build/liberty/liberty.done
 	$(PY) flow/datasheet.py --cell $(1) --out cells/$(1)
 	touch $$@

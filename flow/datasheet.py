@@ -1,6 +1,7 @@
 """One datasheet page per cell: cells/C/C.datasheet.md with its SVG pictures beside it.
 
     python3 flow/datasheet.py --cell C --out cells/C [--lib L.lib ...] [--report R.md] [--gds G.gds] [--spec S]
+                              [--lef C.lef]
 
 Reads the committed Liberty files (every lib/thrumline_*.lib, one per corner; or the --lib
 files), the cell's committed report (reports/C.md, cells with devices) and its signed-off
@@ -10,11 +11,16 @@ layout (build/C/C.gds, drawn by flow/layout_svg.py under $PYTHON_EXE). Writes:
   C.delay.A-Y.svg          cell_rise / cell_fall against load, one file per timing arc
   C.transition.A-Y.svg     rise_transition / fall_transition against load
   C.energy.A-Y.svg         internal_power rise_power, fall_power and their sum against load
+A tri-state PFD (bench kind pfd) has a page of its own (pfd_page): its set and reset
+rising_edge arcs at the middle table point, min_pulse_width, energy, its size from its LEF
+(cells/C/C.lef), the report's figures beside the kit-cell PFD; its pictures are
+  C.delay.REF-UP.svg       cell_rise / rise_transition of each set arc against load
+  C.transfer.svg           UP-DN against phase, from the report's transfer tables
 
 Every number on the page stands in a table with a `source` column: a route into the
-Liberty file of the column's corner (`cell(C)/pin(A)/capacitance * 1000`), or the row of
-the report with the same key cells. Every plotted point and legend value carries its route
-in a <title>. The values are printed exactly as the source holds them (scaled by a power of
+Liberty file of the column's corner (`cell(C)/pin(A)/capacitance * 1000`), the row of
+the report with the same key cells, or a LEF statement (`MACRO(C)/SIZE[0]`). Every plotted
+point and legend value carries its route (or report table, row and column) in a <title>. The values are printed exactly as the source holds them (scaled by a power of
 ten for ps/fF/fJ), never rounded, so tests/test_datasheet.py can look each one up and
 compare for equality. No timestamps, no machine paths: the same sources give the same bytes."""
 import argparse
@@ -117,7 +123,8 @@ def walk(lib, steps: list, route: str):
 
 def lookup(lib, route: str) -> str:
     """The text a route names in a library: group steps, then a simple attribute, vector[k]
-    (index_1, index_2) or values[i,j]. A trailing ` * N` (the page's scale) is ignored here."""
+    (index_1, index_2, the values of a 1-D table) or values[i,j]. A trailing ` * N` (the page's
+    scale) is ignored here."""
     *steps, last = route.split(" * ")[0].split("/")
     g = walk(lib, steps, route)
     m = STEP.match(last)
@@ -127,6 +134,8 @@ def lookup(lib, route: str) -> str:
     if sel is None:
         return g.attr(name)
     idx = [int(i) for i in sel.split(",")]
+    if name == "values" and len(idx) == 1:
+        return g.vector("values")[idx[0]]
     if name == "values":
         return g.table()[2][idx[0]][idx[1]]
     return g.vector(name)[idx[0]]
@@ -264,16 +273,22 @@ def labelled(ticks, pos, room) -> list:
     return sorted(keep)
 
 
-def plot_svg(title, x_label, y_label, log_y, panels, legend) -> str:
+def plot_svg(title, x_label, y_label, log_y, panels, legend, log_x=True, guides=()) -> str:
     """Side-by-side panels sharing axes. panels: [(panel title, [series])], a series
-    (colour, dash, filled, [(x, y, tooltip)]); legend: [(colour, dash, filled, text, tooltip)].
-    x is log scale; y log or linear. Tick labels are scale marks (class tick); every data
-    point and legend value carries its source in a <title>."""
+    (colour, dash, filled, [(x, y, tooltip)]); legend: [(colour, dash, filled, text, tooltip)],
+    filled None for a line without points. x log (or linear) scale; y log or linear. guides:
+    [(colour, dash, slope)], slope > 0: the line y = slope x in every panel (linear axes),
+    drawn without points. Tick labels
+    are scale marks (class tick); every data point and legend value carries its source in a
+    <title>."""
     W, H, L, R, T, B, GAP = (300 if len(panels) < 3 else 250), 240, 62, 14, 34, 44, 40
     xs = [p[0] for _, ss in panels for s in ss for p in s[3]]
     ys = [p[1] for _, ss in panels for s in ss for p in s[3]]
-    x0, x1 = nice_125(min(xs), False), nice_125(max(xs), True)
-    xt = log_ticks(x0, x1)
+    if log_x:
+        x0, x1 = nice_125(min(xs), False), nice_125(max(xs), True)
+        xt = log_ticks(x0, x1)
+    else:
+        x0, x1, xt = lin_ticks(min(xs), max(xs))
     if log_y:
         y0, y1 = nice_125(min(ys), False), nice_125(max(ys), True)
         yt = log_ticks(y0, y1)
@@ -281,6 +296,8 @@ def plot_svg(title, x_label, y_label, log_y, panels, legend) -> str:
         y0, y1, yt = lin_ticks(min(0.0, min(ys)), max(ys))
 
     def X(v, k):
+        if not log_x:
+            return L + k * (W + GAP) + W * (v - float(x0)) / (float(x1) - float(x0))
         return L + k * (W + GAP) + W * (math.log10(v) - math.log10(x0)) / (math.log10(x1) - math.log10(x0))
 
     def Y(v):
@@ -314,6 +331,12 @@ def plot_svg(title, x_label, y_label, log_y, panels, legend) -> str:
             for t in labelled(yt, lambda t: Y(float(t)), lambda t: 13):
                 out.append(f'<text class="tick" x="{left - 5}" y="{f1(Y(float(t)))}" text-anchor="end" '
                            f'dominant-baseline="middle">{num(t)}</text>')
+        for colour, dash, slope in guides:
+            # y = slope x from edge to edge of the panel, clipped to the y range
+            lo, hi = max(float(x0), float(y0) / slope), min(float(x1), float(y1) / slope)
+            out.append(f'<line x1="{f1(X(lo, k))}" y1="{f1(Y(lo * slope))}" x2="{f1(X(hi, k))}" '
+                       f'y2="{f1(Y(hi * slope))}" stroke="{colour}" stroke-width="1"'
+                       + (f' stroke-dasharray="{dash}"' if dash else "") + "/>")
         out.append(f'<rect x="{left}" y="{T}" width="{W}" height="{H}" fill="none" stroke="#000000"/>')
         out.append(f'<text x="{f1(left + W / 2)}" y="{T + H + 32}" text-anchor="middle">{esc(x_label)}</text>')
         for colour, dash, filled, pts in series:
@@ -329,19 +352,20 @@ def plot_svg(title, x_label, y_label, log_y, panels, legend) -> str:
         out.append(f"<g><title>{esc(tip)}</title>" if tip else "<g>")
         out.append(f'<line x1="{L}" y1="{y}" x2="{L + 30}" y2="{y}" stroke="{colour}" stroke-width="1.5"'
                    + (f' stroke-dasharray="{dash}"' if dash else "") + "/>")
-        out.append(f'<circle cx="{L + 15}" cy="{y}" r="2.5" stroke="{colour}" fill="{colour if filled else "#ffffff"}"/>')
+        if filled is not None:
+            out.append(f'<circle cx="{L + 15}" cy="{y}" r="2.5" stroke="{colour}" fill="{colour if filled else "#ffffff"}"/>')
         out.append(f'<text x="{L + 38}" y="{y}" dominant-baseline="middle">{esc(text)}</text></g>')
     out.append("</svg>")
     return "\n".join(out) + "\n"
 
 
-def arc_plots(cell, corners, pin, related, arc) -> dict:
-    """{file name: svg} of the three plots of one timing arc (output pin, related pin):
-    a panel per table (rise, fall), and for energy a third panel with their sum, the
+def arc_plots(cell, corners, pin, related, arc, plots=PLOTS) -> dict:
+    """{file name: svg} of the plots (PLOTS: three) of one timing arc (output pin, related
+    pin): a panel per table (rise, fall), and for energy a third panel with their sum, the
     internal energy of one cycle. A point is (load, [scaled routes], value)."""
     out = {}
     base = f"cell({cell})/pin({pin})"
-    for tag, group, tables, y_label, scale, log_y in PLOTS:
+    for tag, group, tables, y_label, scale, log_y in plots:
         sel = f"{base}/{group}[related_pin={related}]"
         n1 = len(vector(corners[0][2], f"{sel}/{tables[0]}/index_1"))
         slews = sorted({0, n1 // 2, n1 - 1})
@@ -408,7 +432,115 @@ def timing_arcs(cell, cells) -> list:
     return found[0]
 
 
-def page(cell, spec, corners, report, m2_pins=False) -> str:
+def corners_section(cell, corners) -> list:
+    """The corner table and the library attributes at each corner."""
+    keys = [k for k, _, _ in corners]
+    out = ["## Corners characterized", ""]
+    out += table(["corner", "Liberty file", "library", "operating conditions"],
+                 [[k, code(p), code(lib.name),
+                   ", ".join(code(g.name) for g in lib.children("operating_conditions")) or "-"]
+                  for k, p, lib in corners])
+    rows = [corner_row(corners, cell, a, a, u, s, "lib") for a, u, s in LIB_ROWS if all(has(l, a) for _, _, l in corners)]
+    out += table(["quantity", *keys, "unit", "source"], rows)
+    return out
+
+
+def pins_section(cell, spec, corners) -> list:
+    """Function (Liberty function attributes) and pins, with each input's capacitance."""
+    keys = [k for k, _, _ in corners]
+    cells = [cell_group(lib, cell) for _, _, lib in corners]
+    c0 = cells[0]
+    out = ["## Function and pins", ""]
+    funcs = []
+    for p in c0.children("pin"):
+        if "function" in p.attrs:
+            fs = {cg.group("pin", p.name).attr("function") for cg in cells}
+            if len(fs) != 1:
+                raise SystemExit(f"{cell}: pin {p.name} function differs between corners: {fs}")
+            funcs.append(f"{code(p.name + ' = ' + p.attr('function'))} (Liberty {code('function')} of pin {p.name})")
+    if funcs:
+        out += ["Function: " + "; ".join(funcs) + f"; the spec says {code(spec['function'])}.", ""]
+    has_inputs = any(p.attrs.get("direction") == "input" for p in c0.children("pin"))
+    out += ["Pins, with the input capacitance (Liberty " + code("capacitance") + ") at each corner:"
+            if has_inputs else "Pins (no inputs):" if c0.children("pin") else "Pins (power and ground only):", ""]
+    rows = []
+    pg = {g.name: g for g in c0.children("pg_pin")}
+    for p in spec["pins"]:
+        name, use = p["name"], p["use"]
+        if name in pg:
+            use = f"{use} ({code('pg_pin')}, {code(pg[name].attr('pg_type'))})"
+            rows.append([name, p["direction"], use, *["-"] * len(keys), "-", "-"])
+            continue
+        lp = c0.group("pin", name)
+        if lp.attr("direction") != p["direction"]:
+            raise SystemExit(f"{cell}: pin {name} is {lp.attr('direction')} in Liberty, {p['direction']} in the spec")
+        if lp.attrs.get("clock") == "true":
+            use = f"{use}, {code('clock : true')}"
+        route = f"pin({name})/capacitance"
+        if has(corners[0][2], f"cell({cell})/{route}"):
+            r = corner_row(corners, cell, name, route, "fF", FF)
+            rows.append([name, p["direction"], use, *r[1:]])
+        else:
+            rows.append([name, p["direction"], use, *["-"] * len(keys), "-", "-"])
+    out += table(["pin", "direction", "use", *keys, "unit", "source"], rows)
+    return out
+
+
+def area_section(cell, spec, corners) -> list:
+    """Area and the pins' limits, per corner."""
+    keys = [k for k, _, _ in corners]
+    c0 = cell_group(corners[0][2], cell)
+    out = ["## Area and pin limits", ""]
+    rows = [corner_row(corners, cell, "area", "area", "um²", 1)]
+    for p in spec["pins"]:
+        for a, u, s in PIN_ROWS:
+            route = f"pin({p['name']})/{a}"
+            if all(has(lib, f"cell({cell})/{route}") for _, _, lib in corners):
+                rows.append(corner_row(corners, cell, f"{p['name']} {a}", route, u, s))
+    out += table(["quantity", *keys, "unit", "source"], rows)
+    if has(corners[0][2], f"cell({cell})/cell_footprint"):
+        out += [f"Footprint {code(c0.attr('cell_footprint'))}.", ""]
+    return out
+
+
+def layout_section(cell, m2_pins) -> list:
+    """The layout picture and how it is drawn."""
+    out = ["## Layout", "", f"![layout of {cell}]({cell}.layout.svg)", "",
+            f"Drawn by {code('flow/layout_svg.py')} from the signed-off layout {code(f'build/{cell}/{cell}.gds')}: "
+            "each drawn layer of the device and first-metal stack that the cell has (legend) merged into polygons, "
+            "one colour a layer; the pin names from the Metal1 text"
+            + ("; in italics, from the Metal2 text (pins on Metal2 tracks)" if m2_pins else "")
+            + "; the dashed box is the placement boundary (prBoundary).", ""]
+    return out
+
+
+def leakage_section(cell, corners, tap, intro=None) -> list:
+    """Leakage per state and cell_leakage_power, per corner; intro: the line above the table
+    of states, if not the one of a combinational cell."""
+    keys = [k for k, _, _ in corners]
+    c0 = cell_group(corners[0][2], cell)
+    out = []
+    leak = c0.children("leakage_power")
+    if leak:
+        out += ["## Leakage", "", intro or ("Static power from VDD at each input state (Liberty " + code("leakage_power")
+                                            + "), and " + code("cell_leakage_power") + ":"), ""]
+    elif "cell_leakage_power" in c0.attrs:
+        out += ["## Leakage", "", "Static power from VDD (Liberty " + code("cell_leakage_power") +
+                "; the cell has no inputs, so this one state is all):", ""]
+    if leak or "cell_leakage_power" in c0.attrs:
+        rows = [corner_row(corners, cell, f"when {code(g.attr('when'))}",
+                           f"leakage_power[when={g.attr('when')}]/value", "pW", 1) for g in leak]
+        if "cell_leakage_power" in c0.attrs:
+            rows.append(corner_row(corners, cell, "cell_leakage_power", "cell_leakage_power", "pW", 1))
+        out += table(["state", *keys, "unit", "source"], rows)
+    elif tap:
+        out += ["## Leakage", "", "None characterized: the cell has no devices.", ""]
+    return out
+
+
+def page(cell, spec, corners, report, m2_pins=False, lef=None) -> str:
+    if is_pfd(spec):
+        return pfd_page(cell, spec, corners, report, m2_pins, lef or ROOT / "cells" / cell / f"{cell}.lef")
     keys = [k for k, _, _ in corners]
     cells = [cell_group(lib, cell) for _, _, lib in corners]
     c0 = cells[0]
@@ -434,67 +566,10 @@ def page(cell, spec, corners, report, m2_pins=False) -> str:
             + (" In the plots, every point and legend value names its route in its tooltip; axis tick labels "
                "are scale marks." if arcs else ""), ""]
 
-    # Corners
-    out += ["## Corners characterized", ""]
-    out += table(["corner", "Liberty file", "library", "operating conditions"],
-                 [[k, code(p), code(lib.name),
-                   ", ".join(code(g.name) for g in lib.children("operating_conditions")) or "-"]
-                  for k, p, lib in corners])
-    rows = [corner_row(corners, cell, a, a, u, s, "lib") for a, u, s in LIB_ROWS if all(has(l, a) for _, _, l in corners)]
-    out += table(["quantity", *keys, "unit", "source"], rows)
-
-    # Function and pins
-    out += ["## Function and pins", ""]
-    funcs = []
-    for p in c0.children("pin"):
-        if "function" in p.attrs:
-            fs = {cg.group("pin", p.name).attr("function") for cg in cells}
-            if len(fs) != 1:
-                raise SystemExit(f"{cell}: pin {p.name} function differs between corners: {fs}")
-            funcs.append(f"{code(p.name + ' = ' + p.attr('function'))} (Liberty {code('function')} of pin {p.name})")
-    if funcs:
-        out += ["Function: " + "; ".join(funcs) + f"; the spec says {code(spec['function'])}.", ""]
-    has_inputs = any(p.attrs.get("direction") == "input" for p in c0.children("pin"))
-    out += ["Pins, with the input capacitance (Liberty " + code("capacitance") + ") at each corner:"
-            if has_inputs else "Pins (no inputs):" if c0.children("pin") else "Pins (power and ground only):", ""]
-    rows = []
-    pg = {g.name: g for g in c0.children("pg_pin")}
-    for p in spec["pins"]:
-        name, use = p["name"], p["use"]
-        if name in pg:
-            use = f"{use} ({code('pg_pin')}, {code(pg[name].attr('pg_type'))})"
-            rows.append([name, p["direction"], use, *["-"] * len(keys), "-", "-"])
-            continue
-        lp = c0.group("pin", name)
-        if lp.attr("direction") != p["direction"]:
-            raise SystemExit(f"{cell}: pin {name} is {lp.attr('direction')} in Liberty, {p['direction']} in the spec")
-        route = f"pin({name})/capacitance"
-        if has(corners[0][2], f"cell({cell})/{route}"):
-            r = corner_row(corners, cell, name, route, "fF", FF)
-            rows.append([name, p["direction"], use, *r[1:]])
-        else:
-            rows.append([name, p["direction"], use, *["-"] * len(keys), "-", "-"])
-    out += table(["pin", "direction", "use", *keys, "unit", "source"], rows)
-
-    # Area and limits
-    out += ["## Area and pin limits", ""]
-    rows = [corner_row(corners, cell, "area", "area", "um²", 1)]
-    for p in spec["pins"]:
-        for a, u, s in PIN_ROWS:
-            route = f"pin({p['name']})/{a}"
-            if all(has(lib, f"cell({cell})/{route}") for _, _, lib in corners):
-                rows.append(corner_row(corners, cell, f"{p['name']} {a}", route, u, s))
-    out += table(["quantity", *keys, "unit", "source"], rows)
-    if has(corners[0][2], f"cell({cell})/cell_footprint"):
-        out += [f"Footprint {code(c0.attr('cell_footprint'))}.", ""]
-
-    # Layout
-    out += ["## Layout", "", f"![layout of {cell}]({cell}.layout.svg)", "",
-            f"Drawn by {code('flow/layout_svg.py')} from the signed-off layout {code(f'build/{cell}/{cell}.gds')}: "
-            "each drawn layer of the device and first-metal stack that the cell has (legend) merged into polygons, "
-            "one colour a layer; the pin names from the Metal1 text"
-            + ("; in italics, from the Metal2 text (pins on Metal2 tracks)" if m2_pins else "")
-            + "; the dashed box is the placement boundary (prBoundary).", ""]
+    out += corners_section(cell, corners)
+    out += pins_section(cell, spec, corners)
+    out += area_section(cell, spec, corners)
+    out += layout_section(cell, m2_pins)
 
     # A constant output (a tie): its level, and why there is no timing.
     consts = [p for p in c0.children("pin") if p.attrs.get("function") in ("0", "1")]
@@ -565,22 +640,333 @@ def page(cell, spec, corners, report, m2_pins=False) -> str:
                 body.append(r + [f"{code(rel(report))} row {code(' · '.join(key))}"])
             out += table(header + ["source"], body)
 
-    # Leakage
-    leak = c0.children("leakage_power")
-    if leak:
-        out += ["## Leakage", "", "Static power from VDD at each input state (Liberty " + code("leakage_power") +
-                "), and " + code("cell_leakage_power") + ":", ""]
-    elif "cell_leakage_power" in c0.attrs:
-        out += ["## Leakage", "", "Static power from VDD (Liberty " + code("cell_leakage_power") +
-                "; the cell has no inputs, so this one state is all):", ""]
-    if leak or "cell_leakage_power" in c0.attrs:
-        rows = [corner_row(corners, cell, f"when {code(g.attr('when'))}",
-                           f"leakage_power[when={g.attr('when')}]/value", "pW", 1) for g in leak]
-        if "cell_leakage_power" in c0.attrs:
-            rows.append(corner_row(corners, cell, "cell_leakage_power", "cell_leakage_power", "pW", 1))
-        out += table(["state", *keys, "unit", "source"], rows)
-    elif tap:
-        out += ["## Leakage", "", "None characterized: the cell has no devices.", ""]
+    out += leakage_section(cell, corners, tap)
+    return "\n".join(out).rstrip("\n") + "\n"
+
+
+# ---------------------------------------------------------------- a phase-frequency detector
+
+# Its plots against load: each set arc's delay and output transition (the reset arcs' tables
+# are in the arcs table, at its table point).
+PFD_PLOTS = (("delay", "timing", ("cell_rise", "rise_transition"), "delay, transition (ps)", PS, True),)
+# The report's transfer tables, one per corner under a heading "## Transfer at CORNER": the
+# phase column (x) and the UP-DN columns drawn (column, colour, dash, filled points, legend).
+TRANSFER_HEADING = "Transfer at "
+TRANSFER_X = "phase (ps)"
+TRANSFER_SERIES = (("ours UP-DN (ps)", "#1f77b4", "", True, "ours"),
+                   ("kit UP-DN (ps)", "#d62728", "6 3", False, "the kit-cell PFD"))
+
+
+def is_pfd(spec: dict) -> bool:
+    """A tri-state phase-frequency detector (bench kind pfd), as flow/liberty/char.py tells one."""
+    return spec.get("bench", {}).get("kind") == "pfd"
+
+
+def lef_statement(path: Path, macro: str, keyword: str) -> list:
+    """The words of the one statement `keyword ... ;` of MACRO macro in a LEF file, outside
+    the macro's PIN and OBS blocks (without the keyword and the `;`)."""
+    text = Path(path).read_text()
+    m = re.search(rf"^MACRO {re.escape(macro)}\n(.*?)^END {re.escape(macro)}$", text, re.S | re.M)
+    if not m:
+        raise SystemExit(f"{rel(path)}: no MACRO {macro}")
+    body = re.sub(r"^\s*PIN (\S+)\n.*?^\s*END \1$", "", m.group(1), flags=re.S | re.M)
+    body = re.sub(r"^\s*OBS\n.*?^\s*END$", "", body, flags=re.S | re.M)
+    hits = [ln.split()[1:] for ln in body.splitlines() if ln.split()[:1] == [keyword]]
+    if len(hits) != 1 or hits[0][-1:] != [";"]:
+        raise SystemExit(f"{rel(path)}: MACRO {macro} has {len(hits)} {keyword} statements ending in ';', not one")
+    return hits[0][:-1]
+
+
+def lef_number(path: Path, route: str) -> str:
+    """The number a LEF route names: MACRO(name)/KEYWORD[k], the k-th number of that statement."""
+    m = re.fullmatch(r"MACRO\((\w+)\)/(\w+)\[(\d+)\]", route)
+    if not m:
+        raise SystemExit(f"LEF route {route!r} is not MACRO(name)/KEYWORD[k]")
+    nums = [w for w in lef_statement(path, m.group(1), m.group(2)) if re.fullmatch(r"-?\d+(\.\d+)?", w)]
+    if int(m.group(3)) >= len(nums):
+        raise SystemExit(f"{rel(path)}: {route}: the statement has {len(nums)} numbers")
+    return nums[int(m.group(3))]
+
+
+def md_sections(text: str) -> list:
+    """Markdown tables of a text with the heading above each: [(heading, header cells, [row cells])],
+    heading "" before the first."""
+    out, heading, cur = [], "", None
+    for line in text.splitlines():
+        if line.startswith("#"):
+            heading = line.lstrip("#").strip()
+        if line.startswith("|"):
+            cells = [c.strip() for c in line.strip()[1:-1].split("|")]
+            if cur is None:
+                cur = (heading, cells, [])
+                out.append(cur)
+            elif not all(re.fullmatch(r":?-+:?", c) for c in cells):
+                cur[2].append(cells)
+        else:
+            cur = None
+    return out
+
+
+def pfd_arcs(cell, cells) -> list:
+    """[(output, clock, kind, edge)] of a PFD's rising_edge arcs in Liberty order: kind "set"
+    (edge rise: cell_rise, rise_transition) or "reset" (edge fall); the same at every corner."""
+    found = []
+    for cg in cells:
+        arcs = []
+        for p in cg.children("pin"):
+            for t in p.children("timing"):
+                if t.attr("timing_type", "") != "rising_edge":
+                    continue
+                edges = [e for e in ("rise", "fall") if t.children(f"cell_{e}")]
+                if len(edges) != 1:
+                    raise SystemExit(f"{cell}: pin {p.name} arc from {t.attr('related_pin')}: "
+                                     f"cell_rise and cell_fall {edges}, not one of them")
+                arcs.append((p.name, t.attr("related_pin"), "set" if edges[0] == "rise" else "reset", edges[0]))
+        found.append(arcs)
+    if any(a != found[0] for a in found):
+        raise SystemExit(f"{cell}: the corners' Liberty files have different arcs: {found}")
+    kinds = sorted(k for _, _, k, _ in found[0])
+    if kinds != ["reset", "reset", "set", "set"]:
+        raise SystemExit(f"{cell}: a PFD has two set and two reset rising_edge arcs, the Liberty has {found[0]}")
+    return found[0]
+
+
+def pfd_clocks(cell, c0) -> list:
+    clocks = [p.name for p in c0.children("pin") if p.attrs.get("clock") == "true"]
+    if len(clocks) != 2:
+        raise SystemExit(f"{cell}: a PFD has two pins with clock : true, the Liberty has {clocks}")
+    return clocks
+
+
+def mpw_point(cell, corners, clocks, spec) -> int:
+    """The entry of the min_pulse_width tables shown: the slew nearest (by ratio) the ramp of
+    the PFD bench (the spec's bench slew_ps, the report's); every such table has the same slews."""
+    slews = {tuple(vector(lib, f"cell({cell})/pin({c})/timing[timing_type=min_pulse_width]/{k}/index_1"))
+             for _, _, lib in corners for c in clocks for k in ("rise_constraint", "fall_constraint")}
+    if len(slews) != 1:
+        raise SystemExit(f"{cell}: the min_pulse_width tables have different slews: {sorted(slews)}")
+    idx = [Decimal(v) for v in slews.pop()]
+    want = Decimal(repr(spec["bench"]["slew_ps"])) / PS
+    return min(range(len(idx)), key=lambda n: abs(math.log(idx[n] / want)))
+
+
+def pfd_arcs_section(cell, spec, corners) -> list:
+    """The arcs at the middle table point: delay, transition and energy at each corner; each
+    clock's falling-edge energy; each clock's min_pulse_width at the slew nearest the bench's."""
+    keys = [k for k, _, _ in corners]
+    cells = [cell_group(lib, cell) for _, _, lib in corners]
+    arcs, clocks = pfd_arcs(cell, cells), pfd_clocks(cell, cells[0])
+    first = f"pin({arcs[0][0]})/timing[related_pin={arcs[0][1]}]/cell_{arcs[0][3]}"
+    i = len(vector(corners[0][2], f"cell({cell})/{first}/index_1")) // 2
+    j = len(vector(corners[0][2], f"cell({cell})/{first}/index_2")) // 2
+    # every table shown is at that slew and load (the clocks' power tables at that slew)
+    for key, path, lib in corners:
+        slew, load = (Decimal(lookup(lib, f"cell({cell})/{first}/index_{n}[{k}]")) for n, k in ((1, i), (2, j)))
+        tables = [f"pin({o})/{g}[related_pin={c}]/{q}" for o, c, _, e in arcs
+                  for g, q in (("timing", f"cell_{e}"), ("timing", f"{e}_transition"), ("internal_power", f"{e}_power"))]
+        for t in tables:
+            if (Decimal(lookup(lib, f"cell({cell})/{t}/index_1[{i}]")), Decimal(lookup(lib, f"cell({cell})/{t}/index_2[{j}]"))) \
+                    != (slew, load):
+                raise SystemExit(f"{path}: cell({cell})/{t}: index_1[{i}], index_2[{j}] differ from {first}'s")
+        for c in clocks:
+            if Decimal(lookup(lib, f"cell({cell})/pin({c})/internal_power/fall_power/index_1[{i}]")) != slew:
+                raise SystemExit(f"{path}: cell({cell})/pin({c})/internal_power/fall_power: index_1[{i}] differs "
+                                 f"from {first}'s")
+    out = ["## Timing arcs", "",
+           "Every arc is " + code("timing_type : rising_edge") + " with " + code("timing_sense") + " "
+           + ", ".join(code(s) for s in sorted({cg.group("pin", o).find("timing", related_pin=c).attr("timing_sense")
+                                                 for cg in cells for o, c, _, _ in arcs}))
+           + ". At the middle point of the tables (" + code(f"index_1[{i}]") + ", " + code(f"index_2[{j}]")
+           + "; both outputs carry the load): delay and output transition at the library's thresholds (under "
+           "Corners characterized), internal energy per arc (" + code("internal_power") + ", pJ to fJ), and each "
+           "clock's falling edge:", ""]
+    rows = [["table point", "-", "input slew", *corner_row(corners, cell, "", f"{first}/index_1[{i}]", "ps", PS)[1:]],
+            ["table point", "-", "load on each output",
+             *corner_row(corners, cell, "", f"{first}/index_2[{j}]", "fF", FF)[1:]]]
+    for o, c, kind, e in arcs:
+        t, ip = f"pin({o})/timing[related_pin={c}]", f"pin({o})/internal_power[related_pin={c}]"
+        what = f"{o} {'rises' if e == 'rise' else 'falls'}"
+        for label, route, unit, scale in (("delay", f"{t}/cell_{e}", "ps", PS),
+                                          ("transition", f"{t}/{e}_transition", "ps", PS),
+                                          ("energy", f"{ip}/{e}_power", "fJ", FJ)):
+            rows.append([f"{c}->{o}", f"{kind} ({what})", label,
+                         *corner_row(corners, cell, "", f"{route}/values[{i},{j}]", unit, scale)[1:]])
+    for c in clocks:
+        rows.append([f"{c} falls", "precharge", "energy",
+                     *corner_row(corners, cell, "", f"pin({c})/internal_power/fall_power/values[{i}]", "fJ", FJ)[1:]])
+    out += table(["arc", "kind", "quantity", *keys, "unit", "source"], rows)
+    out += [f"A set arc's energy is {code('rise_power')}: VDD x (supply charge - charge into its load); a reset arc's "
+            f"is {code('fall_power')}: VDD x supply charge, the other output's reset pulse included; a clock's falling "
+            f"edge (no related pin; load {code('index_2[0]')}) is its flip-flop's precharge after a reset. The "
+            "supply energy of one set-and-reset of an output adds its load's share, C x VDD². The Liberty file's "
+            "header says how each run is sequenced.", ""]
+    # min_pulse_width
+    mpw = {c: f"pin({c})/timing[timing_type=min_pulse_width]" for c in clocks}
+    k = mpw_point(cell, corners, clocks, spec)
+    out += [f"Minimum pulse widths ({code('timing_type : min_pulse_width')} on each clock, related to itself; "
+            "one-dimensional tables over the clock's own transition), at the table's slew nearest the ramp of the "
+            f"report's bench ({code(f'index_1[{k}]')}): the narrowest high "
+            f"pulse ({code('rise_constraint')}) after which the output is set and then resets, and the narrowest low "
+            f"pulse ({code('fall_constraint')}) after which the next rising edge still sets it:", ""]
+    rows = []
+    for c in clocks:
+        rows += [[c, "-", "clock transition",
+                  *corner_row(corners, cell, "", f"{mpw[c]}/rise_constraint/index_1[{k}]", "ps", PS)[1:]],
+                 [c, "high", "min_pulse_width",
+                  *corner_row(corners, cell, "", f"{mpw[c]}/rise_constraint/values[{k}]", "ps", PS)[1:]],
+                 [c, "low", "min_pulse_width",
+                  *corner_row(corners, cell, "", f"{mpw[c]}/fall_constraint/values[{k}]", "ps", PS)[1:]]]
+    out += table(["clock", "pulse", "quantity", *keys, "unit", "source"], rows)
+    out += [f"{code('OpenSTA 3.1.0')} reads these tables but computes a width check only on a clock pin that also "
+            "clocks a setup or hold check, which a PFD's inputs do not: on its own it reports a required width of "
+            f"zero (and {code('write_sdf')} a {code('WIDTH')} of zero). Constrain the widths yourself, with "
+            f"{code('set_min_pulse_width')} from this file's tables.", ""]
+    return out
+
+
+def pfd_report_section(cell, spec, report: Path) -> list:
+    """The report's figures beside the kit-cell PFD: its area row and every figure with a
+    measured value, each row as the report has it; the transfer curve."""
+    text = report.read_text()
+    tables = md_tables(text)
+    area = [t for t in tables if t[0][:1] == [""]]
+    figures = [t for t in tables if t[0][:2] == ["corner", "figure"]]
+    if len(area) != 1 or len(figures) != 1 or "ours" not in figures[0][0]:
+        raise SystemExit(f"{rel(report)}: not one area table (| | ours | ...) and one figures table "
+                         "(| corner | figure | ours | ...)")
+    ref = spec["reference"]
+    out = ["## Beside the kit-cell PFD, at the same bench", "",
+           f"From {code(rel(report))}: ours and the same PFD built of kit cells ("
+           + ", ".join(code(c) for c in ref["cells"]) + "), both post-layout, the same Magic extraction and the "
+           "same ngspice bench (REF and FB square waves, FB delayed by the phase, UP and DN loaded as by a charge "
+           "pump's switches; the report says its conditions and how each figure is measured).", ""]
+    for header, rows in area:
+        out += table(header + ["source"], [r + [f"{code(rel(report))} row {code(' · '.join(k))}"]
+                                           for k, r in keyed_rows(header, rows)])
+    header, rows = figures[0]
+    ours = header.index("ours")
+    kept, verdicts = [], []
+    for k, r in keyed_rows(header, rows):
+        if NUMBER_START.match(r[ours]):
+            kept.append(r + [f"{code(rel(report))} row {code(' · '.join(k))}"])
+        else:
+            verdicts.append(r)
+    out += table(header + ["source"], kept)
+    if verdicts:
+        names = list(dict.fromkeys(r[1] for r in verdicts))
+        met = "met" in header and all(r[header.index("met")] == "yes" for r in verdicts)
+        out += [f"The report's verdicts ({', '.join(names)}): "
+                + ("met at every corner." if met else "not all met; see the report."), ""]
+    out += [f"![UP-DN against phase]({cell}.transfer.svg)", "",
+            "UP-DN (the mean UP width less the mean DN width) against the phase, from the report's transfer tables "
+            "(each point names its table, row and column in its tooltip); the dashed grey line is the ideal, UP-DN "
+            "= phase.", ""]
+    return out
+
+
+NUMBER_START = re.compile(r"-?\d")
+
+
+def transfer_svg(cell, report: Path) -> str:
+    """UP-DN against phase, a panel per corner: ours, the kit-cell PFD's, the ideal line."""
+    secs = [s for s in md_sections(report.read_text()) if s[0].startswith(TRANSFER_HEADING)]
+    if not secs:
+        raise SystemExit(f"{rel(report)}: no table under a heading '{TRANSFER_HEADING}CORNER'")
+    panels = []
+    for heading, header, rows in secs:
+        missing = [c for c in (TRANSFER_X, *(s[0] for s in TRANSFER_SERIES)) if c not in header]
+        if missing:
+            raise SystemExit(f"{rel(report)}: table under '{heading}' has no column {missing}")
+        xi = header.index(TRANSFER_X)
+        series = []
+        for col, colour, dash, filled, _ in TRANSFER_SERIES:
+            ci = header.index(col)
+            series.append((colour, dash, filled,
+                           [(float(r[xi]), float(r[ci]),
+                             f"{rel(report)}, table {heading}, row {' · '.join(k)}, column {col} = {r[ci]}")
+                            for k, r in keyed_rows(header, rows)]))
+        panels.append((heading, series))
+    legend = [(colour, dash, filled, text, "") for _, colour, dash, filled, text in TRANSFER_SERIES]
+    legend.append(("#888888", "2 2", None, "ideal: UP-DN = phase", ""))
+    return plot_svg(f"{cell}: UP-DN against phase, ours and the kit-cell PFD", "phase (ps), positive: REF leads",
+                    "UP-DN (ps)", False, panels, legend, log_x=False, guides=[("#888888", "2 2", 1)])
+
+
+def pfd_plots(cell, corners, report: Path) -> dict:
+    """{file name: svg}: each set arc's delay and transition against load; the transfer curve."""
+    arcs = pfd_arcs(cell, [cell_group(lib, cell) for _, _, lib in corners])
+    out = {}
+    for o, c, kind, _ in arcs:
+        if kind == "set":
+            out.update(arc_plots(cell, corners, o, c, f"{c}-{o}", PFD_PLOTS))
+    out[f"{cell}.transfer.svg"] = transfer_svg(cell, report)
+    return out
+
+
+def pfd_page(cell, spec, corners, report, m2_pins, lef: Path) -> str:
+    """The page of a tri-state PFD: what it is, pins, size, layout, its arcs, min_pulse_width
+    and energy, delay against load, the figures beside the kit-cell PFD, leakage."""
+    if report is None:
+        raise SystemExit(f"{cell}: a PFD's page needs its report (reports/{cell}.md)")
+    arcs = pfd_arcs(cell, [cell_group(lib, cell) for _, _, lib in corners])
+    (a, qa), (b, qb) = [(c, o) for o, c, k, _ in arcs if k == "set"]
+    cdl = ROOT / "cells" / cell / f"{cell}.cdl"
+    ref = spec["reference"]
+    out = [f"# {cell}", "",
+           f"Tri-state phase-frequency detector (PFD) of the Thrumline library (IHP SG13G2), the phase detector of "
+           f"a charge-pump PLL. {qa} rises on {a}'s rising edge and {qb} on {b}'s; once both are high, the reset "
+           f"clears both. While {a} leads, {qa} is high for the lead, while {b} leads, {qb}; at every edge pair "
+           f"both also pulse together for the minimum pulse, long enough to switch a charge pump, so that a small "
+           f"phase error is not lost in a dead zone. Only rising edges count: the duty cycles of {a} and {b} do not "
+           f"matter, and a frequency error holds one output high for most of each cycle. The spec: "
+           f"{code(spec['function'])}.", "",
+           f"Circuit ({code(rel(cdl))}): two true-single-phase-clock (TSPC) flip-flops with D tied high, the {qa} "
+           f"one clocked by {a} and the {qb} one by {b}, each with its own reset inverter, both reset by one NAND "
+           f"of {qa} and {qb}. Why TSPC, not a static master-slave flip-flop: the reset path from the NAND is four "
+           f"gate delays (NAND, inverter, the flip-flop's precharged node, its output stage's input) before the "
+           f"output stage, so the minimum pulse and the energy per cycle stay below those of the same PFD built of "
+           f"kit flip-flops (under Beside the kit-cell PFD). The price: in one clock phase the flip-flops hold their "
+           f"state on floating nodes, so {a} and {b} must keep toggling, as a PLL's reference and divided feedback "
+           f"do.", "",
+           f"In Liberty both inputs are {code('clock : true')}; each output has two {code('rising_edge')} arcs: "
+           f"the set arc from its own clock ({code('cell_rise')}, {code('rise_transition')}) and the reset arc from "
+           f"the other clock ({code('cell_fall')}, {code('fall_transition')}: through the other output, the NAND, "
+           f"the inverter and the flip-flop). No {code('function')} and no {code('ff')} group: the outputs are no "
+           f"Boolean function of the pins, and an {code('ff')} group's clear would have to name the other output.",
+           "",
+           f"Written by {code('flow/datasheet.py')} from the committed Liberty files, {code(rel(report))} and the "
+           f"LEF {code(rel(lef))}. Every number on this page stands in a table whose last column names its source: "
+           "a route into the Liberty file of the column's corner (group by group, e.g. "
+           f"{code('cell(NAME)/pin(A)/capacitance * 1000')}; the factor turns ns to ps, pF to fF, pJ to fJ, "
+           f"exactly), the report row with the same key cells, or a LEF statement ({code('MACRO(NAME)/SIZE[0]')}: "
+           "the first number of the macro's SIZE). Values are printed as the source holds them, not rounded; "
+           f"{code('tests/test_datasheet.py')} looks each one up. In the plots, every point and legend value names "
+           "its source in its tooltip (a Liberty route, or the report's table, row and column); axis tick labels "
+           "are scale marks.", ""]
+    out += corners_section(cell, corners)
+    out += pins_section(cell, spec, corners)
+    out += area_section(cell, spec, corners)
+    words = {k: " ".join(lef_statement(lef, cell, k)) for k in ("CLASS", "SITE", "SYMMETRY")}
+    out += [f"Size from the LEF (class {code(words['CLASS'])}, site {code(words['SITE'])}, symmetry "
+            f"{code(words['SYMMETRY'])}):", ""]
+    out += table(["quantity", "value", "unit", "source"],
+                 [[label, lef_number(lef, f"MACRO({cell})/SIZE[{k}]"), "um",
+                   f"{code(rel(lef))} {code(f'MACRO({cell})/SIZE[{k}]')}"] for k, label in ((0, "width"), (1, "height"))])
+    out += layout_section(cell, m2_pins)
+    out += pfd_arcs_section(cell, spec, corners)
+    out += ["## Set arcs against load", ""]
+    for o, c, kind, _ in arcs:
+        if kind == "set":
+            out += [f"![delay {c}-{o}]({cell}.delay.{c}-{o}.svg)", ""]
+    out += [f"Each set arc's {code('cell_rise')} and {code('rise_transition')} tables against the load on both "
+            f"outputs, at the smallest, middle and largest input slew ({code('index_1')}; the legend names each). "
+            "Solid lines and filled points: the first corner; dashed lines and open points: the other (legend).", ""]
+    out += pfd_report_section(cell, spec, report)
+    out += leakage_section(cell, corners, False,
+                           "Static power from VDD in each state of the clocks and outputs (Liberty "
+                           + code("leakage_power") + "; each state set by clock edges and held on the flip-flops' "
+                           "floating nodes, the supply current averaged after a hold, as the Liberty header says), "
+                           "and " + code("cell_leakage_power") + ", their mean:")
     return "\n".join(out).rstrip("\n") + "\n"
 
 
@@ -592,19 +978,24 @@ def load_spec_file(path: Path) -> dict:
     return json.loads(proc.stdout)
 
 
-def write(cell, out: Path, libs, report, gds, spec=None) -> list:
+def write(cell, out: Path, libs, report, gds, spec=None, lef=None) -> list:
     spec = spec or load_spec(cell)
     corners = corner_libs(libs)
     if not corners:
         raise SystemExit("no Liberty files (lib/thrumline_*.lib)")
     plots = {}
-    for pin, related in timing_arcs(cell, [cell_group(lib, cell) for _, _, lib in corners]):
-        plots.update(arc_plots(cell, corners, pin, related, f"{related}-{pin}"))
+    if is_pfd(spec):
+        if report is None:
+            raise SystemExit(f"{cell}: a PFD's page needs its report (reports/{cell}.md)")
+        plots = pfd_plots(cell, corners, report)
+    else:
+        for pin, related in timing_arcs(cell, [cell_group(lib, cell) for _, _, lib in corners]):
+            plots.update(arc_plots(cell, corners, pin, related, f"{related}-{pin}"))
     out.mkdir(parents=True, exist_ok=True)
     layout = out / f"{cell}.layout.svg"
     subprocess.run([kit.klayout_python(), str(HERE / "layout_svg.py"), "--gds", str(gds), "--cell", cell,
                     "--out", str(layout)], check=True)
-    text = page(cell, spec, corners, report, 'class="Metal2-pins"' in layout.read_text())
+    text = page(cell, spec, corners, report, 'class="Metal2-pins"' in layout.read_text(), lef)
     written = [out / f"{cell}.datasheet.md"]
     written[0].write_text(text)
     for name, svg in plots.items():
@@ -626,6 +1017,7 @@ def main():
     ap.add_argument("--report", help="default reports/CELL.md when the cell has devices")
     ap.add_argument("--gds", help="default build/CELL/CELL.gds")
     ap.add_argument("--spec", help="the spec file (default cells/CELL/CELL.spec.tcl)")
+    ap.add_argument("--lef", help="a PFD's LEF view, for its size (default cells/CELL/CELL.lef)")
     a = ap.parse_args()
     spec = load_spec_file(Path(a.spec)) if a.spec else load_spec(a.cell)
     libs = a.lib or sorted((ROOT / "lib").glob("thrumline_*.lib"))
@@ -637,7 +1029,10 @@ def main():
     gds = Path(a.gds) if a.gds else ROOT / "build" / a.cell / f"{a.cell}.gds"
     if not gds.is_file():
         raise SystemExit(f"{rel(gds)} is missing: run `make` first")
-    write(a.cell, Path(a.out), libs, report, gds, spec)
+    lef = Path(a.lef) if a.lef else None
+    if lef is not None and not lef.is_file():
+        raise SystemExit(f"{lef} is missing")
+    write(a.cell, Path(a.out), libs, report, gds, spec, lef)
 
 
 if __name__ == "__main__":

@@ -6,10 +6,12 @@ fail; the committed pages and pictures are what flow/datasheet.py writes now.
 The page's rules (flow/datasheet.py): a number outside a code span stands only in a table
 whose last column is `source`. There the source is either a Liberty route, `cell(C)/pin(A)/
 capacitance * 1000`, looked up in the file of the column's corner (the page's corner table
-names the files), or `reports/C.md` row `k1 · k2`, the report row with those leading cells,
-which the page row must repeat cell for cell. Values are exact: page = source x scale.
-In the SVGs every plotted point and legend value has a <title> `corner: route = value`,
-and every other number is an axis tick (class tick)."""
+names the files), `reports/C.md` row `k1 · k2`, the report row with those leading cells,
+which the page row must repeat cell for cell, or (a PFD's size) `cells/C/C.lef`
+`MACRO(C)/SIZE[k]`, the k-th number of that LEF statement, the row's one number. Values are
+exact: page = source x scale. In the SVGs every plotted point and legend value has a <title>
+`corner: route = value` (or, a point of a report's table, `reports/C.md, table HEADING, row
+KEY, column NAME = value`), and every other number is an axis tick (class tick)."""
 import json
 import os
 import re
@@ -27,6 +29,8 @@ PICTURE_LIMIT = 100_000  # bytes: every picture on a page stays under 100 kB
 NUMBER = re.compile(r"(?<![\w.])-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?(?!\w)(?!\.\d)")
 SVG_NS = "{http://www.w3.org/2000/svg}"
 TIP = re.compile(r"(\w+): (\S.*?) = (\S+)")
+REPORT_TIP = re.compile(r"(reports/\S+\.md), table (.+?), row (.+?), column (.+) = (\S+)")
+LEF_SOURCE = re.compile(r"`(cells/[^`]+\.lef)` `MACRO\((\w+)\)/(\w+)\[(\d+)\]`")
 
 
 def page_path(cell) -> Path:
@@ -122,6 +126,50 @@ def liberty_value(path: Path, route: str) -> str:
         raise LookupError(f"{route}: no entry [{i}{',' + j if j else ''}]") from None
 
 
+def lef_value(path: Path, macro: str, keyword: str, k: int) -> str:
+    """The k-th number of the statement `keyword ... ;` at the level of MACRO macro (not in a
+    PIN or OBS block); raises LookupError when the file does not hold it."""
+    if not path.is_file():
+        raise LookupError(f"no file {path.name}")
+    inside, block, hits = False, None, []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not inside:
+            inside = words == ["MACRO", macro]
+            continue
+        if words == ["END", macro]:
+            break
+        if block:
+            if words == ["END", block] or (block == "OBS" and words == ["END"]):
+                block = None
+            continue
+        if words[:1] in (["PIN"], ["OBS"]):
+            block = words[1] if words[0] == "PIN" else "OBS"
+        elif words[:1] == [keyword]:
+            hits.append([w for w in words[1:] if re.fullmatch(r"-?\d+(?:\.\d+)?", w)])
+    if len(hits) != 1:
+        raise LookupError(f"{path.name}: {len(hits)} {keyword} statements in MACRO {macro}")
+    if k >= len(hits[0]):
+        raise LookupError(f"{path.name}: MACRO {macro} {keyword} has {len(hits[0])} numbers")
+    return hits[0][k]
+
+
+def report_cell(path: Path, heading: str, key: list, column: str):
+    """The cell in column of the row whose leading cells are key, in the first table under the
+    heading `# ... heading` of a report; None when there is none."""
+    if not path.is_file():
+        return None
+    chunks = tables(path.read_text())
+    for n, (header, lines) in enumerate(chunks):
+        if header is None and any(re.fullmatch(rf"#+ {re.escape(heading)}", ln.strip()) for ln in lines):
+            after = [c for c in chunks[n + 1:] if c[0] is not None]
+            if not after or column not in after[0][0]:
+                return None
+            hits = [r for r in after[0][1] if r[:len(key)] == key]
+            return hits[0][after[0][0].index(column)] if len(hits) == 1 else None
+    return None
+
+
 def equal_scaled(page: str, source: str, scale: str) -> bool:
     try:
         return Decimal(page) == Decimal(source) * Decimal(scale)
@@ -203,6 +251,17 @@ def check_page(text: str, svgs: dict) -> list:
                 elif got != row[:-1]:
                     problems.append(f"{where}: {row[:-1]} but {m.group(1)} says {got}")
                 continue
+            lm = LEF_SOURCE.fullmatch(src)
+            if lm:
+                found = [c for c in row[:-1] if numbers(c)]
+                try:
+                    val = lef_value(ROOT / lm.group(1), lm.group(2), lm.group(3), int(lm.group(4)))
+                except LookupError as e:
+                    problems.append(f"{where}: names a source that does not hold it ({e})")
+                    continue
+                if len(found) != 1 or not NUMBER.fullmatch(found[0]) or Decimal(found[0]) != Decimal(val):
+                    problems.append(f"{where}: {found} but {lm.group(1)} {lm.group(3)} holds {val}")
+                continue
             route = None
             if src != "-":
                 m = re.fullmatch(r"`([^`*]+?)(?: \* (\d+))?`", src)
@@ -240,6 +299,16 @@ def check_svg(svg: str, corners: dict) -> list:
         if owner is root:
             if numbers(t.text or ""):
                 problems.append(f"numbers in the picture title {t.text!r}")
+            continue
+        rm = REPORT_TIP.fullmatch(t.text or "")
+        if rm:
+            path, heading, key, column, value = rm.groups()
+            got = report_cell(ROOT / path, heading, key.split(" · "), column)
+            if got is None:
+                problems.append(f"tooltip {t.text!r} names a source that does not hold it")
+            elif not NUMBER.fullmatch(value) or not NUMBER.fullmatch(got) or Decimal(got) != Decimal(value):
+                problems.append(f"tooltip {t.text!r}: the source holds {got}")
+            titled[owner] = value
             continue
         m = TIP.fullmatch(t.text or "")
         if not m:
@@ -313,7 +382,9 @@ def test_page_has_every_part(cell):
     heads = ["## Corners characterized", "## Function and pins", "## Area and pin limits", "## Layout", "## Leakage"]
     if sized:
         heads += ["## Beside "]
-    if cell in TIMED_PAGES:
+    if cell in PFD_PAGES:
+        heads += ["## Timing arcs", "## Set arcs against load"]
+    elif cell in TIMED_PAGES:
         heads += ["## Delay and transition against load", "## Energy against load"]
     elif sized:
         heads += ["## Output level"]  # a tie: devices, no inputs
@@ -323,7 +394,10 @@ def test_page_has_every_part(cell):
     assert libs and {str(p.relative_to(ROOT)) for p in corner_files(text).values()} == libs
     shown = re.findall(r"!\[[^\]]*\]\(([^)]+)\)", text)
     assert f"{cell}.layout.svg" in shown
-    if cell in TIMED_PAGES:
+    if cell in PFD_PAGES:
+        (a, b), (qa, qb) = pfd_roles(cell)
+        assert {f"{cell}.delay.{a}-{qa}.svg", f"{cell}.delay.{b}-{qb}.svg", f"{cell}.transfer.svg"} <= set(shown)
+    elif cell in TIMED_PAGES:
         for tag in ("delay", "transition", "energy"):
             assert any(re.fullmatch(rf"{cell}\.{tag}\.\w+-\w+\.svg", s) for s in shown), (cell, tag)
     for s in shown:
@@ -338,6 +412,16 @@ SIZED_PAGES = [c for c in CELLS if "\ndict set spec devices" in (ROOT / "cells" 
 # Sized cells with inputs: timing arcs, input capacitances, plots (a tie has devices and none of these).
 TIMED_PAGES = [c for c in SIZED_PAGES
                if any(p["direction"] == "input" and p["use"] == "signal" for p in spec(c)["pins"])]
+# Tri-state phase-frequency detectors (bench kind pfd): a page of their own.
+PFD_PAGES = [c for c in SIZED_PAGES if spec(c).get("bench", {}).get("kind") == "pfd"]
+
+
+def pfd_roles(cell) -> tuple:
+    """((first clock, second clock), (first output, second output)) in the spec's pin order:
+    clock k sets output k."""
+    sig = [p for p in spec(cell)["pins"] if p["use"] == "signal"]
+    return (tuple(p["name"] for p in sig if p["direction"] == "input"),
+            tuple(p["name"] for p in sig if p["direction"] == "output"))
 
 
 def first_liberty_number(text: str):
@@ -444,6 +528,115 @@ def test_planted_wrong_svg_point_fails(cell):
     m = re.search(r"(input slew )([\d.]+)( ps</text>)", svgs[name])
     planted = svgs[name].replace(m.group(0), m.group(1) + bump_last_digit(m.group(2)) + m.group(3), 1)
     assert check_page(text, {name: planted})
+
+
+# ------------------------------------------------------------ a PFD's page
+
+def page_table(text: str, first: list) -> tuple:
+    """(header, rows) of the one table of a page whose header starts with the cells first."""
+    hits = [(h, rows) for h, rows in tables(text) if h and h[:len(first)] == first]
+    assert len(hits) == 1, f"{len(hits)} tables starting {first}"
+    return hits[0]
+
+
+def transfer_rows(report: Path) -> set:
+    """{(heading, phase)} of every row of the report's transfer tables (a heading `Transfer at ...`)."""
+    out, heading = set(), None
+    for header, lines in tables(report.read_text()):
+        if header is None:
+            heads = [ln.lstrip("#").strip() for ln in lines if ln.startswith("#")]
+            heading = heads[-1] if heads else heading
+        elif heading and heading.startswith("Transfer at "):
+            out |= {(heading, r[0]) for r in lines}
+            heading = None
+    return out
+
+
+@pytest.mark.parametrize("cell", PFD_PAGES)
+def test_pfd_page_has_what_a_pll_designer_needs(cell):
+    """Each output's set arc from its own clock and reset arc from the other, rising_edge in
+    every Liberty file, with delay, transition and energy; the table point; each clock's
+    falling-edge energy, capacitances and min_pulse_width high and low at a stated slew, with
+    OpenSTA's gap said; the LEF size; the report's figures at every bench corner beside the
+    kit-cell PFD; leakage; the transfer curve with every row of the report's transfer tables."""
+    text = page_path(cell).read_text()
+    corners = corner_files(text)
+    (a, b), (qa, qb) = pfd_roles(cell)
+    _, rows = page_table(text, ["arc", "kind", "quantity"])
+    want = {(f"{a}->{qa}", "set"), (f"{b}->{qa}", "reset"), (f"{b}->{qb}", "set"), (f"{a}->{qb}", "reset")}
+    assert {(r[0], r[1].split()[0]) for r in rows if "->" in r[0]} == want
+    for arc, kind in want:
+        clock, out = arc.split("->")
+        edge = "rise" if kind == "set" else "fall"
+        srcs = {r[2]: r[-1] for r in rows if r[0] == arc}
+        assert srcs == {
+            "delay": f"`cell({cell})/pin({out})/timing[related_pin={clock}]/cell_{edge}/values[3,3] * 1000`",
+            "transition": f"`cell({cell})/pin({out})/timing[related_pin={clock}]/{edge}_transition/values[3,3] * 1000`",
+            "energy": f"`cell({cell})/pin({out})/internal_power[related_pin={clock}]/{edge}_power/values[3,3] * 1000`"}
+        for path in corners.values():
+            assert liberty_value(path, f"cell({cell})/pin({out})/timing[related_pin={clock}]/timing_type") == "rising_edge"
+    assert [r[2] for r in rows if r[0] == "table point"] == ["input slew", "load on each output"]
+    assert {r[0] for r in rows if r[1] == "precharge"} == {f"{a} falls", f"{b} falls"}
+    _, rows = page_table(text, ["clock", "pulse", "quantity"])
+    assert {(r[0], r[1]) for r in rows if r[2] == "min_pulse_width"} == {(c, w) for c in (a, b) for w in ("high", "low")}
+    assert {r[0] for r in rows if r[2] == "clock transition"} == {a, b}
+    assert all(f"timing[timing_type=min_pulse_width]/{k}_constraint/" in r[-1]
+               for r in rows if r[2] == "min_pulse_width" for k in ["rise" if r[1] == "high" else "fall"])
+    assert "`OpenSTA 3.1.0`" in text and "`set_min_pulse_width`" in text
+    for c in (a, b):
+        for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            assert f"`cell({cell})/pin({c})/{attr} * 1000`" in text, (c, attr)
+    for k in (0, 1):
+        assert f"`cells/{cell}/{cell}.lef` `MACRO({cell})/SIZE[{k}]`" in text
+    _, rows = page_table(text, ["corner", "figure", "ours"])
+    for corner in spec(cell)["bench"]["corners"]:
+        for fig in ("gain", "dead zone", "minimum pulse", f"{a}->{qa}", "energy per cycle", "peak I(VDD)"):
+            assert any(r[0] == corner and r[1].startswith(fig) for r in rows), (corner, fig)
+    _, rows = page_table(text, ["", "ours", "kit PFD"])
+    assert [r[0] for r in rows] == ["area (um2)"]
+    _, rows = page_table(text, ["state"])
+    assert len([r for r in rows if r[0].startswith("when ")]) == 12 and rows[-1][0] == "cell_leakage_power"
+    svg = (ROOT / "cells" / cell / f"{cell}.transfer.svg").read_text()
+    tips = [REPORT_TIP.fullmatch(t.text) for t in ET.fromstring(svg).iter(f"{SVG_NS}title") if t.text]
+    tips = [m for m in tips if m]
+    report = ROOT / "reports" / f"{cell}.md"
+    rows = transfer_rows(report)
+    assert {h for h, _ in rows} == {f"Transfer at {c}" for c in spec(cell)["bench"]["corners"]}
+    for column in ("ours UP-DN (ps)", "kit UP-DN (ps)"):
+        assert sorted((m.group(2), m.group(3)) for m in tips if m.group(4) == column) == sorted(rows), column
+
+
+@pytest.mark.parametrize("cell", PFD_PAGES)
+def test_planted_wrong_lef_number_fails(cell):
+    """The size rows against the LEF: a wrong width, the height's route on the width row, and a
+    number the statement does not have must each fail."""
+    text = page_path(cell).read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith("| width |"))
+    width = split_row(line)[1]
+    assert check_page(text, {}) == []
+    planted = text.replace(line, line.replace(f"| {width} |", f"| {bump_last_digit(width)} |"), 1)
+    assert any(".lef SIZE holds" in p for p in check_page(planted, {}))
+    planted = text.replace(line, line.replace("/SIZE[0]`", "/SIZE[1]`"), 1)
+    assert any(".lef SIZE holds" in p for p in check_page(planted, {}))
+    planted = text.replace(line, line.replace("/SIZE[0]`", "/SIZE[2]`"), 1)
+    assert any("does not hold it" in p for p in check_page(planted, {}))
+    planted = text.replace(line, line.replace(f"`MACRO({cell})", "`MACRO(thr_inv_x1)"), 1)
+    assert any("does not hold it" in p for p in check_page(planted, {}))
+
+
+@pytest.mark.parametrize("cell", PFD_PAGES)
+def test_planted_wrong_transfer_point_fails(cell):
+    """A transfer point's value, its row and its column, each changed in its tooltip, must fail."""
+    text, svgs = page_path(cell).read_text(), page_svgs(cell)
+    name = f"{cell}.transfer.svg"
+    assert check_page(text, {name: svgs[name]}) == []
+    m = re.search(r"<title>(reports/[^<]*, row )([-\d.]+)(, column ours UP-DN \(ps\) = )([-\d.]+)</title>", svgs[name])
+    for planted, says in ((m.group(1) + m.group(2) + m.group(3) + bump_last_digit(m.group(4)), "the source holds"),
+                          (m.group(1) + "401" + m.group(3) + m.group(4), "does not hold it"),
+                          (m.group(1) + m.group(2) + m.group(3).replace("UP-DN", "UP") + m.group(4), "the source holds")):
+        svg = svgs[name].replace(m.group(0), f"<title>{planted}</title>", 1)
+        assert svg != svgs[name]
+        assert any(says in p for p in check_page(text, {name: svg})), planted
 
 
 # ------------------------------------------------------------ no stale page

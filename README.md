@@ -241,6 +241,14 @@ REF->UP and FB->DN (at +-200 ps), energy per reference cycle and peak supply cur
 fault is REF and FB swapped by the generator: LVS must fail, and the fault's extracted
 transfer curve, benched at mos_tt, must show the wrong sign. `reports/thr_pfd.md` has both
 PFDs side by side and `reports/thr_pfd.transfer.svg` their transfer curves.
+Its datasheet (`cells/thr_pfd/thr_pfd.datasheet.md`, flow/datasheet.py's `pfd_page`) says
+what the cell is and why its flip-flops are TSPC, its pins with their capacitances, its size
+from its LEF, the set and reset arcs at the tables' middle point (delay, transition, energy,
+each clock's falling-edge energy), each clock's min_pulse_width at the table slew nearest the
+bench's ramp (and that OpenSTA does not check it on its own), each set arc's delay and
+transition against load (`thr_pfd.delay.REF-UP.svg`, `thr_pfd.delay.FB-DN.svg`), the report's
+figures beside the kit-cell PFD with the transfer curve drawn from the report's tables
+(`thr_pfd.transfer.svg`, every point naming its table, row and column), and leakage per state.
 
 Across cells: an abutment grid of every cell beside every other, N/FN in a row and S/FS
 in flipped rows sharing the rails, DRC clean (`build/abut_all/`).
