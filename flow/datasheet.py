@@ -922,8 +922,8 @@ def pfd_page(cell, spec, corners, report, m2_pins, lef: Path) -> str:
            f"{code(spec['function'])}.", "",
            f"Circuit ({code(rel(cdl))}): two true-single-phase-clock (TSPC) flip-flops with D tied high, the {qa} "
            f"one clocked by {a} and the {qb} one by {b}, each with its own reset inverter, both reset by one NAND "
-           f"of {qa} and {qb}. Why TSPC, not a static master-slave flip-flop: the reset path from the NAND is four "
-           f"gate delays (NAND, inverter, the flip-flop's precharged node, its output stage's input) before the "
+           f"of {qa} and {qb}. Why TSPC, not a static master-slave flip-flop: the reset path is four gate delays "
+           f"(the NAND, the reset inverter, the flip-flop's precharged node and its output stage's input) before the "
            f"output stage, so the minimum pulse and the energy per cycle stay below those of the same PFD built of "
            f"kit flip-flops (under Beside the kit-cell PFD). The price: in one clock phase the flip-flops hold their "
            f"state on floating nodes, so {a} and {b} must keep toggling, as a PLL's reference and divided feedback "
@@ -965,8 +965,9 @@ def pfd_page(cell, spec, corners, report, m2_pins, lef: Path) -> str:
     out += leakage_section(cell, corners, False,
                            "Static power from VDD in each state of the clocks and outputs (Liberty "
                            + code("leakage_power") + "; each state set by clock edges and held on the flip-flops' "
-                           "floating nodes, the supply current averaged after a hold, as the Liberty header says), "
-                           "and " + code("cell_leakage_power") + ", their mean:")
+                           "floating nodes, the supply current averaged after a hold, as the Liberty header says; a "
+                           "clock high with its own output set draws a static current through the PMOS its floating "
+                           "node drives), and " + code("cell_leakage_power") + ", their mean:")
     return "\n".join(out).rstrip("\n") + "\n"
 
 
