@@ -20,8 +20,9 @@ rising_edge arcs at the middle table point, min_pulse_width, energy, its size fr
 Every number on the page stands in a table with a `source` column: a route into the
 Liberty file of the column's corner (`cell(C)/pin(A)/capacitance * 1000`), the row of
 the report with the same key cells, or a LEF statement (`MACRO(C)/SIZE[0]`). Every plotted
-point and legend value carries its route (or report table, row and column) in a <title>. The values are printed exactly as the source holds them (scaled by a power of
-ten for ps/fF/fJ), never rounded, so tests/test_datasheet.py can look each one up and
+point and legend value carries its route (or report table, row and column) in a <title>.
+The values are printed exactly as the source holds them (scaled by a power of ten for
+ps/fF/fJ), never rounded, so tests/test_datasheet.py can look each one up and
 compare for equality. No timestamps, no machine paths: the same sources give the same bytes."""
 import argparse
 import json
@@ -278,9 +279,8 @@ def plot_svg(title, x_label, y_label, log_y, panels, legend, log_x=True, guides=
     (colour, dash, filled, [(x, y, tooltip)]); legend: [(colour, dash, filled, text, tooltip)],
     filled None for a line without points. x log (or linear) scale; y log or linear. guides:
     [(colour, dash, slope)], slope > 0: the line y = slope x in every panel (linear axes),
-    drawn without points. Tick labels
-    are scale marks (class tick); every data point and legend value carries its source in a
-    <title>."""
+    drawn without points. Tick labels are scale marks (class tick); every data point and
+    legend value carries its source in a <title>."""
     W, H, L, R, T, B, GAP = (300 if len(panels) < 3 else 250), 240, 62, 14, 34, 44, 40
     xs = [p[0] for _, ss in panels for s in ss for p in s[3]]
     ys = [p[1] for _, ss in panels for s in ss for p in s[3]]
