@@ -237,7 +237,7 @@ def dense_facts(given: str, pins="A Y", inputs="A"):
         foreach s [dict get $m stripes] {{ puts "stripe [dict get $s row] [dict get $s x] [dict get $s net]" }}
         dict for {{d gr}} [dict get $m groups] {{ puts "gate [dict get $gr row] [lindex [dict get $gr fingers] 0] [dict get $gr net]" }}
         puts "gaps [dict get $m gaps N] | [dict get $m gaps P]"
-        puts "ties [row::choose_ties $m 9.12]"
+        puts "ties [row::choose_ties $m 7.2]"
         puts "relax $row::relax"
         puts "clear [expr {{max([row::G m1w] / 2.0 + [row::G m1s] + [row::G pad_m1_half], [row::G m2w] / 2.0 + [row::G m2s] + [row::G v1_m2_end])}}]"
         puts "m2grid $tpl::m2_track_x0 $tpl::site_w"
@@ -265,8 +265,10 @@ def test_a_tie_gap_is_wide_enough_for_a_tie_column_and_carries_the_ties():
     need = tcl(LOAD + "puts [expr {2 * [row::G stripe_half] + 2 * [row::G m1s] + [row::G m1w]}]")
     assert right - left >= float(need) - 1e-6
     # With a gap in both rows, the ties go there and nowhere else.
-    ties = f["ties"].split()
-    assert ties[0] == "ntap" and all(abs(float(v) - x) < 1e-6 for v in ties[1:] if v not in ("ptap",)), ties
+    m = re.fullmatch(r"ntap \{?([^{}]*)\}? ptap \{?([^{}]*)\}?", f["ties"])
+    assert m, f["ties"]
+    ntap, ptap = (g.split() for g in m.groups())
+    assert ntap and all(abs(float(v) - x) < 1e-6 for v in ntap + ptap), f["ties"]
 
 
 def test_a_tie_gap_between_no_devices_is_refused():
