@@ -15,6 +15,31 @@ dict set spec input     {port in delay_ns 0.1 transition_ps 84}
 # out: required this long before the next clock edge, and the load it drives
 dict set spec output    {port out delay_ns 0.2 load_ff 16}
 
+# The PFD (thr_pfd, block/thr_chain.v) takes its two clocks from ports. Each is a clock of its
+# own with its port as the source, so that STA launches the PFD's rising_edge arcs (REF->UP,
+# FB->DN) from their edges; named as the ports. period_ns: the PFD bench's period
+# (cells/thr_pfd/thr_pfd.spec.tcl, bench period_ps 2000), the PLL reference the cell is sized
+# for, on both (a locked loop). The clocks are propagated: the wire from the port to the clock
+# pin is timed as a data input's is (an ideal clock would start at the pin, with no wire and
+# the clock's own zero transition). transition_ps: each clock's edge at its port, 20-80 %, the
+# PFD bench's 84 ps (the same edge as in's). min_pulse_high_ns, min_pulse_low_ns: the narrowest
+# high and low pulse the clock pin takes, for the SDC's set_min_pulse_width (OpenSTA 3.1.0
+# derives no width check from the Liberty on a clock pin that clocks no setup or hold check, as
+# the PFD's): the pin's min_pulse_width tables (rise_constraint high, fall_constraint low) at
+# transition_ps, the larger of the corners' (ss), rounded up to 10 ps (tests/test_block_timing.py
+# derives them again from lib/).
+dict set spec port_clocks {
+    ref_clk {period_ns 2.0 transition_ps 84 min_pulse_high_ns 0.12 min_pulse_low_ns 0.20}
+    fb_clk  {period_ns 2.0 transition_ps 84 min_pulse_high_ns 0.12 min_pulse_low_ns 0.21}
+}
+# Outputs launched by a port clock: that clock; required this long before its next edge (the
+# budget to the charge pump, as out's); their load: 2 fF, the PFD bench's, one charge-pump
+# switch gate each.
+dict set spec clocked_outputs {
+    up {clock ref_clk delay_ns 0.2 load_ff 2}
+    dn {clock fb_clk delay_ns 0.2 load_ff 2}
+}
+
 # set_timing_derate, factor by analysis (early = min paths, late = max paths) and by kind
 # (cell delays, net delays). late 1.0: the in -> out (max) delay is compared with ngspice at
 # the same corner, so it carries no margin; the margin for on-chip variation belongs to
@@ -24,10 +49,11 @@ dict set spec output    {port out delay_ns 0.2 load_ff 16}
 # file, seen with OpenSTA 3.1.0): the SDF's min and max columns are the corner's delays.
 dict set spec derate    {early {cell 0.95 net 0.95} late {cell 1.0 net 1.0}}
 
-# Design rules on every pin of the block. max_transition 0.2 ns: a slow edge in a timing
-# chain turns supply noise into jitter; 0.2 ns is about twice the bench's 84 ps edge (the
-# Liberty's own 2.5 ns is the edge of its tables, not a design rule). max_capacitance
-# 0.02 pF: the 16 fF on out plus its wire, and room above any net inside the chain.
+# Design rules on every pin of the block, the PFD's clock and output pins included.
+# max_transition 0.2 ns: a slow edge in a timing chain (or on a PFD's clock) turns supply
+# noise into jitter; 0.2 ns is about twice the bench's 84 ps edge (the Liberty's own 2.5 ns is
+# the edge of its tables, not a design rule). max_capacitance 0.02 pF: the 16 fF on out plus
+# its wire, and room above any net inside the chain.
 dict set spec limits    {max_transition_ns 0.2 max_capacitance_pf 0.02}
 
 # RC data: what exists for this kit (flow/block/sta.py re-checks each statement and the

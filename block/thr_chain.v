@@ -1,12 +1,18 @@
 // thr_chain: the routed test block of Thrumline, every cell of the library in it.
 //   in -> thr_buf_x2 -> thr_nand2_x1 (B from thr_tiehi) -> thr_tdc_dly -> 3 x thr_inv_x1
-//      -> thr_inv_x4 -> thr_buf_x8 -> out;   thr_tielo -> lo.   (thr_tap: placed by tapcell.)
+//      -> thr_inv_x4 -> thr_buf_x8 -> out;   thr_tielo -> lo;   ref_clk, fb_clk -> thr_pfd -> up, dn.
+//   (thr_tap: placed by tapcell.)
 // Six inversions (the NAND2 with B held high, thr_tdc_dly, the inverters): out follows in.
 // The NAND2's B comes from thr_tiehi, never from a rail: its gate sees a device's channel.
 // thr_tielo drives the output port lo, the static low input of a neighbouring block (e.g. an
 // enable or a mode pin held off): inside this block a tied-low input of the one logic gate
 // there is (the NAND2) would make its output a constant and cut the chain, so the port is
-// the only load that keeps the cell doing a tie's job. Ports: lib/thrumline.v.
+// the only load that keeps the cell doing a tie's job.
+// thr_pfd compares the PLL's reference clock ref_clk with its feedback clock fb_clk and drives
+// up and dn, the switches of a charge pump outside the block. It sits beside the chain, port
+// to port, so the chain (in -> out) keeps its stages; its clocks come from ports because a
+// PFD's inputs are free-running clocks, never a logic net of this block. (ref_clk, fb_clk: ref
+// alone is a SystemVerilog keyword.) Ports: lib/thrumline.v.
 module thr_chain (
 `ifdef USE_POWER_PINS
     inout VDD,
@@ -14,7 +20,11 @@ module thr_chain (
 `endif
     input  in,
     output out,
-    output lo
+    output lo,
+    input  ref_clk,
+    input  fb_clk,
+    output up,
+    output dn
 );
     wire n1, n2, n3, n4, n5, n6, n7, hi;
     thr_buf_x2 u0 (
@@ -76,5 +86,11 @@ module thr_chain (
         .VDD(VDD), .VSS(VSS),
 `endif
         .L_LO(lo)
+    );
+    thr_pfd p0 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS),
+`endif
+        .REF(ref_clk), .FB(fb_clk), .UP(up), .DN(dn)
     );
 endmodule

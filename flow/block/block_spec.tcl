@@ -38,6 +38,33 @@ proc bspec::load {file} {
     }
     pos $spec input.transition_ps ps
     pos $spec output.load_ff fF
+    set chain_ports [list [dict get $spec input port] [dict get $spec output port]]
+    # clocks with a port as their source (the PFD's), named as their ports
+    spec::need $spec port_clocks {[llength $v] % 2 == 0} "must be a dict of clock ports"
+    dict for {name d} [dict get $spec port_clocks] {
+        if {![regexp {^[A-Za-z_]\w*$} $name] || $name in $chain_ports || $name eq [dict get $spec clock name]} {
+            error "[spec::where port_clocks.$name]: field port_clocks.$name: must be a port of the block\
+                other than [join $chain_ports {, }], not the virtual clock's name"
+        }
+        pos $spec port_clocks.$name.period_ns ns
+        pos $spec port_clocks.$name.transition_ps ps
+        foreach edge {high low} {
+            spec::need $spec port_clocks.$name.min_pulse_${edge}_ns \
+                "\[spec::isnum \$v\] && \$v > 0 && \$v < [dict get $spec port_clocks $name period_ns]" \
+                "must be a positive number (ns) below the clock's period"
+        }
+    }
+    spec::need $spec clocked_outputs {[llength $v] % 2 == 0} "must be a dict of output ports"
+    dict for {name d} [dict get $spec clocked_outputs] {
+        if {![regexp {^[A-Za-z_]\w*$} $name] || $name in $chain_ports || [dict exists [dict get $spec port_clocks] $name]} {
+            error "[spec::where clocked_outputs.$name]: field clocked_outputs.$name: must be an output port of the\
+                block other than [join $chain_ports {, }] and the clock ports"
+        }
+        spec::need $spec clocked_outputs.$name.clock "\[dict exists {[dict get $spec port_clocks]} \$v\]" \
+            "must name a clock of field port_clocks ([dict keys [dict get $spec port_clocks]])"
+        spec::need $spec clocked_outputs.$name.delay_ns {[spec::isnum $v] && $v >= 0} "must be a number >= 0 (ns)"
+        pos $spec clocked_outputs.$name.load_ff fF
+    }
     foreach when {early late} {
         foreach kind {cell net} {
             # a derate is a factor near 1: below 0.5 or above 2 is a typo, not a margin
@@ -82,6 +109,12 @@ proc bspec::json {spec} {
             expr {[spec::isnum $v] ? $v : [$s $v]}
         }]]
     }
+    lappend o port_clocks [json::write object {*}[dict map {n d} [dict get $spec port_clocks] {
+        json::write object {*}$d
+    }]]
+    lappend o clocked_outputs [json::write object {*}[dict map {n d} [dict get $spec clocked_outputs] {
+        json::write object clock [$s [dict get $d clock]] delay_ns [dict get $d delay_ns] load_ff [dict get $d load_ff]
+    }]]
     lappend o derate [json::write object {*}[dict map {w d} [dict get $spec derate] {
         json::write object {*}$d
     }]]
@@ -115,6 +148,18 @@ proc bspec::sdc {spec} {
         "set_output_delay [num [dict get $spec output delay_ns]] -clock $clk \[get_ports $out\]" \
         "set_input_transition [num [dict get $spec input transition_ps] 1e-3] \[get_ports $in\]" \
         "set_load [num [dict get $spec output load_ff] 1e-3] \[get_ports $out\]"]
+    # the port clocks: one line per clock and per port, so that each value stands alone
+    dict for {name d} [dict get $spec port_clocks] {
+        lappend L "create_clock -name $name -period [num [dict get $d period_ns]] \[get_ports $name\]" \
+            "set_propagated_clock \[get_clocks $name\]" \
+            "set_input_transition [num [dict get $d transition_ps] 1e-3] \[get_ports $name\]" \
+            "set_min_pulse_width -high [num [dict get $d min_pulse_high_ns]] \[get_clocks $name\]" \
+            "set_min_pulse_width -low [num [dict get $d min_pulse_low_ns]] \[get_clocks $name\]"
+    }
+    dict for {name d} [dict get $spec clocked_outputs] {
+        lappend L "set_output_delay [num [dict get $d delay_ns]] -clock [dict get $d clock] \[get_ports $name\]" \
+            "set_load [num [dict get $d load_ff] 1e-3] \[get_ports $name\]"
+    }
     foreach when {early late} {
         foreach kind {cell net} {
             lappend L "set_timing_derate -$when -${kind}_delay [num [dict get $spec derate $when $kind]]"

@@ -95,14 +95,37 @@ def ports(netlist_text: str) -> list:
     return re.findall(r"^\s*(?:input|output)\s+(\w+)\s*,?\s*$", netlist_text, re.M)
 
 
+def port_directions(netlist_text: str) -> dict:
+    """The module's signal ports: name -> input or output."""
+    return {n: d for d, n in re.findall(r"^\s*(input|output)\s+(\w+)\s*,?\s*$", netlist_text, re.M)}
+
+
 def cell_logic(cell: str) -> dict:
-    """A cell's pins and arcs from its spec (flow/spec.tcl checks it; flow/logic.py its function)."""
+    """A cell's pins and arcs from its spec (flow/spec.tcl checks it; flow/logic.py its function).
+    A PFD (bench kind pfd) has no Boolean function: clocked_logic."""
     proc = subprocess.run([kit.tool("TCLSH"), str(ROOT / "flow/spec.tcl"), str(ROOT / f"cells/{cell}/{cell}.spec.tcl")],
                           capture_output=True, text=True)
     if proc.returncode != 0:
         fail(proc.stderr.strip())
     spec = json.loads(proc.stdout)
+    if spec.get("bench", {}).get("kind") == "pfd":
+        return {**clocked_logic(spec), "cell": cell}
     return {**logic.cell_logic(spec), "cell": cell}
+
+
+def clocked_logic(spec: dict) -> dict:
+    """A PFD's pins: its two clocks and two outputs in the spec's pin order, each clock's rising
+    edge setting the output of the same place (REF sets UP, FB sets DN: its Verilog view's and
+    its Liberty's set arcs). No arcs a chain could run through: its outputs are no function of
+    its inputs' levels."""
+    sig = [p for p in spec["pins"] if p["use"] == "signal"]
+    clocks = [p["name"] for p in sig if p["direction"] == "input"]
+    outs = [p["name"] for p in sig if p["direction"] == "output"]
+    if len(clocks) != 2 or len(outs) != 2:
+        fail(f"cells/{spec['cell']}/{spec['cell']}.spec.tcl: field pins: a PFD has two clocks and two outputs "
+             f"(has {clocks}, {outs})")
+    return {"inputs": clocks, "outputs": outs, "arcs": [], "levels": {}, "clocked": True,
+            "sets": dict(zip(clocks, outs))}
 
 
 def chain_of(netlist: Path, in_port: str, out_port: str) -> dict:
@@ -111,11 +134,15 @@ def chain_of(netlist: Path, in_port: str, out_port: str) -> dict:
     a tie cell at the state that lets the arc through (the arc's side state of flow/logic.py);
     every tie's output on a stage's side input or on a block port. Anything else (a fan-out,
     a loop, a cell off the chain, a side input held at the blocking state) stops the run: the
-    chain delay would not be the delay of every stage."""
+    chain delay would not be the delay of every stage.
+    A clocked cell (the PFD) sits beside the chain, port to port: each clock on a block input
+    and each output on a block output, neither the chain's own; its set pairs (clock port ->
+    output port) are returned under "clocked"."""
     text = re.sub(r"^`ifdef USE_POWER_PINS\n.*?^`endif\n", "", netlist.read_text(), flags=re.S | re.M)
     insts = instances(text, netlist)
     logic_of = {c: cell_logic(c) for c in sorted({i["cell"] for i in insts})}
     block_ports = ports(text)
+    dirs = port_directions(text)
     ties = {}  # net -> (instance, cell, level)
     for i in insts:
         lg = logic_of[i["cell"]]
@@ -126,6 +153,21 @@ def chain_of(netlist: Path, in_port: str, out_port: str) -> dict:
             for o, level in lg["levels"].items():
                 ties[i["conn"][o]] = {"inst": i["name"], "cell": i["cell"], "pin": o, "net": i["conn"][o],
                                       "level": level}
+    clocked = []
+    for i in insts:
+        lg = logic_of[i["cell"]]
+        if not lg.get("clocked"):
+            continue
+        off = [f"{p} (net {i['conn'][p]})" for p in lg["inputs"]
+               if dirs.get(i["conn"][p]) != "input" or i["conn"][p] == in_port] + \
+              [f"{p} (net {i['conn'][p]})" for p in lg["outputs"]
+               if dirs.get(i["conn"][p]) != "output" or i["conn"][p] == out_port]
+        if off:
+            fail(f"{netlist}: {i['name']} ({i['cell']}): {', '.join(off)} not on a block port of its direction "
+                 f"(other than {in_port} and {out_port}): a clocked cell sits beside the chain, port to port")
+        clocked.append({"inst": i["name"], "cell": i["cell"],
+                        "sets": [{"clock_pin": c, "clock": i["conn"][c], "output_pin": o, "output": i["conn"][o]}
+                                 for c, o in lg["sets"].items()]})
     stages, net, used, seen = [], in_port, set(), {in_port}
     while net != out_port:
         nxt = [(i, p) for i in insts for p in logic_of[i["cell"]]["inputs"] if i["conn"].get(p) == net]
@@ -154,7 +196,8 @@ def chain_of(netlist: Path, in_port: str, out_port: str) -> dict:
                        "side": {p: {"inst": t["inst"], "cell": t["cell"], "net": t["net"], "level": t["level"]}
                                 for p, t in side.items()}})
     tie_ports = {n: t for n, t in ties.items() if n in block_ports}
-    placed = {s["inst"] for s in stages} | {ties[n]["inst"] for n in used | set(tie_ports)}
+    placed = {s["inst"] for s in stages} | {ties[n]["inst"] for n in used | set(tie_ports)} | \
+        {c["inst"] for c in clocked}
     if set(ties) - used - set(tie_ports):
         fail(f"{netlist}: tie outputs {sorted(set(ties) - used - set(tie_ports))} drive nothing")
     off = sorted(i["name"] for i in insts if i["name"] not in placed)
@@ -163,7 +206,7 @@ def chain_of(netlist: Path, in_port: str, out_port: str) -> dict:
     return {"in": in_port, "out": out_port, "ports": block_ports, "stages": stages,
             "ties": [ties[n] for n in sorted(ties)],
             "tie_ports": {n: {"inst": t["inst"], "cell": t["cell"], "level": t["level"]} for n, t in sorted(tie_ports.items())},
-            "cells": sorted({i["cell"] for i in insts})}
+            "clocked": clocked, "cells": sorted({i["cell"] for i in insts})}
 
 
 def describe(chain: dict) -> str:
@@ -183,6 +226,10 @@ def describe(chain: dict) -> str:
     line = f"`{chain['in']}` -> " + " -> ".join(parts) + f" -> `{chain['out']}`"
     for n, t in chain["tie_ports"].items():
         line += f"; {t['cell']} -> `{n}`"
+    for c in chain.get("clocked", []):
+        clocks = ", ".join(f"`{s['clock']}`" for s in c["sets"])
+        outs = ", ".join(f"`{s['output']}`" for s in c["sets"])
+        line += f"; {clocks} -> {c['cell']} -> {outs}"
     return line
 
 
@@ -286,11 +333,74 @@ def instance(name: str, cell: str, pins: list, conn: dict, where: Path) -> str:
     return f"{name} {' '.join(conn[p] for p in pins)} {cell}"
 
 
-def deck(includes, chain, meas, slew_ps, stop_ps) -> str:
+# The PFD's windows in chain_tran.sp (its .param tclk, tlag): the clocks' levels from the start
+# of each window on, the first clock's and the second's (1 high, 0 low); the first clock's set
+# edge is measured from window 2 on, the second's from window 5 on; the run ends a window after
+# the last edge.
+PFD_WINDOWS = [(1, 1), (0, 0), (1, 0), (1, 1), (0, 0), (0, 1), (1, 1)]
+PFD_SET_WINDOW = (2, 5)
+
+
+def pfd_timing() -> tuple:
+    """(tclk, tlag) in ps: chain_tran.sp's .param line, the one place they are set."""
+    m = re.search(r"^\.param tclk=([\d.]+)p tlag=([\d.]+)p\s*$", (HERE / "chain_tran.sp").read_text(), re.M)
+    if not m:
+        fail(f"{HERE / 'chain_tran.sp'}: no line .param tclk=...p tlag=...p")
+    return float(m.group(1)), float(m.group(2))
+
+
+def pfd_stimulus(chain: dict) -> dict:
+    """Sources on the clocked cells' clock ports (PFD_WINDOWS, each ramp its port clock's
+    transition / 0.6) and loads on their outputs, from the timing spec; the .meas lines of each
+    set edge (clock port rises -> its output rises, 50 %-50 %) and of the outputs' levels before
+    each measured edge and at the end of the run."""
+    spec = S.timing_spec()
+    lines, meas = [], []
+    for c in chain.get("clocked", []):
+        for k, s in enumerate(c["sets"]):
+            clk, out = s["clock"], s["output"]
+            if clk not in spec["port_clocks"] or out not in spec["clocked_outputs"]:
+                fail(f"{S.TIMING_SPEC}: {c['inst']} ({c['cell']}) is clocked by port {clk} and drives port {out}: "
+                     f"fields port_clocks.{clk} and clocked_outputs.{out} must time them")
+            if spec["clocked_outputs"][out]["clock"] != clk:
+                fail(f"{S.TIMING_SPEC}: field clocked_outputs.{out}.clock = '{spec['clocked_outputs'][out]['clock']}': "
+                     f"{c['inst']} ({c['cell']}) sets {out} on the edges of {clk}")
+            ramp = spec["port_clocks"][clk]["transition_ps"] / 0.6
+            pts, level = ["0 0"], 0
+            for w, levels in enumerate(PFD_WINDOWS):
+                if levels[k] != level:
+                    pts.append(f"{{tclk+{w}*tlag}} {{{level}*vdd}} {{tclk+{w}*tlag+{ramp:g}p}} {{{levels[k]}*vdd}}")
+                    level = levels[k]
+            lines += [f"V{clk} {clk} 0 PWL({' '.join(pts)})",
+                      f"Cload_{out} {out} 0 {spec['clocked_outputs'][out]['load_ff']:g}f"]
+            w = PFD_SET_WINDOW[k]
+            meas += [f".meas tran pfd_{clk}_{out} TRIG v({clk}) VAL={{vdd/2}} RISE=1 TD={{tclk+{w}*tlag}} "
+                     f"TARG v({out}) VAL={{vdd/2}} RISE=1 TD={{tclk+{w}*tlag}}"]
+        for s in c["sets"]:
+            for w in PFD_SET_WINDOW:
+                meas.append(f".meas tran vpfd_{s['output']}_w{w} FIND v({s['output']}) AT={{tclk+{w}*tlag}}")
+            meas.append(f".meas tran vpfd_{s['output']}_end FIND v({s['output']}) AT={{tclk+{len(PFD_WINDOWS)}*tlag}}")
+    return {"lines": "\n".join(lines), "meas": "\n".join(meas)}
+
+
+def pfd_figures(v: dict, chain: dict) -> dict:
+    """The PFD's measured edges (ps) and output levels (V) of one run, by instance."""
+    out = {}
+    for c in chain.get("clocked", []):
+        out[c["inst"]] = {
+            "edges_ps": {f"{s['clock']}->{s['output']}": round(v[f"pfd_{s['clock']}_{s['output']}".lower()] * 1e12, 3)
+                         for s in c["sets"]},
+            "levels_before_v": {s["output"]: [round(v[f"vpfd_{s['output']}_w{w}".lower()], 4) for w in PFD_SET_WINDOW]
+                                for s in c["sets"]},
+            "levels_end_v": {s["output"]: round(v[f"vpfd_{s['output']}_end".lower()], 4) for s in c["sets"]}}
+    return out
+
+
+def deck(includes, chain, meas, slew_ps, stop_ps, clocks="") -> str:
     lines = (HERE / "chain_tran.sp").read_text().splitlines()
     subs = {"@INCLUDES@": "\n".join(f".include {p}" for p in includes), "@CHAIN@": chain,
             "@MEAS@": meas, "@CORNER@": S.CORNER, "@SLEW@": f"{slew_ps:g}",
-            "@LOAD@": f"{S.bench()['load_ff']:g}", "@STOP@": f"{stop_ps:g}"}
+            "@LOAD@": f"{S.bench()['load_ff']:g}", "@STOP@": f"{stop_ps:g}", "@CLOCKS@": clocks}
     out = []
     for ln in lines:
         if not ln.startswith("*"):  # the header names the placeholders: leave it alone
@@ -309,16 +419,25 @@ def polarity(v: dict) -> dict:
 
 def simulate(block_spice: Path, cell_spice: dict, chain: dict, out: Path, top: str) -> dict:
     slew = S.bench()["slew_ps"]  # the block's timing spec, as the SDC's set_input_transition
-    stop = 1500.0
+    # the chain's edge settles well before tclk; with a clocked cell the run ends a window after
+    # its last edge
+    tclk, tlag = pfd_timing()
+    stop = tclk + len(PFD_WINDOWS) * tlag + 20.0 if chain.get("clocked") else 1500.0
+    pfd = pfd_stimulus(chain)
     # post-route: the extracted block as one instance; every port on the node of its name,
     # and each tie port's level at the end of the run
     pins = subckt_pins(block_spice, top)
     conn = {**{p: p for p in chain["ports"]}, "VDD": "vdd", "VSS": "0"}
     line = instance("Xblock", top, pins, conn, block_spice)
     tie_meas = "\n".join(f".meas tran vtie_{n} FIND v({n}) AT={stop:g}p" for n in chain["tie_ports"])
-    v = spice.run(deck([block_spice], line, tie_meas, slew, stop), out / "post_route", "chain")
+    v = spice.run(deck([block_spice], line, tie_meas + "\n" + pfd["meas"], slew, stop, pfd["lines"]),
+                  out / "post_route", "chain")
+    if chain.get("clocked") and v["tchain"] * 1e12 + 100.0 + slew / 0.6 >= tclk:
+        fail(f"the chain's edge (in at 100 ps, out {v['tchain'] * 1e12:.1f} ps later) runs into the PFD's windows "
+             f"from {tclk:g} ps on ({HERE / 'chain_tran.sp'}: .param tclk)")
     post = {"tchain_ps": round(v["tchain"] * 1e12, 3), **polarity(v),
-            "tie_ports_v": {n: round(v[f"vtie_{n}".lower()], 4) for n in chain["tie_ports"]}}
+            "tie_ports_v": {n: round(v[f"vtie_{n}".lower()], 4) for n in chain["tie_ports"]},
+            "clocked": pfd_figures(v, chain)}
 
     # cell level: the cells' own extracted netlists, no routing, on the netlist's own nets;
     # each stage's delay from its input's edge to its output's (the arc's sense sets the edges)
@@ -331,6 +450,11 @@ def simulate(block_spice: Path, cell_spice: dict, chain: dict, out: Path, top: s
     for t in chain["ties"]:
         lines.append(instance(f"X{t['inst']}", t["cell"], subckt_pins(cell_spice[t["cell"]], t["cell"]),
                               {t["pin"]: t["net"], "VDD": "vdd", "VSS": "0"}, cell_spice[t["cell"]]))
+    for c in chain.get("clocked", []):
+        conn = {"VDD": "vdd", "VSS": "0", **{s["clock_pin"]: s["clock"] for s in c["sets"]},
+                **{s["output_pin"]: s["output"] for s in c["sets"]}}
+        lines.append(instance(f"X{c['inst']}", c["cell"], subckt_pins(cell_spice[c["cell"]], c["cell"]), conn,
+                              cell_spice[c["cell"]]))
     edge = "RISE"
     for i, s in enumerate(chain["stages"]):
         out_edge = {"RISE": "FALL", "FALL": "RISE"}[edge] if s["inverting"] else edge
@@ -338,14 +462,22 @@ def simulate(block_spice: Path, cell_spice: dict, chain: dict, out: Path, top: s
                     f"TARG v({s['out_net']}) VAL={{vdd/2}} {out_edge}=1")
         edge = out_edge
     includes = sorted(set(str(cell_spice[c]) for c in chain["cells"]))
-    v = spice.run(deck(includes, "\n".join(lines), "\n".join(meas), slew, stop), out / "cell_level", "chain")
+    v = spice.run(deck(includes, "\n".join(lines), "\n".join(meas + [pfd["meas"]]), slew, stop, pfd["lines"]),
+                  out / "cell_level", "chain")
     stages = [round(v[f"td{i}"] * 1e12, 3) for i in range(len(chain["stages"]))]
     cell = {"stage_ps": stages, "sum_ps": round(sum(stages), 3), "tchain_ps": round(v["tchain"] * 1e12, 3),
-            **polarity(v)}
+            **polarity(v), "clocked": pfd_figures(v, chain)}
+    spec = S.timing_spec()
+    clocked = {c["inst"]: {
+        "cell": c["cell"], "tclk_ps": tclk, "tlag_ps": tlag,
+        "transition_ps": {s["clock"]: spec["port_clocks"][s["clock"]]["transition_ps"] for s in c["sets"]},
+        "load_ff": {s["output"]: spec["clocked_outputs"][s["output"]]["load_ff"] for s in c["sets"]},
+        "ratio": {e: round(d / cell["clocked"][c["inst"]]["edges_ps"][e], 4)
+                  for e, d in post["clocked"][c["inst"]]["edges_ps"].items()}} for c in chain.get("clocked", [])}
     return {"corner": S.CORNER, "temp_c": 27, "vdd_v": 1.2, "load_ff": S.bench()["load_ff"], "slew_ps": slew,
             "timing_spec": S.TIMING_SPEC,
             "post_route": post, "cell_level": cell,
-            "ratio": round(post["tchain_ps"] / cell["sum_ps"], 4)}
+            "ratio": round(post["tchain_ps"] / cell["sum_ps"], 4), "clocked": clocked}
 
 
 def wire_caps(block_spice: Path, top: str) -> dict:
@@ -506,6 +638,11 @@ def main():
 
 
 # ---------------------------------------------------------------- report
+def volts(v: float) -> str:
+    """A level to the mV, a rounded -0 printed as 0."""
+    return f"{round(v, 3) + 0.0:.3f}"
+
+
 def report(r: dict, path: Path):
     p, d, s = r["pnr"], r["def"], r["sim"]
     L = ["# Routed block: thr_chain", ""]
@@ -564,11 +701,34 @@ def report(r: dict, path: Path):
     if pr["tie_ports_v"]:
         L += ["Tie outputs on ports, post-route, at the end of the run: "
               + ", ".join(f"`{n}` ({r['chain']['tie_ports'][n]['cell']}, logic {r['chain']['tie_ports'][n]['level']}) "
-                          f"{vv:.3f} V" for n, vv in pr["tie_ports_v"].items()) + ".", ""]
+                          f"{volts(vv)} V" for n, vv in pr["tie_ports_v"].items()) + ".", ""]
     L += [
           "Capacitance the routing adds per signal net (top-level C of the extracted block, fF; a name "
           "INST/a_X_Y# is a cell's internal node, coupled to the routing that passes over the cell): "
           + ", ".join(f"{n} {c:.3f}" for n, c in r["wire_c_ff"].items()) + ".", ""]
+    for inst, c in s.get("clocked", {}).items():
+        po, ce = pr["clocked"][inst], cl["clocked"][inst]
+        sets = next(x["sets"] for x in r["chain"]["clocked"] if x["inst"] == inst)
+        clocks, outs = [x["clock"] for x in sets], [x["output"] for x in sets]
+        L += ["## Phase-frequency detector", "",
+              f"{', '.join(f'`{k}`' for k in clocks)} -> {c['cell']} ({inst}) -> "
+              f"{', '.join(f'`{o}`' for o in outs)}, "
+              f"in the chain's runs: {s['corner']}, {s['temp_c']} C, VDD {s['vdd_v']:g} V, clocks 20-80 % "
+              + ", ".join(f"{k} {c['transition_ps'][k]:g} ps" for k in clocks) + ", "
+              + ", ".join(f"{c['load_ff'][x['output']]:g} fF on {x['output']}" for x in sets)
+              + f" ({s['timing_spec']}). From {c['tclk_ps']:g} ps on (the chain settled), windows of "
+              f"{c['tlag_ps']:g} ps: both clocks rise (a PFD's state is unknown until both flip-flops have fired), "
+              f"fall; {clocks[0]} rises with {clocks[1]} low, then {clocks[1]} (the reset); both fall; {clocks[1]} "
+              f"rises with {clocks[0]} low, then {clocks[0]}. Rising edges, 50 %-50 %.", "",
+              "| edge | post-route | cell level (its own extracted netlist, no routing) | ratio post-route / cell level |",
+              "|---|---|---|---|"]
+        for x in sets:
+            e = f"{x['clock']}->{x['output']}"
+            L.append(f"| `{x['clock']}` -> `{x['output']}` ({x['clock_pin']}->{x['output_pin']}) | "
+                     f"{po['edges_ps'][e]:.1f} ps | {ce['edges_ps'][e]:.1f} ps | {c['ratio'][e]:.3f} |")
+        L += ["", "Outputs before each measured edge and at the end of the run (the reset clears both), post-route: "
+              + "; ".join(f"`{o}` " + ", ".join(volts(vv) for vv in po["levels_before_v"][o])
+                          + f", {volts(po['levels_end_v'][o])} V" for o in po["levels_end_v"]) + ".", ""]
     path.write_text("\n".join(L))
 
 

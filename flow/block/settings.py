@@ -40,7 +40,10 @@ CELL_SPICE = "build/{cell}/extract/{cell}.spice"
 
 # Floorplan, in grid units.
 CORE_SITES = 40          # core width in SITEs
-CORE_ROWS = 3            # rows of cells
+# Rows of cells. Between the straps a row has 34 SITEs (STRAP_* below); the cells take 99:
+# thr_pfd 33 (a row of its own, nearly), the chain and the ties 66 (three rows at 65 %, as
+# the block had before the PFD).
+CORE_ROWS = 4
 MARGIN_SITES = 5         # die edge to core, left and right, in SITEs
 MARGIN_ROWS = 1          # die edge to core, bottom and top, in rows (IFP snaps the core to whole rows)
 
@@ -73,7 +76,12 @@ CORNER = "mos_tt"
 CHAIN = {"top": TOP, "netlist": NETLIST, "core_sites": CORE_SITES, "core_rows": CORE_ROWS,
          "margin_sites": MARGIN_SITES, "margin_rows": MARGIN_ROWS, "tap_master": TAP_MASTER,
          "strap_pitch_sites": STRAP_PITCH_SITES, "strap_offset_sites": STRAP_OFFSET_SITES,
-         "fault_instance": FAULT_INSTANCE}
+         "fault_instance": FAULT_INSTANCE,
+         # The PFD's pins on the top edge: the placer then puts it in the top row, and the chain
+         # keeps the three rows below with its own pins on the left, as before the PFD (with every
+         # pin free the PFD took a middle row and the chain crossed it: 533.8 ps post-route
+         # against 476.6 ps, first run)
+         "pin_sides": {"ref_clk": "top", "fb_clk": "top", "up": "top", "dn": "top"}}
 
 # ---------------------------------------------------------------- the TDC delay line
 # thr_tdc_line: 8 stages in one row. Its bench conditions (stage cell, reference cell, tap

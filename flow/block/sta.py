@@ -12,9 +12,12 @@ lib/thrumline.v. Steps:
      -> OUT/rc/SET/thr_chain.spef;
   3. the SDC from the spec -> OUT/thr_chain.sdc;
   4. per corner: OpenSTA (flow/block/sta.tcl) with the corner's Liberty and its RC set's SPEF
-     -> OUT/CORNER/sta.rpt (what STA applied, the in -> out paths), the SDF at the compare corner;
+     -> OUT/CORNER/sta.rpt (what STA applied, the in -> out paths, the PFD's set paths from its
+     port clocks with report_dcalc of each arc, the clock pins' pulse widths), the SDF at the
+     compare corner;
   5. the SDF check: iverilog -gspecify -ginterconnect on the block netlist and our Verilog
-     views with $sdf_annotate, the same without SDF, and with SDF but without -ginterconnect;
+     views with $sdf_annotate (the chain's edge, then the PFD's set edges), the same without
+     SDF, and with SDF but without -ginterconnect;
   6. diagnostics at the compare corner that split the STA-vs-SPICE error: STA with no
      parasitics (against the ngspice chain of the cells' own netlists, no routing); STA with
      the Magic extraction's net capacitances (the post-route ngspice's own wires); the
@@ -47,6 +50,7 @@ DIGITS = 6              # report, SDC and SDF digits: 1e-6 ns = 1 fs, 1e-6 pF = 
 PLATFORM = "platforms/ihp-sg13g2"   # under $FLOW_HOME
 KIT_RCX = "libs.tech/librelane/openrcx"  # under the kit
 T_EDGE_NS = 5.0         # the input edge in the SDF simulation (after the chain settles from time 0)
+T_CLK_NS = 8.0          # the PFD's first set edge in the SDF simulation (after the chain's edge)
 T_STOP_NS = 20.0
 
 
@@ -170,16 +174,42 @@ def first_arc(netlist: Path, in_port: str) -> tuple:
     return f"{m.group(1)}/A", f"{m.group(1)}/Y"
 
 
+def clocked_arcs(netlist: Path, spec: dict) -> list:
+    """Per clocked output of the spec (the PFD's): its port clock, its port, and the pins of the
+    one instance with a pin on the clock's net and one on the output's (the set arc STA times),
+    from the routed netlist."""
+    insts = re.findall(r"^\s*(\w+)\s+(\S+)\s*\((.*?)\);", netlist.read_text(), re.M | re.S)
+    out = []
+    for port, d in spec["clocked_outputs"].items():
+        hits = []
+        for cell, name, body in insts:
+            if cell == "module":
+                continue
+            conn = dict(re.findall(r"\.(\w+)\s*\(\s*(\w+)\s*\)", body))
+            cp = [q for q, n in conn.items() if n == d["clock"]]
+            op = [q for q, n in conn.items() if n == port]
+            if cp and op:
+                hits.append((name, cell, cp[0], op[0]))
+        if len(hits) != 1:
+            fail(f"{netlist}: {len(hits)} instances with a pin on clock {d['clock']} and one on output {port} "
+                 f"({S.TIMING_SPEC}: field clocked_outputs.{port}); the set arc is one instance's")
+        name, cell, cp, op = hits[0]
+        out.append({"clock": d["clock"], "port": port, "inst": name, "cell": cell, "from": f"{name}/{cp}",
+                    "to": f"{name}/{op}", "arc": f"{cp}->{op}"})
+    return out
+
+
 def run_sta(out: Path, liberty: Path, spef, sdc: Path, netlist: Path, scene: str, rc_name: str,
             spec: dict, sdf=None, extra_sdc=None) -> Path:
     """One OpenSTA run into out/ (sta.rpt, applied.sdc, sta.log); returns the report path.
     spef None: no parasitics. extra_sdc: more constraints read after the SDC (diagnostics)."""
     out.mkdir(parents=True, exist_ok=True)
     a, y = first_arc(netlist, spec["input"]["port"])
+    clocked = " ".join(f"{c['clock']} {c['port']} {c['from']} {c['to']}" for c in clocked_arcs(netlist, spec))
     cfg = {"liberty": liberty, "netlist": netlist, "top": S.TOP, "spef": spef or "", "rc_name": rc_name,
            "scene": scene, "sdc": sdc, "extra_sdc": extra_sdc or "", "in_port": spec["input"]["port"],
            "out_port": spec["output"]["port"], "digits": DIGITS, "report": out / "sta.rpt",
-           "sdc_out": out / "applied.sdc", "sdf": sdf or "", "dcalc_from": a, "dcalc_to": y}
+           "sdc_out": out / "applied.sdc", "sdf": sdf or "", "dcalc_from": a, "dcalc_to": y, "clocked": clocked}
     (out / "sta_settings.tcl").write_text(tcl_cfg(cfg))
     proc = run([kit.tool("STA"), "-no_init", "-no_splash", "-exit", HERE / "sta.tcl"], out / "sta.log",
                env=dict(os.environ, THR_STA_SETTINGS=str(out / "sta_settings.tcl")), cwd=out)
@@ -245,6 +275,72 @@ def parse_path(text: str) -> dict:
             "wires": [p["incr"] for p in points[1:] if not p["pin"].endswith("/Y")]}
 
 
+def parse_clocked_path(text: str) -> dict:
+    """A report_checks path launched by a port clock (the PFD's set arc): the points, the
+    launch and capture clocks and edges, the output's external delay, the arrival; the port's
+    slew, the wire to the clock pin, the cell's arc, the wire to the output port (ns)."""
+    if "No paths found" in text or "Startpoint" not in text:
+        raise ValueError("no path in the report")
+    points, clock_edges, ext, arrival = [], [], {}, None
+    # the capture edge's network delay: "(propagated)" for a propagated clock, "(ideal)" if not
+    propagated = "clock network delay (propagated)" in text
+    for ln in text.splitlines():
+        m = re.match(rf"^\s*({NUM})?\s+({NUM})\s+({NUM})\s+({NUM})\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$", ln)
+        if m:
+            cap, slew, incr, time, edge, pin, cell = m.groups()
+            points.append({"pin": pin, "cell": cell, "edge": "rise" if edge == "^" else "fall",
+                           "cap": float(cap) if cap else None, "slew": float(slew), "incr": float(incr),
+                           "time": float(time)})
+            continue
+        m = re.match(rf"^\s*({NUM})\s+({NUM})\s+(?:[\^v]\s+)?(input|output) external delay\s*$", ln)
+        if m:
+            ext[m.group(3)] = float(m.group(1))
+            continue
+        m = re.match(rf"^\s*(?:{NUM}\s+)?({NUM})\s+({NUM})\s+clock (\S+) \((rise|fall) edge\)\s*$", ln)
+        if m:
+            clock_edges.append({"clock": m.group(3), "edge": m.group(4), "time": float(m.group(2))})
+            continue
+        m = re.match(rf"^\s*({NUM})\s+data arrival time\s*$", ln)
+        if m and arrival is None:
+            arrival = float(m.group(1))
+    # port (in), clock pin, output pin, output port (out); an ideal clock starts at the clock pin
+    # (no port point: neither the port's wire nor its transition is timed)
+    if arrival is None or "output" not in ext or "input" in ext or len(clock_edges) != 2 or \
+            len(points) != 3 + (bool(points) and points[0]["cell"] == "in") or points[-1]["cell"] != "out":
+        raise ValueError("clocked path report without arrival, output delay, both clock edges or its points "
+                         "(clock port, clock pin, output pin, output port)")
+    launch, capture = clock_edges
+    port, ck, q, outp = points if len(points) == 4 else [{"pin": None, "slew": points[0]["slew"],
+                                                          "time": points[0]["time"]}] + points
+    return {"points": points, "launch_clock": launch["clock"], "clock": capture["clock"],
+            "period": capture["time"] - launch["time"], "output_delay": -ext["output"], "arrival": arrival,
+            "propagated": propagated, "in_slew": port["slew"], "clock_port": port["pin"], "port": outp["pin"],
+            "delay": arrival - launch["time"], "wire_in": ck["time"] - port["time"], "cell": q["incr"],
+            "wire_out": outp["time"] - q["time"], "out_slew": outp["slew"], "edge": q["edge"]}
+
+
+def parse_dcalc(text: str) -> dict:
+    """report_dcalc of one arc: the library, the arc (from edge -> to edge), and per table the
+    slew and load it was looked up at and the value it gave (the delay table first)."""
+    arc = re.search(r"^(\w+) ([\^v]) -> (\w+) ([\^v])\s*$", text, re.M)
+    tables = re.findall(rf"input_net_transition = ({NUM})\s*\n\|\s*\S+ = ({NUM}).*?^Table value = ({NUM})",
+                        text, re.M | re.S)
+    lib = re.search(r"^Library: (\S+)", text, re.M)
+    delay = re.search(rf"^Delay = ({NUM})", text, re.M)
+    if not arc or not tables or not delay:
+        raise ValueError("report_dcalc without arc, table or delay")
+    return {"library": lib.group(1) if lib else None, "from": arc.group(1), "to": arc.group(3),
+            "to_edge": "rise" if arc.group(4) == "^" else "fall",
+            "slew": float(tables[0][0]), "load": float(tables[0][1]), "table": float(tables[0][2]),
+            "delay": float(delay.group(1))}
+
+
+def parse_pulse_widths(text: str) -> dict:
+    """report_check_types -min_pulse_width -format end: {(pin, high|low): (required, actual, slack)}."""
+    return {(pin, edge): (float(req), float(act), float(sl)) for pin, edge, req, act, sl in
+            re.findall(rf"^(\S+) \((high|low)\)\s+({NUM})\s+({NUM})\s+({NUM})\b", text, re.M)}
+
+
 def parse_nets(text: str) -> dict:
     """report_net per net: pin and wire capacitance (pF, (min, max)), load pins with their C."""
     nets = {}
@@ -282,7 +378,9 @@ def parse_limits(text: str) -> dict:
 def parse_write_sdc(text: str) -> dict:
     """OpenSTA's write_sdc: clocks, external delays, input transition, loads, derates
     (a line without a type sets cell and net delays; a factor not written is 1.0), limits."""
-    d = {"clocks": {}, "input_delay": {}, "output_delay": {}, "input_transition": {}, "load": {}, "net_load": {},
+    d = {"clocks": {}, "clock_ports": {}, "propagated": set(), "input_delay": {}, "output_delay": {},
+         "output_delay_clock": {}, "input_transition": {}, "load": {}, "net_load": {},
+         "min_pulse_width": {"high": {}, "low": {}},
          "derate": {w: {k: set() for k in ("cell", "net")} for w in ("early", "late")}}
     written = {w: {k: [] for k in ("cell", "net")} for w in ("early", "late")}
     for ln in text.splitlines():
@@ -292,10 +390,22 @@ def parse_write_sdc(text: str) -> dict:
         value = next((float(x) for x in f[1:] if re.fullmatch(NUM, x)), None)
         ports = re.findall(r"get_ports \{?(\w+)\}?", ln)
         nets = re.findall(r"get_nets \{?([\w/]+)\}?", ln)
+        clocks = re.findall(r"get_clocks \{?(\w+)\}?", ln)
         if f[0] == "create_clock":
             d["clocks"][f[f.index("-name") + 1]] = float(f[f.index("-period") + 1])
+            if ports:
+                d["clock_ports"][f[f.index("-name") + 1]] = ports[0]
+        elif f[0] == "set_propagated_clock":
+            d["propagated"] |= set(clocks)
+        elif f[0] == "set_min_pulse_width":
+            for edge in [e for e in ("high", "low") if f"-{e}" in f] or ["high", "low"]:
+                for c in clocks:
+                    d["min_pulse_width"][edge][c] = value
         elif f[0] in ("set_input_delay", "set_output_delay", "set_input_transition"):
             d[f[0][4:]][ports[0]] = value
+            if f[0] == "set_output_delay":
+                d["output_delay_clock"][ports[0]] = clocks[0] if clocks else (f[f.index("-clock") + 1]
+                                                                             if "-clock" in f else None)
         elif f[0] == "set_load":
             d["load" if ports else "net_load"][(ports or nets)[0]] = value
         elif f[0] == "set_timing_derate":
@@ -332,18 +442,55 @@ def parse_report(text: str) -> dict:
         "limits": parse_limits(s.get("limits", "")),
         "limit_violations": len(re.findall(r"\(VIOLATED\)", s.get("limit_violations", ""))),
         "write_sdc": parse_write_sdc(s.get("write_sdc", "")),
+        "clocked": {k.split(":", 1)[1]: {"path": parse_clocked_path(v), "dcalc": parse_dcalc(s[f"clocked_dcalc:{k.split(':', 1)[1]}"])}
+                    for k, v in s.items() if k.startswith("clocked_path:")},
+        "pulse_width": parse_pulse_widths(s.get("pulse_width", "")),
     }
 
 
 # ---------------------------------------------------------------- comparison with the spec
+def port_load(rep: dict, port: str):
+    """The load STA put on an output port (report_net's load pin capacitance, pF)."""
+    return rep["nets"].get(port, {}).get("loads", {}).get(port, {}).get("cap")
+
+
+def clocked_values(rep: dict, spec: dict) -> dict:
+    """What STA applied to the port clocks and the outputs they launch, keyed as the spec's
+    fields: each clock from the set paths it launches (period, the port's slew, propagated),
+    the SDC's pulse-width limits from report_check_types on the clock pins of the paths it
+    launches; each output from its path (capture clock, external delay) and report_net; and
+    every one from write_sdc."""
+    w, cl, pw = rep["write_sdc"], rep["clocked"], rep["pulse_width"]
+    out = {}
+    for c in spec["port_clocks"]:
+        paths = [x["path"] for x in cl.values() if x["path"]["launch_clock"] == c]
+        pins = {x["path"]["points"][-3]["pin"] for x in cl.values() if x["path"]["launch_clock"] == c}
+        out[f"port_clocks.{c}.period_ns"] = [p["period"] for p in paths] + [w["clocks"].get(c)]
+        out[f"port_clocks.{c}.source"] = [p["clock_port"] for p in paths] + [w["clock_ports"].get(c)]
+        out[f"port_clocks.{c}.propagated"] = [p["propagated"] for p in paths] + [c in w["propagated"]]
+        out[f"port_clocks.{c}.transition_ps"] = [p["in_slew"] * 1e3 for p in paths] + \
+            [w["input_transition"].get(c, 0) * 1e3]
+        for edge in ("high", "low"):
+            out[f"port_clocks.{c}.min_pulse_{edge}_ns"] = [pw.get((q, edge), (None,))[0] for q in sorted(pins)] + \
+                [w["min_pulse_width"][edge].get(c)]
+    for o in spec["clocked_outputs"]:
+        path = cl.get(o, {}).get("path")
+        load = port_load(rep, o)
+        out[f"clocked_outputs.{o}.clock"] = [path["clock"] if path else None, w["output_delay_clock"].get(o)]
+        out[f"clocked_outputs.{o}.delay_ns"] = [path["output_delay"] if path else None, w["output_delay"].get(o)]
+        out[f"clocked_outputs.{o}.load_ff"] = [load * 1e3 if load is not None else None, w["load"].get(o, 0) * 1e3]
+    return out
+
+
 def applied_values(rep: dict, spec: dict) -> dict:
     """What STA applied, keyed as the spec's fields (ns, pF; the spec's ps and fF converted),
     each from STA's report and from its write_sdc dump."""
     pin, pout = spec["input"]["port"], spec["output"]["port"]
     w = rep["write_sdc"]
     paths = (rep["path_rise"], rep["path_fall"])
-    load_pin = rep["nets"].get(pout, {}).get("loads", {}).get(pout, {}).get("cap")
+    load_pin = port_load(rep, pout)
     return {
+        **clocked_values(rep, spec),
         "clock.period_ns": [p["period"] for p in paths] + [w["clocks"].get(spec["clock"]["name"])],
         "input.delay_ns": [p["input_delay"] for p in paths] + [w["input_delay"].get(pin)],
         "output.delay_ns": [p["output_delay"] for p in paths] + [w["output_delay"].get(pout)],
@@ -356,7 +503,17 @@ def applied_values(rep: dict, spec: dict) -> dict:
 
 
 def spec_values(spec: dict) -> dict:
+    clocked = {}
+    for c, d in spec["port_clocks"].items():
+        clocked.update({f"port_clocks.{c}.period_ns": d["period_ns"], f"port_clocks.{c}.source": c,
+                        f"port_clocks.{c}.propagated": True, f"port_clocks.{c}.transition_ps": d["transition_ps"],
+                        f"port_clocks.{c}.min_pulse_high_ns": d["min_pulse_high_ns"],
+                        f"port_clocks.{c}.min_pulse_low_ns": d["min_pulse_low_ns"]})
+    for o, d in spec["clocked_outputs"].items():
+        clocked.update({f"clocked_outputs.{o}.clock": d["clock"], f"clocked_outputs.{o}.delay_ns": d["delay_ns"],
+                        f"clocked_outputs.{o}.load_ff": d["load_ff"]})
     return {
+        **clocked,
         "clock.period_ns": spec["clock"]["period_ns"], "input.delay_ns": spec["input"]["delay_ns"],
         "output.delay_ns": spec["output"]["delay_ns"], "input.transition_ps": spec["input"]["transition_ps"],
         "output.load_ff": spec["output"]["load_ff"],
@@ -378,7 +535,12 @@ def compare(rep: dict, spec: dict, corner: str, liberty: Path, spef_c: dict) -> 
     bad = []
     want = spec_values(spec)
     for field, got in applied_values(rep, spec).items():
-        if not got or any(g is None or not gates.same_value(g, want[field], field_resolution(field)) for g in got):
+        if isinstance(want[field], (str, bool)):  # a name or a flag: the same, exactly
+            same = [g == want[field] for g in got]
+        else:
+            same = [g is not None and not isinstance(g, (str, bool))
+                    and gates.same_value(g, want[field], field_resolution(field)) for g in got]
+        if not got or not all(same):
             bad.append((field, want[field], got))
     if rep["scene"] != corner:
         bad.append(("corners (scene)", corner, rep["scene"]))
@@ -407,15 +569,35 @@ def sdf_numbers(sdf: Path) -> dict:
             "iopath": entries.count("IOPATH"), "interconnect": entries.count("INTERCONNECT")}
 
 
+def sdf_iopaths(sdf: Path, instance: str) -> list:
+    """The IOPATH entries of one instance's CELL: [{from, to, values}], values the max of each
+    (min::max) triple written, None for an empty one ()."""
+    text = sdf.read_text()
+    cells = re.findall(r"\(CELL\s*\(CELLTYPE \"[^\"]*\"\)\s*\(INSTANCE (\S+)\)(.*?)\n \)", text, re.S)
+    body = [b for i, b in cells if i == instance]
+    if len(body) != 1:
+        fail(f"{sdf}: {len(body)} CELL entries of instance {instance}")
+    out = []
+    for frm, to, vals in re.findall(r"\(IOPATH (\S+) (\S+) ((?:\s*\([^()]*\))+)\)", body[0]):
+        out.append({"from": frm, "to": to,
+                    "values": [float(v.split(":")[-1]) if v else None for v in re.findall(r"\(([^()]*)\)", vals)]})
+    return out
+
+
 def simulate_sdf(out: Path, netlist: Path, sdf, spec: dict, interconnect=True) -> dict:
     """iverilog -gspecify (and -ginterconnect) on the block with lib/thrumline.v, $sdf_annotate
     when sdf is given; the out rise after the in rise at T_EDGE_NS, in ps."""
     out.mkdir(parents=True, exist_ok=True)
     tb = (HERE / "sdf_tb.v").read_text()
+    arcs = clocked_arcs(netlist, spec)
+    if len(arcs) != 2:
+        fail(f"{S.TIMING_SPEC}: field clocked_outputs: {len(arcs)} outputs; sdf_tb.v simulates a PFD's two")
+    (ca, qa), (cb, qb) = [(x["clock"], x["port"]) for x in arcs]
     others = [q for q in re.findall(r"^\s*(?:input|output)\s+(?:wire\s+)?(\w+)\s*;", netlist.read_text(), re.M)
-              if q not in (spec["input"]["port"], spec["output"]["port"])]
+              if q not in (spec["input"]["port"], spec["output"]["port"], ca, qa, cb, qb)]
     for k, v in {"@TOP@": S.TOP, "@IN@": spec["input"]["port"], "@OUT@": spec["output"]["port"],
-                 "@T_EDGE@": f"{T_EDGE_NS:g}", "@T_STOP@": f"{T_STOP_NS:g}",
+                 "@T_EDGE@": f"{T_EDGE_NS:g}", "@T_STOP@": f"{T_STOP_NS:g}", "@T_CLK@": f"{T_CLK_NS:g}",
+                 "@CLK_A@": ca, "@Q_A@": qa, "@CLK_B@": cb, "@Q_B@": qb,
                  "@OTHER_WIRES@": "".join(f"wire other_{q};" for q in others) or "// no other ports",
                  "@OTHER@": "".join(f", .{q}(other_{q})" for q in others)}.items():
         tb = tb.replace(k, v)
@@ -436,12 +618,26 @@ def simulate_sdf(out: Path, netlist: Path, sdf, spec: dict, interconnect=True) -
         fail(f"no EDGE line in {out / 'vvp.log'}")
     t_in, t_out = round(float(m.group(1)) * 1e6), round(float(m.group(2)) * 1e6)  # fs
     sdf_msgs = [ln for ln in log.splitlines() if ln.startswith("SDF ")]
-    return {"flags": [f for f in flags if not f.startswith("-D")], "sdf": rel(sdf) if sdf else None, "in_rise_ps": t_in / 1e3,
+    pm = re.search(rf"^PFD a_rise_ns=({NUM}) qa_rise_ns=({NUM}) b_rise_ns=({NUM}) qb_rise_ns=({NUM}) "
+                   r"qa_end=(\S) qb_end=(\S)", log, re.M)
+    if not pm:
+        fail(f"no PFD line in {out / 'vvp.log'}")
+    clocked = {}
+    for (c, q), (tc, tq) in zip(((ca, qa), (cb, qb)), ((pm.group(1), pm.group(2)), (pm.group(3), pm.group(4)))):
+        tc, tq = round(float(tc) * 1e6), round(float(tq) * 1e6)
+        clocked[q] = {"clock": c, "clock_rise_ps": tc / 1e3, "rise_ps": tq / 1e3 if tq >= 0 else None,
+                      "delay_ps": (tq - tc) / 1e3 if tq >= 0 else None}
+    clocked_end = {qa: pm.group(5), qb: pm.group(6)}
+    return {"flags": [f for f in flags if not f.startswith("-D")], "sdf": rel(sdf) if sdf else None,
+            "clocked": clocked, "clocked_end": clocked_end, "in_rise_ps": t_in / 1e3,
             "out_rise_ps": t_out / 1e3 if t_out >= 0 else None,
             "delay_ps": (t_out - t_in) / 1e3 if t_out >= 0 else None,
             "out_before": m.group(3), "out_after": m.group(4),
             "sdf_errors": sum(1 for x in sdf_msgs if x.startswith("SDF ERROR")),
             "sdf_warnings": sum(1 for x in sdf_msgs if x.startswith("SDF WARNING")),
+            # what each warning says, without the file and line
+            "sdf_warning_texts": sorted({m.group(1) for x in sdf_msgs
+                                         for m in [re.match(r"SDF WARNING: .*?:\d+: (.*)$", x)] if m}),
             "sdf_first_message": sdf_msgs[0] if sdf_msgs else None}
 
 
@@ -468,6 +664,14 @@ def magic_net_c(block_spice: Path, netlist: Path, chain: dict) -> dict:
         names[net] = s["out_net"]
     for port in chain["tie_ports"]:
         names[port] = port
+    # the clocked cells beside the chain (the PFD): their pins' nets are ports
+    for c in chain.get("clocked", []):
+        hits = [k for cell, k in conn if cell == c["cell"]]
+        if len(hits) != 1:
+            fail(f"{block_spice}: {len(hits)} instances of {c['cell']} ({c['inst']} of block/thr_chain.v)")
+        for s in c["sets"]:
+            names[hits[0][s["clock_pin"]]] = s["clock"]
+            names[hits[0][s["output_pin"]]] = s["output"]
     v = netlist.read_text()
     nets = set(re.findall(r"\.(?!VDD|VSS)\w+\((\w+)\)", v))
     if set(names.values()) != nets:
@@ -512,9 +716,29 @@ def spice_coupling_grounded(block: Path, out: Path) -> dict:
 
 
 # ---------------------------------------------------------------- main
-def corner_result(rep: dict) -> dict:
+def clocked_result(rep: dict, arcs: list) -> dict:
+    """Per PFD output (arcs: clocked_arcs): its set path's parts (ps; report_checks), the arc's
+    delay calculation (report_dcalc), the path's slack; and the clock pins' pulse-width checks."""
+    out = {}
+    for a in arcs:
+        x = rep["clocked"][a["port"]]
+        p, dc = x["path"], x["dcalc"]
+        out[a["port"]] = {"clock": a["clock"], "inst": a["inst"], "cell": a["cell"], "arc": a["arc"],
+                          "delay_ps": round(p["delay"] * 1e3, 3), "wire_in_ps": round(p["wire_in"] * 1e3, 3),
+                          "cell_ps": round(p["cell"] * 1e3, 3), "wire_out_ps": round(p["wire_out"] * 1e3, 3),
+                          "out_slew_ps": round(p["out_slew"] * 1e3, 3), "edge": p["edge"],
+                          "dcalc": {"library": dc["library"], "arc": f"{dc['from']}->{dc['to']}",
+                                    "to_edge": dc["to_edge"], "slew_ps": round(dc["slew"] * 1e3, 3),
+                                    "load_ff": round(dc["load"] * 1e3, 3), "table_ps": round(dc["table"] * 1e3, 3),
+                                    "delay_ps": round(dc["delay"] * 1e3, 3)},
+                          "pulse_width": {e: rep["pulse_width"].get((a["from"], e)) for e in ("high", "low")}}
+    return out
+
+
+def corner_result(rep: dict, arcs: list) -> dict:
     pr, pf = rep["path_rise"], rep["path_fall"]
-    return {"delay_rise_ps": round(pr["delay"] * 1e3, 3), "delay_fall_ps": round(pf["delay"] * 1e3, 3),
+    return {"clocked": clocked_result(rep, arcs),
+            "delay_rise_ps": round(pr["delay"] * 1e3, 3), "delay_fall_ps": round(pf["delay"] * 1e3, 3),
             "arrival_rise_ns": pr["arrival"], "out_slew_rise_ps": round(pr["points"][-1]["slew"] * 1e3, 3),
             "stages_rise_ps": [round(x * 1e3, 3) for x in pr["stages"]],
             "wires_rise_ps": [round(x * 1e3, 3) for x in pr["wires"]],
@@ -578,7 +802,8 @@ def main():
         if mism:
             fail(f"corner {c}: STA applied other values than {S.TIMING_SPEC}: {mism}")
         res["corners"][c] = {"liberty": rel(libs[c]), "liberty_name": rep["liberty"][0]["name"], "rc": d["rc"],
-                             "spef": rel(rcs[d["rc"]]["spef"]), "report": rel(rpt), **corner_result(rep),
+                             "spef": rel(rcs[d["rc"]]["spef"]), "report": rel(rpt),
+                             **corner_result(rep, clocked_arcs(netlist, spec)),
                              "applied": {k: v for k, v in applied_values(rep, spec).items()}}
 
     # STA against ngspice at the compare corner (the same edge and load: the spec)
@@ -602,6 +827,8 @@ def main():
                   "no_interconnect": simulate_sdf(out / "sdf" / "no_interconnect", netlist, sdf, spec,
                                                   interconnect=False)}
     res["sdf"]["interconnect_sum_ps"] = round(sum(res["corners"][cmp_corner]["wires_rise_ps"]), 3)
+    res["sdf"]["clocked_iopaths"] = {i: sdf_iopaths(sdf, i) for i in
+                                     sorted({a["inst"] for a in clocked_arcs(netlist, spec)})}
 
     # 6. diagnostics at the compare corner
     d = spec["corners"][cmp_corner]
@@ -641,6 +868,36 @@ def main():
 
 
 # ---------------------------------------------------------------- report
+def clocked_report(r: dict, spec: dict) -> list:
+    """The PFD paths section: each set path's parts per corner, the arc against its Liberty
+    table (report_dcalc), and the clock pins' pulse-width checks."""
+    L = ["", "## PFD paths", "",
+         "Each port clock's rising edge (time 0 at its port; propagated: the wire to the clock pin is timed) "
+         "through the PFD's set arc to the output it sets; max paths (late derate). Arc: report_checks' "
+         "increment at the output pin. Liberty: report_dcalc of the same arc, the corner's table at the clock "
+         "pin's slew and the load the delay calculator put on the output (the effective load of the output net: "
+         "its wire's resistance shields a little of its capacitance).", "",
+         "| corner | path | port -> clock pin | arc | Liberty table (slew, load) | output pin -> port | at the port "
+         "| output transition |", "|---|---|---|---|---|---|---|---|"]
+    for c, d in r["corners"].items():
+        for port, x in d["clocked"].items():
+            dc = x["dcalc"]
+            L.append(f"| {c} | `{x['clock']}` -> {x['inst']} {x['arc']} -> `{port}` | {x['wire_in_ps']:.3f} ps | "
+                     f"{x['cell_ps']:.3f} ps | {dc['table_ps']:.3f} ps ({dc['slew_ps']:.3f} ps, {dc['load_ff']:.3f} fF) "
+                     f"| {x['wire_out_ps']:.3f} ps | {x['delay_ps']:.3f} ps | {x['out_slew_ps']:.3f} ps |")
+    L += ["", "Minimum pulse width on the clock pins: the SDC's set_min_pulse_width (`port_clocks` of the spec: the "
+          "pins' min_pulse_width tables at the clock's transition, the larger corner, rounded up to 10 ps; OpenSTA "
+          "3.1.0 derives no width check on a clock pin that clocks no setup or hold check) against the clocks' own "
+          "pulses (report_check_types -min_pulse_width).", "",
+          "| corner | pin | high: required, actual, slack | low: required, actual, slack |", "|---|---|---|---|"]
+    for c, d in r["corners"].items():
+        for port, x in d["clocked"].items():
+            pin = f"{x['inst']}/{x['arc'].split('->')[0]}"
+            L.append(f"| {c} | {pin} | " + " | ".join(
+                "{:.3f}, {:.3f}, {:.3f} ns".format(*x["pulse_width"][e]) for e in ("high", "low")) + " |")
+    return L
+
+
 def report(r: dict, spec: dict, path: Path):
     rd = r["rc_data"]
     cmp_corner = spec["compare"]["corner"]
@@ -660,6 +917,15 @@ def report(r: dict, spec: dict, path: Path):
          f"| output delay on {spec['output']['port']} | {spec['output']['delay_ns']:g} ns | set_output_delay |",
          f"| input transition (20-80 %) | {spec['input']['transition_ps']:g} ps | set_input_transition |",
          f"| load on {spec['output']['port']} | {spec['output']['load_ff']:g} fF | set_load |"]
+    for c, d in spec["port_clocks"].items():
+        L += [f"| clock {c} | period {d['period_ns']:g} ns on port {c} | create_clock |",
+              f"| propagated clock {c} | yes | set_propagated_clock |",
+              f"| input transition on {c} (20-80 %) | {d['transition_ps']:g} ps | set_input_transition |",
+              f"| min pulse width high on {c} | {d['min_pulse_high_ns']:g} ns | set_min_pulse_width -high |",
+              f"| min pulse width low on {c} | {d['min_pulse_low_ns']:g} ns | set_min_pulse_width -low |"]
+    for o, d in spec["clocked_outputs"].items():
+        L += [f"| output delay on {o} (clock {d['clock']}) | {d['delay_ns']:g} ns | set_output_delay |",
+              f"| load on {o} | {d['load_ff']:g} fF | set_load |"]
     for wh in ("early", "late"):
         for k in ("cell", "net"):
             L.append(f"| derate, {wh}, {k} delays | {spec['derate'][wh][k]:g} | set_timing_derate -{wh} -{k}_delay |")
@@ -707,6 +973,7 @@ def report(r: dict, spec: dict, path: Path):
         sl = d["limit_slack"]
         L.append(f"| {c} | {d['delay_rise_ps']:.1f} ps | {d['delay_fall_ps']:.1f} ps | {d['out_slew_rise_ps']:.1f} ps "
                  f"| {1e3 * sl['max_transition']:.1f} ps, {1e3 * sl['max_capacitance']:.2f} fF | {d['limit_violations']} |")
+    L += clocked_report(r, spec)
     v = r["vs_spice"]
     L += ["", "## STA against ngspice", "",
           f"The post-route ngspice run of `make block` (Magic C extraction of the routed GDS, {v['spice_corner']}, "
@@ -751,7 +1018,29 @@ def report(r: dict, spec: dict, path: Path):
           f"| with SDF, without -ginterconnect | {ni['delay_ps']:.3f} ps | {ni['delay_ps'] - s['sta_delay_ps']:+.3f} ps: "
           f"the INTERCONNECT entries ({s['interconnect_sum_ps']:.3f} ps on this path) are dropped, "
           f"{ni['sdf_errors']} SDF errors |", "",
-          f"SDF messages with -ginterconnect: {an['sdf_errors']} errors, {an['sdf_warnings']} warnings.", ""]
+          f"SDF messages with -ginterconnect: {an['sdf_errors']} errors, {an['sdf_warnings']} warnings"
+          + (" (" + ", ".join(f'"{x}"' for x in an["sdf_warning_texts"]) + ": iverilog runs no timing checks; the "
+             "SDF's only ones are the PFD's WIDTH entries, which OpenSTA 3.1.0 writes as 0)"
+             if an["sdf_warning_texts"] else "") + ".", ""]
+    cmp_clocked = r["corners"][cmp_corner]["clocked"]
+    for inst, paths in s["clocked_iopaths"].items():
+        cell = next(x["cell"] for x in cmp_clocked.values() if x["inst"] == inst)
+        L += [f"The SDF's IOPATH entries of {inst} ({cell}), as written (ps; one value: every edge, (): none): "
+              + ", ".join(f"{x['from']} -> {x['to']} "
+                          + " ".join("()" if v is None else f"({1e3 * v:.3f})" for v in x["values"]) for x in paths)
+              + ".", ""]
+    L += ["The PFD's set edges in the same simulations: its first clock rises with the second low, later the second "
+          "with the first low (the model's state is unknown until both clocks have risen once: both rise and fall "
+          "first).", "",
+          "| simulation | " + " | ".join(f"`{x['clock']}` -> `{o}` | against STA" for o, x in cmp_clocked.items())
+          + " |", "|---|" + "---|---|" * len(cmp_clocked)]
+    for label, sim in (("with SDF", an), ("without SDF (specify placeholders)", no)):
+        cells = []
+        for o, x in cmp_clocked.items():
+            dly = sim["clocked"][o]["delay_ps"]
+            cells += [f"{dly:.3f} ps", f"{dly - x['delay_ps']:+.3f} ps (limit 1 ps)" if sim is an else "zero delays"]
+        L.append(f"| {label} | " + " | ".join(cells) + " |")
+    L.append("")
     path.write_text("\n".join(L))
 
 

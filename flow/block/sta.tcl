@@ -4,8 +4,9 @@
 #   sta -no_splash -exit flow/block/sta.tcl     with THR_STA_SETTINGS=<run>/sta_settings.tcl
 # The settings file (written by flow/block/sta.py) sets cfg(*): liberty, netlist, top, spef,
 # rc_name, scene, sdc, extra_sdc, in_port, out_port, digits, report, sdc_out, sdf,
-# dcalc_from, dcalc_to. spef "" runs without parasitics; extra_sdc "" reads nothing more;
-# sdf "" writes none.
+# dcalc_from, dcalc_to, clocked (per PFD output: its port clock, its port, the cell's clock
+# pin and output pin, a flat list of fours). spef "" runs without parasitics; extra_sdc ""
+# reads nothing more; sdf "" writes none.
 # The report is one file of sections, each opened by a line `### NAME`; flow/block/sta.py
 # parses it (and so do the tests): every figure there is STA's own output.
 
@@ -70,6 +71,17 @@ capture report_checks -rise_from [get_ports $cfg(in_port)] -to [get_ports $cfg(o
 section path_fall
 capture report_checks -fall_from [get_ports $cfg(in_port)] -to [get_ports $cfg(out_port)] -path_delay max \
     -format full_clock_expanded -fields {slew cap input_pin} -digits $d
+# the PFD's set arcs: each port clock's rising edge to the output port it sets, and the arc's
+# own delay calculation (the Liberty table at the pin's slew and load)
+foreach {clk port from to} $cfg(clocked) {
+    section clocked_path:$port
+    capture report_checks -from [get_clocks $clk] -rise_to [get_ports $port] -path_delay max \
+        -format full_clock_expanded -fields {slew cap input_pin} -digits $d
+    section clocked_dcalc:$port
+    capture report_dcalc -from [get_pins $from] -to [get_pins $to] -max -digits $d
+}
+section pulse_width
+capture report_check_types -min_pulse_width -format end -max_count 1000 -digits $d
 section limits
 capture report_check_types -max_slew -max_capacitance -verbose -digits $d
 section limit_violations

@@ -249,28 +249,42 @@ in flipped rows sharing the rails, DRC clean (`build/abut_all/`).
 
 `make block` places and routes `block/thr_chain.v`, every cell of the library in it: `in` ->
 `thr_buf_x2` -> `thr_nand2_x1` (its B from `thr_tiehi`) -> `thr_tdc_dly` -> 3 x `thr_inv_x1` ->
-`thr_inv_x4` -> `thr_buf_x8` -> `out`, and `thr_tielo` on the output port `lo` (a neighbouring
-block's static input; `thr_tap` where tapcell finds a row longer than LU.b, none in these rows),
+`thr_inv_x4` -> `thr_buf_x8` -> `out`, `thr_tielo` on the output port `lo` (a neighbouring
+block's static input), and beside the chain, port to port, `thr_pfd` from the clock ports
+`ref_clk` and `fb_clk` (the PLL's reference and feedback) to the outputs `up` and `dn` (a charge
+pump's switches); `thr_tap` where tapcell finds a row longer than LU.b, none in these rows (four
+rows of 40 SITEs, the PFD's pins held to the top edge so that it takes the top row and the chain
+the three below),
 with OpenROAD from `lib/thrumline.lef` and the kit's tech
 LEF, merges our cell GDS, and signs it off: KLayout DRC; fill by the kit's own filler macros (inside an EdgeSeal
 marker drawn around the die for the fill and removed after), then the densities and LVS
 of the filled block; LVS against OpenROAD's CDL of the block (and a planted swap that must
 fail); Magic extraction and one edge through the chain in ngspice (the chain walked from the
 netlist: each stage's arc from its cell's function, each side input held by a tie at the state
-that lets the arc through), beside the cells' own netlists on the same nets. `reports/block.md`
-has the figures.
+that lets the arc through), beside the cells' own netlists on the same nets; in the same runs,
+once the chain has settled, the PFD's two set edges (each clock rising with the other low, both
+clocks first rising once together: a PFD's state is unknown until both flip-flops have fired) and
+its outputs cleared by the reset. `reports/block.md` has the figures.
 
 `make block_timing` times it: `block/thr_chain.spec.tcl` states the block's timing conditions
 once (virtual clock, input and output delays, input transition, output load, derates,
-max_transition and max_capacitance, and which Liberty goes with which RC set); the SDC is
-written from it and the post-route ngspice bench takes its edge and load from it. OpenRCX
+max_transition and max_capacitance, the PFD's port clocks (period, transition, and the minimum
+pulse widths of its clock pins, from the Liberty's min_pulse_width tables: OpenSTA 3.1.0 derives
+no width check there) and the outputs they launch (output delay, load), and which Liberty goes
+with which RC set); the SDC is written from it and the post-route ngspice bench takes its edges
+and loads from it. OpenRCX
 extracts the routed block with the platform's rules (the only RC set there is: no min/max
-RC corner exists for this kit's platform) to SPEF; OpenSTA times in -> out at tt and ss and
-reports back what it applied, which a test compares with the spec (and a planted SDC with
-one value changed must fail it). STA is compared with the post-route ngspice delay, and its
+RC corner exists for this kit's platform) to SPEF; OpenSTA times in -> out at tt and ss, and
+each port clock's rising edge through the PFD's set arc (REF->UP, FB->DN; propagated clocks, so
+the wire to the clock pin and the port's transition count) to its output, whose arc a test finds
+to be the Liberty's table at the pin's slew and load, and reports back what it applied, which a
+test compares with the spec (and a planted SDC with one value changed must fail it). STA is compared with the post-route ngspice delay, and its
 SDF drives an iverilog simulation (`-gspecify -ginterconnect`) of the block netlist with our
 Verilog views, whose output edge must land within 1 ps of STA's arrival (and without the SDF
-shows the zero placeholders). `reports/block_timing.md` has the figures.
+shows the zero placeholders), and so must UP's rise after REF's and DN's after FB's (the
+SDF's PFD entries are `IOPATH REF UP`, `FB DN` and the reset arcs with an empty rise; iverilog
+warns once that it runs no TIMINGCHECK: the PFD's WIDTH entries, 0 as OpenSTA writes them).
+`reports/block_timing.md` has the figures.
 
 `make tdc_line` builds the TDC delay line `block/thr_tdc_line.v` (8 inverting stages in one
 row; the stage is `` `TDC_STAGE ``, defined by the flow) twice with the same steps as the

@@ -16,6 +16,20 @@ write_sdc) and equals the spec's; tests/test_block_timing.py checks it again and
 | output delay on out | 0.2 ns | set_output_delay |
 | input transition (20-80 %) | 84 ps | set_input_transition |
 | load on out | 16 fF | set_load |
+| clock ref_clk | period 2 ns on port ref_clk | create_clock |
+| propagated clock ref_clk | yes | set_propagated_clock |
+| input transition on ref_clk (20-80 %) | 84 ps | set_input_transition |
+| min pulse width high on ref_clk | 0.12 ns | set_min_pulse_width -high |
+| min pulse width low on ref_clk | 0.2 ns | set_min_pulse_width -low |
+| clock fb_clk | period 2 ns on port fb_clk | create_clock |
+| propagated clock fb_clk | yes | set_propagated_clock |
+| input transition on fb_clk (20-80 %) | 84 ps | set_input_transition |
+| min pulse width high on fb_clk | 0.12 ns | set_min_pulse_width -high |
+| min pulse width low on fb_clk | 0.21 ns | set_min_pulse_width -low |
+| output delay on up (clock ref_clk) | 0.2 ns | set_output_delay |
+| load on up | 2 fF | set_load |
+| output delay on dn (clock fb_clk) | 0.2 ns | set_output_delay |
+| load on dn | 2 fF | set_load |
 | derate, early, cell delays | 0.95 | set_timing_derate -early -cell_delay |
 | derate, early, net delays | 0.95 | set_timing_derate -early -net_delay |
 | derate, late, cell delays | 1 | set_timing_derate -late -cell_delay |
@@ -48,11 +62,11 @@ RC data that exists for this kit (read from the files by flow/block/sta.py):
 
 | rules | wire C | STA |
 |---|---|---|
-| the platform's (used) | 15.39 fF | 444.4 ps |
-| kit ihp-sg13g2.max.magic.rules | 41.27 fF | 492.8 ps |
-| kit ihp-sg13g2.min.magic.rules | 32.46 fF | 475.1 ps |
-| kit ihp-sg13g2.nom.magic.rules | 37.11 fF | 484.5 ps |
-| (Magic's C extraction, the ngspice reference) | 20.61 fF | 451.0 ps |
+| the platform's (used) | 22.70 fF | 448.7 ps |
+| kit ihp-sg13g2.max.magic.rules | 54.59 fF | 503.2 ps |
+| kit ihp-sg13g2.min.magic.rules | 43.10 fF | 483.6 ps |
+| kit ihp-sg13g2.nom.magic.rules | 49.09 fF | 493.9 ps |
+| (Magic's C extraction, the ngspice reference) | 27.94 fF | 458.7 ps |
 
 ## Path delay in -> out
 
@@ -60,8 +74,28 @@ RC data that exists for this kit (read from the files by flow/block/sta.py):
 
 | corner | in rises (out rises) | in falls (out falls) | out transition (rise) | worst slack: max transition, max capacitance | pins violating a limit |
 |---|---|---|---|---|---|
-| tt | 444.4 ps | 451.8 ps | 24.2 ps | 115.5 ps, 2.38 fF | 0 |
-| ss | 530.2 ps | 543.4 ps | 28.5 ps | 113.0 ps, 2.38 fF | 0 |
+| tt | 448.7 ps | 457.0 ps | 24.1 ps | 115.5 ps, 2.55 fF | 0 |
+| ss | 535.5 ps | 549.7 ps | 28.4 ps | 111.4 ps, 2.55 fF | 0 |
+
+## PFD paths
+
+Each port clock's rising edge (time 0 at its port; propagated: the wire to the clock pin is timed) through the PFD's set arc to the output it sets; max paths (late derate). Arc: report_checks' increment at the output pin. Liberty: report_dcalc of the same arc, the corner's table at the clock pin's slew and the load the delay calculator put on the output (the effective load of the output net: its wire's resistance shields a little of its capacitance).
+
+| corner | path | port -> clock pin | arc | Liberty table (slew, load) | output pin -> port | at the port | output transition |
+|---|---|---|---|---|---|---|---|
+| tt | `ref_clk` -> p0 REF->UP -> `up` | 0.215 ps | 136.400 ps | 136.400 ps (84.430 ps, 3.229 fF) | 0.195 ps | 136.810 ps | 53.776 ps |
+| tt | `fb_clk` -> p0 FB->DN -> `dn` | 0.139 ps | 140.439 ps | 140.439 ps (84.278 ps, 3.197 fF) | 0.194 ps | 140.772 ps | 53.176 ps |
+| ss | `ref_clk` -> p0 REF->UP -> `up` | 0.206 ps | 163.741 ps | 163.741 ps (84.413 ps, 3.230 fF) | 0.195 ps | 164.142 ps | 63.600 ps |
+| ss | `fb_clk` -> p0 FB->DN -> `dn` | 0.134 ps | 168.940 ps | 168.940 ps (84.268 ps, 3.199 fF) | 0.194 ps | 169.268 ps | 63.335 ps |
+
+Minimum pulse width on the clock pins: the SDC's set_min_pulse_width (`port_clocks` of the spec: the pins' min_pulse_width tables at the clock's transition, the larger corner, rounded up to 10 ps; OpenSTA 3.1.0 derives no width check on a clock pin that clocks no setup or hold check) against the clocks' own pulses (report_check_types -min_pulse_width).
+
+| corner | pin | high: required, actual, slack | low: required, actual, slack |
+|---|---|---|---|
+| tt | p0/REF | 0.120, 1.000, 0.880 ns | 0.200, 1.000, 0.800 ns |
+| tt | p0/FB | 0.120, 1.000, 0.880 ns | 0.210, 1.000, 0.790 ns |
+| ss | p0/REF | 0.120, 1.000, 0.880 ns | 0.200, 1.000, 0.800 ns |
+| ss | p0/FB | 0.120, 1.000, 0.880 ns | 0.210, 1.000, 0.790 ns |
 
 ## STA against ngspice
 
@@ -69,34 +103,43 @@ The post-route ngspice run of `make block` (Magic C extraction of the routed GDS
 
 | figure | value |
 |---|---|
-| STA (tt, OpenRCX SPEF) | 444.4 ps |
-| ngspice post-route | 476.6 ps |
-| error STA / ngspice - 1 | -6.76 % (limit 5 %, target 3 %) |
+| STA (tt, OpenRCX SPEF) | 448.7 ps |
+| ngspice post-route | 482.2 ps |
+| error STA / ngspice - 1 | -6.95 % (limit 5 %, target 3 %) |
 
 Where the difference comes from, step by step from the ngspice figure to the STA figure (same corner,
 edge and load):
 
 | run | in -> out | step |
 |---|---|---|
-| ngspice, post-route (Magic C extraction as extracted) | 476.6 ps | |
-| ngspice, the same with the 88 capacitors between signal nets (9.92 fF) each split into two to VSS, as STA grounds coupling | 471.8 ps | -4.9 ps: the coupling's Miller effect, which STA does not see |
-| STA, Magic's capacitance per net (coupling counted to ground) as wire load | 451.0 ps | -20.7 ps: the cells' timing model (Liberty NLDM tables) |
-| STA, OpenRCX SPEF (the figure above) | 444.4 ps | -6.7 ps: OpenRCX's wire capacitance against Magic's on the same routing |
+| ngspice, post-route (Magic C extraction as extracted) | 482.2 ps | |
+| ngspice, the same with the 175 capacitors between signal nets (13.38 fF) each split into two to VSS, as STA grounds coupling | 479.3 ps | -2.9 ps: the coupling's Miller effect, which STA does not see |
+| STA, Magic's capacitance per net (coupling counted to ground) as wire load | 458.7 ps | -20.6 ps: the cells' timing model (Liberty NLDM tables) |
+| STA, OpenRCX SPEF (the figure above) | 448.7 ps | -10.0 ps: OpenRCX's wire capacitance against Magic's on the same routing |
 
 The cells' timing model without any wire: STA with no parasitics against the ngspice chain of the cells' own netlists (no routing), 410.5 ps against 424.0 ps (-3.20 %).
 
 Stage delays, no parasitics, STA / ngspice (ps): 98.0/97.3, 46.4/45.7, 37.8/39.2, 30.5/34.0, 31.5/33.2, 57.7/54.6, 38.3/40.9, 70.2/79.0.
 
-Wire capacitance per net (fF), OpenRCX / Magic: hi 1.58/2.11, in 2.88/4.14, lo 1.35/1.91, n1 0.42/0.49, n2 1.76/1.80, n3 2.06/3.34, n4 0.78/0.74, n5 0.86/0.73, n6 0.51/0.50, n7 1.56/2.35, out 1.62/2.51; total 15.39/20.61.
+Wire capacitance per net (fF), OpenRCX / Magic: dn 1.21/1.06, fb_clk 1.89/2.07, hi 1.03/1.61, in 2.03/2.78, lo 1.96/2.31, n1 2.50/3.19, n2 2.03/2.29, n3 1.81/2.78, n4 1.06/1.22, n5 0.10/0.08, n6 0.82/0.91, n7 1.51/2.36, out 1.45/1.92, ref_clk 2.05/2.21, up 1.24/1.15; total 22.70/27.94.
 
 ## SDF
 
-OpenSTA `write_sdf` at tt: 9 IOPATH and 11 INTERCONNECT entries, TIMESCALE 1ns, 6 decimals (1 fs). iverilog `-gspecify -ginterconnect -Tmax` simulates the block netlist with lib/thrumline.v (`timescale 1ns/1fs) and `$sdf_annotate`; one rising edge on in.
+OpenSTA `write_sdf` at tt: 13 IOPATH and 15 INTERCONNECT entries, TIMESCALE 1ns, 6 decimals (1 fs). iverilog `-gspecify -ginterconnect -Tmax` simulates the block netlist with lib/thrumline.v (`timescale 1ns/1fs) and `$sdf_annotate`; one rising edge on in.
 
 | simulation | in -> out | against STA |
 |---|---|---|
-| with SDF | 444.374 ps | -0.001 ps (limit 1 ps) |
+| with SDF | 448.733 ps | -0.001 ps (limit 1 ps) |
 | without SDF (specify placeholders) | 0.000 ps | zero delays: the annotation is what moves the edge |
-| with SDF, without -ginterconnect | 440.125 ps | -4.250 ps: the INTERCONNECT entries (4.249 ps on this path) are dropped, 11 SDF errors |
+| with SDF, without -ginterconnect | 444.383 ps | -4.351 ps: the INTERCONNECT entries (4.350 ps on this path) are dropped, 15 SDF errors |
 
-SDF messages with -ginterconnect: 0 errors, 0 warnings.
+SDF messages with -ginterconnect: 0 errors, 1 warnings ("TIMINGCHECK not supported.": iverilog runs no timing checks; the SDF's only ones are the PFD's WIDTH entries, which OpenSTA 3.1.0 writes as 0).
+
+The SDF's IOPATH entries of p0 (thr_pfd), as written (ps; one value: every edge, (): none): REF -> DN () (390.026), REF -> UP (136.400), FB -> DN (140.439), FB -> UP () (391.260).
+
+The PFD's set edges in the same simulations: its first clock rises with the second low, later the second with the first low (the model's state is unknown until both clocks have risen once: both rise and fall first).
+
+| simulation | `ref_clk` -> `up` | against STA | `fb_clk` -> `dn` | against STA |
+|---|---|---|---|---|
+| with SDF | 136.810 ps | +0.000 ps (limit 1 ps) | 140.772 ps | +0.000 ps (limit 1 ps) |
+| without SDF (specify placeholders) | 0.000 ps | zero delays | 0.000 ps | zero delays |
