@@ -1,5 +1,6 @@
 """The routed block thr_chain, from build/block/block.json and build/block/thr_chain.def
 written by `make block` (flow/block/run.py)."""
+import json
 import re
 import sys
 
@@ -74,7 +75,8 @@ def test_cells_of_the_netlist(blk):
 
 def test_chain_as_the_netlist(blk):
     """block.json's chain is the netlist's: the NAND2's B held high by thr_tiehi, thr_tielo on
-    the port lo, an even count of inversions from in to out."""
+    the port lo, an even count of inversions from in to out; thr_pfd beside it, port to port,
+    REF setting UP and FB setting DN."""
     c = blk["chain"]
     assert [s["cell"] for s in c["stages"]] == ["thr_buf_x2", "thr_nand2_x1", "thr_tdc_dly"] + ["thr_inv_x1"] * 3 \
         + ["thr_inv_x4", "thr_buf_x8"]
@@ -82,6 +84,9 @@ def test_chain_as_the_netlist(blk):
     assert nand["input"] == "A" and nand["side"] == {"B": {"inst": "t0", "cell": "thr_tiehi", "net": "hi", "level": 1}}
     assert c["tie_ports"] == {"lo": {"inst": "t1", "cell": "thr_tielo", "level": 0}}
     assert sum(s["inverting"] for s in c["stages"]) % 2 == 0
+    assert c["clocked"] == [{"inst": "p0", "cell": "thr_pfd", "sets": [
+        {"clock_pin": "REF", "clock": "ref_clk", "output_pin": "UP", "output": "up"},
+        {"clock_pin": "FB", "clock": "fb_clk", "output_pin": "DN", "output": "dn"}]}]
 
 
 CHAIN_V = ROOT / "block/thr_chain.v"
@@ -107,6 +112,11 @@ def plant_netlist(tmp_path, old, new):
     (".L_LO(lo)", ".L_LO(lo2)", r"tie outputs \['lo2'\] drive nothing"),
     # a stage's output on two inputs: the chain would not be the delay of every stage
     (".A(n5), .Y(n6)", ".A(n4), .Y(n6)", r"net n4 drives 2 cell inputs"),
+    # the PFD off its ports: a clock from inside the chain, an output into it, the chain's own port
+    (".REF(ref_clk)", ".REF(n3)", r"p0 \(thr_pfd\): REF \(net n3\) not on a block port of its direction"),
+    (".UP(up)", ".UP(n9)", r"p0 \(thr_pfd\): UP \(net n9\) not on a block port"),
+    (".FB(fb_clk)", ".FB(in)", r"p0 \(thr_pfd\): FB \(net in\) not on a block port"),
+    (".DN(dn)", ".DN(ref_clk)", r"p0 \(thr_pfd\): DN \(net ref_clk\) not on a block port"),
 ])
 def test_chain_walk_refuses_a_broken_chain(tmp_path, old, new, message):
     with pytest.raises(SystemExit, match=message):
@@ -122,7 +132,8 @@ def test_chain_walk_refuses_a_cell_off_the_chain(tmp_path):
 def test_chain_walk_takes_the_netlist(tmp_path):
     c = block_run.chain_of(plant_netlist(tmp_path, "endmodule", "endmodule"), "in", "out")
     assert block_run.describe(c) == ("`in` -> thr_buf_x2 -> thr_nand2_x1 (B from thr_tiehi) -> thr_tdc_dly -> "
-                                     "3 x thr_inv_x1 -> thr_inv_x4 -> thr_buf_x8 -> `out`; thr_tielo -> `lo`")
+                                     "3 x thr_inv_x1 -> thr_inv_x4 -> thr_buf_x8 -> `out`; thr_tielo -> `lo`; "
+                                     "`ref_clk`, `fb_clk` -> thr_pfd -> `up`, `dn`")
 
 
 def test_no_detailed_route_violations(blk):
@@ -198,6 +209,41 @@ def test_tie_port_holds_its_level(blk):
     for port, v in levels.items():
         want = 1.2 * blk["chain"]["tie_ports"][port]["level"]
         assert gates.within_tolerance(v, want, TIE_LEVEL_TOL_V), f"{port}: {v} V"
+
+
+# The PFD beside the chain, post-route against its own netlist at the same edges and loads.
+# The same bounds as the chain's and for the same reasons: C-only extraction, so routing only
+# adds load (its clock wire and its output wire); above 1.5 a wire would weigh half the arc's
+# own load (its output drives 2 fF and the reset NAND).
+def test_pfd_edges_beside_its_own_netlist(blk):
+    c = blk["sim"]["clocked"]["p0"]
+    post = blk["sim"]["post_route"]["clocked"]["p0"]["edges_ps"]
+    cell = blk["sim"]["cell_level"]["clocked"]["p0"]["edges_ps"]
+    assert sorted(post) == sorted(cell) == ["fb_clk->dn", "ref_clk->up"]
+    for e in post:
+        assert post[e] > 0 and cell[e] > 0
+        assert c["ratio"][e] == round(post[e] / cell[e], 4)
+        assert gates.in_range(c["ratio"][e], RATIO_MIN, RATIO_MAX), f"{e}: post-route {post[e]} ps, cell {cell[e]} ps"
+
+
+def test_pfd_runs_with_the_spec_conditions(blk):
+    """The PFD's clocks and loads in the runs are the timing spec's (its port clocks' transitions,
+    its clocked outputs' loads), as STA's."""
+    spec = json.loads(tcl(f"set argv0 x; source flow/block/block_spec.tcl; "
+                          f"puts [bspec::json [bspec::load {block_run.S.TIMING_SPEC}]]"))
+    c = blk["sim"]["clocked"]["p0"]
+    assert c["transition_ps"] == {k: spec["port_clocks"][k]["transition_ps"] for k in ("ref_clk", "fb_clk")}
+    assert c["load_ff"] == {k: spec["clocked_outputs"][k]["load_ff"] for k in ("up", "dn")}
+
+
+def test_pfd_outputs_low_before_each_edge_and_after_the_reset(blk):
+    """Both outputs low before each measured set edge and at the end of the run: the reset
+    clears them, post-route and at cell level (within the tie level's tolerance of 0 V)."""
+    for run in ("post_route", "cell_level"):
+        x = blk["sim"][run]["clocked"]["p0"]
+        for o in ("up", "dn"):
+            for v in x["levels_before_v"][o] + [x["levels_end_v"][o]]:
+                assert gates.within_tolerance(v, 0.0, TIE_LEVEL_TOL_V), f"{run} {o}: {v} V"
 
 
 def test_tie_level_gate_just_past_its_limit():

@@ -3,9 +3,11 @@ applied against the block's timing spec (block/thr_chain.spec.tcl), planted SDCs
 pairs that must fail that comparison, the STA delay against the post-route ngspice delay, and
 the SDF in an iverilog simulation."""
 import json
+import math
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 from conftest import BUILD, ROOT, build_json, mark_open
@@ -72,6 +74,18 @@ BAD_SPECS = {
     "liberty of another corner": (r"lib/thrumline_tt_", "lib/thrumline_ss_", r":\d+: field corners\.tt\.liberty = "),
     "spice section of another corner": (r"spice mos_tt", "spice mos_ss", r":\d+: field corners\.tt\.spice = 'mos_ss'"),
     "compare corner unknown": (r"\{corner tt\}", "{corner ff}", r":\d+: field compare\.corner = 'ff'"),
+    "port clock without period": (r"ref_clk \{period_ns 2\.0 ", "ref_clk {", r":\d+: field port_clocks\.ref_clk\.period_ns is missing"),
+    "port clock on the chain's input": (r"\n    ref_clk \{", "\n    in {", r":\d+: field port_clocks\.in: must be a port"),
+    "port clock transition": (r"fb_clk  \{period_ns 2\.0 transition_ps 84", "fb_clk  {period_ns 2.0 transition_ps 0",
+                              r":\d+: field port_clocks\.fb_clk\.transition_ps = '0'"),
+    "pulse width past the period": (r"min_pulse_low_ns 0\.21", "min_pulse_low_ns 2.5",
+                                    r":\d+: field port_clocks\.fb_clk\.min_pulse_low_ns = '2\.5'"),
+    "clocked output of an unknown clock": (r"up \{clock ref_clk", "up {clock ref",
+                                           r":\d+: field clocked_outputs\.up\.clock = 'ref'"),
+    "clocked output without load": (r"dn \{clock fb_clk delay_ns 0\.2 load_ff 2\}", "dn {clock fb_clk delay_ns 0.2}",
+                                    r":\d+: field clocked_outputs\.dn\.load_ff is missing"),
+    "clocked output on the chain's output": (r"\n    dn \{clock", "\n    out {clock",
+                                             r":\d+: field clocked_outputs\.out: must be an output port"),
 }
 
 
@@ -125,13 +139,22 @@ def test_sta_applied_the_spec(res, reports, spec, corner):
 
 def plant(sdc: str, field: str) -> str:
     """The SDC with the value of one field raised by 0.001 (ns, pF or a derate factor)."""
-    cmd = {"clock.period_ns": r"create_clock .*-period", "input.delay_ns": r"set_input_delay",
+    cmd = {"clock.period_ns": r"create_clock -name vclk -period", "input.delay_ns": r"set_input_delay",
            "output.delay_ns": r"set_output_delay", "input.transition_ps": r"set_input_transition",
            "output.load_ff": r"set_load", "derate.early.cell": r"set_timing_derate -early -cell_delay",
            "derate.early.net": r"set_timing_derate -early -net_delay",
            "derate.late.cell": r"set_timing_derate -late -cell_delay",
            "derate.late.net": r"set_timing_derate -late -net_delay",
            "limits.max_transition_ns": r"set_max_transition", "limits.max_capacitance_pf": r"set_max_capacitance"}
+    # the port clocks' and the clocked outputs' lines, each named by its clock or port
+    for c in ("ref_clk", "fb_clk"):
+        cmd.update({f"port_clocks.{c}.period_ns": rf"create_clock -name {c} -period",
+                    f"port_clocks.{c}.transition_ps": rf"set_input_transition(?= \S+ \[get_ports {c}\])",
+                    f"port_clocks.{c}.min_pulse_high_ns": rf"set_min_pulse_width -high(?= \S+ \[get_clocks {c}\])",
+                    f"port_clocks.{c}.min_pulse_low_ns": rf"set_min_pulse_width -low(?= \S+ \[get_clocks {c}\])"})
+    for o in ("up", "dn"):
+        cmd.update({f"clocked_outputs.{o}.delay_ns": rf"set_output_delay(?= \S+ -clock \w+ \[get_ports {o}\])",
+                    f"clocked_outputs.{o}.load_ff": rf"set_load(?= \S+ \[get_ports {o}\])"})
     out, n = re.subn(rf"^({cmd[field]}) ({sta.NUM})\b", lambda m: f"{m.group(1)} {float(m.group(2)) + 0.001:.6g}",
                      sdc, count=1, flags=re.M)
     assert n == 1, f"no {cmd[field]} line in the SDC"
@@ -140,7 +163,21 @@ def plant(sdc: str, field: str) -> str:
 
 SDC_FIELDS = ["clock.period_ns", "input.delay_ns", "output.delay_ns", "input.transition_ps", "output.load_ff",
               "derate.early.cell", "derate.early.net", "derate.late.cell", "derate.late.net",
-              "limits.max_transition_ns", "limits.max_capacitance_pf"]
+              "limits.max_transition_ns", "limits.max_capacitance_pf"] + \
+    [f"port_clocks.{c}.{f}" for c in ("ref_clk", "fb_clk")
+     for f in ("period_ns", "transition_ps", "min_pulse_high_ns", "min_pulse_low_ns")] + \
+    [f"clocked_outputs.{o}.{f}" for o in ("up", "dn") for f in ("delay_ns", "load_ff")]
+
+
+def test_every_spec_value_is_compared(spec):
+    """Every numeric field of the spec's SDC part is a field the comparison reads back and a
+    planted SDC changes (the names and flags of the port clocks are compared too)."""
+    values = sta.spec_values(spec)
+    numeric = {k for k, v in values.items() if not isinstance(v, (str, bool))}
+    assert numeric == set(SDC_FIELDS)
+    assert {k for k in values if k not in numeric} == {
+        *(f"port_clocks.{c}.{f}" for c in ("ref_clk", "fb_clk") for f in ("source", "propagated")),
+        "clocked_outputs.up.clock", "clocked_outputs.dn.clock"}
 
 
 @pytest.mark.parametrize("field", SDC_FIELDS)
@@ -155,6 +192,35 @@ def test_planted_sdc_fails(tmp_path, res, spec, field):
     bad = sta.compare(sta.parse_report(rpt.read_text()), spec, corner, liberty_of(spec, corner),
                       sta.spef_totals(spef_of(res, corner)))
     assert [b[0] for b in bad] == [field], bad
+
+
+def sta_on(tmp_path, res, spec, sdc_text: str) -> list:
+    corner = spec["compare"]["corner"]
+    sdc = tmp_path / "planted.sdc"
+    sdc.write_text(sdc_text)
+    rpt = sta.run_sta(tmp_path / "sta", liberty_of(spec, corner), spef_of(res, corner), sdc,
+                      BUILD / "block" / "thr_chain.v", corner, spec["corners"][corner]["rc"], spec)
+    return sta.compare(sta.parse_report(rpt.read_text()), spec, corner, liberty_of(spec, corner),
+                       sta.spef_totals(spef_of(res, corner)))
+
+
+def test_planted_ideal_clock_fails(tmp_path, res, spec):
+    """ref_clk left ideal (no set_propagated_clock): its wire to the clock pin would go untimed."""
+    sdc, n = re.subn(r"^set_propagated_clock \[get_clocks ref_clk\]\n", "", (RUN / "thr_chain.sdc").read_text(),
+                     flags=re.M)
+    assert n == 1
+    bad = [b[0] for b in sta_on(tmp_path, res, spec, sdc)]
+    # an ideal clock starts at the pin: the port, its wire and its transition drop out of the path too
+    assert "port_clocks.ref_clk.propagated" in bad and all(b.startswith("port_clocks.ref_clk.") for b in bad), bad
+
+
+def test_planted_output_of_the_other_clock_fails(tmp_path, res, spec):
+    """up's output delay taken against fb_clk: the capture clock is flagged, nothing else."""
+    sdc, n = re.subn(r"^(set_output_delay \S+ -clock )ref_clk( \[get_ports up\])", r"\1fb_clk\2",
+                     (RUN / "thr_chain.sdc").read_text(), flags=re.M)
+    assert n == 1
+    bad = sta_on(tmp_path, res, spec, sdc)
+    assert [b[0] for b in bad] == ["clocked_outputs.up.clock"], bad
 
 
 def test_planted_liberty_of_another_corner_fails(tmp_path, res, spec):
@@ -207,6 +273,143 @@ def test_delays_positive_and_ordered(res):
     tt, ss = res["corners"]["tt"], res["corners"]["ss"]
     assert 0 < tt["delay_rise_ps"] < ss["delay_rise_ps"]
     assert 0 < tt["delay_fall_ps"] < ss["delay_fall_ps"]
+    for port in ("up", "dn"):
+        assert 0 < tt["clocked"][port]["delay_ps"] < ss["clocked"][port]["delay_ps"]
+
+
+# ---------------------------------------------------------------- the PFD's paths
+def liberty_table(lib: Path, cell: str, pin: str, related: str, table: str) -> tuple:
+    """(index_1, index_2, values) of one timing table of the Liberty (flow/liberty_read.py)."""
+    import liberty_read
+    t = liberty_read.read(lib).group("cell", cell).group("pin", pin).find("timing", related_pin=related) \
+        .group(table)
+    i1, i2, rows = t.table()
+    return [float(x) for x in i1], [float(x) for x in i2], [[float(x) for x in r] for r in rows]
+
+
+def bilinear(i1, i2, rows, x, y) -> float:
+    """The table at (x, y), bilinear between the neighbouring points (as OpenSTA's NLDM lookup,
+    extrapolating from the end pair outside the table)."""
+    def seg(ix, v):
+        k = max(0, min(len(ix) - 2, max(j for j in range(len(ix)) if ix[j] <= v) if v >= ix[0] else 0))
+        return k, (v - ix[k]) / (ix[k + 1] - ix[k])
+    a, fa = seg(i1, x)
+    b, fb = seg(i2, y)
+    lo = rows[a][b] + fb * (rows[a][b + 1] - rows[a][b])
+    hi = rows[a + 1][b] + fb * (rows[a + 1][b + 1] - rows[a + 1][b])
+    return lo + fa * (hi - lo)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("port,pins", [("up", ("REF", "UP")), ("dn", ("FB", "DN"))])
+def test_pfd_path_is_the_liberty_arc_plus_wires(res, spec, reports, corner, port, pins):
+    """report_checks times each port clock's rise to the output it sets as the wire to the clock
+    pin, the PFD's set arc and the wire to the port; the arc's increment is report_dcalc's delay,
+    which is the corner's Liberty cell_rise table at the slew and load report_dcalc names
+    (interpolated here); the path's first point carries the port clock's transition."""
+    x = res["corners"][corner]["clocked"][port]
+    p = reports[corner]["clocked"][port]["path"]
+    assert x["arc"] == f"{pins[0]}->{pins[1]}" and x["edge"] == "rise" and x["dcalc"]["to_edge"] == "rise"
+    assert x["dcalc"]["arc"] == f"{pins[0]}->{pins[1]}"
+    assert p["launch_clock"] == p["clock"] == spec["clocked_outputs"][port]["clock"]
+    assert [q["pin"] for q in p["points"]] == [p["clock_port"], f"p0/{pins[0]}", f"p0/{pins[1]}", port]
+    assert gates.same_value(x["wire_in_ps"] + x["cell_ps"] + x["wire_out_ps"], x["delay_ps"], 3e-3)
+    assert x["wire_in_ps"] > 0 and x["wire_out_ps"] > 0
+    assert x["cell_ps"] == x["dcalc"]["delay_ps"] == x["dcalc"]["table_ps"]
+    table = liberty_table(liberty_of(spec, corner), "thr_pfd", pins[1], pins[0], "cell_rise")
+    assert table_matches(table, x["dcalc"]["slew_ps"], x["dcalc"]["load_ff"], x["dcalc"]["table_ps"]), \
+        f"Liberty {bilinear(*table, x['dcalc']['slew_ps'] / 1e3, x['dcalc']['load_ff'] / 1e3) * 1e3} ps, {x['dcalc']}"
+    # the load it was looked up at: the delay calculator's effective load of the output net, at
+    # least the port's pin load and at most the net's total (report_net): the wire's resistance
+    # shields part of its capacitance
+    net = reports[corner]["nets"][port]
+    assert net["pin"][1] * 1e3 <= x["dcalc"]["load_ff"] <= net["total"][1] * 1e3 + 1e-3
+
+
+# report_dcalc prints its slew and load to 1 fs and 1 aF (DIGITS), and the table value to 1 fs.
+DCALC_STEP = {"slew_ps": 1e-3, "load_ff": 1e-3, "value_ps": 1e-3}
+
+
+def table_tolerance(table, slew_ps: float, load_ff: float) -> float:
+    """How far the table read at report_dcalc's printed slew and load may sit from its printed
+    value (ps): half a printed step of each input through the table's local slope, and half a
+    step of the value."""
+    f = lambda s, c: bilinear(*table, s / 1e3, c / 1e3) * 1e3  # noqa: E731
+    h = DCALC_STEP["slew_ps"] / 2
+    d_slew = abs(f(slew_ps + h, load_ff) - f(slew_ps - h, load_ff)) / 2
+    h = DCALC_STEP["load_ff"] / 2
+    d_load = abs(f(slew_ps, load_ff + h) - f(slew_ps, load_ff - h)) / 2
+    return d_slew + d_load + DCALC_STEP["value_ps"] / 2
+
+
+def table_matches(table, slew_ps: float, load_ff: float, printed_ps: float) -> bool:
+    mine = bilinear(*table, slew_ps / 1e3, load_ff / 1e3) * 1e3
+    return abs(mine - printed_ps) <= table_tolerance(table, slew_ps, load_ff)
+
+
+def test_table_match_just_past_its_tolerance():
+    table = ([0.01, 0.1], [0.001, 0.003], [[0.1, 0.11], [0.12, 0.14]])
+    slew, load = 50.0, 2.0
+    mine = bilinear(*table, slew / 1e3, load / 1e3) * 1e3
+    tol = table_tolerance(table, slew, load)
+    for side in (+1, -1):
+        assert not table_matches(table, slew, load, mine + side * tol * 1.01)
+        assert table_matches(table, slew, load, mine + side * tol * 0.99)
+
+
+def test_bilinear_reads_table_points():
+    i1, i2, rows = [1.0, 2.0, 4.0], [10.0, 20.0], [[1.0, 2.0], [3.0, 5.0], [7.0, 13.0]]
+    assert bilinear(i1, i2, rows, 2.0, 20.0) == 5.0 and bilinear(i1, i2, rows, 3.0, 15.0) == 7.0
+    assert bilinear(i1, i2, rows, 5.0, 20.0) == 17.0  # past the end: the last pair's slope
+
+
+def mpw(lib: Path, pin: str, edge: str, slew_ns: float) -> float:
+    """The pin's min_pulse_width table (rise_constraint: high, fall_constraint: low) at slew_ns."""
+    import liberty_read
+    g = liberty_read.read(lib).group("cell", "thr_pfd").group("pin", pin).find(
+        "timing", timing_type="min_pulse_width").group({"high": "rise_constraint", "low": "fall_constraint"}[edge])
+    xs = [float(v) for v in g.vector("index_1")]
+    ys = [float(v) for v in g.vector("values")]
+    k = max(0, min(len(xs) - 2, max(j for j in range(len(xs)) if xs[j] <= slew_ns)))
+    return ys[k] + (slew_ns - xs[k]) / (xs[k + 1] - xs[k]) * (ys[k + 1] - ys[k])
+
+
+def mpw_from_liberty(spec, clock: str, edge: str) -> float:
+    """The spec's rule for its pulse widths: the clock pin's table at the clock's transition,
+    the larger of the corners', rounded up to 10 ps."""
+    pin = {"ref_clk": "REF", "fb_clk": "FB"}[clock]
+    slew = spec["port_clocks"][clock]["transition_ps"] / 1e3
+    return up_to_10ps(max(mpw(liberty_of(spec, c), pin, edge, slew) for c in spec["corners"]))
+
+
+def up_to_10ps(ns: float) -> float:
+    """ns rounded up to the next 0.01 ns (a value on a step stays; float noise below 1e-9 ns is none)."""
+    return math.ceil(round(ns * 100, 7)) / 100
+
+
+@pytest.mark.parametrize("edge", ["high", "low"])
+@pytest.mark.parametrize("clock", ["ref_clk", "fb_clk"])
+def test_spec_pulse_widths_from_the_liberty(spec, clock, edge):
+    assert spec["port_clocks"][clock][f"min_pulse_{edge}_ns"] == mpw_from_liberty(spec, clock, edge)
+
+
+def test_pulse_width_rounding_just_past_a_step():
+    """A table value on a 10 ps step stays; just past it goes to the next step; just below, to it."""
+    assert up_to_10ps(0.11) == 0.11
+    assert up_to_10ps(0.11 + 1e-6) == 0.12
+    assert up_to_10ps(0.11 - 1e-6) == 0.11
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_pulse_width_checks_met(res, spec, corner):
+    """The SDC's widths stand on both clock pins against the clocks' own 50 % pulses."""
+    for port, x in res["corners"][corner]["clocked"].items():
+        c = spec["port_clocks"][x["clock"]]
+        for edge in ("high", "low"):
+            req, act, slack = x["pulse_width"][edge]
+            # the actual pulse: half the period, moved by the clock pin's rise and fall arrivals
+            assert req == c[f"min_pulse_{edge}_ns"] and act > req
+            assert gates.same_value(slack, act - req, 3e-6) and slack > 0  # three 1e-6 ns roundings
 
 
 def test_no_design_rule_violation(res):
@@ -259,9 +462,34 @@ def sdf_entries_of_the_netlist() -> tuple:
 def test_sdf_digits_and_entries(res):
     s = res["sdf"]
     assert s["decimals"] == [sta.DIGITS] and s["timescale"] == "1ns"
-    # in -> buf_x2 -> nand2 (two arcs) -> tdc_dly -> 3 inv_x1 -> inv_x4 -> buf_x8 -> out: 9;
-    # eight stage inputs, the NAND2's B from the tie, out and lo: 11
-    assert (s["iopath"], s["interconnect"]) == sdf_entries_of_the_netlist() == (9, 11)
+    # in -> buf_x2 -> nand2 (two arcs) -> tdc_dly -> 3 inv_x1 -> inv_x4 -> buf_x8 -> out: 9, and
+    # the PFD's four (each clock to each output): 13; eight stage inputs, the NAND2's B from the
+    # tie, the PFD's two clocks, out, lo, up and dn: 15
+    assert (s["iopath"], s["interconnect"]) == sdf_entries_of_the_netlist() == (13, 15)
+
+
+def test_sdf_carries_the_pfd_arcs(res):
+    """The PFD's IOPATH entries as OpenSTA writes them: each set arc (REF UP, FB DN) one value,
+    STA's arc delay at the compare corner (SDF: one value stands for every edge), each reset
+    arc (FB UP, REF DN) an empty rise and a fall (the Liberty's cell_fall only)."""
+    cmp = res["corners"][res["vs_spice"]["corner"]]["clocked"]
+    paths = {(x["from"], x["to"]): x["values"] for x in res["sdf"]["clocked_iopaths"]["p0"]}
+    assert sorted(paths) == sorted([("REF", "UP"), ("FB", "UP"), ("FB", "DN"), ("REF", "DN")])
+    for port, (clk, q) in (("up", ("REF", "UP")), ("dn", ("FB", "DN"))):
+        assert len(paths[(clk, q)]) == 1
+        assert gates.same_value(paths[(clk, q)][0] * 1e3, cmp[port]["cell_ps"], 1e-3)
+    for reset in (("FB", "UP"), ("REF", "DN")):
+        assert paths[reset][0] is None and paths[reset][1] > 0
+
+
+def test_sdf_timing_checks_are_the_pfd_widths_only():
+    """The SDF's TIMINGCHECK entries, which iverilog does not run (its one warning): the PFD's
+    WIDTH entries only, 0 (OpenSTA 3.1.0 on a clock pin without setup or hold checks)."""
+    text = (RUN / "tt" / "thr_chain_tt.sdf").read_text()
+    checks = re.findall(r"\(TIMINGCHECK(.*?)\n  \)", text, re.S)
+    assert len(checks) == 1
+    assert sorted(re.findall(r"\((\w+) \((\w+) (\w+)\) \(([\d.]+)::([\d.]+)\)\)", checks[0])) == sorted(
+        ("WIDTH", e, pin, "0.000000", "0.000000") for pin in ("REF", "FB") for e in ("posedge", "negedge"))
 
 
 def test_views_resolve_a_femtosecond():
@@ -271,10 +499,26 @@ def test_views_resolve_a_femtosecond():
 def test_sdf_edge_lands_on_sta(res):
     s = res["sdf"]
     an = s["annotated"]
-    assert an["sdf_errors"] == 0 and an["sdf_warnings"] == 0, an["sdf_first_message"]
+    # iverilog's one warning: the TIMINGCHECK entries (test_sdf_timing_checks_are_the_pfd_widths_only)
+    assert an["sdf_errors"] == 0 and an["sdf_warnings"] == 1, an["sdf_first_message"]
+    assert an["sdf_warning_texts"] == ["TIMINGCHECK not supported."]
     assert (an["out_before"], an["out_after"]) == ("0", "1")
     assert gates.within_tolerance(an["delay_ps"], s["sta_delay_ps"], SDF_TOL_PS), \
         f"iverilog {an['delay_ps']} ps vs STA {s['sta_delay_ps']} ps"
+
+
+@pytest.mark.parametrize("port", ["up", "dn"])
+def test_sdf_pfd_edge_lands_on_sta(res, port):
+    """The PFD's set edge in the SDF simulation (its clock rising with the other clock low) lands
+    within 1 ps of STA's arrival at the port; without SDF the placeholders give 0; both outputs
+    end low (the model's reset)."""
+    s = res["sdf"]
+    sta_ps = res["corners"][res["vs_spice"]["corner"]]["clocked"][port]["delay_ps"]
+    an, no = s["annotated"]["clocked"][port], s["no_sdf"]["clocked"][port]
+    assert an["delay_ps"] is not None and gates.within_tolerance(an["delay_ps"], sta_ps, SDF_TOL_PS), \
+        f"iverilog {an['delay_ps']} ps vs STA {sta_ps} ps"
+    assert no["delay_ps"] == 0 and an["delay_ps"] > 100
+    assert s["annotated"]["clocked_end"] == {"up": "0", "dn": "0"}
 
 
 def test_without_sdf_the_placeholders_stand(res):
