@@ -8,12 +8,15 @@ past its limit on each side.
 Simulated: both corners the cell reports print (mos_tt, mos_ss), every load (the target
 load and FO4), ours and the kit cell's: tpLH, tpHL, energy per transition, peak I(VDD),
 Cin, and their ratios; the block's post-route chain delay, its cell-level stage delays and
-their sum, and the ratio.
+their sum, and the ratio; the block's PFD set edges post-route and on its own netlist, their
+ratio and its outputs' levels (own deck block_pfd_edges.sp).
 reports/kitcheck.md: NMOS Vth by Eq. 3.1 at every corner printed (own sweep and
 extraction), rppd R; each row's target, tolerance and pass against the targets file.
 reports/block_timing.md: OpenSTA with its own script and an SDC written from the conditions
 the report prints (in -> out rise and fall, out transition, limit slacks and violations, at
-tt and ss; no parasitics and stage delays; Magic's C as wire load), the SPEF and Magic wire
+tt and ss; the PFD's set paths, part by part, their arcs against its own reading of the
+Liberty's tables, the clock pins' pulse widths; no parasitics and stage delays; Magic's C as
+wire load), the SDF's PFD entries and its set edges in its own SDF simulation, the SPEF and Magic wire
 C per net, OpenRCX with the kit's unused rules, the post-route chain with its coupling
 grounded (ngspice), the SDF written here and simulated with its own testbench (with SDF,
 without, without -ginterconnect), and the list of RC files against the files (models, md5,
@@ -128,11 +131,16 @@ def test_every_block_figure_is_compared(measured):
     assert {f"block.wire_c.{n}" for n in rep["wire_c_ff"]} <= ids
     assert {"block.chain.cells", "block.tie.ports"} <= ids
     assert {f"block.tie.{p}{x}" for p in rep["tie_levels"] for x in ("", ".level")} <= ids and rep["tie_levels"]
+    pfd = rep["pfd"]
+    assert pfd and sorted(pfd["edges"]) == ["fb_clk->dn", "ref_clk->up"]
+    assert {f"block.pfd.{e}.{x}" for e in pfd["edges"] for x in ("post_route", "cell_level", "ratio")} <= ids
+    assert {f"block.pfd.{o}.{x}" for o in ("up", "dn") for x in ("levels", "low")} | {"block.pfd.conditions"} <= ids
 
 
 # The sections of reports/block.md whose figures compare_block checks. A new section (new
 # figures) fails here until its figures are checked too.
-BLOCK_SECTIONS = ["Placement and routing", "Sign-off (the kit's KLayout decks)", "Density after fill", "Chain delay"]
+BLOCK_SECTIONS = ["Placement and routing", "Sign-off (the kit's KLayout decks)", "Density after fill", "Chain delay",
+                  "Phase-frequency detector"]
 
 
 def test_no_unchecked_section_in_the_block_report():
@@ -370,7 +378,7 @@ def test_planted_block_swapped_edge_fails(measured):
     ("cell area", r"^(\| cell area \| )([\d.]+)( um2 \|)$", "block.cell_area"),
     ("utilisation", r"^(\| utilisation \(cell area / core area\) \| )([\d.]+)( % \|)$", "block.utilisation"),
     ("density", r"^(\| M2\.j \| Metal2 \| >= 35 % \| )([\d.]+)( % \|)", "block.density.M2.j.measured"),
-    ("wire C", r"^(Capacitance the routing adds .*?: in )([\d.]+)(, )", "block.wire_c.in"),
+    ("wire C", r"^(Capacitance the routing adds .*?[:,] in )([\d.]+)(, )", "block.wire_c.in"),
 ])
 def test_planted_block_layout_figure_fails(measured, row, pattern, cid, factor):
     text, n = re.subn(pattern, lambda m: m.group(1) + _like(m.group(2), float(m.group(2)) * factor) + m.group(3),
@@ -395,6 +403,39 @@ def test_planted_block_chain_line_fails(measured):
     text = BLOCK_TEXT.replace("-> thr_inv_x4 ->", "-> thr_inv_x1 ->", 1)
     assert text != BLOCK_TEXT
     assert "block.chain.cells" in failing(measured, {"block": text})
+
+
+PFD_ROW = r"^(\| `ref_clk` -> `up` \(REF->UP\) \| {skip})([\d.]+)( \|| ps \|)"
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5], ids=["x2", "x0.5"])
+@pytest.mark.parametrize("skip,cid", [("", "block.pfd.ref_clk->up.post_route"),
+                                      (r"[\d.]+ ps \| ", "block.pfd.ref_clk->up.cell_level"),
+                                      (r"[\d.]+ ps \| [\d.]+ ps \| ", "block.pfd.ref_clk->up.ratio")],
+                         ids=["post_route", "cell_level", "ratio"])
+def test_planted_block_pfd_scaled_fails(measured, skip, cid, factor):
+    text, n = re.subn(PFD_ROW.format(skip=skip), lambda m: m.group(1) + _like(m.group(2), float(m.group(2)) * factor)
+                      + m.group(3), BLOCK_TEXT, flags=re.M)
+    assert n == 1
+    assert cid in failing(measured, {"block": text})
+
+
+def test_planted_block_pfd_edges_swapped_fail(measured):
+    """The two set edges' post-route delays swapped (they differ by more than the tolerance)."""
+    rows = F.parse_block_report(BLOCK_TEXT)["pfd"]["edges"]
+    a, b = rows["ref_clk->up"]["post_ps"], rows["fb_clk->dn"]["post_ps"]
+    assert abs(float(a) / float(b) - 1) > F.TOL["chain"]
+    text = BLOCK_TEXT.replace(f"(REF->UP) | {a} ps", f"(REF->UP) | {b} ps").replace(f"(FB->DN) | {b} ps",
+                                                                                 f"(FB->DN) | {a} ps")
+    assert {"block.pfd.ref_clk->up.post_route", "block.pfd.fb_clk->dn.post_route"} <= set(failing(measured,
+                                                                                                 {"block": text}))
+
+
+def test_planted_block_pfd_output_left_high_fails(measured):
+    """up printed high at the end of the run (a reset that did not clear it)."""
+    text, n = re.subn(r"(`up` [-\d.]+, [-\d.]+, )([-\d.]+)( V)", r"\g<1>1.200\3", BLOCK_TEXT)
+    assert n == 1
+    assert "block.pfd.up.levels" in failing(measured, {"block": text})
 
 
 def test_unplanted_reports_pass_through_the_planting_path(measured):
@@ -538,8 +579,8 @@ PATH_COL = {"rise": 1, "fall": 2, "out_slew_rise": 3, "slack": 4, "violations": 
 
 # The sections of reports/block_timing.md whose figures compare_block_timing checks. A new
 # section (new figures) fails here until its figures are checked too.
-TIMING_SECTIONS = ["Conditions STA applied", "Corners and RC data", "Path delay in -> out", "STA against ngspice",
-                   "SDF"]
+TIMING_SECTIONS = ["Conditions STA applied", "Corners and RC data", "Path delay in -> out", "PFD paths",
+                   "STA against ngspice", "SDF"]
 
 
 def test_no_unchecked_section_in_the_block_timing_report():
@@ -558,8 +599,9 @@ def test_every_block_timing_figure_is_compared(measured):
     assert {f"block_timing.no_parasitics.{x}" for x in ("sta", "spice", "error")} <= ids
     assert len(TIMING["stages"]) == len(F.parse_block_report(BLOCK_TEXT)["stages_ps"])
     assert {f"block_timing.stage{i}.{x}" for i in range(len(TIMING["stages"])) for x in ("sta", "spice")} <= ids
-    # the block's signal nets: in, n1..n7, out, hi (thr_tiehi to the NAND2's B) and lo (thr_tielo)
-    assert len(TIMING["wire_c"]) == 11
+    # the block's signal nets: in, n1..n7, out, hi (thr_tiehi to the NAND2's B), lo (thr_tielo) and
+    # the PFD's ref_clk, fb_clk, up, dn
+    assert len(TIMING["wire_c"]) == 15
     assert {f"block_timing.wire_c.{n}.{x}" for n in TIMING["wire_c"] for x in ("rcx", "magic")} <= ids
     assert {"block_timing.wire_c.total.rcx", "block_timing.wire_c.total.magic"} <= ids
     assert len(TIMING["rules"]) == 5
@@ -571,7 +613,14 @@ def test_every_block_timing_figure_is_compared(measured):
     assert {f"block_timing.sdf.{x}" for x in ("entries", "format", "with_sdf", "with_sdf_vs_sta", "with_sdf_vs_printed_sta",
                                                "with_sdf_against", "no_sdf", "no_interconnect",
                                                "no_interconnect_against", "interconnect_ps", "no_interconnect_errors",
-                                               "messages")} <= ids
+                                               "messages", "warning_texts")} <= ids
+    pfd = TIMING["pfd"]
+    assert sorted(pfd["paths"]) == [(c, o) for c in ("ss", "tt") for o in ("dn", "up")]
+    assert {f"block_timing.pfd.{c}.{o}.{x}" for c, o in pfd["paths"]
+            for x in ("pins", "wire_in", "arc", "wire_out", "at_port", "out_slew", "table_slew", "table", "arc_is_table")} <= ids
+    assert len(pfd["pulses"]) == 8 and {f"block_timing.pfd.{c}.{pin}.{e}" for c, pin, e in pfd["pulses"]} <= ids
+    assert {"block_timing.pfd.sdf.iopaths"} | {f"block_timing.pfd.sdf.{o}.{x}" for o in ("up", "dn")
+                                               for x in ("with_sdf", "with_sdf_vs_sta", "against", "without")} <= ids
 
 
 def test_block_timing_sdc_is_written_from_every_condition():
@@ -635,10 +684,25 @@ SCALED = [
      "block_timing.rules.kit ihp-sg13g2.max.magic.rules.sta"),
     (("re", r"^(\| \(Magic's C extraction, the ngspice reference\) \| [\d.]+ fF \| )([\d.]+)( ps)"),
      "block_timing.rules.(Magic's C extraction, the ngspice reference).sta"),
-    (("re", r"^(\| with SDF \| )([\d.]+)( ps)"), "block_timing.sdf.with_sdf"),
+    (("re", r"^(\| with SDF \| )([\d.]+)( ps \| [-+][\d.]+ ps \(limit [\d.]+ ps\) \|)$"), "block_timing.sdf.with_sdf"),
     (("re", r"^(\| with SDF, without -ginterconnect \| )([\d.]+)( ps)"), "block_timing.sdf.no_interconnect"),
     (("re", r"^(\| with SDF, without -ginterconnect .*?\()([\d.]+)( ps on this path)"),
      "block_timing.sdf.interconnect_ps"),
+    (("re", r"^(\| tt \| `ref_clk` -> p0 REF->UP -> `up` \| )([\d.]+)( ps)"), "block_timing.pfd.tt.up.wire_in"),
+    (("re", r"^(\| tt \| `ref_clk` -> p0 REF->UP -> `up` \| [\d.]+ ps \| )([\d.]+)( ps)"), "block_timing.pfd.tt.up.arc"),
+    (("re", r"^(\| ss \| `fb_clk` -> p0 FB->DN -> `dn` \| (?:[^|]*\| ){2})([\d.]+)( ps \()"),
+     "block_timing.pfd.ss.dn.table"),
+    (("re", r"^(\| tt \| `ref_clk` -> p0 REF->UP -> `up` \| (?:[^|]*\| ){3})([\d.]+)( ps)"),
+     "block_timing.pfd.tt.up.wire_out"),
+    (("re", r"^(\| ss \| `ref_clk` -> p0 REF->UP -> `up` \| (?:[^|]*\| ){4})([\d.]+)( ps)"),
+     "block_timing.pfd.ss.up.at_port"),
+    (("re", r"^(\| tt \| `fb_clk` -> p0 FB->DN -> `dn` \| (?:[^|]*\| ){5})([\d.]+)( ps)"),
+     "block_timing.pfd.tt.dn.out_slew"),
+    (("re", r"^(\| tt \| p0/REF \| )([\d.]+)(, )"), "block_timing.pfd.tt.p0/REF.high"),
+    (("re", r"^(\| ss \| p0/FB \| [^|]*\| [\d.]+, )([\d.]+)(, )"), "block_timing.pfd.ss.p0/FB.low"),
+    (("re", r"^(\| with SDF \| )([\d.]+)( ps \| [-+][\d.]+ ps \(limit 1 ps\) \| [\d.]+ ps)"),
+     "block_timing.pfd.sdf.up.with_sdf"),
+    (("re", r"^(The SDF's IOPATH entries of .*?REF -> UP \()([\d.]+)(\))"), "block_timing.pfd.sdf.iopaths"),
 ]
 
 
@@ -744,7 +808,7 @@ def test_planted_block_timing_error_definition_fails(measured, how):
     assert "block_timing.vs_spice.error" in timing_failing(measured, text)
 
 
-SDF_ROW = r"^(\| with SDF \| )([\d.]+)( ps)"
+SDF_ROW = r"^(\| with SDF \| )([\d.]+)( ps \| [-+][\d.]+ ps \(limit [\d.]+ ps\) \|)$"
 
 
 def test_planted_sdf_other_simulation_fails(measured):
@@ -766,7 +830,7 @@ def test_planted_sdf_just_past_the_limit_fails(measured, side):
 def test_planted_sdf_placeholders_not_zero_fails(measured):
     """The simulation without SDF printed with a delay: the annotation would not be what
     moves the edge."""
-    text = sub_once(TIMING_TEXT, r"^(\| without SDF \(specify placeholders\) \| )([\d.]+)( ps)",
+    text = sub_once(TIMING_TEXT, r"^(\| without SDF \(specify placeholders\) \| )([\d.]+)( ps \| zero delays: )",
                     lambda s: TIMING["sdf"]["with_sdf"])
     assert "block_timing.sdf.no_sdf" in timing_failing(measured, text)
 
@@ -782,6 +846,43 @@ def test_unplanted_kitcheck_and_timing_pass_through_the_planting_path(measured):
     same_timing = plant_path(sub_once(TIMING_TEXT, SDF_ROW, lambda s: s), "tt", "rise", lambda s: s)
     assert not [c["id"] for c in F.compare_all(measured, {"kitcheck": same_kit, "block_timing": same_timing})
                 if not c["ok"]]
+
+
+def test_planted_pfd_arc_not_the_table_fails(measured):
+    """The arc's increment printed 2 fs off the Liberty column: not the table's value."""
+    text = sub_once(TIMING_TEXT, r"^(\| tt \| `ref_clk` -> p0 REF->UP -> `up` \| [\d.]+ ps \| )([\d.]+)( ps)",
+                    lambda s: f"{float(s) + 0.002:.3f}")
+    assert "block_timing.pfd.tt.up.arc_is_table" in timing_failing(measured, text)
+
+
+def test_planted_pfd_ideal_clock_slew_fails(measured):
+    """The Liberty column looked up at a zero slew (an ideal clock's) fails its slew check."""
+    text = sub_once(TIMING_TEXT, r"^(\| tt \| `ref_clk` -> p0 REF->UP -> `up` \| (?:[^|]*\| ){2}[\d.]+ ps \()([\d.]+)"
+                    r"( ps, )", lambda s: "0.000")
+    assert "block_timing.pfd.tt.up.table_slew" in timing_failing(measured, text)
+
+
+def test_planted_pfd_sdf_placeholder_fails(measured):
+    text = sub_once(TIMING_TEXT, r"^(\| without SDF \(specify placeholders\) \| )([\d.]+)( ps \| zero delays \| )",
+                    lambda s: TIMING["pfd"]["sdf"]["up"]["with"])
+    assert "block_timing.pfd.sdf.up.without" in timing_failing(measured, text)
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
+def test_printed_table_tolerance_just_past_it(side):
+    """The Liberty column's tolerance (the printed inputs' rounding through the table's slopes
+    and the value's own): just past it fails, just inside passes."""
+    table = ([0.01, 0.1], [0.001, 0.003], [[0.1, 0.11], [0.12, 0.14]])
+    mine = F.interpolate(*table, 0.05, 0.002) * 1e3
+    tol = F.printed_table_tol(table, 50.0, 2.0)
+    assert not F.within(mine + side * tol * 1.01, mine, tol)
+    assert F.within(mine + side * tol * 0.99, mine, tol)
+
+
+def test_interpolate_reads_table_points():
+    i1, i2, rows = [1.0, 2.0, 4.0], [10.0, 20.0], [[1.0, 2.0], [3.0, 5.0], [7.0, 13.0]]
+    assert F.interpolate(i1, i2, rows, 2.0, 20.0) == 5.0 and F.interpolate(i1, i2, rows, 3.0, 15.0) == 7.0
+    assert F.interpolate(i1, i2, rows, 5.0, 20.0) == 17.0
 
 
 # ---------------------------------------------------------------- the new gates, just past their limits

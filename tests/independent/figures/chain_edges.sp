@@ -7,6 +7,7 @@
 *   corner    cornerMOSlv.lib section       includes  .include lines
 *   slew_ps   input 20-80 % time, ps        load_ff   capacitor on out, fF (the report's)
 *   chain     the circuit between in, out, vdd and 0, every instance connected by port name
+*   holds     a 0 V source on each other input of the circuit (the block's PFD clocks)
 *   crossings one .meas per observed node and crossing
 *   tstep_ps, tstop_ps  transient step and stop
 * Definitions, as the report states them: input a linear ramp, 20-80 % = slew,
@@ -26,6 +27,7 @@ ${includes}
 Vsupply vdd 0 {supply}
 Vstim in 0 PWL(0 0 {tedge} 0 {tedge+ramp} {supply} {tedge+half} {supply} {tedge+half+ramp} 0)
 Cload out 0 ${load_ff}f
+${holds}
 
 ${chain}
 

@@ -1,8 +1,9 @@
 """Independent re-measurement of every figure that reports/*.md prints, and the comparison
 of the printed figures with it. Shares no code with flow/: its own decks
 (arc_cycle.sp: one timing arc of a cell, its arcs derived here from the spec's function;
-tie_level.sp: a tie's output; chain_edges.sp, kitcheck_vth.sp, rppd_r.sp beside this file), its own
-ngspice runner, its own parsers of the committed reports, LEF, DEF, SPEF and SDF, its own
+tie_level.sp: a tie's output; chain_edges.sp, block_pfd_edges.sp, kitcheck_vth.sp, rppd_r.sp
+beside this file), its own ngspice runner, its own parsers of the committed reports, LEF, DEF,
+SPEF, SDF and the Liberty tables it checks a printed lookup against, its own
 OpenSTA, OpenRCX and iverilog scripts (sta_check.tcl, rcx_check.tcl, sdf_edge_tb.v).
 
     python3 tests/independent/figures/figcheck.py --out build/helper_figures [--corners mos_tt,mos_ss]
@@ -306,11 +307,16 @@ def parse_chain_line(line: str) -> dict:
         m = _need(r"^(?:(\d+) x )?(\w+)(?: \((.*)\))?$", part, f"chain stage {part!r}")
         side = dict(re.findall(r"(\w+) from (\w+)", m.group(3) or ""))
         stages += [{"cell": m.group(2), "side": side}] * int(m.group(1) or 1)
-    tie_ports = {}
+    tie_ports, clocked = {}, []
     for tail in tails:
+        pfd = re.fullmatch(r"((?:`\w+`, )*`\w+`) -> (\w+) -> ((?:`\w+`, )*`\w+`)", tail)
+        if pfd:  # a cell beside the chain, port to port: its clocks, the cell, its outputs
+            clocked.append({"clocks": re.findall(r"`(\w+)`", pfd.group(1)), "cell": pfd.group(2),
+                            "outputs": re.findall(r"`(\w+)`", pfd.group(3))})
+            continue
         m = _need(r"^(\w+) -> `(\w+)`$", tail, f"chain tie {tail!r}")
         tie_ports[m.group(2)] = m.group(1)
-    return {"stages": stages, "tie_ports": tie_ports}
+    return {"stages": stages, "tie_ports": tie_ports, "clocked": clocked}
 
 
 def parse_block_report(text: str) -> dict:
@@ -331,12 +337,14 @@ def parse_block_report(text: str) -> dict:
     pr = dict(_table_rows(text, "| figure | value |"))
     density = {r[0]: {"layer": r[1], "required": r[2], "measured": r[3], "met": r[4]}
                for r in _table_rows(text, "| rule | layer | required | measured | met |")}
+    pfd = parse_block_pfd(text, chain["clocked"]) if chain["clocked"] else None
     fills = _need(r"^Fill: .*? Fill shapes (.*)\.$", text, "fill shapes", re.M).group(1)
     chip = _need(r"^Chip area for density: layout extent, ([\d.]+) um2\.", text, "chip area", re.M).group(1)
     return {"density": density, "fill_shapes": dict(f.rsplit(" ", 1) for f in fills.split(", ")),
             "density_chip_um2": chip, "cells": cells, "stages": chain["stages"], "tie_ports": chain["tie_ports"],
+            "clocked": chain["clocked"], "pfd": pfd,
             "all_cells": sorted(set(cells) | {t for s in chain["stages"] for t in s["side"].values()}
-                                | set(chain["tie_ports"].values())),
+                                | set(chain["tie_ports"].values()) | {c["cell"] for c in chain["clocked"]}),
             "tie_levels": tie_levels, "corner": cond.group(1), "temp_c": float(cond.group(2)), "vdd": float(cond.group(3)),
             "slew_ps": float(cond.group(4)), "load_ff": float(cond.group(5)),
             "post_route": {"rises": post.group(1) == "rises", "v_before": post.group(2), "v_after": post.group(3),
@@ -345,6 +353,41 @@ def parse_block_report(text: str) -> dict:
             "ratio": ratio.group(1), "stages_ps": stages,
             "wire_c_ff": dict(w.rsplit(" ", 1) for w in wire.split(", ")),
             "pnr": pr}
+
+
+def parse_block_pfd(text: str, clocked: list) -> dict:
+    """The block report's PFD section: the conditions it states (corner, clock edges, loads, the
+    windows), each edge's post-route and cell-level delay and their ratio (as printed), and the
+    outputs' levels before each measured edge and at the end."""
+    if len(clocked) != 1 or len(clocked[0]["clocks"]) != 2 or len(clocked[0]["outputs"]) != 2:
+        raise ValueError(f"block report: {clocked}: one PFD of two clocks and two outputs is known")
+    (a, b), (qa, qb), cell = clocked[0]["clocks"], clocked[0]["outputs"], clocked[0]["cell"]
+    cond = _need(rf"^`{a}`, `{b}` -> {cell} \((\w+)\) -> `{qa}`, `{qb}`, in the chain's runs: (mos_\w+), (\d+) C, "
+                 rf"VDD ([\d.]+) V, clocks 20-80 % {a} ([\d.]+) ps, {b} ([\d.]+) ps, ([\d.]+) fF on {qa}, ([\d.]+) fF "
+                 rf"on {qb} \(block/thr_chain\.spec\.tcl\)\. From ([\d.]+) ps on \(the chain settled\), windows of "
+                 rf"([\d.]+) ps: both clocks rise \(.*?\), fall; {a} rises with {b} low, then {b} \(the reset\); both "
+                 rf"fall; {b} rises with {a} low, then {a}\. Rising edges, 50 %-50 %\.$", text, "PFD conditions", re.M)
+    rows = {r[0]: r[1:] for r in _table_rows(text, "| edge | post-route | cell level")}
+    edges = {}
+    for clk, q in ((a, qa), (b, qb)):
+        r = next((v for k, v in rows.items() if re.fullmatch(rf"`{clk}` -> `{q}` \(\w+->\w+\)", k)), None)
+        if r is None:
+            raise ValueError(f"block report: no PFD row for {clk} -> {q}")
+        edges[f"{clk}->{q}"] = {"post_ps": _need(r"^([\d.]+) ps$", r[0], "PFD post-route").group(1),
+                                "cell_ps": _need(r"^([\d.]+) ps$", r[1], "PFD cell level").group(1), "ratio": r[2]}
+    if len(rows) != 2:
+        raise ValueError(f"block report: the PFD table has rows {sorted(rows)}: compare a new row first")
+    lv = _need(r"^Outputs before each measured edge and at the end of the run \(the reset clears both\), post-route: "
+               r"(.*)\.$", text, "PFD levels", re.M).group(1)
+    levels = {}
+    for part in lv.split("; "):
+        m = _need(r"^`(\w+)` ([-\d., ]+) V$", part, f"PFD level {part!r}")
+        levels[m.group(1)] = m.group(2).split(", ")
+    return {"inst": cond.group(1), "cell": cell, "clocks": [a, b], "outputs": [qa, qb], "corner": cond.group(2),
+            "temp_c": float(cond.group(3)), "vdd": float(cond.group(4)),
+            "slew_ps": {a: float(cond.group(5)), b: float(cond.group(6))},
+            "load_ff": {qa: float(cond.group(7)), qb: float(cond.group(8))},
+            "t_start_ps": float(cond.group(9)), "window_ps": float(cond.group(10)), "edges": edges, "levels": levels}
 
 
 # ---------------------------------------------------------------- LEF / DEF / netlists
@@ -473,20 +516,53 @@ def measure_tie(netlist: Path, cell: str, corner: str, output: str, draws: bool,
 
 
 def measure_chain(includes: list, chain: str, nodes: list, corner: str, slew_ps: float, load_ff: float,
-                  run_dir: Path, levels=()) -> dict:
+                  run_dir: Path, levels=(), hold=()) -> dict:
     """50 % crossing times of every node in nodes, for the rising (first crossing) and falling
     (second crossing) edge on in; out before the edge and settled after it; each node of
     levels (a tie's port) where out is read settled."""
     cross = "\n".join(f".meas tran t_{n}_{k} WHEN v({n})={{supply/2}} CROSS={k}" for n in nodes for k in (1, 2))
     cross += "".join(f"\n.meas tran v_level_{n} FIND v({n}) AT={{tedge+half-1p}}" for n in levels)
+    # every other input node of the circuit held low (the block's PFD clocks: a gate left
+    # floating has no DC level)
+    holds = "\n".join(f"Vhold_{n} {n} 0 0" for n in hold)
     deck = Template((HERE / "chain_edges.sp").read_text()).substitute(
         corner=corner, includes="\n".join(f".include {Path(p).resolve()}" for p in includes),
-        slew_ps=f"{slew_ps:g}", load_ff=f"{load_ff:g}", chain=chain, crossings=cross,
+        slew_ps=f"{slew_ps:g}", load_ff=f"{load_ff:g}", chain=chain, crossings=cross, holds=holds,
         tstep_ps=f"{TSTEP_PS:g}", tstop_ps="2800")
     v = ngspice(deck, run_dir, "chain")
     return {"rise": [v[f"t_{n}_1".lower()] * 1e12 for n in nodes], "fall": [v[f"t_{n}_2".lower()] * 1e12 for n in nodes],
             "v_out_before": v["v_out_before"], "v_out_settled": v["v_out_settled"],
             "levels": {n: v[f"v_level_{n}".lower()] for n in levels}}
+
+
+def clock_pwl(edges: list, ramp_ps: float) -> str:
+    """PWL points of a clock from [(start ps, level 0/1)], each change a linear ramp from its start."""
+    pts, level = ["0 0"], 0
+    for start, new in edges:
+        if new != level:
+            pts.append(f"{start:g}p {level * VDD:g} {start + ramp_ps:g}p {new * VDD:g}")
+            level = new
+    return " ".join(pts)
+
+
+def measure_pfd(includes: list, dut: str, pfd: dict, run_dir: Path) -> dict:
+    """The PFD's two set edges (ps) and its outputs' levels (V) as the block report states the
+    run: from its start on, windows of its length: both clocks up, both down, the first up
+    alone, the second up, both down, the second up alone, the first up."""
+    (a, b), (qa, qb) = pfd["clocks"], pfd["outputs"]
+    t0, w = pfd["t_start_ps"], pfd["window_ps"]
+    a_lv, b_lv = [1, 0, 1, 1, 0, 0, 1], [1, 0, 0, 1, 0, 1, 1]
+    deck = Template((HERE / "block_pfd_edges.sp").read_text()).substitute(
+        corner=pfd["corner"], includes="\n".join(f".include {Path(x).resolve()}" for x in includes), dut=dut,
+        clk_a=a, clk_b=b, out_a=qa, out_b=qb,
+        a_pwl=clock_pwl([(t0 + k * w, v) for k, v in enumerate(a_lv)], pfd["slew_ps"][a] / 0.6),
+        b_pwl=clock_pwl([(t0 + k * w, v) for k, v in enumerate(b_lv)], pfd["slew_ps"][b] / 0.6),
+        load_a_ff=f"{pfd['load_ff'][qa]:g}", load_b_ff=f"{pfd['load_ff'][qb]:g}",
+        t_a=f"{t0 + 2 * w:g}", t_b=f"{t0 + 5 * w:g}", t_end=f"{t0 + 7 * w:g}",
+        tstep_ps=f"{TSTEP_PS:g}", tstop_ps=f"{t0 + 7 * w + 50:g}")
+    v = ngspice(deck, run_dir, "pfd")
+    return {"edges_ps": {f"{a}->{qa}": v["d_a"] * 1e12, f"{b}->{qb}": v["d_b"] * 1e12},
+            "levels": {qa: [v["va_at_a"], v["va_at_b"], v["va_end"]], qb: [v["vb_at_a"], v["vb_at_b"], v["vb_end"]]}}
 
 
 def measure_density(gds: Path, top: str) -> dict:
@@ -538,11 +614,17 @@ def block_instance(netlist: Path, top: str) -> str:
     return instance("Xblock", netlist, top, {p: {"VDD": "vdd", "VSS": "0"}.get(p, p) for p in ports(netlist, top)})
 
 
+def other_inputs(rep: dict) -> list:
+    """The block's inputs besides in, as the report's chain line names them (the PFD's clocks)."""
+    return sorted(c for x in rep["clocked"] for c in x["clocks"])
+
+
 def block_jobs(rep: dict, run_root: Path) -> dict:
     top = "thr_chain"
     block_spice = ROOT / "build/block/extract" / f"{top}.spice"
     post = (measure_chain, [block_spice], block_instance(block_spice, top), ["in", "out"], rep["corner"],
-            rep["slew_ps"], rep["load_ff"], run_root / "block_post_route", sorted(rep["tie_ports"]))
+            rep["slew_ps"], rep["load_ff"], run_root / "block_post_route", sorted(rep["tie_ports"]),
+            other_inputs(rep))
     # the cells in a row as the report's chain line names them: each stage enters on its input
     # that no tie holds; each side input on a tie cell of its own; the tie cells on ports
     # drive a node of the port's name
@@ -572,7 +654,20 @@ def block_jobs(rep: dict, run_root: Path) -> dict:
     cell = (measure_chain, includes, "\n".join(lines), nodes, rep["corner"], rep["slew_ps"], rep["load_ff"],
             run_root / "block_cell_level")
     density = (measure_density, ROOT / "build/block" / f"{top}.filled.gds", top)
-    return {"post_route": post, "cell_level": cell, "density": density}
+    jobs = {"post_route": post, "cell_level": cell, "density": density}
+    pfd = rep["pfd"]
+    if pfd:
+        # the block as one instance; the PFD alone on its own extracted netlist, its pins by the
+        # spec's order (clocks, then outputs) on the nodes the report names
+        pins = spec_pins(pfd["cell"])
+        conn = {**dict(zip(pins["input"], pfd["clocks"])), **dict(zip(pins["output"], pfd["outputs"])),
+                "VDD": "vdd", "VSS": "0"}
+        jobs["pfd_post_route"] = (measure_pfd, [block_spice], block_instance(block_spice, top), pfd,
+                                  run_root / "block_pfd_post_route")
+        own = ROOT / "build" / pfd["cell"] / "extract" / f"{pfd['cell']}.spice"
+        jobs["pfd_cell_level"] = (measure_pfd, [own], instance("Xpfd", own, pfd["cell"], conn), pfd,
+                                  run_root / "block_pfd_cell_level")
+    return jobs
 
 
 # ---------------------------------------------------------------- reports/kitcheck.md
@@ -711,7 +806,9 @@ def parse_block_timing_report(text: str) -> dict:
     ni = sims["with SDF, without -ginterconnect"]
     ni_m = _need(r"^([-+][\d.]+) ps: the INTERCONNECT entries \(([\d.]+) ps on this path\) are dropped, (\d+) SDF errors$",
                  ni[1], "no-interconnect row")
-    msgs = _need(r"^SDF messages with -ginterconnect: (\d+) errors, (\d+) warnings\.$", text, "SDF messages", re.M)
+    msgs = _need(r"^SDF messages with -ginterconnect: (\d+) errors, (\d+) warnings(?: \((.*?): iverilog runs no "
+                 r"timing checks; the SDF's only ones are the PFD's WIDTH entries, which OpenSTA 3\.1\.0 writes as 0\))?\.$",
+                 text, "SDF messages", re.M)
     return {
         "conditions": cond, "corners": corners, "rules": rules, "paths": paths, "rc_files": parse_rc_files(text),
         "vs_spice": {"sta_corner": sta_label.group(1), "sta": ps(vs[sta_label.group(0)][0], "STA"),
@@ -735,8 +832,53 @@ def parse_block_timing_report(text: str) -> dict:
                 "no_sdf": ps(sims["without SDF (specify placeholders)"][0], "without SDF"),
                 "no_interconnect": ps(ni[0], "without -ginterconnect"), "no_interconnect_vs_sta": ni_m.group(1),
                 "interconnect_ps": ni_m.group(2), "no_interconnect_errors": ni_m.group(3),
-                "errors": msgs.group(1), "warnings": msgs.group(2)},
+                "errors": msgs.group(1), "warnings": msgs.group(2),
+                "warning_texts": re.findall(r'"([^"]*)"', msgs.group(3) or "")},
+        "pfd": parse_timing_pfd(text),
     }
+
+
+def parse_timing_pfd(text: str) -> dict:
+    """The block timing report's PFD paths (per corner and output port: the path's parts as
+    printed), the clock pins' pulse widths, the SDF's IOPATH entries of the PFD and its set
+    edges in the SDF simulations. None when the report has no PFD section."""
+    if "\n## PFD paths\n" not in text:
+        return None
+    paths = {}
+    for c, path, win, arc, lib, wout, at, slew in _table_rows(
+            text, "| corner | path | port -> clock pin | arc | Liberty table (slew, load) |"):
+        m = _need(r"^`(\w+)` -> (\w+) (\w+)->(\w+) -> `(\w+)`$", path, f"PFD path {path!r}")
+        lb = _need(r"^([\d.]+) ps \(([\d.]+) ps, ([\d.]+) fF\)$", lib, f"PFD Liberty {lib!r}")
+        paths[(c, m.group(5))] = {
+            "clock": m.group(1), "inst": m.group(2), "pin": m.group(3), "out_pin": m.group(4),
+            "wire_in": _need(r"^([\d.]+) ps$", win, "wire in").group(1), "arc": _need(r"^([\d.]+) ps$", arc, "arc").group(1),
+            "table": lb.group(1), "table_slew": lb.group(2), "table_load": lb.group(3),
+            "wire_out": _need(r"^([\d.]+) ps$", wout, "wire out").group(1),
+            "at_port": _need(r"^([\d.]+) ps$", at, "at the port").group(1),
+            "out_slew": _need(r"^([\d.]+) ps$", slew, "output transition").group(1)}
+    pulses = {}
+    for c, pin, high, low in _table_rows(text, "| corner | pin | high: required, actual, slack |"):
+        for edge, cell in (("high", high), ("low", low)):
+            pulses[(c, pin, edge)] = _need(r"^([\d.]+), ([\d.]+), (-?[\d.]+) ns$", cell, f"pulse {cell!r}").groups()
+    iop = _need(r"^The SDF's IOPATH entries of (\w+) \((\w+)\), as written \(ps; one value: every edge, \(\): none\): "
+                r"(.*)\.$", text, "PFD IOPATH", re.M)
+    iopaths = {}
+    for part in iop.group(3).split(", "):
+        m = _need(r"^(\w+) -> (\w+) ((?:\((?:[\d.]+)?\) ?)+)$", part, f"IOPATH {part!r}")
+        iopaths[(m.group(1), m.group(2))] = [v or None for v in re.findall(r"\(([\d.]*)\)", m.group(3))]
+    head = _need(r"^\| simulation \| `(\w+)` -> `(\w+)` \| against STA \| `(\w+)` -> `(\w+)` \| against STA \|$", text,
+                 "PFD SDF table", re.M)
+    sims = {r[0]: r[1:] for r in _table_rows(text, head.group(0))}
+    if set(sims) != {"with SDF", "without SDF (specify placeholders)"}:
+        raise ValueError(f"block_timing: the PFD SDF table has rows {sorted(sims)}: compare a new row first")
+    sdf = {}
+    for k, (clk, port) in enumerate(((head.group(1), head.group(2)), (head.group(3), head.group(4)))):
+        w, n = sims["with SDF"][2 * k:2 * k + 2], sims["without SDF (specify placeholders)"][2 * k:2 * k + 2]
+        sdf[port] = {"clock": clk, "with": _need(r"^([\d.]+) ps$", w[0], "PFD with SDF").group(1),
+                     "against": _need(r"^([-+][\d.]+) ps \(limit ([\d.]+) ps\)$", w[1], "PFD against STA").groups(),
+                     "without": _need(r"^([\d.]+) ps$", n[0], "PFD without SDF").group(1), "without_note": n[1]}
+    return {"paths": paths, "pulses": pulses, "iopath_inst": iop.group(1), "iopath_cell": iop.group(2),
+            "iopaths": iopaths, "sdf": sdf}
 
 
 def parse_rc_files(text: str) -> dict:
@@ -825,8 +967,28 @@ def sdc_from_conditions(cond: dict) -> str:
                          f"[get_ports {m.group(2)}]")
     for field, value in cond.items():
         d = re.fullmatch(r"derate, (early|late), (cell|net) delays", field)
+        pclk = re.fullmatch(r"clock (\w+)", field) if value.startswith("period ") else None
+        prop = re.fullmatch(r"propagated clock (\w+)", field)
+        ptran = re.fullmatch(r"input transition on (\w+) \(20-80 %\)", field)
+        mpw = re.fullmatch(r"min pulse width (high|low) on (\w+)", field)
+        cout = re.fullmatch(r"output delay on (\w+) \(clock (\w+)\)", field)
         if field == "clock" or re.fullmatch(r"(input|output) delay on (\w+)", field):
             continue
+        elif pclk:
+            m = _need(rf"^period ([\d.]+) ns on port {pclk.group(1)}$", value, field)
+            lines.append(f"create_clock -name {pclk.group(1)} -period {m.group(1)} [get_ports {pclk.group(1)}]")
+        elif prop:
+            if value != "yes":
+                raise ValueError(f"block_timing: condition {field!r} = {value!r}: yes is known")
+            lines.append(f"set_propagated_clock [get_clocks {prop.group(1)}]")
+        elif ptran:
+            lines.append(f"set_input_transition {_amount(value, 'ps', field) / 1e3:g} [get_ports {ptran.group(1)}]")
+        elif mpw:
+            lines.append(f"set_min_pulse_width -{mpw.group(1)} {_amount(value, 'ns', field):g} "
+                         f"[get_clocks {mpw.group(2)}]")
+        elif cout:
+            lines.append(f"set_output_delay {_amount(value, 'ns', field):g} -clock {cout.group(2)} "
+                         f"[get_ports {cout.group(1)}]")
         elif field == "input transition (20-80 %)":
             lines.append(f"set_input_transition {_amount(value, 'ps', field) / 1e3:g} [get_ports {ports['input']}]")
         elif field.startswith("load on "):
@@ -850,8 +1012,12 @@ def run_sta(liberty: Path, spef, sdc: str, run_dir: Path, write_sdf=False) -> di
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "check.sdc").write_text(sdc)
     sdf = run_dir / "block.sdf" if write_sdf else ""
+    # each clocked output (set_output_delay -clock C) with its clock
+    clocked = [(c, port) for c, port in re.findall(r"^set_output_delay \S+ -clock (\w+) \[get_ports (\w+)\]", sdc,
+                                                    re.M) if c != "vclk"]
     ck = {"liberty": liberty, "netlist": ROOT / "build/block/thr_chain.v", "top": "thr_chain", "spef": spef or "",
-          "sdc": run_dir / "check.sdc", "in": "in", "out": "out", "sdf": sdf}
+          "sdc": run_dir / "check.sdc", "in": "in", "out": "out", "sdf": sdf,
+          "clocked": " ".join(f"{c} {port}" for c, port in clocked)}
     (run_dir / "run.tcl").write_text("".join(f"set ck({k}) {{{v}}}\n" for k, v in ck.items())
                                      + f"source {{{HERE / 'sta_check.tcl'}}}\n")
     proc = subprocess.run([os.environ.get("STA") or "sta", "-no_splash", "-exit", "run.tcl"], cwd=run_dir,
@@ -862,17 +1028,29 @@ def run_sta(liberty: Path, spef, sdc: str, run_dir: Path, write_sdf=False) -> di
     bad = [ln for ln in log.splitlines() if re.match(r"\s*(Error|Warning)\b", ln)]
     if proc.returncode != 0 or bad:
         raise RuntimeError(f"sta on {run_dir}/run.tcl: exit {proc.returncode}, {bad[:1]}")
-    points, slews, caps = {}, {}, {}
+    points, slews, caps, cpoints, pulses = {}, {}, {}, {}, {}
     for f in (ln.split() for ln in proc.stdout.splitlines() if ln.startswith("FIG ")):
         if f[1] == "point":
             points.setdefault(f"{f[2]}_{f[3]}", []).append((f[4], float(f[6]) * 1e12, f[5]))
+        elif f[1] == "cpoint":
+            cpoints.setdefault(f[3], []).append((f[4], float(f[6]) * 1e12, f[5]))
+        elif f[1] == "pulse":
+            pulses[(f[2], f[3])] = (float(f[4]), float(f[5]))
         elif f[1] == "slew":
             slews[f[2]] = (float(f[3]) * 1e3, float(f[4]) * 1e3)
         elif f[1] == "netcap" and f[3] != "none":
             caps[f[2]] = float(f[3]) * 1e3
     if sorted(points) != ["fall_max", "fall_min", "rise_max", "rise_min"]:
         raise RuntimeError(f"{run_dir}/sta.log: paths {sorted(points)}")
-    out = {"delay_ps": {}, "slews_ps": slews, "net_c_ff": caps}
+    out = {"delay_ps": {}, "slews_ps": slews, "net_c_ff": caps, "pulse_ns": {f"{k[0]}:{k[1]}": v for k, v in pulses.items()},
+           "clocked": {}}
+    for port, pts in cpoints.items():
+        # port clock (in) -> clock pin -> output pin -> port (out); arrivals from the clock edge
+        if len(pts) != 4 or pts[-1][0] != port:
+            raise RuntimeError(f"{run_dir}: clocked path to {port}: {pts}")
+        out["clocked"][port] = {"pins": [x[0] for x in pts], "edges": [x[2] for x in pts],
+                                "wire_in_ps": pts[1][1] - pts[0][1], "cell_ps": pts[2][1] - pts[1][1],
+                                "wire_out_ps": pts[3][1] - pts[2][1], "delay_ps": pts[3][1] - pts[0][1]}
     for k, pts in points.items():
         if pts[0][0] != "in" or pts[-1][0] != "out":
             raise RuntimeError(f"{run_dir}: path {k} runs {pts[0][0]} -> {pts[-1][0]}")
@@ -886,18 +1064,21 @@ def run_sta(liberty: Path, spef, sdc: str, run_dir: Path, write_sdf=False) -> di
     return out
 
 
-def simulate_sdf(sdf, flags: list, run_dir: Path) -> dict:
+def simulate_sdf(sdf, flags: list, run_dir: Path, pfd: dict) -> dict:
     """sdf_edge_tb.v with the block netlist and lib/thrumline.v: in -> out (ps) of one rising
-    edge, and the SDF errors and warnings iverilog prints."""
+    edge, the PFD's set edges (pfd: {output port: its clock}, the first output's clock rising
+    first), and the SDF errors and warnings iverilog prints (the warnings' texts too)."""
     run_dir = Path(run_dir).resolve()
     sdf = Path(sdf).resolve() if sdf else None
     run_dir.mkdir(parents=True, exist_ok=True)
+    (qa, ca), (qb, cb) = pfd.items()
     # every other port of the block on a net of its own (an output left unconnected has no
     # net for its INTERCONNECT entry to end on: iverilog says "Could not find intermodpath")
     block_v = (ROOT / "build/block/thr_chain.v").read_text()
     others = [q for q in re.findall(r"^\s*(?:input|output)\s+(?:wire\s+)?(\w+)\s*;", block_v, re.M)
-              if q not in ("in", "out")]
+              if q not in ("in", "out", qa, ca, qb, cb)]
     defs = ["-DDUT_TOP=thr_chain", "-DIN_PORT=in", "-DOUT_PORT=out", "-DEDGE_AT=5",
+            f"-DCLK_A={ca}", f"-DQ_A={qa}", f"-DCLK_B={cb}", f"-DQ_B={qb}",
             "-DOTHER_PORTS=" + "".join(f", .{q}(tb_{q})" for q in others)]
     if sdf:
         defs.append(f'-DSDF_PATH="{sdf}"')
@@ -911,8 +1092,12 @@ def simulate_sdf(sdf, flags: list, run_dir: Path) -> dict:
     log = proc.stdout + proc.stderr
     m = _need(r"^RESULT t_in_fs=(\d+) t_out_fs=(-?\d+)$", log, f"{run_dir}/vvp.log RESULT", re.M)
     t_in, t_out = int(m.group(1)), int(m.group(2))
+    pm = _need(r"^PFD ta_fs=(\d+) tqa_fs=(-?\d+) tb_fs=(\d+) tqb_fs=(-?\d+)$", log, f"{run_dir}/vvp.log PFD", re.M)
+    ta, tqa, tb, tqb = (int(x) for x in pm.groups())
     return {"delay_ps": (t_out - t_in) / 1e3 if t_out >= 0 else None,
-            "errors": len(re.findall(r"^SDF ERROR", log, re.M)), "warnings": len(re.findall(r"^SDF WARNING", log, re.M))}
+            "pfd_ps": {qa: (tqa - ta) / 1e3 if tqa >= 0 else None, qb: (tqb - tb) / 1e3 if tqb >= 0 else None},
+            "errors": len(re.findall(r"^SDF ERROR", log, re.M)), "warnings": len(re.findall(r"^SDF WARNING", log, re.M)),
+            "warning_texts": sorted(set(re.findall(r"^SDF WARNING: .*?:\d+: (.*)$", log, re.M)))}
 
 
 def sdf_entries(sdf: Path, wires: list) -> dict:
@@ -933,15 +1118,15 @@ def sdf_entries(sdf: Path, wires: list) -> dict:
             "path_interconnect_ps": sum(ic[(a, b)][0 if e == "rise" else 1] * scale for a, b, e in wires)}
 
 
-def measure_sta_and_sdf(liberty: Path, spef: Path, sdc: str, flags: list, run_dir: Path) -> dict:
+def measure_sta_and_sdf(liberty: Path, spef: Path, sdc: str, flags: list, run_dir: Path, pfd: dict) -> dict:
     """STA at the SDF corner, its SDF, and the three simulations the report prints: with the
     SDF (the report's iverilog flags), without any SDF, with the SDF but without -ginterconnect."""
     sta = run_sta(liberty, spef, sdc, run_dir / "sta", write_sdf=True)
     sdf = Path(sta["sdf"])
-    sims = {"with_sdf": simulate_sdf(sdf, flags, run_dir / "with_sdf"),
-            "no_sdf": simulate_sdf(None, flags, run_dir / "no_sdf"),
+    sims = {"with_sdf": simulate_sdf(sdf, flags, run_dir / "with_sdf", pfd),
+            "no_sdf": simulate_sdf(None, flags, run_dir / "no_sdf", pfd),
             "no_interconnect": simulate_sdf(sdf, [f for f in flags if f != "-ginterconnect"],
-                                            run_dir / "no_interconnect")}
+                                            run_dir / "no_interconnect", pfd)}
     return {**sta, "sdf_entries": sdf_entries(sdf, sta["wires"]), "sims": sims}
 
 
@@ -1031,7 +1216,8 @@ def measure_grounded_chain(netlist: Path, top: str, corner: str, slew_ps: float,
     grounded = run_dir / f"{top}.grounded.spice"
     grounded.write_text(text.replace(sub, re.sub(r"^(C\S*)\s+(\S+)\s+(\S+)\s+([-+\d.eE]+)f\s*$", split, sub,
                                                  flags=re.M)))
-    v = measure_chain([grounded], block_instance(grounded, top), ["in", "out"], corner, slew_ps, load_ff, run_dir)
+    v = measure_chain([grounded], block_instance(grounded, top), ["in", "out"], corner, slew_ps, load_ff, run_dir,
+                      hold=other_inputs(parse_block_report((ROOT / "reports/block.md").read_text())))
     return {"delay_ps": v["rise"][1] - v["rise"][0], "v_out_before": v["v_out_before"],
             "v_out_settled": v["v_out_settled"]}
 
@@ -1090,8 +1276,9 @@ def block_timing_jobs(rep: dict, run_root: Path) -> dict:
     cmp_c = rep["vs_spice"]["corner"]
     jobs = {f"sta.{c}": (run_sta, lib[c], BLOCK_SPEF, sdc, run_root / f"sta_{c}")
             for c in rep["paths"] if c != rep["sdf"]["corner"]}
+    pfd = {port: x["clock"] for port, x in rep["pfd"]["sdf"].items()} if rep["pfd"] else {}
     jobs[f"sta.{rep['sdf']['corner']}"] = (measure_sta_and_sdf, lib[rep["sdf"]["corner"]], BLOCK_SPEF, sdc,
-                                           rep["sdf"]["flags"], run_root / f"sta_{rep['sdf']['corner']}")
+                                           rep["sdf"]["flags"], run_root / f"sta_{rep['sdf']['corner']}", pfd)
     jobs["sta_no_parasitics"] = (run_sta, lib[cmp_c], None, sdc, run_root / "sta_no_parasitics")
     spice = ROOT / "build/block/extract/thr_chain.spice"
     magic = block_wire_caps()["magic_c_ff"]
@@ -1382,7 +1569,8 @@ def compare_block(rep: dict, meas: dict) -> list:
           sorted(placed), "DEF COMPONENTS")
     # the chain line names every placed cell but the taps, as many times as the DEF places it
     named = {}
-    for c in rep["cells"] + [x for s in rep["stages"] for x in s["side"].values()] + list(rep["tie_ports"].values()):
+    for c in rep["cells"] + [x for s in rep["stages"] for x in s["side"].values()] + list(rep["tie_ports"].values()) \
+            + [x["cell"] for x in rep["clocked"]]:
         named[c] = named.get(c, 0) + 1
     check(out, "block.chain.cells", named == {k: n for k, n in placed.items() if k != "thr_tap"}, named,
           placed, "DEF COMPONENTS")
@@ -1448,11 +1636,42 @@ def compare_block(rep: dict, meas: dict) -> list:
         met = mine >= required if kind == "min" else mine <= required
         check(out, f"block.density.{rule}.met", row["met"] == ("yes" if met else "no"), row["met"], mine,
               f"{kind} {required:g} %")
+    out += compare_block_pfd(rep, meas)
     caps = top_level_caps(ROOT / "build/block/extract/thr_chain.spice", "thr_chain")
     check(out, "block.wire_c.nets", sorted(caps) == sorted(rep["wire_c_ff"]), sorted(rep["wire_c_ff"]),
           sorted(caps), "extracted block")
     for n, c in rep["wire_c_ff"].items():
         check(out, f"block.wire_c.{n}", n in caps and rounds_to(c, caps[n]), c, caps.get(n), "extracted block")
+    return out
+
+
+def compare_block_pfd(rep: dict, meas: dict) -> list:
+    """The block report's PFD section: each set edge post-route and on the PFD's own netlist,
+    their ratio, the outputs' levels; the conditions as the chain's and the spec's."""
+    out, pfd = [], rep["pfd"]
+    if not pfd:
+        check(out, "block.pfd.section", not rep["clocked"], rep["clocked"], None, "a PFD section for a PFD")
+        return out
+    tol = TOL["chain"]
+    post, cell = meas["pfd_post_route"], meas["pfd_cell_level"]
+    check(out, "block.pfd.conditions", (pfd["corner"], pfd["temp_c"], pfd["vdd"]) == (rep["corner"], rep["temp_c"],
+                                                                                    rep["vdd"]),
+          (pfd["corner"], pfd["temp_c"], pfd["vdd"]), (rep["corner"], rep["temp_c"], rep["vdd"]), "the chain's")
+    for e, row in pfd["edges"].items():
+        p_ps, c_ps = post["edges_ps"][e], cell["edges_ps"][e]
+        check(out, f"block.pfd.{e}.post_route", agrees(float(row["post_ps"]), p_ps, tol), row["post_ps"], p_ps,
+              f"within {tol:.1%}")
+        check(out, f"block.pfd.{e}.cell_level", agrees(float(row["cell_ps"]), c_ps, tol), row["cell_ps"], c_ps,
+              f"within {tol:.1%}")
+        check(out, f"block.pfd.{e}.ratio", agrees(float(row["ratio"]), p_ps / c_ps, 2 * tol), row["ratio"],
+              p_ps / c_ps, f"within {2 * tol:.1%}")
+    for o, printed in pfd["levels"].items():
+        mine = post["levels"].get(o, [])
+        check(out, f"block.pfd.{o}.levels", len(printed) == len(mine) and all(
+            within(float(a), b, TOL_ABS["v_out_v"]) for a, b in zip(printed, mine)), printed, mine,
+            f"within {TOL_ABS['v_out_v'] * 1e3:g} mV")
+        check(out, f"block.pfd.{o}.low", all(abs(b) < 0.1 * VDD for b in mine) and bool(mine), printed, mine,
+              "within 10 % of VDD of 0 V: cleared by the reset")
     return out
 
 
@@ -1727,6 +1946,129 @@ def compare_block_timing(rep: dict, meas: dict, block: dict) -> list:
           sd["no_interconnect_errors"], ni["errors"], "own simulation")
     check(out, "block_timing.sdf.messages", (int(sd["errors"]), int(sd["warnings"])) == (an["errors"], an["warnings"]),
           (sd["errors"], sd["warnings"]), (an["errors"], an["warnings"]), "own simulation")
+    check(out, "block_timing.sdf.warning_texts", sd["warning_texts"] == an["warning_texts"], sd["warning_texts"],
+          an["warning_texts"], "own simulation")
+    out += compare_timing_pfd(rep, meas)
+    return out
+
+
+def liberty_table(lib: Path, cell: str, pin: str, related: str, kind: str) -> tuple:
+    """(index_1, index_2, rows) of one timing table, read here: the cell's group, its pin's,
+    the timing group of that related pin, the table of that kind."""
+    def group(text, head, start=0):
+        i = text.index(head, start)
+        depth, j = 0, text.index("{", i)
+        for k in range(j, len(text)):
+            depth += {"{": 1, "}": -1}.get(text[k], 0)
+            if depth == 0:
+                return text[j + 1:k]
+        raise ValueError(f"{lib}: {head} does not close")
+    text = re.sub(r"\\\n", " ", lib.read_text())
+    pin_text = group(group(text, f"cell ({cell})"), f"pin ({pin})")
+    timing = [g for g in (group(pin_text, "timing ()", m.start()) for m in re.finditer(r"\btiming \(\)", pin_text))
+              if re.search(rf'^\s*related_pin : "{related}";', g, re.M)]
+    if len(timing) != 1:
+        raise ValueError(f"{lib}: {len(timing)} timing groups of {cell}/{pin} from {related}")
+    table = group("timing () " + timing[0], f"{kind} (")
+    nums = lambda s: [float(x) for x in re.findall(r"-?[\d.]+(?:[eE][-+]?\d+)?", s)]  # noqa: E731
+    i1 = nums(re.search(r"index_1 \(([^)]*)\)", table).group(1))
+    i2 = nums(re.search(r"index_2 \(([^)]*)\)", table).group(1))
+    vals = nums(re.search(r"values \((.*?)\);", table, re.S).group(1))
+    return i1, i2, [vals[k * len(i2):(k + 1) * len(i2)] for k in range(len(i1))]
+
+
+def interpolate(i1: list, i2: list, rows: list, x: float, y: float) -> float:
+    """The table at (x, y): bilinear between the two neighbouring points of each index, the end
+    pair's slope past either end."""
+    def at(ix, v):
+        k = 0
+        while k < len(ix) - 2 and v > ix[k + 1]:
+            k += 1
+        return k, (v - ix[k]) / (ix[k + 1] - ix[k])
+    (a, fa), (b, fb) = at(i1, x), at(i2, y)
+    row = [rows[a][b] + fb * (rows[a][b + 1] - rows[a][b]), rows[a + 1][b] + fb * (rows[a + 1][b + 1] - rows[a + 1][b])]
+    return row[0] + fa * (row[1] - row[0])
+
+
+def printed_table_tol(table: tuple, slew_ps: float, load_ff: float) -> float:
+    """How far a table value printed to 1 fs, read at a slew and a load printed to 1 fs and
+    1 aF, may sit from the table at the printed inputs (ps): half a step of each input through
+    the table's local slope, and half a step of the value."""
+    f = lambda s, c: interpolate(*table, s / 1e3, c / 1e3) * 1e3  # noqa: E731
+    h = 0.0005
+    return abs(f(slew_ps + h, load_ff) - f(slew_ps - h, load_ff)) / 2 + \
+        abs(f(slew_ps, load_ff + h) - f(slew_ps, load_ff - h)) / 2 + h
+
+
+def compare_timing_pfd(rep: dict, meas: dict) -> list:
+    """The PFD paths section and the PFD's SDF rows: each path's parts against own STA, the
+    Liberty column against own interpolation of the corner's Liberty at the printed slew and
+    load (which are own STA's clock-pin slew and output net capacitance), the pulse widths,
+    the SDF's IOPATH entries and the SDF simulation's set edges."""
+    out, pfd = [], rep["pfd"]
+    if pfd is None:
+        return out
+    for (c, port), x in pfd["paths"].items():
+        base = f"block_timing.pfd.{c}.{port}"
+        sta = meas.get(f"sta.{c}", {}).get("clocked", {}).get(port)
+        if sta is None:
+            check(out, base, False, port, None, "own STA's path")
+            continue
+        pins = [sta["pins"][1], sta["pins"][2]]
+        check(out, f"{base}.pins", pins == [f"{x['inst']}/{x['pin']}", f"{x['inst']}/{x['out_pin']}"] and
+              sta["pins"][0] == x["clock"] and sta["edges"][2:] == ["^", "^"], (x["inst"], x["pin"], x["out_pin"]),
+              sta["pins"], "own STA's path")
+        for k, key in (("wire_in", "wire_in_ps"), ("arc", "cell_ps"), ("wire_out", "wire_out_ps"),
+                       ("at_port", "delay_ps")):
+            check(out, f"{base}.{k}", rounds_to(x[k], sta[key], STA_FS_PS), x[k], sta[key], "own STA, rounded")
+        slew = meas[f"sta.{c}"]["slews_ps"][port][0]
+        check(out, f"{base}.out_slew", rounds_to(x["out_slew"], slew), x["out_slew"], slew, "own STA, rounded")
+        pin_slew = meas[f"sta.{c}"]["slews_ps"][pins[0]][0]
+        net_c = meas[f"sta.{c}"]["net_c_ff"][port]
+        check(out, f"{base}.table_slew", rounds_to(x["table_slew"], pin_slew), x["table_slew"], pin_slew,
+              "own STA's slew at the clock pin, rounded")
+        # the delay calculator's load: the port's load at least, the net's total C at most (its
+        # wire's resistance shields a little of it)
+        port_load = _amount(rep["conditions"][f"load on {port}"], "fF", f"load on {port}")
+        check(out, f"{base}.table_load", port_load <= float(x["table_load"]) <= net_c + 0.0005,
+              x["table_load"], (port_load, net_c), "between the port's load and own STA's net capacitance")
+        lib = ROOT / rep["corners"][c]["liberty"]
+        table = liberty_table(lib, "thr_pfd", x["out_pin"], x["pin"], "cell_rise")
+        mine = interpolate(*table, float(x["table_slew"]) / 1e3, float(x["table_load"]) / 1e3) * 1e3
+        tol = printed_table_tol(table, float(x["table_slew"]), float(x["table_load"]))
+        check(out, f"{base}.table", within(float(x["table"]), mine, tol), x["table"], mine,
+              f"own interpolation of the Liberty's cell_rise at the printed slew and load, within {tol * 1e3:.2f} fs")
+        check(out, f"{base}.arc_is_table", x["arc"] == x["table"], x["arc"], x["table"],
+              "the arc's increment is the Liberty's table value")
+    for (c, pin, edge), (req, act, slack) in pfd["pulses"].items():
+        mine = meas.get(f"sta.{c}", {}).get("pulse_ns", {}).get(f"{pin}:{edge}")
+        ok = mine is not None and rounds_to(req, mine[0]) and rounds_to(act, mine[1]) and \
+            rounds_to(slack, mine[1] - mine[0], 1e-6)
+        check(out, f"block_timing.pfd.{c}.{pin}.{edge}", ok, (req, act, slack), mine, "own STA, rounded")
+    sd = rep["sdf"]
+    s = meas.get(f"sta.{sd['corner']}", {})
+    if "sims" not in s:
+        return out
+    sdf_text = Path(s["sdf"]).read_text()
+    body = re.search(rf"\(INSTANCE {pfd['iopath_inst']}\)(.*?)\(TIMINGCHECK", sdf_text, re.S)
+    own = {(a, b): [str(round(float(v.split(":")[-1]) * 1e3, 3)) if v else None for v in re.findall(r"\(([^()]*)\)", r)]
+           for a, b, r in re.findall(r"\(IOPATH (\w+) (\w+) ((?:\s*\([^()]*\))+)\)", body.group(1) if body else "")}
+    printed = {k: [v if v is None else str(round(float(v), 3)) for v in vs] for k, vs in pfd["iopaths"].items()}
+    check(out, "block_timing.pfd.sdf.iopaths", printed == own and len(own) == 4, pfd["iopaths"], own, "own SDF")
+    for port, x in pfd["sdf"].items():
+        mine = s["sims"]["with_sdf"]["pfd_ps"].get(port)
+        sta_ps = s["clocked"][port]["delay_ps"]
+        check(out, f"block_timing.pfd.sdf.{port}.with_sdf", mine is not None and rounds_to(x["with"], mine),
+              x["with"], mine, "own simulation, rounded")
+        check(out, f"block_timing.pfd.sdf.{port}.with_sdf_vs_sta", within(float(x["with"]), sta_ps,
+                                                                          TOL_ABS["sdf_vs_sta_ps"]),
+              x["with"], sta_ps, f"within {TOL_ABS['sdf_vs_sta_ps']:g} ps of own STA")
+        check(out, f"block_timing.pfd.sdf.{port}.against", mine is not None and
+              rounds_to(x["against"][0], mine - sta_ps, STA_FS_PS) and float(x["against"][1]) == TOL_ABS["sdf_vs_sta_ps"],
+              x["against"], None if mine is None else mine - sta_ps, "own simulation - own STA, rounded; the limit")
+        no = s["sims"]["no_sdf"]["pfd_ps"].get(port)
+        check(out, f"block_timing.pfd.sdf.{port}.without", float(x["without"]) == 0.0 and no == 0.0, x["without"], no,
+              "zero, and zero in own simulation")
     return out
 
 
