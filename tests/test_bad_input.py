@@ -172,8 +172,8 @@ def test_tie_spec_has_no_arc_fields(tmp_path, old, new, field):
 # A phase detector's bench and reference fields (bench kind pfd), each broken alone.
 @pytest.mark.parametrize("old,new,field", [
     ("period_ps 2000", "period_ps 0", "bench.period_ps"),
-    ("cycles 6 settle 3", "cycles 6 settle 6", "bench.settle"),
-    ("cycles 6", "cycles 1", "bench.cycles"),
+    ("cycles 4 settle 2", "cycles 4 settle 4", "bench.settle"),
+    ("cycles 4", "cycles 1", "bench.cycles"),
     ("phases_ps {-400", "phases_ps {-1400", "bench.phases_ps"),
     ("0 5 10 20", "1 5 10 20", "bench.phases_ps"),
     ("corners {mos_tt mos_ss}}", "corners {mos_tt mos_hot}}", "bench.corners"),

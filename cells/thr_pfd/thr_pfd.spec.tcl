@@ -44,8 +44,9 @@ dict set spec chosen    {
 }
 # bench (flow/pfd/): REF and FB square waves of period_ps, FB delayed by each phase of
 # phases_ps (positive: REF leads, UP wider); UP and DN each loaded with load_ff (a charge
-# pump switch gate); slew_ps the inputs' 20-80 % time
-dict set spec bench     {kind pfd load_ff 2 slew_ps 84 period_ps 2000 cycles 6 settle 3
+# pump switch gate); slew_ps the inputs' 20-80 % time; cycles periods, the first settle left
+# out (2: the measured periods agree with the third to sixth of a 6-period run within 0.001 ps)
+dict set spec bench     {kind pfd load_ff 2 slew_ps 84 period_ps 2000 cycles 4 settle 2
     phases_ps {-400 -300 -200 -100 -50 -20 -10 -5 0 5 10 20 50 100 200 300 400}
     corners {mos_tt mos_ss}}
 # loop: every draw keeps the DN flip-flop (and the NAND's DN devices) matched to the UP one's:

@@ -2,7 +2,7 @@
 
 Ours: `build/thr_pfd/extract/thr_pfd.spice` (.subckt thr_pfd), Magic's extraction of the layout (C parasitics). The kit-cell PFD: two sg13g2_dfrbp_1 (D tied high, CLK on REF / FB, Q on UP / DN) and one sg13g2_nand2_1 driving both RESET_B from UP and DN, each kit cell extracted from the kit GDS by flow/extract.py, our cells' recipe (`build/thr_pfd/ref/bench/extract/sg13g2_dfrbp_1.spice`, `build/thr_pfd/ref/bench/extract/sg13g2_nand2_1.spice`), wired with our pins.
 
-Bench: flow/pfd/pfd_tran.sp at 27 C, VDD 1.2 V. REF and FB square waves of 2000 ps, 84 ps ramps (20-80 %); FB delayed by the phase (positive: REF leads, UP wider). Load: 2 fF on each of UP and DN. 6 periods, the first 3 left out, 3 measured; time step 2 ps.
+Bench: flow/pfd/pfd_tran.sp at 27 C, VDD 1.2 V. REF and FB square waves of 2000 ps, 84 ps ramps (20-80 %); FB delayed by the phase (positive: REF leads, UP wider). Load: 2 fF on each of UP and DN. 4 periods, the first 2 left out, 2 measured; time step 2 ps.
 
 UP and DN widths: 50 % rise to 50 % fall, the mean over the measured cycles; UP-DN: their difference. Gain: the least-squares slope of UP-DN against the phase over |phase| <= 200 ps (ideal 1). Dead zone: the smallest swept |phase| from which on every swept phase gives UP-DN of the right sign and at least half the phase (resolution: the smallest nonzero phase swept). Minimum pulse: at 0 ps, the larger of UP's and DN's mean widths (which one in brackets). REF->UP at +200 ps and FB->DN at -200 ps: 50 % to 50 %, rising edges (the output rises alone). Energy per cycle: VDD x the VDD source's charge over the measured cycles / their count, at 0 ps (the 2 x load charge included). Peak I(VDD): the largest |I(VDD)| over the measured cycles at 0 ps. Stuck: an output high where a measured cycle starts or ends, or a pulse as long as a period.
 
@@ -19,7 +19,7 @@ UP and DN widths: 50 % rise to 50 % fall, the mean over the measured cycles; UP-
 | mos_tt | minimum pulse at 0 ps (ps) | 257.95 (UP) | 453.61 (UP) | 0.569 | <= 1 x kit | yes |
 | mos_tt | REF->UP at +200 ps (ps) | 131.62 | 248.01 | 0.531 | <= 1 x kit | yes |
 | mos_tt | FB->DN at -200 ps (ps) | 135.78 | 248.46 | 0.546 | - | - |
-| mos_tt | energy per cycle at 0 ps (fJ) | 97.659 | 255.621 | 0.382 | <= 1 x kit | yes |
+| mos_tt | energy per cycle at 0 ps (fJ) | 97.659 | 255.622 | 0.382 | <= 1 x kit | yes |
 | mos_tt | peak I(VDD) at 0 ps (uA) | 276.81 | 364.18 | 0.760 | - | - |
 | mos_tt | stuck output | no | no | - | no | yes |
 | mos_ss | gain, UP-DN per ps of phase | 0.9949 | 1.0146 | 0.981 | 0.9..1.1 | yes |
@@ -29,7 +29,7 @@ UP and DN widths: 50 % rise to 50 % fall, the mean over the measured cycles; UP-
 | mos_ss | minimum pulse at 0 ps (ps) | 319.59 (UP) | 554.65 (UP) | 0.576 | <= 1 x kit | yes |
 | mos_ss | REF->UP at +200 ps (ps) | 157.84 | 301.32 | 0.524 | <= 1 x kit | yes |
 | mos_ss | FB->DN at -200 ps (ps) | 163.21 | 301.77 | 0.541 | - | - |
-| mos_ss | energy per cycle at 0 ps (fJ) | 96.886 | 250.431 | 0.387 | <= 1 x kit | yes |
+| mos_ss | energy per cycle at 0 ps (fJ) | 96.886 | 250.432 | 0.387 | <= 1 x kit | yes |
 | mos_ss | peak I(VDD) at 0 ps (uA) | 223.43 | 296.61 | 0.753 | - | - |
 | mos_ss | stuck output | no | no | - | no | yes |
 

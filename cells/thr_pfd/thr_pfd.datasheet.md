@@ -134,14 +134,14 @@ From `reports/thr_pfd.md`: ours and the same PFD built of kit cells (`sg13g2_dfr
 | mos_tt | minimum pulse at 0 ps (ps) | 257.95 (UP) | 453.61 (UP) | 0.569 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_tt · minimum pulse at 0 ps (ps)` |
 | mos_tt | REF->UP at +200 ps (ps) | 131.62 | 248.01 | 0.531 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_tt · REF->UP at +200 ps (ps)` |
 | mos_tt | FB->DN at -200 ps (ps) | 135.78 | 248.46 | 0.546 | - | - | `reports/thr_pfd.md` row `mos_tt · FB->DN at -200 ps (ps)` |
-| mos_tt | energy per cycle at 0 ps (fJ) | 97.659 | 255.621 | 0.382 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_tt · energy per cycle at 0 ps (fJ)` |
+| mos_tt | energy per cycle at 0 ps (fJ) | 97.659 | 255.622 | 0.382 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_tt · energy per cycle at 0 ps (fJ)` |
 | mos_tt | peak I(VDD) at 0 ps (uA) | 276.81 | 364.18 | 0.760 | - | - | `reports/thr_pfd.md` row `mos_tt · peak I(VDD) at 0 ps (uA)` |
 | mos_ss | gain, UP-DN per ps of phase | 0.9949 | 1.0146 | 0.981 | 0.9..1.1 | yes | `reports/thr_pfd.md` row `mos_ss · gain, UP-DN per ps of phase` |
 | mos_ss | dead zone (ps) | 5.00 | 5.00 | 1.000 | <= 5 ps | yes | `reports/thr_pfd.md` row `mos_ss · dead zone (ps)` |
 | mos_ss | minimum pulse at 0 ps (ps) | 319.59 (UP) | 554.65 (UP) | 0.576 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_ss · minimum pulse at 0 ps (ps)` |
 | mos_ss | REF->UP at +200 ps (ps) | 157.84 | 301.32 | 0.524 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_ss · REF->UP at +200 ps (ps)` |
 | mos_ss | FB->DN at -200 ps (ps) | 163.21 | 301.77 | 0.541 | - | - | `reports/thr_pfd.md` row `mos_ss · FB->DN at -200 ps (ps)` |
-| mos_ss | energy per cycle at 0 ps (fJ) | 96.886 | 250.431 | 0.387 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_ss · energy per cycle at 0 ps (fJ)` |
+| mos_ss | energy per cycle at 0 ps (fJ) | 96.886 | 250.432 | 0.387 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_ss · energy per cycle at 0 ps (fJ)` |
 | mos_ss | peak I(VDD) at 0 ps (uA) | 223.43 | 296.61 | 0.753 | - | - | `reports/thr_pfd.md` row `mos_ss · peak I(VDD) at 0 ps (uA)` |
 
 The report's verdicts (right sign at every phase, monotonic, stuck output): met at every corner.
