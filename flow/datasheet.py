@@ -195,20 +195,28 @@ def has(lib, route) -> bool:
 
 # ---------------------------------------------------------------- reports
 
-def md_tables(text: str) -> list:
-    """Markdown tables of a text: [(header cells, [row cells])]."""
-    out, cur = [], None
+def md_sections(text: str) -> list:
+    """Markdown tables of a text with the heading above each: [(heading, header cells, [row cells])],
+    heading "" before the first."""
+    out, heading, cur = [], "", None
     for line in text.splitlines():
+        if line.startswith("#"):
+            heading = line.lstrip("#").strip()
         if line.startswith("|"):
             cells = [c.strip() for c in line.strip()[1:-1].split("|")]
             if cur is None:
-                cur = (cells, [])
+                cur = (heading, cells, [])
                 out.append(cur)
             elif not all(re.fullmatch(r":?-+:?", c) for c in cells):
-                cur[1].append(cells)
+                cur[2].append(cells)
         else:
             cur = None
     return out
+
+
+def md_tables(text: str) -> list:
+    """Markdown tables of a text: [(header cells, [row cells])]."""
+    return [(header, rows) for _, header, rows in md_sections(text)]
 
 
 def keyed_rows(header, rows) -> list:
@@ -686,25 +694,6 @@ def lef_number(path: Path, route: str) -> str:
     if int(m.group(3)) >= len(nums):
         raise SystemExit(f"{rel(path)}: {route}: the statement has {len(nums)} numbers")
     return nums[int(m.group(3))]
-
-
-def md_sections(text: str) -> list:
-    """Markdown tables of a text with the heading above each: [(heading, header cells, [row cells])],
-    heading "" before the first."""
-    out, heading, cur = [], "", None
-    for line in text.splitlines():
-        if line.startswith("#"):
-            heading = line.lstrip("#").strip()
-        if line.startswith("|"):
-            cells = [c.strip() for c in line.strip()[1:-1].split("|")]
-            if cur is None:
-                cur = (heading, cells, [])
-                out.append(cur)
-            elif not all(re.fullmatch(r":?-+:?", c) for c in cells):
-                cur[2].append(cells)
-        else:
-            cur = None
-    return out
 
 
 def pfd_arcs(cell, cells) -> list:

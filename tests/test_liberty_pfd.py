@@ -12,6 +12,7 @@ import sys
 
 import pytest
 from conftest import BUILD, ROOT
+from test_liberty_check import block_span  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "flow"))
 sys.path.insert(0, str(ROOT / "flow/liberty"))
@@ -50,16 +51,6 @@ def lib_text(source, corner):
 
 def sims(source, corner):
     return json.loads((source["libcheck"] / corner / "sims.json").read_text())
-
-
-def block_span(text: str, start: int) -> int:
-    i = text.index("{", start)
-    depth = 0
-    for j in range(i, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[j], 0)
-        if depth == 0:
-            return j + 1
-    raise ValueError("unbalanced braces")
 
 
 def span(text, pattern, start=0, end=None):

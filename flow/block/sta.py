@@ -237,11 +237,9 @@ def sections(text: str) -> dict:
 NUM = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
 
-def parse_path(text: str) -> dict:
-    """A report_checks -format full_clock_expanded -fields {slew cap input_pin} path: the
-    points (pin, edge, cap, slew, incr, time), the external delays, the clock edges, arrival."""
-    if "No paths found" in text or "Startpoint" not in text:
-        raise ValueError("no path in the report")
+def scan_path(text: str) -> tuple:
+    """The lines of one report_checks path: its points (pin, cell, edge, cap, slew, incr,
+    time), the clock edges (clock, edge, time), the external delays by kind, the arrival."""
     points, clock_edges, ext = [], [], {}
     arrival = None
     for ln in text.splitlines():
@@ -263,6 +261,15 @@ def parse_path(text: str) -> dict:
         m = re.match(rf"^\s*({NUM})\s+data arrival time\s*$", ln)
         if m and arrival is None:
             arrival = float(m.group(1))
+    return points, clock_edges, ext, arrival
+
+
+def parse_path(text: str) -> dict:
+    """A report_checks -format full_clock_expanded -fields {slew cap input_pin} path: the
+    points (pin, edge, cap, slew, incr, time), the external delays, the clock edges, arrival."""
+    if "No paths found" in text or "Startpoint" not in text:
+        raise ValueError("no path in the report")
+    points, clock_edges, ext, arrival = scan_path(text)
     if arrival is None or "input" not in ext or "output" not in ext or len(clock_edges) != 2:
         raise ValueError("path report without arrival, external delays or both clock edges")
     launch, capture = clock_edges
@@ -281,28 +288,9 @@ def parse_clocked_path(text: str) -> dict:
     slew, the wire to the clock pin, the cell's arc, the wire to the output port (ns)."""
     if "No paths found" in text or "Startpoint" not in text:
         raise ValueError("no path in the report")
-    points, clock_edges, ext, arrival = [], [], {}, None
     # the capture edge's network delay: "(propagated)" for a propagated clock, "(ideal)" if not
     propagated = "clock network delay (propagated)" in text
-    for ln in text.splitlines():
-        m = re.match(rf"^\s*({NUM})?\s+({NUM})\s+({NUM})\s+({NUM})\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$", ln)
-        if m:
-            cap, slew, incr, time, edge, pin, cell = m.groups()
-            points.append({"pin": pin, "cell": cell, "edge": "rise" if edge == "^" else "fall",
-                           "cap": float(cap) if cap else None, "slew": float(slew), "incr": float(incr),
-                           "time": float(time)})
-            continue
-        m = re.match(rf"^\s*({NUM})\s+({NUM})\s+(?:[\^v]\s+)?(input|output) external delay\s*$", ln)
-        if m:
-            ext[m.group(3)] = float(m.group(1))
-            continue
-        m = re.match(rf"^\s*(?:{NUM}\s+)?({NUM})\s+({NUM})\s+clock (\S+) \((rise|fall) edge\)\s*$", ln)
-        if m:
-            clock_edges.append({"clock": m.group(3), "edge": m.group(4), "time": float(m.group(2))})
-            continue
-        m = re.match(rf"^\s*({NUM})\s+data arrival time\s*$", ln)
-        if m and arrival is None:
-            arrival = float(m.group(1))
+    points, clock_edges, ext, arrival = scan_path(text)
     # port (in), clock pin, output pin, output port (out); an ideal clock starts at the clock pin
     # (no port point: neither the port's wire nor its transition is timed)
     if arrival is None or "output" not in ext or "input" in ext or len(clock_edges) != 2 or \
