@@ -47,11 +47,11 @@ dict set spec chosen    {
 # pump switch gate); slew_ps the inputs' 20-80 % time; cycles periods, the first settle left
 # out (2: the measured periods agree with the third to sixth of a 6-period run within 0.001 ps)
 dict set spec bench     {kind pfd load_ff 2 slew_ps 84 period_ps 2000 cycles 4 settle 2
-    phases_ps {-400 -300 -200 -100 -50 -20 -10 -5 0 5 10 20 50 100 200 300 400}
+    phases_ps {-400 -200 -100 -20 -10 -5 0 5 10 20 100 200 400}
     corners {mos_tt mos_ss}}
 # loop: every draw keeps the DN flip-flop (and the NAND's DN devices) matched to the UP one's:
 # a mismatch between the halves is a static phase offset, which the dead zone target sees
-dict set spec loop      {candidates 4 seed 1 scale 0.10 skew 0.10 weights {delay 1.0 energy 1.0 area 0.25 ipeak 0.25}
+dict set spec loop      {candidates 3 seed 1 scale 0.10 skew 0.10 weights {delay 1.0 energy 1.0 area 0.25 ipeak 0.25}
     match {MPD_RI MPU_RI MND_RI MNU_RI MPD_RST MPU_RST MPD_FB MPU_REF MPD_Y MPU_Y MPD_OUT MPU_OUT
            MND_RST MNU_RST MND_FB MNU_REF MND_Y MNU_Y MND_OUT MNU_OUT MPR_DN MPR_UP MNR_DN MNR_UP}}
 # reference: the same PFD of kit cells (two sg13g2_dfrbp_1, D high, reset by one

@@ -41,12 +41,14 @@ missing. Nothing else is fetched.
 
 `.ci/run` (what CI runs) installs the missing Debian packages, then `make -j$(nproc) test`,
 and prints `OPEN_FIGURES.md`. It passes with an empty `HOME`. `make test` from a fresh clone
-takes about 12 minutes on 8 cores (707 s measured) and about 24 on 2 (1431 s measured with
-`.ci/run` held to two cores; it prints the time it took): the steps of different cells run
-at once, the Liberty characterization spreads its ngspice runs over the cores, and the
-longest chains are the sizing loops (each candidate laid out, extracted and benched; the
-row generator's search for a cell's plan, once per cell, takes up to about 3 minutes for
-thr_buf_x8) and the tests (about 6 minutes, the latch-up test's wide cell among them).
+takes about 45 minutes on 2 cores (2742 s measured with `.ci/run` held to two cores; it
+prints the time it took): the steps of different cells run at once, the Liberty
+characterization spreads its ngspice runs over the cores, and the longest chains are the
+PFD's (its sign-off, kit-cell reference and sizing loop each bench 13 phases at two corners,
+then its Liberty and the independent check of it), the sizing loops (each candidate laid
+out, extracted and benched; the row generator's search for a cell's plan, once per cell,
+takes under a minute) and the tests (about 12 minutes on 2 cores, the loops' reruns and
+the latch-up test's wide cell among them).
 
 Other targets: `make kitcheck`, `make cell CELL=thr_inv_x1` (one cell into
 `build/thr_inv_x1/`, layout in `build/thr_inv_x1/thr_inv_x1.gds`), `make liberty`,
@@ -231,7 +233,7 @@ every figure of the cell and block reports the same way.
 The PFD (`thr_pfd`, spec `bench kind pfd`) has its own bench, `flow/pfd/pfd_tran.sp` run by
 `flow/pfd/bench.py`: REF and FB square waves of one period (2 ns) with FB delayed by each
 phase of the spec's sweep (-400 to +400 ps, with -20, -10, -5, 0, 5, 10, 20), UP and DN each
-loaded with 2 fF (a charge-pump switch gate), 6 periods of which the last 3 are measured.
+loaded with 2 fF (a charge-pump switch gate), 4 periods of which the last 2 are measured.
 Per phase: the mean UP and DN widths and UP-DN; per corner: the gain (slope over |phase|
 <= 200 ps), the sign and monotony at every point, the dead zone, the minimum pulse at 0 ps,
 REF->UP and FB->DN (at +-200 ps), energy per reference cycle and peak supply current at

@@ -12,7 +12,7 @@ UP and DN widths: 50 % rise to 50 % fall, the mean over the measured cycles; UP-
 
 | corner | figure | ours | kit PFD | ratio | target | met |
 |---|---|---|---|---|---|---|
-| mos_tt | gain, UP-DN per ps of phase | 0.9975 | 1.0163 | 0.981 | 0.9..1.1 | yes |
+| mos_tt | gain, UP-DN per ps of phase | 0.9990 | 1.0163 | 0.983 | 0.9..1.1 | yes |
 | mos_tt | right sign at every phase | yes | yes | - | yes | yes |
 | mos_tt | monotonic | yes | yes | - | yes | yes |
 | mos_tt | dead zone (ps) | 5.00 | 5.00 | 1.000 | <= 5 ps | yes |
@@ -22,7 +22,7 @@ UP and DN widths: 50 % rise to 50 % fall, the mean over the measured cycles; UP-
 | mos_tt | energy per cycle at 0 ps (fJ) | 97.659 | 255.622 | 0.382 | <= 1 x kit | yes |
 | mos_tt | peak I(VDD) at 0 ps (uA) | 276.81 | 364.18 | 0.760 | - | - |
 | mos_tt | stuck output | no | no | - | no | yes |
-| mos_ss | gain, UP-DN per ps of phase | 0.9949 | 1.0146 | 0.981 | 0.9..1.1 | yes |
+| mos_ss | gain, UP-DN per ps of phase | 0.9970 | 1.0150 | 0.982 | 0.9..1.1 | yes |
 | mos_ss | right sign at every phase | yes | yes | - | yes | yes |
 | mos_ss | monotonic | yes | yes | - | yes | yes |
 | mos_ss | dead zone (ps) | 5.00 | 5.00 | 1.000 | <= 5 ps | yes |
@@ -38,10 +38,8 @@ UP and DN widths: 50 % rise to 50 % fall, the mean over the measured cycles; UP-
 | phase (ps) | ours UP (ps) | ours DN (ps) | ours UP-DN (ps) | kit UP (ps) | kit DN (ps) | kit UP-DN (ps) |
 |---|---|---|---|---|---|---|
 | -400 | 245.55 | 643.72 | -398.17 | 441.14 | 845.44 | -404.30 |
-| -300 | 245.40 | 543.56 | -298.16 | 441.15 | 744.28 | -303.13 |
 | -200 | 245.09 | 443.27 | -198.18 | 441.18 | 644.27 | -203.09 |
 | -100 | 244.34 | 341.56 | -97.22 | 441.54 | 544.01 | -102.47 |
-| -50 | 245.66 | 291.50 | -45.84 | 442.97 | 494.26 | -51.30 |
 | -20 | 249.94 | 267.07 | -17.12 | 446.22 | 466.61 | -20.38 |
 | -10 | 253.03 | 260.97 | -7.94 | 448.98 | 458.97 | -9.99 |
 | -5 | 255.23 | 258.57 | -3.33 | 451.06 | 455.88 | -4.82 |
@@ -49,10 +47,8 @@ UP and DN widths: 50 % rise to 50 % fall, the mean over the measured cycles; UP-
 | 5 | 261.12 | 255.03 | 6.09 | 456.63 | 451.51 | 5.12 |
 | 10 | 264.67 | 253.73 | 10.94 | 460.11 | 450.11 | 10.00 |
 | 20 | 272.54 | 251.80 | 20.74 | 468.05 | 448.23 | 19.82 |
-| 50 | 299.46 | 248.72 | 50.75 | 495.98 | 445.64 | 50.34 |
 | 100 | 349.18 | 247.23 | 101.95 | 547.14 | 445.06 | 102.08 |
 | 200 | 449.07 | 247.03 | 202.04 | 648.26 | 445.39 | 202.87 |
-| 300 | 549.03 | 247.03 | 302.00 | 748.47 | 445.57 | 302.90 |
 | 400 | 649.03 | 247.03 | 402.01 | 849.89 | 445.66 | 404.23 |
 
 ## Transfer at mos_ss
@@ -60,10 +56,8 @@ UP and DN widths: 50 % rise to 50 % fall, the mean over the measured cycles; UP-
 | phase (ps) | ours UP (ps) | ours DN (ps) | ours UP-DN (ps) | kit UP (ps) | kit DN (ps) | kit UP-DN (ps) |
 |---|---|---|---|---|---|---|
 | -400 | 305.37 | 703.13 | -397.76 | 541.10 | 992.44 | -451.33 |
-| -300 | 305.17 | 602.83 | -297.67 | 540.35 | 844.75 | -304.40 |
 | -200 | 304.74 | 502.39 | -197.65 | 540.55 | 743.57 | -203.02 |
 | -100 | 303.97 | 399.55 | -95.58 | 541.19 | 643.64 | -102.46 |
-| -50 | 306.20 | 351.13 | -44.92 | 543.24 | 594.15 | -50.91 |
 | -20 | 311.01 | 327.69 | -16.68 | 547.20 | 567.34 | -20.14 |
 | -10 | 314.38 | 321.95 | -7.58 | 550.16 | 559.98 | -9.82 |
 | -5 | 316.74 | 319.77 | -3.03 | 552.18 | 556.95 | -4.77 |
@@ -71,14 +65,12 @@ UP and DN widths: 50 % rise to 50 % fall, the mean over the measured cycles; UP-
 | 5 | 322.86 | 316.67 | 6.19 | 557.62 | 552.59 | 5.02 |
 | 10 | 326.44 | 315.51 | 10.93 | 561.04 | 551.16 | 9.88 |
 | 20 | 334.20 | 313.57 | 20.63 | 568.84 | 549.21 | 19.62 |
-| 50 | 360.42 | 309.99 | 50.43 | 596.07 | 546.34 | 49.73 |
 | 100 | 409.58 | 307.77 | 101.82 | 646.79 | 545.30 | 101.49 |
 | 200 | 509.77 | 307.29 | 202.49 | 748.28 | 545.68 | 202.60 |
-| 300 | 609.68 | 307.28 | 302.40 | 849.17 | 545.78 | 303.39 |
 | 400 | 709.81 | 307.28 | 402.53 | 1002.80 | 546.53 | 456.27 |
 
 ![UP-DN against phase](thr_pfd.transfer.svg)
 
 Sizes (the spec's chosen, from the sizing loop, reports/loop/thr_pfd.tsv): MPU_RI W=0.64 um, MNU_RI W=0.46 um, MPU_RST W=0.48 um, MPU_REF W=0.42 um, MPU_Y W=1.00 um, MPU_OUT W=0.92 um, MNU_RST W=0.64 um, MNU_REF W=0.64 um, MNU_Y W=0.72 um, MNU_OUT W=0.70 um, MPD_RI W=0.64 um, MND_RI W=0.46 um, MPD_RST W=0.48 um, MPD_FB W=0.42 um, MPD_Y W=1.00 um, MPD_OUT W=0.92 um, MND_RST W=0.64 um, MND_FB W=0.64 um, MND_Y W=0.72 um, MND_OUT W=0.70 um, MPR_UP W=0.98 um, MPR_DN W=0.98 um, MNR_UP W=0.72 um, MNR_DN W=0.72 um.
 
-Layout: 15.84 x 5.04 um. Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (swap_ref_fb: REF clocks the DN flip-flop, FB the UP one) LVS mismatch, as it must; the same fault extracted and benched at mos_tt: right sign no, gain -0.9975 (caught, as it must be).
+Layout: 15.84 x 5.04 um. Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (swap_ref_fb: REF clocks the DN flip-flop, FB the UP one) LVS mismatch, as it must; the same fault extracted and benched at mos_tt: right sign no, gain -0.9990 (caught, as it must be).

@@ -129,14 +129,14 @@ From `reports/thr_pfd.md`: ours and the same PFD built of kit cells (`sg13g2_dfr
 
 | corner | figure | ours | kit PFD | ratio | target | met | source |
 |---|---|---|---|---|---|---|---|
-| mos_tt | gain, UP-DN per ps of phase | 0.9975 | 1.0163 | 0.981 | 0.9..1.1 | yes | `reports/thr_pfd.md` row `mos_tt · gain, UP-DN per ps of phase` |
+| mos_tt | gain, UP-DN per ps of phase | 0.9990 | 1.0163 | 0.983 | 0.9..1.1 | yes | `reports/thr_pfd.md` row `mos_tt · gain, UP-DN per ps of phase` |
 | mos_tt | dead zone (ps) | 5.00 | 5.00 | 1.000 | <= 5 ps | yes | `reports/thr_pfd.md` row `mos_tt · dead zone (ps)` |
 | mos_tt | minimum pulse at 0 ps (ps) | 257.95 (UP) | 453.61 (UP) | 0.569 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_tt · minimum pulse at 0 ps (ps)` |
 | mos_tt | REF->UP at +200 ps (ps) | 131.62 | 248.01 | 0.531 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_tt · REF->UP at +200 ps (ps)` |
 | mos_tt | FB->DN at -200 ps (ps) | 135.78 | 248.46 | 0.546 | - | - | `reports/thr_pfd.md` row `mos_tt · FB->DN at -200 ps (ps)` |
 | mos_tt | energy per cycle at 0 ps (fJ) | 97.659 | 255.622 | 0.382 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_tt · energy per cycle at 0 ps (fJ)` |
 | mos_tt | peak I(VDD) at 0 ps (uA) | 276.81 | 364.18 | 0.760 | - | - | `reports/thr_pfd.md` row `mos_tt · peak I(VDD) at 0 ps (uA)` |
-| mos_ss | gain, UP-DN per ps of phase | 0.9949 | 1.0146 | 0.981 | 0.9..1.1 | yes | `reports/thr_pfd.md` row `mos_ss · gain, UP-DN per ps of phase` |
+| mos_ss | gain, UP-DN per ps of phase | 0.9970 | 1.0150 | 0.982 | 0.9..1.1 | yes | `reports/thr_pfd.md` row `mos_ss · gain, UP-DN per ps of phase` |
 | mos_ss | dead zone (ps) | 5.00 | 5.00 | 1.000 | <= 5 ps | yes | `reports/thr_pfd.md` row `mos_ss · dead zone (ps)` |
 | mos_ss | minimum pulse at 0 ps (ps) | 319.59 (UP) | 554.65 (UP) | 0.576 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_ss · minimum pulse at 0 ps (ps)` |
 | mos_ss | REF->UP at +200 ps (ps) | 157.84 | 301.32 | 0.524 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_ss · REF->UP at +200 ps (ps)` |
