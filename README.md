@@ -41,13 +41,13 @@ missing. Nothing else is fetched.
 
 `.ci/run` (what CI runs) installs the missing Debian packages, then `make -j$(nproc) test`,
 and prints `OPEN_FIGURES.md`. It passes with an empty `HOME`. `make test` from a fresh clone
-takes about 45 minutes on 2 cores (2742 s measured with `.ci/run` held to two cores; it
-prints the time it took): the steps of different cells run at once, the Liberty
+takes about 40 minutes on 2 cores (2429 s measured with `.ci/run` held to two cores; it
+prints the time it took) and about 25 on 6 (1468 s): the steps of different cells run at once, the Liberty
 characterization spreads its ngspice runs over the cores, and the longest chains are the
 PFD's (its sign-off, kit-cell reference and sizing loop each bench 13 phases at two corners,
 then its Liberty and the independent check of it), the sizing loops (each candidate laid
 out, extracted and benched; the row generator's search for a cell's plan, once per cell,
-takes under a minute) and the tests (about 12 minutes on 2 cores, the loops' reruns and
+takes under a minute) and the tests (about 10 minutes, the loops' reruns and
 the latch-up test's wide cell among them).
 
 Other targets: `make kitcheck`, `make cell CELL=thr_inv_x1` (one cell into
