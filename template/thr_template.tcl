@@ -16,32 +16,49 @@ namespace eval tpl {
     variable rail_w        0.44
 
     # Substrate tie ring (ptap) around the NMOS group: bottom strip centred under the VSS
-    # rail, side strips centred on the left and right cell edges (shared on abutment),
-    # top strip below the NWell edge. Width is the Activ width of each strip.
+    # rail, top strip below the NWell edge, both the full cell width; side strips inside the
+    # left and right cell edges, flush with them (abutted rings merge). ptap_w is the Activ
+    # width of the bottom and top strips, which carry contacts.
     variable ptap_w        0.30
     variable ptap_top_y    1.76   ;# bottom edge of the top strip's Activ
     variable ptap_cnt_pitch 0.48  ;# contacts of the bottom strip, one per site, under the rail
+    # Side strips: Activ from the cell edge inwards; their pSD from ring_psd_out outside the
+    # edge to ring_psd_in inside it. Outside the edge pSD stays so short that two cells one
+    # SITE apart diagonally across VSS keep pSD.b; inside, it is wide enough for pSD.a.
+    variable ring_side_w   0.195
+    variable ring_psd_out  0.085
+    variable ring_psd_in   0.225
 
-    # NWell: fixed lower edge, up to the top cell edge (flipped rows merge wells).
+    # NWell: fixed lower edge, past the top cell edge (flipped rows merge wells) and past the
+    # left and right edges. Half a SITE past the sides: the wells of two cells one SITE apart
+    # diagonally across VDD meet; nwell_ext_top past the top: where they meet only at a corner
+    # the joint is still NW.a wide. Two SITEs apart leaves NWell closer than NW.b: a filler
+    # closes the gap, as for the kit's cells.
     variable nwell_y       2.30
+    variable nwell_ext_x   0.24
+    variable nwell_ext_top 0.31
 
-    # Well tie (ntap) strip along the PWell-facing NWell edge, full cell width less the
-    # NWell enclosure; contacted at its left end, tied up to VDD by a Metal1 strap on the
-    # left cell edge.
+    # Well tie (ntap) strip along the PWell-facing NWell edge, the full cell width (the NWell
+    # past the edges encloses it; abutted strips merge); contacted at its left end, tied up
+    # to VDD by a Metal1 strap over the contact. The strap stands as far in from the left
+    # edge as the first device's stripe allows, so that the left neighbour's Metal1 keeps
+    # M1.b from it a few nm off its own right edge.
     variable ntap_w        0.30
     variable ntap_y        2.54   ;# bottom edge of the ntap Activ
-    variable ntap_cnt_x    0.31   ;# left edge of the ntap contact
-    variable vdd_strap_w   0.16   ;# x from 0 (cell edge) to this
+    variable ntap_cnt_x    0.085  ;# left edge of the ntap contact and of the VDD strap
+    variable vdd_strap_w   0.16   ;# the strap's width
 
-    # pSD: fixed lower edge of the PMOS region; pSD runs from here to the top edge and
-    # across the whole cell width, so abutted cells never leave a pSD.b gap.
+    # pSD: fixed lower edge of the PMOS region; pSD runs across the whole cell width (abutted
+    # cells never leave a pSD.b gap) and stops psd_top_gap below the top edge, so that the
+    # regions of flipped rows sharing VDD keep pSD.b apart at any offset.
     variable psd_y         2.88
+    variable psd_top_gap   0.155
 
     # Device windows: Activ bottom edges. NMOS Activ sits between the ring strips,
     # PMOS Activ above the ntap strip; gate contacts face each other across the ties.
     variable nmos_y        0.48
     variable pmos_y        3.28
-    variable dev_x         0.36   ;# left edge of the first Activ (NMOS and PMOS aligned)
+    variable dev_x         0.405  ;# left edge of the first Activ (NMOS and PMOS aligned)
 }
 
 proc tpl::height {} {
@@ -66,6 +83,13 @@ proc tpl::pin_track_y {} {
     variable ptap_top_y
     variable ptap_w
     return [m1_track_near [expr {$ptap_top_y + $ptap_w / 2.0}]]
+}
+
+# How far a cell keeps its Metal1 from its right edge beside the right neighbour's VDD
+# strap (from the strap's lower end up): M1.b less the strap's inset.
+proc tpl::strap_clear {} {
+    variable ntap_cnt_x
+    return [expr {[rules::um M1.b] - $ntap_cnt_x}]
 }
 
 # Round a width up to whole sites.
@@ -94,39 +118,64 @@ proc tpl::gate_pad_reach {} {
     return [expr {[rules::um Cnt.e] + [rules::um Cnt.a] + [rules::um Cnt.d] + [rules::um Gat.d]}]
 }
 
+# PMOS Activ reaches no higher than this (its drain stripe's Metal1 keeps M1.b from VDD).
+proc tpl::pmos_top {} {
+    return [expr {$tpl::pmos_y + [pmos_w_max]}]
+}
+
 # Each template number against the rule it must satisfy; returns a list of failures.
+# The edge numbers are proven for the placements a placer makes: abutted in a row, flipped
+# rows sharing a rail, and diagonal neighbours across a rail one SITE apart, corner to corner
+# or overlapping; the abutment check (flow/abut/placements.tcl) runs the kit's deck on them.
 proc tpl::check {} {
-    variable ptap_w
-    variable ptap_top_y
-    variable nwell_y
-    variable ntap_w
-    variable ntap_y
-    variable psd_y
-    variable nmos_y
-    variable pmos_y
-    variable dev_x
-    variable rail_w
-    variable ntap_cnt_x
+    foreach v {ptap_w ptap_top_y nwell_y ntap_w ntap_y psd_y nmos_y pmos_y dev_x rail_w ntap_cnt_x vdd_strap_w
+               site_w ring_side_w ring_psd_out ring_psd_in nwell_ext_x nwell_ext_top psd_top_gap} {
+        variable $v
+    }
     set fails {}
+    set eps 1e-9
+    set g [rules::um grid]
     set cnt_strip [expr {[rules::um Cnt.a] + 2 * [rules::um Cnt.c]}]
+    set h [height]
+    # Two wells site_w - 2 nwell_ext_x apart: merged (0) or NW.b apart.
+    set nw_gap [expr {$site_w - 2 * $nwell_ext_x}]
     set checks [list \
-        "ptap_w >= Cnt.a + 2 Cnt.c"            [expr {$ptap_w >= $cnt_strip - 1e-9}] \
-        "ntap_w >= Cnt.a + 2 Cnt.c"            [expr {$ntap_w >= $cnt_strip - 1e-9}] \
+        "ptap_w >= Cnt.a + 2 Cnt.c"            [expr {$ptap_w >= $cnt_strip - $eps}] \
+        "ntap_w >= Cnt.a + 2 Cnt.c"            [expr {$ntap_w >= $cnt_strip - $eps}] \
         "rail_w >= M1.a"                        [expr {$rail_w >= [rules::um M1.a]}] \
-        "nmos_y: pSD.j from ptap pSD"           [expr {$nmos_y - $ptap_w/2.0 - [rules::um pSD.c1] >= [rules::um pSD.j] - 1e-9}] \
-        "dev_x: pSD.d from ptap side pSD"       [expr {$dev_x - $ptap_w/2.0 - [rules::um pSD.c1] >= [rules::um pSD.d] - 1e-9}] \
-        "dev_x: NW.c for PMOS at the cell edge"  [expr {$dev_x >= [rules::um NW.c] - 1e-9}] \
-        "nwell_y: NW.f above ptap top strip"    [expr {$nwell_y - ($ptap_top_y + $ptap_w) >= [rules::um NW.f] - 1e-9}] \
-        "ntap_y: NW.e inside NWell"             [expr {$ntap_y - $nwell_y >= [rules::um NW.e] - 1e-9}] \
-        "ntap_cnt_x: NW.e + Cnt.c"              [expr {$ntap_cnt_x >= [rules::um NW.e] + [rules::um Cnt.c] - 1e-9}] \
-        "psd_y: pSD.d1 above ntap"              [expr {$psd_y - ($ntap_y + $ntap_w) >= [rules::um pSD.d1] - 1e-9}] \
-        "pmos_y: gate pad above ntap"           [expr {$pmos_y - ($ntap_y + $ntap_w) >= [gate_pad_reach] - 1e-9}] \
-        "pmos_y: pSD.i below PMOS gate"         [expr {$pmos_y - $psd_y >= [rules::um pSD.i] - 1e-9}] \
+        "nmos_y: pSD.j from ptap pSD"           [expr {$nmos_y - $ptap_w/2.0 - [rules::um pSD.c1] >= [rules::um pSD.j] - $eps}] \
+        "ring_side_w >= Act.a"                  [expr {$ring_side_w >= [rules::um Act.a] - $eps}] \
+        "ring_psd_out >= pSD.c1 (side strip Activ at the edge)" [expr {$ring_psd_out >= [rules::um pSD.c1] - $eps}] \
+        "ring_psd_out: pSD.b one SITE apart across VSS" [expr {$site_w - 2 * $ring_psd_out >= [rules::um pSD.b] - $eps}] \
+        "ring_psd_in - ring_side_w >= pSD.c1"   [expr {$ring_psd_in - $ring_side_w >= [rules::um pSD.c1] - $eps}] \
+        "ring_psd_out + ring_psd_in >= pSD.a"   [expr {$ring_psd_out + $ring_psd_in >= [rules::um pSD.a] - $eps}] \
+        "dev_x: pSD.d from the side strip's pSD" [expr {$dev_x - $ring_psd_in >= [rules::um pSD.d] - $eps}] \
+        "dev_x: Act.b from the side strip"      [expr {$dev_x - $ring_side_w >= [rules::um Act.b] - $eps}] \
+        "dev_x: NW.c for PMOS at the cell edge" [expr {$dev_x + $nwell_ext_x >= [rules::um NW.c] - $eps}] \
+        "nwell_ext_x: wells one SITE apart merge or keep NW.b" [expr {abs($nw_gap) < $eps || $nw_gap >= [rules::um NW.b] - $eps}] \
+        "nwell_ext_x >= NW.e (ntap strip flush with the edge)" [expr {$nwell_ext_x >= [rules::um NW.e] - $eps}] \
+        "nwell_ext_top: corner joint >= NW.a"   [expr {2 * $nwell_ext_top >= [rules::um NW.a] - $eps}] \
+        "nwell_ext_top: inside the flipped neighbour's NWell" [expr {$nwell_ext_top <= $h - $nwell_y + $eps}] \
+        "nwell_y: NW.f above ptap top strip"    [expr {$nwell_y - ($ptap_top_y + $ptap_w) >= [rules::um NW.f] - $eps}] \
+        "ntap_y: NW.e inside NWell"             [expr {$ntap_y - $nwell_y >= [rules::um NW.e] - $eps}] \
+        "ntap_cnt_x >= Cnt.c (strip flush with the edge)" [expr {$ntap_cnt_x >= [rules::um Cnt.c] - $eps}] \
+        "vdd_strap_w >= Cnt.a (the strap covers the contact)" [expr {$vdd_strap_w >= [rules::um Cnt.a] - $eps}] \
+        "VDD strap: M1.b to the first stripe's Metal1" [expr {$dev_x + [rules::um Cnt.c] - [rules::um M1.c1] - ($ntap_cnt_x + $vdd_strap_w) >= [rules::um M1.b] - $eps}] \
+        "ntap contact and Cnt.c in one SITE"    [expr {$ntap_cnt_x + [rules::um Cnt.a] + [rules::um Cnt.c] <= $site_w + $eps}] \
+        "psd_y: pSD.d1 above ntap"              [expr {$psd_y - ($ntap_y + $ntap_w) >= [rules::um pSD.d1] - $eps}] \
+        "psd_top_gap: pSD.b between flipped rows" [expr {2 * $psd_top_gap >= [rules::um pSD.b] - $eps}] \
+        "psd_top_gap: pSD.c above the PMOS"     [expr {$h - $psd_top_gap - [pmos_top] >= [rules::um pSD.c] - $eps}] \
+        "pmos_y: gate pad above ntap"           [expr {$pmos_y - ($ntap_y + $ntap_w) >= [gate_pad_reach] - $eps}] \
+        "pmos_y: pSD.i below PMOS gate"         [expr {$pmos_y - $psd_y >= [rules::um pSD.i] - $eps}] \
         "nmos_w_max >= Act.a"                   [expr {[nmos_w_max] >= [rules::um Act.a]}] \
         "pmos_w_max >= Act.a"                   [expr {[pmos_w_max] >= [rules::um Act.a]}] \
     ]
     foreach {what ok} $checks {
         if {!$ok} { lappend fails $what }
+    }
+    foreach v {ring_side_w ring_psd_out ring_psd_in nwell_ext_x nwell_ext_top psd_top_gap ntap_cnt_x dev_x} {
+        set k [expr {[set $v] / $g}]
+        if {abs($k - round($k)) > 1e-6} { lappend fails "$v off the kit's grid ($g um)" }
     }
     return $fails
 }

@@ -40,27 +40,55 @@ proc gen::rails {w} {
 }
 
 # Continuous ptap ring around the NMOS group. Its bottom strip is contacted to the VSS
-# rail at every site; the diffusion carries the tie round the sides and the top strip.
+# rail at every site; the diffusion carries the tie round the sides and the top strip. The
+# side strips sit inside the cell edges with their pSD (a mask hint: Magic's own pSD around
+# a tie is narrower than pSD.a) reaching ring_psd_out past them. A cell too narrow for the
+# ring's inside to keep Act.b and pSD.b is tied across its whole PWell side.
 proc gen::ptap_ring {w} {
+    variable psd_hints
     set hw [expr {$tpl::ptap_w / 2.0}]
     set top0 $tpl::ptap_top_y
     set top1 [expr {$top0 + $tpl::ptap_w}]
-    rect psd -$hw -$hw [expr {$w + $hw}] $hw
-    rect psd -$hw -$hw $hw $top1
-    rect psd [expr {$w - $hw}] -$hw [expr {$w + $hw}] $top1
-    rect psd -$hw $top0 [expr {$w + $hw}] $top1
+    set c1 [rules::um pSD.c1]
+    set out $tpl::ring_psd_out
+    rect psd 0 -$hw $w $hw
+    rect psd 0 $top0 $w $top1
+    if {[ring_solid $w]} {
+        rect psd 0 -$hw $w $top1
+        lappend psd_hints -$out [expr {-$hw - $c1}] [expr {$w + $out}] [expr {$top1 + $c1}]
+    } else {
+        set sw $tpl::ring_side_w
+        set in $tpl::ring_psd_in
+        rect psd 0 -$hw $sw $top1
+        rect psd [expr {$w - $sw}] -$hw $w $top1
+        foreach {x1 x2} [list -$out $in [expr {$w - $in}] [expr {$w + $out}]] {
+            lappend psd_hints $x1 [expr {-$hw - $c1}] $x2 [expr {$top1 + $c1}]
+        }
+        foreach {y1 y2} [list -$hw $hw $top0 $top1] {
+            lappend psd_hints -$out [expr {$y1 - $c1}] [expr {$w + $out}] [expr {$y2 + $c1}]
+        }
+    }
     contact_row psc 0 $w 0 $tpl::ptap_cnt_pitch
 }
 
-# NWell from its fixed edge to the top cell edge, the ntap strip along its lower edge,
-# and the Metal1 strap that ties the strip to VDD on the left cell edge.
+# True when a cell of width w has no room inside its ring: the side strips would stand
+# closer than Act.b, or their pSD closer than pSD.b (a one-SITE filler).
+proc gen::ring_solid {w} {
+    set act_gap [expr {$w - 2 * $tpl::ring_side_w}]
+    set psd_gap [expr {$w - 2 * $tpl::ring_psd_in}]
+    return [expr {$act_gap < [rules::um Act.b] - 1e-9 || $psd_gap < [rules::um pSD.b] - 1e-9}]
+}
+
+# NWell from its fixed edge past the top cell edge and past both sides (template edges),
+# the ntap strip along its lower edge across the full width, and the Metal1 strap that ties
+# the strip to VDD near the left cell edge.
 proc gen::nwell_and_ntap {w} {
     set h [tpl::height]
-    set nwe [rules::um NW.e]
-    rect nwell 0 $tpl::nwell_y $w $h
+    set ex $tpl::nwell_ext_x
+    rect nwell -$ex $tpl::nwell_y [expr {$w + $ex}] [expr {$h + $tpl::nwell_ext_top}]
     set y0 $tpl::ntap_y
     set y1 [expr {$y0 + $tpl::ntap_w}]
-    rect nsd $nwe $y0 [expr {$w - $nwe}] $y1
+    rect nsd 0 $y0 $w $y1
     set a [rules::um Cnt.a]
     set cy [expr {($y0 + $y1) / 2.0}]
     rect nsc $tpl::ntap_cnt_x [expr {$cy - $a / 2.0}] [expr {$tpl::ntap_cnt_x + $a}] [expr {$cy + $a / 2.0}]
@@ -69,19 +97,22 @@ proc gen::nwell_and_ntap {w} {
 
 # The Metal1 of the ntap contact and of its strap up the left cell edge to VDD, as
 # {x1 y1 x2 y2} rectangles (drawn by gen::nwell_and_ntap, kept clear by the row router).
+# The strap runs over the contact, in from the cell edge (template).
 proc gen::ntap_strap {} {
     set a [rules::um Cnt.a]
     set cy [expr {$tpl::ntap_y + $tpl::ntap_w / 2.0}]
     set y1 [expr {$cy - $a / 2.0 - [rules::um M1.c1]}]
     set y2 [expr {$cy + $a / 2.0 + [rules::um M1.c1]}]
-    return [list [list 0 $y1 [expr {$tpl::ntap_cnt_x + $a}] $y2] [list 0 $y1 $tpl::vdd_strap_w [tpl::height]]]
+    set x1 $tpl::ntap_cnt_x
+    return [list [list $x1 $y1 [expr {$x1 + $a}] $y2] [list $x1 $y1 [expr {$x1 + $tpl::vdd_strap_w}] [tpl::height]]]
 }
 
-# The PMOS region's pSD, fixed edge to the top edge across the full width. Magic derives
-# pSD only around p-diffusion, so the region goes out as a mask hint with the GDS.
+# The PMOS region's pSD, fixed edge to psd_top_gap below the top edge, across the full
+# width. Magic derives pSD only around p-diffusion, so the region goes out as a mask hint
+# with the GDS.
 proc gen::psd_region {w} {
     variable psd_hints
-    lappend psd_hints 0 $tpl::psd_y $w [tpl::height]
+    lappend psd_hints 0 $tpl::psd_y $w [expr {[tpl::height] - $tpl::psd_top_gap}]
 }
 
 # One transistor from the kit's generator, placed so that its Activ's lower-left corner

@@ -71,7 +71,7 @@ proc row::geom {} {
     dict set g pad_poly_half [expr {$cnt / 2.0 + [$r Cnt.d]}]
     dict set g pad_m1_half [expr {$cnt / 2.0 + [$r M1.c1]}]
     # Abutment: Metal1 of a cell stays half a space off its edges; beside the VDD strap
-    # of a neighbour (a cell edge) a whole space.
+    # of the right neighbour (in from its edge) a space less the strap's inset.
     dict set g edge_m1 [expr {[$r M1.b] / 2.0}]
     dict set g edge_m2 [expr {[$r Mn.b] / 2.0}]
     dict set g m1_area [$r M1.d]
@@ -493,7 +493,7 @@ proc row::model {devs order pins rails {slack {}}} {
     set tracks [list $t0 $t1]
     if {$t2 - $t1 >= [G m1w] + [G m1s] - 1e-9} { lappend tracks $t2 }
     dict set m tracks $tracks
-    dict set m wbase [tpl::sites_for [expr {[activ_right $m] + $tpl::ptap_w / 2.0 + [rules::um pSD.c1] + [rules::um pSD.d]}]]
+    dict set m wbase [tpl::sites_for [expr {[activ_right $m] + $tpl::dev_x}]]
     # Nets: stripes with contacts, internal stripes, routed nets and their terminals.
     set count {}
     foreach s [dict get $m stripes] { if {![dict get $s rail]} { dict lappend count [dict get $s net] s } }
@@ -640,8 +640,8 @@ proc row::choose_ties {m w} {
     if {[llength [dict get $m gaps P]]} { set nvdd [dict get $m gaps P] }
     if {[llength [dict get $m gaps N]]} { set nvss [dict get $m gaps N] }
     set ties [dict create ntap {} ptap {}]
-    # ntap strip from NW.e to w - NW.e; the template contact's right edge covers to there + reach.
-    set end [expr {$w - [rules::um NW.e]}]
+    # ntap strip across the full width; the template contact's right edge covers to there + reach.
+    set end $w
     set covered [expr {$tpl::ntap_cnt_x + $a + $reach}]
     while {$covered < $end} {
         set pick {}
@@ -915,14 +915,16 @@ proc row::drop_choices {m term y net order} {
                 # Farthest first within the cell's width (away from the gates: less Miller
                 # coupling), then outwards beyond it.
                 set inside {}; set outside {}
-                set strap [expr {[G m1s] + $tpl::vdd_strap_w}]
+                # Clear of the cell's own VDD strap on the left, of the right neighbour's on the right.
+                set lclear [expr {$tpl::ntap_cnt_x + $tpl::vdd_strap_w + [G m1s]}]
+                set rclear [expr {max([tpl::strap_clear], [G edge_m1])}]
                 for {set d 0.34} {$d < 1.5} {set d [expr {$d + 0.05}]} {
                     set xe [gen::snap [expr {$x + $sgn * $d}]]
-                    if {$xe - $hw >= $strap - 1e-6 && $xe + $hw <= [dict get $m wbase] - $strap + 1e-6} { set inside [linsert $inside 0 $xe] } \
+                    if {$xe - $hw >= $lclear - 1e-6 && $xe + $hw <= [dict get $m wbase] - $rclear + 1e-6} { set inside [linsert $inside 0 $xe] } \
                     else { lappend outside $xe }
                 }
                 # The edge of the cell's own width itself.
-                set xmax [expr {$sgn > 0 ? [dict get $m wbase] - $strap - $hw : $strap + $hw}]
+                set xmax [expr {$sgn > 0 ? [dict get $m wbase] - $rclear - $hw : $lclear + $hw}]
                 if {$sgn * ($xmax - $x) >= 0.34 - 1e-6} { set inside [linsert $inside 0 [gen::snap $xmax]] }
                 # Beyond the right edge the cell grows; never beyond the left one.
                 if {$sgn < 0} { set outside {} }
@@ -1541,11 +1543,11 @@ proc row::draw_ties {m ties} {
     draw_shapes [tie_shapes $m $ties]
 }
 
-# Cell width: the devices inside the ptap ring's right strip, every Metal1 and Metal2 shape
-# half a space off the edge and a whole space off a neighbour's VDD strap; whole sites.
+# Cell width: the devices inside the ptap ring's right strip (as far from it as the first
+# device from the left one), every Metal1 and Metal2 shape half a space off the edge and a
+# whole space off a neighbour's VDD strap; whole sites.
 proc row::width {m shapes} {
-    set ring_in [expr {$tpl::ptap_w / 2.0 + [rules::um pSD.c1] + [rules::um pSD.d]}]
-    set w [expr {[activ_right $m] + $ring_in}]
+    set w [expr {[activ_right $m] + $tpl::dev_x}]
     set strap_lo [expr {$tpl::ntap_y + $tpl::ntap_w / 2.0 - [rules::um Cnt.a] / 2.0 - [rules::um M1.c1]}]
     foreach s $shapes {
         lassign $s l x1 y1 x2 y2 net
@@ -1553,7 +1555,7 @@ proc row::width {m shapes} {
         switch -- $l {
             m1 {
                 # Within a spacing of the neighbour's strap (from its lower end up).
-                set e [expr {$y2 > $strap_lo - [G m1s] ? [G m1s] + $tpl::vdd_strap_w : [G edge_m1]}]
+                set e [expr {$y2 > $strap_lo - [G m1s] ? max([tpl::strap_clear], [G edge_m1]) : [G edge_m1]}]
                 set w [expr {max($w, $x2 + $e)}]
             }
             m2 { set w [expr {max($w, $x2 + [G edge_m2])}] }
