@@ -40,12 +40,12 @@ namespace eval tpl {
 
     # Well tie (ntap) strip along the PWell-facing NWell edge, the full cell width (the NWell
     # past the edges encloses it; abutted strips merge); contacted at its left end, tied up
-    # to VDD by a Metal1 strap over the contact. The strap stands as far in from the left
-    # edge as the first device's stripe allows, so that the left neighbour's Metal1 keeps
-    # M1.b from it a few nm off its own right edge.
+    # to VDD by a Metal1 strap over the contact. The strap keeps half a space (M1.b and
+    # Cnt.b) off the left edge, as every other shape of a cell keeps off its edges: a
+    # mirrored neighbour's strap then stands a whole space away.
     variable ntap_w        0.30
     variable ntap_y        2.54   ;# bottom edge of the ntap Activ
-    variable ntap_cnt_x    0.085  ;# left edge of the ntap contact and of the VDD strap
+    variable ntap_cnt_x    0.09   ;# left edge of the ntap contact and of the VDD strap
     variable vdd_strap_w   0.16   ;# the strap's width
 
     # pSD: fixed lower edge of the PMOS region; pSD runs across the whole cell width (abutted
@@ -58,7 +58,7 @@ namespace eval tpl {
     # PMOS Activ above the ntap strip; gate contacts face each other across the ties.
     variable nmos_y        0.48
     variable pmos_y        3.28
-    variable dev_x         0.405  ;# left edge of the first Activ (NMOS and PMOS aligned)
+    variable dev_x         0.41   ;# left edge of the first Activ (NMOS and PMOS aligned)
 }
 
 proc tpl::height {} {
@@ -159,6 +159,8 @@ proc tpl::check {} {
         "nwell_y: NW.f above ptap top strip"    [expr {$nwell_y - ($ptap_top_y + $ptap_w) >= [rules::um NW.f] - $eps}] \
         "ntap_y: NW.e inside NWell"             [expr {$ntap_y - $nwell_y >= [rules::um NW.e] - $eps}] \
         "ntap_cnt_x >= Cnt.c (strip flush with the edge)" [expr {$ntap_cnt_x >= [rules::um Cnt.c] - $eps}] \
+        "ntap_cnt_x: mirrored neighbours' straps keep M1.b" [expr {2 * $ntap_cnt_x >= [rules::um M1.b] - $eps}] \
+        "ntap_cnt_x: mirrored neighbours' contacts keep Cnt.b" [expr {2 * $ntap_cnt_x >= [rules::um Cnt.b] - $eps}] \
         "vdd_strap_w >= Cnt.a (the strap covers the contact)" [expr {$vdd_strap_w >= [rules::um Cnt.a] - $eps}] \
         "VDD strap: M1.b to the first stripe's Metal1" [expr {$dev_x + [rules::um Cnt.c] - [rules::um M1.c1] - ($ntap_cnt_x + $vdd_strap_w) >= [rules::um M1.b] - $eps}] \
         "ntap contact and Cnt.c in one SITE"    [expr {$ntap_cnt_x + [rules::um Cnt.a] + [rules::um Cnt.c] <= $site_w + $eps}] \
