@@ -9,7 +9,7 @@ package require json::write
 namespace eval spec {
     variable corners {mos_tt mos_ff mos_ss mos_fs mos_sf}
     variable kinds {nmos pmos}
-    variable classes {CORE {CORE WELLTAP}}
+    variable classes {CORE {CORE WELLTAP} {CORE SPACER}}
     variable directions {input output inout}
     variable uses {signal power ground}
     variable path ""
@@ -106,6 +106,9 @@ proc spec::load {file} {
         # The kit's LVS drops a circuit without devices, so a tie-only cell is compared in
         # a row beside a sized cell of the library (its LVS context).
         need $spec lvs_context {[string length $v] > 0} "must name a sized cell to check this cell's LVS beside"
+        if {[dict get $spec class] eq {CORE SPACER}} {
+            need $spec sites {[string is integer -strict $v] && $v > 0} "must be the filler's width in SITEs, a whole number > 0"
+        }
         return $spec
     }
 
@@ -269,6 +272,7 @@ proc spec::json {spec} {
     }
     lappend o pins [json::write array {*}$pins]
     if {[dict exists $spec lvs_context]} { lappend o lvs_context [$s [dict get $spec lvs_context]] }
+    if {[dict exists $spec sites]} { lappend o sites [dict get $spec sites] }
     if {[sized $spec]} {
         lappend o devices [json::write object {*}[dict map {dev d} [dict get $spec devices] {
             json::write object {*}[dict map {k v} $d {expr {[isnum $v] ? $v : [$s $v]}}]

@@ -8,9 +8,6 @@ proc thr_tap::draw {spec sizes {fault ""}} {
     gen::ptap_ring $w
     gen::nwell_and_ntap $w
     gen::psd_region $w
-    if {$fault eq "rail_short"} {
-        set x [expr {$w - [rules::um M1.a]}]
-        gen::rect metal1 $x 0 $w [tpl::height]
-    }
+    if {$fault eq "rail_short"} { gen::rail_short $w }
     return $w
 }

@@ -7,6 +7,7 @@ source [file join $here .. rules.tcl]
 source [file join $here .. .. template thr_template.tcl]
 source [file join $here .. gen layout.tcl]
 source [file join $here .. gen row.tcl]
+source [file join $here .. gen spacer.tcl]
 
 proc fail {msg} { puts stderr "build.tcl: $msg"; quit -noprompt; exit 1 }
 
