@@ -98,3 +98,24 @@ def output_stuck(level_v: float, vdd: float, width_ps, period_ps: float) -> bool
     """A PFD output whose reset does not clear it: high (above VDD/2) where a cycle ends,
     or a pulse as long as a period. width_ps None: no pulse measured (it never fell)."""
     return level_v > vdd / 2 or (width_ps is not None and width_ps >= period_ps)
+
+
+# ---- a regenerated cell against its committed figures (a template change loses nothing)
+LOSE_NOTHING = 0.01
+
+
+def no_worse_than_before(before, now, sense: str, vdd: float = 1.2, tol: float = LOSE_NOTHING) -> bool:
+    """One figure of a cell's report before and after its layout was regenerated, at most
+    tol worse. sense "max": larger is worse (delay, energy, current, capacitance, leakage,
+    resistance, dead zone): now <= before x (1 + tol); "one": a gain, worse away from 1:
+    |now - 1| <= |before - 1| + tol; "level": a tie's output level, worse towards the other
+    rail by more than tol x VDD; "same": a yes/no verdict, unchanged."""
+    if sense == "max":
+        return now <= before * (1 + tol)
+    if sense == "one":
+        return abs(now - 1) <= abs(before - 1) + tol
+    if sense == "level":
+        return now >= before - tol * vdd if before > vdd / 2 else now <= before + tol * vdd
+    if sense == "same":
+        return now == before
+    raise ValueError(f"sense '{sense}': must be max, one, level or same")

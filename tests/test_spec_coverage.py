@@ -1,0 +1,59 @@
+"""What the specification asks for that the library has not built yet: each item is a row of
+OPEN_FIGURES.md, and its test here a strict expected failure naming the row, which fails the
+run the day the item exists and the row still stands."""
+import json
+import re
+
+import pytest
+
+from conftest import BUILD, ROOT, mark_open
+
+
+def cell_built(cell):
+    assert (ROOT / "cells" / cell / f"{cell}.spec.tcl").is_file(), f"cells/{cell} does not exist"
+    assert (ROOT / "lib/thrumline.lef").read_text().count(f"MACRO {cell}\n") == 1, f"{cell} is not in lib/thrumline.lef"
+
+
+def make_target(name):
+    assert re.search(rf"^{re.escape(name)}:", (ROOT / "Makefile").read_text(), re.M), f"no make target {name}"
+
+
+def trim_cut_fails_lvs():
+    so = json.loads((BUILD / "thr_dco_stage/signoff.json").read_text())
+    assert so["lvs_fault"]["fault"] == "trim_cut" and so["lvs_fault"]["match"] is False
+
+
+def block_has_dco():
+    assert "thr_dco_stage" in (ROOT / "block/thr_chain.v").read_text()
+
+
+def supply_noise_report():
+    text = (ROOT / "reports/supply_noise.md").read_text()
+    assert "RMS" in text and "sg13g2_inv_1" in text
+
+
+def ci_stages():
+    assert re.search(r"^\s*stage\b", (ROOT / ".ci/run").read_text(), re.M), ".ci/run runs no stages"
+
+
+ITEMS = {
+    "spec.cell.thr_dco_stage": lambda: cell_built("thr_dco_stage"),
+    "spec.fault.thr_dco_stage.trim_cut": trim_cut_fails_lvs,
+    "spec.cell.thr_tdc_ff": lambda: cell_built("thr_tdc_ff"),
+    "spec.cell.thr_bbpd": lambda: cell_built("thr_bbpd"),
+    "spec.cell.thr_dco_dec": lambda: cell_built("thr_dco_dec"),
+    "spec.cell.thr_tdc_arb": lambda: cell_built("thr_tdc_arb"),
+    "spec.block.pfd_dco_tdc": block_has_dco,
+    "spec.supply_noise": supply_noise_report,
+    "spec.part3.vernier": lambda: make_target("vernier"),
+    "spec.part3.monte_carlo": lambda: make_target("monte_carlo"),
+    "spec.part3.mim_decap": lambda: cell_built("thr_decap_mim"),
+    "spec.part3.corners": lambda: make_target("corners"),
+    "spec.ci.stages": ci_stages,
+}
+
+
+@pytest.mark.parametrize("item", sorted(ITEMS))
+def test_specified_item_is_built(request, item):
+    mark_open(request, item)
+    ITEMS[item]()
