@@ -4,8 +4,10 @@
 #   make cell CELL=NAME   one cell (build/NAME/, its views and report)
 #   make block            the routed, signed-off block (block/, reports/block.md)
 #   make tdc_line         the TDC delay line, ours beside the kit's (reports/tdc_line.md)
+#   make synth_block      the synthesized block at each utilisation (reports/synth_block.md)
 #   make kitcheck         the kit check alone
-#   make test             make, make block, make block_timing, make tdc_line, then the tests
+#   make test             make, make block, make block_timing, make tdc_line, make synth_block,
+#                         then the tests
 # Targets are files under build/ with their real prerequisites: a second `make` with
 # nothing changed runs no flow step, and a touched spec rebuilds that cell alone.
 # Files written into the repo (views, reports, loop tables) are written by those rules.
@@ -54,7 +56,7 @@ CHAR := flow/liberty/char.py flow/liberty/char_pfd.py flow/logic.py flow/liberty
         flow/liberty/pfd_arc.sp flow/liberty/pfd_pulse.sp flow/liberty/pfd_leak.sp flow/liberty/corners.tcl flow/spice.py \
         flow/cellflow.py $(RULES)
 
-.PHONY: all kit kitcheck cell liberty block block_timing tdc_line test clean $(CELLS:%=cell-%)
+.PHONY: all kit kitcheck cell liberty block block_timing tdc_line synth_block test clean $(CELLS:%=cell-%)
 
 all: build/kitcheck/kitcheck.json $(CELLS:%=cell-%) build/lib/views.done build/abut_all/drc.json build/liberty/liberty.done \
      reports/liberty_check.md
@@ -195,12 +197,39 @@ build/tdc_line/tdc_line.json: build/tdc_line/ours/line.json build/tdc_line/kit/l
 	$(PY) flow/block/tdc_line.py report --ours build/tdc_line/ours --kit build/tdc_line/kit \
 	    --floor build/tdc_line/floor --out $@ --report reports/tdc_line.md
 
+# The synthesized block (specification, section 8.5): the RTL of its spec mapped by Yosys and
+# ABC onto the typical Liberty, proven equal to the RTL through lib/thrumline.v, then placed,
+# filled, routed, signed off (the block's steps: flow/block/run.py), extracted and timed at each
+# run of the spec, one build folder per run (make -j runs them at once); reports/synth_block.md.
+SYNTH_SPEC := block/thr_encoder.spec.tcl
+SYNTH_TOP := $(basename $(basename $(notdir $(SYNTH_SPEC))))
+SYNTH_RUNS := $(shell $(TCLSH) flow/synth/synth_spec.tcl $(SYNTH_SPEC) runs)
+SYNTH_FLOW := flow/synth/synth_block.tcl flow/synth/synth_spec.tcl flow/synth/sta_check.tcl flow/spec.tcl $(SYNTH_SPEC)
+SYNTH_RTL := $(shell sed -n 's/^dict set spec rtl  *\(\S*\).*/\1/p' $(SYNTH_SPEC))
+SYNTH_PNR := flow/block/run.py flow/block/settings.py flow/block/pnr.tcl flow/block/stream.py flow/block/rcx.tcl \
+             flow/synth/sta.tcl $(SIGNOFF) $(RULES) flow/spec.tcl flow/logic.py template/thr_template.tcl
+synth_block: build/synth_block/synth_block.json
+
+build/synth_block/synth/synth.json: $(SYNTH_RTL) flow/synth/synth.tcl $(SYNTH_FLOW) build/liberty/liberty.done | kit
+	$(TCLSH) flow/synth/synth_block.tcl synth $(SYNTH_SPEC) build/synth_block/synth
+
+build/synth_block/equiv/equiv.json: build/synth_block/synth/synth.json flow/synth/equiv.tcl build/lib/views.done | kit
+	$(TCLSH) flow/synth/synth_block.tcl equiv $(SYNTH_SPEC) build/synth_block/synth/$(SYNTH_TOP).v build/synth_block/equiv
+
+$(SYNTH_RUNS:%=build/synth_block/%/run.json): build/synth_block/%/run.json: build/synth_block/synth/synth.json \
+        build/lib/views.done build/liberty/liberty.done $(CELLS:%=build/%/signoff.json) $(SYNTH_FLOW) $(SYNTH_PNR) | kit
+	$(TCLSH) flow/synth/synth_block.tcl run $(SYNTH_SPEC) $* build/synth_block/synth build/synth_block/$*
+
+build/synth_block/synth_block.json: build/synth_block/synth/synth.json build/synth_block/equiv/equiv.json \
+        $(SYNTH_RUNS:%=build/synth_block/%/run.json) flow/synth/report.tcl $(SYNTH_FLOW)
+	$(TCLSH) flow/synth/synth_block.tcl report $(SYNTH_SPEC) build/synth_block reports/synth_block.md
+
 $(VENV)/.done: requirements-test.txt
 	$(PY) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements-test.txt
 	touch $@
 
-test: all block block_timing tdc_line $(VENV)/.done
+test: all block block_timing tdc_line synth_block $(VENV)/.done
 	$(VENV)/bin/python -m pytest -q -rxXs tests
 
 clean:

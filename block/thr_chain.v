@@ -1,7 +1,7 @@
 // thr_chain: the routed test block of Thrumline, every cell of the library in it.
 //   in -> thr_buf_x2 -> thr_nand2_x1 (B from thr_tiehi) -> thr_tdc_dly -> 3 x thr_inv_x1
 //      -> thr_inv_x4 -> thr_buf_x8 -> out;   thr_tielo -> lo;   ref_clk, fb_clk -> thr_pfd -> up, dn.
-//   (thr_tap: placed by tapcell.)
+//   thr_tap: one instance, x0, supply pins only.
 // Six inversions (the NAND2 with B held high, thr_tdc_dly, the inverters): out follows in.
 // The NAND2's B comes from thr_tiehi, never from a rail: its gate sees a device's channel.
 // thr_tielo drives the output port lo, the static low input of a neighbouring block (e.g. an
@@ -92,5 +92,16 @@ module thr_chain (
         .VDD(VDD), .VSS(VSS),
 `endif
         .REF(ref_clk), .FB(fb_clk), .UP(up), .DN(dn)
+    );
+    // The tap is in the netlist, placed where the placer finds room: the block holds every
+    // cell of the library (specification, section 8.5), and tapcell inserts none here. Its
+    // taps go only where a row is longer than the latch-up distance LU.b (these rows are
+    // 19.2 um, and every cell carries its own ties); with a shorter distance it fixes a tap in
+    // the middle of each row before placement, which splits the top row that thr_pfd (33 of
+    // its 40 SITEs) needs whole.
+    thr_tap x0 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS)
+`endif
     );
 endmodule

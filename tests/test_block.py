@@ -56,21 +56,33 @@ def test_built_from_the_library_views(blk):
 
 
 def test_cells_of_the_netlist(blk):
-    """Every cell of the library is placed, as the netlist's instances; thr_tap where tapcell
-    puts it: in rows longer than LU.b (20 um). This block's rows (40 SITEs, 19.2 um) need none,
-    every cell carrying its own ties. (A 44-SITE core got two taps, each at a row's end one
-    SITE diagonal from a cell of the next row: NW.b, Act.b and pSD.b across the shared rail,
-    first run; the core stays at 40.)"""
+    """Every cell of the library is placed (specification, section 8.5): the netlist's instances,
+    thr_tap among them (supply pins only: tapcell puts taps only in rows longer than LU.b, and
+    these rows of 40 SITEs, 19.2 um, are shorter), tapcell's taps if any, and the fillers and
+    the decap that filler_placement puts in the rows' gaps (LEF CLASS CORE SPACER, counted
+    apart from the netlist's cells)."""
     masters = blk["pnr"]["masters"]
     text = (ROOT / "block/thr_chain.v").read_text()
     counts = {}
     for i in block_run.instances(re.sub(r"^`ifdef USE_POWER_PINS\n.*?^`endif\n", "", text, flags=re.S | re.M),
                                  "block/thr_chain.v"):
         counts[i["cell"]] = counts.get(i["cell"], 0) + 1
-    assert {m: n for m, n in masters.items() if m != "thr_tap"} == counts
-    assert masters.get("thr_tap", 0) == blk["pnr"]["taps_inserted"]
-    missing = set(CELLS) - {"thr_tap"} - set(masters)
+    assert counts.get("thr_tap", 0) >= 1
+    fillers = blk["pnr"]["fillers"]
+    assert set(fillers) <= set(block_run.S.CHAIN["fillers"])
+    placed = {m: n for m, n in masters.items() if m not in fillers}
+    taps = blk["pnr"]["taps_inserted"]
+    assert placed == {**counts, "thr_tap": counts["thr_tap"] + taps}
+    missing = set(CELLS) - set(masters)
     assert not missing, f"library cells not in the block: {sorted(missing)}"
+
+
+def test_rows_filled(blk):
+    """filler_placement leaves no SITE of any row uncovered (specification, section 8.5): a gap
+    of two SITEs or more between two cells' NWell, which reaches half a SITE past their edges,
+    is narrower than NW.b."""
+    assert blk["def"]["unfilled_sites"] == 0, blk["def"]["unfilled"]
+    assert blk["pnr"]["fillers"] and blk["pnr"]["filler_area_um2"] > 0
 
 
 def test_chain_as_the_netlist(blk):
@@ -126,6 +138,13 @@ def test_chain_walk_refuses_a_broken_chain(tmp_path, old, new, message):
 def test_chain_walk_refuses_a_cell_off_the_chain(tmp_path):
     extra = "    thr_inv_x1 x9 (\n        .A(hi), .Y(n9)\n    );\nendmodule"
     with pytest.raises(SystemExit, match=r"instances \['x9'\] are neither a chain stage"):
+        block_run.chain_of(plant_netlist(tmp_path, "endmodule", extra), "in", "out")
+
+
+def test_chain_walk_refuses_a_logic_cell_on_no_net(tmp_path):
+    """Only a cell of supply pins only (the tap) may sit in the netlist on no signal net."""
+    extra = "    thr_inv_x1 x9 (\n    );\nendmodule"
+    with pytest.raises(SystemExit, match=r"x9 \(thr_inv_x1\) connects \[\]"):
         block_run.chain_of(plant_netlist(tmp_path, "endmodule", extra), "in", "out")
 
 

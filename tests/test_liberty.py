@@ -184,7 +184,8 @@ def test_openroad_reads_without_warnings(corner):
 
 def test_yosys_reads_and_gives_the_block_area(tmp_path):
     """read_liberty -lib without a warning; stat -liberty of the block netlist gives the
-    placed cells' area (taps have no logic and are not in the netlist)."""
+    placed cells' area but for the taps tapcell inserts (not in the netlist) and the fillers
+    (counted apart from the cell area)."""
     lib = LIBS["tt"]
     netlist = ROOT / "block/thr_chain.v"
     p = subprocess.run([kit.tool("YOSYS"), "-p", f"read_liberty -lib {lib}; read_verilog {netlist}; "
@@ -194,7 +195,7 @@ def test_yosys_reads_and_gives_the_block_area(tmp_path):
     assert not re.search(r"^warning", out, re.I | re.M), out
     area = float(re.search(r"Chip area for (?:top )?module '\\?thr_chain':\s*([\d.]+)", out).group(1))
     blk = build_json("block", "block.json")
-    taps = blk["pnr"]["masters"].get("thr_tap", 0) * build_json("thr_tap", "signoff.json")["area_um2"]
+    taps = blk["pnr"]["taps_inserted"] * build_json("thr_tap", "signoff.json")["area_um2"]
     assert area == pytest.approx(blk["pnr"]["cell_area_um2"] - taps, abs=0.01)
 
 

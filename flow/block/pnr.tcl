@@ -56,11 +56,14 @@ place_pins -hor_layers $cfg(pin_hor) -ver_layers $cfg(pin_ver)
 global_placement -density $cfg(place_density)
 detailed_placement
 check_placement -verbose
-# Filler cells where the library has them (the kit's: its cells' NWell reaches past their
-# edges, and a two-site gap leaves NWell closer than NW.b).
+# Every row filled to its ends (specification, section 8.5): the cells' NWell reaches past
+# their edges (ours half a SITE, the kit's the same), and a gap of two SITEs or more leaves two
+# wells closer than NW.b. The fillers' supply pins join VDD and VSS by the same global
+# connections as every cell's (placed after the first global_connect, they need it again).
 if {$cfg(fillers) ne ""} {
     filler_placement $cfg(fillers)
     check_placement -verbose
+    global_connect
 }
 
 # ---- routing
@@ -72,18 +75,34 @@ set drvs [detailed_route_num_drvs]
 # ---- outputs
 write_def $out/$top.def
 write_db $out/$top.odb
-write_verilog $out/$top.v
+# The Verilog netlist is the logic's (STA, the SDF simulation): the fillers, which have
+# neither function nor timing, stay out of it; the DEF and the CDL (LVS) keep them.
+if {$cfg(fillers) ne ""} {
+    write_verilog -remove_cells $cfg(fillers) $out/$top.v
+} else {
+    write_verilog $out/$top.v
+}
 write_cdl -include_fillers -masters $cfg(cdl) $out/$top.raw.cdl
 
 # ---- figures of the run, as JSON
 set block [ord::get_db_block]
+set spacers [dict create]
 set dbu [$block getDbUnitsPerMicron]
+# Fillers (LEF CLASS CORE SPACER: the fill cells and the decap) counted apart: the cell area
+# and utilisation are the logic's and the taps', as before the rows were filled.
 set masters [dict create]
 set cell_area 0.0
+set filler_area 0.0
 foreach inst [$block getInsts] {
     set m [$inst getMaster]
     dict incr masters [$m getName]
-    set cell_area [expr {$cell_area + [$m getWidth] * [$m getHeight] / double($dbu * $dbu)}]
+    set a [expr {[$m getWidth] * [$m getHeight] / double($dbu * $dbu)}]
+    if {[$m getType] eq "CORE_SPACER"} {
+        dict set spacers [$m getName] 1
+        set filler_area [expr {$filler_area + $a}]
+    } else {
+        set cell_area [expr {$cell_area + $a}]
+    }
 }
 set die [$block getDieArea]
 set core [$block getCoreArea]
@@ -100,7 +119,9 @@ foreach row [$block getRows] {
 }
 set mj {}
 dict for {k v} $masters { lappend mj [format {"%s": %d} $k $v] }
+set fj {}
+foreach k [lsort [dict keys $spacers]] { lappend fj "\"$k\"" }
 set fh [open $out/pnr.json w]
-puts $fh [format {{"drvs": %d, "masters": {%s}, "cell_area_um2": %.4f, "die_um": [%s], "core_um": [%s], "rows": [%s]}} \
-    $drvs [join $mj ", "] $cell_area [join [box_um $die $dbu] ", "] [join [box_um $core $dbu] ", "] [join $rows ", "]]
+puts $fh [format {{"drvs": %d, "masters": {%s}, "spacer_masters": [%s], "cell_area_um2": %.4f, "filler_area_um2": %.4f, "die_um": [%s], "core_um": [%s], "rows": [%s]}} \
+    $drvs [join $mj ", "] [join $fj ", "] $cell_area $filler_area [join [box_um $die $dbu] ", "] [join [box_um $core $dbu] ", "] [join $rows ", "]]
 close $fh

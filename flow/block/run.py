@@ -84,7 +84,9 @@ def instances(netlist_text: str, where) -> list:
         if cell in ("module", "input", "output", "inout", "wire"):
             continue
         conn = dict(re.findall(r"\.(\w+)\s*\(\s*(\w+)\s*\)", body))
-        if not conn:
+        # an empty list: a cell of supply pins only (a tap), which the PDN's global
+        # connections join to the rails
+        if not conn and body.strip():
             fail(f"{where}: instance {name} of {cell} has no named connections")
         out.append({"name": name, "cell": cell, "conn": conn})
     return out
@@ -153,6 +155,9 @@ def chain_of(netlist: Path, in_port: str, out_port: str) -> dict:
             for o, level in lg["levels"].items():
                 ties[i["conn"][o]] = {"inst": i["name"], "cell": i["cell"], "pin": o, "net": i["conn"][o],
                                       "level": level}
+    # cells of supply pins only (thr_tap): beside the chain, on no signal net
+    supply_only = [{"inst": i["name"], "cell": i["cell"]} for i in insts
+                   if not logic_of[i["cell"]]["inputs"] + logic_of[i["cell"]]["outputs"]]
     clocked = []
     for i in insts:
         lg = logic_of[i["cell"]]
@@ -197,7 +202,7 @@ def chain_of(netlist: Path, in_port: str, out_port: str) -> dict:
                                 for p, t in side.items()}})
     tie_ports = {n: t for n, t in ties.items() if n in block_ports}
     placed = {s["inst"] for s in stages} | {ties[n]["inst"] for n in used | set(tie_ports)} | \
-        {c["inst"] for c in clocked}
+        {c["inst"] for c in clocked} | {x["inst"] for x in supply_only}
     if set(ties) - used - set(tie_ports):
         fail(f"{netlist}: tie outputs {sorted(set(ties) - used - set(tie_ports))} drive nothing")
     off = sorted(i["name"] for i in insts if i["name"] not in placed)
@@ -206,7 +211,8 @@ def chain_of(netlist: Path, in_port: str, out_port: str) -> dict:
     return {"in": in_port, "out": out_port, "ports": block_ports, "stages": stages,
             "ties": [ties[n] for n in sorted(ties)],
             "tie_ports": {n: {"inst": t["inst"], "cell": t["cell"], "level": t["level"]} for n, t in sorted(tie_ports.items())},
-            "clocked": clocked, "cells": sorted({i["cell"] for i in insts})}
+            "clocked": clocked, "supply_only": supply_only,
+            "cells": sorted({i["cell"] for i in insts} - {x["cell"] for x in supply_only})}
 
 
 def describe(chain: dict) -> str:
@@ -235,7 +241,8 @@ def describe(chain: dict) -> str:
 
 # ---------------------------------------------------------------- DEF checks
 def def_checks(def_path: Path, t: dict, lef: Path) -> dict:
-    """Rows (site, grid), followpin widths, and the gaps between placed cells."""
+    """Rows (site, grid), followpin widths, the gaps between placed cells, and the SITEs of
+    each row no cell or filler covers."""
     text = def_path.read_text()
     dbu = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
     rows = [{"site": m[1], "x": int(m[2]) / dbu, "y": int(m[3]) / dbu, "orient": m[4], "sites": int(m[5]),
@@ -261,6 +268,16 @@ def def_checks(def_path: Path, t: dict, lef: Path) -> dict:
         for (_, x1, a), (x2, _, b) in zip(cells, cells[1:]):
             if x2 - x1 > 1e-6:
                 gaps.append({"y": y, "left": a, "right": b, "sites": round((x2 - x1) / site_w, 3)})
+    # the SITEs of each row that no component covers (filler_placement leaves none: every
+    # row filled to its ends, specification, section 8.5)
+    unfilled = []
+    for r in rows:
+        x0, x1 = r["x"], r["x"] + r["sites"] * r["step"]
+        covered = sum(max(0.0, min(b, x1) - max(a, x0)) for a, b, _ in by_row.get(r["y"], []))
+        left = round((x1 - x0 - covered) / site_w, 3)
+        if left > 1e-6:
+            unfilled.append({"y": r["y"], "sites": left})
+
     def on(v, pitch):
         return abs(v / pitch - round(v / pitch)) < 1e-6
     return {
@@ -271,6 +288,7 @@ def def_checks(def_path: Path, t: dict, lef: Path) -> dict:
         "followpins": [{"layer": la, "width_um": w} for la, w in followpins],
         "gaps": gaps,
         "one_site_gaps": sum(1 for g in gaps if abs(g["sites"] - 1) < 1e-6),
+        "unfilled": unfilled, "unfilled_sites": round(sum(u["sites"] for u in unfilled), 3),
     }
 
 
@@ -522,7 +540,12 @@ def route_and_signoff(block: dict, t: dict, views: dict, out: Path, defines: dic
         taps = int(m.group(1))
     die, core = pnr["die_um"], pnr["core_um"]
     core_area = (core[2] - core[0]) * (core[3] - core[1])
+    fillers = {m: n for m, n in pnr["masters"].items() if m in pnr["spacer_masters"]}
+    if set(fillers) - set(block.get("fillers", [])):
+        fail(f"placed CORE SPACER cells {sorted(fillers)} that the block's fillers {block.get('fillers', [])} "
+             "do not name")
     res["pnr"] = {"drvs": pnr["drvs"], "masters": pnr["masters"], "taps_inserted": taps,
+                  "fillers": fillers, "filler_area_um2": pnr["filler_area_um2"],
                   "die_um": die, "core_um": core,
                   "die_area_um2": round((die[2] - die[0]) * (die[3] - die[1]), 4),
                   "core_area_um2": round(core_area, 4), "cell_area_um2": pnr["cell_area_um2"],
@@ -536,7 +559,7 @@ def route_and_signoff(block: dict, t: dict, views: dict, out: Path, defines: dic
          "--gds", views["gds"], "--top", top, "--out", gds], out / "stream.log")
 
     # 3. DRC (full deck, extra rules on, density off) on the routed GDS
-    res["drc"] = signoff.drc(gds, top, out / "drc")
+    res["drc"] = signoff.drc(gds, top, out / "drc", threads=block.get("drc_threads", 1))
 
     # 4. LVS against the block CDL, and a planted fault
     cdl = out / f"{top}.cdl"
@@ -548,8 +571,46 @@ def route_and_signoff(block: dict, t: dict, views: dict, out: Path, defines: dic
     return res
 
 
+# ---------------------------------------------------------------- a block of another flow
+def signoff_main(argv):
+    """route_and_signoff for a block a driver of another flow describes in a JSON file
+    (flow/synth/synth_block.tcl: the synthesized block), with the library's views:
+
+        python3 flow/block/run.py signoff --block B.json --out DIR
+
+    B.json: a block dict as settings.py's (its netlist a path, pin_sides and fillers as
+    there; place_density and drc_threads when not the defaults). Writes DIR/signoff.json.
+    --lef/--cdl/--gds: provisional views, as for the chain (development only: signoff.json
+    names them)."""
+    ap = argparse.ArgumentParser(prog="run.py signoff")
+    ap.add_argument("--block", required=True)
+    ap.add_argument("--out", required=True)
+    for k in ("lef", "cdl", "gds"):
+        ap.add_argument(f"--{k}", help=f"provisional library {k.upper()} (development only)")
+    a = ap.parse_args(argv)
+    kit.kit_dir()
+    block = json.loads(Path(a.block).read_text())
+    block["netlist"] = Path(block["netlist"]).resolve()
+    out = Path(a.out).resolve()
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    views = {k: Path(f()).resolve() for k, f in S.VIEWS.items()}
+    provisional = [k for k in ("lef", "cdl", "gds") if getattr(a, k)]
+    views.update({k: Path(getattr(a, k)).resolve() for k in provisional})
+    for k, p in views.items():
+        if not p.is_file():
+            fail(f"{k}: {p} is missing (make builds the library views first)")
+    res = {"top": block["top"], "provisional_views": provisional,
+           "views": {k: str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p) for k, p in views.items()}}
+    res.update(route_and_signoff(block, S.template(), views, out))
+    (out / "signoff.json").write_text(json.dumps(res, indent=1) + "\n")
+
+
 # ---------------------------------------------------------------- main
 def main():
+    if sys.argv[1:2] == ["signoff"]:
+        return signoff_main(sys.argv[2:])
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", required=True)
     ap.add_argument("--report", required=True)
@@ -653,9 +714,12 @@ def report(r: dict, path: Path):
           "build/lib/thrumline.gds merged in. Written by flow/block/run.py; figures in build/block/block.json.", "",
           "## Placement and routing", "",
           "| figure | value |", "|---|---|"]
-    L += [f"| cells: {m} | {n} |" for m, n in sorted(p["masters"].items())]
+    L += [f"| cells: {m} | {n} |" for m, n in sorted(p["masters"].items()) if m not in p["fillers"]]
+    L += [f"| fillers: {m} | {n} |" for m, n in sorted(p["fillers"].items())]
     fp_w = ", ".join(sorted({f"{f['width_um']:g}" for f in d["followpins"]}))
     L += [f"| taps inserted (tapcell, thr_tap, at most LU.b apart) | {p['taps_inserted']} |",
+          f"| taps of the netlist (supply pins only) | {len(r['chain']['supply_only'])} |",
+          f"| filler area (filler_placement, CORE SPACER) | {p['filler_area_um2']:g} um2 |",
           f"| die | {p['die_um'][2] - p['die_um'][0]:g} x {p['die_um'][3] - p['die_um'][1]:g} um = {p['die_area_um2']:g} um2 |",
           f"| core | {p['core_um'][2] - p['core_um'][0]:g} x {p['core_um'][3] - p['core_um'][1]:g} um = {p['core_area_um2']:g} um2 |",
           f"| cell area | {p['cell_area_um2']:g} um2 |",
@@ -663,6 +727,7 @@ def report(r: dict, path: Path):
           f"| rows | {len(d['rows'])} on SITE {', '.join(d['rows_site'])}, on the 0.48 x 0.42 grid: {'yes' if d['rows_on_grid'] else 'NO'} |",
           f"| Metal1 followpins | {len(d['followpins'])}, width {fp_w} um (template rail_w {r['template']['rail_w']:g}) |",
           f"| one-site gaps between cells | {d['one_site_gaps']} |",
+          f"| SITEs of the rows left unfilled | {d['unfilled_sites']:g} |",
           f"| detailed-route violations | {p['drvs']} |", "",
           "## Sign-off (the kit's KLayout decks)", "",
           "| check | verdict |", "|---|---|",

@@ -63,6 +63,12 @@ SIGNAL_LAYERS = "Metal2-Metal5"
 PIN_HOR = "Metal3"
 PIN_VER = "Metal4"
 TAP_MASTER = "thr_tap"   # tapcell master; taps at most the latch-up distance LU.b apart ("": no taps)
+# Every row filled to its ends by filler_placement (specification, section 8.5): the cells'
+# NWell reaches half a SITE past their sides, so that two cells one SITE apart merge wells;
+# two SITEs or more apart leave NWell closer than NW.b, and the fillers close those gaps.
+# The fill cells, widest first, and the MOS decap where a block asks for it (DECAP).
+FILLERS = ["thr_fill_4", "thr_fill_2", "thr_fill_1"]
+DECAP = "thr_decap"
 PLACE_DENSITY = 0.6      # global placement target density
 SEED = 42                # detailed route seed (-or_seed)
 THREADS = 2              # openroad threads (at most 3 cores for the whole run)
@@ -77,6 +83,8 @@ CHAIN = {"top": TOP, "netlist": NETLIST, "core_sites": CORE_SITES, "core_rows": 
          "margin_sites": MARGIN_SITES, "margin_rows": MARGIN_ROWS, "tap_master": TAP_MASTER,
          "strap_pitch_sites": STRAP_PITCH_SITES, "strap_offset_sites": STRAP_OFFSET_SITES,
          "fault_instance": FAULT_INSTANCE,
+         # the decap too: the block holds every cell of the library (specification, section 8.5)
+         "fillers": [DECAP] + FILLERS,
          # The PFD's pins on the top edge: the placer then puts it in the top row, and the chain
          # keeps the three rows below with its own pins on the left, as before the PFD (with every
          # pin free the PFD took a middle row and the chain crossed it: 533.8 ps post-route
@@ -93,7 +101,7 @@ LINE = {"top": "thr_tdc_line", "netlist": ROOT / "block/thr_tdc_line.v",
         # No taps: every stage carries its own ties (each cell is DRC clean alone, LU.*
         # included); tapcell put its one tap of this row in the line's way (first run: stage
         # 8 was pushed between stages 3 and 4).
-        "tap_master": "", "fault_instance": "s4",
+        "tap_master": "", "fault_instance": "s4", "fillers": FILLERS,
         # Metal2 straps at the two ends of the row only (line_block). Detailed placement
         # keeps cells from under a strap, so straps inside the row would split the line
         # into groups with longer wires between them, an uneven tap load.
@@ -124,7 +132,7 @@ def line_block(line: dict, stage_sites: int, stages: int) -> dict:
 # substrate and well ties too (a lone sg13g2_inv_1 passes LU.a/LU.b). The gaps get the
 # kit's filler cells (those of the ORFS platform's FILL_CELLS without the decaps, which
 # would add devices): its cells' NWell reaches past their edges, and a two-site gap left
-# NW.b violated (first run). Our cells' NWell edges are the template's (a gap is DRC clean).
+# NW.b violated (first run). Our line gets ours (FILLERS) for the same reason.
 KIT_VIEWS = {
     "tech_lef": "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
     "lef": "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
@@ -224,6 +232,6 @@ def tcl_settings(t: dict, views: dict, netlist: Path, out: Path, block: dict = C
         "strap_offset": round(block["strap_offset_sites"] * t["site_w"], 3),
         "signal_layers": SIGNAL_LAYERS, "pin_hor": PIN_HOR, "pin_ver": PIN_VER,
         "tap_master": block["tap_master"], "fillers": " ".join(block.get("fillers", [])),
-        "pin_sides": " ".join(f"{pin} {side}" for pin, side in block.get("pin_sides", {}).items()), "tap_distance": rules.um("LU.b"), "place_density": PLACE_DENSITY, "seed": SEED, "threads": THREADS,
+        "pin_sides": " ".join(f"{pin} {side}" for pin, side in block.get("pin_sides", {}).items()), "tap_distance": rules.um("LU.b"), "place_density": block.get("place_density", PLACE_DENSITY), "seed": SEED, "threads": THREADS,
     }
     return "".join(f"set cfg({k}) {{{val}}}\n" for k, val in v.items())

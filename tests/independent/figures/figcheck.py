@@ -402,6 +402,13 @@ def lef_sizes(lef: Path) -> dict:
     return out
 
 
+def lef_spacers(lef: Path) -> set:
+    """MACROs of CLASS CORE SPACER (fill cells and decaps: filler_placement's)."""
+    text = lef.read_text()
+    return {m.group(1) for m in re.finditer(r"^\s*MACRO (\S+)\s*$(.*?)^\s*END \1\s*$", text, re.M | re.S)
+            if re.search(r"^\s*CLASS CORE SPACER\s*;", m.group(2), re.M)}
+
+
 def device_widths(netlist: Path, cell: str) -> dict:
     """Total W (um) per device model in .subckt cell (every finger / device line summed)."""
     text = netlist.read_text().replace("\n+", " ")
@@ -413,8 +420,9 @@ def device_widths(netlist: Path, cell: str) -> dict:
     return out
 
 
-def def_figures(def_path: Path, lef_by_macro: dict) -> dict:
-    """Placement figures from the DEF alone (+ cell sizes from the LEF)."""
+def def_figures(def_path: Path, lef_by_macro: dict, spacers: set = frozenset()) -> dict:
+    """Placement figures from the DEF alone (+ cell sizes from the LEF); the cell area without
+    the spacers (fillers), their area apart."""
     text = def_path.read_text()
     dbu = int(_need(r"UNITS DISTANCE MICRONS (\d+) ;", text, "DEF units").group(1))
     x0, y0, x1, y1 = (int(v) / dbu for v in _need(r"DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;",
@@ -432,7 +440,8 @@ def def_figures(def_path: Path, lef_by_macro: dict) -> dict:
     site_w, site_h = lef_by_macro[rows[0][0]]
     core = (min(r[1] for r in rows), min(r[2] for r in rows),
             max(r[1] + r[3] * r[4] for r in rows), max(r[2] for r in rows) + site_h)
-    cell_area = sum(lef_by_macro[m][0] * lef_by_macro[m][1] for _, m, _, _, _ in comps)
+    cell_area = sum(lef_by_macro[m][0] * lef_by_macro[m][1] for _, m, _, _, _ in comps if m not in spacers)
+    filler_area = sum(lef_by_macro[m][0] * lef_by_macro[m][1] for _, m, _, _, _ in comps if m in spacers)
     special = _need(r"^SPECIALNETS.*?^END SPECIALNETS", text, "SPECIALNETS", re.M | re.S).group(0)
     followpins = [(layer, int(w) / dbu) for layer, w in re.findall(r"(\w+) (\d+) \+ SHAPE FOLLOWPIN", special)]
     # gaps of exactly one site between neighbours in a row
@@ -445,10 +454,18 @@ def def_figures(def_path: Path, lef_by_macro: dict) -> dict:
         for (xa, wa), (xb, _) in zip(cells, cells[1:]):
             one_site_gaps += abs((xb - (xa + wa)) - site_w) < 1e-6
     on_grid = all(abs(r[1] / site_w - round(r[1] / site_w)) < 1e-6 and abs(r[4] - site_w) < 1e-9 for r in rows)
+    # what the components leave of each row's length, in SITEs
+    spans = {}
+    for _, master, x, y, _ in comps:
+        spans.setdefault(int(y) / dbu, []).append((int(x) / dbu, int(x) / dbu + lef_by_macro[master][0]))
+    unfilled = 0.0
+    for _, rx, ry, n, step in rows:
+        covered = sum(max(0.0, min(b, rx + n * step) - max(a, rx)) for a, b in spans.get(ry, []))
+        unfilled += (n * step - covered) / site_w
     return {"masters": masters, "die": (x1 - x0, y1 - y0), "core": (core[2] - core[0], core[3] - core[1]),
-            "cell_area": cell_area, "rows": len(rows), "row_sites": sorted({r[0] for r in rows}),
+            "cell_area": cell_area, "filler_area": filler_area, "rows": len(rows), "row_sites": sorted({r[0] for r in rows}),
             "rows_x_on_site_grid": on_grid, "row_y": sorted(r[2] for r in rows),
-            "followpins": followpins, "one_site_gaps": one_site_gaps}
+            "followpins": followpins, "one_site_gaps": one_site_gaps, "unfilled_sites": unfilled}
 
 
 def top_level_caps(netlist: Path, top: str) -> dict:
@@ -1553,29 +1570,36 @@ def compare_block(rep: dict, meas: dict) -> list:
     check(out, "block.ratio", agrees(float(rep["ratio"]), ratio, 2 * tol), rep["ratio"], ratio, f"within {2 * tol:.1%}")
 
     # placement figures against the DEF and the cells' LEF
-    sizes = {}
+    sizes, spacers = {}, set()
     for p in sorted((ROOT / "cells").glob("*/*.lef")):
         sizes.update(lef_sizes(p))
-    d = def_figures(ROOT / "build/block/thr_chain.def", sizes)
+        spacers |= lef_spacers(p)
+    d = def_figures(ROOT / "build/block/thr_chain.def", sizes, spacers)
     pr = rep["pnr"]
     for k, v in pr.items():
-        m = re.fullmatch(r"cells: (\S+)", k)
+        m = re.fullmatch(r"(cells|fillers): (\S+)", k)
         if m:
-            check(out, f"block.cells.{m.group(1)}", int(v) == d["masters"].get(m.group(1), 0), v,
-                  d["masters"].get(m.group(1), 0), "DEF COMPONENTS")
+            check(out, f"block.{m.group(1)}.{m.group(2)}", int(v) == d["masters"].get(m.group(2), 0)
+                  and (m.group(2) in spacers) == (m.group(1) == "fillers"), v,
+                  d["masters"].get(m.group(2), 0), "DEF COMPONENTS, LEF CLASS")
     placed = {k: n for k, n in d["masters"].items() if n}
-    printed = {re.fullmatch(r"cells: (\S+)", k).group(1) for k in pr if k.startswith("cells: ")}
-    check(out, "block.cells.every_master_printed", set(placed) - {"thr_tap"} <= printed, sorted(printed),
+    printed = {re.fullmatch(r"(?:cells|fillers): (\S+)", k).group(1) for k in pr
+               if k.startswith(("cells: ", "fillers: "))}
+    check(out, "block.cells.every_master_printed", set(placed) <= printed, sorted(printed),
           sorted(placed), "DEF COMPONENTS")
-    # the chain line names every placed cell but the taps, as many times as the DEF places it
+    fa = _need(r"^([\d.]+) um2$", pr["filler area (filler_placement, CORE SPACER)"], "filler area").group(1)
+    check(out, "block.filler_area", rounds_to(fa, d["filler_area"]), fa, d["filler_area"], "DEF x LEF SIZE")
+    # the chain line names every placed cell but the taps and the fillers, as many times as the
+    # DEF places it
     named = {}
     for c in rep["cells"] + [x for s in rep["stages"] for x in s["side"].values()] + list(rep["tie_ports"].values()) \
             + [x["cell"] for x in rep["clocked"]]:
         named[c] = named.get(c, 0) + 1
-    check(out, "block.chain.cells", named == {k: n for k, n in placed.items() if k != "thr_tap"}, named,
-          placed, "DEF COMPONENTS")
-    taps = pr["taps inserted (tapcell, thr_tap, at most LU.b apart)"]
-    check(out, "block.taps", int(taps) == d["masters"].get("thr_tap", 0), taps, d["masters"].get("thr_tap", 0),
+    check(out, "block.chain.cells", named == {k: n for k, n in placed.items() if k != "thr_tap" and k not in spacers},
+          named, placed, "DEF COMPONENTS")
+    taps = int(pr["taps inserted (tapcell, thr_tap, at most LU.b apart)"]) + \
+        int(pr["taps of the netlist (supply pins only)"])
+    check(out, "block.taps", taps == d["masters"].get("thr_tap", 0), taps, d["masters"].get("thr_tap", 0),
           "DEF COMPONENTS")
     for what in ("die", "core"):
         m = _need(r"^([\d.]+) x ([\d.]+) um = ([\d.]+) um2$", pr[what], what)
@@ -1606,6 +1630,8 @@ def compare_block(rep: dict, meas: dict) -> list:
     check(out, "block.followpins.rail_w", rounds_to(fp.group(3), rail), fp.group(3), rail, "template")
     gaps = pr["one-site gaps between cells"]
     check(out, "block.one_site_gaps", int(gaps) == d["one_site_gaps"], gaps, d["one_site_gaps"], "DEF")
+    left = pr["SITEs of the rows left unfilled"]
+    check(out, "block.unfilled_sites", rounds_to(left, d["unfilled_sites"]), left, d["unfilled_sites"], "DEF ROW x LEF SIZE")
     drc_rpt = ROOT / "build/block/route_drc.rpt"
     n_drv = len(re.findall(r"^\s*violation type", drc_rpt.read_text(), re.M)) if drc_rpt.is_file() else None
     drv = pr["detailed-route violations"]

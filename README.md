@@ -37,7 +37,8 @@ into `build/venv`; `.ci/run` reaches Debian's archive only when a package above 
 missing. Nothing else is fetched.
 
     make          # main job: kit check, every cell through sign-off, views, Liberty, datasheets, reports
-    make test     # the tests (runs `make`, `make block`, `make block_timing` and `make tdc_line` first)
+    make test     # the tests (runs `make`, `make block`, `make block_timing`, `make tdc_line` and
+                  # `make synth_block` first)
 
 `.ci/run` (what CI runs) installs the missing Debian packages, then `make -j$(nproc) test`,
 and prints `OPEN_FIGURES.md`. It passes with an empty `HOME`. `make test` from a fresh clone
@@ -52,7 +53,7 @@ the latch-up test's wide cell among them).
 
 Other targets: `make kitcheck`, `make cell CELL=thr_inv_x1` (one cell into
 `build/thr_inv_x1/`, layout in `build/thr_inv_x1/thr_inv_x1.gds`), `make liberty`,
-`make block`, `make block_timing`, `make tdc_line`, `make clean`. Tools are called through one variable each (`PY`,
+`make block`, `make block_timing`, `make tdc_line`, `make synth_block`, `make clean`. Tools are called through one variable each (`PY`,
 `TCLSH`, `MAGIC`, `NGSPICE`, `OPENROAD`, `STA`, `KLAYOUT`, `IVERILOG`, `VVP`, `YOSYS`),
 exported to every Python and Tcl step.
 
@@ -207,7 +208,8 @@ every figure of the cell and block reports the same way.
   (a tie's output), run by `flow/bench.py`; `flow/logic.py` (arcs from a spec's function), `flow/kitcheck/*.sp`.
 - `flow/loop.tcl`: the sizing loop; `flow/cellflow.py`: candidate, reference, sign-off and
   abutment steps; `flow/signoff.py`: the kit's DRC and LVS with their verdicts parsed;
-  `flow/views.py`: LEF, Verilog and the merged library; `flow/block/`: the routed block.
+  `flow/views.py`: LEF, Verilog and the merged library; `flow/block/`: the routed block;
+  `flow/synth/`: the synthesized block.
 
 ## Per cell, `make` does
 
@@ -260,9 +262,14 @@ in flipped rows sharing the rails, DRC clean (`build/abut_all/`).
 `thr_inv_x4` -> `thr_buf_x8` -> `out`, `thr_tielo` on the output port `lo` (a neighbouring
 block's static input), and beside the chain, port to port, `thr_pfd` from the clock ports
 `ref_clk` and `fb_clk` (the PLL's reference and feedback) to the outputs `up` and `dn` (a charge
-pump's switches); `thr_tap` where tapcell finds a row longer than LU.b, none in these rows (four
-rows of 40 SITEs, the PFD's pins held to the top edge so that it takes the top row and the chain
-the three below),
+pump's switches); `thr_tap` as an instance of the netlist (supply pins only: tapcell puts taps
+only in rows longer than LU.b, and these four rows of 40 SITEs are shorter; at a shorter distance
+its fixed taps split the top row the PFD needs), the PFD's pins held to the top edge so that it
+takes the top row and the chain the three below; every row then filled to its ends by
+`filler_placement` with `thr_decap` and the fillers `thr_fill_4`, `thr_fill_2`, `thr_fill_1`
+(a gap of two SITEs or more between two cells leaves their NWell closer than NW.b; the fillers
+are in the DEF and in the CDL, `write_cdl -include_fillers`, not in the Verilog netlist, and are
+counted apart from the cell area),
 with OpenROAD from `lib/thrumline.lef` and the kit's tech
 LEF, merges our cell GDS, and signs it off: KLayout DRC; fill by the kit's own filler macros (inside an EdgeSeal
 marker drawn around the die for the fill and removed after), then the densities and LVS
@@ -306,6 +313,39 @@ mismatch (|mean tpLH - mean tpHL| / LSB), beside the kit line's and the FO1 floo
 inverter post-layout. `reports/tdc_line.md` has the figures; `tests/independent/figures/tdc_check.py`
 re-measures them.
 
+## The synthesized block
+
+`make synth_block` builds `block/thr_encoder.v`, the TDC's thermometer-to-binary encoder (31
+taps, each voted with its two neighbours to remove one-tap bubbles, the 1 -> 0 transition found,
+the one-hot turned into a 5-bit count by an OR tree; combinational), as a block of the library's
+cells, from its spec `block/thr_encoder.spec.tcl` (read by `flow/synth/synth_spec.tcl`; errors
+name file, line and field), by `flow/synth/synth_block.tcl` (tclsh), one make target per step:
+
+1. synthesis (`flow/synth/synth.tcl`, Yosys's Tcl): ABC onto the typical Liberty with the
+   spec's `dont_use` cells (the PFD, the tap, the TDC stage, the fillers and the decap, and the
+   ties, which come in through `hilomap` only), at least `min_cells` cells (the step stops
+   otherwise), the netlist into `build/synth_block/synth/`;
+2. equivalence (`flow/synth/equiv.tcl`): a Yosys miter of the RTL and the mapped netlist with
+   the cells' models from `lib/thrumline.v`, `sat -verify -prove trigger 0`; the verdict is
+   Yosys's own words (`proven` or `failed`, anything else stops the run);
+3. per run of the spec (utilisation 0.5 and 0.7, one folder each, `make -j` runs them at once):
+   the core sized for the mapped cells' area at the utilisation, then the block flow's own
+   steps (`flow/block/run.py signoff`: OpenROAD placement, tapcell, fillers, routing, the GDS
+   with the cells' GDS, the kit's DRC and LVS and its planted fault), OpenRCX with the platform's
+   rules, the SDC written from the spec, OpenSTA (`flow/synth/sta.tcl`) at the typical Liberty,
+   and what STA applied (the SDC on every port, derates, limits, the corner's Liberty and RC
+   set) compared with the spec (`flow/synth/sta_check.tcl`; the run stops on a difference);
+4. `reports/synth_block.md` (`flow/synth/report.tcl`): cells by master (mapped and placed,
+   fillers apart), utilisation asked and reached, route violations, DRC, LVS, equivalence, the
+   worst path per run and each step's run time.
+
+`tests/test_synth_block.py` reads the report and the build, and plants past each check: an
+inverted output (the proof fails), an SDC value changed by 0.001 (the comparison names it), and
+two copies of `thr_inv_x1` with the library's old cell edges (`tests/plant_old_edges.py`, case
+`tests/cases/old_edges.json`) placed diagonally across a shared VDD rail, overlapping by a SITE,
+beside the routed block (its DRC fails with the placement's NWell markers; the same placement
+of the cell as drawn now is clean).
+
 ## Adding a cell
 
 1. `cells/NAME/NAME.spec.tcl`: copy a cell's spec of the same kind; set the pins (in
@@ -331,7 +371,8 @@ re-measures them.
 `reports/kitcheck.md` (kit check), `reports/NAME.md` (cells against the kit),
 `reports/loop/NAME.tsv` (loop runs), `reports/liberty_check.md` (Liberty against
 independent simulation), `reports/block.md` (the routed block), `reports/block_timing.md`
-(its STA, STA against ngspice, SDF), `reports/tdc_line.md` (the TDC delay line beside the kit's). A target not
+(its STA, STA against ngspice, SDF), `reports/tdc_line.md` (the TDC delay line beside the kit's),
+`reports/synth_block.md` (the synthesized block). A target not
 yet met is a row of `OPEN_FIGURES.md`, the one list of open figures; its test is a strict
 expected failure naming the row.
 
