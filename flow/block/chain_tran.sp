@@ -26,6 +26,10 @@
 .param vdd=1.2 slew=@SLEW@p t0=100p
 .param tramp={slew/0.6}
 .param tclk=800p tlag=600p
+* The fill cells extract with GatPoly stripes that touch nothing (nodes held by capacitors
+* alone, a singular matrix at the operating point): 1e12 Ohm from every node to ground holds
+* them (a time constant of ms on a fF node; nothing the ps edges see).
+.option rshunt=1e12
 .temp 27
 .lib cornerMOSlv.lib @CORNER@
 @INCLUDES@

@@ -15,6 +15,9 @@
 * Delays 50 % to 50 %: the clock's first rise from t_x on to its output's first rise from t_x on.
 
 .param supply=1.2
+* shunt on every node gives the operating point a DC path (the fill cells' floating GatPoly;
+* ms time constants on fF nodes).
+.option rshunt=1e12
 .temp 27
 .lib cornerMOSlv.lib ${corner}
 ${includes}

@@ -20,6 +20,9 @@
 .param slew20_80=${slew_ps}p
 .param ramp={slew20_80/0.6}
 .param tedge=150p half=1.2n
+* shunt on every node gives the operating point a DC path (the fill cells' floating GatPoly;
+* ms time constants on fF nodes).
+.option rshunt=1e12
 .temp 27
 .lib cornerMOSlv.lib ${corner}
 ${includes}
