@@ -11,7 +11,10 @@ Writes OUT/block.json (every figure), OUT/* (runs) and the report. Settings:
 flow/block/settings.py. Steps: flow/block/pnr.tcl (OpenROAD), stream.py, density.py (KLayout
 Python), seal_fill.py (klayout binary, $KLAYOUT: the kit's filler macros), chain_tran.sp (ngspice).
 route_and_signoff() (place and route, GDS, DRC, LVS with its planted fault) takes any block of
-settings.py: the TDC line (flow/block/tdc_line.py) is built by it too."""
+settings.py: the TDC line (flow/block/tdc_line.py) is built by it too, and so is a block another
+flow describes in a JSON file (the synthesized block, flow/synth/synth_block.tcl):
+
+    python3 flow/block/run.py signoff --block B.json --out DIR"""
 import argparse
 import json
 import os
@@ -139,7 +142,8 @@ def chain_of(netlist: Path, in_port: str, out_port: str) -> dict:
     chain delay would not be the delay of every stage.
     A clocked cell (the PFD) sits beside the chain, port to port: each clock on a block input
     and each output on a block output, neither the chain's own; its set pairs (clock port ->
-    output port) are returned under "clocked"."""
+    output port) are returned under "clocked". A cell of supply pins only (the tap) sits on no
+    net: returned under "supply_only", not among "cells" (the cells simulated)."""
     text = re.sub(r"^`ifdef USE_POWER_PINS\n.*?^`endif\n", "", netlist.read_text(), flags=re.S | re.M)
     insts = instances(text, netlist)
     logic_of = {c: cell_logic(c) for c in sorted({i["cell"] for i in insts})}
