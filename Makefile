@@ -152,6 +152,10 @@ reports/liberty_check.md: build/libcheck/tt/check.json build/libcheck/ss/check.j
 build/abut_all/drc.json: $(CELLS:%=build/%/signoff.json) $(SIGNOFF)
 	$(PY) flow/cellflow.py abut --cells "$(CELLS)" --out build/abut_all
 
+# The synthesized block's own files (block/ holds them beside the chain's; see synth_block below).
+SYNTH_SPEC := block/thr_encoder.spec.tcl
+SYNTH_RTL := $(shell sed -n 's/^dict set spec rtl  *\(\S*\).*/\1/p' $(SYNTH_SPEC))
+
 # The block: build/block/ (routed DEF, GDS, sign-off), reports/block.md.
 BLOCK_STA := flow/block/sta.py flow/block/sta.tcl flow/block/rcx.tcl flow/block/sdf_tb.v
 # The TDC line's own files (the block shares the rest of flow/block/ with it).
@@ -159,7 +163,8 @@ TDC_SPEC := block/thr_tdc_line.spec.tcl
 TDC_ONLY := block/thr_tdc_line.v $(TDC_SPEC) flow/block/tdc_line.py flow/block/tdc_line_tran.sp flow/block/line_spec.tcl
 block: build/block/block.json
 
-build/block/block.json: build/lib/views.done $(CELLS:%=build/%/signoff.json) $(filter-out $(TDC_ONLY),$(wildcard block/*)) \
+build/block/block.json: build/lib/views.done $(CELLS:%=build/%/signoff.json) \
+                        $(filter-out $(TDC_ONLY) $(SYNTH_SPEC) $(SYNTH_RTL),$(wildcard block/*)) \
                         $(filter-out $(BLOCK_STA) $(TDC_ONLY),$(wildcard flow/block/*)) \
                         $(SIGNOFF) $(EXTRACT) $(RULES) flow/spice.py flow/spec.tcl flow/logic.py template/thr_template.tcl | kit
 	$(PY) flow/block/run.py --out build/block --report reports/block.md
@@ -201,11 +206,9 @@ build/tdc_line/tdc_line.json: build/tdc_line/ours/line.json build/tdc_line/kit/l
 # ABC onto the typical Liberty, proven equal to the RTL through lib/thrumline.v, then placed,
 # filled, routed, signed off (the block's steps: flow/block/run.py), extracted and timed at each
 # run of the spec, one build folder per run (make -j runs them at once); reports/synth_block.md.
-SYNTH_SPEC := block/thr_encoder.spec.tcl
 SYNTH_TOP := $(basename $(basename $(notdir $(SYNTH_SPEC))))
 SYNTH_RUNS := $(shell $(TCLSH) flow/synth/synth_spec.tcl $(SYNTH_SPEC) runs)
 SYNTH_FLOW := flow/synth/synth_block.tcl flow/synth/synth_spec.tcl flow/synth/sta_check.tcl flow/spec.tcl $(SYNTH_SPEC)
-SYNTH_RTL := $(shell sed -n 's/^dict set spec rtl  *\(\S*\).*/\1/p' $(SYNTH_SPEC))
 SYNTH_PNR := flow/block/run.py flow/block/settings.py flow/block/pnr.tcl flow/block/stream.py flow/block/rcx.tcl \
              flow/synth/sta.tcl $(SIGNOFF) $(RULES) flow/spec.tcl flow/logic.py template/thr_template.tcl
 synth_block: build/synth_block/synth_block.json
