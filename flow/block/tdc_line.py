@@ -287,7 +287,9 @@ def report(r: dict, path: Path):
          "from under a strap: a strap inside the row would split the line). No tap cells: every stage carries "
          "its own ties. The kit line's gaps hold the kit's filler cells ("
          + ", ".join(kl["settings"]["fillers"]) + "): the kit cells' NWell reaches past their edges, and a "
-         "two-site gap violates NW.b. Our cells' gaps need none.", "",
+         "two-site gap violates NW.b. Our line's gaps hold ours ("
+         + ", ".join(ours["settings"]["fillers"]) + ") for the same reason: our cells' NWell reaches half a "
+         "SITE past their edges too.", "",
          f"Tap load: the taps t1..t{n - 1} are internal nets of the block and tap {n} is `out`. They are not "
          "block ports: a port would run a wire from every tap to the die edge, a load that no capture flop "
          "beside the line puts on it, and unequal from tap to tap. In the ngspice deck of the extracted routed "
