@@ -5,6 +5,7 @@ block's spec, and planted faults past each check: an inverted output (the proof)
 value (the STA comparison), and two cells with the library's old edges placed diagonally across
 a shared rail (the block's DRC)."""
 import json
+import os
 import re
 import subprocess
 import sys
@@ -121,6 +122,29 @@ def test_min_cells_gate_just_past_its_limit(tmp_path, res):
     assert p.returncode != 0 and f"maps to {n} cells, fewer than field synth.min_cells ({n + 1})" in p.stderr, p.stderr
     path.write_text(re.sub(r"min_cells \d+", f"min_cells {n}", (ROOT / SPEC).read_text()))
     driver("synth", path, tmp_path / "synth_ok")
+
+
+def test_constants_and_wires_map_onto_ties_and_buffers(tmp_path, spec):
+    """The synthesis script on a module with constant outputs and an output wired to an input:
+    the constants come from the tie cells (hilomap), the wire through the buffer (insbuf), and
+    the netlist holds no assign."""
+    rtl = tmp_path / "k.v"
+    rtl.write_text("module k (input c, output hi, output lo, output d);\n"
+                   "  assign hi = 1'b1;\n  assign lo = 1'b0;\n  assign d = c;\nendmodule\n")
+    sy = spec["synth"]
+    cfg = {"rtl": rtl, "top": "k", "liberty": ROOT / sy["liberty"], "dont_use": " ".join(sy["dont_use"]),
+           "tiehi": " ".join(sy["tiehi"]), "tielo": " ".join(sy["tielo"]), "buffer": " ".join(sy["buffer"]),
+           "netlist": tmp_path / "k.mapped.v", "stat": tmp_path / "stat.txt", "stat_json": tmp_path / "stat.json"}
+    settings = tmp_path / "settings.tcl"
+    settings.write_text("".join(f"set cfg({k}) {{{v}}}\n" for k, v in cfg.items()))
+    p = subprocess.run([kit.tool("YOSYS"), "-q", "-c", str(ROOT / "flow/synth/synth.tcl")], capture_output=True,
+                       text=True, env={**os.environ, "THR_SYNTH_SETTINGS": str(settings)})
+    assert p.returncode == 0, p.stdout + p.stderr
+    text = (tmp_path / "k.mapped.v").read_text()
+    assert re.search(rf"^\s*{sy['tiehi'][0]}\s+\S+\s*\(\s*\.{sy['tiehi'][1]}\(hi\)", text, re.M), text
+    assert re.search(rf"^\s*{sy['tielo'][0]}\s+\S+\s*\(\s*\.{sy['tielo'][1]}\(lo\)", text, re.M), text
+    assert re.search(rf"^\s*{sy['buffer'][0]}\s+\S+\s*\(", text, re.M), text
+    assert "assign" not in text
 
 
 def test_equivalence_proven(res):
