@@ -915,9 +915,11 @@ proc row::drop_choices {m term y net order} {
                 # Farthest first within the cell's width (away from the gates: less Miller
                 # coupling), then outwards beyond it.
                 set inside {}; set outside {}
-                # Clear of the cell's own VDD strap on the left, of the right neighbour's on the right.
+                # Clear of the cell's own VDD strap on the left; on the right as far in, so that
+                # an exit reaches no farther from its gates than on the left (a longer exit adds
+                # wire capacitance and gains no coupling).
                 set lclear [expr {$tpl::ntap_cnt_x + $tpl::vdd_strap_w + [G m1s]}]
-                set rclear [expr {max([tpl::strap_clear], [G edge_m1])}]
+                set rclear $lclear
                 for {set d 0.34} {$d < 1.5} {set d [expr {$d + 0.05}]} {
                     set xe [gen::snap [expr {$x + $sgn * $d}]]
                     if {$xe - $hw >= $lclear - 1e-6 && $xe + $hw <= [dict get $m wbase] - $rclear + 1e-6} { set inside [linsert $inside 0 $xe] } \
@@ -1556,6 +1558,12 @@ proc row::width {m shapes} {
             m1 {
                 # Within a spacing of the neighbour's strap (from its lower end up).
                 set e [expr {$y2 > $strap_lo - [G m1s] ? max([tpl::strap_clear], [G edge_m1]) : [G edge_m1]}]
+                # A signal's Metal1 stays off the ring's right side strip between the bottom
+                # and top strips (the pin row runs over the top strip by design): over the
+                # tie's diffusion it adds to the net's capacitance (thr_nand2_x1's output wire
+                # over the strip cost 1.6 % energy and 1.1 % tpHL at its target load).
+                set over [expr {min($y2, $tpl::ptap_top_y) - max($y1, $tpl::ptap_w / 2.0)}]
+                if {$net ni {VDD VSS} && $over >= [G m1w] - 1e-9} { set e [expr {max($e, $tpl::ring_side_w)}] }
                 set w [expr {max($w, $x2 + $e)}]
             }
             m2 { set w [expr {max($w, $x2 + [G edge_m2])}] }
