@@ -40,13 +40,16 @@ namespace eval tpl {
 
     # Well tie (ntap) strip along the PWell-facing NWell edge, the full cell width (the NWell
     # past the edges encloses it; abutted strips merge); contacted at its left end, tied up
-    # to VDD by a Metal1 strap over the contact. The strap keeps half a space (M1.b and
-    # Cnt.b) off the left edge, as every other shape of a cell keeps off its edges: a
-    # mirrored neighbour's strap then stands a whole space away.
+    # to VDD by a Metal1 strap from the contact's pad. The pad (the contact with M1.c1 on
+    # every side) and the strap keep half a space (M1.b) off the left edge, as every other
+    # shape of a cell keeps off its edges: a mirrored neighbour's pad and strap then stand a
+    # whole space away. The pad also keeps a signal's Metal1 drop in the first column from
+    # running along the strap (measured on thr_pfd: its reset node's drop there mismatched
+    # the PFD's halves by 2 ps); the drop takes Metal2.
     variable ntap_w        0.30
     variable ntap_y        2.54   ;# bottom edge of the ntap Activ
-    variable ntap_cnt_x    0.09   ;# left edge of the ntap contact and of the VDD strap
-    variable vdd_strap_w   0.16   ;# the strap's width
+    variable ntap_cnt_x    0.14   ;# left edge of the ntap contact
+    variable vdd_strap_w   0.16   ;# the strap's width, from the pad's left edge
 
     # pSD: fixed lower edge of the PMOS region; pSD runs across the whole cell width (abutted
     # cells never leave a pSD.b gap) and stops psd_top_gap below the top edge, so that the
@@ -85,11 +88,16 @@ proc tpl::pin_track_y {} {
     return [m1_track_near [expr {$ptap_top_y + $ptap_w / 2.0}]]
 }
 
+# Left edge of the ntap contact's Metal1 pad and of the VDD strap.
+proc tpl::strap_x {} {
+    variable ntap_cnt_x
+    return [expr {$ntap_cnt_x - [rules::um M1.c1]}]
+}
+
 # How far a cell keeps its Metal1 from its right edge beside the right neighbour's VDD
 # strap (from the strap's lower end up): M1.b less the strap's inset.
 proc tpl::strap_clear {} {
-    variable ntap_cnt_x
-    return [expr {[rules::um M1.b] - $ntap_cnt_x}]
+    return [expr {[rules::um M1.b] - [strap_x]}]
 }
 
 # Round a width up to whole sites.
@@ -159,10 +167,10 @@ proc tpl::check {} {
         "nwell_y: NW.f above ptap top strip"    [expr {$nwell_y - ($ptap_top_y + $ptap_w) >= [rules::um NW.f] - $eps}] \
         "ntap_y: NW.e inside NWell"             [expr {$ntap_y - $nwell_y >= [rules::um NW.e] - $eps}] \
         "ntap_cnt_x >= Cnt.c (strip flush with the edge)" [expr {$ntap_cnt_x >= [rules::um Cnt.c] - $eps}] \
-        "ntap_cnt_x: mirrored neighbours' straps keep M1.b" [expr {2 * $ntap_cnt_x >= [rules::um M1.b] - $eps}] \
+        "ntap pad: mirrored neighbours' pads and straps keep M1.b" [expr {2 * ([strap_x]) >= [rules::um M1.b] - $eps}] \
         "ntap_cnt_x: mirrored neighbours' contacts keep Cnt.b" [expr {2 * $ntap_cnt_x >= [rules::um Cnt.b] - $eps}] \
-        "vdd_strap_w >= Cnt.a (the strap covers the contact)" [expr {$vdd_strap_w >= [rules::um Cnt.a] - $eps}] \
-        "VDD strap: M1.b to the first stripe's Metal1" [expr {$dev_x + [rules::um Cnt.c] - [rules::um M1.c1] - ($ntap_cnt_x + $vdd_strap_w) >= [rules::um M1.b] - $eps}] \
+        "vdd_strap_w >= M1.a"                   [expr {$vdd_strap_w >= [rules::um M1.a] - $eps}] \
+        "VDD strap: M1.b to the first stripe's Metal1" [expr {$dev_x + [rules::um Cnt.c] - [rules::um M1.c1] - ([strap_x] + $vdd_strap_w) >= [rules::um M1.b] - $eps}] \
         "ntap contact and Cnt.c in one SITE"    [expr {$ntap_cnt_x + [rules::um Cnt.a] + [rules::um Cnt.c] <= $site_w + $eps}] \
         "psd_y: pSD.d1 above ntap"              [expr {$psd_y - ($ntap_y + $ntap_w) >= [rules::um pSD.d1] - $eps}] \
         "psd_top_gap: pSD.b between flipped rows" [expr {2 * $psd_top_gap >= [rules::um pSD.b] - $eps}] \

@@ -97,14 +97,15 @@ proc gen::nwell_and_ntap {w} {
 
 # The Metal1 of the ntap contact and of its strap up the left cell edge to VDD, as
 # {x1 y1 x2 y2} rectangles (drawn by gen::nwell_and_ntap, kept clear by the row router).
-# The strap runs over the contact, in from the cell edge (template).
+# The pad encloses the contact by M1.c1 on every side; the strap rises from its left end.
 proc gen::ntap_strap {} {
     set a [rules::um Cnt.a]
     set cy [expr {$tpl::ntap_y + $tpl::ntap_w / 2.0}]
     set y1 [expr {$cy - $a / 2.0 - [rules::um M1.c1]}]
     set y2 [expr {$cy + $a / 2.0 + [rules::um M1.c1]}]
-    set x1 $tpl::ntap_cnt_x
-    return [list [list $x1 $y1 [expr {$x1 + $a}] $y2] [list $x1 $y1 [expr {$x1 + $tpl::vdd_strap_w}] [tpl::height]]]
+    set c1 [rules::um M1.c1]
+    set x1 [snap [tpl::strap_x]]
+    return [list [list $x1 $y1 [snap [expr {$tpl::ntap_cnt_x + $a + $c1}]] $y2] [list $x1 $y1 [expr {$x1 + $tpl::vdd_strap_w}] [tpl::height]]]
 }
 
 # The PMOS region's pSD, fixed edge to psd_top_gap below the top edge, across the full

@@ -915,11 +915,15 @@ proc row::drop_choices {m term y net order} {
                 # Farthest first within the cell's width (away from the gates: less Miller
                 # coupling), then outwards beyond it.
                 set inside {}; set outside {}
-                # Clear of the cell's own VDD strap on the left; on the right as far in, so that
-                # an exit reaches no farther from its gates than on the left (a longer exit adds
-                # wire capacitance and gains no coupling).
-                set lclear [expr {$tpl::ntap_cnt_x + $tpl::vdd_strap_w + [G m1s]}]
-                set rclear $lclear
+                # In the NMOS row clear of the ring's side strips (a wire over the tie's
+                # diffusion adds to the net's capacitance); in the PMOS row clear of the cell's
+                # own VDD strap on the left and of the right neighbour's on the right.
+                if {$ym < $tpl::ptap_top_y} {
+                    set lclear [set rclear $tpl::ring_side_w]
+                } else {
+                    set lclear [expr {[tpl::strap_x] + $tpl::vdd_strap_w + [G m1s]}]
+                    set rclear [expr {max([tpl::strap_clear], [G edge_m1])}]
+                }
                 for {set d 0.34} {$d < 1.5} {set d [expr {$d + 0.05}]} {
                     set xe [gen::snap [expr {$x + $sgn * $d}]]
                     if {$xe - $hw >= $lclear - 1e-6 && $xe + $hw <= [dict get $m wbase] - $rclear + 1e-6} { set inside [linsert $inside 0 $xe] } \
@@ -1383,8 +1387,10 @@ proc row::bbox {shapes} {
 }
 
 # Signal nets side by side on one layer, closer than a reach: their coupling capacitance
-# (the Miller charge of an input beside an output) priced like wire, so the cheapest route
-# keeps nets apart where it can. Rails and keep-outs are not counted.
+# priced at twice the wire's (the Miller charge of an input beside an output swings it by
+# two rails), so the cheapest route keeps nets apart where it can. A signal beside a supply
+# shape (a stripe, the VDD strap) counts as wire: its capacitance loads the net, with no
+# Miller charge.
 # The terms: one shape against each placed shape it runs beside, in the placed order.
 proc row::coupling_terms {s placed} {
     set reach [expr {2 * [G m1s] + [G m1w]}]
@@ -1393,13 +1399,15 @@ proc row::coupling_terms {s placed} {
     if {$l ni {m1 m2} || $na in {VDD VSS}} { return $out }
     foreach p $placed {
         lassign $p lp bx1 by1 bx2 by2 nb
-        if {$lp ne $l || $nb eq $na || $nb in {VDD VSS} || [string match pin:* $nb]} { continue }
+        if {$lp ne $l || $nb eq $na || [string match pin:* $nb]} { continue }
+        set k [expr {$nb in {VDD VSS} ? 1.0 : 2.0}]
         set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
         set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+        if {$lp ne $l} { continue }
         if {$dx > 0 && $dy <= 0 && $dx < $reach} {
-            lappend out [expr {(-$dy) * ($reach - $dx) / $reach}]
+            lappend out [expr {$k * (-$dy) * ($reach - $dx) / $reach}]
         } elseif {$dy > 0 && $dx <= 0 && $dy < $reach} {
-            lappend out [expr {(-$dx) * ($reach - $dy) / $reach}]
+            lappend out [expr {$k * (-$dx) * ($reach - $dy) / $reach}]
         }
     }
     return $out
@@ -1546,8 +1554,8 @@ proc row::draw_ties {m ties} {
 }
 
 # Cell width: the devices inside the ptap ring's right strip (as far from it as the first
-# device from the left one), every Metal1 and Metal2 shape half a space off the edge and a
-# whole space off a neighbour's VDD strap; whole sites.
+# device from the left one), every Metal1 and Metal2 shape half a space off the edge and off
+# a neighbour's VDD strap (template: tpl::strap_clear); whole sites.
 proc row::width {m shapes} {
     set w [expr {[activ_right $m] + $tpl::dev_x}]
     set strap_lo [expr {$tpl::ntap_y + $tpl::ntap_w / 2.0 - [rules::um Cnt.a] / 2.0 - [rules::um M1.c1]}]
@@ -1558,12 +1566,6 @@ proc row::width {m shapes} {
             m1 {
                 # Within a spacing of the neighbour's strap (from its lower end up).
                 set e [expr {$y2 > $strap_lo - [G m1s] ? max([tpl::strap_clear], [G edge_m1]) : [G edge_m1]}]
-                # A signal's Metal1 stays off the ring's right side strip between the bottom
-                # and top strips (the pin row runs over the top strip by design): over the
-                # tie's diffusion it adds to the net's capacitance (thr_nand2_x1's output wire
-                # over the strip cost 1.6 % energy and 1.1 % tpHL at its target load).
-                set over [expr {min($y2, $tpl::ptap_top_y) - max($y1, $tpl::ptap_w / 2.0)}]
-                if {$net ni {VDD VSS} && $over >= [G m1w] - 1e-9} { set e [expr {max($e, $tpl::ring_side_w)}] }
                 set w [expr {max($w, $x2 + $e)}]
             }
             m2 { set w [expr {max($w, $x2 + [G edge_m2])}] }
