@@ -915,11 +915,10 @@ proc row::drop_choices {m term y net order} {
                 # Farthest first within the cell's width (away from the gates: less Miller
                 # coupling), then outwards beyond it.
                 set inside {}; set outside {}
-                # In the NMOS row clear of the ring's side strips (a wire over the tie's
-                # diffusion adds to the net's capacitance); in the PMOS row clear of the cell's
-                # own VDD strap on the left and of the right neighbour's on the right.
+                # Half a space off the edges, as every shape; in the PMOS row clear of the
+                # cell's own VDD strap on the left and of the right neighbour's on the right.
                 if {$ym < $tpl::ptap_top_y} {
-                    set lclear [set rclear $tpl::ring_side_w]
+                    set lclear [set rclear [G edge_m1]]
                 } else {
                     set lclear [expr {[tpl::strap_x] + $tpl::vdd_strap_w + [G m1s]}]
                     set rclear [expr {max([tpl::strap_clear], [G edge_m1])}]
