@@ -1387,9 +1387,10 @@ proc row::bbox {shapes} {
 
 # Signal nets side by side on one layer, closer than a reach: their coupling capacitance
 # priced at twice the wire's (the Miller charge of an input beside an output swings it by
-# two rails), so the cheapest route keeps nets apart where it can. A signal beside a supply
-# shape (a stripe, the VDD strap) counts as wire: its capacitance loads the net, with no
-# Miller charge.
+# two rails), so the cheapest route keeps nets apart where it can; so does a run of one
+# signal's Metal1 under another's Metal2 (their overlap). A signal beside a supply shape (a
+# stripe, the VDD strap) counts as wire: its capacitance loads the net, with no Miller
+# charge.
 # The terms: one shape against each placed shape it runs beside, in the placed order.
 proc row::coupling_terms {s placed} {
     set reach [expr {2 * [G m1s] + [G m1w]}]
@@ -1398,11 +1399,15 @@ proc row::coupling_terms {s placed} {
     if {$l ni {m1 m2} || $na in {VDD VSS}} { return $out }
     foreach p $placed {
         lassign $p lp bx1 by1 bx2 by2 nb
-        if {$lp ne $l || $nb eq $na || [string match pin:* $nb]} { continue }
+        if {$nb eq $na || [string match pin:* $nb]} { continue }
         set k [expr {$nb in {VDD VSS} ? 1.0 : 2.0}]
         set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
         set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
-        if {$lp ne $l} { continue }
+        if {$lp ne $l} {
+            # Metal1 under another signal's Metal2: coupled over their overlap's run.
+            if {$lp in {m1 m2} && $nb ni {VDD VSS} && $dx < 0 && $dy < 0} { lappend out [expr {$k * max(-$dx, -$dy)}] }
+            continue
+        }
         if {$dx > 0 && $dy <= 0 && $dx < $reach} {
             lappend out [expr {$k * (-$dy) * ($reach - $dx) / $reach}]
         } elseif {$dy > 0 && $dx <= 0 && $dy < $reach} {
