@@ -192,7 +192,24 @@ def test_open_figure_rows_name_real_figures():
         for c, sect in t["spec"]["corners"].items():
             known[f"tdc_line.lsb_ratio.{sect}"] = f"{t['judged'][c]['lsb_ratio']:.3f}x"
             known[f"tdc_line.mismatch.{sect}"] = f"{100 * t['ours']['sim'][c]['mismatch']:.2f} %"
+    # Items of the specification not built yet (tests/test_spec_coverage.py) and cells that lost
+    # a figure to a regenerated layout (tests/test_lose_nothing.py): each worse figure's
+    # "before -> now" stands in the row.
+    from test_spec_coverage import ITEMS
+    from test_lose_nothing import BEFORE, worse_figures
+    from report_figures import report_figures
     for fid, row in open_figures().items():
+        if fid.startswith("spec."):
+            assert fid in ITEMS, f"OPEN_FIGURES.md row '{fid}' names no item of tests/test_spec_coverage.py"
+            continue
+        if fid.startswith("lose_nothing."):
+            cell = fid.split(".", 1)[1]
+            assert cell in BEFORE, f"OPEN_FIGURES.md row '{fid}': {cell} had no figures before"
+            bad = worse_figures(BEFORE[cell], report_figures((ROOT / "reports" / f"{cell}.md").read_text(), cell))
+            assert bad, f"OPEN_FIGURES.md row '{fid}': {cell} loses nothing now"
+            for what in bad.values():
+                assert what in row["measured"], f"OPEN_FIGURES.md row '{fid}': measured now {bad}"
+            continue
         assert fid in known or fid in kit_ids, f"OPEN_FIGURES.md row '{fid}' names no measured figure"
         if fid in known:
             assert row["measured"] == known[fid], f"OPEN_FIGURES.md row '{fid}': measured now {known[fid]}"

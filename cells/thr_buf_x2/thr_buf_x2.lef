@@ -54,32 +54,32 @@ MACRO thr_buf_x2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.89 0.22 1.15 1.01 ;
-      RECT 2.25 0.22 2.51 1.13 ;
-      RECT 0.38 0.55 0.64 1.01 ;
-      RECT 1.74 0.55 2 1.13 ;
-      RECT 1.79 1.13 1.95 1.745 ;
-      RECT 0.635 1.34 0.895 1.5 ;
-      RECT 2.135 1.34 2.395 1.5 ;
-      RECT 0.685 1.5 0.845 1.81 ;
-      RECT 2.185 1.5 2.345 2.575 ;
-      RECT 1.825 1.745 1.95 2.035 ;
-      RECT 0.685 1.81 1.055 1.97 ;
-      RECT 0.685 1.97 0.845 2.98 ;
-      RECT 1.79 2.035 1.95 3.35 ;
-      RECT 0 2.56 0.47 2.82 ;
-      RECT 2.16 2.575 2.37 2.98 ;
-      RECT 0 2.82 0.16 4.82 ;
-      RECT 0.635 2.98 0.895 3.14 ;
-      RECT 2.135 2.98 2.395 3.14 ;
-      RECT 0.38 3.35 0.64 4.17 ;
-      RECT 0.89 3.35 1.15 4.82 ;
-      RECT 1.74 3.35 2 4.25 ;
-      RECT 2.25 3.35 2.51 4.82 ;
+      RECT 0.94 0.22 1.2 1.01 ;
+      RECT 2.3 0.22 2.56 1.13 ;
+      RECT 0.43 0.55 0.69 1.01 ;
+      RECT 1.79 0.55 2.05 1.13 ;
+      RECT 1.84 1.13 2 1.745 ;
+      RECT 0.685 1.34 0.945 1.5 ;
+      RECT 2.185 1.34 2.445 1.5 ;
+      RECT 0.735 1.5 0.895 1.745 ;
+      RECT 2.235 1.5 2.395 2.575 ;
+      RECT 0.735 1.745 1.055 2.035 ;
+      RECT 1.825 1.745 2 2.035 ;
+      RECT 0.735 2.035 0.895 2.98 ;
+      RECT 1.84 2.035 2 3.35 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 2.21 2.575 2.42 2.98 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 0.685 2.98 0.945 3.14 ;
+      RECT 2.185 2.98 2.445 3.14 ;
+      RECT 0.43 3.35 0.69 4.17 ;
+      RECT 0.94 3.35 1.2 4.82 ;
+      RECT 1.79 3.35 2.05 4.25 ;
+      RECT 2.3 3.35 2.56 4.82 ;
     LAYER Metal2 ;
-      RECT 0.41 0.72 0.61 2.62 ;
-      RECT 0.41 2.62 2.41 2.82 ;
-      RECT 0.41 2.82 0.61 3.64 ;
+      RECT 0.46 0.72 0.66 2.62 ;
+      RECT 0.46 2.62 2.46 2.82 ;
+      RECT 0.46 2.82 0.66 3.64 ;
   END
 END thr_buf_x2
 

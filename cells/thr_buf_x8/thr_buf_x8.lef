@@ -22,7 +22,7 @@ MACRO thr_buf_x8
     ANTENNAGATEAREA 0.6864 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.575 1.745 0.865 2.035 ;
+        RECT 1.535 1.745 1.825 2.035 ;
     END
   END A
   PIN Y
@@ -31,7 +31,7 @@ MACRO thr_buf_x8
     ANTENNADIFFAREA 2.6752 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.455 1.745 3.745 2.035 ;
+        RECT 3.935 1.745 4.225 2.035 ;
     END
   END Y
   PIN VDD
@@ -54,64 +54,62 @@ MACRO thr_buf_x8
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.72 0.22 0.98 1.11 ;
-      RECT 1.74 0.22 2 1.11 ;
-      RECT 2.76 0.22 3.02 1.13 ;
-      RECT 3.78 0.22 4.04 1.13 ;
-      RECT 4.8 0.22 5.06 1.13 ;
-      RECT 5.82 0.22 6.08 1.13 ;
-      RECT 6.84 0.22 7.1 1.13 ;
-      RECT 1.23 0.55 1.49 1.11 ;
-      RECT 2.25 0.55 2.51 1.11 ;
-      RECT 3.27 0.55 3.53 1.13 ;
-      RECT 4.29 0.55 4.55 1.13 ;
-      RECT 5.31 0.55 5.57 1.13 ;
-      RECT 6.33 0.55 6.59 1.13 ;
-      RECT 3.32 1.13 3.48 1.745 ;
-      RECT 4.34 1.13 4.5 1.81 ;
-      RECT 5.36 1.13 5.52 1.81 ;
-      RECT 6.38 1.13 6.54 1.81 ;
-      RECT 0.72 1.34 0.98 1.5 ;
-      RECT 2.755 1.34 3.015 1.5 ;
-      RECT 0.77 1.5 0.93 1.745 ;
-      RECT 2.805 1.5 2.965 2.165 ;
-      RECT 0.865 1.745 0.93 2.035 ;
-      RECT 3.32 1.745 3.455 2.035 ;
-      RECT 3.745 1.81 6.54 1.97 ;
-      RECT 4.34 1.97 4.5 3.35 ;
-      RECT 5.36 1.97 5.52 3.35 ;
-      RECT 6.38 1.97 6.54 3.35 ;
-      RECT 0.77 2.035 0.93 2.64 ;
-      RECT 3.32 2.035 3.48 3.35 ;
-      RECT 2.78 2.165 2.99 2.455 ;
-      RECT 2.805 2.455 2.965 2.98 ;
-      RECT 0 2.56 0.47 2.82 ;
-      RECT 6.84 2.61 7.1 2.77 ;
-      RECT 0.77 2.64 2.46 2.8 ;
-      RECT 6.89 2.77 7.05 3.35 ;
-      RECT 2.3 2.8 2.46 2.98 ;
-      RECT 0 2.82 0.16 4.82 ;
-      RECT 2.25 2.98 2.51 3.14 ;
-      RECT 2.755 2.98 3.015 3.14 ;
-      RECT 0.72 3.35 0.98 4.82 ;
-      RECT 1.23 3.35 1.49 4.27 ;
-      RECT 1.74 3.35 2 4.82 ;
-      RECT 2.25 3.35 2.51 4.27 ;
-      RECT 2.76 3.35 3.02 4.82 ;
-      RECT 3.27 3.35 3.53 4.25 ;
-      RECT 3.78 3.35 4.04 4.82 ;
-      RECT 4.29 3.35 4.55 4.25 ;
-      RECT 4.8 3.35 5.06 4.82 ;
-      RECT 5.31 3.35 5.57 4.25 ;
-      RECT 5.82 3.35 6.08 4.82 ;
-      RECT 6.33 3.35 6.59 4.25 ;
-      RECT 6.84 3.35 7.1 4.82 ;
+      RECT 0.43 0.22 0.69 1.11 ;
+      RECT 1.45 0.22 1.71 1.11 ;
+      RECT 2.47 0.22 2.73 1.13 ;
+      RECT 3.49 0.22 3.75 1.13 ;
+      RECT 4.51 0.22 4.77 1.13 ;
+      RECT 5.53 0.22 5.79 1.13 ;
+      RECT 6.55 0.22 6.81 1.13 ;
+      RECT 0.94 0.55 1.2 1.11 ;
+      RECT 1.96 0.55 2.22 1.11 ;
+      RECT 2.98 0.55 3.24 1.13 ;
+      RECT 4 0.55 4.26 1.13 ;
+      RECT 5.02 0.55 5.28 1.13 ;
+      RECT 6.04 0.55 6.3 1.13 ;
+      RECT 3.03 1.13 3.19 1.81 ;
+      RECT 4.05 1.13 4.21 1.745 ;
+      RECT 5.07 1.13 5.23 1.81 ;
+      RECT 6.09 1.13 6.25 1.81 ;
+      RECT 1.96 1.34 2.22 1.5 ;
+      RECT 2.465 1.34 2.725 1.5 ;
+      RECT 2.01 1.5 2.17 1.81 ;
+      RECT 2.515 1.5 2.675 2.575 ;
+      RECT 1.385 1.81 1.535 2.035 ;
+      RECT 1.825 1.81 2.17 1.97 ;
+      RECT 3.03 1.81 3.935 1.97 ;
+      RECT 4.225 1.81 6.25 1.97 ;
+      RECT 3.03 1.97 3.19 3.35 ;
+      RECT 5.07 1.97 5.23 3.35 ;
+      RECT 6.09 1.97 6.25 3.35 ;
+      RECT 1.385 2.035 1.545 2.98 ;
+      RECT 4.05 2.035 4.21 3.35 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 2.49 2.575 2.7 2.98 ;
+      RECT 6.55 2.61 6.81 2.77 ;
+      RECT 6.6 2.77 6.76 3.35 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 1.335 2.98 1.595 3.14 ;
+      RECT 2.465 2.98 2.725 3.14 ;
+      RECT 0.43 3.35 0.69 4.82 ;
+      RECT 0.94 3.35 1.2 4.27 ;
+      RECT 1.45 3.35 1.71 4.82 ;
+      RECT 1.96 3.35 2.22 4.27 ;
+      RECT 2.47 3.35 2.73 4.82 ;
+      RECT 2.98 3.35 3.24 4.25 ;
+      RECT 3.49 3.35 3.75 4.82 ;
+      RECT 4 3.35 4.26 4.25 ;
+      RECT 4.51 3.35 4.77 4.82 ;
+      RECT 5.02 3.35 5.28 4.25 ;
+      RECT 5.53 3.35 5.79 4.82 ;
+      RECT 6.04 3.35 6.3 4.25 ;
+      RECT 6.55 3.35 6.81 4.82 ;
     LAYER Metal2 ;
-      RECT 1.26 0.82 1.46 2.21 ;
-      RECT 2.28 0.82 2.48 2.21 ;
-      RECT 1.26 2.21 3.03 2.41 ;
-      RECT 1.26 2.41 1.46 3.64 ;
-      RECT 2.28 2.41 2.48 3.64 ;
+      RECT 0.97 0.82 1.17 2.62 ;
+      RECT 1.99 0.82 2.19 2.62 ;
+      RECT 0.97 2.62 2.74 2.82 ;
+      RECT 0.97 2.82 1.17 3.64 ;
+      RECT 1.99 2.82 2.19 3.64 ;
   END
 END thr_buf_x8
 

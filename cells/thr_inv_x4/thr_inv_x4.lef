@@ -54,29 +54,28 @@ MACRO thr_inv_x4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.38 0.22 0.64 1.1 ;
-      RECT 1.4 0.22 1.66 1.1 ;
-      RECT 2.42 0.22 2.68 1.1 ;
-      RECT 0.89 0.55 1.15 1.1 ;
-      RECT 1.91 0.55 2.17 1.1 ;
-      RECT 0.94 1.1 1.1 2.165 ;
-      RECT 1.96 1.1 2.12 2.23 ;
-      RECT 2.42 1.31 2.68 1.47 ;
-      RECT 2.47 1.47 2.63 1.745 ;
-      RECT 2.47 1.745 2.495 2.035 ;
-      RECT 2.47 2.035 2.63 2.98 ;
-      RECT 0.94 2.165 1.055 2.455 ;
-      RECT 1.345 2.23 2.12 2.39 ;
-      RECT 1.96 2.39 2.12 3.35 ;
-      RECT 0.94 2.455 1.1 3.35 ;
-      RECT 0 2.56 0.47 2.82 ;
-      RECT 0 2.82 0.16 4.82 ;
-      RECT 2.42 2.98 2.68 3.14 ;
-      RECT 0.38 3.35 0.64 4.82 ;
-      RECT 0.89 3.35 1.15 4.27 ;
-      RECT 1.4 3.35 1.66 4.82 ;
-      RECT 1.91 3.35 2.17 4.27 ;
-      RECT 2.42 3.35 2.68 4.82 ;
+      RECT 0.43 0.22 0.69 1.1 ;
+      RECT 1.45 0.22 1.71 1.1 ;
+      RECT 2.47 0.22 2.73 1.1 ;
+      RECT 0.94 0.55 1.2 1.1 ;
+      RECT 1.96 0.55 2.22 1.1 ;
+      RECT 0.99 1.1 1.15 2.165 ;
+      RECT 2.01 1.1 2.17 2.23 ;
+      RECT 2.47 1.31 2.73 1.47 ;
+      RECT 2.52 1.47 2.68 1.745 ;
+      RECT 2.52 2.035 2.68 2.98 ;
+      RECT 0.99 2.165 1.055 2.455 ;
+      RECT 1.345 2.23 2.17 2.39 ;
+      RECT 2.01 2.39 2.17 3.35 ;
+      RECT 0.99 2.455 1.15 3.35 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 2.47 2.98 2.73 3.14 ;
+      RECT 0.43 3.35 0.69 4.82 ;
+      RECT 0.94 3.35 1.2 4.27 ;
+      RECT 1.45 3.35 1.71 4.82 ;
+      RECT 1.96 3.35 2.22 4.27 ;
+      RECT 2.47 3.35 2.73 4.82 ;
   END
 END thr_inv_x4
 

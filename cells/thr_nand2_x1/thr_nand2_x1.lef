@@ -22,7 +22,7 @@ MACRO thr_nand2_x1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.055 1.745 1.345 2.035 ;
+        RECT 1.535 1.745 1.825 2.035 ;
     END
   END A
   PIN B
@@ -32,7 +32,7 @@ MACRO thr_nand2_x1
     ANTENNAGATEAREA 0.2444 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.745 0.385 2.035 ;
+        RECT 0.575 1.745 0.865 2.035 ;
     END
   END B
   PIN Y
@@ -41,7 +41,7 @@ MACRO thr_nand2_x1
     ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.015 1.745 2.305 2.035 ;
+        RECT 2.495 1.745 2.785 2.035 ;
     END
   END Y
   PIN VDD
@@ -64,36 +64,35 @@ MACRO thr_nand2_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.38 0.22 0.64 1.17 ;
-      RECT 1.4 0.55 1.66 0.77 ;
-      RECT 1.4 0.77 2.1 0.93 ;
-      RECT 1.4 0.93 1.66 1.15 ;
-      RECT 1.94 0.93 2.1 1.745 ;
-      RECT 0.635 1.38 0.895 1.54 ;
-      RECT 1.145 1.38 1.405 1.54 ;
-      RECT 0.685 1.54 0.845 1.81 ;
-      RECT 1.195 1.54 1.355 1.745 ;
-      RECT 1.345 1.745 1.355 2.035 ;
-      RECT 1.94 1.745 2.015 2.035 ;
-      RECT 0.385 1.81 0.845 1.97 ;
-      RECT 0.685 1.97 0.845 2.64 ;
-      RECT 1.195 2.035 1.355 2.23 ;
-      RECT 1.94 2.035 2.1 2.575 ;
-      RECT 1.195 2.23 1.55 2.39 ;
-      RECT 1.39 2.39 1.55 2.98 ;
-      RECT 0 2.56 0.47 2.82 ;
-      RECT 1.915 2.575 2.125 2.865 ;
-      RECT 0.685 2.64 0.91 2.8 ;
-      RECT 0.75 2.8 0.91 2.98 ;
-      RECT 0 2.82 0.16 4.82 ;
-      RECT 0.7 2.98 0.96 3.14 ;
-      RECT 1.34 2.98 1.6 3.14 ;
-      RECT 0.38 3.35 0.64 4.82 ;
-      RECT 0.89 3.35 1.15 4.33 ;
-      RECT 1.4 3.35 1.66 4.82 ;
+      RECT 0.43 0.22 0.69 1.17 ;
+      RECT 1.45 0.55 1.71 0.77 ;
+      RECT 1.45 0.77 2.35 0.93 ;
+      RECT 1.45 0.93 1.71 1.15 ;
+      RECT 2.19 0.93 2.35 1.745 ;
+      RECT 0.685 1.38 0.945 1.54 ;
+      RECT 1.455 1.38 1.715 1.54 ;
+      RECT 0.735 1.54 0.895 1.745 ;
+      RECT 1.505 1.54 1.665 1.745 ;
+      RECT 0.865 1.745 0.895 1.97 ;
+      RECT 1.505 1.745 1.535 2.035 ;
+      RECT 2.19 1.745 2.495 2.035 ;
+      RECT 0.54 1.81 0.575 2.035 ;
+      RECT 0.54 2.035 0.7 2.98 ;
+      RECT 1.505 2.035 1.665 2.23 ;
+      RECT 2.19 2.035 2.35 2.575 ;
+      RECT 1.18 2.23 1.665 2.39 ;
+      RECT 1.18 2.39 1.34 2.98 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 2.165 2.575 2.375 2.865 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 0.49 2.98 0.75 3.14 ;
+      RECT 1.13 2.98 1.39 3.14 ;
+      RECT 0.43 3.35 0.69 4.82 ;
+      RECT 0.94 3.35 1.2 4.33 ;
+      RECT 1.45 3.35 1.71 4.82 ;
     LAYER Metal2 ;
-      RECT 0.92 2.62 2.165 2.82 ;
-      RECT 0.92 2.82 1.12 3.64 ;
+      RECT 0.97 2.62 2.415 2.82 ;
+      RECT 0.97 2.82 1.17 3.64 ;
   END
 END thr_nand2_x1
 

@@ -73,8 +73,8 @@ MACRO thr_pfd
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.09 0.22 1.35 0.87 ;
-      RECT 2.31 0.22 2.57 1.05 ;
+      RECT 1.14 0.22 1.4 0.87 ;
+      RECT 2.36 0.22 2.62 1.05 ;
       RECT 5.105 0.22 5.265 1.83 ;
       RECT 5.445 0.22 5.705 1.11 ;
       RECT 6.865 0.22 7.125 1.13 ;
@@ -82,8 +82,8 @@ MACRO thr_pfd
       RECT 10.225 0.22 10.385 1.83 ;
       RECT 12.845 0.22 13.105 1.05 ;
       RECT 14.065 0.22 14.325 0.87 ;
-      RECT 0.38 0.52 0.64 0.87 ;
-      RECT 1.8 0.55 2.06 1.05 ;
+      RECT 0.43 0.52 0.69 0.87 ;
+      RECT 1.85 0.55 2.11 1.05 ;
       RECT 4.665 0.55 4.925 1.13 ;
       RECT 6.155 0.55 6.415 1.11 ;
       RECT 8.565 0.55 8.825 1.13 ;
@@ -101,16 +101,16 @@ MACRO thr_pfd
       RECT 7.105 1.315 7.395 1.525 ;
       RECT 8.095 1.315 8.385 1.525 ;
       RECT 11.005 1.315 11.295 1.525 ;
-      RECT 0.835 1.34 1.095 1.5 ;
-      RECT 1.345 1.34 1.605 1.5 ;
+      RECT 0.885 1.34 1.145 1.5 ;
+      RECT 1.395 1.34 1.655 1.5 ;
       RECT 2.99 1.34 3.25 1.5 ;
       RECT 5.7 1.34 5.96 1.5 ;
       RECT 9.785 1.34 10.045 1.5 ;
       RECT 12.59 1.34 12.85 1.5 ;
       RECT 13.81 1.34 14.07 1.5 ;
       RECT 14.32 1.34 14.58 1.5 ;
-      RECT 0.885 1.5 1.045 2.955 ;
-      RECT 1.395 1.5 1.555 1.745 ;
+      RECT 0.935 1.5 1.095 2.955 ;
+      RECT 1.445 1.5 1.605 1.745 ;
       RECT 3.04 1.5 3.2 1.745 ;
       RECT 5.75 1.5 5.91 2.64 ;
       RECT 9.835 1.5 9.995 2.23 ;
@@ -121,13 +121,13 @@ MACRO thr_pfd
       RECT 7.17 1.525 7.33 2.165 ;
       RECT 8.16 1.525 8.32 2.98 ;
       RECT 11.07 1.525 11.23 2.64 ;
-      RECT 1.37 1.745 1.58 2.035 ;
+      RECT 1.42 1.745 1.63 2.035 ;
       RECT 9.125 1.745 9.215 2.035 ;
       RECT 13.835 1.745 14.045 2.035 ;
       RECT 14.8 1.745 15.01 2.035 ;
       RECT 5.055 1.83 5.315 1.99 ;
       RECT 10.175 1.83 10.435 1.99 ;
-      RECT 1.395 2.035 1.555 2.98 ;
+      RECT 1.445 2.035 1.605 2.98 ;
       RECT 3.04 2.035 3.2 2.98 ;
       RECT 9.125 2.035 9.285 3.35 ;
       RECT 12.64 2.035 12.8 2.98 ;
@@ -138,7 +138,7 @@ MACRO thr_pfd
       RECT 9.58 2.39 9.74 2.98 ;
       RECT 10.615 2.39 10.775 3.35 ;
       RECT 7.17 2.455 7.33 2.98 ;
-      RECT 0 2.56 0.47 2.82 ;
+      RECT 0.09 2.56 0.35 2.82 ;
       RECT 10.175 2.61 10.435 2.77 ;
       RECT 3.495 2.64 4.42 2.8 ;
       RECT 4.715 2.64 5.91 2.8 ;
@@ -150,10 +150,10 @@ MACRO thr_pfd
       RECT 5.75 2.8 5.91 2.98 ;
       RECT 11.07 2.8 11.23 2.98 ;
       RECT 11.835 2.8 11.995 3.35 ;
-      RECT 0 2.82 0.16 4.82 ;
-      RECT 0.82 2.955 1.11 3.165 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 0.87 2.955 1.16 3.165 ;
       RECT 14.305 2.955 14.595 3.165 ;
-      RECT 1.345 2.98 1.605 3.14 ;
+      RECT 1.395 2.98 1.655 3.14 ;
       RECT 2.99 2.98 3.25 3.14 ;
       RECT 4.21 2.98 4.47 3.14 ;
       RECT 5.7 2.98 5.96 3.14 ;
@@ -163,8 +163,8 @@ MACRO thr_pfd
       RECT 11.02 2.98 11.28 3.14 ;
       RECT 12.59 2.98 12.85 3.14 ;
       RECT 13.81 2.98 14.07 3.14 ;
-      RECT 0.38 3.35 0.64 3.85 ;
-      RECT 1.09 3.35 1.35 4.82 ;
+      RECT 0.43 3.35 0.69 3.85 ;
+      RECT 1.14 3.35 1.4 4.82 ;
       RECT 3.445 3.35 3.705 3.63 ;
       RECT 3.955 3.35 4.215 4.82 ;
       RECT 4.665 3.35 4.925 4.21 ;
@@ -181,16 +181,16 @@ MACRO thr_pfd
       RECT 14.065 3.35 14.325 4.82 ;
       RECT 14.775 3.35 15.035 3.85 ;
     LAYER Metal2 ;
-      RECT 1.83 0.55 2.03 0.595 ;
+      RECT 1.88 0.55 2.08 0.595 ;
       RECT 6.185 0.55 6.385 0.595 ;
       RECT 9.105 0.55 9.305 0.595 ;
       RECT 13.385 0.55 13.585 0.595 ;
-      RECT 0.41 0.58 0.61 1.79 ;
-      RECT 1.83 0.595 4.44 0.795 ;
+      RECT 0.46 0.58 0.66 1.79 ;
+      RECT 1.88 0.595 4.44 0.795 ;
       RECT 6.185 0.595 7.35 0.795 ;
       RECT 8.14 0.595 9.305 0.795 ;
       RECT 11.05 0.595 13.585 0.795 ;
-      RECT 1.83 0.795 2.03 0.84 ;
+      RECT 1.88 0.795 2.08 0.84 ;
       RECT 4.24 0.795 4.44 1.565 ;
       RECT 6.185 0.795 6.385 0.84 ;
       RECT 7.15 0.795 7.35 1.565 ;
@@ -198,14 +198,14 @@ MACRO thr_pfd
       RECT 9.105 0.795 9.305 0.84 ;
       RECT 11.05 0.795 11.25 1.565 ;
       RECT 13.385 0.795 13.585 0.84 ;
-      RECT 0.41 1.79 1.62 1.99 ;
+      RECT 0.46 1.79 1.67 1.99 ;
       RECT 13.795 1.79 15.05 1.99 ;
-      RECT 0.41 1.99 0.61 3.64 ;
-      RECT 0.865 2.915 1.065 3.945 ;
+      RECT 0.46 1.99 0.66 3.64 ;
+      RECT 0.915 2.915 1.115 3.945 ;
       RECT 14.35 2.915 14.55 3.945 ;
       RECT 6.695 3.9 6.895 3.945 ;
       RECT 8.595 3.9 8.795 3.945 ;
-      RECT 0.865 3.945 14.55 4.145 ;
+      RECT 0.915 3.945 14.55 4.145 ;
       RECT 6.695 4.145 6.895 4.19 ;
       RECT 8.595 4.145 8.795 4.19 ;
   END

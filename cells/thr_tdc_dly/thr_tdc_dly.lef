@@ -54,23 +54,24 @@ MACRO thr_tdc_dly
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.38 0.22 0.64 1.09 ;
-      RECT 0.89 0.55 1.15 0.74 ;
-      RECT 0.89 0.74 1.58 0.9 ;
-      RECT 0.89 0.9 1.15 1.09 ;
-      RECT 1.42 0.9 1.58 1.745 ;
-      RECT 0.635 1.3 0.895 1.46 ;
-      RECT 0.685 1.46 0.845 1.745 ;
-      RECT 1.42 1.745 1.535 2.035 ;
-      RECT 0.685 2.035 0.845 2.98 ;
-      RECT 1.42 2.035 1.58 3.77 ;
-      RECT 0 2.56 0.47 2.82 ;
-      RECT 0 2.82 0.16 4.82 ;
-      RECT 0.635 2.98 0.895 3.14 ;
-      RECT 0.38 3.35 0.64 4.82 ;
-      RECT 0.89 3.35 1.15 3.77 ;
-      RECT 0.89 3.77 1.58 3.93 ;
-      RECT 0.89 3.93 1.15 4.35 ;
+      RECT 0.43 0.22 0.69 1.09 ;
+      RECT 0.94 0.55 1.2 0.74 ;
+      RECT 0.94 0.74 1.83 0.9 ;
+      RECT 0.94 0.9 1.2 1.09 ;
+      RECT 1.67 0.9 1.83 1.745 ;
+      RECT 0.685 1.3 0.945 1.46 ;
+      RECT 0.735 1.46 0.895 1.745 ;
+      RECT 0.865 1.745 0.895 2.035 ;
+      RECT 1.825 1.745 1.83 2.035 ;
+      RECT 0.735 2.035 0.895 2.98 ;
+      RECT 1.67 2.035 1.83 3.77 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 0.685 2.98 0.945 3.14 ;
+      RECT 0.43 3.35 0.69 4.82 ;
+      RECT 0.94 3.35 1.2 3.77 ;
+      RECT 0.94 3.77 1.83 3.93 ;
+      RECT 0.94 3.93 1.2 4.35 ;
   END
 END thr_tdc_dly
 

@@ -21,7 +21,7 @@ MACRO thr_tiehi
     ANTENNADIFFAREA 0.3944 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.495 2.165 2.785 2.455 ;
+        RECT 2.975 2.165 3.265 2.455 ;
     END
   END L_HI
   PIN VDD
@@ -44,36 +44,36 @@ MACRO thr_tiehi
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.89 0.22 1.15 0.71 ;
-      RECT 0.38 0.55 0.64 0.71 ;
-      RECT 1.4 0.55 1.66 0.8 ;
-      RECT 0.43 0.71 0.59 1.42 ;
-      RECT 1.4 0.8 2.54 0.96 ;
-      RECT 1.4 0.96 1.66 1.21 ;
-      RECT 2.38 0.96 2.54 1.81 ;
-      RECT 0.38 1.42 0.64 1.58 ;
-      RECT 1.21 1.42 1.47 1.58 ;
-      RECT 0.43 1.58 0.59 1.81 ;
-      RECT 1.235 1.58 1.445 2.035 ;
-      RECT 0.43 1.81 0.91 1.97 ;
-      RECT 1.77 1.81 2.54 1.97 ;
-      RECT 0.75 1.97 0.91 2.98 ;
-      RECT 1.77 1.97 1.93 2.98 ;
-      RECT 2.45 2.23 2.495 2.455 ;
-      RECT 2.45 2.455 2.61 3.78 ;
-      RECT 0 2.56 0.47 2.82 ;
-      RECT 0 2.82 0.16 4.82 ;
-      RECT 0.7 2.98 0.96 3.14 ;
-      RECT 1.72 2.98 1.98 3.14 ;
-      RECT 0.38 3.35 0.64 4.82 ;
-      RECT 0.89 3.35 1.15 3.87 ;
-      RECT 1.4 3.35 1.66 4.82 ;
-      RECT 1.91 3.35 2.17 3.78 ;
-      RECT 1.91 3.78 2.61 3.94 ;
-      RECT 1.91 3.94 2.17 4.37 ;
+      RECT 0.94 0.22 1.2 0.71 ;
+      RECT 0.43 0.55 0.69 0.71 ;
+      RECT 1.45 0.55 1.71 0.8 ;
+      RECT 0.48 0.71 0.64 1.42 ;
+      RECT 1.45 0.8 2.79 0.96 ;
+      RECT 1.45 0.96 1.71 1.21 ;
+      RECT 2.63 0.96 2.79 1.81 ;
+      RECT 0.48 1.42 1.01 1.58 ;
+      RECT 1.26 1.42 1.52 1.58 ;
+      RECT 0.48 1.58 0.96 1.97 ;
+      RECT 1.31 1.58 1.47 2.575 ;
+      RECT 2.01 1.81 2.79 1.97 ;
+      RECT 0.8 1.97 0.96 2.98 ;
+      RECT 2.01 1.97 2.17 2.98 ;
+      RECT 2.7 2.23 2.975 2.455 ;
+      RECT 2.7 2.455 2.86 3.78 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 1.285 2.575 1.495 2.865 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 0.75 2.98 1.01 3.14 ;
+      RECT 1.96 2.98 2.22 3.14 ;
+      RECT 0.43 3.35 0.69 4.82 ;
+      RECT 0.94 3.35 1.2 3.87 ;
+      RECT 1.45 3.35 1.71 4.82 ;
+      RECT 1.96 3.35 2.22 3.78 ;
+      RECT 1.96 3.78 2.86 3.94 ;
+      RECT 1.96 3.94 2.22 4.37 ;
     LAYER Metal2 ;
-      RECT 0.92 1.79 1.485 1.99 ;
-      RECT 0.92 1.99 1.12 3.64 ;
+      RECT 0.97 2.62 1.535 2.82 ;
+      RECT 0.97 2.82 1.17 3.64 ;
   END
 END thr_tiehi
 

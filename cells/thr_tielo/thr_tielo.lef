@@ -12,7 +12,7 @@ MACRO thr_tielo
   CLASS CORE ;
   FOREIGN thr_tielo 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 3.36 BY 5.04 ;
+  SIZE 2.88 BY 5.04 ;
   SYMMETRY X Y ;
   SITE ThrumSite ;
   PIN L_LO
@@ -30,7 +30,7 @@ MACRO thr_tielo
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 3.36 5.26 ;
+        RECT 0 4.82 2.88 5.26 ;
     END
   END VDD
   PIN VSS
@@ -39,39 +39,41 @@ MACRO thr_tielo
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.36 0.22 ;
+        RECT 0 -0.22 2.88 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.89 0.22 1.15 0.79 ;
-      RECT 0.38 0.55 0.64 1.25 ;
-      RECT 1.74 0.55 2 0.59 ;
-      RECT 1.74 0.59 3.02 0.75 ;
-      RECT 1.74 0.75 2 0.79 ;
-      RECT 2.86 0.75 3.02 2.64 ;
-      RECT 0.43 1.25 0.59 1.745 ;
-      RECT 0.895 1.46 1.155 1.62 ;
-      RECT 1.485 1.46 1.745 1.62 ;
-      RECT 0.945 1.62 1.105 2.165 ;
-      RECT 1.535 1.62 1.695 2.64 ;
-      RECT 0.385 1.745 0.59 1.97 ;
-      RECT 0.92 2.165 1.13 2.455 ;
-      RECT 0 2.56 0.47 2.82 ;
-      RECT 1.28 2.64 1.695 2.8 ;
-      RECT 2.11 2.64 3.02 2.8 ;
-      RECT 1.28 2.8 1.44 2.98 ;
-      RECT 2.11 2.8 2.27 2.98 ;
-      RECT 0 2.82 0.16 4.82 ;
-      RECT 1.23 2.98 1.49 3.14 ;
-      RECT 2.06 2.98 2.32 3.14 ;
-      RECT 1.28 3.14 1.44 3.35 ;
-      RECT 1.23 3.35 1.49 3.51 ;
-      RECT 1.74 3.35 2 4.82 ;
-      RECT 2.25 3.35 2.51 4.25 ;
+      RECT 0.94 0.22 1.2 0.79 ;
+      RECT 0.43 0.55 0.69 0.82 ;
+      RECT 1.45 0.55 1.71 0.59 ;
+      RECT 1.45 0.59 2.79 0.75 ;
+      RECT 1.45 0.75 1.71 0.79 ;
+      RECT 2.63 0.75 2.79 2.64 ;
+      RECT 0.09 0.82 0.69 0.98 ;
+      RECT 0.09 0.98 0.25 1.745 ;
+      RECT 0.43 0.98 0.69 1.25 ;
+      RECT 0.685 1.46 0.945 1.62 ;
+      RECT 1.26 1.46 1.52 1.62 ;
+      RECT 0.735 1.62 0.895 2.165 ;
+      RECT 1.31 1.62 1.47 2.64 ;
+      RECT 0.09 1.745 0.095 1.97 ;
+      RECT 0.71 2.165 0.92 2.455 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 0.99 2.64 1.47 2.8 ;
+      RECT 1.82 2.64 2.79 2.8 ;
+      RECT 0.99 2.8 1.15 2.98 ;
+      RECT 1.82 2.8 1.98 2.98 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 0.94 2.98 1.2 3.14 ;
+      RECT 1.77 2.98 2.03 3.14 ;
+      RECT 0.99 3.14 1.15 3.35 ;
+      RECT 0.94 3.35 1.2 3.51 ;
+      RECT 1.45 3.35 1.71 4.82 ;
+      RECT 1.96 3.35 2.22 4.25 ;
     LAYER Metal2 ;
-      RECT 0.88 2.21 2.48 2.41 ;
-      RECT 2.28 2.41 2.48 3.64 ;
+      RECT 0.67 2.21 2.19 2.41 ;
+      RECT 1.99 2.41 2.19 3.64 ;
   END
 END thr_tielo
 

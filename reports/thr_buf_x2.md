@@ -12,25 +12,25 @@ Sizes (the spec's chosen, from the sizing loop, reports/loop/thr_buf_x2.tsv): MN
 
 | corner | load | figure | thr_buf_x2 | sg13g2_buf_2 | ratio | target | met |
 |---|---|---|---|---|---|---|---|
-| mos_tt | 8 fF | tpLH (ps) | 106.47 | 104.07 | 1.023 | <= 1.05 | yes |
-| mos_tt | 8 fF | tpHL (ps) | 110.28 | 110.40 | 0.999 | <= 1.05 | yes |
-| mos_tt | 8 fF | energy/transition (fJ) | 17.25 | 17.59 | 0.981 | <= 1.05 | yes |
-| mos_tt | 8 fF | peak I(VDD) (uA) | 289.53 | 310.24 | 0.933 | - | - |
-| mos_tt | 8 fF | Cin (charge, Miller incl.) (fF) | 3.71 | 3.99 | 0.931 | - | - |
-| mos_tt | FO4 | tpLH (ps) | 112.37 | 109.01 | 1.031 | <= 1.05 | yes |
-| mos_tt | FO4 | tpHL (ps) | 115.19 | 114.73 | 1.004 | <= 1.05 | yes |
-| mos_tt | FO4 | energy/transition (fJ) | 22.31 | 23.45 | 0.952 | <= 1.05 | yes |
-| mos_tt | FO4 | peak I(VDD) (uA) | 311.30 | 332.03 | 0.938 | - | - |
-| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 3.71 | 3.99 | 0.931 | - | - |
-| mos_ss | 8 fF | tpLH (ps) | 124.88 | 121.86 | 1.025 | <= 1.05 | yes |
-| mos_ss | 8 fF | tpHL (ps) | 130.61 | 130.72 | 0.999 | <= 1.05 | yes |
-| mos_ss | 8 fF | energy/transition (fJ) | 17.14 | 17.47 | 0.981 | <= 1.05 | yes |
-| mos_ss | 8 fF | peak I(VDD) (uA) | 239.30 | 256.89 | 0.932 | - | - |
-| mos_ss | 8 fF | Cin (charge, Miller incl.) (fF) | 3.59 | 3.86 | 0.930 | - | - |
-| mos_ss | FO4 | tpLH (ps) | 131.26 | 127.04 | 1.033 | <= 1.05 | yes |
-| mos_ss | FO4 | tpHL (ps) | 135.82 | 135.19 | 1.005 | <= 1.05 | yes |
-| mos_ss | FO4 | energy/transition (fJ) | 21.84 | 22.95 | 0.951 | <= 1.05 | yes |
-| mos_ss | FO4 | peak I(VDD) (uA) | 256.50 | 272.91 | 0.940 | - | - |
-| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 3.59 | 3.86 | 0.930 | - | - |
+| mos_tt | 8 fF | tpLH (ps) | 106.65 | 104.07 | 1.025 | <= 1.05 | yes |
+| mos_tt | 8 fF | tpHL (ps) | 110.48 | 110.40 | 1.001 | <= 1.05 | yes |
+| mos_tt | 8 fF | energy/transition (fJ) | 17.28 | 17.59 | 0.983 | <= 1.05 | yes |
+| mos_tt | 8 fF | peak I(VDD) (uA) | 289.42 | 310.24 | 0.933 | - | - |
+| mos_tt | 8 fF | Cin (charge, Miller incl.) (fF) | 3.69 | 3.99 | 0.925 | - | - |
+| mos_tt | FO4 | tpLH (ps) | 112.39 | 109.01 | 1.031 | <= 1.05 | yes |
+| mos_tt | FO4 | tpHL (ps) | 115.25 | 114.73 | 1.005 | <= 1.05 | yes |
+| mos_tt | FO4 | energy/transition (fJ) | 22.28 | 23.45 | 0.950 | <= 1.05 | yes |
+| mos_tt | FO4 | peak I(VDD) (uA) | 310.74 | 332.03 | 0.936 | - | - |
+| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 3.69 | 3.99 | 0.925 | - | - |
+| mos_ss | 8 fF | tpLH (ps) | 125.11 | 121.86 | 1.027 | <= 1.05 | yes |
+| mos_ss | 8 fF | tpHL (ps) | 130.86 | 130.72 | 1.001 | <= 1.05 | yes |
+| mos_ss | 8 fF | energy/transition (fJ) | 17.17 | 17.47 | 0.982 | <= 1.05 | yes |
+| mos_ss | 8 fF | peak I(VDD) (uA) | 239.17 | 256.89 | 0.931 | - | - |
+| mos_ss | 8 fF | Cin (charge, Miller incl.) (fF) | 3.57 | 3.86 | 0.924 | - | - |
+| mos_ss | FO4 | tpLH (ps) | 131.30 | 127.04 | 1.034 | <= 1.05 | yes |
+| mos_ss | FO4 | tpHL (ps) | 135.91 | 135.19 | 1.005 | <= 1.05 | yes |
+| mos_ss | FO4 | energy/transition (fJ) | 21.80 | 22.95 | 0.950 | <= 1.05 | yes |
+| mos_ss | FO4 | peak I(VDD) (uA) | 256.03 | 272.91 | 0.938 | - | - |
+| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 3.57 | 3.86 | 0.924 | - | - |
 
 Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (open_drain) LVS mismatch, as it must.

@@ -12,32 +12,32 @@ Sizes (the spec's chosen, from the sizing loop, reports/loop/thr_tdc_dly.tsv): M
 
 | corner | load | figure | thr_tdc_dly | sg13g2_inv_1 | ratio | target | met |
 |---|---|---|---|---|---|---|---|
-| mos_tt | 2 fF + 1 x cell | tpLH (ps) | 59.62 | 58.91 | 1.012 | <= 1.05 | yes |
-| mos_tt | 2 fF + 1 x cell | tpHL (ps) | 58.67 | 55.15 | 1.064 | <= 1.05 | no |
-| mos_tt | 2 fF + 1 x cell | energy/transition (fJ) | 6.57 | 6.33 | 1.038 | <= 1.05 | yes |
-| mos_tt | 2 fF + 1 x cell | peak I(VDD) (uA) | 164.46 | 160.57 | 1.024 | - | - |
-| mos_tt | 2 fF + 1 x cell | Cin (charge, Miller incl.) (fF) | 4.29 | 4.18 | 1.026 | - | - |
-| mos_tt | FO4 | tpLH (ps) | 81.93 | 80.92 | 1.012 | <= 1.05 | yes |
-| mos_tt | FO4 | tpHL (ps) | 77.94 | 73.32 | 1.063 | <= 1.05 | no |
-| mos_tt | FO4 | energy/transition (fJ) | 14.53 | 14.05 | 1.034 | <= 1.05 | yes |
-| mos_tt | FO4 | peak I(VDD) (uA) | 214.25 | 209.80 | 1.021 | - | - |
-| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 4.29 | 4.18 | 1.027 | - | - |
-| mos_ss | 2 fF + 1 x cell | tpLH (ps) | 69.07 | 68.25 | 1.012 | <= 1.05 | yes |
-| mos_ss | 2 fF + 1 x cell | tpHL (ps) | 67.06 | 63.26 | 1.060 | <= 1.05 | no |
-| mos_ss | 2 fF + 1 x cell | energy/transition (fJ) | 6.47 | 6.22 | 1.040 | <= 1.05 | yes |
-| mos_ss | 2 fF + 1 x cell | peak I(VDD) (uA) | 154.43 | 150.99 | 1.023 | - | - |
-| mos_ss | 2 fF + 1 x cell | Cin (charge, Miller incl.) (fF) | 4.14 | 4.03 | 1.028 | - | - |
-| mos_ss | FO4 | tpLH (ps) | 93.46 | 91.99 | 1.016 | <= 1.05 | yes |
-| mos_ss | FO4 | tpHL (ps) | 88.04 | 82.27 | 1.070 | <= 1.05 | no |
-| mos_ss | FO4 | energy/transition (fJ) | 14.15 | 13.65 | 1.037 | <= 1.05 | yes |
-| mos_ss | FO4 | peak I(VDD) (uA) | 181.16 | 177.57 | 1.020 | - | - |
-| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 4.14 | 4.03 | 1.028 | - | - |
+| mos_tt | 2 fF + 1 x cell | tpLH (ps) | 59.41 | 58.91 | 1.009 | <= 1.05 | yes |
+| mos_tt | 2 fF + 1 x cell | tpHL (ps) | 58.47 | 55.15 | 1.060 | <= 1.05 | no |
+| mos_tt | 2 fF + 1 x cell | energy/transition (fJ) | 6.51 | 6.33 | 1.029 | <= 1.05 | yes |
+| mos_tt | 2 fF + 1 x cell | peak I(VDD) (uA) | 163.34 | 160.57 | 1.017 | - | - |
+| mos_tt | 2 fF + 1 x cell | Cin (charge, Miller incl.) (fF) | 4.22 | 4.18 | 1.011 | - | - |
+| mos_tt | FO4 | tpLH (ps) | 81.48 | 80.92 | 1.007 | <= 1.05 | yes |
+| mos_tt | FO4 | tpHL (ps) | 77.49 | 73.32 | 1.057 | <= 1.05 | no |
+| mos_tt | FO4 | energy/transition (fJ) | 14.34 | 14.05 | 1.020 | <= 1.05 | yes |
+| mos_tt | FO4 | peak I(VDD) (uA) | 213.47 | 209.80 | 1.017 | - | - |
+| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 4.22 | 4.18 | 1.011 | - | - |
+| mos_ss | 2 fF + 1 x cell | tpLH (ps) | 68.83 | 68.25 | 1.009 | <= 1.05 | yes |
+| mos_ss | 2 fF + 1 x cell | tpHL (ps) | 66.83 | 63.26 | 1.056 | <= 1.05 | no |
+| mos_ss | 2 fF + 1 x cell | energy/transition (fJ) | 6.41 | 6.22 | 1.032 | <= 1.05 | yes |
+| mos_ss | 2 fF + 1 x cell | peak I(VDD) (uA) | 153.55 | 150.99 | 1.017 | - | - |
+| mos_ss | 2 fF + 1 x cell | Cin (charge, Miller incl.) (fF) | 4.08 | 4.03 | 1.012 | - | - |
+| mos_ss | FO4 | tpLH (ps) | 92.89 | 91.99 | 1.010 | <= 1.05 | yes |
+| mos_ss | FO4 | tpHL (ps) | 87.51 | 82.27 | 1.064 | <= 1.05 | no |
+| mos_ss | FO4 | energy/transition (fJ) | 13.95 | 13.65 | 1.022 | <= 1.05 | yes |
+| mos_ss | FO4 | peak I(VDD) (uA) | 180.59 | 177.57 | 1.017 | - | - |
+| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 4.08 | 4.03 | 1.012 | - | - |
 
 Rise/fall mismatch at the target load, |tpLH - tpHL| / their mean (a target of its own, not a ratio to the kit cell):
 
 | corner | arc | thr_tdc_dly (%) | sg13g2_inv_1 (%) | target (%) | met |
 |---|---|---|---|---|---|
-| mos_tt | A->Y | 1.61 | 6.59 | <= 2.00 | yes |
-| mos_ss | A->Y | 2.94 | 7.58 | <= 2.00 | no |
+| mos_tt | A->Y | 1.59 | 6.59 | <= 2.00 | yes |
+| mos_ss | A->Y | 2.95 | 7.58 | <= 2.00 | no |
 
 Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (open_drain) LVS mismatch, as it must.

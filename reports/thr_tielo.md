@@ -8,7 +8,7 @@ Sizes (the spec's chosen, from the sizing loop, reports/loop/thr_tielo.tsv): MN0
 
 | | thr_tielo | sg13g2_tielo | ratio |
 |---|---|---|---|
-| area (um2) | 16.934 (3.36 x 5.04) | 7.258 (1.92 x 3.78) | 2.33 |
+| area (um2) | 14.515 (2.88 x 5.04) | 7.258 (1.92 x 3.78) | 2.00 |
 
 | corner | figure | thr_tielo | sg13g2_tielo | ratio |
 |---|---|---|---|---|

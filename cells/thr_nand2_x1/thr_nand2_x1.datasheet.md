@@ -35,8 +35,8 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 
 | pin | direction | use | tt | ss | unit | source |
 |---|---|---|---|---|---|---|
-| A | input | signal | 3.81049 | 3.52043 | fF | `cell(thr_nand2_x1)/pin(A)/capacitance * 1000` |
-| B | input | signal | 3.83705 | 3.60678 | fF | `cell(thr_nand2_x1)/pin(B)/capacitance * 1000` |
+| A | input | signal | 3.76924 | 3.47518 | fF | `cell(thr_nand2_x1)/pin(A)/capacitance * 1000` |
+| B | input | signal | 3.77022 | 3.54428 | fF | `cell(thr_nand2_x1)/pin(B)/capacitance * 1000` |
 | Y | output | signal | - | - | - | - |
 | VDD | inout | power (`pg_pin`, `primary_power`) | - | - | - | - |
 | VSS | inout | ground (`pg_pin`, `primary_ground`) | - | - | - | - |
@@ -46,13 +46,13 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 | quantity | tt | ss | unit | source |
 |---|---|---|---|---|
 | area | 14.5152 | 14.5152 | um² | `cell(thr_nand2_x1)/area` |
-| A rise_capacitance | 3.65892 | 3.40791 | fF | `cell(thr_nand2_x1)/pin(A)/rise_capacitance * 1000` |
-| A fall_capacitance | 3.96206 | 3.63296 | fF | `cell(thr_nand2_x1)/pin(A)/fall_capacitance * 1000` |
+| A rise_capacitance | 3.61491 | 3.36077 | fF | `cell(thr_nand2_x1)/pin(A)/rise_capacitance * 1000` |
+| A fall_capacitance | 3.92357 | 3.58959 | fF | `cell(thr_nand2_x1)/pin(A)/fall_capacitance * 1000` |
 | A max_transition | 2507.4 | 2507.4 | ps | `cell(thr_nand2_x1)/pin(A)/max_transition * 1000` |
-| B rise_capacitance | 3.91938 | 3.71168 | fF | `cell(thr_nand2_x1)/pin(B)/rise_capacitance * 1000` |
-| B fall_capacitance | 3.75473 | 3.50188 | fF | `cell(thr_nand2_x1)/pin(B)/fall_capacitance * 1000` |
+| B rise_capacitance | 3.8558 | 3.65237 | fF | `cell(thr_nand2_x1)/pin(B)/rise_capacitance * 1000` |
+| B fall_capacitance | 3.68463 | 3.43619 | fF | `cell(thr_nand2_x1)/pin(B)/fall_capacitance * 1000` |
 | B max_transition | 2507.4 | 2507.4 | ps | `cell(thr_nand2_x1)/pin(B)/max_transition * 1000` |
-| Y max_capacitance | 459.387 | 390.803 | fF | `cell(thr_nand2_x1)/pin(Y)/max_capacitance * 1000` |
+| Y max_capacitance | 459.308 | 390.726 | fF | `cell(thr_nand2_x1)/pin(Y)/max_capacitance * 1000` |
 
 Footprint `thr_nand2`.
 
@@ -116,69 +116,69 @@ From `reports/thr_nand2_x1.md` (thr_nand2_x1 beside sg13g2_nand2_1): both cells 
 
 | corner | load | arc | figure | thr_nand2_x1 | sg13g2_nand2_1 | ratio | target | met | source |
 |---|---|---|---|---|---|---|---|---|---|
-| mos_tt | 4 fF | A->Y | tpLH (ps) | 59.45 | 59.05 | 1.007 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · tpLH (ps)` |
-| mos_tt | 4 fF | A->Y | tpHL (ps) | 69.95 | 69.91 | 1.001 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · tpHL (ps)` |
-| mos_tt | 4 fF | A->Y | energy/transition (fJ) | 5.51 | 5.41 | 1.018 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · energy/transition (fJ)` |
-| mos_tt | 4 fF | A->Y | peak I(VDD) (uA) | 154.79 | 154.41 | 1.002 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · peak I(VDD) (uA)` |
+| mos_tt | 4 fF | A->Y | tpLH (ps) | 59.92 | 59.05 | 1.015 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · tpLH (ps)` |
+| mos_tt | 4 fF | A->Y | tpHL (ps) | 70.51 | 69.91 | 1.009 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · tpHL (ps)` |
+| mos_tt | 4 fF | A->Y | energy/transition (fJ) | 5.58 | 5.41 | 1.031 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · energy/transition (fJ)` |
+| mos_tt | 4 fF | A->Y | peak I(VDD) (uA) | 155.43 | 154.41 | 1.007 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · peak I(VDD) (uA)` |
 | mos_tt | 4 fF | A->Y | Cin (charge, Miller incl.) (fF) | 4.59 | 4.39 | 1.046 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_tt | 4 fF | B->Y | tpLH (ps) | 63.78 | 63.44 | 1.005 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · tpLH (ps)` |
-| mos_tt | 4 fF | B->Y | tpHL (ps) | 72.88 | 73.27 | 0.995 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · tpHL (ps)` |
-| mos_tt | 4 fF | B->Y | energy/transition (fJ) | 6.34 | 6.23 | 1.018 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · energy/transition (fJ)` |
-| mos_tt | 4 fF | B->Y | peak I(VDD) (uA) | 168.34 | 167.53 | 1.005 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · peak I(VDD) (uA)` |
-| mos_tt | 4 fF | B->Y | Cin (charge, Miller incl.) (fF) | 4.40 | 4.19 | 1.052 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_tt | FO4 | A->Y | tpLH (ps) | 87.77 | 84.77 | 1.035 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · tpLH (ps)` |
-| mos_tt | FO4 | A->Y | tpHL (ps) | 108.43 | 105.06 | 1.032 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · tpHL (ps)` |
-| mos_tt | FO4 | A->Y | energy/transition (fJ) | 16.08 | 15.40 | 1.044 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · energy/transition (fJ)` |
-| mos_tt | FO4 | A->Y | peak I(VDD) (uA) | 213.58 | 211.44 | 1.010 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · peak I(VDD) (uA)` |
+| mos_tt | 4 fF | B->Y | tpLH (ps) | 63.97 | 63.44 | 1.008 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · tpLH (ps)` |
+| mos_tt | 4 fF | B->Y | tpHL (ps) | 73.11 | 73.27 | 0.998 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · tpHL (ps)` |
+| mos_tt | 4 fF | B->Y | energy/transition (fJ) | 6.39 | 6.23 | 1.027 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · energy/transition (fJ)` |
+| mos_tt | 4 fF | B->Y | peak I(VDD) (uA) | 169.12 | 167.53 | 1.009 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · peak I(VDD) (uA)` |
+| mos_tt | 4 fF | B->Y | Cin (charge, Miller incl.) (fF) | 4.33 | 4.19 | 1.033 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | FO4 | A->Y | tpLH (ps) | 87.57 | 84.77 | 1.033 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · tpLH (ps)` |
+| mos_tt | FO4 | A->Y | tpHL (ps) | 108.20 | 105.06 | 1.030 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · tpHL (ps)` |
+| mos_tt | FO4 | A->Y | energy/transition (fJ) | 16.16 | 15.40 | 1.049 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · energy/transition (fJ)` |
+| mos_tt | FO4 | A->Y | peak I(VDD) (uA) | 213.01 | 211.44 | 1.007 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · peak I(VDD) (uA)` |
 | mos_tt | FO4 | A->Y | Cin (charge, Miller incl.) (fF) | 4.59 | 4.39 | 1.046 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_tt | FO4 | B->Y | tpLH (ps) | 91.25 | 87.86 | 1.039 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · tpLH (ps)` |
-| mos_tt | FO4 | B->Y | tpHL (ps) | 111.89 | 108.27 | 1.033 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · tpHL (ps)` |
-| mos_tt | FO4 | B->Y | energy/transition (fJ) | 16.17 | 15.44 | 1.047 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · energy/transition (fJ)` |
-| mos_tt | FO4 | B->Y | peak I(VDD) (uA) | 216.04 | 213.76 | 1.011 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · peak I(VDD) (uA)` |
-| mos_tt | FO4 | B->Y | Cin (charge, Miller incl.) (fF) | 4.40 | 4.19 | 1.052 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | 4 fF | A->Y | tpLH (ps) | 69.46 | 69.07 | 1.006 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · tpLH (ps)` |
-| mos_ss | 4 fF | A->Y | tpHL (ps) | 79.54 | 79.53 | 1.000 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · tpHL (ps)` |
-| mos_ss | 4 fF | A->Y | energy/transition (fJ) | 5.52 | 5.42 | 1.018 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · energy/transition (fJ)` |
-| mos_ss | 4 fF | A->Y | peak I(VDD) (uA) | 148.40 | 148.23 | 1.001 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · peak I(VDD) (uA)` |
+| mos_tt | FO4 | B->Y | tpLH (ps) | 90.76 | 87.86 | 1.033 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · tpLH (ps)` |
+| mos_tt | FO4 | B->Y | tpHL (ps) | 111.15 | 108.27 | 1.027 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · tpHL (ps)` |
+| mos_tt | FO4 | B->Y | energy/transition (fJ) | 16.00 | 15.44 | 1.036 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · energy/transition (fJ)` |
+| mos_tt | FO4 | B->Y | peak I(VDD) (uA) | 215.91 | 213.76 | 1.010 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · peak I(VDD) (uA)` |
+| mos_tt | FO4 | B->Y | Cin (charge, Miller incl.) (fF) | 4.33 | 4.19 | 1.033 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | 4 fF | A->Y | tpLH (ps) | 69.98 | 69.07 | 1.013 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · tpLH (ps)` |
+| mos_ss | 4 fF | A->Y | tpHL (ps) | 80.22 | 79.53 | 1.009 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · tpHL (ps)` |
+| mos_ss | 4 fF | A->Y | energy/transition (fJ) | 5.59 | 5.42 | 1.031 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · energy/transition (fJ)` |
+| mos_ss | 4 fF | A->Y | peak I(VDD) (uA) | 148.88 | 148.23 | 1.004 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · peak I(VDD) (uA)` |
 | mos_ss | 4 fF | A->Y | Cin (charge, Miller incl.) (fF) | 4.44 | 4.24 | 1.047 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | 4 fF | B->Y | tpLH (ps) | 73.57 | 73.23 | 1.005 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · tpLH (ps)` |
-| mos_ss | 4 fF | B->Y | tpHL (ps) | 84.77 | 85.23 | 0.995 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · tpHL (ps)` |
-| mos_ss | 4 fF | B->Y | energy/transition (fJ) | 6.31 | 6.20 | 1.017 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · energy/transition (fJ)` |
-| mos_ss | 4 fF | B->Y | peak I(VDD) (uA) | 156.93 | 156.71 | 1.001 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · peak I(VDD) (uA)` |
-| mos_ss | 4 fF | B->Y | Cin (charge, Miller incl.) (fF) | 4.25 | 4.03 | 1.053 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | FO4 | A->Y | tpLH (ps) | 100.84 | 97.03 | 1.039 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · tpLH (ps)` |
-| mos_ss | FO4 | A->Y | tpHL (ps) | 122.66 | 118.53 | 1.035 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · tpHL (ps)` |
-| mos_ss | FO4 | A->Y | energy/transition (fJ) | 15.68 | 14.99 | 1.045 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · energy/transition (fJ)` |
-| mos_ss | FO4 | A->Y | peak I(VDD) (uA) | 179.24 | 178.03 | 1.007 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · peak I(VDD) (uA)` |
-| mos_ss | FO4 | A->Y | Cin (charge, Miller incl.) (fF) | 4.44 | 4.24 | 1.047 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | FO4 | B->Y | tpLH (ps) | 104.79 | 100.69 | 1.041 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · tpLH (ps)` |
-| mos_ss | FO4 | B->Y | tpHL (ps) | 128.66 | 124.24 | 1.036 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · tpHL (ps)` |
-| mos_ss | FO4 | B->Y | energy/transition (fJ) | 15.65 | 14.93 | 1.048 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · energy/transition (fJ)` |
-| mos_ss | FO4 | B->Y | peak I(VDD) (uA) | 180.81 | 179.40 | 1.008 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · peak I(VDD) (uA)` |
-| mos_ss | FO4 | B->Y | Cin (charge, Miller incl.) (fF) | 4.25 | 4.03 | 1.053 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | 4 fF | B->Y | tpLH (ps) | 73.77 | 73.23 | 1.007 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · tpLH (ps)` |
+| mos_ss | 4 fF | B->Y | tpHL (ps) | 85.03 | 85.23 | 0.998 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · tpHL (ps)` |
+| mos_ss | 4 fF | B->Y | energy/transition (fJ) | 6.36 | 6.20 | 1.026 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · energy/transition (fJ)` |
+| mos_ss | 4 fF | B->Y | peak I(VDD) (uA) | 157.38 | 156.71 | 1.004 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · peak I(VDD) (uA)` |
+| mos_ss | 4 fF | B->Y | Cin (charge, Miller incl.) (fF) | 4.17 | 4.03 | 1.034 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | FO4 | A->Y | tpLH (ps) | 100.59 | 97.03 | 1.037 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · tpLH (ps)` |
+| mos_ss | FO4 | A->Y | tpHL (ps) | 122.38 | 118.53 | 1.032 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · tpHL (ps)` |
+| mos_ss | FO4 | A->Y | energy/transition (fJ) | 15.76 | 14.99 | 1.051 | <= 1.05 | no | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · energy/transition (fJ)` |
+| mos_ss | FO4 | A->Y | peak I(VDD) (uA) | 178.78 | 178.03 | 1.004 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · peak I(VDD) (uA)` |
+| mos_ss | FO4 | A->Y | Cin (charge, Miller incl.) (fF) | 4.45 | 4.24 | 1.047 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | FO4 | B->Y | tpLH (ps) | 104.18 | 100.69 | 1.035 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · tpLH (ps)` |
+| mos_ss | FO4 | B->Y | tpHL (ps) | 127.76 | 124.24 | 1.028 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · tpHL (ps)` |
+| mos_ss | FO4 | B->Y | energy/transition (fJ) | 15.48 | 14.93 | 1.036 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · energy/transition (fJ)` |
+| mos_ss | FO4 | B->Y | peak I(VDD) (uA) | 180.85 | 179.40 | 1.008 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · peak I(VDD) (uA)` |
+| mos_ss | FO4 | B->Y | Cin (charge, Miller incl.) (fF) | 4.17 | 4.03 | 1.034 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · Cin (charge, Miller incl.) (fF)` |
 
 | corner | load | figure | thr_nand2_x1 | arc | sg13g2_nand2_1 | arc | ratio | source |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | 4 fF | tpLH (ps) | 63.78 | B->Y | 63.44 | B->Y | 1.005 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · tpLH (ps)` |
-| mos_tt | 4 fF | tpHL (ps) | 72.88 | B->Y | 73.27 | B->Y | 0.995 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · tpHL (ps)` |
-| mos_tt | 4 fF | energy/transition (fJ) | 6.34 | B->Y | 6.23 | B->Y | 1.018 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · energy/transition (fJ)` |
-| mos_tt | 4 fF | peak I(VDD) (uA) | 168.34 | B->Y | 167.53 | B->Y | 1.005 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · peak I(VDD) (uA)` |
+| mos_tt | 4 fF | tpLH (ps) | 63.97 | B->Y | 63.44 | B->Y | 1.008 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · tpLH (ps)` |
+| mos_tt | 4 fF | tpHL (ps) | 73.11 | B->Y | 73.27 | B->Y | 0.998 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · tpHL (ps)` |
+| mos_tt | 4 fF | energy/transition (fJ) | 6.39 | B->Y | 6.23 | B->Y | 1.027 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · energy/transition (fJ)` |
+| mos_tt | 4 fF | peak I(VDD) (uA) | 169.12 | B->Y | 167.53 | B->Y | 1.009 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · peak I(VDD) (uA)` |
 | mos_tt | 4 fF | Cin (charge, Miller incl.) (fF) | 4.59 | A->Y | 4.39 | A->Y | 1.046 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · Cin (charge, Miller incl.) (fF)` |
-| mos_tt | FO4 | tpLH (ps) | 91.25 | B->Y | 87.86 | B->Y | 1.039 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · tpLH (ps)` |
-| mos_tt | FO4 | tpHL (ps) | 111.89 | B->Y | 108.27 | B->Y | 1.033 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · tpHL (ps)` |
-| mos_tt | FO4 | energy/transition (fJ) | 16.17 | B->Y | 15.44 | B->Y | 1.047 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · energy/transition (fJ)` |
-| mos_tt | FO4 | peak I(VDD) (uA) | 216.04 | B->Y | 213.76 | B->Y | 1.011 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
+| mos_tt | FO4 | tpLH (ps) | 90.76 | B->Y | 87.86 | B->Y | 1.033 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · tpLH (ps)` |
+| mos_tt | FO4 | tpHL (ps) | 111.15 | B->Y | 108.27 | B->Y | 1.027 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · tpHL (ps)` |
+| mos_tt | FO4 | energy/transition (fJ) | 16.16 | A->Y | 15.44 | B->Y | 1.046 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · energy/transition (fJ)` |
+| mos_tt | FO4 | peak I(VDD) (uA) | 215.91 | B->Y | 213.76 | B->Y | 1.010 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
 | mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 4.59 | A->Y | 4.39 | A->Y | 1.046 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | 4 fF | tpLH (ps) | 73.57 | B->Y | 73.23 | B->Y | 1.005 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · tpLH (ps)` |
-| mos_ss | 4 fF | tpHL (ps) | 84.77 | B->Y | 85.23 | B->Y | 0.995 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · tpHL (ps)` |
-| mos_ss | 4 fF | energy/transition (fJ) | 6.31 | B->Y | 6.20 | B->Y | 1.017 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · energy/transition (fJ)` |
-| mos_ss | 4 fF | peak I(VDD) (uA) | 156.93 | B->Y | 156.71 | B->Y | 1.001 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · peak I(VDD) (uA)` |
+| mos_ss | 4 fF | tpLH (ps) | 73.77 | B->Y | 73.23 | B->Y | 1.007 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · tpLH (ps)` |
+| mos_ss | 4 fF | tpHL (ps) | 85.03 | B->Y | 85.23 | B->Y | 0.998 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · tpHL (ps)` |
+| mos_ss | 4 fF | energy/transition (fJ) | 6.36 | B->Y | 6.20 | B->Y | 1.026 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · energy/transition (fJ)` |
+| mos_ss | 4 fF | peak I(VDD) (uA) | 157.38 | B->Y | 156.71 | B->Y | 1.004 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · peak I(VDD) (uA)` |
 | mos_ss | 4 fF | Cin (charge, Miller incl.) (fF) | 4.44 | A->Y | 4.24 | A->Y | 1.047 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | FO4 | tpLH (ps) | 104.79 | B->Y | 100.69 | B->Y | 1.041 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · tpLH (ps)` |
-| mos_ss | FO4 | tpHL (ps) | 128.66 | B->Y | 124.24 | B->Y | 1.036 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · tpHL (ps)` |
-| mos_ss | FO4 | energy/transition (fJ) | 15.68 | A->Y | 14.99 | A->Y | 1.045 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · energy/transition (fJ)` |
-| mos_ss | FO4 | peak I(VDD) (uA) | 180.81 | B->Y | 179.40 | B->Y | 1.008 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
-| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 4.44 | A->Y | 4.24 | A->Y | 1.047 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | FO4 | tpLH (ps) | 104.18 | B->Y | 100.69 | B->Y | 1.035 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · tpLH (ps)` |
+| mos_ss | FO4 | tpHL (ps) | 127.76 | B->Y | 124.24 | B->Y | 1.028 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · tpHL (ps)` |
+| mos_ss | FO4 | energy/transition (fJ) | 15.76 | A->Y | 14.99 | A->Y | 1.051 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · energy/transition (fJ)` |
+| mos_ss | FO4 | peak I(VDD) (uA) | 180.85 | B->Y | 179.40 | B->Y | 1.008 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
+| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 4.45 | A->Y | 4.24 | A->Y | 1.047 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · Cin (charge, Miller incl.) (fF)` |
 
 ## Leakage
 

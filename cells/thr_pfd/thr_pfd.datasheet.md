@@ -37,8 +37,8 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 
 | pin | direction | use | tt | ss | unit | source |
 |---|---|---|---|---|---|---|
-| REF | input | signal, `clock : true` | 2.1215 | 2.02625 | fF | `cell(thr_pfd)/pin(REF)/capacitance * 1000` |
-| FB | input | signal, `clock : true` | 2.08812 | 1.99522 | fF | `cell(thr_pfd)/pin(FB)/capacitance * 1000` |
+| REF | input | signal, `clock : true` | 2.12209 | 2.02665 | fF | `cell(thr_pfd)/pin(REF)/capacitance * 1000` |
+| FB | input | signal, `clock : true` | 2.08817 | 1.99525 | fF | `cell(thr_pfd)/pin(FB)/capacitance * 1000` |
 | UP | output | signal | - | - | - | - |
 | DN | output | signal | - | - | - | - |
 | VDD | inout | power (`pg_pin`, `primary_power`) | - | - | - | - |
@@ -49,13 +49,13 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 | quantity | tt | ss | unit | source |
 |---|---|---|---|---|
 | area | 79.8336 | 79.8336 | um² | `cell(thr_pfd)/area` |
-| REF rise_capacitance | 2.27619 | 2.16398 | fF | `cell(thr_pfd)/pin(REF)/rise_capacitance * 1000` |
-| REF fall_capacitance | 1.9668 | 1.88852 | fF | `cell(thr_pfd)/pin(REF)/fall_capacitance * 1000` |
+| REF rise_capacitance | 2.27667 | 2.16425 | fF | `cell(thr_pfd)/pin(REF)/rise_capacitance * 1000` |
+| REF fall_capacitance | 1.96752 | 1.88906 | fF | `cell(thr_pfd)/pin(REF)/fall_capacitance * 1000` |
 | REF max_transition | 2507.4 | 2507.4 | ps | `cell(thr_pfd)/pin(REF)/max_transition * 1000` |
-| FB rise_capacitance | 2.23951 | 2.12922 | fF | `cell(thr_pfd)/pin(FB)/rise_capacitance * 1000` |
-| FB fall_capacitance | 1.93673 | 1.86122 | fF | `cell(thr_pfd)/pin(FB)/fall_capacitance * 1000` |
+| FB rise_capacitance | 2.23972 | 2.12922 | fF | `cell(thr_pfd)/pin(FB)/rise_capacitance * 1000` |
+| FB fall_capacitance | 1.93662 | 1.86128 | fF | `cell(thr_pfd)/pin(FB)/fall_capacitance * 1000` |
 | FB max_transition | 2507.4 | 2507.4 | ps | `cell(thr_pfd)/pin(FB)/max_transition * 1000` |
-| UP max_capacitance | 511.325 | 416.539 | fF | `cell(thr_pfd)/pin(UP)/max_capacitance * 1000` |
+| UP max_capacitance | 511.325 | 416.537 | fF | `cell(thr_pfd)/pin(UP)/max_capacitance * 1000` |
 | DN max_capacitance | 511.745 | 416.839 | fF | `cell(thr_pfd)/pin(DN)/max_capacitance * 1000` |
 
 Footprint `thr_pfd`.
@@ -81,20 +81,20 @@ Every arc is `timing_type : rising_edge` with `timing_sense` `non_unate`. At the
 |---|---|---|---|---|---|---|
 | table point | - | input slew | 216 | 216 | ps | `cell(thr_pfd)/pin(UP)/timing[related_pin=REF]/cell_rise/index_1[3] * 1000` |
 | table point | - | load on each output | 17.32 | 17.32 | fF | `cell(thr_pfd)/pin(UP)/timing[related_pin=REF]/cell_rise/index_2[3] * 1000` |
-| REF->UP | set (UP rises) | delay | 229.341 | 279.354 | ps | `cell(thr_pfd)/pin(UP)/timing[related_pin=REF]/cell_rise/values[3,3] * 1000` |
-| REF->UP | set (UP rises) | transition | 120.031 | 144.477 | ps | `cell(thr_pfd)/pin(UP)/timing[related_pin=REF]/rise_transition/values[3,3] * 1000` |
-| REF->UP | set (UP rises) | energy | 9.37248 | 8.20272 | fJ | `cell(thr_pfd)/pin(UP)/internal_power[related_pin=REF]/rise_power/values[3,3] * 1000` |
-| FB->UP | reset (UP falls) | delay | 548.899 | 679.155 | ps | `cell(thr_pfd)/pin(UP)/timing[related_pin=FB]/cell_fall/values[3,3] * 1000` |
-| FB->UP | reset (UP falls) | transition | 76.8772 | 93.3261 | ps | `cell(thr_pfd)/pin(UP)/timing[related_pin=FB]/fall_transition/values[3,3] * 1000` |
-| FB->UP | reset (UP falls) | energy | 97.5658 | 96.4459 | fJ | `cell(thr_pfd)/pin(UP)/internal_power[related_pin=FB]/fall_power/values[3,3] * 1000` |
-| FB->DN | set (DN rises) | delay | 234.288 | 285.131 | ps | `cell(thr_pfd)/pin(DN)/timing[related_pin=FB]/cell_rise/values[3,3] * 1000` |
-| FB->DN | set (DN rises) | transition | 118.945 | 143.648 | ps | `cell(thr_pfd)/pin(DN)/timing[related_pin=FB]/rise_transition/values[3,3] * 1000` |
-| FB->DN | set (DN rises) | energy | 9.22644 | 8.33196 | fJ | `cell(thr_pfd)/pin(DN)/internal_power[related_pin=FB]/rise_power/values[3,3] * 1000` |
-| REF->DN | reset (DN falls) | delay | 542.877 | 673.549 | ps | `cell(thr_pfd)/pin(DN)/timing[related_pin=REF]/cell_fall/values[3,3] * 1000` |
-| REF->DN | reset (DN falls) | transition | 81.0611 | 97.4862 | ps | `cell(thr_pfd)/pin(DN)/timing[related_pin=REF]/fall_transition/values[3,3] * 1000` |
-| REF->DN | reset (DN falls) | energy | 98.2111 | 97.032 | fJ | `cell(thr_pfd)/pin(DN)/internal_power[related_pin=REF]/fall_power/values[3,3] * 1000` |
-| REF falls | precharge | energy | 5.15134 | 5.1364 | fJ | `cell(thr_pfd)/pin(REF)/internal_power/fall_power/values[3] * 1000` |
-| FB falls | precharge | energy | 5.0742 | 5.05838 | fJ | `cell(thr_pfd)/pin(FB)/internal_power/fall_power/values[3] * 1000` |
+| REF->UP | set (UP rises) | delay | 229.365 | 279.39 | ps | `cell(thr_pfd)/pin(UP)/timing[related_pin=REF]/cell_rise/values[3,3] * 1000` |
+| REF->UP | set (UP rises) | transition | 119.97 | 144.49 | ps | `cell(thr_pfd)/pin(UP)/timing[related_pin=REF]/rise_transition/values[3,3] * 1000` |
+| REF->UP | set (UP rises) | energy | 9.38184 | 8.2008 | fJ | `cell(thr_pfd)/pin(UP)/internal_power[related_pin=REF]/rise_power/values[3,3] * 1000` |
+| FB->UP | reset (UP falls) | delay | 549.008 | 679.293 | ps | `cell(thr_pfd)/pin(UP)/timing[related_pin=FB]/cell_fall/values[3,3] * 1000` |
+| FB->UP | reset (UP falls) | transition | 76.9009 | 93.3319 | ps | `cell(thr_pfd)/pin(UP)/timing[related_pin=FB]/fall_transition/values[3,3] * 1000` |
+| FB->UP | reset (UP falls) | energy | 97.5862 | 96.4602 | fJ | `cell(thr_pfd)/pin(UP)/internal_power[related_pin=FB]/fall_power/values[3,3] * 1000` |
+| FB->DN | set (DN rises) | delay | 234.287 | 285.13 | ps | `cell(thr_pfd)/pin(DN)/timing[related_pin=FB]/cell_rise/values[3,3] * 1000` |
+| FB->DN | set (DN rises) | transition | 118.964 | 143.673 | ps | `cell(thr_pfd)/pin(DN)/timing[related_pin=FB]/rise_transition/values[3,3] * 1000` |
+| FB->DN | set (DN rises) | energy | 9.22536 | 8.3304 | fJ | `cell(thr_pfd)/pin(DN)/internal_power[related_pin=FB]/rise_power/values[3,3] * 1000` |
+| REF->DN | reset (DN falls) | delay | 542.829 | 673.509 | ps | `cell(thr_pfd)/pin(DN)/timing[related_pin=REF]/cell_fall/values[3,3] * 1000` |
+| REF->DN | reset (DN falls) | transition | 81.0562 | 97.463 | ps | `cell(thr_pfd)/pin(DN)/timing[related_pin=REF]/fall_transition/values[3,3] * 1000` |
+| REF->DN | reset (DN falls) | energy | 98.228 | 97.0492 | fJ | `cell(thr_pfd)/pin(DN)/internal_power[related_pin=REF]/fall_power/values[3,3] * 1000` |
+| REF falls | precharge | energy | 5.14519 | 5.13028 | fJ | `cell(thr_pfd)/pin(REF)/internal_power/fall_power/values[3] * 1000` |
+| FB falls | precharge | energy | 5.07263 | 5.05621 | fJ | `cell(thr_pfd)/pin(FB)/internal_power/fall_power/values[3] * 1000` |
 
 A set arc's energy is `rise_power`: VDD x (supply charge - charge into its load); a reset arc's is `fall_power`: VDD x supply charge, the other output's reset pulse included; a clock's falling edge (no related pin; load `index_2[0]`) is its flip-flop's precharge after a reset. The supply energy of one set-and-reset of an output adds its load's share, C x VDD². The Liberty file's header says how each run is sequenced.
 
@@ -131,18 +131,18 @@ From `reports/thr_pfd.md`: ours and the same PFD built of kit cells (`sg13g2_dfr
 |---|---|---|---|---|---|---|---|
 | mos_tt | gain, UP-DN per ps of phase | 0.9990 | 1.0163 | 0.983 | 0.9..1.1 | yes | `reports/thr_pfd.md` row `mos_tt · gain, UP-DN per ps of phase` |
 | mos_tt | dead zone (ps) | 5.00 | 5.00 | 1.000 | <= 5 ps | yes | `reports/thr_pfd.md` row `mos_tt · dead zone (ps)` |
-| mos_tt | minimum pulse at 0 ps (ps) | 257.95 (UP) | 453.61 (UP) | 0.569 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_tt · minimum pulse at 0 ps (ps)` |
-| mos_tt | REF->UP at +200 ps (ps) | 131.62 | 248.01 | 0.531 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_tt · REF->UP at +200 ps (ps)` |
+| mos_tt | minimum pulse at 0 ps (ps) | 258.03 (UP) | 453.61 (UP) | 0.569 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_tt · minimum pulse at 0 ps (ps)` |
+| mos_tt | REF->UP at +200 ps (ps) | 131.64 | 248.01 | 0.531 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_tt · REF->UP at +200 ps (ps)` |
 | mos_tt | FB->DN at -200 ps (ps) | 135.78 | 248.46 | 0.546 | - | - | `reports/thr_pfd.md` row `mos_tt · FB->DN at -200 ps (ps)` |
-| mos_tt | energy per cycle at 0 ps (fJ) | 97.659 | 255.622 | 0.382 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_tt · energy per cycle at 0 ps (fJ)` |
-| mos_tt | peak I(VDD) at 0 ps (uA) | 276.81 | 364.18 | 0.760 | - | - | `reports/thr_pfd.md` row `mos_tt · peak I(VDD) at 0 ps (uA)` |
+| mos_tt | energy per cycle at 0 ps (fJ) | 97.664 | 255.622 | 0.382 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_tt · energy per cycle at 0 ps (fJ)` |
+| mos_tt | peak I(VDD) at 0 ps (uA) | 276.75 | 364.18 | 0.760 | - | - | `reports/thr_pfd.md` row `mos_tt · peak I(VDD) at 0 ps (uA)` |
 | mos_ss | gain, UP-DN per ps of phase | 0.9970 | 1.0150 | 0.982 | 0.9..1.1 | yes | `reports/thr_pfd.md` row `mos_ss · gain, UP-DN per ps of phase` |
 | mos_ss | dead zone (ps) | 5.00 | 5.00 | 1.000 | <= 5 ps | yes | `reports/thr_pfd.md` row `mos_ss · dead zone (ps)` |
-| mos_ss | minimum pulse at 0 ps (ps) | 319.59 (UP) | 554.65 (UP) | 0.576 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_ss · minimum pulse at 0 ps (ps)` |
-| mos_ss | REF->UP at +200 ps (ps) | 157.84 | 301.32 | 0.524 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_ss · REF->UP at +200 ps (ps)` |
-| mos_ss | FB->DN at -200 ps (ps) | 163.21 | 301.77 | 0.541 | - | - | `reports/thr_pfd.md` row `mos_ss · FB->DN at -200 ps (ps)` |
-| mos_ss | energy per cycle at 0 ps (fJ) | 96.886 | 250.432 | 0.387 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_ss · energy per cycle at 0 ps (fJ)` |
-| mos_ss | peak I(VDD) at 0 ps (uA) | 223.43 | 296.61 | 0.753 | - | - | `reports/thr_pfd.md` row `mos_ss · peak I(VDD) at 0 ps (uA)` |
+| mos_ss | minimum pulse at 0 ps (ps) | 319.71 (UP) | 554.65 (UP) | 0.576 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_ss · minimum pulse at 0 ps (ps)` |
+| mos_ss | REF->UP at +200 ps (ps) | 157.87 | 301.32 | 0.524 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_ss · REF->UP at +200 ps (ps)` |
+| mos_ss | FB->DN at -200 ps (ps) | 163.22 | 301.77 | 0.541 | - | - | `reports/thr_pfd.md` row `mos_ss · FB->DN at -200 ps (ps)` |
+| mos_ss | energy per cycle at 0 ps (fJ) | 96.891 | 250.432 | 0.387 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_ss · energy per cycle at 0 ps (fJ)` |
+| mos_ss | peak I(VDD) at 0 ps (uA) | 223.37 | 296.61 | 0.753 | - | - | `reports/thr_pfd.md` row `mos_ss · peak I(VDD) at 0 ps (uA)` |
 
 The report's verdicts (right sign at every phase, monotonic, stuck output): met at every corner.
 
@@ -156,16 +156,16 @@ Static power from VDD in each state of the clocks and outputs (Liberty `leakage_
 
 | state | tt | ss | unit | source |
 |---|---|---|---|---|
-| when `!REF&!FB&!UP&!DN` | 1046.34 | 451.287 | pW | `cell(thr_pfd)/leakage_power[when=!REF&!FB&!UP&!DN]/value` |
-| when `!REF&!FB&UP&!DN` | 665.48 | 132.588 | pW | `cell(thr_pfd)/leakage_power[when=!REF&!FB&UP&!DN]/value` |
-| when `!REF&!FB&!UP&DN` | 692.654 | 287.228 | pW | `cell(thr_pfd)/leakage_power[when=!REF&!FB&!UP&DN]/value` |
-| when `!REF&FB&!UP&!DN` | 745.212 | 369.791 | pW | `cell(thr_pfd)/leakage_power[when=!REF&FB&!UP&!DN]/value` |
-| when `!REF&FB&UP&!DN` | 361.9 | 49.6884 | pW | `cell(thr_pfd)/leakage_power[when=!REF&FB&UP&!DN]/value` |
-| when `!REF&FB&!UP&DN` | 260510 | 19205.2 | pW | `cell(thr_pfd)/leakage_power[when=!REF&FB&!UP&DN]/value` |
-| when `REF&!FB&!UP&!DN` | 868.189 | 396.916 | pW | `cell(thr_pfd)/leakage_power[when=REF&!FB&!UP&!DN]/value` |
-| when `REF&!FB&UP&!DN` | 258557 | 19018.6 | pW | `cell(thr_pfd)/leakage_power[when=REF&!FB&UP&!DN]/value` |
-| when `REF&!FB&!UP&DN` | 511.695 | 230.86 | pW | `cell(thr_pfd)/leakage_power[when=REF&!FB&!UP&DN]/value` |
-| when `REF&FB&!UP&!DN` | 566.53 | 315.553 | pW | `cell(thr_pfd)/leakage_power[when=REF&FB&!UP&!DN]/value` |
-| when `REF&FB&UP&!DN` | 263023 | 19301.3 | pW | `cell(thr_pfd)/leakage_power[when=REF&FB&UP&!DN]/value` |
-| when `REF&FB&!UP&DN` | 259863 | 19117.2 | pW | `cell(thr_pfd)/leakage_power[when=REF&FB&!UP&DN]/value` |
-| cell_leakage_power | 87284.3 | 6573.02 | pW | `cell(thr_pfd)/cell_leakage_power` |
+| when `!REF&!FB&!UP&!DN` | 1046.59 | 451.562 | pW | `cell(thr_pfd)/leakage_power[when=!REF&!FB&!UP&!DN]/value` |
+| when `!REF&!FB&UP&!DN` | 665.417 | 133.206 | pW | `cell(thr_pfd)/leakage_power[when=!REF&!FB&UP&!DN]/value` |
+| when `!REF&!FB&!UP&DN` | 692.286 | 287.32 | pW | `cell(thr_pfd)/leakage_power[when=!REF&!FB&!UP&DN]/value` |
+| when `!REF&FB&!UP&!DN` | 745.758 | 370.125 | pW | `cell(thr_pfd)/leakage_power[when=!REF&FB&!UP&!DN]/value` |
+| when `!REF&FB&UP&!DN` | 361.994 | 49.6879 | pW | `cell(thr_pfd)/leakage_power[when=!REF&FB&UP&!DN]/value` |
+| when `!REF&FB&!UP&DN` | 260561 | 19207.6 | pW | `cell(thr_pfd)/leakage_power[when=!REF&FB&!UP&DN]/value` |
+| when `REF&!FB&!UP&!DN` | 868.393 | 396.969 | pW | `cell(thr_pfd)/leakage_power[when=REF&!FB&!UP&!DN]/value` |
+| when `REF&!FB&UP&!DN` | 260083 | 19138.4 | pW | `cell(thr_pfd)/leakage_power[when=REF&!FB&UP&!DN]/value` |
+| when `REF&!FB&!UP&DN` | 511.646 | 230.84 | pW | `cell(thr_pfd)/leakage_power[when=REF&!FB&!UP&DN]/value` |
+| when `REF&FB&!UP&!DN` | 566.859 | 315.688 | pW | `cell(thr_pfd)/leakage_power[when=REF&FB&!UP&!DN]/value` |
+| when `REF&FB&UP&!DN` | 264553 | 19402.5 | pW | `cell(thr_pfd)/leakage_power[when=REF&FB&UP&!DN]/value` |
+| when `REF&FB&!UP&DN` | 259961 | 19118.7 | pW | `cell(thr_pfd)/leakage_power[when=REF&FB&!UP&DN]/value` |
+| cell_leakage_power | 87551.4 | 6591.88 | pW | `cell(thr_pfd)/cell_leakage_power` |

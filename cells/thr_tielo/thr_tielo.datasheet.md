@@ -43,7 +43,7 @@ Pins (no inputs):
 
 | quantity | tt | ss | unit | source |
 |---|---|---|---|---|
-| area | 16.9344 | 16.9344 | um² | `cell(thr_tielo)/area` |
+| area | 14.5152 | 14.5152 | um² | `cell(thr_tielo)/area` |
 
 Footprint `thr_tielo`.
 
@@ -63,7 +63,7 @@ From `reports/thr_tielo.md` (thr_tielo beside sg13g2_tielo): both cells post-lay
 
 |  | thr_tielo | sg13g2_tielo | ratio | source |
 |---|---|---|---|---|
-| area (um2) | 16.934 (3.36 x 5.04) | 7.258 (1.92 x 3.78) | 2.33 | `reports/thr_tielo.md` row `area (um2)` |
+| area (um2) | 14.515 (2.88 x 5.04) | 7.258 (1.92 x 3.78) | 2.00 | `reports/thr_tielo.md` row `area (um2)` |
 
 | corner | figure | thr_tielo | sg13g2_tielo | ratio | source |
 |---|---|---|---|---|---|
