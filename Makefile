@@ -35,19 +35,24 @@ endif
 endif
 
 CELLS := $(notdir $(wildcard cells/*))
-# Cells with devices go through the reference bench and the sizing loop; the others
-# (taps) are signed off and written out only.
-SIZED := $(foreach c,$(CELLS),$(if $(shell grep -l '^dict set spec devices' cells/$c/$c.spec.tcl),$c))
+# A decoupling capacitor (spec bench kind decap) has devices but no sizing loop: its kit
+# decaps through the same bench (flow/decap.tcl), then its report.
+DECAP := $(foreach c,$(CELLS),$(if $(shell grep -l '^dict set spec bench *{kind decap' cells/$c/$c.spec.tcl),$c))
+# The other cells with devices go through the reference bench and the sizing loop; the
+# cells without (taps, fillers) are signed off and written out only.
+SIZED := $(filter-out $(DECAP),$(foreach c,$(CELLS),$(if $(shell grep -l '^dict set spec devices' cells/$c/$c.spec.tcl),$c)))
 LIB := thrumline
 VENV := build/venv
 
 # What each step reads, by step.
 RULES := flow/rules.tcl flow/rules.py flow/kit.py
-GEN := $(RULES) template/thr_template.tcl flow/gen/layout.tcl flow/gen/row.tcl flow/magic/build.tcl flow/spec.tcl
+GEN := $(RULES) template/thr_template.tcl flow/gen/layout.tcl flow/gen/row.tcl flow/gen/spacer.tcl flow/magic/build.tcl \
+       flow/spec.tcl
 EXTRACT := flow/extract.py flow/magic/extract.tcl
 BENCH := flow/bench.py flow/bench/arc_tran.sp flow/bench/tie_dc.sp flow/logic.py flow/spice.py flow/pfd/bench.py flow/pfd/pfd_tran.sp flow/gates.py
 CELLFLOW := flow/cellflow.py $(GEN) $(EXTRACT) $(BENCH)
 SIGNOFF := flow/signoff.py flow/abut.py
+DECAP_BENCH := flow/decap.tcl flow/bench/decap_ac.sp flow/gates.py
 VIEWS := flow/views.py template/thr_template.tcl
 DATASHEET := flow/datasheet.py flow/liberty_read.py flow/layout_svg.py flow/kit.py flow/spec.tcl flow/cellflow.py
 CHAR := flow/liberty/char.py flow/liberty/char_pfd.py flow/logic.py flow/liberty/arc.sp flow/liberty/leak.sp \
@@ -80,9 +85,11 @@ lvs_context = $(foreach c,$(shell sed -n 's/^dict set spec lvs_context *//p' cel
 # A sized cell also: the kit reference through the same bench, the sizing loop (its table
 # reports/loop/NAME.tsv; a test holds its choice equal to the spec's), and the report.
 define cell_rules
-cell-$(1): build/$(1)/views.done build/$(1)/datasheet.done $(if $(filter $(1),$(SIZED)),reports/$(1).md build/$(1)/loop/loop.json)
+cell-$(1): build/$(1)/views.done build/$(1)/datasheet.done $(if $(filter $(1),$(SIZED)),reports/$(1).md build/$(1)/loop/loop.json) \
+          $(if $(filter $(1),$(DECAP)),reports/$(1).md)
 
-build/$(1)/signoff.json: cells/$(1)/$(1).spec.tcl cells/$(1)/$(1).tcl cells/$(1)/$(1).cdl $(CELLFLOW) $(SIGNOFF) $(call lvs_context,$(1)) | kit
+build/$(1)/signoff.json: cells/$(1)/$(1).spec.tcl cells/$(1)/$(1).tcl cells/$(1)/$(1).cdl $(CELLFLOW) $(SIGNOFF) $(call lvs_context,$(1)) \
+                         $(if $(filter $(1),$(DECAP)),$(DECAP_BENCH)) | kit
 	$(PY) flow/cellflow.py signoff --cell $(1) --out build/$(1)
 
 build/$(1)/views.done: build/$(1)/signoff.json cells/$(1)/$(1).spec.tcl $(VIEWS) $(RULES)
@@ -98,9 +105,17 @@ build/liberty/$(1)/char.done: build/$(1)/signoff.json cells/$(1)/$(1).spec.tcl $
 # (a PFD's also from its LEF view).
 build/$(1)/datasheet.done: build/liberty/$(1)/char.done build/$(1)/signoff.json build/$(1)/views.done \
                            cells/$(1)/$(1).spec.tcl $(DATASHEET) \
-                           $(if $(filter $(1),$(SIZED)),reports/$(1).md) | build/liberty/liberty.done
+                           $(if $(filter $(1),$(SIZED) $(DECAP)),reports/$(1).md) | build/liberty/liberty.done
 	$(PY) flow/datasheet.py --cell $(1) --out cells/$(1)
 	touch $$@
+
+ifneq ($(filter $(1),$(DECAP)),)
+build/$(1)/ref/reference.json: cells/$(1)/$(1).spec.tcl $(EXTRACT) $(DECAP_BENCH) flow/cellflow.py flow/report.py | kit
+	$(PY) flow/cellflow.py reference --cell $(1) --out build/$(1)/ref
+
+reports/$(1).md: build/$(1)/signoff.json build/$(1)/ref/reference.json $(DECAP_BENCH) flow/spec.tcl
+	$(TCLSH) flow/decap.tcl report --cell $(1) --build build/$(1) --out $$@
+endif
 
 ifneq ($(filter $(1),$(SIZED)),)
 build/$(1)/ref/bench/mos_tt/bench.json: cells/$(1)/$(1).spec.tcl $(EXTRACT) $(BENCH) flow/cellflow.py | kit

@@ -15,7 +15,11 @@
         detector: flow/pfd/bench.py at every corner, and its planted REF/FB swap extracted and
         benched at mos_tt, under bench_fault)
     python3 flow/cellflow.py reference --cell C --out build/C/ref
-        the spec's kit reference cell through the same extraction and bench"""
+        the spec's kit reference cell through the same extraction and bench
+A decoupling capacitor (bench kind decap) is benched by flow/decap.tcl: at sign-off its
+capacitance and leakage at every corner (and its planted fault, the NMOS gate on VSS, must
+fail LVS); as reference, each of its spec's kit decaps the same way, with its LEF area
+(OUT/reference.json)."""
 import argparse
 import functools
 import json
@@ -39,6 +43,7 @@ import importlib.util  # noqa: E402
 FAULT = "open_drain"
 FAULT_TIES = "rail_short"
 FAULT_PFD = "swap_ref_fb"
+FAULT_DECAP = "gate_vss"
 
 
 @functools.lru_cache(maxsize=None)
@@ -54,9 +59,33 @@ def is_pfd(spec) -> bool:
     return spec.get("bench", {}).get("kind") == "pfd"
 
 
+def is_decap(spec) -> bool:
+    """A MOS decoupling capacitor (flow/spec.tcl's bench kind decap): devices, no signal pins."""
+    return spec.get("bench", {}).get("kind") == "decap"
+
+
+def decap_bench(netlist, cell, corners, out) -> dict:
+    """flow/decap.tcl's bench of an extracted decap at each corner: {corner: its bench.json}."""
+    res = {}
+    for corner in corners:
+        d = Path(out) / corner
+        proc = subprocess.run([kit.tool("TCLSH"), str(HERE / "decap.tcl"), "bench", "--netlist", str(netlist),
+                               "--cell", cell, "--corner", corner, "--out", str(d)], capture_output=True, text=True)
+        if proc.returncode != 0:
+            raise RuntimeError(proc.stderr.strip())
+        res[corner] = json.loads((d / "bench.json").read_text())
+    return res
+
+
 # The figures of a PFD candidate the loop weighs and targets (flow/pfd/bench.py).
 PFD_FIGURES = ("ref_up_ps", "fb_dn_ps", "min_pulse_ps", "energy_fj", "ipeak_ua", "gain", "dead_zone_ps",
                "sign_ok", "monotonic")
+
+
+def report_mod():
+    """flow/report.py (its kit_area: a kit cell's LEF SIZE)."""
+    import report
+    return report
 
 
 def cell_dir(cell) -> Path:
@@ -171,8 +200,18 @@ def reference(cell, out) -> dict:
     if is_pfd(spec):
         # The same PFD of kit cells: OUT/bench/CORNER/bench.json and OUT/bench/reference.json.
         return pfd_bench().reference(spec, Path(out) / "bench")
-    ref = spec["reference"]["cell"]
     kit_gds = kit.kit_dir() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+    if is_decap(spec):
+        # Each kit decap: OUT/KITCELL/bench/CORNER/bench.json, all in OUT/reference.json.
+        res = {"cells": {}}
+        for ref in spec["reference"]["cells"]:
+            netlist = extract.extract(kit_gds, ref, Path(out) / ref / "extract")
+            area, size = report_mod().kit_area(ref)
+            res["cells"][ref] = {"area_um2": round(area, 6), "size": size,
+                                 "bench": decap_bench(netlist, ref, spec["bench"]["corners"], Path(out) / ref / "bench")}
+        (Path(out) / "reference.json").write_text(json.dumps(res, indent=1) + "\n")
+        return res
+    ref = spec["reference"]["cell"]
     netlist = extract.extract(kit_gds, ref, Path(out) / "extract")
     return bench.bench_cell(netlist, ref, spec["bench"]["corners"], Path(out) / "bench",
                             pin_map=spec["reference"].get("pin_map", {}), **bench_args(spec))
@@ -191,7 +230,7 @@ def run_signoff(cell, out) -> dict:
     grid = out / f"{cell}_abut.gds"
     res["drc_abut"] = signoff.drc(grid, signoff.abut_grid([gds], grid, f"{cell}_abut"), out / "drc_abut")
     fault_gds = out / "fault" / f"{cell}.gds"
-    fault = FAULT_PFD if is_pfd(spec) else (FAULT if sizes else FAULT_TIES)
+    fault = FAULT_PFD if is_pfd(spec) else FAULT_DECAP if is_decap(spec) else (FAULT if sizes else FAULT_TIES)
     build_layout(cell, sizes, fault_gds, fault=fault)
     if sizes:
         res["lvs"] = signoff.lvs(gds, cdl, cell, out / "lvs")
@@ -209,6 +248,8 @@ def run_signoff(cell, out) -> dict:
         fnl = extract.extract(fault_gds, cell, out / "fault" / "extract")
         fb = pb.bench(fnl, cell, "mos_tt", out / "fault" / "bench", spec, transfer_only=True)
         res["bench_fault"] = {"fault": fault, "corner": "mos_tt", **{k: fb[k] for k in ("sign_ok", "gain", "monotonic")}}
+    elif is_decap(spec):
+        res["bench"] = decap_bench(netlist, cell, spec["bench"]["corners"], out / "bench")
     elif sizes:
         res["bench"] = bench.bench_cell(netlist, cell, spec["bench"]["corners"], out / "bench", **bench_args(spec))
     (out / "signoff.json").write_text(json.dumps(res, indent=1) + "\n")

@@ -1,5 +1,8 @@
 """Every pass/fail limit of the project in one place, so that the real check and the
-test that feeds it a case just past its limit call the same function."""
+test that feeds it a case just past its limit call the same function.
+
+    python3 flow/gates.py GATE NUMBER ...    prints true or false (for the Tcl flow)"""
+import sys
 
 
 def within_tolerance(measured: float, target: float, tol: float) -> bool:
@@ -19,6 +22,12 @@ def kit_figure_ok(t: dict, measured: float) -> bool:
 def ratio_ok(ours: float, kit: float, max_ratio: float) -> bool:
     """A figure against the kit cell's: ours / kit <= max_ratio."""
     return ours / kit <= max_ratio
+
+
+def ratio_at_least(ours: float, kit: float, min_ratio: float) -> bool:
+    """A figure that must not fall short of the kit cell's (a decap's capacitance per um2):
+    ours / kit >= min_ratio."""
+    return ours / kit >= min_ratio
 
 
 def mismatch_ok(tplh: float, tphl: float, max_mismatch: float) -> bool:
@@ -98,3 +107,35 @@ def output_stuck(level_v: float, vdd: float, width_ps, period_ps: float) -> bool
     """A PFD output whose reset does not clear it: high (above VDD/2) where a cycle ends,
     or a pulse as long as a period. width_ps None: no pulse measured (it never fell)."""
     return level_v > vdd / 2 or (width_ps is not None and width_ps >= period_ps)
+
+
+# ---- cells without signal pins (specification, section 5.2)
+# A filler has no device, so no DC path from VDD to VSS: its leakage run (flow/liberty/leak.sp
+# on its extracted layout, every node shunted to ground by 1e15 Ohm) draws 1.2 V over the shunt
+# at VDD alone, 1.44 fW. One off device leaks at least 3.5 pW at 1.2 V (thr_inv_x1, A high, at
+# mos_ss, the least leakage of any state of any cell of the library). 0.1 pW lies a factor 35
+# below that and 70 above the floor: a device, or a path of less than 14 TOhm, fails it.
+FILLER_LEAK_MAX_PW = 0.1
+
+
+def filler_no_dc_path(leak_pw: float) -> bool:
+    """A filler's leakage at DC: at most FILLER_LEAK_MAX_PW."""
+    return at_most(leak_pw, FILLER_LEAK_MAX_PW)
+
+
+GATES = {"ratio_ok": ratio_ok, "ratio_at_least": ratio_at_least, "at_most": at_most}
+
+
+def main(argv):
+    """GATE NUMBER ...: the verdict of one gate of GATES, printed true or false."""
+    if not argv or argv[0] not in GATES:
+        sys.exit(f"gates.py: name a gate ({', '.join(GATES)}) and its numbers")
+    try:
+        args = [float(a) for a in argv[1:]]
+    except ValueError:
+        sys.exit(f"gates.py {argv[0]}: the arguments must be numbers: {' '.join(argv[1:])}")
+    print("true" if GATES[argv[0]](*args) else "false")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

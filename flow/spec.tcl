@@ -3,7 +3,9 @@
 # or `source flow/spec.tcl; set spec [spec::load PATH]` from Tcl.
 #
 # A cell with devices (a sized cell) carries devices, chosen, bench, loop and reference;
-# a cell without devices (a tap, a fill) carries only cell, class, function and pins.
+# a cell without devices (a tap, a fill) carries only cell, class, function and pins (and
+# lvs_context, sites). A decoupling capacitor (bench kind decap) has devices but no signal
+# pins: spec::load_decap holds what it carries instead.
 package require json::write
 
 namespace eval spec {
@@ -96,8 +98,9 @@ proc spec::load {file} {
         need $spec pins.$pin "\[lindex \$v 1\] in {$uses}" "use must be one of: $uses"
         if {[lindex $d 1] eq "signal"} { incr signals }
     }
+    if {[is_decap $spec]} { return [load_decap $spec $signals] }
     if {!$signals && [dict exists $spec devices] && [dict size [dict get $spec devices]]} {
-        error "[where devices]: field devices: a cell without signal pins has no devices"
+        error "[where devices]: field devices: a cell without signal pins has no devices (but a decoupling capacitor, bench kind decap)"
     }
     if {$signals && ![sized $spec]} {
         error "[where devices]: field devices is missing or empty: a cell with signal pins needs devices"
@@ -189,6 +192,47 @@ proc spec::load {file} {
             "must be a fraction above 0 and below 1 (|tplh - tphl| / their mean at the target load)"
         if {!$arcs} { error "[where reference.max_mismatch]: field reference.max_mismatch: a cell without inputs has no delays" }
     }
+    return $spec
+}
+
+# A MOS decoupling capacitor (bench kind decap; specification, section 5.2) is benched by
+# its capacitance and leakage between the rails, beside the kit's decap cells.
+proc spec::is_decap {spec} {
+    expr {[dict exists $spec bench kind] && [dict get $spec bench kind] eq "decap"}
+}
+# Its fields: devices but no signal pins, LEF class CORE SPACER (a placer's filler placement
+# puts it in a row's gaps); each device's kind, length and fingers, and its width in chosen
+# (the widths every view carries; no sizing loop: at a fixed cell there is nothing to trade,
+# so there is no seed or range); the bench's corners; the kit decaps benched beside it
+# (reference.cells) and the one its targets are judged against (reference.cell), with the
+# capacitance per um2 at least min_ratio x that cell's and the leakage per fF at most
+# max_ratio x that cell's (flow/decap.tcl).
+proc spec::load_decap {spec signals} {
+    variable corners
+    variable kinds
+    if {$signals} {
+        error "[where pins]: field pins: a decoupling capacitor (bench kind decap) has no signal pins"
+    }
+    need $spec class {$v eq {CORE SPACER}} "must be 'CORE SPACER' for a decoupling capacitor (a placer's filler placement puts it in the gaps of a row)"
+    need $spec function {$v eq ""} "must be empty: a decoupling capacitor has no logic function"
+    need $spec devices {[llength $v] % 2 == 0 && [llength $v] > 0} "must be a dict of devices"
+    dict for {dev d} [dict get $spec devices] {
+        set f devices.$dev
+        need $spec $f.kind "\$v in {$kinds}" "must be one of: $kinds"
+        need $spec $f.nf {[string is integer -strict $v] && $v >= 1} "must be a whole number of fingers >= 1"
+        need $spec $f.l {[spec::isnum $v] && $v > 0} "must be a positive number (um)"
+        set w [need $spec chosen.$dev {[spec::isnum $v] && $v > 0} "must be the device's width, all fingers (um)"]
+    }
+    foreach dev [dict keys [dict get $spec chosen]] {
+        if {![dict exists $spec devices $dev]} { error "[where chosen.$dev]: field chosen.$dev names no device" }
+    }
+    need $spec bench.corners "\[llength \$v\] > 0 && \[llength \[lmap c \$v {expr {\$c in {$corners} ? \[continue\] : \$c}}\]\] == 0" \
+        "every corner must be one of: $corners"
+    need $spec reference.cells {[llength $v] > 0 && [llength [lmap c $v {expr {[regexp {^sg13g2_\w+$} $c] ? [continue] : $c}}]] == 0} \
+        "must list the kit's decap cells benched beside this one"
+    need $spec reference.cell "\$v in {[dict get $spec reference cells]}" "must be one of reference.cells (the kit decap the targets are judged against)"
+    need $spec reference.min_ratio.c_per_um2 {[spec::isnum $v] && $v > 0} "must be a positive ratio (capacitance per um2 at least this x the kit cell's)"
+    need $spec reference.max_ratio.leak_per_ff {[spec::isnum $v] && $v > 0} "must be a positive ratio (leakage per fF at most this x the kit cell's)"
     return $spec
 }
 
@@ -284,18 +328,18 @@ proc spec::json {spec} {
         if {[dict exists $b kind]} { lappend bo kind [$s [dict get $b kind]] }
         if {[dict exists $b phases_ps]} { lappend bo phases_ps [json::write array {*}[dict get $b phases_ps]] }
         lappend o bench [json::write object {*}$bo corners [json::write array {*}[lmap c [dict get $b corners] {$s $c}]]]
-        set l [dict get $spec loop]
-        lappend o loop [json::write object {*}[dict map {k v} $l {
+        set l [expr {[dict exists $spec loop] ? [dict get $spec loop] : {}}]
+        if {[dict size $l]} { lappend o loop [json::write object {*}[dict map {k v} $l {
             switch -- $k {
                 weights { json::write object {*}$v }
                 match { json::write object {*}[dict map {a b} $v {$s $b}] }
                 default { set v }
             }
-        }]]
+        }]] }
         set r [dict get $spec reference]
         set ro [list cell [$s [dict get $r cell]]]
-        if {[dict exists $r max_ratio]} { lappend ro max_ratio [json::write object {*}[dict get $r max_ratio]] }
-        lappend ro penalty [dict get $r penalty]
+        foreach k {max_ratio min_ratio} { if {[dict exists $r $k]} { lappend ro $k [json::write object {*}[dict get $r $k]] } }
+        if {[dict exists $r penalty]} { lappend ro penalty [dict get $r penalty] }
         if {[dict exists $r pin_map]} {
             lappend ro pin_map [json::write object {*}[dict map {k v} [dict get $r pin_map] {$s $v}]]
         }

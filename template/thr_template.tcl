@@ -123,6 +123,13 @@ proc tpl::pmos_top {} {
     return [expr {$tpl::pmos_y + [pmos_w_max]}]
 }
 
+# The widest PMOS finger whose gate keeps pSD.i inside the PMOS region's pSD: Magic draws pSD
+# pSD.i past the ends of a PMOS gate, and above psd_top_gap below the top edge that pSD comes
+# closer than pSD.b to the pSD of a row flipped about VDD.
+proc tpl::pmos_gate_w_max {} {
+    return [expr {[height] - $tpl::psd_top_gap - [rules::um pSD.i] - $tpl::pmos_y}]
+}
+
 # Each template number against the rule it must satisfy; returns a list of failures.
 # The edge numbers are proven for the placements a placer makes: abutted in a row, flipped
 # rows sharing a rail, and diagonal neighbours across a rail one SITE apart, corner to corner
