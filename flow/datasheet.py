@@ -554,13 +554,26 @@ def page(cell, spec, corners, report, m2_pins=False, lef=None) -> str:
     c0 = cells[0]
     ref = spec.get("reference", {}).get("cell")
     tap = c0.attr("is_well_tap", "false") == "true"
+    filler = c0.attr("is_filler_cell", "false") == "true"
+    decap = c0.attr("is_decap_cell", "false") == "true"
+    dont_use = f" and {code('dont_use : true')}" if c0.attr("dont_use", "false") == "true" else ""
     arcs = timing_arcs(cell, cells)
     out = [f"# {cell}", ""]
     if tap:
         out += [f"Well tap of the Thrumline library (IHP SG13G2), LEF class {code(spec['class'])}"
                 + (", no devices" if "devices" not in spec else "") + ", no signal pins. Liberty marks it "
-                + code("is_well_tap : true")
-                + (f" and {code('dont_use : true')}" if c0.attr("dont_use", "false") == "true" else "") + ".", ""]
+                + code("is_well_tap : true") + dont_use + ".", ""]
+    elif filler:
+        out += [f"Filler of the Thrumline library (IHP SG13G2), LEF class {code(spec['class'])}, no devices, no signal "
+                "pins: the template's rails, ties, NWell and pSD with GatPoly for density, which a placer's filler "
+                f"placement puts in the gaps of a row. Liberty marks it {code('is_filler_cell : true')}{dont_use}.", ""]
+    elif decap:
+        ref = " and ".join(spec["reference"]["cells"])
+        out += [f"MOS decoupling capacitor of the Thrumline library (IHP SG13G2), LEF class {code(spec['class'])}, no "
+                "signal pins: an NMOS with its gate on VDD and a PMOS with its gate on VSS, their gate capacitance "
+                f"between the rails; its nearest kit cells are "
+                f"{' and '.join(code(c) for c in spec['reference']['cells'])}. Liberty marks it "
+                f"{code('is_decap_cell : true')}{dont_use}.", ""]
     else:
         out += [f"Function {code(spec['function'])}, a cell of the Thrumline library (IHP SG13G2)"
                 + (f"; its nearest kit cell is {code(ref)}." if ref else "."), ""]

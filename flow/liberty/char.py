@@ -9,7 +9,9 @@ table point, runs spread over the cores (one ngspice thread each).
 
 What is measured, and how (flow/liberty/arc.sp, leak.sp), is stated in the Liberty header
 that write_liberty() puts at the top of every file. Cells with devices are characterized;
-a cell without signal pins (a tap) gets its area and pg_pins. Table indices (index_1 input
+a cell without signal pins (a tap) gets its area and pg_pins; a filler or a decap (LEF class
+CORE SPACER) also its leakage, from one DC run of its extracted layout, and the kit's marks
+(is_filler_cell or is_decap_cell, dont_use, dont_touch). Table indices (index_1 input
 transition, index_2 load) span the range of the tables of each cell's kit reference cell
 (its spec's `reference`) in the kit's Liberty, with as many points, spaced geometrically;
 default_max_transition is the kit Liberty's. A tri-state PFD (a spec whose bench kind is pfd)
@@ -50,6 +52,8 @@ MAXCAP_TOL, MAXCAP_RUNS = 0.002, 8
 STEP_RETRIES = (1.0, 0.8, 0.64)
 # The output must end each half period within this fraction of VDD of its rail.
 SETTLE_FRAC = 0.01
+# A filler's or a decap's leakage run: every node shunted to ground (flow/liberty/leak.sp says why).
+SPACER_RSHUNT = 1e15
 
 
 def fail(msg):
@@ -245,7 +249,8 @@ def run_leak(job: dict, state: dict, run_dir: Path) -> float:
     for o in job["logic"]["outputs"]:
         conn[o] = f"open_{o}"
     deck = fill(LEAK, {"NETLIST": job["netlist"], "CORNER": corner["mos"], "VDD": f"{corner['vdd']:g}",
-                       "TEMP": f"{corner['temp']:g}", "DUT": instance(Path(job["netlist"]), job["cell"], conn)})
+                       "TEMP": f"{corner['temp']:g}", "DUT": instance(Path(job["netlist"]), job["cell"], conn),
+                       "SHUNT": f".option rshunt={SPACER_RSHUNT:g}" if is_spacer(job["spec"]) else ""})
     v = spice.run(deck, run_dir, "leak")
     return -v["idd"] * corner["vdd"] * 1e12
 
@@ -278,6 +283,11 @@ def max_capacitance(job, points, max_tr, run_dir: Path, pool_run) -> dict:
 def is_pfd(spec: dict) -> bool:
     """A phase-frequency detector (bench kind pfd): characterized by flow/liberty/char_pfd.py."""
     return spec.get("bench", {}).get("kind") == "pfd"
+
+
+def is_spacer(spec: dict) -> bool:
+    """A filler or a decap (LEF class CORE SPACER): no signal pins, leakage alone."""
+    return spec["class"] == "CORE SPACER"
 
 
 def start_pfd(pool, cell: str, spec: dict, netlist: str, corner: dict, entry: dict, kit_text: str, kwhere: str,
@@ -350,9 +360,17 @@ def characterize(cell: str, out: Path, jobs: int, spec_path: Path = None, build:
         entry = {"spec": spec, "area": area}
         per_corner[cname] = {"lib": {"name": corner["lib"], "corner": cname, **corner, "default_max_transition": max_tr,
                                      "kit_lib": lspec["kit_lib"]}, "cell": entry}
+        netlist = build / "extract" / f"{cell}.spice"
+        if is_spacer(spec):
+            # A filler or a decap: its leakage in its one state, on its extracted layout
+            # (specification, section 5.2), whatever a DC run gives.
+            if not netlist.is_file():
+                fail(f"{netlist} is missing: sign {cell} off first")
+            job = {"cell": cell, "spec": spec, "netlist": str(netlist), "corner": corner, "logic": {"outputs": []}}
+            entry["leakage"] = [{"state": {}, "future": pool.submit(run_leak, job, {}, out / cname / "leak")}]
+            continue
         if not spec.get("devices"):
             continue
-        netlist = build / "extract" / f"{cell}.spice"
         if not netlist.is_file():
             fail(f"{netlist} is missing: sign {cell} off first")
         ref = spec["reference"]["cell"]
@@ -464,7 +482,11 @@ HEADER = """/* {name}: Thrumline cells at {mos}, VDD {vdd:g} V, {temp:g} C.
    input transition the largest index_1.
    leakage_power: VDD x supply current at DC, per input state (pW); cell_leakage_power is
    their mean. A cell without inputs (a tie) has one state, so cell_leakage_power alone, and
-   no timing, internal_power or max_capacitance: its output never switches. */"""
+   no timing, internal_power or max_capacitance: its output never switches. A filler or a
+   decap (no signal pins) has cell_leakage_power alone, from a run that shunts every node to
+   ground by 1e15 Ohm (a filler's density shapes are on no net: a DC solution needs every
+   node defined), and is_filler_cell or is_decap_cell, dont_use and dont_touch, as the kit's
+   sg13g2_fill_* and sg13g2_decap_*. */"""
 
 
 def write_liberty(lib: dict, path: Path):
@@ -534,6 +556,12 @@ def liberty_cell(cell: str, e: dict, lib: dict, templates: dict) -> list:
         leaks = e["leakage"]
         L += [f'    cell_footprint : "{_footprint(spec)}";',
               f"    cell_leakage_power : {num(sum(lk['pw'] for lk in leaks) / len(leaks))};"]
+        if is_spacer(spec):
+            # The kit's marks on its sg13g2_fill_* and sg13g2_decap_*: never a logic cell to map
+            # to, never resized; the placer's filler placement puts them in.
+            decap = spec.get("bench", {}).get("kind") == "decap"
+            L += ["    dont_touch : true;", "    dont_use : true;",
+                  f"    is_{'decap' if decap else 'filler'}_cell : true;"]
         # A cell without inputs (a tie) has one state: cell_leakage_power says it all, as in
         # the kit's sg13g2_tiehi/tielo (a leakage_power group would need an empty `when`).
         for lk in [lk for lk in leaks if lk["state"]]:
@@ -542,7 +570,7 @@ def liberty_cell(cell: str, e: dict, lib: dict, templates: dict) -> list:
     for p in pg:
         L += [f"    pg_pin ({p['name']}) {{", f"      pg_type : primary_{p['use'] if p['use'] == 'power' else 'ground'};",
               f"      voltage_name : {'VDD' if p['use'] == 'power' else 'VSS'};", "    }"]
-    if "leakage" not in e:
+    if "leakage" not in e or is_spacer(spec):
         return L + ["  }"]
     vdd_pin = next(p["name"] for p in pg if p["use"] == "power")
     vss_pin = next(p["name"] for p in pg if p["use"] == "ground")
@@ -594,7 +622,10 @@ def liberty_cell(cell: str, e: dict, lib: dict, templates: dict) -> list:
 
 def _footprint(spec: dict) -> str:
     """The cell name without its drive suffix (thr_inv_x4 -> thr_inv): cells that differ in
-    drive only swap for each other."""
+    drive only swap for each other. A filler without its width in sites (thr_fill_2 ->
+    thr_fill), as the kit's sg13g2_fill_1/2/4 share "fill"."""
+    if is_spacer(spec):
+        return re.sub(r"_\d+$", "", spec["cell"])
     return re.sub(r"_x\d+$", "", spec["cell"])
 
 
