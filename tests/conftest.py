@@ -9,8 +9,15 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 CELLS = sorted(p.name for p in (ROOT / "cells").iterdir() if (p / f"{p.name}.spec.tcl").is_file())
-# Cells with devices (reference bench, sizing loop); the others carry ties only.
-SIZED = [c for c in CELLS if "\ndict set spec devices" in (ROOT / "cells" / c / f"{c}.spec.tcl").read_text()]
+# Decoupling capacitors (spec bench kind decap): devices but no signal pins and no sizing loop.
+DECAP = [c for c in CELLS if re.search(r"^dict set spec bench *\{kind decap\b",
+                                       (ROOT / "cells" / c / f"{c}.spec.tcl").read_text(), re.M)]
+# The other cells with devices (reference bench, sizing loop); the rest carry ties only.
+SIZED = [c for c in CELLS if "\ndict set spec devices" in (ROOT / "cells" / c / f"{c}.spec.tcl").read_text()
+         and c not in DECAP]
+# Fillers (CLASS CORE SPACER, no devices).
+FILLERS = [c for c in CELLS if re.search(r"^dict set spec class *\{CORE SPACER\}",
+                                         (ROOT / "cells" / c / f"{c}.spec.tcl").read_text(), re.M) and c not in DECAP]
 
 
 def open_figures() -> dict:

@@ -5,7 +5,7 @@ import re
 import sys
 
 import pytest
-from conftest import BUILD, CELLS, ROOT, build_json, mark_open, tcl
+from conftest import BUILD, CELLS, DECAP, FILLERS, ROOT, build_json, mark_open, tcl
 
 # Importing flow/block/run.py must not write flow/block/__pycache__: the Makefile lists
 # flow/block/* as prerequisites of the block.
@@ -60,7 +60,10 @@ def test_cells_of_the_netlist(blk):
     puts it: in rows longer than LU.b (20 um). This block's rows (40 SITEs, 19.2 um) need none,
     every cell carrying its own ties. (A 44-SITE core got two taps, each at a row's end one
     SITE diagonal from a cell of the next row: NW.b, Act.b and pSD.b across the shared rail,
-    first run; the core stays at 40.)"""
+    first run; the core stays at 40.) The spacers (fillers, the decap: LEF class CORE SPACER)
+    are no netlist's instances but what filler placement puts in a row's gaps, which this
+    block leaves open (the template's edges keep a gap DRC clean); tests/test_spacers.py has
+    OpenROAD place them."""
     masters = blk["pnr"]["masters"]
     text = (ROOT / "block/thr_chain.v").read_text()
     counts = {}
@@ -69,7 +72,7 @@ def test_cells_of_the_netlist(blk):
         counts[i["cell"]] = counts.get(i["cell"], 0) + 1
     assert {m: n for m, n in masters.items() if m != "thr_tap"} == counts
     assert masters.get("thr_tap", 0) == blk["pnr"]["taps_inserted"]
-    missing = set(CELLS) - {"thr_tap"} - set(masters)
+    missing = set(CELLS) - {"thr_tap"} - set(FILLERS) - set(DECAP) - set(masters)
     assert not missing, f"library cells not in the block: {sorted(missing)}"
 
 

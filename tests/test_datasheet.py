@@ -23,7 +23,7 @@ from functools import lru_cache
 from pathlib import Path
 
 import pytest
-from conftest import BUILD, CELLS, ROOT, spec
+from conftest import BUILD, CELLS, DECAP, ROOT, spec
 
 PICTURE_LIMIT = 100_000  # bytes: every picture on a page stays under 100 kB
 NUMBER = re.compile(r"(?<![\w.])-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?(?!\w)(?!\.\d)")
@@ -386,7 +386,7 @@ def test_page_has_every_part(cell):
         heads += ["## Timing arcs", "## Set arcs against load"]
     elif cell in TIMED_PAGES:
         heads += ["## Delay and transition against load", "## Energy against load"]
-    elif sized:
+    elif sized and cell not in DECAP:
         heads += ["## Output level"]  # a tie: devices, no inputs
     for h in heads:
         assert h in text, f"{cell}: no section {h!r}"

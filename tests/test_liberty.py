@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import BUILD, CELLS, ROOT, SIZED, build_json, spec
+from conftest import BUILD, CELLS, DECAP, FILLERS, ROOT, SIZED, build_json, spec
 
 sys.path.insert(0, str(ROOT / "flow"))
 sys.path.insert(0, str(ROOT / "flow/liberty"))
@@ -151,7 +151,7 @@ def tie_entry_problems(block: str, s: dict):
 
 @pytest.mark.parametrize("corner", sorted(LIBS))
 def test_tap_is_a_well_tap_with_area_and_pg_pins_only(corner):
-    for cell in set(CELLS) - set(SIZED):
+    for cell in set(CELLS) - set(SIZED) - set(FILLERS) - set(DECAP):
         block = cell_block(LIBS[corner].read_text(), cell)
         assert "is_well_tap : true;" in block
         assert not re.search(r"^\s*pin \(", block, re.M)

@@ -4,7 +4,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import BUILD, CELLS, ROOT, SIZED, build_json, spec
+from conftest import BUILD, CELLS, DECAP, ROOT, SIZED, build_json, spec
 
 sys.path.insert(0, str(ROOT / "flow"))
 
@@ -51,6 +51,13 @@ def test_extracted_netlist_simulates(so):
     devices = re.findall(r"^X\S*\s.*\bsg13_lv_(nmos|pmos)\b", netlist, re.M)
     # Magic extracts each finger as a device of its own
     assert sorted(devices) == sorted(d["kind"] for d in s.get("devices", {}).values() for _ in range(d["nf"]))
+    if cell in DECAP:
+        # a decap's bench (flow/decap.tcl): its capacitance and leakage between the rails
+        assert re.search(r"^C\S*\s", netlist, re.M), "no parasitic capacitance extracted"
+        for corner in s["bench"]["corners"]:
+            b = r["bench"][corner]
+            assert b["cap_ff"] > 0 and b["leak_pw"] > 0, f"{cell} {corner}: {b}"
+        return
     if cell not in SIZED:
         assert "bench" not in r
         return

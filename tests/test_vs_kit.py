@@ -6,12 +6,16 @@ the kit PFD's bench.json (flow/pfd/report.py's ids: CELL.CORNER.FIGURE, CELL.are
 corner the right sign at every phase and a monotonic transfer curve, the gain in its range,
 the dead zone under its limit, the minimum pulse, REF->UP and energy per cycle at most their
 ratio to the kit PFD's; and the area at most its ratio to the kit cells'. Every verdict is
-flow/gates.py's. A figure over its target fails unless OPEN_FIGURES.md lists it."""
+flow/gates.py's. A figure over its target fails unless OPEN_FIGURES.md lists it.
+A decoupling capacitor (bench kind decap) against the kit decap its spec names, from the
+sign-off's and the kit decaps' bench (flow/decap.tcl; ids CELL.CORNER.FIGURE): at every corner
+its capacitance per um2 of cell area at least min_ratio x the kit cell's, its leakage per fF
+at most max_ratio x the kit cell's (specification, section 5.2)."""
 import json
 import sys
 
 import pytest
-from conftest import BUILD, ROOT, SIZED, mark_open
+from conftest import BUILD, DECAP, ROOT, SIZED, mark_open
 
 sys.path.insert(0, str(ROOT / "flow"))
 import cellflow  # noqa: E402
@@ -164,12 +168,104 @@ def test_pfd_rows_past_each_limit(cell):
     assert not unmet(ours, kit)
 
 
+def decap_rows(cell, spec, ours: dict, area_um2: float, kit: dict, kit_area_um2: float) -> list:
+    """Every target of a decap spec at every corner (ours and kit: {corner: bench.json}). Each
+    row: id, target (text), measured (the text OPEN_FIGURES.md states), met."""
+    r = spec["reference"]
+    rows = []
+    for corner in spec["bench"]["corners"]:
+        o, k = ours[corner], kit[corner]
+        c_o, c_k = o["cap_ff"] / area_um2, k["cap_ff"] / kit_area_um2
+        rows.append({"id": f"{cell}.{corner}.c_per_um2",
+                     "target": f"capacitance per um2 >= {r['min_ratio']['c_per_um2']:g} x {r['cell']}'s ({corner})",
+                     "measured": f"{c_o / c_k:.3f}x",
+                     "met": gates.ratio_at_least(c_o, c_k, r["min_ratio"]["c_per_um2"])})
+        l_o, l_k = o["leak_pw"] / o["cap_ff"], k["leak_pw"] / k["cap_ff"]
+        rows.append({"id": f"{cell}.{corner}.leak_per_ff",
+                     "target": f"leakage per fF <= {r['max_ratio']['leak_per_ff']:g} x {r['cell']}'s ({corner})",
+                     "measured": f"{l_o / l_k:.3f}x",
+                     "met": gates.ratio_ok(l_o, l_k, r["max_ratio"]["leak_per_ff"])})
+    return rows
+
+
+def decap_cases():
+    out = []
+    for cell in DECAP:
+        b = BUILD / cell
+        files = [b / "signoff.json", b / "ref/reference.json"]
+        missing = [str(f.relative_to(ROOT)) for f in files if not f.is_file()]
+        if missing:
+            out.append(pytest.param(cell, {"missing": missing}, id=f"{cell}-not-built"))
+            continue
+        spec = cellflow.load_spec(cell)
+        so = json.loads((b / "signoff.json").read_text())
+        ref = json.loads((b / "ref/reference.json").read_text())["cells"][spec["reference"]["cell"]]
+        for row in decap_rows(cell, spec, so["bench"], so["area_um2"], ref["bench"], ref["area_um2"]):
+            out.append(pytest.param(cell, row, id=row["id"]))
+    return out
+
+
+@pytest.mark.parametrize("cell,row", decap_cases())
+def test_decap_figure_within_target(request, cell, row):
+    if "missing" in row:
+        pytest.fail(f"{', '.join(row['missing'])} missing: run `make` first")
+    mark_open(request, row["id"])
+    assert row["met"], f"{row['id']}: {row['measured']}, target {row['target']}"
+
+
+@pytest.mark.parametrize("cell", DECAP)
+def test_decap_rows_past_each_limit(cell):
+    """Each decap target just past its limit: that row alone unmet, at that corner alone; just
+    inside: met. Synthetic figures: the kit cell 20 fF and 400 pW on 7 um2."""
+    spec = cellflow.load_spec(cell)
+    r, corners = spec["reference"], spec["bench"]["corners"]
+    cmin, lmax = r["min_ratio"]["c_per_um2"], r["max_ratio"]["leak_per_ff"]
+    karea, area = 7.0, 21.0
+    kit = {c: {"cap_ff": 20.0, "leak_pw": 400.0} for c in corners}
+
+    def ours(c_ratio=1.01 * cmin, l_ratio=0.99 * lmax, at=None):
+        out = {}
+        for c in corners:
+            cr, lr = (c_ratio, l_ratio) if at in (None, c) else (1.01 * cmin, 0.99 * lmax)
+            cap = 20.0 / karea * cr * area
+            out[c] = {"cap_ff": cap, "leak_pw": 400.0 / 20.0 * lr * cap}
+        return out
+
+    def unmet(o):
+        return {x["id"] for x in decap_rows(cell, spec, o, area, kit, karea) if not x["met"]}
+    assert not unmet(ours())
+    for c in corners:
+        assert unmet(ours(c_ratio=cmin * 0.9999, at=c)) == {f"{cell}.{c}.c_per_um2"}
+        assert not unmet(ours(c_ratio=cmin * 1.0001, at=c))
+        assert unmet(ours(l_ratio=lmax * 1.0001, at=c)) == {f"{cell}.{c}.leak_per_ff"}
+        assert not unmet(ours(l_ratio=lmax * 0.9999, at=c))
+
+
+@pytest.mark.parametrize("cell", DECAP)
+def test_decap_report_verdicts_are_the_gates(cell):
+    """The report's met column (flow/decap.tcl asks flow/gates.py) says what the rows here say,
+    row for row, and its ratios are theirs."""
+    text = (ROOT / "reports" / f"{cell}.md").read_text()
+    lines = [ln for ln in text.splitlines() if ln.startswith("| mos_")]
+    printed = {}
+    for ln in lines:
+        c = [x.strip() for x in ln.strip("|").split("|")]
+        if len(c) == 6:
+            key = "c_per_um2" if c[1].startswith("capacitance per area") else "leak_per_ff"
+            printed[f"{cell}.{c[0]}.{key}"] = (c[4], c[5])
+    rows = {p.values[1]["id"]: p.values[1] for p in decap_cases() if p.values[0] == cell}
+    assert sorted(printed) == sorted(rows)
+    for fid, (ratio, met) in printed.items():
+        assert met == ("yes" if rows[fid]["met"] else "no"), fid
+        assert f"{ratio}x" == rows[fid]["measured"], fid
+
+
 def test_open_figure_rows_name_real_figures():
     """A row of OPEN_FIGURES.md must name a figure some test measures, with the value the
     run measured (so the list never goes stale)."""
     from conftest import open_figures
     known = {}
-    for p in cases() + pfd_cases():
+    for p in cases() + pfd_cases() + decap_cases():
         cell, row = p.values
         if row and "id" in row:
             known[row["id"]] = row["measured"]

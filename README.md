@@ -11,7 +11,8 @@ with SDF.
 Cells now: `thr_inv_x1`, `thr_inv_x4` (inverters), `thr_buf_x2`, `thr_buf_x8` (buffers),
 `thr_nand2_x1`, `thr_tdc_dly` (the TDC delay stage, an inverter sized for equal rise and
 fall), `thr_tiehi`, `thr_tielo` (ties, their output through a device), `thr_tap` (a tap cell
-of the template), `thr_pfd` (the PLL's tri-state phase-frequency detector: two
+of the template), `thr_fill_1`, `thr_fill_2`, `thr_fill_4` (fillers), `thr_decap` (a MOS
+decoupling capacitor), `thr_pfd` (the PLL's tri-state phase-frequency detector: two
 true-single-phase-clock flip-flops with D tied high, each with its own reset inverter, reset
 by the NAND of UP and DN).
 
@@ -67,7 +68,11 @@ once.
 `cells/NAME/` holds, committed:
 
 - `NAME.spec.tcl`: pins in `.SUBCKT` order (the same order in every view), LEF class,
-  function; for a cell with devices: devices (kind, length, fingers, seed width and range),
+  function; for a filler (`CORE SPACER`) its width in `sites`; for a cell without devices
+  the sized cell it is LVS-checked beside (`lvs_context`); for a decoupling capacitor
+  (`bench {kind decap ...}`: devices but no signal pins, flow/spec.tcl's `load_decap`) its
+  devices' kind, length and fingers, `chosen` (their widths), the bench's corners and the
+  kit decaps it is judged against with its targets, and no loop; for a cell with devices: devices (kind, length, fingers, seed width and range),
   `chosen` (the sizes the loop chose, which every view carries), bench load and slew,
   loop budget and seed, kit reference cell and targets. A spec error names its file,
   line and field (`cells/x/x.spec.tcl:10: field devices.MP0.kind = 'pfet': ...`).
@@ -111,7 +116,13 @@ per input state and `max_capacitance` from its tightest arc; a non-inverting cel
 (`thr_tiehi`, `thr_tielo`) has area, footprint, pg_pins, leakage and its output pin with
 function "1" or "0", and no timing, internal power or `max_capacitance` (as the kit's; the
 kit's `driver_type` on its ties is left out because it names the opposite drive).
-`thr_tap`: area, pg_pins, `is_well_tap : true`. Read without warnings by OpenSTA and
+`thr_tap`: area, pg_pins, `is_well_tap : true`. The fillers and the decap (LEF class `CORE
+SPACER`), as the kit's `sg13g2_fill_1` and `sg13g2_decap_4`: area, `cell_footprint` (`thr_fill`
+for every filler, as the kit's `fill`), `cell_leakage_power` from one DC run of the extracted
+layout at 1.2 V (`leak.sp` with every node shunted to ground by 1e15 Ohm: a filler's
+density shapes are on no net), `dont_touch`, `dont_use`, `is_filler_cell` or `is_decap_cell`,
+pg_pins. A filler's leakage is the shunt's 1.44 fW; `tests/test_spacers.py` holds it under
+`flow/gates.py`'s `FILLER_LEAK_MAX_PW` (0.1 pW: no DC path from VDD to VSS). Read without warnings by OpenSTA and
 OpenROAD, and by Yosys (`read_liberty -lib`, `stat -liberty`).
 
 The PFD (`thr_pfd`, a spec whose bench kind is `pfd`; `flow/liberty/char_pfd.py` with
@@ -147,6 +158,18 @@ where the spec asks, e.g. the TDC tap: the next stage and 2 fF) and at FO4; the 
 is reported and the loop's targets apply per arc. Ties go through a DC bench
 (`flow/bench/tie_dc.sp`): output level, output resistance at 10 uA, leakage.
 
+The decap (`thr_decap`, spec `bench kind decap`; `flow/decap.tcl` runs `flow/bench/decap_ac.sp`):
+an NMOS with its gate on VDD and a PMOS with its gate on VSS, drawn by `spacer::decap`
+(`flow/gen/spacer.tcl`) in the template with the kit's device generator, each gate contacted
+once and strapped on Metal1 through the ties to its rail. Its bench, on the Magic-extracted
+layout at every corner of its spec, beside the kit's `sg13g2_decap_4` and `sg13g2_decap_8`
+extracted by the same recipe: the capacitance between the rails at 1.2 V (small-signal, 1 MHz),
+the leakage (DC), the capacitance per um2 of cell area and the leakage per fF.
+`reports/thr_decap.md` has them with its targets (capacitance per um2 at least, leakage per fF
+at most, `sg13g2_decap_4`'s, each judged by `flow/gates.py`). Its planted fault is the NMOS
+gate strapped to VSS (LVS must fail). No sizing loop: at a fixed cell there is nothing to
+trade; its spec says why its lengths and widths.
+
 `tests/independent/liberty/check.py` proves the files against simulation that shares no
 code with the characterizer or `flow/` (its own decks, runner and Liberty parser): sampled
 points of every table type plus the table corners, every capacitance and leakage entry,
@@ -161,7 +184,9 @@ is a few ps), leakage per state, max_capacitance. Worst ratios per entry type: `
 Mutated files (edges swapped, a table x2 or x0.5, sense flipped, a max entry replaced by
 its min, the ss table in the tt file) must fail it, on a multi-input and a buffer cell too;
 for a tie, its function and leakage. `tests/independent/figures/` re-measures
-every figure of the cell and block reports the same way.
+every figure of the cell and block reports the same way; `spacer_check.py` there (its own
+decks `rail_ramp.sp`, the capacitance from a slow ramp of VDD, and `rail_dc.sp`) the decap's
+report, ours and the kit decaps', and the Liberty leakage of the decap and the fillers.
 
 - `template/thr_template.tcl`: every number of the cell template (5.04 um = 12 tracks of
   0.42 um, SITE 0.48 um, rail width, track offsets, fixed NWell and pSD edges, tie ring and
@@ -214,8 +239,9 @@ every figure of the cell and block reports the same way.
 1. (cells with devices) the kit reference cell (e.g. `sg13g2_inv_1`) extracted from the
    kit GDS by the same Magic recipe and run through the same bench, at the spec's load
    and FO4 (a phase detector: the same PFD built of the kit cells its spec names, each
-   extracted the same way, through the PFD bench);
-2. (cells with devices) the sizing loop: at most N candidates (N, seed, spread and
+   extracted the same way, through the PFD bench; a decap: each kit decap its spec names,
+   through the decap bench);
+2. (cells with devices but a decap) the sizing loop: at most N candidates (N, seed, spread and
    weights from the spec), each generated, extracted and simulated; every size tried goes
    to `reports/loop/NAME.tsv`; a test holds its choice equal to the spec's `chosen`;
    matched devices (the spec's `loop match`, e.g. the PFD's DN half to its UP half) take
@@ -329,7 +355,7 @@ re-measures them.
 ## Figures
 
 `reports/kitcheck.md` (kit check), `reports/NAME.md` (cells against the kit),
-`reports/loop/NAME.tsv` (loop runs), `reports/liberty_check.md` (Liberty against
+`reports/loop/NAME.tsv` (loop runs), `reports/thr_decap.md` (the decap beside the kit's), `reports/liberty_check.md` (Liberty against
 independent simulation), `reports/block.md` (the routed block), `reports/block_timing.md`
 (its STA, STA against ngspice, SDF), `reports/tdc_line.md` (the TDC delay line beside the kit's). A target not
 yet met is a row of `OPEN_FIGURES.md`, the one list of open figures; its test is a strict
