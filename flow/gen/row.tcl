@@ -915,9 +915,15 @@ proc row::drop_choices {m term y net order} {
                 # Farthest first within the cell's width (away from the gates: less Miller
                 # coupling), then outwards beyond it.
                 set inside {}; set outside {}
-                # Clear of the cell's own VDD strap on the left, of the right neighbour's on the right.
-                set lclear [expr {$tpl::ntap_cnt_x + $tpl::vdd_strap_w + [G m1s]}]
-                set rclear [expr {max([tpl::strap_clear], [G edge_m1])}]
+                # In the NMOS row clear of the ring's side strips (a wire over the tie's
+                # diffusion adds to the net's capacitance); in the PMOS row clear of the cell's
+                # own VDD strap on the left and of the right neighbour's on the right.
+                if {$ym < $tpl::ptap_top_y} {
+                    set lclear [set rclear $tpl::ring_side_w]
+                } else {
+                    set lclear [expr {[tpl::strap_x] + $tpl::vdd_strap_w + [G m1s]}]
+                    set rclear [expr {max([tpl::strap_clear], [G edge_m1])}]
+                }
                 for {set d 0.34} {$d < 1.5} {set d [expr {$d + 0.05}]} {
                     set xe [gen::snap [expr {$x + $sgn * $d}]]
                     if {$xe - $hw >= $lclear - 1e-6 && $xe + $hw <= [dict get $m wbase] - $rclear + 1e-6} { set inside [linsert $inside 0 $xe] } \
@@ -1381,8 +1387,10 @@ proc row::bbox {shapes} {
 }
 
 # Signal nets side by side on one layer, closer than a reach: their coupling capacitance
-# (the Miller charge of an input beside an output) priced like wire, so the cheapest route
-# keeps nets apart where it can. Rails and keep-outs are not counted.
+# priced at twice the wire's (the Miller charge of an input beside an output swings it by
+# two rails), so the cheapest route keeps nets apart where it can. A signal beside a supply
+# shape (a stripe, the VDD strap) counts as wire: its capacitance loads the net, with no
+# Miller charge.
 # The terms: one shape against each placed shape it runs beside, in the placed order.
 proc row::coupling_terms {s placed} {
     set reach [expr {2 * [G m1s] + [G m1w]}]
@@ -1391,13 +1399,15 @@ proc row::coupling_terms {s placed} {
     if {$l ni {m1 m2} || $na in {VDD VSS}} { return $out }
     foreach p $placed {
         lassign $p lp bx1 by1 bx2 by2 nb
-        if {$lp ne $l || $nb eq $na || $nb in {VDD VSS} || [string match pin:* $nb]} { continue }
+        if {$lp ne $l || $nb eq $na || [string match pin:* $nb]} { continue }
+        set k [expr {$nb in {VDD VSS} ? 1.0 : 2.0}]
         set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
         set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+        if {$lp ne $l} { continue }
         if {$dx > 0 && $dy <= 0 && $dx < $reach} {
-            lappend out [expr {(-$dy) * ($reach - $dx) / $reach}]
+            lappend out [expr {$k * (-$dy) * ($reach - $dx) / $reach}]
         } elseif {$dy > 0 && $dx <= 0 && $dy < $reach} {
-            lappend out [expr {(-$dx) * ($reach - $dy) / $reach}]
+            lappend out [expr {$k * (-$dx) * ($reach - $dy) / $reach}]
         }
     }
     return $out
@@ -1544,8 +1554,8 @@ proc row::draw_ties {m ties} {
 }
 
 # Cell width: the devices inside the ptap ring's right strip (as far from it as the first
-# device from the left one), every Metal1 and Metal2 shape half a space off the edge and a
-# whole space off a neighbour's VDD strap; whole sites.
+# device from the left one), every Metal1 and Metal2 shape half a space off the edge and off
+# a neighbour's VDD strap (template: tpl::strap_clear); whole sites.
 proc row::width {m shapes} {
     set w [expr {[activ_right $m] + $tpl::dev_x}]
     set strap_lo [expr {$tpl::ntap_y + $tpl::ntap_w / 2.0 - [rules::um Cnt.a] / 2.0 - [rules::um M1.c1]}]
