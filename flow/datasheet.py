@@ -653,8 +653,8 @@ def page(cell, spec, corners, report, m2_pins=False, lef=None) -> str:
         text = report.read_text()
         heading = text.splitlines()[0].lstrip("# ").strip()
         out += [f"## Beside {ref}, at the same bench", "",
-                f"From {code(rel(report))} ({heading}): both cells post-layout, the same Magic extraction and the same "
-                "ngspice bench; the bench conditions are in the report.", ""]
+                f"From {code(rel(report))} ({heading}): {'every cell' if decap else 'both cells'} post-layout, the same "
+                "Magic extraction and the same ngspice bench; the bench conditions are in the report.", ""]
         for header, rows in md_tables(text):
             body = []
             for key, r in keyed_rows(header, rows):
