@@ -54,32 +54,32 @@ MACRO thr_buf_x2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.89 0.22 1.15 1.01 ;
-      RECT 2.25 0.22 2.51 1.13 ;
-      RECT 0.38 0.55 0.64 1.01 ;
-      RECT 1.74 0.55 2 1.13 ;
-      RECT 1.79 1.13 1.95 1.745 ;
-      RECT 0.635 1.34 0.895 1.5 ;
-      RECT 2.135 1.34 2.395 1.5 ;
-      RECT 0.685 1.5 0.845 1.81 ;
-      RECT 2.185 1.5 2.345 2.575 ;
-      RECT 1.825 1.745 1.95 2.035 ;
-      RECT 0.685 1.81 1.055 1.97 ;
-      RECT 0.685 1.97 0.845 2.98 ;
-      RECT 1.79 2.035 1.95 3.35 ;
-      RECT 0 2.56 0.47 2.82 ;
-      RECT 2.16 2.575 2.37 2.98 ;
-      RECT 0 2.82 0.16 4.82 ;
-      RECT 0.635 2.98 0.895 3.14 ;
-      RECT 2.135 2.98 2.395 3.14 ;
-      RECT 0.38 3.35 0.64 4.17 ;
-      RECT 0.89 3.35 1.15 4.82 ;
-      RECT 1.74 3.35 2 4.25 ;
-      RECT 2.25 3.35 2.51 4.82 ;
+      RECT 0.94 0.22 1.2 1.01 ;
+      RECT 2.3 0.22 2.56 1.13 ;
+      RECT 0.43 0.55 0.69 1.01 ;
+      RECT 1.79 0.55 2.05 1.13 ;
+      RECT 1.84 1.13 2 1.745 ;
+      RECT 0.685 1.34 0.945 1.5 ;
+      RECT 2.185 1.34 2.445 1.5 ;
+      RECT 0.735 1.5 0.895 1.745 ;
+      RECT 2.235 1.5 2.395 2.575 ;
+      RECT 0.735 1.745 1.055 2.035 ;
+      RECT 1.825 1.745 2 2.035 ;
+      RECT 0.735 2.035 0.895 2.98 ;
+      RECT 1.84 2.035 2 3.35 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 2.21 2.575 2.42 2.98 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 0.685 2.98 0.945 3.14 ;
+      RECT 2.185 2.98 2.445 3.14 ;
+      RECT 0.43 3.35 0.69 4.17 ;
+      RECT 0.94 3.35 1.2 4.82 ;
+      RECT 1.79 3.35 2.05 4.25 ;
+      RECT 2.3 3.35 2.56 4.82 ;
     LAYER Metal2 ;
-      RECT 0.41 0.72 0.61 2.62 ;
-      RECT 0.41 2.62 2.41 2.82 ;
-      RECT 0.41 2.82 0.61 3.64 ;
+      RECT 0.46 0.72 0.66 2.62 ;
+      RECT 0.46 2.62 2.46 2.82 ;
+      RECT 0.46 2.82 0.66 3.64 ;
   END
 END thr_buf_x2
 
@@ -97,7 +97,7 @@ MACRO thr_buf_x8
     ANTENNAGATEAREA 0.6864 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.575 1.745 0.865 2.035 ;
+        RECT 1.535 1.745 1.825 2.035 ;
     END
   END A
   PIN Y
@@ -106,7 +106,7 @@ MACRO thr_buf_x8
     ANTENNADIFFAREA 2.6752 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.455 1.745 3.745 2.035 ;
+        RECT 3.935 1.745 4.225 2.035 ;
     END
   END Y
   PIN VDD
@@ -129,66 +129,201 @@ MACRO thr_buf_x8
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.72 0.22 0.98 1.11 ;
-      RECT 1.74 0.22 2 1.11 ;
-      RECT 2.76 0.22 3.02 1.13 ;
-      RECT 3.78 0.22 4.04 1.13 ;
-      RECT 4.8 0.22 5.06 1.13 ;
-      RECT 5.82 0.22 6.08 1.13 ;
-      RECT 6.84 0.22 7.1 1.13 ;
-      RECT 1.23 0.55 1.49 1.11 ;
-      RECT 2.25 0.55 2.51 1.11 ;
-      RECT 3.27 0.55 3.53 1.13 ;
-      RECT 4.29 0.55 4.55 1.13 ;
-      RECT 5.31 0.55 5.57 1.13 ;
-      RECT 6.33 0.55 6.59 1.13 ;
-      RECT 3.32 1.13 3.48 1.745 ;
-      RECT 4.34 1.13 4.5 1.81 ;
-      RECT 5.36 1.13 5.52 1.81 ;
-      RECT 6.38 1.13 6.54 1.81 ;
-      RECT 0.72 1.34 0.98 1.5 ;
-      RECT 2.755 1.34 3.015 1.5 ;
-      RECT 0.77 1.5 0.93 1.745 ;
-      RECT 2.805 1.5 2.965 2.165 ;
-      RECT 0.865 1.745 0.93 2.035 ;
-      RECT 3.32 1.745 3.455 2.035 ;
-      RECT 3.745 1.81 6.54 1.97 ;
-      RECT 4.34 1.97 4.5 3.35 ;
-      RECT 5.36 1.97 5.52 3.35 ;
-      RECT 6.38 1.97 6.54 3.35 ;
-      RECT 0.77 2.035 0.93 2.64 ;
-      RECT 3.32 2.035 3.48 3.35 ;
-      RECT 2.78 2.165 2.99 2.455 ;
-      RECT 2.805 2.455 2.965 2.98 ;
-      RECT 0 2.56 0.47 2.82 ;
-      RECT 6.84 2.61 7.1 2.77 ;
-      RECT 0.77 2.64 2.46 2.8 ;
-      RECT 6.89 2.77 7.05 3.35 ;
-      RECT 2.3 2.8 2.46 2.98 ;
-      RECT 0 2.82 0.16 4.82 ;
-      RECT 2.25 2.98 2.51 3.14 ;
-      RECT 2.755 2.98 3.015 3.14 ;
-      RECT 0.72 3.35 0.98 4.82 ;
-      RECT 1.23 3.35 1.49 4.27 ;
-      RECT 1.74 3.35 2 4.82 ;
-      RECT 2.25 3.35 2.51 4.27 ;
-      RECT 2.76 3.35 3.02 4.82 ;
-      RECT 3.27 3.35 3.53 4.25 ;
-      RECT 3.78 3.35 4.04 4.82 ;
-      RECT 4.29 3.35 4.55 4.25 ;
-      RECT 4.8 3.35 5.06 4.82 ;
-      RECT 5.31 3.35 5.57 4.25 ;
-      RECT 5.82 3.35 6.08 4.82 ;
-      RECT 6.33 3.35 6.59 4.25 ;
-      RECT 6.84 3.35 7.1 4.82 ;
+      RECT 0.43 0.22 0.69 1.11 ;
+      RECT 1.45 0.22 1.71 1.11 ;
+      RECT 2.47 0.22 2.73 1.13 ;
+      RECT 3.49 0.22 3.75 1.13 ;
+      RECT 4.51 0.22 4.77 1.13 ;
+      RECT 5.53 0.22 5.79 1.13 ;
+      RECT 6.55 0.22 6.81 1.13 ;
+      RECT 0.94 0.55 1.2 1.11 ;
+      RECT 1.96 0.55 2.22 1.11 ;
+      RECT 2.98 0.55 3.24 1.13 ;
+      RECT 4 0.55 4.26 1.13 ;
+      RECT 5.02 0.55 5.28 1.13 ;
+      RECT 6.04 0.55 6.3 1.13 ;
+      RECT 3.03 1.13 3.19 1.81 ;
+      RECT 4.05 1.13 4.21 1.745 ;
+      RECT 5.07 1.13 5.23 1.81 ;
+      RECT 6.09 1.13 6.25 1.81 ;
+      RECT 1.96 1.34 2.22 1.5 ;
+      RECT 2.465 1.34 2.725 1.5 ;
+      RECT 2.01 1.5 2.17 1.81 ;
+      RECT 2.515 1.5 2.675 2.575 ;
+      RECT 1.385 1.81 1.535 2.035 ;
+      RECT 1.825 1.81 2.17 1.97 ;
+      RECT 3.03 1.81 3.935 1.97 ;
+      RECT 4.225 1.81 6.25 1.97 ;
+      RECT 3.03 1.97 3.19 3.35 ;
+      RECT 5.07 1.97 5.23 3.35 ;
+      RECT 6.09 1.97 6.25 3.35 ;
+      RECT 1.385 2.035 1.545 2.98 ;
+      RECT 4.05 2.035 4.21 3.35 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 2.49 2.575 2.7 2.98 ;
+      RECT 6.55 2.61 6.81 2.77 ;
+      RECT 6.6 2.77 6.76 3.35 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 1.335 2.98 1.595 3.14 ;
+      RECT 2.465 2.98 2.725 3.14 ;
+      RECT 0.43 3.35 0.69 4.82 ;
+      RECT 0.94 3.35 1.2 4.27 ;
+      RECT 1.45 3.35 1.71 4.82 ;
+      RECT 1.96 3.35 2.22 4.27 ;
+      RECT 2.47 3.35 2.73 4.82 ;
+      RECT 2.98 3.35 3.24 4.25 ;
+      RECT 3.49 3.35 3.75 4.82 ;
+      RECT 4 3.35 4.26 4.25 ;
+      RECT 4.51 3.35 4.77 4.82 ;
+      RECT 5.02 3.35 5.28 4.25 ;
+      RECT 5.53 3.35 5.79 4.82 ;
+      RECT 6.04 3.35 6.3 4.25 ;
+      RECT 6.55 3.35 6.81 4.82 ;
     LAYER Metal2 ;
-      RECT 1.26 0.82 1.46 2.21 ;
-      RECT 2.28 0.82 2.48 2.21 ;
-      RECT 1.26 2.21 3.03 2.41 ;
-      RECT 1.26 2.41 1.46 3.64 ;
-      RECT 2.28 2.41 2.48 3.64 ;
+      RECT 0.97 0.82 1.17 2.62 ;
+      RECT 1.99 0.82 2.19 2.62 ;
+      RECT 0.97 2.62 2.74 2.82 ;
+      RECT 0.97 2.82 1.17 3.64 ;
+      RECT 1.99 2.82 2.19 3.64 ;
   END
 END thr_buf_x8
+
+MACRO thr_decap
+  CLASS CORE SPACER ;
+  FOREIGN thr_decap 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 4.8 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE ThrumSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 4.8 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.8 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.43 0.22 0.69 0.91 ;
+      RECT 2.27 0.22 2.53 0.91 ;
+      RECT 4.11 0.22 4.37 1.83 ;
+      RECT 1.35 1.12 1.61 2.56 ;
+      RECT 3.19 1.83 4.37 1.99 ;
+      RECT 3.19 1.99 3.45 3.14 ;
+      RECT 0.09 2.56 1.61 2.82 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 0.43 3.35 0.69 4.82 ;
+      RECT 2.27 3.35 2.53 4.82 ;
+      RECT 4.11 3.35 4.37 4.82 ;
+  END
+END thr_decap
+
+MACRO thr_fill_1
+  CLASS CORE SPACER ;
+  FOREIGN thr_fill_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 0.48 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE ThrumSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 0.48 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.48 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+  END
+END thr_fill_1
+
+MACRO thr_fill_2
+  CLASS CORE SPACER ;
+  FOREIGN thr_fill_2 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 0.96 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE ThrumSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 0.96 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.96 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+  END
+END thr_fill_2
+
+MACRO thr_fill_4
+  CLASS CORE SPACER ;
+  FOREIGN thr_fill_4 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.92 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE ThrumSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 1.92 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+  END
+END thr_fill_4
 
 MACRO thr_inv_x1
   CLASS CORE ;
@@ -236,23 +371,24 @@ MACRO thr_inv_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.38 0.22 0.64 1.11 ;
-      RECT 0.89 0.55 1.15 0.75 ;
-      RECT 0.89 0.75 1.58 0.91 ;
-      RECT 0.89 0.91 1.15 1.11 ;
-      RECT 1.42 0.91 1.58 1.745 ;
-      RECT 0.635 1.32 0.895 1.48 ;
-      RECT 0.685 1.48 0.845 1.745 ;
-      RECT 1.42 1.745 1.535 2.035 ;
-      RECT 0.685 2.035 0.845 2.98 ;
-      RECT 1.42 2.035 1.58 3.73 ;
-      RECT 0 2.56 0.47 2.82 ;
-      RECT 0 2.82 0.16 4.82 ;
-      RECT 0.635 2.98 0.895 3.14 ;
-      RECT 0.38 3.35 0.64 4.82 ;
-      RECT 0.89 3.35 1.15 3.73 ;
-      RECT 0.89 3.73 1.58 3.89 ;
-      RECT 0.89 3.89 1.15 4.27 ;
+      RECT 0.43 0.22 0.69 1.11 ;
+      RECT 0.94 0.55 1.2 0.75 ;
+      RECT 0.94 0.75 1.725 0.91 ;
+      RECT 0.94 0.91 1.2 1.11 ;
+      RECT 1.565 0.91 1.725 1.745 ;
+      RECT 0.685 1.32 0.945 1.48 ;
+      RECT 0.735 1.48 0.895 1.745 ;
+      RECT 0.865 1.745 0.895 2.035 ;
+      RECT 1.825 1.81 1.83 2.035 ;
+      RECT 0.735 2.035 0.895 2.98 ;
+      RECT 1.67 2.035 1.83 3.73 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 0.685 2.98 0.945 3.14 ;
+      RECT 0.43 3.35 0.69 4.82 ;
+      RECT 0.94 3.35 1.2 3.73 ;
+      RECT 0.94 3.73 1.83 3.89 ;
+      RECT 0.94 3.89 1.2 4.27 ;
   END
 END thr_inv_x1
 
@@ -302,29 +438,28 @@ MACRO thr_inv_x4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.38 0.22 0.64 1.1 ;
-      RECT 1.4 0.22 1.66 1.1 ;
-      RECT 2.42 0.22 2.68 1.1 ;
-      RECT 0.89 0.55 1.15 1.1 ;
-      RECT 1.91 0.55 2.17 1.1 ;
-      RECT 0.94 1.1 1.1 2.165 ;
-      RECT 1.96 1.1 2.12 2.23 ;
-      RECT 2.42 1.31 2.68 1.47 ;
-      RECT 2.47 1.47 2.63 1.745 ;
-      RECT 2.47 1.745 2.495 2.035 ;
-      RECT 2.47 2.035 2.63 2.98 ;
-      RECT 0.94 2.165 1.055 2.455 ;
-      RECT 1.345 2.23 2.12 2.39 ;
-      RECT 1.96 2.39 2.12 3.35 ;
-      RECT 0.94 2.455 1.1 3.35 ;
-      RECT 0 2.56 0.47 2.82 ;
-      RECT 0 2.82 0.16 4.82 ;
-      RECT 2.42 2.98 2.68 3.14 ;
-      RECT 0.38 3.35 0.64 4.82 ;
-      RECT 0.89 3.35 1.15 4.27 ;
-      RECT 1.4 3.35 1.66 4.82 ;
-      RECT 1.91 3.35 2.17 4.27 ;
-      RECT 2.42 3.35 2.68 4.82 ;
+      RECT 0.43 0.22 0.69 1.1 ;
+      RECT 1.45 0.22 1.71 1.1 ;
+      RECT 2.47 0.22 2.73 1.1 ;
+      RECT 0.94 0.55 1.2 1.1 ;
+      RECT 1.96 0.55 2.22 1.1 ;
+      RECT 0.99 1.1 1.15 2.165 ;
+      RECT 2.01 1.1 2.17 2.23 ;
+      RECT 2.47 1.31 2.73 1.47 ;
+      RECT 2.52 1.47 2.68 1.745 ;
+      RECT 2.52 2.035 2.68 2.98 ;
+      RECT 0.99 2.165 1.055 2.455 ;
+      RECT 1.345 2.23 2.17 2.39 ;
+      RECT 2.01 2.39 2.17 3.35 ;
+      RECT 0.99 2.455 1.15 3.35 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 2.47 2.98 2.73 3.14 ;
+      RECT 0.43 3.35 0.69 4.82 ;
+      RECT 0.94 3.35 1.2 4.27 ;
+      RECT 1.45 3.35 1.71 4.82 ;
+      RECT 1.96 3.35 2.22 4.27 ;
+      RECT 2.47 3.35 2.73 4.82 ;
   END
 END thr_inv_x4
 
@@ -342,7 +477,7 @@ MACRO thr_nand2_x1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.055 1.745 1.345 2.035 ;
+        RECT 1.535 1.745 1.825 2.035 ;
     END
   END A
   PIN B
@@ -352,7 +487,7 @@ MACRO thr_nand2_x1
     ANTENNAGATEAREA 0.2444 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.745 0.385 2.035 ;
+        RECT 0.575 1.745 0.865 2.035 ;
     END
   END B
   PIN Y
@@ -361,7 +496,7 @@ MACRO thr_nand2_x1
     ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.015 1.745 2.305 2.035 ;
+        RECT 2.495 2.165 2.785 2.455 ;
     END
   END Y
   PIN VDD
@@ -384,36 +519,35 @@ MACRO thr_nand2_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.38 0.22 0.64 1.17 ;
-      RECT 1.4 0.55 1.66 0.77 ;
-      RECT 1.4 0.77 2.1 0.93 ;
-      RECT 1.4 0.93 1.66 1.15 ;
-      RECT 1.94 0.93 2.1 1.745 ;
-      RECT 0.635 1.38 0.895 1.54 ;
-      RECT 1.145 1.38 1.405 1.54 ;
-      RECT 0.685 1.54 0.845 1.81 ;
-      RECT 1.195 1.54 1.355 1.745 ;
-      RECT 1.345 1.745 1.355 2.035 ;
-      RECT 1.94 1.745 2.015 2.035 ;
-      RECT 0.385 1.81 0.845 1.97 ;
-      RECT 0.685 1.97 0.845 2.64 ;
-      RECT 1.195 2.035 1.355 2.23 ;
-      RECT 1.94 2.035 2.1 2.575 ;
-      RECT 1.195 2.23 1.55 2.39 ;
-      RECT 1.39 2.39 1.55 2.98 ;
-      RECT 0 2.56 0.47 2.82 ;
-      RECT 1.915 2.575 2.125 2.865 ;
-      RECT 0.685 2.64 0.91 2.8 ;
-      RECT 0.75 2.8 0.91 2.98 ;
-      RECT 0 2.82 0.16 4.82 ;
-      RECT 0.7 2.98 0.96 3.14 ;
-      RECT 1.34 2.98 1.6 3.14 ;
-      RECT 0.38 3.35 0.64 4.82 ;
-      RECT 0.89 3.35 1.15 4.33 ;
-      RECT 1.4 3.35 1.66 4.82 ;
+      RECT 0.43 0.22 0.69 1.17 ;
+      RECT 1.45 0.55 1.71 0.77 ;
+      RECT 1.45 0.77 2.25 0.93 ;
+      RECT 1.45 0.93 1.71 1.15 ;
+      RECT 2.09 0.93 2.25 2.23 ;
+      RECT 0.685 1.38 0.945 1.54 ;
+      RECT 1.455 1.38 1.715 1.54 ;
+      RECT 0.735 1.54 0.895 1.745 ;
+      RECT 1.505 1.54 1.665 1.745 ;
+      RECT 0.865 1.745 0.895 1.97 ;
+      RECT 1.505 1.745 1.535 2.035 ;
+      RECT 0.54 1.81 0.575 2.035 ;
+      RECT 0.54 2.035 0.7 2.98 ;
+      RECT 1.505 2.035 1.665 2.23 ;
+      RECT 1.18 2.23 1.665 2.39 ;
+      RECT 2.09 2.23 2.495 2.39 ;
+      RECT 1.18 2.39 1.34 2.98 ;
+      RECT 2.09 2.39 2.25 2.575 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 2.065 2.575 2.275 2.865 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 0.49 2.98 0.75 3.14 ;
+      RECT 1.13 2.98 1.39 3.14 ;
+      RECT 0.43 3.35 0.69 4.82 ;
+      RECT 0.94 3.35 1.2 4.33 ;
+      RECT 1.45 3.35 1.71 4.82 ;
     LAYER Metal2 ;
-      RECT 0.92 2.62 2.165 2.82 ;
-      RECT 0.92 2.82 1.12 3.64 ;
+      RECT 0.97 2.62 2.315 2.82 ;
+      RECT 0.97 2.82 1.17 3.64 ;
   END
 END thr_nand2_x1
 
@@ -482,8 +616,8 @@ MACRO thr_pfd
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.09 0.22 1.35 0.87 ;
-      RECT 2.31 0.22 2.57 1.05 ;
+      RECT 1.14 0.22 1.4 0.87 ;
+      RECT 2.36 0.22 2.62 1.05 ;
       RECT 5.105 0.22 5.265 1.83 ;
       RECT 5.445 0.22 5.705 1.11 ;
       RECT 6.865 0.22 7.125 1.13 ;
@@ -491,8 +625,8 @@ MACRO thr_pfd
       RECT 10.225 0.22 10.385 1.83 ;
       RECT 12.845 0.22 13.105 1.05 ;
       RECT 14.065 0.22 14.325 0.87 ;
-      RECT 0.38 0.52 0.64 0.87 ;
-      RECT 1.8 0.55 2.06 1.05 ;
+      RECT 0.43 0.52 0.69 0.87 ;
+      RECT 1.85 0.55 2.11 1.05 ;
       RECT 4.665 0.55 4.925 1.13 ;
       RECT 6.155 0.55 6.415 1.11 ;
       RECT 8.565 0.55 8.825 1.13 ;
@@ -510,16 +644,16 @@ MACRO thr_pfd
       RECT 7.105 1.315 7.395 1.525 ;
       RECT 8.095 1.315 8.385 1.525 ;
       RECT 11.005 1.315 11.295 1.525 ;
-      RECT 0.835 1.34 1.095 1.5 ;
-      RECT 1.345 1.34 1.605 1.5 ;
+      RECT 0.885 1.34 1.145 1.5 ;
+      RECT 1.395 1.34 1.655 1.5 ;
       RECT 2.99 1.34 3.25 1.5 ;
       RECT 5.7 1.34 5.96 1.5 ;
       RECT 9.785 1.34 10.045 1.5 ;
       RECT 12.59 1.34 12.85 1.5 ;
       RECT 13.81 1.34 14.07 1.5 ;
       RECT 14.32 1.34 14.58 1.5 ;
-      RECT 0.885 1.5 1.045 2.955 ;
-      RECT 1.395 1.5 1.555 1.745 ;
+      RECT 0.935 1.5 1.095 2.955 ;
+      RECT 1.445 1.5 1.605 1.745 ;
       RECT 3.04 1.5 3.2 1.745 ;
       RECT 5.75 1.5 5.91 2.64 ;
       RECT 9.835 1.5 9.995 2.23 ;
@@ -530,13 +664,13 @@ MACRO thr_pfd
       RECT 7.17 1.525 7.33 2.165 ;
       RECT 8.16 1.525 8.32 2.98 ;
       RECT 11.07 1.525 11.23 2.64 ;
-      RECT 1.37 1.745 1.58 2.035 ;
+      RECT 1.42 1.745 1.63 2.035 ;
       RECT 9.125 1.745 9.215 2.035 ;
       RECT 13.835 1.745 14.045 2.035 ;
       RECT 14.8 1.745 15.01 2.035 ;
       RECT 5.055 1.83 5.315 1.99 ;
       RECT 10.175 1.83 10.435 1.99 ;
-      RECT 1.395 2.035 1.555 2.98 ;
+      RECT 1.445 2.035 1.605 2.98 ;
       RECT 3.04 2.035 3.2 2.98 ;
       RECT 9.125 2.035 9.285 3.35 ;
       RECT 12.64 2.035 12.8 2.98 ;
@@ -547,7 +681,7 @@ MACRO thr_pfd
       RECT 9.58 2.39 9.74 2.98 ;
       RECT 10.615 2.39 10.775 3.35 ;
       RECT 7.17 2.455 7.33 2.98 ;
-      RECT 0 2.56 0.47 2.82 ;
+      RECT 0.09 2.56 0.35 2.82 ;
       RECT 10.175 2.61 10.435 2.77 ;
       RECT 3.495 2.64 4.42 2.8 ;
       RECT 4.715 2.64 5.91 2.8 ;
@@ -559,10 +693,10 @@ MACRO thr_pfd
       RECT 5.75 2.8 5.91 2.98 ;
       RECT 11.07 2.8 11.23 2.98 ;
       RECT 11.835 2.8 11.995 3.35 ;
-      RECT 0 2.82 0.16 4.82 ;
-      RECT 0.82 2.955 1.11 3.165 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 0.87 2.955 1.16 3.165 ;
       RECT 14.305 2.955 14.595 3.165 ;
-      RECT 1.345 2.98 1.605 3.14 ;
+      RECT 1.395 2.98 1.655 3.14 ;
       RECT 2.99 2.98 3.25 3.14 ;
       RECT 4.21 2.98 4.47 3.14 ;
       RECT 5.7 2.98 5.96 3.14 ;
@@ -572,8 +706,8 @@ MACRO thr_pfd
       RECT 11.02 2.98 11.28 3.14 ;
       RECT 12.59 2.98 12.85 3.14 ;
       RECT 13.81 2.98 14.07 3.14 ;
-      RECT 0.38 3.35 0.64 3.85 ;
-      RECT 1.09 3.35 1.35 4.82 ;
+      RECT 0.43 3.35 0.69 3.85 ;
+      RECT 1.14 3.35 1.4 4.82 ;
       RECT 3.445 3.35 3.705 3.63 ;
       RECT 3.955 3.35 4.215 4.82 ;
       RECT 4.665 3.35 4.925 4.21 ;
@@ -590,16 +724,16 @@ MACRO thr_pfd
       RECT 14.065 3.35 14.325 4.82 ;
       RECT 14.775 3.35 15.035 3.85 ;
     LAYER Metal2 ;
-      RECT 1.83 0.55 2.03 0.595 ;
+      RECT 1.88 0.55 2.08 0.595 ;
       RECT 6.185 0.55 6.385 0.595 ;
       RECT 9.105 0.55 9.305 0.595 ;
       RECT 13.385 0.55 13.585 0.595 ;
-      RECT 0.41 0.58 0.61 1.79 ;
-      RECT 1.83 0.595 4.44 0.795 ;
+      RECT 0.46 0.58 0.66 1.79 ;
+      RECT 1.88 0.595 4.44 0.795 ;
       RECT 6.185 0.595 7.35 0.795 ;
       RECT 8.14 0.595 9.305 0.795 ;
       RECT 11.05 0.595 13.585 0.795 ;
-      RECT 1.83 0.795 2.03 0.84 ;
+      RECT 1.88 0.795 2.08 0.84 ;
       RECT 4.24 0.795 4.44 1.565 ;
       RECT 6.185 0.795 6.385 0.84 ;
       RECT 7.15 0.795 7.35 1.565 ;
@@ -607,14 +741,14 @@ MACRO thr_pfd
       RECT 9.105 0.795 9.305 0.84 ;
       RECT 11.05 0.795 11.25 1.565 ;
       RECT 13.385 0.795 13.585 0.84 ;
-      RECT 0.41 1.79 1.62 1.99 ;
+      RECT 0.46 1.79 1.67 1.99 ;
       RECT 13.795 1.79 15.05 1.99 ;
-      RECT 0.41 1.99 0.61 3.64 ;
-      RECT 0.865 2.915 1.065 3.945 ;
+      RECT 0.46 1.99 0.66 3.64 ;
+      RECT 0.915 2.915 1.115 3.945 ;
       RECT 14.35 2.915 14.55 3.945 ;
       RECT 6.695 3.9 6.895 3.945 ;
       RECT 8.595 3.9 8.795 3.945 ;
-      RECT 0.865 3.945 14.55 4.145 ;
+      RECT 0.915 3.945 14.55 4.145 ;
       RECT 6.695 4.145 6.895 4.19 ;
       RECT 8.595 4.145 8.795 4.19 ;
   END
@@ -647,8 +781,8 @@ MACRO thr_tap
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0 2.56 0.47 2.82 ;
-      RECT 0 2.82 0.16 4.82 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 0.09 2.82 0.25 4.82 ;
   END
 END thr_tap
 
@@ -698,23 +832,24 @@ MACRO thr_tdc_dly
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.38 0.22 0.64 1.09 ;
-      RECT 0.89 0.55 1.15 0.74 ;
-      RECT 0.89 0.74 1.58 0.9 ;
-      RECT 0.89 0.9 1.15 1.09 ;
-      RECT 1.42 0.9 1.58 1.745 ;
-      RECT 0.635 1.3 0.895 1.46 ;
-      RECT 0.685 1.46 0.845 1.745 ;
-      RECT 1.42 1.745 1.535 2.035 ;
-      RECT 0.685 2.035 0.845 2.98 ;
-      RECT 1.42 2.035 1.58 3.77 ;
-      RECT 0 2.56 0.47 2.82 ;
-      RECT 0 2.82 0.16 4.82 ;
-      RECT 0.635 2.98 0.895 3.14 ;
-      RECT 0.38 3.35 0.64 4.82 ;
-      RECT 0.89 3.35 1.15 3.77 ;
-      RECT 0.89 3.77 1.58 3.93 ;
-      RECT 0.89 3.93 1.15 4.35 ;
+      RECT 0.43 0.22 0.69 1.09 ;
+      RECT 0.94 0.55 1.2 0.74 ;
+      RECT 0.94 0.74 1.74 0.9 ;
+      RECT 0.94 0.9 1.2 1.09 ;
+      RECT 1.58 0.9 1.74 1.745 ;
+      RECT 0.685 1.3 0.945 1.46 ;
+      RECT 0.735 1.46 0.895 1.745 ;
+      RECT 0.865 1.745 0.895 2.035 ;
+      RECT 1.825 1.81 1.83 2.035 ;
+      RECT 0.735 2.035 0.895 2.98 ;
+      RECT 1.67 2.035 1.83 3.77 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 0.685 2.98 0.945 3.14 ;
+      RECT 0.43 3.35 0.69 4.82 ;
+      RECT 0.94 3.35 1.2 3.77 ;
+      RECT 0.94 3.77 1.83 3.93 ;
+      RECT 0.94 3.93 1.2 4.35 ;
   END
 END thr_tdc_dly
 
@@ -731,7 +866,7 @@ MACRO thr_tiehi
     ANTENNADIFFAREA 0.3944 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.495 2.165 2.785 2.455 ;
+        RECT 2.975 2.165 3.265 2.455 ;
     END
   END L_HI
   PIN VDD
@@ -754,36 +889,36 @@ MACRO thr_tiehi
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.89 0.22 1.15 0.71 ;
-      RECT 0.38 0.55 0.64 0.71 ;
-      RECT 1.4 0.55 1.66 0.8 ;
-      RECT 0.43 0.71 0.59 1.42 ;
-      RECT 1.4 0.8 2.54 0.96 ;
-      RECT 1.4 0.96 1.66 1.21 ;
-      RECT 2.38 0.96 2.54 1.81 ;
-      RECT 0.38 1.42 0.64 1.58 ;
-      RECT 1.21 1.42 1.47 1.58 ;
-      RECT 0.43 1.58 0.59 1.81 ;
-      RECT 1.235 1.58 1.445 2.035 ;
-      RECT 0.43 1.81 0.91 1.97 ;
-      RECT 1.77 1.81 2.54 1.97 ;
-      RECT 0.75 1.97 0.91 2.98 ;
-      RECT 1.77 1.97 1.93 2.98 ;
-      RECT 2.45 2.23 2.495 2.455 ;
-      RECT 2.45 2.455 2.61 3.78 ;
-      RECT 0 2.56 0.47 2.82 ;
-      RECT 0 2.82 0.16 4.82 ;
-      RECT 0.7 2.98 0.96 3.14 ;
-      RECT 1.72 2.98 1.98 3.14 ;
-      RECT 0.38 3.35 0.64 4.82 ;
-      RECT 0.89 3.35 1.15 3.87 ;
-      RECT 1.4 3.35 1.66 4.82 ;
-      RECT 1.91 3.35 2.17 3.78 ;
-      RECT 1.91 3.78 2.61 3.94 ;
-      RECT 1.91 3.94 2.17 4.37 ;
+      RECT 0.94 0.22 1.2 0.71 ;
+      RECT 0.43 0.55 0.69 0.71 ;
+      RECT 1.45 0.55 1.71 0.8 ;
+      RECT 0.48 0.71 0.64 1.42 ;
+      RECT 1.45 0.8 2.685 0.96 ;
+      RECT 1.45 0.96 1.71 1.21 ;
+      RECT 2.525 0.96 2.685 1.81 ;
+      RECT 0.48 1.42 1.01 1.58 ;
+      RECT 1.26 1.42 1.52 1.58 ;
+      RECT 0.48 1.58 0.96 1.97 ;
+      RECT 1.31 1.58 1.47 2.575 ;
+      RECT 2.01 1.81 2.685 1.97 ;
+      RECT 0.8 1.97 0.96 2.98 ;
+      RECT 2.01 1.97 2.17 2.98 ;
+      RECT 2.7 2.23 2.975 2.455 ;
+      RECT 2.7 2.455 2.86 3.78 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 1.285 2.575 1.495 2.865 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 0.75 2.98 1.01 3.14 ;
+      RECT 1.96 2.98 2.22 3.14 ;
+      RECT 0.43 3.35 0.69 4.82 ;
+      RECT 0.94 3.35 1.2 3.87 ;
+      RECT 1.45 3.35 1.71 4.82 ;
+      RECT 1.96 3.35 2.22 3.78 ;
+      RECT 1.96 3.78 2.86 3.94 ;
+      RECT 1.96 3.94 2.22 4.37 ;
     LAYER Metal2 ;
-      RECT 0.92 1.79 1.485 1.99 ;
-      RECT 0.92 1.99 1.12 3.64 ;
+      RECT 0.97 2.62 1.535 2.82 ;
+      RECT 0.97 2.82 1.17 3.64 ;
   END
 END thr_tiehi
 
@@ -791,7 +926,7 @@ MACRO thr_tielo
   CLASS CORE ;
   FOREIGN thr_tielo 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 3.36 BY 5.04 ;
+  SIZE 2.88 BY 5.04 ;
   SYMMETRY X Y ;
   SITE ThrumSite ;
   PIN L_LO
@@ -800,7 +935,7 @@ MACRO thr_tielo
     ANTENNADIFFAREA 0.2856 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.745 0.385 2.035 ;
+        RECT 2.495 1.745 2.785 2.035 ;
     END
   END L_LO
   PIN VDD
@@ -809,7 +944,7 @@ MACRO thr_tielo
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 3.36 5.26 ;
+        RECT 0 4.82 2.88 5.26 ;
     END
   END VDD
   PIN VSS
@@ -818,39 +953,40 @@ MACRO thr_tielo
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.36 0.22 ;
+        RECT 0 -0.22 2.88 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.89 0.22 1.15 0.79 ;
-      RECT 0.38 0.55 0.64 1.25 ;
-      RECT 1.74 0.55 2 0.59 ;
-      RECT 1.74 0.59 3.02 0.75 ;
-      RECT 1.74 0.75 2 0.79 ;
-      RECT 2.86 0.75 3.02 2.64 ;
-      RECT 0.43 1.25 0.59 1.745 ;
-      RECT 0.895 1.46 1.155 1.62 ;
-      RECT 1.485 1.46 1.745 1.62 ;
-      RECT 0.945 1.62 1.105 2.165 ;
-      RECT 1.535 1.62 1.695 2.64 ;
-      RECT 0.385 1.745 0.59 1.97 ;
-      RECT 0.92 2.165 1.13 2.455 ;
-      RECT 0 2.56 0.47 2.82 ;
-      RECT 1.28 2.64 1.695 2.8 ;
-      RECT 2.11 2.64 3.02 2.8 ;
-      RECT 1.28 2.8 1.44 2.98 ;
-      RECT 2.11 2.8 2.27 2.98 ;
-      RECT 0 2.82 0.16 4.82 ;
-      RECT 1.23 2.98 1.49 3.14 ;
-      RECT 2.06 2.98 2.32 3.14 ;
-      RECT 1.28 3.14 1.44 3.35 ;
-      RECT 1.23 3.35 1.49 3.51 ;
-      RECT 1.74 3.35 2 4.82 ;
-      RECT 2.25 3.35 2.51 4.25 ;
+      RECT 1.45 0.22 1.71 0.79 ;
+      RECT 0.94 0.55 1.2 0.59 ;
+      RECT 1.96 0.55 2.22 0.82 ;
+      RECT 0.195 0.59 1.2 0.75 ;
+      RECT 0.195 0.75 0.355 1.81 ;
+      RECT 0.94 0.75 1.2 0.79 ;
+      RECT 1.96 0.82 2.71 0.98 ;
+      RECT 1.96 0.98 2.22 1.25 ;
+      RECT 2.55 0.98 2.71 1.745 ;
+      RECT 1.13 1.46 1.39 1.62 ;
+      RECT 1.705 1.46 1.965 1.62 ;
+      RECT 1.18 1.62 1.34 2.64 ;
+      RECT 1.755 1.62 1.915 2.165 ;
+      RECT 0.195 1.81 0.83 1.97 ;
+      RECT 0.67 1.97 0.83 2.98 ;
+      RECT 1.73 2.165 1.94 2.455 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 1.18 2.64 1.66 2.8 ;
+      RECT 1.5 2.8 1.66 2.98 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 0.62 2.98 0.88 3.14 ;
+      RECT 1.45 2.98 1.71 3.14 ;
+      RECT 1.5 3.14 1.66 3.35 ;
+      RECT 0.43 3.35 0.69 4.25 ;
+      RECT 0.94 3.35 1.2 4.82 ;
+      RECT 1.45 3.35 1.71 3.51 ;
     LAYER Metal2 ;
-      RECT 0.88 2.21 2.48 2.41 ;
-      RECT 2.28 2.41 2.48 3.64 ;
+      RECT 0.46 2.21 1.98 2.41 ;
+      RECT 0.46 2.41 0.66 3.64 ;
   END
 END thr_tielo
 

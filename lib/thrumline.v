@@ -38,6 +38,62 @@ endmodule
 `endcelldefine
 `celldefine
 `ifdef USE_POWER_PINS
+module thr_decap (VDD, VSS);
+`else
+module thr_decap ();
+`endif
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  specify
+  endspecify
+endmodule
+`endcelldefine
+`celldefine
+`ifdef USE_POWER_PINS
+module thr_fill_1 (VDD, VSS);
+`else
+module thr_fill_1 ();
+`endif
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  specify
+  endspecify
+endmodule
+`endcelldefine
+`celldefine
+`ifdef USE_POWER_PINS
+module thr_fill_2 (VDD, VSS);
+`else
+module thr_fill_2 ();
+`endif
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  specify
+  endspecify
+endmodule
+`endcelldefine
+`celldefine
+`ifdef USE_POWER_PINS
+module thr_fill_4 (VDD, VSS);
+`else
+module thr_fill_4 ();
+`endif
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  specify
+  endspecify
+endmodule
+`endcelldefine
+`celldefine
+`ifdef USE_POWER_PINS
 module thr_inv_x1 (A, Y, VDD, VSS);
 `else
 module thr_inv_x1 (A, Y);

@@ -1,0 +1,16 @@
+// thr_fill_1: no logic function
+`timescale 1ns/1fs
+`celldefine
+`ifdef USE_POWER_PINS
+module thr_fill_1 (VDD, VSS);
+`else
+module thr_fill_1 ();
+`endif
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  specify
+  endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,43 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+SITE ThrumSite
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.48 BY 5.04 ;
+END ThrumSite
+
+MACRO thr_fill_4
+  CLASS CORE SPACER ;
+  FOREIGN thr_fill_4 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.92 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE ThrumSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 1.92 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.09 2.56 0.35 2.82 ;
+      RECT 0.09 2.82 0.25 4.82 ;
+  END
+END thr_fill_4
+
+END LIBRARY
