@@ -117,7 +117,8 @@ proc tpl::pmos_w_max {} {
     variable rail_w
     set stripe_over [expr {[rules::um M1.c1] - [rules::um Cnt.c]}]
     set top_limit [expr {[height] - $rail_w / 2.0 - [rules::um M1.b] - $stripe_over}]
-    return [expr {$top_limit - $pmos_y}]
+    # and its gate's pSD (pSD.i past the gate end) stays below the PMOS region's top edge
+    return [expr {min($top_limit - $pmos_y, [pmos_gate_w_max])}]
 }
 
 # Distance from the Activ edge to the far side of a gate contact pad on poly, then to
@@ -182,6 +183,7 @@ proc tpl::check {} {
         "psd_y: pSD.d1 above ntap"              [expr {$psd_y - ($ntap_y + $ntap_w) >= [rules::um pSD.d1] - $eps}] \
         "psd_top_gap: pSD.b between flipped rows" [expr {2 * $psd_top_gap >= [rules::um pSD.b] - $eps}] \
         "psd_top_gap: pSD.c above the PMOS"     [expr {$h - $psd_top_gap - [pmos_top] >= [rules::um pSD.c] - $eps}] \
+        "psd_top_gap: pSD.i above the PMOS gate" [expr {$h - $psd_top_gap - [pmos_top] >= [rules::um pSD.i] - $eps}] \
         "pmos_y: gate pad above ntap"           [expr {$pmos_y - ($ntap_y + $ntap_w) >= [gate_pad_reach] - $eps}] \
         "pmos_y: pSD.i below PMOS gate"         [expr {$pmos_y - $psd_y >= [rules::um pSD.i] - $eps}] \
         "nmos_w_max >= Act.a"                   [expr {[nmos_w_max] >= [rules::um Act.a]}] \
