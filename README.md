@@ -190,7 +190,19 @@ report, ours and the kit decaps', and the Liberty leakage of the decap and the f
 
 - `template/thr_template.tcl`: every number of the cell template (5.04 um = 12 tracks of
   0.42 um, SITE 0.48 um, rail width, track offsets, fixed NWell and pSD edges, tie ring and
-  strip geometry). `tpl::check` proves each number against the kit's rule table.
+  strip geometry). `tpl::check` proves each number against the kit's rule table. The edges
+  hold beside any neighbour a placer can put there (specification, section 3.7): NWell
+  reaches half a SITE (0.24 um) past each side, so that the wells of two cells one SITE apart
+  diagonally across VDD meet, and NW.a/2 (0.31 um) past the top, so that where they meet at a
+  corner the joint is NW.a tall; the PMOS region's pSD spans the full width and stops
+  pSD.b/2 (0.155 um) below the VDD edge, so flipped rows keep pSD.b at any offset; the ptap
+  ring's side strips sit inside the cell edges, flush with them (Activ 0.195 um), their pSD
+  reaching (SITE - pSD.b)/2 = 0.085 um past the edge (pSD.b to a cell one SITE apart across
+  VSS) and 0.225 um in (pSD.a), and the first device stands pSD.d further in (0.41 um); the
+  ntap strip runs the full width (the NWell past the edges encloses it by NW.e); the ntap
+  contact's pad and the VDD strap keep half a space (M1.b/2) off the left edge, so that a
+  mirrored neighbour's stand a whole space away. Two cells two SITEs apart across VDD leave
+  NWell closer than NW.b, as the kit's cells do: filler cells close such gaps.
 - `flow/rules.tcl`, `flow/rules.py`: rule values read from the kit's
   `sg13g2_tech_default.json`, never typed in. `flow/kit.py`: the one kit lookup and the
   tool variables. `flow/gates.py`: every pass/fail limit, shared by the checks and their
