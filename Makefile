@@ -47,7 +47,8 @@ GEN := $(RULES) template/thr_template.tcl flow/gen/layout.tcl flow/gen/row.tcl f
 EXTRACT := flow/extract.py flow/magic/extract.tcl
 BENCH := flow/bench.py flow/bench/arc_tran.sp flow/bench/tie_dc.sp flow/logic.py flow/spice.py flow/pfd/bench.py flow/pfd/pfd_tran.sp flow/gates.py
 CELLFLOW := flow/cellflow.py $(GEN) $(EXTRACT) $(BENCH)
-SIGNOFF := flow/signoff.py flow/abut.py
+ABUT := flow/abut/placements.tcl flow/abut/place.py flow/rules.tcl template/thr_template.tcl
+SIGNOFF := flow/signoff.py $(ABUT)
 VIEWS := flow/views.py template/thr_template.tcl
 DATASHEET := flow/datasheet.py flow/liberty_read.py flow/layout_svg.py flow/kit.py flow/spec.tcl flow/cellflow.py
 CHAR := flow/liberty/char.py flow/liberty/char_pfd.py flow/logic.py flow/liberty/arc.sp flow/liberty/leak.sp \
@@ -56,7 +57,7 @@ CHAR := flow/liberty/char.py flow/liberty/char_pfd.py flow/logic.py flow/liberty
 
 .PHONY: all kit kitcheck cell liberty block block_timing tdc_line test clean $(CELLS:%=cell-%)
 
-all: build/kitcheck/kitcheck.json $(CELLS:%=cell-%) build/lib/views.done build/abut_all/drc.json build/liberty/liberty.done \
+all: build/kitcheck/kitcheck.json $(CELLS:%=cell-%) build/lib/views.done reports/abut.md build/liberty/liberty.done \
      reports/liberty_check.md
 
 kit:
@@ -146,9 +147,28 @@ build/libcheck/ss/check.json: lib/thrumline_ss_1p20V_27C.lib build/liberty/liber
 reports/liberty_check.md: build/libcheck/tt/check.json build/libcheck/ss/check.json tests/independent/liberty/lc_report.py
 	$(PY) tests/independent/liberty/lc_report.py --out $@ build/libcheck/tt build/libcheck/ss
 
-# Every cell beside every other, in every orientation, one DRC run.
-build/abut_all/drc.json: $(CELLS:%=build/%/signoff.json) $(SIGNOFF)
-	$(PY) flow/cellflow.py abut --cells "$(CELLS)" --out build/abut_all
+# The abutment check over placements (specification, section 3.7): every cell beside every
+# other and itself, in a row, stacked and diagonal across each rail, bare and with the
+# library's fillers (the thr_fill_* cells) in the gaps, each configuration in its own tile;
+# one DRC run, every marker mapped to its configuration. The deck's two halves run at once
+# (--mp 2): at this size that beats one process; the kit's smaller run goes faster in one.
+FILLERS := $(filter thr_fill_%,$(CELLS))
+build/abut_all/placements.json: $(CELLS:%=build/%/signoff.json) $(ABUT) | kit build/abut_kit/placements.json
+	$(TCLSH) flow/abut/placements.tcl --out build/abut_all --top thr_abut_all --mp 2 \
+	    $(foreach c,$(CELLS),--gds build/$(c)/$(c).gds) $(foreach f,$(FILLERS),--filler-gds build/$(f)/$(f).gds)
+
+# The same configurations of kit cells with the kit's fillers, read from the kit's GDS and
+# SITE: the reference our run is read beside (the two DRC runs never overlap).
+KIT_STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+ABUT_KIT_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1
+ABUT_KIT_FILLERS := sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1
+build/abut_kit/placements.json: $(ABUT) | kit
+	$(TCLSH) flow/abut/placements.tcl --out build/abut_kit --top sg13g2_abut \
+	    --lib $(KIT_STDCELL)/gds/sg13g2_stdcell.gds --cells "$(ABUT_KIT_CELLS)" --fillers "$(ABUT_KIT_FILLERS)" \
+	    --site-lef $(KIT_STDCELL)/lef/sg13g2_stdcell.lef --site CoreSite
+
+reports/abut.md: build/abut_all/placements.json build/abut_kit/placements.json flow/abut/report.tcl
+	$(TCLSH) flow/abut/report.tcl --ours build/abut_all/placements.json --kit build/abut_kit/placements.json --out $@
 
 # The block: build/block/ (routed DEF, GDS, sign-off), reports/block.md.
 BLOCK_STA := flow/block/sta.py flow/block/sta.tcl flow/block/rcx.tcl flow/block/sdf_tb.v

@@ -9,11 +9,11 @@
         ref_up_ps, fb_dn_ps, min_pulse_ps, energy_fj, ipeak_ua, gain, dead_zone_ps, sign_ok,
         monotonic} (the sizing loop, flow/loop.tcl, calls this once per candidate)
     python3 flow/cellflow.py signoff --cell C --out build/C
-        the spec's chosen sizes: DRC (alone, abutted), LVS against the committed CDL view,
-        planted-fault LVS, extraction, bench (flow/bench.py) at every corner; writes build/C/C.gds and
-        build/C/signoff.json (a cell without devices: DRC, LVS and extraction only; a phase
-        detector: flow/pfd/bench.py at every corner, and its planted REF/FB swap extracted and
-        benched at mos_tt, under bench_fault)
+        the spec's chosen sizes: DRC (alone, and placed beside itself by flow/abut/placements.tcl),
+        LVS against the committed CDL view, planted-fault LVS, extraction, bench (flow/bench.py)
+        at every corner; writes build/C/C.gds and build/C/signoff.json (a cell without devices:
+        DRC, LVS and extraction only; a phase detector: flow/pfd/bench.py at every corner, and
+        its planted REF/FB swap extracted and benched at mos_tt, under bench_fault)
     python3 flow/cellflow.py reference --cell C --out build/C/ref
         the spec's kit reference cell through the same extraction and bench"""
 import argparse
@@ -235,20 +235,6 @@ def lvs_in_context(cell, gds, ctx, run_dir) -> dict:
     return signoff.lvs(row_gds, cdl, top, run_dir)
 
 
-def abut_all(cells, out) -> dict:
-    """Every cell beside every other (signed-off GDS of each), one DRC run."""
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    gds = [ROOT / "build" / c / f"{c}.gds" for c in cells]
-    for g in gds:
-        if not g.is_file():
-            raise FileNotFoundError(f"{g} is missing: sign the cell off first")
-    grid = out / "thr_abut_all.gds"
-    res = {"cells": list(cells), "drc": signoff.drc(grid, signoff.abut_grid(gds, grid, "thr_abut_all"), out / "drc")}
-    (out / "drc.json").write_text(json.dumps(res, indent=1) + "\n")
-    return res
-
-
 def parse_sizes(text, spec, where):
     words = text.split()
     if len(words) % 2:
@@ -274,14 +260,7 @@ def main():
     s = sub.add_parser("signoff")
     s.add_argument("--cell", required=True)
     s.add_argument("--out", required=True)
-    b = sub.add_parser("abut")
-    b.add_argument("--cells", required=True, help="cell names, space separated")
-    b.add_argument("--out", required=True)
     a = ap.parse_args()
-    if a.cmd == "abut":
-        r = abut_all(a.cells.split(), a.out)
-        print(json.dumps(r["drc"]))
-        return
     spec = load_spec(a.cell)
     try:
         if a.cmd == "candidate":

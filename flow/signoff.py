@@ -71,13 +71,23 @@ def lvs(gds, cdl, top, run_dir, deep=False) -> dict:
 
 
 def abut_grid(gds_files, out, top, row=False) -> str:
-    """flow/abut.py: every cell of gds_files beside every other (row: side by side, in
-    order); returns the top cell."""
-    py, _ = _kit_py()
-    cmd = [py, str(HERE / "abut.py"), "--out", str(out), "--top", top] + (["--row"] if row else [])
-    for g in gds_files:
-        cmd += ["--gds", str(g)]
-    proc = subprocess.run(cmd, capture_output=True, text=True)
+    """Cells placed for DRC or LVS; writes the GDS out and returns its top cell.
+    row: the cells side by side, all N, in the order given (flow/abut/place.py --row: an LVS
+    context). Otherwise every placement of the cells beside each other, itself included, that
+    flow/abut/placements.tcl draws without fillers (specification, section 3.7: abutted, in
+    flipped rows sharing a rail, diagonal across a rail), each in its own tile; DRC the
+    result as one cell."""
+    if row:
+        cmd = [kit.klayout_python(), str(HERE / "abut/place.py"), "--row", "--out", str(out), "--top", top]
+        for g in gds_files:
+            cmd += ["--gds", str(g)]
+    else:
+        cmd = [kit.tool("TCLSH"), str(HERE / "abut/placements.tcl"), "--no-drc", "--out", str(Path(out).parent),
+               "--gds-out", str(out), "--top", top]
+        for g in gds_files:
+            cmd += ["--gds", str(g)]
+    proc = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if proc.returncode != 0:
-        raise RuntimeError(f"abut.py on {' '.join(map(str, gds_files))}: {proc.stderr.strip()}")
-    return proc.stdout.strip()
+        raise RuntimeError(f"{Path(cmd[1]).name} on {' '.join(map(str, gds_files))}: "
+                           f"{(proc.stderr or proc.stdout).strip()}")
+    return proc.stdout.strip().splitlines()[-1]

@@ -1,0 +1,316 @@
+"""The abutment check over placements (specification, section 3.7; flow/abut/placements.tcl):
+our cells and the kit's reference cells in every configuration, clean; the configurations
+counted from the committed LEF views, independently of the flow; planted edge faults failing
+in exactly the configurations the kit's rules say they break; and a verdict over many
+configurations failing when one of them fails."""
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+from conftest import BUILD, CELLS, ROOT, build_json
+
+sys.path.insert(0, str(ROOT / "flow"))
+import rules  # noqa: E402
+
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
+KIT_LEF = KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+KINDS = ("row_abut", "row_fill", "vdd_stack", "vss_stack", "vdd_diag_bare", "vss_diag_bare",
+         "vdd_diag_fill", "vss_diag_fill")
+FILLERS = sorted((c for c in CELLS if c.startswith("thr_fill_")), key=lambda c: -int(c.rsplit("_", 1)[1]))
+PLACEMENTS = ROOT / "flow/abut/placements.tcl"
+
+
+def klayout_python():
+    py = os.environ.get("PYTHON_EXE")
+    if not py:
+        pytest.fail("PYTHON_EXE is not set (a Python with the klayout module)")
+    return py
+
+
+def lef_sizes(text):
+    """MACRO -> (width, height) and SITE -> (width, height) of a LEF, in um."""
+    macros = {m: (float(w), float(h)) for m, w, h in
+              re.findall(r"^MACRO\s+(\S+)\s*\n(?:.*\n)*?\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)}
+    sites = {s: (float(w), float(h)) for s, w, h in
+             re.findall(r"^SITE\s+(\S+)\s*\n(?:.*\n)*?\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)}
+    return macros, sites
+
+
+def expected_counts(widths, bare_dx, fill_dx, gaps, fillable):
+    """Configurations by kind for cells of the given widths (SITEs): each ordered pair in the
+    4 orientation pairs; an overlap past either cell's width does not exist; the filled kinds
+    only where the fillers fill every gap (fillable)."""
+    n = dict.fromkeys(KINDS, 0)
+    for wa in widths:
+        for wb in widths:
+            exists = lambda dx: dx >= 0 or (-dx <= wa and -dx <= wb)  # noqa: E731
+            n["row_abut"] += 4
+            n["vdd_stack"] += 4
+            n["vss_stack"] += 4
+            for rail in ("vdd", "vss"):
+                n[f"{rail}_diag_bare"] += 4 * sum(map(exists, bare_dx))
+                if fillable:
+                    n[f"{rail}_diag_fill"] += 4 * sum(map(exists, fill_dx))
+            if fillable:
+                n["row_fill"] += 4 * len(gaps)
+    return n
+
+
+def failing(run):
+    return {c["name"]: c["rules"] for c in run["configurations"] if c["verdict"] != "clean"}
+
+
+# --- our cells and the kit's ----------------------------------------------------------------
+
+def test_every_cell_beside_every_other_in_every_placement():
+    """Every configuration of every ordered pair of our cells (each with itself too) is DRC
+    clean, with the library's fillers in the filled ones, and no marker falls outside a tile."""
+    r = build_json("abut_all", "placements.json")
+    assert sorted(r["cells"]) == CELLS
+    assert r["fillers"] == FILLERS
+    assert r["totals"]["markers_without_tile"] == 0, r["markers_without_tile"]
+    bad = failing(r)
+    assert not bad, f"{len(bad)} configurations fail DRC, e.g. {dict(list(bad.items())[:10])}"
+    assert r["clean"] is True
+
+
+def test_our_configurations_are_all_there():
+    """The count of each kind, from the committed LEF views' widths and SITE (not from the flow)."""
+    r = build_json("abut_all", "placements.json")
+    widths = []
+    site = None
+    for c in CELLS:
+        macros, sites = lef_sizes((ROOT / "cells" / c / f"{c}.lef").read_text())
+        site = site or sites["ThrumSite"][0]
+        widths.append(round(macros[c][0] / site))
+    fillable = any(c.endswith("_fill_1") for c in FILLERS)
+    want = expected_counts(widths, [-2, -1, 0, 1], [-2, -1, 0, 1, 2, 3], [1, 2, 3], fillable)
+    assert {k: v["configurations"] for k, v in r["totals"]["by_kind"].items()} == want
+    assert (r["bare_dx"], r["fill_dx"], r["gaps"]) == ([-2, -1, 0, 1], [-2, -1, 0, 1, 2, 3], [1, 2, 3])
+    if fillable:
+        assert r["skipped"] == []
+    assert len({c["name"] for c in r["configurations"]}) == len(r["configurations"])
+
+
+def test_kit_cells_sit_beside_any_neighbour():
+    """The reference: the kit's inv_1, buf_1 and nand2_1 with its fillers, the same
+    configurations (bare diagonals at -2..+1 SITEs, filled ones at -2..+3), all clean."""
+    r = build_json("abut_kit", "placements.json")
+    cells = ["sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1"]
+    assert r["cells"] == cells and r["fillers"] == ["sg13g2_fill_4", "sg13g2_fill_2", "sg13g2_fill_1"]
+    macros, sites = lef_sizes(KIT_LEF.read_text())
+    assert (r["site_um"], r["height_um"]) == pytest.approx(sites["CoreSite"])
+    want = expected_counts([round(macros[c][0] / sites["CoreSite"][0]) for c in cells],
+                           [-2, -1, 0, 1], [-2, -1, 0, 1, 2, 3], [1, 2, 3], True)
+    assert {k: v["configurations"] for k, v in r["totals"]["by_kind"].items()} == want
+    bad = failing(r)
+    assert not bad and r["clean"] is True, f"kit reference: {len(bad)} configurations fail, e.g. {dict(list(bad.items())[:10])}"
+
+
+# --- planted edge faults --------------------------------------------------------------------
+
+BASE = "thr_inv_x1"
+FAULTS = ("nwell_side", "tie_activ", "tie_psd")
+
+
+def fault_cell(fault):
+    return f"thr_fault_{fault}"
+
+
+@pytest.fixture(scope="module")
+def planted():
+    """Copies of a signed-off cell with one template edge moved one grid step on the cell's
+    own right side (tests/cases/abut_faults.py), placed with the clean cell and the fillers
+    in every configuration: one DRC run."""
+    base = BUILD / BASE / f"{BASE}.gds"
+    if not base.is_file():
+        pytest.fail(f"{base.relative_to(ROOT)} is missing: run `make` first")
+    out = BUILD / "abut_faults"
+    step = rules.um("grid")
+    cmd = [os.environ.get("TCLSH", "tclsh"), str(PLACEMENTS), "--out", str(out), "--top", "thr_abut_faults",
+           "--gds", str(base)]
+    for f in FAULTS:
+        gds = out / "gds" / f"{fault_cell(f)}.gds"
+        subprocess.run([klayout_python(), str(ROOT / "tests/cases/abut_faults.py"), "--gds", str(base),
+                        "--fault", f, "--step", str(step), "--out", str(gds)], check=True)
+        cmd += ["--gds", str(gds)]
+    for f in FILLERS:
+        cmd += ["--filler-gds", str(BUILD / f / f"{f}.gds")]
+    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stderr
+    return json.loads((out / "placements.json").read_text())
+
+
+def own_right_faces(orient):
+    """Where a cell's own right side lands once placed: DEF's FN and S mirror it to the left."""
+    return "right" if orient in ("N", "FS") else "left"
+
+
+def neighbour_on(conf, inst, side, widths, site):
+    """Whether another cell of the configuration abuts inst's side in inst's row."""
+    cell, _, x, y = inst
+    edge = x + (widths[cell] * site if side == "right" else 0)
+    for other in conf["insts"]:
+        if other is inst or abs(other[3] - y) > 1e-6:
+            continue
+        ox0, ox1 = other[2], other[2] + widths[other[0]] * site
+        if abs((ox0 if side == "right" else ox1) - edge) < 1e-6:
+            return True
+    return False
+
+
+def dx_of(conf):
+    m = re.search(r"\bdx=([-+]?\d+)", conf["name"])
+    return int(m.group(1)) if m else None
+
+
+def breaks_nwell_side(conf, widths, site):
+    """NW.e: the ntap strip runs flush to the cell edges and the NWell reaches NW.e past them
+    (template nwell_ext_x); one grid step short, the enclosure fails wherever no neighbour in
+    the same row carries its NWell over that edge (a well across the rail starts far above the
+    strip). Where a neighbour abuts, the wells merge and nothing else comes near: NW.b (a
+    grid-step slit at dx=+1 across VDD) only ever adds to a configuration this already fails."""
+    return any(i[0] == fault_cell("nwell_side") and
+               not neighbour_on(conf, i, own_right_faces(i[1]), widths, site) for i in conf["insts"])
+
+
+def breaks_tie_psd(conf, widths, site):
+    """pSD.b: two ring side strips one SITE apart diagonally across VSS keep exactly pSD.b
+    between their pSD (template ring_psd_out); one grid step more on the faulted side breaks
+    it where that side faces the gap: A (bottom row) placed N, or B (flipped row) placed S.
+    Everywhere else the pSD merges with a neighbour's or has nothing within pSD.b."""
+    if conf["kind"] != "vss_diag_bare" or dx_of(conf) != 1:
+        return False
+    a, b = conf["insts"][0], conf["insts"][1]
+    return (a[0] == fault_cell("tie_psd") and own_right_faces(a[1]) == "right") or \
+           (b[0] == fault_cell("tie_psd") and own_right_faces(b[1]) == "left")
+
+
+def breaks_tie_activ(conf, widths, site):
+    """Nothing: the side strip's Activ one grid step past the edge merges with every
+    neighbour's strip, which is flush with the shared edge (abutted, filled, stacked or
+    diagonal at dx <= 0); the nearest other Activ (a diagonal neighbour's strip one SITE away
+    across VSS) stays SITE - one step >= Act.b away; pSD still encloses it by ring_psd_out -
+    one step >= pSD.c1 (checked below against the kit's rule table)."""
+    return False
+
+
+PREDICT = {"nwell_side": (breaks_nwell_side, {"NW.e", "NW.b"}),
+           "tie_psd": (breaks_tie_psd, {"pSD.b"}),
+           "tie_activ": (breaks_tie_activ, set())}
+
+
+def test_tie_activ_fault_is_legal_by_the_rule_table():
+    """The reasoning of breaks_tie_activ, in the kit's numbers and the template's."""
+    step = rules.um("grid")
+    site, psd_out = map(float, subprocess.run(
+        [os.environ.get("TCLSH", "tclsh")], input="source template/thr_template.tcl; puts \"$tpl::site_w $tpl::ring_psd_out\"",
+        cwd=ROOT, text=True, capture_output=True, check=True).stdout.split())
+    assert site - step >= rules.um("Act.b")
+    assert psd_out - step >= rules.um("pSD.c1")
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_planted_fault_fails_exactly_where_it_breaks_a_rule(planted, fault):
+    """Every configuration holding the faulted cell fails if and only if the fault breaks a
+    rule there (the prediction above, made from the configuration's cells and places alone),
+    and then only by that fault's rules."""
+    r = planted
+    widths, site = r["widths_sites"], r["site_um"]
+    breaks, fault_rules = PREDICT[fault]
+    others = [f for f in FAULTS if f != fault]
+    holding = [c for c in r["configurations"] if any(i[0] == fault_cell(fault) for i in c["insts"])]
+    assert holding
+    # judge this fault where no other fault can break anything
+    alone = [c for c in holding if not any(PREDICT[o][0](c, widths, site) for o in others)]
+    want = {c["name"] for c in alone if breaks(c, widths, site)}
+    got = {c["name"] for c in alone if c["verdict"] != "clean"}
+    assert got == want, f"{fault}: unexpected failures {sorted(got - want)[:10]}, missed {sorted(want - got)[:10]}"
+    for c in alone:
+        if c["name"] in got:
+            assert set(c["rules"]) <= fault_rules, f"{c['name']}: {c['rules']}"
+
+
+def test_planted_faults_leave_every_other_configuration_clean(planted):
+    """Configurations that no fault breaks, the clean cell's own among them, stay clean; a
+    configuration a fault breaks fails; no marker falls outside a tile."""
+    r = planted
+    widths, site = r["widths_sites"], r["site_um"]
+    assert r["totals"]["markers_without_tile"] == 0
+    for c in r["configurations"]:
+        broken = any(PREDICT[f][0](c, widths, site) for f in FAULTS)
+        assert (c["verdict"] != "clean") == broken, f"{c['name']}: {c['verdict']} {c['rules']}"
+    assert r["clean"] is False
+    assert any(c["verdict"] == "clean" and all(i[0] == BASE for i in c["insts"] if not i[0].startswith("thr_fill"))
+               for c in r["configurations"])
+
+
+def test_planted_faults_reach_diagonal_configurations(planted):
+    """The pSD fault is seen by diagonal configurations only: no row of cells shows it."""
+    bad = failing(planted)
+    psd = [n for n in bad if fault_cell("tie_psd") in n and fault_cell("nwell_side") not in n]
+    assert psd and all(n.startswith("vss_diag_bare dx=+1 ") for n in psd), psd
+
+
+# --- the verdict over many configurations ---------------------------------------------------
+
+LYRDB = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <description>test</description>
+ <original-file/>
+ <generator/>
+ <top-cell>{top}</top-cell>
+ <tags/>
+ <categories>
+  <category><name>'X.test'</name><description>planted</description><categories/></category>
+ </categories>
+ <cells><cell><name>{top}</name><variant/><layout-name/><references/></cell></cells>
+ <items>
+{items}
+ </items>
+</report-database>
+"""
+ITEM = """  <item><tags/><category>'X.test'</category><cell>{top}</cell><visited>false</visited>
+   <multiplicity>1</multiplicity><comment/><image/><values><value>{value}</value></values></item>"""
+
+
+def verdict_with(markers, out):
+    """placements.tcl on one cell's configurations, its markers read from a marker database
+    holding the given values (no DRC run)."""
+    top = "thr_abut_verdict"
+    out.mkdir(parents=True, exist_ok=True)
+    db = out / "planted.lyrdb"
+    db.write_text(LYRDB.format(top=top, items="\n".join(ITEM.format(top=top, value=v) for v in markers)))
+    proc = subprocess.run([os.environ.get("TCLSH", "tclsh"), str(PLACEMENTS), "--out", str(out), "--top", top,
+                           "--gds", str(BUILD / BASE / f"{BASE}.gds"), "--lyrdb", str(db)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stderr
+    return json.loads((out / "placements.json").read_text())
+
+
+def test_one_failing_configuration_fails_the_verdict():
+    out = BUILD / "abut_verdict"
+    clean = verdict_with([], out)
+    assert clean["clean"] is True and clean["totals"]["failing"] == 0
+    confs = clean["configurations"]
+    assert len(confs) > 10
+    victim = confs[len(confs) // 2]
+    x0, y0, x1, y1 = victim["tile"]
+    cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+    one = verdict_with([f"box: ({cx:.3f},{cy:.3f};{cx + 0.1:.3f},{cy + 0.1:.3f})"], out)
+    assert one["clean"] is False
+    assert one["totals"]["failing"] == 1 and one["totals"]["clean"] == len(confs) - 1
+    assert failing(one) == {victim["name"]: {"X.test": 1}}
+
+
+def test_a_marker_outside_every_tile_fails_the_verdict():
+    out = BUILD / "abut_verdict"
+    clean = verdict_with([], out)
+    far = max(c["tile"][2] for c in clean["configurations"]) + 100
+    r = verdict_with([f"edge-pair: ({far},0;{far},1)|({far + 0.1},1;{far + 0.1},0)"], out)
+    assert r["clean"] is False and r["totals"]["failing"] == 0
+    assert r["totals"]["markers_without_tile"] == 1 and r["markers_without_tile"][0]["rule"] == "X.test"

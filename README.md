@@ -59,7 +59,7 @@ exported to every Python and Tcl step.
 `make` is incremental: its targets are files under `build/` with their real prerequisites
 (spec, generator, CDL, template, the flow scripts each step reads). A second `make` with
 nothing changed runs no flow step; a touched spec rebuilds that cell (and what merges
-every cell: the library views, the Liberty files, the abutment grid, the block). `make -j` builds cells at
+every cell: the library views, the Liberty files, the abutment check, the block). `make -j` builds cells at
 once.
 
 ## What a cell is
@@ -205,8 +205,10 @@ every figure of the cell and block reports the same way.
 - `flow/gen/layout.tcl`: drawing procs, one thing each. `flow/magic/build.tcl`,
   `flow/magic/extract.tcl`, `flow/bench/arc_tran.sp` (one timing arc) and `flow/bench/tie_dc.sp`
   (a tie's output), run by `flow/bench.py`; `flow/logic.py` (arcs from a spec's function), `flow/kitcheck/*.sp`.
-- `flow/loop.tcl`: the sizing loop; `flow/cellflow.py`: candidate, reference, sign-off and
-  abutment steps; `flow/signoff.py`: the kit's DRC and LVS with their verdicts parsed;
+- `flow/loop.tcl`: the sizing loop; `flow/cellflow.py`: candidate, reference and sign-off
+  steps; `flow/signoff.py`: the kit's DRC and LVS with their verdicts parsed;
+  `flow/abut/placements.tcl` (with the KLayout script `flow/abut/place.py`): the abutment
+  check over placements, and `flow/abut/report.tcl`: its report;
   `flow/views.py`: LEF, Verilog and the merged library; `flow/block/`: the routed block.
 
 ## Per cell, `make` does
@@ -221,7 +223,8 @@ every figure of the cell and block reports the same way.
    matched devices (the spec's `loop match`, e.g. the PFD's DN half to its UP half) take
    their leader's draw;
 3. sign-off of the chosen sizes: KLayout DRC (full deck with extra rules, density off: a
-   block property after fill) of the cell alone and of an abutment grid; KLayout LVS
+   block property after fill) of the cell alone and of the cell beside itself in every
+   unfilled configuration of the abutment check (below); KLayout LVS
    against the committed CDL view, and of a planted fault (must fail); Magic extraction
    and the bench at every corner of the spec. A cell without devices (the tap) is
    LVS-checked in a row beside the cell its spec names (`lvs_context`): the kit's LVS
@@ -250,8 +253,30 @@ transition against load (`thr_pfd.delay.REF-UP.svg`, `thr_pfd.delay.FB-DN.svg`),
 figures beside the kit-cell PFD with the transfer curve drawn from the report's tables
 (`thr_pfd.transfer.svg`, every point naming its table, row and column), and leakage per state.
 
-Across cells: an abutment grid of every cell beside every other, N/FN in a row and S/FS
-in flipped rows sharing the rails, DRC clean (`build/abut_all/`).
+Across cells, the abutment check over placements (`flow/abut/placements.tcl`; specification,
+section 3.7): every ordered pair of cells (A, B), each with itself too, in every orientation
+pair (A N or FN; B N or FN, which a flipped row turns into FS or S), as configurations: B
+abutted in A's row; B 1, 2 or 3 SITEs away in the row with the gap filled; B stacked at A's
+x in the flipped row sharing VDD and in the one sharing VSS; B diagonal across each rail,
+its left edge at A's right edge plus dx SITEs, bare at dx = -2, -1, 0, +1 and with both rows
+filled from the leftmost to the rightmost edge of the pair at dx = -2 .. +3 (the `thr_fill_*`
+cells, the widest first; an overlap past either cell's width does not exist). Each
+configuration sits in its own tile, 3 um of empty space from every other, in one GDS
+(written by the KLayout script `flow/abut/place.py`); one run of the kit's `run_drc.py`
+(`--no_density`, extra rules on, `--run_mode=flat` so that every marker comes back in the top
+cell's coordinates); every marker is mapped to the tile that holds it, and one failing
+configuration, or one marker outside every tile, fails the verdict. The same configurations of
+the kit's `sg13g2_inv_1`, `sg13g2_buf_1` and `sg13g2_nand2_1` with its `sg13g2_fill_1/2/4`
+run as the reference. Verdicts: `build/abut_all/placements.json`,
+`build/abut_kit/placements.json`; counts, verdicts and run times: `reports/abut.md`. The
+configurations grow with the square of the number of cells: the 13 cells with their fillers
+make 17176 configurations of 79520 placed cells, one DRC run of 885 to 1039 s on two cores
+(the kit's reference, 936 configurations, about 35 s). The time follows the placed cells'
+shapes, not the tiles' area: 3 um and 12 um between tiles ran equally fast. Its test
+(`tests/test_abut_placements.py`) plants edge faults in copies of a signed-off cell
+(`tests/cases/abut_faults.py`: the NWell one grid step short of its side extension, the
+ring's tie Activ one step past the edge, the ring's pSD one step further out) and holds the
+set of failing configurations equal to the set the kit's rules predict for each.
 
 ## The block
 
@@ -331,7 +356,8 @@ re-measures them.
 `reports/kitcheck.md` (kit check), `reports/NAME.md` (cells against the kit),
 `reports/loop/NAME.tsv` (loop runs), `reports/liberty_check.md` (Liberty against
 independent simulation), `reports/block.md` (the routed block), `reports/block_timing.md`
-(its STA, STA against ngspice, SDF), `reports/tdc_line.md` (the TDC delay line beside the kit's). A target not
+(its STA, STA against ngspice, SDF), `reports/tdc_line.md` (the TDC delay line beside the kit's),
+`reports/abut.md` (the abutment check, ours beside the kit's). A target not
 yet met is a row of `OPEN_FIGURES.md`, the one list of open figures; its test is a strict
 expected failure naming the row.
 
