@@ -33,8 +33,10 @@ namespace eval tpl {
     # left and right edges. Half a SITE past the sides: the wells of two cells one SITE apart
     # diagonally across VDD meet; nwell_ext_top past the top: where they meet only at a corner
     # the joint is still NW.a wide. Two SITEs apart leaves NWell closer than NW.b: a filler
-    # closes the gap, as for the kit's cells.
-    variable nwell_y       2.30
+    # closes the gap, as for the kit's cells. A lone cell's NWell stays too low for the kit's
+    # deck to generate nBuLay under it: two cells overlapping by two SITEs diagonally across
+    # VDD would otherwise carry two generated pieces closer than NBL.b.
+    variable nwell_y       2.36
     variable nwell_ext_x   0.24
     variable nwell_ext_top 0.31
 
@@ -47,20 +49,20 @@ namespace eval tpl {
     # running along the strap (measured on thr_pfd: its reset node's drop there mismatched
     # the PFD's halves by 2 ps); the drop takes Metal2.
     variable ntap_w        0.30
-    variable ntap_y        2.54   ;# bottom edge of the ntap Activ
+    variable ntap_y        2.60   ;# bottom edge of the ntap Activ
     variable ntap_cnt_x    0.14   ;# left edge of the ntap contact
     variable vdd_strap_w   0.16   ;# the strap's width, from the pad's left edge
 
     # pSD: fixed lower edge of the PMOS region; pSD runs across the whole cell width (abutted
     # cells never leave a pSD.b gap) and stops psd_top_gap below the top edge, so that the
     # regions of flipped rows sharing VDD keep pSD.b apart at any offset.
-    variable psd_y         2.88
+    variable psd_y         2.94
     variable psd_top_gap   0.155
 
     # Device windows: Activ bottom edges. NMOS Activ sits between the ring strips,
     # PMOS Activ above the ntap strip; gate contacts face each other across the ties.
     variable nmos_y        0.48
-    variable pmos_y        3.28
+    variable pmos_y        3.34
     variable dev_x         0.41   ;# left edge of the first Activ (NMOS and PMOS aligned)
 }
 
@@ -172,6 +174,7 @@ proc tpl::check {} {
         "nwell_ext_x >= NW.e (ntap strip flush with the edge)" [expr {$nwell_ext_x >= [rules::um NW.e] - $eps}] \
         "nwell_ext_top: corner joint >= NW.a"   [expr {2 * $nwell_ext_top >= [rules::um NW.a] - $eps}] \
         "nwell_ext_top: inside the flipped neighbour's NWell" [expr {$nwell_ext_top <= $h - $nwell_y + $eps}] \
+        "nwell_y: a lone cell's NWell gets no generated nBuLay" [expr {$h + $nwell_ext_top - $nwell_y <= 2 * [rules::nbl_gen_shrink] + $eps}] \
         "nwell_y: NW.f above ptap top strip"    [expr {$nwell_y - ($ptap_top_y + $ptap_w) >= [rules::um NW.f] - $eps}] \
         "ntap_y: NW.e inside NWell"             [expr {$ntap_y - $nwell_y >= [rules::um NW.e] - $eps}] \
         "ntap_cnt_x >= Cnt.c (strip flush with the edge)" [expr {$ntap_cnt_x >= [rules::um Cnt.c] - $eps}] \

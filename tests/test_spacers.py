@@ -128,8 +128,8 @@ DECAP_SPEC = (ROOT / "cells/thr_decap/thr_decap.spec.tcl")
     ("dict set spec class     {CORE SPACER}", "dict set spec class     CORE", "class"),
     ("MN0 {kind nmos l 1.46 nf 2}", "MN0 {kind nmos l 1.46 nf 0}", "devices.MN0.nf"),
     ("MP0 {kind pmos l 1.46 nf 2}", "MP0 {kind pfet l 1.46 nf 2}", "devices.MP0.kind"),
-    ("dict set spec chosen    {MN0 1.00 MP0 2.60}", "dict set spec chosen    {MN0 1.00}", "chosen.MP0"),
-    ("dict set spec chosen    {MN0 1.00 MP0 2.60}", "dict set spec chosen    {MN0 1.00 MP0 2.60 MX9 1}", "chosen.MX9"),
+    ("dict set spec chosen    {MN0 1.00 MP0 2.48}", "dict set spec chosen    {MN0 1.00}", "chosen.MP0"),
+    ("dict set spec chosen    {MN0 1.00 MP0 2.48}", "dict set spec chosen    {MN0 1.00 MP0 2.60 MX9 1}", "chosen.MX9"),
     ("corners {mos_tt mos_ss}", "corners {mos_tt mos_hot}", "bench.corners"),
     ("cells {sg13g2_decap_4 sg13g2_decap_8}", "cells {sg13g2_decap_8}", "reference.cell"),
     ("min_ratio {c_per_um2 1.0}", "min_ratio {c_per_um2 -1}", "reference.min_ratio.c_per_um2"),
@@ -176,8 +176,8 @@ def drawn(tmp_path, chosen=None, devices=None, fault=""):
 def test_generator_refuses_a_pmos_past_its_gates_psd(tmp_path):
     """A PMOS finger wider than tpl::pmos_gate_w_max (whose gate's pSD.i would cross the PMOS
     region's pSD edge, pSD.b from a row flipped about VDD) stops the build, named."""
-    with pytest.raises(RuntimeError, match=r"MP0 w = 1\.310 um a finger exceeds the PMOS window"):
-        drawn(tmp_path, chosen="MN0 1.00 MP0 2.62")
+    with pytest.raises(RuntimeError, match=r"MP0 w = 1\.250 um a finger exceeds the PMOS window"):
+        drawn(tmp_path, chosen="MN0 1.00 MP0 2.50")
 
 
 def test_generator_refuses_straps_in_one_column(tmp_path):

@@ -7,9 +7,9 @@ dict set spec pins      {A {input signal} Y {output signal} VDD {inout power} VS
 # w is the total width over all fingers; the seed is sg13g2_buf_2's
 dict set spec devices   {
     MN0 {kind nmos l 0.13 nf 1 w 0.64 w_min 0.50 w_max 0.84 w_step 0.02}
-    MP0 {kind pmos l 0.13 nf 1 w 1.00 w_min 0.80 w_max 1.30 w_step 0.02}
+    MP0 {kind pmos l 0.13 nf 1 w 1.00 w_min 0.80 w_max 1.24 w_step 0.02}
     MN1 {kind nmos l 0.13 nf 2 w 1.48 w_min 1.20 w_max 1.68 w_step 0.04}
-    MP1 {kind pmos l 0.13 nf 2 w 2.24 w_min 1.80 w_max 2.60 w_step 0.04}
+    MP1 {kind pmos l 0.13 nf 2 w 2.24 w_min 1.80 w_max 2.48 w_step 0.04}
 }
 # the sizing loop's choice (reports/loop/thr_buf_x2.tsv)
 dict set spec chosen    {MN0 0.60 MP0 0.96 MN1 1.44 MP1 2.08}

@@ -7,9 +7,9 @@ dict set spec pins      {A {input signal} Y {output signal} VDD {inout power} VS
 # w is the total width over all fingers; the seed is sg13g2_buf_8's
 dict set spec devices   {
     MN0 {kind nmos l 0.13 nf 3 w 2.22 w_min 1.80 w_max 2.52 w_step 0.06}
-    MP0 {kind pmos l 0.13 nf 3 w 3.36 w_min 2.70 w_max 3.90 w_step 0.06}
+    MP0 {kind pmos l 0.13 nf 3 w 3.36 w_min 2.70 w_max 3.72 w_step 0.06}
     MN1 {kind nmos l 0.13 nf 8 w 5.92 w_min 4.80 w_max 6.72 w_step 0.08}
-    MP1 {kind pmos l 0.13 nf 8 w 8.96 w_min 7.20 w_max 10.40 w_step 0.08}
+    MP1 {kind pmos l 0.13 nf 8 w 8.96 w_min 7.20 w_max 9.92 w_step 0.08}
 }
 # the sizing loop's choice (reports/loop/thr_buf_x8.tsv)
 dict set spec chosen    {MN0 2.10 MP0 3.18 MN1 5.76 MP1 8.32}

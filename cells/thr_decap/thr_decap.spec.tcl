@@ -17,7 +17,7 @@ dict set spec pins      {VDD {inout power} VSS {inout ground}}
 #   the longest pair of channels in 10 SITEs (4.80 um), gate over 61 % of the width.
 # - two fingers: the NMOS gate strap (to VDD) and the PMOS one (to VSS) run in columns of
 #   their own, one at each device's outer finger.
-# - PMOS 1.30 um a finger, the widest whose gate keeps pSD.i under the PMOS region's pSD
+# - PMOS 1.24 um a finger, the widest whose gate keeps pSD.i under the PMOS region's pSD
 #   edge (tpl::pmos_gate_w_max): the PMOS gate leaks about a sixth of the NMOS gate's per fF
 #   (7.8 against 47.5 pW/fF at mos_tt, on the kit's models).
 # - NMOS 0.50 um a finger, narrower than its window (0.84): the NMOS is 28 % of the gate area
@@ -28,7 +28,7 @@ dict set spec devices   {
     MP0 {kind pmos l 1.46 nf 2}
 }
 # widths (um, all fingers), which the layout, the CDL and every view carry; no sizing loop
-dict set spec chosen    {MN0 1.00 MP0 2.60}
+dict set spec chosen    {MN0 1.00 MP0 2.48}
 # bench kind decap (flow/bench/decap_ac.sp, flow/decap.tcl): capacitance and leakage
 # between the rails at 1.2 V at each corner
 dict set spec bench     {kind decap corners {mos_tt mos_ss}}

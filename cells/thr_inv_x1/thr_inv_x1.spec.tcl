@@ -7,7 +7,7 @@ dict set spec pins      {A {input signal} Y {output signal} VDD {inout power} VS
 # w is the total width over all fingers
 dict set spec devices   {
     MN0 {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
-    MP0 {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.30 w_step 0.02}
+    MP0 {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.24 w_step 0.02}
 }
 # the sizing loop's choice (reports/loop/thr_inv_x1.tsv), which the layout, the CDL and
 # every other view carry; a test holds it equal to what the loop chooses

@@ -9,7 +9,7 @@ dict set spec pins      {A {input signal} Y {output signal} VDD {inout power} VS
 # 1.38 um for pmos); the seed is sg13g2_inv_4's
 dict set spec devices   {
     MN0 {kind nmos l 0.13 nf 4 w 2.96 w_min 2.00 w_max 3.36 w_step 0.04}
-    MP0 {kind pmos l 0.13 nf 4 w 4.48 w_min 3.20 w_max 5.20 w_step 0.04}
+    MP0 {kind pmos l 0.13 nf 4 w 4.48 w_min 3.20 w_max 4.96 w_step 0.04}
 }
 # the sizing loop's choice (reports/loop/thr_inv_x4.tsv), which the layout, the CDL and
 # every other view carry; a test holds it equal to what the loop chooses

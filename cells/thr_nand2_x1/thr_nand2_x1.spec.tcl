@@ -9,8 +9,8 @@ dict set spec pins      {A {input signal} B {input signal} Y {output signal} VDD
 dict set spec devices   {
     MN0 {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
     MN1 {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
-    MP0 {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.30 w_step 0.02}
-    MP1 {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.30 w_step 0.02}
+    MP0 {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.24 w_step 0.02}
+    MP1 {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.24 w_step 0.02}
 }
 # the sizing loop's choice (reports/loop/thr_nand2_x1.tsv)
 dict set spec chosen    {MN0 0.74 MN1 0.76 MP0 1.12 MP1 1.12}

@@ -15,8 +15,8 @@ dict set spec devices   {
     MNU_RI  {kind nmos l 0.13 nf 1 w 0.50 w_min 0.40 w_max 0.74 w_step 0.02}
     MPU_RST {kind pmos l 0.13 nf 1 w 0.50 w_min 0.40 w_max 0.74 w_step 0.02}
     MPU_REF {kind pmos l 0.13 nf 1 w 0.50 w_min 0.40 w_max 0.74 w_step 0.02}
-    MPU_Y   {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.30 w_step 0.02}
-    MPU_OUT {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.30 w_step 0.02}
+    MPU_Y   {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.24 w_step 0.02}
+    MPU_OUT {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.24 w_step 0.02}
     MNU_RST {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
     MNU_REF {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
     MNU_Y   {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
@@ -25,14 +25,14 @@ dict set spec devices   {
     MND_RI  {kind nmos l 0.13 nf 1 w 0.50 w_min 0.40 w_max 0.74 w_step 0.02}
     MPD_RST {kind pmos l 0.13 nf 1 w 0.50 w_min 0.40 w_max 0.74 w_step 0.02}
     MPD_FB  {kind pmos l 0.13 nf 1 w 0.50 w_min 0.40 w_max 0.74 w_step 0.02}
-    MPD_Y   {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.30 w_step 0.02}
-    MPD_OUT {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.30 w_step 0.02}
+    MPD_Y   {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.24 w_step 0.02}
+    MPD_OUT {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.24 w_step 0.02}
     MND_RST {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
     MND_FB  {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
     MND_Y   {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
     MND_OUT {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
-    MPR_UP  {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.30 w_step 0.02}
-    MPR_DN  {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.30 w_step 0.02}
+    MPR_UP  {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.24 w_step 0.02}
+    MPR_DN  {kind pmos l 0.13 nf 1 w 1.12 w_min 0.80 w_max 1.24 w_step 0.02}
     MNR_UP  {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
     MNR_DN  {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
 }

@@ -11,7 +11,7 @@ dict set spec pins      {A {input signal} Y {output signal} VDD {inout power} VS
 # device (named as in the CDL): kind, length, fingers, seed width, width range, width step (um)
 dict set spec devices   {
     MN0 {kind nmos l 0.13 nf 1 w 0.74 w_min 0.50 w_max 0.84 w_step 0.02}
-    MP0 {kind pmos l 0.13 nf 1 w 1.24 w_min 0.90 w_max 1.30 w_step 0.02}
+    MP0 {kind pmos l 0.13 nf 1 w 1.24 w_min 0.90 w_max 1.24 w_step 0.02}
 }
 # the sizing loop's choice (reports/loop/thr_tdc_dly.tsv)
 dict set spec chosen    {MN0 0.68 MP0 1.14}

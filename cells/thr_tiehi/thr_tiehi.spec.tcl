@@ -10,7 +10,7 @@ dict set spec devices   {
     MN0 {kind nmos l 0.13 nf 1 w 0.30 w_min 0.30 w_max 0.50 w_step 0.02}
     MN1 {kind nmos l 0.13 nf 1 w 0.80 w_min 0.50 w_max 0.84 w_step 0.02}
     MP0 {kind pmos l 0.13 nf 1 w 0.66 w_min 0.50 w_max 1.00 w_step 0.02}
-    MP1 {kind pmos l 0.13 nf 1 w 1.16 w_min 0.80 w_max 1.30 w_step 0.02}
+    MP1 {kind pmos l 0.13 nf 1 w 1.16 w_min 0.80 w_max 1.24 w_step 0.02}
 }
 dict set spec chosen    {MN0 0.30 MN1 0.80 MP0 0.66 MP1 1.16}
 dict set spec bench     {load_ff 4 slew_ps 84 corners {mos_tt mos_ss}}
