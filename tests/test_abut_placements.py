@@ -293,6 +293,8 @@ def verdict_with(markers, out):
 
 
 def test_one_failing_configuration_fails_the_verdict():
+    """A marker in one tile fails the configuration drawn there (and its mirror images, which
+    share its tile) and the verdict; every other configuration stays clean."""
     out = BUILD / "abut_verdict"
     clean = verdict_with([], out)
     assert clean["clean"] is True and clean["totals"]["failing"] == 0
@@ -301,10 +303,13 @@ def test_one_failing_configuration_fails_the_verdict():
     victim = confs[len(confs) // 2]
     x0, y0, x1, y1 = victim["tile"]
     cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+    # the configurations drawn in that tile: the victim and its mirror images
+    same = {c["name"] for c in confs if c["drawn_as"] == victim["drawn_as"]}
+    assert victim["name"] in same
     one = verdict_with([f"box: ({cx:.3f},{cy:.3f};{cx + 0.1:.3f},{cy + 0.1:.3f})"], out)
     assert one["clean"] is False
-    assert one["totals"]["failing"] == 1 and one["totals"]["clean"] == len(confs) - 1
-    assert failing(one) == {victim["name"]: {"X.test": 1}}
+    assert one["totals"]["failing"] == len(same) and one["totals"]["clean"] == len(confs) - len(same)
+    assert failing(one) == {n: {"X.test": 1} for n in same}
 
 
 def test_a_marker_outside_every_tile_fails_the_verdict():
@@ -314,3 +319,60 @@ def test_a_marker_outside_every_tile_fails_the_verdict():
     r = verdict_with([f"edge-pair: ({far},0;{far},1)|({far + 0.1},1;{far + 0.1},0)"], out)
     assert r["clean"] is False and r["totals"]["failing"] == 0
     assert r["totals"]["markers_without_tile"] == 1 and r["markers_without_tile"][0]["rule"] == "X.test"
+
+
+def test_configurations_drawn_once_are_mirror_images():
+    """A configuration not drawn in a tile of its own is its drawn twin mirrored about x, about
+    y or both (its cells, orientations and places, and the spans its fillers fill): computed
+    here apart from flow/abut/placements.tcl."""
+    r = build_json("abut_all", "placements.json")
+    widths, site = r["widths_sites"], r["site_um"]
+    height = r["height_um"]
+    fillers = set(r["fillers"])
+    by_name = {c["name"]: c for c in r["configurations"]}
+    flip_x = {"N": "FN", "FN": "N", "S": "FS", "FS": "S"}
+    flip_y = {"N": "FS", "FS": "N", "FN": "S", "S": "FN"}
+
+    def key(insts):
+        x0 = min(i[2] for i in insts)
+        y0 = min(i[3] for i in insts)
+        cells, spans = [], {}
+        for cell, o, x, y in insts:
+            x, y = round(x - x0, 3), round(y - y0, 3)
+            if cell in fillers:
+                spans.setdefault(y, []).append((x, round(x + widths[cell] * site, 3)))
+            else:
+                cells.append((cell, o, x, y))
+        merged = []
+        for y, sp in sorted(spans.items()):
+            sp.sort()
+            cur = list(sp[0])
+            for a, b in sp[1:]:
+                if abs(a - cur[1]) < 1e-6:
+                    cur[1] = b
+                else:
+                    merged.append((y, *cur))
+                    cur = [a, b]
+            merged.append((y, *cur))
+        return sorted(cells), merged
+
+    def images(insts):
+        for mx in (False, True):
+            for my in (False, True):
+                out = []
+                for cell, o, x, y in insts:
+                    w = widths[cell] * site
+                    if mx:
+                        x, o = -(x + w), flip_x[o]
+                    if my:
+                        y, o = -(y + height), flip_y[o]
+                    out.append((cell, o, x, y))
+                yield key(out)
+
+    twins = [c for c in r["configurations"] if c["drawn_as"] != c["name"]]
+    assert twins and r["totals"]["drawn"] == len(r["configurations"]) - len(twins)
+    for c in twins:
+        d = by_name[c["drawn_as"]]
+        assert d["drawn_as"] == d["name"] and d["tile"] == c["tile"]
+        assert key([tuple(i) for i in d["insts"]]) in list(images([tuple(i) for i in c["insts"]])), c["name"]
+        assert (c["verdict"], c["rules"]) == (d["verdict"], d["rules"])

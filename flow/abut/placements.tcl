@@ -20,7 +20,8 @@
 #   vdd_diag_fill dx=D  the same with both rows filled from the leftmost to the rightmost
 #   vss_diag_fill dx=D    edge of the pair (--fill-dx)
 # A negative D overlaps B with A's span; where D sites exceed either cell's width the
-# configuration does not exist. Each configuration sits in its own tile, tile_gap of empty
+# configuration does not exist. Of configurations that are each other's mirror image (about
+# either axis) one is drawn, and each gets its verdict (abut::mirror_twins). Each configuration sits in its own tile, tile_gap of empty
 # space from every other, the cells placed as instances in one top cell (flow/abut/place.py);
 # one run of the kit's run_drc.py (--no_density, extra rules on, --mp N) in its flat mode,
 # in which every marker comes back in the top cell's coordinates (the deep mode reports some
@@ -198,6 +199,76 @@ proc abut::configurations {cells fillers sizes site h bare_dx fill_dx gaps} {
         }
     }
     return [list $confs $skipped]
+}
+
+# A configuration mirrored about a vertical or a horizontal line, or turned by 180 degrees,
+# is often another configuration of the list (the ordered pair the other way round, the
+# rows swapped, the orientations changed with them). The kit's deck checks them alike, so
+# one of each such set is drawn: returns the indices of confs to draw and a dict
+# index -> the drawn twin's index. A configuration's key: its cells with their orientations
+# and places, and per row the spans its fillers fill (the fillers' order within a span may
+# differ between twins), all from the lower left; its canonical key the least of the four.
+proc abut::mirror_twins {confs fillers sizes} {
+    set drawn {}
+    set twin {}
+    set seen {}
+    set i 0
+    foreach c $confs {
+        set key [canonical_key [lindex $c 2] $fillers $sizes]
+        if {[dict exists $seen $key]} {
+            dict set twin $i [dict get $seen $key]
+        } else {
+            dict set seen $key $i
+            lappend drawn $i
+        }
+        incr i
+    }
+    return [list $drawn $twin]
+}
+proc abut::canonical_key {insts fillers sizes} {
+    set keys {}
+    foreach {mx my} {0 0 1 0 0 1 1 1} {
+        set t [lmap inst $insts {
+            lassign $inst cell o x y
+            set w [dict get $sizes $cell w]
+            set h [dict get $sizes $cell h]
+            if {$mx} { set x [expr {-($x + $w)}]; set o [dict get {N FN FN N S FS FS S} $o] }
+            if {$my} { set y [expr {-($y + $h)}]; set o [dict get {N FS FS N FN S S FN} $o] }
+            list $cell $o $x $y
+        }]
+        lappend keys [conf_key $t $fillers $sizes]
+    }
+    return [lindex [lsort $keys] 0]
+}
+proc abut::conf_key {insts fillers sizes} {
+    set x0 [tcl::mathfunc::min {*}[lmap inst $insts {lindex $inst 2}]]
+    set y0 [tcl::mathfunc::min {*}[lmap inst $insts {lindex $inst 3}]]
+    set cells {}
+    set spans {}
+    foreach inst $insts {
+        lassign $inst cell o x y
+        set x [expr {$x - $x0}]
+        set y [expr {$y - $y0}]
+        if {$cell in $fillers} {
+            dict lappend spans $y [list $x [expr {$x + [dict get $sizes $cell w]}]]
+        } else {
+            lappend cells [list $cell $o $x $y]
+        }
+    }
+    set merged {}
+    foreach y [lsort -integer [dict keys $spans]] {
+        set cur {}
+        foreach sp [lsort -integer -index 0 [dict get $spans $y]] {
+            if {[llength $cur] && [lindex $sp 0] == [lindex $cur 1]} {
+                lset cur 1 [lindex $sp 1]
+            } else {
+                if {[llength $cur]} { lappend merged [list $y {*}$cur] }
+                set cur $sp
+            }
+        }
+        lappend merged [list $y {*}$cur]
+    }
+    return [list [lsort $cells] $merged]
 }
 
 # Tiles in shelves of equal height, left to right, about as wide as high in all: a list of
@@ -445,10 +516,12 @@ proc abut::main {argv} {
 
     lassign [configurations $cells $fillers $sizes $site $h \
                  [dict get $opt --bare-dx] [dict get $opt --fill-dx] [dict get $opt --gaps]] confs skipped
-    lassign [pack $confs $sizes] tiles offsets
+    lassign [mirror_twins $confs $fillers $sizes] drawn twin
+    set drawn_confs [lmap i $drawn {lindex $confs $i}]
+    lassign [pack $drawn_confs $sizes] drawn_tiles offsets
     file mkdir $out
     set listing [file join $out $top.placements]
-    write_list $listing $sources $confs $offsets
+    write_list $listing $sources $drawn_confs $offsets
     set gds_out [expr {[dict get $opt --gds-out] ne "" ? [dict get $opt --gds-out] : [file join $out $top.gds]}]
     if {[catch {exec [klayout_python] [file join $here place.py] --placements $listing --out $gds_out --top $top 2>@1} msg]} {
         die "place.py: $msg"
@@ -466,7 +539,18 @@ proc abut::main {argv} {
         lassign [run_drc $gds_out $top [file join $out drc] [dict get $opt --mp]] lyrdb rc seconds
     }
     set markers [read_lyrdb $lyrdb]
-    lassign [assign $markers $tiles $top] hits stray
+    lassign [assign $markers $drawn_tiles $top] drawn_hits stray
+    # Every configuration's tile and markers: its own where drawn, else its twin's.
+    set at {}
+    set k 0
+    foreach i $drawn { dict set at $i $k; incr k }
+    set tiles {}
+    set hits {}
+    for {set i 0} {$i < [llength $confs]} {incr i} {
+        set k [dict get $at [expr {[dict exists $twin $i] ? [dict get $twin $i] : $i}]]
+        lappend tiles [lindex $drawn_tiles $k]
+        if {[dict exists $drawn_hits $k]} { dict set hits $i [dict get $drawn_hits $k] }
+    }
     if {$rc ne "" && ($rc == 0) != ([llength $markers] == 0)} {
         die "run_drc.py exit $rc disagrees with $lyrdb ([llength $markers] markers)"
     }
@@ -487,8 +571,9 @@ proc abut::main {argv} {
         bump by_kind $kind [expr {$verdict eq "clean" ? "clean" : "failing"}]
         if {$verdict eq "fail"} { incr failing }
         incr ninst [llength $insts]
+        set as [expr {[dict exists $twin $i] ? [lindex $confs [dict get $twin $i] 0] : $name}]
         lappend items [json::write object name [jstr $name] kind [jstr $kind] verdict [jstr $verdict] \
-            rules [jrules $rules] tile [json::write array {*}[lmap v $t {um $v}]] \
+            rules [jrules $rules] drawn_as [jstr $as] tile [json::write array {*}[lmap v $t {um $v}]] \
             insts [json::write array {*}[lmap inst $insts {
                 lassign $inst cell o x y
                 json::write array [jstr $cell] [jstr $o] [um $x] [um $y]
@@ -513,7 +598,7 @@ proc abut::main {argv} {
         drc [json::write object mp [dict get $opt --mp] run_mode [jstr flat] \
                  seconds [expr {$seconds eq "" ? "null" : $seconds}] \
                  exit [expr {$rc eq "" ? "null" : $rc}] lyrdb [jstr [file tail $lyrdb]]] \
-        totals [json::write object configurations [llength $confs] clean [expr {[llength $confs] - $failing}] \
+        totals [json::write object configurations [llength $confs] drawn [llength $drawn] clean [expr {[llength $confs] - $failing}] \
                     failing $failing skipped [llength $skipped] instances $ninst markers [llength $markers] \
                     markers_without_tile [llength $stray] \
                     by_kind [json::write object {*}[dict map {k d} $by_kind {json::write object {*}$d}]]] \
@@ -529,7 +614,7 @@ proc abut::main {argv} {
     puts $fh [join $items ",\n"]
     puts $fh "\]\n\}"
     close $fh
-    puts "placements: [llength $confs] configurations, $failing failing, [llength $skipped] not built,\
+    puts "placements: [llength $confs] configurations ([llength $drawn] drawn, the others their mirror images), $failing failing, [llength $skipped] not built,\
           [llength $stray] markers without a tile[expr {$seconds eq "" ? "" : ", DRC $seconds s"}]"
 }
 
