@@ -62,24 +62,24 @@ MACRO thr_buf_x2
       RECT 0.685 1.34 0.945 1.5 ;
       RECT 2.185 1.34 2.445 1.5 ;
       RECT 0.735 1.5 0.895 1.745 ;
-      RECT 2.235 1.5 2.395 2.575 ;
+      RECT 2.235 1.5 2.395 2.635 ;
       RECT 0.735 1.745 1.055 2.035 ;
       RECT 1.825 1.745 2 2.035 ;
-      RECT 0.735 2.035 0.895 2.98 ;
-      RECT 1.84 2.035 2 3.35 ;
-      RECT 0.09 2.56 0.35 2.82 ;
-      RECT 2.21 2.575 2.42 2.98 ;
-      RECT 0.09 2.82 0.25 4.82 ;
-      RECT 0.685 2.98 0.945 3.14 ;
-      RECT 2.185 2.98 2.445 3.14 ;
-      RECT 0.43 3.35 0.69 4.17 ;
-      RECT 0.94 3.35 1.2 4.82 ;
-      RECT 1.79 3.35 2.05 4.25 ;
-      RECT 2.3 3.35 2.56 4.82 ;
+      RECT 0.735 2.035 0.895 3.04 ;
+      RECT 1.84 2.035 2 3.41 ;
+      RECT 0.09 2.62 0.35 2.88 ;
+      RECT 2.21 2.635 2.42 3.04 ;
+      RECT 0.09 2.88 0.25 4.82 ;
+      RECT 0.685 3.04 0.945 3.2 ;
+      RECT 2.185 3.04 2.445 3.2 ;
+      RECT 0.43 3.41 0.69 4.23 ;
+      RECT 0.94 3.41 1.2 4.82 ;
+      RECT 1.79 3.41 2.05 4.31 ;
+      RECT 2.3 3.41 2.56 4.82 ;
     LAYER Metal2 ;
-      RECT 0.46 0.72 0.66 2.62 ;
-      RECT 0.46 2.62 2.46 2.82 ;
-      RECT 0.46 2.82 0.66 3.64 ;
+      RECT 0.46 0.72 0.66 2.68 ;
+      RECT 0.46 2.68 2.46 2.88 ;
+      RECT 0.46 2.88 0.66 3.7 ;
   END
 END thr_buf_x2
 
@@ -149,44 +149,85 @@ MACRO thr_buf_x8
       RECT 1.96 1.34 2.22 1.5 ;
       RECT 2.465 1.34 2.725 1.5 ;
       RECT 2.01 1.5 2.17 1.81 ;
-      RECT 2.515 1.5 2.675 2.575 ;
+      RECT 2.515 1.5 2.675 2.635 ;
       RECT 1.385 1.81 1.535 2.035 ;
       RECT 1.825 1.81 2.17 1.97 ;
       RECT 3.03 1.81 3.935 1.97 ;
       RECT 4.225 1.81 6.25 1.97 ;
-      RECT 3.03 1.97 3.19 3.35 ;
-      RECT 5.07 1.97 5.23 3.35 ;
-      RECT 6.09 1.97 6.25 3.35 ;
-      RECT 1.385 2.035 1.545 2.98 ;
-      RECT 4.05 2.035 4.21 3.35 ;
-      RECT 0.09 2.56 0.35 2.82 ;
-      RECT 2.49 2.575 2.7 2.98 ;
-      RECT 6.55 2.61 6.81 2.77 ;
-      RECT 6.6 2.77 6.76 3.35 ;
-      RECT 0.09 2.82 0.25 4.82 ;
-      RECT 1.335 2.98 1.595 3.14 ;
-      RECT 2.465 2.98 2.725 3.14 ;
-      RECT 0.43 3.35 0.69 4.82 ;
-      RECT 0.94 3.35 1.2 4.27 ;
-      RECT 1.45 3.35 1.71 4.82 ;
-      RECT 1.96 3.35 2.22 4.27 ;
-      RECT 2.47 3.35 2.73 4.82 ;
-      RECT 2.98 3.35 3.24 4.25 ;
-      RECT 3.49 3.35 3.75 4.82 ;
-      RECT 4 3.35 4.26 4.25 ;
-      RECT 4.51 3.35 4.77 4.82 ;
-      RECT 5.02 3.35 5.28 4.25 ;
-      RECT 5.53 3.35 5.79 4.82 ;
-      RECT 6.04 3.35 6.3 4.25 ;
-      RECT 6.55 3.35 6.81 4.82 ;
+      RECT 3.03 1.97 3.19 3.41 ;
+      RECT 5.07 1.97 5.23 3.41 ;
+      RECT 6.09 1.97 6.25 3.41 ;
+      RECT 1.385 2.035 1.545 3.04 ;
+      RECT 4.05 2.035 4.21 3.41 ;
+      RECT 0.09 2.62 0.35 2.88 ;
+      RECT 2.49 2.635 2.7 3.04 ;
+      RECT 6.55 2.67 6.81 2.83 ;
+      RECT 6.6 2.83 6.76 3.41 ;
+      RECT 0.09 2.88 0.25 4.82 ;
+      RECT 1.335 3.04 1.595 3.2 ;
+      RECT 2.465 3.04 2.725 3.2 ;
+      RECT 0.43 3.41 0.69 4.82 ;
+      RECT 0.94 3.41 1.2 4.33 ;
+      RECT 1.45 3.41 1.71 4.82 ;
+      RECT 1.96 3.41 2.22 4.33 ;
+      RECT 2.47 3.41 2.73 4.82 ;
+      RECT 2.98 3.41 3.24 4.31 ;
+      RECT 3.49 3.41 3.75 4.82 ;
+      RECT 4 3.41 4.26 4.31 ;
+      RECT 4.51 3.41 4.77 4.82 ;
+      RECT 5.02 3.41 5.28 4.31 ;
+      RECT 5.53 3.41 5.79 4.82 ;
+      RECT 6.04 3.41 6.3 4.31 ;
+      RECT 6.55 3.41 6.81 4.82 ;
     LAYER Metal2 ;
-      RECT 0.97 0.82 1.17 2.62 ;
-      RECT 1.99 0.82 2.19 2.62 ;
-      RECT 0.97 2.62 2.74 2.82 ;
-      RECT 0.97 2.82 1.17 3.64 ;
-      RECT 1.99 2.82 2.19 3.64 ;
+      RECT 0.97 0.82 1.17 2.68 ;
+      RECT 1.99 0.82 2.19 2.68 ;
+      RECT 0.97 2.68 2.74 2.88 ;
+      RECT 0.97 2.88 1.17 3.7 ;
+      RECT 1.99 2.88 2.19 3.7 ;
   END
 END thr_buf_x8
+
+MACRO thr_decap
+  CLASS CORE SPACER ;
+  FOREIGN thr_decap 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 4.8 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE ThrumSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 4.8 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.8 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.43 0.22 0.69 0.91 ;
+      RECT 2.27 0.22 2.53 0.91 ;
+      RECT 4.11 0.22 4.37 1.83 ;
+      RECT 1.35 1.12 1.61 2.62 ;
+      RECT 3.19 1.83 4.37 1.99 ;
+      RECT 3.19 1.99 3.45 3.2 ;
+      RECT 0.09 2.62 1.61 2.88 ;
+      RECT 0.09 2.88 0.25 4.82 ;
+      RECT 0.43 3.41 0.69 4.82 ;
+      RECT 2.27 3.41 2.53 4.82 ;
+      RECT 4.11 3.41 4.37 4.82 ;
+  END
+END thr_decap
 
 MACRO thr_fill_1
   CLASS CORE SPACER ;
@@ -215,8 +256,8 @@ MACRO thr_fill_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.09 2.56 0.35 2.82 ;
-      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 0.09 2.62 0.35 2.88 ;
+      RECT 0.09 2.88 0.25 4.82 ;
   END
 END thr_fill_1
 
@@ -247,8 +288,8 @@ MACRO thr_fill_2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.09 2.56 0.35 2.82 ;
-      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 0.09 2.62 0.35 2.88 ;
+      RECT 0.09 2.88 0.25 4.82 ;
   END
 END thr_fill_2
 
@@ -279,8 +320,8 @@ MACRO thr_fill_4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.09 2.56 0.35 2.82 ;
-      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 0.09 2.62 0.35 2.88 ;
+      RECT 0.09 2.88 0.25 4.82 ;
   END
 END thr_fill_4
 
@@ -339,15 +380,15 @@ MACRO thr_inv_x1
       RECT 0.735 1.48 0.895 1.745 ;
       RECT 0.865 1.745 0.895 2.035 ;
       RECT 1.825 1.745 1.83 2.035 ;
-      RECT 0.735 2.035 0.895 2.98 ;
-      RECT 1.67 2.035 1.83 3.73 ;
-      RECT 0.09 2.56 0.35 2.82 ;
-      RECT 0.09 2.82 0.25 4.82 ;
-      RECT 0.685 2.98 0.945 3.14 ;
-      RECT 0.43 3.35 0.69 4.82 ;
-      RECT 0.94 3.35 1.2 3.73 ;
-      RECT 0.94 3.73 1.83 3.89 ;
-      RECT 0.94 3.89 1.2 4.27 ;
+      RECT 0.735 2.035 0.895 3.04 ;
+      RECT 1.67 2.035 1.83 3.79 ;
+      RECT 0.09 2.62 0.35 2.88 ;
+      RECT 0.09 2.88 0.25 4.82 ;
+      RECT 0.685 3.04 0.945 3.2 ;
+      RECT 0.43 3.41 0.69 4.82 ;
+      RECT 0.94 3.41 1.2 3.79 ;
+      RECT 0.94 3.79 1.83 3.95 ;
+      RECT 0.94 3.95 1.2 4.33 ;
   END
 END thr_inv_x1
 
@@ -374,7 +415,7 @@ MACRO thr_inv_x4
     ANTENNADIFFAREA 1.33 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.055 2.165 1.345 2.455 ;
+        RECT 1.055 1.745 1.345 2.035 ;
     END
   END Y
   PIN VDD
@@ -402,23 +443,24 @@ MACRO thr_inv_x4
       RECT 2.47 0.22 2.73 1.1 ;
       RECT 0.94 0.55 1.2 1.1 ;
       RECT 1.96 0.55 2.22 1.1 ;
-      RECT 0.99 1.1 1.15 2.165 ;
-      RECT 2.01 1.1 2.17 2.23 ;
+      RECT 0.99 1.1 1.15 1.745 ;
+      RECT 2.01 1.1 2.17 2.7 ;
       RECT 2.47 1.31 2.73 1.47 ;
       RECT 2.52 1.47 2.68 1.745 ;
-      RECT 2.52 2.035 2.68 2.98 ;
-      RECT 0.99 2.165 1.055 2.455 ;
-      RECT 1.345 2.23 2.17 2.39 ;
-      RECT 2.01 2.39 2.17 3.35 ;
-      RECT 0.99 2.455 1.15 3.35 ;
-      RECT 0.09 2.56 0.35 2.82 ;
-      RECT 0.09 2.82 0.25 4.82 ;
-      RECT 2.47 2.98 2.73 3.14 ;
-      RECT 0.43 3.35 0.69 4.82 ;
-      RECT 0.94 3.35 1.2 4.27 ;
-      RECT 1.45 3.35 1.71 4.82 ;
-      RECT 1.96 3.35 2.22 4.27 ;
-      RECT 2.47 3.35 2.73 4.82 ;
+      RECT 0.99 1.745 1.055 2.035 ;
+      RECT 0.99 2.035 1.15 2.7 ;
+      RECT 2.52 2.035 2.68 3.04 ;
+      RECT 0.09 2.62 0.35 2.88 ;
+      RECT 0.99 2.7 2.17 2.86 ;
+      RECT 0.99 2.86 1.15 3.41 ;
+      RECT 2.01 2.86 2.17 3.41 ;
+      RECT 0.09 2.88 0.25 4.82 ;
+      RECT 2.47 3.04 2.73 3.2 ;
+      RECT 0.43 3.41 0.69 4.82 ;
+      RECT 0.94 3.41 1.2 4.33 ;
+      RECT 1.45 3.41 1.71 4.82 ;
+      RECT 1.96 3.41 2.22 4.33 ;
+      RECT 2.47 3.41 2.73 4.82 ;
   END
 END thr_inv_x4
 
@@ -436,7 +478,7 @@ MACRO thr_nand2_x1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.535 1.745 1.825 2.035 ;
+        RECT 1.055 2.165 1.345 2.455 ;
     END
   END A
   PIN B
@@ -455,7 +497,7 @@ MACRO thr_nand2_x1
     ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.495 1.745 2.785 2.035 ;
+        RECT 2.015 1.745 2.305 2.035 ;
     END
   END Y
   PIN VDD
@@ -480,33 +522,31 @@ MACRO thr_nand2_x1
     LAYER Metal1 ;
       RECT 0.43 0.22 0.69 1.17 ;
       RECT 1.45 0.55 1.71 0.77 ;
-      RECT 1.45 0.77 2.35 0.93 ;
+      RECT 1.45 0.77 2.31 0.93 ;
       RECT 1.45 0.93 1.71 1.15 ;
-      RECT 2.19 0.93 2.35 1.745 ;
+      RECT 2.15 0.93 2.31 1.745 ;
       RECT 0.685 1.38 0.945 1.54 ;
-      RECT 1.455 1.38 1.715 1.54 ;
+      RECT 1.195 1.38 1.455 1.54 ;
       RECT 0.735 1.54 0.895 1.745 ;
-      RECT 1.505 1.54 1.665 1.745 ;
+      RECT 1.245 1.54 1.405 2.165 ;
       RECT 0.865 1.745 0.895 1.97 ;
-      RECT 1.505 1.745 1.535 2.035 ;
-      RECT 2.19 1.745 2.495 2.035 ;
+      RECT 2.305 1.745 2.31 2.035 ;
       RECT 0.54 1.81 0.575 2.035 ;
-      RECT 0.54 2.035 0.7 2.98 ;
-      RECT 1.505 2.035 1.665 2.23 ;
-      RECT 2.19 2.035 2.35 2.575 ;
-      RECT 1.18 2.23 1.665 2.39 ;
-      RECT 1.18 2.39 1.34 2.98 ;
-      RECT 0.09 2.56 0.35 2.82 ;
-      RECT 2.165 2.575 2.375 2.865 ;
-      RECT 0.09 2.82 0.25 4.82 ;
-      RECT 0.49 2.98 0.75 3.14 ;
-      RECT 1.13 2.98 1.39 3.14 ;
-      RECT 0.43 3.35 0.69 4.82 ;
-      RECT 0.94 3.35 1.2 4.33 ;
-      RECT 1.45 3.35 1.71 4.82 ;
+      RECT 0.54 2.035 0.7 3.04 ;
+      RECT 2.15 2.035 2.31 2.635 ;
+      RECT 1.345 2.165 1.405 2.39 ;
+      RECT 1.18 2.455 1.34 3.04 ;
+      RECT 0.09 2.62 0.35 2.88 ;
+      RECT 2.125 2.635 2.335 2.925 ;
+      RECT 0.09 2.88 0.25 4.82 ;
+      RECT 0.49 3.04 0.75 3.2 ;
+      RECT 1.13 3.04 1.39 3.2 ;
+      RECT 0.43 3.41 0.69 4.82 ;
+      RECT 0.94 3.41 1.2 4.39 ;
+      RECT 1.45 3.41 1.71 4.82 ;
     LAYER Metal2 ;
-      RECT 0.97 2.62 2.415 2.82 ;
-      RECT 0.97 2.82 1.17 3.64 ;
+      RECT 0.97 2.68 2.375 2.88 ;
+      RECT 0.97 2.88 1.17 3.7 ;
   END
 END thr_nand2_x1
 
@@ -594,10 +634,10 @@ MACRO thr_pfd
       RECT 13.355 0.55 13.615 1.05 ;
       RECT 14.775 0.55 15.035 0.87 ;
       RECT 14.825 0.87 14.985 1.745 ;
-      RECT 6.205 1.11 6.365 3.35 ;
+      RECT 6.205 1.11 6.365 3.41 ;
       RECT 9.125 1.11 9.285 1.745 ;
-      RECT 4.715 1.13 4.875 2.64 ;
-      RECT 8.615 1.13 8.775 3.35 ;
+      RECT 4.715 1.13 4.875 2.7 ;
+      RECT 8.615 1.13 8.775 3.41 ;
       RECT 10.615 1.13 10.775 2.23 ;
       RECT 4.195 1.315 4.485 1.525 ;
       RECT 7.105 1.315 7.395 1.525 ;
@@ -611,77 +651,77 @@ MACRO thr_pfd
       RECT 12.59 1.34 12.85 1.5 ;
       RECT 13.81 1.34 14.07 1.5 ;
       RECT 14.32 1.34 14.58 1.5 ;
-      RECT 0.935 1.5 1.095 2.955 ;
+      RECT 0.935 1.5 1.095 3.015 ;
       RECT 1.445 1.5 1.605 1.745 ;
       RECT 3.04 1.5 3.2 1.745 ;
-      RECT 5.75 1.5 5.91 2.64 ;
+      RECT 5.75 1.5 5.91 2.7 ;
       RECT 9.835 1.5 9.995 2.23 ;
       RECT 12.64 1.5 12.8 1.745 ;
       RECT 13.86 1.5 14.02 1.745 ;
-      RECT 14.37 1.5 14.53 2.955 ;
-      RECT 4.26 1.525 4.42 2.64 ;
+      RECT 14.37 1.5 14.53 3.015 ;
+      RECT 4.26 1.525 4.42 2.7 ;
       RECT 7.17 1.525 7.33 2.165 ;
-      RECT 8.16 1.525 8.32 2.98 ;
-      RECT 11.07 1.525 11.23 2.64 ;
+      RECT 8.16 1.525 8.32 3.04 ;
+      RECT 11.07 1.525 11.23 2.7 ;
       RECT 1.42 1.745 1.63 2.035 ;
       RECT 9.125 1.745 9.215 2.035 ;
       RECT 13.835 1.745 14.045 2.035 ;
       RECT 14.8 1.745 15.01 2.035 ;
       RECT 5.055 1.83 5.315 1.99 ;
       RECT 10.175 1.83 10.435 1.99 ;
-      RECT 1.445 2.035 1.605 2.98 ;
-      RECT 3.04 2.035 3.2 2.98 ;
-      RECT 9.125 2.035 9.285 3.35 ;
-      RECT 12.64 2.035 12.8 2.98 ;
-      RECT 13.86 2.035 14.02 2.98 ;
-      RECT 14.825 2.035 14.985 3.35 ;
+      RECT 1.445 2.035 1.605 3.04 ;
+      RECT 3.04 2.035 3.2 3.04 ;
+      RECT 9.125 2.035 9.285 3.41 ;
+      RECT 12.64 2.035 12.8 3.04 ;
+      RECT 13.86 2.035 14.02 3.04 ;
+      RECT 14.825 2.035 14.985 3.41 ;
       RECT 7.17 2.165 7.295 2.455 ;
       RECT 9.58 2.23 10.775 2.39 ;
-      RECT 9.58 2.39 9.74 2.98 ;
-      RECT 10.615 2.39 10.775 3.35 ;
-      RECT 7.17 2.455 7.33 2.98 ;
-      RECT 0.09 2.56 0.35 2.82 ;
-      RECT 10.175 2.61 10.435 2.77 ;
-      RECT 3.495 2.64 4.42 2.8 ;
-      RECT 4.715 2.64 5.91 2.8 ;
-      RECT 11.07 2.64 11.995 2.8 ;
-      RECT 10.225 2.77 10.385 4.82 ;
-      RECT 3.495 2.8 3.655 3.35 ;
-      RECT 4.26 2.8 4.42 2.98 ;
-      RECT 4.715 2.8 4.875 3.35 ;
-      RECT 5.75 2.8 5.91 2.98 ;
-      RECT 11.07 2.8 11.23 2.98 ;
-      RECT 11.835 2.8 11.995 3.35 ;
-      RECT 0.09 2.82 0.25 4.82 ;
-      RECT 0.87 2.955 1.16 3.165 ;
-      RECT 14.305 2.955 14.595 3.165 ;
-      RECT 1.395 2.98 1.655 3.14 ;
-      RECT 2.99 2.98 3.25 3.14 ;
-      RECT 4.21 2.98 4.47 3.14 ;
-      RECT 5.7 2.98 5.96 3.14 ;
-      RECT 7.12 2.98 7.38 3.14 ;
-      RECT 8.11 2.98 8.37 3.14 ;
-      RECT 9.53 2.98 9.79 3.14 ;
-      RECT 11.02 2.98 11.28 3.14 ;
-      RECT 12.59 2.98 12.85 3.14 ;
-      RECT 13.81 2.98 14.07 3.14 ;
-      RECT 0.43 3.35 0.69 3.85 ;
-      RECT 1.14 3.35 1.4 4.82 ;
-      RECT 3.445 3.35 3.705 3.63 ;
-      RECT 3.955 3.35 4.215 4.82 ;
-      RECT 4.665 3.35 4.925 4.21 ;
-      RECT 5.445 3.35 5.705 4.82 ;
-      RECT 6.155 3.35 6.415 4.13 ;
-      RECT 6.665 3.35 6.925 4.19 ;
-      RECT 7.375 3.35 7.635 4.82 ;
-      RECT 8.565 3.35 8.825 4.19 ;
-      RECT 9.075 3.35 9.335 4.13 ;
-      RECT 9.785 3.35 10.045 4.82 ;
-      RECT 10.565 3.35 10.825 4.21 ;
-      RECT 11.275 3.35 11.535 4.82 ;
-      RECT 11.785 3.35 12.045 3.63 ;
-      RECT 14.065 3.35 14.325 4.82 ;
-      RECT 14.775 3.35 15.035 3.85 ;
+      RECT 9.58 2.39 9.74 3.04 ;
+      RECT 10.615 2.39 10.775 3.41 ;
+      RECT 7.17 2.455 7.33 3.04 ;
+      RECT 0.09 2.62 0.35 2.88 ;
+      RECT 10.175 2.67 10.435 2.83 ;
+      RECT 3.495 2.7 4.42 2.86 ;
+      RECT 4.715 2.7 5.91 2.86 ;
+      RECT 11.07 2.7 11.995 2.86 ;
+      RECT 10.225 2.83 10.385 4.82 ;
+      RECT 3.495 2.86 3.655 3.41 ;
+      RECT 4.26 2.86 4.42 3.04 ;
+      RECT 4.715 2.86 4.875 3.41 ;
+      RECT 5.75 2.86 5.91 3.04 ;
+      RECT 11.07 2.86 11.23 3.04 ;
+      RECT 11.835 2.86 11.995 3.41 ;
+      RECT 0.09 2.88 0.25 4.82 ;
+      RECT 0.87 3.015 1.16 3.225 ;
+      RECT 14.305 3.015 14.595 3.225 ;
+      RECT 1.395 3.04 1.655 3.2 ;
+      RECT 2.99 3.04 3.25 3.2 ;
+      RECT 4.21 3.04 4.47 3.2 ;
+      RECT 5.7 3.04 5.96 3.2 ;
+      RECT 7.12 3.04 7.38 3.2 ;
+      RECT 8.11 3.04 8.37 3.2 ;
+      RECT 9.53 3.04 9.79 3.2 ;
+      RECT 11.02 3.04 11.28 3.2 ;
+      RECT 12.59 3.04 12.85 3.2 ;
+      RECT 13.81 3.04 14.07 3.2 ;
+      RECT 0.43 3.41 0.69 3.91 ;
+      RECT 1.14 3.41 1.4 4.82 ;
+      RECT 3.445 3.41 3.705 3.69 ;
+      RECT 3.955 3.41 4.215 4.82 ;
+      RECT 4.665 3.41 4.925 4.27 ;
+      RECT 5.445 3.41 5.705 4.82 ;
+      RECT 6.155 3.41 6.415 4.19 ;
+      RECT 6.665 3.41 6.925 4.25 ;
+      RECT 7.375 3.41 7.635 4.82 ;
+      RECT 8.565 3.41 8.825 4.25 ;
+      RECT 9.075 3.41 9.335 4.19 ;
+      RECT 9.785 3.41 10.045 4.82 ;
+      RECT 10.565 3.41 10.825 4.27 ;
+      RECT 11.275 3.41 11.535 4.82 ;
+      RECT 11.785 3.41 12.045 3.69 ;
+      RECT 14.065 3.41 14.325 4.82 ;
+      RECT 14.775 3.41 15.035 3.91 ;
     LAYER Metal2 ;
       RECT 1.88 0.55 2.08 0.595 ;
       RECT 6.185 0.55 6.385 0.595 ;
@@ -702,14 +742,14 @@ MACRO thr_pfd
       RECT 13.385 0.795 13.585 0.84 ;
       RECT 0.46 1.79 1.67 1.99 ;
       RECT 13.795 1.79 15.05 1.99 ;
-      RECT 0.46 1.99 0.66 3.64 ;
-      RECT 0.915 2.915 1.115 3.945 ;
-      RECT 14.35 2.915 14.55 3.945 ;
-      RECT 6.695 3.9 6.895 3.945 ;
-      RECT 8.595 3.9 8.795 3.945 ;
-      RECT 0.915 3.945 14.55 4.145 ;
-      RECT 6.695 4.145 6.895 4.19 ;
-      RECT 8.595 4.145 8.795 4.19 ;
+      RECT 0.46 1.99 0.66 3.7 ;
+      RECT 0.915 2.975 1.115 4.005 ;
+      RECT 14.35 2.975 14.55 4.005 ;
+      RECT 6.695 3.96 6.895 4.005 ;
+      RECT 8.595 3.96 8.795 4.005 ;
+      RECT 0.915 4.005 14.55 4.205 ;
+      RECT 6.695 4.205 6.895 4.25 ;
+      RECT 8.595 4.205 8.795 4.25 ;
   END
 END thr_pfd
 
@@ -740,8 +780,8 @@ MACRO thr_tap
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.09 2.56 0.35 2.82 ;
-      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 0.09 2.62 0.35 2.88 ;
+      RECT 0.09 2.88 0.25 4.82 ;
   END
 END thr_tap
 
@@ -800,15 +840,15 @@ MACRO thr_tdc_dly
       RECT 0.735 1.46 0.895 1.745 ;
       RECT 0.865 1.745 0.895 2.035 ;
       RECT 1.825 1.745 1.83 2.035 ;
-      RECT 0.735 2.035 0.895 2.98 ;
-      RECT 1.67 2.035 1.83 3.77 ;
-      RECT 0.09 2.56 0.35 2.82 ;
-      RECT 0.09 2.82 0.25 4.82 ;
-      RECT 0.685 2.98 0.945 3.14 ;
-      RECT 0.43 3.35 0.69 4.82 ;
-      RECT 0.94 3.35 1.2 3.77 ;
-      RECT 0.94 3.77 1.83 3.93 ;
-      RECT 0.94 3.93 1.2 4.35 ;
+      RECT 0.735 2.035 0.895 3.04 ;
+      RECT 1.67 2.035 1.83 3.83 ;
+      RECT 0.09 2.62 0.35 2.88 ;
+      RECT 0.09 2.88 0.25 4.82 ;
+      RECT 0.685 3.04 0.945 3.2 ;
+      RECT 0.43 3.41 0.69 4.82 ;
+      RECT 0.94 3.41 1.2 3.83 ;
+      RECT 0.94 3.83 1.83 3.99 ;
+      RECT 0.94 3.99 1.2 4.41 ;
   END
 END thr_tdc_dly
 
@@ -858,26 +898,26 @@ MACRO thr_tiehi
       RECT 0.48 1.42 1.01 1.58 ;
       RECT 1.26 1.42 1.52 1.58 ;
       RECT 0.48 1.58 0.96 1.97 ;
-      RECT 1.31 1.58 1.47 2.575 ;
+      RECT 1.31 1.58 1.47 2.635 ;
       RECT 2.01 1.81 2.79 1.97 ;
-      RECT 0.8 1.97 0.96 2.98 ;
-      RECT 2.01 1.97 2.17 2.98 ;
+      RECT 0.8 1.97 0.96 3.04 ;
+      RECT 2.01 1.97 2.17 3.04 ;
       RECT 2.7 2.23 2.975 2.455 ;
-      RECT 2.7 2.455 2.86 3.78 ;
-      RECT 0.09 2.56 0.35 2.82 ;
-      RECT 1.285 2.575 1.495 2.865 ;
-      RECT 0.09 2.82 0.25 4.82 ;
-      RECT 0.75 2.98 1.01 3.14 ;
-      RECT 1.96 2.98 2.22 3.14 ;
-      RECT 0.43 3.35 0.69 4.82 ;
-      RECT 0.94 3.35 1.2 3.87 ;
-      RECT 1.45 3.35 1.71 4.82 ;
-      RECT 1.96 3.35 2.22 3.78 ;
-      RECT 1.96 3.78 2.86 3.94 ;
-      RECT 1.96 3.94 2.22 4.37 ;
+      RECT 2.7 2.455 2.86 3.84 ;
+      RECT 0.09 2.62 0.35 2.88 ;
+      RECT 1.285 2.635 1.495 2.925 ;
+      RECT 0.09 2.88 0.25 4.82 ;
+      RECT 0.75 3.04 1.01 3.2 ;
+      RECT 1.96 3.04 2.22 3.2 ;
+      RECT 0.43 3.41 0.69 4.82 ;
+      RECT 0.94 3.41 1.2 3.93 ;
+      RECT 1.45 3.41 1.71 4.82 ;
+      RECT 1.96 3.41 2.22 3.84 ;
+      RECT 1.96 3.84 2.86 4 ;
+      RECT 1.96 4 2.22 4.43 ;
     LAYER Metal2 ;
-      RECT 0.97 2.62 1.535 2.82 ;
-      RECT 0.97 2.82 1.17 3.64 ;
+      RECT 0.97 2.68 1.535 2.88 ;
+      RECT 0.97 2.88 1.17 3.7 ;
   END
 END thr_tiehi
 
@@ -922,31 +962,31 @@ MACRO thr_tielo
       RECT 1.45 0.55 1.71 0.59 ;
       RECT 1.45 0.59 2.79 0.75 ;
       RECT 1.45 0.75 1.71 0.79 ;
-      RECT 2.63 0.75 2.79 2.64 ;
+      RECT 2.63 0.75 2.79 2.7 ;
       RECT 0.09 0.82 0.69 0.98 ;
       RECT 0.09 0.98 0.25 1.745 ;
       RECT 0.43 0.98 0.69 1.25 ;
       RECT 0.685 1.46 0.945 1.62 ;
       RECT 1.26 1.46 1.52 1.62 ;
       RECT 0.735 1.62 0.895 2.165 ;
-      RECT 1.31 1.62 1.47 2.64 ;
+      RECT 1.31 1.62 1.47 2.7 ;
       RECT 0.09 1.745 0.095 1.97 ;
       RECT 0.71 2.165 0.92 2.455 ;
-      RECT 0.09 2.56 0.35 2.82 ;
-      RECT 0.99 2.64 1.47 2.8 ;
-      RECT 1.82 2.64 2.79 2.8 ;
-      RECT 0.99 2.8 1.15 2.98 ;
-      RECT 1.82 2.8 1.98 2.98 ;
-      RECT 0.09 2.82 0.25 4.82 ;
-      RECT 0.94 2.98 1.2 3.14 ;
-      RECT 1.77 2.98 2.03 3.14 ;
-      RECT 0.99 3.14 1.15 3.35 ;
-      RECT 0.94 3.35 1.2 3.51 ;
-      RECT 1.45 3.35 1.71 4.82 ;
-      RECT 1.96 3.35 2.22 4.25 ;
+      RECT 0.09 2.62 0.35 2.88 ;
+      RECT 0.99 2.7 1.47 2.86 ;
+      RECT 1.82 2.7 2.79 2.86 ;
+      RECT 0.99 2.86 1.15 3.04 ;
+      RECT 1.82 2.86 1.98 3.04 ;
+      RECT 0.09 2.88 0.25 4.82 ;
+      RECT 0.94 3.04 1.2 3.2 ;
+      RECT 1.77 3.04 2.03 3.2 ;
+      RECT 0.99 3.2 1.15 3.41 ;
+      RECT 0.94 3.41 1.2 3.57 ;
+      RECT 1.45 3.41 1.71 4.82 ;
+      RECT 1.96 3.41 2.22 4.31 ;
     LAYER Metal2 ;
       RECT 0.67 2.21 2.19 2.41 ;
-      RECT 1.99 2.41 2.19 3.64 ;
+      RECT 1.99 2.41 2.19 3.7 ;
   END
 END thr_tielo
 

@@ -38,6 +38,20 @@ endmodule
 `endcelldefine
 `celldefine
 `ifdef USE_POWER_PINS
+module thr_decap (VDD, VSS);
+`else
+module thr_decap ();
+`endif
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  specify
+  endspecify
+endmodule
+`endcelldefine
+`celldefine
+`ifdef USE_POWER_PINS
 module thr_fill_1 (VDD, VSS);
 `else
 module thr_fill_1 ();

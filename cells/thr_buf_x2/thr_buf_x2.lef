@@ -62,24 +62,24 @@ MACRO thr_buf_x2
       RECT 0.685 1.34 0.945 1.5 ;
       RECT 2.185 1.34 2.445 1.5 ;
       RECT 0.735 1.5 0.895 1.745 ;
-      RECT 2.235 1.5 2.395 2.575 ;
+      RECT 2.235 1.5 2.395 2.635 ;
       RECT 0.735 1.745 1.055 2.035 ;
       RECT 1.825 1.745 2 2.035 ;
-      RECT 0.735 2.035 0.895 2.98 ;
-      RECT 1.84 2.035 2 3.35 ;
-      RECT 0.09 2.56 0.35 2.82 ;
-      RECT 2.21 2.575 2.42 2.98 ;
-      RECT 0.09 2.82 0.25 4.82 ;
-      RECT 0.685 2.98 0.945 3.14 ;
-      RECT 2.185 2.98 2.445 3.14 ;
-      RECT 0.43 3.35 0.69 4.17 ;
-      RECT 0.94 3.35 1.2 4.82 ;
-      RECT 1.79 3.35 2.05 4.25 ;
-      RECT 2.3 3.35 2.56 4.82 ;
+      RECT 0.735 2.035 0.895 3.04 ;
+      RECT 1.84 2.035 2 3.41 ;
+      RECT 0.09 2.62 0.35 2.88 ;
+      RECT 2.21 2.635 2.42 3.04 ;
+      RECT 0.09 2.88 0.25 4.82 ;
+      RECT 0.685 3.04 0.945 3.2 ;
+      RECT 2.185 3.04 2.445 3.2 ;
+      RECT 0.43 3.41 0.69 4.23 ;
+      RECT 0.94 3.41 1.2 4.82 ;
+      RECT 1.79 3.41 2.05 4.31 ;
+      RECT 2.3 3.41 2.56 4.82 ;
     LAYER Metal2 ;
-      RECT 0.46 0.72 0.66 2.62 ;
-      RECT 0.46 2.62 2.46 2.82 ;
-      RECT 0.46 2.82 0.66 3.64 ;
+      RECT 0.46 0.72 0.66 2.68 ;
+      RECT 0.46 2.68 2.46 2.88 ;
+      RECT 0.46 2.88 0.66 3.7 ;
   END
 END thr_buf_x2
 

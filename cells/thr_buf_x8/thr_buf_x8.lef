@@ -74,42 +74,42 @@ MACRO thr_buf_x8
       RECT 1.96 1.34 2.22 1.5 ;
       RECT 2.465 1.34 2.725 1.5 ;
       RECT 2.01 1.5 2.17 1.81 ;
-      RECT 2.515 1.5 2.675 2.575 ;
+      RECT 2.515 1.5 2.675 2.635 ;
       RECT 1.385 1.81 1.535 2.035 ;
       RECT 1.825 1.81 2.17 1.97 ;
       RECT 3.03 1.81 3.935 1.97 ;
       RECT 4.225 1.81 6.25 1.97 ;
-      RECT 3.03 1.97 3.19 3.35 ;
-      RECT 5.07 1.97 5.23 3.35 ;
-      RECT 6.09 1.97 6.25 3.35 ;
-      RECT 1.385 2.035 1.545 2.98 ;
-      RECT 4.05 2.035 4.21 3.35 ;
-      RECT 0.09 2.56 0.35 2.82 ;
-      RECT 2.49 2.575 2.7 2.98 ;
-      RECT 6.55 2.61 6.81 2.77 ;
-      RECT 6.6 2.77 6.76 3.35 ;
-      RECT 0.09 2.82 0.25 4.82 ;
-      RECT 1.335 2.98 1.595 3.14 ;
-      RECT 2.465 2.98 2.725 3.14 ;
-      RECT 0.43 3.35 0.69 4.82 ;
-      RECT 0.94 3.35 1.2 4.27 ;
-      RECT 1.45 3.35 1.71 4.82 ;
-      RECT 1.96 3.35 2.22 4.27 ;
-      RECT 2.47 3.35 2.73 4.82 ;
-      RECT 2.98 3.35 3.24 4.25 ;
-      RECT 3.49 3.35 3.75 4.82 ;
-      RECT 4 3.35 4.26 4.25 ;
-      RECT 4.51 3.35 4.77 4.82 ;
-      RECT 5.02 3.35 5.28 4.25 ;
-      RECT 5.53 3.35 5.79 4.82 ;
-      RECT 6.04 3.35 6.3 4.25 ;
-      RECT 6.55 3.35 6.81 4.82 ;
+      RECT 3.03 1.97 3.19 3.41 ;
+      RECT 5.07 1.97 5.23 3.41 ;
+      RECT 6.09 1.97 6.25 3.41 ;
+      RECT 1.385 2.035 1.545 3.04 ;
+      RECT 4.05 2.035 4.21 3.41 ;
+      RECT 0.09 2.62 0.35 2.88 ;
+      RECT 2.49 2.635 2.7 3.04 ;
+      RECT 6.55 2.67 6.81 2.83 ;
+      RECT 6.6 2.83 6.76 3.41 ;
+      RECT 0.09 2.88 0.25 4.82 ;
+      RECT 1.335 3.04 1.595 3.2 ;
+      RECT 2.465 3.04 2.725 3.2 ;
+      RECT 0.43 3.41 0.69 4.82 ;
+      RECT 0.94 3.41 1.2 4.33 ;
+      RECT 1.45 3.41 1.71 4.82 ;
+      RECT 1.96 3.41 2.22 4.33 ;
+      RECT 2.47 3.41 2.73 4.82 ;
+      RECT 2.98 3.41 3.24 4.31 ;
+      RECT 3.49 3.41 3.75 4.82 ;
+      RECT 4 3.41 4.26 4.31 ;
+      RECT 4.51 3.41 4.77 4.82 ;
+      RECT 5.02 3.41 5.28 4.31 ;
+      RECT 5.53 3.41 5.79 4.82 ;
+      RECT 6.04 3.41 6.3 4.31 ;
+      RECT 6.55 3.41 6.81 4.82 ;
     LAYER Metal2 ;
-      RECT 0.97 0.82 1.17 2.62 ;
-      RECT 1.99 0.82 2.19 2.62 ;
-      RECT 0.97 2.62 2.74 2.82 ;
-      RECT 0.97 2.82 1.17 3.64 ;
-      RECT 1.99 2.82 2.19 3.64 ;
+      RECT 0.97 0.82 1.17 2.68 ;
+      RECT 1.99 0.82 2.19 2.68 ;
+      RECT 0.97 2.68 2.74 2.88 ;
+      RECT 0.97 2.88 1.17 3.7 ;
+      RECT 1.99 2.88 2.19 3.7 ;
   END
 END thr_buf_x8
 

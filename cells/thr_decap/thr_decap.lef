@@ -38,14 +38,14 @@ MACRO thr_decap
       RECT 0.43 0.22 0.69 0.91 ;
       RECT 2.27 0.22 2.53 0.91 ;
       RECT 4.11 0.22 4.37 1.83 ;
-      RECT 1.35 1.12 1.61 2.56 ;
+      RECT 1.35 1.12 1.61 2.62 ;
       RECT 3.19 1.83 4.37 1.99 ;
-      RECT 3.19 1.99 3.45 3.14 ;
-      RECT 0.09 2.56 1.61 2.82 ;
-      RECT 0.09 2.82 0.25 4.82 ;
-      RECT 0.43 3.35 0.69 4.82 ;
-      RECT 2.27 3.35 2.53 4.82 ;
-      RECT 4.11 3.35 4.37 4.82 ;
+      RECT 3.19 1.99 3.45 3.2 ;
+      RECT 0.09 2.62 1.61 2.88 ;
+      RECT 0.09 2.88 0.25 4.82 ;
+      RECT 0.43 3.41 0.69 4.82 ;
+      RECT 2.27 3.41 2.53 4.82 ;
+      RECT 4.11 3.41 4.37 4.82 ;
   END
 END thr_decap
 

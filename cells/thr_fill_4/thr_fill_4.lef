@@ -35,8 +35,8 @@ MACRO thr_fill_4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.09 2.56 0.35 2.82 ;
-      RECT 0.09 2.82 0.25 4.82 ;
+      RECT 0.09 2.62 0.35 2.88 ;
+      RECT 0.09 2.88 0.25 4.82 ;
   END
 END thr_fill_4
 

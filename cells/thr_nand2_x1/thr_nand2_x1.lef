@@ -22,7 +22,7 @@ MACRO thr_nand2_x1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.535 1.745 1.825 2.035 ;
+        RECT 1.055 2.165 1.345 2.455 ;
     END
   END A
   PIN B
@@ -41,7 +41,7 @@ MACRO thr_nand2_x1
     ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.495 1.745 2.785 2.035 ;
+        RECT 2.015 1.745 2.305 2.035 ;
     END
   END Y
   PIN VDD
@@ -66,33 +66,31 @@ MACRO thr_nand2_x1
     LAYER Metal1 ;
       RECT 0.43 0.22 0.69 1.17 ;
       RECT 1.45 0.55 1.71 0.77 ;
-      RECT 1.45 0.77 2.35 0.93 ;
+      RECT 1.45 0.77 2.31 0.93 ;
       RECT 1.45 0.93 1.71 1.15 ;
-      RECT 2.19 0.93 2.35 1.745 ;
+      RECT 2.15 0.93 2.31 1.745 ;
       RECT 0.685 1.38 0.945 1.54 ;
-      RECT 1.455 1.38 1.715 1.54 ;
+      RECT 1.195 1.38 1.455 1.54 ;
       RECT 0.735 1.54 0.895 1.745 ;
-      RECT 1.505 1.54 1.665 1.745 ;
+      RECT 1.245 1.54 1.405 2.165 ;
       RECT 0.865 1.745 0.895 1.97 ;
-      RECT 1.505 1.745 1.535 2.035 ;
-      RECT 2.19 1.745 2.495 2.035 ;
+      RECT 2.305 1.745 2.31 2.035 ;
       RECT 0.54 1.81 0.575 2.035 ;
-      RECT 0.54 2.035 0.7 2.98 ;
-      RECT 1.505 2.035 1.665 2.23 ;
-      RECT 2.19 2.035 2.35 2.575 ;
-      RECT 1.18 2.23 1.665 2.39 ;
-      RECT 1.18 2.39 1.34 2.98 ;
-      RECT 0.09 2.56 0.35 2.82 ;
-      RECT 2.165 2.575 2.375 2.865 ;
-      RECT 0.09 2.82 0.25 4.82 ;
-      RECT 0.49 2.98 0.75 3.14 ;
-      RECT 1.13 2.98 1.39 3.14 ;
-      RECT 0.43 3.35 0.69 4.82 ;
-      RECT 0.94 3.35 1.2 4.33 ;
-      RECT 1.45 3.35 1.71 4.82 ;
+      RECT 0.54 2.035 0.7 3.04 ;
+      RECT 2.15 2.035 2.31 2.635 ;
+      RECT 1.345 2.165 1.405 2.39 ;
+      RECT 1.18 2.455 1.34 3.04 ;
+      RECT 0.09 2.62 0.35 2.88 ;
+      RECT 2.125 2.635 2.335 2.925 ;
+      RECT 0.09 2.88 0.25 4.82 ;
+      RECT 0.49 3.04 0.75 3.2 ;
+      RECT 1.13 3.04 1.39 3.2 ;
+      RECT 0.43 3.41 0.69 4.82 ;
+      RECT 0.94 3.41 1.2 4.39 ;
+      RECT 1.45 3.41 1.71 4.82 ;
     LAYER Metal2 ;
-      RECT 0.97 2.62 2.415 2.82 ;
-      RECT 0.97 2.82 1.17 3.64 ;
+      RECT 0.97 2.68 2.375 2.88 ;
+      RECT 0.97 2.88 1.17 3.7 ;
   END
 END thr_nand2_x1
 

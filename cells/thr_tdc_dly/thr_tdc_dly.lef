@@ -63,15 +63,15 @@ MACRO thr_tdc_dly
       RECT 0.735 1.46 0.895 1.745 ;
       RECT 0.865 1.745 0.895 2.035 ;
       RECT 1.825 1.745 1.83 2.035 ;
-      RECT 0.735 2.035 0.895 2.98 ;
-      RECT 1.67 2.035 1.83 3.77 ;
-      RECT 0.09 2.56 0.35 2.82 ;
-      RECT 0.09 2.82 0.25 4.82 ;
-      RECT 0.685 2.98 0.945 3.14 ;
-      RECT 0.43 3.35 0.69 4.82 ;
-      RECT 0.94 3.35 1.2 3.77 ;
-      RECT 0.94 3.77 1.83 3.93 ;
-      RECT 0.94 3.93 1.2 4.35 ;
+      RECT 0.735 2.035 0.895 3.04 ;
+      RECT 1.67 2.035 1.83 3.83 ;
+      RECT 0.09 2.62 0.35 2.88 ;
+      RECT 0.09 2.88 0.25 4.82 ;
+      RECT 0.685 3.04 0.945 3.2 ;
+      RECT 0.43 3.41 0.69 4.82 ;
+      RECT 0.94 3.41 1.2 3.83 ;
+      RECT 0.94 3.83 1.83 3.99 ;
+      RECT 0.94 3.99 1.2 4.41 ;
   END
 END thr_tdc_dly
 

@@ -54,26 +54,26 @@ MACRO thr_tiehi
       RECT 0.48 1.42 1.01 1.58 ;
       RECT 1.26 1.42 1.52 1.58 ;
       RECT 0.48 1.58 0.96 1.97 ;
-      RECT 1.31 1.58 1.47 2.575 ;
+      RECT 1.31 1.58 1.47 2.635 ;
       RECT 2.01 1.81 2.79 1.97 ;
-      RECT 0.8 1.97 0.96 2.98 ;
-      RECT 2.01 1.97 2.17 2.98 ;
+      RECT 0.8 1.97 0.96 3.04 ;
+      RECT 2.01 1.97 2.17 3.04 ;
       RECT 2.7 2.23 2.975 2.455 ;
-      RECT 2.7 2.455 2.86 3.78 ;
-      RECT 0.09 2.56 0.35 2.82 ;
-      RECT 1.285 2.575 1.495 2.865 ;
-      RECT 0.09 2.82 0.25 4.82 ;
-      RECT 0.75 2.98 1.01 3.14 ;
-      RECT 1.96 2.98 2.22 3.14 ;
-      RECT 0.43 3.35 0.69 4.82 ;
-      RECT 0.94 3.35 1.2 3.87 ;
-      RECT 1.45 3.35 1.71 4.82 ;
-      RECT 1.96 3.35 2.22 3.78 ;
-      RECT 1.96 3.78 2.86 3.94 ;
-      RECT 1.96 3.94 2.22 4.37 ;
+      RECT 2.7 2.455 2.86 3.84 ;
+      RECT 0.09 2.62 0.35 2.88 ;
+      RECT 1.285 2.635 1.495 2.925 ;
+      RECT 0.09 2.88 0.25 4.82 ;
+      RECT 0.75 3.04 1.01 3.2 ;
+      RECT 1.96 3.04 2.22 3.2 ;
+      RECT 0.43 3.41 0.69 4.82 ;
+      RECT 0.94 3.41 1.2 3.93 ;
+      RECT 1.45 3.41 1.71 4.82 ;
+      RECT 1.96 3.41 2.22 3.84 ;
+      RECT 1.96 3.84 2.86 4 ;
+      RECT 1.96 4 2.22 4.43 ;
     LAYER Metal2 ;
-      RECT 0.97 2.62 1.535 2.82 ;
-      RECT 0.97 2.82 1.17 3.64 ;
+      RECT 0.97 2.68 1.535 2.88 ;
+      RECT 0.97 2.88 1.17 3.7 ;
   END
 END thr_tiehi
 

@@ -570,7 +570,7 @@ proc abut::main {argv} {
         bump by_kind $kind configurations
         bump by_kind $kind [expr {$verdict eq "clean" ? "clean" : "failing"}]
         if {$verdict eq "fail"} { incr failing }
-        incr ninst [llength $insts]
+        if {![dict exists $twin $i]} { incr ninst [llength $insts] }
         set as [expr {[dict exists $twin $i] ? [lindex $confs [dict get $twin $i] 0] : $name}]
         lappend items [json::write object name [jstr $name] kind [jstr $kind] verdict [jstr $verdict] \
             rules [jrules $rules] drawn_as [jstr $as] tile [json::write array {*}[lmap v $t {um $v}]] \

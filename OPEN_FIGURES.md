@@ -40,5 +40,3 @@ figure is met, its test passes unexpectedly and fails the run until the row is r
 | spec.part3.mim_decap | a cap_cmim decap cell at 1.5 fF/um2 between Metal5 and TopMetal1 (specification, section 5.3) | not built | next release |
 | spec.part3.corners | a make target running all five MOS corners at -40, 27 and 125 C (specification, section 5.3) | mos_tt and mos_ss at 27 C | next release |
 | spec.ci.stages | CI in stages: the central cells and a routed block first, then the sequential cells, then the others; a failing stage stops the run (specification, section 8.1) | one make run of every target | the stages are not split yet |
-| lose_nothing.thr_nand2_x1 | every figure beside sg13g2_nand2_1 at most 1 % worse than before the template's new edges | A->Y energy/transition at 4 fF 5.51 -> 5.58 fJ (mos_tt), 5.52 -> 5.59 fJ (mos_ss), +1.3 %; every other figure within 1 % | the cell's devices stand 0.05 um further in (the ring's side-strip pSD, pSD.a and pSD.b) and the row generator routes A's PMOS gate across Y's Metal2 trunk: A couples 0.20 fF to Y (0.15 fF before); its route cost prices coupling, and every candidate it found for this cell couples A and Y more than the old layout did |
-| thr_nand2_x1.mos_ss.fo4.A->Y.energy_fj | energy/transition <= 1.05 x sg13g2_nand2_1 at FO4, A->Y, mos_ss | 1.051x | as lose_nothing.thr_nand2_x1: 15.76 fJ against the kit's 14.99 fJ (15.68 fJ, 1.045x before); mos_tt 1.049x (1.044x) |

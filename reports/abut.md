@@ -6,52 +6,23 @@ Every ordered pair of cells (A, B), each cell with itself too, in every orientat
 
 | kind | what | ours: configurations | clean | failing | not built | kit: configurations | clean | failing | not built |
 |---|---|---|---|---|---|---|---|---|---|
-| row_abut | B abutted right of A in one row | 676 | 676 | 0 | 0 | 36 | 36 | 0 | 0 |
-| row_fill | B 1, 2 or 3 SITEs right of A, the gap filled | 2028 | 2028 | 0 | 0 | 108 | 108 | 0 | 0 |
-| vdd_stack | B in the flipped row above (sharing VDD), at A's x | 676 | 676 | 0 | 0 | 36 | 36 | 0 | 0 |
-| vss_stack | B in the flipped row below (sharing VSS), at A's x | 676 | 676 | 0 | 0 | 36 | 36 | 0 | 0 |
-| vdd_diag_bare | B diagonal across VDD, nothing else around | 2604 | 2408 | 196 | 0 | 144 | 144 | 0 | 0 |
-| vss_diag_bare | B diagonal across VSS, nothing else around | 2604 | 2604 | 0 | 0 | 144 | 144 | 0 | 0 |
-| vdd_diag_fill | B diagonal across VDD, both rows filled | 3956 | 3956 | 0 | 0 | 216 | 216 | 0 | 0 |
-| vss_diag_fill | B diagonal across VSS, both rows filled | 3956 | 3956 | 0 | 0 | 216 | 216 | 0 | 0 |
-| all | | 17176 | 16980 | 196 | 0 | 936 | 936 | 0 | 0 |
+| row_abut | B abutted right of A in one row | 784 | 784 | 0 | 0 | 36 | 36 | 0 | 0 |
+| row_fill | B 1, 2 or 3 SITEs right of A, the gap filled | 2352 | 2352 | 0 | 0 | 108 | 108 | 0 | 0 |
+| vdd_stack | B in the flipped row above (sharing VDD), at A's x | 784 | 784 | 0 | 0 | 36 | 36 | 0 | 0 |
+| vss_stack | B in the flipped row below (sharing VSS), at A's x | 784 | 784 | 0 | 0 | 36 | 36 | 0 | 0 |
+| vdd_diag_bare | B diagonal across VDD, nothing else around | 3028 | 3028 | 0 | 0 | 144 | 144 | 0 | 0 |
+| vss_diag_bare | B diagonal across VSS, nothing else around | 3028 | 3028 | 0 | 0 | 144 | 144 | 0 | 0 |
+| vdd_diag_fill | B diagonal across VDD, both rows filled | 4596 | 4596 | 0 | 0 | 216 | 216 | 0 | 0 |
+| vss_diag_fill | B diagonal across VSS, both rows filled | 4596 | 4596 | 0 | 0 | 216 | 216 | 0 | 0 |
+| all | | 19952 | 19952 | 0 | 0 | 936 | 936 | 0 | 0 |
 
 ## Our cells
 
-Cells: `thr_buf_x2`, `thr_buf_x8`, `thr_fill_1`, `thr_fill_2`, `thr_fill_4`, `thr_inv_x1`, `thr_inv_x4`, `thr_nand2_x1`, `thr_pfd`, `thr_tap`, `thr_tdc_dly`, `thr_tiehi`, `thr_tielo`; fillers: `thr_fill_4`, `thr_fill_2`, `thr_fill_1`; SITE 0.480 um, rows 5.040 um high.
+Cells: `thr_buf_x2`, `thr_buf_x8`, `thr_decap`, `thr_fill_1`, `thr_fill_2`, `thr_fill_4`, `thr_inv_x1`, `thr_inv_x4`, `thr_nand2_x1`, `thr_pfd`, `thr_tap`, `thr_tdc_dly`, `thr_tiehi`, `thr_tielo`; fillers: `thr_fill_4`, `thr_fill_2`, `thr_fill_1`; SITE 0.480 um, rows 5.040 um high.
 
-Verdict: FAILS: 196 of 17176 configurations, 0 markers outside every tile.
+Verdict: clean: 19952 configurations, no marker.
 
-DRC: one run of the kit's run_drc.py (--no_density, extra rules on, --run_mode=flat, --mp=2) over 79520 placed cells in 17176 tiles: 1038.873 s.
-
-Failing configurations by kind and offset:
-
-| kind | rules | configurations | cells in them |
-|---|---|---|---|
-| vdd_diag_bare dx=-2 | NBL.b | 196 | thr_buf_x2, thr_buf_x8, thr_inv_x4, thr_nand2_x1, thr_pfd, thr_tiehi, thr_tielo |
-
-Failing configurations (the first 20 of 196):
-
-- `vdd_diag_bare dx=-2 thr_buf_x2:N thr_buf_x2:FS`: NBL.b x2
-- `vdd_diag_bare dx=-2 thr_buf_x2:N thr_buf_x2:S`: NBL.b x2
-- `vdd_diag_bare dx=-2 thr_buf_x2:FN thr_buf_x2:FS`: NBL.b x2
-- `vdd_diag_bare dx=-2 thr_buf_x2:FN thr_buf_x2:S`: NBL.b x2
-- `vdd_diag_bare dx=-2 thr_buf_x2:N thr_buf_x8:FS`: NBL.b x2
-- `vdd_diag_bare dx=-2 thr_buf_x2:N thr_buf_x8:S`: NBL.b x2
-- `vdd_diag_bare dx=-2 thr_buf_x2:FN thr_buf_x8:FS`: NBL.b x2
-- `vdd_diag_bare dx=-2 thr_buf_x2:FN thr_buf_x8:S`: NBL.b x2
-- `vdd_diag_bare dx=-2 thr_buf_x2:N thr_inv_x4:FS`: NBL.b x2
-- `vdd_diag_bare dx=-2 thr_buf_x2:N thr_inv_x4:S`: NBL.b x2
-- `vdd_diag_bare dx=-2 thr_buf_x2:FN thr_inv_x4:FS`: NBL.b x2
-- `vdd_diag_bare dx=-2 thr_buf_x2:FN thr_inv_x4:S`: NBL.b x2
-- `vdd_diag_bare dx=-2 thr_buf_x2:N thr_nand2_x1:FS`: NBL.b x2
-- `vdd_diag_bare dx=-2 thr_buf_x2:N thr_nand2_x1:S`: NBL.b x2
-- `vdd_diag_bare dx=-2 thr_buf_x2:FN thr_nand2_x1:FS`: NBL.b x2
-- `vdd_diag_bare dx=-2 thr_buf_x2:FN thr_nand2_x1:S`: NBL.b x2
-- `vdd_diag_bare dx=-2 thr_buf_x2:N thr_pfd:FS`: NBL.b x2
-- `vdd_diag_bare dx=-2 thr_buf_x2:N thr_pfd:S`: NBL.b x2
-- `vdd_diag_bare dx=-2 thr_buf_x2:FN thr_pfd:FS`: NBL.b x2
-- `vdd_diag_bare dx=-2 thr_buf_x2:FN thr_pfd:S`: NBL.b x2
+DRC: one run of the kit's run_drc.py (--no_density, extra rules on, --run_mode=flat, --mp=2) over 93024 placed cells in 19952 tiles: 585.596 s.
 
 ## The kit's cells (reference)
 
@@ -59,5 +30,5 @@ Cells: `sg13g2_inv_1`, `sg13g2_buf_1`, `sg13g2_nand2_1`; fillers: `sg13g2_fill_4
 
 Verdict: clean: 936 configurations, no marker.
 
-DRC: one run of the kit's run_drc.py (--no_density, extra rules on, --run_mode=flat, --mp=1) over 3504 placed cells in 936 tiles: 35.394 s.
+DRC: one run of the kit's run_drc.py (--no_density, extra rules on, --run_mode=flat, --mp=1) over 3504 placed cells in 936 tiles: 107.2 s.
 

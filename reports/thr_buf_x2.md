@@ -12,25 +12,25 @@ Sizes (the spec's chosen, from the sizing loop, reports/loop/thr_buf_x2.tsv): MN
 
 | corner | load | figure | thr_buf_x2 | sg13g2_buf_2 | ratio | target | met |
 |---|---|---|---|---|---|---|---|
-| mos_tt | 8 fF | tpLH (ps) | 106.65 | 104.07 | 1.025 | <= 1.05 | yes |
-| mos_tt | 8 fF | tpHL (ps) | 110.48 | 110.40 | 1.001 | <= 1.05 | yes |
-| mos_tt | 8 fF | energy/transition (fJ) | 17.28 | 17.59 | 0.983 | <= 1.05 | yes |
-| mos_tt | 8 fF | peak I(VDD) (uA) | 289.42 | 310.24 | 0.933 | - | - |
-| mos_tt | 8 fF | Cin (charge, Miller incl.) (fF) | 3.69 | 3.99 | 0.925 | - | - |
-| mos_tt | FO4 | tpLH (ps) | 112.39 | 109.01 | 1.031 | <= 1.05 | yes |
-| mos_tt | FO4 | tpHL (ps) | 115.25 | 114.73 | 1.005 | <= 1.05 | yes |
-| mos_tt | FO4 | energy/transition (fJ) | 22.28 | 23.45 | 0.950 | <= 1.05 | yes |
-| mos_tt | FO4 | peak I(VDD) (uA) | 310.74 | 332.03 | 0.936 | - | - |
-| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 3.69 | 3.99 | 0.925 | - | - |
-| mos_ss | 8 fF | tpLH (ps) | 125.11 | 121.86 | 1.027 | <= 1.05 | yes |
-| mos_ss | 8 fF | tpHL (ps) | 130.86 | 130.72 | 1.001 | <= 1.05 | yes |
-| mos_ss | 8 fF | energy/transition (fJ) | 17.17 | 17.47 | 0.982 | <= 1.05 | yes |
-| mos_ss | 8 fF | peak I(VDD) (uA) | 239.17 | 256.89 | 0.931 | - | - |
-| mos_ss | 8 fF | Cin (charge, Miller incl.) (fF) | 3.57 | 3.86 | 0.924 | - | - |
-| mos_ss | FO4 | tpLH (ps) | 131.30 | 127.04 | 1.034 | <= 1.05 | yes |
-| mos_ss | FO4 | tpHL (ps) | 135.91 | 135.19 | 1.005 | <= 1.05 | yes |
-| mos_ss | FO4 | energy/transition (fJ) | 21.80 | 22.95 | 0.950 | <= 1.05 | yes |
-| mos_ss | FO4 | peak I(VDD) (uA) | 256.03 | 272.91 | 0.938 | - | - |
-| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 3.57 | 3.86 | 0.924 | - | - |
+| mos_tt | 8 fF | tpLH (ps) | 106.79 | 104.07 | 1.026 | <= 1.05 | yes |
+| mos_tt | 8 fF | tpHL (ps) | 110.64 | 110.40 | 1.002 | <= 1.05 | yes |
+| mos_tt | 8 fF | energy/transition (fJ) | 17.32 | 17.59 | 0.985 | <= 1.05 | yes |
+| mos_tt | 8 fF | peak I(VDD) (uA) | 289.19 | 310.24 | 0.932 | - | - |
+| mos_tt | 8 fF | Cin (charge, Miller incl.) (fF) | 3.70 | 3.99 | 0.926 | - | - |
+| mos_tt | FO4 | tpLH (ps) | 112.58 | 109.01 | 1.033 | <= 1.05 | yes |
+| mos_tt | FO4 | tpHL (ps) | 115.44 | 114.73 | 1.006 | <= 1.05 | yes |
+| mos_tt | FO4 | energy/transition (fJ) | 22.33 | 23.45 | 0.952 | <= 1.05 | yes |
+| mos_tt | FO4 | peak I(VDD) (uA) | 310.76 | 332.03 | 0.936 | - | - |
+| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 3.70 | 3.99 | 0.926 | - | - |
+| mos_ss | 8 fF | tpLH (ps) | 125.29 | 121.86 | 1.028 | <= 1.05 | yes |
+| mos_ss | 8 fF | tpHL (ps) | 131.05 | 130.72 | 1.003 | <= 1.05 | yes |
+| mos_ss | 8 fF | energy/transition (fJ) | 17.20 | 17.47 | 0.984 | <= 1.05 | yes |
+| mos_ss | 8 fF | peak I(VDD) (uA) | 238.97 | 256.89 | 0.930 | - | - |
+| mos_ss | 8 fF | Cin (charge, Miller incl.) (fF) | 3.57 | 3.86 | 0.926 | - | - |
+| mos_ss | FO4 | tpLH (ps) | 131.54 | 127.04 | 1.035 | <= 1.05 | yes |
+| mos_ss | FO4 | tpHL (ps) | 136.15 | 135.19 | 1.007 | <= 1.05 | yes |
+| mos_ss | FO4 | energy/transition (fJ) | 21.85 | 22.95 | 0.952 | <= 1.05 | yes |
+| mos_ss | FO4 | peak I(VDD) (uA) | 256.04 | 272.91 | 0.938 | - | - |
+| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 3.57 | 3.86 | 0.926 | - | - |
 
 Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (open_drain) LVS mismatch, as it must.

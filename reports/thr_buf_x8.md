@@ -12,25 +12,25 @@ Sizes (the spec's chosen, from the sizing loop, reports/loop/thr_buf_x8.tsv): MN
 
 | corner | load | figure | thr_buf_x8 | sg13g2_buf_8 | ratio | target | met |
 |---|---|---|---|---|---|---|---|
-| mos_tt | 32 fF | tpLH (ps) | 104.42 | 101.89 | 1.025 | <= 1.05 | yes |
-| mos_tt | 32 fF | tpHL (ps) | 111.81 | 110.54 | 1.012 | <= 1.05 | yes |
-| mos_tt | 32 fF | energy/transition (fJ) | 63.55 | 65.08 | 0.977 | <= 1.05 | yes |
-| mos_tt | 32 fF | peak I(VDD) (uA) | 1137.18 | 1201.56 | 0.946 | - | - |
-| mos_tt | 32 fF | Cin (charge, Miller incl.) (fF) | 12.04 | 12.43 | 0.968 | - | - |
-| mos_tt | FO4 | tpLH (ps) | 105.56 | 103.20 | 1.023 | <= 1.05 | yes |
-| mos_tt | FO4 | tpHL (ps) | 112.59 | 111.53 | 1.010 | <= 1.05 | yes |
-| mos_tt | FO4 | energy/transition (fJ) | 75.28 | 77.98 | 0.965 | <= 1.05 | yes |
-| mos_tt | FO4 | peak I(VDD) (uA) | 1156.00 | 1227.61 | 0.942 | - | - |
-| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 12.04 | 12.43 | 0.968 | - | - |
-| mos_ss | 32 fF | tpLH (ps) | 121.83 | 118.71 | 1.026 | <= 1.05 | yes |
-| mos_ss | 32 fF | tpHL (ps) | 132.09 | 130.47 | 1.012 | <= 1.05 | yes |
-| mos_ss | 32 fF | energy/transition (fJ) | 62.97 | 64.49 | 0.977 | <= 1.05 | yes |
-| mos_ss | 32 fF | peak I(VDD) (uA) | 943.12 | 1000.99 | 0.942 | - | - |
-| mos_ss | 32 fF | Cin (charge, Miller incl.) (fF) | 11.62 | 11.99 | 0.969 | - | - |
-| mos_ss | FO4 | tpLH (ps) | 122.53 | 119.63 | 1.024 | <= 1.05 | yes |
-| mos_ss | FO4 | tpHL (ps) | 132.33 | 130.95 | 1.011 | <= 1.05 | yes |
-| mos_ss | FO4 | energy/transition (fJ) | 73.47 | 76.08 | 0.966 | <= 1.05 | yes |
-| mos_ss | FO4 | peak I(VDD) (uA) | 951.62 | 1013.11 | 0.939 | - | - |
-| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 11.62 | 11.99 | 0.969 | - | - |
+| mos_tt | 32 fF | tpLH (ps) | 104.47 | 101.89 | 1.025 | <= 1.05 | yes |
+| mos_tt | 32 fF | tpHL (ps) | 111.86 | 110.54 | 1.012 | <= 1.05 | yes |
+| mos_tt | 32 fF | energy/transition (fJ) | 63.59 | 65.08 | 0.977 | <= 1.05 | yes |
+| mos_tt | 32 fF | peak I(VDD) (uA) | 1137.06 | 1201.56 | 0.946 | - | - |
+| mos_tt | 32 fF | Cin (charge, Miller incl.) (fF) | 12.05 | 12.43 | 0.969 | - | - |
+| mos_tt | FO4 | tpLH (ps) | 105.62 | 103.20 | 1.023 | <= 1.05 | yes |
+| mos_tt | FO4 | tpHL (ps) | 112.66 | 111.53 | 1.010 | <= 1.05 | yes |
+| mos_tt | FO4 | energy/transition (fJ) | 75.36 | 77.98 | 0.966 | <= 1.05 | yes |
+| mos_tt | FO4 | peak I(VDD) (uA) | 1156.08 | 1227.61 | 0.942 | - | - |
+| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 12.05 | 12.43 | 0.969 | - | - |
+| mos_ss | 32 fF | tpLH (ps) | 121.89 | 118.71 | 1.027 | <= 1.05 | yes |
+| mos_ss | 32 fF | tpHL (ps) | 132.16 | 130.47 | 1.013 | <= 1.05 | yes |
+| mos_ss | 32 fF | energy/transition (fJ) | 63.01 | 64.49 | 0.977 | <= 1.05 | yes |
+| mos_ss | 32 fF | peak I(VDD) (uA) | 943.00 | 1000.99 | 0.942 | - | - |
+| mos_ss | 32 fF | Cin (charge, Miller incl.) (fF) | 11.63 | 11.99 | 0.970 | - | - |
+| mos_ss | FO4 | tpLH (ps) | 122.61 | 119.63 | 1.025 | <= 1.05 | yes |
+| mos_ss | FO4 | tpHL (ps) | 132.41 | 130.95 | 1.011 | <= 1.05 | yes |
+| mos_ss | FO4 | energy/transition (fJ) | 73.54 | 76.08 | 0.967 | <= 1.05 | yes |
+| mos_ss | FO4 | peak I(VDD) (uA) | 951.72 | 1013.11 | 0.939 | - | - |
+| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 11.63 | 11.99 | 0.970 | - | - |
 
 Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (open_drain) LVS mismatch, as it must.

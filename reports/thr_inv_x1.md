@@ -12,25 +12,25 @@ Sizes (the spec's chosen, from the sizing loop, reports/loop/thr_inv_x1.tsv): MN
 
 | corner | load | figure | thr_inv_x1 | sg13g2_inv_1 | ratio | target | met |
 |---|---|---|---|---|---|---|---|
-| mos_tt | 4 fF | tpLH (ps) | 57.16 | 55.04 | 1.039 | <= 1.05 | yes |
-| mos_tt | 4 fF | tpHL (ps) | 54.02 | 52.06 | 1.038 | <= 1.05 | yes |
-| mos_tt | 4 fF | energy/transition (fJ) | 4.83 | 4.73 | 1.021 | <= 1.05 | yes |
-| mos_tt | 4 fF | peak I(VDD) (uA) | 143.57 | 145.29 | 0.988 | - | - |
-| mos_tt | 4 fF | Cin (charge, Miller incl.) (fF) | 4.11 | 4.18 | 0.984 | - | - |
-| mos_tt | FO4 | tpLH (ps) | 83.36 | 80.92 | 1.030 | <= 1.05 | yes |
-| mos_tt | FO4 | tpHL (ps) | 75.53 | 73.32 | 1.030 | <= 1.05 | yes |
-| mos_tt | FO4 | energy/transition (fJ) | 13.96 | 14.05 | 0.994 | <= 1.05 | yes |
-| mos_tt | FO4 | peak I(VDD) (uA) | 200.51 | 209.80 | 0.956 | - | - |
-| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 4.11 | 4.18 | 0.985 | - | - |
-| mos_ss | 4 fF | tpLH (ps) | 67.09 | 64.89 | 1.034 | <= 1.05 | yes |
-| mos_ss | 4 fF | tpHL (ps) | 62.71 | 60.51 | 1.036 | <= 1.05 | yes |
-| mos_ss | 4 fF | energy/transition (fJ) | 4.83 | 4.72 | 1.023 | <= 1.05 | yes |
-| mos_ss | 4 fF | peak I(VDD) (uA) | 138.70 | 141.44 | 0.981 | - | - |
-| mos_ss | 4 fF | Cin (charge, Miller incl.) (fF) | 3.97 | 4.03 | 0.986 | - | - |
-| mos_ss | FO4 | tpLH (ps) | 95.10 | 91.99 | 1.034 | <= 1.05 | yes |
-| mos_ss | FO4 | tpHL (ps) | 85.13 | 82.27 | 1.035 | <= 1.05 | yes |
-| mos_ss | FO4 | energy/transition (fJ) | 13.58 | 13.65 | 0.995 | <= 1.05 | yes |
-| mos_ss | FO4 | peak I(VDD) (uA) | 169.25 | 177.57 | 0.953 | - | - |
-| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 3.97 | 4.03 | 0.986 | - | - |
+| mos_tt | 4 fF | tpLH (ps) | 57.21 | 55.04 | 1.040 | <= 1.05 | yes |
+| mos_tt | 4 fF | tpHL (ps) | 54.06 | 52.06 | 1.039 | <= 1.05 | yes |
+| mos_tt | 4 fF | energy/transition (fJ) | 4.84 | 4.73 | 1.023 | <= 1.05 | yes |
+| mos_tt | 4 fF | peak I(VDD) (uA) | 143.66 | 145.29 | 0.989 | - | - |
+| mos_tt | 4 fF | Cin (charge, Miller incl.) (fF) | 4.12 | 4.18 | 0.986 | - | - |
+| mos_tt | FO4 | tpLH (ps) | 83.47 | 80.92 | 1.032 | <= 1.05 | yes |
+| mos_tt | FO4 | tpHL (ps) | 75.62 | 73.32 | 1.031 | <= 1.05 | yes |
+| mos_tt | FO4 | energy/transition (fJ) | 13.99 | 14.05 | 0.996 | <= 1.05 | yes |
+| mos_tt | FO4 | peak I(VDD) (uA) | 200.57 | 209.80 | 0.956 | - | - |
+| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 4.12 | 4.18 | 0.987 | - | - |
+| mos_ss | 4 fF | tpLH (ps) | 67.14 | 64.89 | 1.035 | <= 1.05 | yes |
+| mos_ss | 4 fF | tpHL (ps) | 62.75 | 60.51 | 1.037 | <= 1.05 | yes |
+| mos_ss | 4 fF | energy/transition (fJ) | 4.84 | 4.72 | 1.025 | <= 1.05 | yes |
+| mos_ss | 4 fF | peak I(VDD) (uA) | 138.76 | 141.44 | 0.981 | - | - |
+| mos_ss | 4 fF | Cin (charge, Miller incl.) (fF) | 3.98 | 4.03 | 0.988 | - | - |
+| mos_ss | FO4 | tpLH (ps) | 95.24 | 91.99 | 1.035 | <= 1.05 | yes |
+| mos_ss | FO4 | tpHL (ps) | 85.25 | 82.27 | 1.036 | <= 1.05 | yes |
+| mos_ss | FO4 | energy/transition (fJ) | 13.62 | 13.65 | 0.998 | <= 1.05 | yes |
+| mos_ss | FO4 | peak I(VDD) (uA) | 169.28 | 177.57 | 0.953 | - | - |
+| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 3.98 | 4.03 | 0.988 | - | - |
 
 Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (open_drain) LVS mismatch, as it must.

@@ -12,26 +12,26 @@ Sizes (the spec's chosen, from the sizing loop, reports/loop/thr_tdc_dly.tsv): M
 
 | corner | load | figure | thr_tdc_dly | sg13g2_inv_1 | ratio | target | met |
 |---|---|---|---|---|---|---|---|
-| mos_tt | 2 fF + 1 x cell | tpLH (ps) | 59.41 | 58.91 | 1.009 | <= 1.05 | yes |
-| mos_tt | 2 fF + 1 x cell | tpHL (ps) | 58.47 | 55.15 | 1.060 | <= 1.05 | no |
-| mos_tt | 2 fF + 1 x cell | energy/transition (fJ) | 6.51 | 6.33 | 1.029 | <= 1.05 | yes |
-| mos_tt | 2 fF + 1 x cell | peak I(VDD) (uA) | 163.34 | 160.57 | 1.017 | - | - |
-| mos_tt | 2 fF + 1 x cell | Cin (charge, Miller incl.) (fF) | 4.22 | 4.18 | 1.011 | - | - |
-| mos_tt | FO4 | tpLH (ps) | 81.48 | 80.92 | 1.007 | <= 1.05 | yes |
-| mos_tt | FO4 | tpHL (ps) | 77.49 | 73.32 | 1.057 | <= 1.05 | no |
-| mos_tt | FO4 | energy/transition (fJ) | 14.34 | 14.05 | 1.020 | <= 1.05 | yes |
-| mos_tt | FO4 | peak I(VDD) (uA) | 213.47 | 209.80 | 1.017 | - | - |
-| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 4.22 | 4.18 | 1.011 | - | - |
-| mos_ss | 2 fF + 1 x cell | tpLH (ps) | 68.83 | 68.25 | 1.009 | <= 1.05 | yes |
-| mos_ss | 2 fF + 1 x cell | tpHL (ps) | 66.83 | 63.26 | 1.056 | <= 1.05 | no |
-| mos_ss | 2 fF + 1 x cell | energy/transition (fJ) | 6.41 | 6.22 | 1.032 | <= 1.05 | yes |
-| mos_ss | 2 fF + 1 x cell | peak I(VDD) (uA) | 153.55 | 150.99 | 1.017 | - | - |
-| mos_ss | 2 fF + 1 x cell | Cin (charge, Miller incl.) (fF) | 4.08 | 4.03 | 1.012 | - | - |
-| mos_ss | FO4 | tpLH (ps) | 92.89 | 91.99 | 1.010 | <= 1.05 | yes |
-| mos_ss | FO4 | tpHL (ps) | 87.51 | 82.27 | 1.064 | <= 1.05 | no |
-| mos_ss | FO4 | energy/transition (fJ) | 13.95 | 13.65 | 1.022 | <= 1.05 | yes |
-| mos_ss | FO4 | peak I(VDD) (uA) | 180.59 | 177.57 | 1.017 | - | - |
-| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 4.08 | 4.03 | 1.012 | - | - |
+| mos_tt | 2 fF + 1 x cell | tpLH (ps) | 59.47 | 58.91 | 1.010 | <= 1.05 | yes |
+| mos_tt | 2 fF + 1 x cell | tpHL (ps) | 58.53 | 55.15 | 1.061 | <= 1.05 | no |
+| mos_tt | 2 fF + 1 x cell | energy/transition (fJ) | 6.53 | 6.33 | 1.032 | <= 1.05 | yes |
+| mos_tt | 2 fF + 1 x cell | peak I(VDD) (uA) | 163.51 | 160.57 | 1.018 | - | - |
+| mos_tt | 2 fF + 1 x cell | Cin (charge, Miller incl.) (fF) | 4.23 | 4.18 | 1.013 | - | - |
+| mos_tt | FO4 | tpLH (ps) | 81.59 | 80.92 | 1.008 | <= 1.05 | yes |
+| mos_tt | FO4 | tpHL (ps) | 77.59 | 73.32 | 1.058 | <= 1.05 | no |
+| mos_tt | FO4 | energy/transition (fJ) | 14.37 | 14.05 | 1.023 | <= 1.05 | yes |
+| mos_tt | FO4 | peak I(VDD) (uA) | 213.53 | 209.80 | 1.018 | - | - |
+| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 4.23 | 4.18 | 1.013 | - | - |
+| mos_ss | 2 fF + 1 x cell | tpLH (ps) | 68.91 | 68.25 | 1.010 | <= 1.05 | yes |
+| mos_ss | 2 fF + 1 x cell | tpHL (ps) | 66.91 | 63.26 | 1.058 | <= 1.05 | no |
+| mos_ss | 2 fF + 1 x cell | energy/transition (fJ) | 6.43 | 6.22 | 1.034 | <= 1.05 | yes |
+| mos_ss | 2 fF + 1 x cell | peak I(VDD) (uA) | 153.64 | 150.99 | 1.018 | - | - |
+| mos_ss | 2 fF + 1 x cell | Cin (charge, Miller incl.) (fF) | 4.09 | 4.03 | 1.014 | - | - |
+| mos_ss | FO4 | tpLH (ps) | 93.03 | 91.99 | 1.011 | <= 1.05 | yes |
+| mos_ss | FO4 | tpHL (ps) | 87.63 | 82.27 | 1.065 | <= 1.05 | no |
+| mos_ss | FO4 | energy/transition (fJ) | 13.98 | 13.65 | 1.025 | <= 1.05 | yes |
+| mos_ss | FO4 | peak I(VDD) (uA) | 180.61 | 177.57 | 1.017 | - | - |
+| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 4.09 | 4.03 | 1.014 | - | - |
 
 Rise/fall mismatch at the target load, |tpLH - tpHL| / their mean (a target of its own, not a ratio to the kit cell):
 

@@ -35,7 +35,7 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 
 | pin | direction | use | tt | ss | unit | source |
 |---|---|---|---|---|---|---|
-| A | input | signal | 3.0706 | 2.89028 | fF | `cell(thr_buf_x2)/pin(A)/capacitance * 1000` |
+| A | input | signal | 3.07664 | 2.89645 | fF | `cell(thr_buf_x2)/pin(A)/capacitance * 1000` |
 | Y | output | signal | - | - | - | - |
 | VDD | inout | power (`pg_pin`, `primary_power`) | - | - | - | - |
 | VSS | inout | ground (`pg_pin`, `primary_ground`) | - | - | - | - |
@@ -45,10 +45,10 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 | quantity | tt | ss | unit | source |
 |---|---|---|---|---|
 | area | 16.9344 | 16.9344 | um² | `cell(thr_buf_x2)/area` |
-| A rise_capacitance | 3.10523 | 2.91976 | fF | `cell(thr_buf_x2)/pin(A)/rise_capacitance * 1000` |
-| A fall_capacitance | 3.03597 | 2.86081 | fF | `cell(thr_buf_x2)/pin(A)/fall_capacitance * 1000` |
+| A rise_capacitance | 3.11123 | 2.92589 | fF | `cell(thr_buf_x2)/pin(A)/rise_capacitance * 1000` |
+| A fall_capacitance | 3.04205 | 2.86701 | fF | `cell(thr_buf_x2)/pin(A)/fall_capacitance * 1000` |
 | A max_transition | 2507.4 | 2507.4 | ps | `cell(thr_buf_x2)/pin(A)/max_transition * 1000` |
-| Y max_capacitance | 1159.64 | 948.833 | fF | `cell(thr_buf_x2)/pin(Y)/max_capacitance * 1000` |
+| Y max_capacitance | 1159.61 | 948.815 | fF | `cell(thr_buf_x2)/pin(Y)/max_capacitance * 1000` |
 
 Footprint `thr_buf`.
 
@@ -92,26 +92,26 @@ From `reports/thr_buf_x2.md` (thr_buf_x2 beside sg13g2_buf_2): both cells post-l
 
 | corner | load | figure | thr_buf_x2 | sg13g2_buf_2 | ratio | target | met | source |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | 8 fF | tpLH (ps) | 106.65 | 104.07 | 1.025 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_tt · 8 fF · tpLH (ps)` |
-| mos_tt | 8 fF | tpHL (ps) | 110.48 | 110.40 | 1.001 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_tt · 8 fF · tpHL (ps)` |
-| mos_tt | 8 fF | energy/transition (fJ) | 17.28 | 17.59 | 0.983 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_tt · 8 fF · energy/transition (fJ)` |
-| mos_tt | 8 fF | peak I(VDD) (uA) | 289.42 | 310.24 | 0.933 | - | - | `reports/thr_buf_x2.md` row `mos_tt · 8 fF · peak I(VDD) (uA)` |
-| mos_tt | 8 fF | Cin (charge, Miller incl.) (fF) | 3.69 | 3.99 | 0.925 | - | - | `reports/thr_buf_x2.md` row `mos_tt · 8 fF · Cin (charge, Miller incl.) (fF)` |
-| mos_tt | FO4 | tpLH (ps) | 112.39 | 109.01 | 1.031 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_tt · FO4 · tpLH (ps)` |
-| mos_tt | FO4 | tpHL (ps) | 115.25 | 114.73 | 1.005 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_tt · FO4 · tpHL (ps)` |
-| mos_tt | FO4 | energy/transition (fJ) | 22.28 | 23.45 | 0.950 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_tt · FO4 · energy/transition (fJ)` |
-| mos_tt | FO4 | peak I(VDD) (uA) | 310.74 | 332.03 | 0.936 | - | - | `reports/thr_buf_x2.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
-| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 3.69 | 3.99 | 0.925 | - | - | `reports/thr_buf_x2.md` row `mos_tt · FO4 · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | 8 fF | tpLH (ps) | 125.11 | 121.86 | 1.027 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_ss · 8 fF · tpLH (ps)` |
-| mos_ss | 8 fF | tpHL (ps) | 130.86 | 130.72 | 1.001 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_ss · 8 fF · tpHL (ps)` |
-| mos_ss | 8 fF | energy/transition (fJ) | 17.17 | 17.47 | 0.982 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_ss · 8 fF · energy/transition (fJ)` |
-| mos_ss | 8 fF | peak I(VDD) (uA) | 239.17 | 256.89 | 0.931 | - | - | `reports/thr_buf_x2.md` row `mos_ss · 8 fF · peak I(VDD) (uA)` |
-| mos_ss | 8 fF | Cin (charge, Miller incl.) (fF) | 3.57 | 3.86 | 0.924 | - | - | `reports/thr_buf_x2.md` row `mos_ss · 8 fF · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | FO4 | tpLH (ps) | 131.30 | 127.04 | 1.034 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_ss · FO4 · tpLH (ps)` |
-| mos_ss | FO4 | tpHL (ps) | 135.91 | 135.19 | 1.005 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_ss · FO4 · tpHL (ps)` |
-| mos_ss | FO4 | energy/transition (fJ) | 21.80 | 22.95 | 0.950 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_ss · FO4 · energy/transition (fJ)` |
-| mos_ss | FO4 | peak I(VDD) (uA) | 256.03 | 272.91 | 0.938 | - | - | `reports/thr_buf_x2.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
-| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 3.57 | 3.86 | 0.924 | - | - | `reports/thr_buf_x2.md` row `mos_ss · FO4 · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | 8 fF | tpLH (ps) | 106.79 | 104.07 | 1.026 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_tt · 8 fF · tpLH (ps)` |
+| mos_tt | 8 fF | tpHL (ps) | 110.64 | 110.40 | 1.002 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_tt · 8 fF · tpHL (ps)` |
+| mos_tt | 8 fF | energy/transition (fJ) | 17.32 | 17.59 | 0.985 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_tt · 8 fF · energy/transition (fJ)` |
+| mos_tt | 8 fF | peak I(VDD) (uA) | 289.19 | 310.24 | 0.932 | - | - | `reports/thr_buf_x2.md` row `mos_tt · 8 fF · peak I(VDD) (uA)` |
+| mos_tt | 8 fF | Cin (charge, Miller incl.) (fF) | 3.70 | 3.99 | 0.926 | - | - | `reports/thr_buf_x2.md` row `mos_tt · 8 fF · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | FO4 | tpLH (ps) | 112.58 | 109.01 | 1.033 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_tt · FO4 · tpLH (ps)` |
+| mos_tt | FO4 | tpHL (ps) | 115.44 | 114.73 | 1.006 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_tt · FO4 · tpHL (ps)` |
+| mos_tt | FO4 | energy/transition (fJ) | 22.33 | 23.45 | 0.952 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_tt · FO4 · energy/transition (fJ)` |
+| mos_tt | FO4 | peak I(VDD) (uA) | 310.76 | 332.03 | 0.936 | - | - | `reports/thr_buf_x2.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
+| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 3.70 | 3.99 | 0.926 | - | - | `reports/thr_buf_x2.md` row `mos_tt · FO4 · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | 8 fF | tpLH (ps) | 125.29 | 121.86 | 1.028 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_ss · 8 fF · tpLH (ps)` |
+| mos_ss | 8 fF | tpHL (ps) | 131.05 | 130.72 | 1.003 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_ss · 8 fF · tpHL (ps)` |
+| mos_ss | 8 fF | energy/transition (fJ) | 17.20 | 17.47 | 0.984 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_ss · 8 fF · energy/transition (fJ)` |
+| mos_ss | 8 fF | peak I(VDD) (uA) | 238.97 | 256.89 | 0.930 | - | - | `reports/thr_buf_x2.md` row `mos_ss · 8 fF · peak I(VDD) (uA)` |
+| mos_ss | 8 fF | Cin (charge, Miller incl.) (fF) | 3.57 | 3.86 | 0.926 | - | - | `reports/thr_buf_x2.md` row `mos_ss · 8 fF · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | FO4 | tpLH (ps) | 131.54 | 127.04 | 1.035 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_ss · FO4 · tpLH (ps)` |
+| mos_ss | FO4 | tpHL (ps) | 136.15 | 135.19 | 1.007 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_ss · FO4 · tpHL (ps)` |
+| mos_ss | FO4 | energy/transition (fJ) | 21.85 | 22.95 | 0.952 | <= 1.05 | yes | `reports/thr_buf_x2.md` row `mos_ss · FO4 · energy/transition (fJ)` |
+| mos_ss | FO4 | peak I(VDD) (uA) | 256.04 | 272.91 | 0.938 | - | - | `reports/thr_buf_x2.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
+| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 3.57 | 3.86 | 0.926 | - | - | `reports/thr_buf_x2.md` row `mos_ss · FO4 · Cin (charge, Miller incl.) (fF)` |
 
 ## Leakage
 
@@ -119,6 +119,6 @@ Static power from VDD at each input state (Liberty `leakage_power`), and `cell_l
 
 | state | tt | ss | unit | source |
 |---|---|---|---|---|
-| when `!A` | 196.652 | 25.7799 | pW | `cell(thr_buf_x2)/leakage_power[when=!A]/value` |
+| when `!A` | 196.652 | 25.7798 | pW | `cell(thr_buf_x2)/leakage_power[when=!A]/value` |
 | when `A` | 133.81 | 17.724 | pW | `cell(thr_buf_x2)/leakage_power[when=A]/value` |
-| cell_leakage_power | 165.231 | 21.752 | pW | `cell(thr_buf_x2)/cell_leakage_power` |
+| cell_leakage_power | 165.231 | 21.7519 | pW | `cell(thr_buf_x2)/cell_leakage_power` |

@@ -35,7 +35,7 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 
 | pin | direction | use | tt | ss | unit | source |
 |---|---|---|---|---|---|---|
-| A | input | signal | 9.50763 | 8.90058 | fF | `cell(thr_buf_x8)/pin(A)/capacitance * 1000` |
+| A | input | signal | 9.51567 | 8.90867 | fF | `cell(thr_buf_x8)/pin(A)/capacitance * 1000` |
 | Y | output | signal | - | - | - | - |
 | VDD | inout | power (`pg_pin`, `primary_power`) | - | - | - | - |
 | VSS | inout | ground (`pg_pin`, `primary_ground`) | - | - | - | - |
@@ -45,10 +45,10 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 | quantity | tt | ss | unit | source |
 |---|---|---|---|---|
 | area | 38.7072 | 38.7072 | um² | `cell(thr_buf_x8)/area` |
-| A rise_capacitance | 9.65583 | 9.02417 | fF | `cell(thr_buf_x8)/pin(A)/rise_capacitance * 1000` |
-| A fall_capacitance | 9.35942 | 8.777 | fF | `cell(thr_buf_x8)/pin(A)/fall_capacitance * 1000` |
+| A rise_capacitance | 9.66383 | 9.03225 | fF | `cell(thr_buf_x8)/pin(A)/rise_capacitance * 1000` |
+| A fall_capacitance | 9.3675 | 8.78508 | fF | `cell(thr_buf_x8)/pin(A)/fall_capacitance * 1000` |
 | A max_transition | 2507.4 | 2507.4 | ps | `cell(thr_buf_x8)/pin(A)/max_transition * 1000` |
-| Y max_capacitance | 4639.18 | 3798.12 | fF | `cell(thr_buf_x8)/pin(Y)/max_capacitance * 1000` |
+| Y max_capacitance | 4639.16 | 3798.09 | fF | `cell(thr_buf_x8)/pin(Y)/max_capacitance * 1000` |
 
 Footprint `thr_buf`.
 
@@ -92,26 +92,26 @@ From `reports/thr_buf_x8.md` (thr_buf_x8 beside sg13g2_buf_8): both cells post-l
 
 | corner | load | figure | thr_buf_x8 | sg13g2_buf_8 | ratio | target | met | source |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | 32 fF | tpLH (ps) | 104.42 | 101.89 | 1.025 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · 32 fF · tpLH (ps)` |
-| mos_tt | 32 fF | tpHL (ps) | 111.81 | 110.54 | 1.012 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · 32 fF · tpHL (ps)` |
-| mos_tt | 32 fF | energy/transition (fJ) | 63.55 | 65.08 | 0.977 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · 32 fF · energy/transition (fJ)` |
-| mos_tt | 32 fF | peak I(VDD) (uA) | 1137.18 | 1201.56 | 0.946 | - | - | `reports/thr_buf_x8.md` row `mos_tt · 32 fF · peak I(VDD) (uA)` |
-| mos_tt | 32 fF | Cin (charge, Miller incl.) (fF) | 12.04 | 12.43 | 0.968 | - | - | `reports/thr_buf_x8.md` row `mos_tt · 32 fF · Cin (charge, Miller incl.) (fF)` |
-| mos_tt | FO4 | tpLH (ps) | 105.56 | 103.20 | 1.023 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · FO4 · tpLH (ps)` |
-| mos_tt | FO4 | tpHL (ps) | 112.59 | 111.53 | 1.010 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · FO4 · tpHL (ps)` |
-| mos_tt | FO4 | energy/transition (fJ) | 75.28 | 77.98 | 0.965 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · FO4 · energy/transition (fJ)` |
-| mos_tt | FO4 | peak I(VDD) (uA) | 1156.00 | 1227.61 | 0.942 | - | - | `reports/thr_buf_x8.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
-| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 12.04 | 12.43 | 0.968 | - | - | `reports/thr_buf_x8.md` row `mos_tt · FO4 · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | 32 fF | tpLH (ps) | 121.83 | 118.71 | 1.026 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · 32 fF · tpLH (ps)` |
-| mos_ss | 32 fF | tpHL (ps) | 132.09 | 130.47 | 1.012 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · 32 fF · tpHL (ps)` |
-| mos_ss | 32 fF | energy/transition (fJ) | 62.97 | 64.49 | 0.977 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · 32 fF · energy/transition (fJ)` |
-| mos_ss | 32 fF | peak I(VDD) (uA) | 943.12 | 1000.99 | 0.942 | - | - | `reports/thr_buf_x8.md` row `mos_ss · 32 fF · peak I(VDD) (uA)` |
-| mos_ss | 32 fF | Cin (charge, Miller incl.) (fF) | 11.62 | 11.99 | 0.969 | - | - | `reports/thr_buf_x8.md` row `mos_ss · 32 fF · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | FO4 | tpLH (ps) | 122.53 | 119.63 | 1.024 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · FO4 · tpLH (ps)` |
-| mos_ss | FO4 | tpHL (ps) | 132.33 | 130.95 | 1.011 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · FO4 · tpHL (ps)` |
-| mos_ss | FO4 | energy/transition (fJ) | 73.47 | 76.08 | 0.966 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · FO4 · energy/transition (fJ)` |
-| mos_ss | FO4 | peak I(VDD) (uA) | 951.62 | 1013.11 | 0.939 | - | - | `reports/thr_buf_x8.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
-| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 11.62 | 11.99 | 0.969 | - | - | `reports/thr_buf_x8.md` row `mos_ss · FO4 · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | 32 fF | tpLH (ps) | 104.47 | 101.89 | 1.025 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · 32 fF · tpLH (ps)` |
+| mos_tt | 32 fF | tpHL (ps) | 111.86 | 110.54 | 1.012 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · 32 fF · tpHL (ps)` |
+| mos_tt | 32 fF | energy/transition (fJ) | 63.59 | 65.08 | 0.977 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · 32 fF · energy/transition (fJ)` |
+| mos_tt | 32 fF | peak I(VDD) (uA) | 1137.06 | 1201.56 | 0.946 | - | - | `reports/thr_buf_x8.md` row `mos_tt · 32 fF · peak I(VDD) (uA)` |
+| mos_tt | 32 fF | Cin (charge, Miller incl.) (fF) | 12.05 | 12.43 | 0.969 | - | - | `reports/thr_buf_x8.md` row `mos_tt · 32 fF · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | FO4 | tpLH (ps) | 105.62 | 103.20 | 1.023 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · FO4 · tpLH (ps)` |
+| mos_tt | FO4 | tpHL (ps) | 112.66 | 111.53 | 1.010 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · FO4 · tpHL (ps)` |
+| mos_tt | FO4 | energy/transition (fJ) | 75.36 | 77.98 | 0.966 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_tt · FO4 · energy/transition (fJ)` |
+| mos_tt | FO4 | peak I(VDD) (uA) | 1156.08 | 1227.61 | 0.942 | - | - | `reports/thr_buf_x8.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
+| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 12.05 | 12.43 | 0.969 | - | - | `reports/thr_buf_x8.md` row `mos_tt · FO4 · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | 32 fF | tpLH (ps) | 121.89 | 118.71 | 1.027 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · 32 fF · tpLH (ps)` |
+| mos_ss | 32 fF | tpHL (ps) | 132.16 | 130.47 | 1.013 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · 32 fF · tpHL (ps)` |
+| mos_ss | 32 fF | energy/transition (fJ) | 63.01 | 64.49 | 0.977 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · 32 fF · energy/transition (fJ)` |
+| mos_ss | 32 fF | peak I(VDD) (uA) | 943.00 | 1000.99 | 0.942 | - | - | `reports/thr_buf_x8.md` row `mos_ss · 32 fF · peak I(VDD) (uA)` |
+| mos_ss | 32 fF | Cin (charge, Miller incl.) (fF) | 11.63 | 11.99 | 0.970 | - | - | `reports/thr_buf_x8.md` row `mos_ss · 32 fF · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | FO4 | tpLH (ps) | 122.61 | 119.63 | 1.025 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · FO4 · tpLH (ps)` |
+| mos_ss | FO4 | tpHL (ps) | 132.41 | 130.95 | 1.011 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · FO4 · tpHL (ps)` |
+| mos_ss | FO4 | energy/transition (fJ) | 73.54 | 76.08 | 0.967 | <= 1.05 | yes | `reports/thr_buf_x8.md` row `mos_ss · FO4 · energy/transition (fJ)` |
+| mos_ss | FO4 | peak I(VDD) (uA) | 951.72 | 1013.11 | 0.939 | - | - | `reports/thr_buf_x8.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
+| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 11.63 | 11.99 | 0.970 | - | - | `reports/thr_buf_x8.md` row `mos_ss · FO4 · Cin (charge, Miller incl.) (fF)` |
 
 ## Leakage
 
@@ -119,6 +119,6 @@ Static power from VDD at each input state (Liberty `leakage_power`), and `cell_l
 
 | state | tt | ss | unit | source |
 |---|---|---|---|---|
-| when `!A` | 769.146 | 99.2046 | pW | `cell(thr_buf_x8)/leakage_power[when=!A]/value` |
+| when `!A` | 769.145 | 99.204 | pW | `cell(thr_buf_x8)/leakage_power[when=!A]/value` |
 | when `A` | 495.517 | 68.5767 | pW | `cell(thr_buf_x8)/leakage_power[when=A]/value` |
-| cell_leakage_power | 632.331 | 83.8906 | pW | `cell(thr_buf_x8)/cell_leakage_power` |
+| cell_leakage_power | 632.331 | 83.8904 | pW | `cell(thr_buf_x8)/cell_leakage_power` |

@@ -62,23 +62,23 @@ From `reports/thr_decap.md` (thr_decap beside sg13g2_decap_4 and sg13g2_decap_8)
 
 | corner | figure | thr_decap | sg13g2_decap_4 | sg13g2_decap_8 | source |
 |---|---|---|---|---|---|
-| mos_tt | capacitance (fF) | 68.073 | 18.899 | 37.459 | `reports/thr_decap.md` row `mos_tt · capacitance (fF)` |
-| mos_tt | leakage current (pA) | 1135.93 | 334.06 | 668.13 | `reports/thr_decap.md` row `mos_tt · leakage current (pA)` |
-| mos_tt | leakage power (pW) | 1363.11 | 400.88 | 801.76 | `reports/thr_decap.md` row `mos_tt · leakage power (pW)` |
-| mos_tt | capacitance per area (fF/um2) | 2.8139 | 2.6041 | 2.9493 | `reports/thr_decap.md` row `mos_tt · capacitance per area (fF/um2)` |
-| mos_tt | leakage per capacitance (pW/fF) | 20.0241 | 21.2113 | 21.4036 | `reports/thr_decap.md` row `mos_tt · leakage per capacitance (pW/fF)` |
-| mos_ss | capacitance (fF) | 66.197 | 18.383 | 36.427 | `reports/thr_decap.md` row `mos_ss · capacitance (fF)` |
-| mos_ss | leakage current (pA) | 319.81 | 92.76 | 185.53 | `reports/thr_decap.md` row `mos_ss · leakage current (pA)` |
-| mos_ss | leakage power (pW) | 383.77 | 111.32 | 222.63 | `reports/thr_decap.md` row `mos_ss · leakage power (pW)` |
-| mos_ss | capacitance per area (fF/um2) | 2.7363 | 2.5330 | 2.8681 | `reports/thr_decap.md` row `mos_ss · capacitance per area (fF/um2)` |
-| mos_ss | leakage per capacitance (pW/fF) | 5.7974 | 6.0554 | 6.1118 | `reports/thr_decap.md` row `mos_ss · leakage per capacitance (pW/fF)` |
+| mos_tt | capacitance (fF) | 65.883 | 18.899 | 37.459 | `reports/thr_decap.md` row `mos_tt · capacitance (fF)` |
+| mos_tt | leakage current (pA) | 1121.74 | 334.06 | 668.13 | `reports/thr_decap.md` row `mos_tt · leakage current (pA)` |
+| mos_tt | leakage power (pW) | 1346.08 | 400.88 | 801.76 | `reports/thr_decap.md` row `mos_tt · leakage power (pW)` |
+| mos_tt | capacitance per area (fF/um2) | 2.7233 | 2.6041 | 2.9493 | `reports/thr_decap.md` row `mos_tt · capacitance per area (fF/um2)` |
+| mos_tt | leakage per capacitance (pW/fF) | 20.4314 | 21.2113 | 21.4036 | `reports/thr_decap.md` row `mos_tt · leakage per capacitance (pW/fF)` |
+| mos_ss | capacitance (fF) | 64.062 | 18.383 | 36.427 | `reports/thr_decap.md` row `mos_ss · capacitance (fF)` |
+| mos_ss | leakage current (pA) | 315.11 | 92.76 | 185.53 | `reports/thr_decap.md` row `mos_ss · leakage current (pA)` |
+| mos_ss | leakage power (pW) | 378.13 | 111.32 | 222.63 | `reports/thr_decap.md` row `mos_ss · leakage power (pW)` |
+| mos_ss | capacitance per area (fF/um2) | 2.6481 | 2.5330 | 2.8681 | `reports/thr_decap.md` row `mos_ss · capacitance per area (fF/um2)` |
+| mos_ss | leakage per capacitance (pW/fF) | 5.9026 | 6.0554 | 6.1118 | `reports/thr_decap.md` row `mos_ss · leakage per capacitance (pW/fF)` |
 
 | corner | target | thr_decap | sg13g2_decap_4 | ratio | met | source |
 |---|---|---|---|---|---|---|
-| mos_tt | capacitance per area (fF/um2) >= 1.00 x | 2.8139 | 2.6041 | 1.081 | yes | `reports/thr_decap.md` row `mos_tt · capacitance per area (fF/um2) >= 1.00 x` |
-| mos_tt | leakage per capacitance (pW/fF) <= 1.00 x | 20.0241 | 21.2113 | 0.944 | yes | `reports/thr_decap.md` row `mos_tt · leakage per capacitance (pW/fF) <= 1.00 x` |
-| mos_ss | capacitance per area (fF/um2) >= 1.00 x | 2.7363 | 2.5330 | 1.080 | yes | `reports/thr_decap.md` row `mos_ss · capacitance per area (fF/um2) >= 1.00 x` |
-| mos_ss | leakage per capacitance (pW/fF) <= 1.00 x | 5.7974 | 6.0554 | 0.957 | yes | `reports/thr_decap.md` row `mos_ss · leakage per capacitance (pW/fF) <= 1.00 x` |
+| mos_tt | capacitance per area (fF/um2) >= 1.00 x | 2.7233 | 2.6041 | 1.046 | yes | `reports/thr_decap.md` row `mos_tt · capacitance per area (fF/um2) >= 1.00 x` |
+| mos_tt | leakage per capacitance (pW/fF) <= 1.00 x | 20.4314 | 21.2113 | 0.963 | yes | `reports/thr_decap.md` row `mos_tt · leakage per capacitance (pW/fF) <= 1.00 x` |
+| mos_ss | capacitance per area (fF/um2) >= 1.00 x | 2.6481 | 2.5330 | 1.045 | yes | `reports/thr_decap.md` row `mos_ss · capacitance per area (fF/um2) >= 1.00 x` |
+| mos_ss | leakage per capacitance (pW/fF) <= 1.00 x | 5.9026 | 6.0554 | 0.975 | yes | `reports/thr_decap.md` row `mos_ss · leakage per capacitance (pW/fF) <= 1.00 x` |
 
 ## Leakage
 
@@ -86,4 +86,4 @@ Static power from VDD (Liberty `cell_leakage_power`; the cell has no inputs, so 
 
 | state | tt | ss | unit | source |
 |---|---|---|---|---|
-| cell_leakage_power | 1363.12 | 383.775 | pW | `cell(thr_decap)/cell_leakage_power` |
+| cell_leakage_power | 1346.09 | 378.137 | pW | `cell(thr_decap)/cell_leakage_power` |

@@ -35,7 +35,7 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 
 | pin | direction | use | tt | ss | unit | source |
 |---|---|---|---|---|---|---|
-| A | input | signal | 3.73188 | 3.39338 | fF | `cell(thr_inv_x1)/pin(A)/capacitance * 1000` |
+| A | input | signal | 3.73798 | 3.3993 | fF | `cell(thr_inv_x1)/pin(A)/capacitance * 1000` |
 | Y | output | signal | - | - | - | - |
 | VDD | inout | power (`pg_pin`, `primary_power`) | - | - | - | - |
 | VSS | inout | ground (`pg_pin`, `primary_ground`) | - | - | - | - |
@@ -45,10 +45,10 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 | quantity | tt | ss | unit | source |
 |---|---|---|---|---|
 | area | 9.6768 | 9.6768 | um² | `cell(thr_inv_x1)/area` |
-| A rise_capacitance | 3.80775 | 3.45873 | fF | `cell(thr_inv_x1)/pin(A)/rise_capacitance * 1000` |
-| A fall_capacitance | 3.656 | 3.32803 | fF | `cell(thr_inv_x1)/pin(A)/fall_capacitance * 1000` |
+| A rise_capacitance | 3.8139 | 3.46463 | fF | `cell(thr_inv_x1)/pin(A)/rise_capacitance * 1000` |
+| A fall_capacitance | 3.66205 | 3.33397 | fF | `cell(thr_inv_x1)/pin(A)/fall_capacitance * 1000` |
 | A max_transition | 2507.4 | 2507.4 | ps | `cell(thr_inv_x1)/pin(A)/max_transition * 1000` |
-| Y max_capacitance | 580.496 | 478.49 | fF | `cell(thr_inv_x1)/pin(Y)/max_capacitance * 1000` |
+| Y max_capacitance | 580.487 | 478.48 | fF | `cell(thr_inv_x1)/pin(Y)/max_capacitance * 1000` |
 
 Footprint `thr_inv`.
 
@@ -92,26 +92,26 @@ From `reports/thr_inv_x1.md` (thr_inv_x1 beside sg13g2_inv_1): both cells post-l
 
 | corner | load | figure | thr_inv_x1 | sg13g2_inv_1 | ratio | target | met | source |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | 4 fF | tpLH (ps) | 57.16 | 55.04 | 1.039 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · 4 fF · tpLH (ps)` |
-| mos_tt | 4 fF | tpHL (ps) | 54.02 | 52.06 | 1.038 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · 4 fF · tpHL (ps)` |
-| mos_tt | 4 fF | energy/transition (fJ) | 4.83 | 4.73 | 1.021 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · 4 fF · energy/transition (fJ)` |
-| mos_tt | 4 fF | peak I(VDD) (uA) | 143.57 | 145.29 | 0.988 | - | - | `reports/thr_inv_x1.md` row `mos_tt · 4 fF · peak I(VDD) (uA)` |
-| mos_tt | 4 fF | Cin (charge, Miller incl.) (fF) | 4.11 | 4.18 | 0.984 | - | - | `reports/thr_inv_x1.md` row `mos_tt · 4 fF · Cin (charge, Miller incl.) (fF)` |
-| mos_tt | FO4 | tpLH (ps) | 83.36 | 80.92 | 1.030 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · FO4 · tpLH (ps)` |
-| mos_tt | FO4 | tpHL (ps) | 75.53 | 73.32 | 1.030 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · FO4 · tpHL (ps)` |
-| mos_tt | FO4 | energy/transition (fJ) | 13.96 | 14.05 | 0.994 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · FO4 · energy/transition (fJ)` |
-| mos_tt | FO4 | peak I(VDD) (uA) | 200.51 | 209.80 | 0.956 | - | - | `reports/thr_inv_x1.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
-| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 4.11 | 4.18 | 0.985 | - | - | `reports/thr_inv_x1.md` row `mos_tt · FO4 · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | 4 fF | tpLH (ps) | 67.09 | 64.89 | 1.034 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · 4 fF · tpLH (ps)` |
-| mos_ss | 4 fF | tpHL (ps) | 62.71 | 60.51 | 1.036 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · 4 fF · tpHL (ps)` |
-| mos_ss | 4 fF | energy/transition (fJ) | 4.83 | 4.72 | 1.023 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · 4 fF · energy/transition (fJ)` |
-| mos_ss | 4 fF | peak I(VDD) (uA) | 138.70 | 141.44 | 0.981 | - | - | `reports/thr_inv_x1.md` row `mos_ss · 4 fF · peak I(VDD) (uA)` |
-| mos_ss | 4 fF | Cin (charge, Miller incl.) (fF) | 3.97 | 4.03 | 0.986 | - | - | `reports/thr_inv_x1.md` row `mos_ss · 4 fF · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | FO4 | tpLH (ps) | 95.10 | 91.99 | 1.034 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · FO4 · tpLH (ps)` |
-| mos_ss | FO4 | tpHL (ps) | 85.13 | 82.27 | 1.035 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · FO4 · tpHL (ps)` |
-| mos_ss | FO4 | energy/transition (fJ) | 13.58 | 13.65 | 0.995 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · FO4 · energy/transition (fJ)` |
-| mos_ss | FO4 | peak I(VDD) (uA) | 169.25 | 177.57 | 0.953 | - | - | `reports/thr_inv_x1.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
-| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 3.97 | 4.03 | 0.986 | - | - | `reports/thr_inv_x1.md` row `mos_ss · FO4 · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | 4 fF | tpLH (ps) | 57.21 | 55.04 | 1.040 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · 4 fF · tpLH (ps)` |
+| mos_tt | 4 fF | tpHL (ps) | 54.06 | 52.06 | 1.039 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · 4 fF · tpHL (ps)` |
+| mos_tt | 4 fF | energy/transition (fJ) | 4.84 | 4.73 | 1.023 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · 4 fF · energy/transition (fJ)` |
+| mos_tt | 4 fF | peak I(VDD) (uA) | 143.66 | 145.29 | 0.989 | - | - | `reports/thr_inv_x1.md` row `mos_tt · 4 fF · peak I(VDD) (uA)` |
+| mos_tt | 4 fF | Cin (charge, Miller incl.) (fF) | 4.12 | 4.18 | 0.986 | - | - | `reports/thr_inv_x1.md` row `mos_tt · 4 fF · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | FO4 | tpLH (ps) | 83.47 | 80.92 | 1.032 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · FO4 · tpLH (ps)` |
+| mos_tt | FO4 | tpHL (ps) | 75.62 | 73.32 | 1.031 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · FO4 · tpHL (ps)` |
+| mos_tt | FO4 | energy/transition (fJ) | 13.99 | 14.05 | 0.996 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_tt · FO4 · energy/transition (fJ)` |
+| mos_tt | FO4 | peak I(VDD) (uA) | 200.57 | 209.80 | 0.956 | - | - | `reports/thr_inv_x1.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
+| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 4.12 | 4.18 | 0.987 | - | - | `reports/thr_inv_x1.md` row `mos_tt · FO4 · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | 4 fF | tpLH (ps) | 67.14 | 64.89 | 1.035 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · 4 fF · tpLH (ps)` |
+| mos_ss | 4 fF | tpHL (ps) | 62.75 | 60.51 | 1.037 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · 4 fF · tpHL (ps)` |
+| mos_ss | 4 fF | energy/transition (fJ) | 4.84 | 4.72 | 1.025 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · 4 fF · energy/transition (fJ)` |
+| mos_ss | 4 fF | peak I(VDD) (uA) | 138.76 | 141.44 | 0.981 | - | - | `reports/thr_inv_x1.md` row `mos_ss · 4 fF · peak I(VDD) (uA)` |
+| mos_ss | 4 fF | Cin (charge, Miller incl.) (fF) | 3.98 | 4.03 | 0.988 | - | - | `reports/thr_inv_x1.md` row `mos_ss · 4 fF · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | FO4 | tpLH (ps) | 95.24 | 91.99 | 1.035 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · FO4 · tpLH (ps)` |
+| mos_ss | FO4 | tpHL (ps) | 85.25 | 82.27 | 1.036 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · FO4 · tpHL (ps)` |
+| mos_ss | FO4 | energy/transition (fJ) | 13.62 | 13.65 | 0.998 | <= 1.05 | yes | `reports/thr_inv_x1.md` row `mos_ss · FO4 · energy/transition (fJ)` |
+| mos_ss | FO4 | peak I(VDD) (uA) | 169.28 | 177.57 | 0.953 | - | - | `reports/thr_inv_x1.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
+| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 3.98 | 4.03 | 0.988 | - | - | `reports/thr_inv_x1.md` row `mos_ss · FO4 · Cin (charge, Miller incl.) (fF)` |
 
 ## Leakage
 

@@ -35,7 +35,7 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 
 | pin | direction | use | tt | ss | unit | source |
 |---|---|---|---|---|---|---|
-| A | input | signal | 15.3221 | 14.1174 | fF | `cell(thr_inv_x4)/pin(A)/capacitance * 1000` |
+| A | input | signal | 15.3482 | 14.136 | fF | `cell(thr_inv_x4)/pin(A)/capacitance * 1000` |
 | Y | output | signal | - | - | - | - |
 | VDD | inout | power (`pg_pin`, `primary_power`) | - | - | - | - |
 | VSS | inout | ground (`pg_pin`, `primary_ground`) | - | - | - | - |
@@ -45,10 +45,10 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 | quantity | tt | ss | unit | source |
 |---|---|---|---|---|
 | area | 16.9344 | 16.9344 | um² | `cell(thr_inv_x4)/area` |
-| A rise_capacitance | 15.5443 | 14.4489 | fF | `cell(thr_inv_x4)/pin(A)/rise_capacitance * 1000` |
-| A fall_capacitance | 15.0999 | 13.7858 | fF | `cell(thr_inv_x4)/pin(A)/fall_capacitance * 1000` |
+| A rise_capacitance | 15.5728 | 14.4683 | fF | `cell(thr_inv_x4)/pin(A)/rise_capacitance * 1000` |
+| A fall_capacitance | 15.1236 | 13.8037 | fF | `cell(thr_inv_x4)/pin(A)/fall_capacitance * 1000` |
 | A max_transition | 2507.4 | 2507.4 | ps | `cell(thr_inv_x4)/pin(A)/max_transition * 1000` |
-| Y max_capacitance | 2324.3 | 1916.32 | fF | `cell(thr_inv_x4)/pin(Y)/max_capacitance * 1000` |
+| Y max_capacitance | 2324.28 | 1916.29 | fF | `cell(thr_inv_x4)/pin(Y)/max_capacitance * 1000` |
 
 Footprint `thr_inv`.
 
@@ -92,26 +92,26 @@ From `reports/thr_inv_x4.md` (thr_inv_x4 beside sg13g2_inv_4): both cells post-l
 
 | corner | load | figure | thr_inv_x4 | sg13g2_inv_4 | ratio | target | met | source |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | 16 fF | tpLH (ps) | 54.68 | 53.79 | 1.017 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_tt · 16 fF · tpLH (ps)` |
-| mos_tt | 16 fF | tpHL (ps) | 52.26 | 50.90 | 1.027 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_tt · 16 fF · tpHL (ps)` |
-| mos_tt | 16 fF | energy/transition (fJ) | 17.61 | 17.93 | 0.982 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_tt · 16 fF · energy/transition (fJ)` |
-| mos_tt | 16 fF | peak I(VDD) (uA) | 560.00 | 582.96 | 0.961 | - | - | `reports/thr_inv_x4.md` row `mos_tt · 16 fF · peak I(VDD) (uA)` |
-| mos_tt | 16 fF | Cin (charge, Miller incl.) (fF) | 15.77 | 16.55 | 0.953 | - | - | `reports/thr_inv_x4.md` row `mos_tt · 16 fF · Cin (charge, Miller incl.) (fF)` |
-| mos_tt | FO4 | tpLH (ps) | 79.75 | 79.01 | 1.009 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_tt · FO4 · tpLH (ps)` |
-| mos_tt | FO4 | tpHL (ps) | 73.05 | 71.79 | 1.017 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_tt · FO4 · tpHL (ps)` |
-| mos_tt | FO4 | energy/transition (fJ) | 52.14 | 54.73 | 0.953 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_tt · FO4 · energy/transition (fJ)` |
-| mos_tt | FO4 | peak I(VDD) (uA) | 798.10 | 839.22 | 0.951 | - | - | `reports/thr_inv_x4.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
-| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 15.77 | 16.54 | 0.953 | - | - | `reports/thr_inv_x4.md` row `mos_tt · FO4 · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | 16 fF | tpLH (ps) | 64.43 | 63.53 | 1.014 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_ss · 16 fF · tpLH (ps)` |
-| mos_ss | 16 fF | tpHL (ps) | 60.70 | 59.27 | 1.024 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_ss · 16 fF · tpHL (ps)` |
-| mos_ss | 16 fF | energy/transition (fJ) | 17.52 | 17.82 | 0.983 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_ss · 16 fF · energy/transition (fJ)` |
-| mos_ss | 16 fF | peak I(VDD) (uA) | 544.43 | 565.47 | 0.963 | - | - | `reports/thr_inv_x4.md` row `mos_ss · 16 fF · peak I(VDD) (uA)` |
-| mos_ss | 16 fF | Cin (charge, Miller incl.) (fF) | 15.21 | 15.95 | 0.954 | - | - | `reports/thr_inv_x4.md` row `mos_ss · 16 fF · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | FO4 | tpLH (ps) | 90.37 | 89.41 | 1.011 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_ss · FO4 · tpLH (ps)` |
-| mos_ss | FO4 | tpHL (ps) | 81.80 | 80.19 | 1.020 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_ss · FO4 · tpHL (ps)` |
-| mos_ss | FO4 | energy/transition (fJ) | 50.57 | 53.07 | 0.953 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_ss · FO4 · energy/transition (fJ)` |
-| mos_ss | FO4 | peak I(VDD) (uA) | 677.50 | 712.99 | 0.950 | - | - | `reports/thr_inv_x4.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
-| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 15.22 | 15.96 | 0.954 | - | - | `reports/thr_inv_x4.md` row `mos_ss · FO4 · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | 16 fF | tpLH (ps) | 54.72 | 53.79 | 1.017 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_tt · 16 fF · tpLH (ps)` |
+| mos_tt | 16 fF | tpHL (ps) | 52.30 | 50.90 | 1.028 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_tt · 16 fF · tpHL (ps)` |
+| mos_tt | 16 fF | energy/transition (fJ) | 17.64 | 17.93 | 0.984 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_tt · 16 fF · energy/transition (fJ)` |
+| mos_tt | 16 fF | peak I(VDD) (uA) | 560.13 | 582.96 | 0.961 | - | - | `reports/thr_inv_x4.md` row `mos_tt · 16 fF · peak I(VDD) (uA)` |
+| mos_tt | 16 fF | Cin (charge, Miller incl.) (fF) | 15.80 | 16.55 | 0.955 | - | - | `reports/thr_inv_x4.md` row `mos_tt · 16 fF · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | FO4 | tpLH (ps) | 79.84 | 79.01 | 1.011 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_tt · FO4 · tpLH (ps)` |
+| mos_tt | FO4 | tpHL (ps) | 73.11 | 71.79 | 1.018 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_tt · FO4 · tpHL (ps)` |
+| mos_tt | FO4 | energy/transition (fJ) | 52.26 | 54.73 | 0.955 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_tt · FO4 · energy/transition (fJ)` |
+| mos_tt | FO4 | peak I(VDD) (uA) | 798.28 | 839.22 | 0.951 | - | - | `reports/thr_inv_x4.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
+| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 15.80 | 16.54 | 0.955 | - | - | `reports/thr_inv_x4.md` row `mos_tt · FO4 · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | 16 fF | tpLH (ps) | 64.48 | 63.53 | 1.015 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_ss · 16 fF · tpLH (ps)` |
+| mos_ss | 16 fF | tpHL (ps) | 60.74 | 59.27 | 1.025 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_ss · 16 fF · tpHL (ps)` |
+| mos_ss | 16 fF | energy/transition (fJ) | 17.55 | 17.82 | 0.985 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_ss · 16 fF · energy/transition (fJ)` |
+| mos_ss | 16 fF | peak I(VDD) (uA) | 544.72 | 565.47 | 0.963 | - | - | `reports/thr_inv_x4.md` row `mos_ss · 16 fF · peak I(VDD) (uA)` |
+| mos_ss | 16 fF | Cin (charge, Miller incl.) (fF) | 15.24 | 15.95 | 0.956 | - | - | `reports/thr_inv_x4.md` row `mos_ss · 16 fF · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | FO4 | tpLH (ps) | 90.48 | 89.41 | 1.012 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_ss · FO4 · tpLH (ps)` |
+| mos_ss | FO4 | tpHL (ps) | 81.89 | 80.19 | 1.021 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_ss · FO4 · tpHL (ps)` |
+| mos_ss | FO4 | energy/transition (fJ) | 50.69 | 53.07 | 0.955 | <= 1.05 | yes | `reports/thr_inv_x4.md` row `mos_ss · FO4 · energy/transition (fJ)` |
+| mos_ss | FO4 | peak I(VDD) (uA) | 677.56 | 712.99 | 0.950 | - | - | `reports/thr_inv_x4.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
+| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 15.25 | 15.96 | 0.956 | - | - | `reports/thr_inv_x4.md` row `mos_ss · FO4 · Cin (charge, Miller incl.) (fF)` |
 
 ## Leakage
 

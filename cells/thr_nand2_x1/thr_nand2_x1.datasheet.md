@@ -35,8 +35,8 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 
 | pin | direction | use | tt | ss | unit | source |
 |---|---|---|---|---|---|---|
-| A | input | signal | 3.76924 | 3.47518 | fF | `cell(thr_nand2_x1)/pin(A)/capacitance * 1000` |
-| B | input | signal | 3.77022 | 3.54428 | fF | `cell(thr_nand2_x1)/pin(B)/capacitance * 1000` |
+| A | input | signal | 3.70933 | 3.42312 | fF | `cell(thr_nand2_x1)/pin(A)/capacitance * 1000` |
+| B | input | signal | 3.82919 | 3.60148 | fF | `cell(thr_nand2_x1)/pin(B)/capacitance * 1000` |
 | Y | output | signal | - | - | - | - |
 | VDD | inout | power (`pg_pin`, `primary_power`) | - | - | - | - |
 | VSS | inout | ground (`pg_pin`, `primary_ground`) | - | - | - | - |
@@ -46,13 +46,13 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 | quantity | tt | ss | unit | source |
 |---|---|---|---|---|
 | area | 14.5152 | 14.5152 | um² | `cell(thr_nand2_x1)/area` |
-| A rise_capacitance | 3.61491 | 3.36077 | fF | `cell(thr_nand2_x1)/pin(A)/rise_capacitance * 1000` |
-| A fall_capacitance | 3.92357 | 3.58959 | fF | `cell(thr_nand2_x1)/pin(A)/fall_capacitance * 1000` |
+| A rise_capacitance | 3.56041 | 3.31259 | fF | `cell(thr_nand2_x1)/pin(A)/rise_capacitance * 1000` |
+| A fall_capacitance | 3.85825 | 3.53366 | fF | `cell(thr_nand2_x1)/pin(A)/fall_capacitance * 1000` |
 | A max_transition | 2507.4 | 2507.4 | ps | `cell(thr_nand2_x1)/pin(A)/max_transition * 1000` |
-| B rise_capacitance | 3.8558 | 3.65237 | fF | `cell(thr_nand2_x1)/pin(B)/rise_capacitance * 1000` |
-| B fall_capacitance | 3.68463 | 3.43619 | fF | `cell(thr_nand2_x1)/pin(B)/fall_capacitance * 1000` |
+| B rise_capacitance | 3.9131 | 3.70799 | fF | `cell(thr_nand2_x1)/pin(B)/rise_capacitance * 1000` |
+| B fall_capacitance | 3.74528 | 3.49497 | fF | `cell(thr_nand2_x1)/pin(B)/fall_capacitance * 1000` |
 | B max_transition | 2507.4 | 2507.4 | ps | `cell(thr_nand2_x1)/pin(B)/max_transition * 1000` |
-| Y max_capacitance | 459.308 | 390.726 | fF | `cell(thr_nand2_x1)/pin(Y)/max_capacitance * 1000` |
+| Y max_capacitance | 459.397 | 390.811 | fF | `cell(thr_nand2_x1)/pin(Y)/max_capacitance * 1000` |
 
 Footprint `thr_nand2`.
 
@@ -116,69 +116,69 @@ From `reports/thr_nand2_x1.md` (thr_nand2_x1 beside sg13g2_nand2_1): both cells 
 
 | corner | load | arc | figure | thr_nand2_x1 | sg13g2_nand2_1 | ratio | target | met | source |
 |---|---|---|---|---|---|---|---|---|---|
-| mos_tt | 4 fF | A->Y | tpLH (ps) | 59.92 | 59.05 | 1.015 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · tpLH (ps)` |
-| mos_tt | 4 fF | A->Y | tpHL (ps) | 70.51 | 69.91 | 1.009 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · tpHL (ps)` |
-| mos_tt | 4 fF | A->Y | energy/transition (fJ) | 5.58 | 5.41 | 1.031 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · energy/transition (fJ)` |
-| mos_tt | 4 fF | A->Y | peak I(VDD) (uA) | 155.43 | 154.41 | 1.007 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · peak I(VDD) (uA)` |
-| mos_tt | 4 fF | A->Y | Cin (charge, Miller incl.) (fF) | 4.59 | 4.39 | 1.046 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_tt | 4 fF | B->Y | tpLH (ps) | 63.97 | 63.44 | 1.008 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · tpLH (ps)` |
-| mos_tt | 4 fF | B->Y | tpHL (ps) | 73.11 | 73.27 | 0.998 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · tpHL (ps)` |
-| mos_tt | 4 fF | B->Y | energy/transition (fJ) | 6.39 | 6.23 | 1.027 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · energy/transition (fJ)` |
-| mos_tt | 4 fF | B->Y | peak I(VDD) (uA) | 169.12 | 167.53 | 1.009 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · peak I(VDD) (uA)` |
-| mos_tt | 4 fF | B->Y | Cin (charge, Miller incl.) (fF) | 4.33 | 4.19 | 1.033 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_tt | FO4 | A->Y | tpLH (ps) | 87.57 | 84.77 | 1.033 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · tpLH (ps)` |
-| mos_tt | FO4 | A->Y | tpHL (ps) | 108.20 | 105.06 | 1.030 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · tpHL (ps)` |
-| mos_tt | FO4 | A->Y | energy/transition (fJ) | 16.16 | 15.40 | 1.049 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · energy/transition (fJ)` |
-| mos_tt | FO4 | A->Y | peak I(VDD) (uA) | 213.01 | 211.44 | 1.007 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · peak I(VDD) (uA)` |
-| mos_tt | FO4 | A->Y | Cin (charge, Miller incl.) (fF) | 4.59 | 4.39 | 1.046 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_tt | FO4 | B->Y | tpLH (ps) | 90.76 | 87.86 | 1.033 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · tpLH (ps)` |
-| mos_tt | FO4 | B->Y | tpHL (ps) | 111.15 | 108.27 | 1.027 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · tpHL (ps)` |
-| mos_tt | FO4 | B->Y | energy/transition (fJ) | 16.00 | 15.44 | 1.036 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · energy/transition (fJ)` |
-| mos_tt | FO4 | B->Y | peak I(VDD) (uA) | 215.91 | 213.76 | 1.010 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · peak I(VDD) (uA)` |
-| mos_tt | FO4 | B->Y | Cin (charge, Miller incl.) (fF) | 4.33 | 4.19 | 1.033 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | 4 fF | A->Y | tpLH (ps) | 69.98 | 69.07 | 1.013 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · tpLH (ps)` |
-| mos_ss | 4 fF | A->Y | tpHL (ps) | 80.22 | 79.53 | 1.009 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · tpHL (ps)` |
-| mos_ss | 4 fF | A->Y | energy/transition (fJ) | 5.59 | 5.42 | 1.031 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · energy/transition (fJ)` |
-| mos_ss | 4 fF | A->Y | peak I(VDD) (uA) | 148.88 | 148.23 | 1.004 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · peak I(VDD) (uA)` |
-| mos_ss | 4 fF | A->Y | Cin (charge, Miller incl.) (fF) | 4.44 | 4.24 | 1.047 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | 4 fF | B->Y | tpLH (ps) | 73.77 | 73.23 | 1.007 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · tpLH (ps)` |
-| mos_ss | 4 fF | B->Y | tpHL (ps) | 85.03 | 85.23 | 0.998 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · tpHL (ps)` |
-| mos_ss | 4 fF | B->Y | energy/transition (fJ) | 6.36 | 6.20 | 1.026 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · energy/transition (fJ)` |
-| mos_ss | 4 fF | B->Y | peak I(VDD) (uA) | 157.38 | 156.71 | 1.004 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · peak I(VDD) (uA)` |
-| mos_ss | 4 fF | B->Y | Cin (charge, Miller incl.) (fF) | 4.17 | 4.03 | 1.034 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | FO4 | A->Y | tpLH (ps) | 100.59 | 97.03 | 1.037 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · tpLH (ps)` |
-| mos_ss | FO4 | A->Y | tpHL (ps) | 122.38 | 118.53 | 1.032 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · tpHL (ps)` |
-| mos_ss | FO4 | A->Y | energy/transition (fJ) | 15.76 | 14.99 | 1.051 | <= 1.05 | no | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · energy/transition (fJ)` |
-| mos_ss | FO4 | A->Y | peak I(VDD) (uA) | 178.78 | 178.03 | 1.004 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · peak I(VDD) (uA)` |
-| mos_ss | FO4 | A->Y | Cin (charge, Miller incl.) (fF) | 4.45 | 4.24 | 1.047 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | FO4 | B->Y | tpLH (ps) | 104.18 | 100.69 | 1.035 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · tpLH (ps)` |
-| mos_ss | FO4 | B->Y | tpHL (ps) | 127.76 | 124.24 | 1.028 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · tpHL (ps)` |
-| mos_ss | FO4 | B->Y | energy/transition (fJ) | 15.48 | 14.93 | 1.036 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · energy/transition (fJ)` |
-| mos_ss | FO4 | B->Y | peak I(VDD) (uA) | 180.85 | 179.40 | 1.008 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · peak I(VDD) (uA)` |
-| mos_ss | FO4 | B->Y | Cin (charge, Miller incl.) (fF) | 4.17 | 4.03 | 1.034 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | 4 fF | A->Y | tpLH (ps) | 59.31 | 59.05 | 1.004 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · tpLH (ps)` |
+| mos_tt | 4 fF | A->Y | tpHL (ps) | 69.77 | 69.91 | 0.998 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · tpHL (ps)` |
+| mos_tt | 4 fF | A->Y | energy/transition (fJ) | 5.50 | 5.41 | 1.016 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · energy/transition (fJ)` |
+| mos_tt | 4 fF | A->Y | peak I(VDD) (uA) | 153.71 | 154.41 | 0.995 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · peak I(VDD) (uA)` |
+| mos_tt | 4 fF | A->Y | Cin (charge, Miller incl.) (fF) | 4.47 | 4.39 | 1.018 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | 4 fF | B->Y | tpLH (ps) | 63.67 | 63.44 | 1.004 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · tpLH (ps)` |
+| mos_tt | 4 fF | B->Y | tpHL (ps) | 72.74 | 73.27 | 0.993 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · tpHL (ps)` |
+| mos_tt | 4 fF | B->Y | energy/transition (fJ) | 6.33 | 6.23 | 1.016 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · energy/transition (fJ)` |
+| mos_tt | 4 fF | B->Y | peak I(VDD) (uA) | 168.11 | 167.53 | 1.003 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · peak I(VDD) (uA)` |
+| mos_tt | 4 fF | B->Y | Cin (charge, Miller incl.) (fF) | 4.38 | 4.19 | 1.046 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | FO4 | A->Y | tpLH (ps) | 86.60 | 84.77 | 1.022 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · tpLH (ps)` |
+| mos_tt | FO4 | A->Y | tpHL (ps) | 106.66 | 105.06 | 1.015 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · tpHL (ps)` |
+| mos_tt | FO4 | A->Y | energy/transition (fJ) | 15.71 | 15.40 | 1.020 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · energy/transition (fJ)` |
+| mos_tt | FO4 | A->Y | peak I(VDD) (uA) | 212.01 | 211.44 | 1.003 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · peak I(VDD) (uA)` |
+| mos_tt | FO4 | A->Y | Cin (charge, Miller incl.) (fF) | 4.47 | 4.39 | 1.018 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | FO4 | B->Y | tpLH (ps) | 91.12 | 87.86 | 1.037 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · tpLH (ps)` |
+| mos_tt | FO4 | B->Y | tpHL (ps) | 111.69 | 108.27 | 1.032 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · tpHL (ps)` |
+| mos_tt | FO4 | B->Y | energy/transition (fJ) | 16.09 | 15.44 | 1.042 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · energy/transition (fJ)` |
+| mos_tt | FO4 | B->Y | peak I(VDD) (uA) | 216.21 | 213.76 | 1.011 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · peak I(VDD) (uA)` |
+| mos_tt | FO4 | B->Y | Cin (charge, Miller incl.) (fF) | 4.38 | 4.19 | 1.046 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | 4 fF | A->Y | tpLH (ps) | 69.30 | 69.07 | 1.003 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · tpLH (ps)` |
+| mos_ss | 4 fF | A->Y | tpHL (ps) | 79.33 | 79.53 | 0.997 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · tpHL (ps)` |
+| mos_ss | 4 fF | A->Y | energy/transition (fJ) | 5.50 | 5.42 | 1.015 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · energy/transition (fJ)` |
+| mos_ss | 4 fF | A->Y | peak I(VDD) (uA) | 147.36 | 148.23 | 0.994 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · peak I(VDD) (uA)` |
+| mos_ss | 4 fF | A->Y | Cin (charge, Miller incl.) (fF) | 4.32 | 4.24 | 1.019 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | 4 fF | B->Y | tpLH (ps) | 73.45 | 73.23 | 1.003 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · tpLH (ps)` |
+| mos_ss | 4 fF | B->Y | tpHL (ps) | 84.59 | 85.23 | 0.993 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · tpHL (ps)` |
+| mos_ss | 4 fF | B->Y | energy/transition (fJ) | 6.29 | 6.20 | 1.015 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · energy/transition (fJ)` |
+| mos_ss | 4 fF | B->Y | peak I(VDD) (uA) | 156.85 | 156.71 | 1.001 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · peak I(VDD) (uA)` |
+| mos_ss | 4 fF | B->Y | Cin (charge, Miller incl.) (fF) | 4.22 | 4.03 | 1.047 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | FO4 | A->Y | tpLH (ps) | 99.38 | 97.03 | 1.024 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · tpLH (ps)` |
+| mos_ss | FO4 | A->Y | tpHL (ps) | 120.58 | 118.53 | 1.017 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · tpHL (ps)` |
+| mos_ss | FO4 | A->Y | energy/transition (fJ) | 15.30 | 14.99 | 1.020 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · energy/transition (fJ)` |
+| mos_ss | FO4 | A->Y | peak I(VDD) (uA) | 178.08 | 178.03 | 1.000 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · peak I(VDD) (uA)` |
+| mos_ss | FO4 | A->Y | Cin (charge, Miller incl.) (fF) | 4.32 | 4.24 | 1.018 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | FO4 | B->Y | tpLH (ps) | 104.64 | 100.69 | 1.039 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · tpLH (ps)` |
+| mos_ss | FO4 | B->Y | tpHL (ps) | 128.42 | 124.24 | 1.034 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · tpHL (ps)` |
+| mos_ss | FO4 | B->Y | energy/transition (fJ) | 15.57 | 14.93 | 1.043 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · energy/transition (fJ)` |
+| mos_ss | FO4 | B->Y | peak I(VDD) (uA) | 181.04 | 179.40 | 1.009 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · peak I(VDD) (uA)` |
+| mos_ss | FO4 | B->Y | Cin (charge, Miller incl.) (fF) | 4.22 | 4.03 | 1.048 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · Cin (charge, Miller incl.) (fF)` |
 
 | corner | load | figure | thr_nand2_x1 | arc | sg13g2_nand2_1 | arc | ratio | source |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | 4 fF | tpLH (ps) | 63.97 | B->Y | 63.44 | B->Y | 1.008 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · tpLH (ps)` |
-| mos_tt | 4 fF | tpHL (ps) | 73.11 | B->Y | 73.27 | B->Y | 0.998 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · tpHL (ps)` |
-| mos_tt | 4 fF | energy/transition (fJ) | 6.39 | B->Y | 6.23 | B->Y | 1.027 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · energy/transition (fJ)` |
-| mos_tt | 4 fF | peak I(VDD) (uA) | 169.12 | B->Y | 167.53 | B->Y | 1.009 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · peak I(VDD) (uA)` |
-| mos_tt | 4 fF | Cin (charge, Miller incl.) (fF) | 4.59 | A->Y | 4.39 | A->Y | 1.046 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · Cin (charge, Miller incl.) (fF)` |
-| mos_tt | FO4 | tpLH (ps) | 90.76 | B->Y | 87.86 | B->Y | 1.033 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · tpLH (ps)` |
-| mos_tt | FO4 | tpHL (ps) | 111.15 | B->Y | 108.27 | B->Y | 1.027 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · tpHL (ps)` |
-| mos_tt | FO4 | energy/transition (fJ) | 16.16 | A->Y | 15.44 | B->Y | 1.046 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · energy/transition (fJ)` |
-| mos_tt | FO4 | peak I(VDD) (uA) | 215.91 | B->Y | 213.76 | B->Y | 1.010 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
-| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 4.59 | A->Y | 4.39 | A->Y | 1.046 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | 4 fF | tpLH (ps) | 73.77 | B->Y | 73.23 | B->Y | 1.007 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · tpLH (ps)` |
-| mos_ss | 4 fF | tpHL (ps) | 85.03 | B->Y | 85.23 | B->Y | 0.998 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · tpHL (ps)` |
-| mos_ss | 4 fF | energy/transition (fJ) | 6.36 | B->Y | 6.20 | B->Y | 1.026 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · energy/transition (fJ)` |
-| mos_ss | 4 fF | peak I(VDD) (uA) | 157.38 | B->Y | 156.71 | B->Y | 1.004 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · peak I(VDD) (uA)` |
-| mos_ss | 4 fF | Cin (charge, Miller incl.) (fF) | 4.44 | A->Y | 4.24 | A->Y | 1.047 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | FO4 | tpLH (ps) | 104.18 | B->Y | 100.69 | B->Y | 1.035 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · tpLH (ps)` |
-| mos_ss | FO4 | tpHL (ps) | 127.76 | B->Y | 124.24 | B->Y | 1.028 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · tpHL (ps)` |
-| mos_ss | FO4 | energy/transition (fJ) | 15.76 | A->Y | 14.99 | A->Y | 1.051 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · energy/transition (fJ)` |
-| mos_ss | FO4 | peak I(VDD) (uA) | 180.85 | B->Y | 179.40 | B->Y | 1.008 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
-| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 4.45 | A->Y | 4.24 | A->Y | 1.047 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | 4 fF | tpLH (ps) | 63.67 | B->Y | 63.44 | B->Y | 1.004 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · tpLH (ps)` |
+| mos_tt | 4 fF | tpHL (ps) | 72.74 | B->Y | 73.27 | B->Y | 0.993 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · tpHL (ps)` |
+| mos_tt | 4 fF | energy/transition (fJ) | 6.33 | B->Y | 6.23 | B->Y | 1.016 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · energy/transition (fJ)` |
+| mos_tt | 4 fF | peak I(VDD) (uA) | 168.11 | B->Y | 167.53 | B->Y | 1.003 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · peak I(VDD) (uA)` |
+| mos_tt | 4 fF | Cin (charge, Miller incl.) (fF) | 4.47 | A->Y | 4.39 | A->Y | 1.018 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | FO4 | tpLH (ps) | 91.12 | B->Y | 87.86 | B->Y | 1.037 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · tpLH (ps)` |
+| mos_tt | FO4 | tpHL (ps) | 111.69 | B->Y | 108.27 | B->Y | 1.032 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · tpHL (ps)` |
+| mos_tt | FO4 | energy/transition (fJ) | 16.09 | B->Y | 15.44 | B->Y | 1.042 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · energy/transition (fJ)` |
+| mos_tt | FO4 | peak I(VDD) (uA) | 216.21 | B->Y | 213.76 | B->Y | 1.011 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
+| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 4.47 | A->Y | 4.39 | A->Y | 1.018 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | 4 fF | tpLH (ps) | 73.45 | B->Y | 73.23 | B->Y | 1.003 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · tpLH (ps)` |
+| mos_ss | 4 fF | tpHL (ps) | 84.59 | B->Y | 85.23 | B->Y | 0.993 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · tpHL (ps)` |
+| mos_ss | 4 fF | energy/transition (fJ) | 6.29 | B->Y | 6.20 | B->Y | 1.015 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · energy/transition (fJ)` |
+| mos_ss | 4 fF | peak I(VDD) (uA) | 156.85 | B->Y | 156.71 | B->Y | 1.001 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · peak I(VDD) (uA)` |
+| mos_ss | 4 fF | Cin (charge, Miller incl.) (fF) | 4.32 | A->Y | 4.24 | A->Y | 1.019 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | FO4 | tpLH (ps) | 104.64 | B->Y | 100.69 | B->Y | 1.039 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · tpLH (ps)` |
+| mos_ss | FO4 | tpHL (ps) | 128.42 | B->Y | 124.24 | B->Y | 1.034 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · tpHL (ps)` |
+| mos_ss | FO4 | energy/transition (fJ) | 15.57 | B->Y | 14.99 | A->Y | 1.038 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · energy/transition (fJ)` |
+| mos_ss | FO4 | peak I(VDD) (uA) | 181.04 | B->Y | 179.40 | B->Y | 1.009 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
+| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 4.32 | A->Y | 4.24 | A->Y | 1.018 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · Cin (charge, Miller incl.) (fF)` |
 
 ## Leakage
 

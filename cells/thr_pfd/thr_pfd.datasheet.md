@@ -37,8 +37,8 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 
 | pin | direction | use | tt | ss | unit | source |
 |---|---|---|---|---|---|---|
-| REF | input | signal, `clock : true` | 2.12209 | 2.02665 | fF | `cell(thr_pfd)/pin(REF)/capacitance * 1000` |
-| FB | input | signal, `clock : true` | 2.08817 | 1.99525 | fF | `cell(thr_pfd)/pin(FB)/capacitance * 1000` |
+| REF | input | signal, `clock : true` | 2.12838 | 2.03283 | fF | `cell(thr_pfd)/pin(REF)/capacitance * 1000` |
+| FB | input | signal, `clock : true` | 2.0944 | 2.00127 | fF | `cell(thr_pfd)/pin(FB)/capacitance * 1000` |
 | UP | output | signal | - | - | - | - |
 | DN | output | signal | - | - | - | - |
 | VDD | inout | power (`pg_pin`, `primary_power`) | - | - | - | - |
@@ -49,14 +49,14 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 | quantity | tt | ss | unit | source |
 |---|---|---|---|---|
 | area | 79.8336 | 79.8336 | um² | `cell(thr_pfd)/area` |
-| REF rise_capacitance | 2.27667 | 2.16425 | fF | `cell(thr_pfd)/pin(REF)/rise_capacitance * 1000` |
-| REF fall_capacitance | 1.96752 | 1.88906 | fF | `cell(thr_pfd)/pin(REF)/fall_capacitance * 1000` |
+| REF rise_capacitance | 2.28338 | 2.17043 | fF | `cell(thr_pfd)/pin(REF)/rise_capacitance * 1000` |
+| REF fall_capacitance | 1.97339 | 1.89523 | fF | `cell(thr_pfd)/pin(REF)/fall_capacitance * 1000` |
 | REF max_transition | 2507.4 | 2507.4 | ps | `cell(thr_pfd)/pin(REF)/max_transition * 1000` |
-| FB rise_capacitance | 2.23972 | 2.12922 | fF | `cell(thr_pfd)/pin(FB)/rise_capacitance * 1000` |
-| FB fall_capacitance | 1.93662 | 1.86128 | fF | `cell(thr_pfd)/pin(FB)/fall_capacitance * 1000` |
+| FB rise_capacitance | 2.24593 | 2.13528 | fF | `cell(thr_pfd)/pin(FB)/rise_capacitance * 1000` |
+| FB fall_capacitance | 1.94288 | 1.86725 | fF | `cell(thr_pfd)/pin(FB)/fall_capacitance * 1000` |
 | FB max_transition | 2507.4 | 2507.4 | ps | `cell(thr_pfd)/pin(FB)/max_transition * 1000` |
-| UP max_capacitance | 511.325 | 416.537 | fF | `cell(thr_pfd)/pin(UP)/max_capacitance * 1000` |
-| DN max_capacitance | 511.745 | 416.839 | fF | `cell(thr_pfd)/pin(DN)/max_capacitance * 1000` |
+| UP max_capacitance | 511.305 | 416.521 | fF | `cell(thr_pfd)/pin(UP)/max_capacitance * 1000` |
+| DN max_capacitance | 511.711 | 416.801 | fF | `cell(thr_pfd)/pin(DN)/max_capacitance * 1000` |
 
 Footprint `thr_pfd`.
 
@@ -81,20 +81,20 @@ Every arc is `timing_type : rising_edge` with `timing_sense` `non_unate`. At the
 |---|---|---|---|---|---|---|
 | table point | - | input slew | 216 | 216 | ps | `cell(thr_pfd)/pin(UP)/timing[related_pin=REF]/cell_rise/index_1[3] * 1000` |
 | table point | - | load on each output | 17.32 | 17.32 | fF | `cell(thr_pfd)/pin(UP)/timing[related_pin=REF]/cell_rise/index_2[3] * 1000` |
-| REF->UP | set (UP rises) | delay | 229.365 | 279.39 | ps | `cell(thr_pfd)/pin(UP)/timing[related_pin=REF]/cell_rise/values[3,3] * 1000` |
-| REF->UP | set (UP rises) | transition | 119.97 | 144.49 | ps | `cell(thr_pfd)/pin(UP)/timing[related_pin=REF]/rise_transition/values[3,3] * 1000` |
-| REF->UP | set (UP rises) | energy | 9.38184 | 8.2008 | fJ | `cell(thr_pfd)/pin(UP)/internal_power[related_pin=REF]/rise_power/values[3,3] * 1000` |
-| FB->UP | reset (UP falls) | delay | 549.008 | 679.293 | ps | `cell(thr_pfd)/pin(UP)/timing[related_pin=FB]/cell_fall/values[3,3] * 1000` |
-| FB->UP | reset (UP falls) | transition | 76.9009 | 93.3319 | ps | `cell(thr_pfd)/pin(UP)/timing[related_pin=FB]/fall_transition/values[3,3] * 1000` |
-| FB->UP | reset (UP falls) | energy | 97.5862 | 96.4602 | fJ | `cell(thr_pfd)/pin(UP)/internal_power[related_pin=FB]/fall_power/values[3,3] * 1000` |
-| FB->DN | set (DN rises) | delay | 234.287 | 285.13 | ps | `cell(thr_pfd)/pin(DN)/timing[related_pin=FB]/cell_rise/values[3,3] * 1000` |
-| FB->DN | set (DN rises) | transition | 118.964 | 143.673 | ps | `cell(thr_pfd)/pin(DN)/timing[related_pin=FB]/rise_transition/values[3,3] * 1000` |
-| FB->DN | set (DN rises) | energy | 9.22536 | 8.3304 | fJ | `cell(thr_pfd)/pin(DN)/internal_power[related_pin=FB]/rise_power/values[3,3] * 1000` |
-| REF->DN | reset (DN falls) | delay | 542.829 | 673.509 | ps | `cell(thr_pfd)/pin(DN)/timing[related_pin=REF]/cell_fall/values[3,3] * 1000` |
-| REF->DN | reset (DN falls) | transition | 81.0562 | 97.463 | ps | `cell(thr_pfd)/pin(DN)/timing[related_pin=REF]/fall_transition/values[3,3] * 1000` |
-| REF->DN | reset (DN falls) | energy | 98.228 | 97.0492 | fJ | `cell(thr_pfd)/pin(DN)/internal_power[related_pin=REF]/fall_power/values[3,3] * 1000` |
-| REF falls | precharge | energy | 5.14519 | 5.13028 | fJ | `cell(thr_pfd)/pin(REF)/internal_power/fall_power/values[3] * 1000` |
-| FB falls | precharge | energy | 5.07263 | 5.05621 | fJ | `cell(thr_pfd)/pin(FB)/internal_power/fall_power/values[3] * 1000` |
+| REF->UP | set (UP rises) | delay | 229.807 | 279.939 | ps | `cell(thr_pfd)/pin(UP)/timing[related_pin=REF]/cell_rise/values[3,3] * 1000` |
+| REF->UP | set (UP rises) | transition | 120.207 | 144.71 | ps | `cell(thr_pfd)/pin(UP)/timing[related_pin=REF]/rise_transition/values[3,3] * 1000` |
+| REF->UP | set (UP rises) | energy | 9.43632 | 8.2404 | fJ | `cell(thr_pfd)/pin(UP)/internal_power[related_pin=REF]/rise_power/values[3,3] * 1000` |
+| FB->UP | reset (UP falls) | delay | 550.32 | 680.959 | ps | `cell(thr_pfd)/pin(UP)/timing[related_pin=FB]/cell_fall/values[3,3] * 1000` |
+| FB->UP | reset (UP falls) | transition | 76.928 | 93.4058 | ps | `cell(thr_pfd)/pin(UP)/timing[related_pin=FB]/fall_transition/values[3,3] * 1000` |
+| FB->UP | reset (UP falls) | energy | 97.8852 | 96.7565 | fJ | `cell(thr_pfd)/pin(UP)/internal_power[related_pin=FB]/fall_power/values[3,3] * 1000` |
+| FB->DN | set (DN rises) | delay | 234.625 | 285.56 | ps | `cell(thr_pfd)/pin(DN)/timing[related_pin=FB]/cell_rise/values[3,3] * 1000` |
+| FB->DN | set (DN rises) | transition | 119.091 | 143.954 | ps | `cell(thr_pfd)/pin(DN)/timing[related_pin=FB]/rise_transition/values[3,3] * 1000` |
+| FB->DN | set (DN rises) | energy | 9.26148 | 8.34672 | fJ | `cell(thr_pfd)/pin(DN)/internal_power[related_pin=FB]/rise_power/values[3,3] * 1000` |
+| REF->DN | reset (DN falls) | delay | 544.189 | 675.181 | ps | `cell(thr_pfd)/pin(DN)/timing[related_pin=REF]/cell_fall/values[3,3] * 1000` |
+| REF->DN | reset (DN falls) | transition | 81.1773 | 97.603 | ps | `cell(thr_pfd)/pin(DN)/timing[related_pin=REF]/fall_transition/values[3,3] * 1000` |
+| REF->DN | reset (DN falls) | energy | 98.5364 | 97.3474 | fJ | `cell(thr_pfd)/pin(DN)/internal_power[related_pin=REF]/fall_power/values[3,3] * 1000` |
+| REF falls | precharge | energy | 5.15755 | 5.14423 | fJ | `cell(thr_pfd)/pin(REF)/internal_power/fall_power/values[3] * 1000` |
+| FB falls | precharge | energy | 5.08406 | 5.06705 | fJ | `cell(thr_pfd)/pin(FB)/internal_power/fall_power/values[3] * 1000` |
 
 A set arc's energy is `rise_power`: VDD x (supply charge - charge into its load); a reset arc's is `fall_power`: VDD x supply charge, the other output's reset pulse included; a clock's falling edge (no related pin; load `index_2[0]`) is its flip-flop's precharge after a reset. The supply energy of one set-and-reset of an output adds its load's share, C x VDD². The Liberty file's header says how each run is sequenced.
 
@@ -103,8 +103,8 @@ Minimum pulse widths (`timing_type : min_pulse_width` on each clock, related to 
 | clock | pulse | quantity | tt | ss | unit | source |
 |---|---|---|---|---|---|---|
 | REF | - | clock transition | 95.37 | 95.37 | ps | `cell(thr_pfd)/pin(REF)/timing[timing_type=min_pulse_width]/rise_constraint/index_1[1] * 1000` |
-| REF | high | min_pulse_width | 107.465 | 124.84 | ps | `cell(thr_pfd)/pin(REF)/timing[timing_type=min_pulse_width]/rise_constraint/values[1] * 1000` |
-| REF | low | min_pulse_width | 175.034 | 207.852 | ps | `cell(thr_pfd)/pin(REF)/timing[timing_type=min_pulse_width]/fall_constraint/values[1] * 1000` |
+| REF | high | min_pulse_width | 108.109 | 125.484 | ps | `cell(thr_pfd)/pin(REF)/timing[timing_type=min_pulse_width]/rise_constraint/values[1] * 1000` |
+| REF | low | min_pulse_width | 175.034 | 208.496 | ps | `cell(thr_pfd)/pin(REF)/timing[timing_type=min_pulse_width]/fall_constraint/values[1] * 1000` |
 | FB | - | clock transition | 95.37 | 95.37 | ps | `cell(thr_pfd)/pin(FB)/timing[timing_type=min_pulse_width]/rise_constraint/index_1[1] * 1000` |
 | FB | high | min_pulse_width | 108.752 | 126.127 | ps | `cell(thr_pfd)/pin(FB)/timing[timing_type=min_pulse_width]/rise_constraint/values[1] * 1000` |
 | FB | low | min_pulse_width | 176.321 | 209.783 | ps | `cell(thr_pfd)/pin(FB)/timing[timing_type=min_pulse_width]/fall_constraint/values[1] * 1000` |
@@ -131,18 +131,18 @@ From `reports/thr_pfd.md`: ours and the same PFD built of kit cells (`sg13g2_dfr
 |---|---|---|---|---|---|---|---|
 | mos_tt | gain, UP-DN per ps of phase | 0.9990 | 1.0163 | 0.983 | 0.9..1.1 | yes | `reports/thr_pfd.md` row `mos_tt · gain, UP-DN per ps of phase` |
 | mos_tt | dead zone (ps) | 5.00 | 5.00 | 1.000 | <= 5 ps | yes | `reports/thr_pfd.md` row `mos_tt · dead zone (ps)` |
-| mos_tt | minimum pulse at 0 ps (ps) | 258.03 (UP) | 453.61 (UP) | 0.569 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_tt · minimum pulse at 0 ps (ps)` |
-| mos_tt | REF->UP at +200 ps (ps) | 131.64 | 248.01 | 0.531 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_tt · REF->UP at +200 ps (ps)` |
-| mos_tt | FB->DN at -200 ps (ps) | 135.78 | 248.46 | 0.546 | - | - | `reports/thr_pfd.md` row `mos_tt · FB->DN at -200 ps (ps)` |
-| mos_tt | energy per cycle at 0 ps (fJ) | 97.664 | 255.622 | 0.382 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_tt · energy per cycle at 0 ps (fJ)` |
-| mos_tt | peak I(VDD) at 0 ps (uA) | 276.75 | 364.18 | 0.760 | - | - | `reports/thr_pfd.md` row `mos_tt · peak I(VDD) at 0 ps (uA)` |
-| mos_ss | gain, UP-DN per ps of phase | 0.9970 | 1.0150 | 0.982 | 0.9..1.1 | yes | `reports/thr_pfd.md` row `mos_ss · gain, UP-DN per ps of phase` |
+| mos_tt | minimum pulse at 0 ps (ps) | 258.95 (UP) | 453.61 (UP) | 0.571 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_tt · minimum pulse at 0 ps (ps)` |
+| mos_tt | REF->UP at +200 ps (ps) | 131.98 | 248.01 | 0.532 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_tt · REF->UP at +200 ps (ps)` |
+| mos_tt | FB->DN at -200 ps (ps) | 136.07 | 248.46 | 0.548 | - | - | `reports/thr_pfd.md` row `mos_tt · FB->DN at -200 ps (ps)` |
+| mos_tt | energy per cycle at 0 ps (fJ) | 98.008 | 255.622 | 0.383 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_tt · energy per cycle at 0 ps (fJ)` |
+| mos_tt | peak I(VDD) at 0 ps (uA) | 276.62 | 364.18 | 0.760 | - | - | `reports/thr_pfd.md` row `mos_tt · peak I(VDD) at 0 ps (uA)` |
+| mos_ss | gain, UP-DN per ps of phase | 0.9969 | 1.0150 | 0.982 | 0.9..1.1 | yes | `reports/thr_pfd.md` row `mos_ss · gain, UP-DN per ps of phase` |
 | mos_ss | dead zone (ps) | 5.00 | 5.00 | 1.000 | <= 5 ps | yes | `reports/thr_pfd.md` row `mos_ss · dead zone (ps)` |
-| mos_ss | minimum pulse at 0 ps (ps) | 319.71 (UP) | 554.65 (UP) | 0.576 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_ss · minimum pulse at 0 ps (ps)` |
-| mos_ss | REF->UP at +200 ps (ps) | 157.87 | 301.32 | 0.524 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_ss · REF->UP at +200 ps (ps)` |
-| mos_ss | FB->DN at -200 ps (ps) | 163.22 | 301.77 | 0.541 | - | - | `reports/thr_pfd.md` row `mos_ss · FB->DN at -200 ps (ps)` |
-| mos_ss | energy per cycle at 0 ps (fJ) | 96.891 | 250.432 | 0.387 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_ss · energy per cycle at 0 ps (fJ)` |
-| mos_ss | peak I(VDD) at 0 ps (uA) | 223.37 | 296.61 | 0.753 | - | - | `reports/thr_pfd.md` row `mos_ss · peak I(VDD) at 0 ps (uA)` |
+| mos_ss | minimum pulse at 0 ps (ps) | 320.87 (UP) | 554.65 (UP) | 0.579 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_ss · minimum pulse at 0 ps (ps)` |
+| mos_ss | REF->UP at +200 ps (ps) | 158.31 | 301.32 | 0.525 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_ss · REF->UP at +200 ps (ps)` |
+| mos_ss | FB->DN at -200 ps (ps) | 163.59 | 301.77 | 0.542 | - | - | `reports/thr_pfd.md` row `mos_ss · FB->DN at -200 ps (ps)` |
+| mos_ss | energy per cycle at 0 ps (fJ) | 97.233 | 250.432 | 0.388 | <= 1 x kit | yes | `reports/thr_pfd.md` row `mos_ss · energy per cycle at 0 ps (fJ)` |
+| mos_ss | peak I(VDD) at 0 ps (uA) | 223.63 | 296.61 | 0.754 | - | - | `reports/thr_pfd.md` row `mos_ss · peak I(VDD) at 0 ps (uA)` |
 
 The report's verdicts (right sign at every phase, monotonic, stuck output): met at every corner.
 
@@ -156,16 +156,16 @@ Static power from VDD in each state of the clocks and outputs (Liberty `leakage_
 
 | state | tt | ss | unit | source |
 |---|---|---|---|---|
-| when `!REF&!FB&!UP&!DN` | 1046.59 | 451.562 | pW | `cell(thr_pfd)/leakage_power[when=!REF&!FB&!UP&!DN]/value` |
-| when `!REF&!FB&UP&!DN` | 665.417 | 133.206 | pW | `cell(thr_pfd)/leakage_power[when=!REF&!FB&UP&!DN]/value` |
-| when `!REF&!FB&!UP&DN` | 692.286 | 287.32 | pW | `cell(thr_pfd)/leakage_power[when=!REF&!FB&!UP&DN]/value` |
-| when `!REF&FB&!UP&!DN` | 745.758 | 370.125 | pW | `cell(thr_pfd)/leakage_power[when=!REF&FB&!UP&!DN]/value` |
-| when `!REF&FB&UP&!DN` | 361.994 | 49.6879 | pW | `cell(thr_pfd)/leakage_power[when=!REF&FB&UP&!DN]/value` |
-| when `!REF&FB&!UP&DN` | 260561 | 19207.6 | pW | `cell(thr_pfd)/leakage_power[when=!REF&FB&!UP&DN]/value` |
-| when `REF&!FB&!UP&!DN` | 868.393 | 396.969 | pW | `cell(thr_pfd)/leakage_power[when=REF&!FB&!UP&!DN]/value` |
-| when `REF&!FB&UP&!DN` | 260083 | 19138.4 | pW | `cell(thr_pfd)/leakage_power[when=REF&!FB&UP&!DN]/value` |
-| when `REF&!FB&!UP&DN` | 511.646 | 230.84 | pW | `cell(thr_pfd)/leakage_power[when=REF&!FB&!UP&DN]/value` |
-| when `REF&FB&!UP&!DN` | 566.859 | 315.688 | pW | `cell(thr_pfd)/leakage_power[when=REF&FB&!UP&!DN]/value` |
-| when `REF&FB&UP&!DN` | 264553 | 19402.5 | pW | `cell(thr_pfd)/leakage_power[when=REF&FB&UP&!DN]/value` |
-| when `REF&FB&!UP&DN` | 259961 | 19118.7 | pW | `cell(thr_pfd)/leakage_power[when=REF&FB&!UP&DN]/value` |
-| cell_leakage_power | 87551.4 | 6591.88 | pW | `cell(thr_pfd)/cell_leakage_power` |
+| when `!REF&!FB&!UP&!DN` | 1036.82 | 450.707 | pW | `cell(thr_pfd)/leakage_power[when=!REF&!FB&!UP&!DN]/value` |
+| when `!REF&!FB&UP&!DN` | 660.397 | 131.937 | pW | `cell(thr_pfd)/leakage_power[when=!REF&!FB&UP&!DN]/value` |
+| when `!REF&!FB&!UP&DN` | 689.788 | 287.651 | pW | `cell(thr_pfd)/leakage_power[when=!REF&!FB&!UP&DN]/value` |
+| when `!REF&FB&!UP&!DN` | 741.628 | 370.114 | pW | `cell(thr_pfd)/leakage_power[when=!REF&FB&!UP&!DN]/value` |
+| when `!REF&FB&UP&!DN` | 362.983 | 49.7113 | pW | `cell(thr_pfd)/leakage_power[when=!REF&FB&UP&!DN]/value` |
+| when `!REF&FB&!UP&DN` | 265827 | 19665.9 | pW | `cell(thr_pfd)/leakage_power[when=!REF&FB&!UP&DN]/value` |
+| when `REF&!FB&!UP&!DN` | 862.157 | 396.265 | pW | `cell(thr_pfd)/leakage_power[when=REF&!FB&!UP&!DN]/value` |
+| when `REF&!FB&UP&!DN` | 265154 | 19568.9 | pW | `cell(thr_pfd)/leakage_power[when=REF&!FB&UP&!DN]/value` |
+| when `REF&!FB&!UP&DN` | 512.124 | 230.825 | pW | `cell(thr_pfd)/leakage_power[when=REF&!FB&!UP&DN]/value` |
+| when `REF&FB&!UP&!DN` | 567.067 | 315.797 | pW | `cell(thr_pfd)/leakage_power[when=REF&FB&!UP&!DN]/value` |
+| when `REF&FB&UP&!DN` | 269720 | 19853.9 | pW | `cell(thr_pfd)/leakage_power[when=REF&FB&UP&!DN]/value` |
+| when `REF&FB&!UP&DN` | 265404 | 19595.8 | pW | `cell(thr_pfd)/leakage_power[when=REF&FB&!UP&DN]/value` |
+| cell_leakage_power | 89294.8 | 6743.12 | pW | `cell(thr_pfd)/cell_leakage_power` |

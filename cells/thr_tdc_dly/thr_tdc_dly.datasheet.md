@@ -35,7 +35,7 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 
 | pin | direction | use | tt | ss | unit | source |
 |---|---|---|---|---|---|---|
-| A | input | signal | 3.83024 | 3.48094 | fF | `cell(thr_tdc_dly)/pin(A)/capacitance * 1000` |
+| A | input | signal | 3.83611 | 3.48669 | fF | `cell(thr_tdc_dly)/pin(A)/capacitance * 1000` |
 | Y | output | signal | - | - | - | - |
 | VDD | inout | power (`pg_pin`, `primary_power`) | - | - | - | - |
 | VSS | inout | ground (`pg_pin`, `primary_ground`) | - | - | - | - |
@@ -45,10 +45,10 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 | quantity | tt | ss | unit | source |
 |---|---|---|---|---|
 | area | 9.6768 | 9.6768 | um² | `cell(thr_tdc_dly)/area` |
-| A rise_capacitance | 3.87395 | 3.52031 | fF | `cell(thr_tdc_dly)/pin(A)/rise_capacitance * 1000` |
-| A fall_capacitance | 3.78653 | 3.44158 | fF | `cell(thr_tdc_dly)/pin(A)/fall_capacitance * 1000` |
+| A rise_capacitance | 3.87982 | 3.52603 | fF | `cell(thr_tdc_dly)/pin(A)/rise_capacitance * 1000` |
+| A fall_capacitance | 3.79241 | 3.44735 | fF | `cell(thr_tdc_dly)/pin(A)/fall_capacitance * 1000` |
 | A max_transition | 2507.4 | 2507.4 | ps | `cell(thr_tdc_dly)/pin(A)/max_transition * 1000` |
-| Y max_capacitance | 623.053 | 513.514 | fF | `cell(thr_tdc_dly)/pin(Y)/max_capacitance * 1000` |
+| Y max_capacitance | 623.042 | 513.505 | fF | `cell(thr_tdc_dly)/pin(Y)/max_capacitance * 1000` |
 
 Footprint `thr_tdc_dly`.
 
@@ -92,26 +92,26 @@ From `reports/thr_tdc_dly.md` (thr_tdc_dly beside sg13g2_inv_1): both cells post
 
 | corner | load | figure | thr_tdc_dly | sg13g2_inv_1 | ratio | target | met | source |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | 2 fF + 1 x cell | tpLH (ps) | 59.41 | 58.91 | 1.009 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_tt · 2 fF + 1 x cell · tpLH (ps)` |
-| mos_tt | 2 fF + 1 x cell | tpHL (ps) | 58.47 | 55.15 | 1.060 | <= 1.05 | no | `reports/thr_tdc_dly.md` row `mos_tt · 2 fF + 1 x cell · tpHL (ps)` |
-| mos_tt | 2 fF + 1 x cell | energy/transition (fJ) | 6.51 | 6.33 | 1.029 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_tt · 2 fF + 1 x cell · energy/transition (fJ)` |
-| mos_tt | 2 fF + 1 x cell | peak I(VDD) (uA) | 163.34 | 160.57 | 1.017 | - | - | `reports/thr_tdc_dly.md` row `mos_tt · 2 fF + 1 x cell · peak I(VDD) (uA)` |
-| mos_tt | 2 fF + 1 x cell | Cin (charge, Miller incl.) (fF) | 4.22 | 4.18 | 1.011 | - | - | `reports/thr_tdc_dly.md` row `mos_tt · 2 fF + 1 x cell · Cin (charge, Miller incl.) (fF)` |
-| mos_tt | FO4 | tpLH (ps) | 81.48 | 80.92 | 1.007 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_tt · FO4 · tpLH (ps)` |
-| mos_tt | FO4 | tpHL (ps) | 77.49 | 73.32 | 1.057 | <= 1.05 | no | `reports/thr_tdc_dly.md` row `mos_tt · FO4 · tpHL (ps)` |
-| mos_tt | FO4 | energy/transition (fJ) | 14.34 | 14.05 | 1.020 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_tt · FO4 · energy/transition (fJ)` |
-| mos_tt | FO4 | peak I(VDD) (uA) | 213.47 | 209.80 | 1.017 | - | - | `reports/thr_tdc_dly.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
-| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 4.22 | 4.18 | 1.011 | - | - | `reports/thr_tdc_dly.md` row `mos_tt · FO4 · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | 2 fF + 1 x cell | tpLH (ps) | 68.83 | 68.25 | 1.009 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_ss · 2 fF + 1 x cell · tpLH (ps)` |
-| mos_ss | 2 fF + 1 x cell | tpHL (ps) | 66.83 | 63.26 | 1.056 | <= 1.05 | no | `reports/thr_tdc_dly.md` row `mos_ss · 2 fF + 1 x cell · tpHL (ps)` |
-| mos_ss | 2 fF + 1 x cell | energy/transition (fJ) | 6.41 | 6.22 | 1.032 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_ss · 2 fF + 1 x cell · energy/transition (fJ)` |
-| mos_ss | 2 fF + 1 x cell | peak I(VDD) (uA) | 153.55 | 150.99 | 1.017 | - | - | `reports/thr_tdc_dly.md` row `mos_ss · 2 fF + 1 x cell · peak I(VDD) (uA)` |
-| mos_ss | 2 fF + 1 x cell | Cin (charge, Miller incl.) (fF) | 4.08 | 4.03 | 1.012 | - | - | `reports/thr_tdc_dly.md` row `mos_ss · 2 fF + 1 x cell · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | FO4 | tpLH (ps) | 92.89 | 91.99 | 1.010 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_ss · FO4 · tpLH (ps)` |
-| mos_ss | FO4 | tpHL (ps) | 87.51 | 82.27 | 1.064 | <= 1.05 | no | `reports/thr_tdc_dly.md` row `mos_ss · FO4 · tpHL (ps)` |
-| mos_ss | FO4 | energy/transition (fJ) | 13.95 | 13.65 | 1.022 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_ss · FO4 · energy/transition (fJ)` |
-| mos_ss | FO4 | peak I(VDD) (uA) | 180.59 | 177.57 | 1.017 | - | - | `reports/thr_tdc_dly.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
-| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 4.08 | 4.03 | 1.012 | - | - | `reports/thr_tdc_dly.md` row `mos_ss · FO4 · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | 2 fF + 1 x cell | tpLH (ps) | 59.47 | 58.91 | 1.010 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_tt · 2 fF + 1 x cell · tpLH (ps)` |
+| mos_tt | 2 fF + 1 x cell | tpHL (ps) | 58.53 | 55.15 | 1.061 | <= 1.05 | no | `reports/thr_tdc_dly.md` row `mos_tt · 2 fF + 1 x cell · tpHL (ps)` |
+| mos_tt | 2 fF + 1 x cell | energy/transition (fJ) | 6.53 | 6.33 | 1.032 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_tt · 2 fF + 1 x cell · energy/transition (fJ)` |
+| mos_tt | 2 fF + 1 x cell | peak I(VDD) (uA) | 163.51 | 160.57 | 1.018 | - | - | `reports/thr_tdc_dly.md` row `mos_tt · 2 fF + 1 x cell · peak I(VDD) (uA)` |
+| mos_tt | 2 fF + 1 x cell | Cin (charge, Miller incl.) (fF) | 4.23 | 4.18 | 1.013 | - | - | `reports/thr_tdc_dly.md` row `mos_tt · 2 fF + 1 x cell · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | FO4 | tpLH (ps) | 81.59 | 80.92 | 1.008 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_tt · FO4 · tpLH (ps)` |
+| mos_tt | FO4 | tpHL (ps) | 77.59 | 73.32 | 1.058 | <= 1.05 | no | `reports/thr_tdc_dly.md` row `mos_tt · FO4 · tpHL (ps)` |
+| mos_tt | FO4 | energy/transition (fJ) | 14.37 | 14.05 | 1.023 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_tt · FO4 · energy/transition (fJ)` |
+| mos_tt | FO4 | peak I(VDD) (uA) | 213.53 | 209.80 | 1.018 | - | - | `reports/thr_tdc_dly.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
+| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 4.23 | 4.18 | 1.013 | - | - | `reports/thr_tdc_dly.md` row `mos_tt · FO4 · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | 2 fF + 1 x cell | tpLH (ps) | 68.91 | 68.25 | 1.010 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_ss · 2 fF + 1 x cell · tpLH (ps)` |
+| mos_ss | 2 fF + 1 x cell | tpHL (ps) | 66.91 | 63.26 | 1.058 | <= 1.05 | no | `reports/thr_tdc_dly.md` row `mos_ss · 2 fF + 1 x cell · tpHL (ps)` |
+| mos_ss | 2 fF + 1 x cell | energy/transition (fJ) | 6.43 | 6.22 | 1.034 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_ss · 2 fF + 1 x cell · energy/transition (fJ)` |
+| mos_ss | 2 fF + 1 x cell | peak I(VDD) (uA) | 153.64 | 150.99 | 1.018 | - | - | `reports/thr_tdc_dly.md` row `mos_ss · 2 fF + 1 x cell · peak I(VDD) (uA)` |
+| mos_ss | 2 fF + 1 x cell | Cin (charge, Miller incl.) (fF) | 4.09 | 4.03 | 1.014 | - | - | `reports/thr_tdc_dly.md` row `mos_ss · 2 fF + 1 x cell · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | FO4 | tpLH (ps) | 93.03 | 91.99 | 1.011 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_ss · FO4 · tpLH (ps)` |
+| mos_ss | FO4 | tpHL (ps) | 87.63 | 82.27 | 1.065 | <= 1.05 | no | `reports/thr_tdc_dly.md` row `mos_ss · FO4 · tpHL (ps)` |
+| mos_ss | FO4 | energy/transition (fJ) | 13.98 | 13.65 | 1.025 | <= 1.05 | yes | `reports/thr_tdc_dly.md` row `mos_ss · FO4 · energy/transition (fJ)` |
+| mos_ss | FO4 | peak I(VDD) (uA) | 180.61 | 177.57 | 1.017 | - | - | `reports/thr_tdc_dly.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
+| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 4.09 | 4.03 | 1.014 | - | - | `reports/thr_tdc_dly.md` row `mos_ss · FO4 · Cin (charge, Miller incl.) (fF)` |
 
 | corner | arc | thr_tdc_dly (%) | sg13g2_inv_1 (%) | target (%) | met | source |
 |---|---|---|---|---|---|---|
