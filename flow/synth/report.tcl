@@ -45,7 +45,7 @@ signed off with the kit's KLayout DRC and LVS, extracted by OpenRCX and timed by
 flow/synth/synth_block.tcl (make synth_block); figures in build/synth_block/synth_block.json." ""
 
     lappend L "## Synthesis" "" "| figure | value |" "|---|---|"
-    lappend L [row "mapped cells (netlist [dict get $syn netlist])" [dict get $syn cells]]
+    lappend L [row "mapped cells (netlist [dict get $syn netlist]; at least [dict get $spec synth min_cells])" [dict get $syn cells]]
     lappend L [row "cell area (Liberty)" "[format %.2f [dict get $syn area_um2]] um2"]
     lappend L [row "dont_use (ABC)" [join [dict get $syn dont_use] {, }]]
     lappend L [row "ties" "through hilomap only ([lindex [dict get $spec synth tiehi] 0], [lindex [dict get $spec synth tielo] 0])"]
@@ -97,6 +97,7 @@ filler_placement put in the rows' gaps (LEF CLASS CORE SPACER) apart." ""
     lappend L [row "utilisation reached (cell area / core area)" {*}[sb::each_run {string cat [sb::pct [dict get $r signoff pnr utilisation]] " %"}]]
     lappend L [row "filler area (filler_placement)" {*}[sb::each_run {format "%g um2" [dict get $r signoff pnr filler_area_um2]}]]
     lappend L [row "one-site gaps between cells" {*}[sb::each_run {dict get $r signoff def one_site_gaps}]]
+    lappend L [row "SITEs of the rows left unfilled" {*}[sb::each_run {format %g [dict get $r signoff def unfilled_sites]}]]
     lappend L [row "detailed-route violations" {*}[sb::each_run {dict get $r signoff pnr drvs}]]
     lappend L ""
 
@@ -118,8 +119,8 @@ filler_placement put in the rows' gaps (LEF CLASS CORE SPACER) apart." ""
         "OpenSTA on OpenRCX parasitics (\$[dict get $spec rc [dict get $spec corners tt rc] root]/[dict get $spec rc \
 [dict get $spec corners tt rc] file], model [dict get $spec rc [dict get $spec corners tt rc] model_index]) at\
 `[dict get $spec corners tt liberty]`; SDC from `$spec_file`: virtual clock [dict get $c name] of\
-[dict get $c period_ns] ns, every input [dict get $spec input delay_ns] ns after it with a\
-[dict get $spec input transition_ps] ps edge (20-80 %), every output required [dict get $spec output delay_ns] ns\
+[dict get $c period_ns] ns, every input ([dict get $spec input ports]) [dict get $spec input delay_ns] ns after it, its\
+edge [dict get $spec input transition_ps] ps (20-80 %), every output ([dict get $spec output ports]) required [dict get $spec output delay_ns] ns\
 before the next edge with [dict get $spec output load_ff] fF on it. The delay is the worst path's arrival less the\
 input delay." "" [row {*}$hdr] $sep
     lappend L [row "worst path: start" {*}[sb::each_run {string cat "`" [dict get $r worst_path start] "`"}]]

@@ -1191,6 +1191,10 @@ def magic_chain_caps(netlist: Path, top: str, verilog: Path, in_port: str) -> di
         for port, net in k.items():
             (at_pin if port in own else internal).add(net)
     internal -= at_pin
+    # a cell without devices (a filler) has no instance line, but its GatPoly pieces under the
+    # routing come out as nodes INST/a_X_Y# of the top level: no net's either
+    placed = {ln.split()[0][1:] for ln in body.splitlines() if ln.split() and ln.split()[0].upper().startswith("X")}
+    internal |= {n for n in caps if "/" in n and n.split("/")[0] not in placed}
     m_net, v_net = in_port, in_port
     while True:
         m_next = [(c, k) for c, k in magic if k.get("A") == m_net]

@@ -7,21 +7,22 @@ figure is met, its test passes unexpectedly and fails the run until the row is r
 
 | figure | target | measured | what blocks it |
 |---|---|---|---|
-| block.density.AFil.g | >= 35 % | 19.267 % | the kit's filler fits 4 Activ fill squares (3.4 um) beside the cells of a 24 x 30.24 um block, smaller than one 800 um density window |
-| block.density.AFil.g2 | >= 25 % | 19.267 % | the kit's filler fits 4 Activ fill squares (3.4 um) beside the cells of a 24 x 30.24 um block, smaller than one 800 um density window |
-| block.density.GFil.g | >= 15 % | 6.704 % | the kit's filler fits 4 GatPoly fill shapes beside the cells of a 24 x 30.24 um block, smaller than one density window |
-| block.density.M1.j | >= 35 % | 15.591 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 30.24 um block is smaller than one 800 um density window |
-| block.density.M2.j | >= 35 % | 17.720 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 30.24 um block is smaller than one 800 um density window |
-| block.density.M3.j | >= 35 % | 28.379 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 30.24 um block is smaller than one 800 um density window |
-| block.density.M4.j | >= 35 % | 31.634 % | Metal4 carries the block's routing and the kit's filler (21 squares) only; with the PFD's row the routing takes less of it than in the three-row block (42.3 %); a 24 x 30.24 um block is smaller than one 800 um density window |
-| block.density.M1Fil.h | >= 25 % | 15.591 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 30.24 um block is smaller than one 800 um density window |
-| block.density.M2Fil.h | >= 25 % | 17.720 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 30.24 um block is smaller than one 800 um density window |
-| block.sta_vs_spice.limit | STA in -> out within 5 % of ngspice (tt) | -6.95 % (STA 448.7 ps, ngspice 482.2 ps) | the cells' Liberty NLDM tables against real edges, -20.6 ps; STA grounds the 13.4 fF of coupling between signal nets, whose Miller effect costs 2.9 ps in ngspice; OpenRCX with the platform's only rules finds 22.7 fF of wire C where Magic finds 27.9 fF (-10.0 ps). reports/block_timing.md splits it step by step |
-| block.sta_vs_spice.target | STA in -> out within 3 % of ngspice (tt) | -6.95 % (STA 448.7 ps, ngspice 482.2 ps) | as block.sta_vs_spice.limit |
-| tdc_line.mismatch.mos_tt | rise/fall mismatch <= 2 % (mos_tt) | 4.13 % | in the routed line tpHL 43.6 ps against tpLH 42.0 ps (stages 3..7): thr_tdc_dly is sized for matched edges in its cell bench, an 84 ps ideal ramp on A for both edges; in the line a stage whose output falls is driven by its predecessor's rising edge, the slower one (the kit inverter at the tap load: rise 44 ps, fall 34 ps), so the falls come out slower. Sizing it on a bench that drives each edge with a stage's own edge is the next step (the kit line: 1.00 %) |
-| tdc_line.mismatch.mos_ss | rise/fall mismatch <= 2 % (mos_ss) | 4.84 % | as tdc_line.mismatch.mos_tt: tpHL 54.3 ps against tpLH 52.0 ps (the kit line: 2.05 %) |
-| tdc_line.lsb_ratio.mos_tt | LSB <= 1.05 x the kit-cell line's (mos_tt) | 1.056x | LSB 42.70 ps against the kit line's 40.45 ps: the slower edge of thr_tdc_dly, its fall (its NMOS is narrower than the kit inverter's so that the rise and fall match in the cell bench), and its output wire reaching past its in-cell ties; matching the edges in the line (tdc_line.mismatch) is the same work |
-| tdc_line.lsb_ratio.mos_ss | LSB <= 1.05 x the kit-cell line's (mos_ss) | 1.058x | as tdc_line.lsb_ratio.mos_tt: 52.80 ps against 49.89 ps |
+| block.density.AFil.g | >= 35 % | 23.899 % | the kit's filler fits 2 Activ fill squares (3.4 um) beside the cells and the fillers of a 24 x 30.24 um block, smaller than one 800 um density window |
+| block.density.AFil.g2 | >= 25 % | 23.899 % | the kit's filler fits 2 Activ fill squares (3.4 um) beside the cells and the fillers of a 24 x 30.24 um block, smaller than one 800 um density window |
+| block.density.GFil.g | >= 15 % | 9.144 % | the kit's filler fits 2 GatPoly fill shapes beside the cells of a 24 x 30.24 um block, smaller than one density window; the library's fillers' GatPoly stripes bring it from 6.7 % |
+| block.density.M1.j | >= 35 % | 17.659 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 30.24 um block is smaller than one 800 um density window |
+| block.density.M2.j | >= 35 % | 17.787 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 30.24 um block is smaller than one 800 um density window |
+| block.density.M3.j | >= 35 % | 24.693 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 30.24 um block is smaller than one 800 um density window |
+| block.density.M4.j | >= 35 % | 31.459 % | Metal4 carries the block's routing and the kit's filler (19 squares) only; with the PFD's row the routing takes less of it than in the three-row block (42.3 %); a 24 x 30.24 um block is smaller than one 800 um density window |
+| block.density.M1Fil.h | >= 25 % | 17.659 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 30.24 um block is smaller than one 800 um density window |
+| block.density.M2Fil.h | >= 25 % | 17.787 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 30.24 um block is smaller than one 800 um density window |
+| block.density.M3Fil.h | >= 25 % | 24.693 % | the kit's filler keeps its metal fill clear of the cells' dense Metal1-3 and the PDN straps; a 24 x 30.24 um block is smaller than one 800 um density window |
+| block.sta_vs_spice.limit | STA in -> out within 5 % of ngspice (tt) | -8.94 % (STA 449.2 ps, ngspice 493.2 ps) | the cells' Liberty NLDM tables against real edges, -23.3 ps; STA grounds the 15.4 fF of coupling between signal nets (the fill cells' floating GatPoly among them), whose Miller effect costs 4.9 ps in ngspice; OpenRCX with the platform's only rules finds 23.5 fF of wire C where Magic finds 29.8 fF (-15.8 ps). reports/block_timing.md splits it step by step |
+| block.sta_vs_spice.target | STA in -> out within 3 % of ngspice (tt) | -8.94 % (STA 449.2 ps, ngspice 493.2 ps) | as block.sta_vs_spice.limit |
+| tdc_line.mismatch.mos_tt | rise/fall mismatch <= 2 % (mos_tt) | 4.10 % | in the routed line tpHL 44.5 ps against tpLH 42.7 ps (stages 3..7): thr_tdc_dly is sized for matched edges in its cell bench, an 84 ps ideal ramp on A for both edges; in the line a stage whose output falls is driven by its predecessor's rising edge, the slower one (the kit inverter at the tap load: rise 44 ps, fall 34 ps), so the falls come out slower. Sizing it on a bench that drives each edge with a stage's own edge is the next step (the kit line: 1.00 %) |
+| tdc_line.mismatch.mos_ss | rise/fall mismatch <= 2 % (mos_ss) | 4.82 % | as tdc_line.mismatch.mos_tt: tpHL 55.3 ps against tpLH 52.7 ps (the kit line: 2.05 %) |
+| tdc_line.lsb_ratio.mos_tt | LSB <= 1.05 x the kit-cell line's (mos_tt) | 1.079x | LSB 43.64 ps against the kit line's 40.45 ps: the slower edge of thr_tdc_dly, its fall (its NMOS is narrower than the kit inverter's so that the rise and fall match in the cell bench), its output wire reaching past its in-cell ties, and, since the rows are filled, the fillers' supply shapes under each tap wire (0.27 fF more to VDD a tap than the same routed line extracted without its fillers: 0.21-0.28 fF of routing C a tap, 0.02 fF or less before); matching the edges in the line (tdc_line.mismatch) is the same work |
+| tdc_line.lsb_ratio.mos_ss | LSB <= 1.05 x the kit-cell line's (mos_ss) | 1.082x | as tdc_line.lsb_ratio.mos_tt: 54.00 ps against 49.89 ps |
 | thr_tdc_dly.mos_tt.target.tphl_ps | tpHL <= 1.05 x sg13g2_inv_1 at the tap load (2 fF + 1 stage), mos_tt | 1.064x | sized for equal rise and fall (1.6 % apart) rather than for speed: its NMOS (0.68 um) is narrower than the kit inverter's (0.74 um), whose own edges are 6.6 % apart at this load, so its fall is slower; the loop's candidates that meet the fall miss the 2 % mismatch |
 | thr_tdc_dly.mos_tt.fo4.tphl_ps | tpHL <= 1.05 x sg13g2_inv_1 at FO4, mos_tt | 1.063x | as thr_tdc_dly.mos_tt.target.tphl_ps |
 | thr_tdc_dly.mos_ss.target.tphl_ps | tpHL <= 1.05 x sg13g2_inv_1 at the tap load, mos_ss | 1.060x | as thr_tdc_dly.mos_tt.target.tphl_ps |

@@ -14,17 +14,25 @@ build/lib/thrumline.gds merged in. Written by flow/block/run.py; figures in buil
 | cells: thr_inv_x4 | 1 |
 | cells: thr_nand2_x1 | 1 |
 | cells: thr_pfd | 1 |
+| cells: thr_tap | 1 |
 | cells: thr_tdc_dly | 1 |
 | cells: thr_tiehi | 1 |
 | cells: thr_tielo | 1 |
+| fillers: thr_decap | 3 |
+| fillers: thr_fill_1 | 4 |
+| fillers: thr_fill_2 | 3 |
+| fillers: thr_fill_4 | 5 |
 | taps inserted (tapcell, thr_tap, at most LU.b apart) | 0 |
+| taps of the netlist (supply pins only) | 1 |
+| filler area (filler_placement, CORE SPACER) | 145.152 um2 |
 | die | 24 x 30.24 um = 725.76 um2 |
 | core | 19.2 x 20.16 um = 387.072 um2 |
-| cell area | 239.501 um2 |
-| utilisation (cell area / core area) | 61.9 % |
+| cell area | 241.92 um2 |
+| utilisation (cell area / core area) | 62.5 % |
 | rows | 4 on SITE ThrumSite, on the 0.48 x 0.42 grid: yes |
 | Metal1 followpins | 5, width 0.44 um (template rail_w 0.44) |
 | one-site gaps between cells | 0 |
+| SITEs of the rows left unfilled | 0 |
 | detailed-route violations | 0 |
 
 ## Sign-off (the kit's KLayout decks)
@@ -39,35 +47,35 @@ build/lib/thrumline.gds merged in. Written by flow/block/run.py; figures in buil
 
 ## Density after fill
 
-Fill: the kit's filler macros (libs.tech/klayout/tech/macros/sg13g2_filler_ActGatP, _Metal, _TopMetal.lym), run in KLayout on the routed GDS; fill region the die, marked by an EdgeSeal (39/0) ring drawn around it for the fill and removed after (the block carries no EdgeSeal). Fill shapes Activ 4, GatPoly 4, Metal1 18, Metal2 14, Metal3 24, Metal4 21, Metal5 20, TopMetal1 4, TopMetal2 4.
+Fill: the kit's filler macros (libs.tech/klayout/tech/macros/sg13g2_filler_ActGatP, _Metal, _TopMetal.lym), run in KLayout on the routed GDS; fill region the die, marked by an EdgeSeal (39/0) ring drawn around it for the fill and removed after (the block carries no EdgeSeal). Fill shapes Activ 2, GatPoly 2, Metal1 18, Metal2 14, Metal3 27, Metal4 19, Metal5 20, TopMetal1 4, TopMetal2 4.
 Chip area for density: layout extent, 725.76 um2. Window rules (AFil.g2/g3, MnFil.h/k): measured over the worst window of the deck's grid clipped to the block; a block smaller than one window is its own window. The kit deck keeps only failing windows that lie inside the chip, so it cannot flag a window rule on a block smaller than the window: its silence there is not a pass, and the measured figure is the one judged.
 
 | rule | layer | required | measured | met | flagged by the kit deck |
 |---|---|---|---|---|---|
-| AFil.g | Activ | >= 35 % | 19.267 % | no | yes |
-| AFil.g1 | Activ | <= 55 % | 19.267 % | yes | no |
-| AFil.g2 | Activ | >= 25 % | 19.267 % | no | no (window larger than the block) |
-| AFil.g3 | Activ | <= 65 % | 19.267 % | yes | no (window larger than the block) |
-| GFil.g | GatPoly | >= 15 % | 6.704 % | no | yes |
-| M1.j | Metal1 | >= 35 % | 15.591 % | no | yes |
-| M1.k | Metal1 | <= 60 % | 15.591 % | yes | no |
-| M2.j | Metal2 | >= 35 % | 17.720 % | no | yes |
-| M3.j | Metal3 | >= 35 % | 28.379 % | no | yes |
-| M4.j | Metal4 | >= 35 % | 31.634 % | no | yes |
+| AFil.g | Activ | >= 35 % | 23.899 % | no | yes |
+| AFil.g1 | Activ | <= 55 % | 23.899 % | yes | no |
+| AFil.g2 | Activ | >= 25 % | 23.899 % | no | no (window larger than the block) |
+| AFil.g3 | Activ | <= 65 % | 23.899 % | yes | no (window larger than the block) |
+| GFil.g | GatPoly | >= 15 % | 9.144 % | no | yes |
+| M1.j | Metal1 | >= 35 % | 17.659 % | no | yes |
+| M1.k | Metal1 | <= 60 % | 17.659 % | yes | no |
+| M2.j | Metal2 | >= 35 % | 17.787 % | no | yes |
+| M3.j | Metal3 | >= 35 % | 24.693 % | no | yes |
+| M4.j | Metal4 | >= 35 % | 31.459 % | no | yes |
 | M5.j | Metal5 | >= 35 % | 44.092 % | yes | no |
-| M2.k | Metal2 | <= 60 % | 17.720 % | yes | no |
-| M3.k | Metal3 | <= 60 % | 28.379 % | yes | no |
-| M4.k | Metal4 | <= 60 % | 31.634 % | yes | no |
+| M2.k | Metal2 | <= 60 % | 17.787 % | yes | no |
+| M3.k | Metal3 | <= 60 % | 24.693 % | yes | no |
+| M4.k | Metal4 | <= 60 % | 31.459 % | yes | no |
 | M5.k | Metal5 | <= 60 % | 44.092 % | yes | no |
-| M1Fil.h | Metal1 | >= 25 % | 15.591 % | no | no (window larger than the block) |
-| M2Fil.h | Metal2 | >= 25 % | 17.720 % | no | no (window larger than the block) |
-| M3Fil.h | Metal3 | >= 25 % | 28.379 % | yes | no (window larger than the block) |
-| M4Fil.h | Metal4 | >= 25 % | 31.634 % | yes | no (window larger than the block) |
+| M1Fil.h | Metal1 | >= 25 % | 17.659 % | no | no (window larger than the block) |
+| M2Fil.h | Metal2 | >= 25 % | 17.787 % | no | no (window larger than the block) |
+| M3Fil.h | Metal3 | >= 25 % | 24.693 % | no | no (window larger than the block) |
+| M4Fil.h | Metal4 | >= 25 % | 31.459 % | yes | no (window larger than the block) |
 | M5Fil.h | Metal5 | >= 25 % | 44.092 % | yes | no (window larger than the block) |
-| M1Fil.k | Metal1 | <= 75 % | 15.591 % | yes | no (window larger than the block) |
-| M2Fil.k | Metal2 | <= 75 % | 17.720 % | yes | no (window larger than the block) |
-| M3Fil.k | Metal3 | <= 75 % | 28.379 % | yes | no (window larger than the block) |
-| M4Fil.k | Metal4 | <= 75 % | 31.634 % | yes | no (window larger than the block) |
+| M1Fil.k | Metal1 | <= 75 % | 17.659 % | yes | no (window larger than the block) |
+| M2Fil.k | Metal2 | <= 75 % | 17.787 % | yes | no (window larger than the block) |
+| M3Fil.k | Metal3 | <= 75 % | 24.693 % | yes | no (window larger than the block) |
+| M4Fil.k | Metal4 | <= 75 % | 31.459 % | yes | no (window larger than the block) |
 | M5Fil.k | Metal5 | <= 75 % | 44.092 % | yes | no (window larger than the block) |
 | TM1.c | TopMetal1 | >= 25 % | 27.557 % | yes | no |
 | TM1.d | TopMetal1 | <= 70 % | 27.557 % | yes | no |
@@ -81,15 +89,15 @@ mos_tt, 27 C, VDD 1.2 V, input 20-80 % 84 ps, 16 fF on out, rising edge on in (5
 
 | chain | out | delay |
 |---|---|---|
-| post-route (Magic C extraction of the routed GDS) | rises (0.000 -> 1.200 V) | 482.2 ps |
-| cell level (cells' own extracted netlists, no routing): sum of stage delays | rises | 424.0 ps |
-| ratio post-route / cell-level sum | | 1.137 |
+| post-route (Magic C extraction of the routed GDS) | rises (0.000 -> 1.200 V) | 493.2 ps |
+| cell level (cells' own extracted netlists, no routing): sum of stage delays | rises | 422.7 ps |
+| ratio post-route / cell-level sum | | 1.167 |
 
-Stage delays, cell level (ps): 97.3, 45.7, 39.2, 34.0, 33.2, 54.6, 40.9, 79.0.
+Stage delays, cell level (ps): 97.5, 45.4, 38.9, 33.7, 32.9, 54.4, 40.8, 79.1.
 
 Tie outputs on ports, post-route, at the end of the run: `lo` (thr_tielo, logic 0) 0.000 V.
 
-Capacitance the routing adds per signal net (top-level C of the extracted block, fF; a name INST/a_X_Y# is a cell's internal node, coupled to the routing that passes over the cell): dn 1.058, fb_clk 2.073, in 2.784, lo 2.313, out 1.919, ref_clk 2.214, thr_buf_x2_0/Y 3.192, thr_buf_x2_0/a_72_96# 0.299, thr_buf_x8_0/a_234_96# 0.604, thr_inv_x1_0/A 2.778, thr_inv_x1_1/A 1.220, thr_inv_x1_2/A 0.082, thr_inv_x4_0/A 0.908, thr_inv_x4_0/Y 2.356, thr_nand2_x1_0/a_166_96# 0.002, thr_pfd_0/a_1463_96# 0.006, thr_pfd_0/a_163_254# 0.449, thr_pfd_0/a_1902_582# 0.052, thr_pfd_0/a_2200_254# 0.128, thr_pfd_0/a_2243_96# 0.006, thr_pfd_0/a_2557_656# 0.008, thr_pfd_0/a_2758_254# 0.069, thr_pfd_0/a_308_656# 0.013, thr_pfd_0/a_308_96# 0.205, thr_pfd_0/a_637_96# 0.008, thr_pfd_0/a_72_96# 0.219, thr_pfd_0/a_881_96# 0.056, thr_tdc_dly_0/A 2.289, thr_tiehi_0/L_HI 1.607, thr_tiehi_0/a_166_656# 0.143, thr_tiehi_0/a_268_96# 0.077, thr_tiehi_0/a_72_96# 0.030, thr_tielo_0/a_140_60# 0.242, thr_tielo_0/a_242_582# 0.044, thr_tielo_0/a_336_96# 0.155, up 1.151.
+Capacitance the routing adds per signal net (top-level C of the extracted block, fF; a name INST/a_X_Y# is a cell's internal node, coupled to the routing that passes over the cell): dn 1.060, fb_clk 1.976, in 2.677, lo 2.113, out 1.571, ref_clk 2.289, thr_buf_x2_0/Y 3.322, thr_buf_x2_0/a_82_96# 0.483, thr_buf_x8_0/a_176_96# 0.735, thr_fill_1_0/a_35_594# 0.174, thr_fill_1_1/a_35_594# 0.162, thr_fill_1_2/a_35_594# 0.206, thr_fill_1_3/a_35_594# 0.207, thr_fill_2_0/a_131_594# 0.151, thr_fill_2_0/a_35_594# 0.190, thr_fill_2_1/a_131_594# 0.200, thr_fill_2_1/a_35_594# 0.168, thr_fill_2_2/a_131_594# 0.223, thr_fill_2_2/a_35_594# 0.169, thr_fill_4_0/a_131_594# 0.214, thr_fill_4_0/a_227_594# 0.213, thr_fill_4_0/a_323_594# 0.212, thr_fill_4_0/a_35_594# 0.201, thr_fill_4_1/a_131_594# 0.213, thr_fill_4_1/a_227_594# 0.203, thr_fill_4_1/a_323_594# 0.147, thr_fill_4_1/a_35_594# 0.201, thr_fill_4_2/a_131_594# 0.212, thr_fill_4_2/a_227_594# 0.203, thr_fill_4_2/a_323_594# 0.147, thr_fill_4_2/a_35_594# 0.220, thr_fill_4_3/a_131_594# 0.208, thr_fill_4_3/a_227_594# 0.205, thr_fill_4_3/a_323_594# 0.212, thr_fill_4_3/a_35_594# 0.195, thr_fill_4_4/a_131_594# 0.214, thr_fill_4_4/a_227_594# 0.210, thr_fill_4_4/a_323_594# 0.217, thr_fill_4_4/a_35_594# 0.167, thr_inv_x1_1/A 3.425, thr_inv_x1_1/Y 1.785, thr_inv_x1_2/A 1.551, thr_inv_x4_0/A 2.245, thr_inv_x4_0/Y 1.372, thr_nand2_x1_0/a_176_96# 0.005, thr_pfd_0/a_1463_96# 0.006, thr_pfd_0/a_173_254# 0.553, thr_pfd_0/a_1902_594# 0.054, thr_pfd_0/a_2200_254# 0.123, thr_pfd_0/a_2243_96# 0.007, thr_pfd_0/a_2557_668# 0.002, thr_pfd_0/a_2758_254# 0.128, thr_pfd_0/a_318_668# 0.012, thr_pfd_0/a_318_96# 0.201, thr_pfd_0/a_637_96# 0.008, thr_pfd_0/a_82_96# 0.247, thr_pfd_0/a_881_96# 0.057, thr_tdc_dly_0/A 1.046, thr_tiehi_0/L_HI 2.165, thr_tiehi_0/a_176_668# 0.109, thr_tiehi_0/a_278_96# 0.140, thr_tiehi_0/a_82_96# 0.089, thr_tielo_0/a_133_278# 0.197, thr_tielo_0/a_184_594# 0.035, thr_tielo_0/a_278_96# 0.184, up 1.150.
 
 ## Phase-frequency detector
 
@@ -97,7 +105,7 @@ Capacitance the routing adds per signal net (top-level C of the extracted block,
 
 | edge | post-route | cell level (its own extracted netlist, no routing) | ratio post-route / cell level |
 |---|---|---|---|
-| `ref_clk` -> `up` (REF->UP) | 135.2 ps | 131.5 ps | 1.028 |
-| `fb_clk` -> `dn` (FB->DN) | 139.6 ps | 135.7 ps | 1.028 |
+| `ref_clk` -> `up` (REF->UP) | 135.6 ps | 131.9 ps | 1.028 |
+| `fb_clk` -> `dn` (FB->DN) | 140.0 ps | 136.0 ps | 1.029 |
 
 Outputs before each measured edge and at the end of the run (the reset clears both), post-route: `up` 0.000, 0.000, 0.001 V; `dn` 0.000, 0.000, 0.002 V.

@@ -62,11 +62,11 @@ RC data that exists for this kit (read from the files by flow/block/sta.py):
 
 | rules | wire C | STA |
 |---|---|---|
-| the platform's (used) | 22.70 fF | 448.7 ps |
-| kit ihp-sg13g2.max.magic.rules | 54.59 fF | 503.2 ps |
-| kit ihp-sg13g2.min.magic.rules | 43.10 fF | 483.6 ps |
-| kit ihp-sg13g2.nom.magic.rules | 49.09 fF | 493.9 ps |
-| (Magic's C extraction, the ngspice reference) | 27.94 fF | 458.7 ps |
+| the platform's (used) | 23.45 fF | 449.2 ps |
+| kit ihp-sg13g2.max.magic.rules | 56.89 fF | 510.8 ps |
+| kit ihp-sg13g2.min.magic.rules | 45.01 fF | 489.4 ps |
+| kit ihp-sg13g2.nom.magic.rules | 51.16 fF | 500.7 ps |
+| (Magic's C extraction, the ngspice reference) | 29.75 fF | 465.0 ps |
 
 ## Path delay in -> out
 
@@ -74,8 +74,8 @@ RC data that exists for this kit (read from the files by flow/block/sta.py):
 
 | corner | in rises (out rises) | in falls (out falls) | out transition (rise) | worst slack: max transition, max capacitance | pins violating a limit |
 |---|---|---|---|---|---|
-| tt | 448.7 ps | 457.0 ps | 24.1 ps | 115.5 ps, 2.55 fF | 0 |
-| ss | 535.5 ps | 549.7 ps | 28.4 ps | 111.4 ps, 2.55 fF | 0 |
+| tt | 449.2 ps | 459.3 ps | 24.1 ps | 115.5 ps, 2.66 fF | 0 |
+| ss | 536.5 ps | 553.0 ps | 28.4 ps | 109.1 ps, 2.66 fF | 0 |
 
 ## PFD paths
 
@@ -83,10 +83,10 @@ Each port clock's rising edge (time 0 at its port; propagated: the wire to the c
 
 | corner | path | port -> clock pin | arc | Liberty table (slew, load) | output pin -> port | at the port | output transition |
 |---|---|---|---|---|---|---|---|
-| tt | `ref_clk` -> p0 REF->UP -> `up` | 0.215 ps | 136.400 ps | 136.400 ps (84.430 ps, 3.229 fF) | 0.195 ps | 136.810 ps | 53.776 ps |
-| tt | `fb_clk` -> p0 FB->DN -> `dn` | 0.139 ps | 140.439 ps | 140.439 ps (84.278 ps, 3.197 fF) | 0.194 ps | 140.772 ps | 53.176 ps |
-| ss | `ref_clk` -> p0 REF->UP -> `up` | 0.206 ps | 163.741 ps | 163.741 ps (84.413 ps, 3.230 fF) | 0.195 ps | 164.142 ps | 63.600 ps |
-| ss | `fb_clk` -> p0 FB->DN -> `dn` | 0.134 ps | 168.940 ps | 168.940 ps (84.268 ps, 3.199 fF) | 0.194 ps | 169.268 ps | 63.335 ps |
+| tt | `ref_clk` -> p0 REF->UP -> `up` | 0.215 ps | 136.757 ps | 136.757 ps (84.431 ps, 3.223 fF) | 0.195 ps | 137.167 ps | 53.933 ps |
+| tt | `fb_clk` -> p0 FB->DN -> `dn` | 0.201 ps | 140.782 ps | 140.782 ps (84.402 ps, 3.197 fF) | 0.194 ps | 141.177 ps | 53.341 ps |
+| ss | `ref_clk` -> p0 REF->UP -> `up` | 0.207 ps | 164.191 ps | 164.191 ps (84.414 ps, 3.224 fF) | 0.195 ps | 164.593 ps | 63.736 ps |
+| ss | `fb_clk` -> p0 FB->DN -> `dn` | 0.193 ps | 169.363 ps | 169.363 ps (84.386 ps, 3.199 fF) | 0.194 ps | 169.750 ps | 63.525 ps |
 
 Minimum pulse width on the clock pins: the SDC's set_min_pulse_width (`port_clocks` of the spec: the pins' min_pulse_width tables at the clock's transition, the larger corner, rounded up to 10 ps; OpenSTA 3.1.0 derives no width check on a clock pin that clocks no setup or hold check) against the clocks' own pulses (report_check_types -min_pulse_width).
 
@@ -103,25 +103,25 @@ The post-route ngspice run of `make block` (Magic C extraction of the routed GDS
 
 | figure | value |
 |---|---|
-| STA (tt, OpenRCX SPEF) | 448.7 ps |
-| ngspice post-route | 482.2 ps |
-| error STA / ngspice - 1 | -6.95 % (limit 5 %, target 3 %) |
+| STA (tt, OpenRCX SPEF) | 449.2 ps |
+| ngspice post-route | 493.2 ps |
+| error STA / ngspice - 1 | -8.94 % (limit 5 %, target 3 %) |
 
 Where the difference comes from, step by step from the ngspice figure to the STA figure (same corner,
 edge and load):
 
 | run | in -> out | step |
 |---|---|---|
-| ngspice, post-route (Magic C extraction as extracted) | 482.2 ps | |
-| ngspice, the same with the 175 capacitors between signal nets (13.38 fF) each split into two to VSS, as STA grounds coupling | 479.3 ps | -2.9 ps: the coupling's Miller effect, which STA does not see |
-| STA, Magic's capacitance per net (coupling counted to ground) as wire load | 458.7 ps | -20.6 ps: the cells' timing model (Liberty NLDM tables) |
-| STA, OpenRCX SPEF (the figure above) | 448.7 ps | -10.0 ps: OpenRCX's wire capacitance against Magic's on the same routing |
+| ngspice, post-route (Magic C extraction as extracted) | 493.2 ps | |
+| ngspice, the same with the 225 capacitors between signal nets (15.38 fF) each split into two to VSS, as STA grounds coupling | 488.3 ps | -4.9 ps: the coupling's Miller effect, which STA does not see |
+| STA, Magic's capacitance per net (coupling counted to ground) as wire load | 465.0 ps | -23.3 ps: the cells' timing model (Liberty NLDM tables) |
+| STA, OpenRCX SPEF (the figure above) | 449.2 ps | -15.8 ps: OpenRCX's wire capacitance against Magic's on the same routing |
 
-The cells' timing model without any wire: STA with no parasitics against the ngspice chain of the cells' own netlists (no routing), 410.5 ps against 424.0 ps (-3.20 %).
+The cells' timing model without any wire: STA with no parasitics against the ngspice chain of the cells' own netlists (no routing), 409.2 ps against 422.7 ps (-3.19 %).
 
-Stage delays, no parasitics, STA / ngspice (ps): 98.0/97.3, 46.4/45.7, 37.8/39.2, 30.5/34.0, 31.5/33.2, 57.7/54.6, 38.3/40.9, 70.2/79.0.
+Stage delays, no parasitics, STA / ngspice (ps): 98.1/97.5, 46.0/45.4, 37.5/38.9, 30.3/33.7, 31.2/32.9, 57.6/54.4, 38.2/40.8, 70.3/79.1.
 
-Wire capacitance per net (fF), OpenRCX / Magic: dn 1.21/1.06, fb_clk 1.89/2.07, hi 1.03/1.61, in 2.03/2.78, lo 1.96/2.31, n1 2.50/3.19, n2 2.03/2.29, n3 1.81/2.78, n4 1.06/1.22, n5 0.10/0.08, n6 0.82/0.91, n7 1.51/2.36, out 1.45/1.92, ref_clk 2.05/2.21, up 1.24/1.15; total 22.70/27.94.
+Wire capacitance per net (fF), OpenRCX / Magic: dn 1.21/1.06, fb_clk 1.87/1.98, hi 1.61/2.17, in 2.00/2.68, lo 1.65/2.11, n1 2.46/3.32, n2 0.63/1.05, n3 2.64/3.43, n4 1.38/1.79, n5 1.13/1.55, n6 1.27/2.25, n7 0.98/1.37, out 1.34/1.57, ref_clk 2.05/2.29, up 1.23/1.15; total 23.45/29.75.
 
 ## SDF
 
@@ -129,17 +129,17 @@ OpenSTA `write_sdf` at tt: 13 IOPATH and 15 INTERCONNECT entries, TIMESCALE 1ns,
 
 | simulation | in -> out | against STA |
 |---|---|---|
-| with SDF | 448.733 ps | -0.001 ps (limit 1 ps) |
+| with SDF | 449.154 ps | +0.000 ps (limit 1 ps) |
 | without SDF (specify placeholders) | 0.000 ps | zero delays: the annotation is what moves the edge |
-| with SDF, without -ginterconnect | 444.383 ps | -4.351 ps: the INTERCONNECT entries (4.350 ps on this path) are dropped, 15 SDF errors |
+| with SDF, without -ginterconnect | 444.066 ps | -5.088 ps: the INTERCONNECT entries (5.088 ps on this path) are dropped, 15 SDF errors |
 
 SDF messages with -ginterconnect: 0 errors, 1 warnings ("TIMINGCHECK not supported.": iverilog runs no timing checks; the SDF's only ones are the PFD's WIDTH entries, which OpenSTA 3.1.0 writes as 0).
 
-The SDF's IOPATH entries of p0 (thr_pfd), as written (ps; one value: every edge, (): none): REF -> DN () (390.026), REF -> UP (136.400), FB -> DN (140.439), FB -> UP () (391.260).
+The SDF's IOPATH entries of p0 (thr_pfd), as written (ps; one value: every edge, (): none): REF -> DN () (391.239), REF -> UP (136.757), FB -> DN (140.782), FB -> UP () (392.614).
 
 The PFD's set edges in the same simulations: its first clock rises with the second low, later the second with the first low (the model's state is unknown until both clocks have risen once: both rise and fall first).
 
 | simulation | `ref_clk` -> `up` | against STA | `fb_clk` -> `dn` | against STA |
 |---|---|---|---|---|
-| with SDF | 136.810 ps | +0.000 ps (limit 1 ps) | 140.772 ps | +0.000 ps (limit 1 ps) |
+| with SDF | 137.167 ps | +0.000 ps (limit 1 ps) | 141.177 ps | +0.000 ps (limit 1 ps) |
 | without SDF (specify placeholders) | 0.000 ps | zero delays | 0.000 ps | zero delays |

@@ -4,7 +4,7 @@
 
 Both lines are placed and routed by the same OpenROAD script (flow/block/pnr.tcl), ours from lib/thrumline.lef, the kit's from its own LEF (libs.ref/sg13g2_stdcell/lef); their GDS merged from build/lib/thrumline.gds and from the kit's GDS; both extracted by the same Magic recipe (flow/extract.py, C only) and run through the same deck (flow/block/tdc_line_tran.sp).
 
-Placement: one row, `in` held to the die's left edge and `out` to its right so that the stages are placed in their order, Metal2 power straps at the two ends of the row only (placement keeps cells from under a strap: a strap inside the row would split the line). No tap cells: every stage carries its own ties. The kit line's gaps hold the kit's filler cells (sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8): the kit cells' NWell reaches past their edges, and a two-site gap violates NW.b. Our cells' gaps need none.
+Placement: one row, `in` held to the die's left edge and `out` to its right so that the stages are placed in their order, Metal2 power straps at the two ends of the row only (placement keeps cells from under a strap: a strap inside the row would split the line). No tap cells: every stage carries its own ties. The kit line's gaps hold the kit's filler cells (sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8): the kit cells' NWell reaches past their edges, and a two-site gap violates NW.b. Our line's gaps hold ours (thr_fill_4, thr_fill_2, thr_fill_1) for the same reason: our cells' NWell reaches half a SITE past their edges too.
 
 Tap load: the taps t1..t7 are internal nets of the block and tap 8 is `out`. They are not block ports: a port would run a wire from every tap to the die edge, a load that no capture flop beside the line puts on it, and unequal from tap to tap. In the ngspice deck of the extracted routed block, each tap net (found by following the line from `in`, stage by stage) is brought out and carries a 2 fF capacitor to ground: the capture-flop input, 2 fF until the capture flop exists. The next stage's input is on it besides, in the extracted netlist.
 
@@ -22,12 +22,12 @@ Edges: one rising and, 1000 ps later, one falling edge on `in`, 20-80 % 84 ps; 2
 
 | figure | ours (thr_tdc_dly) | kit (sg13g2_inv_1) |
 |---|---|---|
-| cells | thr_tdc_dly 8 | sg13g2_fill_1 6, sg13g2_fill_2 4, sg13g2_fill_4 2, sg13g2_inv_1 8 |
+| cells | thr_fill_1 2, thr_fill_2 7, thr_fill_4 3, thr_tdc_dly 8 | sg13g2_fill_1 6, sg13g2_fill_2 4, sg13g2_fill_4 2, sg13g2_inv_1 8 |
 | die | 33.6 x 15.12 um | 26.88 x 11.34 um |
 | rows | 1 on SITE ThrumSite | 1 on SITE CoreSite |
 | detailed-route violations | 0 | 0 |
-| tap nets | thr_tdc_dly_1/A, thr_tdc_dly_2/A, thr_tdc_dly_3/A, thr_tdc_dly_4/A, thr_tdc_dly_5/A, thr_tdc_dly_6/A, thr_tdc_dly_7/A, out | sg13g2_inv_1_7/Y, sg13g2_inv_1_6/Y, sg13g2_inv_1_5/Y, sg13g2_inv_1_4/Y, sg13g2_inv_1_3/Y, sg13g2_inv_1_2/Y, sg13g2_inv_1_1/Y, out |
-| capacitance the routing adds per tap, t1..t8 (top-level C of the extracted block, fF) | 0.011, 0.005, 0.005, 0.011, -0.050, 0.014, 0.023, 0.573 | 0.072, 0.074, 0.067, 0.065, 0.144, 0.067, 0.078, 0.456 |
+| tap nets | thr_tdc_dly_4/Y, thr_tdc_dly_3/Y, thr_tdc_dly_2/Y, thr_tdc_dly_1/Y, thr_tdc_dly_6/A, thr_tdc_dly_6/Y, thr_tdc_dly_7/A, out | sg13g2_inv_1_7/Y, sg13g2_inv_1_6/Y, sg13g2_inv_1_5/Y, sg13g2_inv_1_4/Y, sg13g2_inv_1_3/Y, sg13g2_inv_1_2/Y, sg13g2_inv_1_1/Y, out |
+| capacitance the routing adds per tap, t1..t8 (top-level C of the extracted block, fF) | 0.221, 0.262, 0.261, 0.268, 0.209, 0.270, 0.280, 0.836 | 0.072, 0.074, 0.067, 0.065, 0.144, 0.067, 0.078, 0.456 |
 
 ## Figures
 
@@ -35,9 +35,9 @@ Target: LSB <= 1.05 x the kit line's, rise/fall mismatch <= 2 %, at every corner
 
 | corner | line | mean tpLH | mean tpHL | LSB | LSB / kit line's | mismatch | LSB / floor | met |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | ours (thr_tdc_dly) | 41.82 ps | 43.58 ps | 42.70 ps | 1.056 | 4.13 % | 1.387 | no (LSB, mismatch) |
+| mos_tt | ours (thr_tdc_dly) | 42.74 ps | 44.53 ps | 43.64 ps | 1.079 | 4.10 % | 1.418 | no (LSB, mismatch) |
 | mos_tt | kit (sg13g2_inv_1) | 40.25 ps | 40.65 ps | 40.45 ps | 1 | 1.00 % | 1.314 | - |
-| mos_ss | ours (thr_tdc_dly) | 51.52 ps | 54.08 ps | 52.80 ps | 1.058 | 4.84 % | 1.404 | no (LSB, mismatch) |
+| mos_ss | ours (thr_tdc_dly) | 52.70 ps | 55.30 ps | 54.00 ps | 1.082 | 4.82 % | 1.436 | no (LSB, mismatch) |
 | mos_ss | kit (sg13g2_inv_1) | 49.38 ps | 50.40 ps | 49.89 ps | 1 | 2.05 % | 1.327 | - |
 
 ## Stage delays (ps)
@@ -46,12 +46,12 @@ Stage k, output edge: after the rising input edge even stages' outputs rise; aft
 
 | corner | line | edge | stage 2 | stage 3 | stage 4 | stage 5 | stage 6 | stage 7 |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | ours (thr_tdc_dly) | tpLH | 40.94 | 41.97 | 42.06 | 41.91 | 42.02 | 42.02 |
-| mos_tt | ours (thr_tdc_dly) | tpHL | 43.34 | 43.59 | 43.69 | 43.56 | 43.64 | 43.69 |
+| mos_tt | ours (thr_tdc_dly) | tpLH | 41.74 | 42.91 | 43.01 | 42.87 | 42.97 | 42.97 |
+| mos_tt | ours (thr_tdc_dly) | tpHL | 44.16 | 44.56 | 44.66 | 44.54 | 44.61 | 44.66 |
 | mos_tt | kit (sg13g2_inv_1) | tpLH | 39.69 | 40.27 | 40.33 | 40.54 | 40.39 | 40.25 |
 | mos_tt | kit (sg13g2_inv_1) | tpHL | 40.54 | 40.56 | 40.63 | 40.83 | 40.74 | 40.60 |
-| mos_ss | ours (thr_tdc_dly) | tpLH | 49.30 | 51.95 | 52.05 | 51.87 | 52.00 | 51.98 |
-| mos_ss | ours (thr_tdc_dly) | tpHL | 52.80 | 54.31 | 54.40 | 54.24 | 54.34 | 54.39 |
+| mos_ss | ours (thr_tdc_dly) | tpLH | 50.38 | 53.13 | 53.24 | 53.08 | 53.18 | 53.18 |
+| mos_ss | ours (thr_tdc_dly) | tpHL | 53.94 | 55.54 | 55.63 | 55.49 | 55.56 | 55.62 |
 | mos_ss | kit (sg13g2_inv_1) | tpLH | 47.28 | 49.70 | 49.76 | 50.02 | 49.85 | 49.65 |
 | mos_ss | kit (sg13g2_inv_1) | tpHL | 49.20 | 50.53 | 50.59 | 50.82 | 50.73 | 50.53 |
 
