@@ -344,7 +344,7 @@ def markers(run_dir, rules):
     return out
 
 
-def test_old_edges_fail_the_blocks_drc(tmp_path):
+def test_old_edges_fail_the_blocks_drc(tmp_path, res):
     """Two cells with the library's old edges (NWell stopped at the box, the tie ring past the
     sides: tests/cases/old_edges.json) placed diagonally across a shared VDD rail, overlapping by
     one SITE, beside the routed block, and to their right the same placement of the cell as the
@@ -355,9 +355,11 @@ def test_old_edges_fail_the_blocks_drc(tmp_path):
     cells, in their box too.) One DRC run for both placements."""
     t = float(tcl("source template/thr_template.tcl; puts $tpl::site_w"))
     gds = tmp_path / "planted.gds"
+    # the run of the smallest die (the highest utilisation): the DRC run takes its time from the area
+    small = max(RUNS, key=lambda r: res["runs"][r]["utilisation_asked"])
     p = subprocess.run([kit.klayout_python(), str(ROOT / "tests/plant_old_edges.py"), "--case", str(OLD_EDGES),
                         "--cells", str(BUILD / "lib/thrumline.gds"),
-                        "--block", str(RUN / RUNS[0] / "signoff" / f"{TOP}.gds"), "--top", TOP,
+                        "--block", str(RUN / small / "signoff" / f"{TOP}.gds"), "--top", TOP,
                         "--edges", "old", "new", "--site-um", str(t), "--out", str(gds)],
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stderr

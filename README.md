@@ -409,6 +409,12 @@ two copies of `thr_inv_x1` with the library's old cell edges (`tests/plant_old_e
 beside the routed block (its DRC fails with the placement's NWell markers; the same placement
 of the cell as drawn now is clean).
 
+Run times on two cores (`taskset` to two of the machine's cores): one run of the spec about
+2 minutes (u70: 116 s wall, 194 s of CPU, the kit's DRC of the routed block most of it), the
+synthesis and the proof under a second each; `tests/test_synth_block.py` about 100 s (a DRC run
+of the block with the planted cells, and STA once per planted SDC). The report lists every
+step's time as measured in its own run.
+
 ## Adding a cell
 
 1. `cells/NAME/NAME.spec.tcl`: copy a cell's spec of the same kind; set the pins (in
