@@ -176,7 +176,7 @@ def drawn(tmp_path, chosen=None, devices=None, fault=""):
 def test_generator_refuses_a_pmos_past_its_gates_psd(tmp_path):
     """A PMOS finger wider than tpl::pmos_gate_w_max (whose gate's pSD.i would cross the PMOS
     region's pSD edge, pSD.b from a row flipped about VDD) stops the build, named."""
-    with pytest.raises(RuntimeError, match=r"MP0 w = 1\.250 um a finger exceeds the PMOS window"):
+    with pytest.raises(RuntimeError, match=r"device MP0 w = 2\.5 over 2 finger\(s\) exceeds the template's pmos window \(1\.245 um a finger\)"):
         drawn(tmp_path, chosen="MN0 1.00 MP0 2.50")
 
 
