@@ -19,7 +19,7 @@ MACRO thr_nand2_x1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-    ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
+    ANTENNAGATEAREA 0.234 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.055 2.165 1.345 2.455 ;
@@ -29,7 +29,7 @@ MACRO thr_nand2_x1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-    ANTENNAGATEAREA 0.2444 LAYER Metal1 ;
+    ANTENNAGATEAREA 0.2262 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.575 1.745 0.865 2.035 ;
@@ -38,7 +38,7 @@ MACRO thr_nand2_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.6518 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.015 1.745 2.305 2.035 ;
@@ -64,15 +64,15 @@ MACRO thr_nand2_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.43 0.22 0.69 1.17 ;
-      RECT 1.45 0.55 1.71 0.77 ;
-      RECT 1.45 0.77 2.31 0.93 ;
-      RECT 1.45 0.93 1.71 1.15 ;
-      RECT 2.15 0.93 2.31 1.745 ;
-      RECT 0.685 1.38 0.945 1.54 ;
-      RECT 1.195 1.38 1.455 1.54 ;
-      RECT 0.735 1.54 0.895 1.745 ;
-      RECT 1.245 1.54 1.405 2.165 ;
+      RECT 0.43 0.22 0.69 1.11 ;
+      RECT 1.45 0.55 1.71 0.75 ;
+      RECT 1.45 0.75 2.31 0.91 ;
+      RECT 1.45 0.91 1.71 1.11 ;
+      RECT 2.15 0.91 2.31 1.745 ;
+      RECT 0.685 1.32 0.945 1.48 ;
+      RECT 1.195 1.32 1.455 1.48 ;
+      RECT 0.735 1.48 0.895 1.745 ;
+      RECT 1.245 1.48 1.405 2.165 ;
       RECT 0.865 1.745 0.895 1.97 ;
       RECT 2.305 1.745 2.31 2.035 ;
       RECT 0.54 1.81 0.575 2.035 ;
@@ -86,7 +86,7 @@ MACRO thr_nand2_x1
       RECT 0.49 3.04 0.75 3.2 ;
       RECT 1.13 3.04 1.39 3.2 ;
       RECT 0.43 3.41 0.69 4.82 ;
-      RECT 0.94 3.41 1.2 4.39 ;
+      RECT 0.94 3.41 1.2 4.31 ;
       RECT 1.45 3.41 1.71 4.82 ;
     LAYER Metal2 ;
       RECT 0.97 2.68 2.375 2.88 ;

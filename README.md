@@ -309,10 +309,7 @@ configuration, or one marker outside every tile, fails the verdict. The same con
 the kit's `sg13g2_inv_1`, `sg13g2_buf_1` and `sg13g2_nand2_1` with its `sg13g2_fill_1/2/4`
 run as the reference. Verdicts: `build/abut_all/placements.json`,
 `build/abut_kit/placements.json`; counts, verdicts and run times: `reports/abut.md`. The
-configurations grow with the square of the number of cells: the 13 cells with their fillers
-make 17176 configurations of 79520 placed cells, one DRC run of 885 to 1039 s on two cores
-(the kit's reference, 936 configurations, about 35 s). The time follows the placed cells'
-shapes, not the tiles' area: 3 um and 12 um between tiles ran equally fast. Its test
+configurations grow with the square of the number of cells; of configurations that are each other's mirror image (about either axis: the pair the other way round, the rows swapped) one is drawn and each gets its verdict (`drawn_as` in the JSON; a test recomputes the twins apart from the flow). The 14 cells with their fillers make 19952 configurations, 7480 drawn (36458 placed cells), one DRC run of 530 s with `--mp=2` on a busy 8-core machine (the kit's reference, 936 configurations, 536 drawn, 83 s). The time follows the placed cells' shapes, not the tiles' area: 3 um and 12 um between tiles ran equally fast. Its test
 (`tests/test_abut_placements.py`) plants edge faults in copies of a signed-off cell
 (`tests/cases/abut_faults.py`: the NWell one grid step short of its side extension, the
 ring's tie Activ one step past the edge, the ring's pSD one step further out) and holds the

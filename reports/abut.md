@@ -22,7 +22,7 @@ Cells: `thr_buf_x2`, `thr_buf_x8`, `thr_decap`, `thr_fill_1`, `thr_fill_2`, `thr
 
 Verdict: clean: 19952 configurations, no marker.
 
-DRC: one run of the kit's run_drc.py (--no_density, extra rules on, --run_mode=flat, --mp=2) over 36458 placed cells in 7480 tiles: 732.415 s. Of configurations that are each other's mirror image (about either axis) one is drawn and each gets its verdict: 7480 of 19952 drawn.
+DRC: one run of the kit's run_drc.py (--no_density, extra rules on, --run_mode=flat, --mp=2) over 36458 placed cells in 7480 tiles: 530.249 s. Of configurations that are each other's mirror image (about either axis) one is drawn and each gets its verdict: 7480 of 19952 drawn.
 
 ## The kit's cells (reference)
 

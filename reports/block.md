@@ -52,13 +52,13 @@ Chip area for density: layout extent, 725.76 um2. Window rules (AFil.g2/g3, MnFi
 
 | rule | layer | required | measured | met | flagged by the kit deck |
 |---|---|---|---|---|---|
-| AFil.g | Activ | >= 35 % | 23.899 % | no | yes |
-| AFil.g1 | Activ | <= 55 % | 23.899 % | yes | no |
-| AFil.g2 | Activ | >= 25 % | 23.899 % | no | no (window larger than the block) |
-| AFil.g3 | Activ | <= 65 % | 23.899 % | yes | no (window larger than the block) |
-| GFil.g | GatPoly | >= 15 % | 9.144 % | no | yes |
-| M1.j | Metal1 | >= 35 % | 17.659 % | no | yes |
-| M1.k | Metal1 | <= 60 % | 17.659 % | yes | no |
+| AFil.g | Activ | >= 35 % | 23.881 % | no | yes |
+| AFil.g1 | Activ | <= 55 % | 23.881 % | yes | no |
+| AFil.g2 | Activ | >= 25 % | 23.881 % | no | no (window larger than the block) |
+| AFil.g3 | Activ | <= 65 % | 23.881 % | yes | no (window larger than the block) |
+| GFil.g | GatPoly | >= 15 % | 9.140 % | no | yes |
+| M1.j | Metal1 | >= 35 % | 17.655 % | no | yes |
+| M1.k | Metal1 | <= 60 % | 17.655 % | yes | no |
 | M2.j | Metal2 | >= 35 % | 17.787 % | no | yes |
 | M3.j | Metal3 | >= 35 % | 24.693 % | no | yes |
 | M4.j | Metal4 | >= 35 % | 31.459 % | no | yes |
@@ -67,12 +67,12 @@ Chip area for density: layout extent, 725.76 um2. Window rules (AFil.g2/g3, MnFi
 | M3.k | Metal3 | <= 60 % | 24.693 % | yes | no |
 | M4.k | Metal4 | <= 60 % | 31.459 % | yes | no |
 | M5.k | Metal5 | <= 60 % | 44.092 % | yes | no |
-| M1Fil.h | Metal1 | >= 25 % | 17.659 % | no | no (window larger than the block) |
+| M1Fil.h | Metal1 | >= 25 % | 17.655 % | no | no (window larger than the block) |
 | M2Fil.h | Metal2 | >= 25 % | 17.787 % | no | no (window larger than the block) |
 | M3Fil.h | Metal3 | >= 25 % | 24.693 % | no | no (window larger than the block) |
 | M4Fil.h | Metal4 | >= 25 % | 31.459 % | yes | no (window larger than the block) |
 | M5Fil.h | Metal5 | >= 25 % | 44.092 % | yes | no (window larger than the block) |
-| M1Fil.k | Metal1 | <= 75 % | 17.659 % | yes | no (window larger than the block) |
+| M1Fil.k | Metal1 | <= 75 % | 17.655 % | yes | no (window larger than the block) |
 | M2Fil.k | Metal2 | <= 75 % | 17.787 % | yes | no (window larger than the block) |
 | M3Fil.k | Metal3 | <= 75 % | 24.693 % | yes | no (window larger than the block) |
 | M4Fil.k | Metal4 | <= 75 % | 31.459 % | yes | no (window larger than the block) |
@@ -89,15 +89,15 @@ mos_tt, 27 C, VDD 1.2 V, input 20-80 % 84 ps, 16 fF on out, rising edge on in (5
 
 | chain | out | delay |
 |---|---|---|
-| post-route (Magic C extraction of the routed GDS) | rises (0.000 -> 1.200 V) | 493.2 ps |
-| cell level (cells' own extracted netlists, no routing): sum of stage delays | rises | 422.7 ps |
-| ratio post-route / cell-level sum | | 1.167 |
+| post-route (Magic C extraction of the routed GDS) | rises (0.000 -> 1.200 V) | 496.6 ps |
+| cell level (cells' own extracted netlists, no routing): sum of stage delays | rises | 425.3 ps |
+| ratio post-route / cell-level sum | | 1.168 |
 
-Stage delays, cell level (ps): 97.5, 45.4, 38.9, 33.7, 32.9, 54.4, 40.8, 79.1.
+Stage delays, cell level (ps): 97.3, 47.1, 39.7, 33.9, 33.0, 54.4, 40.8, 79.1.
 
 Tie outputs on ports, post-route, at the end of the run: `lo` (thr_tielo, logic 0) 0.000 V.
 
-Capacitance the routing adds per signal net (top-level C of the extracted block, fF; a name INST/a_X_Y# is a cell's internal node, coupled to the routing that passes over the cell): dn 1.060, fb_clk 1.976, in 2.677, lo 2.113, out 1.571, ref_clk 2.289, thr_buf_x2_0/Y 3.322, thr_buf_x2_0/a_82_96# 0.483, thr_buf_x8_0/a_176_96# 0.735, thr_fill_1_0/a_35_594# 0.174, thr_fill_1_1/a_35_594# 0.162, thr_fill_1_2/a_35_594# 0.206, thr_fill_1_3/a_35_594# 0.207, thr_fill_2_0/a_131_594# 0.151, thr_fill_2_0/a_35_594# 0.190, thr_fill_2_1/a_131_594# 0.200, thr_fill_2_1/a_35_594# 0.168, thr_fill_2_2/a_131_594# 0.223, thr_fill_2_2/a_35_594# 0.169, thr_fill_4_0/a_131_594# 0.214, thr_fill_4_0/a_227_594# 0.213, thr_fill_4_0/a_323_594# 0.212, thr_fill_4_0/a_35_594# 0.201, thr_fill_4_1/a_131_594# 0.213, thr_fill_4_1/a_227_594# 0.203, thr_fill_4_1/a_323_594# 0.147, thr_fill_4_1/a_35_594# 0.201, thr_fill_4_2/a_131_594# 0.212, thr_fill_4_2/a_227_594# 0.203, thr_fill_4_2/a_323_594# 0.147, thr_fill_4_2/a_35_594# 0.220, thr_fill_4_3/a_131_594# 0.208, thr_fill_4_3/a_227_594# 0.205, thr_fill_4_3/a_323_594# 0.212, thr_fill_4_3/a_35_594# 0.195, thr_fill_4_4/a_131_594# 0.214, thr_fill_4_4/a_227_594# 0.210, thr_fill_4_4/a_323_594# 0.217, thr_fill_4_4/a_35_594# 0.167, thr_inv_x1_1/A 3.425, thr_inv_x1_1/Y 1.785, thr_inv_x1_2/A 1.551, thr_inv_x4_0/A 2.245, thr_inv_x4_0/Y 1.372, thr_nand2_x1_0/a_176_96# 0.005, thr_pfd_0/a_1463_96# 0.006, thr_pfd_0/a_173_254# 0.553, thr_pfd_0/a_1902_594# 0.054, thr_pfd_0/a_2200_254# 0.123, thr_pfd_0/a_2243_96# 0.007, thr_pfd_0/a_2557_668# 0.002, thr_pfd_0/a_2758_254# 0.128, thr_pfd_0/a_318_668# 0.012, thr_pfd_0/a_318_96# 0.201, thr_pfd_0/a_637_96# 0.008, thr_pfd_0/a_82_96# 0.247, thr_pfd_0/a_881_96# 0.057, thr_tdc_dly_0/A 1.046, thr_tiehi_0/L_HI 2.165, thr_tiehi_0/a_176_668# 0.109, thr_tiehi_0/a_278_96# 0.140, thr_tiehi_0/a_82_96# 0.089, thr_tielo_0/a_133_278# 0.197, thr_tielo_0/a_184_594# 0.035, thr_tielo_0/a_278_96# 0.184, up 1.150.
+Capacitance the routing adds per signal net (top-level C of the extracted block, fF; a name INST/a_X_Y# is a cell's internal node, coupled to the routing that passes over the cell): dn 1.060, fb_clk 1.976, in 2.677, lo 2.113, out 1.571, ref_clk 2.289, thr_buf_x2_0/Y 3.322, thr_buf_x2_0/a_82_96# 0.483, thr_buf_x8_0/a_176_96# 0.735, thr_fill_1_0/a_35_594# 0.174, thr_fill_1_1/a_35_594# 0.162, thr_fill_1_2/a_35_594# 0.206, thr_fill_1_3/a_35_594# 0.207, thr_fill_2_0/a_131_594# 0.151, thr_fill_2_0/a_35_594# 0.190, thr_fill_2_1/a_131_594# 0.200, thr_fill_2_1/a_35_594# 0.168, thr_fill_2_2/a_131_594# 0.223, thr_fill_2_2/a_35_594# 0.169, thr_fill_4_0/a_131_594# 0.214, thr_fill_4_0/a_227_594# 0.213, thr_fill_4_0/a_323_594# 0.212, thr_fill_4_0/a_35_594# 0.201, thr_fill_4_1/a_131_594# 0.213, thr_fill_4_1/a_227_594# 0.203, thr_fill_4_1/a_323_594# 0.147, thr_fill_4_1/a_35_594# 0.201, thr_fill_4_2/a_131_594# 0.212, thr_fill_4_2/a_227_594# 0.203, thr_fill_4_2/a_323_594# 0.147, thr_fill_4_2/a_35_594# 0.220, thr_fill_4_3/a_131_594# 0.208, thr_fill_4_3/a_227_594# 0.205, thr_fill_4_3/a_323_594# 0.212, thr_fill_4_3/a_35_594# 0.195, thr_fill_4_4/a_131_594# 0.214, thr_fill_4_4/a_227_594# 0.210, thr_fill_4_4/a_323_594# 0.217, thr_fill_4_4/a_35_594# 0.167, thr_inv_x1_1/A 3.425, thr_inv_x1_1/Y 1.785, thr_inv_x1_2/A 1.551, thr_inv_x4_0/A 2.246, thr_inv_x4_0/Y 1.372, thr_nand2_x1_0/a_176_96# 0.005, thr_pfd_0/a_1463_96# 0.006, thr_pfd_0/a_173_254# 0.553, thr_pfd_0/a_1902_594# 0.054, thr_pfd_0/a_2200_254# 0.123, thr_pfd_0/a_2243_96# 0.007, thr_pfd_0/a_2557_668# 0.002, thr_pfd_0/a_2758_254# 0.128, thr_pfd_0/a_318_668# 0.012, thr_pfd_0/a_318_96# 0.201, thr_pfd_0/a_637_96# 0.008, thr_pfd_0/a_82_96# 0.247, thr_pfd_0/a_881_96# 0.057, thr_tdc_dly_0/A 1.045, thr_tiehi_0/L_HI 2.164, thr_tiehi_0/a_176_668# 0.109, thr_tiehi_0/a_278_96# 0.140, thr_tiehi_0/a_82_96# 0.089, thr_tielo_0/a_133_278# 0.197, thr_tielo_0/a_184_594# 0.035, thr_tielo_0/a_278_96# 0.184, up 1.150.
 
 ## Phase-frequency detector
 

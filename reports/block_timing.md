@@ -62,11 +62,11 @@ RC data that exists for this kit (read from the files by flow/block/sta.py):
 
 | rules | wire C | STA |
 |---|---|---|
-| the platform's (used) | 23.45 fF | 449.2 ps |
-| kit ihp-sg13g2.max.magic.rules | 56.89 fF | 510.8 ps |
-| kit ihp-sg13g2.min.magic.rules | 45.01 fF | 489.4 ps |
-| kit ihp-sg13g2.nom.magic.rules | 51.16 fF | 500.7 ps |
-| (Magic's C extraction, the ngspice reference) | 29.75 fF | 465.0 ps |
+| the platform's (used) | 23.45 fF | 452.1 ps |
+| kit ihp-sg13g2.max.magic.rules | 56.89 fF | 514.6 ps |
+| kit ihp-sg13g2.min.magic.rules | 45.01 fF | 493.0 ps |
+| kit ihp-sg13g2.nom.magic.rules | 51.16 fF | 504.4 ps |
+| (Magic's C extraction, the ngspice reference) | 29.75 fF | 468.3 ps |
 
 ## Path delay in -> out
 
@@ -74,8 +74,8 @@ RC data that exists for this kit (read from the files by flow/block/sta.py):
 
 | corner | in rises (out rises) | in falls (out falls) | out transition (rise) | worst slack: max transition, max capacitance | pins violating a limit |
 |---|---|---|---|---|---|
-| tt | 449.2 ps | 459.3 ps | 24.1 ps | 115.5 ps, 2.66 fF | 0 |
-| ss | 536.5 ps | 553.0 ps | 28.4 ps | 109.1 ps, 2.66 fF | 0 |
+| tt | 452.1 ps | 459.8 ps | 24.1 ps | 115.5 ps, 2.66 fF | 0 |
+| ss | 540.1 ps | 553.7 ps | 28.4 ps | 109.1 ps, 2.66 fF | 0 |
 
 ## PFD paths
 
@@ -103,25 +103,25 @@ The post-route ngspice run of `make block` (Magic C extraction of the routed GDS
 
 | figure | value |
 |---|---|
-| STA (tt, OpenRCX SPEF) | 449.2 ps |
-| ngspice post-route | 493.2 ps |
-| error STA / ngspice - 1 | -8.94 % (limit 5 %, target 3 %) |
+| STA (tt, OpenRCX SPEF) | 452.1 ps |
+| ngspice post-route | 496.6 ps |
+| error STA / ngspice - 1 | -8.96 % (limit 5 %, target 3 %) |
 
 Where the difference comes from, step by step from the ngspice figure to the STA figure (same corner,
 edge and load):
 
 | run | in -> out | step |
 |---|---|---|
-| ngspice, post-route (Magic C extraction as extracted) | 493.2 ps | |
-| ngspice, the same with the 225 capacitors between signal nets (15.38 fF) each split into two to VSS, as STA grounds coupling | 488.3 ps | -4.9 ps: the coupling's Miller effect, which STA does not see |
-| STA, Magic's capacitance per net (coupling counted to ground) as wire load | 465.0 ps | -23.3 ps: the cells' timing model (Liberty NLDM tables) |
-| STA, OpenRCX SPEF (the figure above) | 449.2 ps | -15.8 ps: OpenRCX's wire capacitance against Magic's on the same routing |
+| ngspice, post-route (Magic C extraction as extracted) | 496.6 ps | |
+| ngspice, the same with the 225 capacitors between signal nets (15.39 fF) each split into two to VSS, as STA grounds coupling | 491.6 ps | -5.0 ps: the coupling's Miller effect, which STA does not see |
+| STA, Magic's capacitance per net (coupling counted to ground) as wire load | 468.3 ps | -23.2 ps: the cells' timing model (Liberty NLDM tables) |
+| STA, OpenRCX SPEF (the figure above) | 452.1 ps | -16.2 ps: OpenRCX's wire capacitance against Magic's on the same routing |
 
-The cells' timing model without any wire: STA with no parasitics against the ngspice chain of the cells' own netlists (no routing), 409.2 ps against 422.7 ps (-3.19 %).
+The cells' timing model without any wire: STA with no parasitics against the ngspice chain of the cells' own netlists (no routing), 412.0 ps against 425.3 ps (-3.14 %).
 
-Stage delays, no parasitics, STA / ngspice (ps): 98.1/97.5, 46.0/45.4, 37.5/38.9, 30.3/33.7, 31.2/32.9, 57.6/54.4, 38.2/40.8, 70.3/79.1.
+Stage delays, no parasitics, STA / ngspice (ps): 97.9/97.3, 47.9/47.1, 38.4/39.7, 30.4/33.9, 31.2/33.0, 57.6/54.4, 38.2/40.8, 70.3/79.1.
 
-Wire capacitance per net (fF), OpenRCX / Magic: dn 1.21/1.06, fb_clk 1.87/1.98, hi 1.61/2.17, in 2.00/2.68, lo 1.65/2.11, n1 2.46/3.32, n2 0.63/1.05, n3 2.64/3.43, n4 1.38/1.79, n5 1.13/1.55, n6 1.27/2.25, n7 0.98/1.37, out 1.34/1.57, ref_clk 2.05/2.29, up 1.23/1.15; total 23.45/29.75.
+Wire capacitance per net (fF), OpenRCX / Magic: dn 1.21/1.06, fb_clk 1.87/1.98, hi 1.61/2.16, in 2.00/2.68, lo 1.65/2.11, n1 2.46/3.32, n2 0.63/1.05, n3 2.64/3.43, n4 1.38/1.79, n5 1.13/1.55, n6 1.27/2.25, n7 0.98/1.37, out 1.34/1.57, ref_clk 2.05/2.29, up 1.23/1.15; total 23.45/29.75.
 
 ## SDF
 
@@ -129,9 +129,9 @@ OpenSTA `write_sdf` at tt: 13 IOPATH and 15 INTERCONNECT entries, TIMESCALE 1ns,
 
 | simulation | in -> out | against STA |
 |---|---|---|
-| with SDF | 449.154 ps | +0.000 ps (limit 1 ps) |
+| with SDF | 452.109 ps | +0.001 ps (limit 1 ps) |
 | without SDF (specify placeholders) | 0.000 ps | zero delays: the annotation is what moves the edge |
-| with SDF, without -ginterconnect | 444.066 ps | -5.088 ps: the INTERCONNECT entries (5.088 ps on this path) are dropped, 15 SDF errors |
+| with SDF, without -ginterconnect | 447.036 ps | -5.072 ps: the INTERCONNECT entries (5.073 ps on this path) are dropped, 15 SDF errors |
 
 SDF messages with -ginterconnect: 0 errors, 1 warnings ("TIMINGCHECK not supported.": iverilog runs no timing checks; the SDF's only ones are the PFD's WIDTH entries, which OpenSTA 3.1.0 writes as 0).
 

@@ -56,10 +56,10 @@ OpenSTA on OpenRCX parasitics ($FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rule
 
 | figure | u50 | u70 |
 |---|---|---|
-| worst path: start | `t[23]` | `t[27]` |
+| worst path: start | `t[23]` | `t[28]` |
 | worst path: end | `code[3]` | `code[4]` |
-| worst path: delay | 904.3 ps | 882.1 ps |
-| slack against the clock | 795.7 ps | 817.9 ps |
+| worst path: delay | 928.2 ps | 905.5 ps |
+| slack against the clock | 771.8 ps | 794.5 ps |
 | max_transition / max_capacitance violations | 0 | 0 |
 | STA applied the spec's SDC, derates, limits and corner-RC pair | yes | yes |
 
@@ -69,12 +69,12 @@ Each step's wall time, OpenROAD on 2 threads and the kit's DRC on 2 (--mp); the 
 
 | step | seconds |
 |---|---|
-| synthesis (Yosys, ABC) | 0.4 |
-| equivalence (Yosys SAT) | 0.3 |
-| u50: place, fill, route, GDS, DRC, LVS and its planted fault | 149.2 |
+| synthesis (Yosys, ABC) | 0.3 |
+| equivalence (Yosys SAT) | 0.2 |
+| u50: place, fill, route, GDS, DRC, LVS and its planted fault | 132.3 |
 | u50: OpenRCX | 0.3 |
 | u50: OpenSTA | 0.1 |
-| u70: place, fill, route, GDS, DRC, LVS and its planted fault | 146.9 |
-| u70: OpenRCX | 0.3 |
-| u70: OpenSTA | 0.2 |
-| all steps, one after the other | 297.7 |
+| u70: place, fill, route, GDS, DRC, LVS and its planted fault | 129.7 |
+| u70: OpenRCX | 0.2 |
+| u70: OpenSTA | 0.1 |
+| all steps, one after the other | 263.3 |

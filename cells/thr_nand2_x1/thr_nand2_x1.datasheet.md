@@ -35,8 +35,8 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 
 | pin | direction | use | tt | ss | unit | source |
 |---|---|---|---|---|---|---|
-| A | input | signal | 3.70933 | 3.42312 | fF | `cell(thr_nand2_x1)/pin(A)/capacitance * 1000` |
-| B | input | signal | 3.82919 | 3.60148 | fF | `cell(thr_nand2_x1)/pin(B)/capacitance * 1000` |
+| A | input | signal | 3.60531 | 3.32898 | fF | `cell(thr_nand2_x1)/pin(A)/capacitance * 1000` |
+| B | input | signal | 3.58462 | 3.37686 | fF | `cell(thr_nand2_x1)/pin(B)/capacitance * 1000` |
 | Y | output | signal | - | - | - | - |
 | VDD | inout | power (`pg_pin`, `primary_power`) | - | - | - | - |
 | VSS | inout | ground (`pg_pin`, `primary_ground`) | - | - | - | - |
@@ -46,13 +46,13 @@ Pins, with the input capacitance (Liberty `capacitance`) at each corner:
 | quantity | tt | ss | unit | source |
 |---|---|---|---|---|
 | area | 14.5152 | 14.5152 | um² | `cell(thr_nand2_x1)/area` |
-| A rise_capacitance | 3.56041 | 3.31259 | fF | `cell(thr_nand2_x1)/pin(A)/rise_capacitance * 1000` |
-| A fall_capacitance | 3.85825 | 3.53366 | fF | `cell(thr_nand2_x1)/pin(A)/fall_capacitance * 1000` |
+| A rise_capacitance | 3.44798 | 3.21212 | fF | `cell(thr_nand2_x1)/pin(A)/rise_capacitance * 1000` |
+| A fall_capacitance | 3.76265 | 3.44585 | fF | `cell(thr_nand2_x1)/pin(A)/fall_capacitance * 1000` |
 | A max_transition | 2507.4 | 2507.4 | ps | `cell(thr_nand2_x1)/pin(A)/max_transition * 1000` |
-| B rise_capacitance | 3.9131 | 3.70799 | fF | `cell(thr_nand2_x1)/pin(B)/rise_capacitance * 1000` |
-| B fall_capacitance | 3.74528 | 3.49497 | fF | `cell(thr_nand2_x1)/pin(B)/fall_capacitance * 1000` |
+| B rise_capacitance | 3.66279 | 3.47567 | fF | `cell(thr_nand2_x1)/pin(B)/rise_capacitance * 1000` |
+| B fall_capacitance | 3.50645 | 3.27805 | fF | `cell(thr_nand2_x1)/pin(B)/fall_capacitance * 1000` |
 | B max_transition | 2507.4 | 2507.4 | ps | `cell(thr_nand2_x1)/pin(B)/max_transition * 1000` |
-| Y max_capacitance | 459.397 | 390.811 | fF | `cell(thr_nand2_x1)/pin(Y)/max_capacitance * 1000` |
+| Y max_capacitance | 424.915 | 361.851 | fF | `cell(thr_nand2_x1)/pin(Y)/max_capacitance * 1000` |
 
 Footprint `thr_nand2`.
 
@@ -116,69 +116,69 @@ From `reports/thr_nand2_x1.md` (thr_nand2_x1 beside sg13g2_nand2_1): both cells 
 
 | corner | load | arc | figure | thr_nand2_x1 | sg13g2_nand2_1 | ratio | target | met | source |
 |---|---|---|---|---|---|---|---|---|---|
-| mos_tt | 4 fF | A->Y | tpLH (ps) | 59.31 | 59.05 | 1.004 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · tpLH (ps)` |
-| mos_tt | 4 fF | A->Y | tpHL (ps) | 69.77 | 69.91 | 0.998 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · tpHL (ps)` |
-| mos_tt | 4 fF | A->Y | energy/transition (fJ) | 5.50 | 5.41 | 1.016 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · energy/transition (fJ)` |
-| mos_tt | 4 fF | A->Y | peak I(VDD) (uA) | 153.71 | 154.41 | 0.995 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · peak I(VDD) (uA)` |
-| mos_tt | 4 fF | A->Y | Cin (charge, Miller incl.) (fF) | 4.47 | 4.39 | 1.018 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_tt | 4 fF | B->Y | tpLH (ps) | 63.67 | 63.44 | 1.004 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · tpLH (ps)` |
-| mos_tt | 4 fF | B->Y | tpHL (ps) | 72.74 | 73.27 | 0.993 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · tpHL (ps)` |
-| mos_tt | 4 fF | B->Y | energy/transition (fJ) | 6.33 | 6.23 | 1.016 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · energy/transition (fJ)` |
-| mos_tt | 4 fF | B->Y | peak I(VDD) (uA) | 168.11 | 167.53 | 1.003 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · peak I(VDD) (uA)` |
-| mos_tt | 4 fF | B->Y | Cin (charge, Miller incl.) (fF) | 4.38 | 4.19 | 1.046 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_tt | FO4 | A->Y | tpLH (ps) | 86.60 | 84.77 | 1.022 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · tpLH (ps)` |
-| mos_tt | FO4 | A->Y | tpHL (ps) | 106.66 | 105.06 | 1.015 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · tpHL (ps)` |
-| mos_tt | FO4 | A->Y | energy/transition (fJ) | 15.71 | 15.40 | 1.020 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · energy/transition (fJ)` |
-| mos_tt | FO4 | A->Y | peak I(VDD) (uA) | 212.01 | 211.44 | 1.003 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · peak I(VDD) (uA)` |
-| mos_tt | FO4 | A->Y | Cin (charge, Miller incl.) (fF) | 4.47 | 4.39 | 1.018 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_tt | FO4 | B->Y | tpLH (ps) | 91.12 | 87.86 | 1.037 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · tpLH (ps)` |
-| mos_tt | FO4 | B->Y | tpHL (ps) | 111.69 | 108.27 | 1.032 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · tpHL (ps)` |
-| mos_tt | FO4 | B->Y | energy/transition (fJ) | 16.09 | 15.44 | 1.042 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · energy/transition (fJ)` |
-| mos_tt | FO4 | B->Y | peak I(VDD) (uA) | 216.21 | 213.76 | 1.011 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · peak I(VDD) (uA)` |
-| mos_tt | FO4 | B->Y | Cin (charge, Miller incl.) (fF) | 4.38 | 4.19 | 1.046 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | 4 fF | A->Y | tpLH (ps) | 69.30 | 69.07 | 1.003 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · tpLH (ps)` |
-| mos_ss | 4 fF | A->Y | tpHL (ps) | 79.33 | 79.53 | 0.997 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · tpHL (ps)` |
-| mos_ss | 4 fF | A->Y | energy/transition (fJ) | 5.50 | 5.42 | 1.015 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · energy/transition (fJ)` |
-| mos_ss | 4 fF | A->Y | peak I(VDD) (uA) | 147.36 | 148.23 | 0.994 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · peak I(VDD) (uA)` |
-| mos_ss | 4 fF | A->Y | Cin (charge, Miller incl.) (fF) | 4.32 | 4.24 | 1.019 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | 4 fF | B->Y | tpLH (ps) | 73.45 | 73.23 | 1.003 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · tpLH (ps)` |
-| mos_ss | 4 fF | B->Y | tpHL (ps) | 84.59 | 85.23 | 0.993 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · tpHL (ps)` |
-| mos_ss | 4 fF | B->Y | energy/transition (fJ) | 6.29 | 6.20 | 1.015 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · energy/transition (fJ)` |
-| mos_ss | 4 fF | B->Y | peak I(VDD) (uA) | 156.85 | 156.71 | 1.001 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · peak I(VDD) (uA)` |
-| mos_ss | 4 fF | B->Y | Cin (charge, Miller incl.) (fF) | 4.22 | 4.03 | 1.047 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | FO4 | A->Y | tpLH (ps) | 99.38 | 97.03 | 1.024 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · tpLH (ps)` |
-| mos_ss | FO4 | A->Y | tpHL (ps) | 120.58 | 118.53 | 1.017 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · tpHL (ps)` |
-| mos_ss | FO4 | A->Y | energy/transition (fJ) | 15.30 | 14.99 | 1.020 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · energy/transition (fJ)` |
-| mos_ss | FO4 | A->Y | peak I(VDD) (uA) | 178.08 | 178.03 | 1.000 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · peak I(VDD) (uA)` |
-| mos_ss | FO4 | A->Y | Cin (charge, Miller incl.) (fF) | 4.32 | 4.24 | 1.018 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | FO4 | B->Y | tpLH (ps) | 104.64 | 100.69 | 1.039 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · tpLH (ps)` |
-| mos_ss | FO4 | B->Y | tpHL (ps) | 128.42 | 124.24 | 1.034 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · tpHL (ps)` |
-| mos_ss | FO4 | B->Y | energy/transition (fJ) | 15.57 | 14.93 | 1.043 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · energy/transition (fJ)` |
-| mos_ss | FO4 | B->Y | peak I(VDD) (uA) | 181.04 | 179.40 | 1.009 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · peak I(VDD) (uA)` |
-| mos_ss | FO4 | B->Y | Cin (charge, Miller incl.) (fF) | 4.22 | 4.03 | 1.048 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | 4 fF | A->Y | tpLH (ps) | 59.33 | 59.05 | 1.005 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · tpLH (ps)` |
+| mos_tt | 4 fF | A->Y | tpHL (ps) | 71.72 | 69.91 | 1.026 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · tpHL (ps)` |
+| mos_tt | 4 fF | A->Y | energy/transition (fJ) | 5.40 | 5.41 | 0.998 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · energy/transition (fJ)` |
+| mos_tt | 4 fF | A->Y | peak I(VDD) (uA) | 151.54 | 154.41 | 0.981 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · peak I(VDD) (uA)` |
+| mos_tt | 4 fF | A->Y | Cin (charge, Miller incl.) (fF) | 4.35 | 4.39 | 0.991 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · A->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | 4 fF | B->Y | tpLH (ps) | 65.09 | 63.44 | 1.026 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · tpLH (ps)` |
+| mos_tt | 4 fF | B->Y | tpHL (ps) | 74.91 | 73.27 | 1.022 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · tpHL (ps)` |
+| mos_tt | 4 fF | B->Y | energy/transition (fJ) | 6.17 | 6.23 | 0.990 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · energy/transition (fJ)` |
+| mos_tt | 4 fF | B->Y | peak I(VDD) (uA) | 160.56 | 167.53 | 0.958 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · peak I(VDD) (uA)` |
+| mos_tt | 4 fF | B->Y | Cin (charge, Miller incl.) (fF) | 4.11 | 4.19 | 0.981 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · B->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | FO4 | A->Y | tpLH (ps) | 86.18 | 84.77 | 1.017 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · tpLH (ps)` |
+| mos_tt | FO4 | A->Y | tpHL (ps) | 110.06 | 105.06 | 1.048 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · tpHL (ps)` |
+| mos_tt | FO4 | A->Y | energy/transition (fJ) | 15.27 | 15.40 | 0.991 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · energy/transition (fJ)` |
+| mos_tt | FO4 | A->Y | peak I(VDD) (uA) | 208.26 | 211.44 | 0.985 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · peak I(VDD) (uA)` |
+| mos_tt | FO4 | A->Y | Cin (charge, Miller incl.) (fF) | 4.35 | 4.39 | 0.991 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · A->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | FO4 | B->Y | tpLH (ps) | 91.94 | 87.86 | 1.046 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · tpLH (ps)` |
+| mos_tt | FO4 | B->Y | tpHL (ps) | 113.36 | 108.27 | 1.047 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · tpHL (ps)` |
+| mos_tt | FO4 | B->Y | energy/transition (fJ) | 15.13 | 15.44 | 0.980 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · energy/transition (fJ)` |
+| mos_tt | FO4 | B->Y | peak I(VDD) (uA) | 201.50 | 213.76 | 0.943 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · peak I(VDD) (uA)` |
+| mos_tt | FO4 | B->Y | Cin (charge, Miller incl.) (fF) | 4.11 | 4.19 | 0.981 | - | - | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · B->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | 4 fF | A->Y | tpLH (ps) | 69.33 | 69.07 | 1.004 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · tpLH (ps)` |
+| mos_ss | 4 fF | A->Y | tpHL (ps) | 81.75 | 79.53 | 1.028 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · tpHL (ps)` |
+| mos_ss | 4 fF | A->Y | energy/transition (fJ) | 5.41 | 5.42 | 0.998 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · energy/transition (fJ)` |
+| mos_ss | 4 fF | A->Y | peak I(VDD) (uA) | 145.30 | 148.23 | 0.980 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · peak I(VDD) (uA)` |
+| mos_ss | 4 fF | A->Y | Cin (charge, Miller incl.) (fF) | 4.21 | 4.24 | 0.992 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · A->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | 4 fF | B->Y | tpLH (ps) | 74.97 | 73.23 | 1.024 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · tpLH (ps)` |
+| mos_ss | 4 fF | B->Y | tpHL (ps) | 87.19 | 85.23 | 1.023 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · tpHL (ps)` |
+| mos_ss | 4 fF | B->Y | energy/transition (fJ) | 6.13 | 6.20 | 0.989 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · energy/transition (fJ)` |
+| mos_ss | 4 fF | B->Y | peak I(VDD) (uA) | 148.15 | 156.71 | 0.945 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · peak I(VDD) (uA)` |
+| mos_ss | 4 fF | B->Y | Cin (charge, Miller incl.) (fF) | 3.96 | 4.03 | 0.982 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · B->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | FO4 | A->Y | tpLH (ps) | 98.88 | 97.03 | 1.019 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · tpLH (ps)` |
+| mos_ss | FO4 | A->Y | tpHL (ps) | 124.59 | 118.53 | 1.051 | <= 1.05 | no | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · tpHL (ps)` |
+| mos_ss | FO4 | A->Y | energy/transition (fJ) | 14.88 | 14.99 | 0.992 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · energy/transition (fJ)` |
+| mos_ss | FO4 | A->Y | peak I(VDD) (uA) | 175.04 | 178.03 | 0.983 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · peak I(VDD) (uA)` |
+| mos_ss | FO4 | A->Y | Cin (charge, Miller incl.) (fF) | 4.21 | 4.24 | 0.992 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · A->Y · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | FO4 | B->Y | tpLH (ps) | 105.67 | 100.69 | 1.049 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · tpLH (ps)` |
+| mos_ss | FO4 | B->Y | tpHL (ps) | 130.49 | 124.24 | 1.050 | <= 1.05 | no | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · tpHL (ps)` |
+| mos_ss | FO4 | B->Y | energy/transition (fJ) | 14.65 | 14.93 | 0.981 | <= 1.05 | yes | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · energy/transition (fJ)` |
+| mos_ss | FO4 | B->Y | peak I(VDD) (uA) | 168.66 | 179.40 | 0.940 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · peak I(VDD) (uA)` |
+| mos_ss | FO4 | B->Y | Cin (charge, Miller incl.) (fF) | 3.96 | 4.03 | 0.983 | - | - | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · B->Y · Cin (charge, Miller incl.) (fF)` |
 
 | corner | load | figure | thr_nand2_x1 | arc | sg13g2_nand2_1 | arc | ratio | source |
 |---|---|---|---|---|---|---|---|---|
-| mos_tt | 4 fF | tpLH (ps) | 63.67 | B->Y | 63.44 | B->Y | 1.004 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · tpLH (ps)` |
-| mos_tt | 4 fF | tpHL (ps) | 72.74 | B->Y | 73.27 | B->Y | 0.993 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · tpHL (ps)` |
-| mos_tt | 4 fF | energy/transition (fJ) | 6.33 | B->Y | 6.23 | B->Y | 1.016 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · energy/transition (fJ)` |
-| mos_tt | 4 fF | peak I(VDD) (uA) | 168.11 | B->Y | 167.53 | B->Y | 1.003 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · peak I(VDD) (uA)` |
-| mos_tt | 4 fF | Cin (charge, Miller incl.) (fF) | 4.47 | A->Y | 4.39 | A->Y | 1.018 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · Cin (charge, Miller incl.) (fF)` |
-| mos_tt | FO4 | tpLH (ps) | 91.12 | B->Y | 87.86 | B->Y | 1.037 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · tpLH (ps)` |
-| mos_tt | FO4 | tpHL (ps) | 111.69 | B->Y | 108.27 | B->Y | 1.032 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · tpHL (ps)` |
-| mos_tt | FO4 | energy/transition (fJ) | 16.09 | B->Y | 15.44 | B->Y | 1.042 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · energy/transition (fJ)` |
-| mos_tt | FO4 | peak I(VDD) (uA) | 216.21 | B->Y | 213.76 | B->Y | 1.011 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
-| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 4.47 | A->Y | 4.39 | A->Y | 1.018 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | 4 fF | tpLH (ps) | 73.45 | B->Y | 73.23 | B->Y | 1.003 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · tpLH (ps)` |
-| mos_ss | 4 fF | tpHL (ps) | 84.59 | B->Y | 85.23 | B->Y | 0.993 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · tpHL (ps)` |
-| mos_ss | 4 fF | energy/transition (fJ) | 6.29 | B->Y | 6.20 | B->Y | 1.015 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · energy/transition (fJ)` |
-| mos_ss | 4 fF | peak I(VDD) (uA) | 156.85 | B->Y | 156.71 | B->Y | 1.001 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · peak I(VDD) (uA)` |
-| mos_ss | 4 fF | Cin (charge, Miller incl.) (fF) | 4.32 | A->Y | 4.24 | A->Y | 1.019 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · Cin (charge, Miller incl.) (fF)` |
-| mos_ss | FO4 | tpLH (ps) | 104.64 | B->Y | 100.69 | B->Y | 1.039 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · tpLH (ps)` |
-| mos_ss | FO4 | tpHL (ps) | 128.42 | B->Y | 124.24 | B->Y | 1.034 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · tpHL (ps)` |
-| mos_ss | FO4 | energy/transition (fJ) | 15.57 | B->Y | 14.99 | A->Y | 1.038 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · energy/transition (fJ)` |
-| mos_ss | FO4 | peak I(VDD) (uA) | 181.04 | B->Y | 179.40 | B->Y | 1.009 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
-| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 4.32 | A->Y | 4.24 | A->Y | 1.018 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | 4 fF | tpLH (ps) | 65.09 | B->Y | 63.44 | B->Y | 1.026 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · tpLH (ps)` |
+| mos_tt | 4 fF | tpHL (ps) | 74.91 | B->Y | 73.27 | B->Y | 1.022 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · tpHL (ps)` |
+| mos_tt | 4 fF | energy/transition (fJ) | 6.17 | B->Y | 6.23 | B->Y | 0.990 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · energy/transition (fJ)` |
+| mos_tt | 4 fF | peak I(VDD) (uA) | 160.56 | B->Y | 167.53 | B->Y | 0.958 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · peak I(VDD) (uA)` |
+| mos_tt | 4 fF | Cin (charge, Miller incl.) (fF) | 4.35 | A->Y | 4.39 | A->Y | 0.991 | `reports/thr_nand2_x1.md` row `mos_tt · 4 fF · Cin (charge, Miller incl.) (fF)` |
+| mos_tt | FO4 | tpLH (ps) | 91.94 | B->Y | 87.86 | B->Y | 1.046 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · tpLH (ps)` |
+| mos_tt | FO4 | tpHL (ps) | 113.36 | B->Y | 108.27 | B->Y | 1.047 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · tpHL (ps)` |
+| mos_tt | FO4 | energy/transition (fJ) | 15.27 | A->Y | 15.44 | B->Y | 0.989 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · energy/transition (fJ)` |
+| mos_tt | FO4 | peak I(VDD) (uA) | 208.26 | A->Y | 213.76 | B->Y | 0.974 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · peak I(VDD) (uA)` |
+| mos_tt | FO4 | Cin (charge, Miller incl.) (fF) | 4.35 | A->Y | 4.39 | A->Y | 0.991 | `reports/thr_nand2_x1.md` row `mos_tt · FO4 · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | 4 fF | tpLH (ps) | 74.97 | B->Y | 73.23 | B->Y | 1.024 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · tpLH (ps)` |
+| mos_ss | 4 fF | tpHL (ps) | 87.19 | B->Y | 85.23 | B->Y | 1.023 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · tpHL (ps)` |
+| mos_ss | 4 fF | energy/transition (fJ) | 6.13 | B->Y | 6.20 | B->Y | 0.989 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · energy/transition (fJ)` |
+| mos_ss | 4 fF | peak I(VDD) (uA) | 148.15 | B->Y | 156.71 | B->Y | 0.945 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · peak I(VDD) (uA)` |
+| mos_ss | 4 fF | Cin (charge, Miller incl.) (fF) | 4.21 | A->Y | 4.24 | A->Y | 0.992 | `reports/thr_nand2_x1.md` row `mos_ss · 4 fF · Cin (charge, Miller incl.) (fF)` |
+| mos_ss | FO4 | tpLH (ps) | 105.67 | B->Y | 100.69 | B->Y | 1.049 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · tpLH (ps)` |
+| mos_ss | FO4 | tpHL (ps) | 130.49 | B->Y | 124.24 | B->Y | 1.050 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · tpHL (ps)` |
+| mos_ss | FO4 | energy/transition (fJ) | 14.88 | A->Y | 14.99 | A->Y | 0.992 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · energy/transition (fJ)` |
+| mos_ss | FO4 | peak I(VDD) (uA) | 175.04 | A->Y | 179.40 | B->Y | 0.976 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · peak I(VDD) (uA)` |
+| mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 4.21 | A->Y | 4.24 | A->Y | 0.992 | `reports/thr_nand2_x1.md` row `mos_ss · FO4 · Cin (charge, Miller incl.) (fF)` |
 
 ## Leakage
 
@@ -186,8 +186,8 @@ Static power from VDD at each input state (Liberty `leakage_power`), and `cell_l
 
 | state | tt | ss | unit | source |
 |---|---|---|---|---|
-| when `!A&!B` | 48.1912 | 13.6829 | pW | `cell(thr_nand2_x1)/leakage_power[when=!A&!B]/value` |
-| when `!A&B` | 42.9265 | 7.80765 | pW | `cell(thr_nand2_x1)/leakage_power[when=!A&B]/value` |
-| when `A&!B` | 41.0035 | 7.62606 | pW | `cell(thr_nand2_x1)/leakage_power[when=A&!B]/value` |
-| when `A&B` | 119.422 | 7.41301 | pW | `cell(thr_nand2_x1)/leakage_power[when=A&B]/value` |
-| cell_leakage_power | 62.8859 | 9.1324 | pW | `cell(thr_nand2_x1)/cell_leakage_power` |
+| when `!A&!B` | 45.6786 | 13.0065 | pW | `cell(thr_nand2_x1)/leakage_power[when=!A&!B]/value` |
+| when `!A&B` | 41.0293 | 7.59148 | pW | `cell(thr_nand2_x1)/leakage_power[when=!A&B]/value` |
+| when `A&!B` | 37.3897 | 7.00224 | pW | `cell(thr_nand2_x1)/leakage_power[when=A&!B]/value` |
+| when `A&B` | 115.123 | 7.11486 | pW | `cell(thr_nand2_x1)/leakage_power[when=A&B]/value` |
+| cell_leakage_power | 59.8053 | 8.67877 | pW | `cell(thr_nand2_x1)/cell_leakage_power` |
