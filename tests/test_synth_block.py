@@ -382,14 +382,11 @@ def test_old_edges_fail_the_blocks_drc(tmp_path, res):
 
 # ---------------------------------------------------------------- the report
 def test_report_is_the_build(tmp_path, res):
-    """The committed report is what the report step writes from the build, but for the run
-    times (a machine's)."""
+    """The committed report is what the report step writes from the build (the run times, a
+    machine's, stay in the build's JSON)."""
     out = tmp_path / "synth_block.md"
     driver("report", SPEC, RUN, out)
-
-    def figures(text):
-        return text.split("## Run times")[0]
-    assert figures(REPORT.read_text()) == figures(out.read_text())
+    assert REPORT.read_text() == out.read_text()
 
 
 def test_report_states_each_runs_verdicts(res):

@@ -77,7 +77,7 @@ proc abutrep::run_lines {title d} {
     lappend out "Verdict: [verdict $d]." ""
     lappend out "DRC: one run of the kit's run_drc.py (--no_density, extra rules on, --run_mode=flat,\
         --mp=[dict get $dr mp]) over [dict get $t instances] placed cells in\
-        [dict get $t drawn] tiles: [dict get $dr seconds] s. Of configurations that are each other's mirror\
+        [dict get $t drawn] tiles (its run time in the JSON). Of configurations that are each other's mirror\
         image (about either axis) one is drawn and each gets its verdict: [dict get $t drawn] of\
         [dict get $t configurations] drawn." ""
     set failing {}

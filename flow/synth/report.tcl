@@ -133,19 +133,12 @@ input delay." "" [row {*}$hdr] $sep
     }]]
     lappend L ""
 
-    lappend L "## Run times" "" \
-        "Each step's wall time, OpenROAD on $sb::threads threads and the kit's DRC on $sb::threads (--mp); the runs are\
-separate make targets (make -j runs them at once)." "" "| step | seconds |" "|---|---|"
+    # Run times are a machine's, not the block's: printed by the run, kept out of the report
+    # so that it is the same on every machine.
     set total [expr {[dict get $syn seconds] + [dict get $eq seconds]}]
-    lappend L [row "synthesis (Yosys, ABC)" [format %.1f [dict get $syn seconds]]]
-    lappend L [row "equivalence (Yosys SAT)" [format %.1f [dict get $eq seconds]]]
-    set what {place_route_signoff "place, fill, route, GDS, DRC, LVS and its planted fault" rcx "OpenRCX" sta "OpenSTA"}
     foreach n $names {
-        dict for {k v} [dict get $runs $n seconds] {
-            lappend L [row "$n: [dict get $what $k]" [format %.1f $v]]
-            set total [expr {$total + $v}]
-        }
+        dict for {k v} [dict get $runs $n seconds] { set total [expr {$total + $v}] }
     }
-    lappend L [row "all steps, one after the other" [format %.1f $total]]
+    puts "synth_block: all steps, one after the other, [format %.1f $total] s (build/synth_block/synth_block.json has each)"
     sb::spit $report [join $L \n]
 }

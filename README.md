@@ -308,7 +308,7 @@ cell's coordinates); every marker is mapped to the tile that holds it, and one f
 configuration, or one marker outside every tile, fails the verdict. The same configurations of
 the kit's `sg13g2_inv_1`, `sg13g2_buf_1` and `sg13g2_nand2_1` with its `sg13g2_fill_1/2/4`
 run as the reference. Verdicts: `build/abut_all/placements.json`,
-`build/abut_kit/placements.json`; counts, verdicts and run times: `reports/abut.md`. The
+`build/abut_kit/placements.json` (with the run time); counts and verdicts: `reports/abut.md`. The
 configurations grow with the square of the number of cells; of configurations that are each other's mirror image (about either axis: the pair the other way round, the rows swapped) one is drawn and each gets its verdict (`drawn_as` in the JSON; a test recomputes the twins apart from the flow). The 14 cells with their fillers make 19952 configurations, 7480 drawn (36458 placed cells), one DRC run of 530 s with `--mp=2` on a busy 8-core machine (the kit's reference, 936 configurations, 536 drawn, 83 s). The time follows the placed cells' shapes, not the tiles' area: 3 um and 12 um between tiles ran equally fast. Its test
 (`tests/test_abut_placements.py`) plants edge faults in copies of a signed-off cell
 (`tests/cases/abut_faults.py`: the NWell one grid step short of its side extension, the
@@ -397,7 +397,7 @@ name file, line and field), by `flow/synth/synth_block.tcl` (tclsh), one make ta
    set) compared with the spec (`flow/synth/sta_check.tcl`; the run stops on a difference);
 4. `reports/synth_block.md` (`flow/synth/report.tcl`): cells by master (mapped and placed,
    fillers apart), utilisation asked and reached, route violations, DRC, LVS, equivalence, the
-   worst path per run and each step's run time.
+   worst path per run (each step's run time goes to `build/synth_block/synth_block.json`).
 
 `tests/test_synth_block.py` reads the report and the build, and plants past each check: an
 inverted output (the proof fails), an SDC value changed by 0.001 (the comparison names it), and
@@ -409,8 +409,8 @@ of the cell as drawn now is clean).
 Run times on two cores (`taskset` to two of the machine's cores): one run of the spec about
 2 minutes (u70: 116 s wall, 194 s of CPU, the kit's DRC of the routed block most of it), the
 synthesis and the proof under a second each; `tests/test_synth_block.py` about 100 s (a DRC run
-of the block with the planted cells, and STA once per planted SDC). The report lists every
-step's time as measured in its own run.
+of the block with the planted cells, and STA once per planted SDC). The build's JSON holds
+every step's time as measured in its own run.
 
 ## Adding a cell
 

@@ -22,7 +22,7 @@ Cells: `thr_buf_x2`, `thr_buf_x8`, `thr_decap`, `thr_fill_1`, `thr_fill_2`, `thr
 
 Verdict: clean: 19952 configurations, no marker.
 
-DRC: one run of the kit's run_drc.py (--no_density, extra rules on, --run_mode=flat, --mp=2) over 36458 placed cells in 7480 tiles: 530.249 s. Of configurations that are each other's mirror image (about either axis) one is drawn and each gets its verdict: 7480 of 19952 drawn.
+DRC: one run of the kit's run_drc.py (--no_density, extra rules on, --run_mode=flat, --mp=2) over 36458 placed cells in 7480 tiles (its run time in the JSON). Of configurations that are each other's mirror image (about either axis) one is drawn and each gets its verdict: 7480 of 19952 drawn.
 
 ## The kit's cells (reference)
 
@@ -30,5 +30,5 @@ Cells: `sg13g2_inv_1`, `sg13g2_buf_1`, `sg13g2_nand2_1`; fillers: `sg13g2_fill_4
 
 Verdict: clean: 936 configurations, no marker.
 
-DRC: one run of the kit's run_drc.py (--no_density, extra rules on, --run_mode=flat, --mp=1) over 2024 placed cells in 536 tiles: 83.377 s. Of configurations that are each other's mirror image (about either axis) one is drawn and each gets its verdict: 536 of 936 drawn.
+DRC: one run of the kit's run_drc.py (--no_density, extra rules on, --run_mode=flat, --mp=1) over 2024 placed cells in 536 tiles (its run time in the JSON). Of configurations that are each other's mirror image (about either axis) one is drawn and each gets its verdict: 536 of 936 drawn.
 

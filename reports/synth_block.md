@@ -63,18 +63,3 @@ OpenSTA on OpenRCX parasitics ($FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rule
 | max_transition / max_capacitance violations | 0 | 0 |
 | STA applied the spec's SDC, derates, limits and corner-RC pair | yes | yes |
 
-## Run times
-
-Each step's wall time, OpenROAD on 2 threads and the kit's DRC on 2 (--mp); the runs are separate make targets (make -j runs them at once).
-
-| step | seconds |
-|---|---|
-| synthesis (Yosys, ABC) | 0.3 |
-| equivalence (Yosys SAT) | 0.2 |
-| u50: place, fill, route, GDS, DRC, LVS and its planted fault | 132.3 |
-| u50: OpenRCX | 0.3 |
-| u50: OpenSTA | 0.1 |
-| u70: place, fill, route, GDS, DRC, LVS and its planted fault | 129.7 |
-| u70: OpenRCX | 0.2 |
-| u70: OpenSTA | 0.1 |
-| all steps, one after the other | 263.3 |
