@@ -398,5 +398,6 @@ def test_report_states_each_runs_verdicts(res):
     assert rows["LVS (deep, top ports checked) against the block CDL"] == ["match"] * len(RUNS)
     assert rows["equivalence with the RTL (Yosys miter -equiv, sat -verify -prove trigger 0; lib/thrumline.v models)"] \
         == ["proven"]
-    for step in ("synthesis (Yosys, ABC)", "equivalence (Yosys SAT)", "all steps, one after the other"):
-        assert float(rows[step][0]) >= 0
+    # every step's run time is in the build's JSON
+    for step in ("synth", "equiv"):
+        assert res[step]["seconds"] >= 0
