@@ -202,3 +202,28 @@ def test_broken_loop_match_names_the_field(tmp_path, old, new, message):
     proc = subprocess.run(["tclsh", "flow/spec.tcl", str(path)], cwd=ROOT, capture_output=True, text=True)
     assert proc.returncode != 0
     assert str(path) in proc.stderr and "loop.match" in proc.stderr and message in proc.stderr, proc.stderr
+
+
+@pytest.mark.parametrize("new", ["0", "1.5", "one", "-2"])
+def test_broken_filler_width_names_file_line_and_field(tmp_path, new):
+    """A filler's width in SITEs (its spec's sites) must be a whole number > 0."""
+    path = broken_spec(tmp_path, "thr_fill_2", "dict set spec sites     2", f"dict set spec sites     {new}")
+    line = next(i for i, ln in enumerate(path.read_text().splitlines(), 1) if ln.startswith("dict set spec sites"))
+    proc = subprocess.run(["tclsh", "flow/spec.tcl", str(path)], cwd=ROOT, capture_output=True, text=True)
+    assert proc.returncode != 0
+    assert f"{path}:{line}:" in proc.stderr and "sites" in proc.stderr, proc.stderr
+
+
+def test_deck_without_the_nbulay_generation_is_named(tmp_path):
+    """The template's NWell height is proven against the kit deck's nBuLay generation, read
+    from the deck: a deck without that line stops the check, naming the file."""
+    deck = tmp_path / "ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc"
+    deck.parent.mkdir(parents=True)
+    deck.write_text("# a deck without the nBuLay derivation\n")
+    script = "source flow/rules.tcl; if {[catch {puts [rules::nbl_gen_shrink]} m]} { puts stderr $m; exit 1 }"
+    proc = subprocess.run(["tclsh"], input=script, cwd=ROOT, env=dict(os.environ, PDK_ROOT=str(tmp_path)),
+                          capture_output=True, text=True)
+    assert proc.returncode != 0
+    assert f"{deck}: no line nbulay_gen_sized" in proc.stderr, proc.stderr
+    real = subprocess.run(["tclsh"], input=script, cwd=ROOT, capture_output=True, text=True)
+    assert float(real.stdout) > 0, real.stderr

@@ -45,3 +45,28 @@ def test_cdl_carries_the_spec_chosen_sizes(cell):
         assert int(m.group(3)) == d["nf"]
     if not s.get("devices"):
         assert not re.search(r"^[MXRC]", cdl, re.M | re.I), f"{cell}.cdl holds devices"
+
+
+# Each edge number of the template one grid step (or two where one step lands on the limit
+# itself) past its limit, on each side a rule bounds it: tpl::check names the failing proof.
+@pytest.mark.parametrize("var, value, proof", [
+    ("nwell_ext_x", 0.235, "wells one SITE apart merge or keep NW.b"),
+    ("nwell_ext_x", 0.245, "wells one SITE apart merge or keep NW.b"),
+    ("nwell_ext_top", 0.305, "corner joint >= NW.a"),
+    ("nwell_ext_top", 0.315, "a lone cell's NWell gets no generated nBuLay"),
+    ("nwell_y", 2.355, "a lone cell's NWell gets no generated nBuLay"),
+    ("nwell_y", 2.365, "ntap_y: NW.e inside NWell"),
+    ("ring_psd_out", 0.09, "pSD.b one SITE apart across VSS"),
+    ("ring_psd_out", 0.08, "ring_psd_out + ring_psd_in >= pSD.a"),
+    ("ring_psd_in", 0.22, "ring_psd_out + ring_psd_in >= pSD.a"),
+    ("ring_psd_in", 0.235, "dev_x: pSD.d from the side strip's pSD"),
+    ("ring_side_w", 0.145, "ring_side_w >= Act.a"),
+    ("ring_side_w", 0.2, "ring_psd_in - ring_side_w >= pSD.c1"),
+    ("psd_top_gap", 0.15, "pSD.b between flipped rows"),
+    ("ntap_cnt_x", 0.135, "mirrored neighbours' pads and straps keep M1.b"),
+    ("ntap_cnt_x", 0.145, "VDD strap: M1.b to the first stripe's Metal1"),
+    ("dev_x", 0.405, "VDD strap: M1.b to the first stripe's Metal1"),
+])
+def test_edge_number_past_its_limit_fails_the_check(var, value, proof):
+    fails = tcl(LOAD + f"set tpl::{var} {value}; puts [join [tpl::check] \\n]").splitlines()
+    assert any(proof in f for f in fails), fails
