@@ -36,6 +36,13 @@ def ci_stages():
     assert re.search(r"^\s*stage\b", (ROOT / ".ci/run").read_text(), re.M), ".ci/run runs no stages"
 
 
+def ci_time():
+    """The README states make test's time from a fresh clone held to two cores."""
+    m = re.search(r"\((\d+) s measured with `\.ci/run` held to two cores", (ROOT / "README.md").read_text())
+    assert m, "README states no time of make test on two cores"
+    assert int(m.group(1)) <= 45 * 60, f"make test took {m.group(1)} s on two cores"
+
+
 ITEMS = {
     "spec.cell.thr_dco_stage": lambda: cell_built("thr_dco_stage"),
     "spec.fault.thr_dco_stage.trim_cut": trim_cut_fails_lvs,
@@ -50,6 +57,7 @@ ITEMS = {
     "spec.part3.mim_decap": lambda: cell_built("thr_decap_mim"),
     "spec.part3.corners": lambda: make_target("corners"),
     "spec.ci.stages": ci_stages,
+    "spec.ci.time": ci_time,
 }
 
 
