@@ -6,11 +6,15 @@
 #   make tdc_line         the TDC delay line, ours beside the kit's (reports/tdc_line.md)
 #   make synth_block      the synthesized block at each utilisation (reports/synth_block.md)
 #   make kitcheck         the kit check alone
-#   make test             make, make block, make block_timing, make tdc_line, make synth_block,
-#                         then the tests
+#   make test             the CI stages in order (flow/stages.tcl): stage-1 (central cells and
+#                         a routed block of them), stage-2 (sequential cells), stage-3 (the rest),
+#                         each its build and then its tests; the first stage that fails stops it
+#   make views            the fresh views and reports (build/fresh/) copied into the repository
 # Targets are files under build/ with their real prerequisites: a second `make` with
 # nothing changed runs no flow step, and a touched spec rebuilds that cell alone.
-# Files written into the repo (views, reports, loop tables) are written by those rules.
+# Nothing here writes into the committed tree but `make views`: every view, Liberty file,
+# datasheet and report is written under build/fresh/ at the path the repository keeps it
+# at, and the tests compare the committed files with those (tests/test_fresh_views.py).
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
@@ -48,6 +52,11 @@ DCO := $(foreach c,$(CELLS),$(if $(shell grep -l '^dict set spec bench *{kind dc
 SIZED := $(filter-out $(DECAP),$(foreach c,$(CELLS),$(if $(shell grep -l '^dict set spec devices' cells/$c/$c.spec.tcl),$c)))
 LIB := thrumline
 VENV := build/venv
+# Where make writes what the repository also keeps (views, Liberty, datasheets, reports),
+# each at its repository path below it; `make views` copies it into the repository.
+FRESH := build/fresh
+TT_LIB := lib/thrumline_tt_1p20V_27C.lib
+SS_LIB := lib/thrumline_ss_1p20V_27C.lib
 
 # What each step reads, by step.
 RULES := flow/rules.tcl flow/rules.py flow/kit.py
@@ -56,11 +65,12 @@ GEN := $(RULES) template/thr_template.tcl flow/gen/layout.tcl flow/gen/row.tcl f
 EXTRACT := flow/extract.py flow/magic/extract.tcl
 BENCH := flow/bench.py flow/bench/arc_tran.sp flow/bench/tie_dc.sp flow/logic.py flow/spice.py flow/pfd/bench.py flow/pfd/pfd_tran.sp flow/gates.py
 CELLFLOW := flow/cellflow.py $(GEN) $(EXTRACT) $(BENCH)
+LOOKALIKE := flow/lookalike/xor_kit.py
 ABUT := flow/abut/placements.tcl flow/abut/place.py flow/rules.tcl template/thr_template.tcl
 SIGNOFF := flow/signoff.py $(ABUT)
 DECAP_BENCH := flow/decap.tcl flow/bench/decap_ac.sp flow/gates.py
 DCO_BENCH := flow/dco.tcl flow/bench/dco_ring.sp
-VIEWS := flow/views.py template/thr_template.tcl
+VIEWS := flow/views.py flow/liberty_read.py template/thr_template.tcl
 DATASHEET := flow/datasheet.py flow/liberty_read.py flow/layout_svg.py flow/kit.py flow/spec.tcl flow/cellflow.py
 CHAR := flow/liberty/char.py flow/liberty/char_pfd.py flow/logic.py flow/liberty/arc.sp flow/liberty/leak.sp \
         flow/liberty/pfd_arc.sp flow/liberty/pfd_pulse.sp flow/liberty/pfd_leak.sp flow/liberty/corners.tcl flow/spice.py \
@@ -68,19 +78,28 @@ CHAR := flow/liberty/char.py flow/liberty/char_pfd.py flow/logic.py flow/liberty
 # A DCO stage's characterization (char.py hands it to flow/liberty/dco_char.tcl).
 DCO_CHAR := flow/liberty/dco_char.tcl flow/liberty/dco_arc.sp flow/liberty/dco_leak.sp flow/liberty/dco_tcap.sp flow/spec.tcl
 
-.PHONY: all kit kitcheck cell liberty block block_timing tdc_line synth_block test clean $(CELLS:%=cell-%)
+.PHONY: all kit kitcheck cell liberty block block_timing tdc_line synth_block row_block test views clean \
+        stage-1 stage-2 stage-3 stage-1-build stage-2-build stage-3-build $(CELLS:%=cell-%)
 
-all: build/kitcheck/kitcheck.json $(CELLS:%=cell-%) build/lib/views.done reports/abut.md build/liberty/liberty.done \
-     reports/liberty_check.md
+all: build/kitcheck/kitcheck.json $(CELLS:%=cell-%) build/lib/views.done $(FRESH)/reports/abut.md build/liberty/liberty.done \
+     $(FRESH)/reports/liberty_check.md
 
-kit:
+# Every cell spec read before any flow step runs (a broken spec stops the build at once,
+# its error naming the file, the line and the field).
+CELL_SPECS := $(foreach c,$(CELLS),cells/$(c)/$(c).spec.tcl)
+kit: build/specs.ok
 	@flow/need_kit.sh
 	@echo "kit: $$PDK_ROOT/ihp-sg13g2"
+
+build/specs.ok: $(CELL_SPECS) flow/spec.tcl
+	@mkdir -p $(@D)
+	@for s in $(CELL_SPECS); do $(TCLSH) flow/spec.tcl $$s > /dev/null; done
+	@touch $@
 
 kitcheck: build/kitcheck/kitcheck.json
 
 build/kitcheck/kitcheck.json: flow/kitcheck.py flow/kitcheck/nmos_idvg.sp flow/kitcheck/rppd.sp flow/kitcheck/targets.json flow/spice.py flow/kit.py | kit
-	$(PY) flow/kitcheck.py --out build/kitcheck --report reports/kitcheck.md
+	$(PY) flow/kitcheck.py --out build/kitcheck --report $(FRESH)/reports/kitcheck.md
 
 cell: kit
 	@test -n "$(CELL)" || { echo "make cell: name the cell, e.g. make cell CELL=thr_inv_x1" >&2; exit 2; }
@@ -90,39 +109,54 @@ cell: kit
 # A cell without devices is LVS-checked beside a sized cell (its spec's lvs_context).
 lvs_context = $(foreach c,$(shell sed -n 's/^dict set spec lvs_context *//p' cells/$(1)/$(1).spec.tcl),build/$(c)/signoff.json cells/$(c)/$(c).cdl)
 
-# Every cell: sign-off of the spec's chosen sizes, then its views (LEF, Verilog).
+# Every cell: sign-off of the spec's chosen sizes (a DRC or LVS miss stops make there, naming
+# the cell, the rule and the place), no likeness to any kit cell, its Liberty entries, then its
+# views (LEF; Verilog, its specify delays from the cell's typical Liberty).
 # A sized cell also: the kit reference through the same bench, the sizing loop (its table
 # reports/loop/NAME.tsv; a test holds its choice equal to the spec's), and the report.
+# Every file the repository keeps is written under $(FRESH)/ at its repository path.
 define cell_rules
-cell-$(1): build/$(1)/views.done build/$(1)/datasheet.done $(if $(filter $(1),$(SIZED)),reports/$(1).md build/$(1)/loop/loop.json) \
-          $(if $(filter $(1),$(DECAP)),reports/$(1).md)
+cell-$(1): build/$(1)/views.done build/$(1)/datasheet.done $(if $(filter $(1),$(SIZED)),$(FRESH)/reports/$(1).md build/$(1)/loop/loop.json) \
+          $(if $(filter $(1),$(DECAP)),$(FRESH)/reports/$(1).md)
 
 build/$(1)/signoff.json: cells/$(1)/$(1).spec.tcl cells/$(1)/$(1).tcl cells/$(1)/$(1).cdl $(CELLFLOW) $(SIGNOFF) $(call lvs_context,$(1)) \
                          $(if $(filter $(1),$(DECAP)),$(DECAP_BENCH)) $(if $(filter $(1),$(DCO)),$(DCO_BENCH)) | kit
 	$(PY) flow/cellflow.py signoff --cell $(1) --out build/$(1)
 
-build/$(1)/views.done: build/$(1)/signoff.json cells/$(1)/$(1).spec.tcl $(VIEWS) $(RULES)
-	$(PY) flow/views.py cell --cell $(1) --build build/$(1) --out cells/$(1)
+# The cell against every kit cell: an XOR of Activ, GatPoly and Metal1 that is empty in any
+# of its mirror images stops make (specification, section 7).
+build/$(1)/lookalike.json: build/$(1)/signoff.json $(LOOKALIKE) | kit
+	$$(PYTHON_EXE) flow/lookalike/xor_kit.py --gds build/$(1)/$(1).gds --out $$@
+
+build/$(1)/views.done: build/$(1)/signoff.json build/$(1)/lookalike.json build/liberty/$(1)/lib.done \
+                       cells/$(1)/$(1).spec.tcl $(VIEWS) $(RULES)
+	$(PY) flow/views.py cell --cell $(1) --build build/$(1) --lib build/liberty/$(1)/$(TT_LIB) --out $(FRESH)/cells/$(1)
 	touch $$@
 
-# Liberty entries of this cell at every corner; its ngspice runs spread over the cores.
+# Liberty entries of this cell at every corner; its ngspice runs spread over the cores. Its
+# own Liberty files (build/liberty/NAME/lib/), of this cell alone, for its Verilog delays.
 build/liberty/$(1)/char.done: build/$(1)/signoff.json cells/$(1)/$(1).spec.tcl $(CHAR) $(if $(filter $(1),$(DCO)),$(DCO_CHAR)) | kit
 	$(PY) flow/liberty/char.py run --cell $(1) --out build/liberty/$(1)
 	touch $$@
 
-# The one-page datasheet: its numbers from this cell's Liberty entries (merged first) and report
-# (a PFD's also from its LEF view).
+build/liberty/$(1)/lib.done: build/liberty/$(1)/char.done flow/liberty/char.py flow/liberty/corners.tcl
+	$(PY) flow/liberty/char.py merge --cells $(1) --in build/liberty --lib-dir build/liberty/$(1)/lib
+	touch $$@
+
+# The one-page datasheet: its numbers from the merged Liberty files' entries of this cell and
+# its report (a PFD's also from its LEF view).
 build/$(1)/datasheet.done: build/liberty/$(1)/char.done build/$(1)/signoff.json build/$(1)/views.done \
                            cells/$(1)/$(1).spec.tcl $(DATASHEET) \
-                           $(if $(filter $(1),$(SIZED) $(DECAP)),reports/$(1).md) | build/liberty/liberty.done
-	$(PY) flow/datasheet.py --cell $(1) --out cells/$(1)
+                           $(if $(filter $(1),$(SIZED) $(DECAP)),$(FRESH)/reports/$(1).md) | build/liberty/liberty.done
+	$(PY) flow/datasheet.py --cell $(1) --out $(FRESH)/cells/$(1) --lib $(FRESH)/$(TT_LIB) --lib $(FRESH)/$(SS_LIB) \
+	    --lef $(FRESH)/cells/$(1)/$(1).lef $(if $(filter $(1),$(SIZED) $(DECAP)),--report $(FRESH)/reports/$(1).md)
 	touch $$@
 
 ifneq ($(filter $(1),$(DECAP)),)
 build/$(1)/ref/reference.json: cells/$(1)/$(1).spec.tcl $(EXTRACT) $(DECAP_BENCH) flow/cellflow.py flow/report.py | kit
 	$(PY) flow/cellflow.py reference --cell $(1) --out build/$(1)/ref
 
-reports/$(1).md: build/$(1)/signoff.json build/$(1)/ref/reference.json $(DECAP_BENCH) flow/spec.tcl
+$(FRESH)/reports/$(1).md: build/$(1)/signoff.json build/$(1)/ref/reference.json $(DECAP_BENCH) flow/spec.tcl
 	$(TCLSH) flow/decap.tcl report --cell $(1) --build build/$(1) --out $$@
 endif
 
@@ -133,14 +167,14 @@ build/$(1)/ref/bench/mos_tt/bench.json: cells/$(1)/$(1).spec.tcl $(EXTRACT) $(BE
 
 build/$(1)/loop/loop.json: build/$(1)/ref/bench/mos_tt/bench.json cells/$(1)/$(1).tcl flow/loop.tcl $(CELLFLOW) \
                            $(if $(filter $(1),$(DCO)),$(DCO_BENCH))
-	$(TCLSH) flow/loop.tcl $(1) reports/loop/$(1).tsv build/$(1)/loop build/$(1)/ref/bench/mos_tt/bench.json
+	$(TCLSH) flow/loop.tcl $(1) $(FRESH)/reports/loop/$(1).tsv build/$(1)/loop build/$(1)/ref/bench/mos_tt/bench.json
 
 ifneq ($(filter $(1),$(DCO)),)
-reports/$(1).md: build/$(1)/signoff.json build/$(1)/ref/bench/mos_tt/bench.json build/$(1)/loop/loop.json flow/dco.tcl \
+$(FRESH)/reports/$(1).md: build/$(1)/signoff.json build/$(1)/ref/bench/mos_tt/bench.json build/$(1)/loop/loop.json flow/dco.tcl \
                  flow/gates.py flow/spec.tcl
-	$(TCLSH) flow/dco.tcl report --cell $(1) --build build/$(1) --out $$@
+	$(TCLSH) flow/dco.tcl report --cell $(1) --build build/$(1) --out $$@ --svg $(FRESH)/cells/$(1)/$(1).freq.svg
 else
-reports/$(1).md: build/$(1)/signoff.json build/$(1)/ref/bench/mos_tt/bench.json build/$(1)/loop/loop.json flow/report.py \
+$(FRESH)/reports/$(1).md: build/$(1)/signoff.json build/$(1)/ref/bench/mos_tt/bench.json build/$(1)/loop/loop.json flow/report.py \
                  flow/pfd/report.py flow/gates.py
 	$(PY) flow/report.py --cell $(1) --build build/$(1) --out $$@
 endif
@@ -148,17 +182,17 @@ endif
 endef
 $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
 
-# The merged library: lib/thrumline.{lef,v,cdl} (committed) and build/lib/thrumline.gds.
+# The merged library: lib/thrumline.{lef,v,cdl} (under $(FRESH)/) and build/lib/thrumline.gds.
 build/lib/views.done: $(CELLS:%=build/%/views.done) $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) $(VIEWS)
-	$(PY) flow/views.py lib --cells "$(CELLS)" --out lib --gds build/lib/$(LIB).gds
+	$(PY) flow/views.py lib --cells "$(CELLS)" --views $(FRESH)/cells --out $(FRESH)/lib --gds build/lib/$(LIB).gds
 	touch $@
 
 # Liberty: each cell characterized at every corner of flow/liberty/corners.tcl (in its cell
-# rules), merged into lib/thrumline_<corner>_<vdd>V_<temp>C.lib (committed).
+# rules), merged into lib/thrumline_<corner>_<vdd>V_<temp>C.lib (under $(FRESH)/).
 liberty: build/liberty/liberty.done
 
 build/liberty/liberty.done: $(CELLS:%=build/liberty/%/char.done) flow/liberty/char.py flow/liberty/char_pfd.py flow/liberty/corners.tcl
-	$(PY) flow/liberty/char.py merge --cells "$(CELLS)" --in build/liberty --lib-dir lib
+	$(PY) flow/liberty/char.py merge --cells "$(CELLS)" --in build/liberty --lib-dir $(FRESH)/lib
 	touch $@
 
 # The independent check of the Liberty files (its own decks and parser, tests/independent/liberty/):
@@ -168,14 +202,18 @@ build/liberty/liberty.done: $(CELLS:%=build/liberty/%/char.done) flow/liberty/ch
 LIBCHECK_SRC := $(wildcard tests/independent/liberty/*.py tests/independent/liberty/decks/*.sp)
 LIBCHECK_NET := $(SIZED:%=build/%/signoff.json)
 
-build/libcheck/tt/check.json: lib/thrumline_tt_1p20V_27C.lib build/liberty/liberty.done $(LIBCHECK_NET) $(LIBCHECK_SRC) | kit
-	$(PY) tests/independent/liberty/check.py --lib $< --corner mos_tt --out build/libcheck/tt --jobs 2
+# The sequential cells, checked in the second stage (build/libcheck_seq/), keep those runs
+# where their Liberty group and netlist are unchanged (--reuse).
+build/libcheck/tt/check.json: build/liberty/liberty.done $(LIBCHECK_NET) $(LIBCHECK_SRC) build/libcheck_seq/tt/check.json | kit
+	$(PY) tests/independent/liberty/check.py --lib $(FRESH)/$(TT_LIB) --corner mos_tt --out build/libcheck/tt --jobs 2 \
+	    --reuse build/libcheck_seq/tt --reuse-lib build/liberty_seq/lib/thrumline_tt_1p20V_27C.lib
 
-build/libcheck/ss/check.json: lib/thrumline_ss_1p20V_27C.lib build/liberty/liberty.done $(LIBCHECK_NET) $(LIBCHECK_SRC) \
+build/libcheck/ss/check.json: build/liberty/liberty.done $(LIBCHECK_NET) $(LIBCHECK_SRC) build/libcheck_seq/ss/check.json \
                               | build/libcheck/tt/check.json
-	$(PY) tests/independent/liberty/check.py --lib $< --corner mos_ss --out build/libcheck/ss --jobs 2
+	$(PY) tests/independent/liberty/check.py --lib $(FRESH)/$(SS_LIB) --corner mos_ss --out build/libcheck/ss --jobs 2 \
+	    --reuse build/libcheck_seq/ss --reuse-lib build/liberty_seq/lib/thrumline_ss_1p20V_27C.lib
 
-reports/liberty_check.md: build/libcheck/tt/check.json build/libcheck/ss/check.json tests/independent/liberty/lc_report.py
+$(FRESH)/reports/liberty_check.md: build/libcheck/tt/check.json build/libcheck/ss/check.json tests/independent/liberty/lc_report.py
 	$(PY) tests/independent/liberty/lc_report.py --out $@ build/libcheck/tt build/libcheck/ss
 
 # The abutment check over placements (specification, section 3.7): every cell beside every
@@ -198,7 +236,7 @@ build/abut_kit/placements.json: $(ABUT) | kit
 	    --lib $(KIT_STDCELL)/gds/sg13g2_stdcell.gds --cells "$(ABUT_KIT_CELLS)" --fillers "$(ABUT_KIT_FILLERS)" \
 	    --site-lef $(KIT_STDCELL)/lef/sg13g2_stdcell.lef --site CoreSite
 
-reports/abut.md: build/abut_all/placements.json build/abut_kit/placements.json flow/abut/report.tcl
+$(FRESH)/reports/abut.md: build/abut_all/placements.json build/abut_kit/placements.json flow/abut/report.tcl
 	$(TCLSH) flow/abut/report.tcl --ours build/abut_all/placements.json --kit build/abut_kit/placements.json --out $@
 
 # The synthesized block's own files (block/ holds them beside the chain's; see synth_block below).
@@ -210,13 +248,16 @@ BLOCK_STA := flow/block/sta.py flow/block/sta.tcl flow/block/rcx.tcl flow/block/
 # The TDC line's own files (the block shares the rest of flow/block/ with it).
 TDC_SPEC := block/thr_tdc_line.spec.tcl
 TDC_ONLY := block/thr_tdc_line.v $(TDC_SPEC) flow/block/tdc_line.py flow/block/tdc_line_tran.sp flow/block/line_spec.tcl
+# The first stage's block of the central cells (its own files; see row_block below).
+ROW_SPEC := block/thr_row.spec.tcl
+ROW_ONLY := block/thr_row.v $(ROW_SPEC) flow/block/row_block.tcl
 block: build/block/block.json
 
 build/block/block.json: build/lib/views.done $(CELLS:%=build/%/signoff.json) \
-                        $(filter-out $(TDC_ONLY) $(SYNTH_SPEC) $(SYNTH_RTL),$(wildcard block/*)) \
-                        $(filter-out $(BLOCK_STA) $(TDC_ONLY),$(wildcard flow/block/*)) \
+                        $(filter-out $(TDC_ONLY) $(ROW_ONLY) $(SYNTH_SPEC) $(SYNTH_RTL),$(wildcard block/*)) \
+                        $(filter-out $(BLOCK_STA) $(TDC_ONLY) $(ROW_ONLY),$(wildcard flow/block/*)) \
                         $(SIGNOFF) $(EXTRACT) $(RULES) flow/spice.py flow/spec.tcl flow/logic.py template/thr_template.tcl | kit
-	$(PY) flow/block/run.py --out build/block --report reports/block.md
+	$(PY) flow/block/run.py --out build/block --report $(FRESH)/reports/block.md
 
 # Its timing: OpenRCX parasitics, OpenSTA at every corner of block/thr_chain.spec.tcl, STA
 # against the post-route ngspice run, SDF in an iverilog simulation; reports/block_timing.md.
@@ -225,7 +266,7 @@ block_timing: build/block_sta/block_sta.json
 build/block_sta/block_sta.json: build/block/block.json build/liberty/liberty.done build/lib/views.done \
         block/thr_chain.spec.tcl flow/block/block_spec.tcl flow/block/settings.py $(BLOCK_STA) \
         flow/spec.tcl flow/gates.py flow/spice.py flow/kit.py | kit
-	$(PY) flow/block/sta.py --block build/block --out build/block_sta --report reports/block_timing.md
+	$(PY) flow/block/sta.py --block build/block --out build/block_sta --report $(FRESH)/reports/block_timing.md
 
 # The TDC delay line: block/thr_tdc_line.v of the spec's stage cell (ours) and of its
 # reference (the kit's), each placed and routed, signed off (DRC, LVS and its planted fault),
@@ -249,7 +290,7 @@ build/tdc_line/floor/floor.json: $(TDC_FLOW) | kit
 build/tdc_line/tdc_line.json: build/tdc_line/ours/line.json build/tdc_line/kit/line.json build/tdc_line/floor/floor.json \
                               flow/block/tdc_line.py flow/gates.py $(TDC_SPEC) | kit
 	$(PY) flow/block/tdc_line.py report --ours build/tdc_line/ours --kit build/tdc_line/kit \
-	    --floor build/tdc_line/floor --out $@ --report reports/tdc_line.md
+	    --floor build/tdc_line/floor --out $@ --report $(FRESH)/reports/tdc_line.md
 
 # The synthesized block (specification, section 8.5): the RTL of its spec mapped by Yosys and
 # ABC onto the typical Liberty, proven equal to the RTL through lib/thrumline.v, then placed,
@@ -274,15 +315,71 @@ $(SYNTH_RUNS:%=build/synth_block/%/run.json): build/synth_block/%/run.json: buil
 
 build/synth_block/synth_block.json: build/synth_block/synth/synth.json build/synth_block/equiv/equiv.json \
         $(SYNTH_RUNS:%=build/synth_block/%/run.json) flow/synth/report.tcl $(SYNTH_FLOW)
-	$(TCLSH) flow/synth/synth_block.tcl report $(SYNTH_SPEC) build/synth_block reports/synth_block.md
+	$(TCLSH) flow/synth/synth_block.tcl report $(SYNTH_SPEC) build/synth_block $(FRESH)/reports/synth_block.md
 
-$(VENV)/.done: requirements-test.txt
+$(VENV)/.done: requirements-test.txt | kit
 	$(PY) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements-test.txt
 	touch $@
 
-test: all block block_timing tdc_line synth_block $(VENV)/.done
-	$(VENV)/bin/python -m pytest -q -rxXs tests
+# ---- CI stages (specification, section 8.1; flow/stages.tcl runs them in order and stops at
+# the first that fails). Each stage builds its part, then runs its tests: its own test files,
+# and the per-cell test files on its cells alone (pytest -k with the cells' names, which every
+# per-cell test carries in its id). The last stage runs every test file but the first two
+# stages' own.
+# Stage 1, central: the kit check, the inverter, the tap and the fillers through sign-off and
+# their views (LEF, Verilog, Liberty), and a routed block of them (block/thr_row.spec.tcl).
+CENTRAL := $(filter thr_inv_x1 thr_tap $(FILLERS),$(CELLS))
+# Stage 2, sequential: the sequential cells (a PFD: spec bench kind pfd) through sign-off, their
+# Liberty arcs, and the independent check of those arcs alone (build/libcheck_seq/).
+SEQUENTIAL := $(foreach c,$(CELLS),$(if $(shell grep -l '^dict set spec bench *{kind pfd' cells/$c/$c.spec.tcl),$c))
+PYTEST := $(VENV)/bin/python -m pytest -q -rxXs
+# Test workers of the last stage: its files run at once, each file in one worker (its
+# module fixtures and run folders stay its own).
+TEST_JOBS ?= 2
+PERCELL_TESTS := tests/test_signoff.py tests/test_views.py
+STAGE1_TESTS := tests/test_stages.py tests/test_kitcheck.py tests/test_template.py tests/test_rules.py tests/test_row_block.py
+STAGE2_TESTS := tests/test_sequential.py
+empty :=
+space := $(empty) $(empty)
+cells_k = $(subst $(space), or ,$(strip $(1)))
+
+row_block: build/row_block/row_block.json
+
+build/row_block/row_block.json: $(ROW_ONLY) $(CENTRAL:%=build/%/views.done) $(CENTRAL:%=build/%/signoff.json) \
+        flow/block/run.py flow/block/settings.py flow/block/pnr.tcl flow/block/stream.py flow/common.tcl \
+        $(SIGNOFF) $(RULES) template/thr_template.tcl | kit
+	$(TCLSH) flow/block/row_block.tcl $(ROW_SPEC) build/row_block --views $(FRESH)/cells
+
+build/liberty_seq/lib.done: $(SEQUENTIAL:%=build/liberty/%/char.done) flow/liberty/char.py flow/liberty/corners.tcl
+	$(PY) flow/liberty/char.py merge --cells "$(SEQUENTIAL)" --in build/liberty --lib-dir build/liberty_seq/lib
+	touch $@
+
+build/libcheck_seq/%/check.json: build/liberty_seq/lib.done $(SEQUENTIAL:%=build/%/signoff.json) $(LIBCHECK_SRC) | kit
+	$(PY) tests/independent/liberty/check.py --lib build/liberty_seq/lib/thrumline_$*_1p20V_27C.lib \
+	    --corner mos_$* --out build/libcheck_seq/$* --jobs 2
+
+stage-1-build: build/kitcheck/kitcheck.json $(CENTRAL:%=build/%/views.done) build/row_block/row_block.json $(VENV)/.done
+stage-2-build: $(SEQUENTIAL:%=build/%/views.done) build/libcheck_seq/tt/check.json build/libcheck_seq/ss/check.json
+stage-3-build: all block block_timing tdc_line synth_block
+
+stage-1: stage-1-build
+	$(PYTEST) $(STAGE1_TESTS)
+	$(PYTEST) $(PERCELL_TESTS) -k "$(call cells_k,$(CENTRAL))"
+
+stage-2: stage-2-build
+	$(PYTEST) $(STAGE2_TESTS)
+	$(PYTEST) $(PERCELL_TESTS) -k "$(call cells_k,$(SEQUENTIAL))"
+
+stage-3: stage-3-build
+	$(PYTEST) -n $(TEST_JOBS) --dist loadfile tests $(foreach f,$(STAGE1_TESTS) $(STAGE2_TESTS),--ignore=$(f))
+
+test:
+	+$(TCLSH) flow/stages.tcl run --make "$(MAKE)"
+
+# The fresh views and reports into the repository, for a commit (README, "Adding a cell").
+views: all block block_timing tdc_line synth_block
+	cp -R $(FRESH)/. .
 
 clean:
 	rm -rf build

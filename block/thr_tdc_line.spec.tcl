@@ -23,7 +23,7 @@ dict set spec measure   {first 2 last 7}
 dict set spec input     {port in transition_ps 84 gap_ps 1000}
 dict set spec output    {port out}
 # Each tap (t1..t7 and out) carries the input of a capture flop: 2 fF until the capture
-# flop exists (the issue's figure; its own input capacitance replaces it then). The next
+# flop exists (the specification's figure; its own input capacitance replaces it then). The next
 # stage's input is there besides, in the extracted netlist.
 dict set spec tap       {load_ff 2}
 

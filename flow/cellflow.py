@@ -13,7 +13,10 @@
         LVS against the committed CDL view, planted-fault LVS, extraction, bench (flow/bench.py)
         at every corner; writes build/C/C.gds and build/C/signoff.json (a cell without devices:
         DRC, LVS and extraction only; a phase detector: flow/pfd/bench.py at every corner, and
-        its planted REF/FB swap extracted and benched at mos_tt, under bench_fault)
+        its planted REF/FB swap extracted and benched at mos_tt, under bench_fault); a DRC marker
+        (alone or abutted), an LVS mismatch, or a planted fault that LVS matches stops it with
+        an error naming the cell, the rule and the place of its first marker, and no
+        signoff.json, so that no view of the cell is written
     python3 flow/cellflow.py reference --cell C --out build/C/ref
         the spec's kit reference cell through the same extraction and bench
 A DCO delay stage (bench kind dco) is benched by flow/dco.tcl in a ring of its extracted
@@ -276,9 +279,7 @@ def run_signoff(cell, out) -> dict:
     width = build_layout(cell, sizes, gds)
     res = {"cell": cell, "sizes": sizes, "width_um": width, "height_um": height()}
     res["area_um2"] = round(width * res["height_um"], 4)
-    res["drc"] = signoff.drc(gds, cell, out / "drc")
-    grid = out / f"{cell}_abut.gds"
-    res["drc_abut"] = signoff.drc(grid, signoff.abut_grid([gds], grid, f"{cell}_abut"), out / "drc_abut")
+    # LVS first, then DRC alone and abutted: the quickest check that can stop a broken cell first
     fault_gds = out / "fault" / f"{cell}.gds"
     fault = FAULT_PFD if is_pfd(spec) else FAULT_DECAP if is_decap(spec) else FAULT_DCO if is_dco(spec) \
         else (FAULT if sizes else FAULT_TIES)
@@ -291,6 +292,18 @@ def run_signoff(cell, out) -> dict:
         res["lvs"] = dict(lvs_in_context(cell, gds, ctx, out / "lvs"), context=ctx)
         res["lvs_fault"] = dict(lvs_in_context(cell, fault_gds, ctx, out / "fault/lvs"), fault=FAULT_TIES)
     res["lvs"]["cdl"] = str(cdl.relative_to(ROOT))
+    if not res["lvs"]["match"]:
+        raise SignoffMiss(f"{cell}: LVS does not match {res['lvs']['cdl']} (the kit's report in {out / 'lvs'})")
+    if res["lvs_fault"]["match"]:
+        raise SignoffMiss(f"{cell}: LVS matches its planted fault {fault} (the check would miss it; {out / 'fault/lvs'})")
+    res["drc"] = signoff.drc(gds, cell, out / "drc")
+    if not res["drc"]["clean"]:
+        raise SignoffMiss(signoff.drc_miss(f"{cell} alone", res["drc"], out / "drc"))
+    grid = out / f"{cell}_abut.gds"
+    res["drc_abut"] = signoff.drc(grid, signoff.abut_grid([gds], grid, f"{cell}_abut"), out / "drc_abut")
+    if not res["drc_abut"]["clean"]:
+        raise SignoffMiss(signoff.drc_miss(f"{cell} beside itself ({grid.name}, the configurations in "
+                                           f"{grid.stem}.placements)", res["drc_abut"], out / "drc_abut"))
     netlist = extract.extract(gds, cell, out / "extract")
     if is_pfd(spec):
         pb = pfd_bench()
@@ -313,6 +326,11 @@ def run_signoff(cell, out) -> dict:
         res["bench"] = bench.bench_cell(netlist, cell, spec["bench"]["corners"], out / "bench", **bench_args(spec))
     (out / "signoff.json").write_text(json.dumps(res, indent=1) + "\n")
     return res
+
+
+class SignoffMiss(Exception):
+    """A cell that fails its sign-off (DRC, LVS, or a planted fault that LVS does not catch):
+    make stops on it before any view of the cell is written."""
 
 
 def lvs_in_context(cell, gds, ctx, run_dir) -> dict:
@@ -370,6 +388,8 @@ def main():
         else:
             r = run_signoff(a.cell, a.out)
             print(json.dumps({k: r[k] for k in ("drc", "drc_abut", "lvs", "lvs_fault") if k in r}))
+    except SignoffMiss as e:
+        sys.exit(f"cellflow signoff: {e}")
     except (RuntimeError, ValueError, FileNotFoundError) as e:
         sys.exit(f"cellflow {a.cmd} {a.cell}: {e}")
 

@@ -1,11 +1,12 @@
-"""One datasheet page per cell: cells/C/C.datasheet.md with its SVG pictures beside it.
+"""One datasheet page per cell: C.datasheet.md with its SVG pictures beside it, written by make
+under build/fresh/cells/C/ (the repository keeps it at cells/C/; `make views` copies it there).
 
-    python3 flow/datasheet.py --cell C --out cells/C [--lib L.lib ...] [--report R.md] [--gds G.gds] [--spec S]
-                              [--lef C.lef]
+    python3 flow/datasheet.py --cell C --out build/fresh/cells/C [--lib L.lib ...] [--report R.md]
+                              [--gds G.gds] [--spec S] [--lef C.lef]
 
-Reads the committed Liberty files (every lib/thrumline_*.lib, one per corner; or the --lib
-files), the cell's committed report (reports/C.md, cells with devices) and its signed-off
-layout (build/C/C.gds, drawn by flow/layout_svg.py under $PYTHON_EXE). Writes:
+Reads the fresh Liberty files (every build/fresh/lib/thrumline_*.lib, one per corner; or the
+--lib files), the cell's fresh report (build/fresh/reports/C.md, cells with devices) and its
+signed-off layout (build/C/C.gds, drawn by flow/layout_svg.py under $PYTHON_EXE). Writes:
   C.datasheet.md           the page
   C.layout.svg             the layout picture
   C.delay.A-Y.svg          cell_rise / cell_fall against load, one file per timing arc
@@ -13,10 +14,10 @@ layout (build/C/C.gds, drawn by flow/layout_svg.py under $PYTHON_EXE). Writes:
   C.energy.A-Y.svg         internal_power rise_power, fall_power and their sum against load
 A DCO delay stage (bench kind dco) has a page of its own (dco_page): its arc at each trim code
 (the Liberty's per-code groups, by `when`), the plots of three codes, the report's bench tables
-(each row it can name) and the report's own picture cells/C/C.freq.svg when it exists.
+(each row it can name) and the report's own picture C.freq.svg beside the page when it exists.
 A tri-state PFD (bench kind pfd) has a page of its own (pfd_page): its set and reset
 rising_edge arcs at the middle table point, min_pulse_width, energy, its size from its LEF
-(cells/C/C.lef), the report's figures beside the kit-cell PFD; its pictures are
+view, the report's figures beside the kit-cell PFD; its pictures are
   C.delay.REF-UP.svg       cell_rise / rise_transition of each set arc against load
   C.transfer.svg           UP-DN against phase, from the report's transfer tables
 
@@ -72,12 +73,15 @@ CORNER_DASH = ("", "6 3", "2 2", "8 2 2 2", "1 3")
 
 
 def rel(path: Path) -> str:
-    """A path as the page names it: relative to the repo when inside it."""
+    """A path as the page names it: relative to the repo when inside it, and a file make
+    wrote under build/fresh/ by the repository path it is kept at (the page is kept there too)."""
     path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
+    for base in (kit.FRESH.resolve(), ROOT):
+        try:
+            return str(path.relative_to(base))
+        except ValueError:
+            pass
+    return str(path)
 
 
 # ---------------------------------------------------------------- sources
@@ -551,7 +555,7 @@ def leakage_section(cell, corners, tap, intro=None) -> list:
 
 def page(cell, spec, corners, report, m2_pins=False, lef=None, bench_svg=None) -> str:
     if is_pfd(spec):
-        return pfd_page(cell, spec, corners, report, m2_pins, lef or ROOT / "cells" / cell / f"{cell}.lef")
+        return pfd_page(cell, spec, corners, report, m2_pins, lef or kit.fresh("cells", cell, f"{cell}.lef"))
     if is_dco(spec):
         return dco_page(cell, spec, corners, report, m2_pins, bench_svg)
     keys = [k for k, _, _ in corners]
@@ -1241,8 +1245,8 @@ def write(cell, out: Path, libs, report, gds, spec=None, lef=None) -> list:
     # a DCO stage's bench picture, written beside the committed page by its report (flow/dco.tcl):
     # shown and kept (copied beside a page written elsewhere)
     bench_svg = None
-    if is_dco(spec) and (ROOT / "cells" / cell / DCO_BENCH_SVG.format(cell=cell)).is_file():
-        src = ROOT / "cells" / cell / DCO_BENCH_SVG.format(cell=cell)
+    if is_dco(spec) and kit.fresh("cells", cell, DCO_BENCH_SVG.format(cell=cell)).is_file():
+        src = kit.fresh("cells", cell, DCO_BENCH_SVG.format(cell=cell))
         bench_svg = out / src.name
         if bench_svg.resolve() != src.resolve():
             bench_svg.write_bytes(src.read_bytes())
@@ -1265,15 +1269,15 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--cell", required=True)
     ap.add_argument("--out", required=True)
-    ap.add_argument("--lib", action="append", help="a Liberty file (repeat); default every lib/thrumline_*.lib")
-    ap.add_argument("--report", help="default reports/CELL.md when the cell has devices")
+    ap.add_argument("--lib", action="append", help="a Liberty file (repeat); default every build/fresh/lib/thrumline_*.lib")
+    ap.add_argument("--report", help="default build/fresh/reports/CELL.md when the cell has devices")
     ap.add_argument("--gds", help="default build/CELL/CELL.gds")
     ap.add_argument("--spec", help="the spec file (default cells/CELL/CELL.spec.tcl)")
-    ap.add_argument("--lef", help="a PFD's LEF view, for its size (default cells/CELL/CELL.lef)")
+    ap.add_argument("--lef", help="a PFD's LEF view, for its size (default build/fresh/cells/CELL/CELL.lef)")
     a = ap.parse_args()
     spec = load_spec_file(Path(a.spec)) if a.spec else load_spec(a.cell)
-    libs = a.lib or sorted((ROOT / "lib").glob("thrumline_*.lib"))
-    report = Path(a.report) if a.report else ROOT / "reports" / f"{a.cell}.md"
+    libs = a.lib or sorted(kit.fresh("lib").glob("thrumline_*.lib"))
+    report = Path(a.report) if a.report else kit.fresh("reports", f"{a.cell}.md")
     if not report.is_file():
         if a.report or "devices" in spec:
             raise SystemExit(f"{report} is missing")

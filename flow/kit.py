@@ -12,6 +12,17 @@ TOOLS = {"PY": sys.executable or "python3", "TCLSH": "tclsh", "MAGIC": "magic", 
          "STA": "sta"}
 
 
+# Where make writes the files the repository also keeps (views, Liberty, datasheets,
+# reports), each at its repository path below it: the flow reads them there, the tests
+# compare the committed copies with them, and `make views` copies them into the repository.
+FRESH = Path(__file__).resolve().parent.parent / "build" / "fresh"
+
+
+def fresh(*parts) -> Path:
+    """The fresh copy of a file the repository keeps, by its repository path."""
+    return FRESH.joinpath(*parts)
+
+
 def tool(var: str) -> str:
     """The command for tool var (a key of TOOLS), from the environment when set."""
     return os.environ.get(var) or TOOLS[var]

@@ -66,10 +66,11 @@ def main() -> int:
     ap.add_argument("--out", default="build/kitcheck")
     ap.add_argument("--report", default="reports/kitcheck.md")
     ap.add_argument("--jobs", type=int, default=3)
+    ap.add_argument("--targets", default=str(DECKS / "targets.json"), help="the targets (default flow/kitcheck/targets.json)")
     args = ap.parse_args()
     out = Path(args.out).resolve()
     spice.kit_dir()
-    targets = load_targets()
+    targets = load_targets(args.targets)
     jobs = {}
     with ThreadPoolExecutor(max_workers=min(args.jobs, 3)) as pool:  # each ngspice: 1 thread
         for key, t in targets.items():
@@ -106,11 +107,14 @@ def main() -> int:
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    # A miss is a figure, judged by the tests (and listed in OPEN_FIGURES.md while open),
-    # not a failed run: the build goes on so that every other figure is measured too.
-    misses = [k for k, r in results.items() if not r["pass"]]
+    # A kit off its targets is not the kit the library was measured on: every later figure
+    # would rest on it, so the build stops here (specification, section 8.1).
+    misses = [f"{k} ({r['quantity']}, {r['corner']}): measured {r['measured']:.6g}, target {r['target']:.6g}"
+              for k, r in results.items() if not r["pass"]]
     if misses:
-        print(f"kitcheck: off target: {', '.join(misses)}", file=sys.stderr)
+        print("kitcheck: off target: " + "; ".join(misses) + f" ({args.targets}; {report})",
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -24,8 +24,9 @@ def _run(cmd, log: Path):
 def drc(gds, top, run_dir, density=False, threads=1) -> dict:
     """The full deck with its extra rules; density off for cells (a block property after
     fill), on for a filled block. threads > 1 runs the deck's --mp.
-    Returns {"clean": bool, "violations": {rule: count}, "marker_ratio_pct": {rule: [..]}}
-    (the ratio each density marker states)."""
+    Returns {"clean": bool, "violations": {rule: count}, "marker_ratio_pct": {rule: [..]},
+    "first_marker_um": {rule: [l, b, r, t]}} (the ratio each density marker states; the
+    bounding box of each rule's first marker, for an error that names the place)."""
     py, tech = _kit_py()
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -38,7 +39,7 @@ def drc(gds, top, run_dir, density=False, threads=1) -> dict:
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if proc.returncode not in (0, 1) or len([d for d in dbs if d.name.endswith("_full.lyrdb")]) != 1:
         raise RuntimeError(f"run_drc.py on {gds} did not finish (exit {proc.returncode}); see {run_dir}/drc.out")
-    counts, ratios = {}, {}
+    counts, ratios, first = {}, {}, {}
     for db in dbs:
         for item in ET.parse(db).getroot().iter("item"):
             rule = item.findtext("category").strip("'")
@@ -47,9 +48,35 @@ def drc(gds, top, run_dir, density=False, threads=1) -> dict:
                 m = re.search(r"ratio_percent\s*:\s*([-\d.]+)", v.text or "")
                 if m:
                     ratios.setdefault(rule, []).append(float(m.group(1)))
+                box = marker_box(v.text or "")
+                if box and rule not in first:
+                    first[rule] = box
     if (proc.returncode == 0) != (not counts):
         raise RuntimeError(f"run_drc.py exit {proc.returncode} disagrees with {run_dir} ({counts})")
-    return {"clean": not counts, "violations": counts, "marker_ratio_pct": ratios}
+    return {"clean": not counts, "violations": counts, "marker_ratio_pct": ratios, "first_marker_um": first}
+
+
+def marker_box(value: str):
+    """The bounding box (um, [left, bottom, right, top]) of a marker's geometry as the deck's
+    database writes it ("polygon: (x,y;x,y;...)", "edge-pair: (x,y;x,y)|(x,y;x,y)", "box: ...")."""
+    m = re.match(r"\s*(polygon|edge-pair|edge|box|path)\s*:\s*(.*)", value, re.S)
+    if not m:
+        return None
+    nums = [float(v) for v in re.findall(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", m.group(2))]
+    xs, ys = nums[0::2], nums[1::2]
+    if not xs or len(xs) != len(ys):
+        return None
+    return [round(min(xs), 3), round(min(ys), 3), round(max(xs), 3), round(max(ys), 3)]
+
+
+def drc_miss(what: str, result: dict, run_dir) -> str:
+    """One line naming each failing rule, its marker count and the place of its first marker."""
+    parts = []
+    for rule, n in sorted(result["violations"].items()):
+        box = result.get("first_marker_um", {}).get(rule)
+        at = f" at ({box[0]:.3f}, {box[1]:.3f})..({box[2]:.3f}, {box[3]:.3f}) um" if box else ""
+        parts.append(f"{rule} x{n}{at}")
+    return f"{what}: DRC fails {'; '.join(parts)} (markers in {run_dir})"
 
 
 def lvs(gds, cdl, top, run_dir, deep=False) -> dict:

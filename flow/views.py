@@ -1,17 +1,27 @@
 """The cell views that other tools read: LEF (abstract) and Verilog (function), and the
 merged library.
 
-    python3 flow/views.py cell --cell C --build build/C --out cells/C [--spec S]
+    python3 flow/views.py cell --cell C --build build/C --out cells/C --lib L [--spec S]
         cells/C/C.lef and cells/C/C.v from the signed-off GDS (build/C/C.gds), the extracted
-        netlist (build/C/extract/C.spice) and the spec (cells/C/C.spec.tcl, or S)
-    python3 flow/views.py lib --cells "C1 C2" --out lib --gds build/lib/thrumline.gds
-        lib/thrumline.{lef,v,cdl} from the committed cell views, and the cells' signed-off
-        GDS merged into one library GDS
+        netlist (build/C/extract/C.spice), the spec (cells/C/C.spec.tcl, or S) and a typical
+        Liberty L holding the cell (thrumline_tt_1p20V_27C, the library's or the cell's own),
+        whose arcs give the specify delays
+    python3 flow/views.py lib --cells "C1 C2" --out lib --gds build/lib/thrumline.gds [--views V]
+        lib/thrumline.{lef,v,cdl} from the cell views in V/C/ (default cells/C/) and the hand
+        CDL (cells/C/C.cdl), and the cells' signed-off GDS merged into one library GDS
 
 We write the LEF ourselves: Magic's `lef write` puts GatPoly into input pins (KIT_NOTES).
 Pins are the GDS pin shapes (metal datatype 2) named by the metal's text (datatype 25);
 OBS is every other routing-metal shape. Output is sorted, so the same GDS gives the same
-bytes."""
+bytes.
+
+The Verilog's specify paths carry the delays of their Liberty arcs (specification, section 7)
+at one point, stated in the file's header with the Liberty library's name: the input
+transition and load the cell is judged at (its spec's bench slew_ps and load_ff, plus
+load_cells copies of the arc's input pin, each its Liberty capacitance; a DCO stage at
+RING_POINT), each table read as STA reads it, bilinear between its index points. In ns at the
+1 fs precision of the timescale. An SDF annotation overrides them; a simulation without one
+runs at the typical corner's delays at that point."""
 import argparse
 import functools
 import json
@@ -26,6 +36,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import kit  # noqa: E402
+import liberty_read  # noqa: E402
 from cellflow import load_spec  # noqa: E402
 
 LIB = "thrumline"
@@ -33,6 +44,11 @@ GRID = 5  # kit manufacturing grid, in GDS database units (1 nm)
 PIN_DT, TEXT_DT = 2, 25  # pin shape and pin text datatypes of every metal (KIT_NOTES)
 BOUNDARY = (189, 4)  # prBoundary: Magic's FIXED_BBOX
 USE = {"signal": "SIGNAL", "power": "POWER", "ground": "GROUND"}
+# A DCO delay stage's spec states no bench slew or load: its bench is its ring (flow/dco.tcl).
+# Its paths are read at the slew every other cell is judged at (84 ps, the kit inverter's FO4
+# fixed point, flow/bench/arc_tran.sp) and at the ring's load, the next stage's IN.
+RING_POINT = {"slew_ps": 84, "load_ff": 0, "load_cells": 1}
+DELAY_DECIMALS = 6  # ns to 1 fs, the timescale's precision (v_header)
 
 
 @functools.lru_cache(maxsize=None)
@@ -200,6 +216,102 @@ def lef_macro(spec: dict, gds: Path, netlist: Path) -> list:
     return out
 
 
+# ---------------------------------------------------------------- specify delays from the Liberty
+def interpolate(table: tuple, x: float, y: float) -> float:
+    """A Liberty table (index_1, index_2, rows; texts) at index_1 = x, index_2 = y: bilinear
+    between the index points around the point, as STA reads it. A point outside the indices
+    is refused rather than extrapolated."""
+    i1, i2 = [float(v) for v in table[0]], [float(v) for v in table[1]]
+    rows = [[float(v) for v in r] for r in table[2]]
+
+    def cell_of(idx, v, what):
+        if not idx[0] <= v <= idx[-1]:
+            raise ValueError(f"{what} {v:g} is outside the table's {idx[0]:g} .. {idx[-1]:g}")
+        k = next((k for k in range(len(idx) - 1) if v <= idx[k + 1]), len(idx) - 2)
+        return k, (v - idx[k]) / (idx[k + 1] - idx[k])
+
+    (r, fx), (c, fy) = cell_of(i1, x, "input transition"), cell_of(i2, y, "load")
+    lo = rows[r][c] + fy * (rows[r][c + 1] - rows[r][c])
+    hi = rows[r + 1][c] + fy * (rows[r + 1][c + 1] - rows[r + 1][c])
+    return lo + fx * (hi - lo)
+
+
+class Delays:
+    """A cell's Liberty arcs read at its specify point: the spec's bench slew_ps, and its
+    load_ff plus load_cells copies of the arc's input pin (the Liberty's capacitance of the
+    pin); a DCO stage at RING_POINT."""
+
+    def __init__(self, spec: dict, lib, source: str):
+        # the header names the library, not the file (source, for errors): the same entries
+        # sit in the cell's own Liberty and in the merged one (lib/NAME.lib)
+        self.spec, self.lib, self.source, self.label = spec, lib, source, f"Liberty {lib.name}"
+        self.used = []  # the inputs whose arcs were read, in order: the header states their point
+        b = spec.get("bench", {})
+        self.ring = b.get("kind") == "dco"
+        pt = RING_POINT if self.ring else b
+        self.slew_ps, self.load_ff, self.copies = pt.get("slew_ps"), pt.get("load_ff"), pt.get("load_cells", 0)
+
+    @functools.cached_property
+    def cell(self):
+        cells = [g for g in self.lib.children("cell") if g.name == self.spec["cell"]]
+        if len(cells) != 1:
+            raise ValueError(f"{self.source}: {len(cells)} cell groups {self.spec['cell']} "
+                             "(characterize the cell and merge the Liberty first)")
+        return cells[0]
+
+    def pin_cap(self, pin: str) -> str:
+        return self.cell.group("pin", pin).attr("capacitance")
+
+    def load_pf(self, inp: str) -> float:
+        copies = self.copies * float(self.pin_cap(inp)) if self.copies else 0.0
+        return self.load_ff / 1000 + copies
+
+    def value(self, inp: str, out: str, table: str, cond=None) -> str:
+        """The table (cell_rise or cell_fall) of out's timing group from inp, the one whose
+        sdf_cond is cond (cond None: the group without a condition), at the point; ns text."""
+        if self.slew_ps is None or self.load_ff is None:
+            raise ValueError(f"{self.spec['cell']}: its spec's bench states no slew_ps and load_ff, the point its "
+                             "specify delays are read at")
+        where = f"{self.source}: cell {self.spec['cell']} pin {out} from {inp}"
+        if inp not in self.used:
+            self.used.append(inp)
+        groups = [g for g in self.cell.group("pin", out).children("timing") if g.attrs.get("related_pin") == inp
+                  and g.attrs.get("sdf_cond") == cond and (cond is not None or "when" not in g.attrs)]
+        if len(groups) != 1:
+            which = f"with sdf_cond {cond!r}" if cond else "without a condition"
+            raise ValueError(f"{where}: {len(groups)} timing groups {which}")
+        tables = groups[0].children(table)
+        if len(tables) != 1:
+            raise ValueError(f"{where}: no {table} table")
+        try:
+            v = interpolate(tables[0].table(), self.slew_ps / 1000, self.load_pf(inp))
+        except ValueError as e:
+            raise ValueError(f"{where}: {table}: {e}") from None
+        if v < 0:
+            raise ValueError(f"{where}: {table} is {v:g} ns at the point, a negative delay")
+        return f"{v:.{DELAY_DECIMALS}f}"
+
+    def header(self) -> list:
+        """The file header's lines: where the delays come from and the point (none for a cell
+        without paths)."""
+        if not self.used:
+            return []
+        what = ("a set path's cell_rise, a clear path's cell_fall" if self.spec.get("bench", {}).get("kind") == "pfd"
+                else "rise, fall: the arc's cell_rise, cell_fall")
+        return [f"// specify delays (ns; {what}): {self.label} at", f"//   {self.point(self.used)}"]
+
+    def point(self, inputs: list) -> str:
+        """The point in the spec's own figures (a load copy's capacitance named, not printed:
+        the view holds no Liberty figure outside its specify block)."""
+        slew = f"input transition {self.slew_ps:g} ps"
+        copies = f"{self.copies} x {inputs[0] if len(inputs) == 1 else 'the arc input'}'s capacitance"
+        if self.ring:
+            return f"{slew} (the slew every other cell is judged at), load {copies} (its ring's: the next stage's input)"
+        if not self.copies:
+            return f"{slew}, load {self.load_ff:g} fF (the spec's bench slew_ps and load_ff)"
+        return f"{slew}, load {self.load_ff:g} fF + {copies} (the spec's bench slew_ps, load_ff and load_cells)"
+
+
 # Function strings: "Y = expr" (several separated by ';'); expr over input pins with
 # ! (not), & (and), ^ (xor), | (or) in that precedence, parentheses, 0 and 1.
 def parse_function(text: str, inputs: list) -> list:
@@ -252,13 +364,16 @@ def parse_function(text: str, inputs: list) -> list:
     return out
 
 
-def pfd_verilog(spec: dict) -> list:
+def pfd_verilog(spec: dict, delays: Delays = None) -> list:
     """A tri-state PFD (bench kind pfd): two clocks, two outputs in the spec's pin order, the
     first clock setting the first output. Behaviour: each output set on its clock's rising
     edge, both cleared once both are set; unknown until both clocks have risen once, as the
     cell's own state at power-up. The specify paths are the Liberty's rising_edge arcs
     (flow/liberty/char_pfd.py): each clock's rise sets its output and clears the other
-    (an SDF IOPATH from OpenSTA gives the rise of the one and the fall of the other). No
+    (an SDF IOPATH from OpenSTA gives the rise of the one and the fall of the other); each path
+    carries its arc's one table (a set path's cell_rise, a clear path's cell_fall) as its one
+    delay: the Liberty has no other edge for it, as the path makes no other (the lagging
+    output's set and clear in one time step, which a simulator swallows). No
     $width check for the Liberty's min_pulse_width: OpenSTA 3.1.0 writes its SDF WIDTH as 0
     for a clock pin without setup or hold checks, and iverilog does not run timing checks.
     The lagging output's brief reset pulse (both outputs high for the reset time) is not
@@ -271,6 +386,7 @@ def pfd_verilog(spec: dict) -> list:
     if len(clocks) != 2 or len(outs) != 2:
         raise ValueError(f"{cell}: a PFD has two clock inputs and two outputs (has {clocks}, {outs})")
     (a, b), (qa, qb) = clocks, outs
+    need_delays(delays, cell)
     out = ["`ifdef USE_POWER_PINS", f"module {cell} ({', '.join(p['name'] for p in spec['pins'])});", "`else",
            f"module {cell} ({', '.join(p['name'] for p in sig)});", "`endif"]
     out += [f"  {p['direction']} {p['name']};" for p in sig]
@@ -281,18 +397,19 @@ def pfd_verilog(spec: dict) -> list:
             f"  always @(posedge {b} or posedge clear) if (clear) {qb}_q <= 1'b0; else {qb}_q <= 1'b1;",
             f"  assign {qa} = {qa}_q;", f"  assign {qb} = {qb}_q;",
             "  specify"]
-    out += [f"    (posedge {c} => ({q} : 1'b{1 if own else 0})) = (0, 0);"
+    out += [f"    (posedge {c} => ({q} : 1'b{1 if own else 0})) = "
+            f"{delays.value(c, q, 'cell_rise' if own else 'cell_fall')};"
             for q, own_clock in ((qa, a), (qb, b)) for c, own in ((own_clock, True), (b if own_clock == a else a, False))]
     return out + ["  endspecify", "endmodule"]
 
 
-def dco_verilog(spec: dict) -> list:
+def dco_verilog(spec: dict, delays: Delays = None) -> list:
     """A DCO delay stage (bench kind dco): OUT = !IN, the trim pins T0..T(n-1) (T0 the least
     significant bit) setting its delay, not its function. The specify paths are the Liberty's
     timing groups (flow/liberty/dco_char.tcl): one state-dependent IN => OUT path per trim code,
-    its condition the Liberty's sdf_cond, and an `ifnone` path for the default group (no
-    `when`; each table entry the largest over the codes), as the kit's views write a default
-    beside state-dependent paths. No path from a trim pin: it sets a DC current, and OUT does
+    its condition the Liberty's sdf_cond and its delays that group's, and an `ifnone` path with
+    the default group's (no `when`; each table entry the largest over the codes), as the kit's
+    views write a default beside state-dependent paths. No path from a trim pin: it sets a DC current, and OUT does
     not move when it does."""
     cell = spec["cell"]
     sig = [p for p in spec["pins"] if p["use"] == "signal"]
@@ -306,6 +423,7 @@ def dco_verilog(spec: dict) -> list:
     funcs = parse_function(spec["function"], ins)
     if funcs != [("OUT", "~IN")]:
         raise ValueError(f"{cell}: function '{spec['function']}': a DCO stage is OUT = !IN")
+    need_delays(delays, cell)
     out = ["`ifdef USE_POWER_PINS", f"module {cell} ({', '.join(p['name'] for p in spec['pins'])});", "`else",
            f"module {cell} ({', '.join(p['name'] for p in sig)});", "`endif"]
     out += [f"  {p['direction']} {p['name']};" for p in sig]
@@ -313,15 +431,29 @@ def dco_verilog(spec: dict) -> list:
     out += [f"  assign {o} = {e};" for o, e in funcs] + ["  specify"]
     for code in range(1 << len(trims)):
         cond = " && ".join(f"{t} == 1'b{code >> int(t[1:]) & 1}" for t in reversed(trims))
-        out.append(f"    if ({cond}) (IN => OUT) = (0, 0);")
-    return out + ["    ifnone (IN => OUT) = (0, 0);", "  endspecify", "endmodule"]
+        out.append(f"    if ({cond}) (IN => OUT) = {rise_fall(delays, 'IN', 'OUT', cond)};")
+    return out + [f"    ifnone (IN => OUT) = {rise_fall(delays, 'IN', 'OUT')};", "  endspecify", "endmodule"]
 
 
-def verilog(spec: dict) -> list:
-    if spec.get("bench", {}).get("kind") == "pfd":
-        return pfd_verilog(spec)
-    if spec.get("bench", {}).get("kind") == "dco":
-        return dco_verilog(spec)
+def need_delays(delays, cell: str):
+    if delays is None:
+        raise ValueError(f"{cell}: its specify paths need the Liberty (--lib)")
+
+
+def rise_fall(delays: Delays, inp: str, out: str, cond=None) -> str:
+    """(rise, fall): the delays of the output's rising and falling edges, the arc's cell_rise
+    and cell_fall whatever its sense."""
+    return f"({delays.value(inp, out, 'cell_rise', cond)}, {delays.value(inp, out, 'cell_fall', cond)})"
+
+
+def verilog(spec: dict, delays: Delays = None) -> list:
+    """The cell's module; delays (its Liberty arcs at its point) are needed where it has
+    specify paths."""
+    kind = spec.get("bench", {}).get("kind")
+    if kind == "pfd":
+        return pfd_verilog(spec, delays)
+    if kind == "dco":
+        return dco_verilog(spec, delays)
     cell = spec["cell"]
     sig = [p for p in spec["pins"] if p["use"] == "signal"]
     pwr = [p for p in spec["pins"] if p["use"] != "signal"]
@@ -341,8 +473,10 @@ def verilog(spec: dict) -> list:
     # kit writes for sg13g2_tiehi). No polarity (+=>, -=>): the kit's views give none, and
     # an SDF IOPATH gives the rise and fall delays of the output whatever the sense.
     paths = [(i, o) for o, e in funcs for i in ins if re.search(rf"\b{i}\b", e)]
-    out += ["  specify"] + [f"    ({i} => {o}) = (0, 0);" for i, o in paths] + ["  endspecify", "endmodule"]
-    return out
+    if paths:
+        need_delays(delays, cell)
+    out += ["  specify"] + [f"    ({i} => {o}) = {rise_fall(delays, i, o)};" for i, o in paths]
+    return out + ["  endspecify", "endmodule"]
 
 
 def v_header() -> list:
@@ -365,32 +499,44 @@ def load_spec_file(path: Path) -> dict:
     return json.loads(proc.stdout)
 
 
-def cell_views(cell, build, out, spec_path=None):
+def cell_verilog(spec: dict, lib_path) -> list:
+    """The lines of the cell's Verilog file: its function and where its delays come from,
+    the timescale, the module; the delays from the Liberty at lib_path."""
+    delays = Delays(spec, liberty_read.read(Path(lib_path)), str(lib_path))
+    module = verilog(spec, delays)
+    return ([f"// {spec['cell']}: {spec['function'] or 'no logic function'}"] + delays.header() + v_header()
+            + ["`celldefine"] + module + ["`endcelldefine"])
+
+
+def cell_views(cell, build, out, lib_path, spec_path=None):
     spec = load_spec_file(spec_path) if spec_path else load_spec(cell)
     if spec["cell"] != cell:
         raise ValueError(f"{spec_path}: the spec is of cell {spec['cell']}, not {cell}")
     build, out = Path(build), Path(out)
+    v = cell_verilog(spec, lib_path)
     write(out / f"{cell}.lef", lef_header() + lef_macro(spec, build / f"{cell}.gds",
                                                          build / "extract" / f"{cell}.spice") + ["", "END LIBRARY"])
-    write(out / f"{cell}.v", [f"// {cell}: {spec['function'] or 'no logic function'}"] + v_header()
-          + ["`celldefine"] + verilog(spec) + ["`endcelldefine"])
+    write(out / f"{cell}.v", v)
 
 
-def lib_views(cells, out, gds):
+def lib_views(cells, out, gds, views=None):
+    """The merged views of cells from their cell views in views/CELL/ (default cells/)."""
     out, gds = Path(out), Path(gds)
+    views = Path(views) if views else ROOT / "cells"
     lef, v, cdl = lef_header(), [f"// {LIB}: every cell"] + v_header(), [f"* {LIB}: every cell"]
     merged = db.Layout()
     merged.dbu = 0.001
     for cell in cells:
-        d = ROOT / "cells" / cell
+        d = views / cell
         text = (d / f"{cell}.lef").read_text()
         m = re.search(rf"^MACRO {cell}\n.*?^END {cell}\n", text, re.M | re.S)
         if not m or not text.startswith("\n".join(lef_header())):
             raise ValueError(f"{d}/{cell}.lef: no MACRO {cell} or a SITE other than the template's")
         lef += m.group(0).splitlines() + [""]
         body = (d / f"{cell}.v").read_text().splitlines()
-        v += body[body.index("`celldefine"):]
-        cdl += ["", (d / f"{cell}.cdl").read_text().rstrip("\n")]
+        # the cell's header comment (its function, where its delays come from) kept above it
+        v += [ln for ln in body[:body.index("`celldefine")] if ln.startswith("//")] + body[body.index("`celldefine"):]
+        cdl += ["", (ROOT / "cells" / cell / f"{cell}.cdl").read_text().rstrip("\n")]
         src = db.Layout()
         src.read(str(ROOT / "build" / cell / f"{cell}.gds"))
         if merged.cell(cell) is not None:
@@ -412,17 +558,20 @@ def main():
     c.add_argument("--cell", required=True)
     c.add_argument("--build", required=True)
     c.add_argument("--out", required=True)
+    c.add_argument("--lib", required=True, help="a typical Liberty file holding the cell (thrumline_tt_1p20V_27C): "
+                   "the specify paths' delays")
     c.add_argument("--spec", help="the spec file (default cells/CELL/CELL.spec.tcl)")
     lb = sub.add_parser("lib")
     lb.add_argument("--cells", required=True, help="cell names, space separated")
     lb.add_argument("--out", required=True)
     lb.add_argument("--gds", required=True)
+    lb.add_argument("--views", help="the folder of the cell views, CELL/CELL.{lef,v} (default cells/)")
     a = ap.parse_args()
     try:
         if a.cmd == "cell":
-            cell_views(a.cell, a.build, a.out, a.spec)
+            cell_views(a.cell, a.build, a.out, a.lib, a.spec)
         else:
-            lib_views(a.cells.split(), a.out, a.gds)
+            lib_views(a.cells.split(), a.out, a.gds, a.views)
     except (ValueError, FileNotFoundError, RuntimeError) as e:  # RuntimeError: klayout could not read
         sys.exit(f"views {a.cmd}: {e}")
 

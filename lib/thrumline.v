@@ -1,5 +1,8 @@
 // thrumline: every cell
 `timescale 1ns/1fs
+// thr_buf_x2: Y = A
+// specify delays (ns; rise, fall: the arc's cell_rise, cell_fall): Liberty thrumline_tt_1p20V_27C at
+//   input transition 84 ps, load 8 fF (the spec's bench slew_ps and load_ff)
 `celldefine
 `ifdef USE_POWER_PINS
 module thr_buf_x2 (A, Y, VDD, VSS);
@@ -14,10 +17,13 @@ module thr_buf_x2 (A, Y);
 `endif
   assign Y = A;
   specify
-    (A => Y) = (0, 0);
+    (A => Y) = (0.106634, 0.110512);
   endspecify
 endmodule
 `endcelldefine
+// thr_buf_x8: Y = A
+// specify delays (ns; rise, fall: the arc's cell_rise, cell_fall): Liberty thrumline_tt_1p20V_27C at
+//   input transition 84 ps, load 32 fF (the spec's bench slew_ps and load_ff)
 `celldefine
 `ifdef USE_POWER_PINS
 module thr_buf_x8 (A, Y, VDD, VSS);
@@ -32,10 +38,13 @@ module thr_buf_x8 (A, Y);
 `endif
   assign Y = A;
   specify
-    (A => Y) = (0, 0);
+    (A => Y) = (0.103909, 0.111225);
   endspecify
 endmodule
 `endcelldefine
+// thr_dco_stage: OUT = !IN
+// specify delays (ns; rise, fall: the arc's cell_rise, cell_fall): Liberty thrumline_tt_1p20V_27C at
+//   input transition 84 ps (the slew every other cell is judged at), load 1 x IN's capacitance (its ring's: the next stage's input)
 `celldefine
 `ifdef USE_POWER_PINS
 module thr_dco_stage (IN, OUT, T0, T1, T2, VDDA, VDD, VSS);
@@ -54,18 +63,19 @@ module thr_dco_stage (IN, OUT, T0, T1, T2);
 `endif
   assign OUT = ~IN;
   specify
-    if (T2 == 1'b0 && T1 == 1'b0 && T0 == 1'b0) (IN => OUT) = (0, 0);
-    if (T2 == 1'b0 && T1 == 1'b0 && T0 == 1'b1) (IN => OUT) = (0, 0);
-    if (T2 == 1'b0 && T1 == 1'b1 && T0 == 1'b0) (IN => OUT) = (0, 0);
-    if (T2 == 1'b0 && T1 == 1'b1 && T0 == 1'b1) (IN => OUT) = (0, 0);
-    if (T2 == 1'b1 && T1 == 1'b0 && T0 == 1'b0) (IN => OUT) = (0, 0);
-    if (T2 == 1'b1 && T1 == 1'b0 && T0 == 1'b1) (IN => OUT) = (0, 0);
-    if (T2 == 1'b1 && T1 == 1'b1 && T0 == 1'b0) (IN => OUT) = (0, 0);
-    if (T2 == 1'b1 && T1 == 1'b1 && T0 == 1'b1) (IN => OUT) = (0, 0);
-    ifnone (IN => OUT) = (0, 0);
+    if (T2 == 1'b0 && T1 == 1'b0 && T0 == 1'b0) (IN => OUT) = (0.058701, 0.136849);
+    if (T2 == 1'b0 && T1 == 1'b0 && T0 == 1'b1) (IN => OUT) = (0.057711, 0.106372);
+    if (T2 == 1'b0 && T1 == 1'b1 && T0 == 1'b0) (IN => OUT) = (0.057176, 0.091769);
+    if (T2 == 1'b0 && T1 == 1'b1 && T0 == 1'b1) (IN => OUT) = (0.056844, 0.083467);
+    if (T2 == 1'b1 && T1 == 1'b0 && T0 == 1'b0) (IN => OUT) = (0.056610, 0.078024);
+    if (T2 == 1'b1 && T1 == 1'b0 && T0 == 1'b1) (IN => OUT) = (0.056442, 0.074001);
+    if (T2 == 1'b1 && T1 == 1'b1 && T0 == 1'b0) (IN => OUT) = (0.056311, 0.070935);
+    if (T2 == 1'b1 && T1 == 1'b1 && T0 == 1'b1) (IN => OUT) = (0.056209, 0.068564);
+    ifnone (IN => OUT) = (0.058701, 0.136849);
   endspecify
 endmodule
 `endcelldefine
+// thr_decap: no logic function
 `celldefine
 `ifdef USE_POWER_PINS
 module thr_decap (VDD, VSS);
@@ -80,6 +90,7 @@ module thr_decap ();
   endspecify
 endmodule
 `endcelldefine
+// thr_fill_1: no logic function
 `celldefine
 `ifdef USE_POWER_PINS
 module thr_fill_1 (VDD, VSS);
@@ -94,6 +105,7 @@ module thr_fill_1 ();
   endspecify
 endmodule
 `endcelldefine
+// thr_fill_2: no logic function
 `celldefine
 `ifdef USE_POWER_PINS
 module thr_fill_2 (VDD, VSS);
@@ -108,6 +120,7 @@ module thr_fill_2 ();
   endspecify
 endmodule
 `endcelldefine
+// thr_fill_4: no logic function
 `celldefine
 `ifdef USE_POWER_PINS
 module thr_fill_4 (VDD, VSS);
@@ -122,6 +135,9 @@ module thr_fill_4 ();
   endspecify
 endmodule
 `endcelldefine
+// thr_inv_x1: Y = !A
+// specify delays (ns; rise, fall: the arc's cell_rise, cell_fall): Liberty thrumline_tt_1p20V_27C at
+//   input transition 84 ps, load 4 fF (the spec's bench slew_ps and load_ff)
 `celldefine
 `ifdef USE_POWER_PINS
 module thr_inv_x1 (A, Y, VDD, VSS);
@@ -136,10 +152,13 @@ module thr_inv_x1 (A, Y);
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0, 0);
+    (A => Y) = (0.055976, 0.052974);
   endspecify
 endmodule
 `endcelldefine
+// thr_inv_x4: Y = !A
+// specify delays (ns; rise, fall: the arc's cell_rise, cell_fall): Liberty thrumline_tt_1p20V_27C at
+//   input transition 84 ps, load 16 fF (the spec's bench slew_ps and load_ff)
 `celldefine
 `ifdef USE_POWER_PINS
 module thr_inv_x4 (A, Y, VDD, VSS);
@@ -154,10 +173,13 @@ module thr_inv_x4 (A, Y);
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0, 0);
+    (A => Y) = (0.053112, 0.050809);
   endspecify
 endmodule
 `endcelldefine
+// thr_nand2_x1: Y = !(A & B)
+// specify delays (ns; rise, fall: the arc's cell_rise, cell_fall): Liberty thrumline_tt_1p20V_27C at
+//   input transition 84 ps, load 4 fF (the spec's bench slew_ps and load_ff)
 `celldefine
 `ifdef USE_POWER_PINS
 module thr_nand2_x1 (A, B, Y, VDD, VSS);
@@ -173,11 +195,14 @@ module thr_nand2_x1 (A, B, Y);
 `endif
   assign Y = ~(A & B);
   specify
-    (A => Y) = (0, 0);
-    (B => Y) = (0, 0);
+    (A => Y) = (0.058202, 0.071036);
+    (B => Y) = (0.064257, 0.074485);
   endspecify
 endmodule
 `endcelldefine
+// thr_pfd: tri-state PFD: UP rises on REF rising, DN on FB rising, both cleared once both are high
+// specify delays (ns; a set path's cell_rise, a clear path's cell_fall): Liberty thrumline_tt_1p20V_27C at
+//   input transition 84 ps, load 2 fF (the spec's bench slew_ps and load_ff)
 `celldefine
 `ifdef USE_POWER_PINS
 module thr_pfd (REF, FB, UP, DN, VDD, VSS);
@@ -199,13 +224,14 @@ module thr_pfd (REF, FB, UP, DN);
   assign UP = UP_q;
   assign DN = DN_q;
   specify
-    (posedge REF => (UP : 1'b1)) = (0, 0);
-    (posedge FB => (UP : 1'b0)) = (0, 0);
-    (posedge FB => (DN : 1'b1)) = (0, 0);
-    (posedge REF => (DN : 1'b0)) = (0, 0);
+    (posedge REF => (UP : 1'b1)) = 0.131665;
+    (posedge FB => (UP : 1'b0)) = 0.381694;
+    (posedge FB => (DN : 1'b1)) = 0.135756;
+    (posedge REF => (DN : 1'b0)) = 0.380879;
   endspecify
 endmodule
 `endcelldefine
+// thr_tap: no logic function
 `celldefine
 `ifdef USE_POWER_PINS
 module thr_tap (VDD, VSS);
@@ -220,6 +246,9 @@ module thr_tap ();
   endspecify
 endmodule
 `endcelldefine
+// thr_tdc_dly: Y = !A
+// specify delays (ns; rise, fall: the arc's cell_rise, cell_fall): Liberty thrumline_tt_1p20V_27C at
+//   input transition 84 ps, load 2 fF + 1 x A's capacitance (the spec's bench slew_ps, load_ff and load_cells)
 `celldefine
 `ifdef USE_POWER_PINS
 module thr_tdc_dly (A, Y, VDD, VSS);
@@ -234,10 +263,11 @@ module thr_tdc_dly (A, Y);
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0, 0);
+    (A => Y) = (0.061243, 0.060536);
   endspecify
 endmodule
 `endcelldefine
+// thr_tiehi: L_HI = 1
 `celldefine
 `ifdef USE_POWER_PINS
 module thr_tiehi (L_HI, VDD, VSS);
@@ -254,6 +284,7 @@ module thr_tiehi (L_HI);
   endspecify
 endmodule
 `endcelldefine
+// thr_tielo: L_LO = 0
 `celldefine
 `ifdef USE_POWER_PINS
 module thr_tielo (L_LO, VDD, VSS);

@@ -1,6 +1,8 @@
 """Shared by the tests: paths, build results, and the one list of open figures."""
 import json
+import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -8,6 +10,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
+# What make wrote of the files the repository keeps (views, Liberty, datasheets, reports), at
+# their repository paths: the tests judge these; tests/test_fresh_views.py compares the
+# committed copies with them.
+FRESH = BUILD / "fresh"
 CELLS = sorted(p.name for p in (ROOT / "cells").iterdir() if (p / f"{p.name}.spec.tcl").is_file())
 # Decoupling capacitors (spec bench kind decap): devices but no signal pins and no sizing loop.
 DECAP = [c for c in CELLS if re.search(r"^dict set spec bench *\{kind decap\b",
@@ -38,6 +44,31 @@ def mark_open(request, figure_id):
         request.node.add_marker(pytest.mark.xfail(
             strict=True, reason=f"OPEN_FIGURES.md row '{figure_id}': target {row['target']}, "
                                 f"measured {row['measured']}, blocked by: {row['blocks']}"))
+
+
+def kit_path(*parts) -> Path:
+    """A file of the installed kit, $PDK_ROOT/ihp-sg13g2/PARTS; a test that needs it fails as the
+    flow does (nokit:) when PDK_ROOT is unset or does not hold it."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("nokit: PDK_ROOT is not set (expected a folder holding ihp-sg13g2)")
+    path = Path(root, "ihp-sg13g2", *parts)
+    if not path.exists():
+        pytest.fail(f"nokit: {path} is missing: PDK_ROOT does not hold the ihp-sg13g2 kit")
+    return path
+
+
+def repo_copy(dst: Path) -> Path:
+    """The repository's files (committed and new, not ignored) under dst, without build/: a
+    copy a test may damage and run make in."""
+    files = subprocess.run(["git", "ls-files", "-co", "--exclude-standard", "-z"], cwd=ROOT, capture_output=True,
+                           text=True, check=True).stdout.split("\0")
+    for f in filter(None, files):
+        src = ROOT / f
+        if src.is_file():
+            (dst / f).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(src, dst / f)
+    return dst
 
 
 def build_json(*parts):

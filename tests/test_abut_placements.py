@@ -8,16 +8,14 @@ import os
 import re
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
-from conftest import BUILD, CELLS, ROOT, build_json
+from conftest import BUILD, CELLS, ROOT, build_json, kit_path
 
 sys.path.insert(0, str(ROOT / "flow"))
 import rules  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
-KIT_LEF = KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 KINDS = ("row_abut", "row_fill", "vdd_stack", "vss_stack", "vdd_diag_bare", "vss_diag_bare",
          "vdd_diag_fill", "vss_diag_fill")
 FILLERS = sorted((c for c in CELLS if c.startswith("thr_fill_")), key=lambda c: -int(c.rsplit("_", 1)[1]))
@@ -102,7 +100,7 @@ def test_kit_cells_sit_beside_any_neighbour():
     r = build_json("abut_kit", "placements.json")
     cells = ["sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1"]
     assert r["cells"] == cells and r["fillers"] == ["sg13g2_fill_4", "sg13g2_fill_2", "sg13g2_fill_1"]
-    macros, sites = lef_sizes(KIT_LEF.read_text())
+    macros, sites = lef_sizes(kit_path(KIT_LEF).read_text())
     assert (r["site_um"], r["height_um"]) == pytest.approx(sites["CoreSite"])
     want = expected_counts([round(macros[c][0] / sites["CoreSite"][0]) for c in cells],
                            [-2, -1, 0, 1], [-2, -1, 0, 1, 2, 3], [1, 2, 3], True)

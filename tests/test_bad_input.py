@@ -16,16 +16,23 @@ NOKIT_COMMANDS = (
 
 
 @pytest.mark.parametrize("cmd", NOKIT_COMMANDS, ids=lambda c: " ".join(c[:3]))
-@pytest.mark.parametrize("kit", ["/nonexistent", "wrongkit"])
+@pytest.mark.parametrize("kit", ["unset", "missing", "wrong"])
 def test_missing_or_wrong_kit_stops_with_nokit(cmd, kit, tmp_path):
-    root = str(tmp_path) if kit == "wrongkit" else kit
-    if kit == "wrongkit":
-        (tmp_path / "ihp-sg13g2").mkdir()  # a folder of the right name without the kit in it
-    env = dict(os.environ, PDK_ROOT=root)
+    """PDK_ROOT unset; PDK_ROOT a folder nokit that does not exist; PDK_ROOT a folder nokit whose
+    ihp-sg13g2 holds no kit: every command stops with nokit: (naming the folder it was given)
+    and writes no report."""
+    nokit = tmp_path / "nokit"
+    if kit == "wrong":
+        (nokit / "ihp-sg13g2").mkdir(parents=True)
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    if kit != "unset":
+        env["PDK_ROOT"] = str(nokit)
     before = sorted((ROOT / "reports").rglob("*"))
     proc = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True)
     assert proc.returncode != 0
-    assert any(line.startswith("nokit:") for line in proc.stderr.splitlines()), proc.stderr
+    said = [line for line in proc.stderr.splitlines() if line.startswith("nokit:")]
+    assert said, proc.stderr
+    assert ("PDK_ROOT is not set" if kit == "unset" else f"{nokit}/ihp-sg13g2/") in said[0], proc.stderr
     assert sorted((ROOT / "reports").rglob("*")) == before
 
 

@@ -50,8 +50,8 @@ def test_built_from_the_library_views(blk):
     """The figures are those of lib/thrumline.{lef,cdl} and build/lib/thrumline.gds, not of
     provisional stand-ins."""
     assert blk["provisional_views"] == []
-    assert blk["views"]["lef"] == "lib/thrumline.lef"
-    assert blk["views"]["cdl"] == "lib/thrumline.cdl"
+    assert blk["views"]["lef"] == "build/fresh/lib/thrumline.lef"
+    assert blk["views"]["cdl"] == "build/fresh/lib/thrumline.cdl"
     assert blk["views"]["gds"] == "build/lib/thrumline.gds"
 
 

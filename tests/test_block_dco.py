@@ -14,7 +14,7 @@ from pathlib import Path
 from string import Template
 
 import pytest
-from conftest import BUILD, ROOT, build_json, tcl
+from conftest import BUILD, FRESH, ROOT, build_json, tcl
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "flow"))
@@ -24,7 +24,7 @@ TOP = "thr_chain"
 BLOCK = BUILD / "block"
 SPEC = ROOT / "block/thr_chain.spec.tcl"
 RING_TCL = ROOT / "flow/block/dco_ring.tcl"
-REPORT = ROOT / "reports/block.md"
+REPORT = FRESH / "reports/block.md"
 STAGES = ["dco0", "dco1", "dco2", "dco3", "dco4"]
 ORDER = ["dco0", "dco4", "dco1", "dco3", "dco2"]
 TRIMS = ["dco_t0", "dco_t1", "dco_t2"]

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from conftest import BUILD, ROOT, build_json, mark_open
+from conftest import BUILD, FRESH, ROOT, build_json, mark_open
 from conftest import spec as cell_spec
 
 # Importing flow/block/sta.py must not write flow/block/__pycache__: the Makefile lists
@@ -23,13 +23,16 @@ import sta  # noqa: E402  (flow/block/sta.py)
 
 SPEC = ROOT / "block/thr_chain.spec.tcl"
 RUN = BUILD / "block_sta"
-# STA against ngspice on the routed chain at the compare corner: the issue's limit and target.
+# STA against ngspice on the routed chain at the compare corner: the block timing spec's limit and target.
 STA_SPICE_LIMIT, STA_SPICE_TARGET = 0.05, 0.03
 # The SDF-annotated simulation's output edge against STA's arrival (ps).
 SDF_TOL_PS = 1.0
 # The edge moved by dropping the INTERCONNECT entries against their sum on the path (ps): the
 # SDF's 1 fs digits, rounded once per entry, on some twenty entries.
 SDF_SUM_TOL_PS = 0.01
+# The views' time resolution (`timescale 1ns/1fs, ps): the simulation without SDF against the
+# sum of the specify delays on its path, each written to 1 fs.
+VIEWS_RESOLUTION_PS = 1e-3
 
 
 def spec_json(path=SPEC, *extra):
@@ -60,7 +63,8 @@ def spef_of(res, corner):
 
 
 def liberty_of(spec, corner):
-    return ROOT / spec["corners"][corner]["liberty"]
+    """The fresh copy of the Liberty the spec names by its repository path."""
+    return FRESH / spec["corners"][corner]["liberty"]
 
 
 # ---------------------------------------------------------------- the spec file
@@ -132,9 +136,9 @@ def test_sta_applied_the_spec(res, reports, spec, corner):
     rep = reports[corner]
     bad = sta.compare(rep, spec, corner, liberty_of(spec, corner), sta.spef_totals(spef_of(res, corner)))
     assert bad == [], bad
-    # the pairing, as the spec states it
+    # the pairing, as the spec states it (the Liberty STA read: the fresh copy of the spec's)
     assert res["corners"][corner]["rc"] == spec["corners"][corner]["rc"]
-    assert res["corners"][corner]["liberty"] == spec["corners"][corner]["liberty"]
+    assert res["corners"][corner]["liberty"] == str(liberty_of(spec, corner).relative_to(ROOT))
 
 
 def plant(sdc: str, field: str) -> str:
@@ -518,7 +522,8 @@ def test_sdf_timing_checks_are_the_pfd_widths_only():
 
 
 def test_views_resolve_a_femtosecond():
-    assert "`timescale 1ns/1fs" in (ROOT / "lib/thrumline.v").read_text().splitlines()
+    assert "`timescale 1ns/1fs" in (FRESH / "lib/thrumline.v").read_text().splitlines()
+    assert read_specify(FRESH / "lib/thrumline.v")["resolution_ps"] == VIEWS_RESOLUTION_PS
 
 
 def test_sdf_edge_lands_on_sta(res):
@@ -533,26 +538,146 @@ def test_sdf_edge_lands_on_sta(res):
 
 
 @pytest.mark.parametrize("port", ["up", "dn"])
-def test_sdf_pfd_edge_lands_on_sta(res, port):
+def test_sdf_pfd_edge_lands_on_sta(res, spec, port):
     """The PFD's set edge in the SDF simulation (its clock rising with the other clock low) lands
-    within 1 ps of STA's arrival at the port; without SDF the placeholders give 0; both outputs
-    end low (the model's reset)."""
+    within 1 ps of STA's arrival at the port; without SDF it lands the view's set delay after
+    its clock (the port wired straight to the PFD, no wire delay), so the SDF is what moved it;
+    both outputs end low (the model's reset)."""
     s = res["sdf"]
     sta_ps = res["corners"][res["vs_spice"]["corner"]]["clocked"][port]["delay_ps"]
     an, no = s["annotated"]["clocked"][port], s["no_sdf"]["clocked"][port]
     assert an["delay_ps"] is not None and gates.within_tolerance(an["delay_ps"], sta_ps, SDF_TOL_PS), \
         f"iverilog {an['delay_ps']} ps vs STA {sta_ps} ps"
-    assert no["delay_ps"] == 0 and an["delay_ps"] > 100
+    views = read_specify(FRESH / "lib/thrumline.v")
+    stages = path_stages(BUILD / "block" / "thr_chain.v", views, spec["clocked_outputs"][port]["clock"], port)
+    want = specify_sum_ps(views, stages, "rise")
+    assert [st["cell"] for st in stages] == ["thr_pfd"]
+    assert no["delay_ps"] is not None and gates.within_tolerance(no["delay_ps"], want, views["resolution_ps"]), \
+        f"iverilog without SDF {no['delay_ps']} ps vs the view's set delay {want} ps"
+    assert abs(an["delay_ps"] - no["delay_ps"]) > SDF_TOL_PS, "the SDF moved the edge by no more than its tolerance"
     assert s["annotated"]["clocked_end"] == {"up": "0", "dn": "0"}
 
 
-def test_without_sdf_the_placeholders_stand(res):
-    """Without $sdf_annotate the specify blocks' zero delays stand: the output moves with the
-    input, so the delay of the annotated run is the SDF's."""
+def test_without_sdf_the_views_delays_stand(res):
+    """Without $sdf_annotate the views' own specify delays stand and no wire has one: the output
+    rises the sum of the chain's stages' delays after the input (each stage's rise or fall by
+    the edge it drives), to the simulation's time resolution; the annotated run differs from it
+    by more than its 1 ps tolerance against STA, so the SDF is what lands it on STA."""
     no, an = res["sdf"]["no_sdf"], res["sdf"]["annotated"]
     assert (no["out_before"], no["out_after"]) == ("0", "1")
-    assert no["delay_ps"] == 0
-    assert an["delay_ps"] > 100
+    views = read_specify(FRESH / "lib/thrumline.v")
+    stages = path_stages(BUILD / "block" / "thr_chain.v", views, "in", "out")
+    want = specify_sum_ps(views, stages, "rise")
+    assert no["delay_ps"] is not None and gates.within_tolerance(no["delay_ps"], want, views["resolution_ps"]), \
+        f"iverilog without SDF {no['delay_ps']} ps vs the stages' specify delays {want} ps: " \
+        + ", ".join(f"{st['inst']} ({st['cell']}) {st['pin']}->{st['out']}" for st in stages)
+    assert abs(an["delay_ps"] - no["delay_ps"]) > SDF_TOL_PS
+
+
+# ---------------------------------------------------------------- the views' specify delays, read here
+def strip_power_pins(text: str) -> str:
+    """The Verilog without its USE_POWER_PINS parts: an `else branch stays."""
+    return re.sub(r"^`ifdef USE_POWER_PINS\n(.*?)^(?:`else\n(.*?))?^`endif\n", lambda m: m.group(2) or "", text,
+                  flags=re.S | re.M)
+
+
+def read_specify(views: Path) -> dict:
+    """The library's Verilog views as the simulation sees them: per module its inputs, outputs,
+    assign expressions and unconditional specify paths {(input, output): {edge, value, rise,
+    fall}} (edge: posedge/negedge or None; value: the output's value of an edge path; a single
+    delay is both the rise and the fall), in ps by the file's `timescale; and the time
+    resolution (ps), its precision."""
+    text = views.read_text()
+    ts = re.search(r"^`timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s*/\s*(\d+)\s*(s|ms|us|ns|ps|fs)\s*$", text, re.M)
+    assert ts, f"{views}: no `timescale"
+    ps_of = {"s": 1e12, "ms": 1e9, "us": 1e6, "ns": 1e3, "ps": 1.0, "fs": 1e-3}
+    unit_ps, res_ps = int(ts.group(1)) * ps_of[ts.group(2)], int(ts.group(3)) * ps_of[ts.group(4)]
+    modules = {}
+    for name, body in re.findall(r"^module\s+(\w+)\s*\([^)]*\);(.*?)^endmodule", strip_power_pins(text), re.S | re.M):
+        specify = re.search(r"^\s*specify\n(.*?)^\s*endspecify", body, re.S | re.M)
+        paths = {}
+        for line in (specify.group(1).strip().splitlines() if specify else []):
+            line = line.strip()
+            if re.match(r"(if\s*\(|ifnone\b)", line):
+                continue  # a state-dependent path (the DCO stage's trim codes): on no path timed here
+            m = re.fullmatch(r"\((?:(posedge|negedge)\s+)?(\w+)\s*=>\s*(?:\((\w+)\s*:\s*1'b([01])\)|(\w+))\)\s*=\s*"
+                             r"(?:\(([^()]*)\)|([\d.]+))\s*;", line)
+            assert m, f"{views}: module {name}: specify line {line!r} not read here"
+            edge, src, q, value, dst, pair, single = m.groups()
+            vals = [float(v) * unit_ps for v in (pair.split(",") if pair else [single])]
+            assert len(vals) in (1, 2), f"{views}: module {name}: {line!r}: {len(vals)} delays"
+            paths[(src, q or dst)] = {"edge": edge, "value": None if value is None else int(value),
+                                      "rise": vals[0], "fall": vals[-1]}
+        modules[name] = {"inputs": re.findall(r"^\s*input\s+(\w+)\s*;", body, re.M),
+                         "outputs": re.findall(r"^\s*output\s+(\w+)\s*;", body, re.M),
+                         "assign": dict(re.findall(r"^\s*assign\s+(\w+)\s*=\s*(.*?)\s*;", body, re.M)),
+                         "paths": paths}
+    return {"modules": modules, "unit_ps": unit_ps, "resolution_ps": res_ps}
+
+
+def logic(expr: str, values: dict) -> int:
+    """A view's assign expression (~ ! & ^ | and parentheses, 1'b0/1'b1) at values; ~ & ^ |
+    bind as Python's do, and bit 0 is the one-bit result."""
+    py = re.sub(r"1'b([01])", r"\1", expr).replace("!", "~")
+    assert re.fullmatch(r"[\w\s~&^|()]+", py), f"expression {expr!r} not read here"
+    return eval(py, {"__builtins__": {}}, dict(values)) & 1  # noqa: S307 (the library's own view)
+
+
+def path_stages(netlist: Path, views: dict, start: str, end: str) -> list:
+    """The instances an edge passes from the net start to the net end in the netlist, walked
+    back from end by each net's one driver through its one input with a path that is not held
+    by a tie (or the one on start): [{inst, cell, pin, out, side}] from start, side the
+    constant level of every other input held by a tie."""
+    text = strip_power_pins(netlist.read_text())
+    mods = views["modules"]
+    insts = []
+    for cell, inst, conns in re.findall(r"^\s*(\w+)\s+(\\?\S+)\s*\((.*?)\)\s*;", text, re.M | re.S):
+        if cell in mods:
+            insts.append({"cell": cell, "inst": inst,
+                          "pins": dict(re.findall(r"\.(\w+)\s*\(\s*(\\?[\w\[\]]+)\s*\)", conns))})
+    # nets held by a tie: an output whose assign is a constant
+    const = {}
+    for i in insts:
+        for o, e in mods[i["cell"]]["assign"].items():
+            if o in mods[i["cell"]]["outputs"] and o in i["pins"] and re.fullmatch(r"1'b[01]", e):
+                const[i["pins"][o]] = int(e[-1])
+    stages, net = [], end
+    while net != start:
+        drv = [(i, o) for i in insts for o in mods[i["cell"]]["outputs"] if i["pins"].get(o) == net]
+        assert len(drv) == 1, f"{netlist}: net {net} has {len(drv)} drivers"
+        i, o = drv[0]
+        live = [p for p in mods[i["cell"]]["inputs"] if (p, o) in mods[i["cell"]]["paths"] and p in i["pins"]
+                and i["pins"][p] not in const]
+        # a PFD's output has a path from each clock (set and reset): the one on the start net
+        live = [p for p in live if i["pins"][p] == start] or live
+        assert len(live) == 1, f"{netlist}: {i['inst']} ({i['cell']}) drives {net} from {live}, not one input"
+        side = {p: const[n] for p, n in i["pins"].items() if p in mods[i["cell"]]["inputs"] and p != live[0]
+                and n in const}
+        stages.insert(0, {"inst": i["inst"], "cell": i["cell"], "pin": live[0], "out": o, "side": side})
+        net = i["pins"][live[0]]
+        assert len(stages) <= len(insts), f"{netlist}: no path from {start} to {end}"
+    return stages
+
+
+def specify_sum_ps(views: dict, stages: list, edge_in: str) -> float:
+    """The arrival of an edge_in edge (rise/fall) at the start through stages: each stage's
+    specify delay of the edge it drives (an edge path: its edge must be the one arriving, the
+    output takes the path's value; otherwise the output's assign decides whether it follows
+    or inverts). The path must end on a rising edge (the one the simulation times)."""
+    total, edge = 0.0, edge_in
+    for st in stages:
+        mod = views["modules"][st["cell"]]
+        p = mod["paths"][(st["pin"], st["out"])]
+        if p["edge"]:
+            assert p["edge"] == {"rise": "posedge", "fall": "negedge"}[edge], f"{st}: {p['edge']} path, {edge} edge"
+            edge = "rise" if p["value"] else "fall"
+        else:
+            lo, hi = (logic(mod["assign"][st["out"]], {**st["side"], st["pin"]: v}) for v in (0, 1))
+            assert lo != hi, f"{st}: the output does not follow its input"
+            edge = edge if hi == 1 else {"rise": "fall", "fall": "rise"}[edge]
+        total += p[edge]
+    assert edge == "rise", f"the path ends on a {edge} edge"
+    return total
 
 
 def test_interconnect_entries_need_ginterconnect(res):
@@ -565,15 +690,129 @@ def test_interconnect_entries_need_ginterconnect(res):
     assert s["interconnect_sum_ps"] > 0
 
 
+# A small library and netlist of the views' forms: a buffer, a NAND2 with its B from a tie, an
+# inverter, a PFD's edge paths, a state-dependent path (read past), power pins.
+SMALL_VIEWS = """`timescale 1ns/1fs
+`ifdef USE_POWER_PINS
+module b (A, Y, VDD);
+`else
+module b (A, Y);
+`endif
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+`endif
+  assign Y = A;
+  specify
+    (A => Y) = (0.100001, 0.200002);
+  endspecify
+endmodule
+module n (A, B, Y);
+  input A;
+  input B;
+  output Y;
+  assign Y = ~(A & B);
+  specify
+    (A => Y) = (0.030000, 0.040000);
+    (B => Y) = (0.500000, 0.600000);
+  endspecify
+endmodule
+module i (A, Y);
+  input A;
+  output Y;
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.005000, 0.007000);
+  endspecify
+endmodule
+module d (IN, T0, OUT);
+  input IN;
+  input T0;
+  output OUT;
+  assign OUT = ~IN;
+  specify
+    if (T0 == 1'b1) (IN => OUT) = (0.9, 0.9);
+    ifnone (IN => OUT) = (0.8, 0.8);
+  endspecify
+endmodule
+module h (H);
+  output H;
+  assign H = 1'b1;
+  specify
+  endspecify
+endmodule
+module p (R, F, U, D);
+  input R;
+  input F;
+  output U;
+  output D;
+  specify
+    (posedge R => (U : 1'b1)) = 0.123456;
+    (posedge F => (U : 1'b0)) = 0.4;
+    (posedge F => (D : 1'b1)) = 0.2;
+    (posedge R => (D : 1'b0)) = 0.4;
+  endspecify
+endmodule
+"""
+SMALL_NETLIST = """module top (x, y, r, f, u, d);
+  input x; output y; input r; input f; output u; output d;
+  wire w1, w2, t;
+  b u0 (
+`ifdef USE_POWER_PINS
+    .VDD(VDD),
+`endif
+    .A(x), .Y(w1));
+  h t0 (.H(t));
+  n u1 (.A(w1), .B(t), .Y(w2));
+  i u2 (.A(w2), .Y(y));
+  p p0 (.R(r), .F(f), .U(u), .D(d));
+endmodule
+"""
+
+
+def small(tmp_path, views=SMALL_VIEWS, netlist=SMALL_NETLIST):
+    (tmp_path / "lib.v").write_text(views)
+    (tmp_path / "top.v").write_text(netlist)
+    return read_specify(tmp_path / "lib.v"), tmp_path / "top.v"
+
+
+def test_specify_reader_sums_the_edge_each_stage_drives(tmp_path):
+    """A rising x: b's rise, n's fall (B held high by the tie), i's rise; the PFD's set path
+    its one value; a state-dependent path is read past."""
+    views, netlist = small(tmp_path)
+    assert views["resolution_ps"] == 1e-3 and views["unit_ps"] == 1e3
+    stages = path_stages(netlist, views, "x", "y")
+    assert [(s["inst"], s["pin"], s["side"]) for s in stages] == [("u0", "A", {}), ("u1", "A", {"B": 1}),
+                                                                   ("u2", "A", {})]
+    assert specify_sum_ps(views, stages, "rise") == pytest.approx(100.001 + 40.0 + 5.0, abs=1e-9)
+    assert specify_sum_ps(views, path_stages(netlist, views, "r", "u"), "rise") == pytest.approx(123.456, abs=1e-9)
+    assert views["modules"]["d"]["paths"] == {}
+
+
+def test_specify_reader_refuses_what_it_cannot_time(tmp_path):
+    """A path ending on a falling edge, a set path entered on the wrong edge, a net with no
+    driver, and a specify line of an unknown form fail."""
+    views, netlist = small(tmp_path)
+    with pytest.raises(AssertionError, match="ends on a fall edge"):
+        specify_sum_ps(views, path_stages(netlist, views, "x", "y"), "fall")
+    with pytest.raises(AssertionError, match="posedge path, fall edge"):
+        specify_sum_ps(views, path_stages(netlist, views, "r", "u"), "fall")
+    with pytest.raises(AssertionError, match="net nowhere has 0 drivers"):
+        path_stages(netlist, views, "x", "nowhere")
+    with pytest.raises(AssertionError, match="not read here"):
+        small(tmp_path, SMALL_VIEWS.replace("(A => Y) = (0.005000, 0.007000);", "(A *> Y) = (0.005000, 0.007000);"))
+
+
 # ---------------------------------------------------------------- report
 def test_report_is_the_figures(res, spec, tmp_path):
-    """reports/block_timing.md is what flow/block/sta.py writes from build/block_sta/block_sta.json,
-    and carries no machine path."""
+    """The fresh reports/block_timing.md is what flow/block/sta.py writes from
+    build/block_sta/block_sta.json, and carries no machine path."""
     out = tmp_path / "block_timing.md"
     sta.report(res, spec, out)
-    committed = (ROOT / "reports/block_timing.md").read_text()
-    assert committed == out.read_text()
-    assert str(ROOT) not in committed and "/tmp/" not in committed
+    fresh = (FRESH / "reports/block_timing.md").read_text()
+    assert fresh == out.read_text()
+    assert str(ROOT) not in fresh and "/tmp/" not in fresh
 
 
 # ---------------------------------------------------------------- gates, just past each limit
@@ -592,7 +831,7 @@ def test_sta_spice_gate(tol):
         assert gates.rel_error_ok(ref * (1 + side * (tol - 0.0001)), ref, tol)
 
 
-@pytest.mark.parametrize("tol", [SDF_TOL_PS, SDF_SUM_TOL_PS])
+@pytest.mark.parametrize("tol", [SDF_TOL_PS, SDF_SUM_TOL_PS, VIEWS_RESOLUTION_PS])
 def test_sdf_gates(tol):
     ref = 428.6
     for side in (+1, -1):

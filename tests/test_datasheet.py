@@ -23,7 +23,7 @@ from functools import lru_cache
 from pathlib import Path
 
 import pytest
-from conftest import BUILD, CELLS, DECAP, ROOT, spec
+from conftest import BUILD, CELLS, DECAP, FRESH, ROOT, spec
 
 PICTURE_LIMIT = 100_000  # bytes: every picture on a page stays under 100 kB
 NUMBER = re.compile(r"(?<![\w.])-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?(?!\w)(?!\.\d)")
@@ -34,7 +34,7 @@ LEF_SOURCE = re.compile(r"`(cells/[^`]+\.lef)` `MACRO\((\w+)\)/(\w+)\[(\d+)\]`")
 
 
 def page_path(cell) -> Path:
-    return ROOT / "cells" / cell / f"{cell}.datasheet.md"
+    return FRESH / "cells" / cell / f"{cell}.datasheet.md"
 
 
 def numbers(text: str) -> list:
@@ -207,7 +207,7 @@ def corner_files(text: str) -> dict:
     """{corner: Liberty path} from the page's corner table."""
     for header, rows in tables(text):
         if header and header[:2] == ["corner", "Liberty file"]:
-            return {r[0]: ROOT / r[1].strip("`") for r in rows}
+            return {r[0]: FRESH / r[1].strip("`") for r in rows}
     return {}
 
 
@@ -244,7 +244,7 @@ def check_page(text: str, svgs: dict) -> list:
                 if not m:
                     problems.append(f"{where}: unreadable report source {src!r}")
                     continue
-                rep = ROOT / m.group(1)
+                rep = FRESH / m.group(1)
                 got = report_row(rep, header[:-1], m.group(2).split(" · ")) if rep.is_file() else None
                 if got is None:
                     problems.append(f"{where}: {m.group(1)} holds no row {m.group(2)!r} under {header[:-1]}")
@@ -255,7 +255,7 @@ def check_page(text: str, svgs: dict) -> list:
             if lm:
                 found = [c for c in row[:-1] if numbers(c)]
                 try:
-                    val = lef_value(ROOT / lm.group(1), lm.group(2), lm.group(3), int(lm.group(4)))
+                    val = lef_value(FRESH / lm.group(1), lm.group(2), lm.group(3), int(lm.group(4)))
                 except LookupError as e:
                     problems.append(f"{where}: names a source that does not hold it ({e})")
                     continue
@@ -303,7 +303,7 @@ def check_svg(svg: str, corners: dict) -> list:
         rm = REPORT_TIP.fullmatch(t.text or "")
         if rm:
             path, heading, key, column, value = rm.groups()
-            got = report_cell(ROOT / path, heading, key.split(" · "), column)
+            got = report_cell(FRESH / path, heading, key.split(" · "), column)
             if got is None:
                 problems.append(f"tooltip {t.text!r} names a source that does not hold it")
             elif not NUMBER.fullmatch(value) or not NUMBER.fullmatch(got) or Decimal(got) != Decimal(value):
@@ -358,7 +358,7 @@ def test_picture_size_limit():
 
 
 def page_svgs(cell) -> dict:
-    return {p.name: p.read_text() for p in sorted((ROOT / "cells" / cell).glob(f"{cell}.*.svg"))}
+    return {p.name: p.read_text() for p in sorted((FRESH / "cells" / cell).glob(f"{cell}.*.svg"))}
 
 
 def liberty_cells(cell) -> bool:
@@ -390,8 +390,8 @@ def test_page_has_every_part(cell):
         heads += ["## Output level"]  # a tie: devices, no inputs
     for h in heads:
         assert h in text, f"{cell}: no section {h!r}"
-    libs = {str(p.relative_to(ROOT)) for p in (ROOT / "lib").glob("thrumline_*.lib")}
-    assert libs and {str(p.relative_to(ROOT)) for p in corner_files(text).values()} == libs
+    libs = {str(p.relative_to(FRESH)) for p in (FRESH / "lib").glob("thrumline_*.lib")}
+    assert libs and {str(p.relative_to(FRESH)) for p in corner_files(text).values()} == libs
     shown = re.findall(r"!\[[^\]]*\]\(([^)]+)\)", text)
     assert f"{cell}.layout.svg" in shown
     if cell in PFD_PAGES:
@@ -401,7 +401,7 @@ def test_page_has_every_part(cell):
         for tag in ("delay", "transition", "energy"):
             assert any(re.fullmatch(rf"{cell}\.{tag}\.\w+-\w+\.svg", s) for s in shown), (cell, tag)
     for s in shown:
-        f = ROOT / "cells" / cell / s
+        f = FRESH / "cells" / cell / s
         assert f.is_file() and small_enough(f.stat().st_size), f"{s}: {f.stat().st_size} bytes"
     assert sorted(shown) == sorted(page_svgs(cell)), "an SVG beside the page that the page does not show"
 
@@ -596,10 +596,10 @@ def test_pfd_page_has_what_a_pll_designer_needs(cell):
     assert [r[0] for r in rows] == ["area (um2)"]
     _, rows = page_table(text, ["state"])
     assert len([r for r in rows if r[0].startswith("when ")]) == 12 and rows[-1][0] == "cell_leakage_power"
-    svg = (ROOT / "cells" / cell / f"{cell}.transfer.svg").read_text()
+    svg = (FRESH / "cells" / cell / f"{cell}.transfer.svg").read_text()
     tips = [REPORT_TIP.fullmatch(t.text) for t in ET.fromstring(svg).iter(f"{SVG_NS}title") if t.text]
     tips = [m for m in tips if m]
-    report = ROOT / "reports" / f"{cell}.md"
+    report = FRESH / "reports" / f"{cell}.md"
     rows = transfer_rows(report)
     assert {h for h, _ in rows} == {f"Transfer at {c}" for c in spec(cell)["bench"]["corners"]}
     for column in ("ours UP-DN (ps)", "kit UP-DN (ps)"):
@@ -642,7 +642,7 @@ def test_planted_wrong_transfer_point_fails(cell):
 # ------------------------------------------------------------ no stale page
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_committed_page_is_what_the_generator_writes(cell, tmp_path):
+def test_fresh_page_is_what_the_generator_writes(cell, tmp_path):
     gds = BUILD / cell / f"{cell}.gds"
     if not gds.is_file():
         pytest.fail(f"{gds.relative_to(ROOT)} is missing: run `make` first")
@@ -651,11 +651,11 @@ def test_committed_page_is_what_the_generator_writes(cell, tmp_path):
                           capture_output=True, text=True)
     assert proc.returncode == 0, proc.stderr
     fresh = {p.name: p.read_bytes() for p in tmp_path.iterdir()}
-    committed = {p.name: p.read_bytes() for p in (ROOT / "cells" / cell).iterdir()
+    committed = {p.name: p.read_bytes() for p in (FRESH / "cells" / cell).iterdir()
                  if p.name == f"{cell}.datasheet.md" or (p.name.startswith(f"{cell}.") and p.suffix == ".svg")}
     assert sorted(fresh) == sorted(committed)
     for name in fresh:
-        assert fresh[name] == committed[name], f"cells/{cell}/{name} is stale: run flow/datasheet.py"
+        assert fresh[name] == committed[name], f"build/fresh/cells/{cell}/{name} is stale: run make"
 
 
 def test_a_tie_page_as_written(tmp_path):

@@ -23,7 +23,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from conftest import BUILD, ROOT, spec
+from conftest import BUILD, FRESH, ROOT, spec
 
 sys.path.insert(0, str(ROOT / "tests/independent/figures"))
 import dco_check as D  # noqa: E402
@@ -37,8 +37,8 @@ SPEC_FILE = ROOT / "cells" / CELL / f"{CELL}.spec.tcl"
 NETLIST = BUILD / CELL / "extract" / f"{CELL}.spice"
 KIT_NETLIST = BUILD / CELL / "ref" / "extract" / f"{REF['cell']}.spice"
 FAULT_NETLIST = BUILD / CELL / "fault" / "extract" / f"{CELL}.spice"
-REPORT = ROOT / "reports" / f"{CELL}.md"
-SVG = ROOT / "cells" / CELL / f"{CELL}.freq.svg"
+REPORT = FRESH / "reports" / f"{CELL}.md"
+SVG = FRESH / "cells" / CELL / f"{CELL}.freq.svg"
 
 
 def tcl(script: str) -> str:

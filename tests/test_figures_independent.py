@@ -1,9 +1,9 @@
-"""Every figure printed in reports/*.md (the cell reports and the block report), re-measured
-by independent decks (tests/independent/figures/: own SPICE decks with .meas, own ngspice
-runner, own parsers of the committed reports, the LEF, the DEF and the GDS; nothing shared
-with flow/) and compared tightly enough to catch a factor of 2, a swapped edge and a min
-taken for a max. Planted reports prove each of those fails; every gate is fed a case just
-past its limit on each side.
+"""Every figure printed in reports/*.md (the cell reports and the block report; the fresh
+copies make wrote under build/fresh/), re-measured by independent decks
+(tests/independent/figures/: own SPICE decks with .meas, own ngspice runner, own parsers of
+the reports, the LEF, the DEF and the GDS; nothing shared with flow/) and compared tightly
+enough to catch a factor of 2, a swapped edge and a min taken for a max. Planted reports
+prove each of those fails; every gate is fed a case just past its limit on each side.
 
 Simulated: both corners the cell reports print (mos_tt, mos_ss), every load (the target
 load and FO4), ours and the kit cell's: tpLH, tpHL, energy per transition, peak I(VDD),
@@ -19,9 +19,9 @@ Liberty's tables, the clock pins' pulse widths; no parasitics and stage delays; 
 wire load), the SDF's PFD entries and its set edges in its own SDF simulation, the SPEF and Magic wire
 C per net, OpenRCX with the kit's unused rules, the post-route chain with its coupling
 grounded (ngspice), the SDF written here and simulated with its own testbench (with SDF,
-without, without -ginterconnect), and the list of RC files against the files (models, md5,
-links, setRC.tcl's counts, the kit's LibreLane config). Runs in build/figcheck/ (about 10 s
-on 2 cores).
+without it against its own reading of the views' specify delays, without -ginterconnect), and
+the list of RC files against the files (models, md5, links, setRC.tcl's counts, the kit's
+LibreLane config). Runs in build/figcheck/ (about 10 s on 2 cores).
 Not re-measured: sign-off verdicts (DRC/LVS clean/match) and the block's "flagged by the
 kit deck" column, which are the kit decks' verdicts, not measurements; the conditions table
 of reports/block_timing.md is what this check writes its SDC from (tests/test_block_timing.py
@@ -33,7 +33,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import BUILD, ROOT
+from conftest import BUILD, FRESH, ROOT
 
 sys.path.insert(0, str(ROOT / "tests/independent/figures"))
 import figcheck as F  # noqa: E402
@@ -42,7 +42,7 @@ RUN = BUILD / "figcheck"
 CORNERS = ("mos_tt", "mos_ss")
 CELL_REPORTS = {c: p.read_text() for c, p in F.cell_reports().items()}
 PARSED = {c: F.parse_cell_report(t) for c, t in CELL_REPORTS.items()}
-BLOCK_TEXT = (ROOT / "reports/block.md").read_text()
+BLOCK_TEXT = (FRESH / "reports/block.md").read_text()
 LABEL = {k: lab for lab, k in F.FIGURE_KEYS.items()}
 TIE_LABEL = {k: lab for lab, k in F.TIE_KEYS.items()}
 KEYS = list(F.FIGURE_KEYS.values())
@@ -471,7 +471,7 @@ def test_same_sign_gate():
 
 
 # ================================================================ reports/kitcheck.md
-KITCHECK_TEXT = (ROOT / "reports/kitcheck.md").read_text()
+KITCHECK_TEXT = (FRESH / "reports/kitcheck.md").read_text()
 KIT = F.parse_kitcheck_report(KITCHECK_TEXT)
 VTH_CORNERS = sorted(KIT["vth"])
 
@@ -572,7 +572,7 @@ def test_planted_kitcheck_pass_flipped_fails(measured):
 
 
 # ================================================================ reports/block_timing.md
-TIMING_TEXT = (ROOT / "reports/block_timing.md").read_text()
+TIMING_TEXT = (FRESH / "reports/block_timing.md").read_text()
 TIMING = F.parse_block_timing_report(TIMING_TEXT)
 TIMING_CORNERS = sorted(TIMING["paths"])
 PATH_HEADER = "| corner | in rises (out rises) | in falls (out falls) |"
@@ -612,7 +612,7 @@ def test_every_block_timing_figure_is_compared(measured):
     assert {"block_timing.rc_files.md5", "block_timing.rc_files.no_platform_corner",
             "block_timing.rc_files.complete", "block_timing.tt.rules", "block_timing.ss.rules"} <= ids
     assert {f"block_timing.sdf.{x}" for x in ("entries", "format", "with_sdf", "with_sdf_vs_sta", "with_sdf_vs_printed_sta",
-                                               "with_sdf_against", "no_sdf", "no_interconnect",
+                                               "with_sdf_against", "no_sdf", "no_sdf_against", "no_interconnect",
                                                "no_interconnect_against", "interconnect_ps", "no_interconnect_errors",
                                                "messages", "warning_texts")} <= ids
     pfd = TIMING["pfd"]
@@ -621,7 +621,8 @@ def test_every_block_timing_figure_is_compared(measured):
             for x in ("pins", "wire_in", "arc", "wire_out", "at_port", "out_slew", "table_slew", "table", "arc_is_table")} <= ids
     assert len(pfd["pulses"]) == 8 and {f"block_timing.pfd.{c}.{pin}.{e}" for c, pin, e in pfd["pulses"]} <= ids
     assert {"block_timing.pfd.sdf.iopaths"} | {f"block_timing.pfd.sdf.{o}.{x}" for o in ("up", "dn")
-                                               for x in ("with_sdf", "with_sdf_vs_sta", "against", "without")} <= ids
+                                               for x in ("with_sdf", "with_sdf_vs_sta", "against", "without",
+                                                         "without_against")} <= ids
 
 
 def test_block_timing_sdc_is_written_from_every_condition():
@@ -646,6 +647,10 @@ def sub_once(text: str, pattern: str, new) -> str:
     assert n == 1, pattern
     return out
 
+
+# The rows of the simulation without SDF: in -> out, and the PFD's first output (up)
+NO_SDF_CHAIN = r"^(\| without SDF \(the views' specify delays[^|]*\| )([\d.]+)( ps \| [-+][\d.]+ ps: each cell's )"
+NO_SDF_PFD_UP = r"^(\| without SDF \(the views' specify delays[^|]*\| )([\d.]+)( ps \| [-+][\d.]+ ps \(the set path's )"
 
 # (where, check id): where is ("path", corner, column), ("row", header, first cell, column) or
 # ("re", pattern with groups (before)(number)(after))
@@ -704,6 +709,8 @@ SCALED = [
     (("re", r"^(\| with SDF \| )([\d.]+)( ps \| [-+][\d.]+ ps \(limit 1 ps\) \| [\d.]+ ps)"),
      "block_timing.pfd.sdf.up.with_sdf"),
     (("re", r"^(The SDF's IOPATH entries of .*?REF -> UP \()([\d.]+)(\))"), "block_timing.pfd.sdf.iopaths"),
+    (("re", NO_SDF_CHAIN), "block_timing.sdf.no_sdf"),
+    (("re", NO_SDF_PFD_UP), "block_timing.pfd.sdf.up.without"),
 ]
 
 
@@ -828,12 +835,54 @@ def test_planted_sdf_just_past_the_limit_fails(measured, side):
     assert {"block_timing.sdf.with_sdf", "block_timing.sdf.with_sdf_vs_sta"} <= timing_failing(measured, text)
 
 
-def test_planted_sdf_placeholders_not_zero_fails(measured):
-    """The simulation without SDF printed with a delay: the annotation would not be what
-    moves the edge."""
-    text = sub_once(TIMING_TEXT, r"^(\| without SDF \(specify placeholders\) \| )([\d.]+)( ps \| zero delays: )",
-                    lambda s: TIMING["sdf"]["with_sdf"])
+@pytest.mark.parametrize("value", ["with_sdf", "zero"])
+def test_planted_sdf_no_sdf_not_the_views_delays_fails(measured, value):
+    """The simulation without SDF printed with the annotated run's delay, or with none (zero
+    specify delays): not the views' own delays on the path."""
+    new = TIMING["sdf"]["with_sdf"] if value == "with_sdf" else "0.000"
+    text = sub_once(TIMING_TEXT, NO_SDF_CHAIN, lambda s: new)
     assert "block_timing.sdf.no_sdf" in timing_failing(measured, text)
+
+
+# The "against STA" figures of the simulation without SDF (signed: planted with their sign)
+NO_SDF_AGAINST = {
+    "block_timing.sdf.no_sdf_against":
+        r"^(\| without SDF \(the views' specify delays[^|]*\| [\d.]+ ps \| )([-+][\d.]+)( ps: each cell's )",
+    "block_timing.pfd.sdf.up.without_against":
+        r"^(\| without SDF \(the views' specify delays[^|]*\| [\d.]+ ps \| )([-+][\d.]+)( ps \(the set path's)",
+    "block_timing.pfd.sdf.dn.without_against":
+        r"^(\| without SDF \(the views' specify delays[^|]*\| [\d.]+ ps \| [-+][\d.]+ ps \([^|]*\| [\d.]+ ps \| )"
+        r"([-+][\d.]+)( ps \(the set path's)",
+}
+
+
+@pytest.mark.parametrize("how", ["x2", "sign"])
+@pytest.mark.parametrize("cid", sorted(NO_SDF_AGAINST))
+def test_planted_no_sdf_against_sta_fails(measured, cid, how):
+    """The simulation without SDF against STA printed doubled, or with its sign flipped."""
+    text = sub_once(TIMING_TEXT, NO_SDF_AGAINST[cid], lambda s: f"{float(s) * (2 if how == 'x2' else -1):+.3f}")
+    assert text != TIMING_TEXT
+    assert cid in timing_failing(measured, text)
+
+
+NO_SDF_IDS = ["block_timing.sdf.no_sdf", "block_timing.pfd.sdf.up.without", "block_timing.pfd.sdf.dn.without"]
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["late", "early"])
+def test_no_sdf_against_the_views_delays_just_past_the_resolution(measured, side):
+    """The independent check holds its own simulation without SDF to within the views' time
+    resolution of its own sum of their specify delays: that sum moved a step and a half fails
+    each of the three edges, moved half a step passes them."""
+    corner = f"sta.{TIMING['sdf']['corner']}"
+    sim = measured["block_timing"][corner]
+    spec = sim["specify"]
+    for k, ok in ((1.5, False), (0.5, True)):
+        step = side * k * spec["resolution_ps"]
+        moved = {**sim, "specify": {**spec, "chain_ps": spec["chain_ps"] + step,
+                                    "pfd_ps": {p: v + step for p, v in spec["pfd_ps"].items()}}}
+        meas = {**measured, "block_timing": {**measured["block_timing"], corner: moved}}
+        bad = {c["id"] for c in F.compare_all(meas) if not c["ok"]}
+        assert [i for i in NO_SDF_IDS if (i in bad) == ok] == [], (k, sorted(bad))
 
 
 def test_planted_sdf_error_count_fails(measured):
@@ -863,9 +912,11 @@ def test_planted_pfd_ideal_clock_slew_fails(measured):
     assert "block_timing.pfd.tt.up.table_slew" in timing_failing(measured, text)
 
 
-def test_planted_pfd_sdf_placeholder_fails(measured):
-    text = sub_once(TIMING_TEXT, r"^(\| without SDF \(specify placeholders\) \| )([\d.]+)( ps \| zero delays \| )",
-                    lambda s: TIMING["pfd"]["sdf"]["up"]["with"])
+@pytest.mark.parametrize("value", ["with_sdf", "zero"])
+def test_planted_pfd_sdf_without_not_the_views_delay_fails(measured, value):
+    """The PFD's set edge without SDF printed with the annotated run's delay, or with none."""
+    new = TIMING["pfd"]["sdf"]["up"]["with"] if value == "with_sdf" else "0.000"
+    text = sub_once(TIMING_TEXT, NO_SDF_PFD_UP, lambda s: new)
     assert "block_timing.pfd.sdf.up.without" in timing_failing(measured, text)
 
 
@@ -927,8 +978,14 @@ RC_BULLETS = [
     (r"^(- \$PDK_ROOT/ihp-sg13g2/libs\.tech/librelane/openrcx/ihp-sg13g2\.min\.magic\.rules: OpenRCX rules, 1 process "
      r"model\(s\))()(;)", lambda s: ", the same file as the platform's",
      "block_timing.rc_files.$PDK_ROOT/ihp-sg13g2/libs.tech/librelane/openrcx/ihp-sg13g2.min.magic.rules.same_as_platform"),
-    (r"^(\| tt \| lib/\S+ \(\S+\) \| typ \| \S+ \(model )(\d+)(\))", lambda s: "1", "block_timing.tt.rules"),
+    (r"^(\| tt \| build/fresh/lib/\S+ \(\S+\) \| typ \| \S+ \(model )(\d+)(\))", lambda s: "1", "block_timing.tt.rules"),
 ]
+
+
+def test_planted_liberty_of_the_repository_fails(measured):
+    """The tt corner's Liberty printed as the committed copy's path: STA reads the fresh one."""
+    text = sub_once(TIMING_TEXT, r"^(\| tt \| )(build/fresh/)(lib/\S+ \(\S+\) \|)", lambda s: "")
+    assert "block_timing.tt.liberty" in timing_failing(measured, text)
 
 
 @pytest.mark.parametrize("pattern,new,cid", RC_BULLETS, ids=[c.rsplit(".", 1)[-1] + f"-{i}" for i, (_, _, c)

@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
-from conftest import BUILD, ROOT, SIZED, spec
+from conftest import BUILD, FRESH, ROOT, SIZED, spec
 
 sys.path.insert(0, str(ROOT / "flow"))
 import gates  # noqa: E402
@@ -52,7 +52,7 @@ def test_loop_never_worse_than_seed():
 
 @pytest.mark.parametrize("cell", SIZED)
 def test_same_seed_rule_catches_one_byte(cell):
-    table = (ROOT / "reports/loop" / f"{cell}.tsv").read_bytes()
+    table = (FRESH / "reports/loop" / f"{cell}.tsv").read_bytes()
     assert gates.same_bytes(table, bytes(table))
     for i in (0, len(table) // 2, len(table) - 1):
         changed = bytearray(table)

@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import BUILD, CELLS, DECAP, FILLERS, ROOT, SIZED, build_json, spec
+from conftest import BUILD, CELLS, DECAP, FILLERS, FRESH, ROOT, SIZED, build_json, spec
 
 sys.path.insert(0, str(ROOT / "flow"))
 sys.path.insert(0, str(ROOT / "flow/liberty"))
@@ -15,7 +15,7 @@ import char  # noqa: E402
 import kit  # noqa: E402
 
 CORNERS = char.load_corners()
-LIBS = {c: ROOT / "lib" / f"{d['lib']}.lib" for c, d in CORNERS["corners"].items()}
+LIBS = {c: FRESH / "lib" / f"{d['lib']}.lib" for c, d in CORNERS["corners"].items()}
 KIT_LIB = kit.kit_dir() / "libs.ref/sg13g2_stdcell/lib" / CORNERS["kit_lib"]
 
 
@@ -39,7 +39,7 @@ def cell_block(text: str, cell: str) -> str:
 
 
 def test_one_file_per_corner():
-    assert sorted(p.name for p in (ROOT / "lib").glob("*.lib")) == sorted(p.name for p in LIBS.values())
+    assert sorted(p.name for p in (FRESH / "lib").glob("*.lib")) == sorted(p.name for p in LIBS.values())
     assert set(CORNERS["corners"]) == {"tt", "ss"}
     assert {d["mos"] for d in CORNERS["corners"].values()} == {"mos_tt", "mos_ss"}
     assert all(d["vdd"] == 1.2 and d["temp"] == 27 for d in CORNERS["corners"].values())

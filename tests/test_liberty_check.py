@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from conftest import BUILD, ROOT
+from conftest import BUILD, ROOT, kit_path
 
 CHECKER = ROOT / "tests/independent/liberty"
 sys.path.insert(0, str(CHECKER))
@@ -29,8 +29,7 @@ LIBCHECK = Path(_OTHER) / "libcheck" if _OTHER else BUILD / "libcheck"
 REPORT = Path(_OTHER) / "liberty_check.md" if _OTHER else ROOT / "reports/liberty_check.md"
 CORNERS = {"tt": ("mos_tt", LIB_DIR / "thrumline_tt_1p20V_27C.lib"),
            "ss": ("mos_ss", LIB_DIR / "thrumline_ss_1p20V_27C.lib")}
-KIT_LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib" \
-    / "sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
 def sims(corner: str) -> dict:
@@ -147,24 +146,22 @@ def test_plan_reads_indices_only():
     assert lc_compare.plan(changed) == lc_compare.plan(text)
 
 
-def test_nokit():
+def test_nokit(tmp_path):
+    """PDK_ROOT unset, and PDK_ROOT a folder nokit whose ihp-sg13g2 holds no kit: check.py stops
+    before simulating, with nokit: and the kit file it misses."""
     env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
-    proc = subprocess.run([sys.executable, str(CHECKER / "check.py"), "--lib", str(CORNERS["tt"][1]), "--corner",
-                           "mos_tt", "--out", str(BUILD / "helper_libcheck/nokit")], env=env,
-                          capture_output=True, text=True)
-    assert proc.returncode != 0 and proc.stderr.startswith("nokit:"), proc.stderr
-    env["PDK_ROOT"] = str(BUILD / "helper_libcheck/no_such_kit")
-    proc = subprocess.run([sys.executable, str(CHECKER / "check.py"), "--lib", str(CORNERS["tt"][1]), "--corner",
-                           "mos_tt", "--out", str(BUILD / "helper_libcheck/nokit")], env=env,
-                          capture_output=True, text=True)
-    assert proc.returncode != 0 and proc.stderr.startswith("nokit:"), proc.stderr
+    nokit = tmp_path / "nokit"
+    (nokit / "ihp-sg13g2").mkdir(parents=True)
+    for e, names in ((env, "PDK_ROOT is not set"), ({**env, "PDK_ROOT": str(nokit)}, f"{nokit}/ihp-sg13g2/")):
+        proc = subprocess.run([sys.executable, str(CHECKER / "check.py"), "--lib", str(CORNERS["tt"][1]), "--corner",
+                               "mos_tt", "--out", str(tmp_path / "out")], env=e, capture_output=True, text=True)
+        assert proc.returncode != 0 and proc.stderr.startswith("nokit:") and names in proc.stderr, proc.stderr
+        assert not (tmp_path / "out" / "check.json").exists()
 
 
 def test_parser_reads_kit_liberty():
     """The checker's parser on the kit's own Liberty: every cell, inv_1's tables and attributes."""
-    if not KIT_LIB.is_file():
-        pytest.fail(f"nokit: {KIT_LIB} is missing")
-    lib = lc_liberty.parse(KIT_LIB.read_text())
+    lib = lc_liberty.parse(kit_path(KIT_LIB).read_text())
     assert lib.attr("default_max_transition") == "2.5074"
     assert len(lib.children("cell")) > 50
     inv = lib.child("cell", "sg13g2_inv_1")
@@ -445,6 +442,64 @@ def test_swap_caught_by_tolerance_or_order_gate():
     for cell, related in cell_arcs(text):
         result = judge(swap(text, cell, "cell_rise", "cell_fall", related), "tt")
         assert "order cell_rise/cell_fall" in {e["type"] for e in result["entries"] if not e["ok"]}, (cell, related)
+
+
+def set_entry(text, cell, kind, related, i, j, value):
+    """The kind table of the arc related -> output of cell with its entry (i, j) set to value."""
+    vals = values_of(text, cell, kind, related)
+    row = list(re.finditer(r'"([^"]*)"', vals))[i]
+    entries = row.group(1).split(",")
+    entries[j] = f" {value!r}" if j else repr(value)
+    return set_values(text, cell, kind, vals[:row.start(1)] + ",".join(entries) + vals[row.end(1):], related)
+
+
+def simulated_point(text, corner, kind):
+    """A point of the kind table of the first arc that the checker simulates: the one whose
+    simulated rise and fall delays stand furthest apart, so that one of them moved by up to its
+    limit leaves the verdict of the rise/fall order gate as it was. {cell, related, i, j,
+    where (as the checker's entries name it), sim (the simulated values there), lib (the
+    Liberty's delays there)}."""
+    cell, related = cell_arcs(text)[0]
+    lib = lc_liberty.parse(text)
+    out, timing = [(o.name, t) for o, t, _, r in lc_compare.arcs(lib.child("cell", cell)) if r == related][0]
+    tables = {k: lc_liberty.table(g, lc_liberty.templates(lib)) for k, g in lc_compare.table_groups(timing, None).items()}
+    points = sims(corner)["cells"][cell]["arcs"][related]["points"]
+    t = tables[kind]
+    found = [(i, j, k, points[k]) for i, slew in enumerate(t.index_1) for j, load in enumerate(t.index_2)
+             if (k := lc_compare.key(slew, load)) in points]
+    assert found, f"{cell} {related}->{out}: no point of its {kind} table simulated"
+    i, j, k, p = max(found, key=lambda f: abs(f[3]["cell_rise"] - f[3]["cell_fall"])
+                     / max(f[3]["cell_rise"], f[3]["cell_fall"]))
+    return {"cell": cell, "related": related, "i": i, "j": j, "where": f"{related}->{out} {k}", "sim": p,
+            "lib": {d: tables[d].at(i, j) for d in ("cell_rise", "cell_fall")}}
+
+
+@pytest.mark.parametrize("kind", ["cell_rise", "cell_fall"])
+@pytest.mark.parametrize("side", [+1, -1], ids=["up", "down"])
+def test_one_delay_entry_just_past_its_limit(kind, side, tmp_path):
+    """The delay gate on the real Liberty (specification, section 8.7: a Liberty delay
+    halved; section 7: within its tolerance of the independent simulation): in a copy of
+    the committed typical Liberty one simulated entry of a cell_rise or a cell_fall table
+    moved just past the checker's limit (5 % of the simulated delay, and 0.01 % more) fails
+    that cell at that entry alone; moved just inside (0.01 % less) the copy passes."""
+    tol = lc_gates.TOL[kind]
+    assert tol == lc_gates.DELAY_TOL == 0.05
+    text = lib_text("tt")
+    pt = simulated_point(text, "tt", kind)
+    cell, where, sim = pt["cell"], pt["where"], pt["sim"]
+    copy = tmp_path / CORNERS["tt"][1].name
+    for off, verdict in ((tol + 1e-4, "fail"), (tol - 1e-4, "pass")):
+        moved = sim[kind] * (1 + side * off)
+        # the order gate keeps its verdict at this point with the entry moved this far
+        delays = {**pt["lib"], kind: moved}
+        assert lc_gates.order_agrees(delays["cell_rise"], delays["cell_fall"], sim["cell_rise"], sim["cell_fall"])
+        copy.write_text(set_entry(text, cell, kind, pt["related"], pt["i"], pt["j"], moved))
+        result = judge(copy.read_text(), "tt")
+        mine = [e for e in result["entries"] if e["type"] == kind and e["cell"] == cell and e["where"] == where]
+        assert len(mine) == 1 and mine[0]["lib"] == moved and mine[0]["sim"] == sim[kind], mine
+        failed = [(e["type"], e["cell"], e["where"]) for e in result["entries"] if not e["ok"]]
+        assert result["verdict"] == verdict, (where, moved, failed)
+        assert failed == ([(kind, cell, where)] if verdict == "fail" else []), failed
 
 
 def test_cli_judges_cached_sims(tmp_path):

@@ -56,8 +56,7 @@ def sims(corner: str) -> dict:
 
 
 def dco_cell():
-    if not DCOS:
-        pytest.skip("no DCO stage (bench kind dco) in cells/")
+    assert DCOS, "no DCO stage (bench kind dco) in cells/: thr_dco_stage is a cell of the specification, section 5.1"
     return DCOS[0]
 
 
@@ -577,11 +576,15 @@ def test_characterizer_names_a_netlist_without_the_cell(tmp_path):
 
 
 def test_nokit(tmp_path):
+    """PDK_ROOT unset, and PDK_ROOT a folder nokit whose ihp-sg13g2 holds no kit: the
+    characterizer stops with nokit: and what it misses."""
     env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
-    for e in (env, {**env, "PDK_ROOT": str(tmp_path / "no_such_kit")}):
+    nokit = tmp_path / "nokit"
+    (nokit / "ihp-sg13g2").mkdir(parents=True)
+    for e, names in ((env, "PDK_ROOT is not set"), ({**env, "PDK_ROOT": str(nokit)}, f"{nokit}/ihp-sg13g2/")):
         p = subprocess.run([TCLSH, str(DCO_CHAR), "run", "--cell", dco_cell(), "--out", str(tmp_path / "o")], env=e,
                            capture_output=True, text=True, cwd=ROOT)
-        assert p.returncode != 0 and p.stderr.startswith("nokit:"), p.stderr
+        assert p.returncode != 0 and p.stderr.startswith("nokit:") and names in p.stderr, p.stderr
 
 
 # ---------------------------------------------------------------------------------------

@@ -11,7 +11,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import BUILD, ROOT
+from conftest import BUILD, FRESH, ROOT
 from test_liberty_check import block_span  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "flow"))
@@ -36,9 +36,9 @@ KIT_LIB = kit.kit_dir() / "libs.ref/sg13g2_stdcell/lib" / char.load_corners()["k
 
 @pytest.fixture(scope="module")
 def source():
-    committed = ROOT / "lib" / "thrumline_tt_1p20V_27C.lib"
+    committed = FRESH / "lib" / "thrumline_tt_1p20V_27C.lib"
     assert f"cell ({CELL})" in committed.read_text(), f"{committed} holds no {CELL}: run make"
-    return {"lib": ROOT / "lib", "libcheck": BUILD / "libcheck", "liberty": BUILD / "liberty"}
+    return {"lib": FRESH / "lib", "libcheck": BUILD / "libcheck", "liberty": BUILD / "liberty"}
 
 
 def lib_path(source, corner):

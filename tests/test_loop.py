@@ -109,7 +109,8 @@ PFD_REF = {"min_pulse_ps": 100.0, "ref_up_ps": 100.0, "fb_dn_ps": 100.0, "energy
     ("dead_zone_ps", 5.001, True), ("dead_zone_ps", "null", True),
 ])
 def test_pfd_targets_past_their_limits(key, value, missed):
-    r = spec(PFDS[0])["reference"] if PFDS else pytest.skip("no PFD")
+    assert PFDS, "no PFD (bench kind pfd) in cells/: thr_pfd is a cell of the specification, section 5.1"
+    r = spec(PFDS[0])["reference"]
     m = {**PFD_OK, key: value}
     assert (pfd_miss(m, PFD_REF, {**r, "max_ratio": {**r["max_ratio"], "area": 0.8, "min_pulse": 1.0, "ref_up": 1.0,
                                                      "energy": 1.0}}) > 0) == missed
@@ -139,7 +140,8 @@ def dco_miss(m, ref, r):
     ("sens_per_v", 1.5001, True), ("sens_per_v", 1.4999, False), ("sens_per_v", -1.5001, True),
 ])
 def test_dco_targets_past_their_limits(key, value, missed):
-    r = spec(DCOS[0])["reference"] if DCOS else pytest.skip("no DCO stage")
+    assert DCOS, "no DCO stage (bench kind dco) in cells/: thr_dco_stage is a cell of the specification, section 5.1"
+    r = spec(DCOS[0])["reference"]
     r = {**r, "min_range": 1.5, "step_min": 0.5, "step_max": 2.0, "max_ratio": {"sens": 1.0}}
     assert (dco_miss({**DCO_OK, key: value}, DCO_REF, r) > 0) == missed
 

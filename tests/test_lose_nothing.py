@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, SIZED, mark_open
+from conftest import FRESH, ROOT, SIZED, mark_open
 
 sys.path.insert(0, str(ROOT / "flow"))
 import gates  # noqa: E402
@@ -44,7 +44,7 @@ def test_every_sized_cell_has_figures_before():
 @pytest.mark.parametrize("cell", sorted(BEFORE))
 def test_cell_loses_nothing(request, cell):
     mark_open(request, f"lose_nothing.{cell}")
-    now = report_figures((ROOT / "reports" / f"{cell}.md").read_text(), cell)
+    now = report_figures((FRESH / "reports" / f"{cell}.md").read_text(), cell)
     bad = worse_figures(BEFORE[cell], now)
     assert not bad, f"{cell}: worse than before the template's new edges: {bad}"
 

@@ -22,7 +22,7 @@ import sys
 import xml.etree.ElementTree as ET
 
 import pytest
-from conftest import BUILD, ROOT, build_json, spec
+from conftest import BUILD, FRESH, ROOT, build_json, spec
 
 sys.path.insert(0, str(ROOT / "flow"))
 sys.path.insert(0, str(ROOT / "tests/independent/figures"))
@@ -46,7 +46,7 @@ SPEC = spec(CELL)
 REF = SPEC["reference"]
 CORNERS = list(SPEC["bench"]["corners"])
 CELL_BUILD = BUILD / CELL
-REPORT = ROOT / "reports" / f"{CELL}.md"
+REPORT = FRESH / "reports" / f"{CELL}.md"
 CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
 
 
@@ -682,8 +682,9 @@ def test_area_source_lef_first_then_signoff_record(measured, monkeypatch, tmp_pa
     sign-off record; with neither, a printed area fails and 'no layout yet' passes."""
     so = json.loads((CELL_BUILD / "signoff.json").read_text())
     monkeypatch.setattr(P, "ROOT", tmp_path)
+    monkeypatch.setattr(P, "FRESH", tmp_path / "build" / "fresh")
     ids = ("pfd.area.ours", "pfd.layout.width")
-    lef = tmp_path / "cells" / CELL / f"{CELL}.lef"
+    lef = tmp_path / "build" / "fresh" / "cells" / CELL / f"{CELL}.lef"
     lef.parent.mkdir(parents=True)
     for w, ok in ((so["width_um"], True), (2 * so["width_um"], False)):
         lef.write_text(f"MACRO {CELL}\n  CLASS CORE ;\n  SIZE {w:.3f} BY {so['height_um']:.3f} ;\nEND {CELL}\n")

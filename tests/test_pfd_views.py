@@ -1,15 +1,17 @@
-"""The PFD's Verilog view (flow/views.py pfd_verilog, from cells/thr_pfd/thr_pfd.spec.tcl):
-iverilog and Yosys (read_verilog, read_slang) read it with and without power pins; its
-specify paths are the Liberty's arcs (each clock's rise sets its own output and clears the
-other); in iverilog, REF leading gives an UP pulse as long as the lead and no DN pulse, FB
-leading the mirror, and both outputs clear; with OpenSTA's SDF of the PFD's Liberty
-annotated, each edge moves by the table's delay at the SDF's slew and load."""
+"""The PFD's Verilog view (flow/views.py pfd_verilog, from cells/thr_pfd/thr_pfd.spec.tcl and
+the typical Liberty): iverilog and Yosys (read_verilog, read_slang) read it with and without
+power pins; its specify paths are the Liberty's arcs (each clock's rise sets its own output
+and clears the other), each with one delay (tests/test_views.py holds them equal to the
+Liberty's at the cell's point); in iverilog without specify, REF leading gives an UP pulse as
+long as the lead and no DN pulse, FB leading the mirror, and both outputs clear; with specify,
+each edge moves by its path's delay; with OpenSTA's SDF of the PFD's Liberty annotated, by
+the table's delay at the SDF's slew and load."""
 import re
 import subprocess
 import sys
 
 import pytest
-from conftest import ROOT
+from conftest import FRESH, ROOT
 from test_liberty_pfd import source  # noqa: F401  (the PFD's committed Liberty)
 
 sys.path.insert(0, str(ROOT / "flow"))
@@ -17,6 +19,7 @@ import kit  # noqa: E402
 
 CELL = "thr_pfd"
 PINS = {"clocks": ("REF", "FB"), "outputs": ("UP", "DN")}
+LIB_TT = FRESH / "lib" / "thrumline_tt_1p20V_27C.lib"
 
 
 @pytest.fixture(scope="module")
@@ -24,8 +27,8 @@ def vfile(tmp_path_factory):
     d = tmp_path_factory.mktemp("pfd_v")
     script = ("import json, sys; sys.path.insert(0, 'flow'); import views; "
               f"spec = views.load_spec_file('cells/{CELL}/{CELL}.spec.tcl'); "
-              "print('\\n'.join(views.v_header() + ['`celldefine'] + views.verilog(spec) + ['`endcelldefine']))")
-    p = subprocess.run([kit.tool("PY"), "-c", script], cwd=ROOT, capture_output=True, text=True)
+              "print('\\n'.join(views.cell_verilog(spec, sys.argv[1])))")
+    p = subprocess.run([kit.tool("PY"), "-c", script, str(LIB_TT)], cwd=ROOT, capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     f = d / f"{CELL}.v"
     f.write_text(p.stdout)
@@ -41,10 +44,21 @@ def test_parsers_read_it(vfile, tmp_path):
             assert p.returncode == 0 and not re.search(r"warning", p.stdout + p.stderr, re.I), (cmd, p.stdout + p.stderr)
 
 
-def test_specify_paths_are_the_liberty_arcs(vfile):
+def path_delays(vfile) -> dict:
+    """{(clock, output, "1" set or "0" clear): delay in ns} of the view's specify paths."""
     body = re.search(r"specify(.*?)endspecify", vfile.read_text(), re.S).group(1)
-    paths = re.findall(r"\(posedge (\w+) => \((\w+) : 1'b([01])\)\) = \(0, 0\);", body)
-    assert sorted(paths) == sorted([("REF", "UP", "1"), ("FB", "UP", "0"), ("FB", "DN", "1"), ("REF", "DN", "0")])
+    return {(c, q, v): float(d) for c, q, v, d in
+            re.findall(r"\(posedge (\w+) => \((\w+) : 1'b([01])\)\) = (\d+\.\d{6});", body)}
+
+
+def test_specify_paths_are_the_liberty_arcs(vfile):
+    """One path per Liberty arc, each with one delay (the arc has one table: a set arc's
+    cell_rise, a clear arc's cell_fall), a clear slower than a set (it goes through the other
+    output and the reset)."""
+    d = path_delays(vfile)
+    assert sorted(d) == sorted([("REF", "UP", "1"), ("FB", "UP", "0"), ("FB", "DN", "1"), ("REF", "DN", "0")])
+    assert d[("FB", "UP", "0")] > d[("REF", "UP", "1")] > 0 and d[("REF", "DN", "0")] > d[("FB", "DN", "1")] > 0
+    body = re.search(r"specify(.*?)endspecify", vfile.read_text(), re.S).group(1)
     assert "$width" not in body and "function" not in vfile.read_text()
 
 
@@ -68,9 +82,11 @@ endmodule
 """
 
 
-def simulate(vfile, tmp_path, sdf=None) -> list:
+def simulate(vfile, tmp_path, sdf=None, specify=True) -> list:
+    """(phase, time, UP, DN) of every output change; specify False: iverilog without
+    -gspecify, which drops the specify block (the model's function alone)."""
     (tmp_path / "tb.v").write_text(TB)
-    flags = ["-gspecify", "-Tmax"] + ([f'-DSDF_FILE="{sdf}"'] if sdf else [])
+    flags = (["-gspecify"] if specify else []) + ["-Tmax"] + ([f'-DSDF_FILE="{sdf}"'] if sdf else [])
     p = subprocess.run([kit.tool("IVERILOG"), *flags, "-o", str(tmp_path / "tb.vvp"), str(tmp_path / "tb.v"),
                         str(vfile)], capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
@@ -102,11 +118,29 @@ def pulses(events, phase, out):
 
 
 def test_behaviour_without_delays(vfile, tmp_path):
-    """REF leads FB by 0.3 ns: one UP pulse of 0.3 ns, no DN pulse; FB leads by 0.5 ns: one
-    DN pulse of 0.5 ns, no UP pulse; both outputs end low."""
-    ev = simulate(vfile, tmp_path)
+    """Without specify: REF leads FB by 0.3 ns: one UP pulse of 0.3 ns, no DN pulse; FB leads
+    by 0.5 ns: one DN pulse of 0.5 ns, no UP pulse; both outputs end low."""
+    ev = simulate(vfile, tmp_path, specify=False)
     assert [round(b - a, 6) for a, b in pulses(ev, "ref_leads", "UP")] == [0.3] and not pulses(ev, "ref_leads", "DN")
     assert [round(b - a, 6) for a, b in pulses(ev, "fb_leads", "DN")] == [0.5] and not pulses(ev, "fb_leads", "UP")
+    last = [e for e in ev if e[0] != "end"][-1]
+    assert last[2:] == ("0", "0"), ev
+
+
+def test_behaviour_with_the_view_delays(vfile, tmp_path):
+    """With specify and no SDF, the view's own delays: UP rises the REF => UP set delay after
+    REF and falls the FB => UP clear delay after FB; the mirror for DN; the lagging output's
+    set and clear in one time step give no pulse; both outputs end low."""
+    d, ev = path_delays(vfile), simulate(vfile, tmp_path)
+    t_ref = 4.0  # REF's rise in ref_leads: 1 + 1 + 2
+    (up,) = pulses(ev, "ref_leads", "UP")
+    assert up[0] - t_ref == pytest.approx(d[("REF", "UP", "1")], abs=1e-6)
+    assert up[1] - (t_ref + 0.3) == pytest.approx(d[("FB", "UP", "0")], abs=1e-6)
+    t_fb = t_ref + 0.3 + 2 + 2
+    (dn,) = pulses(ev, "fb_leads", "DN")
+    assert dn[0] - t_fb == pytest.approx(d[("FB", "DN", "1")], abs=1e-6)
+    assert dn[1] - (t_fb + 0.5) == pytest.approx(d[("REF", "DN", "0")], abs=1e-6)
+    assert not pulses(ev, "ref_leads", "DN") and not pulses(ev, "fb_leads", "UP")
     last = [e for e in ev if e[0] != "end"][-1]
     assert last[2:] == ("0", "0"), ev
 

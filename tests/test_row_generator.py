@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from conftest import ROOT, tcl
+from conftest import FRESH, ROOT, tcl
 
 sys.path.insert(0, str(ROOT / "flow"))
 
@@ -93,7 +93,7 @@ def test_topology_errors_name_the_fault(bad, message):
 def test_cell_file_device_missing_from_the_spec_is_named(tmp_path):
     import cellflow
     d = tmp_path / "thr_wide_probe"
-    shutil.copytree(ROOT / "tests/fixtures/cells/thr_wide_probe", d)
+    shutil.copytree(ROOT / "tests/cases/cells/thr_wide_probe", d)
     gen = d / "thr_wide_probe.tcl"
     gen.write_text(gen.read_text().replace("MP0 {g A s VDD d Y}", "MP0 {g A s VDD d Y}\n        MP9 {g A s VDD d Y}"))
     with pytest.raises(RuntimeError, match=r"thr_wide_probe.tcl: row: device MP9 is not in the spec's devices"):
@@ -107,7 +107,7 @@ def test_latch_up_reach_comes_from_the_kit_rule():
 
 
 # ---------------------------------------------------------------- built and signed off
-WIDE = ROOT / "tests/fixtures/cells/thr_wide_probe"
+WIDE = ROOT / "tests/cases/cells/thr_wide_probe"
 
 
 def wide_sizes() -> dict:
@@ -182,9 +182,9 @@ def test_plan_cache_replays_exactly_what_a_search_finds(tmp_path):
 def test_inverters_lose_nothing_to_the_row_generator():
     """thr_inv_x1 and thr_inv_x4, regenerated through the row generator, are no worse
     beside their kit cells than the hand-placed layouts were (committed numbers)."""
-    before = json.loads((ROOT / "tests/fixtures/inverters_before_row_generator.json").read_text())["figures"]
+    before = json.loads((ROOT / "tests/cases/inverters_before_row_generator.json").read_text())["figures"]
     for cell, rows in before.items():
-        md = (ROOT / "reports" / f"{cell}.md").read_text()
+        md = (FRESH / "reports" / f"{cell}.md").read_text()
         now = {}
         for m in re.finditer(r"^\| (mos_\w+) \| (\S+ fF|FO4) \| (tpLH|tpHL|energy/transition) \((?:ps|fJ)\) \| "
                              r"([\d.]+) \| ([\d.]+) \| ([\d.]+) \|", md, re.M):

@@ -12,12 +12,12 @@ import subprocess
 import sys
 
 import pytest
-from conftest import BUILD, DECAP, FILLERS, ROOT, build_json, spec
+from conftest import BUILD, DECAP, FILLERS, FRESH, ROOT, build_json, spec
 
 sys.path.insert(0, str(ROOT / "flow"))
 import gates  # noqa: E402
 
-LIBS = {p.name.split("_")[1]: p for p in sorted((ROOT / "lib").glob("thrumline_*.lib"))}
+LIBS = {p.name.split("_")[1]: p for p in sorted((FRESH / "lib").glob("thrumline_*.lib"))}
 SECTION = {"tt": "mos_tt", "ss": "mos_ss"}
 
 
@@ -102,7 +102,7 @@ def test_decap_report_is_what_make_writes(cell, tmp_path):
     out = tmp_path / f"{cell}.md"
     subprocess.run(["tclsh", "flow/decap.tcl", "report", "--cell", cell, "--build", str(BUILD / cell), "--out", str(out)],
                    cwd=ROOT, check=True, capture_output=True, text=True)
-    assert out.read_text() == (ROOT / "reports" / f"{cell}.md").read_text()
+    assert out.read_text() == (FRESH / "reports" / f"{cell}.md").read_text()
 
 
 @pytest.mark.parametrize("cell", DECAP)
@@ -201,7 +201,7 @@ def test_openroad_fills_a_row_with_them(tmp_path):
     (tmp_path / "t.v").write_text("module top ();\nendmodule\n")
     tech = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
     (tmp_path / "t.tcl").write_text(
-        f"read_lef {tech}\nread_lef {ROOT / 'lib/thrumline.lef'}\nread_verilog t.v\nlink_design top\n"
+        f"read_lef {tech}\nread_lef {FRESH / 'lib/thrumline.lef'}\nread_verilog t.v\nlink_design top\n"
         "initialize_floorplan -die_area {0 0 22.56 5.04} -core_area {0 0 22.56 5.04} -site ThrumSite\n"
         f"filler_placement {{{' '.join(masters)}}}\ncheck_placement -verbose\n"
         "foreach i [[ord::get_db_block] getInsts] { puts \"INST [[$i getMaster] getName]\" }\n")

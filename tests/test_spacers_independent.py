@@ -144,7 +144,18 @@ def test_rounds_to_gate(printed, exact, ok):
     assert S.rounds_to(printed, exact) is ok
 
 
-def test_nokit(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
-    with pytest.raises(SystemExit, match="^nokit:"):
-        S.measure_all(RUN / "nokit", CELL)
+@pytest.mark.parametrize("kit", ["unset", "wrong"])
+def test_nokit(monkeypatch, tmp_path, kit):
+    """PDK_ROOT unset, or a folder nokit whose ihp-sg13g2 holds no kit: the measurement stops
+    with nokit: before it runs anything."""
+    nokit = tmp_path / "nokit"
+    if kit == "unset":
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        (nokit / "ihp-sg13g2").mkdir(parents=True)
+        monkeypatch.setenv("PDK_ROOT", str(nokit))
+    names = "PDK_ROOT is not set" if kit == "unset" else f"{nokit}/ihp-sg13g2/"
+    with pytest.raises(SystemExit, match="^nokit:") as stop:
+        S.measure_all(tmp_path / "run", CELL)
+    assert names in str(stop.value)
+    assert not (tmp_path / "run").exists()

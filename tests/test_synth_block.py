@@ -11,7 +11,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import BUILD, ROOT, build_json, tcl
+from conftest import BUILD, FRESH, ROOT, build_json, tcl
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "flow"))
@@ -22,7 +22,7 @@ import signoff  # noqa: E402
 SPEC = "block/thr_encoder.spec.tcl"
 TOP = "thr_encoder"
 RUN = BUILD / "synth_block"
-REPORT = ROOT / "reports/synth_block.md"
+REPORT = FRESH / "reports/synth_block.md"
 OLD_EDGES = ROOT / "tests/cases/old_edges.json"
 
 
@@ -93,8 +93,8 @@ def test_every_run_of_the_spec_built(res, spec):
     assert sorted(res["runs"]) == sorted(spec["runs"]) == RUNS
     for name, r in res["runs"].items():
         assert r["provisional_views"] == [], name
-        assert r["signoff"]["views"] == {"tech_lef": r["signoff"]["views"]["tech_lef"], "lef": "lib/thrumline.lef",
-                                         "cdl": "lib/thrumline.cdl", "gds": "build/lib/thrumline.gds"}
+        assert r["signoff"]["views"] == {"tech_lef": r["signoff"]["views"]["tech_lef"], "lef": "build/fresh/lib/thrumline.lef",
+                                         "cdl": "build/fresh/lib/thrumline.cdl", "gds": "build/lib/thrumline.gds"}
 
 
 def test_mapped_netlist(res, spec):
@@ -310,7 +310,7 @@ def test_planted_unconstrained_input_fails(tmp_path):
 
 
 def test_planted_liberty_of_another_corner_fails(tmp_path):
-    bad = sta_on(tmp_path, (RUN / RUNS[0] / f"{TOP}.sdc").read_text(), "-liberty", ROOT / "lib/thrumline_ss_1p20V_27C.lib")
+    bad = sta_on(tmp_path, (RUN / RUNS[0] / f"{TOP}.sdc").read_text(), "-liberty", FRESH / "lib/thrumline_ss_1p20V_27C.lib")
     assert [b["field"] for b in bad] == ["corners.tt.liberty"], bad
 
 

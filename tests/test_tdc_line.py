@@ -12,7 +12,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import BUILD, ROOT, build_json, mark_open
+from conftest import BUILD, FRESH, ROOT, build_json, mark_open
 
 sys.path.insert(0, str(ROOT / "flow"))
 sys.path.insert(0, str(ROOT / "flow/block"))
@@ -26,7 +26,7 @@ SPEC_FILE = ROOT / "block/thr_tdc_line.spec.tcl"
 SPEC = json.loads(subprocess.run(["tclsh", "flow/block/line_spec.tcl", str(SPEC_FILE.relative_to(ROOT))], cwd=ROOT,
                                  capture_output=True, text=True, check=True).stdout)
 CORNERS = list(SPEC["corners"])
-REPORT = ROOT / "reports/tdc_line.md"
+REPORT = FRESH / "reports/tdc_line.md"
 
 
 @pytest.fixture(scope="module")
@@ -41,7 +41,8 @@ def test_built_from_the_spec(line):
     ours, kit = line["ours"], line["kit"]
     assert ours["stage"] == SPEC["stage"] and kit["stage"] == SPEC["reference"]["stage"]
     assert ours["views"] == {"tech_lef": "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
-                             "lef": "lib/thrumline.lef", "cdl": "lib/thrumline.cdl", "gds": "build/lib/thrumline.gds"}
+                             "lef": "build/fresh/lib/thrumline.lef", "cdl": "build/fresh/lib/thrumline.cdl",
+                             "gds": "build/lib/thrumline.gds"}
     assert kit["views"]["lef"].endswith("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
     assert kit["views"]["gds"].endswith("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
     for x in (ours, kit):

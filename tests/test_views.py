@@ -3,7 +3,9 @@ extracted netlist and the spec. Run after `make`.
 
 Each check returns a list of problems, so the same function judges the real views and a
 planted-failure copy (which must be reported). Nothing here is shared with flow/views.py
-or the characterizer (flow/bench.py): LEF, GDS and netlists are read by this file's own code."""
+or the characterizer (flow/bench.py, flow/liberty/): LEF, GDS, netlists and the Liberty are
+read by this file's own code, and the Liberty's tables interpolated by it."""
+import bisect
 import functools
 import json
 import os
@@ -14,15 +16,22 @@ import sys
 from pathlib import Path
 
 import pytest
-from conftest import BUILD, CELLS, ROOT, spec
+from conftest import BUILD, CELLS, FRESH, ROOT, kit_path, spec
 
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
+KIT = kit_path()
 TECH_LEF = KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 # GDS layer numbers of the routing metals (kit layer map sg13g2.map, drawn purpose);
 # pins are datatype 2, their texts datatype 25.
 METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
 VDD = 1.2  # nominal supply of the sg13_lv devices
 LIB = "thrumline"
+# The specify delays' source: the typical corner's Liberty.
+LIB_TT = FRESH / "lib" / f"{LIB}_tt_1p20V_27C.lib"
+# A DCO stage's point (its spec has no bench slew or load): the slew of every other cell's
+# bench, and one stage's IN as the load (the next stage of its ring).
+RING_SLEW_PS, RING_LOAD_CELLS = 84, 1
+# The corners the function is held against ngspice at (cornerMOSlv.lib sections).
+CORNERS = ("mos_tt", "mos_ss")
 
 
 def tool(var, default):
@@ -159,7 +168,7 @@ def gds(cell, path=None) -> dict:
 
 
 def lef_of(cell, text=None) -> dict:
-    text = text if text is not None else need(ROOT / "cells" / cell / f"{cell}.lef").read_text()
+    text = text if text is not None else need(FRESH / "cells" / cell / f"{cell}.lef").read_text()
     return parse_lef(text)["macros"].get(cell, {"pins": {}, "obs": {}})
 
 
@@ -171,6 +180,80 @@ def gds_pins(g) -> dict:
         names = {s for ly, s, x, y in g["texts"] if ly == layer and l <= x <= r and b <= y <= t}
         out.setdefault((names.pop() if len(names) == 1 else None, layer), []).append((l, b, r, t))
     return {k: sorted(v) for k, v in out.items()}
+
+
+# ---------------------------------------------------------------- reading the Liberty
+def parse_liberty(text: str) -> dict:
+    """The library group as {"kind", "args", "attrs": {name: value text}, "complex": {name:
+    [argument texts]}, "groups": [group]}."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
+    toks = re.findall(r'"[^"]*"|[{}();:,]|[^\s{}();:,"]+', text)
+    pos = 0
+
+    def group(kind, args):
+        nonlocal pos
+        g = {"kind": kind, "args": args, "attrs": {}, "complex": {}, "groups": []}
+        while toks[pos] != "}":
+            name, sep = toks[pos], toks[pos + 1]
+            pos += 2
+            if sep == ":":
+                g["attrs"][name] = toks[pos].strip('"')
+                pos += 1
+                if toks[pos] == ";":
+                    pos += 1
+                continue
+            assert sep == "(", f"Liberty: {name} followed by {sep}"
+            arg = []
+            while toks[pos] != ")":
+                if toks[pos] != ",":
+                    arg.append(toks[pos].strip('"'))
+                pos += 1
+            pos += 1
+            if toks[pos] == "{":
+                pos += 1
+                g["groups"].append(group(name, arg))
+                pos += 1
+            else:
+                g["complex"][name] = arg
+                pos += toks[pos] == ";"
+        return g
+
+    toks.append("}")
+    top = group("top", [])
+    return top["groups"][0]
+
+
+def subgroups(g, kind, name=None) -> list:
+    return [x for x in g["groups"] if x["kind"] == kind and (name is None or x["args"][:1] == [name])]
+
+
+@functools.lru_cache(maxsize=None)
+def liberty(path=LIB_TT) -> dict:
+    return parse_liberty(need(path).read_text())
+
+
+def lib_cell(lib, cell) -> dict:
+    (c,) = subgroups(lib, "cell", cell)
+    return c
+
+
+def lib_table(g) -> tuple:
+    """(index_1, index_2, rows) of a table group as floats."""
+    def nums(args):
+        return [float(v) for a in args for v in a.replace(",", " ").split()]
+    i1, i2 = nums(g["complex"]["index_1"]), nums(g["complex"]["index_2"])
+    rows = [nums([a]) for a in g["complex"]["values"]]
+    return i1, i2, rows
+
+
+def bilinear(table, x, y) -> float:
+    """The table at (x, y) inside its indices, linear in each between the points around it."""
+    i1, i2, rows = table
+    assert i1[0] <= x <= i1[-1] and i2[0] <= y <= i2[-1], (x, y, i1, i2)
+    r, c = max(bisect.bisect_left(i1, x) - 1, 0), max(bisect.bisect_left(i2, y) - 1, 0)
+    u, v = (x - i1[r]) / (i1[r + 1] - i1[r]), (y - i2[c]) / (i2[c + 1] - i2[c])
+    return ((1 - u) * (1 - v) * rows[r][c] + (1 - u) * v * rows[r][c + 1] + u * (1 - v) * rows[r + 1][c]
+            + u * v * rows[r + 1][c + 1])
 
 
 # ---------------------------------------------------------------- checks (each: list of problems)
@@ -295,6 +378,105 @@ def check_arcs(vtext, cell) -> list:
     return [f"no arc {i} => {o}" for i in ins for o in outs if (i, o) not in arcs]
 
 
+def specify_point(cell, lib) -> dict:
+    """The point a cell's specify delays are read at: {"slew_ns", "load_pf": {input: pF}}, from
+    its spec's bench (slew_ps, load_ff, load_cells copies of the arc's input, each the
+    Liberty's capacitance of that pin); a DCO stage's from its ring."""
+    s, c = spec(cell), lib_cell(lib, cell)
+    b = s.get("bench", {})
+    if b.get("kind") == "dco":
+        slew, load_ff, copies = RING_SLEW_PS, 0, RING_LOAD_CELLS
+    else:
+        slew, load_ff, copies = b["slew_ps"], b["load_ff"], b.get("load_cells", 0)
+    caps = {p["args"][0]: float(p["attrs"].get("capacitance", 0)) for p in subgroups(c, "pin")}
+    return {"slew_ps": slew, "load_ff": load_ff, "copies": copies, "slew_ns": slew / 1000,
+            "load_pf": {i: load_ff / 1000 + copies * caps[i] for i in pins_of(cell, "signal", "input")}}
+
+
+def point_pattern(pt, inputs) -> str:
+    """The header's statement of the point in the spec's figures: the slew, then the load:
+    load_ff and the load copies of the arc's input, each its Liberty capacitance (named, not
+    printed), nothing more."""
+    copies = f"{pt['copies']} x {inputs[0] if len(inputs) == 1 else 'the arc input'}'s capacitance"
+    load = (f"{pt['load_ff']:g} fF" if not pt["copies"] else copies if not pt["load_ff"]
+            else f"{pt['load_ff']:g} fF + {copies}")
+    return rf"input transition {pt['slew_ps']:g} ps\b[^,]*, load {re.escape(load)}(?! \+)"
+
+
+def specify_delays(vtext, cell) -> list:
+    """[(condition or None, edge or None, input, output, output value or None, [delay texts])] of
+    the module's specify paths: (A => Y) = (r, f); if (C) (A => Y) = (r, f); ifnone ...;
+    (posedge A => (Y : 1'bV)) = d."""
+    body = re.search(r"specify(.*?)endspecify", verilog_module(vtext, cell), re.S)
+    out = []
+    for m in re.finditer(r"(?:if\s*\((?P<cond>[^()]*)\)\s*|(?P<none>ifnone)\s+)?\(\s*(?:(?P<edge>posedge|negedge)\s+)?"
+                         r"(?P<i>\w+)\s*=>\s*(?:\(\s*(?P<o2>\w+)\s*:\s*1'b(?P<v>[01])\s*\)|(?P<o>\w+))\s*\)\s*=\s*"
+                         r"(?:\((?P<d2>[^()]*)\)|(?P<d1>[^;()]+));", body.group(1) if body else ""):
+        cond = re.sub(r"\s+", " ", m["cond"].strip()) if m["cond"] else ("ifnone" if m["none"] else None)
+        delays = [d.strip() for d in (m["d2"] if m["d2"] is not None else m["d1"]).split(",")]
+        out.append((cond, m["edge"], m["i"], m["o2"] or m["o"], m["v"], delays))
+    return out
+
+
+def printed_within(text: str, value: float) -> bool:
+    """A delay printed with six decimals (the timescale's 1 fs) is the value rounded to them:
+    within half a unit of its last digit."""
+    m = re.fullmatch(r"-?\d+\.(\d{6})", text)
+    return bool(m) and abs(float(text) - value) <= 0.5e-6 + 1e-12
+
+
+def timing_groups(c, out, inp, cond) -> list:
+    """out's Liberty timing groups from inp: with sdf_cond cond, or (cond None or "ifnone")
+    without `when`."""
+    pins = subgroups(c, "pin", out)
+    return [t for t in (subgroups(pins[0], "timing") if pins else []) if t["attrs"].get("related_pin") == inp
+            and (t["attrs"].get("sdf_cond") == cond if cond not in (None, "ifnone") else "when" not in t["attrs"])]
+
+
+def check_delays(vtext, cell, lib, lib_name=f"Liberty {LIB_TT.stem}") -> list:
+    """Each specify path's delays are its Liberty arc's at the cell's point: (rise, fall) the
+    arc's cell_rise and cell_fall (a DCO stage's `if` path the group whose sdf_cond is its
+    condition, its `ifnone` the group without `when`); a PFD's edge path (a rising_edge arc)
+    one delay, a set path's (1'b1) cell_rise, a clear path's (1'b0) cell_fall. Every Liberty
+    timing arc has its path, and the header states the point and names the Liberty library."""
+    c, pt = lib_cell(lib, cell), specify_point(cell, lib)
+    paths = specify_delays(vtext, cell)
+    probs, seen = [], set()
+    for cond, edge, i, o, v, ds in paths:
+        where = f"{cell} path {cond + ' ' if cond else ''}{edge + ' ' if edge else ''}{i} => {o}"
+        groups = timing_groups(c, o, i, cond)
+        if len(groups) != 1:
+            probs.append(f"{where}: {len(groups)} Liberty timing groups")
+            continue
+        g = groups[0]
+        seen.add((i, o, g["attrs"].get("sdf_cond")))
+        if (edge == "posedge") != (g["attrs"].get("timing_type") == "rising_edge"):
+            probs.append(f"{where}: the Liberty arc is {g['attrs'].get('timing_type', 'combinational')}")
+        kinds = ["cell_rise", "cell_fall"] if edge is None else ["cell_rise" if v == "1" else "cell_fall"]
+        if len(ds) != len(kinds):
+            probs.append(f"{where}: {len(ds)} delays {ds}, the Liberty arc gives {kinds}")
+            continue
+        for kind, d in zip(kinds, ds):
+            tables = subgroups(g, kind)
+            if not tables:
+                probs.append(f"{where}: the Liberty arc has no {kind}")
+                continue
+            want = bilinear(lib_table(tables[0]), pt["slew_ns"], pt["load_pf"][i])
+            if not printed_within(d, want):
+                probs.append(f"{where}: {kind} {d} ns, the Liberty's at the point {want:.9f} ns")
+    arcs = {(t["attrs"].get("related_pin"), p["args"][0], t["attrs"].get("sdf_cond"))
+            for p in subgroups(c, "pin") for t in subgroups(p, "timing")
+            if t["attrs"].get("timing_type", "combinational") in ("combinational", "rising_edge")}
+    probs += [f"{cell}: Liberty arc {i} -> {o}{' when ' + sc if sc else ''} has no specify path"
+              for i, o, sc in sorted(arcs - seen, key=str)]
+    # the header: the Liberty library and the point
+    head = " ".join(ln.lstrip("/ ") for ln in vtext.split("`celldefine")[0].splitlines() if ln.startswith("//"))
+    want = point_pattern(pt, sorted({i for _, _, i, _, _, _ in paths}))
+    if arcs and not (f"{lib_name} at" in head and re.search(want, head)):
+        probs.append(f"{cell}: the header does not state the point ({lib_name} at {want}): {head!r}")
+    return probs
+
+
 def check_parsers(vfile: Path, tmp: Path) -> list:
     """iverilog, yosys read_verilog and yosys read_slang accept the file, with and without
     USE_POWER_PINS."""
@@ -333,15 +515,20 @@ endmodule
     return [s for _, s in sorted((int(i), s) for i, s in re.findall(r"^STATE (\d+) (\S+)", out, re.M))]
 
 
-def spice_states(cell, tmp: Path) -> list:
-    """The same, by ngspice operating points of the extracted netlist: 1 above 0.9 VDD, 0
-    below 0.1 VDD, X between."""
+def level(v: float) -> str:
+    """A DC node voltage as a logic level: 1 above 0.9 VDD, 0 below 0.1 VDD, X between."""
+    return "1" if v > 0.9 * VDD else "0" if v < 0.1 * VDD else "X"
+
+
+def spice_states(cell, tmp: Path, corner: str) -> list:
+    """The same, by ngspice operating points of the extracted netlist at corner (one run for
+    every state): 1 above 0.9 VDD, 0 below 0.1 VDD, X between."""
     net = need(BUILD / cell / "extract" / f"{cell}.spice")
     ports = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", net.read_text(), re.M | re.I).group(1).split()
     ins, outs = pins_of(cell, "signal", "input"), pins_of(cell, "signal", "output")
     supplies = {p: (VDD if u == "power" else 0) for p, u in ((q["name"], q["use"]) for q in spec(cell)["pins"])
                 if u != "signal"}
-    lines = [f"* {cell} logic states", ".lib cornerMOSlv.lib mos_tt", f".include {net}",
+    lines = [f"* {cell} logic states", f".lib cornerMOSlv.lib {corner}", f".include {net}",
              f"XDUT {' '.join(ports)} {cell}"]  # nodes named as the ports: by pin name
     lines += [f"V{p} {p} 0 {v}" for p, v in supplies.items()] + [f"V{p} {p} 0 0" for p in ins]
     lines += [".control", "set num_threads=1"]
@@ -355,18 +542,17 @@ def spice_states(cell, tmp: Path) -> list:
                        env=dict(os.environ, PDK="ihp-sg13g2"))
     states = {}
     for i, vals in re.findall(r"^STATE (\d+) (.*)$", p.stdout, re.M):
-        states[int(i)] = "".join("1" if float(v) > 0.9 * VDD else "0" if float(v) < 0.1 * VDD else "X"
-                                 for v in vals.split())
+        states[int(i)] = "".join(level(float(v)) for v in vals.split())
     assert len(states) == 2 ** len(ins), f"ngspice gave {len(states)} states: {p.stdout[-500:]}{p.stderr[-500:]}"
     return [states[i] for i in sorted(states)]
 
 
-def check_function(vfile: Path, cell, tmp: Path) -> list:
+def check_function(vfile: Path, cell, tmp: Path, corner: str) -> list:
     ins = pins_of(cell, "signal", "input")
-    v, s = verilog_states(vfile, cell, tmp), spice_states(cell, tmp)
+    v, s = verilog_states(vfile, cell, tmp), spice_states(cell, tmp, corner)
     if len(v) != len(s):
         return [f"Verilog gave {len(v)} states, SPICE {len(s)}"]
-    return [f"{cell} inputs {ins}={i:0{max(len(ins), 1)}b}: Verilog {a}, extracted SPICE {b}"
+    return [f"{cell} at {corner}, inputs {ins}={i:0{max(len(ins), 1)}b}: Verilog {a}, extracted SPICE {b}"
             for i, (a, b) in enumerate(zip(v, s)) if a != b or "X" in b]
 
 
@@ -377,7 +563,7 @@ def check_same_files(committed: list, fresh_dir: Path) -> list:
 
 def write_fresh_cell(cell, out: Path):
     subprocess.run([tool("PY", "python3"), "flow/views.py", "cell", "--cell", cell, "--build", str(BUILD / cell),
-                    "--out", str(out)], cwd=ROOT, check=True)
+                    "--out", str(out), "--lib", str(need(LIB_TT).relative_to(ROOT))], cwd=ROOT, check=True)
 
 
 # ---------------------------------------------------------------- the real views
@@ -390,33 +576,123 @@ def test_lef_geometry(cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_lef_pins_follow_spec(cell):
     m, s = lef_of(cell), spec(cell)
-    assert m.get("class") == s["class"] and m.get("site") in parse_lef(need(ROOT / "cells" / cell / f"{cell}.lef")
+    assert m.get("class") == s["class"] and m.get("site") in parse_lef(need(FRESH / "cells" / cell / f"{cell}.lef")
                                                                       .read_text())["sites"]
     assert check_pin_attrs(m, s) == []
     assert check_antenna(m, cell, s, gds(cell)) == []
 
 
+# Cells with timing arcs (inputs and outputs), and cells whose outputs are a function of their
+# inputs (a tie's of none; a PFD's outputs are no function of its inputs: tests/test_pfd_views.py
+# runs its sequence).
+ARC_CELLS = [c for c in CELLS if pins_of(c, "signal", "input") and pins_of(c, "signal", "output")]
+LOGIC_CELLS = [c for c in CELLS if pins_of(c, "signal", "output") and spec(c).get("bench", {}).get("kind") != "pfd"]
+# Tap cells (supply pins only, no device): their DC test is that the rails draw no current.
+TAPS = [c for c in CELLS if spec(c).get("class") == "CORE WELLTAP"]
+# The most a tap's rails may draw at DC (A): nothing flows through its drawn layers; the bound
+# is below the smallest DC current of any cell with devices in either Liberty (a few pA).
+RAIL_LEAK_MAX_A = 1e-12
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_verilog(cell, tmp_path):
-    vfile = need(ROOT / "cells" / cell / f"{cell}.v")
+    vfile = need(FRESH / "cells" / cell / f"{cell}.v")
     assert check_parsers(vfile, tmp_path) == []
     assert check_arcs(vfile.read_text(), cell) == []
-    # a PFD's outputs are no function of its inputs: tests/test_pfd_views.py runs its sequence
-    if pins_of(cell, "signal", "output") and spec(cell).get("bench", {}).get("kind") != "pfd":
-        assert check_function(vfile, cell, tmp_path) == []
+
+
+def own_liberty(cell) -> Path:
+    """The cell's own typical Liberty (make's build/liberty/CELL/lib/), which its view is
+    written from before the library's files are merged (the CI's first stages)."""
+    return BUILD / "liberty" / cell / "lib" / LIB_TT.name
+
+
+@pytest.mark.parametrize("cell", ARC_CELLS)
+def test_verilog_delays_are_the_liberty(cell):
+    """Each specify path carries its Liberty arc's delays at the cell's point (specification,
+    section 7), read from the cell's own Liberty."""
+    assert check_delays(need(FRESH / "cells" / cell / f"{cell}.v").read_text(), cell, liberty(own_liberty(cell))) == []
+
+
+def test_library_verilog_delays_are_the_merged_liberty():
+    """The library's view carries every cell's module as its cell view does, the point stated
+    above it, and its delays are the merged Liberty's."""
+    lib_v = need(FRESH / "lib" / f"{LIB}.v").read_text()
+    merged = liberty()
+    for cell in ARC_CELLS:
+        cell_v = need(FRESH / "cells" / cell / f"{cell}.v").read_text()
+        assert verilog_module(lib_v, cell) == verilog_module(cell_v, cell)
+        head = lib_v[:lib_v.index(f"module {cell} ")].rsplit("`endcelldefine", 1)[-1]
+        assert "specify delays" in head and f"Liberty {LIB_TT.stem} " in head
+        assert check_delays(cell_v, cell, merged) == [], cell
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", LOGIC_CELLS)
+def test_verilog_function_matches_spice(cell, corner, tmp_path):
+    """iverilog's outputs equal ngspice's DC levels on the extracted netlist in every input
+    state, at the typical and the slow corner (a tie: its one state)."""
+    assert check_function(need(FRESH / "cells" / cell / f"{cell}.v"), cell, tmp_path, corner) == []
+
+
+def rail_current(cell, tmp: Path, corner: str, shunt_ohm=None) -> float:
+    """The largest |I| a rail of a cell's extracted netlist draws at DC (VDD at 1.2 V, VSS at
+    0), by an ngspice operating point at corner; shunt_ohm plants a resistor between them."""
+    net = need(BUILD / cell / "extract" / f"{cell}.spice")
+    ports = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", net.read_text(), re.M | re.I).group(1).split()
+    supplies = {q["name"]: (VDD if q["use"] == "power" else 0) for q in spec(cell)["pins"]}
+    lines = [f"* {cell} rails at DC", f".lib cornerMOSlv.lib {corner}", f".include {net}",
+             f"XDUT {' '.join(ports)} {cell}"] + [f"V{p} {p} 0 {v}" for p, v in supplies.items()]
+    if shunt_ohm:
+        power = [p for p, v in supplies.items() if v]
+        lines.append(f"Rshunt {power[0]} {next(p for p, v in supplies.items() if not v)} {shunt_ohm:.6e}")
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"echo RAIL {p} $&i(V{p})" for p in supplies] + [".endc", ".end"]
+    (tmp / "deck.sp").write_text("\n".join(lines) + "\n")
+    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", tmp / ".spiceinit")
+    p = subprocess.run([tool("NGSPICE", "ngspice"), "-b", "deck.sp"], cwd=tmp, capture_output=True, text=True,
+                       env=dict(os.environ, PDK="ihp-sg13g2"))
+    amps = [abs(float(v)) for v in re.findall(r"^RAIL \S+ (\S+)$", p.stdout, re.M)]
+    assert len(amps) == len(supplies), p.stdout[-500:] + p.stderr[-500:]
+    return max(amps)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", TAPS)
+def test_tap_rails_draw_nothing(cell, corner, tmp_path):
+    """A tap's rails draw at most RAIL_LEAK_MAX_A at DC on its extracted netlist, at the
+    typical and the slow corner."""
+    assert rail_current(cell, tmp_path, corner) <= RAIL_LEAK_MAX_A
+
+
+@pytest.mark.parametrize("rail,want", [(VDD, "1"), (0.0, "0")])
+def test_level_gate_edges(rail, want):
+    """A level within 10 % of VDD of its rail: 9.9 % off is the level, 10.1 % is X."""
+    toward = -1 if rail else 1
+    assert level(rail + toward * 0.099 * VDD) == want
+    assert level(rail + toward * 0.101 * VDD) == "X"
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
+def test_rail_leak_gate_edges(side, tmp_path):
+    """A resistor planted between a tap's rails drawing 1 % over the bound fails it, 1 % under
+    passes."""
+    assert TAPS, "no tap cell (CLASS CORE WELLTAP) under cells/"
+    amps = rail_current(TAPS[0], tmp_path, "mos_tt", shunt_ohm=VDD / (RAIL_LEAK_MAX_A * (1 + side * 0.01)))
+    assert (amps <= RAIL_LEAK_MAX_A) == (side < 0), amps
 
 
 def test_library_views(tmp_path):
-    lef = parse_lef(need(ROOT / "lib" / f"{LIB}.lef").read_text())
+    lef = parse_lef(need(FRESH / "lib" / f"{LIB}.lef").read_text())
     assert len(lef["sites"]) == 1 and sorted(lef["macros"]) == CELLS
     for cell in CELLS:
         assert lef["macros"][cell] == lef_of(cell), f"{cell}: library MACRO differs from the cell LEF"
-    v = need(ROOT / "lib" / f"{LIB}.v")
+    v = need(FRESH / "lib" / f"{LIB}.v")
     assert check_parsers(v, tmp_path) == []
     for cell in CELLS:
         assert verilog_module(v.read_text(), cell), f"no module {cell} in lib/{LIB}.v"
         assert check_arcs(v.read_text(), cell) == []
-    cdl = need(ROOT / "lib" / f"{LIB}.cdl").read_text()
+    cdl = need(FRESH / "lib" / f"{LIB}.cdl").read_text()
     assert sorted(re.findall(r"^\.SUBCKT\s+(\S+)", cdl, re.M | re.I)) == CELLS
     merged = need(BUILD / "lib" / f"{LIB}.gds")
     p = subprocess.run([tool("PYTHON_EXE", "python3"), "-c", "import sys, klayout.db as db; l = db.Layout(); "
@@ -425,21 +701,23 @@ def test_library_views(tmp_path):
     assert p.stdout.split() == CELLS
 
 
-def test_committed_views_are_fresh(tmp_path):
-    """The committed views equal what flow/views.py writes now from the build."""
+def test_views_are_what_views_py_writes(tmp_path):
+    """The views make wrote (build/fresh/) equal what flow/views.py writes now from the build
+    (tests/test_fresh_views.py holds the committed ones to these)."""
     probs = []
     for cell in CELLS:
         write_fresh_cell(cell, tmp_path / cell)
-        probs += check_same_files([ROOT / "cells" / cell / f"{cell}.{e}" for e in ("lef", "v")], tmp_path / cell)
-    subprocess.run([tool("PY", "python3"), "flow/views.py", "lib", "--cells", " ".join(CELLS), "--out",
-                    str(tmp_path / "lib"), "--gds", str(tmp_path / "lib" / f"{LIB}.gds")], cwd=ROOT, check=True)
-    probs += check_same_files([ROOT / "lib" / f"{LIB}.{e}" for e in ("lef", "v", "cdl")], tmp_path / "lib")
+        probs += check_same_files([FRESH / "cells" / cell / f"{cell}.{e}" for e in ("lef", "v")], tmp_path / cell)
+    subprocess.run([tool("PY", "python3"), "flow/views.py", "lib", "--cells", " ".join(CELLS), "--views",
+                    str(FRESH / "cells"), "--out", str(tmp_path / "lib"), "--gds", str(tmp_path / "lib" / f"{LIB}.gds")],
+                   cwd=ROOT, check=True)
+    probs += check_same_files([FRESH / "lib" / f"{LIB}.{e}" for e in ("lef", "v", "cdl")], tmp_path / "lib")
     assert probs == []
 
 
 def test_lef_reads_in_openroad(tmp_path):
     script = tmp_path / "read.tcl"
-    script.write_text(f"read_lef {TECH_LEF}\nread_lef {need(ROOT / 'lib' / (LIB + '.lef'))}\n")
+    script.write_text(f"read_lef {TECH_LEF}\nread_lef {need(FRESH / 'lib' / (LIB + '.lef'))}\n")
     p = subprocess.run([tool("OPENROAD", "openroad"), "-exit", "-no_init", str(script)], capture_output=True, text=True,
                        cwd=tmp_path)
     out = p.stdout + p.stderr
@@ -451,10 +729,9 @@ def test_lef_reads_in_openroad(tmp_path):
 @pytest.fixture
 def inv():
     cells = signal_cells()
-    if not cells:
-        pytest.skip("no cell with signal pins")
+    assert cells, "no cell with signal pins under cells/"
     cell = cells[0]
-    return cell, need(ROOT / "cells" / cell / f"{cell}.lef").read_text()
+    return cell, need(FRESH / "cells" / cell / f"{cell}.lef").read_text()
 
 
 def first_rect(text, pin):
@@ -512,6 +789,42 @@ def test_planted_pin_shape(inv, plant):
     assert bad != text and check_pin_shapes(lef_of(cell, bad), gds(cell))
 
 
+def metal1_track() -> tuple:
+    """(pitch in um, the axis a track is one pitch along: "y" for a horizontal layer, whose
+    tracks are rows) of Metal1, from the kit's tech LEF."""
+    layer = re.search(r"^LAYER Metal1\s*\n(.*?)^END Metal1", need(TECH_LEF).read_text(), re.M | re.S).group(1)
+    pitch = float(re.search(r"^\s*PITCH\s+([\d.]+)", layer, re.M).group(1))
+    direction = re.search(r"^\s*DIRECTION\s+(\w+)", layer, re.M).group(1)
+    return pitch, {"HORIZONTAL": "y", "VERTICAL": "x"}[direction]
+
+
+def move_port(text, pin, dx, dy) -> str:
+    """The LEF text with every RECT of pin's PORT moved by (dx, dy) um."""
+    block = re.search(rf"^  PIN {pin}\n.*?^  END {pin}\n", text, re.M | re.S).group(0)
+
+    def moved(m):
+        x0, y0, x1, y1 = (float(v) for v in m.group(2).split())
+        return f"{m.group(1)}RECT {x0 + dx:.3f} {y0 + dy:.3f} {x1 + dx:.3f} {y1 + dy:.3f} ;"
+    new, n = re.subn(r"^(\s*)RECT ([-\d. ]+?) ;", moved, block, flags=re.M)
+    assert n >= 1
+    return text.replace(block, new)
+
+
+def test_planted_pin_one_track_off(inv):
+    """A copy of a built cell's LEF with one input pin's whole PORT moved by one Metal1 track
+    (specification, section 8.7): the pin is off its GDS shape and check_pin_shapes says so;
+    the copy unmoved passes."""
+    cell, text = inv
+    pitch, axis = metal1_track()
+    assert pitch > 0
+    pin = pins_of(cell, "signal", "input")[0]
+    assert check_pin_shapes(lef_of(cell, move_port(text, pin, 0, 0)), gds(cell)) == []
+    bad = move_port(text, pin, *((pitch, 0) if axis == "x" else (0, pitch)))
+    assert bad != text
+    probs = check_pin_shapes(lef_of(cell, bad), gds(cell))
+    assert probs and all(f"pin {pin} " in p for p in probs), probs
+
+
 def test_planted_renamed_pin(inv):
     cell, text = inv
     pin = pins_of(cell, "signal", "input")[0]
@@ -556,14 +869,14 @@ def test_planted_wrong_function(inv, tmp_path):
     """The complement of the cell's function must disagree with the extracted netlist (a
     buffer in its place was no change when the first signal cell became thr_buf_x2)."""
     cell, _ = inv
-    v = re.sub(r"assign (\w+) = ([^;]+);", r"assign \1 = ~(\2);", (ROOT / "cells" / cell / f"{cell}.v").read_text())
+    v = re.sub(r"assign (\w+) = ([^;]+);", r"assign \1 = ~(\2);", (FRESH / "cells" / cell / f"{cell}.v").read_text())
     (tmp_path / "bad.v").write_text(v)
-    assert check_function(tmp_path / "bad.v", cell, tmp_path)
+    assert check_function(tmp_path / "bad.v", cell, tmp_path, "mos_tt")
 
 
 def test_planted_syntax_error(inv, tmp_path):
     cell, _ = inv
-    v = (ROOT / "cells" / cell / f"{cell}.v").read_text()
+    v = (FRESH / "cells" / cell / f"{cell}.v").read_text()
     (tmp_path / "bad.v").write_text(v.replace("endmodule", "endmodul", 1))
     probs = check_parsers(tmp_path / "bad.v", tmp_path)
     assert len(probs) == 6, probs  # every tool, with and without USE_POWER_PINS
@@ -571,7 +884,7 @@ def test_planted_syntax_error(inv, tmp_path):
 
 def test_planted_missing_arc(inv):
     cell, _ = inv
-    v = (ROOT / "cells" / cell / f"{cell}.v").read_text()
+    v = (FRESH / "cells" / cell / f"{cell}.v").read_text()
     assert check_arcs(re.sub(r"^\s*\(\w+ => \w+\).*\n", "", v, count=1, flags=re.M), cell)
 
 
@@ -598,6 +911,59 @@ def test_antenna_tolerance_edges(inv, key, side):
         return re.sub(rf"(PIN {pin}\n.*?{key}) \S+", lambda x: f"{x.group(1)} {want * f:.8f}", text, count=1, flags=re.S)
     assert check_antenna(lef_of(cell, planted(1 + side * 0.0101)), cell, s, g)
     assert not check_antenna(lef_of(cell, planted(1 + side * 0.0099)), cell, s, g)
+
+
+def kind_cell(kind):
+    """The first cell with specify paths of a kind: "logic" (combinational), "pfd", "dco"."""
+    hits = [c for c in ARC_CELLS if spec(c).get("bench", {}).get("kind", "logic") == kind]
+    assert hits, f"no cell of kind {kind} under cells/"
+    return hits[0]
+
+
+def planted_delays(cell, plant) -> str:
+    """The committed view with its first specify path's delays planted: "swapped" (rise and
+    fall; a PFD: its first two paths' delays, a set and a clear), "halved" (the first delay)."""
+    v = need(FRESH / "cells" / cell / f"{cell}.v").read_text()
+    paths = re.findall(r"^.*=>.*= *(\([^()]*\)|[^;()]+);$", v, re.M)
+    first = re.search(r"^.*=>.*$", v, re.M).group(0)
+    if plant == "halved":
+        d = re.search(r"= *\(?\s*([\d.]+)", first).group(1)
+        return v.replace(first, first.replace(d, f"{float(d) / 2:.6f}", 1), 1)
+    if paths[0].startswith("("):
+        r, f = paths[0].strip("()").split(",")
+        return v.replace(first, first.replace(paths[0], f"({f.strip()}, {r.strip()})"), 1)
+    second = re.findall(r"^.*=>.*$", v, re.M)[1]
+    return v.replace(first, first.replace(paths[0], paths[1]), 1).replace(second, second.replace(paths[1], paths[0]), 1)
+
+
+@pytest.mark.parametrize("plant", ["swapped", "halved"])
+@pytest.mark.parametrize("kind", ["logic", "pfd", "dco"])
+def test_planted_delays_fail(kind, plant):
+    """A view whose first path has its rise and fall swapped (a PFD: a set and a clear path's
+    delays swapped), or one delay halved, is not the Liberty's; the committed one is."""
+    cell = kind_cell(kind)
+    assert check_delays(need(FRESH / "cells" / cell / f"{cell}.v").read_text(), cell, liberty()) == []
+    bad = planted_delays(cell, plant)
+    assert bad != need(FRESH / "cells" / cell / f"{cell}.v").read_text()
+    assert check_delays(bad, cell, liberty())
+
+
+def test_planted_point_fails():
+    """A header stating another load than the one the delays are read at fails."""
+    cell = kind_cell("logic")
+    v = need(FRESH / "cells" / cell / f"{cell}.v").read_text()
+    load = re.search(r"load ([\d.]+) fF", v).group(1)
+    assert check_delays(v.replace(f"load {load} fF", f"load {float(load) * 2:g} fF", 1), cell, liberty())
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
+def test_printed_delay_gate_edges(side):
+    """A delay printed to 1 fs is within half a femtosecond of the table's value: 1.01 half
+    units off fails, 0.99 passes; a value with fewer than six decimals fails."""
+    printed = "0.071235"
+    assert not printed_within(printed, 0.071235 + side * 0.505e-6)
+    assert printed_within(printed, 0.071235 + side * 0.495e-6)
+    assert not printed_within("0.07124", 0.07124) and not printed_within("0.0712350", 0.071235)
 
 
 # ---------------------------------------------------------------- pins and wires on Metal2
@@ -641,8 +1007,7 @@ def test_metal2_pins_and_wires(tmp_path):
     PORT on Metal2 with their antenna areas stated there, the wire (and the Metal1 under the
     moved pins) in OBS, every shape where the GDS has it."""
     cells = signal_cells()
-    if not cells:
-        pytest.skip("no cell with signal pins")
+    assert cells, "no cell with signal pins under cells/"
     cell = cells[0]
     pins = pins_of(cell, "signal", "input")[:1] + pins_of(cell, "signal", "output")[:1]
     build = tmp_path / "build"
@@ -653,7 +1018,8 @@ def test_metal2_pins_and_wires(tmp_path):
     assert p.returncode == 0, p.stderr
     planted = json.loads(p.stdout)
     subprocess.run([tool("PY", "python3"), "flow/views.py", "cell", "--cell", cell, "--build", str(build), "--out",
-                    str(tmp_path / "out"), "--spec", f"cells/{cell}/{cell}.spec.tcl"], cwd=ROOT, check=True)
+                    str(tmp_path / "out"), "--spec", f"cells/{cell}/{cell}.spec.tcl", "--lib", str(need(LIB_TT))],
+                   cwd=ROOT, check=True)
     m, s = lef_of(cell, (tmp_path / "out" / f"{cell}.lef").read_text()), spec(cell)
     g = gds(cell, str(build / f"{cell}.gds"))
     assert check_size(m, g) + check_pin_shapes(m, g) + check_pin_names(m, g) + check_layers(m) == []
@@ -683,30 +1049,62 @@ KINDS = {  # function, pins (signal), the outputs per input state (state i: inpu
 }
 
 
+# The writer's Liberty for a test cell: per input k, a timing group whose 2 x 2 cell_rise and
+# cell_fall tables have the test point (84 ps, 4 fF) at their middle, so each delay is the mean
+# of its four entries: rise 0.25 + k/100 ns, fall 0.08 + k/100 ns.
+KIND_POINT = {"slew_ps": 84, "load_ff": 4}
+
+
+def kind_liberty(cell, sig) -> str:
+    ins, out = [n for n, d in sig if d == "input"], [n for n, d in sig if d == "output"][0]
+    groups = []
+    for k, i in enumerate(ins):
+        tables = [f"""        {t} (tbl) {{
+          index_1 ("0.042, 0.126");
+          index_2 ("0.002, 0.006");
+          values ("{a + k / 100:g}, {b + k / 100:g}", "{c + k / 100:g}, {d + k / 100:g}");
+        }}""" for t, (a, b, c, d) in (("cell_rise", (0.1, 0.2, 0.3, 0.4)), ("cell_fall", (0.05, 0.07, 0.09, 0.11)))]
+        groups.append(f"""      timing () {{
+        related_pin : "{i}";
+        timing_type : combinational;
+{chr(10).join(tables)}
+      }}""")
+    pins = "".join(f"    pin ({i}) {{\n      direction : input;\n      capacitance : 0.002;\n    }}\n" for i in ins)
+    return (f"library (kinds) {{\n  cell ({cell}) {{\n{pins}    pin ({out}) {{\n      direction : output;\n"
+            + "\n".join(groups) + "\n    }\n  }\n}\n")
+
+
 @pytest.mark.parametrize("kind", sorted(KINDS))
 def test_verilog_of_every_cell_kind(kind, tmp_path, monkeypatch):
     """flow/views.py's module for each kind of the library's cells (two inputs, non-inverting,
     inverting, constant outputs): iverilog and Yosys read it with and without power pins, it
-    has a specify path from every input to the output and none for a tie, and iverilog gives
-    the function's truth table."""
+    has a specify path from every input to the output and none for a tie, each path's delays
+    its Liberty arc's at the point (the mid-point of a planted table: known by hand), and
+    iverilog gives the function's truth table."""
     function, sig, states = KINDS[kind]
     cell = f"thr_test_{kind}"
     pins = [{"name": n, "direction": d, "use": "signal"} for n, d in sig] + \
         [{"name": "VDD", "direction": "inout", "use": "power"}, {"name": "VSS", "direction": "inout", "use": "ground"}]
+    cell_spec = {"cell": cell, "function": function, "pins": pins, "bench": KIND_POINT}
+    lib = tmp_path / "kinds.lib"
+    lib.write_text(kind_liberty(cell, sig))
     vfile = tmp_path / f"{cell}.v"
-    # flow/views.py's own module writer, under the flow's Python (it needs the klayout module)
+    # flow/views.py's own file writer, under the flow's Python (it needs the klayout module)
     script = ("import json, sys; sys.path.insert(0, 'flow'); import views; "
-              "print('\\n'.join(views.v_header() + ['`celldefine'] + views.verilog(json.loads(sys.argv[1])) "
-              "+ ['`endcelldefine']))")
-    p = subprocess.run([tool("PY", "python3"), "-c", script, json.dumps({"cell": cell, "function": function, "pins": pins})],
+              "print('\\n'.join(views.cell_verilog(json.loads(sys.argv[1]), sys.argv[2])))")
+    p = subprocess.run([tool("PY", "python3"), "-c", script, json.dumps(cell_spec), str(lib)],
                        cwd=ROOT, capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     vfile.write_text(p.stdout)
-    monkeypatch.setattr(sys.modules[__name__], "spec", lambda c: {"pins": pins})
+    monkeypatch.setattr(sys.modules[__name__], "spec", lambda c: cell_spec)
     assert check_parsers(vfile, tmp_path) == []
     assert check_arcs(vfile.read_text(), cell) == []
     body = re.search(r"specify(.*?)endspecify", vfile.read_text(), re.S).group(1)
-    assert sorted(re.findall(r"\((\w+) => (\w+)\)", body)) == sorted((n, sig[-1][0]) for n, d in sig if d == "input")
+    ins = [n for n, d in sig if d == "input"]
+    assert re.findall(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", body) == \
+        [(i, sig[-1][0], f"{0.25 + k / 100:.6f}", f"{0.08 + k / 100:.6f}") for k, i in enumerate(ins)]
+    assert check_delays(vfile.read_text(), cell, parse_liberty(lib.read_text()), lib_name="Liberty kinds") == []
     assert verilog_states(vfile, cell, tmp_path) == states
     if kind.startswith("tie"):
         assert f"assign {sig[0][0]} = 1'b{states[0]};" in vfile.read_text()
+        assert "specify delays" not in vfile.read_text()

@@ -1,8 +1,9 @@
 """The Verilog view of a DCO delay stage (spec bench kind dco, thr_dco_stage; specification,
 section 7): `OUT = !IN` with one state-dependent specify path per trim code, conditions as the
-Liberty's sdf_cond, and an `ifnone` path for the Liberty's default group; its function against
-ngspice on the extracted netlist (VDDA supplied) at mos_tt and mos_ss for every state of IN and
-the trim pins; an SDF from OpenSTA on it, annotated by iverilog.
+Liberty's sdf_cond, and an `ifnone` path for the Liberty's default group, each with its
+group's delays (tests/test_views.py holds them equal to the Liberty's at the stage's point);
+its function against ngspice on the extracted netlist (VDDA supplied) at mos_tt and mos_ss for
+every state of IN and the trim pins; an SDF from OpenSTA on it, annotated by iverilog.
 
 This file reads the views, netlists and SDF with its own code (none of flow/views.py), but
 for the writer's own unit test. Needs `make` (cells/C/C.v, lib/thrumline*.lib and .v,
@@ -15,15 +16,15 @@ import subprocess
 from pathlib import Path
 
 import pytest
-from conftest import BUILD, CELLS, ROOT, spec
+from conftest import BUILD, CELLS, FRESH, ROOT, kit_path, spec
 
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
+KIT = kit_path()
 DCOS = [c for c in CELLS if spec(c).get("bench", {}).get("kind") == "dco"]
 VDD = 1.2
 TRIMS = ["T0", "T1", "T2"]
 # A DC output is a logic level within this fraction of VDD of a rail (tests/test_views.py's).
 LEVEL = 0.1
-LIB_TT = ROOT / "lib/thrumline_tt_1p20V_27C.lib"
+LIB_TT = FRESH / "lib/thrumline_tt_1p20V_27C.lib"
 
 
 def tool(var, default):
@@ -37,8 +38,7 @@ def need(path: Path) -> Path:
 
 
 def dco_cell():
-    if not DCOS:
-        pytest.skip("no DCO stage (bench kind dco) in cells/")
+    assert DCOS, "no DCO stage (bench kind dco) under cells/"
     return DCOS[0]
 
 
@@ -78,7 +78,7 @@ def liberty_conds(cell) -> list:
 # ---------------------------------------------------------------- the committed view
 def test_module_and_paths_follow_the_liberty():
     cell = dco_cell()
-    text = need(ROOT / "cells" / cell / f"{cell}.v").read_text()
+    text = need(FRESH / "cells" / cell / f"{cell}.v").read_text()
     mod = module(text, cell)
     assert f"module {cell} (IN, OUT, T0, T1, T2, VDDA, VDD, VSS);" in mod
     assert f"module {cell} (IN, OUT, T0, T1, T2);" in mod
@@ -95,7 +95,7 @@ def test_module_and_paths_follow_the_liberty():
     for pin in TRIMS:
         assert not re.search(rf"\(\s*{pin}\s*=>", mod)
     # the same module in the library's view
-    assert module(need(ROOT / "lib/thrumline.v").read_text(), cell) == mod
+    assert module(need(FRESH / "lib/thrumline.v").read_text(), cell) == mod
 
 
 def parsers(vfile: Path, tmp: Path) -> list:
@@ -112,13 +112,13 @@ def parsers(vfile: Path, tmp: Path) -> list:
 
 def test_tools_read_the_view(tmp_path):
     cell = dco_cell()
-    assert parsers(need(ROOT / "cells" / cell / f"{cell}.v"), tmp_path) == []
+    assert parsers(need(FRESH / "cells" / cell / f"{cell}.v"), tmp_path) == []
 
 
 def test_a_broken_view_is_refused(tmp_path):
     cell = dco_cell()
     bad = tmp_path / "bad.v"
-    bad.write_text(need(ROOT / "cells" / cell / f"{cell}.v").read_text().replace("ifnone", "ifnot", 1))
+    bad.write_text(need(FRESH / "cells" / cell / f"{cell}.v").read_text().replace("ifnone", "ifnot", 1))
     assert len(parsers(bad, tmp_path)) >= 2
 
 
@@ -176,7 +176,7 @@ def mismatches(v: list, s: list) -> list:
 def test_function_matches_ngspice_in_every_state(corner, tmp_path):
     """OUT = !IN for IN and every trim code, in the view and on the extracted netlist."""
     cell = dco_cell()
-    v = verilog_states(need(ROOT / "cells" / cell / f"{cell}.v"), cell, tmp_path)
+    v = verilog_states(need(FRESH / "cells" / cell / f"{cell}.v"), cell, tmp_path)
     assert v == ["1" if i % 2 == 0 else "0" for i in range(16)]
     assert mismatches(v, spice_states(netlist(cell), cell, corner, tmp_path)) == []
 
@@ -185,7 +185,7 @@ def test_planted_function_on_a_trim_pin_fails(tmp_path):
     """A view whose OUT also follows T0 disagrees with the netlist (the trim pins set a delay)."""
     cell = dco_cell()
     bad = tmp_path / "bad.v"
-    bad.write_text(need(ROOT / "cells" / cell / f"{cell}.v").read_text().replace("assign OUT = ~IN;",
+    bad.write_text(need(FRESH / "cells" / cell / f"{cell}.v").read_text().replace("assign OUT = ~IN;",
                                                                                   "assign OUT = ~IN & T0;"))
     s = spice_states(netlist(cell), cell, "mos_tt", tmp_path)
     assert len(mismatches(verilog_states(bad, cell, tmp_path), s)) == 4  # IN low, T0 low: four codes
@@ -194,7 +194,7 @@ def test_planted_function_on_a_trim_pin_fails(tmp_path):
 def test_planted_vdda_unsupplied_fails(tmp_path):
     """The netlist run with VDDA at 0 V: OUT cannot rise, every IN-low state differs."""
     cell = dco_cell()
-    v = verilog_states(need(ROOT / "cells" / cell / f"{cell}.v"), cell, tmp_path)
+    v = verilog_states(need(FRESH / "cells" / cell / f"{cell}.v"), cell, tmp_path)
     assert len(mismatches(v, spice_states(netlist(cell), cell, "mos_tt", tmp_path, vdda=0.0))) == 8
 
 
@@ -246,14 +246,14 @@ def test_sdf_conditions_and_annotation(tmp_path):
     assert p.returncode == 0 and not re.search(r"warning|error", p.stdout + p.stderr, re.I), p.stdout + p.stderr
     sta_ns = float(re.search(r"^\s*(-?[\d.]+)\s+data arrival time", p.stdout, re.M).group(1))
     text = sdf.read_text()
-    view_conds = {re.sub(r"\s+", " ", c) for c, _, _ in specify_paths(need(ROOT / "cells" / cell / f"{cell}.v").read_text(),
+    view_conds = {re.sub(r"\s+", " ", c) for c, _, _ in specify_paths(need(FRESH / "cells" / cell / f"{cell}.v").read_text(),
                                                                        cell) if c != "ifnone"}
     for inst in ("s1", "s2"):
         body = re.search(rf"\(INSTANCE {inst}\)(.*?)\n \)", text, re.S).group(1)
         conds = re.findall(r"\(COND (.*?)\n\s*\(IOPATH IN OUT", body)
         assert {re.sub(r"\s+", " ", c.strip()) for c in conds} == view_conds and len(conds) == 8, conds
         assert len(re.findall(r"^\s*\(IOPATH IN OUT", body, re.M)) == 9
-    views = need(ROOT / "lib/thrumline.v")
+    views = need(FRESH / "lib/thrumline.v")
     for code in (0, 7):
         (tmp_path / "tb.v").write_text(TB.format(code=code, sdf=sdf))
         c = subprocess.run([tool("IVERILOG", "iverilog"), "-gspecify", "-ginterconnect", "-Tmax", "-o",
@@ -268,12 +268,38 @@ def test_sdf_conditions_and_annotation(tmp_path):
 
 # ---------------------------------------------------------------- the writer
 WRITE = ("import json, sys; sys.path.insert(0, 'flow'); import views; "
-         "s = json.loads(sys.argv[1])\ntry:\n    print('\\n'.join(views.verilog(s)))\n"
+         "s = json.loads(sys.argv[1])\ntry:\n    print('\\n'.join(views.cell_verilog(s, sys.argv[2])))\n"
          "except ValueError as e:\n    print(e, file=sys.stderr); sys.exit(3)\n")
+# The test stage's Liberty: IN's capacitance the ring's load, and per code k (and the default,
+# k = 2 ** n) 2 x 2 tables with the stage's point (84 ps, that load) at their middle, so each
+# delay is the mean of its entries: rise 0.05 + k/100 ns, fall 0.1 + k/100 ns.
+IN_CAP_PF = 0.004
 
 
-def write(s: dict) -> subprocess.CompletedProcess:
-    return subprocess.run([tool("PY", "python3"), "-c", WRITE, json.dumps(s)], cwd=ROOT, capture_output=True, text=True)
+def dco_liberty(trims) -> str:
+    def group(k, cond):
+        head = "" if cond is None else (f'        sdf_cond : "{" && ".join(f"{t} == 1{chr(39)}b{c}" for t, c in cond)}";\n'
+                                        f'        when : "{"&".join(("" if c else "!") + t for t, c in cond)}";\n')
+        tables = "".join(f"""        {t} (tbl) {{
+          index_1 ("0.042, 0.126");
+          index_2 ("{IN_CAP_PF / 2:g}, {IN_CAP_PF * 1.5:g}");
+          values ("{a + k / 100 - 0.01:g}, {a + k / 100 - 0.005:g}", "{a + k / 100 + 0.005:g}, {a + k / 100 + 0.01:g}");
+        }}
+""" for t, a in (("cell_rise", 0.05), ("cell_fall", 0.1)))
+        return f'      timing () {{\n        related_pin : "IN";\n{head}{tables}      }}\n'
+    order = sorted(trims, key=lambda t: -int(t[1:]))
+    groups = [group(k, [(t, k >> int(t[1:]) & 1) for t in order]) for k in range(1 << len(trims))]
+    groups.append(group(1 << len(trims), None))
+    return (f"library (dco_test) {{\n  cell (thr_test_dco) {{\n    pin (IN) {{\n      direction : input;\n"
+            f"      capacitance : {IN_CAP_PF};\n    }}\n    pin (OUT) {{\n      direction : output;\n"
+            + "".join(groups) + "    }\n  }\n}\n")
+
+
+def write(s: dict, tmp: Path, trims=("T0", "T1")) -> subprocess.CompletedProcess:
+    lib = tmp / "dco_test.lib"
+    lib.write_text(dco_liberty(trims))
+    return subprocess.run([tool("PY", "python3"), "-c", WRITE, json.dumps(s), str(lib)], cwd=ROOT, capture_output=True,
+                          text=True)
 
 
 def dco_spec(trims=("T0", "T1"), function="OUT = !IN") -> dict:
@@ -284,18 +310,31 @@ def dco_spec(trims=("T0", "T1"), function="OUT = !IN") -> dict:
 
 
 def test_writer_gives_one_path_per_code(tmp_path):
-    """Two trim pins: four `if` paths, MSB first in each condition, and the `ifnone`."""
-    p = write(dco_spec())
+    """Two trim pins: four `if` paths, MSB first in each condition, each with its code's
+    delays (the Liberty group whose sdf_cond is its condition), and the `ifnone` with the
+    default group's; the header states the point: 84 ps, one IN as the load."""
+    p = write(dco_spec(), tmp_path)
     assert p.returncode == 0, p.stderr
     v = tmp_path / "thr_test_dco.v"
-    v.write_text("`timescale 1ns/1fs\n" + p.stdout)
+    v.write_text(p.stdout)
     assert parsers(v, tmp_path) == []
     paths = specify_paths(v.read_text(), "thr_test_dco")
     assert [c for c, _, _ in paths] == [f"T1 == 1'b{k >> 1 & 1} && T0 == 1'b{k & 1}" for k in range(4)] + ["ifnone"]
+    delays = re.findall(r"\(IN => OUT\) = \(([\d.]+), ([\d.]+)\);", v.read_text())
+    assert delays == [(f"{0.05 + k / 100:.6f}", f"{0.1 + k / 100:.6f}") for k in range(5)]
+    head = v.read_text().split("`timescale")[0]
+    assert "Liberty dco_test " in head and "input transition 84 ps" in head and "load 1 x IN's capacitance" in head
 
 
 @pytest.mark.parametrize("bad", [dco_spec(trims=("T0", "T2")), dco_spec(trims=("X0",)), dco_spec(function="OUT = IN"),
                                  dco_spec(trims=())])
-def test_writer_refuses_what_is_not_a_dco_stage(bad):
-    p = write(bad)
-    assert p.returncode == 3 and p.stderr.startswith("thr_test_dco: "), p.stderr
+def test_writer_refuses_what_is_not_a_dco_stage(bad, tmp_path):
+    """With a Liberty to read, the writer still refuses a spec that is no DCO stage."""
+    p = write(bad, tmp_path)
+    assert p.returncode == 3 and p.stderr.startswith(("thr_test_dco: a DCO stage", "thr_test_dco: function")), p.stderr
+
+
+def test_writer_refuses_a_liberty_without_the_code(tmp_path):
+    """A Liberty whose groups do not name one of the view's codes: no delays to write."""
+    p = write(dco_spec(trims=("T0", "T1")), tmp_path, trims=("T0",))
+    assert p.returncode == 3 and "sdf_cond" in p.stderr, p.stderr

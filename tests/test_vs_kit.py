@@ -17,7 +17,7 @@ import json
 import sys
 
 import pytest
-from conftest import BUILD, DECAP, ROOT, SIZED, mark_open
+from conftest import BUILD, DECAP, FRESH, ROOT, SIZED, mark_open
 
 sys.path.insert(0, str(ROOT / "flow"))
 import cellflow  # noqa: E402
@@ -248,7 +248,7 @@ def test_decap_rows_past_each_limit(cell):
 def test_decap_report_verdicts_are_the_gates(cell):
     """The report's met column (flow/decap.tcl asks flow/gates.py) says what the rows here say,
     row for row, and its ratios are theirs."""
-    text = (ROOT / "reports" / f"{cell}.md").read_text()
+    text = (FRESH / "reports" / f"{cell}.md").read_text()
     lines = [ln for ln in text.splitlines() if ln.startswith("| mos_")]
     printed = {}
     for ln in lines:
@@ -294,17 +294,24 @@ def test_open_figure_rows_name_real_figures():
     # Items of the specification not built yet (tests/test_spec_coverage.py) and cells that lost
     # a figure to a regenerated layout (tests/test_lose_nothing.py): each worse figure's
     # "before -> now" stands in the row.
-    from test_spec_coverage import ITEMS
+    # A row of the first kind names the section of the specification that asks for the item in
+    # place of a measured figure ("not built", its target citing "(specification, section 5.2)").
+    from test_spec_coverage import ITEMS, SPEC_CELLS, cited_section
     from test_lose_nothing import BEFORE, worse_figures
     from report_figures import report_figures
     for fid, row in open_figures().items():
-        if fid.startswith("spec."):
+        section = cited_section(row)
+        if fid.startswith("spec.") or section:
             assert fid in ITEMS, f"OPEN_FIGURES.md row '{fid}' names no item of tests/test_spec_coverage.py"
+            assert section, f"OPEN_FIGURES.md row '{fid}' names no measured figure and cites no section of the specification"
+            if fid.startswith("spec.cell."):
+                want = SPEC_CELLS[fid.split(".", 2)[2]]
+                assert section == want, f"OPEN_FIGURES.md row '{fid}' cites section {section}, the cell's is {want}"
             continue
         if fid.startswith("lose_nothing."):
             cell = fid.split(".", 1)[1]
             assert cell in BEFORE, f"OPEN_FIGURES.md row '{fid}': {cell} had no figures before"
-            bad = worse_figures(BEFORE[cell], report_figures((ROOT / "reports" / f"{cell}.md").read_text(), cell))
+            bad = worse_figures(BEFORE[cell], report_figures((FRESH / "reports" / f"{cell}.md").read_text(), cell))
             assert bad, f"OPEN_FIGURES.md row '{fid}': {cell} loses nothing now"
             for what in bad.values():
                 assert what in row["measured"], f"OPEN_FIGURES.md row '{fid}': measured now {bad}"

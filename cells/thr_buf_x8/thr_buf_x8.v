@@ -1,4 +1,6 @@
 // thr_buf_x8: Y = A
+// specify delays (ns; rise, fall: the arc's cell_rise, cell_fall): Liberty thrumline_tt_1p20V_27C at
+//   input transition 84 ps, load 32 fF (the spec's bench slew_ps and load_ff)
 `timescale 1ns/1fs
 `celldefine
 `ifdef USE_POWER_PINS
@@ -14,7 +16,7 @@ module thr_buf_x8 (A, Y);
 `endif
   assign Y = A;
   specify
-    (A => Y) = (0, 0);
+    (A => Y) = (0.103909, 0.111225);
   endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,6 @@
 // thr_pfd: tri-state PFD: UP rises on REF rising, DN on FB rising, both cleared once both are high
+// specify delays (ns; a set path's cell_rise, a clear path's cell_fall): Liberty thrumline_tt_1p20V_27C at
+//   input transition 84 ps, load 2 fF (the spec's bench slew_ps and load_ff)
 `timescale 1ns/1fs
 `celldefine
 `ifdef USE_POWER_PINS
@@ -21,10 +23,10 @@ module thr_pfd (REF, FB, UP, DN);
   assign UP = UP_q;
   assign DN = DN_q;
   specify
-    (posedge REF => (UP : 1'b1)) = (0, 0);
-    (posedge FB => (UP : 1'b0)) = (0, 0);
-    (posedge FB => (DN : 1'b1)) = (0, 0);
-    (posedge REF => (DN : 1'b0)) = (0, 0);
+    (posedge REF => (UP : 1'b1)) = 0.131665;
+    (posedge FB => (UP : 1'b0)) = 0.381694;
+    (posedge FB => (DN : 1'b1)) = 0.135756;
+    (posedge REF => (DN : 1'b0)) = 0.380879;
   endspecify
 endmodule
 `endcelldefine

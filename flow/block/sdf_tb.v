@@ -8,8 +8,9 @@
 // and @OTHER@ (", .PORT(other_PORT)" for every other port of the block, each on a wire of its
 // own: an output left unconnected has no net for its INTERCONNECT entry to end on, and
 // iverilog says "Could not find intermodpath").
-// With -DSDF_FILE="path" the block is annotated by $sdf_annotate; without it the views'
-// specify placeholders (zero delays) stand.
+// With -DSDF_FILE="path" the block is annotated by $sdf_annotate; without it the views' own
+// specify delays stand (each cell's arc in the typical Liberty at the point its view's header
+// states) and the wires have none.
 `timescale 1ns/1fs
 module tb;
   reg a = 1'b0;

@@ -28,11 +28,11 @@ NETLIST = ROOT / "block/thr_chain.v"
 # for the post-route ngspice bench.
 TIMING_SPEC = "block/thr_chain.spec.tcl"
 
-# Views the block is built from: the merged library only.
+# Views the block is built from: the merged library only (its fresh copy, build/fresh/lib/).
 VIEWS = {
     "tech_lef": lambda: kit.kit_dir() / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
-    "lef": lambda: ROOT / "lib/thrumline.lef",
-    "cdl": lambda: ROOT / "lib/thrumline.cdl",
+    "lef": lambda: kit.fresh("lib/thrumline.lef"),
+    "cdl": lambda: kit.fresh("lib/thrumline.cdl"),
     "gds": lambda: ROOT / "build/lib/thrumline.gds",
 }
 # Cell-level extracted netlists, for the cell-level delay sum.

@@ -17,7 +17,7 @@ lib/thrumline.v. Steps:
      compare corner;
   5. the SDF check: iverilog -gspecify -ginterconnect on the block netlist and our Verilog
      views with $sdf_annotate (the chain's edge, then the PFD's set edges), the same without
-     SDF, and with SDF but without -ginterconnect;
+     SDF (the views' own specify delays), and with SDF but without -ginterconnect;
   6. diagnostics at the compare corner that split the STA-vs-SPICE error: STA with no
      parasitics (against the ngspice chain of the cells' own netlists, no routing); STA with
      the Magic extraction's net capacitances (the post-route ngspice's own wires); the
@@ -53,7 +53,10 @@ KIT_RCX = "libs.tech/librelane/openrcx"  # under the kit
 T_EDGE_NS = 5.0         # the input edge in the SDF simulation (after the chain settles from time 0)
 T_CLK_NS = 8.0          # the PFD's first set edge in the SDF simulation (after the chain's edge)
 T_STOP_NS = 20.0
-VIEWS_V = ROOT / "lib/thrumline.v"   # the cells' Verilog views (--verilog: a provisional one)
+# The simulation without $sdf_annotate: the views' specify delays stand, each the typical
+# Liberty's arc at the point its file's header states; no wire has a delay.
+NO_SDF_ROW = "without SDF (the views' specify delays, typical Liberty at each header's point)"
+VIEWS_V = kit.fresh("lib/thrumline.v")   # the cells' Verilog views (--verilog: a provisional one)
 
 
 def fail(msg):
@@ -820,7 +823,8 @@ def main():
     block, out = Path(a.block).resolve(), Path(a.out).resolve()
     odb, netlist = block / f"{S.TOP}.odb", block / f"{S.TOP}.v"
     block_json, block_spice = block / "block.json", block / "extract" / f"{S.TOP}.spice"
-    libs = {c: ROOT / d["liberty"] for c, d in spec["corners"].items()}
+    # the spec names each Liberty by its repository path; the flow reads its fresh copy
+    libs = {c: kit.fresh(d["liberty"]) for c, d in spec["corners"].items()}
     provisional = []
     for kv in a.liberty:
         c, p = kv.split("=", 1)
@@ -1085,7 +1089,8 @@ def report(r: dict, spec: dict, path: Path):
           "`$sdf_annotate`; one rising edge on in.", "",
           "| simulation | in -> out | against STA |", "|---|---|---|",
           f"| with SDF | {an['delay_ps']:.3f} ps | {an['delay_ps'] - s['sta_delay_ps']:+.3f} ps (limit 1 ps) |",
-          f"| without SDF (specify placeholders) | {no['delay_ps']:.3f} ps | zero delays: the annotation is what moves the edge |",
+          f"| {NO_SDF_ROW} | {no['delay_ps']:.3f} ps | {no['delay_ps'] - s['sta_delay_ps']:+.3f} ps: "
+          "each cell's specify delay, no wire delay |",
           f"| with SDF, without -ginterconnect | {ni['delay_ps']:.3f} ps | {ni['delay_ps'] - s['sta_delay_ps']:+.3f} ps: "
           f"the INTERCONNECT entries ({s['interconnect_sum_ps']:.3f} ps on this path) are dropped, "
           f"{ni['sdf_errors']} SDF errors |", "",
@@ -1105,11 +1110,12 @@ def report(r: dict, spec: dict, path: Path):
           "first).", "",
           "| simulation | " + " | ".join(f"`{x['clock']}` -> `{o}` | against STA" for o, x in cmp_clocked.items())
           + " |", "|---|" + "---|---|" * len(cmp_clocked)]
-    for label, sim in (("with SDF", an), ("without SDF (specify placeholders)", no)):
+    for label, sim in (("with SDF", an), (NO_SDF_ROW, no)):
         cells = []
         for o, x in cmp_clocked.items():
             dly = sim["clocked"][o]["delay_ps"]
-            cells += [f"{dly:.3f} ps", f"{dly - x['delay_ps']:+.3f} ps (limit 1 ps)" if sim is an else "zero delays"]
+            cells += [f"{dly:.3f} ps", f"{dly - x['delay_ps']:+.3f} ps " + ("(limit 1 ps)" if sim is an else
+                                                                          "(the set path's specify delay, no wire delay)")]
         L.append(f"| {label} | " + " | ".join(cells) + " |")
     L.append("")
     path.write_text("\n".join(L))

@@ -244,7 +244,7 @@ proc stachk::compare {r spec root} {
         [dict values [dict get $sdc output_clock]] [list [dict get $r path clock]]]
     if {[lsort -unique $clocks] ne [list $clk]} { lappend bad [list clock.name $clk [lsort -unique $clocks]] }
     if {[dict get $r scenes] ne {tt}} { lappend bad [list corners (scene) tt [dict get $r scenes]] }
-    set lib [file normalize [file join $root [dict get $spec corners tt liberty]]]
+    set lib [file normalize [file join $root build fresh [dict get $spec corners tt liberty]]]
     set files [lmap x [dict get $r liberty] {file normalize [lindex $x 1]}]
     if {$files ne [list $lib]} { lappend bad [list corners.tt.liberty [dict get $spec corners tt liberty] $files] }
     if {[dict get $r spef] ne [list [dict get $spec corners tt rc]]} {

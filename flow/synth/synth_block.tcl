@@ -50,6 +50,13 @@ proc sb::rel {path} {
     return $p
 }
 
+# The fresh copy (build/fresh/) of a file the repository keeps, by its repository path: the
+# spec names the library's files by those paths, the flow reads what make wrote.
+proc sb::fresh {path} {
+    global root
+    return [file normalize [file join $root build fresh $path]]
+}
+
 proc sb::slurp {path} {
     set fh [open $path]
     set t [read $fh]
@@ -124,7 +131,7 @@ proc sb::synth {spec_file out} {
     set top [dict get $spec block]
     set netlist [file normalize $out/$top.v]
     sb::cfg_file $out/synth_settings.tcl [list rtl [file normalize [dict get $spec rtl]] top $top \
-        liberty [file normalize [dict get $sy liberty]] dont_use [dict get $sy dont_use] \
+        liberty [sb::fresh [dict get $sy liberty]] dont_use [dict get $sy dont_use] \
         tiehi [dict get $sy tiehi] tielo [dict get $sy tielo] buffer [dict get $sy buffer] \
         netlist $netlist stat [file normalize $out/stat.txt] stat_json [file normalize $out/stat.json]]
     lassign [sb::exec_tool $out/synth.log [list THR_SYNTH_SETTINGS [file normalize $out/synth_settings.tcl]] 0 \
@@ -162,7 +169,7 @@ proc sb::prove {spec_file netlist out} {
     set spec [sspec::load $spec_file]
     file mkdir $out
     sb::cfg_file $out/equiv_settings.tcl [list rtl [file normalize [dict get $spec rtl]] top [dict get $spec block] \
-        netlist [file normalize $netlist] cells [file normalize lib/thrumline.v]]
+        netlist [file normalize $netlist] cells [sb::fresh lib/thrumline.v]]
     lassign [sb::exec_tool $out/equiv.log [list THR_EQUIV_SETTINGS [file normalize $out/equiv_settings.tcl]] 1 \
         [sb::tool YOSYS yosys] -c [file join $::here equiv.tcl]] code dt
     set log [sb::slurp $out/equiv.log]
@@ -210,7 +217,7 @@ proc sb::fault_instance {netlist} {
 proc sb::sta_run {spec rundir sdc out {over {}}} {
     set top [dict get $spec block]
     set rc [dict get $spec corners tt rc]
-    set liberty [file normalize [dict get $spec corners tt liberty]]
+    set liberty [sb::fresh [dict get $spec corners tt liberty]]
     set spef [file normalize $rundir/rc/$rc/$top.spef]
     if {[dict exists $over liberty]} { set liberty [file normalize [dict get $over liberty]] }
     if {[dict exists $over spef]} {

@@ -25,6 +25,7 @@ sys.path.insert(0, str(HERE))
 import figcheck as F  # noqa: E402
 
 ROOT = F.ROOT
+FRESH = ROOT / "build" / "fresh"  # what make wrote of the files the repository keeps
 DECK = HERE / "dco_ring_check.sp"
 TSTEP_PS = 2.0
 JOBS = 2
@@ -459,7 +460,7 @@ def main():
     meas = measure(Path(a.out), a.cell, ROOT / first["netlist"], ROOT / next(iter(ref.values()))["netlist"],
                    guesses_from_bench(so, ref), a.jobs)
     checks = compare_json(meas, so, ref, a.cell)
-    report = Path(a.report) if a.report else ROOT / "reports" / f"{a.cell}.md"
+    report = Path(a.report) if a.report else FRESH / "reports" / f"{a.cell}.md"
     checks += compare_report(meas, report.read_text(), a.cell)
     for c in checks:
         m = c["measured"]

@@ -1,12 +1,13 @@
-"""Independent re-measurement of every figure that reports/*.md prints, and the comparison
-of the printed figures with it. Shares no code with flow/: its own decks
-(arc_cycle.sp: one timing arc of a cell, its arcs derived here from the spec's function;
-tie_level.sp: a tie's output; chain_edges.sp, block_pfd_edges.sp, kitcheck_vth.sp, rppd_r.sp
-beside this file), its own ngspice runner, its own parsers of the committed reports, LEF, DEF,
-SPEF, SDF and the Liberty tables it checks a printed lookup against, its own
-OpenSTA, OpenRCX and iverilog scripts (sta_check.tcl, rcx_check.tcl, sdf_edge_tb.v).
+"""Independent re-measurement of every figure that reports/*.md prints (the fresh copies make
+wrote under build/fresh/), and the comparison of the printed figures with it. Shares no code
+with flow/: its own decks (arc_cycle.sp: one timing arc of a cell, its arcs derived here from
+the spec's function; tie_level.sp: a tie's output; chain_edges.sp, block_pfd_edges.sp,
+kitcheck_vth.sp, rppd_r.sp beside this file), its own ngspice runner, its own parsers of the
+reports, LEF, DEF, SPEF, SDF, the Verilog views' specify delays and the Liberty tables it
+checks a printed lookup against, its own OpenSTA, OpenRCX and iverilog scripts
+(sta_check.tcl, rcx_check.tcl, sdf_edge_tb.v).
 
-    python3 tests/independent/figures/figcheck.py --out build/helper_figures [--corners mos_tt,mos_ss]
+    python3 tests/independent/figures/figcheck.py --out build/figcheck [--corners mos_tt,mos_ss]
 
 writes OUT/measured.json (every measurement) and prints the comparison. The test
 tests/test_figures_independent.py calls measure_all() and compare_*() directly."""
@@ -24,6 +25,8 @@ from string import Template
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
+FRESH = ROOT / "build" / "fresh"  # what make wrote of the files the repository keeps
+VIEWS_V = FRESH / "lib/thrumline.v"  # the cells' Verilog views the SDF simulations read
 VDD = 1.2
 MAX_NGSPICE = 2  # at most two ngspice processes at once
 
@@ -53,7 +56,7 @@ TOL = {"delay": 0.01, "chain": 0.004, "energy": 0.01, "cin": 0.01, "ipeak": 0.02
 #    (VDS/2 not taken off: 25 mV; another corner: 52 mV) are far beyond.
 #  - spice_error (block timing, STA / ngspice - 1, as a fraction): the ngspice figure's own
 #    tolerance, TOL["chain"] (0.4 %), moves the ratio by at most that much.
-#  - sdf_vs_sta_ps: 1 ps, the issue's limit for the SDF simulation against the STA arrival.
+#  - sdf_vs_sta_ps: 1 ps, the block timing spec's limit for the SDF simulation against the STA arrival.
 # Figures that come from a tool run here the same way (OpenSTA, OpenRCX, iverilog, the
 # SPEF and Magic netlists) are compared with rounds_to: the printed digits, no more.
 #  - v_out_v (a tie's output level with no load, V): 1 mV; the printed rounding is 0.1 mV; a
@@ -149,11 +152,12 @@ def instance(name: str, netlist: Path, cell: str, conn: dict) -> str:
     return f"{name} {' '.join(conn[x] for x in p)} {cell}"
 
 
-# ---------------------------------------------------------------- the committed reports
+# ---------------------------------------------------------------- the reports make wrote
 def cell_reports() -> dict:
-    """reports/*.md that put one cell beside its kit cell ("# CELL beside KITCELL"), by cell."""
+    """The fresh reports/*.md that put one cell beside its kit cell ("# CELL beside KITCELL"),
+    by cell."""
     out = {}
-    for p in sorted((ROOT / "reports").glob("*.md")):
+    for p in sorted((FRESH / "reports").glob("*.md")):
         m = re.match(r"# (\S+) beside (\S+)\n", p.read_text())
         if m:
             out[m.group(1)] = p
@@ -777,6 +781,10 @@ def kitcheck_jobs(rep: dict, run_root: Path) -> dict:
 
 
 # ---------------------------------------------------------------- reports/block_timing.md
+# The SDF tables' row of the simulation without $sdf_annotate: the views' own specify delays.
+NO_SDF_ROW = "without SDF (the views' specify delays, typical Liberty at each header's point)"
+
+
 def _row_dict(text: str, header_start: str) -> dict:
     return {r[0]: r[1:] for r in _table_rows(text, header_start)}
 
@@ -827,11 +835,11 @@ def parse_block_timing_report(text: str) -> dict:
                 r"(\d+) decimals \(1 fs\)\. iverilog `([^`]*)`", text, "SDF header", re.M)
     sims = _row_dict(text, "| simulation | in -> out | against STA |")
     for table, rows, known in (("STA against ngspice", vs, {"ngspice post-route", "error STA / ngspice - 1"}),
-                               ("SDF", sims, {"with SDF", "without SDF (specify placeholders)",
-                                              "with SDF, without -ginterconnect"})):
+                               ("SDF", sims, {"with SDF", NO_SDF_ROW, "with SDF, without -ginterconnect"})):
         if set(rows) - {sta_label.group(0)} != known:
             raise ValueError(f"block_timing: the {table} table has rows {sorted(rows)}: compare a new row first")
     an = sims["with SDF"]
+    no = sims[NO_SDF_ROW]
     ni = sims["with SDF, without -ginterconnect"]
     ni_m = _need(r"^([-+][\d.]+) ps: the INTERCONNECT entries \(([\d.]+) ps on this path\) are dropped, (\d+) SDF errors$",
                  ni[1], "no-interconnect row")
@@ -858,7 +866,9 @@ def parse_block_timing_report(text: str) -> dict:
                 "decimals": sdf.group(5), "flags": sdf.group(6).split(),
                 "with_sdf": ps(an[0], "with SDF"), "with_sdf_vs_sta": _need(r"^([-+][\d.]+) ps \(limit ([\d.]+) ps\)$",
                                                                           an[1], "with SDF against STA").groups(),
-                "no_sdf": ps(sims["without SDF (specify placeholders)"][0], "without SDF"),
+                "no_sdf": ps(no[0], "without SDF"),
+                "no_sdf_vs_sta": _need(r"^([-+][\d.]+) ps: each cell's specify delay, no wire delay$", no[1],
+                                       "without SDF against STA").group(1),
                 "no_interconnect": ps(ni[0], "without -ginterconnect"), "no_interconnect_vs_sta": ni_m.group(1),
                 "interconnect_ps": ni_m.group(2), "no_interconnect_errors": ni_m.group(3),
                 "errors": msgs.group(1), "warnings": msgs.group(2),
@@ -898,14 +908,16 @@ def parse_timing_pfd(text: str) -> dict:
     head = _need(r"^\| simulation \| `(\w+)` -> `(\w+)` \| against STA \| `(\w+)` -> `(\w+)` \| against STA \|$", text,
                  "PFD SDF table", re.M)
     sims = {r[0]: r[1:] for r in _table_rows(text, head.group(0))}
-    if set(sims) != {"with SDF", "without SDF (specify placeholders)"}:
+    if set(sims) != {"with SDF", NO_SDF_ROW}:
         raise ValueError(f"block_timing: the PFD SDF table has rows {sorted(sims)}: compare a new row first")
     sdf = {}
     for k, (clk, port) in enumerate(((head.group(1), head.group(2)), (head.group(3), head.group(4)))):
-        w, n = sims["with SDF"][2 * k:2 * k + 2], sims["without SDF (specify placeholders)"][2 * k:2 * k + 2]
+        w, n = sims["with SDF"][2 * k:2 * k + 2], sims[NO_SDF_ROW][2 * k:2 * k + 2]
         sdf[port] = {"clock": clk, "with": _need(r"^([\d.]+) ps$", w[0], "PFD with SDF").group(1),
                      "against": _need(r"^([-+][\d.]+) ps \(limit ([\d.]+) ps\)$", w[1], "PFD against STA").groups(),
-                     "without": _need(r"^([\d.]+) ps$", n[0], "PFD without SDF").group(1), "without_note": n[1]}
+                     "without": _need(r"^([\d.]+) ps$", n[0], "PFD without SDF").group(1),
+                     "without_against": _need(r"^([-+][\d.]+) ps \(the set path's specify delay, no wire delay\)$",
+                                              n[1], "PFD without SDF against STA").group(1)}
     return {"paths": paths, "pulses": pulses, "iopath_inst": iop.group(1), "iopath_cell": iop.group(2),
             "iopaths": iopaths, "sdf": sdf}
 
@@ -1096,14 +1108,16 @@ def run_sta(liberty: Path, spef, sdc: str, run_dir: Path, write_sdf=False) -> di
     out["stages_ps"] = [b[1] - a[1] for a, b in zip(rise, rise[1:]) if b[0].endswith("/Y")]
     out["wires"] = [(a[0], b[0], {"^": "rise", "v": "fall"}[b[2]]) for a, b in zip(rise, rise[1:])
                     if not b[0].endswith("/Y")]
+    out["rise_pins"] = [p[0] for p in rise]
     out["sdf"] = str(sdf)
     return out
 
 
 def simulate_sdf(sdf, flags: list, run_dir: Path, pfd: dict) -> dict:
-    """sdf_edge_tb.v with the block netlist and lib/thrumline.v: in -> out (ps) of one rising
-    edge, the PFD's set edges (pfd: {output port: its clock}, the first output's clock rising
-    first), and the SDF errors and warnings iverilog prints (the warnings' texts too)."""
+    """sdf_edge_tb.v with the block netlist and lib/thrumline.v (its fresh copy): in -> out (ps)
+    of one rising edge, the PFD's set edges (pfd: {output port: its clock}, the first output's
+    clock rising first), and the SDF errors and warnings iverilog prints (the warnings' texts
+    too)."""
     run_dir = Path(run_dir).resolve()
     sdf = Path(sdf).resolve() if sdf else None
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -1119,7 +1133,7 @@ def simulate_sdf(sdf, flags: list, run_dir: Path, pfd: dict) -> dict:
     if sdf:
         defs.append(f'-DSDF_PATH="{sdf}"')
     for cmd in ([os.environ.get("IVERILOG") or "iverilog", *flags, *defs, "-o", "tb.vvp", str(HERE / "sdf_edge_tb.v"),
-                 str(ROOT / "lib/thrumline.v"), str(ROOT / "build/block/thr_chain.v")],
+                 str(VIEWS_V), str(ROOT / "build/block/thr_chain.v")],
                 [os.environ.get("VVP") or "vvp", "-n", "tb.vvp"]):
         proc = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
         (run_dir / f"{Path(cmd[0]).name}.log").write_text(proc.stdout + proc.stderr)
@@ -1156,14 +1170,78 @@ def sdf_entries(sdf: Path, wires: list) -> dict:
 
 def measure_sta_and_sdf(liberty: Path, spef: Path, sdc: str, flags: list, run_dir: Path, pfd: dict) -> dict:
     """STA at the SDF corner, its SDF, and the three simulations the report prints: with the
-    SDF (the report's iverilog flags), without any SDF, with the SDF but without -ginterconnect."""
+    SDF (the report's iverilog flags), without any SDF, with the SDF but without -ginterconnect;
+    and what the one without SDF must give, from the views' specify delays."""
     sta = run_sta(liberty, spef, sdc, run_dir / "sta", write_sdf=True)
     sdf = Path(sta["sdf"])
     sims = {"with_sdf": simulate_sdf(sdf, flags, run_dir / "with_sdf", pfd),
             "no_sdf": simulate_sdf(None, flags, run_dir / "no_sdf", pfd),
             "no_interconnect": simulate_sdf(sdf, [f for f in flags if f != "-ginterconnect"],
                                             run_dir / "no_interconnect", pfd)}
-    return {**sta, "sdf_entries": sdf_entries(sdf, sta["wires"]), "sims": sims}
+    return {**sta, "sdf_entries": sdf_entries(sdf, sta["wires"]), "sims": sims,
+            "specify": specify_arrivals(sta, VIEWS_V, ROOT / "build/block/thr_chain.v")}
+
+
+# ---------------------------------------------------------------- the views' specify delays, read here
+_PS_PER = {"s": 1e12, "ms": 1e9, "us": 1e6, "ns": 1e3, "ps": 1.0, "fs": 1e-3}
+
+
+def view_delays(views: Path) -> tuple:
+    """({cell: {(from pin, to pin): (rise ps, fall ps)}}, resolution ps): every unconditional
+    specify path of the Verilog views (one delay: both edges; an edge path (posedge C => (Q :
+    v)) keyed by C and Q), in the unit of the file's `timescale, and its precision. A
+    state-dependent path (if, ifnone) is left out: no timed path here passes one."""
+    text = views.read_text()
+    ts = _need(r"^`timescale\s+(\d+)\s*([munpf]?s)\s*/\s*(\d+)\s*([munpf]?s)\s*$", text, f"{views} `timescale", re.M)
+    unit_ps = int(ts.group(1)) * _PS_PER[ts.group(2)]
+    cells = {}
+    for chunk in text.split("endmodule")[:-1]:
+        names = set(re.findall(r"^module\s+(\w+)", chunk, re.M))
+        if len(names) != 1:
+            raise ValueError(f"{views}: a module block names {sorted(names)}")
+        block = re.search(r"^\s*specify\s*$(.*?)^\s*endspecify\s*$", chunk, re.M | re.S)
+        paths = {}
+        for ln in (block.group(1).splitlines() if block else []):
+            ln = ln.strip()
+            if not ln or re.match(r"if\s*\(|ifnone\b", ln):
+                continue
+            m = re.fullmatch(r"\((?:posedge\s+)?(\w+)\s*=>\s*(?:\((\w+)\s*:\s*1'b[01]\)|(\w+))\)\s*=\s*"
+                             r"(?:\(\s*([\d.]+)\s*,\s*([\d.]+)\s*\)|\(?\s*([\d.]+)\s*\)?)\s*;", ln)
+            if not m:
+                raise ValueError(f"{views}: module {names.pop()}: specify line {ln!r} not read here")
+            src, q, dst, rise, fall, one = m.groups()
+            paths[(src, q or dst)] = tuple(float(v) * unit_ps for v in ((rise, fall) if rise else (one, one)))
+        cells[names.pop()] = paths
+    return cells, int(ts.group(3)) * _PS_PER[ts.group(4)]
+
+
+def specify_arrivals(sta: dict, views: Path, netlist: Path) -> dict:
+    """Where the simulation without SDF must put each edge: no wire has a delay, so the sum of
+    the specify delays of the cells on own STA's path, each the rise or fall of the edge it
+    drives (from the cell's function in its spec, read here, starting from in's rise); and each
+    PFD output's set path's delay. In ps, with the views' time resolution."""
+    delays, resolution = view_delays(views)
+    cell_of = {i: c for c, i in re.findall(r"^\s*(\w+)\s+\\?([^\s(]+)\s*\(", netlist.read_text(), re.M)
+               if c != "module"}
+    edge, total, stages = "rise", 0.0, []
+    for a, b in zip(sta["rise_pins"], sta["rise_pins"][1:]):
+        if "/" not in a or "/" not in b or a.split("/")[0] != b.split("/")[0]:
+            continue  # a wire
+        inst, pin, out = a.split("/")[0], a.split("/")[1], b.split("/")[1]
+        arc = [x for x in cell_arcs(cell_of[inst]) if (x["input"], x["output"]) == (pin, out)]
+        if len(arc) != 1:
+            raise ValueError(f"{inst} ({cell_of[inst]}): {len(arc)} arcs {pin}->{out} in its spec")
+        edge = {"rise": "fall", "fall": "rise"}[edge] if arc[0]["inverting"] else edge
+        d = delays[cell_of[inst]][(pin, out)][0 if edge == "rise" else 1]
+        stages.append((inst, f"{pin}->{out}", edge, d))
+        total += d
+    if edge != "rise":
+        raise ValueError(f"own STA's rising path ends on a {edge} edge by the cells' functions: {stages}")
+    pfd = {}
+    for port, x in sta["clocked"].items():
+        inst, pin = x["pins"][1].split("/")
+        pfd[port] = delays[cell_of[inst]][(pin, x["pins"][2].split("/")[1])][0]  # the set path: its output rises
+    return {"chain_ps": total, "stages": stages, "pfd_ps": pfd, "resolution_ps": resolution}
 
 
 def spef_net_caps(spef: Path) -> dict:
@@ -1280,7 +1358,7 @@ def measure_grounded_chain(netlist: Path, top: str, corner: str, slew_ps: float,
     grounded.write_text(text.replace(sub, re.sub(r"^(C\S*)\s+(\S+)\s+(\S+)\s+([-+\d.eE]+)f\s*$", split, sub,
                                                  flags=re.M)))
     v = measure_chain([grounded], block_instance(grounded, top), ["in", "out"], corner, slew_ps, load_ff, run_dir,
-                      hold=other_inputs(parse_block_report((ROOT / "reports/block.md").read_text())))
+                      hold=other_inputs(parse_block_report((FRESH / "reports/block.md").read_text())))
     return {"delay_ps": v["rise"][1] - v["rise"][0], "v_out_before": v["v_out_before"],
             "v_out_settled": v["v_out_settled"]}
 
@@ -1333,9 +1411,10 @@ def block_wire_caps() -> dict:
 
 def block_timing_jobs(rep: dict, run_root: Path) -> dict:
     """Every run for reports/block_timing.md. The Liberty of corner C is
-    lib/thrumline_C_1p20V_27C.lib (the library's naming); the SPEF, the one OpenRCX set."""
+    lib/thrumline_C_1p20V_27C.lib (the library's naming; its fresh copy); the SPEF, the one
+    OpenRCX set."""
     sdc = sdc_from_conditions(rep["conditions"])
-    lib = {c: ROOT / f"lib/thrumline_{c}_1p20V_27C.lib" for c in rep["paths"]}
+    lib = {c: FRESH / f"lib/thrumline_{c}_1p20V_27C.lib" for c in rep["paths"]}
     cmp_c = rep["vs_spice"]["corner"]
     jobs = {f"sta.{c}": (run_sta, lib[c], BLOCK_SPEF, sdc, run_root / f"sta_{c}")
             for c in rep["paths"] if c != rep["sdf"]["corner"]}
@@ -1413,13 +1492,13 @@ def measure_all(run_root: Path, corners=("mos_tt", "mos_ss")) -> dict:
                          "report names)")
     run_root = Path(run_root)
     jobs = cell_jobs(run_root, corners)
-    block = parse_block_report((ROOT / "reports/block.md").read_text())
+    block = parse_block_report((FRESH / "reports/block.md").read_text())
     for k, job in block_jobs(block, run_root).items():
         jobs[("block", k)] = job
-    for k, job in kitcheck_jobs(parse_kitcheck_report((ROOT / "reports/kitcheck.md").read_text()),
+    for k, job in kitcheck_jobs(parse_kitcheck_report((FRESH / "reports/kitcheck.md").read_text()),
                                 run_root / "kitcheck").items():
         jobs[("kitcheck", k)] = job
-    timing = parse_block_timing_report((ROOT / "reports/block_timing.md").read_text())
+    timing = parse_block_timing_report((FRESH / "reports/block_timing.md").read_text())
     for k, job in block_timing_jobs(timing, run_root / "block_timing").items():
         jobs[("block_timing", k)] = job
     results = run_jobs(jobs)
@@ -1554,8 +1633,8 @@ def compare_cell(rep: dict, meas: dict) -> list:
     if limit is not None and rep["kind"] == "arcs":
         check(out, f"{cell}.mismatch.printed", bool(rep["mismatch"]), len(rep["mismatch"]), limit,
               "a mismatch row per corner and arc when the spec sets max_mismatch")
-    # areas: ours from cells/CELL/CELL.lef, the kit's from the kit LEF
-    ours_lef = lef_sizes(ROOT / "cells" / cell / f"{cell}.lef")[cell]
+    # areas: ours from cells/CELL/CELL.lef (its fresh copy), the kit's from the kit LEF
+    ours_lef = lef_sizes(FRESH / "cells" / cell / f"{cell}.lef")[cell]
     kit_lef = lef_sizes(kit() / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")[kit_cell]
     for side, size in (("ours", ours_lef), ("kit", kit_lef)):
         area, w, h = rep["area"][side]
@@ -1617,7 +1696,7 @@ def compare_block(rep: dict, meas: dict) -> list:
 
     # placement figures against the DEF and the cells' LEF
     sizes, spacers = {}, set()
-    for p in sorted((ROOT / "cells").glob("*/*.lef")):
+    for p in sorted((FRESH / "cells").glob("*/*.lef")):
         sizes.update(lef_sizes(p))
         spacers |= lef_spacers(p)
     d = def_figures(ROOT / "build/block/thr_chain.def", sizes, spacers)
@@ -1854,10 +1933,11 @@ def compare_block_timing(rep: dict, meas: dict, block: dict) -> list:
             check(out, f"block_timing.{c}.measured", False, c, None, "a corner measured")
             continue
         base = f"block_timing.{c}"
-        want_lib = f"lib/thrumline_{c}_1p20V_27C.lib"
+        # the fresh copy of lib/thrumline_C_1p20V_27C.lib (the library's naming), the one make wrote
+        want_lib = str((FRESH / f"lib/thrumline_{c}_1p20V_27C.lib").relative_to(ROOT))
         got = rep["corners"].get(c, {})
         check(out, f"{base}.liberty", got.get("liberty") == want_lib and got.get("library") == Path(want_lib).stem,
-              got.get("liberty"), want_lib, "the library's naming")
+              got.get("liberty"), want_lib, "the library's naming, its fresh copy")
         check(out, f"{base}.spef", got.get("spef") == str(BLOCK_SPEF.relative_to(ROOT)), got.get("spef"),
               str(BLOCK_SPEF.relative_to(ROOT)), "the SPEF STA read here")
         for edge in ("rise", "fall"):
@@ -1886,7 +1966,7 @@ def compare_block_timing(rep: dict, meas: dict, block: dict) -> list:
 
     # STA against ngspice: the same conditions as reports/block.md's chain (block)
     vs = rep["vs_spice"]
-    blk = parse_block_report((ROOT / "reports/block.md").read_text())
+    blk = parse_block_report((FRESH / "reports/block.md").read_text())
     cmp_sta = meas[f"sta.{vs['corner']}"]["delay_ps"]["rise_max"]
     post = block["post_route"]["rise"][1] - block["post_route"]["rise"][0]
     cl = block["cell_level"]["rise"]
@@ -1905,7 +1985,7 @@ def compare_block_timing(rep: dict, meas: dict, block: dict) -> list:
     check(out, "block_timing.vs_spice.error", within(float(vs["error_pct"]) / 100, err, TOL_ABS["spice_error"]),
           vs["error_pct"], 100 * err, f"within {100 * TOL_ABS['spice_error']:g} %-points")
     check(out, "block_timing.vs_spice.limit", (float(vs["limit_pct"]), float(vs["target_pct"])) == (5.0, 3.0),
-          (vs["limit_pct"], vs["target_pct"]), (5.0, 3.0), "the issue's limit and target")
+          (vs["limit_pct"], vs["target_pct"]), (5.0, 3.0), "the block timing spec's limit and target")
 
     # the step table, from ngspice to STA
     st = rep["steps"]
@@ -2005,9 +2085,15 @@ def compare_block_timing(rep: dict, meas: dict, block: dict) -> list:
           an["delay_ps"] is not None and rounds_to(diff, an["delay_ps"] - sta_ps, STA_FS_PS),
           diff, None if an["delay_ps"] is None else an["delay_ps"] - sta_ps, "own simulation - own STA, rounded")
     check(out, "block_timing.sdf.limit", float(limit) == TOL_ABS["sdf_vs_sta_ps"], limit, TOL_ABS["sdf_vs_sta_ps"],
-          "the issue's limit")
-    check(out, "block_timing.sdf.no_sdf", float(sd["no_sdf"]) == 0.0 and no["delay_ps"] == 0.0, sd["no_sdf"],
-          no["delay_ps"], "zero, and zero in own simulation")
+          "the block timing spec's limit")
+    spec_ps, res_ps = s["specify"]["chain_ps"], s["specify"]["resolution_ps"]
+    check(out, "block_timing.sdf.no_sdf", no["delay_ps"] is not None and rounds_to(sd["no_sdf"], no["delay_ps"])
+          and within(no["delay_ps"], spec_ps, res_ps), sd["no_sdf"], no["delay_ps"],
+          f"own simulation, rounded; it within {res_ps:g} ps of own sum of the views' specify delays, {spec_ps:.3f} ps")
+    check(out, "block_timing.sdf.no_sdf_against",
+          no["delay_ps"] is not None and rounds_to(sd["no_sdf_vs_sta"], no["delay_ps"] - sta_ps, STA_FS_PS),
+          sd["no_sdf_vs_sta"], None if no["delay_ps"] is None else no["delay_ps"] - sta_ps,
+          "own simulation - own STA, rounded")
     check(out, "block_timing.sdf.no_interconnect",
           ni["delay_ps"] is not None and rounds_to(sd["no_interconnect"], ni["delay_ps"]), sd["no_interconnect"],
           ni["delay_ps"], "own simulation, rounded")
@@ -2108,7 +2194,7 @@ def compare_timing_pfd(rep: dict, meas: dict) -> list:
         port_load = _amount(rep["conditions"][f"load on {port}"], "fF", f"load on {port}")
         check(out, f"{base}.table_load", port_load <= float(x["table_load"]) <= net_c + 0.0005,
               x["table_load"], (port_load, net_c), "between the port's load and own STA's net capacitance")
-        lib = ROOT / rep["corners"][c]["liberty"]
+        lib = FRESH / f"lib/thrumline_{c}_1p20V_27C.lib"  # the library's naming (block_timing.C.liberty)
         table = liberty_table(lib, "thr_pfd", x["out_pin"], x["pin"], "cell_rise")
         mine = interpolate(*table, float(x["table_slew"]) / 1e3, float(x["table_load"]) / 1e3) * 1e3
         tol = printed_table_tol(table, float(x["table_slew"]), float(x["table_load"]))
@@ -2143,24 +2229,29 @@ def compare_timing_pfd(rep: dict, meas: dict) -> list:
               rounds_to(x["against"][0], mine - sta_ps, STA_FS_PS) and float(x["against"][1]) == TOL_ABS["sdf_vs_sta_ps"],
               x["against"], None if mine is None else mine - sta_ps, "own simulation - own STA, rounded; the limit")
         no = s["sims"]["no_sdf"]["pfd_ps"].get(port)
-        check(out, f"block_timing.pfd.sdf.{port}.without", float(x["without"]) == 0.0 and no == 0.0, x["without"], no,
-              "zero, and zero in own simulation")
+        spec_ps, res_ps = s["specify"]["pfd_ps"][port], s["specify"]["resolution_ps"]
+        check(out, f"block_timing.pfd.sdf.{port}.without", no is not None and rounds_to(x["without"], no)
+              and within(no, spec_ps, res_ps), x["without"], no,
+              f"own simulation, rounded; it within {res_ps:g} ps of the view's set delay, {spec_ps:.3f} ps")
+        check(out, f"block_timing.pfd.sdf.{port}.without_against",
+              no is not None and rounds_to(x["without_against"], no - sta_ps, STA_FS_PS), x["without_against"],
+              None if no is None else no - sta_ps, "own simulation - own STA, rounded")
     return out
 
 
 def compare_all(measured: dict, texts: dict = None) -> list:
-    """Every check; texts: {report name: text} replaces committed reports (planted cases)."""
+    """Every check; texts: {report name: text} replaces the fresh reports (planted cases)."""
     texts = texts or {}
     out = []
     for cell, path in cell_reports().items():
         rep = parse_cell_report(texts.get(cell, path.read_text()))
         out += compare_cell(rep, measured["cells"][cell])
-    out += compare_block(parse_block_report(texts.get("block", (ROOT / "reports/block.md").read_text())),
+    out += compare_block(parse_block_report(texts.get("block", (FRESH / "reports/block.md").read_text())),
                          measured["block"])
-    out += compare_kitcheck(parse_kitcheck_report(texts.get("kitcheck", (ROOT / "reports/kitcheck.md").read_text())),
+    out += compare_kitcheck(parse_kitcheck_report(texts.get("kitcheck", (FRESH / "reports/kitcheck.md").read_text())),
                             measured["kitcheck"])
     out += compare_block_timing(
-        parse_block_timing_report(texts.get("block_timing", (ROOT / "reports/block_timing.md").read_text())),
+        parse_block_timing_report(texts.get("block_timing", (FRESH / "reports/block_timing.md").read_text())),
         measured["block_timing"], measured["block"])
     return out
 

@@ -40,7 +40,8 @@ sys.path.insert(0, str(HERE))
 import figcheck as F  # noqa: E402
 
 ROOT = F.ROOT
-REPORT = ROOT / "reports/thr_pfd.md"
+FRESH = ROOT / "build" / "fresh"  # what make wrote of the files the repository keeps
+REPORT = FRESH / "reports/thr_pfd.md"
 PHASES_PS = (-200.0, -10.0, -5.0, 0.0, 5.0, 10.0, 200.0)
 # 2 ps, the flow's step too: on the committed report (thr_pfd extracted and the kit-cell PFD,
 # mos_tt and mos_ss, the 7 phases) a 1 ps run of this deck moved a width by 0.05 ps at most
@@ -495,7 +496,7 @@ def compare(meas: dict, text: str = None) -> list:
 def layout_size(cell: str):
     """(width, height, source) of our layout: the cell's LEF SIZE once it is written, until
     then the sign-off record's; None when neither exists."""
-    lef = ROOT / "cells" / cell / f"{cell}.lef"
+    lef = FRESH / "cells" / cell / f"{cell}.lef"
     if lef.is_file():
         w, h = lef_size(lef, cell)
         return w, h, str(lef.relative_to(ROOT))

@@ -20,6 +20,7 @@ from string import Template
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
+FRESH = ROOT / "build" / "fresh"  # what make wrote of the files the repository keeps
 sys.path.insert(0, str(HERE))
 import figcheck as F  # noqa: E402
 
@@ -77,7 +78,7 @@ def measure_all(run_root: Path, decap: str = "thr_decap", fillers=None) -> dict:
     is_filler_cell) at every Liberty corner. Two ngspice processes at once."""
     F.kit()
     run_root = Path(run_root)
-    rep = parse_report((ROOT / "reports" / f"{decap}.md").read_text())
+    rep = parse_report((FRESH / "reports" / f"{decap}.md").read_text())
     fillers = fillers if fillers is not None else liberty_fillers()
     jobs = {}
     for cell in rep["cells"]:
@@ -157,14 +158,14 @@ def lef_size(path: Path, macro: str) -> tuple:
 def size_of(cell: str) -> tuple:
     if cell.startswith("sg13g2_"):
         return lef_size(F.kit() / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef", cell)
-    return lef_size(ROOT / "cells" / cell / f"{cell}.lef", cell)
+    return lef_size(FRESH / "cells" / cell / f"{cell}.lef", cell)
 
 
 def liberty_files() -> dict:
     """{cornerMOSlv section: path} of the committed Liberty files."""
     out = {}
     for tag, corner in CORNERS.items():
-        hits = sorted((ROOT / "lib").glob(f"thrumline_{tag}_*.lib"))
+        hits = sorted((FRESH / "lib").glob(f"thrumline_{tag}_*.lib"))
         if len(hits) != 1:
             raise ValueError(f"lib/: {len(hits)} Liberty files of corner {tag}")
         out[corner] = hits[0]
@@ -230,7 +231,7 @@ def compare(measured: dict, report_text: str = None, lib_texts: dict = None) -> 
     """Every check; report_text and lib_texts ({corner: text}) replace the committed files
     (planted cases)."""
     decap = measured["decap"]
-    text = report_text if report_text is not None else (ROOT / "reports" / f"{decap}.md").read_text()
+    text = report_text if report_text is not None else (FRESH / "reports" / f"{decap}.md").read_text()
     libs = lib_texts or {c: p.read_text() for c, p in liberty_files().items()}
     rep = parse_report(text)
     out = []

@@ -24,7 +24,8 @@ sys.path.insert(0, str(HERE))
 import figcheck as F  # noqa: E402
 
 ROOT = F.ROOT
-REPORT = ROOT / "reports/tdc_line.md"
+FRESH = ROOT / "build" / "fresh"  # what make wrote of the files the repository keeps
+REPORT = FRESH / "reports/tdc_line.md"
 BUILD = ROOT / "build/tdc_line"
 TOP = "thr_tdc_line"
 # 0.25 ps: half the flow's step; the crossing times move by < 0.02 ps between 1 ps and

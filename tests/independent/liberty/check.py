@@ -9,6 +9,7 @@ verdict) and exits 1 on a miss. With --sims FILE it simulates nothing and judges
 against FILE (how a mutated Liberty is re-checked). Shares no code with flow/."""
 import argparse
 import json
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -22,17 +23,57 @@ import lc_pfd  # noqa: E402
 import lc_sim  # noqa: E402
 
 
-def simulate(lib_text: str, corner: str, runs: Path, build: Path, jobs: int) -> dict:
+def cell_group(lib_text: str, cell: str) -> str:
+    """The text of cell(NAME)'s group, braces balanced."""
+    start = lib_text.find(f"cell ({cell})")
+    if start < 0:
+        return ""
+    depth, i = 0, lib_text.index("{", start)
+    for j in range(i, len(lib_text)):
+        depth += {"{": 1, "}": -1}.get(lib_text[j], 0)
+        if depth == 0:
+            return lib_text[start:j + 1]
+    return ""
+
+
+def same_tables(group: str) -> str:
+    """A cell's group with its tables' template names left out: each table states its own
+    indices, and two files number their templates apart."""
+    return re.sub(r"^(\s*\w+) \(\w+\) \{$", r"\1 {", group, flags=re.M)
+
+
+def reusable(lib_text: str, corner: str, build: Path, reuse: dict) -> dict:
+    """The cells of an earlier check (reuse: its lib text and sims) whose simulations hold for
+    this Liberty: the same corner, the cell's group word for word but its tables' template
+    names, every table stating its indices; its netlist unchanged."""
+    if not reuse or reuse["sims"]["corner"] != corner:
+        return {}
+    out = {}
+    for cell, entry in reuse["sims"]["cells"].items():
+        group = cell_group(lib_text, cell)
+        netlist = build / cell / "extract" / f"{cell}.spice"
+        if group and same_tables(group) == same_tables(cell_group(reuse["lib_text"], cell)) and netlist.is_file() \
+                and entry.get("netlist_sha256") == lc_sim.sha256(netlist):
+            out[cell] = entry
+    return out
+
+
+def simulate(lib_text: str, corner: str, runs: Path, build: Path, jobs: int, reuse: dict = None) -> dict:
     """Every run the plan asks for; depends on the Liberty's indices and names only. First the
     DC states of every cell, which say (from the simulated cell alone) which inputs move the
-    output and at which state of the other inputs; then every such arc at every planned point."""
+    output and at which state of the other inputs; then every such arc at every planned point.
+    A cell an earlier check simulated on the same netlist for the same Liberty group (reuse:
+    {"lib_text", "sims"}) keeps those simulations."""
     lc_sim.set_jobs(jobs)
     kit = lc_compare.kit_values(lc_sim.kit_liberty().read_text())
     target = float(kit["default_max_transition"])
-    plan = lc_compare.plan(lib_text)
-    pfds = lc_pfd.plan(lib_text)
-    dcos = lc_dco.plan(lib_text)
-    sims = {"corner": corner, "vdd": lc_sim.VDD, "temp": lc_sim.TEMP, "kit": kit, "cells": {}}
+    kept = reusable(lib_text, corner, build, reuse)
+    plan = {c: p for c, p in lc_compare.plan(lib_text).items() if c not in kept}
+    pfds = {c: p for c, p in lc_pfd.plan(lib_text).items() if c not in kept}
+    dcos = {c: p for c, p in lc_dco.plan(lib_text).items() if c not in kept}
+    sims = {"corner": corner, "vdd": lc_sim.VDD, "temp": lc_sim.TEMP, "kit": kit, "cells": dict(kept)}
+    if kept:
+        sims["reused"] = sorted(kept)
     netlists = {}
     for cell in list(plan) + list(pfds) + list(dcos):
         netlist = build / cell / "extract" / f"{cell}.spice"
@@ -83,10 +124,10 @@ def simulate(lib_text: str, corner: str, runs: Path, build: Path, jobs: int) -> 
     # wider pool; lc_sim's own limit keeps ngspice to `jobs` processes at once
     if pfds:
         with ThreadPoolExecutor(max_workers=8) as pool:
-            for cell, entry in lc_pfd.simulate(pool, runs, netlists, lib_text, corner, target).items():
+            for cell, entry in lc_pfd.simulate(pool, runs, netlists, lib_text, corner, target, skip=kept).items():
                 sims["cells"][cell].update(entry)
     # DCO stages (lc_dco): every code's arc, DC states, pin capacitances, max_capacitance
-    for cell, entry in lc_dco.simulate(runs, netlists, lib_text, corner, target).items():
+    for cell, entry in lc_dco.simulate(runs, netlists, lib_text, corner, target, skip=kept).items():
         sims["cells"][cell].update(entry)
     return sims
 
@@ -99,6 +140,10 @@ def main(argv=None) -> int:
     ap.add_argument("--sims", type=Path, help="judge against this sims.json, simulate nothing")
     ap.add_argument("--build", type=Path, default=ROOT / "build", help="folder of build/CELL/extract/CELL.spice")
     ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (at most 2)")
+    ap.add_argument("--reuse", type=Path, metavar="DIR", help="an earlier check's folder (its sims.json and the "
+                    "Liberty it checked, --reuse-lib): its cells whose group and netlist are unchanged are not "
+                    "simulated again")
+    ap.add_argument("--reuse-lib", type=Path, help="the Liberty file the --reuse check judged")
     args = ap.parse_args(argv)
     lc_sim.kit_dir()
     lib_text = args.lib.read_text()
@@ -108,7 +153,12 @@ def main(argv=None) -> int:
         if sims["corner"] != args.corner:
             raise SystemExit(f"{args.sims} was simulated at {sims['corner']}, not {args.corner}")
     else:
-        sims = simulate(lib_text, args.corner, args.out / "runs", args.build.resolve(), min(args.jobs, 2))
+        reuse = None
+        if args.reuse:
+            if not args.reuse_lib:
+                raise SystemExit("--reuse needs --reuse-lib (the Liberty that check judged)")
+            reuse = {"sims": json.loads((args.reuse / "sims.json").read_text()), "lib_text": args.reuse_lib.read_text()}
+        sims = simulate(lib_text, args.corner, args.out / "runs", args.build.resolve(), min(args.jobs, 2), reuse)
         (args.out / "sims.json").write_text(json.dumps(sims, indent=1, sort_keys=True) + "\n")
     result = lc_compare.compare(lib_text, sims)
     result["lib"] = args.lib.name

@@ -319,10 +319,13 @@ def max_capacitance(run_dir, netlist, cell, p, code, corner, slew, target, start
             "converged": gates.converged(t1, target), "load": root}
 
 
-def simulate(runs, netlists: dict, lib_text: str, corner: str, target: float) -> dict:
-    """Every DCO cell of the Liberty: {cell: sims}. ngspice runs are limited by lc_sim's slots."""
+def simulate(runs, netlists: dict, lib_text: str, corner: str, target: float, skip=()) -> dict:
+    """Every DCO cell of the Liberty but those in skip: {cell: sims}. ngspice runs are limited
+    by lc_sim's slots."""
     out = {}
     for cell, pl in plan(lib_text).items():
+        if cell in skip:
+            continue
         netlist, p = netlists[cell], pl["pins"]
         base = runs / cell
         entry = out[cell] = {"kind": "dco", "pins": p, "points": {}, "halving": {}, "dc": [], "trim_cap": {}}

@@ -2,7 +2,7 @@
 check and the tests that feed each gate a case just past its limit call the same function.
 (Its own module: the checker shares no code with flow/.)"""
 
-# The issue's tolerances (never widened): Liberty value against the independent simulation.
+# The checker's tolerances (never widened): Liberty value against the independent simulation.
 DELAY_TOL = 0.05         # cell_rise, cell_fall, rise_transition, fall_transition
 POWER_TOL = 0.10         # rise_power, fall_power, leakage_power, cell_leakage_power
 CAP_TOL = 0.10           # capacitance, rise_/fall_capacitance, max_capacitance

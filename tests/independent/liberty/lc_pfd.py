@@ -376,10 +376,12 @@ def max_capacitance(run_dir, netlist, cell, roles, p, corner, out, slew, target,
             "load": root}
 
 
-def simulate(pool, runs, netlists: dict, lib_text: str, corner: str, target: float) -> dict:
-    """Every PFD cell of the Liberty: {cell: sims}. pool runs the independent tasks."""
+def simulate(pool, runs, netlists: dict, lib_text: str, corner: str, target: float, skip=()) -> dict:
+    """Every PFD cell of the Liberty but those in skip: {cell: sims}. pool runs the independent tasks."""
     out = {}
     for cell, pl in plan(lib_text).items():
+        if cell in skip:
+            continue
         netlist = netlists[cell]
         p = pl["pins"]
         roles = probe_roles(runs / cell / "probe", netlist, cell, p, corner)

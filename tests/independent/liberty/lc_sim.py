@@ -18,8 +18,8 @@ import lc_gates as gates
 
 HERE = Path(__file__).resolve().parent
 DECKS = HERE / "decks"
-VDD = 1.2    # V: the supply of the sg13_lv devices, the issue's characterization voltage
-TEMP = 27    # C: the issue's characterization temperature
+VDD = 1.2    # V: the supply of the sg13_lv devices, the library's characterization voltage
+TEMP = 27    # C: the library's characterization temperature
 # The input ramp's 0-100 % time is its 20-80 % time / SLEW_SPAN, and the deck measures at 50 %
 # and 20/80 %: the kit's thresholds with slew_derate_from_library 1. compare() holds the
 # Liberty's thresholds and derate equal to the kit's, so these are the Liberty's conditions.
@@ -42,7 +42,7 @@ _slots = threading.BoundedSemaphore(2)
 
 
 def set_jobs(n: int):
-    """At most n ngspice processes at once (the helper's limit is 2)."""
+    """At most n ngspice processes at once (the checker allows at most 2)."""
     global _slots
     _slots = threading.BoundedSemaphore(max(1, n))
 

@@ -1,0 +1,165 @@
+# The routed block of CI's first stage (specification, section 8.1): a block of the central
+# cells only, built from their views before any other cell exists. Its spec
+# (block/thr_row.spec.tcl) names the netlist, the cells, the floorplan counts, the tap and
+# fillers and the planted LVS fault; the library views of those cells are merged on their
+# own (flow/views.py lib), then the block goes through the routed blocks' steps
+# (flow/block/run.py signoff: OpenROAD place and route, GDS, the kit's DRC with density off,
+# LVS, the planted fault's LVS).
+#
+#   tclsh flow/block/row_block.tcl SPEC OUT [--views DIR]
+#       OUT/lib/ (the cells' merged LEF, CDL, Verilog, GDS), OUT/signoff/ (the run),
+#       OUT/row_block.json (the verdict). A miss (DRC markers, an LVS mismatch, a planted
+#       fault LVS matches, routing violations, no tap or filler placed) stops it with exit 1
+#       and a message naming the check (and for DRC the rule and place); a broken spec with
+#       exit 2 naming its file, line and field.
+#       --views: the folder of the cells' views (default cells/)
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+source [file join $root flow common.tcl]
+cd $root
+
+namespace eval rowblk {
+    variable fields {block netlist cells tap fillers floorplan fault_instance pin_sides}
+    variable floorplan_keys {core_sites core_rows margin_sites margin_rows strap_offset_sites}
+}
+
+proc rowblk::die {code msg} {
+    puts stderr "row_block: $msg"
+    exit $code
+}
+
+# The line of a spec field, for an error that names it.
+proc rowblk::where {file text field} {
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[regexp "^\\s*dict set spec $field\\M" $line]} { return "$file:$n: field $field" }
+    }
+    return "$file: field $field"
+}
+
+proc rowblk::load {file} {
+    variable fields
+    variable floorplan_keys
+    if {![file readable $file]} { die 2 "$file: cannot read the block spec" }
+    set text [thr::slurp $file]
+    set interp [interp create -safe]
+    if {[catch {$interp eval $text} msg]} {
+        interp delete $interp
+        set at [expr {[regexp {\(line (\d+)\)} $::errorInfo - n] ? ":$n" : ""}]
+        die 2 "$file$at: the spec does not read as Tcl: $msg"
+    }
+    set spec [expr {[$interp eval {info exists spec}] ? [$interp eval {set spec}] : {}}]
+    interp delete $interp
+    foreach f $fields {
+        if {![dict exists $spec $f]} { die 2 "$file: field $f is missing" }
+    }
+    set nl [dict get $spec netlist]
+    if {![file isfile $nl]} { die 2 "[where $file $text netlist]: $nl does not exist" }
+    foreach c [dict get $spec cells] {
+        if {![file isfile [file join cells $c $c.spec.tcl]]} { die 2 "[where $file $text cells]: no cell $c under cells/" }
+    }
+    foreach f {tap fillers} {
+        foreach c [dict get $spec $f] {
+            if {$c ni [dict get $spec cells]} { die 2 "[where $file $text $f]: $c is not one of the block's cells" }
+        }
+    }
+    set fp [dict get $spec floorplan]
+    if {[llength $fp] % 2} { die 2 "[where $file $text floorplan]: not a list of key value pairs" }
+    foreach k $floorplan_keys {
+        if {![dict exists $fp $k]} { die 2 "[where $file $text floorplan]: $k is missing" }
+        set v [dict get $fp $k]
+        if {![string is integer -strict $v] || $v < ($k eq "margin_rows" || $k eq "margin_sites" ? 0 : 1)} {
+            die 2 "[where $file $text floorplan]: $k $v is not a whole count"
+        }
+    }
+    if {[dict get $fp strap_offset_sites] >= [dict get $fp core_sites] - 4} {
+        die 2 "[where $file $text floorplan]: strap_offset_sites leaves no room in core_sites"
+    }
+    if {![regexp -line "^\\s*\\S+\\s+[dict get $spec fault_instance]\\s*\\(" [thr::slurp $nl]]} {
+        die 2 "[where $file $text fault_instance]: no instance [dict get $spec fault_instance] in $nl"
+    }
+    return $spec
+}
+
+proc rowblk::block_json {spec out} {
+    set fp [dict get $spec floorplan]
+    set core [dict get $fp core_sites]
+    set sides {}
+    foreach {pin side} [dict get $spec pin_sides] { lappend sides $pin [json::write string $side] }
+    json::write object top [json::write string [dict get $spec block]] \
+        netlist [json::write string [file normalize [dict get $spec netlist]]] \
+        core_sites $core core_rows [dict get $fp core_rows] \
+        margin_sites [dict get $fp margin_sites] margin_rows [dict get $fp margin_rows] \
+        tap_master [json::write string [dict get $spec tap]] \
+        strap_pitch_sites [expr {2 * ($core - 4)}] strap_offset_sites [dict get $fp strap_offset_sites] \
+        fault_instance [json::write string [dict get $spec fault_instance]] \
+        pin_sides [json::write object {*}$sides] \
+        fillers [json::write array {*}[lmap f [dict get $spec fillers] {json::write string $f}]] \
+        drc_threads 2
+}
+
+# The misses of a sign-off (flow/block/run.py's signoff.json): each a line naming its check.
+proc rowblk::misses {so} {
+    set out {}
+    set drc [dict get $so drc]
+    if {![dict get $drc clean]} {
+        foreach {rule n} [dict get $drc violations] {
+            set at ""
+            if {[dict exists $drc first_marker_um $rule]} {
+                lassign [dict get $drc first_marker_um $rule] l b r t
+                set at " at ($l, $b)..($r, $t) um"
+            }
+            lappend out "DRC $rule x$n$at"
+        }
+    }
+    if {![dict get $so lvs match]} { lappend out "LVS does not match the block's CDL" }
+    if {[dict get $so lvs_fault match]} { lappend out "LVS matches the planted fault" }
+    set pnr [dict get $so pnr]
+    if {[dict get $pnr drvs] != 0} { lappend out "[dict get $pnr drvs] routing violations" }
+    if {[dict get $pnr taps_inserted] < 1} { lappend out "no tap placed" }
+    if {![dict size [dict get $pnr fillers]]} { lappend out "no filler placed" }
+    return $out
+}
+
+proc rowblk::main {argv} {
+    if {[llength $argv] < 2} { die 2 "usage: tclsh flow/block/row_block.tcl SPEC OUT \[--views DIR\]" }
+    lassign $argv spec_file out
+    set views cells
+    foreach {k v} [lrange $argv 2 end] {
+        if {$k ne "--views"} { die 2 "unknown option $k (--views)" }
+        set views $v
+    }
+    if {[catch {thr::kit} msg]} { die 2 $msg }
+    set spec [load $spec_file]
+    set cells [dict get $spec cells]
+    file delete -force $out
+    file mkdir $out
+    set py [thr::tool PY python3]
+    if {[catch {
+        thr::run_tool $out/lib.log $py flow/views.py lib --cells $cells --views $views --out $out/lib \
+            --gds $out/lib/thrumline.gds
+        thr::spit $out/block.json [block_json $spec $out]
+        thr::run_tool $out/signoff.log $py flow/block/run.py signoff --block [file normalize $out/block.json] \
+            --out [file normalize $out/signoff] --lef [file normalize $out/lib/thrumline.lef] \
+            --cdl [file normalize $out/lib/thrumline.cdl] --gds [file normalize $out/lib/thrumline.gds]
+    } msg]} { die 1 $msg }
+    set so [thr::read_json $out/signoff/signoff.json]
+    set bad [misses $so]
+    set pnr [dict get $so pnr]
+    thr::spit $out/row_block.json [json::write object \
+        block [json::write string [dict get $spec block]] spec [json::write string [thr::rel $spec_file]] \
+        cells [json::write array {*}[lmap c $cells {json::write string $c}]] \
+        masters [json::write object {*}[concat {*}[lmap {m n} [dict get $pnr masters] {list $m $n}]]] \
+        taps_inserted [dict get $pnr taps_inserted] drvs [dict get $pnr drvs] \
+        drc_clean [expr {[dict get $so drc clean] ? "true" : "false"}] \
+        lvs_match [expr {[dict get $so lvs match] ? "true" : "false"}] \
+        lvs_fault_match [expr {[dict get $so lvs_fault match] ? "true" : "false"}] \
+        misses [json::write array {*}[lmap m $bad {json::write string $m}]]]\n
+    if {[llength $bad]} { die 1 "[dict get $spec block]: [join $bad {; }] (see [thr::rel $out/signoff])" }
+    puts "row_block: [dict get $spec block] routed and signed off: DRC clean, LVS match, planted fault caught,\
+          [dict get $pnr taps_inserted] taps"
+}
+
+# Sourced, it defines the procs only (the tests judge planted sign-offs with rowblk::misses).
+if {[file normalize $::argv0] eq [file normalize [info script]]} { rowblk::main $argv }

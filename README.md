@@ -34,13 +34,41 @@ the block's parasitics use its `platforms/ihp-sg13g2` OpenRCX rules. Debian pack
 tcllib 2.0 for its `json` packages); `.ci/run` installs those that are missing with
 `apt-get install -y`. The EDA tools come with the machine image, not from Debian.
 
-**Network.** `make test` reaches PyPI once, to install `pytest` (requirements-test.txt)
+**Network.** `make test` reaches PyPI once, to install `pytest` and `pytest-xdist` (requirements-test.txt)
 into `build/venv`; `.ci/run` reaches Debian's archive only when a package above is
 missing. Nothing else is fetched.
 
     make          # main job: kit check, every cell through sign-off, views, Liberty, datasheets, reports
-    make test     # the tests (runs `make`, `make block`, `make block_timing`, `make tdc_line` and
-                  # `make synth_block` first)
+    make test     # the tests, in the CI's three stages (each builds its part first)
+
+`make test` runs the stages of the specification's section 8.1 in order (`flow/stages.tcl`;
+each stage is the make target `stage-N`: its build, then its tests) and stops at the first that
+fails, naming it (`ci: stage 2 (sequential) failed ...`):
+
+1. **central**: every cell spec read (a broken spec stops here, naming its file, line and
+   field), the kit check, `thr_inv_x1`, `thr_tap` and the fillers through sign-off and their
+   views (LEF, Verilog, Liberty), and a routed block of them alone (`block/thr_row.spec.tcl`:
+   ten inverters in two rows with taps and fillers, `flow/block/row_block.tcl`); its tests
+   (`STAGE1_TESTS` in the Makefile) and the per-cell tests (`PERCELL_TESTS`) of those cells;
+2. **sequential**: `thr_pfd` through sign-off and its views, its Liberty arcs on their own
+   (`build/liberty_seq/`) and the independent check of them (`build/libcheck_seq/`); its tests
+   and the per-cell tests of it;
+3. **library**: every other cell, the merged library, the abutment check, the routed block of
+   every cell, its timing, the TDC line, the synthesized block; every other test.
+
+A sign-off miss stops `make` at the cell, before any of its views is written: a DRC marker
+(alone or abutted; the error names the cell, the rule and the place of its first marker,
+`cellflow signoff: thr_inv_x1 alone: DRC fails M1.b x1 at (-2.600, 2.000)..(-2.425, 2.400) um`),
+an LVS mismatch, a planted fault that LVS matches, a cell whose Activ, GatPoly and Metal1
+equal a kit cell's, a kit off its targets, a Liberty the independent check fails.
+
+`make` never writes into the committed tree. Every file the repository keeps that `make`
+writes (cell LEF, Verilog and datasheet with its pictures, `lib/`, `reports/`) is written under
+`build/fresh/` at its repository path, and the flow reads it there;
+`tests/test_fresh_views.py` compares the committed files with those (LEF geometry to the
+nanometre, Verilog and CDL equal but the specify delays, every Liberty figure within 1 % or
+0.5 ps, every number of a datasheet or report within 1 % or 0.5 of its printed unit).
+`make views` copies `build/fresh/` into the repository for a commit.
 
 `.ci/run` (what CI runs) installs the missing Debian packages, then `make -j$(nproc) test`,
 and prints `OPEN_FIGURES.md`. It passes with an empty `HOME`. `make test` from a fresh clone
@@ -93,10 +121,12 @@ once.
 `lib/` holds the merged library views written by `make`: `thrumline.lef` (our SITE
 `ThrumSite` 0.48 x 5.04 and every MACRO, used with the kit's `sg13g2_tech.lef`),
 `thrumline.v` (every module, with `specify` blocks and power pins behind
-`USE_POWER_PINS`; `timescale 1ns/1fs so that SDF delays are not rounded), `thrumline.cdl`,
+`USE_POWER_PINS`; `timescale 1ns/1fs so that SDF delays are not rounded; each specify path
+carries its arc's `cell_rise` and `cell_fall` from the typical Liberty at the point its
+module's header states, the cell's bench slew and load; SDF overrides them), `thrumline.cdl`,
 and the Liberty files `thrumline_tt_1p20V_27C.lib` (mos_tt) and `thrumline_ss_1p20V_27C.lib`
 (mos_ss), both 1.2 V and 27 C (corners in `flow/liberty/corners.tcl`). A test checks that
-the committed views are what `make` writes.
+the committed views are what `make` writes (`tests/test_fresh_views.py`).
 
 ## Liberty
 
@@ -222,6 +252,9 @@ and reset arcs' tables at sampled points, that outputs move on rising clock edge
 (within 5 % plus 2 % of the ramp and its bisection's interval: a pulse narrower than its
 ramp turns back before the rail, and at the largest slew the narrowest working high pulse
 is a few ps), leakage per state, max_capacitance. Worst ratios per entry type: `reports/liberty_check.md`.
+The second CI stage checks the sequential cells' own Liberty files (`build/libcheck_seq/`); the
+library's check then keeps those runs (`--reuse`) for every cell whose Liberty group (but its
+tables' template names) and extracted netlist are unchanged, and simulates the rest.
 Mutated files (edges swapped, a table x2 or x0.5, sense flipped, a max entry replaced by
 its min, the ss table in the tt file) must fail it, on a multi-input and a buffer cell too;
 for a tie, its function and leakage. `tests/independent/figures/` re-measures
@@ -411,8 +444,8 @@ the wire to the clock pin and the port's transition count) to its output, whose 
 to be the Liberty's table at the pin's slew and load, and reports back what it applied, which a
 test compares with the spec (and a planted SDC with one value changed must fail it). STA is compared with the post-route ngspice delay, and its
 SDF drives an iverilog simulation (`-gspecify -ginterconnect`) of the block netlist with our
-Verilog views, whose output edge must land within 1 ps of STA's arrival (and without the SDF
-shows the zero placeholders), and so must UP's rise after REF's and DN's after FB's (the
+Verilog views, whose output edge must land within 1 ps of STA's arrival (without the SDF it
+lands the sum of the views' own specify delays after `in`, which a test recomputes), and so must UP's rise after REF's and DN's after FB's (the
 SDF's PFD entries are `IOPATH REF UP`, `FB DN` and the reset arcs with an empty rise; iverilog
 warns once that it runs no TIMINGCHECK: the PFD's WIDTH entries, 0 as OpenSTA writes them).
 `reports/block_timing.md` has the figures.
@@ -482,11 +515,12 @@ every step's time as measured in its own run.
    of fingers x 0.01 um); the build stops naming the device otherwise. A cell without
    devices (the tap) draws with the `gen::` procs (its fault: `rail_short`).
 3. `cells/NAME/NAME.cdl`: the schematic, pins in the spec's order, widths = `chosen`.
-4. `make cell CELL=NAME`; read `reports/loop/NAME.tsv`, put the chosen row's widths into
-   the spec's `chosen` and the CDL, `make` again (sign-off, views, Liberty and datasheet
-   follow), and commit the spec, generator, CDL, the written views (LEF, Verilog, the
-   merged `lib/` files with the Liberty), the datasheet with its SVGs and the reports. `make test` must pass; a
-   figure not met is a row of `OPEN_FIGURES.md`.
+4. `make cell CELL=NAME`; read `build/fresh/reports/loop/NAME.tsv`, put the chosen row's
+   widths into the spec's `chosen` and the CDL, `make` again (sign-off, views, Liberty and
+   datasheet follow), then `make views` (the fresh views, Liberty files, datasheet with its
+   SVGs and reports copied from `build/fresh/` into the repository), and commit the spec,
+   generator, CDL and what `make views` wrote. `make test` must pass; a figure not met is a
+   row of `OPEN_FIGURES.md`.
 
 ## Figures
 

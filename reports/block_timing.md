@@ -45,8 +45,8 @@ write_sdc) and equals the spec's; tests/test_block_timing.py checks it again and
 
 | corner | Liberty (library read by STA) | RC set | rules | SPEF |
 |---|---|---|---|---|
-| tt | lib/thrumline_tt_1p20V_27C.lib (thrumline_tt_1p20V_27C) | typ | $FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules (model 0) | build/block_sta/rc/typ/thr_chain.spef |
-| ss | lib/thrumline_ss_1p20V_27C.lib (thrumline_ss_1p20V_27C) | typ | $FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules (model 0) | build/block_sta/rc/typ/thr_chain.spef |
+| tt | build/fresh/lib/thrumline_tt_1p20V_27C.lib (thrumline_tt_1p20V_27C) | typ | $FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules (model 0) | build/block_sta/rc/typ/thr_chain.spef |
+| ss | build/fresh/lib/thrumline_ss_1p20V_27C.lib (thrumline_ss_1p20V_27C) | typ | $FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules (model 0) | build/block_sta/rc/typ/thr_chain.spef |
 
 RC data that exists for this kit (read from the files by flow/block/sta.py):
 
@@ -134,7 +134,7 @@ OpenSTA `write_sdf` at tt: 59 IOPATH and 37 INTERCONNECT entries, TIMESCALE 1ns,
 | simulation | in -> out | against STA |
 |---|---|---|
 | with SDF | 428.863 ps | -0.002 ps (limit 1 ps) |
-| without SDF (specify placeholders) | 0.000 ps | zero delays: the annotation is what moves the edge |
+| without SDF (the views' specify delays, typical Liberty at each header's point) | 557.858 ps | +128.993 ps: each cell's specify delay, no wire delay |
 | with SDF, without -ginterconnect | 423.729 ps | -5.136 ps: the INTERCONNECT entries (5.134 ps on this path) are dropped, 37 SDF errors |
 
 SDF messages with -ginterconnect: 0 errors, 1 warnings ("TIMINGCHECK not supported.": iverilog runs no timing checks; the SDF's only ones are the PFD's WIDTH entries, which OpenSTA 3.1.0 writes as 0).
@@ -146,4 +146,4 @@ The PFD's set edges in the same simulations: its first clock rises with the seco
 | simulation | `ref_clk` -> `up` | against STA | `fb_clk` -> `dn` | against STA |
 |---|---|---|---|---|
 | with SDF | 141.645 ps | +0.000 ps (limit 1 ps) | 144.649 ps | +0.000 ps (limit 1 ps) |
-| without SDF (specify placeholders) | 0.000 ps | zero delays | 0.000 ps | zero delays |
+| without SDF (the views' specify delays, typical Liberty at each header's point) | 131.665 ps | -9.980 ps (the set path's specify delay, no wire delay) | 135.756 ps | -8.893 ps (the set path's specify delay, no wire delay) |
