@@ -21,9 +21,11 @@ def _run(cmd, log: Path):
     return proc
 
 
-def drc(gds, top, run_dir, density=False, threads=1) -> dict:
+def drc(gds, top, run_dir, density=False, threads=1, flat=False) -> dict:
     """The full deck with its extra rules; density off for cells (a block property after
-    fill), on for a filled block. threads > 1 runs the deck's --mp.
+    fill), on for a filled block. threads > 1 runs the deck's --mp. flat: the deck's flat mode
+    (every marker in the top cell's coordinates; on a block with planted edge faults beside it
+    the extra rules' deep mode ran over 15 CPU minutes where flat mode took 6 s).
     Returns {"clean": bool, "violations": {rule: count}, "marker_ratio_pct": {rule: [..]},
     "first_marker_um": {rule: [l, b, r, t]}} (the ratio each density marker states; the
     bounding box of each rule's first marker, for an error that names the place)."""
@@ -34,7 +36,7 @@ def drc(gds, top, run_dir, density=False, threads=1) -> dict:
         old.unlink()
     cmd = [py, str(tech / "drc/run_drc.py"), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
            f"--density_thr={threads}"] + ([] if density else ["--no_density"]) + \
-        ([f"--mp={threads}"] if threads > 1 else [])
+        ([f"--mp={threads}"] if threads > 1 else []) + (["--run_mode=flat"] if flat else [])
     proc = _run(cmd, run_dir / "drc.out")
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if proc.returncode not in (0, 1) or len([d for d in dbs if d.name.endswith("_full.lyrdb")]) != 1:

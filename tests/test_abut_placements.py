@@ -10,7 +10,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import BUILD, CELLS, ROOT, build_json, kit_path
+from conftest import BUILD, CELLS, FRESH, ROOT, build_json, kit_path
 
 sys.path.insert(0, str(ROOT / "flow"))
 import rules  # noqa: E402
@@ -82,7 +82,7 @@ def test_our_configurations_are_all_there():
     widths = []
     site = None
     for c in CELLS:
-        macros, sites = lef_sizes((ROOT / "cells" / c / f"{c}.lef").read_text())
+        macros, sites = lef_sizes((FRESH / "cells" / c / f"{c}.lef").read_text())
         site = site or sites["ThrumSite"][0]
         widths.append(round(macros[c][0] / site))
     fillable = any(c.endswith("_fill_1") for c in FILLERS)

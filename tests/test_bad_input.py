@@ -5,7 +5,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import ROOT, SIZED
+from conftest import FRESH, ROOT, SIZED
 
 NOKIT_COMMANDS = (
     ["make", "--no-print-directory", "kitcheck"],
@@ -27,13 +27,13 @@ def test_missing_or_wrong_kit_stops_with_nokit(cmd, kit, tmp_path):
     env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
     if kit != "unset":
         env["PDK_ROOT"] = str(nokit)
-    before = sorted((ROOT / "reports").rglob("*"))
+    before = sorted((FRESH / "reports").rglob("*")) + sorted((ROOT / "reports").rglob("*"))
     proc = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True)
     assert proc.returncode != 0
     said = [line for line in proc.stderr.splitlines() if line.startswith("nokit:")]
     assert said, proc.stderr
     assert ("PDK_ROOT is not set" if kit == "unset" else f"{nokit}/ihp-sg13g2/") in said[0], proc.stderr
-    assert sorted((ROOT / "reports").rglob("*")) == before
+    assert sorted((FRESH / "reports").rglob("*")) + sorted((ROOT / "reports").rglob("*")) == before
 
 
 def broken_spec(tmp_path, cell, old, new):
@@ -104,7 +104,7 @@ def test_size_outside_the_template_names_the_device(tmp_path):
 
 
 def test_failed_loop_keeps_the_table(tmp_path):
-    table = ROOT / "reports/loop" / f"{SIZED[0]}.tsv"
+    table = FRESH / "reports/loop" / f"{SIZED[0]}.tsv"
     before = table.read_text()
     proc = subprocess.run(["tclsh", "flow/loop.tcl", SIZED[0], str(table), str(tmp_path),
                            str(tmp_path / "no-reference.json")], cwd=ROOT, capture_output=True, text=True)

@@ -8,7 +8,7 @@ import re
 import subprocess
 
 import pytest
-from conftest import BUILD, ROOT, tcl
+from conftest import BUILD, FRESH, ROOT, tcl
 
 CELL = "thr_dco_stage"
 LOAD = "source flow/rules.tcl; source template/thr_template.tcl;"
@@ -56,7 +56,7 @@ def gds():
 
 
 def lef_text() -> str:
-    return (ROOT / "cells" / CELL / f"{CELL}.lef").read_text()
+    return (FRESH / "cells" / CELL / f"{CELL}.lef").read_text()
 
 
 def test_vdda_on_its_own_metal3_track_in_the_gds(gds):

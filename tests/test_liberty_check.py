@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from conftest import BUILD, ROOT, kit_path
+from conftest import BUILD, FRESH, ROOT, kit_path
 
 CHECKER = ROOT / "tests/independent/liberty"
 sys.path.insert(0, str(CHECKER))
@@ -24,9 +24,9 @@ import lc_report  # noqa: E402
 # stand-ins before the cells existed): D/lib/thrumline_{tt,ss}_1p20V_27C.lib, the checker's
 # runs in D/libcheck/{tt,ss}, the report D/liberty_check.md.
 _OTHER = os.environ.get("THR_LIBCHECK_ROOT")
-LIB_DIR = Path(_OTHER) / "lib" if _OTHER else ROOT / "lib"
+LIB_DIR = Path(_OTHER) / "lib" if _OTHER else FRESH / "lib"
 LIBCHECK = Path(_OTHER) / "libcheck" if _OTHER else BUILD / "libcheck"
-REPORT = Path(_OTHER) / "liberty_check.md" if _OTHER else ROOT / "reports/liberty_check.md"
+REPORT = Path(_OTHER) / "liberty_check.md" if _OTHER else FRESH / "reports/liberty_check.md"
 CORNERS = {"tt": ("mos_tt", LIB_DIR / "thrumline_tt_1p20V_27C.lib"),
            "ss": ("mos_ss", LIB_DIR / "thrumline_ss_1p20V_27C.lib")}
 KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"

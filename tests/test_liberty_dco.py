@@ -17,7 +17,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from conftest import BUILD, CELLS, ROOT, spec
+from conftest import BUILD, CELLS, FRESH, ROOT, spec
 
 CHECKER = ROOT / "tests/independent/liberty"
 sys.path.insert(0, str(CHECKER))
@@ -30,7 +30,7 @@ import lc_gates  # noqa: E402
 import lc_liberty  # noqa: E402
 
 _OTHER = os.environ.get("THR_LIBCHECK_ROOT")
-LIB_DIR = Path(_OTHER) / "lib" if _OTHER else ROOT / "lib"
+LIB_DIR = Path(_OTHER) / "lib" if _OTHER else FRESH / "lib"
 LIBCHECK = Path(_OTHER) / "libcheck" if _OTHER else BUILD / "libcheck"
 CHAR = Path(_OTHER) / "liberty" if _OTHER else BUILD / "liberty"
 CORNERS = {"tt": ("mos_tt", LIB_DIR / "thrumline_tt_1p20V_27C.lib"),
@@ -685,7 +685,7 @@ def test_page_shows_every_code():
     """The committed page: a row of each of the four delay tables per code (its `when` and
     bits), the three plots, the report's section when the report exists."""
     cell = dco_cell()
-    page = need(ROOT / "cells" / cell / f"{cell}.datasheet.md").read_text()
+    page = need(FRESH / "cells" / cell / f"{cell}.datasheet.md").read_text()
     for code in range(8):
         w = when_of(code)
         bits = " ".join(str(code >> k & 1) for k in (2, 1, 0))
@@ -694,7 +694,7 @@ def test_page_shows_every_code():
                              rf"{re.escape(w)}\]/{q}/values\[\d+,\d+\] \* 1000` \|$", page, re.M), (code, q)
     for tag in ("delay", "transition", "energy"):
         assert f"]({cell}.{tag}.IN-OUT.svg)" in page
-    if (ROOT / "reports" / f"{cell}.md").is_file():
+    if (FRESH / "reports" / f"{cell}.md").is_file():
         assert "## Beside sg13g2_inv_1" in page
 
 

@@ -4,7 +4,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import BUILD, ROOT, SIZED as CELLS, build_json, spec
+from conftest import BUILD, FRESH, ROOT, SIZED as CELLS, build_json, spec
 
 sys.path.insert(0, str(ROOT / "flow"))
 import gates  # noqa: E402
@@ -18,7 +18,7 @@ def table(path):
 @pytest.mark.parametrize("cell", CELLS)
 def test_every_size_tried_is_listed(cell):
     s = spec(cell)
-    rows = table(ROOT / "reports/loop" / f"{cell}.tsv")
+    rows = table(FRESH / "reports/loop" / f"{cell}.tsv")
     assert 1 <= len(rows) <= s["loop"]["candidates"]
     assert sum(r["chosen"] == "yes" for r in rows) == 1
     # a tie has no arcs: area, leakage and its output instead of delays and energy; a phase
@@ -49,7 +49,7 @@ def test_every_size_tried_is_listed(cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_chosen_cost_never_worse_than_seed(cell):
     loop = build_json(cell, "loop", "loop.json")
-    rows = table(ROOT / "reports/loop" / f"{cell}.tsv")
+    rows = table(FRESH / "reports/loop" / f"{cell}.tsv")
     chosen = next(r for r in rows if r["chosen"] == "yes")
     assert gates.never_worse(loop["seed_cost"], loop["chosen_cost"])
     assert gates.never_worse(float(rows[0]["cost"]), float(chosen["cost"]))
@@ -62,7 +62,7 @@ def test_same_seed_same_table(cell, tmp_path):
     subprocess.run(["tclsh", "flow/loop.tcl", cell, str(out), str(tmp_path / "run"),
                     str(BUILD / cell / "ref/bench/mos_tt/bench.json")], cwd=ROOT, check=True,
                    capture_output=True, text=True)
-    assert gates.same_bytes(out.read_bytes(), (ROOT / "reports/loop" / f"{cell}.tsv").read_bytes())
+    assert gates.same_bytes(out.read_bytes(), (FRESH / "reports/loop" / f"{cell}.tsv").read_bytes())
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -80,7 +80,7 @@ PFDS = [c for c in CELLS if spec(c)["bench"].get("kind") == "pfd"]
 def test_pfd_loop_keeps_matched_halves(cell):
     """Every candidate of a PFD draws its matched devices (the DN half) at their leaders' widths."""
     match = spec(cell)["loop"]["match"]
-    for r in table(ROOT / "reports/loop" / f"{cell}.tsv"):
+    for r in table(FRESH / "reports/loop" / f"{cell}.tsv"):
         for dev, lead in match.items():
             assert r[f"{dev}_w_um"] == r[f"{lead}_w_um"], (r["candidate"], dev, lead)
 
@@ -150,6 +150,6 @@ def test_dco_targets_past_their_limits(key, value, missed):
 def test_dco_loop_keeps_the_binary_weights(cell):
     """Every candidate's trim devices keep the spec's ratios to their leader (loop ratio)."""
     s = spec(cell)
-    for r in table(ROOT / "reports/loop" / f"{cell}.tsv"):
+    for r in table(FRESH / "reports/loop" / f"{cell}.tsv"):
         for dev, (lead, k) in s["loop"]["ratio"].items():
             assert float(r[f"{dev}_w_um"]) == pytest.approx(k * float(r[f"{lead}_w_um"])), (r["candidate"], dev)

@@ -10,14 +10,14 @@ import shutil
 import sys
 
 import pytest
-from conftest import BUILD, DECAP, FILLERS, ROOT
+from conftest import BUILD, DECAP, FILLERS, FRESH, ROOT
 
 sys.path.insert(0, str(ROOT / "tests/independent/figures"))
 import spacer_check as S  # noqa: E402
 
 RUN = BUILD / "spacer_check"
 CELL = DECAP[0]
-REPORT = (ROOT / "reports" / f"{CELL}.md").read_text()
+REPORT = (FRESH / "reports" / f"{CELL}.md").read_text()
 PARSED = S.parse_report(REPORT)
 
 

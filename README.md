@@ -87,7 +87,9 @@ synthesized block and the planted abutment faults among them).
 
 Other targets: `make kitcheck`, `make cell CELL=thr_inv_x1` (one cell into
 `build/thr_inv_x1/`, layout in `build/thr_inv_x1/thr_inv_x1.gds`), `make liberty`,
-`make block`, `make block_timing`, `make tdc_line`, `make synth_block`, `make clean`. Tools are called through one variable each (`PY`,
+`make block`, `make block_timing`, `make tdc_line`, `make synth_block`, `make row_block` (the first
+stage's block), `make stage-1` .. `make stage-3` (one CI stage, its build and tests), `make views`,
+`make clean`. Tools are called through one variable each (`PY`,
 `TCLSH`, `MAGIC`, `NGSPICE`, `OPENROAD`, `STA`, `KLAYOUT`, `IVERILOG`, `VVP`, `YOSYS`),
 exported to every Python and Tcl step.
 
@@ -340,16 +342,21 @@ report, ours and the kit decaps', and the Liberty leakage of the decap and the f
    to `reports/loop/NAME.tsv`; a test holds its choice equal to the spec's `chosen`;
    matched devices (the spec's `loop match`, e.g. the PFD's DN half to its UP half) take
    their leader's draw;
-3. sign-off of the chosen sizes: KLayout DRC (full deck with extra rules, density off: a
-   block property after fill) of the cell alone and of the cell beside itself in every
-   unfilled configuration of the abutment check (below); KLayout LVS
-   against the committed CDL view, and of a planted fault (must fail); Magic extraction
-   and the bench at every corner of the spec. A cell without devices (the tap) is
-   LVS-checked in a row beside the cell its spec names (`lvs_context`): the kit's LVS
-   drops a circuit without devices;
-4. its LEF and Verilog views; `reports/NAME.md`: the cell beside the kit cell;
-5. its Liberty entries at every corner (`build/liberty/NAME/`), merged with every other
-   cell's into `lib/thrumline_*.lib`, then its datasheet `cells/NAME/NAME.datasheet.md`.
+3. sign-off of the chosen sizes: KLayout LVS against the committed CDL view, and of a
+   planted fault (must fail); KLayout DRC (full deck with extra rules, density off: a block
+   property after fill) of the cell alone and of the cell beside itself in every unfilled
+   configuration of the abutment check (below); Magic extraction and the bench at every
+   corner of the spec. A cell without devices (the tap) is LVS-checked in a row beside the
+   cell its spec names (`lvs_context`): the kit's LVS drops a circuit without devices. A miss
+   stops `make` here, before any view of the cell;
+4. the cell against every kit cell (`flow/lookalike/xor_kit.py`): Activ, GatPoly and Metal1
+   XORed in each of its mirror images; an empty XOR stops `make`;
+5. its Liberty entries at every corner (`build/liberty/NAME/`, and its own Liberty files
+   `build/liberty/NAME/lib/`), then its LEF and Verilog views (the specify delays from its
+   own typical Liberty); `reports/NAME.md`: the cell beside the kit cell;
+6. every cell's Liberty entries merged into `lib/thrumline_*.lib`, then its datasheet
+   `cells/NAME/NAME.datasheet.md`. Every view and report goes under `build/fresh/` at that
+   path (`make views` copies them into the repository).
 
 The PFD (`thr_pfd`, spec `bench kind pfd`) has its own bench, `flow/pfd/pfd_tran.sp` run by
 `flow/pfd/bench.py`: REF and FB square waves of one period (2 ns) with FB delayed by each
