@@ -70,20 +70,21 @@ nanometre, Verilog and CDL equal but the specify delays, every Liberty figure wi
 0.5 ps, every number of a datasheet or report within 1 % or 0.5 of its printed unit).
 `make views` copies `build/fresh/` into the repository for a commit.
 
-`.ci/run` (what CI runs) installs the missing Debian packages, then `make -j$(nproc) test`,
-and prints `OPEN_FIGURES.md`. It passes with an empty `HOME`. `make test` from a fresh clone
-takes about 66 minutes on 2 cores (3983 s measured with `.ci/run` held to two cores; it
-prints the time it took): the steps of different cells run at once, the Liberty
-characterization spreads its ngspice runs over the cores, and the longest chains are the
-PFD's (its sign-off, kit-cell reference and sizing loop each bench 13 phases at two corners,
-then its Liberty and the independent check of it), the sizing loops (each candidate laid
-out, extracted and benched; the row generator's search for a cell's plan, once per cell,
-takes under a minute), the DCO stage's (its ring bench at every trim code and both corners,
-its loop, its Liberty at every code), the abutment check over placements (one DRC run of
-12 to 16 minutes on two threads), the synthesized block (two place-and-route runs with their
-sign-off, about 2 minutes each) and the tests (21 minutes of that run: the loops' reruns,
-the DCO bench's independent check and the block ring's post-route runs, the old-edge DRC of the
-synthesized block and the planted abutment faults among them).
+`.ci/run` (what CI runs) installs the missing Debian packages, then `make -j$(nproc) test`
+(`TEST_JOBS` test workers, one per core), prints each stage's time and `OPEN_FIGURES.md`. It
+passes with an empty `HOME`. `make test` from a fresh clone takes about 59 minutes on 2 cores
+(3521 s measured with `.ci/run` held to two cores; stage 1 234 s, stage 2 573 s, stage 3
+2713 s of which its tests 746 s; it prints the time it took), over the 45 minutes the project
+aims at (row `spec.ci.time` of `OPEN_FIGURES.md`): the steps of different cells run at once,
+the Liberty characterization spreads its ngspice runs over the cores, and the time is CPU:
+the Liberty characterization (about 1900 CPU-s: the PFD's, the buffers' and the DCO stage's
+tables), the abutment check over placements (one DRC run of 10 to 16 minutes on two threads,
+its configurations growing with the square of the cells), the cells' sign-off (about 1100),
+the independent Liberty check (about 1000, the PFD's 730 of it, run once in stage 2 and kept
+by stage 3), the synthesized block (two place-and-route runs with their sign-off) and the
+tests (the loops' reruns, the DCO bench's independent check and the block ring's post-route
+runs, the old-edge DRC of the synthesized block, the planted abutment faults, the repository
+copies that `make` is run in).
 
 Other targets: `make kitcheck`, `make cell CELL=thr_inv_x1` (one cell into
 `build/thr_inv_x1/`, layout in `build/thr_inv_x1/thr_inv_x1.gds`), `make liberty`,
