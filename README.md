@@ -72,10 +72,12 @@ nanometre, Verilog and CDL equal but the specify delays, every Liberty figure wi
 
 `.ci/run` (what CI runs) installs the missing Debian packages, then `make -j$(nproc) test`
 (`TEST_JOBS` test workers, one per core), prints each stage's time and `OPEN_FIGURES.md`. It
-passes with an empty `HOME`. `make test` from a fresh clone takes about 59 minutes on 2 cores
-(3521 s measured with `.ci/run` held to two cores; stage 1 234 s, stage 2 573 s, stage 3
-2713 s of which its tests 746 s; it prints the time it took), over the 45 minutes the project
-aims at (row `spec.ci.time` of `OPEN_FIGURES.md`): the steps of different cells run at once,
+passes with an empty `HOME`. `make test` from a fresh clone takes an hour or more on 2 cores
+(4245 s measured with `.ci/run` held to two cores on a shared machine: stage 1 286 s, stage 2
+634 s, stage 3 3325 s of which its tests 991 s; a run of the commit before, the same flow but
+one test's DRC mode, took 3521 s: 234, 573 and 2713 s, tests 746 s; it prints the time it took),
+over the 45 minutes the project aims at and, in the slower run, the specification's 60 (row
+`spec.ci.time` of `OPEN_FIGURES.md`): the steps of different cells run at once,
 the Liberty characterization spreads its ngspice runs over the cores, and the time is CPU:
 the Liberty characterization (about 1900 CPU-s: the PFD's, the buffers' and the DCO stage's
 tables), the abutment check over placements (one DRC run of 10 to 16 minutes on two threads,
