@@ -206,12 +206,12 @@ LIBCHECK_NET := $(SIZED:%=build/%/signoff.json)
 # where their Liberty group and netlist are unchanged (--reuse).
 build/libcheck/tt/check.json: build/liberty/liberty.done $(LIBCHECK_NET) $(LIBCHECK_SRC) build/libcheck_seq/tt/check.json | kit
 	$(PY) tests/independent/liberty/check.py --lib $(FRESH)/$(TT_LIB) --corner mos_tt --out build/libcheck/tt --jobs 2 \
-	    --reuse build/libcheck_seq/tt --reuse-lib build/liberty_seq/lib/thrumline_tt_1p20V_27C.lib
+	    --reuse build/libcheck_seq/tt --reuse-lib build/liberty_seq/$(TT_LIB)
 
 build/libcheck/ss/check.json: build/liberty/liberty.done $(LIBCHECK_NET) $(LIBCHECK_SRC) build/libcheck_seq/ss/check.json \
                               | build/libcheck/tt/check.json
 	$(PY) tests/independent/liberty/check.py --lib $(FRESH)/$(SS_LIB) --corner mos_ss --out build/libcheck/ss --jobs 2 \
-	    --reuse build/libcheck_seq/ss --reuse-lib build/liberty_seq/lib/thrumline_ss_1p20V_27C.lib
+	    --reuse build/libcheck_seq/ss --reuse-lib build/liberty_seq/$(SS_LIB)
 
 $(FRESH)/reports/liberty_check.md: build/libcheck/tt/check.json build/libcheck/ss/check.json tests/independent/liberty/lc_report.py
 	$(PY) tests/independent/liberty/lc_report.py --out $@ build/libcheck/tt build/libcheck/ss

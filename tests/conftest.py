@@ -58,6 +58,15 @@ def kit_path(*parts) -> Path:
     return path
 
 
+def klayout_python() -> str:
+    """$PYTHON_EXE, the Python with the klayout module that reads GDS in a test (the tests'
+    own Python has none)."""
+    py = os.environ.get("PYTHON_EXE")
+    if not py:
+        pytest.fail("nokit: PYTHON_EXE is not set (a Python with the klayout module)")
+    return py
+
+
 def repo_copy(dst: Path) -> Path:
     """The repository's files (committed and new, not ignored) under dst, without build/: a
     copy a test may damage and run make in."""

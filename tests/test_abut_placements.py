@@ -10,7 +10,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import BUILD, CELLS, FRESH, ROOT, build_json, kit_path
+from conftest import BUILD, CELLS, FRESH, ROOT, build_json, kit_path, klayout_python
 
 sys.path.insert(0, str(ROOT / "flow"))
 import rules  # noqa: E402
@@ -20,13 +20,6 @@ KINDS = ("row_abut", "row_fill", "vdd_stack", "vss_stack", "vdd_diag_bare", "vss
          "vdd_diag_fill", "vss_diag_fill")
 FILLERS = sorted((c for c in CELLS if c.startswith("thr_fill_")), key=lambda c: -int(c.rsplit("_", 1)[1]))
 PLACEMENTS = ROOT / "flow/abut/placements.tcl"
-
-
-def klayout_python():
-    py = os.environ.get("PYTHON_EXE")
-    if not py:
-        pytest.fail("PYTHON_EXE is not set (a Python with the klayout module)")
-    return py
 
 
 def lef_sizes(text):

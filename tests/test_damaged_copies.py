@@ -35,7 +35,6 @@ asymmetric: A drives the NMOS next to Y and the 1.10 um PMOS, B the NMOS on VSS 
 inner node n1 between the two series NMOS cut. The extracted netlist of
 each damaged copy shows the fault itself."""
 import json
-import os
 import re
 import subprocess
 import sys
@@ -45,7 +44,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
-from conftest import BUILD, ROOT
+from conftest import BUILD, ROOT, klayout_python
 
 sys.path.insert(0, str(ROOT / "flow"))
 import rules  # noqa: E402
@@ -74,13 +73,6 @@ LVS_FAULTS = {
     "inputs_swapped": ["--fault", "swap_labels", "--label", "A", "--label", "B"],
     "inner_node_cut": ["--fault", "cut_node", "--width", str(rules.um("Act.b"))],
 }
-
-
-def klayout_python():
-    py = os.environ.get("PYTHON_EXE")
-    if not py:
-        pytest.fail("PYTHON_EXE is not set (a Python with the klayout module)")
-    return py
 
 
 def damage(out, args):

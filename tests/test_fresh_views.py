@@ -60,6 +60,22 @@ def tokens(text: str) -> list:
     return out
 
 
+class Differs(Exception):
+    """The two files part at a word: their token counts, or a word or kind of token."""
+
+
+def aligned(committed: str, fresh: str):
+    """The two files' tokens side by side, (kind, committed value, fresh value, context); raises
+    Differs where they part."""
+    a_toks, b_toks = tokens(committed), tokens(fresh)
+    if len(a_toks) != len(b_toks):
+        raise Differs(f"{len(a_toks)} tokens against {len(b_toks)} fresh")
+    for (ka, va, ca), (kb, vb, _) in zip(a_toks, b_toks):
+        if ka != kb or (ka == "w" and va != vb):
+            raise Differs(f"'{va}' where the fresh file has '{vb}' (after '{ca}')")
+        yield ka, va, vb, ca
+
+
 def close(a: float, b: float, rel: float, abs_: float) -> bool:
     return abs(a - b) <= max(rel * max(abs(a), abs(b)), abs_)
 
@@ -75,49 +91,43 @@ def liberty_problems(committed: str, fresh: str) -> list:
     """Token by token; a number is a time by its group (the innermost one around it) and its
     statement's first word."""
     probs, stack, stmt = [], [], []
-    a_toks, b_toks = tokens(committed), tokens(fresh)
-    if len(a_toks) != len(b_toks):
-        return [f"{len(a_toks)} tokens against {len(b_toks)} fresh"]
-    for (ka, va, _), (kb, vb, _) in zip(a_toks, b_toks):
-        if ka != kb or (ka == "w" and va != vb):
-            return probs + [f"'{va}' where the fresh file has '{vb}' (in {' / '.join(stack[-3:])})"]
-        if ka == "w":
-            if va == "{":
-                stack.append(stmt[0] if stmt else "")
-                stmt = []
-            elif va == "}":
-                stack = stack[:-1]
-                stmt = []
-            elif va == ";":
-                stmt = []
-            elif va not in ("(", ")", ",", ":", '"', "\\"):
-                stmt.append(va)
-            continue
-        attr = stmt[0] if stmt else ""
-        time = attr in LIB_TIME_ATTRS or (bool(stack) and stack[-1] in LIB_TIME_GROUPS and attr != "index_2")
-        if not close(float(va), float(vb), REL, TIME_ABS_NS if time else 0.0):
-            probs.append(f"{' / '.join(stack[-3:])} {attr}: {va} against {vb} fresh")
+    try:
+        for kind, va, vb, _ in aligned(committed, fresh):
+            if kind == "w":
+                if va == "{":
+                    stack.append(stmt[0] if stmt else "")
+                    stmt = []
+                elif va == "}":
+                    stack = stack[:-1]
+                    stmt = []
+                elif va == ";":
+                    stmt = []
+                elif va not in ("(", ")", ",", ":", '"', "\\"):
+                    stmt.append(va)
+                continue
+            attr = stmt[0] if stmt else ""
+            time = attr in LIB_TIME_ATTRS or (bool(stack) and stack[-1] in LIB_TIME_GROUPS and attr != "index_2")
+            if not close(float(va), float(vb), REL, TIME_ABS_NS if time else 0.0):
+                probs.append(f"{' / '.join(stack[-3:])} {attr}: {va} against {vb} fresh")
+    except Differs as e:
+        probs.append(f"{e} (in {' / '.join(stack[-3:])})")
     return probs
 
 
 def text_problems(committed: str, fresh: str, abs_: float, geometry_exact=False) -> list:
     probs = []
-    a_toks, b_toks = tokens(committed), tokens(fresh)
-    if len(a_toks) != len(b_toks):
-        return [f"{len(a_toks)} tokens against {len(b_toks)} fresh"]
-    for (ka, va, ca), (kb, vb, _) in zip(a_toks, b_toks):
-        if ka != kb or (ka == "w" and va != vb):
-            return probs + [f"'{va}' where the fresh file has '{vb}' (after '{ca}')"]
-        if ka == "w":
-            continue
-        if re.search(r"\b(run time|took|wall)\b", ca) or re.search(r"\b(seconds)\b", ca):
-            continue
-        if geometry_exact and re.search(r"\b(SIZE|BY|ORIGIN|RECT|POLYGON)\b", ca.split(";")[-1]):
-            if round(float(va) * 1000) != round(float(vb) * 1000):
+    try:
+        for kind, va, vb, ca in aligned(committed, fresh):
+            if kind == "w" or re.search(r"\b(run time|took|wall|seconds)\b", ca):
+                continue
+            if geometry_exact and re.search(r"\b(SIZE|BY|ORIGIN|RECT|POLYGON)\b", ca.split(";")[-1]):
+                if round(float(va) * 1000) != round(float(vb) * 1000):
+                    probs.append(f"{ca}: {va} against {vb} fresh")
+                continue
+            if not close(float(va), float(vb), REL, abs_):
                 probs.append(f"{ca}: {va} against {vb} fresh")
-            continue
-        if not close(float(va), float(vb), REL, abs_):
-            probs.append(f"{ca}: {va} against {vb} fresh")
+    except Differs as e:
+        probs.append(str(e))
     return probs
 
 

@@ -13,7 +13,7 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 import pytest
-from conftest import BUILD, CELLS, ROOT
+from conftest import BUILD, CELLS, ROOT, kit_path, klayout_python
 
 XOR_KIT = ROOT / "flow/lookalike/xor_kit.py"
 CASES = ROOT / "tests/cases/lookalike"
@@ -25,22 +25,8 @@ ORIENTATIONS = ["R0", "MX", "MY", "R180"]
 EVERY = "thr_kit_"
 
 
-def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    return Path(root) / "ihp-sg13g2"
-
-
 def kit_gds():
-    return kit_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
-
-
-def klayout_python():
-    py = os.environ.get("PYTHON_EXE")
-    if not py:
-        pytest.fail("PYTHON_EXE is not set (a Python with the klayout module)")
-    return py
+    return kit_path() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
 
 def gds_cell_names(path):
@@ -60,7 +46,7 @@ def gds_cell_names(path):
 
 
 def lyp_source(name):
-    for p in ET.parse(kit_root() / "libs.tech/klayout/tech/sg13g2.lyp").getroot().iter("properties"):
+    for p in ET.parse(kit_path() / "libs.tech/klayout/tech/sg13g2.lyp").getroot().iter("properties"):
         if p.findtext("name") == name:
             return [int(v) for v in p.findtext("source").split("@")[0].split("/")]
     pytest.fail(f"sg13g2.lyp names no {name}")

@@ -43,3 +43,27 @@ def test_independent_check_passes_on_every_arc(corner):
         related = set(re.findall(r'related_pin : "(\w+)"', body))
         named = " ".join(str(e.get("where", "")) for e in checked)
         assert related and all(r in named for r in related), (cell, related - {r for r in related if r in named})
+
+
+def test_library_check_reuses_only_an_unchanged_cell(tmp_path):
+    """The library's independent check keeps the second stage's runs of a cell (check.py
+    --reuse) only where they still hold: the same group but for its tables' template names, the
+    same netlist, the same corner. One digit of one table value, another netlist or another
+    corner each make it simulate the cell again."""
+    import sys
+    sys.path.insert(0, str(ROOT / "tests/independent/liberty"))
+    import check
+    text = lib("tt")
+    sims = json.loads((BUILD / "libcheck_seq/tt/sims.json").read_text())
+    reuse = {"sims": sims, "lib_text": text}
+    renamed = re.sub(r"\b(thr_7x7_\d+_delay)\b", r"\1_other", text)
+    assert renamed != text
+    assert sorted(check.reusable(renamed, "mos_tt", BUILD, reuse)) == sorted(SEQUENTIAL)
+    cell = SEQUENTIAL[0]
+    at = text.index("values (", text.index(f"cell ({cell})"))
+    digit = text.index('"', at) + 1
+    changed = text[:digit] + str((int(text[digit]) + 1) % 10) + text[digit + 1:]
+    assert cell not in check.reusable(changed, "mos_tt", BUILD, reuse)
+    assert check.reusable(text, "mos_ss", BUILD, reuse) == {}
+    other = {**sims, "cells": {c: {**e, "netlist_sha256": "0" * 64} for c, e in sims["cells"].items()}}
+    assert check.reusable(text, "mos_tt", BUILD, {"sims": other, "lib_text": text}) == {}

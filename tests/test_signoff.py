@@ -99,3 +99,57 @@ def test_planted_ref_fb_swap_flips_the_transfer_curve(cell):
     assert f["sign_ok"] is False and f["gain"] < 0, f
     # the true layout's curve has the right sign at the same corner
     assert r["bench"][f["corner"]]["sign_ok"] is True and r["bench"][f["corner"]]["gain"] > 0
+
+
+# ---------------------------------------------------------------- a miss stops the sign-off
+CLEAN_DRC = {"clean": True, "violations": {}, "marker_ratio_pct": {}, "first_marker_um": {}}
+DIRTY_DRC = {"clean": False, "violations": {"M1.b": 2}, "marker_ratio_pct": {},
+             "first_marker_um": {"M1.b": [1.0, 2.0, 1.175, 2.4]}}
+
+
+@pytest.mark.parametrize("miss, said", [
+    ({"lvs": False}, "thr_inv_x1: LVS does not match cells/thr_inv_x1/thr_inv_x1.cdl"),
+    ({"lvs_fault": True}, "thr_inv_x1: LVS matches its planted fault open_drain"),
+    ({"drc": DIRTY_DRC}, "thr_inv_x1 alone: DRC fails M1.b x2 at (1.000, 2.000)..(1.175, 2.400) um"),
+    ({"drc_abut": DIRTY_DRC}, "thr_inv_x1 beside itself (thr_inv_x1_abut.gds"),
+    ({}, None),
+])
+def test_each_miss_stops_the_signoff(monkeypatch, tmp_path, miss, said):
+    """cellflow's sign-off with its tools replaced by verdicts: each miss alone (an LVS
+    mismatch, a planted fault LVS matches, a DRC marker alone, one abutted) stops it with an
+    error naming the cell, and for DRC the rule and the place, before any bench or signoff.json;
+    all verdicts clean, it goes on to extraction."""
+    import cellflow
+    import signoff
+
+    def layout(cell, sizes, gds, fault="", **kw):
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        gds.write_text("")
+        return 1.92
+
+    def lvs(gds, cdl, cell, run_dir):
+        fault = "fault" in str(run_dir)
+        return {"match": miss.get("lvs_fault", False) if fault else miss.get("lvs", True)}
+
+    def drc(gds, top, run_dir, **kw):
+        return miss.get("drc_abut" if "abut" in str(run_dir) else "drc", CLEAN_DRC)
+
+    class Reached(Exception):
+        pass
+
+    def extract(*a, **kw):
+        raise Reached()
+
+    monkeypatch.setattr(cellflow, "build_layout", layout)
+    monkeypatch.setattr(signoff, "lvs", lvs)
+    monkeypatch.setattr(signoff, "drc", drc)
+    monkeypatch.setattr(signoff, "abut_grid", lambda gds, out, top, row=False: top)
+    monkeypatch.setattr(cellflow.extract, "extract", extract)
+    if said is None:
+        with pytest.raises(Reached):
+            cellflow.run_signoff("thr_inv_x1", tmp_path)
+        return
+    with pytest.raises(cellflow.SignoffMiss) as e:
+        cellflow.run_signoff("thr_inv_x1", tmp_path)
+    assert said in str(e.value)
+    assert not (tmp_path / "signoff.json").exists()

@@ -16,10 +16,10 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root flow common.tcl]
+source [file join $root flow spec.tcl]
 cd $root
 
 namespace eval rowblk {
-    variable fields {block netlist cells tap fillers floorplan fault_instance pin_sides}
     variable floorplan_keys {core_sites core_rows margin_sites margin_rows strap_offset_sites}
 }
 
@@ -28,57 +28,48 @@ proc rowblk::die {code msg} {
     exit $code
 }
 
-# The line of a spec field, for an error that names it.
-proc rowblk::where {file text field} {
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        if {[regexp "^\\s*dict set spec $field\\M" $line]} { return "$file:$n: field $field" }
+# Field checks of the spec (conditions of spec::need).
+proc rowblk::are_cells {names} {
+    foreach c $names {
+        if {![file isfile [file join cells $c $c.spec.tcl]]} { return 0 }
     }
-    return "$file: field $field"
+    expr {[llength $names] > 0}
 }
 
+proc rowblk::among {names pool} {
+    foreach c $names {
+        if {$c ni $pool} { return 0 }
+    }
+    expr {[llength $names] > 0}
+}
+
+proc rowblk::has_instance {netlist name} {
+    regexp -line "^\\s*\\S+\\s+[string map {. \\.} $name]\\s*\\(" [thr::slurp $netlist]
+}
+
+# The spec, checked field by field; an error names the file, the line and the field (flow/spec.tcl's
+# spec::need and spec::where, as the other block specs').
 proc rowblk::load {file} {
-    variable fields
     variable floorplan_keys
-    if {![file readable $file]} { die 2 "$file: cannot read the block spec" }
-    set text [thr::slurp $file]
-    set interp [interp create -safe]
-    if {[catch {$interp eval $text} msg]} {
-        interp delete $interp
-        set at [expr {[regexp {\(line (\d+)\)} $::errorInfo - n] ? ":$n" : ""}]
-        die 2 "$file$at: the spec does not read as Tcl: $msg"
-    }
-    set spec [expr {[$interp eval {info exists spec}] ? [$interp eval {set spec}] : {}}]
-    interp delete $interp
-    foreach f $fields {
-        if {![dict exists $spec $f]} { die 2 "$file: field $f is missing" }
-    }
-    set nl [dict get $spec netlist]
-    if {![file isfile $nl]} { die 2 "[where $file $text netlist]: $nl does not exist" }
-    foreach c [dict get $spec cells] {
-        if {![file isfile [file join cells $c $c.spec.tcl]]} { die 2 "[where $file $text cells]: no cell $c under cells/" }
-    }
+    set spec::path $file
+    if {![file readable $file]} { error "$file: cannot read the block spec" }
+    set spec::lines [split [thr::slurp $file] \n]
+    set spec {}
+    if {[catch {source $file} msg opts]} { error "$file:[dict get $opts -errorline]: $msg" }
+    spec::need $spec block {[regexp {^[A-Za-z_]\w*$} $v]} "must be a name"
+    set nl [spec::need $spec netlist {[file isfile $v]} "must be a netlist file"]
+    set cells [spec::need $spec cells {[rowblk::are_cells $v]} "must be cells under cells/ (NAME/NAME.spec.tcl)"]
     foreach f {tap fillers} {
-        foreach c [dict get $spec $f] {
-            if {$c ni [dict get $spec cells]} { die 2 "[where $file $text $f]: $c is not one of the block's cells" }
-        }
+        spec::need $spec $f "\[rowblk::among \$v [list $cells]\]" "must be of the block's cells"
     }
-    set fp [dict get $spec floorplan]
-    if {[llength $fp] % 2} { die 2 "[where $file $text floorplan]: not a list of key value pairs" }
     foreach k $floorplan_keys {
-        if {![dict exists $fp $k]} { die 2 "[where $file $text floorplan]: $k is missing" }
-        set v [dict get $fp $k]
-        if {![string is integer -strict $v] || $v < ($k eq "margin_rows" || $k eq "margin_sites" ? 0 : 1)} {
-            die 2 "[where $file $text floorplan]: $k $v is not a whole count"
-        }
+        set min [expr {$k in {margin_rows margin_sites} ? 0 : 1}]
+        spec::need $spec floorplan.$k "\[string is integer -strict \$v\] && \$v >= $min" "must be a whole count >= $min"
     }
-    if {[dict get $fp strap_offset_sites] >= [dict get $fp core_sites] - 4} {
-        die 2 "[where $file $text floorplan]: strap_offset_sites leaves no room in core_sites"
-    }
-    if {![regexp -line "^\\s*\\S+\\s+[dict get $spec fault_instance]\\s*\\(" [thr::slurp $nl]]} {
-        die 2 "[where $file $text fault_instance]: no instance [dict get $spec fault_instance] in $nl"
-    }
+    set core [dict get $spec floorplan core_sites]
+    spec::need $spec floorplan.strap_offset_sites "\$v < $core - 4" "leaves no room in core_sites ($core)"
+    spec::need $spec fault_instance "\[rowblk::has_instance [list $nl] \$v\]" "must be an instance of $nl"
+    spec::need $spec pin_sides {[llength $v] % 2 == 0} "must be a list of pin side pairs"
     return $spec
 }
 
@@ -131,7 +122,7 @@ proc rowblk::main {argv} {
         set views $v
     }
     if {[catch {thr::kit} msg]} { die 2 $msg }
-    set spec [load $spec_file]
+    if {[catch {load $spec_file} spec]} { die 2 $spec }
     set cells [dict get $spec cells]
     file delete -force $out
     file mkdir $out

@@ -9,7 +9,6 @@ verdict) and exits 1 on a miss. With --sims FILE it simulates nothing and judges
 against FILE (how a mutated Liberty is re-checked). Shares no code with flow/."""
 import argparse
 import json
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,40 +18,31 @@ ROOT = HERE.parents[2]
 sys.path.insert(0, str(HERE))
 import lc_compare  # noqa: E402
 import lc_dco  # noqa: E402
+import lc_liberty as liberty  # noqa: E402
 import lc_pfd  # noqa: E402
 import lc_sim  # noqa: E402
 
 
-def cell_group(lib_text: str, cell: str) -> str:
-    """The text of cell(NAME)'s group, braces balanced."""
-    start = lib_text.find(f"cell ({cell})")
-    if start < 0:
-        return ""
-    depth, i = 0, lib_text.index("{", start)
-    for j in range(i, len(lib_text)):
-        depth += {"{": 1, "}": -1}.get(lib_text[j], 0)
-        if depth == 0:
-            return lib_text[start:j + 1]
-    return ""
-
-
-def same_tables(group: str) -> str:
-    """A cell's group with its tables' template names left out: each table states its own
-    indices, and two files number their templates apart."""
-    return re.sub(r"^(\s*\w+) \(\w+\) \{$", r"\1 {", group, flags=re.M)
+def table_blind(group) -> tuple:
+    """A Liberty group (lc_liberty's) as a comparable value, its tables' template names left
+    out: each table states its own indices, and two files number their templates apart."""
+    is_table = any(n == "values" for n, _ in group.complex)
+    return (group.kind, () if is_table else tuple(group.args), tuple(group.attrs),
+            tuple((n, tuple(a)) for n, a in group.complex), tuple(table_blind(g) for g in group.groups))
 
 
 def reusable(lib_text: str, corner: str, build: Path, reuse: dict) -> dict:
     """The cells of an earlier check (reuse: its lib text and sims) whose simulations hold for
-    this Liberty: the same corner, the cell's group word for word but its tables' template
-    names, every table stating its indices; its netlist unchanged."""
+    this Liberty: the same corner, the cell's group the same but its tables' template names,
+    every table stating its indices; its netlist unchanged."""
     if not reuse or reuse["sims"]["corner"] != corner:
         return {}
+    ours = {g.name: table_blind(g) for g in liberty.parse(lib_text).children("cell")}
+    theirs = {g.name: table_blind(g) for g in liberty.parse(reuse["lib_text"]).children("cell")}
     out = {}
     for cell, entry in reuse["sims"]["cells"].items():
-        group = cell_group(lib_text, cell)
         netlist = build / cell / "extract" / f"{cell}.spice"
-        if group and same_tables(group) == same_tables(cell_group(reuse["lib_text"], cell)) and netlist.is_file() \
+        if cell in ours and ours[cell] == theirs.get(cell) and netlist.is_file() \
                 and entry.get("netlist_sha256") == lc_sim.sha256(netlist):
             out[cell] = entry
     return out
