@@ -67,7 +67,11 @@ BENCH := flow/bench.py flow/bench/arc_tran.sp flow/bench/tie_dc.sp flow/logic.py
 CELLFLOW := flow/cellflow.py $(GEN) $(EXTRACT) $(BENCH)
 LOOKALIKE := flow/lookalike/xor_kit.py
 ABUT := flow/abut/placements.tcl flow/abut/place.py flow/rules.tcl template/thr_template.tcl
-SIGNOFF := flow/signoff.py $(ABUT)
+# The check by edge classes: the classes drawn by the template's procs, each cell's bands
+# against them, its DRC alone and beside them.
+EDGES := flow/abut/edges.tcl flow/abut/bands.py flow/abut/classes.tcl flow/gen/layout.tcl flow/layout_svg.py $(ABUT)
+EDGE_CLASSES := build/edge_classes/classes.json
+SIGNOFF := flow/signoff.py $(EDGES) $(EDGE_CLASSES)
 DECAP_BENCH := flow/decap.tcl flow/bench/decap_ac.sp flow/gates.py
 DCO_BENCH := flow/dco.tcl flow/bench/dco_ring.sp
 VIEWS := flow/views.py flow/liberty_read.py template/thr_template.tcl
@@ -78,7 +82,7 @@ CHAR := flow/liberty/char.py flow/liberty/char_pfd.py flow/logic.py flow/liberty
 # A DCO stage's characterization (char.py hands it to flow/liberty/dco_char.tcl).
 DCO_CHAR := flow/liberty/dco_char.tcl flow/liberty/dco_arc.sp flow/liberty/dco_leak.sp flow/liberty/dco_tcap.sp flow/spec.tcl
 
-.PHONY: all kit kitcheck cell liberty block block_timing tdc_line synth_block row_block test views clean \
+.PHONY: all kit kitcheck cell liberty block block_timing tdc_line synth_block row_block test views clean abut_all \
         stage-1 stage-2 stage-3 stage-1-build stage-2-build stage-3-build $(CELLS:%=cell-%)
 
 all: build/kitcheck/kitcheck.json $(CELLS:%=cell-%) build/lib/views.done $(FRESH)/reports/abut.md build/liberty/liberty.done \
@@ -216,15 +220,35 @@ build/libcheck/ss/check.json: build/liberty/liberty.done $(LIBCHECK_NET) $(LIBCH
 $(FRESH)/reports/liberty_check.md: build/libcheck/tt/check.json build/libcheck/ss/check.json tests/independent/liberty/lc_report.py
 	$(PY) tests/independent/liberty/lc_report.py --out $@ build/libcheck/tt build/libcheck/ss
 
-# The abutment check over placements (specification, section 3.7): every cell beside every
-# other and itself, in a row, stacked and diagonal across each rail, bare and with the
-# library's fillers (the thr_fill_* cells) in the gaps, each configuration in its own tile;
-# one DRC run, every marker mapped to its configuration. The deck's two halves run at once
-# (--mp 2): at this size that beats one process; the kit's smaller run goes faster in one.
+# The placement check by edge classes (specification, section 3.7; flow/abut/edges.tcl): the
+# template's edge classes drawn as cells (every cell's sign-off compares its edge bands with
+# them and runs the kit's DRC on it alone and beside each), every pair of classes in every
+# placement of flow/abut/placements.tcl (abutted, in a row with its gaps filled, stacked and
+# diagonal across each rail, bare and filled), and the library's verdict over both. It grows
+# with the cells, not their pairs.
+$(EDGE_CLASSES): flow/abut/edges.tcl flow/abut/classes.tcl flow/gen/layout.tcl $(RULES) template/thr_template.tcl | kit
+	$(TCLSH) flow/abut/edges.tcl draw --out build/edge_classes
+
+build/edge_classes/pairs/placements.json: $(EDGE_CLASSES) $(EDGES) | kit
+	$(TCLSH) flow/abut/edges.tcl pairs --classes build/edge_classes --out build/edge_classes/pairs --mp 2
+
+build/abut_edges/edges.json: build/edge_classes/pairs/placements.json $(CELLS:%=build/%/signoff.json) flow/abut/edges.tcl
+	$(TCLSH) flow/abut/edges.tcl library --classes build/edge_classes --pairs build/edge_classes/pairs/placements.json \
+	    $(foreach c,$(CELLS),--cell $(c)=build/$(c)/edges/edges.json) --out $@
+
+# The all-pairs check (not in `make test`; the check above stands for it): every ordered
+# pair of cells, each with itself too, in every placement, with the library's fillers in the
+# gaps; one DRC run, every marker mapped to its configuration. Its configurations grow with
+# the square of the cells. The deck's two halves run at once (--mp 2).
 FILLERS := $(filter thr_fill_%,$(CELLS))
+abut_all: build/abut_all/abut.md
+
 build/abut_all/placements.json: $(CELLS:%=build/%/signoff.json) $(ABUT) | kit build/abut_kit/placements.json
 	$(TCLSH) flow/abut/placements.tcl --out build/abut_all --top thr_abut_all --mp 2 \
 	    $(foreach c,$(CELLS),--gds build/$(c)/$(c).gds) $(foreach f,$(FILLERS),--filler-gds build/$(f)/$(f).gds)
+
+build/abut_all/abut.md: build/abut_all/placements.json build/abut_kit/placements.json flow/abut/report.tcl
+	$(TCLSH) flow/abut/report.tcl --ours build/abut_all/placements.json --kit build/abut_kit/placements.json --out $@
 
 # The same configurations of kit cells with the kit's fillers, read from the kit's GDS and
 # SITE: the reference our run is read beside (the two DRC runs never overlap).
@@ -236,8 +260,10 @@ build/abut_kit/placements.json: $(ABUT) | kit
 	    --lib $(KIT_STDCELL)/gds/sg13g2_stdcell.gds --cells "$(ABUT_KIT_CELLS)" --fillers "$(ABUT_KIT_FILLERS)" \
 	    --site-lef $(KIT_STDCELL)/lef/sg13g2_stdcell.lef --site CoreSite
 
-$(FRESH)/reports/abut.md: build/abut_all/placements.json build/abut_kit/placements.json flow/abut/report.tcl
-	$(TCLSH) flow/abut/report.tcl --ours build/abut_all/placements.json --kit build/abut_kit/placements.json --out $@
+$(FRESH)/reports/abut.md: build/abut_edges/edges.json build/edge_classes/pairs/placements.json build/abut_kit/placements.json \
+                         flow/abut/report.tcl
+	$(TCLSH) flow/abut/report.tcl --edges build/abut_edges/edges.json --pairs build/edge_classes/pairs/placements.json \
+	    --kit build/abut_kit/placements.json --out $@
 
 # The synthesized block's own files (block/ holds them beside the chain's; see synth_block below).
 SYNTH_SPEC := block/thr_encoder.spec.tcl

@@ -9,12 +9,14 @@
         ref_up_ps, fb_dn_ps, min_pulse_ps, energy_fj, ipeak_ua, gain, dead_zone_ps, sign_ok,
         monotonic} (the sizing loop, flow/loop.tcl, calls this once per candidate)
     python3 flow/cellflow.py signoff --cell C --out build/C
-        the spec's chosen sizes: DRC (alone, and placed beside itself by flow/abut/placements.tcl),
+        the spec's chosen sizes: edge bands against the template's edge classes and DRC (alone,
+        and beside each class in every placement: flow/abut/edges.tcl, one run),
         LVS against the committed CDL view, planted-fault LVS, extraction, bench (flow/bench.py)
         at every corner; writes build/C/C.gds and build/C/signoff.json (a cell without devices:
         DRC, LVS and extraction only; a phase detector: flow/pfd/bench.py at every corner, and
-        its planted REF/FB swap extracted and benched at mos_tt, under bench_fault); a DRC marker
-        (alone or abutted), an LVS mismatch, or a planted fault that LVS matches stops it with
+        its planted REF/FB swap extracted and benched at mos_tt, under bench_fault); an edge that
+        matches no class, a DRC marker (alone or beside a class), an LVS mismatch, or a planted
+        fault that LVS matches stops it with
         an error naming the cell, the rule and the place of its first marker, and no
         signoff.json, so that no view of the cell is written
     python3 flow/cellflow.py reference --cell C --out build/C/ref
@@ -279,7 +281,7 @@ def run_signoff(cell, out) -> dict:
     width = build_layout(cell, sizes, gds)
     res = {"cell": cell, "sizes": sizes, "width_um": width, "height_um": height()}
     res["area_um2"] = round(width * res["height_um"], 4)
-    # LVS first, then DRC alone and abutted: the quickest check that can stop a broken cell first
+    # LVS first, then the edges and DRC: the quickest check that can stop a broken cell first
     fault_gds = out / "fault" / f"{cell}.gds"
     fault = FAULT_PFD if is_pfd(spec) else FAULT_DECAP if is_decap(spec) else FAULT_DCO if is_dco(spec) \
         else (FAULT if sizes else FAULT_TIES)
@@ -296,14 +298,19 @@ def run_signoff(cell, out) -> dict:
         raise SignoffMiss(f"{cell}: LVS does not match {res['lvs']['cdl']} (the kit's report in {out / 'lvs'})")
     if res["lvs_fault"]["match"]:
         raise SignoffMiss(f"{cell}: LVS matches its planted fault {fault} (the check would miss it; {out / 'fault/lvs'})")
-    res["drc"] = signoff.drc(gds, cell, out / "drc")
+    # The edges and DRC in one run (flow/abut/edges.tcl): the cell's edge bands against the
+    # template's edge classes, and the kit's deck on the cell alone and beside each class in
+    # every placement (specification, section 3.7).
+    e = signoff.edges(gds, out / "edges")
+    res["edges"] = e["bands"]
+    res["drc"] = e["alone"]
+    res["drc_abut"] = e["beside"]
     if not res["drc"]["clean"]:
-        raise SignoffMiss(signoff.drc_miss(f"{cell} alone", res["drc"], out / "drc"))
-    grid = out / f"{cell}_abut.gds"
-    res["drc_abut"] = signoff.drc(grid, signoff.abut_grid([gds], grid, f"{cell}_abut"), out / "drc_abut")
+        raise SignoffMiss(signoff.drc_miss(f"{cell} alone", res["drc"], out / "edges"))
+    if not e["bands"]["clean"]:
+        raise SignoffMiss(signoff.edge_miss(cell, e["bands"], out / "edges"))
     if not res["drc_abut"]["clean"]:
-        raise SignoffMiss(signoff.drc_miss(f"{cell} beside itself ({grid.name}, the configurations in "
-                                           f"{grid.stem}.placements)", res["drc_abut"], out / "drc_abut"))
+        raise SignoffMiss(signoff.beside_miss(cell, res["drc_abut"], out / "edges"))
     netlist = extract.extract(gds, cell, out / "extract")
     if is_pfd(spec):
         pb = pfd_bench()
@@ -344,7 +351,7 @@ def lvs_in_context(cell, gds, ctx, run_dir) -> dict:
         raise FileNotFoundError(f"{ctx_gds} is missing: sign off {ctx} (the lvs_context of {cell}) first")
     top = f"{cell}_in_{ctx}"
     row_gds = run_dir / f"{top}.gds"
-    signoff.abut_grid([ctx_gds, gds], row_gds, top, row=True)
+    signoff.row([ctx_gds, gds], row_gds, top)
     ctx_pins = [p["name"] for p in load_spec(ctx)["pins"]]
     pins = [p["name"] for p in load_spec(cell)["pins"]]
     cdl = run_dir / f"{top}.cdl"
@@ -387,7 +394,7 @@ def main():
             reference(a.cell, a.out)
         else:
             r = run_signoff(a.cell, a.out)
-            print(json.dumps({k: r[k] for k in ("drc", "drc_abut", "lvs", "lvs_fault") if k in r}))
+            print(json.dumps({k: r[k] for k in ("edges", "drc", "drc_abut", "lvs", "lvs_fault") if k in r}))
     except SignoffMiss as e:
         sys.exit(f"cellflow signoff: {e}")
     except (RuntimeError, ValueError, FileNotFoundError) as e:

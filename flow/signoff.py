@@ -1,5 +1,6 @@
 """Sign-off with the kit's own KLayout decks, verdicts parsed (run_lvs.py exits 0 on a
 mismatch; run_drc.py exits 1 on violations, so neither exit code is trusted alone)."""
+import json
 import re
 import subprocess
 import sys
@@ -99,24 +100,72 @@ def lvs(gds, cdl, top, run_dir, deep=False) -> dict:
     raise RuntimeError(f"run_lvs.py on {gds} gave no verdict (exit {proc.returncode}); see {run_dir}/lvs.out")
 
 
-def abut_grid(gds_files, out, top, row=False) -> str:
-    """Cells placed for DRC or LVS; writes the GDS out and returns its top cell.
-    row: the cells side by side, all N, in the order given (flow/abut/place.py --row: an LVS
-    context). Otherwise every placement of the cells beside each other, itself included, that
-    flow/abut/placements.tcl draws without fillers (specification, section 3.7: abutted, in
-    flipped rows sharing a rail, diagonal across a rail), each in its own tile; DRC the
-    result as one cell."""
-    if row:
-        cmd = [kit.klayout_python(), str(HERE / "abut/place.py"), "--row", "--out", str(out), "--top", top]
-        for g in gds_files:
-            cmd += ["--gds", str(g)]
-    else:
-        cmd = [kit.tool("TCLSH"), str(HERE / "abut/placements.tcl"), "--no-drc", "--out", str(Path(out).parent),
-               "--gds-out", str(out), "--top", top]
-        for g in gds_files:
-            cmd += ["--gds", str(g)]
+def row(gds_files, out, top) -> str:
+    """The cells side by side, all N, in the order given (flow/abut/place.py --row: an LVS
+    context); writes the GDS out and returns its top cell."""
+    cmd = [kit.klayout_python(), str(HERE / "abut/place.py"), "--row", "--out", str(out), "--top", top]
+    for g in gds_files:
+        cmd += ["--gds", str(g)]
     proc = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if proc.returncode != 0:
-        raise RuntimeError(f"{Path(cmd[1]).name} on {' '.join(map(str, gds_files))}: "
-                           f"{(proc.stderr or proc.stdout).strip()}")
+        raise RuntimeError(f"place.py --row on {' '.join(map(str, gds_files))}: {(proc.stderr or proc.stdout).strip()}")
     return proc.stdout.strip().splitlines()[-1]
+
+
+# The template's edge classes drawn as cells (make's build/edge_classes/classes.json;
+# flow/abut/edges.tcl draw).
+EDGE_CLASSES = HERE.parent / "build" / "edge_classes"
+
+
+def edges(gds, run_dir, classes=EDGE_CLASSES) -> dict:
+    """The cell's edge bands against the template's edge classes, and the kit's deck (density
+    off, extra rules on) on the cell alone and beside each class in every placement, in one run
+    (flow/abut/edges.tcl cell; specification, section 3.7). Returns the cell's entry of its
+    edges.json: {"clean", "sites", "bands": {"clean", "edges": {EDGE: {"class": NAME} or
+    {"class": None, "differs": {"layer", "box_um", "in"}}}, "wide"}, "alone": {"clean",
+    "violations", "first_marker_um"}, "beside": {"clean", "classes", "configurations",
+    "failing", "violations", "first_failing"}}; raises if the check did not finish."""
+    run_dir = Path(run_dir)
+    cell = Path(gds).stem
+    if not (Path(classes) / "classes.json").is_file():
+        raise FileNotFoundError(f"{Path(classes) / 'classes.json'} is missing: draw the edge classes first "
+                                f"(tclsh flow/abut/edges.tcl draw --out {classes})")
+    cmd = [kit.tool("TCLSH"), str(HERE / "abut/edges.tcl"), "cell", "--classes", str(classes),
+           "--out", str(run_dir), "--gds", str(gds)]
+    proc = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "edges.out").write_text(proc.stdout + proc.stderr)
+    result = run_dir / "edges.json"
+    if proc.returncode != 0 or not result.is_file():
+        raise RuntimeError(f"edges.tcl on {gds} did not finish (exit {proc.returncode}): {proc.stderr.strip()}")
+    cells = json.loads(result.read_text())["cells"]
+    if cell not in cells:
+        raise RuntimeError(f"{result}: no entry for {cell}")
+    return cells[cell]
+
+
+def edge_miss(cell: str, bands: dict, run_dir) -> str:
+    """One line naming each edge of the cell that matches no class, with the first shape
+    that differs, or its wide shape too near an edge."""
+    parts = []
+    for edge, d in bands["edges"].items():
+        if not d.get("class"):
+            f = d["differs"]
+            b = f["box_um"]
+            parts.append(f"its {edge} edge matches no edge class of the template ({f['layer']} differs at "
+                         f"({b[0]:.3f}, {b[1]:.3f})..({b[2]:.3f}, {b[3]:.3f}) um, in the {f['in']})")
+    if bands.get("wide"):
+        w = bands["wide"]
+        b = w["box_um"]
+        parts.append(f"a wide {w['layer']} shape of its own comes too near its {w['edge']} edge "
+                     f"(({b[0]:.3f}, {b[1]:.3f})..({b[2]:.3f}, {b[3]:.3f}) um)")
+    return f"{cell}: {'; '.join(parts)} (bands in {run_dir})"
+
+
+def beside_miss(cell: str, beside: dict, run_dir) -> str:
+    """One line naming the rules a cell beside the edge classes fails, how many of its
+    configurations fail and the first of them."""
+    rules = "; ".join(f"{r} x{n}" for r, n in sorted(beside["violations"].items()))
+    return (f"{cell} beside the edge classes: DRC fails {rules} in {beside['failing']} of "
+            f"{beside['configurations']} configurations, first '{beside['first_failing']}' "
+            f"(every configuration in {Path(run_dir) / 'edges.json'})")

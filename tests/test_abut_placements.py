@@ -1,8 +1,10 @@
-"""The abutment check over placements (specification, section 3.7; flow/abut/placements.tcl):
-our cells and the kit's reference cells in every configuration, clean; the configurations
-counted from the committed LEF views, independently of the flow; planted edge faults failing
-in exactly the configurations the kit's rules say they break; and a verdict over many
-configurations failing when one of them fails."""
+"""The check over placements (specification, section 3.7; flow/abut/placements.tcl): the kit's
+reference cells in every configuration, clean; planted edge faults failing in exactly the
+configurations the kit's rules say they break, and the check by edge classes
+(flow/abut/edges.tcl, tests/test_abut_edges.py) giving the same DRC verdicts on them; a
+verdict over many configurations failing when one of them fails; mirror images drawn once.
+The library's own cells go through the check by edge classes; the all-pairs check of them
+is `make abut_all`."""
 import json
 import os
 import re
@@ -10,7 +12,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import BUILD, CELLS, FRESH, ROOT, build_json, kit_path, klayout_python
+from conftest import BUILD, CELLS, ROOT, build_json, kit_path, klayout_python
 
 sys.path.insert(0, str(ROOT / "flow"))
 import rules  # noqa: E402
@@ -55,37 +57,7 @@ def failing(run):
     return {c["name"]: c["rules"] for c in run["configurations"] if c["verdict"] != "clean"}
 
 
-# --- our cells and the kit's ----------------------------------------------------------------
-
-def test_every_cell_beside_every_other_in_every_placement():
-    """Every configuration of every ordered pair of our cells (each with itself too) is DRC
-    clean, with the library's fillers in the filled ones, and no marker falls outside a tile."""
-    r = build_json("abut_all", "placements.json")
-    assert sorted(r["cells"]) == CELLS
-    assert r["fillers"] == FILLERS
-    assert r["totals"]["markers_without_tile"] == 0, r["markers_without_tile"]
-    bad = failing(r)
-    assert not bad, f"{len(bad)} configurations fail DRC, e.g. {dict(list(bad.items())[:10])}"
-    assert r["clean"] is True
-
-
-def test_our_configurations_are_all_there():
-    """The count of each kind, from the committed LEF views' widths and SITE (not from the flow)."""
-    r = build_json("abut_all", "placements.json")
-    widths = []
-    site = None
-    for c in CELLS:
-        macros, sites = lef_sizes((FRESH / "cells" / c / f"{c}.lef").read_text())
-        site = site or sites["ThrumSite"][0]
-        widths.append(round(macros[c][0] / site))
-    fillable = any(c.endswith("_fill_1") for c in FILLERS)
-    want = expected_counts(widths, [-2, -1, 0, 1], [-2, -1, 0, 1, 2, 3], [1, 2, 3], fillable)
-    assert {k: v["configurations"] for k, v in r["totals"]["by_kind"].items()} == want
-    assert (r["bare_dx"], r["fill_dx"], r["gaps"]) == ([-2, -1, 0, 1], [-2, -1, 0, 1, 2, 3], [1, 2, 3])
-    if fillable:
-        assert r["skipped"] == []
-    assert len({c["name"] for c in r["configurations"]}) == len(r["configurations"])
-
+# --- the kit's cells ---------------------------------------------------------------------
 
 def test_kit_cells_sit_beside_any_neighbour():
     """The reference: the kit's inv_1, buf_1 and nand2_1 with its fillers, the same
@@ -247,6 +219,75 @@ def test_planted_faults_reach_diagonal_configurations(planted):
     assert psd and all(n.startswith("vss_diag_bare dx=+1 ") for n in psd), psd
 
 
+# --- the planted edge faults: both checks ----------------------------------------------------
+
+EDGES = ROOT / "flow/abut/edges.tcl"
+CLASSES = BUILD / "edge_classes"
+
+
+@pytest.fixture(scope="module")
+def planted_edges():
+    """The edge faults of tests/cases/abut_faults.py (one grid step on a copy's right side),
+    through the check by classes: one run."""
+    out = BUILD / "abut_faults_edges"
+    step = rules.um("grid")
+    gds = []
+    for f in FAULTS:
+        g = out / "gds" / f"thr_fault_{f}.gds"
+        subprocess.run([klayout_python(), str(ROOT / "tests/cases/abut_faults.py"), "--gds", str(BUILD / BASE / f"{BASE}.gds"),
+                        "--fault", f, "--step", str(step), "--out", str(g)], check=True)
+        gds.append(g)
+    proc = subprocess.run([os.environ.get("TCLSH", "tclsh"), str(EDGES), "cell", "--classes", str(CLASSES), "--out", str(out), "--mp", "2"]
+                          + sum((["--gds", str(g)] for g in [BUILD / BASE / f"{BASE}.gds"] + gds), []),
+                          cwd=ROOT, capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stderr
+    return json.loads((out / "edges.json").read_text())
+
+
+def test_planted_faults_same_drc_verdicts_as_the_all_pairs_check(planted_edges, planted):
+    """Per planted cell, the check by classes fails its DRC (alone or beside a class) exactly
+    where the all-pairs check (test_abut_placements.py's run of every pair with the clean cell
+    and the fillers) fails a configuration holding it, with rules among the same fault's; the
+    clean cell passes both."""
+    old = {}
+    for c in planted["configurations"]:
+        for inst in c["insts"]:
+            if inst[0].startswith("thr_fault_") and c["verdict"] != "clean":
+                old.setdefault(inst[0], set()).update(c["rules"])
+    for f in FAULTS:
+        cell = f"thr_fault_{f}"
+        e = planted_edges["cells"][cell]
+        new_rules = set(e["alone"]["violations"]) | set(e["beside"]["violations"])
+        drc_fails = not (e["alone"]["clean"] and e["beside"]["clean"])
+        assert drc_fails == (cell in old), (f, new_rules, old.get(cell))
+        if drc_fails:
+            assert new_rules & old[cell], (f, new_rules, old[cell])
+    base = planted_edges["cells"][BASE]
+    assert base["clean"] is True
+
+
+def test_planted_faults_each_fail_the_band_check_naming_the_edge(planted_edges):
+    """Every planted cell's right edge (where its fault is) matches no class, the shape named on
+    the faulted layer; its left edge, untouched, matches plain. tie_activ, which no placement
+    breaks, is refused here alone: its edge is off the template."""
+    layer = {"nwell_side": "NWell.drawing", "tie_activ": "Activ.drawing", "tie_psd": "pSD.drawing"}
+    for f in FAULTS:
+        e = planted_edges["cells"][f"thr_fault_{f}"]
+        assert e["clean"] is False and e["bands"]["clean"] is False
+        assert e["bands"]["edges"]["right"]["class"] is None
+        assert e["bands"]["edges"]["right"]["differs"]["layer"] == layer[f]
+        assert e["bands"]["edges"]["left"]["class"] == "plain"
+    tie = planted_edges["cells"]["thr_fault_tie_activ"]
+    assert tie["alone"]["clean"] and tie["beside"]["clean"]
+
+
+def test_signoff_stops_on_an_edge_off_the_template(planted_edges):
+    """cellflow's sign-off message for such a cell names the cell, the edge, the layer and the place."""
+    import signoff  # noqa: E402
+    msg = signoff.edge_miss("thr_fault_tie_psd", planted_edges["cells"]["thr_fault_tie_psd"]["bands"], "x")
+    assert msg.startswith("thr_fault_tie_psd: its right edge matches no edge class of the template (pSD.drawing differs at (")
+
+
 # --- the verdict over many configurations ---------------------------------------------------
 
 LYRDB = """<?xml version="1.0" encoding="utf-8"?>
@@ -315,8 +356,8 @@ def test_a_marker_outside_every_tile_fails_the_verdict():
 def test_configurations_drawn_once_are_mirror_images():
     """A configuration not drawn in a tile of its own is its drawn twin mirrored about x, about
     y or both (its cells, orientations and places, and the spans its fillers fill): computed
-    here apart from flow/abut/placements.tcl."""
-    r = build_json("abut_all", "placements.json")
+    here apart from flow/abut/placements.tcl, on the class pairs' run."""
+    r = json.loads((BUILD / "edge_classes" / "pairs" / "placements.json").read_text())
     widths, site = r["widths_sites"], r["site_um"]
     height = r["height_um"]
     fillers = set(r["fillers"])

@@ -19,9 +19,17 @@ def test_drc_cell_alone(so):
 
 
 def test_drc_abutted(so):
-    """The cell beside itself in every unfilled placement of flow/abut/placements.tcl."""
+    """The cell beside each edge class it may meet, in every placement of flow/abut/edges.tcl."""
     cell, r = so
-    assert r["drc_abut"]["clean"], f"{cell} beside itself: DRC violations {r['drc_abut']['violations']}"
+    assert r["drc_abut"]["clean"], f"{cell} beside the edge classes: DRC violations {r['drc_abut']['violations']}"
+    assert r["drc_abut"]["configurations"] > 0 and r["drc_abut"]["failing"] == 0
+
+
+def test_edges_match_the_templates_classes(so):
+    """Each of the cell's four edges equals an edge class of the template (flow/abut/bands.py)."""
+    cell, r = so
+    assert r["edges"]["clean"] is True, f"{cell}: {r['edges']}"
+    assert all(r["edges"]["edges"][e]["class"] for e in ("left", "right", "bottom", "top"))
 
 
 def test_lvs_matches_committed_cdl_view(so):
@@ -102,23 +110,37 @@ def test_planted_ref_fb_swap_flips_the_transfer_curve(cell):
 
 
 # ---------------------------------------------------------------- a miss stops the sign-off
-CLEAN_DRC = {"clean": True, "violations": {}, "marker_ratio_pct": {}, "first_marker_um": {}}
-DIRTY_DRC = {"clean": False, "violations": {"M1.b": 2}, "marker_ratio_pct": {},
-             "first_marker_um": {"M1.b": [1.0, 2.0, 1.175, 2.4]}}
+CLEAN_DRC = {"clean": True, "violations": {}, "first_marker_um": {}}
+DIRTY_DRC = {"clean": False, "violations": {"M1.b": 2}, "first_marker_um": {"M1.b": [1.0, 2.0, 1.175, 2.4]}}
+CLEAN_BESIDE = {"clean": True, "classes": ["thr_edge_plain_4"], "configurations": 96, "failing": 0,
+                "violations": {}, "first_failing": ""}
+DIRTY_BESIDE = {"clean": False, "classes": ["thr_edge_plain_4"], "configurations": 96, "failing": 3,
+                "violations": {"pSD.b": 3}, "first_failing": "vss_diag_bare dx=+1 thr_inv_x1:N thr_edge_plain_4:FS"}
+PLAIN = {e: {"class": "plain"} for e in ("left", "right", "bottom", "top")}
+CLEAN_BANDS = {"clean": True, "edges": PLAIN, "wide": None}
+DIRTY_BANDS = {"clean": False, "wide": None, "edges": {**PLAIN, "right": {"class": None, "differs": {
+    "layer": "pSD.drawing", "box_um": [2.005, -0.18, 2.01, 2.09], "in": "cell"}}}}
+WIDE_BANDS = {"clean": False, "edges": PLAIN, "wide": {"edge": "left", "layer": "Metal1.drawing",
+                                                       "box_um": [0.125, 0.8, 0.43, 2.0]}}
 
 
 @pytest.mark.parametrize("miss, said", [
     ({"lvs": False}, "thr_inv_x1: LVS does not match cells/thr_inv_x1/thr_inv_x1.cdl"),
     ({"lvs_fault": True}, "thr_inv_x1: LVS matches its planted fault open_drain"),
-    ({"drc": DIRTY_DRC}, "thr_inv_x1 alone: DRC fails M1.b x2 at (1.000, 2.000)..(1.175, 2.400) um"),
-    ({"drc_abut": DIRTY_DRC}, "thr_inv_x1 beside itself (thr_inv_x1_abut.gds"),
+    ({"bands": DIRTY_BANDS}, "thr_inv_x1: its right edge matches no edge class of the template (pSD.drawing "
+                             "differs at (2.005, -0.180)..(2.010, 2.090) um, in the cell)"),
+    ({"bands": WIDE_BANDS}, "thr_inv_x1: a wide Metal1.drawing shape of its own comes too near its left edge"),
+    ({"alone": DIRTY_DRC}, "thr_inv_x1 alone: DRC fails M1.b x2 at (1.000, 2.000)..(1.175, 2.400) um"),
+    ({"beside": DIRTY_BESIDE}, "thr_inv_x1 beside the edge classes: DRC fails pSD.b x3 in 3 of 96 configurations, "
+                               "first 'vss_diag_bare dx=+1 thr_inv_x1:N thr_edge_plain_4:FS'"),
     ({}, None),
 ])
 def test_each_miss_stops_the_signoff(monkeypatch, tmp_path, miss, said):
     """cellflow's sign-off with its tools replaced by verdicts: each miss alone (an LVS
-    mismatch, a planted fault LVS matches, a DRC marker alone, one abutted) stops it with an
-    error naming the cell, and for DRC the rule and the place, before any bench or signoff.json;
-    all verdicts clean, it goes on to extraction."""
+    mismatch, a planted fault LVS matches, an edge that matches no class, a wide shape near an
+    edge, a DRC marker alone, one beside a class) stops it with an error naming the cell, and
+    for DRC the rule and the place, before any bench or signoff.json; all verdicts clean, it
+    goes on to extraction."""
     import cellflow
     import signoff
 
@@ -131,8 +153,9 @@ def test_each_miss_stops_the_signoff(monkeypatch, tmp_path, miss, said):
         fault = "fault" in str(run_dir)
         return {"match": miss.get("lvs_fault", False) if fault else miss.get("lvs", True)}
 
-    def drc(gds, top, run_dir, **kw):
-        return miss.get("drc_abut" if "abut" in str(run_dir) else "drc", CLEAN_DRC)
+    def edges(gds, run_dir, **kw):
+        return {"bands": miss.get("bands", CLEAN_BANDS), "alone": miss.get("alone", CLEAN_DRC),
+                "beside": miss.get("beside", CLEAN_BESIDE)}
 
     class Reached(Exception):
         pass
@@ -142,8 +165,7 @@ def test_each_miss_stops_the_signoff(monkeypatch, tmp_path, miss, said):
 
     monkeypatch.setattr(cellflow, "build_layout", layout)
     monkeypatch.setattr(signoff, "lvs", lvs)
-    monkeypatch.setattr(signoff, "drc", drc)
-    monkeypatch.setattr(signoff, "abut_grid", lambda gds, out, top, row=False: top)
+    monkeypatch.setattr(signoff, "edges", edges)
     monkeypatch.setattr(cellflow.extract, "extract", extract)
     if said is None:
         with pytest.raises(Reached):

@@ -143,55 +143,63 @@ proc abut::dx_label {dx} {
     return $dx
 }
 
-# Every configuration: a list of {name kind insts} (insts relative to A's lower-left) and
-# the skipped ones as {name reason}.
-proc abut::configurations {cells fillers sizes site h bare_dx fill_dx gaps} {
+# Every ordered pair (A, B) of cells, each with itself too.
+proc abut::all_pairs {cells} {
+    set pairs {}
+    foreach a $cells {
+        foreach b $cells { lappend pairs [list $a $b] }
+    }
+    return $pairs
+}
+
+# Every configuration of the ordered pairs {A B}: a list of {name kind insts} (insts
+# relative to A's lower-left) and the skipped ones as {name reason}.
+proc abut::configurations {pairs fillers sizes site h bare_dx fill_dx gaps} {
     set confs {}
     set skipped {}
-    foreach a $cells {
+    foreach pair $pairs {
+        lassign $pair a b
         set wa [dict get $sizes $a w]
-        foreach b $cells {
-            set wb [dict get $sizes $b w]
-            foreach oa {N FN} {
-                foreach ob {N FN} {
-                    set pair "$a:$oa $b:"
-                    set ia [list $a $oa 0 0]
-                    lappend confs [list "row_abut $pair$ob" row_abut [list $ia [list $b $ob $wa 0]]]
-                    foreach g $gaps {
-                        set name "row_fill gap=$g $pair$ob"
-                        set xb [expr {$wa + $g * $site}]
-                        set f [fill $fillers $sizes $wa $xb 0 N]
-                        if {$f eq "unfillable"} {
-                            lappend skipped [list $name "a $g-site gap is not filled by [list $fillers]"]
-                            continue
-                        }
-                        lappend confs [list $name row_fill [list $ia {*}$f [list $b $ob $xb 0]]]
+        set wb [dict get $sizes $b w]
+        foreach oa {N FN} {
+            foreach ob {N FN} {
+                set label "$a:$oa $b:"
+                set ia [list $a $oa 0 0]
+                lappend confs [list "row_abut $label$ob" row_abut [list $ia [list $b $ob $wa 0]]]
+                foreach g $gaps {
+                    set name "row_fill gap=$g $label$ob"
+                    set xb [expr {$wa + $g * $site}]
+                    set f [fill $fillers $sizes $wa $xb 0 N]
+                    if {$f eq "unfillable"} {
+                        lappend skipped [list $name "a $g-site gap is not filled by [list $fillers]"]
+                        continue
                     }
-                    set obf [flipped $ob]
-                    foreach rail {vdd vss} yb [list $h [expr {-$h}]] {
-                        lappend confs [list "${rail}_stack $pair$obf" ${rail}_stack [list $ia [list $b $obf 0 $yb]]]
-                        foreach {how dxs} [list bare $bare_dx fill $fill_dx] {
-                            foreach dx $dxs {
-                                # B cannot overlap A's span by more sites than either cell has.
-                                if {$dx < 0 && (-$dx * $site > $wa || -$dx * $site > $wb)} { continue }
-                                set name "${rail}_diag_$how dx=[dx_label $dx] $pair$obf"
-                                set xb [expr {$wa + $dx * $site}]
-                                set insts [list $ia [list $b $obf $xb $yb]]
-                                if {$how eq "fill"} {
-                                    set x0 [expr {min(0, $xb)}]
-                                    set x1 [expr {max($wa, $xb + $wb)}]
-                                    set parts [list [fill $fillers $sizes $x0 0 0 N] \
-                                                    [fill $fillers $sizes $wa $x1 0 N] \
-                                                    [fill $fillers $sizes $x0 $xb $yb $obf] \
-                                                    [fill $fillers $sizes [expr {$xb + $wb}] $x1 $yb $obf]]
-                                    if {"unfillable" in $parts} {
-                                        lappend skipped [list $name "the rows' gaps are not filled by [list $fillers]"]
-                                        continue
-                                    }
-                                    foreach p $parts { lappend insts {*}$p }
+                    lappend confs [list $name row_fill [list $ia {*}$f [list $b $ob $xb 0]]]
+                }
+                set obf [flipped $ob]
+                foreach rail {vdd vss} yb [list $h [expr {-$h}]] {
+                    lappend confs [list "${rail}_stack $label$obf" ${rail}_stack [list $ia [list $b $obf 0 $yb]]]
+                    foreach {how dxs} [list bare $bare_dx fill $fill_dx] {
+                        foreach dx $dxs {
+                            # B cannot overlap A's span by more sites than either cell has.
+                            if {$dx < 0 && (-$dx * $site > $wa || -$dx * $site > $wb)} { continue }
+                            set name "${rail}_diag_$how dx=[dx_label $dx] $label$obf"
+                            set xb [expr {$wa + $dx * $site}]
+                            set insts [list $ia [list $b $obf $xb $yb]]
+                            if {$how eq "fill"} {
+                                set x0 [expr {min(0, $xb)}]
+                                set x1 [expr {max($wa, $xb + $wb)}]
+                                set parts [list [fill $fillers $sizes $x0 0 0 N] \
+                                                [fill $fillers $sizes $wa $x1 0 N] \
+                                                [fill $fillers $sizes $x0 $xb $yb $obf] \
+                                                [fill $fillers $sizes [expr {$xb + $wb}] $x1 $yb $obf]]
+                                if {"unfillable" in $parts} {
+                                    lappend skipped [list $name "the rows' gaps are not filled by [list $fillers]"]
+                                    continue
                                 }
-                                lappend confs [list $name ${rail}_diag_$how $insts]
+                                foreach p $parts { lappend insts {*}$p }
                             }
+                            lappend confs [list $name ${rail}_diag_$how $insts]
                         }
                     }
                 }
@@ -370,7 +378,8 @@ proc abut::read_lyrdb {file} {
 }
 
 # Each marker to the configuration whose tile (grown by half the gap) holds all of it:
-# returns {per-configuration dict index -> {rule count}, list of markers no tile holds}.
+# returns {per-configuration dict index -> {rule count}, list of markers no tile holds,
+# dict index -> {rule {x0 y0 x1 y1}} of each rule's first marker there (nm)}.
 proc abut::assign {markers tiles top} {
     variable tile_gap
     set half [expr {[nm $tile_gap] / 2}]
@@ -388,6 +397,7 @@ proc abut::assign {markers tiles top} {
     }
     set hits {}
     set stray {}
+    set first {}
     foreach m $markers {
         lassign $m rule cell x0 y0 x1 y1
         set home ""
@@ -409,8 +419,9 @@ proc abut::assign {markers tiles top} {
         }
         set n [expr {[dict exists $hits $home $rule] ? [dict get $hits $home $rule] + 1 : 1}]
         dict set hits $home $rule $n
+        if {$n == 1} { dict set first $home $rule [list $x0 $y0 $x1 $y1] }
     }
-    return [list $hits $stray]
+    return [list $hits $stray $first]
 }
 
 proc abut::run_drc {gds top run_dir mp} {
@@ -443,6 +454,107 @@ proc abut::bump {var k1 k2} {
 proc abut::jstr {s} { return [json::write string $s] }
 proc abut::jlist {items} { return [json::write array {*}[lmap s $items {jstr $s}]] }
 proc abut::jrules {d} { return [json::write object {*}[dict map {k v} $d {set v}]] }
+
+# Configurations drawn (one of each set of mirror images), packed in tiles, placed in one
+# GDS (flow/abut/place.py), and unless no_drc run through the kit's deck once (or a given
+# marker database read), every marker mapped to its tile. Returns a dict: drawn (indices of
+# confs drawn), twin (index -> drawn twin), tiles and hits per configuration (its own where
+# drawn, else its twin's; hits: index -> {rule count}), first (index -> {rule box}: each
+# rule's first marker, nm), placed (index of a drawn configuration -> {ox oy}, where its A's
+# lower-left landed), stray (markers no tile holds), markers, lyrdb, rc and seconds (empty
+# when read from a given database).
+proc abut::judge {confs sources sizes fillers out top gds_out no_drc lyrdb mp} {
+    global here
+    lassign [mirror_twins $confs $fillers $sizes] drawn twin
+    set drawn_confs [lmap i $drawn {lindex $confs $i}]
+    lassign [pack $drawn_confs $sizes] drawn_tiles offsets
+    file mkdir $out
+    set listing [file join $out $top.placements]
+    write_list $listing $sources $drawn_confs $offsets
+    if {$gds_out eq ""} { set gds_out [file join $out $top.gds] }
+    if {[catch {exec [klayout_python] [file join $here place.py] --placements $listing --out $gds_out --top $top 2>@1} msg]} {
+        die "place.py: $msg"
+    }
+    if {$no_drc} {
+        return [dict create drawn $drawn twin $twin gds $gds_out]
+    }
+    if {$lyrdb ne ""} {
+        set rc ""
+        set seconds ""
+    } else {
+        lassign [run_drc $gds_out $top [file join $out drc] $mp] lyrdb rc seconds
+    }
+    set markers [read_lyrdb $lyrdb]
+    lassign [assign $markers $drawn_tiles $top] drawn_hits stray drawn_first
+    # Every configuration's tile and markers: its own where drawn, else its twin's.
+    set at {}
+    set k 0
+    foreach i $drawn { dict set at $i $k; incr k }
+    set tiles {}
+    set hits {}
+    set first {}
+    set placed {}
+    for {set i 0} {$i < [llength $confs]} {incr i} {
+        set k [dict get $at [expr {[dict exists $twin $i] ? [dict get $twin $i] : $i}]]
+        lappend tiles [lindex $drawn_tiles $k]
+        if {[dict exists $drawn_hits $k]} { dict set hits $i [dict get $drawn_hits $k] }
+        if {[dict exists $drawn_first $k]} { dict set first $i [dict get $drawn_first $k] }
+        if {![dict exists $twin $i]} { dict set placed $i [lindex $offsets $k] }
+    }
+    if {$rc ne "" && ($rc == 0) != ([llength $markers] == 0)} {
+        die "run_drc.py exit $rc disagrees with $lyrdb ([llength $markers] markers)"
+    }
+    return [dict create drawn $drawn twin $twin gds $gds_out tiles $tiles hits $hits stray $stray \
+                markers $markers lyrdb $lyrdb rc $rc seconds $seconds first $first placed $placed]
+}
+
+# The per-configuration JSON objects (one a line), the count failing, the instances drawn
+# and the totals by kind, from judge's result r.
+proc abut::conf_items {confs skipped r} {
+    variable kinds
+    set twin [dict get $r twin]
+    set hits [dict get $r hits]
+    set by_kind {}
+    foreach k $kinds { dict set by_kind $k [dict create configurations 0 clean 0 failing 0 skipped 0] }
+    set items {}
+    set failing 0
+    set ninst 0
+    set i 0
+    foreach c $confs t [dict get $r tiles] {
+        lassign $c name kind insts
+        set rules [expr {[dict exists $hits $i] ? [dict get $hits $i] : {}}]
+        set verdict [expr {[dict size $rules] ? "fail" : "clean"}]
+        if {![dict exists $by_kind $kind]} { dict set by_kind $kind [dict create configurations 0 clean 0 failing 0 skipped 0] }
+        bump by_kind $kind configurations
+        bump by_kind $kind [expr {$verdict eq "clean" ? "clean" : "failing"}]
+        if {$verdict eq "fail"} { incr failing }
+        if {![dict exists $twin $i]} { incr ninst [llength $insts] }
+        set as [expr {[dict exists $twin $i] ? [lindex $confs [dict get $twin $i] 0] : $name}]
+        lappend items [json::write object name [jstr $name] kind [jstr $kind] verdict [jstr $verdict] \
+            rules [jrules $rules] drawn_as [jstr $as] tile [json::write array {*}[lmap v $t {um $v}]] \
+            insts [json::write array {*}[lmap inst $insts {
+                lassign $inst cell o x y
+                json::write array [jstr $cell] [jstr $o] [um $x] [um $y]
+            }]]]
+        incr i
+    }
+    foreach s $skipped {
+        bump by_kind [lindex [split [lindex $s 0]] 0] skipped
+    }
+    return [list $items $failing $ninst $by_kind]
+}
+
+# A JSON object of the given fields (name, JSON text) and its "configurations" array, one
+# configuration a line.
+proc abut::write_json {file fields items} {
+    set fh [open $file w]
+    puts $fh "\{"
+    foreach {k v} $fields { puts $fh "[jstr $k]: $v," }
+    puts $fh "\"configurations\": \["
+    puts $fh [join $items ",\n"]
+    puts $fh "\]\n\}"
+    close $fh
+}
 
 proc abut::main {argv} {
     variable kinds
@@ -514,75 +626,17 @@ proc abut::main {argv} {
         expr {[dict get $sizes $b w] - [dict get $sizes $a w]}
     }} $sizes] $fillers]
 
-    lassign [configurations $cells $fillers $sizes $site $h \
+    lassign [configurations [all_pairs $cells] $fillers $sizes $site $h \
                  [dict get $opt --bare-dx] [dict get $opt --fill-dx] [dict get $opt --gaps]] confs skipped
-    lassign [mirror_twins $confs $fillers $sizes] drawn twin
-    set drawn_confs [lmap i $drawn {lindex $confs $i}]
-    lassign [pack $drawn_confs $sizes] drawn_tiles offsets
-    file mkdir $out
-    set listing [file join $out $top.placements]
-    write_list $listing $sources $drawn_confs $offsets
-    set gds_out [expr {[dict get $opt --gds-out] ne "" ? [dict get $opt --gds-out] : [file join $out $top.gds]}]
-    if {[catch {exec [klayout_python] [file join $here place.py] --placements $listing --out $gds_out --top $top 2>@1} msg]} {
-        die "place.py: $msg"
-    }
+    set r [judge $confs $sources $sizes $fillers $out $top [dict get $opt --gds-out] $no_drc [dict get $opt --lyrdb] \
+               [dict get $opt --mp]]
     if {$no_drc} {
         puts $top
         return
     }
-
-    if {[dict get $opt --lyrdb] ne ""} {
-        set lyrdb [dict get $opt --lyrdb]
-        set rc ""
-        set seconds ""
-    } else {
-        lassign [run_drc $gds_out $top [file join $out drc] [dict get $opt --mp]] lyrdb rc seconds
-    }
-    set markers [read_lyrdb $lyrdb]
-    lassign [assign $markers $drawn_tiles $top] drawn_hits stray
-    # Every configuration's tile and markers: its own where drawn, else its twin's.
-    set at {}
-    set k 0
-    foreach i $drawn { dict set at $i $k; incr k }
-    set tiles {}
-    set hits {}
-    for {set i 0} {$i < [llength $confs]} {incr i} {
-        set k [dict get $at [expr {[dict exists $twin $i] ? [dict get $twin $i] : $i}]]
-        lappend tiles [lindex $drawn_tiles $k]
-        if {[dict exists $drawn_hits $k]} { dict set hits $i [dict get $drawn_hits $k] }
-    }
-    if {$rc ne "" && ($rc == 0) != ([llength $markers] == 0)} {
-        die "run_drc.py exit $rc disagrees with $lyrdb ([llength $markers] markers)"
-    }
-
-    # Totals by kind; the per-configuration list, one configuration a line.
+    dict with r {}
     json::write indented 0
-    set by_kind {}
-    foreach k $kinds { dict set by_kind $k [dict create configurations 0 clean 0 failing 0 skipped 0] }
-    set items {}
-    set failing 0
-    set ninst 0
-    set i 0
-    foreach c $confs t $tiles {
-        lassign $c name kind insts
-        set rules [expr {[dict exists $hits $i] ? [dict get $hits $i] : {}}]
-        set verdict [expr {[dict size $rules] ? "fail" : "clean"}]
-        bump by_kind $kind configurations
-        bump by_kind $kind [expr {$verdict eq "clean" ? "clean" : "failing"}]
-        if {$verdict eq "fail"} { incr failing }
-        if {![dict exists $twin $i]} { incr ninst [llength $insts] }
-        set as [expr {[dict exists $twin $i] ? [lindex $confs [dict get $twin $i] 0] : $name}]
-        lappend items [json::write object name [jstr $name] kind [jstr $kind] verdict [jstr $verdict] \
-            rules [jrules $rules] drawn_as [jstr $as] tile [json::write array {*}[lmap v $t {um $v}]] \
-            insts [json::write array {*}[lmap inst $insts {
-                lassign $inst cell o x y
-                json::write array [jstr $cell] [jstr $o] [um $x] [um $y]
-            }]]]
-        incr i
-    }
-    foreach s $skipped {
-        bump by_kind [lindex [split [lindex $s 0]] 0] skipped
-    }
+    lassign [conf_items $confs $skipped $r] items failing ninst by_kind
     set clean [expr {$failing == 0 && [llength $stray] == 0}]
     set fields [list \
         clean [expr {$clean ? "true" : "false"}] \
@@ -607,15 +661,12 @@ proc abut::main {argv} {
         markers_without_tile [json::write array {*}[lmap m $stray {
             json::write object rule [jstr [lindex $m 0]] cell [jstr [lindex $m 1]] \
                 box [json::write array {*}[lrange $m 2 end]]}]]]
-    set fh [open [file join $out placements.json] w]
-    puts $fh "\{"
-    foreach {k v} $fields { puts $fh "[jstr $k]: $v," }
-    puts $fh "\"configurations\": \["
-    puts $fh [join $items ",\n"]
-    puts $fh "\]\n\}"
-    close $fh
+    write_json [file join $out placements.json] $fields $items
     puts "placements: [llength $confs] configurations ([llength $drawn] drawn, the others their mirror images), $failing failing, [llength $skipped] not built,\
           [llength $stray] markers without a tile[expr {$seconds eq "" ? "" : ", DRC $seconds s"}]"
 }
 
-abut::main $argv
+# Run as a script (not sourced by flow/abut/edges.tcl, which reuses the procs above).
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    abut::main $argv
+}

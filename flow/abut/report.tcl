@@ -1,6 +1,11 @@
-# reports/abut.md: the abutment check over placements (specification, section 3.7), our
-# cells beside the kit's reference run, from the verdicts flow/abut/placements.tcl wrote.
-#   tclsh flow/abut/report.tcl --ours build/abut_all/placements.json --kit build/abut_kit/placements.json --out reports/abut.md
+# reports/abut.md: the placement check (specification, section 3.7), our cells beside the kit's
+# reference run.
+#   tclsh flow/abut/report.tcl --edges build/abut_edges/edges.json --pairs build/edge_classes/pairs/placements.json \
+#       --kit build/abut_kit/placements.json --out reports/abut.md
+#       the check by edge classes (flow/abut/edges.tcl): each cell's bands and its DRC alone and
+#       beside each class, every pair of classes in every placement
+#   tclsh flow/abut/report.tcl --ours build/abut_all/placements.json --kit build/abut_kit/placements.json --out FILE
+#       the all-pairs check (flow/abut/placements.tcl: every pair of cells in every placement)
 package require json
 
 namespace eval abutrep {
@@ -102,31 +107,11 @@ proc abutrep::run_lines {title d} {
     return $out
 }
 
-proc abutrep::main {argv} {
+# The table of configurations by kind, ours beside the kit's.
+proc abutrep::kind_table {ours kit} {
     variable kinds
     variable what
-    set opt [dict create --ours "" --kit "" --out ""]
-    foreach {k v} $argv {
-        if {![dict exists $opt $k]} { error "report: unknown option $k" }
-        dict set opt $k $v
-    }
-    set ours [load [dict get $opt --ours]]
-    set kit [load [dict get $opt --kit]]
     set L {}
-    lappend L "# Abutment check over placements" ""
-    lappend L "Written by \`make\` (flow/abut/report.tcl) from build/abut_all/placements.json (our cells)\
-        and build/abut_kit/placements.json (the kit's reference cells), each written by\
-        flow/abut/placements.tcl. Specification, section 3.7: a cell is DRC clean beside any legal\
-        neighbour, abutted, in flipped rows sharing a rail, at any SITE offset (diagonal neighbours\
-        across a shared rail included), with or without fillers in the gaps." ""
-    lappend L "Every ordered pair of cells (A, B), each cell with itself too, in every orientation pair\
-        (A N or FN; B N or FN, which the flipped row turns into FS or S), each configuration in its\
-        own tile [dict get $ours tile_gap_um] um from every other; every marker of the DRC run is\
-        mapped to the tile that holds it. Diagonal offsets dx: B's left edge at A's right edge\
-        plus dx SITEs (negative: overlapping A's span), bare at [dxs $ours bare_dx], filled (fillers\
-        the widest first, both rows from the leftmost to the rightmost edge of the pair) at\
-        [dxs $ours fill_dx]; row gaps of [join [dict get $ours gaps] {, }] SITEs filled. An offset\
-        whose overlap exceeds either cell's width does not exist." ""
     lappend L "| kind | what | ours: configurations | clean | failing | not built | kit: configurations | clean | failing | not built |"
     lappend L "|---|---|---|---|---|---|---|---|---|---|"
     set sum {}
@@ -144,8 +129,92 @@ proc abutrep::main {argv} {
     set row "| all | |"
     foreach tag {o k} { foreach f {configurations clean failing skipped} { append row " [dict get $sum $tag$f] |" } }
     lappend L $row ""
-    lappend L {*}[run_lines "Our cells" $ours]
+    return $L
+}
+
+proc abutrep::placements_text {d} {
+    return "Every ordered pair of cells (A, B), each cell with itself too, in every orientation pair\
+        (A N or FN; B N or FN, which the flipped row turns into FS or S), each configuration in its\
+        own tile [dict get $d tile_gap_um] um from every other; every marker of the DRC run is\
+        mapped to the tile that holds it. Diagonal offsets dx: B's left edge at A's right edge\
+        plus dx SITEs (negative: overlapping A's span), bare at [dxs $d bare_dx], filled (fillers\
+        the widest first, both rows from the leftmost to the rightmost edge of the pair) at\
+        [dxs $d fill_dx]; row gaps of [join [dict get $d gaps] {, }] SITEs filled. An offset\
+        whose overlap exceeds either cell's width does not exist."
+}
+
+# The check by edge classes: what the bands are, each cell's verdicts, the class pairs.
+proc abutrep::edge_lines {edges pairs kit} {
+    set L {}
+    lappend L "Written by \`make\` (flow/abut/report.tcl) from build/abut_edges/edges.json (flow/abut/edges.tcl\
+        library: each cell's own check, run in its sign-off, and the class pairs), build/edge_classes/pairs/placements.json\
+        and build/abut_kit/placements.json (the kit's reference cells, flow/abut/placements.tcl). Specification,\
+        section 3.7: a cell is DRC clean beside any legal neighbour, abutted, in flipped rows sharing a rail,\
+        at any SITE offset (diagonal neighbours across a shared rail included), with or without fillers in\
+        the gaps." ""
+    lappend L "Verdict: [expr {[dict get $edges clean] ? "clean" : "FAILS ([join [dict get $edges failing_cells] {, }])"}]." ""
+    lappend L "## Edge classes" ""
+    lappend L "The template fixes every edge (section 3). Its edge classes, drawn as cells by the template's own\
+        procs (flow/abut/classes.tcl): [join [lmap c [dict get $edges classes] {string cat `$c`}] {, }]\
+        (plain: rails, ptap ring, NWell with its ntap strip and strap, pSD; vdda: plain and the Metal3\
+        supply track of section 3.8). Each edge of every cell (left, right, bottom, top) must equal a\
+        class drawn at the cell's width in every layer's band: from half the layer's reach inside the\
+        edge to everything past it. A cell keeps its own shapes half a rule off its edges, so two cells'\
+        own shapes stand a whole rule apart; what lies nearer is the template's. A layer's reach is the\
+        largest of the rules named below, read from the kit's rule table (sg13g2_tech_default.json)." ""
+    lappend L "| layer | reach (um) | band depth (um) | rules |" "|---|---|---|---|"
+    dict for {layer d} [dict get $edges reach] {
+        lappend L "| $layer | [dict get $d um] | [dict get $d depth] | [join [lmap {r v} [dict get $d rules] {string cat "$r $v"}] {, }] |"
+    }
+    lappend L ""
+    lappend L "A cell's own shape wider than a wide-metal rule's width keeps that rule less half the narrow\
+        space from every edge: [join [lmap {l d} [dict get $edges wide] {string cat "$l ([dict get $d rule], wider than [dict get $d width] um: [dict get $d depth] um)"}] {; }]." ""
+    lappend L "## Each cell" ""
+    lappend L "In each cell's sign-off (flow/abut/edges.tcl cell, one DRC run of the kit's run_drc.py,\
+        --no_density, extra rules on, flat): its bands, the cell alone, and the cell beside each class it\
+        may meet (plain, and another class where the cell draws a layer that class adds): abutted either\
+        side, stacked and diagonal across each rail at dx -2 .. +1 with nothing else around, and\
+        surrounded (the class on both sides in its row and filling the flipped rows above and below, at\
+        every SITE offset). The cell's shapes deeper than its bands meet only a neighbour's template\
+        shapes, which a class cell holds." ""
+    lappend L "| cell | SITEs | left | right | bottom | top | alone | beside: configurations | failing |" "|---|---|---|---|---|---|---|---|---|"
+    dict for {n c} [dict get $edges cells] {
+        set e [dict get $c edges]
+        lappend L "| $n | [dict get $c sites] | [join [lmap k {left right bottom top} {
+            expr {[dict get $e $k] eq "null" ? "NONE" : [dict get $e $k]}}] { | }] |\
+            [expr {[dict get $c alone_clean] ? "clean" : "FAILS"}] | [dict get $c beside_configurations] | [dict get $c beside_failing] |"
+    }
+    lappend L ""
+    lappend L "## Every pair of classes" ""
+    lappend L "Class cells: [join [lmap c [dict get $pairs cells] {string cat `$c`}] {, }]; fillers, plain class\
+        cells: [join [lmap c [dict get $pairs fillers] {string cat `$c`}] {, }]. [placements_text $pairs]" ""
+    lappend L {*}[kind_table $pairs $kit]
+    lappend L {*}[run_lines "The class pairs" $pairs]
     lappend L {*}[run_lines "The kit's cells (reference)" $kit]
+    return $L
+}
+
+proc abutrep::main {argv} {
+    set opt [dict create --ours "" --edges "" --pairs "" --kit "" --out ""]
+    foreach {k v} $argv {
+        if {![dict exists $opt $k]} { error "report: unknown option $k" }
+        dict set opt $k $v
+    }
+    set kit [load [dict get $opt --kit]]
+    set L {}
+    if {[dict get $opt --edges] ne ""} {
+        lappend L "# Placement check by edge classes" ""
+        lappend L {*}[edge_lines [load [dict get $opt --edges]] [load [dict get $opt --pairs]] $kit]
+    } else {
+        set ours [load [dict get $opt --ours]]
+        lappend L "# Abutment check over placements" ""
+        lappend L "Written by flow/abut/report.tcl from [dict get $opt --ours] (our cells, every pair: \`make abut_all\`)\
+            and [dict get $opt --kit] (the kit's reference cells), each written by flow/abut/placements.tcl." ""
+        lappend L [placements_text $ours] ""
+        lappend L {*}[kind_table $ours $kit]
+        lappend L {*}[run_lines "Our cells" $ours]
+        lappend L {*}[run_lines "The kit's cells (reference)" $kit]
+    }
     set fh [open [dict get $opt --out] w]
     puts $fh [join $L \n]
     close $fh

@@ -108,6 +108,16 @@ proc gen::ntap_strap {} {
     return [list [list $x1 $y1 [snap [expr {$tpl::ntap_cnt_x + $a + $c1}]] $y2] [list $x1 $y1 [expr {$x1 + $tpl::vdd_strap_w}] [tpl::height]]]
 }
 
+# The analog supply's Metal3 strip (specification, section 3.8) across the full width on the
+# template's track, flush with both edges so that abutted cells' strips join; the supply's pin.
+proc gen::m3_supply {w net} {
+    set hw [expr {$tpl::m3_supply_w / 2.0}]
+    set y1 [snap [expr {$tpl::m3_supply_y - $hw}]]
+    set y2 [snap [expr {$tpl::m3_supply_y + $hw}]]
+    rect metal3 0 $y1 $w $y2
+    port_on metal3 $net 0 $y1 $w $y2 inout power
+}
+
 # The PMOS region's pSD, fixed edge to psd_top_gap below the top edge, across the full
 # width. Magic derives pSD only around p-diffusion, so the region goes out as a mask hint
 # with the GDS.

@@ -665,13 +665,7 @@ proc row::draw_m3_supply {m w} {
             if {$l in {via1 m2 via2}} { paint [dict get {via1 via1 m2 metal2 via2 via2} $l] $x1 $y1 $x2 $y2 }
         }
     }
-    foreach net $m3nets {
-        set hw [expr {$tpl::m3_supply_w / 2.0}]
-        set y1 [gen::snap [expr {$tpl::m3_supply_y - $hw}]]
-        set y2 [gen::snap [expr {$tpl::m3_supply_y + $hw}]]
-        gen::rect metal3 0 $y1 $w $y2
-        gen::port_on metal3 $net 0 $y1 $w $y2 inout power
-    }
+    foreach net $m3nets { gen::m3_supply $w $net }
 }
 
 proc row::tie_shapes {m ties} {
