@@ -230,7 +230,7 @@ $(EDGE_CLASSES): flow/abut/edges.tcl flow/abut/classes.tcl flow/gen/layout.tcl $
 	$(TCLSH) flow/abut/edges.tcl draw --out build/edge_classes
 
 build/edge_classes/pairs/placements.json: $(EDGE_CLASSES) $(EDGES) | kit
-	$(TCLSH) flow/abut/edges.tcl pairs --classes build/edge_classes --out build/edge_classes/pairs --mp 2
+	$(TCLSH) flow/abut/edges.tcl pairs --classes build/edge_classes --out build/edge_classes/pairs
 
 build/abut_edges/edges.json: build/edge_classes/pairs/placements.json $(CELLS:%=build/%/signoff.json) flow/abut/edges.tcl
 	$(TCLSH) flow/abut/edges.tcl library --classes build/edge_classes --pairs build/edge_classes/pairs/placements.json \

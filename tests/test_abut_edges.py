@@ -364,3 +364,25 @@ def test_fillers_are_plain_class_cells():
     assert p["fillers"] == [f"thr_edge_plain_{s}" for s in classes_info()["filler_sites"]]
     for f in FILLERS:
         assert all(v["class"] == "plain" for v in build_json(f, "signoff.json")["edges"]["edges"].values()), f
+
+
+def test_edges_refuses_what_it_cannot_run(tmp_path):
+    """No class folder, a missing cell, an unknown option, a cell named twice, a garbled class
+    list: each stops edges.tcl (exit 2, naming it), never a verdict."""
+    inv = str(BUILD / "thr_inv_x1" / "thr_inv_x1.gds")
+    bad_classes = tmp_path / "garbled"
+    bad_classes.mkdir()
+    (bad_classes / "classes.json").write_text("{ not json")
+    cases = {
+        "no class folder": ["cell", "--classes", str(tmp_path / "none"), "--out", str(tmp_path / "o1"), "--gds", inv],
+        "a missing cell": ["cell", "--classes", str(CLASSES), "--out", str(tmp_path / "o2"),
+                           "--gds", str(tmp_path / "thr_none.gds")],
+        "an unknown option": ["cell", "--classes", str(CLASSES), "--out", str(tmp_path / "o3"), "--gds", inv, "--x", "1"],
+        "a cell named twice": ["cell", "--classes", str(CLASSES), "--out", str(tmp_path / "o4"), "--gds", inv, "--gds", inv],
+        "a garbled class list": ["pairs", "--classes", str(bad_classes), "--out", str(tmp_path / "o5")],
+        "no subcommand": [],
+    }
+    for why, args in cases.items():
+        proc = subprocess.run([TCLSH, str(EDGES)] + args, cwd=ROOT, capture_output=True, text=True)
+        assert proc.returncode != 0, why
+        assert not any((tmp_path / o / "edges.json").exists() for o in ("o1", "o2", "o3", "o4")), why

@@ -237,7 +237,7 @@ def planted_edges():
         subprocess.run([klayout_python(), str(ROOT / "tests/cases/abut_faults.py"), "--gds", str(BUILD / BASE / f"{BASE}.gds"),
                         "--fault", f, "--step", str(step), "--out", str(g)], check=True)
         gds.append(g)
-    proc = subprocess.run([os.environ.get("TCLSH", "tclsh"), str(EDGES), "cell", "--classes", str(CLASSES), "--out", str(out), "--mp", "2"]
+    proc = subprocess.run([os.environ.get("TCLSH", "tclsh"), str(EDGES), "cell", "--classes", str(CLASSES), "--out", str(out)]
                           + sum((["--gds", str(g)] for g in [BUILD / BASE / f"{BASE}.gds"] + gds), []),
                           cwd=ROOT, capture_output=True, text=True)
     assert proc.returncode == 0, proc.stderr

@@ -87,7 +87,7 @@ proc rowblk::block_json {spec out} {
         fault_instance [json::write string [dict get $spec fault_instance]] \
         pin_sides [json::write object {*}$sides] \
         fillers [json::write array {*}[lmap f [dict get $spec fillers] {json::write string $f}]] \
-        drc_threads 2
+        drc_threads 1
 }
 
 # The misses of a sign-off (flow/block/run.py's signoff.json): each a line naming its check.

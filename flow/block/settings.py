@@ -80,8 +80,10 @@ PLACE_DENSITY = 0.6      # global placement target density
 SEED = 42                # detailed route seed (-or_seed)
 THREADS = 2              # openroad threads (at most 3 cores for the whole run)
 
-# Sign-off.
-DRC_MP = 2
+# Sign-off. The kit's run_drc.py in one process: its --mp runs each rule table in a process of
+# its own, each reading the layout again; on the routed block that took 192 CPU-s against 48
+# in one process, and longer on the clock too (193 s against 121 s on a busy machine).
+DRC_MP = 1
 FAULT_INSTANCE = "u3"    # the planted LVS fault: this instance's A and Y nets swapped in the CDL
 CORNER = "mos_tt"
 

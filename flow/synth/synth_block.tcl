@@ -29,7 +29,8 @@ source [file join $here sta_check.tcl]
 source [file join $root template thr_template.tcl]
 
 namespace eval sb {
-    # OpenROAD threads, run_drc.py's --mp: CI has two cores
+    # OpenROAD threads: CI has two cores (run_drc.py runs in one process: flow/block/settings.py
+    # says why)
     variable threads 2
     variable digits 6
 }
@@ -258,7 +259,7 @@ proc sb::run {spec_file name synth out views} {
         strap_offset_sites [sb::j num [dict get $fp strap_offset_sites]] \
         fault_instance [sb::j str [sb::fault_instance $netlist]] pin_sides [sb::j obj {}] \
         fillers [sb::j arr [lmap f [dict get $spec fillers] {sb::j str $f}]] \
-        place_density [sb::j num [dict get $r place_density]] drc_threads [sb::j num $sb::threads]]]
+        place_density [sb::j num [dict get $r place_density]] drc_threads 1]]
     sb::spit $out/block.json $block
     set extra {}
     foreach {k v} $views { lappend extra --$k [file normalize $v] }
