@@ -148,7 +148,8 @@ def edge_miss(cell: str, bands: dict, run_dir) -> str:
     """One line naming each edge of the cell that matches no class, with the first shape
     that differs, or its wide shape too near an edge."""
     parts = []
-    for edge, d in bands["edges"].items():
+    for edge in ("left", "right", "bottom", "top"):
+        d = bands["edges"][edge]
         if not d.get("class"):
             f = d["differs"]
             b = f["box_um"]

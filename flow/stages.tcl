@@ -15,7 +15,7 @@
 #                 the fillers) through sign-off and their views, a routed block of them
 #   2 sequential  the sequential cells (thr_pfd) through sign-off, their Liberty arcs and
 #                 the independent check of those arcs
-#   3 library     every other cell, the merged library, the abutment check, the routed
+#   3 library     every other cell, the merged library, the placement check, the routed
 #                 block of every cell, its timing, the TDC line, the synthesized block
 package require json::write
 
@@ -23,7 +23,7 @@ namespace eval stages {
     variable table {
         1 central    "kit check, specs, central cells signed off with their views, a routed block of them"
         2 sequential "sequential cells signed off, their Liberty arcs and its independent check"
-        3 library    "every other cell, the library, abutment, the blocks, block timing, the TDC line"
+        3 library    "every other cell, the library, the placement check, the blocks, block timing, the TDC line"
     }
 }
 

@@ -249,11 +249,13 @@ def test_planted_faults_same_drc_verdicts_as_the_all_pairs_check(planted_edges, 
     where the all-pairs check (test_abut_placements.py's run of every pair with the clean cell
     and the fillers) fails a configuration holding it, with rules among the same fault's; the
     clean cell passes both."""
+    fillers = set(planted["fillers"])
     old = {}
     for c in planted["configurations"]:
-        for inst in c["insts"]:
-            if inst[0].startswith("thr_fault_") and c["verdict"] != "clean":
-                old.setdefault(inst[0], set()).update(c["rules"])
+        cells = {i[0] for i in c["insts"]} - fillers - {BASE}
+        # the fault alone in its configuration (with the clean cell and the fillers)
+        if len(cells) == 1 and c["verdict"] != "clean":
+            old.setdefault(cells.pop(), set()).update(c["rules"])
     for f in FAULTS:
         cell = f"thr_fault_{f}"
         e = planted_edges["cells"][cell]
@@ -286,6 +288,7 @@ def test_signoff_stops_on_an_edge_off_the_template(planted_edges):
     import signoff  # noqa: E402
     msg = signoff.edge_miss("thr_fault_tie_psd", planted_edges["cells"]["thr_fault_tie_psd"]["bands"], "x")
     assert msg.startswith("thr_fault_tie_psd: its right edge matches no edge class of the template (pSD.drawing differs at (")
+    assert "its left edge" not in msg
 
 
 # --- the verdict over many configurations ---------------------------------------------------

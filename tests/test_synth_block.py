@@ -364,7 +364,7 @@ def test_old_edges_fail_the_blocks_drc(tmp_path, res):
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     box = json.loads(p.stdout)["box_um"]
-    r = signoff.drc(gds, TOP, tmp_path / "drc", threads=2, flat=True)
+    r = signoff.drc(gds, TOP, tmp_path / "drc", flat=True)
     assert not r["clean"]
     rules = json.loads(OLD_EDGES.read_text())["rules_expected"]
     found = markers(tmp_path / "drc", rules)

@@ -172,8 +172,9 @@ proc edges::write_file {file text} {
 proc edges::read_file_json {file} {
     if {![file readable $file]} { die "$file is missing" }
     set fh [open $file]
-    set d [json::json2dict [read $fh]]
+    set text [read $fh]
     close $fh
+    if {[catch {json::json2dict $text} d]} { die "$file: not JSON ($d)" }
     return $d
 }
 

@@ -53,13 +53,14 @@ fails, naming it (`ci: stage 2 (sequential) failed ...`):
 2. **sequential**: `thr_pfd` through sign-off and its views, its Liberty arcs on their own
    (`build/liberty_seq/`) and the independent check of them (`build/libcheck_seq/`); its tests
    and the per-cell tests of it;
-3. **library**: every other cell, the merged library, the abutment check, the routed block of
+3. **library**: every other cell, the merged library, the placement check, the routed block of
    every cell, its timing, the TDC line, the synthesized block; every other test.
 
 A sign-off miss stops `make` at the cell, before any of its views is written: a DRC marker
-(alone or abutted; the error names the cell, the rule and the place of its first marker,
-`cellflow signoff: thr_inv_x1 alone: DRC fails M1.b x1 at (-2.600, 2.000)..(-2.425, 2.400) um`),
-an LVS mismatch, a planted fault that LVS matches, a cell whose Activ, GatPoly and Metal1
+(alone or beside an edge class; the error names the cell, the rule and the place of its first
+marker, `cellflow signoff: thr_inv_x1 alone: DRC fails M1.b x1 at (-2.600, 2.000)..(-2.425, 2.400) um`),
+an edge that matches no edge class of the template (naming the edge and the first shape that
+differs), an LVS mismatch, a planted fault that LVS matches, a cell whose Activ, GatPoly and Metal1
 equal a kit cell's, a kit off its targets, a Liberty the independent check fails.
 
 `make` never writes into the committed tree. Every file the repository keeps that `make`
@@ -99,7 +100,7 @@ exported to every Python and Tcl step.
 `make` is incremental: its targets are files under `build/` with their real prerequisites
 (spec, generator, CDL, template, the flow scripts each step reads). A second `make` with
 nothing changed runs no flow step; a touched spec rebuilds that cell (and what merges
-every cell: the library views, the Liberty files, the abutment check, the block). `make -j` builds cells at
+every cell: the library views, the Liberty files, the placement check, the block). `make -j` builds cells at
 once.
 
 ## What a cell is
@@ -328,8 +329,10 @@ report, ours and the kit decaps', and the Liberty leakage of the decap and the f
   (a tie's output), run by `flow/bench.py`; `flow/logic.py` (arcs from a spec's function), `flow/kitcheck/*.sp`.
 - `flow/loop.tcl`: the sizing loop; `flow/cellflow.py`: candidate, reference and sign-off
   steps; `flow/signoff.py`: the kit's DRC and LVS with their verdicts parsed;
-  `flow/abut/placements.tcl` (with the KLayout script `flow/abut/place.py`): the abutment
-  check over placements, and `flow/abut/report.tcl`: its report;
+  `flow/abut/edges.tcl` (with `flow/abut/classes.tcl`, Magic, and the KLayout scripts
+  `flow/abut/bands.py` and `flow/abut/place.py`): the placement check by edge classes;
+  `flow/abut/placements.tcl`: the configurations and their DRC (and the all-pairs check);
+  `flow/abut/report.tcl`: its report;
   `flow/views.py`: LEF, Verilog and the merged library; `flow/block/`: the routed block;
   `flow/synth/`: the synthesized block.
 
@@ -346,9 +349,10 @@ report, ours and the kit decaps', and the Liberty leakage of the decap and the f
    matched devices (the spec's `loop match`, e.g. the PFD's DN half to its UP half) take
    their leader's draw;
 3. sign-off of the chosen sizes: KLayout LVS against the committed CDL view, and of a
-   planted fault (must fail); KLayout DRC (full deck with extra rules, density off: a block
-   property after fill) of the cell alone and of the cell beside itself in every unfilled
-   configuration of the abutment check (below); Magic extraction and the bench at every
+   planted fault (must fail); its edge bands against the template's edge classes and, in one
+   run, KLayout DRC (full deck with extra rules, density off: a block property after fill) of
+   the cell alone and beside each class in every placement (the placement check, below);
+   Magic extraction and the bench at every
    corner of the spec. A cell without devices (the tap) is LVS-checked in a row beside the
    cell its spec names (`lvs_context`): the kit's LVS drops a circuit without devices. A miss
    stops `make` here, before any view of the cell;
@@ -381,8 +385,49 @@ transition against load (`thr_pfd.delay.REF-UP.svg`, `thr_pfd.delay.FB-DN.svg`),
 figures beside the kit-cell PFD with the transfer curve drawn from the report's tables
 (`thr_pfd.transfer.svg`, every point naming its table, row and column), and leakage per state.
 
-Across cells, the abutment check over placements (`flow/abut/placements.tcl`; specification,
-section 3.7): every ordered pair of cells (A, B), each with itself too, in every orientation
+Across cells, the placement check by edge classes (`flow/abut/edges.tcl`; specification, section
+3.7: a cell is DRC clean beside any legal neighbour, abutted, in flipped rows sharing a rail, at any
+SITE offset, diagonal neighbours across a rail included, with or without fillers). It grows with
+the cells, not with their pairs:
+
+1. **Classes.** The template fixes every edge. Its edge classes are drawn as cells by the
+   template's own procs (`flow/abut/classes.tcl`, Magic): `plain` (rails, ptap ring, NWell with its
+   ntap strip and strap, pSD) and `vdda` (plain and the Metal3 supply track of section 3.8), at
+   any width (`build/edge_classes/`).
+2. **Bands** (in each cell's sign-off; `flow/abut/bands.py`, a KLayout script). Each of a cell's
+   four edges must equal a class drawn at the cell's width, layer by layer, in a band from half the
+   layer's reach inside the edge to everything past it. A layer's reach is the largest of the
+   spacing, enclosure and overlap rules that tie it to the layers a core cell draws, read from the
+   kit's rule table (`sg13g2_tech_default.json`; the rule names are `edges::reach`): NWell 0.62 um
+   (NW.b), Activ and pSD 0.31 (NW.c, NW.d, pSD.b), GatPoly 0.25 (Gat.b1), Cont 0.20 (Cnt.b1), Metal1
+   0.18 (M1.b), Via1 and Via2 0.29 (V1.b1, Vn.b1), Metal2 and Metal3 0.21 (Mn.b). Why half: a cell
+   keeps every shape the template does not fix half a rule off its edges (the template's rule,
+   above), so the own shapes of two neighbours stand a whole rule apart; within half a rule of
+   an edge only the template's shapes may lie, and those are the class's. A cell's own Metal1
+   (Metal2, Metal3) wider than M1_e_w (Mn_e_w) keeps M1.e - M1.b/2 (Mn.e - Mn.b/2) from every edge,
+   so that the wide-metal space holds too. A band that matches no class stops the sign-off naming
+   the cell, the edge and the first shape that differs (`thr_x: its right edge matches no edge
+   class of the template (pSD.drawing differs at (2.005, -0.180)..(2.010, 2.090) um, in the cell)`).
+   Measured at the full reach instead, the own Metal1 of thr_inv_x1, thr_tdc_dly, thr_tiehi and
+   thr_tielo (0.09 um off an edge, as the template allows) would lie in the band.
+3. **DRC, per cell** (in its sign-off, one run of the kit's `run_drc.py`, `--no_density`, extra
+   rules on, flat, every marker mapped to its tile as below): the cell alone, and beside each
+   class it may meet (plain; vdda too where the cell draws Metal3 or Via2, the layers vdda adds):
+   abutted either side, stacked across each rail, diagonal across each rail at dx = -2 .. +1
+   SITEs with nothing else around, and surrounded (the class in its row on both sides and filling
+   the flipped rows above and below, shifted through every SITE of the class's width). A cell's
+   own shapes deeper than its bands meet only a neighbour's template shapes, which a class cell
+   holds. About 100 configurations a cell (`build/CELL/edges/edges.json`).
+4. **DRC, every pair of classes** (`build/edge_classes/pairs/placements.json`, once for the
+   library): plain at one SITE (its ptap ring solid) and at four, vdda at four, each ordered pair
+   in every placement of the all-pairs check below, the fillers plain class cells (every filler's
+   own bands are plain).
+5. **The verdict** (`build/abut_edges/edges.json`, `reports/abut.md`): clean when every cell's
+   bands match, every cell is clean alone and beside the classes, and every pair of classes is
+   clean.
+
+The all-pairs check (`flow/abut/placements.tcl`, `make abut_all`, outside `make test`) stands
+beside it: every ordered pair of cells (A, B), each with itself too, in every orientation
 pair (A N or FN; B N or FN, which a flipped row turns into FS or S), as configurations: B
 abutted in A's row; B 1, 2 or 3 SITEs away in the row with the gap filled; B stacked at A's
 x in the flipped row sharing VDD and in the one sharing VSS; B diagonal across each rail,
@@ -393,15 +438,24 @@ configuration sits in its own tile, 3 um of empty space from every other, in one
 (written by the KLayout script `flow/abut/place.py`); one run of the kit's `run_drc.py`
 (`--no_density`, extra rules on, `--run_mode=flat` so that every marker comes back in the top
 cell's coordinates); every marker is mapped to the tile that holds it, and one failing
-configuration, or one marker outside every tile, fails the verdict. The same configurations of
-the kit's `sg13g2_inv_1`, `sg13g2_buf_1` and `sg13g2_nand2_1` with its `sg13g2_fill_1/2/4`
-run as the reference. Verdicts: `build/abut_all/placements.json`,
-`build/abut_kit/placements.json` (with the run time); counts and verdicts: `reports/abut.md`. The
-configurations grow with the square of the number of cells; of configurations that are each other's mirror image (about either axis: the pair the other way round, the rows swapped) one is drawn and each gets its verdict (`drawn_as` in the JSON; a test recomputes the twins apart from the flow). The 14 cells with their fillers make 19952 configurations, 7480 drawn (36458 placed cells), one DRC run of 530 s with `--mp=2` on a busy 8-core machine (the kit's reference, 936 configurations, 536 drawn, 83 s). The time follows the placed cells' shapes, not the tiles' area: 3 um and 12 um between tiles ran equally fast. Its test
-(`tests/test_abut_placements.py`) plants edge faults in copies of a signed-off cell
-(`tests/cases/abut_faults.py`: the NWell one grid step short of its side extension, the
-ring's tie Activ one step past the edge, the ring's pSD one step further out) and holds the
-set of failing configurations equal to the set the kit's rules predict for each.
+configuration, or one marker outside every tile, fails the verdict. Of configurations that are
+each other's mirror image (about either axis: the pair the other way round, the rows swapped) one
+is drawn and each gets its verdict (`drawn_as` in the JSON; a test recomputes the twins apart from
+the flow). Its configurations grow with the square of the cells: ABUT_ALL_FIGURES. The same
+configurations of the kit's `sg13g2_inv_1`, `sg13g2_buf_1` and `sg13g2_nand2_1` with its
+`sg13g2_fill_1/2/4` run as the reference in `make` (`build/abut_kit/placements.json`).
+EDGE_FIGURES
+
+The tests (`tests/test_abut_edges.py`, `tests/test_abut_placements.py`) hold each band's depth
+and the wide-metal clause one grid step either side of their limits, on every layer and every
+edge; a marker in one cell's tile failing that cell alone; a library verdict failing on one cell
+or on the pairs; and plant edge faults in copies of a signed-off cell (`tests/cases/abut_faults.py`:
+the NWell one grid step short of its side extension, the ring's tie Activ one step past the edge,
+the ring's pSD one step further out). The all-pairs check on them fails exactly the configurations
+the kit's rules predict; the check by classes fails the same cells by DRC (NWell short: alone,
+NW.e; pSD: beside a class diagonally across VSS one SITE apart, pSD.b) and passes the tie Activ
+one, which no placement breaks, by DRC; its bands refuse all three, naming the right edge and the
+layer moved: an edge off the template is refused even where no neighbour breaks a rule.
 
 ## The block
 
@@ -539,7 +593,7 @@ every step's time as measured in its own run.
 `reports/thr_dco_stage.md` (the DCO stage's ring beside the kit inverter ring), `reports/liberty_check.md` (Liberty against
 independent simulation), `reports/block.md` (the routed block), `reports/block_timing.md`
 (its STA, STA against ngspice, SDF), `reports/tdc_line.md` (the TDC delay line beside the kit's),
-`reports/abut.md` (the abutment check, ours beside the kit's), `reports/synth_block.md` (the
+`reports/abut.md` (the placement check, ours beside the kit's), `reports/synth_block.md` (the
 synthesized block). A target not
 yet met is a row of `OPEN_FIGURES.md`, the one list of open figures; its test is a strict
 expected failure naming the row.
