@@ -1,12 +1,20 @@
-* Liberty characterization: one (input slew, load) point of one timing arc of one cell.
-* Filled in by flow/liberty/char.py, which replaces:
+* Liberty characterization: one input slew of one timing arc of one cell, one run per load
+* of the table, in turn in one ngspice process (its start and the reading of the models paid
+* once). Filled in by flow/liberty/char.py, which replaces:
 *   @NETLIST@ extracted netlist (.include)     @CORNER@ cornerMOSlv.lib section
-*   @VDD@ supply (V)   @TEMP@ temperature (C)   @SLEW@ input 20-80 % time (ns)   @LOAD@ load (pF)
-*   @TPER@ time from each input edge to the next (ns), long enough for the output to settle
-*   @STEP@ transient step, @STOP@ its end (ns)
+*   @VDD@ supply (V)   @TEMP@ temperature (C)   @SLEW@ input 20-80 % time (ns)
 *   @DUT@ the cell instance, pins connected by name: the arc's input on `in`, its output on
 *         `out`, every other input on `hi` or `lo` (the state that lets the arc through)
 *   @OUT1@ / @OUT2@ the output edge (RISE or FALL) after the input's rise / fall
+* and writes the lines between `for each run` and `end of each run` once per run, in turn,
+* with that run's:
+*   @K@ its number   @LOAD@ load (pF)   @STEP@ transient step, @STOP@ its end (ns)
+*   @TPER@ time from each input edge to the next (ns), long enough for the output to settle
+* (the first run's @LOAD@ and @TPER@ also in the .param line). `alterparam` and `reset` read
+* the deck again with the run's load and half period, so that the input source and the
+* .meas lines follow them; the .meas lines print after each run (none for a run that stopped
+* short: char.py runs it again at a smaller step), then `destroy all` frees its vectors.
+* Each run is the run a deck of its own would make, to the last printed digit.
 * Input: an ideal linear ramp; its 0-100 % time is the 20-80 % slew / 0.6, so the Liberty's
 * slew thresholds (20/80 %) with slew_derate_from_library 1 describe it exactly. The input
 * rises at t0 and falls at t0 + tper.
@@ -29,7 +37,15 @@ Cload outl 0 {cl}
 
 .control
 set num_threads=1
+* for each run
+alterparam cl=@LOAD@p
+alterparam tper=@TPER@n
+reset
+echo "run @K@"
 tran @STEP@n @STOP@n
+destroy all
+* end of each run
+echo "runs done"
 quit
 .endc
 

@@ -1,5 +1,7 @@
 """Liberty characterization of every cell on its Magic-extracted netlist, one ngspice run per
-table point, runs spread over the cores (one ngspice thread each).
+table point; the runs of one input slew of an arc (one per load) in turn in one ngspice
+process, so that ngspice's start and the reading of the models are paid once per slew
+(run_in_turn); those processes spread over the cores, one ngspice thread each.
 
     python3 flow/liberty/char.py run --cell C --out build/liberty/C
         one cell at every corner of flow/liberty/corners.tcl: OUT/<corner>.json (every
@@ -190,26 +192,119 @@ def instance(netlist: Path, cell: str, conn: dict) -> str:
 
 
 def fill(template: Path, subs: dict) -> str:
+    return "\n".join(_fill_lines(template.read_text().splitlines(), subs)) + "\n"
+
+
+def _fill_lines(lines: list, subs: dict) -> list:
     out = []
-    for line in template.read_text().splitlines():
+    for line in lines:
         if not line.startswith("*"):  # the header names the placeholders
             for k, v in subs.items():
                 line = line.replace(f"@{k}@", str(v))
         out.append(line)
-    return "\n".join(out) + "\n"
+    return out
+
+
+# The lines of a deck written once per run (flow/liberty/arc.sp says how), the line each
+# run prints before its .meas values, and the line after the last run.
+EACH_RUN, END_EACH_RUN = "* for each run", "* end of each run"
+RUN_MARK = re.compile(r"^run (\d+)$|^runs done$", re.M)
+MEAS_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", re.M)  # as flow/spice.py reads them
+
+
+def fill_runs(template: Path, subs: dict, runs: list) -> str:
+    """A deck of several runs: template filled in with subs and the first run's own
+    placeholders, its lines between EACH_RUN and END_EACH_RUN once per run with that run's
+    (and @K@ its index in runs)."""
+    lines = template.read_text().splitlines()
+    try:
+        a, b = lines.index(EACH_RUN), lines.index(END_EACH_RUN)
+    except ValueError:
+        fail(f"{_rel(template)}: no lines '{EACH_RUN}' and '{END_EACH_RUN}'")
+    first = {**subs, **runs[0][1]}
+    out = _fill_lines(lines[:a], first)
+    for k, own in runs:
+        out += _fill_lines(lines[a + 1:b], {**subs, **own, "K": k})
+    return "\n".join(out + _fill_lines(lines[b + 1:], first)) + "\n"
+
+
+def run_in_turn(template: Path, subs: dict, runs: list, run_dir: Path, name: str, step: float = None,
+                tmax: float = None) -> list:
+    """Several runs of one circuit in one ngspice process, in turn, so that ngspice's start
+    and the reading of the models are paid once: each run sets its own parameters
+    (`alterparam`, then `reset` reads the deck again with them, its .meas lines included) and
+    prints its .meas values after it (the decks say which lines). Every OUT/<corner>.json of
+    the library came out byte for byte as with a process per run. Measured on thr_inv_x1 at
+    mos_tt and the smallest slew, its seven loads: 2.05 s CPU in turn in one process, 2.70 s
+    in a process each (ngspice's start and the reading of the models cost about 0.15 s a
+    process; the rest is the runs'). One circuit holding a copy of the cell per load would
+    simulate every copy over the largest load's window: 6.2 s.
+    runs: each run's own placeholders (dicts). step, tmax (ns): @STEP@ and @TMAX@. A deck
+    that stops a run with "Timestep too small" is run again for the runs that did not finish,
+    at the next fraction of STEP_RETRIES (the deck and output that stopped kept as
+    NAME.tryN.sp/.out): each run ends at the step a deck of its own would have ended at. A
+    run that prints a .meas line short stops the characterization, naming it. Returns each
+    run's .meas values, in the order of runs."""
+    run_dir = Path(run_dir)
+    todo = list(range(len(runs)))
+    values = [None] * len(runs)
+    for t, shrink in enumerate(STEP_RETRIES):
+        sized = {**subs, **({"STEP": f"{step * shrink:.6g}"} if step else {}),
+                 **({"TMAX": f"{tmax * shrink:.6g}"} if tmax else {})}
+        deck = fill_runs(template, sized, [(k, runs[k]) for k in todo])
+        names = {m.lower() for m in re.findall(r"^\.meas\s+\w+\s+(\w+)", deck, re.M | re.I)}
+        try:
+            spice.run(deck, run_dir, name, expect_meas=False)
+            failed = None
+        except RuntimeError as e:
+            failed = e
+        out = (run_dir / f"{name}.out").read_text()
+        tts = "Timestep too small" in out
+        if failed and not tts:
+            raise failed
+        parts = _run_parts(out)
+        stopped = []
+        for k in todo:
+            v = parts.get(k, {})
+            if names <= v.keys():
+                values[k] = v
+            else:
+                stopped.append((k, sorted(names - v.keys())))
+        if not stopped:
+            return values
+        if not tts or t == len(STEP_RETRIES) - 1:
+            k, missing = stopped[0]
+            why = "stopped with \"Timestep too small\" at each step of STEP_RETRIES" if tts else \
+                f"ngspice printed no value {', '.join(missing)}"
+            raise RuntimeError(f"{run_dir}/{name}.sp (run {k}): {why}; see {name}.out")
+        for ext in ("sp", "out"):
+            (run_dir / f"{name}.{ext}").replace(run_dir / f"{name}.try{t}.{ext}")
+        todo = [k for k, _ in stopped]
+
+
+def _run_parts(out: str) -> dict:
+    """{run index: its .meas values}: the output split at each run's `run K` line, up to
+    the next such line or `runs done` (ngspice's stderr, after it, belongs to no run)."""
+    marks = list(RUN_MARK.finditer(out))
+    parts = {}
+    for m, nxt in zip(marks, marks[1:] + [None]):
+        if m.group(1) is not None:
+            text = out[m.end():nxt.start() if nxt else len(out)]
+            parts[int(m.group(1))] = {k.lower(): float(v) for k, v in MEAS_LINE.findall(text)}
+    return parts
 
 
 def power_pins(spec: dict) -> dict:
     return {p["name"]: ("vdd" if p["use"] == "power" else "0") for p in spec["pins"] if p["use"] != "signal"}
 
 
-def run_point(job: dict, slew: float, load: float, run_dir: Path) -> dict:
-    """One (slew ns, load pF) point of one arc: delays and transitions (ns), internal energy
-    per output edge (pJ), input capacitance (pF)."""
+def run_points(job: dict, slew: float, loads: list, run_dir: Path) -> list:
+    """One input slew of one arc at each load (pF), one run per load in one ngspice process:
+    per load, delays and transitions (ns), internal energy per output edge (pJ), input
+    capacitance (pF)."""
     arc, corner, idx2 = job["arc"], job["corner"], job["index_2"]
     vdd = corner["vdd"]
     tramp = slew / 0.6
-    tper = 0.2 + 2 * tramp + 10.0 * load / idx2[-1]
     step = min(0.001, tramp / 50)
     conn = {arc["input"]: "in", arc["output"]: "out", **power_pins(job["spec"])}
     conn.update({p: ("hi" if v else "lo") for p, v in arc["side"].items()})
@@ -218,44 +313,57 @@ def run_point(job: dict, slew: float, load: float, run_dir: Path) -> dict:
     first = "RISE" if arc["sense"] == "positive_unate" else "FALL"  # output edge after the input's rise
     second = "FALL" if first == "RISE" else "RISE"
     subs = {"NETLIST": job["netlist"], "CORNER": corner["mos"], "VDD": f"{vdd:g}", "TEMP": f"{corner['temp']:g}",
-            "SLEW": f"{slew:g}", "LOAD": f"{load:g}", "TPER": f"{tper:.6g}", "STOP": f"{2 * tper + 0.3:.6g}",
-            "DUT": instance(Path(job["netlist"]), job["cell"], conn), "OUT1": first, "OUT2": second}
-    for k, shrink in enumerate(STEP_RETRIES):
-        try:
-            v = spice.run(fill(ARC, {**subs, "STEP": f"{step * shrink:.6g}"}), run_dir, "arc")
-            break
-        except RuntimeError:
-            if k == len(STEP_RETRIES) - 1 or "Timestep too small" not in (run_dir / "arc.out").read_text():
-                raise
-    for k, rail in (("vend1", first), ("vend2", second)):
-        want = vdd if rail == "RISE" else 0.0
-        if not gates.settled(v[k], want, vdd, SETTLE_FRAC):
-            raise RuntimeError(f"{run_dir}/arc.sp: output at {v[k]:.4f} V, not settled to {want:g} V "
-                               f"by the end of the half period")
-    res = {}
-    for n, edge in ((1, first), (2, second)):
-        e = edge.lower()
-        supplied = -v[f"qdd{n}"]
-        into_load = v[f"qload{n}"] if edge == "RISE" else 0.0
-        res[f"cell_{e}"] = v[f"delay{n}"] * 1e9
-        res[f"{e}_transition"] = v[f"trans{n}"] * 1e9
-        res[f"{e}_power"] = vdd * (supplied - into_load) * 1e12
-    res["rise_capacitance"] = -v["qin1"] / vdd * 1e12
-    res["fall_capacitance"] = v["qin2"] / vdd * 1e12
+            "SLEW": f"{slew:g}", "DUT": instance(Path(job["netlist"]), job["cell"], conn), "OUT1": first, "OUT2": second}
+    tpers = [0.2 + 2 * tramp + 10.0 * load / idx2[-1] for load in loads]
+    runs = [{"LOAD": f"{load:g}", "TPER": f"{tper:.6g}", "STOP": f"{2 * tper + 0.3:.6g}"}
+            for load, tper in zip(loads, tpers)]
+    res = []
+    for n, v in enumerate(run_in_turn(ARC, subs, runs, run_dir, "arc", step=step)):
+        for k, rail in (("vend1", first), ("vend2", second)):
+            want = vdd if rail == "RISE" else 0.0
+            if not gates.settled(v[k], want, vdd, SETTLE_FRAC):
+                raise RuntimeError(f"{run_dir}/arc.sp (run {n}, load {loads[n]:g} pF): output at {v[k]:.4f} V, "
+                                   f"not settled to {want:g} V by the end of the half period")
+        r = {}
+        for m, edge in ((1, first), (2, second)):
+            e = edge.lower()
+            supplied = -v[f"qdd{m}"]
+            into_load = v[f"qload{m}"] if edge == "RISE" else 0.0
+            r[f"cell_{e}"] = v[f"delay{m}"] * 1e9
+            r[f"{e}_transition"] = v[f"trans{m}"] * 1e9
+            r[f"{e}_power"] = vdd * (supplied - into_load) * 1e12
+        r["rise_capacitance"] = -v["qin1"] / vdd * 1e12
+        r["fall_capacitance"] = v["qin2"] / vdd * 1e12
+        res.append(r)
     return res
 
 
-def run_leak(job: dict, state: dict, run_dir: Path) -> float:
-    """Leakage (pW) in one input state: VDD x supply current."""
+def run_point(job: dict, slew: float, load: float, run_dir: Path) -> dict:
+    """One (slew ns, load pF) point of one arc (a max_capacitance trial): run_points' deck
+    with one run."""
+    return run_points(job, slew, [load], run_dir)[0]
+
+
+def run_leaks(job: dict, states: list, run_dir: Path) -> list:
+    """Leakage (pW) in each input state ({pin: 0 or 1}): VDD x supply current, one DC run per
+    state in one ngspice process."""
     corner = job["corner"]
-    conn = {**power_pins(job["spec"]), **{p: ("hi" if b else "lo") for p, b in state.items()}}
+    vdd = corner["vdd"]
+    inputs = list(states[0])
+    conn = {**power_pins(job["spec"]), **{p: f"in_{p}" for p in inputs}}
     for o in job["logic"]["outputs"]:
         conn[o] = f"open_{o}"
-    deck = fill(LEAK, {"NETLIST": job["netlist"], "CORNER": corner["mos"], "VDD": f"{corner['vdd']:g}",
-                       "TEMP": f"{corner['temp']:g}", "DUT": instance(Path(job["netlist"]), job["cell"], conn),
-                       "SHUNT": f".option rshunt={SPACER_RSHUNT:g}" if is_spacer(job["spec"]) else ""})
-    v = spice.run(deck, run_dir, "leak")
-    return -v["idd"] * corner["vdd"] * 1e12
+    subs = {"NETLIST": job["netlist"], "CORNER": corner["mos"], "VDD": f"{vdd:g}", "TEMP": f"{corner['temp']:g}",
+            "DUT": instance(Path(job["netlist"]), job["cell"], conn),
+            "INPUTS": "\n".join(f"Vin_{p} in_{p} 0 {{lvl_{p}}}" for p in inputs),
+            "SHUNT": f".option rshunt={SPACER_RSHUNT:g}" if is_spacer(job["spec"]) else ""}
+
+    def level(b):
+        return f"{vdd:g}" if b else "0"
+
+    runs = [{"LEVELS": " ".join(f"lvl_{p}={level(b)}" for p, b in st.items()),
+             "ALTER": "\n".join(f"alterparam lvl_{p}={level(b)}" for p, b in st.items())} for st in states]
+    return [-v["idd"] * vdd * 1e12 for v in run_in_turn(LEAK, subs, runs, run_dir, "leak")]
 
 
 # ---------------------------------------------------------------- one cell, one corner
@@ -281,6 +389,12 @@ def max_capacitance(job, points, max_tr, run_dir: Path, pool_run) -> dict:
             return {"max_capacitance": x, "slew": i1[-1], "worse_transition": worse(p), "runs": n + 1}
     raise RuntimeError(f"{job['cell']}: max_capacitance not found in {MAXCAP_RUNS} runs "
                        f"(last {xs[-1]:g} pF, transition off by {ys[-1]:g} ns)")
+
+
+def _search_when_done(job, last_row, max_tr, run_dir: Path, pool_run) -> dict:
+    """max_capacitance once the largest input slew's deck (a future: its points by load) is done."""
+    row = len(job["index_1"]) - 1
+    return max_capacitance(job, {(row, c): p for c, p in enumerate(last_row.result())}, max_tr, run_dir, pool_run)
 
 
 def is_pfd(spec: dict) -> bool:
@@ -313,8 +427,9 @@ def run_dco(cell: str, out: Path, jobs: int, spec_path: Path = None, build: Path
 
 def start_pfd(pool, cell: str, spec: dict, netlist: str, corner: dict, entry: dict, kit_text: str, kwhere: str,
               out: Path) -> tuple:
-    """A PFD's runs at one corner into the pool: every table point, every min_pulse_width
-    search (one pool task each: its trials run in turn), every leakage state."""
+    """A PFD's runs at one corner into the pool: a deck per input slew (its loads in turn),
+    every min_pulse_width search (one pool task each: its trials run in turn), a deck of the
+    leakage states."""
     try:
         char_pfd.roles(spec)
     except ValueError as e:
@@ -325,25 +440,25 @@ def start_pfd(pool, cell: str, spec: dict, netlist: str, corner: dict, entry: di
                   "pfd_arcs": char_pfd.arc_names(spec), "points": {}, "mpw": [], "leakage": []})
     job = {"cell": cell, "spec": spec, "netlist": netlist, "corner": corner, "index_1": i1, "index_2": i2,
            "run_dir": out / "pfd"}
-    futs = {(r, c): pool.submit(char_pfd.run_point, me, job, s, ld, out / "pfd" / f"p{r}_{c}")
-            for r, s in enumerate(i1) for c, ld in enumerate(i2)}
+    # one deck per input slew, the largest first (its runs are the longest)
+    rows = {r: pool.submit(char_pfd.run_points, me, job, i1[r], i2, out / "pfd" / f"slew{r}")
+            for r in reversed(range(len(i1)))}
     for clock in char_pfd.roles(spec)["clocks"]:
         for high in (True, False):
             for r, s in enumerate(char_pfd.mpw_slews(i1)):
                 entry["mpw"].append({"pin": clock, "high": high, "slew": s, "future": pool.submit(
                     char_pfd.min_pulse_width, me, job, clock, high, s, out / "mpw" / f"{clock}_{r}")})
-    for state in char_pfd.states(spec):
-        name = "_".join(f"{p}{b}" for p, b in state.items())
-        entry["leakage"].append({"state": state, "future": pool.submit(char_pfd.run_leak, me, job, state,
-                                                                       out / "leak" / name)})
-    return job, entry, futs
+    states = char_pfd.states(spec)
+    leaks = pool.submit(char_pfd.run_leaks, me, job, states, out / "leak")
+    entry["leakage"] = [{"state": st, "future": leaks, "index": n} for n, st in enumerate(states)]
+    return job, entry, rows
 
 
-def finish_pfd(pool, outer, job: dict, entry: dict, futs: dict, max_tr: float):
+def finish_pfd(pool, outer, job: dict, entry: dict, rows: dict, max_tr: float):
     """A PFD's results at one corner: table points, then each output's max_capacitance search
     (its runs in the pool), the min_pulse_width searches (leakage is collected with every cell's)."""
     me = sys.modules[__name__]
-    entry["points"] = {k: f.result() for k, f in futs.items()}
+    entry["points"] = {(r, c): p for r, f in rows.items() for c, p in enumerate(f.result())}
     searches = {o: outer.submit(char_pfd.max_capacitance, me, job, entry["points"], max_tr, o,
                                 job["run_dir"], lambda j, s, ld, d: pool.submit(char_pfd.run_point, me, j, s, ld, d).result())
                 for o in char_pfd.roles(job["spec"])["outputs"]}
@@ -390,7 +505,7 @@ def characterize(cell: str, out: Path, jobs: int, spec_path: Path = None, build:
             if not netlist.is_file():
                 fail(f"{netlist} is missing: sign {cell} off first")
             job = {"cell": cell, "spec": spec, "netlist": str(netlist), "corner": corner, "logic": {"outputs": []}}
-            entry["leakage"] = [{"state": {}, "future": pool.submit(run_leak, job, {}, out / cname / "leak")}]
+            entry["leakage"] = [{"state": {}, "future": pool.submit(run_leaks, job, [{}], out / cname / "leak")}]
             continue
         if not spec.get("devices"):
             continue
@@ -413,30 +528,31 @@ def characterize(cell: str, out: Path, jobs: int, spec_path: Path = None, build:
             a = {"arc": arc, "points": {}}
             entry["arcs"].append(a)
             rd = out / cname / f"arc{k}"
-            futs = {(r, c): pool.submit(run_point, {**job, "arc": arc}, s, ld, rd / f"p{r}_{c}")
-                    for r, s in enumerate(i1) for c, ld in enumerate(i2)}
-            tasks.append(({**job, "arc": arc}, a, futs, rd))
-        for bits in itertools.product((0, 1), repeat=len(logic["inputs"])):
-            state = dict(zip(logic["inputs"], bits))
-            name = "_".join(f"{p}{b}" for p, b in state.items())
-            entry["leakage"].append({"state": state, "future": pool.submit(run_leak, job, state,
-                                                                           out / cname / f"leak_{name}")})
+            # one deck per input slew, the largest first: its runs are the longest, and the
+            # max_capacitance search starts from its row
+            rows = {r: pool.submit(run_points, {**job, "arc": arc}, i1[r], i2, rd / f"slew{r}")
+                    for r in reversed(range(len(i1)))}
+            tasks.append(({**job, "arc": arc}, a, rows, rd))
+        states = [dict(zip(logic["inputs"], bits)) for bits in itertools.product((0, 1), repeat=len(logic["inputs"]))]
+        leaks = pool.submit(run_leaks, job, states, out / cname / "leak")
+        entry["leakage"] = [{"state": st, "future": leaks, "index": n} for n, st in enumerate(states)]
     try:
-        # table points first, then each arc's max_capacitance search (its runs in the same pool)
+        # each arc's max_capacitance search once its largest input slew's deck is done (its
+        # runs in the same pool), then the table points
         searches = []
         with ThreadPoolExecutor(max(1, len(tasks) + 2 * len(pfd_tasks))) as outer:
-            for job, a, futs, rd in tasks:
-                pts = {k: f.result() for k, f in futs.items()}
-                a["points"] = pts
-                searches.append((a, outer.submit(max_capacitance, job, pts, max_tr, rd,
+            for job, a, rows, rd in tasks:
+                searches.append((a, outer.submit(_search_when_done, job, rows[len(job["index_1"]) - 1], max_tr, rd,
                                                  lambda j, s, ld, d: pool.submit(run_point, j, s, ld, d).result())))
+            for job, a, rows, rd in tasks:
+                a["points"] = {(r, c): p for r, f in rows.items() for c, p in enumerate(f.result())}
             for a, f in searches:
                 a["max_capacitance"] = f.result()
             for job, entry, futs in pfd_tasks:
                 finish_pfd(pool, outer, job, entry, futs, max_tr)
         for c in per_corner.values():
             for lk in c["cell"].get("leakage", []):
-                lk["pw"] = lk.pop("future").result()
+                lk["pw"] = lk.pop("future").result()[lk.pop("index", 0)]
     except (RuntimeError, ValueError, FileNotFoundError) as e:
         pool.shutdown(cancel_futures=True)
         fail(str(e))

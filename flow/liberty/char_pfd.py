@@ -153,22 +153,39 @@ def base_subs(ch, job: dict) -> dict:
             "RELTOL": f"{RELTOL:g}", "TRTOL": f"{TRTOL:g}", "TMAX": f"{TMAX_NS:g}"}
 
 
-def run_point(ch, job: dict, slew: float, load: float, run_dir: Path) -> dict:
-    """One (slew ns, load pF) point: {arc "A->Q": {cell_rise|cell_fall, *_transition, *_power}},
-    {clock: {rise_capacitance, fall_capacitance, fall_power}} (ns, pJ, pF)."""
+def run_points(ch, job: dict, slew: float, loads: list, run_dir: Path) -> list:
+    """One input slew at each load (pF, both outputs alike), one run per load in one ngspice
+    process (char.run_in_turn): per load {arc "A->Q": {cell_rise|cell_fall, *_transition,
+    *_power}}, {clock: {rise_capacitance, fall_capacitance, fall_power}} (ns, pJ, pF)."""
     r = roles(job["spec"])
     (a, b), (qa, qb) = r["clocks"], r["outputs"]
     vdd = job["corner"]["vdd"]
     tramp = slew / 0.6
-    T = window(slew, load, job["index_2"])
-    pre_ref, pre_fb, t1 = preamble(job, 0.1, load, slew)
-    t = [t1 + k * T for k in range(8)]  # the seven windows' starts (t1 .. t7 of the deck), t[7] their end
-    ref = pwl(pre_ref + [(t[0], vdd), (t[2], 0), (t[5], vdd)], tramp)
-    fb = pwl(pre_fb + [(t[1], vdd), (t[3], 0), (t[4], vdd), (t[6], 0)], tramp)
     conn = {a: "ref", b: "fb", qa: "up", qb: "dn", **ch.power_pins(job["spec"])}
-    subs = {**base_subs(ch, job), "SLEW": f"{slew:g}", "LOAD": f"{load:g}", "TPER": f"{T:.6g}", "T1": f"{t1:.6g}",
-            "STOP": f"{t[7] + 0.2:.6g}", "REF": ref, "FB": fb, "DUT": ch.instance(Path(job["netlist"]), job["cell"], conn)}
-    v = run_deck(ch, ARC, subs, min(0.001, tramp / 50), run_dir, "pfd_arc")
+    subs = {**base_subs(ch, job), "SLEW": f"{slew:g}", "DUT": ch.instance(Path(job["netlist"]), job["cell"], conn)}
+    runs = []
+    for load in loads:
+        T = window(slew, load, job["index_2"])
+        pre_ref, pre_fb, t1 = preamble(job, 0.1, load, slew)
+        t = [t1 + k * T for k in range(8)]  # the seven windows' starts (t1 .. t7 of the deck), t[7] their end
+        runs.append({"LOAD": f"{load:g}", "TPER": f"{T:.6g}", "T1": f"{t1:.6g}", "STOP": f"{t[7] + 0.2:.6g}",
+                     "REF": pwl(pre_ref + [(t[0], vdd), (t[2], 0), (t[5], vdd)], tramp),
+                     "FB": pwl(pre_fb + [(t[1], vdd), (t[3], 0), (t[4], vdd), (t[6], 0)], tramp)})
+    vs = ch.run_in_turn(ARC, subs, runs, run_dir, "pfd_arc", step=min(0.001, tramp / 50), tmax=TMAX_NS)
+    return [point(ch, job, v, f"{run_dir}/pfd_arc.sp (run {n}, load {load:g} pF)")
+            for n, (v, load) in enumerate(zip(vs, loads))]
+
+
+def run_point(ch, job: dict, slew: float, load: float, run_dir: Path) -> dict:
+    """One (slew ns, load pF) point (a max_capacitance trial): run_points' deck with one run."""
+    return run_points(ch, job, slew, [load], run_dir)[0]
+
+
+def point(ch, job: dict, v: dict, where: str) -> dict:
+    """One run's Liberty quantities from its .meas values; stops if an output has not settled."""
+    r = roles(job["spec"])
+    (a, b), (qa, qb) = r["clocks"], r["outputs"]
+    vdd = job["corner"]["vdd"]
     # The preamble and every window end with both outputs low but w1's UP and w5's DN. An
     # output that moved in the window must have settled (its whole edge measured); one that
     # did not (the preamble ends with a clock's fall) must still be at its level (a clock
@@ -180,7 +197,7 @@ def run_point(ch, job: dict, slew: float, load: float, run_dir: Path) -> dict:
             k, rail = f"{q}_e{w}", vdd if (q, w) in (("up", 1), ("dn", 5)) else 0
             frac = ch.SETTLE_FRAC if (q, w) in moved else PULSE_FRAC
             if not gates.settled(v[k], rail, vdd, frac):
-                raise RuntimeError(f"{run_dir}/pfd_arc.sp: {k} = {v[k]:.4f} V, not within {frac:.0%} of VDD "
+                raise RuntimeError(f"{where}: {k} = {v[k]:.4f} V, not within {frac:.0%} of VDD "
                                    f"of {rail:g} V at the end of its window")
     e = vdd * 1e12  # C -> pJ at VDD
     return {
@@ -283,25 +300,31 @@ def states(spec: dict) -> list:
     return out
 
 
-def run_leak(ch, job: dict, state: dict, run_dir: Path) -> float:
-    """Leakage (pW) in one state: VDD x the supply current averaged after the hold."""
+def run_leaks(ch, job: dict, states: list, run_dir: Path) -> list:
+    """Leakage (pW) in each state: VDD x the supply current averaged after the hold, one run
+    per state in one ngspice process (char.run_in_turn)."""
     r = roles(job["spec"])
     (a, b), (qa, qb) = r["clocks"], r["outputs"]
     vdd = job["corner"]["vdd"]
     tramp = job["index_1"][0] / 0.6
     pre_a, pre_b, t1 = preamble(job, 0.1, 0.0, job["index_1"][0])
-    edges, t_last = leak_edges(state, r["clocks"], r["outputs"], t1)
-    t_end = t_last + LEAK_HOLD_NS
     conn = {a: "ref", b: "fb", qa: "up", qb: "dn", **ch.power_pins(job["spec"])}
-    subs = {**base_subs(ch, job), "REF": pwl(pre_a + [(t, v * vdd) for t, v in edges[a]], tramp),
-            "FB": pwl(pre_b + [(t, v * vdd) for t, v in edges[b]], tramp), "T_END": f"{t_end:.6g}",
-            "AVG": f"{LEAK_AVG_NS:g}", "STOP": f"{t_end + 0.1:.6g}", "TMAX": f"{LEAK_TMAX_NS:g}",
-            "DUT": ch.instance(Path(job["netlist"]), job["cell"], conn)}
-    v = run_deck(ch, LEAK, subs, 0.01, run_dir, "pfd_leak")
-    for k, o in (("up_end", qa), ("dn_end", qb)):
-        if not gates.settled(v[k], vdd * state[o], vdd, PULSE_FRAC):
-            raise RuntimeError(f"{run_dir}/pfd_leak.sp: {o} at {v[k]:.4f} V, not in the state {state}")
-    return -v["idd"] * vdd * 1e12
+    subs = {**base_subs(ch, job), "AVG": f"{LEAK_AVG_NS:g}", "DUT": ch.instance(Path(job["netlist"]), job["cell"], conn)}
+    runs = []
+    for state in states:
+        edges, t_last = leak_edges(state, r["clocks"], r["outputs"], t1)
+        t_end = t_last + LEAK_HOLD_NS
+        runs.append({"REF": pwl(pre_a + [(t, v * vdd) for t, v in edges[a]], tramp),
+                     "FB": pwl(pre_b + [(t, v * vdd) for t, v in edges[b]], tramp),
+                     "T_END": f"{t_end:.6g}", "STOP": f"{t_end + 0.1:.6g}"})
+    out = []
+    for n, (v, state) in enumerate(zip(ch.run_in_turn(LEAK, subs, runs, run_dir, "pfd_leak", step=0.01,
+                                                      tmax=LEAK_TMAX_NS), states)):
+        for k, o in (("up_end", qa), ("dn_end", qb)):
+            if not gates.settled(v[k], vdd * state[o], vdd, PULSE_FRAC):
+                raise RuntimeError(f"{run_dir}/pfd_leak.sp (run {n}): {o} at {v[k]:.4f} V, not in the state {state}")
+        out.append(-v["idd"] * vdd * 1e12)
+    return out
 
 
 def max_capacitance(ch, job: dict, points: dict, max_tr: float, output: str, run_dir: Path, pool_run) -> dict:

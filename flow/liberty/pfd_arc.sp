@@ -1,13 +1,22 @@
-* Liberty characterization of the tri-state PFD: one input slew and load, its four edge arcs
-* in one run. Filled in by flow/liberty/char.py, which replaces:
+* Liberty characterization of the tri-state PFD: one input slew, its four edge arcs in one
+* run per load of the table, the runs in turn in one ngspice process. Filled in by
+* flow/liberty/char_pfd.py, which replaces:
 *   @NETLIST@ extracted netlist (.include)     @CORNER@ cornerMOSlv.lib section
-*   @VDD@ supply (V)   @TEMP@ temperature (C)   @SLEW@ input 20-80 % time (ns)   @LOAD@ load (pF)
+*   @VDD@ supply (V)   @TEMP@ temperature (C)   @SLEW@ input 20-80 % time (ns)
+*   @RELTOL@ @TRTOL@ the accuracy of ngspice's own step control (char_pfd.py says why)
+*   @DUT@ the cell instance, pins connected by name (REF ref, FB fb, UP up, DN dn)
+* and writes the lines between `for each run` and `end of each run` once per run, in turn,
+* with that run's (the first run's also in the .param line and the clocks' sources):
+*   @K@ its number   @LOAD@ load (pF)
 *   @TPER@ the length of each window (ns), long enough for every output to settle
 *   @T1@ the end of the preamble (ns), whose rise is fast whatever the slew
-*   @STEP@ transient step, @STOP@ its end, @TMAX@ its largest step (ns); @RELTOL@ @TRTOL@ the
-*         accuracy of ngspice's own step control (flow/liberty/char_pfd.py says why)
+*   @STEP@ transient step, @STOP@ its end, @TMAX@ its largest step (ns)
 *   @REF@ / @FB@ the clocks' PWL points (every ramp 0-100 % in slew / 0.6)
-*   @DUT@ the cell instance, pins connected by name (REF ref, FB fb, UP up, DN dn)
+* `alterparam` and `reset` read the deck again with the run's load and windows (the .meas
+* lines follow them), `alter` sets the clocks' points; the .meas lines print after each run
+* (none for a run that stopped short: char.py runs it again at a smaller step), then
+* `destroy all` frees its vectors. Each run is the run a deck of its own would make, to the
+* last printed digit.
 * Both outputs carry the load (a charge pump's two switches alike). The clocks rise together
 * first (both flip-flops fire, the reset clears them), FB falls, REF falls a window before w1
 * (as FB does in w4); then one window each:
@@ -38,7 +47,18 @@ Cldn dnl 0 {cl}
 
 .control
 set num_threads=1
+* for each run
+alterparam cl=@LOAD@p
+alterparam tper=@TPER@n
+alterparam t1=@T1@n
+reset
+alter @vref[pwl] = [ @REF@ ]
+alter @vfb[pwl] = [ @FB@ ]
+echo "run @K@"
 tran @STEP@n @STOP@n 0 @TMAX@n
+destroy all
+* end of each run
+echo "runs done"
 quit
 .endc
 

@@ -137,8 +137,10 @@ the committed views are what `make` writes (`tests/test_fresh_views.py`).
 
 `flow/liberty/char.py` characterizes each cell on its Magic-extracted signed-off layout with
 ngspice (`flow/liberty/arc.sp`: one input slew and load, both edges; `leak.sp`: one DC
-state), one ngspice thread per run, the runs of a cell spread over the cores; then merges
-every cell into one file per corner. Units, thresholds (delay 50 %, slew 20-80 %,
+state), the runs of one input slew (a run per load) or of a cell's leakage states in turn in
+one ngspice process (its start and the reading of the models paid once; each run prints what
+a process of its own printed, digit for digit), one ngspice thread per process, the
+processes of a cell spread over the cores; then merges every cell into one file per corner. Units, thresholds (delay 50 %, slew 20-80 %,
 `slew_derate_from_library` 1: the input is a linear ramp whose 0-100 % time is the 20-80 %
 time / 0.6) and `default_max_transition` are the kit's; each cell's 7x7 tables use the
 `index_1`/`index_2` of its kit reference cell's tables, read from the kit's Liberty. Per
