@@ -25,11 +25,13 @@ import argparse
 import itertools
 import json
 import os
+import queue
 import re
 import subprocess
 import sys
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -397,6 +399,51 @@ def _search_when_done(job, last_row, max_tr, run_dir: Path, pool_run) -> dict:
     return max_capacitance(job, {(row, c): p for c, p in enumerate(last_row.result())}, max_tr, run_dir, pool_run)
 
 
+class Pool:
+    """At most `jobs` ngspice processes at once, as a ThreadPoolExecutor; a task submitted with
+    first=True runs before every task still waiting. A max_capacitance trial goes first: its
+    search waits on it, and it would otherwise queue behind every table deck and
+    min_pulse_width search not yet started, then run alone at the end of the cell."""
+
+    def __init__(self, jobs: int):
+        self._queue = queue.PriorityQueue()
+        self._order = itertools.count()
+        self._workers = [threading.Thread(target=self._work, daemon=True) for _ in range(max(1, jobs))]
+        for w in self._workers:
+            w.start()
+
+    def submit(self, fn, *args, first: bool = False) -> Future:
+        f = Future()
+        self._queue.put((0 if first else 1, next(self._order), f, fn, args))
+        return f
+
+    def _work(self):
+        while True:
+            _, _, f, fn, args = self._queue.get()
+            if f is None:
+                return
+            if f.set_running_or_notify_cancel():
+                try:
+                    f.set_result(fn(*args))
+                except BaseException as e:  # noqa: BLE001 (handed to whoever waits on the future)
+                    f.set_exception(e)
+
+    def shutdown(self, cancel_futures: bool = False):
+        """Wait for the workers (after every queued task, or cancelling those not started)."""
+        if cancel_futures:
+            while True:
+                try:
+                    item = self._queue.get_nowait()
+                except queue.Empty:
+                    break
+                if item[2] is not None:
+                    item[2].cancel()
+        for _ in self._workers:
+            self._queue.put((2, next(self._order), None, None, None))
+        for w in self._workers:
+            w.join()
+
+
 def is_pfd(spec: dict) -> bool:
     """A phase-frequency detector (bench kind pfd): characterized by flow/liberty/char_pfd.py."""
     return spec.get("bench", {}).get("kind") == "pfd"
@@ -455,13 +502,20 @@ def start_pfd(pool, cell: str, spec: dict, netlist: str, corner: dict, entry: di
 
 
 def finish_pfd(pool, outer, job: dict, entry: dict, rows: dict, max_tr: float):
-    """A PFD's results at one corner: table points, then each output's max_capacitance search
-    (its runs in the pool), the min_pulse_width searches (leakage is collected with every cell's)."""
+    """A PFD's results at one corner: each output's max_capacitance search once the largest
+    input slew's deck is done (its runs in the pool), the table points, the min_pulse_width
+    searches (leakage is collected with every cell's)."""
     me = sys.modules[__name__]
+    row = len(job["index_1"]) - 1
+
+    def search(o):
+        last = {(row, c): p for c, p in enumerate(rows[row].result())}
+        return char_pfd.max_capacitance(me, job, last, max_tr, o, job["run_dir"],
+                                        lambda j, s, ld, d: pool.submit(char_pfd.run_point, me, j, s, ld, d,
+                                                                        first=True).result())
+
+    searches = {o: outer.submit(search, o) for o in char_pfd.roles(job["spec"])["outputs"]}
     entry["points"] = {(r, c): p for r, f in rows.items() for c, p in enumerate(f.result())}
-    searches = {o: outer.submit(char_pfd.max_capacitance, me, job, entry["points"], max_tr, o,
-                                job["run_dir"], lambda j, s, ld, d: pool.submit(char_pfd.run_point, me, j, s, ld, d).result())
-                for o in char_pfd.roles(job["spec"])["outputs"]}
     entry["max_capacitance"] = {o: f.result() for o, f in searches.items()}
     for m in entry["mpw"]:
         m.update(m.pop("future").result())
@@ -492,7 +546,7 @@ def characterize(cell: str, out: Path, jobs: int, spec_path: Path = None, build:
     # the cell's own height where sign-off records it (every cell of the template has tpl::height)
     area = round(signed["width_um"] * signed.get("height_um", height()), 6)
     t_start = time.monotonic()
-    pool = ThreadPoolExecutor(max(1, jobs))
+    pool = Pool(jobs)
     per_corner, tasks, pfd_tasks = {}, [], []
     for cname, corner in lspec["corners"].items():
         entry = {"spec": spec, "area": area}
@@ -540,16 +594,16 @@ def characterize(cell: str, out: Path, jobs: int, spec_path: Path = None, build:
         # each arc's max_capacitance search once its largest input slew's deck is done (its
         # runs in the same pool), then the table points
         searches = []
-        with ThreadPoolExecutor(max(1, len(tasks) + 2 * len(pfd_tasks))) as outer:
+        with ThreadPoolExecutor(max(1, len(tasks) + 3 * len(pfd_tasks))) as outer:
             for job, a, rows, rd in tasks:
                 searches.append((a, outer.submit(_search_when_done, job, rows[len(job["index_1"]) - 1], max_tr, rd,
-                                                 lambda j, s, ld, d: pool.submit(run_point, j, s, ld, d).result())))
+                                                 lambda j, s, ld, d: pool.submit(run_point, j, s, ld, d, first=True).result())))
             for job, a, rows, rd in tasks:
                 a["points"] = {(r, c): p for r, f in rows.items() for c, p in enumerate(f.result())}
             for a, f in searches:
                 a["max_capacitance"] = f.result()
-            for job, entry, futs in pfd_tasks:
-                finish_pfd(pool, outer, job, entry, futs, max_tr)
+            for f in [outer.submit(finish_pfd, pool, outer, job, entry, rows, max_tr) for job, entry, rows in pfd_tasks]:
+                f.result()
         for c in per_corner.values():
             for lk in c["cell"].get("leakage", []):
                 lk["pw"] = lk.pop("future").result()[lk.pop("index", 0)]
