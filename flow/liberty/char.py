@@ -276,9 +276,9 @@ def run_in_turn(template: Path, subs: dict, runs: list, run_dir: Path, name: str
             return values
         if not tts or t == len(STEP_RETRIES) - 1:
             k, missing = stopped[0]
-            why = "stopped with \"Timestep too small\" at each step of STEP_RETRIES" if tts else \
-                f"ngspice printed no value {', '.join(missing)}"
-            raise RuntimeError(f"{run_dir}/{name}.sp (run {k}): {why}; see {name}.out")
+            why = " at any step of STEP_RETRIES (ngspice stopped a run with \"Timestep too small\")" if tts else ""
+            raise RuntimeError(f"{run_dir}/{name}.sp (run {k}): ngspice printed no value {', '.join(missing)}{why}; "
+                               f"see {name}.out")
         for ext in ("sp", "out"):
             (run_dir / f"{name}.{ext}").replace(run_dir / f"{name}.try{t}.{ext}")
         todo = [k for k, _ in stopped]

@@ -4,15 +4,17 @@ spec's pin order: the first clock sets the first output (REF -> UP), the second 
 (FB -> DN); once both outputs are high the reset clears both.
 
 What is measured (flow/liberty/pfd_arc.sp, pfd_pulse.sp, pfd_leak.sp):
-  - per (input slew, load), both outputs loaded alike, one run: the set arcs (a clock's rise
-    sets its output, the other clock late) and the reset arcs (the other clock's rise clears
-    it): delay, transition, internal energy; each clock's rise and fall capacitance and the
-    energy of its falling edge (the flip-flop's precharge after a reset, the other clock high);
+  - per (input slew, load), both outputs loaded alike, one run (the runs of one slew in turn
+    in one ngspice process, char.run_in_turn): the set arcs (a clock's rise sets its output,
+    the other clock late) and the reset arcs (the other clock's rise clears it): delay,
+    transition, internal energy; each clock's rise and fall capacitance and the energy of its
+    falling edge (the flip-flop's precharge after a reset, the other clock high);
   - per clock and input slew: the narrowest high pulse after which the output is set and
     then resets, and the narrowest low pulse after which the next rising edge still sets it,
     each by bisection over a fixed number of steps;
   - leakage in every state of the clocks and outputs that the cell can hold, each state set
-    by edges (its nodes are dynamic) and the supply current averaged after a hold.
+    by edges (its nodes are dynamic) and the supply current averaged after a hold (a run per
+    state, in turn in one ngspice process).
 These are Liberty `rising_edge` arcs (set: cell_rise and rise_transition; reset: cell_fall
 and fall_transition) and `min_pulse_width` constraints; the writer is liberty_cell()."""
 import itertools
