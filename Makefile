@@ -79,10 +79,12 @@ DATASHEET := flow/datasheet.py flow/liberty_read.py flow/layout_svg.py flow/kit.
 CHAR := flow/liberty/char.py flow/liberty/char_pfd.py flow/logic.py flow/liberty/arc.sp flow/liberty/leak.sp \
         flow/liberty/pfd_arc.sp flow/liberty/pfd_pulse.sp flow/liberty/pfd_leak.sp flow/liberty/corners.tcl flow/spice.py \
         flow/cellflow.py $(RULES)
+# Every MOS corner at three temperatures, for `make corners`.
+CORNERS_ALL := flow/liberty/corners_all.tcl
 # A DCO stage's characterization (char.py hands it to flow/liberty/dco_char.tcl).
 DCO_CHAR := flow/liberty/dco_char.tcl flow/liberty/dco_arc.sp flow/liberty/dco_leak.sp flow/liberty/dco_tcap.sp flow/spec.tcl
 
-.PHONY: all kit kitcheck cell liberty block block_timing tdc_line synth_block row_block test views clean abut_all \
+.PHONY: all kit kitcheck cell liberty block block_timing tdc_line synth_block row_block test views clean abut_all corners \
         stage-1 stage-2 stage-3 stage-1-build stage-2-build stage-3-build $(CELLS:%=cell-%)
 
 all: build/kitcheck/kitcheck.json $(CELLS:%=cell-%) build/lib/views.done $(FRESH)/reports/abut.md build/liberty/liberty.done \
@@ -143,6 +145,12 @@ build/liberty/$(1)/char.done: build/$(1)/signoff.json cells/$(1)/$(1).spec.tcl $
 	$(PY) flow/liberty/char.py run --cell $(1) --out build/liberty/$(1)
 	touch $$@
 
+# The same at every corner of `make corners` (not in `make test`).
+build/corners/$(1)/char.done: build/$(1)/signoff.json cells/$(1)/$(1).spec.tcl $(CHAR) $(CORNERS_ALL) \
+                              $(if $(filter $(1),$(DCO)),$(DCO_CHAR)) | kit
+	$(PY) flow/liberty/char.py run --cell $(1) --out build/corners/$(1) --corners $(CORNERS_ALL)
+	touch $$@
+
 build/liberty/$(1)/lib.done: build/liberty/$(1)/char.done flow/liberty/char.py flow/liberty/corners.tcl
 	$(PY) flow/liberty/char.py merge --cells $(1) --in build/liberty --lib-dir build/liberty/$(1)/lib
 	touch $$@
@@ -197,6 +205,15 @@ liberty: build/liberty/liberty.done
 
 build/liberty/liberty.done: $(CELLS:%=build/liberty/%/char.done) flow/liberty/char.py flow/liberty/char_pfd.py flow/liberty/corners.tcl
 	$(PY) flow/liberty/char.py merge --cells "$(CELLS)" --in build/liberty --lib-dir $(FRESH)/lib
+	touch $@
+
+# Every MOS corner at three temperatures (specification, section 5.3; not in `make test`): each
+# cell's Liberty entries at the corners of flow/liberty/corners_all.tcl (build/corners/CELL/),
+# merged into one file per corner (build/corners/lib/thrumline_<corner>_1p20V_<temp>C.lib).
+corners: build/corners/lib.done
+
+build/corners/lib.done: $(CELLS:%=build/corners/%/char.done) flow/liberty/char.py $(CORNERS_ALL)
+	$(PY) flow/liberty/char.py merge --cells "$(CELLS)" --in build/corners --lib-dir build/corners/lib --corners $(CORNERS_ALL)
 	touch $@
 
 # The independent check of the Liberty files (its own decks and parser, tests/independent/liberty/):

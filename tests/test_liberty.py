@@ -277,3 +277,37 @@ def test_a_tie_entry_as_written(tmp_path):
                            input=f"read_liberty {path}\nputs CELLS=[llength [get_lib_cells */*]]\nexit\n")
         out = p.stdout + p.stderr
         assert p.returncode == 0 and not re.search(r"warning|error", out, re.I) and "CELLS=2" in out, out
+
+
+# ---------------------------------------------------------------- make corners (section 5.3)
+def test_make_corners_holds_every_mos_corner_at_three_temperatures():
+    """flow/liberty/corners_all.tcl, read as char.py and dco_char.tcl read it: the five MOS
+    corners of the specification (section 5.3) at -40, 27 and 125 C, 1.2 V, each its own file."""
+    c = char.load_corners(ROOT / "flow/liberty/corners_all.tcl")["corners"]
+    got = sorted((d["mos"], d["temp"]) for d in c.values())
+    want = sorted((f"mos_{m}", float(t)) for m in ("tt", "ff", "ss", "fs", "sf") for t in (-40, 27, 125))
+    assert got == want and all(d["vdd"] == 1.2 for d in c.values())
+    assert len({d["lib"] for d in c.values()}) == 15
+    assert c["ssm40"]["lib"] == "thrumline_ssm40_1p20V_m40C"
+    dco = subprocess.run(["tclsh"], input="source flow/liberty/dco_char.tcl; puts [dict keys [dict get "
+                         "[dcochar::corners flow/liberty/corners_all.tcl] corners]]", cwd=ROOT, text=True,
+                         capture_output=True, check=True).stdout.split()
+    assert sorted(dco) == sorted(c)
+
+
+def test_make_corners_characterizes_every_cell_outside_make_test():
+    """`make corners` runs the characterizer on every cell with corners_all.tcl and merges
+    them; `make test`'s stages build no file of it."""
+    env = {k: v for k, v in __import__("os").environ.items() if not k.startswith("MAKE") and k != "MFLAGS"}
+    p = subprocess.run(["make", "--no-print-directory", "-n", "-B", "corners"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    runs = re.findall(r"char\.py run --cell (\S+) --out build/corners/\S+ --corners flow/liberty/corners_all\.tcl", p.stdout)
+    assert sorted(runs) == CELLS
+    assert re.search(r"char\.py merge --cells .* --in build/corners --lib-dir build/corners/lib "
+                     r"--corners flow/liberty/corners_all\.tcl", p.stdout)
+    for stage in ("stage-1-build", "stage-2-build", "stage-3-build"):
+        q = subprocess.run(["make", "--no-print-directory", "-n", "-B", stage], cwd=ROOT, env=env,
+                           capture_output=True, text=True)
+        assert q.returncode == 0, q.stderr
+        assert "build/corners" not in q.stdout and "corners_all" not in q.stdout, stage

@@ -112,7 +112,7 @@ def load_corners(path: Path = CORNERS) -> dict:
         if d["vdd"] <= 0:
             fail(f"{where}: field corners.{c}.vdd = {d['vdd']:g}: must be positive")
         out[c] = {"mos": d["mos"], "vdd": d["vdd"], "temp": d["temp"],
-                  "lib": f"{spec['name']}_{c}_{_volts(d['vdd'])}V_{d['temp']:g}C"}
+                  "lib": f"{spec['name']}_{c}_{_volts(d['vdd'])}V_{_temp(d['temp'])}C"}
     return {"name": spec["name"], "kit_lib": spec["kit_lib"], "corners": out}
 
 
@@ -123,6 +123,11 @@ def _rel(path: Path) -> str:
 def _tcl_list(text: str) -> list:
     """A flat Tcl list (words, braced words) as Python strings."""
     return [a or b for a, b in re.findall(r"\{([^{}]*)\}|(\S+)", text)]
+
+
+def _temp(t: float) -> str:
+    """27 -> 27, -40 -> m40, as the kit names its Liberty files."""
+    return f"{t:g}".replace("-", "m")
 
 
 def _volts(v: float) -> str:
@@ -459,10 +464,11 @@ def is_dco(spec: dict) -> bool:
     return spec.get("bench", {}).get("kind") == "dco"
 
 
-def run_dco(cell: str, out: Path, jobs: int, spec_path: Path = None, build: Path = None) -> dict:
+def run_dco(cell: str, out: Path, jobs: int, spec_path: Path = None, build: Path = None,
+            corners: Path = CORNERS) -> dict:
     """flow/liberty/dco_char.tcl run: OUT/<corner>.json and OUT/char_time.json."""
     cmd = [kit.tool("TCLSH"), str(HERE / "dco_char.tcl"), "run", "--cell", cell, "--out", str(out),
-           "--jobs", str(max(1, jobs))]
+           "--jobs", str(max(1, jobs)), "--corners", str(Path(corners).resolve())]
     cmd += ["--spec", str(spec_path)] if spec_path else []
     cmd += ["--build", str(build)] if build else []
     proc = subprocess.run(cmd, capture_output=True, text=True)
@@ -529,18 +535,20 @@ def load_spec_file(path: Path) -> dict:
     return json.loads(proc.stdout)
 
 
-def characterize(cell: str, out: Path, jobs: int, spec_path: Path = None, build: Path = None) -> dict:
-    """One cell at every corner: OUT/<corner>.json ({"lib": library attributes, "cell": the
-    cell's entry}) and OUT/char_time.json. The spec is cells/CELL/CELL.spec.tcl unless
-    spec_path names another; the signed-off cell (signoff.json, extract/CELL.spice) is
-    build/CELL unless build names another folder."""
-    lspec = load_corners()
+def characterize(cell: str, out: Path, jobs: int, spec_path: Path = None, build: Path = None,
+                 corners: Path = CORNERS) -> dict:
+    """One cell at every corner of corners (flow/liberty/corners.tcl unless another file of its
+    form): OUT/<corner>.json ({"lib": library attributes, "cell": the cell's entry}) and
+    OUT/char_time.json. The spec is cells/CELL/CELL.spec.tcl unless spec_path names another;
+    the signed-off cell (signoff.json, extract/CELL.spice) is build/CELL unless build names
+    another folder."""
+    lspec = load_corners(corners)
     kit_text = kit_liberty(lspec["kit_lib"]).read_text()
     kwhere = f"kit Liberty {lspec['kit_lib']}"
     max_tr = kit_attr(kit_text, "default_max_transition", kwhere)
     spec = load_spec_file(spec_path) if spec_path else load_spec(cell)
     if is_dco(spec):
-        return run_dco(cell, out, jobs, spec_path, build)
+        return run_dco(cell, out, jobs, spec_path, build, corners)
     build = Path(build).resolve() if build else ROOT / "build" / cell
     signed = json.loads((build / "signoff.json").read_text())
     # the cell's own height where sign-off records it (every cell of the template has tpl::height)
@@ -627,11 +635,13 @@ def characterize(cell: str, out: Path, jobs: int, spec_path: Path = None, build:
     return {"cell": cell, "wall_s": wall}
 
 
-def merge(cells, indir: Path, lib_dir: Path) -> list:
-    """Every cell's OUT/<corner>.json into one Liberty file per corner, cells in the given order."""
+def merge(cells, indir: Path, lib_dir: Path, corners: Path = CORNERS) -> list:
+    """Every cell's OUT/<corner>.json into one Liberty file per corner of corners, cells in the
+    given order."""
     libs = {}
+    names = load_corners(corners)["corners"]
     for cell in cells:
-        for cname in load_corners()["corners"]:
+        for cname in names:
             path = Path(indir) / cell / f"{cname}.json"
             if not path.is_file():
                 fail(f"{path} is missing: characterize {cell} first")
@@ -853,13 +863,17 @@ def main():
     m.add_argument("--cells", required=True)
     m.add_argument("--in", dest="indir", required=True)
     m.add_argument("--lib-dir", required=True)
+    for p in (r, m):
+        p.add_argument("--corners", type=Path, default=CORNERS,
+                       help="the corners, a file of flow/liberty/corners.tcl's form (default that file; "
+                            "make corners: flow/liberty/corners_all.tcl)")
     a = ap.parse_args()
     if a.cmd == "run":
         if a.spec is None:
             cell_dir(a.cell)
-        print(json.dumps(characterize(a.cell, Path(a.out).resolve(), a.jobs, a.spec, a.build)))
+        print(json.dumps(characterize(a.cell, Path(a.out).resolve(), a.jobs, a.spec, a.build, a.corners)))
     else:
-        print("\n".join(merge(a.cells.split(), Path(a.indir), Path(a.lib_dir))))
+        print("\n".join(merge(a.cells.split(), Path(a.indir), Path(a.lib_dir), a.corners)))
 
 
 if __name__ == "__main__":

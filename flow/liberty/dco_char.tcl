@@ -3,8 +3,8 @@
 # ngspice run per table point holding one transient per code (one thread each, the kit's
 # .spiceinit beside each deck).
 #   tclsh flow/liberty/dco_char.tcl run --cell C --out DIR [--jobs J] [--spec FILE] [--build DIR]
-#                                       [--netlist FILE]
-#       every corner of flow/liberty/corners.tcl: DIR/<corner>.json, the shape
+#                                       [--netlist FILE] [--corners FILE]
+#       every corner of flow/liberty/corners.tcl (or FILE, of its form): DIR/<corner>.json, the shape
 #       flow/liberty/char.py merge reads ({"lib": the library's attributes, "cell": the cell's
 #       entry}; the entry carries its Liberty cell group, its header paragraph and its
 #       voltage_map, which the merge splices in), and DIR/char_time.json. Runs in
@@ -136,7 +136,7 @@ proc dcochar::corners {path} {
         if {[dict get $d vdd] <= 0} { error "$where: field corners.$c.vdd = [dict get $d vdd]: must be positive" }
         set vdd [expr {double([dict get $d vdd])}]
         set temp [expr {double([dict get $d temp])}]
-        set lib [format "%s_%s_%sV_%sC" [dict get $liberty name] $c [string map {. p} [format %.2f $vdd]] [format %g $temp]]
+        set lib [format "%s_%s_%sV_%sC" [dict get $liberty name] $c [string map {. p} [format %.2f $vdd]] [string map {- m} [format %g $temp]]]
         dict set out $c [dict create mos [dict get $d mos] vdd $vdd temp $temp lib $lib]
     }
     if {![dict size $out]} { error "$where: field corners is missing or empty" }
@@ -759,7 +759,7 @@ proc dcochar::json_entry {ctx lines} {
                 liberty [json::write array {*}[lmap l $lines {$s $l}]]]
 }
 
-proc dcochar::run {cell out jobs specfile build netlist} {
+proc dcochar::run {cell out jobs specfile build netlist cornersfile} {
     variable root
     variable here
     variable maxjobs
@@ -770,9 +770,9 @@ proc dcochar::run {cell out jobs specfile build netlist} {
     if {![spec::is_dco $spec]} { error "$specfile: field bench.kind: not a DCO stage (bench kind dco)" }
     if {[dict get $spec cell] ne $cell} { error "$specfile: the spec is of cell [dict get $spec cell], not $cell" }
     set roles [roles $spec]
-    set lspec [corners [file join $here corners.tcl]]
+    set lspec [corners $cornersfile]
     set kitlib [file join [kit] libs.ref sg13g2_stdcell lib [dict get $lspec kit_lib]]
-    if {![file readable $kitlib]} { error "flow/liberty/corners.tcl: field kit_lib: $kitlib does not exist" }
+    if {![file readable $kitlib]} { error "[rel $cornersfile]: field kit_lib: $kitlib does not exist" }
     set ref [dict get $spec reference cell]
     lassign [kit_tables $kitlib $ref] k1 k2 maxtr
     set i1 [geometric [lindex $k1 0] [lindex $k1 end] [llength $k1]]
@@ -833,11 +833,12 @@ proc dcochar::template_height {} {
 
 proc dcochar::main {argv} {
     variable root
+    variable here
     set cmd [lindex $argv 0]
-    if {$cmd ne "run"} { error "usage: tclsh flow/liberty/dco_char.tcl run --cell C --out DIR \[--jobs J\] \[--spec FILE\] \[--build DIR\] \[--netlist FILE\]" }
+    if {$cmd ne "run"} { error "usage: tclsh flow/liberty/dco_char.tcl run --cell C --out DIR \[--jobs J\] \[--spec FILE\] \[--build DIR\] \[--netlist FILE\] \[--corners FILE\]" }
     set opts [dict create --jobs [expr {[info exists ::env(THR_JOBS)] && $::env(THR_JOBS) ne "" ? $::env(THR_JOBS) : 1}]]
     foreach {k v} [lrange $argv 1 end] {
-        if {$k ni {--cell --out --jobs --spec --build --netlist}} { error "unknown option $k" }
+        if {$k ni {--cell --out --jobs --spec --build --netlist --corners}} { error "unknown option $k" }
         dict set opts $k $v
     }
     foreach k {--cell --out} { if {![dict exists $opts $k]} { error "$k is required" } }
@@ -850,7 +851,9 @@ proc dcochar::main {argv} {
     set build [file normalize [expr {[dict exists $opts --build] ? [dict get $opts --build] : [file join $root build $cell]}]]
     set netlist [expr {[dict exists $opts --netlist] ? [dict get $opts --netlist] : [file join $build extract $cell.spice]}]
     kit
-    puts [run $cell [file normalize [dict get $opts --out]] [dict get $opts --jobs] $specfile $build $netlist]
+    set cornersfile [expr {[dict exists $opts --corners] ? [dict get $opts --corners] : [file join $here corners.tcl]}]
+    if {![file readable $cornersfile]} { error "$cornersfile does not exist" }
+    puts [run $cell [file normalize [dict get $opts --out]] [dict get $opts --jobs] $specfile $build $netlist $cornersfile]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "dco_char.tcl"} {
