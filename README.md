@@ -443,10 +443,16 @@ cell's coordinates); every marker is mapped to the tile that holds it, and one f
 configuration, or one marker outside every tile, fails the verdict. Of configurations that are
 each other's mirror image (about either axis: the pair the other way round, the rows swapped) one
 is drawn and each gets its verdict (`drawn_as` in the JSON; a test recomputes the twins apart from
-the flow). Its configurations grow with the square of the cells: ABUT_ALL_FIGURES. The same
+the flow). Its configurations grow with the square of the cells: the 15 cells with their fillers
+make 22936 configurations, 8780 drawn (43986 placed cells), one DRC run of 1827 CPU-s (`make`
+of commit 8395a12 with `--mp=2`, on a busy 8-core machine; clean). The same
 configurations of the kit's `sg13g2_inv_1`, `sg13g2_buf_1` and `sg13g2_nand2_1` with its
 `sg13g2_fill_1/2/4` run as the reference in `make` (`build/abut_kit/placements.json`).
-EDGE_FIGURES
+On the same cells the check by classes is clean too (`make` of commit 681a1dd): every edge of
+every cell plain, but thr_dco_stage's sides, vdda; 80 to 192 configurations a cell beside the
+classes (19 to 79 drawn) in its sign-off's one DRC run, and 856 configurations of the class pairs
+(178 drawn) in one run of 33 CPU-s. A cell adds one sign-off DRC run of about a hundred
+configurations, whatever the number of cells.
 
 The tests (`tests/test_abut_edges.py`, `tests/test_abut_placements.py`) hold each band's depth
 and the wide-metal clause one grid step either side of their limits, on every layer and every
