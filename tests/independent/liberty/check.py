@@ -89,24 +89,33 @@ def simulate(lib_text: str, corner: str, runs: Path, build: Path, jobs: int, reu
             dut = (cell, lc_sim.arc_nets(p["pins"], related, found["side"]))
             # the first arc's runs where a one-input cell has always had them
             base = runs / cell if related == p["pins"]["inputs"][0] else runs / cell / f"arc_{related}"
+            # the points of one input slew in one ngspice process (a second for their fine runs),
+            # the step-halving points among them
+            by_slew = {}
             for k, (slew, load) in sorted(p["points"].items()):
-                tasks.append((arc["points"], k, lc_sim.table_point, (base / "points" / k, netlist, dut, corner, slew, load)))
-            tasks.append((arc, "max_capacitance", lc_sim.max_capacitance,
-                          (base / "maxcap", netlist, dut, corner, p["maxcap_slew"], target, p["maxcap_start_load"])))
+                by_slew.setdefault(slew, {})[("points", k)] = (load, 1.0)
             for k in p["halving"]:
                 slew, load = p["points"][k]
-                tasks.append((arc["halving"], k, lambda *a: lc_sim.table_point(*a, step_scale=0.5),
-                              (base / "halved" / k, netlist, dut, corner, slew, load)))
+                by_slew.setdefault(slew, {})[("halving", k)] = (load, 0.5)
+            for slew, pts in sorted(by_slew.items()):
+                tasks.append((arc, "slew", lc_sim.table_points,
+                              (base / "points" / f"{lc_sim.fmt(slew)}ns", netlist, dut, corner, slew, pts)))
+            tasks.append((arc, "max_capacitance", lc_sim.max_capacitance,
+                          (base / "maxcap", netlist, dut, corner, p["maxcap_slew"], target, p["maxcap_start_load"])))
     # The max_capacitance searches are sequential chains: start them first.
     tasks.sort(key=lambda t: t[1] != "max_capacitance")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [(t, pool.submit(t[2], *t[3])) for t in tasks]
-        for (dest, k, _, _), fut in futures:
+        for (arc, what, _, _), fut in futures:
             result = fut.result()
-            if isinstance(dest, list):
-                dest.append({"key": k, "result": result})
-            else:
-                dest[k] = result
+            if what == "max_capacitance":
+                arc[what] = result
+                continue
+            for (kind, k), r in result.items():
+                if kind == "halving":
+                    arc["halving"].append({"key": k, "result": r})
+                else:
+                    arc["points"][k] = r
     for entry in sims["cells"].values():
         for arc in entry.get("arcs", {}).values():
             arc["halving"].sort(key=lambda h: h["key"])

@@ -1,6 +1,12 @@
 """The independent checker's own ngspice runner: fills in the decks of decks/, runs ngspice
 (one thread, the kit's .spiceinit beside the deck), reads the .meas results.
 
+Starting ngspice and reading the kit's models costs 0.2-0.3 CPU-s a process, more than a small
+table point's simulation: the transients of one circuit (one cell, one arc, one input slew)
+run in one process (run_batch), each its own `tran` with its own step, length and .meas
+lines, the load and input ramps set by `alter` between them, so every run is the one a deck
+of its own would make.
+
 Nothing here reads a Liberty value: a table point is simulated from its input slew and
 load alone, so the results can be cached and any Liberty text (a mutated one too) judged
 against them. Results are in Liberty units: ns, pF, pJ, pW, V."""
@@ -73,13 +79,13 @@ def subckt_ports(netlist: Path, cell: str) -> list:
     raise ValueError(f"{netlist}: no .subckt {cell}")
 
 
-def instance(netlist: Path, cell: str, nets: dict) -> str:
+def instance(netlist: Path, cell: str, nets: dict, name: str = "Xdut") -> str:
     """`Xdut n1 n2 ... cell` with each port connected by name (ngspice connects by order)."""
     ports = subckt_ports(netlist, cell)
     missing = [p for p in ports if p not in nets]
     if missing or set(nets) - set(ports):
         raise ValueError(f"{cell}: ports {ports}, connections given for {sorted(nets)}")
-    return "Xdut " + " ".join(nets[p] for p in ports) + f" {cell}"
+    return f"{name} " + " ".join(nets[p] for p in ports) + f" {cell}"
 
 
 def sha256(path: Path) -> str:
@@ -89,6 +95,28 @@ def sha256(path: Path) -> str:
 def fmt(x: float) -> str:
     """A number for a deck, reproducible and exact enough (7 significant digits)."""
     return f"{x:.7g}"
+
+
+def param_text(x: float) -> str:
+    """x as ngspice's numparam writes the value of a {expression} into a deck line (it keeps 15
+    digits after the point): what the element then reads."""
+    return f"{x:.15e}"
+
+
+NUMBER = re.compile(r"([-+]?)(\d*)(?:\.(\d*))?(?:[eE]([-+]?\d+))?([a-zA-Z]?)")
+SCALE = {"": 0, "f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3}
+
+
+def exact(text: str) -> str:
+    """A number of a deck line (1.2, 0.1n, 6.694000000000000e-15), written so that `alter`
+    gives an element the very value the line gives it: an element line reads every digit
+    into one integer times a power of ten, the control language the integer part and the
+    fraction apart, one unit in the last place off now and then (and a PFD's outputs move by
+    1e-4 with it). The integer and its exponent read the same in both."""
+    m = NUMBER.fullmatch(text.strip())
+    sign, whole, frac, ex, unit = m.groups()
+    frac = frac or ""
+    return f"{sign}{int((whole or '0') + frac)}e{int(ex or 0) - len(frac) + SCALE[unit.lower()]}"
 
 
 def run(run_dir: Path, deck: str, template: str, fields: dict, names: list) -> dict:
@@ -110,6 +138,73 @@ def run(run_dir: Path, deck: str, template: str, fields: dict, names: list) -> d
     return {n: found[n] for n in names}
 
 
+def run_batch(run_dir: Path, deck: str, template: str, fields: dict, runs: list, names: list) -> list:
+    """Several transients of one circuit in one ngspice process. DECKS/template is the circuit,
+    its .control block's $runs the runs; DECKS/<its stem>.run.sp is one run (its `alter` lines,
+    its `tran`, its `meas` lines), filled in with fields and the run's own. runs: [(run
+    fields, tstop in ns or None for a DC run)], in the order they run, each from its own
+    operating point. Returns per run the values of names, or None where the run did not finish (a
+    measurement missing, or its transient stopped before its tstop: ngspice gave up on it)."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_dir() / "libs.tech/ngspice/.spiceinit", run_dir / ".spiceinit")
+    one = Template((DECKS / template).with_suffix(".run.sp").read_text())
+    blocks = []
+    for k, (own, _) in enumerate(runs):
+        body = [ln for ln in one.substitute({**fields, **own}).splitlines() if ln.strip() and not ln.startswith("*")]
+        blocks += [f"echo @@run {k}", "destroy all", *body]
+        blocks += ([f"echo @@end {k} 0"] if runs[k][1] is None else
+                   ["let t_end = time[length(time)-1]", f"echo @@end {k} $&t_end"])
+    text = Template((DECKS / template).read_text()).substitute({**fields, "runs": "\n".join(blocks)})
+    (run_dir / f"{deck}.sp").write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with _slots:
+        proc = subprocess.run([os.environ.get("NGSPICE") or "ngspice", "-b", f"{deck}.sp"], cwd=run_dir,
+                              env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (run_dir / f"{deck}.out").write_text(proc.stdout + proc.stderr)
+    found, ends, k = [{} for _ in runs], {}, None
+    for line in proc.stdout.splitlines():
+        words = line.split()
+        if words[:1] == ["@@run"]:
+            k = int(words[1])
+        elif words[:1] == ["@@end"]:
+            try:
+                ends[int(words[1])] = float(words[2])
+            except (IndexError, ValueError):
+                pass
+            k = None
+        elif k is not None and (m := MEAS.match(line)):
+            found[k][m.group(1)] = float(m.group(2))
+    out = []
+    for k, (_, tstop) in enumerate(runs):
+        finished = k in ends and (tstop is None or ends[k] >= tstop * 1e-9 * (1 - 1e-4))
+        done = finished and all(n in found[k] for n in names)
+        out.append({n: found[k][n] for n in names} if done else None)
+    return out
+
+
+def transients(run_dir: Path, deck: str, template: str, fields: dict, runs: list, names: list, shrunk) -> list:
+    """run_batch, and each run that did not finish again alone in run_dir/<deck>_<k> (its own
+    process), at each step of TIMESTEP_RETRY in turn: shrunk(run fields, fraction) gives the
+    run at that fraction of its largest step. runs: [(run fields, tstop ns)]. Every result
+    carries the run fields it was made with ("run")."""
+    out = run_batch(run_dir, deck, template, fields, runs, names)
+    for k, (own, tstop) in enumerate(runs):
+        for n, shrink in enumerate(TIMESTEP_RETRY):
+            if out[k] is not None:
+                out[k] = {**out[k], "run": own}
+                break
+            alone = run_dir / f"{deck}_{k}"
+            try_own = shrunk(own, shrink)
+            out[k] = run_batch(alone, deck, template, fields, [(try_own, tstop)], names)[0]
+            if out[k] is not None:
+                out[k] = {**out[k], "run": try_own}
+                break
+            if n == len(TIMESTEP_RETRY) - 1 or "Timestep too small" not in (alone / f"{deck}.out").read_text():
+                raise RuntimeError(f"ngspice {alone / deck}.sp: a run did not finish or measurements are missing "
+                                   f"(see {deck}.out)")
+    return out
+
+
 EDGE_MEAS = ["delay_h1", "delay_h2", "slope_h1", "slope_h2", "y_start", "y_end_h1", "y_end_h2",
              "qsup_0", "qsup_1", "qsup_2", "qload_0", "qload_1", "qload_2", "qint_0", "qint_1", "qint_2",
              "qin_0", "qin_rise_end", "qin_1", "qin_fall_end"]
@@ -124,22 +219,36 @@ def arc_nets(pins: dict, related: str, side: dict) -> dict:
     return nets
 
 
-def edge_run(run_dir: Path, deck: str, netlist: Path, dut: tuple, corner: str, slew: float, load: float,
-             thalf: float, tmax: float, reltol: float) -> dict:
-    """dut: (cell name, {port: net}). The .meas values, and tmax_ns: the largest time step
-    the run was made with (see TIMESTEP_RETRY)."""
-    tstop = 0.1 + 2.02 * thalf     # a little past the last .meas time, so FIND AT= is inside
-    for k, shrink in enumerate(TIMESTEP_RETRY):
-        t = tmax if shrink == 1.0 else float(f"{tmax * shrink:.3g}")
-        fields = dict(vdd=fmt(VDD), temp=fmt(TEMP), reltol=fmt(reltol), corner=corner, netlist=str(netlist),
-                      instance=instance(netlist, dut[0], dut[1]),
-                      slew=fmt(slew), load=fmt(load), span=fmt(SLEW_SPAN), thalf=fmt(thalf),
-                      tstep=fmt(min(t, tstop / 1000)) + "n", tstop=fmt(tstop) + "n", tmax=fmt(t) + "n")
-        try:
-            return {**run(run_dir, deck, "edge_pair.sp", fields, EDGE_MEAS), "tmax_ns": t}
-        except RuntimeError:
-            if k == len(TIMESTEP_RETRY) - 1 or "Timestep too small" not in (run_dir / f"{deck}.out").read_text():
-                raise
+def edge_runs(run_dir: Path, deck: str, netlist: Path, dut: tuple, corner: str, slew: float, runs: list,
+              reltol: float) -> list:
+    """Runs of edge_pair.sp at one input slew, in one ngspice process. dut: (cell name, {port:
+    net}); runs: [(load pF, thalf ns, largest step ns)]. Per run the .meas values, and tmax_ns:
+    the largest time step the run was made with (see TIMESTEP_RETRY)."""
+    # the values a deck's {expressions} of .param slew=..n, span, t0=0.1n, thalf=..n would have
+    vdd, t0 = float(fmt(VDD)), float("0.1") * 1e-9
+    tramp = float(fmt(slew)) * 1e-9 / float(fmt(SLEW_SPAN))
+
+    def one(load, thalf, t):
+        tstop = 0.1 + 2.02 * thalf     # a little past the last .meas time, so FIND AT= is inside
+        th = float(fmt(thalf)) * 1e-9
+        at = {"t0": t0, "t1": t0 + th, "t2": t0 + 2 * th, "t_rise_end": t0 + tramp, "t_fall_end": t0 + th + tramp,
+              "v50": vdd / 2, "v20": 0.2 * vdd, "v80": 0.8 * vdd}
+        pwl = [0, 0, t0, 0, t0 + tramp, vdd, t0 + th, vdd, t0 + th + tramp, 0]
+        return dict({k: param_text(v) for k, v in at.items()}, load=exact(param_text(float(fmt(load)) * 1e-12)),
+                    pwl=" ".join(exact(param_text(x)) if x else "0" for x in pwl),
+                    tstep=fmt(min(t, tstop / 1000)) + "n", tstop=fmt(tstop) + "n", tmax=fmt(t) + "n",
+                    load_pf=load, thalf_ns=thalf, tmax_ns=t), tstop
+
+    def shrunk(own, shrink):
+        t = own["tmax_ns"] if shrink == 1.0 else float(f"{own['tmax_ns'] * shrink:.3g}")
+        return one(own["load_pf"], own["thalf_ns"], t)[0]
+
+    todo = [one(*r) for r in runs]
+    first = todo[0][0]
+    fields = dict(vdd=fmt(VDD), temp=fmt(TEMP), reltol=fmt(reltol), corner=corner, netlist=str(netlist),
+                  instance=instance(netlist, dut[0], dut[1]), load=fmt(runs[0][0]), pwl=first["pwl"])
+    out = transients(run_dir, deck, "edge_pair.sp", fields, todo, EDGE_MEAS, shrunk)
+    return [{**{n: m[n] for n in EDGE_MEAS}, "tmax_ns": m["run"]["tmax_ns"]} for m in out]
 
 
 def edge_results(m: dict, load: float) -> dict:
@@ -166,48 +275,61 @@ def edge_results(m: dict, load: float) -> dict:
     return out
 
 
-def table_point(run_dir: Path, netlist: Path, dut: tuple, corner: str, slew: float, load: float,
-                step_scale: float = 1.0) -> dict:
-    """One (slew, load) point: a coarse run to find the edges, then the fine run whose time
-    step and hold time come from the coarse edges (never from a Liberty value).
-    step_scale < 1 shrinks the fine time step (the step-halving check)."""
+def table_points(run_dir: Path, netlist: Path, dut: tuple, corner: str, slew: float, points: dict) -> dict:
+    """The points of one input slew, {name: (load, step scale)}: per point a coarse run to find
+    the edges, then the fine run whose time step and hold time come from the coarse edges
+    (never from a Liberty value); a step scale < 1 shrinks the fine time step (the
+    step-halving check). The coarse runs (one per load) in one ngspice process, the fine runs
+    in another. {name: results}."""
     tramp = slew / SLEW_SPAN
-    coarse = edge_results(edge_run(run_dir, "coarse", netlist, dut, corner, slew, load,
-                                   thalf=tramp + COARSE_SETTLE_NS, tmax=(tramp + COARSE_SETTLE_NS) / 50,
-                                   reltol=COARSE_RELTOL), load)
-    edges = [coarse["rise_transition"], coarse["fall_transition"]]
-    delays = [abs(coarse["cell_rise"]), abs(coarse["cell_fall"])]
-    tmax = max(MIN_TMAX_NS, min(edges) / STEPS_PER_EDGE) * step_scale
-    thalf = float(f"{tramp + max(delays) + SETTLE_EDGES * max(edges) + 0.1:.3g}")
-    run_fine = edge_run(run_dir, "fine", netlist, dut, corner, slew, load, thalf=thalf,
-                        tmax=float(f"{tmax:.3g}"), reltol=FINE_RELTOL)
-    fine = edge_results(run_fine, load)
-    fine.update(slew=slew, load=load, thalf_ns=thalf, tmax_ns=run_fine["tmax_ns"])
-    return fine
+    loads = sorted({load for load, _ in points.values()})
+    thalf = tramp + COARSE_SETTLE_NS
+    coarse = dict(zip(loads, (edge_results(m, load) for m, load in zip(
+        edge_runs(run_dir, "coarse", netlist, dut, corner, slew, [(ld, thalf, thalf / 50) for ld in loads],
+                  COARSE_RELTOL), loads))))
+    names, fine_runs = sorted(points), []
+    for name in names:
+        load, step_scale = points[name]
+        edges = [coarse[load]["rise_transition"], coarse[load]["fall_transition"]]
+        delays = [abs(coarse[load]["cell_rise"]), abs(coarse[load]["cell_fall"])]
+        tmax = max(MIN_TMAX_NS, min(edges) / STEPS_PER_EDGE) * step_scale
+        fine_runs.append((load, float(f"{tramp + max(delays) + SETTLE_EDGES * max(edges) + 0.1:.3g}"),
+                          float(f"{tmax:.3g}")))
+    out = {}
+    for name, (load, th, _), m in zip(names, fine_runs, edge_runs(run_dir, "fine", netlist, dut, corner, slew,
+                                                                  fine_runs, FINE_RELTOL)):
+        out[name] = {**edge_results(m, load), "slew": slew, "load": load, "thalf_ns": th, "tmax_ns": m["tmax_ns"]}
+    return out
 
 
 def dc_states(run_dir: Path, netlist: Path, cell: str, corner: str, pins: dict) -> dict:
-    """Output level and leakage (VDD x |I(VDD)|, pW) in every input state: one run per state
-    of the inputs after the first, each sweeping the first input low and high (a cell without
-    inputs: one run, sweeping a source connected to nothing). pins: {"inputs", "output",
-    "power", "ground"}. States in counting order, the first input the most significant."""
+    """Output level and leakage (VDD x |I(VDD)|, pW) in every input state: one run, one
+    instance of the cell per state of the inputs after the first, each on its own supply and
+    each sweeping the first input low and high (a cell without inputs: one instance, sweeping
+    a source connected to nothing). pins: {"inputs", "output", "power", "ground"}. States in
+    counting order, the first input the most significant."""
     ins = pins["inputs"]
     first, rest = (ins[0], ins[1:]) if ins else (None, [])
-    states = {}
-    for bits in itertools.product((0, 1), repeat=len(rest)):
-        fixed = dict(zip(rest, bits))
-        nets = {pins["output"]: "y", pins["power"]: "vdd", pins["ground"]: "0",
+    sides = [dict(zip(rest, bits)) for bits in itertools.product((0, 1), repeat=len(rest))]
+    supplies, duts, meas, names = [], [], [], []
+    for k, fixed in enumerate(sides):
+        nets = {pins["output"]: f"y_{k}", pins["power"]: f"vdd_{k}", pins["ground"]: "0",
                 **({first: "a"} if first else {}), **{p: ("hi" if v else "0") for p, v in fixed.items()}}
-        fields = dict(vdd=fmt(VDD), temp=fmt(TEMP), corner=corner, netlist=str(netlist),
-                      instance=instance(netlist, cell, nets))
-        name = "dc" + "".join(f"_{p}{v}" for p, v in fixed.items())
-        m = run(run_dir / name if rest else run_dir, "dc", "dc_states.sp", fields,
-                ["i_vdd_a0", "i_vdd_a1", "y_a0", "y_a1"])
+        supplies.append(f"Vdd_{k} vdd_{k} 0 {{vdd}}")
+        duts.append(instance(netlist, cell, nets, f"Xdut_{k}"))
+        for a, at in (("a0", "0"), ("a1", fmt(VDD))):
+            meas += [f".meas dc i_vdd_{a}_{k} FIND i(vdd_{k}) AT={at}", f".meas dc y_{a}_{k} FIND v(y_{k}) AT={at}"]
+            names += [f"i_vdd_{a}_{k}", f"y_{a}_{k}"]
+    fields = dict(vdd=fmt(VDD), temp=fmt(TEMP), corner=corner, netlist=str(netlist), supplies="\n".join(supplies),
+                  duts="\n".join(duts), meas="\n".join(meas))
+    m = run(run_dir, "dc", "dc_states.sp", fields, names)
+    states = {}
+    for k, fixed in enumerate(sides):
         for a in ((0, 1) if first else (0,)):
             state = {**({first: a} if first else {}), **fixed}
             states[tuple(state[p] for p in ins)] = {
-                "inputs": {p: state[p] for p in ins}, "output_volts": m[f"y_a{a}"],
-                "leakage_pw": abs(m[f"i_vdd_a{a}"]) * VDD * 1e12}
+                "inputs": {p: state[p] for p in ins}, "output_volts": m[f"y_a{a}_{k}"],
+                "leakage_pw": abs(m[f"i_vdd_a{a}_{k}"]) * VDD * 1e12}
     return {"output": pins["output"], "states": [states[k] for k in sorted(states)]}
 
 
@@ -218,7 +340,7 @@ def max_capacitance(run_dir: Path, netlist: Path, dut: tuple, corner: str, slew:
     tried = []
 
     def worse(load):
-        r = table_point(run_dir / f"load{len(tried)}", netlist, dut, corner, slew, load)
+        r = table_points(run_dir / f"load{len(tried)}", netlist, dut, corner, slew, {"p": (load, 1.0)})["p"]
         t = max(r["rise_transition"], r["fall_transition"])
         tried.append({"load": load, "worse_transition": t})
         return t
