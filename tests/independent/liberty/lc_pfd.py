@@ -149,6 +149,16 @@ def pwl(points) -> str:
     return " ".join(f"{sim.fmt(t)}n {sim.fmt(v)}" for t, v in points)
 
 
+def alter_pwl(points) -> str:
+    """pwl(points) for `alter`: the values the PWL line would give (lc_sim.exact)."""
+    return " ".join(sim.exact(x) for x in pwl(points).split())
+
+
+def alter_load(load) -> str:
+    """A load (pF) for `alter`: the value {cl} of .param cl=<load>p gives a line (lc_sim.param_text)."""
+    return sim.exact(sim.param_text(float(sim.fmt(load)) * 1e-12))
+
+
 def clock(edges, vdd) -> list:
     """PWL points of a clock from 0 V: each edge (start ns, 1 or 0, 0-100 % ramp ns)."""
     pts, level = [(0.0, 0.0)], 0.0
@@ -169,22 +179,26 @@ def nets(roles: dict, p: dict) -> dict:
     return {a: "ca", b: "cb", qa: "qa", qb: "qb", p["power"]: "vdd", p["ground"]: "0"}
 
 
-def common(corner, netlist, cell, roles, p, tmax, reltol, trtol, stop) -> dict:
+def circuit(corner, netlist, cell, roles, p, reltol, trtol) -> dict:
+    """A deck's fields common to its runs."""
     return dict(vdd=sim.fmt(sim.VDD), temp=sim.fmt(sim.TEMP), corner=corner, netlist=str(netlist),
-                instance=sim.instance(netlist, cell, nets(roles, p)), tmax=sim.fmt(tmax) + "n",
-                tstep=sim.fmt(min(tmax, stop / 1000)) + "n", tstop=sim.fmt(stop) + "n",
-                reltol=sim.fmt(reltol), trtol=sim.fmt(trtol))
+                instance=sim.instance(netlist, cell, nets(roles, p)), reltol=sim.fmt(reltol), trtol=sim.fmt(trtol))
 
 
-def run_retrying(run_dir, deck, template, fields, names):
-    """sim.run, again at 0.9 and 0.81 of the largest step if ngspice finds its step too small."""
-    tmax = float(fields["tmax"][:-1])
-    for k, shrink in enumerate(sim.TIMESTEP_RETRY):
-        try:
-            return sim.run(run_dir, deck, template, {**fields, "tmax": sim.fmt(tmax * shrink) + "n"}, names)
-        except RuntimeError:
-            if k == len(sim.TIMESTEP_RETRY) - 1 or "Timestep too small" not in (run_dir / f"{deck}.out").read_text():
-                raise
+def tran(tmax, stop) -> dict:
+    """A run's step and length fields (ns)."""
+    return dict(tmax=sim.fmt(tmax) + "n", tstep=sim.fmt(min(tmax, stop / 1000)) + "n", tstop=sim.fmt(stop) + "n",
+                tmax_ns=tmax)
+
+
+def runs_retrying(run_dir, deck, template, fields, runs, names) -> list:
+    """sim.transients: the runs in one ngspice process; one that ngspice gave up on again
+    alone, at 0.9 and 0.81 of its largest step (its first step kept)."""
+    def shrunk(own, shrink):
+        return {**own, "tmax": sim.fmt(own["tmax_ns"] * shrink) + "n"}
+    first = runs[0][0]
+    fields = {**fields, "pwl_a": first["pwl_a"], "pwl_b": first["pwl_b"], "load": first.get("load_pf", "0")}
+    return [{n: m[n] for n in names} for m in sim.transients(run_dir, deck, template, fields, runs, names, shrunk)]
 
 
 EVENT_MEAS = (["set_a", "clr_a", "set_b", "clr_b", "set_a_tr", "clr_a_tr", "set_b_tr", "clr_b_tr"]
@@ -194,7 +208,8 @@ EVENT_MEAS = (["set_a", "clr_a", "set_b", "clr_b", "set_a_tr", "clr_a_tr", "set_
               + ["qa_max_fall", "qb_max_fall", "qa_max_fall7", "qb_max_fall7"])
 
 
-def events_run(run_dir, netlist, cell, roles, p, corner, slew, load, load_max, tmax, reltol, trtol) -> dict:
+def events_run(slew, load, load_max, tmax) -> tuple:
+    """One run of pfd_events: its fields and its length (ns)."""
     vdd = sim.VDD
     ramp = slew / 0.6
     T = window(slew, load, load_max)
@@ -202,10 +217,15 @@ def events_run(run_dir, netlist, cell, roles, p, corner, slew, load, load_max, t
     a = clock([(0.1, 1, ramp), (0.1 + 2 * T, 0, ramp), (w[0], 1, ramp), (w[2], 0, ramp), (w[5], 1, ramp)], vdd)
     b = clock([(0.1, 1, ramp), (0.1 + T, 0, ramp), (w[1], 1, ramp), (w[3], 0, ramp), (w[4], 1, ramp),
                (w[6], 0, ramp)], vdd)
-    fields = common(corner, netlist, cell, roles, p, tmax, reltol, trtol, w[7] + 0.05)
-    fields.update(pwl_a=pwl(a), pwl_b=pwl(b), load=sim.fmt(load), tramp=sim.fmt(ramp),
-                  **{f"w{k}": sim.fmt(t) for k, t in enumerate(w)})
-    return run_retrying(run_dir, "events", "pfd_events.sp", fields, EVENT_MEAS)
+    stop = w[7] + 0.05
+    ws = [sim.fmt(t) for t in w]
+    # the .meas values a deck's {vdd/2} and {<w>n+tramp} (.param tramp=<ramp>n) would have
+    at = {"v50": vdd / 2, "v20": 0.2 * vdd, "v80": 0.8 * vdd,
+          **{f"w{k}_ramp": float(ws[k]) * 1e-9 + float(sim.fmt(ramp)) * 1e-9 for k in (0, 2, 4, 6)}}
+    own = dict(tran(tmax, stop), pwl_a=alter_pwl(a), pwl_b=alter_pwl(b), load=alter_load(load),
+               load_pf=sim.fmt(load), **{f"w{k}": t for k, t in enumerate(ws)},
+               **{k: sim.param_text(v) for k, v in at.items()})
+    return own, stop
 
 
 def event_results(m: dict, roles: dict) -> dict:
@@ -236,17 +256,29 @@ def event_results(m: dict, roles: dict) -> dict:
     }
 
 
-def events_point(run_dir, netlist, cell, roles, p, corner, slew, load, load_max, step_scale=1.0) -> dict:
-    """One point: a coarse run finds the output edges, the fine run measures."""
-    coarse = event_results(events_run(run_dir, netlist, cell, roles, p, corner, slew, load, load_max,
-                                      COARSE_TMAX_NS, COARSE_RELTOL, COARSE_TRTOL), roles)
-    edges = [abs(v[k]) for v in coarse["arcs"].values() for k in ("rise_transition", "fall_transition") if k in v]
-    tmax = min(FINE_TMAX_NS, max(FINE_TMAX_MIN_NS, min(edges) / FINE_STEPS_PER_EDGE)) * step_scale
-    tmax = float(f"{tmax:.3g}")
-    fine = event_results(events_run(run_dir / "fine", netlist, cell, roles, p, corner, slew, load, load_max,
-                                    tmax, FINE_RELTOL, FINE_TRTOL), roles)
-    fine.update(slew=slew, load=load, tmax_ns=tmax)
-    return fine
+def events_points(run_dir, netlist, cell, roles, p, corner, slew, points, load_max) -> dict:
+    """The points of one input slew, {name: (load, step scale)}: per point a coarse run finds
+    the output edges, the fine run measures (its largest step from those edges times the step
+    scale). The coarse runs (one per load) in one ngspice process, the fine runs (one per load
+    and scale) in another. {name: results}."""
+    loads = sorted({ld for ld, _ in points.values()})
+    coarse = runs_retrying(run_dir, "events", "pfd_events.sp",
+                           circuit(corner, netlist, cell, roles, p, COARSE_RELTOL, COARSE_TRTOL),
+                           [events_run(slew, ld, load_max, COARSE_TMAX_NS) for ld in loads], EVENT_MEAS)
+    coarse = {ld: event_results(m, roles) for ld, m in zip(loads, coarse)}
+    fine_runs = sorted(set(points.values()))
+    tmaxes = []
+    for ld, step_scale in fine_runs:
+        edges = [abs(v[k]) for v in coarse[ld]["arcs"].values() for k in ("rise_transition", "fall_transition")
+                 if k in v]
+        tmax = min(FINE_TMAX_NS, max(FINE_TMAX_MIN_NS, min(edges) / FINE_STEPS_PER_EDGE)) * step_scale
+        tmaxes.append(float(f"{tmax:.3g}"))
+    fine = runs_retrying(run_dir / "fine", "events", "pfd_events.sp",
+                         circuit(corner, netlist, cell, roles, p, FINE_RELTOL, FINE_TRTOL),
+                         [events_run(slew, ld, load_max, t) for (ld, _), t in zip(fine_runs, tmaxes)], EVENT_MEAS)
+    by = {run: {**event_results(m, roles), "slew": slew, "load": run[0], "tmax_ns": t}
+          for run, m, t in zip(fine_runs, fine, tmaxes)}
+    return {name: by[run] for name, run in points.items()}
 
 
 def probe_roles(run_dir, netlist, cell, p, corner) -> dict:
@@ -257,9 +289,9 @@ def probe_roles(run_dir, netlist, cell, p, corner) -> dict:
     fast = 0.02
     ca = clock([(0.1, 1, fast), (3.1, 0, fast), (6.1, 1, fast)], sim.VDD)
     cb = clock([(0.1, 1, fast), (3.1, 0, fast)], sim.VDD)
-    fields = common(corner, netlist, cell, trial, p, 0.01, FINE_RELTOL, FINE_TRTOL, 9.2)
-    fields.update(pwl_a=pwl(ca), pwl_b=pwl(cb), t_from="8", t_to="9")
-    m = run_retrying(run_dir, "probe", "pfd_hold.sp", fields, ["qa_end", "qb_end"])
+    own = dict(tran(0.01, 9.2), pwl_a=alter_pwl(ca), pwl_b=alter_pwl(cb), t_from="8", t_to="9")
+    fields = circuit(corner, netlist, cell, trial, p, FINE_RELTOL, FINE_TRTOL)
+    m = runs_retrying(run_dir, "probe", "pfd_hold.sp", fields, [(own, 9.2)], ["qa_end", "qb_end"])[0]
     high = [gates.logic_level(m["qa_end"], sim.VDD), gates.logic_level(m["qb_end"], sim.VDD)]
     if high == [True, False]:
         return trial
@@ -269,12 +301,16 @@ def probe_roles(run_dir, netlist, cell, p, corner) -> dict:
                      f"not one set and one clear, so not a PFD the checker knows")
 
 
-def pulse_trial(run_dir, netlist, cell, roles, p, corner, clk, high, slew, width, load, fast, load_max) -> bool:
-    """One pulse of width (ns, 50 % to 50 %) on clk, ramps at slew; clk's own output must be
-    set (high pulse: and cleared by the other clock), or set by the rising edge after a
-    low pulse."""
+def clock_roles(roles, clk) -> dict:
+    """roles with clk first: the clock under test on ca, its own output on qa."""
     k = roles["clocks"].index(clk)
-    r = {"clocks": [clk, roles["clocks"][1 - k]], "outputs": [roles["outputs"][k], roles["outputs"][1 - k]]}
+    return {"clocks": [clk, roles["clocks"][1 - k]], "outputs": [roles["outputs"][k], roles["outputs"][1 - k]]}
+
+
+def pulse_run(high, slew, width, load, fast, load_max) -> tuple:
+    """One trial pulse of width (ns, 50 % to 50 %) on ca, ramps at slew: a run of pfd_pulse
+    and its length (ns). ca's own output must be set (high pulse: and cleared by the other
+    clock), or set by the rising edge after a low pulse (pulse_works)."""
     vdd, ramp, fr = sim.VDD, slew / 0.6, fast / 0.6
     T = window(slew, load, load_max)
     t0 = 0.1 + 3 * T
@@ -296,19 +332,27 @@ def pulse_trial(run_dir, netlist, cell, roles, p, corner, clk, high, slew, width
         other += [(t0 + SETTLE_NS, 0.0), (t0 + SETTLE_NS + fr, vdd), (t_start - SETTLE_NS / 2, vdd),
                   (t_start - SETTLE_NS / 2 + fr, 0.0), (t_set, 0.0), (t_set + fr, vdd)]
     t_clear = t_set + SETTLE_NS
-    fields = common(corner, netlist, cell, r, p, FINE_TMAX_NS, FINE_RELTOL, FINE_TRTOL, t_clear + 0.05)
-    fields.update(pwl_a=pwl(own), pwl_b=pwl(other), load=sim.fmt(load), t_set=sim.fmt(t_set),
-                  t_clear=sim.fmt(t_clear))
-    m = run_retrying(run_dir, "pulse", "pfd_pulse.sp", fields, ["qa_set", "qa_clear", "qb_clear"])
+    stop = t_clear + 0.05
+    return dict(tran(FINE_TMAX_NS, stop), pwl_a=alter_pwl(own), pwl_b=alter_pwl(other), load=alter_load(load),
+                load_pf=sim.fmt(load), t_set=sim.fmt(t_set), t_clear=sim.fmt(t_clear)), stop
+
+
+PULSE_MEAS = ["qa_set", "qa_clear", "qb_clear"]
+
+
+def pulse_works(m) -> bool:
+    vdd = sim.VDD
     return (gates.pulse_level(m["qa_set"], vdd, vdd) and gates.pulse_level(m["qa_clear"], 0.0, vdd)
             and gates.pulse_level(m["qb_clear"], 0.0, vdd))
 
 
-def min_pulse(run_dir, netlist, cell, roles, p, corner, clk, high, slew, load, fast, load_max) -> dict:
-    """[failed, works]: the widest width that failed and the narrowest that worked."""
+def bisection(slew):
+    """One min_pulse_width search, a generator: it yields each width (ns) to try and is sent
+    whether it worked; it returns {"slew", "works", "failed"}: the narrowest width that worked
+    and the widest that failed."""
     hi = slew / 0.6 + MPW_FIRST_NS
     for n in range(MPW_DOUBLINGS + 1):
-        if pulse_trial(run_dir / f"start{n}", netlist, cell, roles, p, corner, clk, high, slew, hi, load, fast, load_max):
+        if (yield hi):
             break
         if n == MPW_DOUBLINGS:
             return {"slew": slew, "works": None, "failed": hi, "note": f"no width up to {hi:g} ns works"}
@@ -316,11 +360,36 @@ def min_pulse(run_dir, netlist, cell, roles, p, corner, clk, high, slew, load, f
     lo = 0.0
     for s in range(MPW_STEPS):
         mid = (lo + hi) / 2
-        if pulse_trial(run_dir / f"step{s}", netlist, cell, roles, p, corner, clk, high, slew, mid, load, fast, load_max):
+        if (yield mid):
             hi = mid
         else:
             lo = mid
     return {"slew": slew, "works": hi, "failed": lo}
+
+
+def min_pulses(run_dir, netlist, cell, roles, p, corner, clk, searches, load, fast, load_max) -> list:
+    """The min_pulse_width searches of one clock, searches: [(high, slew)], side by side: each
+    search's next trial (every search is its own bisection) in one ngspice process per round.
+    [{"pin", "kind", "slew", "works", "failed"}]."""
+    fields = circuit(corner, netlist, cell, clock_roles(roles, clk), p, FINE_RELTOL, FINE_TRTOL)
+    gens = [bisection(slew) for _, slew in searches]
+    out = [None] * len(searches)
+    want = {k: next(g) for k, g in enumerate(gens)}
+    n = 0
+    while want:
+        order = sorted(want)
+        res = runs_retrying(run_dir / f"round{n}", "pulse", "pfd_pulse.sp", fields,
+                            [pulse_run(searches[k][0], searches[k][1], want[k], load, fast, load_max) for k in order],
+                            PULSE_MEAS)
+        nxt = {}
+        for k, m in zip(order, res):
+            try:
+                nxt[k] = gens[k].send(pulse_works(m))
+            except StopIteration as stop:
+                high, _ = searches[k]
+                out[k] = {"pin": clk, "kind": "high" if high else "low", **stop.value}
+        want, n = nxt, n + 1
+    return out
 
 
 def states(roles) -> list:
@@ -330,9 +399,10 @@ def states(roles) -> list:
             for u, d in ((0, 0), (1, 0), (0, 1))]
 
 
-def hold(run_dir, netlist, cell, roles, p, corner, state, fast) -> dict:
-    """Supply current in state (pW at VDD), set by edges EDGE_GAP_NS apart after both clocks
-    rose and fell (the reset clears both), averaged over the last AVERAGE_NS of HOLD_NS."""
+def hold_run(roles, state, fast) -> tuple:
+    """The run of pfd_hold that holds state: set by edges EDGE_GAP_NS apart after both clocks
+    rose and fell (the reset clears both), the supply current averaged over the last
+    AVERAGE_NS of HOLD_NS. Its fields and length (ns)."""
     a, b = roles["clocks"]
     qa, qb = roles["outputs"]
     if state[qa] or state[qb]:
@@ -345,39 +415,73 @@ def hold(run_dir, netlist, cell, roles, p, corner, state, fast) -> dict:
     for n, (c, v) in enumerate(seq):
         edges[c].append((4.1 + n * EDGE_GAP_NS, v, fast / 0.6))
     t_to = 4.1 + len(seq) * EDGE_GAP_NS + HOLD_NS
-    fields = common(corner, netlist, cell, roles, p, 0.5, 1e-4, 1, t_to + 0.05)
-    fields.update(pwl_a=pwl(clock(edges[a], sim.VDD)), pwl_b=pwl(clock(edges[b], sim.VDD)),
-                  t_from=sim.fmt(t_to - AVERAGE_NS), t_to=sim.fmt(t_to))
-    m = run_retrying(run_dir, "hold", "pfd_hold.sp", fields, ["q_from", "q_to", "qa_end", "qb_end"])
-    amps = (m["q_to"] - m["q_from"]) * 1e-12 / (AVERAGE_NS * 1e-9)
-    return {"state": state, "leakage_pw": amps * sim.VDD * 1e12,
-            "levels": {qa: m["qa_end"], qb: m["qb_end"]}}
+    stop = t_to + 0.05
+    return dict(tran(0.5, stop), pwl_a=alter_pwl(clock(edges[a], sim.VDD)),
+                pwl_b=alter_pwl(clock(edges[b], sim.VDD)), t_from=sim.fmt(t_to - AVERAGE_NS), t_to=sim.fmt(t_to)), stop
 
 
-def max_capacitance(run_dir, netlist, cell, roles, p, corner, out, slew, target, start, load_max) -> dict:
-    """The load (both outputs) at which out's worse transition reaches target (ns) at slew."""
+def holds(run_dir, netlist, cell, roles, p, corner, fast) -> list:
+    """Supply current (pW at VDD) in every state of states(roles), the states in turn in one
+    ngspice process (hold_run)."""
+    qa, qb = roles["outputs"]
+    sts = states(roles)
+    res = runs_retrying(run_dir, "hold", "pfd_hold.sp", circuit(corner, netlist, cell, roles, p, 1e-4, 1),
+                        [hold_run(roles, st, fast) for st in sts], ["q_from", "q_to", "qa_end", "qb_end"])
+    out = []
+    for st, m in zip(sts, res):
+        amps = (m["q_to"] - m["q_from"]) * 1e-12 / (AVERAGE_NS * 1e-9)
+        out.append({"state": st, "leakage_pw": amps * sim.VDD * 1e12, "levels": {qa: m["qa_end"], qb: m["qb_end"]}})
+    return out
+
+
+def secant(out, slew, target, start):
+    """One max_capacitance search, a generator: it yields each load (pF, both outputs) to run
+    and is sent that run's events results; it returns the load at which out's worse transition
+    reaches target (ns) at slew: secant steps from start, at most MAXCAP_RUNS runs."""
     tried = []
 
-    def worse(load):
-        r = events_point(run_dir / f"load{len(tried)}", netlist, cell, roles, p, corner, slew, load, load_max)
+    def worse(load, r):
         t = max(v.get("rise_transition", v.get("fall_transition")) for k, v in r["arcs"].items()
                 if k.endswith("->" + out))
         tried.append({"load": load, "worse_transition": t})
         return t
 
-    l0, t0 = start, worse(start)
+    l0 = start
+    t0 = worse(l0, (yield l0))
     l1 = l0 * target / t0
-    t1 = worse(l1)
+    t1 = worse(l1, (yield l1))
     while not gates.converged(t1, target) and len(tried) < MAXCAP_RUNS:
         l0, t0, l1 = l1, t1, l1 + (target - t1) * (l1 - l0) / (t1 - t0)
-        t1 = worse(l1)
+        t1 = worse(l1, (yield l1))
     root = l1 + (target - t1) * (l1 - l0) / (t1 - t0) if t1 != t0 else l1
     return {"slew": slew, "target_transition": target, "runs": tried, "converged": gates.converged(t1, target),
             "load": root}
 
 
+def max_capacitance(run_dir, netlist, cell, roles, p, corner, slew, target, start, load_max) -> dict:
+    """{output: its max_capacitance search (secant)}: the searches of both outputs side by
+    side, each step's points (one per output, one where their loads agree) run together by
+    events_points."""
+    gens = {o: secant(o, slew, target, start) for o in roles["outputs"]}
+    want = {o: next(g) for o, g in gens.items()}
+    out, n = {}, 0
+    while want:
+        res = events_points(run_dir / f"load{n}", netlist, cell, roles, p, corner, slew,
+                            {o: (ld, 1.0) for o, ld in want.items()}, load_max)
+        nxt = {}
+        for o in want:
+            try:
+                nxt[o] = gens[o].send(res[o])
+            except StopIteration as stop:
+                out[o] = stop.value
+        want, n = nxt, n + 1
+    return out
+
+
 def simulate(pool, runs, netlists: dict, lib_text: str, corner: str, target: float, skip=()) -> dict:
-    """Every PFD cell of the Liberty but those in skip: {cell: sims}. pool runs the independent tasks."""
+    """Every PFD cell of the Liberty but those in skip: {cell: sims}. pool runs the independent
+    tasks: the max_capacitance searches and each clock's min_pulse_width searches (chains,
+    started first), the points of each input slew, the held states."""
     out = {}
     for cell, pl in plan(lib_text).items():
         if cell in skip:
@@ -390,36 +494,26 @@ def simulate(pool, runs, netlists: dict, lib_text: str, corner: str, target: flo
         if "cap_point" not in pl:
             continue
         lm = pl["load_max"]
-        tasks = []
-        for o in roles["outputs"]:
-            tasks.append((entry["max_capacitance"], o, pool.submit(
-                max_capacitance, runs / cell / f"maxcap_{o}", netlist, cell, roles, p, corner, o,
-                pl["maxcap_slew"], target, pl["maxcap_start_load"], lm)))
+        maxcap = pool.submit(max_capacitance, runs / cell / "maxcap", netlist, cell, roles, p, corner,
+                             pl["maxcap_slew"], target, pl["maxcap_start_load"], lm)
+        mpws = [pool.submit(min_pulses, runs / cell / "mpw" / clk, netlist, cell, roles, p, corner, clk,
+                            [(high, s) for high in (True, False) for s in slews], pl["load_min"], pl["fast"], lm)
+                for clk, slews in sorted(pl["mpw"].items())]
+        by_slew = {}
         for k, (s, ld) in sorted(pl["points"].items()):
-            tasks.append((entry["points"], k, pool.submit(events_point, runs / cell / "points" / k, netlist, cell,
-                                                          roles, p, corner, s, ld, lm)))
+            by_slew.setdefault(s, {})[("points", k)] = (ld, 1.0)
         for k in pl["halving"]:
             s, ld = pl["points"][k]
-            tasks.append((entry["halving"], k, pool.submit(events_point, runs / cell / "halved" / k, netlist, cell,
-                                                           roles, p, corner, s, ld, lm, 0.5)))
-        for clk, slews in sorted(pl["mpw"].items()):
-            for s in slews:
-                for high in (True, False):
-                    kind = "high" if high else "low"
-                    tasks.append((entry["mpw"], None, pool.submit(
-                        lambda *a, clk=clk, kind=kind: {"pin": clk, "kind": kind, **min_pulse(*a)},
-                        runs / cell / "mpw" / f"{clk}_{kind}_{s:g}", netlist, cell, roles, p, corner, clk, high, s,
-                        pl["load_min"], pl["fast"], lm)))
-        for st in states(roles):
-            name = "_".join(f"{k}{v}" for k, v in st.items())
-            tasks.append((entry["leakage"], None, pool.submit(hold, runs / cell / "hold" / name, netlist, cell,
-                                                              roles, p, corner, st, pl["fast"])))
-        for dest, k, fut in tasks:
-            if isinstance(dest, list):
-                dest.append(fut.result())
-            else:
-                dest[k] = fut.result()
-        entry["mpw"].sort(key=lambda m: (m["pin"], m["kind"], m["slew"]))
+            by_slew.setdefault(s, {})[("halving", k)] = (ld, 0.5)
+        groups = [pool.submit(events_points, runs / cell / "points" / f"{sim.fmt(s)}ns", netlist, cell, roles, p,
+                              corner, s, pts, lm) for s, pts in sorted(by_slew.items())]
+        held = pool.submit(holds, runs / cell / "hold", netlist, cell, roles, p, corner, pl["fast"])
+        for g in groups:
+            for (kind, k), r in g.result().items():
+                entry[kind][k] = r
+        entry["max_capacitance"] = maxcap.result()
+        entry["mpw"] = sorted((m for f in mpws for m in f.result()), key=lambda m: (m["pin"], m["kind"], m["slew"]))
+        entry["leakage"] = held.result()
     return out
 
 

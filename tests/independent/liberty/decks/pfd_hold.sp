@@ -1,10 +1,10 @@
-* Independent Liberty check of a tri-state PFD: its supply current in one held state
-* (leakage). Written for tests/independent/liberty alone; lc_pfd.py fills in every
-* dollar-sign name (string.Template).
+* Independent Liberty check of a tri-state PFD: its supply current in held states (leakage),
+* each state in a run of its own, the runs in turn in one ngspice process. Written for
+* tests/independent/liberty alone; lc_pfd.py fills in every dollar-sign name (string.Template).
 *   $netlist $corner $temp $vdd  as decks/pfd_events.sp; outputs unloaded
 *   $instance the cell: first clock on ca, its output on qa, second clock on cb and qb
-*   $pwl_a $pwl_b  the edges that put the cell in the state
-*   $t_from $t_to (ns)  the averaging interval, after the hold
+*   $pwl_a $pwl_b  the first run's clocks (PWL points); each run sets its own (pfd_hold.run.sp:
+*                  the edges that put the cell in its state, its step and .meas)
 * The state lives on floating nodes: the current is a transient's average, not a DC point.
 .param vdd=$vdd
 .temp $temp
@@ -23,12 +23,7 @@ Cqsup qsup 0 1p
 
 .control
 set num_threads=1
-tran $tstep $tstop 0 $tmax
+$runs
 quit
 .endc
-
-.meas tran q_from FIND v(qsup) AT=${t_from}n
-.meas tran q_to FIND v(qsup) AT=${t_to}n
-.meas tran qa_end FIND v(qa) AT=${t_to}n
-.meas tran qb_end FIND v(qb) AT=${t_to}n
 .end
