@@ -167,16 +167,29 @@ def node(pin: str) -> str:
     return pin.lower()
 
 
-def arc_nets(p: dict, code: int) -> dict:
+def arc_nets(p: dict) -> dict:
     nets = {p["input"]: "a", p["output"]: "y", p["ground"]: "g"}
     nets.update({pw: f"s_{node(pw)}" for pw in p["power"]})
-    nets.update({t: ("hi" if code >> k & 1 else "0") for k, t in enumerate(p["trims"])})
+    nets.update({t: f"t_{node(t)}" for t in p["trims"]})
     return nets
 
 
+def trims(p: dict, code: int) -> str:
+    """Each trim pin's source at its level at code."""
+    return "\n".join(f"Vt_{node(t)} t_{node(t)} 0 {'{vdd}' if code >> k & 1 else 0}" for k, t in enumerate(p["trims"]))
+
+
+def trim_levels(p: dict, code: int) -> str:
+    """The `alter` lines that set each trim pin's source to its level at code (the value a
+    line's {vdd} gives: lc_sim.exact)."""
+    high = sim.exact(sim.param_text(float(sim.fmt(sim.VDD))))
+    return "\n".join(f"alter vt_{node(t)} = {high if code >> k & 1 else 0}" for k, t in enumerate(p["trims"]))
+
+
 def supplies(p: dict) -> tuple:
-    """Each power pin's source and charge integrator, ground's, and their .meas lines (names)."""
-    lines, meas, names, ic = [], [], [], []
+    """Each power pin's source and charge integrator, ground's, and the names of their
+    integrators' values at t0, t1 and t2 (a run's meas lines: supply_meas)."""
+    lines, names, ic = [], [], []
     for pw in p["power"]:
         n = node(pw)
         lines += [f"Vs_{n} s_{n} 0 {{vdd}}", f"Fq_{n} q_{n} 0 Vs_{n} 1", f"Cq_{n} q_{n} 0 1p"]
@@ -185,31 +198,54 @@ def supplies(p: dict) -> tuple:
     ic.append("v(q_g)=0")
     lines.append(".ic " + " ".join(ic))
     for n in [node(pw) for pw in p["power"]] + ["g"]:
-        for k, at in enumerate(("{t0}", "{t0+thalf}", "{t0+2*thalf}")):
-            meas.append(f".meas tran q_{n}_{k} FIND v(q_{n}) AT={at}")
-            names.append(f"q_{n}_{k}")
-    return "\n".join(lines), "\n".join(meas), names
+        names += [f"q_{n}_{k}" for k in range(3)]
+    return "\n".join(lines), names
+
+
+def supply_meas(p: dict, times: list) -> str:
+    """A run's meas lines of the supplies' integrators at times (s: t0, t1, t2)."""
+    return "\n".join(f"meas tran q_{n}_{k} FIND v(q_{n}) AT={sim.param_text(at)}"
+                     for n in [node(pw) for pw in p["power"]] + ["g"] for k, at in enumerate(times))
 
 
 EDGE_MEAS = ["delay_h1", "delay_h2", "slope_h1", "slope_h2", "y_start", "y_end_h1", "y_end_h2",
              "qload_0", "qload_1", "qload_2", "qin_0", "qin_rise_end", "qin_1", "qin_fall_end"]
 
 
-def edge_run(run_dir, deck, netlist, cell, p, code, corner, slew, load, thalf, tmax, reltol) -> dict:
-    tstop = 0.1 + 2.02 * thalf
-    sup, sup_meas, sup_names = supplies(p)
-    for k, shrink in enumerate(TIMESTEP_RETRY):
-        t = tmax if shrink == 1.0 else float(f"{tmax * shrink:.3g}")
-        fields = dict(vdd=sim.fmt(sim.VDD), temp=sim.fmt(sim.TEMP), reltol=sim.fmt(reltol), corner=corner,
-                      netlist=str(netlist), instance=sim.instance(netlist, cell, arc_nets(p, code)),
-                      supplies=sup, supply_meas=sup_meas, slew=sim.fmt(slew), load=sim.fmt(load),
-                      span=sim.fmt(sim.SLEW_SPAN), thalf=sim.fmt(thalf), tstep=sim.fmt(min(t, tstop / 1000)) + "n",
-                      tstop=sim.fmt(tstop) + "n", tmax=sim.fmt(t) + "n")
-        try:
-            return {**sim.run(run_dir, deck, "dco_edges.sp", fields, EDGE_MEAS + sup_names), "tmax_ns": t}
-        except RuntimeError:
-            if k == len(TIMESTEP_RETRY) - 1 or "Timestep too small" not in (run_dir / f"{deck}.out").read_text():
-                raise
+def edge_runs(run_dir, deck, netlist, cell, p, corner, slew, runs, reltol) -> list:
+    """Runs of dco_edges.sp at one input slew, in one ngspice process. runs: [(code, load pF,
+    thalf ns, largest step ns)]. Per run the .meas values, and tmax_ns: the largest time step
+    it was made with (see TIMESTEP_RETRY)."""
+    sup, sup_names = supplies(p)
+    # the values a deck's {expressions} of .param slew=..n, span, t0=0.1n, thalf=..n would have
+    vdd, t0 = float(sim.fmt(sim.VDD)), float("0.1") * 1e-9
+    tramp = float(sim.fmt(slew)) * 1e-9 / float(sim.fmt(sim.SLEW_SPAN))
+    param_text, exact = sim.param_text, sim.exact
+
+    def one(code, load, thalf, t):
+        tstop = 0.1 + 2.02 * thalf
+        th = float(sim.fmt(thalf)) * 1e-9
+        at = {"t0": t0, "t1": t0 + th, "t2": t0 + 2 * th, "t_rise_end": t0 + tramp, "t_fall_end": t0 + th + tramp,
+              "v50": vdd / 2, "v20": 0.2 * vdd, "v80": 0.8 * vdd}
+        pwl = [0, 0, t0, 0, t0 + tramp, vdd, t0 + th, vdd, t0 + th + tramp, 0]
+        return dict({k: param_text(v) for k, v in at.items()}, load=exact(param_text(float(sim.fmt(load)) * 1e-12)),
+                    pwl=" ".join(exact(param_text(x)) if x else "0" for x in pwl),
+                    tstep=sim.fmt(min(t, tstop / 1000)) + "n", tstop=sim.fmt(tstop) + "n", tmax=sim.fmt(t) + "n",
+                    trim_levels=trim_levels(p, code), supply_meas=supply_meas(p, [t0, t0 + th, t0 + 2 * th]),
+                    code=code, load_pf=load, thalf_ns=thalf, tmax_ns=t), tstop
+
+    def shrunk(own, shrink):
+        t = own["tmax_ns"] if shrink == 1.0 else float(f"{own['tmax_ns'] * shrink:.3g}")
+        return one(own["code"], own["load_pf"], own["thalf_ns"], t)[0]
+
+    todo = [one(*r) for r in runs]
+    first = todo[0][0]
+    fields = dict(vdd=sim.fmt(vdd), temp=sim.fmt(sim.TEMP), reltol=sim.fmt(reltol), corner=corner,
+                  netlist=str(netlist), instance=sim.instance(netlist, cell, arc_nets(p)), supplies=sup,
+                  trims=trims(p, first["code"]), load=sim.fmt(runs[0][1]), pwl=first["pwl"])
+    names = EDGE_MEAS + sup_names
+    out = sim.transients(run_dir, deck, "dco_edges.sp", fields, todo, names, shrunk)
+    return [{**{n: m[n] for n in names}, "tmax_ns": m["run"]["tmax_ns"]} for m in out]
 
 
 def edge_results(m: dict, load: float, p: dict) -> dict:
@@ -233,31 +269,40 @@ def edge_results(m: dict, load: float, p: dict) -> dict:
     return out
 
 
-def point(run_dir, netlist, cell, p, code, corner, slew, load, step_scale=1.0) -> dict:
-    """One (slew, load) point at code: a coarse run finds the edges, the fine run's step and
-    hold come from them (never from a Liberty value)."""
+def points(run_dir, netlist, cell, p, corner, slew, pts: dict) -> dict:
+    """The points of one input slew, {name: (code, load, step scale)}: per point a coarse run
+    finds the edges, the fine run's step and hold come from them (never from a Liberty value;
+    a step scale < 1 shrinks the step: the step-halving check). The coarse runs (one per code
+    and load) in one ngspice process, the fine runs in another. {name: results}."""
     tramp = slew / sim.SLEW_SPAN
-    coarse = edge_results(edge_run(run_dir, "coarse", netlist, cell, p, code, corner, slew, load,
-                                   thalf=tramp + COARSE_SETTLE_NS, tmax=(tramp + COARSE_SETTLE_NS) / 50,
-                                   reltol=COARSE_RELTOL), load, p)
-    edges = [coarse["rise_transition"], coarse["fall_transition"]]
-    delays = [abs(coarse["cell_rise"]), abs(coarse["cell_fall"])]
-    tmax = max(MIN_TMAX_NS, min(edges) / STEPS_PER_EDGE) * step_scale
-    thalf = float(f"{tramp + max(delays) + SETTLE_EDGES * max(edges) + 0.1:.3g}")
-    m = edge_run(run_dir, "fine", netlist, cell, p, code, corner, slew, load, thalf=thalf,
-                 tmax=float(f"{tmax:.3g}"), reltol=FINE_RELTOL)
-    fine = edge_results(m, load, p)
-    fine.update(slew=slew, load=load, thalf_ns=thalf, tmax_ns=m["tmax_ns"])
-    return fine
+    thalf = tramp + COARSE_SETTLE_NS
+    cl = sorted({(c, ld) for c, ld, _ in pts.values()})
+    coarse = {(c, ld): edge_results(m, ld, p) for (c, ld), m in zip(cl, edge_runs(
+        run_dir, "coarse", netlist, cell, p, corner, slew, [(c, ld, thalf, thalf / 50) for c, ld in cl],
+        COARSE_RELTOL))}
+    fine_runs = sorted(set(pts.values()))
+    todo = []
+    for c, ld, step_scale in fine_runs:
+        r = coarse[(c, ld)]
+        edges = [r["rise_transition"], r["fall_transition"]]
+        delays = [abs(r["cell_rise"]), abs(r["cell_fall"])]
+        tmax = max(MIN_TMAX_NS, min(edges) / STEPS_PER_EDGE) * step_scale
+        todo.append((c, ld, float(f"{tramp + max(delays) + SETTLE_EDGES * max(edges) + 0.1:.3g}"),
+                     float(f"{tmax:.3g}")))
+    by = {}
+    for run, (c, ld, th, _), m in zip(fine_runs, todo, edge_runs(run_dir, "fine", netlist, cell, p, corner, slew,
+                                                                 todo, FINE_RELTOL)):
+        by[run] = {**edge_results(m, ld, p), "slew": slew, "load": ld, "thalf_ns": th, "tmax_ns": m["tmax_ns"]}
+    return {name: by[run] for name, run in pts.items()}
 
 
-def states(run_dir, netlist, cell, p, code, corner) -> list:
-    """Both levels of the input at code: OUT and the power each source delivers (pW)."""
+def states(run_dir, netlist, cell, p, codes, corner) -> list:
+    """Both levels of the input at each code of codes: OUT and the power each source delivers
+    (pW). The codes in turn in one ngspice process (each sets the trim pins' sources)."""
     nets = {p["input"]: "a", p["output"]: "y", p["ground"]: "g"}
     nets.update({pw: f"s_{node(pw)}" for pw in p["power"]})
     nets.update({t: f"t_{node(t)}" for t in p["trims"]})
-    src = [f"Vs_{node(pw)} s_{node(pw)} 0 {{vdd}}" for pw in p["power"]] + ["Vg g 0 0"]
-    src += [f"Vt_{node(t)} t_{node(t)} 0 {'{vdd}' if code >> k & 1 else 0}" for k, t in enumerate(p["trims"])]
+    src = [f"Vs_{node(pw)} s_{node(pw)} 0 {{vdd}}" for pw in p["power"]] + ["Vg g 0 0", trims(p, codes[0])]
     sources = [("a", "Va", p["input"])] + [(f"s_{node(pw)}", f"Vs_{node(pw)}", pw) for pw in p["power"]] \
         + [(f"t_{node(t)}", f"Vt_{node(t)}", t) for t in p["trims"]]
     meas, names = [], ["y_a0", "y_a1"]
@@ -267,12 +312,16 @@ def states(run_dir, netlist, cell, p, code, corner) -> list:
             names.append(f"p_{n}_{lvl}")
     fields = dict(vdd=sim.fmt(sim.VDD), temp=sim.fmt(sim.TEMP), corner=corner, netlist=str(netlist),
                   instance=sim.instance(netlist, cell, nets), sources="\n".join(src), power_meas="\n".join(meas))
-    m = sim.run(run_dir, "dc", "dco_states.sp", fields, names)
+    res = sim.run_batch(run_dir, "dc", "dco_states.sp", fields, [({"trim_levels": trim_levels(p, c)}, None)
+                                                                 for c in codes], names)
     out = []
-    for a in (0, 1):
-        by = {pin: m[f"p_{n}_a{a}"] * 1e12 for n, _, pin in sources}
-        out.append({"inputs": {p["input"]: a, **{t: code >> k & 1 for k, t in enumerate(p["trims"])}},
-                    "output_volts": m[f"y_a{a}"], "leakage_pw": sum(by.values()), "sources_pw": by})
+    for code, m in zip(codes, res):
+        if m is None:
+            raise RuntimeError(f"ngspice {run_dir}/dc.sp: the run at code {code} did not finish (see dc.out)")
+        for a in (0, 1):
+            by = {pin: m[f"p_{n}_a{a}"] * 1e12 for n, _, pin in sources}
+            out.append({"inputs": {p["input"]: a, **{t: code >> k & 1 for k, t in enumerate(p["trims"])}},
+                        "output_volts": m[f"y_a{a}"], "leakage_pw": sum(by.values()), "sources_pw": by})
     return out
 
 
@@ -303,7 +352,7 @@ def max_capacitance(run_dir, netlist, cell, p, code, corner, slew, target, start
     tried = []
 
     def worse(load):
-        r = point(run_dir / f"load{len(tried)}", netlist, cell, p, code, corner, slew, load)
+        r = points(run_dir / f"load{len(tried)}", netlist, cell, p, corner, slew, {"p": (code, load, 1.0)})["p"]
         t = max(r["rise_transition"], r["fall_transition"])
         tried.append({"load": load, "worse_transition": t})
         return t
@@ -329,19 +378,28 @@ def simulate(runs, netlists: dict, lib_text: str, corner: str, target: float, sk
         netlist, p = netlists[cell], pl["pins"]
         base = runs / cell
         entry = out[cell] = {"kind": "dco", "pins": p, "points": {}, "halving": {}, "dc": [], "trim_cap": {}}
+        # the points of one input slew, every code's and the step-halving ones, in one ngspice
+        # process (a second for their fine runs)
+        by_slew = {}
+        for c, pts in sorted(pl["points"].items()):
+            for k, (s, ld) in sorted(pts.items()):
+                by_slew.setdefault(s, {})[("points", c, k)] = (int(c), ld, 1.0)
+        for k in pl["halving"]:
+            s, ld = pl["points"]["0"][k]
+            by_slew.setdefault(s, {})[("halving", "0", k)] = (0, ld, 0.5)
         with ThreadPoolExecutor(max_workers=8) as pool:
-            futs = {(c, k): pool.submit(point, base / f"code{c}" / k.replace("@", "_"), netlist, cell, p, int(c),
-                                        corner, s, ld)
-                    for c, pts in sorted(pl["points"].items()) for k, (s, ld) in sorted(pts.items())}
-            halved = {k: pool.submit(point, base / "halved" / k.replace("@", "_"), netlist, cell, p, 0, corner,
-                                     *pl["points"]["0"][k], 0.5) for k in pl["halving"]}
-            dcs = [pool.submit(states, base / "dc" / f"code{c}", netlist, cell, p, c, corner) for c in range(pl["codes"])]
+            groups = [pool.submit(points, base / "points" / f"{sim.fmt(s)}ns", netlist, cell, p, corner, s, pts)
+                      for s, pts in sorted(by_slew.items())]
+            dcs = pool.submit(states, base / "dc", netlist, cell, p, list(range(pl["codes"])), corner)
             caps = {(t, a): pool.submit(trim_cap, base / "trim" / f"{t}_IN{a}", netlist, cell, p, t, a, corner,
                                         pl["trim_slew"]) for t in p["trims"] for a in (0, 1)}
-            for (c, k), f in futs.items():
-                entry["points"].setdefault(c, {})[k] = f.result()
-            entry["halving"] = {k: f.result() for k, f in halved.items()}
-            entry["dc"] = [st for f in dcs for st in f.result()]
+            for g in groups:
+                for (kind, c, k), r in g.result().items():
+                    if kind == "halving":
+                        entry["halving"][k] = r
+                    else:
+                        entry["points"].setdefault(c, {})[k] = r
+            entry["dc"] = dcs.result()
             for (t, a), f in caps.items():
                 entry["trim_cap"].setdefault(t, {})[f"IN{a}"] = f.result()
         # max_capacitance on the fully checked code whose output is the slowest at the last point
