@@ -51,7 +51,8 @@ def reusable(lib_text: str, corner: str, build: Path, reuse: dict) -> dict:
 def simulate(lib_text: str, corner: str, runs: Path, build: Path, jobs: int, reuse: dict = None) -> dict:
     """Every run the plan asks for; depends on the Liberty's indices and names only. First the
     DC states of every cell, which say (from the simulated cell alone) which inputs move the
-    output and at which state of the other inputs; then every such arc at every planned point.
+    output and at which state of the other inputs; then every such arc at every planned point,
+    the points of one input slew in one ngspice process (lc_sim.table_points).
     A cell an earlier check simulated on the same netlist for the same Liberty group (reuse:
     {"lib_text", "sims"}) keeps those simulations."""
     lc_sim.set_jobs(jobs)

@@ -7,7 +7,9 @@ lc_liberty's parser, lc_sim's deck runner).
 What it simulates is fixed by the Liberty's pin names and table indices alone (plan): the trim
 pins are the inputs other than the arc's related pin, T<k> weighing 2^k; the deck puts every
 power pg_pin on a source of its own at VDD, ground on another, so each one's charge is read
-apart. The conditions are those the Liberty states for a DCO stage, re-derived here:
+apart, and each trim pin on a source of its own, so that one ngspice process runs the points
+of one input slew at every code (`alter` sets the code). The conditions are those the Liberty
+states for a DCO stage, re-derived here:
   - codes 0, the middle one and the last: every table's four corners, SAMPLE interior points
     and the capacitance point (index_1[1], index_2[0]); every code: the capacitance point,
     the middle point and the fastest slew at the largest load (where the codes lie furthest
@@ -204,7 +206,7 @@ def supplies(p: dict) -> tuple:
 
 def supply_meas(p: dict, times: list) -> str:
     """A run's meas lines of the supplies' integrators at times (s: t0, t1, t2)."""
-    return "\n".join(f"meas tran q_{n}_{k} FIND v(q_{n}) AT={sim.param_text(at)}"
+    return "\n".join(f"meas tran q_{n}_{k} FIND v(q_{n}) AT={sim.plain(at, 'n')}"
                      for n in [node(pw) for pw in p["power"]] + ["g"] for k, at in enumerate(times))
 
 
@@ -228,7 +230,8 @@ def edge_runs(run_dir, deck, netlist, cell, p, corner, slew, runs, reltol) -> li
         at = {"t0": t0, "t1": t0 + th, "t2": t0 + 2 * th, "t_rise_end": t0 + tramp, "t_fall_end": t0 + th + tramp,
               "v50": vdd / 2, "v20": 0.2 * vdd, "v80": 0.8 * vdd}
         pwl = [0, 0, t0, 0, t0 + tramp, vdd, t0 + th, vdd, t0 + th + tramp, 0]
-        return dict({k: param_text(v) for k, v in at.items()}, load=exact(param_text(float(sim.fmt(load)) * 1e-12)),
+        return dict({k: sim.plain(v, "n" if k[0] == "t" else "") for k, v in at.items()},
+                    load=exact(param_text(float(sim.fmt(load)) * 1e-12)),
                     pwl=" ".join(exact(param_text(x)) if x else "0" for x in pwl),
                     tstep=sim.fmt(min(t, tstop / 1000)) + "n", tstop=sim.fmt(tstop) + "n", tmax=sim.fmt(t) + "n",
                     trim_levels=trim_levels(p, code), supply_meas=supply_meas(p, [t0, t0 + th, t0 + 2 * th]),
@@ -316,8 +319,8 @@ def states(run_dir, netlist, cell, p, codes, corner) -> list:
                                                                  for c in codes], names)
     out = []
     for code, m in zip(codes, res):
-        if m is None:
-            raise RuntimeError(f"ngspice {run_dir}/dc.sp: the run at code {code} did not finish (see dc.out)")
+        if not isinstance(m, dict):
+            raise RuntimeError(f"ngspice {run_dir}/dc.sp, code {code}: {m.strip()} (see dc.out)")
         for a in (0, 1):
             by = {pin: m[f"p_{n}_a{a}"] * 1e12 for n, _, pin in sources}
             out.append({"inputs": {p["input"]: a, **{t: code >> k & 1 for k, t in enumerate(p["trims"])}},

@@ -15,7 +15,10 @@ narrowest working pulses; leakage averaged over 50 ns after a 200 ns hold), re-d
   - that an output moves on its clocks' rising edges only (timing_type rising_edge), and
     is set by one clock and cleared by the other;
   - min_pulse_width at sampled slews by its own bisection; leakage in every state;
-    max_capacitance of each output."""
+    max_capacitance of each output.
+The runs of one input slew share an ngspice process (lc_sim.run_batch), as do the held states,
+and each clock's min_pulse_width searches (a process a round: the next trial of each search)
+and both outputs' max_capacitance searches (a step of both)."""
 import itertools
 import random
 
@@ -224,7 +227,7 @@ def events_run(slew, load, load_max, tmax) -> tuple:
           **{f"w{k}_ramp": float(ws[k]) * 1e-9 + float(sim.fmt(ramp)) * 1e-9 for k in (0, 2, 4, 6)}}
     own = dict(tran(tmax, stop), pwl_a=alter_pwl(a), pwl_b=alter_pwl(b), load=alter_load(load),
                load_pf=sim.fmt(load), **{f"w{k}": t for k, t in enumerate(ws)},
-               **{k: sim.param_text(v) for k, v in at.items()})
+               **{k: sim.plain(v, "" if k[0] == "v" else "n") for k, v in at.items()})
     return own, stop
 
 

@@ -1,11 +1,12 @@
 """The independent checker's own ngspice runner: fills in the decks of decks/, runs ngspice
 (one thread, the kit's .spiceinit beside the deck), reads the .meas results.
 
-Starting ngspice and reading the kit's models costs 0.2-0.3 CPU-s a process, more than a small
-table point's simulation: the transients of one circuit (one cell, one arc, one input slew)
-run in one process (run_batch), each its own `tran` with its own step, length and .meas
-lines, the load and input ramps set by `alter` between them, so every run is the one a deck
-of its own would make.
+Starting ngspice and reading the kit's models costs 0.2-0.3 CPU-s a process, more than most
+table points' simulations: the transients of one circuit (one cell, arc and input slew) run
+in one process (run_batch), each its own `tran` with its own step and length, its load and
+input set by `alter`, its `meas` lines after it. A run gives what a deck of its own gives, to
+the last printed digit: `alter` is handed each value as the integer and exponent a deck line
+would read (exact, param_text), `meas` its numbers without an exponent (plain).
 
 Nothing here reads a Liberty value: a table point is simulated from its input slew and
 load alone, so the results can be cached and any Liberty text (a mutated one too) judged
@@ -17,6 +18,7 @@ import re
 import shutil
 import subprocess
 import threading
+from decimal import Decimal
 from pathlib import Path
 from string import Template
 
@@ -98,9 +100,16 @@ def fmt(x: float) -> str:
 
 
 def param_text(x: float) -> str:
-    """x as ngspice's numparam writes the value of a {expression} into a deck line (it keeps 15
-    digits after the point): what the element then reads."""
+    """x as ngspice's numparam writes the value of a {expression} into an element line (15
+    digits after the point), which the element then reads (exact)."""
     return f"{x:.15e}"
+
+
+def plain(x: float, unit: str = "") -> str:
+    """x as a plain decimal (with unit "n", in ns) for a `meas` line of a .control block,
+    which reads a number written with an exponent to 7 digits only (1.0212005e-07 as
+    1.0212e-07)."""
+    return format(Decimal(repr(x)).scaleb(-SCALE[unit]), "f") + unit
 
 
 NUMBER = re.compile(r"([-+]?)(\d*)(?:\.(\d*))?(?:[eE]([-+]?\d+))?([a-zA-Z]?)")
@@ -139,20 +148,27 @@ def run(run_dir: Path, deck: str, template: str, fields: dict, names: list) -> d
 
 
 def run_batch(run_dir: Path, deck: str, template: str, fields: dict, runs: list, names: list) -> list:
-    """Several transients of one circuit in one ngspice process. DECKS/template is the circuit,
-    its .control block's $runs the runs; DECKS/<its stem>.run.sp is one run (its `alter` lines,
-    its `tran`, its `meas` lines), filled in with fields and the run's own. runs: [(run
-    fields, tstop in ns or None for a DC run)], in the order they run, each from its own
-    operating point. Returns per run the values of names, or None where the run did not finish (a
-    measurement missing, or its transient stopped before its tstop: ngspice gave up on it)."""
+    """Several analyses of one circuit in one ngspice process. DECKS/template is the circuit,
+    its .control block's $runs the runs; DECKS/<its stem>.run.sp is one run (its `alter`
+    lines, its `tran` or `dc`, its `meas` lines), filled in with fields and the run's own.
+    runs: [(run fields, tstop in ns, or None for a DC run)], in the order they run, each from
+    its own operating point. Each analysis writes what ngspice says of it to <deck>.log after a
+    line naming the run (an analysis given up on says "simulation(s) aborted"; the exit status
+    does not tell), which <deck>.out keeps after the output. Returns per run the values of
+    names, or, where the run did not finish (its analysis given up on, a measurement missing),
+    what ngspice said of it."""
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit_dir() / "libs.tech/ngspice/.spiceinit", run_dir / ".spiceinit")
+    log = run_dir / f"{deck}.log"
+    log.unlink(missing_ok=True)
     one = Template((DECKS / template).with_suffix(".run.sp").read_text())
     blocks = []
-    for k, (own, _) in enumerate(runs):
-        body = [ln for ln in one.substitute({**fields, **own}).splitlines() if ln.strip() and not ln.startswith("*")]
-        blocks += [f"echo @@run {k}", "destroy all", *body]
-        blocks += ([f"echo @@end {k} 0"] if runs[k][1] is None else
+    for k, (own, tstop) in enumerate(runs):
+        blocks += [f"echo @@run {k}", f"echo @@run {k} >> {log.name}", "destroy all"]
+        for ln in one.substitute({**fields, **own}).splitlines():
+            if ln.strip() and not ln.startswith("*"):
+                blocks.append(f"{ln} >>& {log.name}" if ln.split()[0] in ("tran", "dc") else ln)
+        blocks += ([f"echo @@end {k} 0"] if tstop is None else
                    ["let t_end = time[length(time)-1]", f"echo @@end {k} $&t_end"])
     text = Template((DECKS / template).read_text()).substitute({**fields, "runs": "\n".join(blocks)})
     (run_dir / f"{deck}.sp").write_text(text)
@@ -160,8 +176,10 @@ def run_batch(run_dir: Path, deck: str, template: str, fields: dict, runs: list,
     with _slots:
         proc = subprocess.run([os.environ.get("NGSPICE") or "ngspice", "-b", f"{deck}.sp"], cwd=run_dir,
                               env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (run_dir / f"{deck}.out").write_text(proc.stdout + proc.stderr)
-    found, ends, k = [{} for _ in runs], {}, None
+    said = log.read_text() if log.is_file() else ""
+    log.unlink(missing_ok=True)
+    (run_dir / f"{deck}.out").write_text(proc.stdout + proc.stderr + said)
+    found, ends, errors, k = [{} for _ in runs], {}, {}, None
     for line in proc.stdout.splitlines():
         words = line.split()
         if words[:1] == ["@@run"]:
@@ -174,34 +192,47 @@ def run_batch(run_dir: Path, deck: str, template: str, fields: dict, runs: list,
             k = None
         elif k is not None and (m := MEAS.match(line)):
             found[k][m.group(1)] = float(m.group(2))
+    for line in said.splitlines():     # a deck's .meas lines are made within the analysis
+        if line.startswith("@@run"):
+            k = int(line.split()[1])
+            errors[k] = ""
+        elif k is not None:
+            errors[k] += line + "\n"
+            if m := MEAS.match(line):
+                found[k][m.group(1)] = float(m.group(2))
     out = []
     for k, (_, tstop) in enumerate(runs):
-        finished = k in ends and (tstop is None or ends[k] >= tstop * 1e-9 * (1 - 1e-4))
-        done = finished and all(n in found[k] for n in names)
-        out.append({n: found[k][n] for n in names} if done else None)
+        missing = [n for n in names if n not in found[k]]
+        if k not in ends or k not in errors:
+            out.append(f"the run did not end (ngspice exit {proc.returncode}, see {deck}.out)")
+        elif "aborted" in errors[k] or (tstop is not None and ends[k] < tstop * 1e-9 * (1 - 1e-4)):
+            out.append(errors[k] or f"the run stopped at {ends[k]:g} s")
+        elif missing:
+            out.append(f"measurements missing: {missing}")
+        else:
+            out.append({n: found[k][n] for n in names})
     return out
 
 
 def transients(run_dir: Path, deck: str, template: str, fields: dict, runs: list, names: list, shrunk) -> list:
-    """run_batch, and each run that did not finish again alone in run_dir/<deck>_<k> (its own
-    process), at each step of TIMESTEP_RETRY in turn: shrunk(run fields, fraction) gives the
-    run at that fraction of its largest step. runs: [(run fields, tstop ns)]. Every result
-    carries the run fields it was made with ("run")."""
+    """run_batch, and each run that did not finish again alone, a process of its own in
+    run_dir/<deck>_<k>: ngspice gave up on it at its step (the batch was the run at its step)
+    at each smaller step of TIMESTEP_RETRY in turn, shrunk(run fields, fraction) giving the
+    run; any other way first as it is. runs: [(run fields, tstop ns)]. Every result carries
+    the run fields it was made with ("run")."""
     out = run_batch(run_dir, deck, template, fields, runs, names)
     for k, (own, tstop) in enumerate(runs):
-        for n, shrink in enumerate(TIMESTEP_RETRY):
-            if out[k] is not None:
-                out[k] = {**out[k], "run": own}
-                break
-            alone = run_dir / f"{deck}_{k}"
-            try_own = shrunk(own, shrink)
-            out[k] = run_batch(alone, deck, template, fields, [(try_own, tstop)], names)[0]
-            if out[k] is not None:
-                out[k] = {**out[k], "run": try_own}
-                break
-            if n == len(TIMESTEP_RETRY) - 1 or "Timestep too small" not in (alone / f"{deck}.out").read_text():
-                raise RuntimeError(f"ngspice {alone / deck}.sp: a run did not finish or measurements are missing "
-                                   f"(see {deck}.out)")
+        m, used = out[k], own
+        if not isinstance(m, dict):
+            steps = TIMESTEP_RETRY[1:] if "Timestep too small" in m else TIMESTEP_RETRY
+            for n, shrink in enumerate(steps):
+                used = shrunk(own, shrink)
+                m = run_batch(run_dir / f"{deck}_{k}", deck, template, fields, [(used, tstop)], names)[0]
+                if isinstance(m, dict):
+                    break
+                if n == len(steps) - 1 or "Timestep too small" not in m:
+                    raise RuntimeError(f"ngspice {run_dir / f'{deck}_{k}' / deck}.sp: {m.strip()} (see {deck}.out)")
+        out[k] = {**m, "run": used}
     return out
 
 
@@ -234,7 +265,8 @@ def edge_runs(run_dir: Path, deck: str, netlist: Path, dut: tuple, corner: str, 
         at = {"t0": t0, "t1": t0 + th, "t2": t0 + 2 * th, "t_rise_end": t0 + tramp, "t_fall_end": t0 + th + tramp,
               "v50": vdd / 2, "v20": 0.2 * vdd, "v80": 0.8 * vdd}
         pwl = [0, 0, t0, 0, t0 + tramp, vdd, t0 + th, vdd, t0 + th + tramp, 0]
-        return dict({k: param_text(v) for k, v in at.items()}, load=exact(param_text(float(fmt(load)) * 1e-12)),
+        return dict({k: plain(v, "n" if k[0] == "t" else "") for k, v in at.items()},
+                    load=exact(param_text(float(fmt(load)) * 1e-12)),
                     pwl=" ".join(exact(param_text(x)) if x else "0" for x in pwl),
                     tstep=fmt(min(t, tstop / 1000)) + "n", tstop=fmt(tstop) + "n", tmax=fmt(t) + "n",
                     load_pf=load, thalf_ns=thalf, tmax_ns=t), tstop

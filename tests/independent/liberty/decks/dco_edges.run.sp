@@ -1,6 +1,6 @@
 * One run of decks/dco_edges.sp: one point at one trim code. lc_dco.py fills in every
-* dollar-sign name and puts one such block per point into the deck's .control block (lines
-* starting with * left out).
+* dollar-sign name and lc_sim.py puts one such block per point into the deck's .control block
+* (lines starting with * left out, the tran line's messages sent to a log of the runs).
 *   (trim levels) an `alter` of each trim pin's source to its level at the code
 *   $load     output load (pF)
 *   $pwl      a's PWL points (s V): 0 V until t0, a ramp of slew/0.6 (its 0-100 % time) to

@@ -1,5 +1,6 @@
-* One run of decks/edge_pair.sp: one table point. lc_sim.py fills in every dollar-sign name and
-* puts one such block per point into the deck's .control block (lines starting with * left out).
+* One run of decks/edge_pair.sp: one table point. lc_sim.py fills in every dollar-sign name
+* and puts one such block per point into the deck's .control block (lines starting with *
+* left out, the tran line's messages sent to a log of the runs).
 *   $load     output load (pF)
 *   $pwl      A's PWL points (s V): 0 V until t0, a ramp of slew/0.6 (its 0-100 % time) to
 *             vdd, held until t0+thalf, the same ramp back to 0
@@ -20,7 +21,7 @@ meas tran slope_h2 TRIG v(y) VAL=$v20 CROSS=2 TARG v(y) VAL=$v80 CROSS=2
 meas tran y_start FIND v(y) AT=$t0
 meas tran y_end_h1 FIND v(y) AT=$t1
 meas tran y_end_h2 FIND v(y) AT=$t2
-* Integrated charges (pC) at the edges' start, at the end of each half, and at each input ramp's end.
+* Integrated charges (pC) at the edges' start, at the end of each half, at each input ramp's end.
 meas tran qsup_0 FIND v(qsup) AT=$t0
 meas tran qsup_1 FIND v(qsup) AT=$t1
 meas tran qsup_2 FIND v(qsup) AT=$t2

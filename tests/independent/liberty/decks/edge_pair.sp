@@ -8,7 +8,7 @@
 *             state that lets the arc through; hi is its own source, so that a side input's
 *             current is not counted in the supply's charge)
 *   $reltol   accuracy of every run
-*   (runs)    in the .control block, one edge_pair.run.sp per point: its load, ramp, step, .meas
+*   (runs)    in the .control block, one edge_pair.run.sp per point: load, ramp, step, meas
 *   $load $pwl  the first run's load (pF) and input (PWL points, s V); each run sets its own
 * Half 1: A rises at t0. Half 2: A falls at t0+thalf. Each half lasts until the output has
 * settled, so the supply charge of a half is the whole charge of that output edge.

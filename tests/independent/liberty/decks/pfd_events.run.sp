@@ -1,10 +1,11 @@
 * One run of decks/pfd_events.sp: one (input slew, output load) point. lc_pfd.py fills in every
-* dollar-sign name and puts one such block per point into the deck's .control block (lines
-* starting with * left out).
+* dollar-sign name and lc_sim.py puts one such block per point into the deck's .control block
+* (lines starting with * left out, the tran line's messages sent to a log of the runs).
 *   $pwl_a $pwl_b  the clocks' PWL points          $load  both outputs' load (pF)
 *   $w0 .. $w7     the window edges (ns): w0 the end of the preamble, window k from w(k-1) to wk
 *   $w0_ramp $w2_ramp $w4_ramp $w6_ramp (s)  the window edge plus one ramp's 0-100 % time
-*   $v50 $v20 $v80 50 %, 20 % and 80 % of vdd (V)   $tstep $tstop $tmax  the run's step and length
+*   $v50 $v20 $v80 50 %, 20 % and 80 % of vdd (V)
+*   $tstep $tstop $tmax  the run's step and length
 * Windows: 1 ca rises (qa set)   2 cb rises (qa cleared)   3 ca falls   4 cb falls
 *          5 cb rises (qb set)   6 ca rises (qb cleared)   7 cb falls
 alter clqa = $load

@@ -1,5 +1,6 @@
 * One run of decks/pfd_hold.sp: one held state. lc_pfd.py fills in every dollar-sign name and
-* puts one such block per state into the deck's .control block (lines starting with * left out).
+* lc_sim.py puts one such block per state into the deck's .control block (lines starting with
+* * left out, the tran line's messages sent to a log of the runs).
 *   $pwl_a $pwl_b  the edges that put the cell in the state
 *   $t_from $t_to (ns)  the averaging interval, after the hold
 *   $tstep $tstop $tmax  the run's step and length

@@ -1,5 +1,6 @@
-* One run of decks/pfd_pulse.sp: one trial pulse. lc_pfd.py fills in every dollar-sign name and
-* puts one such block per trial into the deck's .control block (lines starting with * left out).
+* One run of decks/pfd_pulse.sp: one trial pulse. lc_pfd.py fills in every dollar-sign name
+* and lc_sim.py puts one such block per trial into the deck's .control block (lines starting
+* with * left out, the tran line's messages sent to a log of the runs).
 *   $pwl_a $pwl_b  the clocks' PWL points          $load  both outputs' load (pF)
 *   $t_set (ns)    when qa must be high: after the pulse, before cb rises
 *   $t_clear (ns)  when qa and qb must be low: after cb's rise has cleared both
