@@ -178,7 +178,8 @@ def arc_nets(p: dict) -> dict:
 
 def trims(p: dict, code: int) -> str:
     """Each trim pin's source at its level at code."""
-    return "\n".join(f"Vt_{node(t)} t_{node(t)} 0 {'{vdd}' if code >> k & 1 else 0}" for k, t in enumerate(p["trims"]))
+    return "\n".join(f"Vt_{node(t)} t_{node(t)} 0 {'{vdd}' if code >> k & 1 else 0}"
+                     for k, t in enumerate(p["trims"]))
 
 
 def trim_levels(p: dict, code: int) -> str:
