@@ -82,8 +82,10 @@ the Liberty characterization spreads its ngspice runs over the cores, and the ti
 the Liberty characterization (about 1900 CPU-s: the PFD's, the buffers' and the DCO stage's
 tables), the abutment check over placements (one DRC run of 10 to 16 minutes on two threads,
 its configurations growing with the square of the cells), the cells' sign-off (about 1100),
-the independent Liberty check (about 1000, the PFD's 730 of it, run once in stage 2 and kept
-by stage 3), the synthesized block (two place-and-route runs with their sign-off) and the
+the independent Liberty check (about 1000 when each of its points had an ngspice process of
+its own, the PFD's 730 of it; sharing processes takes about a fifth off, 604 against 491 CPU-s
+for the typical corner on one machine, less of the PFD's, 409 against 354, whose runs are
+long; run once in stage 2 and kept by stage 3), the synthesized block (two place-and-route runs with their sign-off) and the
 tests (the loops' reruns, the DCO bench's independent check and the block ring's post-route
 runs, the old-edge DRC of the synthesized block, the planted abutment faults, the repository
 copies that `make` is run in).
@@ -257,6 +259,14 @@ and reset arcs' tables at sampled points, that outputs move on rising clock edge
 (within 5 % plus 2 % of the ramp and its bisection's interval: a pulse narrower than its
 ramp turns back before the rail, and at the largest slew the narrowest working high pulse
 is a few ps), leakage per state, max_capacitance. Worst ratios per entry type: `reports/liberty_check.md`.
+The points of one cell, arc and input slew run in one ngspice process, one transient after
+another, each with the step, length, load and input ramp a deck of its own would give it (the
+PFD's held states in one process, its pulse-width searches a round of trials at a time, the
+DCO stage's points at every trim code in one): starting ngspice and reading the kit's models
+costs 0.2 to 0.3 CPU-s, more than most points. The values are those of a process per point
+but for a last printed digit, a two-input cell's DC states (both states of its other input in
+one DC run: leakage within 2e-5) and the DCO stage's (its trim pins on sources of their own:
+within 1e-4).
 The second CI stage checks the sequential cells' own Liberty files (`build/libcheck_seq/`); the
 library's check then keeps those runs (`--reuse`) for every cell whose Liberty group (but its
 tables' template names) and extracted netlist are unchanged, and simulates the rest.
