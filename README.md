@@ -85,10 +85,10 @@ its configurations growing with the square of the cells), the cells' sign-off (a
 the independent Liberty check (about 1000 when each of its points had an ngspice process of
 its own, the PFD's 730 of it; sharing processes takes about a fifth off, 604 against 491 CPU-s
 for the typical corner on one machine, less of the PFD's, 409 against 354, whose runs are
-long; run once in stage 2 and kept by stage 3), the synthesized block (two place-and-route runs with their sign-off) and the
-tests (the loops' reruns, the DCO bench's independent check and the block ring's post-route
-runs, the old-edge DRC of the synthesized block, the planted abutment faults, the repository
-copies that `make` is run in).
+long; run once in stage 2 and kept by stage 3), the synthesized block (two place-and-route
+runs with their sign-off) and the tests (the loops' reruns, the DCO bench's independent check
+and the block ring's post-route runs, the old-edge DRC of the synthesized block, the planted
+abutment faults, the repository copies that `make` is run in).
 
 Other targets: `make kitcheck`, `make cell CELL=thr_inv_x1` (one cell into
 `build/thr_inv_x1/`, layout in `build/thr_inv_x1/thr_inv_x1.gds`), `make liberty`,
