@@ -44,6 +44,7 @@ package require json::write
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here placements.tcl]
+source [file join $here .. common.tcl]
 
 namespace eval edges {
     # How far a layer's shapes interact across an edge: the largest value of these rules
@@ -162,19 +163,10 @@ proc edges::draw_cell {class sites gds} {
     }
 }
 
-proc edges::write_file {file text} {
-    file mkdir [file dirname $file]
-    set fh [open $file w]
-    puts $fh $text
-    close $fh
-}
-
+# A JSON file as a dict; a missing or garbled one stops the step (exit 2), never a verdict.
 proc edges::read_file_json {file} {
     if {![file readable $file]} { die "$file is missing" }
-    set fh [open $file]
-    set text [read $fh]
-    close $fh
-    if {[catch {json::json2dict $text} d]} { die "$file: not JSON ($d)" }
+    if {[catch {json::json2dict [thr::slurp $file]} d]} { die "$file: not JSON ($d)" }
     return $d
 }
 
@@ -201,7 +193,7 @@ proc edges::cmd_draw {argv} {
     json::write indented 1
     set r [reaches]
     set w [wides]
-    write_file [file join $out classes.json] [json::write object \
+    thr::spit [file join $out classes.json] [json::write object \
         classes [abut::jlist [dict keys $classes]] \
         adds [json::write object {*}[dict map {c l} $classes {abut::jlist $l}]] \
         pair_cells [abut::jlist [lmap p $pair_cells {name {*}$p}]] beside_sites $beside_sites \
@@ -286,18 +278,7 @@ proc edges::cmd_pairs {argv} {
             list $n [expr {[dict get $sizes $n w] / $site}]}]]] \
         site_um [abut::um $site] height_um [abut::um $h] tile_gap_um $abut::tile_gap \
         bare_dx [json::write array {*}$bare] fill_dx [json::write array {*}$filled] gaps [json::write array {*}$gaps] \
-        drc [json::write object run_mode [abut::jstr flat] mp [dict get $opt --mp] \
-                 seconds [expr {$seconds eq "" ? "null" : $seconds}] exit [expr {$rc eq "" ? "null" : $rc}] \
-                 lyrdb [abut::jstr [file tail [dict get $r lyrdb]]]] \
-        totals [json::write object configurations [llength $confs] drawn [llength [dict get $r drawn]] \
-                    clean [expr {[llength $confs] - $failing}] failing $failing skipped [llength $skipped] \
-                    instances $ninst markers [llength [dict get $r markers]] markers_without_tile [llength $stray] \
-                    by_kind [json::write object {*}[dict map {k d} $by_kind {json::write object {*}$d}]]] \
-        skipped [json::write array {*}[lmap s $skipped {
-            json::write object name [abut::jstr [lindex $s 0]] why [abut::jstr [lindex $s 1]]}]] \
-        markers_without_tile [json::write array {*}[lmap m $stray {
-            json::write object rule [abut::jstr [lindex $m 0]] cell [abut::jstr [lindex $m 1]] \
-                box [json::write array {*}[lrange $m 2 end]]}]]] $items
+        {*}[abut::run_fields $confs $skipped $r [dict get $opt --mp] $failing $ninst $by_kind]] $items
     puts "edges pairs: [llength $confs] configurations of [llength $cells] class cells ([llength [dict get $r drawn]] drawn),\
           $failing failing, [llength $stray] markers without a tile[expr {$seconds eq "" ? "" : ", DRC $seconds s"}]"
 }
@@ -451,18 +432,7 @@ proc edges::cmd_cell {argv} {
     abut::write_json [file join $out edges.json] [list \
         clean [expr {$clean ? "true" : "false"}] \
         cells [json::write object {*}$per] \
-        drc [json::write object run_mode [abut::jstr flat] mp [dict get $opt --mp] \
-                 seconds [expr {$seconds eq "" ? "null" : $seconds}] exit [expr {$rc eq "" ? "null" : $rc}] \
-                 lyrdb [abut::jstr [file tail [dict get $r lyrdb]]]] \
-        totals [json::write object configurations [llength $confs] drawn [llength [dict get $r drawn]] \
-                    failing $failing skipped [llength $skipped] instances $ninst markers [llength [dict get $r markers]] \
-                    markers_without_tile [llength $stray] \
-                    by_kind [json::write object {*}[dict map {k d} $by_kind {json::write object {*}$d}]]] \
-        skipped [json::write array {*}[lmap s $skipped {
-            json::write object name [abut::jstr [lindex $s 0]] why [abut::jstr [lindex $s 1]]}]] \
-        markers_without_tile [json::write array {*}[lmap m $stray {
-            json::write object rule [abut::jstr [lindex $m 0]] cell [abut::jstr [lindex $m 1]] \
-                box [json::write array {*}[lrange $m 2 end]]}]]] $items
+        {*}[abut::run_fields $confs $skipped $r [dict get $opt --mp] $failing $ninst $by_kind]] $items
     puts "edges: [join $cells {, }]: [llength $confs] configurations ([llength [dict get $r drawn]] drawn), $failing failing,\
           [llength $stray] markers without a tile[expr {$seconds eq "" ? "" : ", DRC $seconds s"}]"
 }
@@ -500,7 +470,7 @@ proc edges::cmd_library {argv} {
     set clean [expr {[dict get $pairs clean] && ![llength $bad]}]
     json::write indented 1
     set pt [dict get $pairs totals]
-    write_file [dict get $opt --out] [json::write object \
+    thr::spit [dict get $opt --out] [json::write object \
         clean [expr {$clean ? "true" : "false"}] \
         failing_cells [abut::jlist $bad] \
         classes [abut::jlist [dict get $info classes]] \

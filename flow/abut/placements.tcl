@@ -544,6 +544,27 @@ proc abut::conf_items {confs skipped r} {
     return [list $items $failing $ninst $by_kind]
 }
 
+# The fields every run of configurations writes beside them: its DRC run, the totals (by kind
+# too), the configurations not built and the markers that no tile holds.
+proc abut::run_fields {confs skipped r mp failing ninst by_kind} {
+    set seconds [dict get $r seconds]
+    set rc [dict get $r rc]
+    set stray [dict get $r stray]
+    return [list \
+        drc [json::write object mp $mp run_mode [jstr flat] \
+                 seconds [expr {$seconds eq "" ? "null" : $seconds}] \
+                 exit [expr {$rc eq "" ? "null" : $rc}] lyrdb [jstr [file tail [dict get $r lyrdb]]]] \
+        totals [json::write object configurations [llength $confs] drawn [llength [dict get $r drawn]] \
+                    clean [expr {[llength $confs] - $failing}] failing $failing skipped [llength $skipped] \
+                    instances $ninst markers [llength [dict get $r markers]] markers_without_tile [llength $stray] \
+                    by_kind [json::write object {*}[dict map {k d} $by_kind {json::write object {*}$d}]]] \
+        skipped [json::write array {*}[lmap s $skipped {
+            json::write object name [jstr [lindex $s 0]] why [jstr [lindex $s 1]]}]] \
+        markers_without_tile [json::write array {*}[lmap m $stray {
+            json::write object rule [jstr [lindex $m 0]] cell [jstr [lindex $m 1]] \
+                box [json::write array {*}[lrange $m 2 end]]}]]]
+}
+
 # A JSON object of the given fields (name, JSON text) and its "configurations" array, one
 # configuration a line.
 proc abut::write_json {file fields items} {
@@ -649,18 +670,7 @@ proc abut::main {argv} {
         bare_dx [json::write array {*}[dict get $opt --bare-dx]] \
         fill_dx [json::write array {*}[dict get $opt --fill-dx]] \
         gaps [json::write array {*}[dict get $opt --gaps]] \
-        drc [json::write object mp [dict get $opt --mp] run_mode [jstr flat] \
-                 seconds [expr {$seconds eq "" ? "null" : $seconds}] \
-                 exit [expr {$rc eq "" ? "null" : $rc}] lyrdb [jstr [file tail $lyrdb]]] \
-        totals [json::write object configurations [llength $confs] drawn [llength $drawn] clean [expr {[llength $confs] - $failing}] \
-                    failing $failing skipped [llength $skipped] instances $ninst markers [llength $markers] \
-                    markers_without_tile [llength $stray] \
-                    by_kind [json::write object {*}[dict map {k d} $by_kind {json::write object {*}$d}]]] \
-        skipped [json::write array {*}[lmap s $skipped {
-            json::write object name [jstr [lindex $s 0]] why [jstr [lindex $s 1]]}]] \
-        markers_without_tile [json::write array {*}[lmap m $stray {
-            json::write object rule [jstr [lindex $m 0]] cell [jstr [lindex $m 1]] \
-                box [json::write array {*}[lrange $m 2 end]]}]]]
+        {*}[run_fields $confs $skipped $r [dict get $opt --mp] $failing $ninst $by_kind]]
     write_json [file join $out placements.json] $fields $items
     puts "placements: [llength $confs] configurations ([llength $drawn] drawn, the others their mirror images), $failing failing, [llength $skipped] not built,\
           [llength $stray] markers without a tile[expr {$seconds eq "" ? "" : ", DRC $seconds s"}]"
