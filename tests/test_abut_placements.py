@@ -411,3 +411,23 @@ def test_configurations_drawn_once_are_mirror_images():
         assert d["drawn_as"] == d["name"] and d["tile"] == c["tile"]
         assert key([tuple(i) for i in d["insts"]]) in list(images([tuple(i) for i in c["insts"]])), c["name"]
         assert (c["verdict"], c["rules"]) == (d["verdict"], d["rules"])
+
+
+def test_the_all_pairs_check_is_a_target_outside_make_test():
+    """`make abut_all` runs the all-pairs check on every cell with the library's fillers; no
+    stage of `make test` builds it (the check by edge classes stands for it there)."""
+    env = {k: v for k, v in os.environ.items() if not k.startswith("MAKE") and k != "MFLAGS"}
+    p = subprocess.run(["make", "--no-print-directory", "-n", "-B", "abut_all"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    line = next(ln for ln in p.stdout.splitlines() if "placements.tcl --out build/abut_all" in ln
+                or ("placements.tcl" in ln and "abut_all" in ln))
+    text = p.stdout[p.stdout.index(line):]
+    assert sorted(re.findall(r"--gds build/(\w+)/\1\.gds", text)) == CELLS
+    assert sorted(re.findall(r"--filler-gds build/(\w+)/\1\.gds", text)) == sorted(FILLERS)
+    for stage in ("stage-1-build", "stage-2-build", "stage-3-build"):
+        q = subprocess.run(["make", "--no-print-directory", "-n", "-B", stage], cwd=ROOT, env=env,
+                           capture_output=True, text=True)
+        assert q.returncode == 0, q.stderr
+        assert "build/abut_all" not in q.stdout, stage
+        assert "edges.tcl pairs" in q.stdout or stage != "stage-3-build"
