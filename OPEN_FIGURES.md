@@ -35,7 +35,6 @@ figure is met, its test passes unexpectedly and fails the run until the row is r
 | spec.part3.vernier | a Vernier TDC pair, LSB the difference of the two lines' stage delays (specification, section 5.3) | not built | next release |
 | spec.part3.monte_carlo | Monte Carlo (mos_tt_mismatch) of delay-line matching (specification, section 5.3) | not built | next release |
 | spec.part3.mim_decap | a cap_cmim decap cell at 1.5 fF/um2 between Metal5 and TopMetal1 (specification, section 5.3) | not built | next release |
-| spec.part3.corners | a make target running all five MOS corners at -40, 27 and 125 C (specification, section 5.3) | `make corners` (outside `make test`) characterizes every cell at the fifteen corners of flow/liberty/corners_all.tcl into build/corners/lib/; not run here: no Liberty file of those corners is built, checked or committed; `make test` holds mos_tt and mos_ss at 27 C | next release: a run of it, the independent check of its files and the cells' figures at those corners |
 | lose_nothing.thr_nand2_x1 | every figure beside sg13g2_nand2_1 at most 1 % worse than before the template's new edges | A->Y tpHL 4 fF mos_tt: 69.95 -> 71.72 ps; B->Y tpLH 4 fF mos_tt: 63.78 -> 65.09 ps; B->Y tpHL 4 fF mos_tt: 72.88 -> 74.91 ps; A->Y tpHL FO4 mos_tt: 108.43 -> 110.06 ps; B->Y tpHL FO4 mos_tt: 111.89 -> 113.36 ps; A->Y tpHL 4 fF mos_ss: 79.54 -> 81.75 ps; B->Y tpLH 4 fF mos_ss: 73.57 -> 74.97 ps; B->Y tpHL 4 fF mos_ss: 84.77 -> 87.19 ps; A->Y tpHL FO4 mos_ss: 122.66 -> 124.59 ps; B->Y tpHL FO4 mos_ss: 128.66 -> 130.49 ps | on the regenerated layout the sizing loop (its spec's weights: delay 1.0, energy 1.0, area 0.25, peak current 0.25) chooses smaller devices (MN0 0.70 MN1 0.70 MP0 1.10 MP1 1.04, candidate 1 of reports/loop/thr_nand2_x1.tsv, cost 2.487 against 2.498): energy 1 to 2 % and peak current 2 to 6 % lower, delays 1.3 to 2.8 % longer, every kit target met (the worst, FO4 A->Y tpHL, 1.048x); at the previous sizes (candidate 3) its delays and energy stand within 0.2 % of before |
 | thr_nand2_x1.mos_ss.fo4.A->Y.tphl_ps | tpHL <= 1.05 x sg13g2_nand2_1 at FO4, A->Y, mos_ss | 1.051x | as lose_nothing.thr_nand2_x1: the loop sizes at mos_tt only (there 1.048x); at the previous sizes 1.035x |
 | thr_nand2_x1.mos_ss.fo4.B->Y.tphl_ps | tpHL <= 1.05 x sg13g2_nand2_1 at FO4, B->Y, mos_ss | 1.050x | as thr_nand2_x1.mos_ss.fo4.A->Y.tphl_ps (1.0504x; mos_tt 1.047x) |
