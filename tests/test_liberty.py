@@ -311,3 +311,54 @@ def test_make_corners_characterizes_every_cell_outside_make_test():
                            capture_output=True, text=True)
         assert q.returncode == 0, q.stderr
         assert "build/corners" not in q.stdout and "corners_all" not in q.stdout, stage
+
+
+# ---------------------------------------------------------------- runs in turn in one process
+RUNS_DECK = """* test deck
+.param a=1
+.meas tran d1 FIND v(x) AT=1n
+.meas tran d2 FIND v(y) AT=1n
+.control
+* for each run
+alterparam a=@A@
+echo "run @K@"
+* end of each run
+echo "runs done"
+.endc
+.end
+"""
+
+
+def runs_in_turn_with(tmp_path, monkeypatch, out_text):
+    """char.run_in_turn over three runs, ngspice replaced by an output holding out_text."""
+    template = tmp_path / "t.sp"
+    template.write_text(RUNS_DECK)
+
+    def fake_run(deck, run_dir, name, expect_meas=True):
+        (run_dir / f"{name}.sp").write_text(deck)
+        (run_dir / f"{name}.out").write_text(out_text)
+        return {}
+    monkeypatch.setattr(char.spice, "run", fake_run)
+    return char.run_in_turn(template, {}, [{"A": "1"}, {"A": "2"}, {"A": "3"}], tmp_path, "t")
+
+
+def test_runs_in_turn_read_each_runs_values(tmp_path, monkeypatch):
+    """Each run's values come from its own part of the output, in the order of the runs."""
+    out = "run 0\nd1 = 1.0e-1\nd2 = 2.0e-1\nrun 1\nd1 = 1.1\nd2 = 2.1\nrun 2\nd1 = 1.2\nd2 = 2.2\nruns done\n"
+    got = runs_in_turn_with(tmp_path, monkeypatch, out)
+    assert [(v["d1"], v["d2"]) for v in got] == [(0.1, 0.2), (1.1, 2.1), (1.2, 2.2)]
+
+
+@pytest.mark.parametrize("out, run, value", [
+    # one run prints one value short
+    ("run 0\nd1 = 1\nd2 = 2\nrun 1\nd1 = 1\nrun 2\nd1 = 1\nd2 = 2\nruns done\n", 1, "d2"),
+    # the last run's values after the closing line belong to no run
+    ("run 0\nd1 = 1\nd2 = 2\nrun 1\nd1 = 1\nd2 = 2\nrun 2\nruns done\nd1 = 1\nd2 = 2\n", 2, "d1, d2"),
+    # a garbled value line is no value
+    ("run 0\nd1 = 1\nd2 = 2\nrun 1\nd1 = 1\nd2 = 2\nrun 2\nd1 = 1\nd2 = failed\nruns done\n", 2, "d2"),
+    # a run's mark missing
+    ("run 0\nd1 = 1\nd2 = 2\nrun 2\nd1 = 1\nd2 = 2\nruns done\n", 1, "d1, d2"),
+])
+def test_a_run_that_prints_a_value_short_stops_the_characterizer(tmp_path, monkeypatch, out, run, value):
+    with pytest.raises(RuntimeError, match=rf"\(run {run}\): ngspice printed no value {value}"):
+        runs_in_turn_with(tmp_path, monkeypatch, out)

@@ -512,3 +512,52 @@ def test_cli_judges_cached_sims(tmp_path):
                                "--out", str(tmp_path / "out"), "--sims", str(LIBCHECK / "tt/sims.json")],
                               capture_output=True, text=True)
         assert proc.returncode == rc, proc.stdout + proc.stderr
+
+
+# ---------------------------------------------------------------- runs of a batch (lc_sim.run_batch)
+def batch_with(tmp_path, monkeypatch, stdout, log):
+    """lc_sim.run_batch over three transient runs (each to 1 ns), ngspice replaced by the given
+    output and log."""
+    import lc_sim
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "t.sp").write_text("* t\n.control\n$runs\n.endc\n.end\n")
+    (decks / "t.run.sp").write_text("alter c1 $load\ntran 1p 1n\nmeas tran d1 find v(y) at=0.5n\n")
+    monkeypatch.setattr(lc_sim, "DECKS", decks)
+    monkeypatch.setattr(lc_sim, "kit_dir", lambda: kit_path())
+
+    def fake(cmd, cwd=None, **kw):
+        (Path(cwd) / "t.log").write_text(log)
+        return subprocess.CompletedProcess(cmd, 0, stdout, "")
+    monkeypatch.setattr(lc_sim.subprocess, "run", fake)
+    return lc_sim.run_batch(tmp_path / "run", "t", "t.sp", {}, [({"load": f"{k}p"}, 1.0) for k in range(3)], ["d1"])
+
+
+GOOD_LOG = "@@run 0\n@@run 1\n@@run 2\n"
+
+
+def good_out(skip=None, end=1e-9):
+    lines = []
+    for k in range(3):
+        lines += [f"@@run {k}"] + ([] if k == skip else [f"d1 = {k}.5"]) + [f"@@end {k} {end if k == 1 else 1e-9}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_batch_runs_read_each_runs_values(tmp_path, monkeypatch):
+    assert batch_with(tmp_path, monkeypatch, good_out(), GOOD_LOG) == [{"d1": 0.5}, {"d1": 1.5}, {"d1": 2.5}]
+
+
+@pytest.mark.parametrize("stdout, log, said", [
+    (good_out(skip=1), GOOD_LOG, "measurements missing: ['d1']"),
+    (good_out(), "@@run 0\n@@run 1\ndoAnalyses: TRAN:  Timestep too small\nsimulation(s) aborted\n@@run 2\n", "aborted"),
+    (good_out(end=0.9e-9), GOOD_LOG, "the run stopped at 9e-10 s"),
+    (good_out().replace("@@end 1 1e-09\n", ""), GOOD_LOG, "the run did not end"),
+    (good_out(), "@@run 0\n@@run 2\n", "the run did not end"),
+])
+def test_a_batch_run_that_did_not_finish_is_named_and_no_value(tmp_path, monkeypatch, stdout, log, said):
+    """One of three runs short of a value, given up on by ngspice, ended early, without its end
+    mark or without its log: that run alone comes back as what ngspice said, the others' values
+    stand."""
+    out = batch_with(tmp_path, monkeypatch, stdout, log)
+    assert isinstance(out[1], str) and said in out[1], out
+    assert out[0] == {"d1": 0.5} and out[2] == {"d1": 2.5}
