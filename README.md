@@ -73,29 +73,69 @@ nanometre, Verilog and CDL equal but the specify delays, every Liberty figure wi
 
 `.ci/run` (what CI runs) installs the missing Debian packages, then `make -j$(nproc) test`
 (`TEST_JOBS` test workers, one per core), prints each stage's time and `OPEN_FIGURES.md`. It
-passes with an empty `HOME`. `make test` from a fresh clone takes an hour or more on 2 cores
-(4245 s measured with `.ci/run` held to two cores on a shared machine: stage 1 286 s, stage 2
-634 s, stage 3 3325 s of which its tests 991 s; a run of the commit before, the same flow but
-one test's DRC mode, took 3521 s: 234, 573 and 2713 s, tests 746 s; it prints the time it took),
-over the 45 minutes the project aims at and, in the slower run, the specification's 60 (row
-`spec.ci.time` of `OPEN_FIGURES.md`): the steps of different cells run at once,
-the Liberty characterization spreads its ngspice runs over the cores, and the time is CPU:
-the Liberty characterization (about 1900 CPU-s: the PFD's, the buffers' and the DCO stage's
-tables), the abutment check over placements (one DRC run of 10 to 16 minutes on two threads,
-its configurations growing with the square of the cells), the cells' sign-off (about 1100),
-the independent Liberty check (about 1000 when each of its points had an ngspice process of
-its own, the PFD's 730 of it; sharing processes takes about a fifth off, 604 against 491 CPU-s
-for the typical corner on one machine, less of the PFD's, 409 against 354, whose runs are
-long; run once in stage 2 and kept by stage 3), the synthesized block (two place-and-route
-runs with their sign-off) and the tests (the loops' reruns, the DCO bench's independent check
-and the block ring's post-route runs, the old-edge DRC of the synthesized block, the planted
-abutment faults, the repository copies that `make` is run in).
+passes with an empty `HOME`. `make test` from a fresh clone held to two cores (`taskset -c 0,1`)
+takes just under an hour (3300 s measured with `.ci/run` held to two cores on a fresh clone of
+commit 8fe2d2f, nothing else running: stage 1 181 s, stage 2 717 s, stage 3 2400 s of which its
+tests 900 s; it prints the time it took), within the specification's 60 minutes and over the 45
+the project aims at (row `spec.ci.time` of `OPEN_FIGURES.md`). The same run of commit 8395a12,
+before the changes below, took 6148 s (434, 1076, 4638 s; tests 1304 s) while other work ran on
+the machine's other six cores; the commit before the last one (5544392, the same flow), run so
+too, 3634 s (212, 744, 2675 s; tests 994 s).
+
+### Where the time goes, and what a cell adds
+
+CPU of every `make` step and test run of those `.ci/run`s held to two cores (each recipe line
+timed by `/usr/bin/time`): commit 8395a12 (before) and 5544392 (after), both while other work
+ran on the machine's other cores, and 8fe2d2f alone on the machine:
+
+| step | 8395a12, CPU-s | 5544392 | 8fe2d2f, alone | what changed |
+|---|---|---|---|---|
+| placement check beside other cells | 1890 (all pairs) | 46 (class pairs) | 29 | by edge classes; each cell's runs are in its sign-off |
+| cells' sign-off | 1465 | 980 | 800 | one DRC run a cell (alone and beside the classes), not two (alone, beside itself) |
+| Liberty characterization | 1689 | 1599 | 1506 | the loads of one input slew in turn in one ngspice process |
+| independent Liberty check | 1489 | 1150 | 1108 | the points of one input slew in one process; of it the PFD's 2 x 410 in stage 2 |
+| blocks (row, chain, TDC line, synthesized) | 1254 | 518 | 465 | run_drc.py in one process (`--mp=2` took 4x the CPU of one) |
+| sizing loops, kit references | 674 | 613 | 531 | |
+| tests (2 workers) | 2595 | 2001 | 1808 | the old-edge DRC of the synthesized block in one process (211 s, now 20 s) |
+| all | 11214 | 7030 | 6353 | |
+
+The ten slowest tests on two cores (8fe2d2f, wall seconds with two workers; what each runs):
+the probe cell wider than twice LU.d built twice, with and without its tie columns, each through
+the kit's DRC (`test_row_generator.py`, 193 s; before, 274 s); every figure of the cell and block
+reports re-measured by `tests/independent/figures/` (128 s); the PFD bench's figures by its own
+decks (114 s); the DCO loop and the PFD loop run again with their seeds (section 6: the same seed
+reproduces the same table; 85 and 73 s); the DCO ring bench re-measured (81 s); the routed ring's
+frequencies by the test's own deck (70 s) and two ring runs either side of the run's end (51 s);
+the all-pairs check of the planted edge faults with the clean cell and the fillers (53 s; the
+check by classes on the same copies, 18 s); a repository copy in which `make cell` stops at a
+damaged inverter's sign-off (45 s). None repeats another's run: each re-measures with its own
+decks, or runs a copy no other test reads. The old-edge DRC of the synthesized block (211 s
+before, with `--mp=2`) now takes 20 s.
+
+What a cell adds (8fe2d2f, CPU-s, both corners): an inverter (thr_inv_x1) about 120 (sign-off
+43 with its placement check, characterization 45, loop 8, its independent check about 12, the
+loop's rerun in the tests about 8); a two-input gate (thr_nand2_x1) about 300 (sign-off 66,
+characterization 157, loop 14, independent check about 35, rerun 14); a large buffer
+(thr_buf_x8) about 550 (characterization 366); a sequential cell (thr_pfd) about 1900 (sign-off
+120, characterization 377, its kit-cell reference 189, loop 87, independent check 2 x 410, its
+bench's own independent check about 110, rerun 73); a filler or tap about 28. The placement check
+adds one DRC run of about a hundred configurations to each cell's sign-off, whatever the number
+of cells. Growing to 25 cells with three more sequential cells (thr_tdc_ff, thr_bbpd,
+thr_tdc_arb) at the PFD's cost and seven logic cells would add about 8000 CPU-s, over an hour on
+two cores: the sequential cells' independent check and characterization, not the placement
+check, set the budget.
+`make corners` (every MOS corner at -40, 27 and 125 C, outside `make test`) runs the
+characterizer at 15 corners instead of 2: thr_inv_x1 took 470 CPU-s for them (84 s on six
+cores; `char.py run --corners flow/liberty/corners_all.tcl` at commit 8fe2d2f, its 15 Liberty
+files merged); the library, about 7.5 times its 1506 CPU-s of characterization, some 11000 CPU-s
+(an estimate: the whole target was not run).
 
 Other targets: `make kitcheck`, `make cell CELL=thr_inv_x1` (one cell into
 `build/thr_inv_x1/`, layout in `build/thr_inv_x1/thr_inv_x1.gds`), `make liberty`,
 `make block`, `make block_timing`, `make tdc_line`, `make synth_block`, `make row_block` (the first
 stage's block), `make stage-1` .. `make stage-3` (one CI stage, its build and tests), `make views`,
-`make clean`. Tools are called through one variable each (`PY`,
+`make abut_all` (the all-pairs placement check), `make corners` (every MOS corner at three
+temperatures), `make clean`. Tools are called through one variable each (`PY`,
 `TCLSH`, `MAGIC`, `NGSPICE`, `OPENROAD`, `STA`, `KLAYOUT`, `IVERILOG`, `VVP`, `YOSYS`),
 exported to every Python and Tcl step.
 
@@ -454,14 +494,14 @@ configuration, or one marker outside every tile, fails the verdict. Of configura
 each other's mirror image (about either axis: the pair the other way round, the rows swapped) one
 is drawn and each gets its verdict (`drawn_as` in the JSON; a test recomputes the twins apart from
 the flow). Its configurations grow with the square of the cells: the 15 cells with their fillers
-make 22936 configurations, 8780 drawn (43986 placed cells), one DRC run of 1827 CPU-s (`make`
-of commit 8395a12 with `--mp=2`, on a busy 8-core machine; clean). The same
+make 22936 configurations, 8780 drawn (43986 placed cells), one DRC run of 1890 CPU-s (`make
+test` of commit 8395a12 held to two cores, `--mp=2`; clean). The same
 configurations of the kit's `sg13g2_inv_1`, `sg13g2_buf_1` and `sg13g2_nand2_1` with its
 `sg13g2_fill_1/2/4` run as the reference in `make` (`build/abut_kit/placements.json`).
-On the same cells the check by classes is clean too (`make` of commit 681a1dd): every edge of
-every cell plain, but thr_dco_stage's sides, vdda; 80 to 192 configurations a cell beside the
+On the same cells the check by classes is clean too (`make test` of commit 8fe2d2f): every edge
+of every cell plain, but thr_dco_stage's sides, vdda; 80 to 192 configurations a cell beside the
 classes (19 to 79 drawn) in its sign-off's one DRC run, and 856 configurations of the class pairs
-(178 drawn) in one run of 33 CPU-s. A cell adds one sign-off DRC run of about a hundred
+(178 drawn) in one run of 29 CPU-s. A cell adds one sign-off DRC run of about a hundred
 configurations, whatever the number of cells.
 
 The tests (`tests/test_abut_edges.py`, `tests/test_abut_placements.py`) hold each band's depth
