@@ -79,8 +79,8 @@ commit 8fe2d2f, nothing else running: stage 1 181 s, stage 2 717 s, stage 3 2400
 tests 900 s; it prints the time it took), within the specification's 60 minutes and over the 45
 the project aims at (row `spec.ci.time` of `OPEN_FIGURES.md`). The same run of commit 8395a12,
 before the changes below, took 6148 s (434, 1076, 4638 s; tests 1304 s) while other work ran on
-the machine's other six cores; the commit before the last one (5544392, the same flow), run so
-too, 3634 s (212, 744, 2675 s; tests 994 s).
+the machine's other six cores; commit 5544392 (the same flow as 8fe2d2f, two committed files not
+yet regenerated), run so too, 3634 s (212, 744, 2675 s; tests 994 s).
 
 ### Where the time goes, and what a cell adds
 
