@@ -268,7 +268,6 @@ proc edges::cmd_pairs {argv} {
     lassign [abut::conf_items $confs $skipped $r] items failing ninst by_kind
     set stray [dict get $r stray]
     set seconds [dict get $r seconds]
-    set rc [dict get $r rc]
     set clean [expr {$failing == 0 && [llength $stray] == 0 && [llength $skipped] == 0}]
     abut::write_json [file join $out placements.json] [list \
         clean [expr {$clean ? "true" : "false"}] \
@@ -427,7 +426,6 @@ proc edges::cmd_cell {argv} {
     lassign [abut::conf_items $confs $skipped $r] items failing ninst by_kind
     set stray [dict get $r stray]
     set seconds [dict get $r seconds]
-    set rc [dict get $r rc]
     set clean [expr {$all_clean && [llength $stray] == 0 && [llength $skipped] == 0}]
     abut::write_json [file join $out edges.json] [list \
         clean [expr {$clean ? "true" : "false"}] \

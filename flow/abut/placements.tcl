@@ -578,7 +578,6 @@ proc abut::write_json {file fields items} {
 }
 
 proc abut::main {argv} {
-    variable kinds
     variable tile_gap
     global here
     set opt [dict create --out "" --top thr_abut --lib "" --cells "" --fillers "" --site-lef "" --site "" \
