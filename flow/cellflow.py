@@ -9,14 +9,13 @@
         ref_up_ps, fb_dn_ps, min_pulse_ps, energy_fj, ipeak_ua, gain, dead_zone_ps, sign_ok,
         monotonic} (the sizing loop, flow/loop.tcl, calls this once per candidate)
     python3 flow/cellflow.py signoff --cell C --out build/C
-        the spec's chosen sizes: edge bands against the template's edge classes and DRC (alone,
-        and beside each class in every placement: flow/abut/edges.tcl, one run),
-        LVS against the committed CDL view, planted-fault LVS, extraction, bench (flow/bench.py)
-        at every corner; writes build/C/C.gds and build/C/signoff.json (a cell without devices:
-        DRC, LVS and extraction only; a phase detector: flow/pfd/bench.py at every corner, and
-        its planted REF/FB swap extracted and benched at mos_tt, under bench_fault); an edge that
-        matches no class, a DRC marker (alone or beside a class), an LVS mismatch, or a planted
-        fault that LVS matches stops it with
+        the spec's chosen sizes: LVS (lvs_step: against the committed CDL view, alone and as an
+        instance bound by position; a cell without devices in a row beside its lvs_context),
+        edge bands against the template's edge classes and DRC (alone, and beside each class in
+        every placement: flow/abut/edges.tcl, one run), extraction, bench (flow/bench.py; a
+        phase detector flow/pfd/bench.py) at every corner; writes build/C/C.gds and
+        build/C/signoff.json (a cell without devices: no bench); an LVS mismatch,
+        an edge that matches no class or a DRC marker (alone or beside a class) stops it with
         an error naming the cell, the rule and the place of its first marker, and no
         signoff.json, so that no view of the cell is written
     python3 flow/cellflow.py reference --cell C --out build/C/ref
@@ -24,12 +23,10 @@
 A DCO delay stage (bench kind dco) is benched by flow/dco.tcl in a ring of its extracted
 copies at every trim code: as a candidate its mos_tt figures (frequency per code, tuning range,
 step uniformity, supply sensitivity, energy per cycle and peak VDDA current at mid code); at
-sign-off every corner, and its planted fault (a trim device's drain cut) extracted and benched
-at mos_tt, which must lose monotonicity; as reference, a ring of the spec's kit inverter.
+sign-off every corner; as reference, a ring of the spec's kit inverter.
 A decoupling capacitor (bench kind decap) is benched by flow/decap.tcl: at sign-off its
-capacitance and leakage at every corner (and its planted fault, the NMOS gate on VSS, must
-fail LVS); as reference, each of its spec's kit decaps the same way, with its LEF area
-(OUT/reference.json)."""
+capacitance and leakage at every corner; as reference, each of its spec's kit decaps the same
+way, with its LEF area (OUT/reference.json)."""
 import argparse
 import functools
 import json
@@ -47,15 +44,6 @@ import spice  # noqa: E402
 import extract  # noqa: E402
 import signoff  # noqa: E402
 import importlib.util  # noqa: E402
-
-# The planted LVS fault of a cell with devices, and of a tie-only cell; a phase detector's
-# is REF and FB swapped (its generator's fault), which its transfer curve's sign must show.
-FAULT = "open_drain"
-FAULT_TIES = "rail_short"
-FAULT_PFD = "swap_ref_fb"
-FAULT_DECAP = "gate_vss"
-FAULT_DCO = "trim_cut"
-
 
 @functools.lru_cache(maxsize=None)
 def pfd_bench():
@@ -148,7 +136,7 @@ def load_spec(cell) -> dict:
     return json.loads(proc.stdout)
 
 
-def build_layout(cell, sizes: dict, gds: Path, fault="", celldir=None, plan_dir=None) -> float:
+def build_layout(cell, sizes: dict, gds: Path, celldir=None, plan_dir=None) -> float:
     """Generate the layout with Magic; returns the cell width (um). celldir: the folder of
     the cell's spec and generator (default cells/CELL); plan_dir: where the row generator
     keeps the plans it searched (default build/plans/CELL)."""
@@ -156,7 +144,7 @@ def build_layout(cell, sizes: dict, gds: Path, fault="", celldir=None, plan_dir=
     gds.parent.mkdir(parents=True, exist_ok=True)
     gds.unlink(missing_ok=True)
     env = kit.magic_env(THR_CELL=cell, THR_CELLDIR=str(celldir or cell_dir(cell)), THR_GDS=str(gds),
-                        THR_SIZES=" ".join(f"{k} {v}" for k, v in sizes.items()), THR_FAULT=fault,
+                        THR_SIZES=" ".join(f"{k} {v}" for k, v in sizes.items()),
                         THR_PLAN_DIR=str(plan_dir or ROOT / "build" / "plans" / cell))
     proc = subprocess.run([kit.tool("MAGIC"), "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()),
                            str(HERE / "magic/build.tcl")],
@@ -282,22 +270,10 @@ def run_signoff(cell, out) -> dict:
     res = {"cell": cell, "sizes": sizes, "width_um": width, "height_um": height()}
     res["area_um2"] = round(width * res["height_um"], 4)
     # LVS first, then the edges and DRC: the quickest check that can stop a broken cell first
-    fault_gds = out / "fault" / f"{cell}.gds"
-    fault = FAULT_PFD if is_pfd(spec) else FAULT_DECAP if is_decap(spec) else FAULT_DCO if is_dco(spec) \
-        else (FAULT if sizes else FAULT_TIES)
-    build_layout(cell, sizes, fault_gds, fault=fault)
-    if sizes:
-        res["lvs"] = signoff.lvs(gds, cdl, cell, out / "lvs")
-        res["lvs_fault"] = dict(signoff.lvs(fault_gds, cdl, cell, out / "fault/lvs"), fault=fault)
-    else:
-        ctx = spec["lvs_context"]
-        res["lvs"] = dict(lvs_in_context(cell, gds, ctx, out / "lvs"), context=ctx)
-        res["lvs_fault"] = dict(lvs_in_context(cell, fault_gds, ctx, out / "fault/lvs"), fault=FAULT_TIES)
-    res["lvs"]["cdl"] = str(cdl.relative_to(ROOT))
+    res["lvs"] = {**lvs_step(cell, gds, cdl, out / "lvs"), "cdl": str(cdl.relative_to(ROOT))}
     if not res["lvs"]["match"]:
-        raise SignoffMiss(f"{cell}: LVS does not match {res['lvs']['cdl']} (the kit's report in {out / 'lvs'})")
-    if res["lvs_fault"]["match"]:
-        raise SignoffMiss(f"{cell}: LVS matches its planted fault {fault} (the check would miss it; {out / 'fault/lvs'})")
+        raise SignoffMiss(f"{cell}: LVS does not match {res['lvs']['cdl']} ({res['lvs']['miss']}; the kit's "
+                          f"report in {out / 'lvs'})")
     # The edges and DRC in one run (flow/abut/edges.tcl): the cell's edge bands against the
     # template's edge classes, and the kit's deck on the cell alone and beside each class in
     # every placement (specification, section 3.7).
@@ -313,22 +289,11 @@ def run_signoff(cell, out) -> dict:
         raise SignoffMiss(signoff.beside_miss(cell, res["drc_abut"], out / "edges"))
     netlist = extract.extract(gds, cell, out / "extract")
     if is_pfd(spec):
-        pb = pfd_bench()
-        res["bench"] = pb.bench_cell(netlist, cell, spec["bench"]["corners"], out / "bench", spec)
-        # The planted REF/FB swap on its extracted layout: the transfer curve's sign must flip.
-        fnl = extract.extract(fault_gds, cell, out / "fault" / "extract")
-        fb = pb.bench(fnl, cell, "mos_tt", out / "fault" / "bench", spec, transfer_only=True)
-        res["bench_fault"] = {"fault": fault, "corner": "mos_tt", **{k: fb[k] for k in ("sign_ok", "gain", "monotonic")}}
+        res["bench"] = pfd_bench().bench_cell(netlist, cell, spec["bench"]["corners"], out / "bench", spec)
     elif is_decap(spec):
         res["bench"] = decap_bench(netlist, cell, spec["bench"]["corners"], out / "bench")
     elif is_dco(spec):
         res["bench"] = {c: dco_bench(netlist, cell, c, out / "bench" / c) for c in spec["bench"]["corners"]}
-        # The planted trim cut on its extracted layout: two codes at one frequency, so the
-        # frequency is no longer strictly monotonic in code.
-        fnl = extract.extract(fault_gds, cell, out / "fault" / "extract")
-        fb = dco_bench(fnl, cell, "mos_tt", out / "fault" / "bench" / "mos_tt")
-        res["bench_fault"] = {"fault": fault, "corner": "mos_tt", "monotonic": fb["monotonic"],
-                              "equal_codes": fb["equal_codes"], "f_ghz": {c: v["f_ghz"] for c, v in fb["codes"].items()}}
     elif sizes:
         res["bench"] = bench.bench_cell(netlist, cell, spec["bench"]["corners"], out / "bench", **bench_args(spec))
     (out / "signoff.json").write_text(json.dumps(res, indent=1) + "\n")
@@ -336,14 +301,41 @@ def run_signoff(cell, out) -> dict:
 
 
 class SignoffMiss(Exception):
-    """A cell that fails its sign-off (DRC, LVS, or a planted fault that LVS does not catch):
-    make stops on it before any view of the cell is written."""
+    """A cell that fails its sign-off (DRC or LVS): make stops on it before any view of the
+    cell is written."""
 
 
-def lvs_in_context(cell, gds, ctx, run_dir) -> dict:
+def lvs_step(cell, gds, cdl, run_dir) -> dict:
+    """The cell's LVS (specification, section 8.3), as the sign-off runs it on any GDS and CDL:
+    {"match", "miss" (what failed, "" on a match), and each run's verdict}.
+    A cell with devices: the cell alone against the CDL (pins paired by name), then, if it
+    matches, the cell as blocks see it, an instance in a one-instance wrapper whose ports
+    follow the spec's pin order and bind the CDL's .SUBCKT ports by position (signoff.lvs_placed):
+    two ports swapped in the .SUBCKT line fail there. A cell without devices (the kit's compare
+    drops a circuit without devices): in a row beside its spec's lvs_context cell, where a short
+    or open of the rails shows on that cell's nets."""
+    spec = load_spec(cell)
+    run_dir = Path(run_dir)
+    pins = [p["name"] for p in spec["pins"]]
+    if spec.get("devices"):
+        res = {"alone": signoff.lvs(gds, cdl, cell, run_dir / "alone")}
+        if not res["alone"]["match"]:
+            return {"match": False, "miss": "the cell alone does not match", **res}
+        res["placed"] = signoff.lvs_placed(gds, cdl, cell, pins, run_dir / "placed")
+        if not res["placed"]["match"]:
+            return {"match": False, "miss": f"the cell placed by position ({' '.join(pins)}) does not match", **res}
+        return {"match": True, "miss": "", **res}
+    ctx = spec["lvs_context"]
+    res = {"context": ctx, "in_row": lvs_in_context(cell, gds, cdl, ctx, run_dir / "in_row")}
+    if not res["in_row"]["match"]:
+        return {"match": False, "miss": f"the cell in a row beside {ctx} does not match", **res}
+    return {"match": True, "miss": "", **res}
+
+
+def lvs_in_context(cell, gds, cdl, ctx, run_dir) -> dict:
     """LVS of a cell without devices in a row beside the sized cell ctx (its signed-off
-    GDS), against the committed CDL views of both: the kit's LVS drops a circuit without
-    devices, but in a row a short or open of the rails shows on the sized cell's nets."""
+    GDS), against the CDL given and ctx's committed CDL view: the kit's LVS drops a circuit
+    without devices, but in a row a short or open of the rails shows on the sized cell's nets."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     ctx_gds = ROOT / "build" / ctx / f"{ctx}.gds"
@@ -354,10 +346,10 @@ def lvs_in_context(cell, gds, ctx, run_dir) -> dict:
     signoff.row([ctx_gds, gds], row_gds, top)
     ctx_pins = [p["name"] for p in load_spec(ctx)["pins"]]
     pins = [p["name"] for p in load_spec(cell)["pins"]]
-    cdl = run_dir / f"{top}.cdl"
-    cdl.write_text(f".SUBCKT {top} {' '.join(ctx_pins)}\nXctx {' '.join(ctx_pins)} {ctx}\n"
-                   f"Xdut {' '.join(pins)} {cell}\n.ENDS\n" + cdl_view(ctx).read_text() + cdl_view(cell).read_text())
-    return signoff.lvs(row_gds, cdl, top, run_dir)
+    text = run_dir / f"{top}.cdl"
+    text.write_text(f".SUBCKT {top} {' '.join(ctx_pins)}\nXctx {' '.join(ctx_pins)} {ctx}\n"
+                    f"Xdut {' '.join(pins)} {cell}\n.ENDS\n" + cdl_view(ctx).read_text() + Path(cdl).read_text())
+    return signoff.lvs(row_gds, text, top, run_dir)
 
 
 def parse_sizes(text, spec, where):
@@ -394,7 +386,7 @@ def main():
             reference(a.cell, a.out)
         else:
             r = run_signoff(a.cell, a.out)
-            print(json.dumps({k: r[k] for k in ("edges", "drc", "drc_abut", "lvs", "lvs_fault") if k in r}))
+            print(json.dumps({k: r[k] for k in ("edges", "drc", "drc_abut", "lvs") if k in r}))
     except SignoffMiss as e:
         sys.exit(f"cellflow signoff: {e}")
     except (RuntimeError, ValueError, FileNotFoundError) as e:

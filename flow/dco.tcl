@@ -403,7 +403,7 @@ proc dco::gate {name args} {
 }
 
 # The targets of one corner, each judged by flow/gates.py: {key {value limit met}}.
-#   monotonic  the smallest step (GHz), a fault if at most 0 (gate at_most, negated)
+#   monotonic  the smallest step (GHz), failing if at most 0 (gate at_most, negated)
 #   range      fmax / fmin over the codes, at least min_range (ratio_at_least)
 #   step_min   the smallest step over the mean step, at least step_min (ratio_at_least)
 #   step_max   the largest step over the mean step, at most step_max (ratio_ok)
@@ -605,17 +605,10 @@ proc dco::report {cell build out svg} {
     lappend L ""
     set lines {}
     foreach k {drc drc_abut} { if {[dict exists $so $k clean]} { lappend lines "DRC[expr {$k eq "drc" ? " alone" : " abutted"}] [expr {[dict get $so $k clean] ? "clean" : "VIOLATIONS"}]" } }
-    if {[dict exists $so lvs match]} { lappend lines "LVS [expr {[dict get $so lvs match] ? "match" : "MISMATCH"}]" }
-    if {[dict exists $so lvs_fault match]} {
-        lappend lines "planted fault ([dict get $so lvs_fault fault]) [expr {[dict get $so lvs_fault match] ? "LVS match: the fault is NOT caught" : "LVS mismatch, as it must"}]"
+    if {[dict exists $so lvs match]} {
+        lappend lines "LVS [expr {[dict get $so lvs match] ? "match" : "MISMATCH"}] (alone and as an instance bound by position)"
     }
     if {[llength $lines]} { lappend L "Sign-off: [join $lines {, }]." "" }
-    if {[dict exists $so bench_fault]} {
-        set eq [field $so $sop {bench_fault equal_codes} 0]
-        lappend L "The planted fault's ring ([field $so $sop {bench_fault fault} 0], its extracted layout, at\
-            [field $so $sop {bench_fault corner} 0]): codes of one frequency (within [format %g [expr {100 * $dco::equal_frac}]] %),\
-            [expr {[llength $eq] ? [join [lmap p $eq {join $p { and }}] {; }] : "none: the fault is NOT seen"}]." ""
-    }
     lappend L "!\[frequency against code\](../cells/$cell/$cell.freq.svg)"
     spit $out "[join $L \n]\n"
     spit $svg [freq_svg $cell $corners $ours $kits $ring reports/$cell.md]

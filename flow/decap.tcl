@@ -222,10 +222,8 @@ proc decap::report {cell build out} {
     }
     lappend L ""
     set lvs [expr {[dict get $so lvs match] ? "match" : "MISMATCH"}]
-    set fault [dict get $so lvs_fault fault]
-    set fl [expr {[dict get $so lvs_fault match] ? "LVS match: the fault is NOT caught" : "LVS mismatch, as it must"}]
     lappend L "Sign-off: DRC alone [expr {[dict get $so drc clean] ? "clean" : "VIOLATIONS"}], DRC abutted\
-        [expr {[dict get $so drc_abut clean] ? "clean" : "VIOLATIONS"}], LVS $lvs, planted fault ($fault) $fl."
+        [expr {[dict get $so drc_abut clean] ? "clean" : "VIOLATIONS"}], LVS $lvs (alone and as an instance bound by position)."
     spit $out "[join $L \n]\n"
 }
 

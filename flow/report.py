@@ -116,6 +116,13 @@ def arc_sentence(spec) -> str:
             "each arc is compared with the kit cell's same arc.")
 
 
+def lvs_words(so) -> str:
+    """The sign-off's LVS verdict in words (flow/cellflow.py lvs_step)."""
+    how = "alone and as an instance bound by position" if "placed" in so["lvs"] else \
+        f"in a row beside {so['lvs'].get('context', '?')}"
+    return f"{'match' if so['lvs']['match'] else 'MISMATCH'} ({how})"
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--cell", required=True)
@@ -129,17 +136,12 @@ def main():
         out = pfd_report().write(a.cell, spec, Path(a.build) / "bench", Path(a.build) / "ref" / "bench",
                                  so["area_um2"], Path(a.out))
         sizes = ", ".join(f"{k} W={v:.2f} um" for k, v in so["sizes"].items())
-        bf = so["bench_fault"]
         out.write_text(out.read_text().rstrip("\n") + "\n\n" + "\n".join([
             f"Sizes (the spec's chosen, from the sizing loop, reports/loop/{a.cell}.tsv): {sizes}.", "",
             f"Layout: {so['width_um']:.2f} x {so['height_um']:.2f} um. Sign-off: "
             f"DRC alone {'clean' if so['drc']['clean'] else so['drc']['violations']}, "
             f"DRC abutted {'clean' if so['drc_abut']['clean'] else so['drc_abut']['violations']}, "
-            f"LVS {'match' if so['lvs']['match'] else 'MISMATCH'}, planted fault ({so['lvs_fault']['fault']}: REF "
-            f"clocks the DN flip-flop, FB the UP one) LVS "
-            f"{'mismatch, as it must' if not so['lvs_fault']['match'] else 'MATCH (fault not caught)'}; the same "
-            f"fault extracted and benched at {bf['corner']}: right sign {'yes' if bf['sign_ok'] else 'no'}, gain "
-            f"{bf['gain']:.4f} ({'caught, as it must be' if not bf['sign_ok'] else 'NOT caught'}).", ""]))
+            f"LVS {lvs_words(so)}.", ""]))
         return
     spec, so, ref, rows = comparisons(a.cell, Path(a.build))
     karea, ksize = kit_area(ref)
@@ -212,9 +214,7 @@ def main():
     out += ["", "Sign-off: "
             f"DRC alone {'clean' if so['drc']['clean'] else so['drc']['violations']}, "
             f"DRC abutted {'clean' if so['drc_abut']['clean'] else so['drc_abut']['violations']}, "
-            f"LVS {'match' if so['lvs']['match'] else 'MISMATCH'}, "
-            f"planted fault ({so['lvs_fault']['fault']}) LVS {'mismatch, as it must' if not so['lvs_fault']['match'] else 'MATCH (fault not caught)'}.",
-            ""]
+            f"LVS {lvs_words(so)}.", ""]
     Path(a.out).write_text("\n".join(out))
 
 

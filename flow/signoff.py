@@ -170,3 +170,21 @@ def beside_miss(cell: str, beside: dict, run_dir) -> str:
     return (f"{cell} beside the edge classes: DRC fails {rules} in {beside['failing']} of "
             f"{beside['configurations']} configurations, first '{beside['first_failing']}' "
             f"(every configuration in {Path(run_dir) / 'edges.json'})")
+
+
+def lvs_placed(gds, cdl, cell, pins, run_dir) -> dict:
+    """LVS of the cell as blocks see it: one instance in a wrapper (flow/abut/place.py --row,
+    top CELL_placed) against a CDL whose wrapper binds the cell's .SUBCKT ports by position in
+    the order pins (the spec's), then the cell's CDL. Flat, so that the cell's pin labels name
+    the wrapper's nets and the deck's port check pairs them by name: two ports swapped in the
+    cell's .SUBCKT line then join the wrong nets (a lone cell's LVS pairs its pins by name and
+    cannot see the order). Returns {"match": bool} as lvs()."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    top = f"{cell}_placed"
+    wrap = run_dir / f"{top}.gds"
+    if row([gds], wrap, top) != top:
+        raise RuntimeError(f"place.py --row on {gds} wrote no top cell {top}")
+    text = run_dir / f"{top}.cdl"
+    text.write_text(f".SUBCKT {top} {' '.join(pins)}\nX0 {' '.join(pins)} {cell}\n.ENDS\n" + Path(cdl).read_text())
+    return lvs(wrap, text, top, run_dir)

@@ -4,14 +4,10 @@
 # NMOS row: the trim bank, MN0 (OUT between its fingers), the base device; every stripe
 # shared, so the row has no break. The starved node ns lies on four stripes on both sides
 # of OUT's and IN's columns: it joins on a Metal2 trunk over the NMOS row, leaving the
-# channel to IN, OUT and the trim pins. MNT1's drain stripe is its own (the row's left end),
-# so that the planted fault can cut it alone. PMOS row: MP0's two fingers over MN0's, and a
-# tie gap after them: the ntap strip's contacts reach the cell's right end from there (no
-# VDD source stripe in this row to tie to).
-# fault "trim_cut": MNT1's drain stripe loses its contacts (a trim bit's device off the
-# starved node): codes 0 and 2 (1 and 3, ...) then run at one frequency, and LVS fails.
-proc thr_dco_stage::draw {spec sizes {fault ""}} {
-    if {$fault eq "trim_cut"} { set fault cut_drain:MNT1 }
+# channel to IN, OUT and the trim pins. MNT1's drain stripe is its own (the row's left end).
+# PMOS row: MP0's two fingers over MN0's, and a tie gap after them: the ntap strip's
+# contacts reach the cell's right end from there (no VDD source stripe in this row to tie to).
+proc thr_dco_stage::draw {spec sizes} {
     return [row::cell $spec $sizes {
         MP0  {g IN s VDDA d OUT}
         MN0  {g IN s ns d OUT}
@@ -23,5 +19,5 @@ proc thr_dco_stage::draw {spec sizes {fault ""}} {
         nmos {MNT1:f MNT2 MNT0 MN0 MNB:f}
         pmos {MP0 tie}
         over {ns N}
-    } $fault]
+    }]
 }

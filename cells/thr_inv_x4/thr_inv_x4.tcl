@@ -1,8 +1,8 @@
 # thr_inv_x4: Y = !A, four fingers a device. Topology only; the row generator
 # (flow/gen/row.tcl) places, contacts and routes it.
-proc thr_inv_x4::draw {spec sizes {fault ""}} {
+proc thr_inv_x4::draw {spec sizes} {
     return [row::cell $spec $sizes {
         MN0 {g A s VSS d Y}
         MP0 {g A s VDD d Y}
-    } {} $fault]
+    } {}]
 }

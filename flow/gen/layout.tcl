@@ -264,13 +264,6 @@ proc gen::pin_pad {name xt x1 x2 class use} {
     port_on metal1 $name $px1 [expr {$yt - $h}] $px2 [expr {$yt + $h}] $class $use
 }
 
-# The planted LVS fault of a cell without devices: VSS joined to VDD on Metal1 along the
-# right edge.
-proc gen::rail_short {w} {
-    set x [expr {$w - [rules::um M1.a]}]
-    rect metal1 $x 0 $w [tpl::height]
-}
-
 # Cell outline, flatten, mask hints, GDS out.
 proc gen::finish {cell w gds} {
     variable psd_hints

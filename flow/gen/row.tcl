@@ -1574,13 +1574,6 @@ proc row::draw_devices {m} {
     set h [tpl::height]
     foreach s [dict get $m stripes] {
         set x [dict get $s x]
-        if {[dict exists $s keep_m1]} {
-            # a planted cut: the stripe's Metal1 as drawn when contacted (lengthened as it
-            # would be, for Metal1's minimum area), no contacts
-            lassign [stripe_m1_y [dict replace $s contact 1] 1] y1 y2
-            paint metal1 [expr {$x - $sh}] $y1 [expr {$x + $sh}] $y2
-            continue
-        }
         if {![dict get $s contact]} { continue }
         set cnt [expr {[dict get $s row] eq "N" ? "ndc" : "pdc"}]
         set alone [expr {[lsearch -exact [dict get $m alone] "[dict get $s row] $x"] >= 0}]
@@ -1661,10 +1654,9 @@ proc row::width {m shapes} {
 }
 
 # ------------------------------------------------------------------ the cell
-# devnets: device -> {g NET s NET d NET}; given: {nmos {MN0 MN1:f} pmos {..}} or {};
-# fault "open_drain": the first output's drain stripes in the NMOS row (the PMOS row when
-# the NMOS row has none) are left off it. Returns the cell width.
-proc row::cell {spec sizes devnets {given {}} {fault ""}} {
+# devnets: device -> {g NET s NET d NET}; given: {nmos {MN0 MN1:f} pmos {..}} or {}.
+# Returns the cell width.
+proc row::cell {spec sizes devnets {given {}}} {
     variable budget
     geom
     set pins {}
@@ -1675,12 +1667,6 @@ proc row::cell {spec sizes devnets {given {}} {fault ""}} {
         if {[lindex $pd 0] eq "output"} { lappend outs $p }
         if {[lindex $pd 1] eq "power" && $p ne "VDD"} { lappend m3nets $p }
     }
-    set cut ""
-    if {[regexp {^cut_drain:(\S+)$} $fault - cut]} {
-        if {![dict exists $devnets $cut]} { error "row: fault '$fault' names no device of the cell" }
-        set fault cut_drain
-    }
-    if {$fault ni {"" open_drain no_ties cut_drain}} { error "row: unknown fault '$fault' (known: open_drain, no_ties, cut_drain:DEVICE)" }
     variable relax [relax_nets $given $devnets $pins]
     # given over {NET N|P ..}: nets whose trunk runs over a row (see over_route).
     variable over [expr {[dict exists $given over] ? [dict get $given over] : {}}]
@@ -1699,34 +1685,6 @@ proc row::cell {spec sizes devnets {given {}} {fault ""}} {
         set best [search $devs $given $pins $outs]
     }
     lassign $best cost shapes pads m order ties slack
-    # The planted fault: the first output's drain stripes in the NMOS row (the PMOS row when
-    # it has none) lose their contacts, so the routed output no longer reaches them.
-    if {$fault eq "open_drain"} {
-        set out [lindex $outs 0]
-        set rows [lsort -unique [lmap s [dict get $m stripes] {expr {[dict get $s net] eq $out ? [dict get $s row] : [continue]}}]]
-        set cut [expr {"N" in $rows ? "N" : "P"}]
-        dict set m stripes [lmap s [dict get $m stripes] {
-            if {[dict get $s net] eq $out && [dict get $s row] eq $cut} { dict set s contact 0 }
-            set s
-        }]
-    }
-    # The planted fault cut_drain:DEV: DEV's drain stripes lose their contacts, so DEV leaves
-    # its drain's net; each must be DEV's alone (a shared one would cut its neighbour too).
-    if {$fault eq "cut_drain"} {
-        set dnet [dict get $devnets $cut d]
-        set n 0
-        dict set m stripes [lmap s [dict get $m stripes] {
-            if {$cut in [dict get $s devs] && [dict get $s net] eq $dnet} {
-                if {[llength [dict get $s devs]] > 1} { error "row: fault cut_drain:$cut: its drain stripe is shared with [dict get $s devs]" }
-                # its Metal1 stays as routed (Metal1's minimum area with it): only the contacts go
-                dict set s contact 0
-                dict set s keep_m1 1
-                incr n
-            }
-            set s
-        }]
-        if {!$n} { error "row: fault cut_drain:$cut: no drain stripe to cut" }
-    }
     dict set m alone [alone_stripes $m $shapes]
     set w [width $m $shapes]
     # The ties were chosen for the estimated width; the final one must still be covered:
@@ -1740,8 +1698,7 @@ proc row::cell {spec sizes devnets {given {}} {fault ""}} {
     draw_devices $m
     draw_gates $m $pads
     draw_shapes $shapes
-    # no_ties (a planted fault for the latch-up test): the tie columns left out.
-    if {$fault ne "no_ties"} { draw_ties $m $ties }
+    draw_ties $m $ties
     foreach s $shapes {
         lassign $s l x1 y1 x2 y2 net
         if {[lindex $s 6] eq "pin"} {

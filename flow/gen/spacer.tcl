@@ -7,20 +7,14 @@ namespace eval spacer {}
 
 # A filler of the spec's sites: rails, the ptap ring (tied across the whole PWell side
 # where the cell is too narrow for the ring's inside), NWell with its ntap strip and
-# strap, the PMOS region's pSD, GatPoly for density. fault "rail_short" joins VSS to VDD
-# on Metal1 (the planted LVS fault). Returns the width.
-proc spacer::fill {spec fault} {
+# strap, the PMOS region's pSD, GatPoly for density. Returns the width.
+proc spacer::fill {spec} {
     set w [expr {[dict get $spec sites] * $tpl::site_w}]
     gen::rails $w
     gen::ptap_ring $w
     gen::nwell_and_ntap $w
     gen::psd_region $w
     density_poly $w
-    if {$fault eq "rail_short"} {
-        gen::rail_short $w
-    } elseif {$fault ne ""} {
-        error "spacer: unknown fault '$fault' (known: rail_short)"
-    }
     return $w
 }
 
@@ -41,9 +35,8 @@ proc spacer::density_poly {w} {
 # generator, each a channel of gate capacitance between the rails in inversion. nets is the
 # cell file's topology, {DEV {g NET s NET d NET} ..}: one nmos with its gate on VDD over
 # VSS, one pmos with its gate on VSS over VDD (the only connection this proc draws; any
-# other is refused). sizes: DEV -> width, all fingers. fault "gate_vss" ties the NMOS gate to
-# VSS (the planted LVS fault). Returns the width.
-proc spacer::decap {spec sizes nets fault} {
+# other is refused). sizes: DEV -> width, all fingers. Returns the width.
+proc spacer::decap {spec sizes nets} {
     set devs [decap_devices $spec $sizes $nets]
     set n [dict get $devs nmos]
     set p [dict get $devs pmos]
@@ -74,15 +67,8 @@ proc spacer::decap {spec sizes nets fault} {
         gen::gate_bar $dev [dict get $d l] $side $x
         gen::gate_contact $dev $side $x
     }
-    if {$fault eq "gate_vss"} {
-        decap_strap_down $nd $xn
-        set ntaps {}
-    } elseif {$fault eq ""} {
-        decap_strap_vdd $nd $xn
-        set ntaps [list $xn]
-    } else {
-        error "decap: unknown fault '$fault' (known: gate_vss)"
-    }
+    decap_strap_vdd $nd $xn
+    set ntaps [list $xn]
     decap_strap_vss $pd $nd $xp
     decap_latchup $w $ntaps [list $xp]
     gen::rails $w
@@ -136,14 +122,6 @@ proc spacer::decap_strap_vdd {nd x} {
     gen::rect metal1 [expr {$x - $pad}] [expr {($b1 + $b2 - $a) / 2.0}] [expr {$x + $pad}] $sy2
     gen::rect metal1 $sx1 $sy1 [expr {$x + $pad}] $sy2
     gen::rect nsc [expr {$x - $a / 2.0}] [expr {$cy - $a / 2.0}] [expr {$x + $a / 2.0}] [expr {$cy + $a / 2.0}]
-}
-
-# The planted fault: the NMOS gate strapped down over its own first finger to the VSS rail.
-proc spacer::decap_strap_down {nd x} {
-    lassign [gen::gate_band $nd top] b1 b2
-    set a [rules::um Cnt.a]
-    set pad [expr {$a / 2.0 + [rules::um M1.c1]}]
-    gen::rect metal1 [expr {$x - $pad}] 0 [expr {$x + $pad}] [expr {($b1 + $b2 + $a) / 2.0}]
 }
 
 # The PMOS gate (contact below its Activ) strapped down on Metal1, over the ntap strip, to a

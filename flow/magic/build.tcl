@@ -1,7 +1,7 @@
 # Build one cell's layout in Magic and write its GDS.
 # env: THR_CELL (name), THR_CELLDIR (folder with NAME.spec.tcl and NAME.tcl),
 #      THR_SIZES (dict "dev width ..."; default: the spec's chosen widths),
-#      THR_FAULT (planted fault name, or empty), THR_GDS (output path).
+#      THR_GDS (output path).
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. rules.tcl]
 source [file join $here .. .. template thr_template.tcl]
@@ -15,7 +15,6 @@ if {[catch {
     set cell $env(THR_CELL)
     set dir $env(THR_CELLDIR)
     set gds $env(THR_GDS)
-    set fault [expr {[info exists env(THR_FAULT)] ? $env(THR_FAULT) : ""}]
     set tfails [tpl::check]
     if {[llength $tfails]} { error "template/thr_template.tcl breaks: [join $tfails {; }]" }
     set spec {}
@@ -42,7 +41,7 @@ if {[catch {
         }
     }
     load $cell
-    if {[catch {${cell}::draw $spec $sizes $fault} w]} { error "$cell.tcl: $w" }
+    if {[catch {${cell}::draw $spec $sizes} w]} { error "$cell.tcl: $w" }
     gen::finish $cell $w $gds
     puts "THR_WIDTH $w"
 } msg]} {

@@ -155,7 +155,7 @@ def mean(xs):
 def run_phase(netlist, subckt, corner, phase_ps, run_dir, c, pin_map, delays=True) -> dict:
     """One phase: each measured cycle's widths, delays and window-end levels (a crossing
     ngspice did not find is None), their means, energy and peak current. delays=False (a
-    PFD whose inputs may drive the other output: the planted REF/FB swap): the widths alone
+    PFD whose inputs may drive the other output, e.g. one with REF and FB swapped): the widths alone
     are checked and averaged, REF->UP and FB->DN left out."""
     t = time.monotonic()
     v = spice.run(fill(netlist, subckt, corner, phase_ps, c, pin_map), Path(run_dir), "pfd")
