@@ -15,6 +15,19 @@ import pytest
 from conftest import BUILD, ROOT, repo_copy
 
 FAULTS_DIR = ROOT / "tests" / "faults"
+
+# The fixed list: every file under tests/faults/ (its name without the extension) and the test
+# files that apply it. CI runs each on every cell or block it names, in that cell's or block's
+# stage (tests/test_faults_list.py holds the folder to this list and each test to its name).
+FAULTS = {
+    "row_open_drain": ["tests/test_faults.py"],
+    "row_no_ties": ["tests/test_row_generator.py"],
+    "dco_trim_cut": ["tests/test_faults.py"],
+    "tie_rail_short": ["tests/test_faults.py"],
+    "decap_gate_vss": ["tests/test_faults.py"],
+    "pfd_swap_ref_fb": ["tests/test_faults.py"],
+    "cdl_damage": ["tests/test_lvs_damage.py"],
+}
 HEADER = "# Deliberate test bug: "
 CAUGHT = "# Caught by: "
 
@@ -71,3 +84,19 @@ def patched_copy(name: str, dst: Path, *build_parts) -> Path:
     tests/faults/NAME.patch applied, and the built files named copied in."""
     dst.mkdir(parents=True, exist_ok=True)
     return with_build(apply_patch(name, repo_copy(dst)), *build_parts)
+
+
+def flow_call(copy: Path, code: str):
+    """Python code run in the copy: its folder the working directory, its flow/ first on
+    sys.path (so `import cellflow` is the copy's), the flow's tool variables from the
+    environment. The code prints its result as JSON on its last line; an exception fails the
+    test with the copy's own error."""
+    import json
+    import os
+    import sys
+    env = {**os.environ, "PY": os.environ.get("PY", "python3"), "TCLSH": os.environ.get("TCLSH", "tclsh")}
+    proc = subprocess.run([sys.executable, "-c", f"import sys; sys.path.insert(0, 'flow')\n{code}"], cwd=copy,
+                          env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if proc.returncode != 0:
+        pytest.fail(f"in the copy {copy}: {proc.stderr.strip()[-2000:]}")
+    return json.loads(proc.stdout.strip().splitlines()[-1])

@@ -35,25 +35,3 @@ def test_dco_target_met(request, corner, target):
     mark_open(request, f"{CELL}.{corner}.{target}")
     value, limit, met = judged(corner)[target]
     assert met, f"{target} at {corner}: {value} against {limit}"
-
-
-def test_trim_cut_fails_lvs():
-    so = build_json(CELL, "signoff.json")
-    assert so["lvs"]["match"] is True
-    assert so["lvs_fault"] == {"match": False, "fault": "trim_cut"}
-
-
-def test_trim_cut_gives_two_codes_one_frequency():
-    """The planted cut (MNT1's drain off the starved node), extracted and benched at mos_tt:
-    codes differing in T1 alone run within 0.5 % of each other, so the frequency is no longer
-    strictly monotonic in code; the true layout has no such pair."""
-    so = build_json(CELL, "signoff.json")
-    fault = so["bench_fault"]
-    assert fault["fault"] == "trim_cut" and fault["corner"] == "mos_tt"
-    assert fault["monotonic"] is False
-    f = {int(c): v for c, v in fault["f_ghz"].items()}
-    same = [(a, b) for a in f for b in f if a < b and abs(f[a] - f[b]) <= 0.005 * min(f[a], f[b])]
-    assert (0, 2) in same and all(b == a + 2 for a, b in same), same
-    true = {int(c): v["f_ghz"] for c, v in so["bench"]["mos_tt"]["codes"].items()}
-    assert not [(a, b) for a in true for b in true if a < b and abs(true[a] - true[b]) <= 0.005 * min(true[a], true[b])]
-    assert so["bench"]["mos_tt"]["monotonic"] is True

@@ -118,18 +118,23 @@ def wide_sizes() -> dict:
 
 @pytest.fixture(scope="module")
 def wide(tmp_path_factory):
-    """The fixture cell wider than twice LU.d, built, and built again without its ties."""
+    """The fixture cell wider than twice LU.d, built, and built again by a copy of the
+    repository with tests/faults/row_no_ties.patch applied (its tie columns left out)."""
     import cellflow
     import signoff
+    from planted import flow_call, patched_copy
     run = ROOT / "build/test_row_generator"
     shutil.rmtree(run, ignore_errors=True)
-    res = {}
-    for fault in ("", "no_ties"):
-        gds = run / (fault or "good") / "thr_wide_probe.gds"
-        width = cellflow.build_layout("thr_wide_probe", wide_sizes(), gds, fault=fault, celldir=WIDE)
-        log = (gds.parent / "thr_wide_probe.magic.out").read_text()
-        res[fault or "good"] = {"width": width, "log": log,
-                                "drc": signoff.drc(gds, "thr_wide_probe", gds.parent / "drc")}
+    gds = run / "good" / "thr_wide_probe.gds"
+    width = cellflow.build_layout("thr_wide_probe", wide_sizes(), gds, celldir=WIDE)
+    res = {"good": {"width": width, "log": (gds.parent / "thr_wide_probe.magic.out").read_text(),
+                    "drc": signoff.drc(gds, "thr_wide_probe", gds.parent / "drc")}}
+    copy = patched_copy("row_no_ties", run / "copy")
+    bad = run / "no_ties" / "thr_wide_probe.gds"
+    flow_call(copy, f"import cellflow, json; print(json.dumps(cellflow.build_layout('thr_wide_probe', "
+                    f"{wide_sizes()!r}, {str(bad)!r}, celldir={str(copy / WIDE.relative_to(ROOT))!r}, "
+                    f"plan_dir={str(ROOT / 'build' / 'plans' / 'thr_wide_probe')!r})))")
+    res["no_ties"] = {"drc": signoff.drc(bad, "thr_wide_probe", bad.parent / "drc")}
     return res
 
 
@@ -150,7 +155,7 @@ def test_wide_cell_ties_meet_every_latch_up_rule(wide):
 
 
 def test_wide_cell_without_its_ties_fails_latch_up(wide):
-    """The planted fault: the same cell with its tie columns left out must fail LU.d."""
+    """tests/faults/row_no_ties.patch: the same cell with its tie columns left out must fail LU.d."""
     v = wide["no_ties"]["drc"]["violations"]
     assert any(rule.startswith("LU.") for rule in v), f"no latch-up violation without ties: {v}"
 
@@ -322,24 +327,6 @@ def test_a_second_supply_is_stacked_not_routed():
             if layer == "m2":
                 assert (float(x2) - float(x1)) * (float(y2) - float(y1)) >= area - 1e-9, ln
     assert any(ln.startswith("ERR") and "a Metal3 supply reaches PMOS sources alone" in ln for ln in lines), out
-
-
-@pytest.mark.parametrize("fault, message", [
-    ("cut_drain:MX9", "names no device"),
-    ("cut_drain:MN1", "its drain stripe is shared"),
-    ("cut_gate", "unknown fault"),
-])
-def test_a_cut_drain_fault_names_what_it_cannot_cut(fault, message):
-    """cut_drain:DEV cuts DEV's own drain stripes only: a stripe shared with another device
-    (which the cut would take off its net too) or a device not in the cell is refused."""
-    devnets = "MN0 {g A s n1 d Y} MN1 {g B s VSS d n1} MP0 {g A s VDD d Y} MP1 {g B s VDD d Y}"
-    spec = ("pins {A {input signal} B {input signal} Y {output signal} VDD {inout power} VSS {inout ground}} "
-            "devices {MN0 {kind nmos l 0.13 nf 1 w 0.74} MN1 {kind nmos l 0.13 nf 1 w 0.74} "
-            "MP0 {kind pmos l 0.13 nf 1 w 1.12} MP1 {kind pmos l 0.13 nf 1 w 1.12}}")
-    sizes = "MN0 0.74 MN1 0.74 MP0 1.12 MP1 1.12"
-    out = tcl(LOAD + f"""
-        if {{[catch {{row::cell {{{spec}}} {{{sizes}}} {{{devnets}}} {{}} {fault}}} msg]}} {{ puts "ERR $msg" }}""")
-    assert out.startswith("ERR") and message in out, out
 
 
 def test_spread_keeps_signal_stripes_a_column_away_and_rails_at_the_contacted_pitch():

@@ -34,15 +34,13 @@ def test_edges_match_the_templates_classes(so):
 
 def test_lvs_matches_committed_cdl_view(so):
     """The kit's LVS of the built GDS against the committed CDL view (not a copy rewritten
-    at run time) matches."""
+    at run time) matches: a cell with devices alone and as an instance bound by position; a
+    cell without devices in a row beside its spec's lvs_context cell."""
     cell, r = so
     assert r["lvs"]["cdl"] == f"cells/{cell}/{cell}.cdl"
     assert r["lvs"]["match"] is True, f"{cell}: LVS against cells/{cell}/{cell}.cdl does not match"
-
-
-def test_planted_fault_fails_lvs(so):
-    cell, r = so
-    assert r["lvs_fault"]["match"] is False, f"{cell}: LVS did not catch the planted {r['lvs_fault']['fault']}"
+    runs = ("alone", "placed") if spec(cell).get("devices") else ("in_row",)
+    assert {k: r["lvs"][k] for k in runs} == {k: {"match": True} for k in runs}, r["lvs"]
 
 
 def test_signed_off_sizes_are_the_specs_chosen(so):
@@ -94,21 +92,6 @@ def test_extracted_netlist_simulates(so):
                     assert a[load][key] > 0, f"{cell} {corner} {arc} {load}: {key} = {a[load][key]}"
 
 
-PFDS = [c for c in SIZED if spec(c)["bench"].get("kind") == "pfd"]
-
-
-@pytest.mark.parametrize("cell", PFDS)
-def test_planted_ref_fb_swap_flips_the_transfer_curve(cell):
-    """The planted REF/FB swap, extracted from its layout and benched: UP-DN takes the wrong
-    sign (and LVS fails it, test_planted_fault_fails_lvs)."""
-    r = build_json(cell, "signoff.json")
-    f = r["bench_fault"]
-    assert f["fault"] == r["lvs_fault"]["fault"] == "swap_ref_fb"
-    assert f["sign_ok"] is False and f["gain"] < 0, f
-    # the true layout's curve has the right sign at the same corner
-    assert r["bench"][f["corner"]]["sign_ok"] is True and r["bench"][f["corner"]]["gain"] > 0
-
-
 # ---------------------------------------------------------------- a miss stops the sign-off
 CLEAN_DRC = {"clean": True, "violations": {}, "first_marker_um": {}}
 DIRTY_DRC = {"clean": False, "violations": {"M1.b": 2}, "first_marker_um": {"M1.b": [1.0, 2.0, 1.175, 2.4]}}
@@ -125,8 +108,9 @@ WIDE_BANDS = {"clean": False, "edges": PLAIN, "wide": {"edge": "left", "layer": 
 
 
 @pytest.mark.parametrize("miss, said", [
-    ({"lvs": False}, "thr_inv_x1: LVS does not match cells/thr_inv_x1/thr_inv_x1.cdl"),
-    ({"lvs_fault": True}, "thr_inv_x1: LVS matches its planted fault open_drain"),
+    ({"lvs": False}, "thr_inv_x1: LVS does not match cells/thr_inv_x1/thr_inv_x1.cdl (the cell alone does not match"),
+    ({"placed": False}, "thr_inv_x1: LVS does not match cells/thr_inv_x1/thr_inv_x1.cdl (the cell placed by position "
+                        "(A Y VDD VSS) does not match"),
     ({"bands": DIRTY_BANDS}, "thr_inv_x1: its right edge matches no edge class of the template (pSD.drawing "
                              "differs at (2.005, -0.180)..(2.010, 2.090) um, in the cell)"),
     ({"bands": WIDE_BANDS}, "thr_inv_x1: a wide Metal1.drawing shape of its own comes too near its left edge"),
@@ -137,21 +121,23 @@ WIDE_BANDS = {"clean": False, "edges": PLAIN, "wide": {"edge": "left", "layer": 
 ])
 def test_each_miss_stops_the_signoff(monkeypatch, tmp_path, miss, said):
     """cellflow's sign-off with its tools replaced by verdicts: each miss alone (an LVS
-    mismatch, a planted fault LVS matches, an edge that matches no class, a wide shape near an
+    mismatch of the cell alone or of the cell placed by position, an edge that matches no class, a wide shape near an
     edge, a DRC marker alone, one beside a class) stops it with an error naming the cell, and
     for DRC the rule and the place, before any bench or signoff.json; all verdicts clean, it
     goes on to extraction."""
     import cellflow
     import signoff
 
-    def layout(cell, sizes, gds, fault="", **kw):
+    def layout(cell, sizes, gds, **kw):
         gds.parent.mkdir(parents=True, exist_ok=True)
         gds.write_text("")
         return 1.92
 
     def lvs(gds, cdl, cell, run_dir):
-        fault = "fault" in str(run_dir)
-        return {"match": miss.get("lvs_fault", False) if fault else miss.get("lvs", True)}
+        return {"match": miss.get("lvs", True)}
+
+    def lvs_placed(gds, cdl, cell, pins, run_dir):
+        return {"match": miss.get("placed", True)}
 
     def edges(gds, run_dir, **kw):
         return {"bands": miss.get("bands", CLEAN_BANDS), "alone": miss.get("alone", CLEAN_DRC),
@@ -165,6 +151,7 @@ def test_each_miss_stops_the_signoff(monkeypatch, tmp_path, miss, said):
 
     monkeypatch.setattr(cellflow, "build_layout", layout)
     monkeypatch.setattr(signoff, "lvs", lvs)
+    monkeypatch.setattr(signoff, "lvs_placed", lvs_placed)
     monkeypatch.setattr(signoff, "edges", edges)
     monkeypatch.setattr(cellflow.extract, "extract", extract)
     if said is None:

@@ -116,7 +116,6 @@ def test_decap_bench_recorded_every_corner(cell):
         assert sorted(r["bench"]) == sorted(s["bench"]["corners"]) and r["area_um2"] > 0, k
         for b in r["bench"].values():
             assert b["cell"] == k and b["cap_ff"] > 0 and b["leak_pw"] > 0
-    assert so["lvs_fault"]["fault"] == "gate_vss"
     # a decap carries no sizing loop
     assert "loop" not in s and not (BUILD / cell / "loop").exists()
 
@@ -155,7 +154,7 @@ def test_devices_without_signal_pins_need_the_decap_kind(tmp_path):
     assert proc.returncode != 0 and "field devices" in proc.stderr and "decap" in proc.stderr, proc.stderr
 
 
-def drawn(tmp_path, chosen=None, devices=None, fault=""):
+def drawn(tmp_path, chosen=None, devices=None):
     """Build the decap from a copy of its spec (its chosen widths or devices replaced)."""
     d = tmp_path / "thr_decap"
     d.mkdir()
@@ -170,7 +169,7 @@ def drawn(tmp_path, chosen=None, devices=None, fault=""):
     import cellflow
     return cellflow.build_layout("thr_decap", json.loads(subprocess.run(
         ["tclsh", "flow/spec.tcl", str(d / "thr_decap.spec.tcl")], cwd=ROOT, capture_output=True, text=True,
-        check=True).stdout)["chosen"], tmp_path / "out" / "thr_decap.gds", fault=fault, celldir=d)
+        check=True).stdout)["chosen"], tmp_path / "out" / "thr_decap.gds", celldir=d)
 
 
 def test_generator_refuses_a_pmos_past_its_gates_psd(tmp_path):
@@ -186,11 +185,6 @@ def test_generator_refuses_straps_in_one_column(tmp_path):
         drawn(tmp_path, chosen="MN0 0.50 MP0 0.60",
               devices=[("MN0 {kind nmos l 1.46 nf 2}", "MN0 {kind nmos l 0.5 nf 1}"),
                        ("MP0 {kind pmos l 1.46 nf 2}", "MP0 {kind pmos l 0.5 nf 1}")])
-
-
-def test_generator_refuses_an_unknown_fault(tmp_path):
-    with pytest.raises(RuntimeError, match=r"unknown fault 'open_drain' \(known: gate_vss\)"):
-        drawn(tmp_path, fault="open_drain")
 
 
 def test_openroad_fills_a_row_with_them(tmp_path):
