@@ -312,7 +312,7 @@ build/block_sta/block_sta.json: build/block/block.json build/liberty/liberty.don
 	$(PY) flow/block/sta.py --block build/block --out build/block_sta --report $(FRESH)/reports/block_timing.md
 
 # The TDC delay line: block/thr_tdc_line.v of the spec's stage cell (ours) and of its
-# reference (the kit's), each placed and routed, signed off (DRC, LVS and its planted fault),
+# reference (the kit's), each placed and routed, signed off (DRC and LVS),
 # extracted and run through flow/block/tdc_line_tran.sp at every corner of the spec; the
 # FO1 floor of the kit inverter; build/tdc_line/tdc_line.json and reports/tdc_line.md.
 # The two lines run at once under make -j2.

@@ -1,11 +1,15 @@
 """The routed block thr_chain, from build/block/block.json and build/block/thr_chain.def
-written by `make block` (flow/block/run.py)."""
+written by `make block` (flow/block/run.py); a copy of its CDL with one inverter's A and Y
+swapped (tests/faults/cdl_swap_pins.py) fails its LVS."""
 import json
 import re
+import shutil
+import subprocess
 import sys
 
 import pytest
 from conftest import BUILD, CELLS, ROOT, build_json, mark_open, tcl
+from planted import fault_file, header
 
 # Importing flow/block/run.py must not write flow/block/__pycache__: the Makefile lists
 # flow/block/* as prerequisites of the block.
@@ -14,8 +18,11 @@ sys.path.insert(0, str(ROOT / "flow"))
 sys.path.insert(0, str(ROOT / "flow/block"))
 import gates  # noqa: E402
 import run as block_run  # noqa: E402  (flow/block/run.py)
+import signoff  # noqa: E402
 
 TOP = "thr_chain"
+# The instance whose A and Y the damaged copy of the CDL swaps: the chain's first thr_inv_x1.
+SWAP_INSTANCE = "u3"
 # Every density rule of the kit's density deck (rule_decks/density.drc), as flow/block/density.py
 # measures them. Each is an expected failure only through an OPEN_FIGURES.md row
 # block.density.<rule>.
@@ -204,10 +211,43 @@ def test_lvs_of_filled_block_matches(blk):
     assert blk["lvs_filled"]["match"] is True
 
 
-def test_planted_swap_fails_lvs(blk):
-    f = blk["lvs_fault"]
-    assert f["swapped"]["A"] != f["swapped"]["Y"]
-    assert f["match"] is False, f"LVS did not catch {f['instance']} with A and Y swapped"
+def swap_pins(cdl, inst, out):
+    """tests/faults/cdl_swap_pins.py on a copy of a CDL: (exit code, what it swapped or its message)."""
+    fault = fault_file("cdl_swap_pins")
+    header(fault)
+    p = subprocess.run([sys.executable, str(fault), "--cdl", str(cdl), "--inst", inst, "--out", str(out)],
+                       capture_output=True, text=True)
+    return p.returncode, json.loads(p.stdout) if p.returncode == 0 else p.stderr
+
+
+def test_swapped_pins_fail_lvs(tmp_path, blk):
+    """The block's GDS against a copy of its CDL with u3's A and Y swapped: the flow's own LVS
+    step (deep, top ports checked) does not match; against the true CDL it matched (the
+    flow's verdict, block.json)."""
+    assert blk["lvs"]["match"] is True
+    for ext in ("gds", "cdl"):
+        src = BUILD / "block" / f"{TOP}.{ext}"
+        if not src.is_file():
+            pytest.fail(f"{src} is missing: run `make block` first")
+        shutil.copy2(src, tmp_path / src.name)
+    rc, swapped = swap_pins(tmp_path / f"{TOP}.cdl", SWAP_INSTANCE, tmp_path / f"{TOP}.swapped.cdl")
+    assert rc == 0, swapped
+    assert swapped["master"] == "thr_inv_x1" and swapped["swapped"]["A"] != swapped["swapped"]["Y"]
+    r = signoff.lvs(tmp_path / f"{TOP}.gds", tmp_path / f"{TOP}.swapped.cdl", TOP, tmp_path / "lvs", deep=True)
+    assert r["match"] is False, f"LVS did not catch {SWAP_INSTANCE} with A and Y swapped"
+
+
+@pytest.mark.parametrize("inst,message", [("u99", r"0 instance lines Xu99"),
+                                          ("t0", r"has no pin A or Y")])
+def test_swap_with_nothing_to_damage_fails(tmp_path, inst, message):
+    """The damage script stops, naming why, when the instance is not in the CDL or its master
+    has no pins A and Y (the tie t0): a copy it did not damage never reaches LVS."""
+    src = BUILD / "block" / f"{TOP}.cdl"
+    if not src.is_file():
+        pytest.fail(f"{src} is missing: run `make block` first")
+    rc, msg = swap_pins(src, inst, tmp_path / "out.cdl")
+    assert rc != 0 and re.search(message, msg), msg
+    assert not (tmp_path / "out.cdl").exists()
 
 
 def test_output_follows_input(blk):

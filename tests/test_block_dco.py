@@ -1,8 +1,9 @@
 """The routed block's DCO ring (block/thr_chain.v, the ring field of block/thr_chain.spec.tcl;
 specification, sections 3.8 and 5.2), from build/block/ written by `make block`
 (flow/block/run.py, flow/block/dco_ring.tcl, flow/block/vdda.tcl): its placement and its own
-supply VDDA, VDDA apart from VDD in LVS and a short between them caught, its post-route
-frequencies beside the cell bench's and re-measured by a deck of this test's own
+supply VDDA, VDDA apart from VDD in LVS, and a short between them in a damaged copy of the GDS
+(tests/faults/vdda_short.py; tests/cases/block_vdda_bar.py) failing the block's LVS, its
+post-route frequencies beside the cell bench's and re-measured by a deck of this test's own
 (tests/cases/block_dco_ring.sp), the STA loop break, and the ring's checks of bad input."""
 import json
 import os
@@ -14,11 +15,13 @@ from pathlib import Path
 from string import Template
 
 import pytest
-from conftest import BUILD, FRESH, ROOT, build_json, tcl
+from conftest import BUILD, FRESH, ROOT, build_json, kit_path, klayout_python, tcl
+from planted import fault_file, header
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "flow"))
 import gates  # noqa: E402
+import signoff  # noqa: E402
 
 TOP = "thr_chain"
 BLOCK = BUILD / "block"
@@ -163,7 +166,7 @@ def test_drc_clean_with_the_ring(blk, def_text):
     assert blk["drc_filled_non_density"] == {}
 
 
-# ---------------------------------------------------------------- VDDA apart, and its short
+# ---------------------------------------------------------------- VDDA apart, and a short
 def extracted_apart(cir: Path) -> dict:
     """This test's own reading of the LVS's extracted layout netlist: VDDA a port of the top
     circuit apart from VDD, on every thr_dco_stage's VDDA pin and on nothing else."""
@@ -183,7 +186,7 @@ def test_vdda_apart_in_lvs(blk, ring):
     apart from VDD, on the five stages' VDDA pins and no other instance: read by the flow and
     by this test."""
     assert blk["lvs"]["match"] is True and blk["lvs_filled"]["match"] is True
-    a = ring["short"]["apart"]
+    a = ring["apart"]
     assert a == {"extracted": f"{TOP}_extracted.cir", "ports_apart": True, "stages_on_supply": 5,
                  "stages_wrong": [], "others_on_supply": []}
     own = extracted_apart(BLOCK / "lvs" / f"{TOP}_extracted.cir")
@@ -237,11 +240,44 @@ def test_apart_check_catches_one_fault(tmp_path, how, field, bad):
     assert own["on_vdda"] < 5 or own["others"] or "VDDA" not in own["ports"]
 
 
-def test_flow_short_fails_lvs(ring):
-    """The flow's damaged copy (a Via2 where the VDDA wire crosses the VDD strap) fails LVS."""
-    s = ring["short"]["short"]
+def test_vdda_short_fails_lvs(tmp_path, blk):
+    """A copy of the block's GDS with a Via2 where the VDDA wire crosses the VDD strap
+    (tests/faults/vdda_short.py) against the block's CDL: the flow's own LVS step (deep, top
+    ports checked) does not match; the GDS as it is matched (the flow's verdict, block.json)."""
+    assert blk["lvs"]["match"] is True
+    for ext in ("gds", "cdl"):
+        src = BLOCK / f"{TOP}.{ext}"
+        if not src.is_file():
+            pytest.fail(f"{src} is missing: run `make block` first")
+        shutil.copy2(src, tmp_path / src.name)
+    fault = fault_file("vdda_short")
+    header(fault)
+    gds = tmp_path / f"{TOP}.vdda_short.gds"
+    p = subprocess.run([klayout_python(), str(fault), "--gds", str(tmp_path / f"{TOP}.gds"), "--top", TOP,
+                        "--map", str(kit_path("libs.tech/klayout/tech/sg13g2.map")),
+                        "--rules", str(kit_path("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")),
+                        "--supply", "VDDA", "--rail", "VDD", "--out", str(gds)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    s = json.loads(p.stdout)
     assert s["via"] == "Via2" and sorted(s["between"]) == ["Metal2", "Metal3"] and s["nets"] == ["VDDA", "VDD"]
-    assert s["lvs_match"] is False
+    assert signoff.lvs(gds, tmp_path / f"{TOP}.cdl", TOP, tmp_path / "lvs", deep=True)["match"] is False
+
+
+def test_vdda_short_with_nothing_to_damage_fails(tmp_path):
+    """The damage script stops, naming what it found, when no wire of the supply it is given
+    crosses a VDD wire (a supply name with no wire in the block): a copy it did not damage
+    never reaches LVS."""
+    fault = fault_file("vdda_short")
+    gds = BLOCK / f"{TOP}.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} is missing: run `make block` first")
+    p = subprocess.run([klayout_python(), str(fault), "--gds", str(gds), "--top", TOP,
+                        "--map", str(kit_path("libs.tech/klayout/tech/sg13g2.map")),
+                        "--rules", str(kit_path("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")),
+                        "--supply", "NOSUCH", "--rail", "VDD", "--out", str(tmp_path / "out.gds")],
+                       capture_output=True, text=True)
+    assert p.returncode != 0 and "no crossing of a NOSUCH wire" in p.stderr, p.stdout + p.stderr
+    assert not (tmp_path / "out.gds").exists()
 
 
 def lvs(gds: Path, cdl: Path, run_dir: Path) -> bool:
@@ -552,14 +588,14 @@ def test_report_needs_the_cell_bench(tmp_path, ring):
     provisional (development), where it says the bench was not built."""
     spec = plant(tmp_path, "block/thr_chain.spec.tcl", "json build/thr_dco_stage/signoff.json",
                  "json build/thr_dco_stage/no_such.json")
-    sim, short = BLOCK / "ring_sim" / "ring_sim.json", BLOCK / "ring_short" / "short.json"
-    p = tclsh("report", spec, sim, short)
+    sim, apart = BLOCK / "ring_sim" / "ring_sim.json", BLOCK / "ring_apart.json"
+    p = tclsh("report", spec, sim, apart)
     assert p.returncode != 0 and "the cell bench is missing" in p.stderr
-    p = tclsh("report", spec, sim, short, "provisional")
+    p = tclsh("report", spec, sim, apart, "provisional")
     assert p.returncode == 0 and "| not built |" in p.stdout and "**Cell bench not built**" in p.stdout
 
 
 def test_nokit(tmp_path):
     env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
-    p = tclsh("short", SPEC, BLOCK / f"{TOP}.gds", BLOCK / f"{TOP}.cdl", TOP, BLOCK / "lvs", tmp_path / "s", env=env)
+    p = tclsh("sim", SPEC, ROOT / "block/thr_chain.v", BLOCK / "extract" / f"{TOP}.spice", TOP, tmp_path / "s", env=env)
     assert p.returncode != 0 and p.stderr.startswith("nokit:"), p.stderr

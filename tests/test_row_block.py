@@ -1,14 +1,26 @@
 """The first stage's routed block (specification, section 8.1; block/thr_row.spec.tcl,
 flow/block/row_block.tcl): the central cells alone, placed with taps and fillers, routed and
-signed off; its gates each fed a planted miss; its spec's errors name the file, line and field."""
+signed off; a copy of its CDL with one inverter's A and Y swapped (tests/faults/cdl_swap_pins.py)
+fails its LVS; its gates each fed a planted miss; its spec's errors name the file, line and
+field."""
 import json
 import re
+import shutil
 import subprocess
+import sys
 
 import pytest
 from conftest import BUILD, ROOT, build_json
+from planted import fault_file, header
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(ROOT / "flow"))
+import signoff  # noqa: E402
 
 SPEC = ROOT / "block/thr_row.spec.tcl"
+TOP = "thr_row"
+# The instance whose A and Y the damaged copy of the CDL swaps: the chain's first inverter.
+SWAP_INSTANCE = "u1"
 
 
 def spec_field(field):
@@ -22,8 +34,29 @@ def row():
 
 
 def test_signed_off(row):
-    assert row["drc_clean"] and row["lvs_match"] and not row["lvs_fault_match"] and row["misses"] == []
+    assert row["drc_clean"] and row["lvs_match"] and row["misses"] == []
     assert row["drvs"] == 0
+
+
+def test_swapped_pins_fail_lvs(tmp_path, row):
+    """The block's GDS against a copy of its CDL with u1's A and Y swapped: the flow's own LVS
+    step (deep, top ports checked) does not match; against the true CDL it matched (the
+    flow's verdict, row_block.json)."""
+    assert row["lvs_match"] is True
+    fault = fault_file("cdl_swap_pins")
+    assert "LVS" in header(fault)["caught_by"]
+    run = BUILD / "row_block" / "signoff"
+    for ext in ("gds", "cdl"):
+        if not (run / f"{TOP}.{ext}").is_file():
+            pytest.fail(f"{run / f'{TOP}.{ext}'} is missing: run `make row_block` first")
+        shutil.copy2(run / f"{TOP}.{ext}", tmp_path / f"{TOP}.{ext}")
+    bad = tmp_path / f"{TOP}.swapped.cdl"
+    p = subprocess.run([sys.executable, str(fault), "--cdl", str(tmp_path / f"{TOP}.cdl"), "--inst", SWAP_INSTANCE,
+                        "--out", str(bad)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    swapped = json.loads(p.stdout)
+    assert swapped["instance"] == SWAP_INSTANCE and swapped["master"] == "thr_inv_x1"
+    assert signoff.lvs(tmp_path / f"{TOP}.gds", bad, TOP, tmp_path / "lvs", deep=True)["match"] is False
 
 
 def test_made_of_the_central_cells(row):
@@ -47,7 +80,7 @@ def misses(signoff: dict) -> list:
 
 
 CLEAN = {"drc": {"clean": True, "violations": {}, "first_marker_um": {}}, "lvs": {"match": True},
-         "lvs_fault": {"match": False}, "pnr": {"drvs": 0, "taps_inserted": 2, "fillers": {"thr_fill_1": 3}}}
+         "pnr": {"drvs": 0, "taps_inserted": 2, "fillers": {"thr_fill_1": 3}}}
 
 
 def test_clean_signoff_passes():
@@ -58,7 +91,6 @@ def test_clean_signoff_passes():
     ({"drc": {"clean": False, "violations": {"M1.b": 1}, "first_marker_um": {"M1.b": [1.2, 3.4, 1.5, 3.6]}}},
      "DRC M1.b x1 at (1.2, 3.4)..(1.5, 3.6) um"),
     ({"lvs": {"match": False}}, "LVS does not match"),
-    ({"lvs_fault": {"match": True}}, "LVS matches the planted fault"),
     ({"pnr": {"drvs": 1, "taps_inserted": 2, "fillers": {"thr_fill_1": 3}}}, "1 routing violations"),
     ({"pnr": {"drvs": 0, "taps_inserted": 0, "fillers": {"thr_fill_1": 3}}}, "no tap placed"),
     ({"pnr": {"drvs": 0, "taps_inserted": 2, "fillers": {}}}, "no filler placed"),
@@ -71,7 +103,7 @@ def test_each_miss_is_named(plant, expect):
 @pytest.mark.parametrize("edit, field", [
     (lambda t: t.replace("core_rows 2", "core_rows 0"), "floorplan"),
     (lambda t: t.replace("dict set spec tap        thr_tap", "dict set spec tap        thr_tapx"), "tap"),
-    (lambda t: t.replace("fault_instance u1", "fault_instance u99"), "fault_instance"),
+    (lambda t: t.replace("pin_sides  {in left out right}", "pin_sides  {in left out}"), "pin_sides"),
     (lambda t: t.replace("{thr_inv_x1 thr_tap", "{thr_nokit_cell thr_inv_x1 thr_tap"), "cells"),
 ])
 def test_broken_spec_names_file_line_field(tmp_path, edit, field):

@@ -1,17 +1,23 @@
 """The synthesized block (make synth_block: flow/synth/synth_block.tcl into build/synth_block/,
 reports/synth_block.md; specification, section 8.5): the mapped netlist and its proof against
 the RTL, each placement run's routing, rows, DRC, LVS and timing, what STA applied against the
-block's spec, and planted faults past each check: an inverted output (the proof), a changed SDC
-value (the STA comparison), and two cells with the library's old edges placed diagonally across
-a shared rail (the block's DRC)."""
+block's spec, and planted faults past each check: an inverted output (the proof), an inverter's
+A and Y swapped in a copy of each run's CDL (the block's LVS; tests/faults/cdl_swap_pins.py), a
+changed SDC value, the STA step reading another corner's Liberty (tests/faults/
+synth_sta_ss_liberty.patch) and a copy of a run whose SPEF holds one net's parasitics only
+(tests/faults/spef_drop_nets.py) (the STA comparison), and two cells with the library's old edges placed
+diagonally across a shared rail (the block's DRC)."""
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 from conftest import BUILD, FRESH, ROOT, build_json, tcl
+from planted import fault_file, header, patched_copy
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "flow"))
@@ -188,10 +194,36 @@ def test_lvs_matches(run):
     assert run["signoff"]["lvs"]["match"] is True
 
 
-def test_planted_swap_fails_lvs(run):
-    f = run["signoff"]["lvs_fault"]
-    assert f["master"] == "thr_inv_x1" and f["swapped"]["A"] != f["swapped"]["Y"]
-    assert f["match"] is False, f"LVS did not catch {f['instance']} with A and Y swapped"
+def first_inverter(netlist: Path) -> str:
+    """The instance the damaged CDL swaps: the first thr_inv_x1 of the mapped netlist in Tcl's
+    dictionary order (numbers in names by value)."""
+    names = re.findall(r"^\s*thr_inv_x1\s+(\S+)\s*\(", netlist.read_text(), re.M)
+    if not names:
+        pytest.fail(f"{netlist}: no thr_inv_x1 to swap A and Y of")
+    return tcl(f"puts [lindex [lsort -dictionary {{{' '.join(names)}}}] 0]")
+
+
+def test_swapped_pins_fail_lvs(tmp_path, run, res):
+    """The run's GDS against a copy of its CDL with the first inverter's A and Y swapped: the
+    flow's own LVS step (deep, top ports checked) does not match; against the true CDL it
+    matched (the flow's verdict, run.json)."""
+    assert run["signoff"]["lvs"]["match"] is True
+    inst = first_inverter(ROOT / res["synth"]["netlist"])
+    for ext in ("gds", "cdl"):
+        src = RUN / run["run"] / "signoff" / f"{TOP}.{ext}"
+        if not src.is_file():
+            pytest.fail(f"{src} is missing: run `make synth_block` first")
+        shutil.copy2(src, tmp_path / src.name)
+    fault = fault_file("cdl_swap_pins")
+    header(fault)
+    bad = tmp_path / f"{TOP}.swapped.cdl"
+    p = subprocess.run([sys.executable, str(fault), "--cdl", str(tmp_path / f"{TOP}.cdl"), "--inst", inst,
+                        "--out", str(bad)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    swapped = json.loads(p.stdout)
+    assert swapped["master"] == "thr_inv_x1" and swapped["swapped"]["A"] != swapped["swapped"]["Y"]
+    r = signoff.lvs(tmp_path / f"{TOP}.gds", bad, TOP, tmp_path / "lvs", deep=True)
+    assert r["match"] is False, f"LVS did not catch {inst} with A and Y swapped"
 
 
 def test_rows_filled(run, spec):
@@ -245,10 +277,11 @@ def test_sdc_is_the_specs(run):
     assert (ROOT / run["sdc"]).read_text() == p.stdout
 
 
-def sta_on(tmp_path, sdc_text, *opts):
+def sta_on(tmp_path, sdc_text, rundir=None):
+    tmp_path.mkdir(parents=True, exist_ok=True)
     sdc = tmp_path / "planted.sdc"
     sdc.write_text(sdc_text)
-    p = driver("sta", SPEC, RUN / RUNS[0], sdc, tmp_path / "sta", *opts)
+    p = driver("sta", SPEC, rundir or RUN / RUNS[0], sdc, tmp_path / "sta")
     return json.loads(p.stdout)
 
 
@@ -310,13 +343,64 @@ def test_planted_unconstrained_input_fails(tmp_path):
 
 
 def test_planted_liberty_of_another_corner_fails(tmp_path):
-    bad = sta_on(tmp_path, (RUN / RUNS[0] / f"{TOP}.sdc").read_text(), "-liberty", FRESH / "lib/thrumline_ss_1p20V_27C.lib")
+    """A copy of the repository whose STA step reads the slow corner's Liberty (tests/faults/
+    synth_sta_ss_liberty.patch), run on the first run's netlist and SPEF: the comparison names
+    the Liberty, and only it (the true step: test_sta_applied_the_spec)."""
+    tt, ss = "lib/thrumline_tt_1p20V_27C.lib", "lib/thrumline_ss_1p20V_27C.lib"
+    copy = patched_copy("synth_sta_ss_liberty", tmp_path / "repo", f"fresh/{tt}", f"fresh/{ss}")
+    sdc = tmp_path / "run.sdc"
+    shutil.copy2(RUN / RUNS[0] / f"{TOP}.sdc", sdc)
+    p = subprocess.run(["tclsh", "flow/synth/synth_block.tcl", "sta", SPEC, str(RUN / RUNS[0]), str(sdc),
+                        str(tmp_path / "sta")], cwd=copy, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    bad = json.loads(p.stdout)
     assert [b["field"] for b in bad] == ["corners.tt.liberty"], bad
+    assert bad[0]["applied"].endswith(f"build/fresh/{ss}"), bad
+
+
+def run_copy(tmp_path) -> Path:
+    """What the STA step reads of the first run (its routed netlist, its RC set's SPEF),
+    copied under tmp_path/run in the run folder's layout."""
+    spec = spec_of()
+    rc = spec["corners"]["tt"]["rc"]
+    dst = tmp_path / "run"
+    for part in (f"signoff/{TOP}.v", f"rc/{rc}/{TOP}.spef"):
+        src = RUN / RUNS[0] / part
+        if not src.is_file():
+            pytest.fail(f"{src} is missing: run `make synth_block` first")
+        (dst / part).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(src, dst / part)
+    return dst / f"rc/{rc}/{TOP}.spef"
 
 
 def test_planted_missing_parasitics_fail(tmp_path):
-    bad = sta_on(tmp_path, (RUN / RUNS[0] / f"{TOP}.sdc").read_text(), "-spef", "")
-    assert [b["field"] for b in bad] == ["corners.tt.rc", "corners.tt.rc (unannotated drivers)"], bad
+    """A copy of the run whose SPEF holds the parasitics of its first net only (tests/faults/
+    spef_drop_nets.py): the other drivers are unannotated, and the comparison says so, and only
+    that; the copy with the SPEF as it is passes."""
+    spef = run_copy(tmp_path)
+    sdc = (RUN / RUNS[0] / f"{TOP}.sdc").read_text()
+    assert sta_on(tmp_path / "true", sdc, spef.parent.parent.parent) == []
+    fault = fault_file("spef_drop_nets")
+    header(fault)
+    p = subprocess.run([sys.executable, str(fault), "--spef", str(spef), "--out", str(spef)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    assert json.loads(p.stdout)["nets_removed"] > 0
+    bad = sta_on(tmp_path / "damaged", sdc, spef.parent.parent.parent)
+    assert [b["field"] for b in bad] == ["corners.tt.rc (unannotated drivers)"], bad
+
+
+def test_missing_spef_stops_the_sta_step(tmp_path):
+    """A copy of the run without its SPEF: the STA step stops with an error, its log naming the
+    SPEF it could not read (no verdict of a run without parasitics)."""
+    spef = run_copy(tmp_path)
+    spef.unlink()
+    sdc = tmp_path / "run.sdc"
+    shutil.copy2(RUN / RUNS[0] / f"{TOP}.sdc", sdc)
+    p = driver("sta", SPEC, spef.parent.parent.parent, sdc, tmp_path / "sta", check=False)
+    assert p.returncode != 0 and "sta failed" in p.stderr and p.stdout == "", p.stdout + p.stderr
+    log = (tmp_path / "sta" / "sta.log").read_text()
+    assert re.search(rf"^Error: .*{re.escape(str(spef))}", log, re.M), log[-2000:]
 
 
 def test_same_value_gate_just_past_its_limit():

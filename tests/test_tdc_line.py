@@ -1,7 +1,9 @@
 """The TDC delay line (make tdc_line, flow/block/tdc_line.py): our line and the kit's from
 build/tdc_line/, their figures against the targets of block/thr_tdc_line.spec.tcl, the
-gates past their limits, the report's figures re-measured by tests/independent/figures/
-(tdc_check.py and its own deck tdc_edges.sp), and planted reports that must fail there.
+gates past their limits, a copy of each line's CDL with one stage's A and Y swapped
+(tests/faults/cdl_swap_pins.py) that its LVS must fail, the report's figures re-measured by
+tests/independent/figures/ (tdc_check.py and its own deck tdc_edges.sp), and planted reports
+that must fail there.
 
 A target not met is an expected failure only through an OPEN_FIGURES.md row
 tdc_line.lsb_ratio.<corner> or tdc_line.mismatch.<corner>."""
@@ -13,12 +15,14 @@ import sys
 
 import pytest
 from conftest import BUILD, FRESH, ROOT, build_json, mark_open
+from planted import fault_file, header
 
 sys.path.insert(0, str(ROOT / "flow"))
 sys.path.insert(0, str(ROOT / "flow/block"))
 sys.path.insert(0, str(ROOT / "tests/independent/figures"))
 sys.dont_write_bytecode = True  # no flow/block/__pycache__: the Makefile lists flow/block files
 import gates  # noqa: E402
+import signoff  # noqa: E402
 import tdc_check as T  # noqa: E402
 import tdc_line  # noqa: E402
 
@@ -27,6 +31,9 @@ SPEC = json.loads(subprocess.run(["tclsh", "flow/block/line_spec.tcl", str(SPEC_
                                  capture_output=True, text=True, check=True).stdout)
 CORNERS = list(SPEC["corners"])
 REPORT = FRESH / "reports/tdc_line.md"
+TOP = "thr_tdc_line"
+# The stage whose A and Y the damaged copy of the line's CDL swaps: the middle one.
+SWAP_INSTANCE = "s4"
 
 
 @pytest.fixture(scope="module")
@@ -74,9 +81,31 @@ def test_signed_off(line, side):
     x = line[side]
     assert x["drc"]["clean"], x["drc"]["violations"]
     assert x["lvs"]["match"]
-    assert not x["lvs_fault"]["match"], "the planted fault was not caught"
     assert gates.no_violations(x["pnr"]["drvs"])
     assert x["def"]["rows_on_grid"]
+
+
+@pytest.mark.parametrize("side", ["ours", "kit"])
+def test_swapped_pins_fail_lvs(tmp_path, line, side):
+    """The line's GDS against a copy of its CDL with s4's A and Y swapped: the flow's own LVS
+    step (deep, top ports checked) does not match; against the true CDL it matched (the
+    flow's verdict, tdc_line.json)."""
+    assert line[side]["lvs"]["match"] is True
+    for ext in ("gds", "cdl"):
+        src = BUILD / "tdc_line" / side / f"{TOP}.{ext}"
+        if not src.is_file():
+            pytest.fail(f"{src} is missing: run `make tdc_line` first")
+        shutil.copy2(src, tmp_path / src.name)
+    fault = fault_file("cdl_swap_pins")
+    header(fault)
+    bad = tmp_path / f"{TOP}.swapped.cdl"
+    p = subprocess.run([sys.executable, str(fault), "--cdl", str(tmp_path / f"{TOP}.cdl"), "--inst", SWAP_INSTANCE,
+                        "--out", str(bad)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    swapped = json.loads(p.stdout)
+    assert swapped["master"] == line[side]["stage"] and swapped["swapped"]["A"] != swapped["swapped"]["Y"]
+    r = signoff.lvs(tmp_path / f"{TOP}.gds", bad, TOP, tmp_path / "lvs", deep=True)
+    assert r["match"] is False, f"LVS did not catch {SWAP_INSTANCE} with A and Y swapped"
 
 
 @pytest.mark.parametrize("side", ["ours", "kit"])

@@ -10,15 +10,12 @@
 #   tclsh flow/block/dco_ring.tcl sim SPEC NETLIST BLOCK_SPICE TOP OUT
 #       the post-route runs of the ring (flow/block/dco_tran.sp) at each code of the spec, on the
 #       extracted block; OUT/ring_sim.json
-#   tclsh flow/block/dco_ring.tcl short SPEC GDS CDL TOP LVS_DIR OUT
-#       the supply kept apart: the block LVS run's extracted layout netlist (LVS_DIR) holds the
-#       supply as a net of its own on the stages' supply pins; a damaged copy of the GDS with
-#       the supply joined to VDD (flow/block/vdda_short.py: a Via2 where the supply stripe
-#       crosses a VDD strap) must fail LVS; OUT/short.json
 #   tclsh flow/block/dco_ring.tcl apart SPEC LVS_DIR TOP
-#       the first half of short alone, as JSON (the tests feed it planted netlists)
-#   tclsh flow/block/dco_ring.tcl report SPEC SIM_JSON SHORT_JSON [provisional]
-#       the report section (markdown) of the ring: the supply's checks (short's JSON), its
+#       the supply kept apart, as JSON: the block LVS run's extracted layout netlist (LVS_DIR)
+#       holds the supply as a top port apart from VDD, on the supply pins of the stages (their
+#       VDD pins on VDD) and on no pin of any other instance
+#   tclsh flow/block/dco_ring.tcl report SPEC SIM_JSON APART_JSON [provisional]
+#       the report section (markdown) of the ring: the supply's check (apart's JSON), its
 #       post-route frequencies beside the cell bench's (ring.bench of the spec; required
 #       unless the views are provisional)
 # Errors name the file, the line and the field (flow/spec.tcl's spec::need and spec::where).
@@ -418,22 +415,7 @@ proc ring::sim {spec r nlfile block_spice top out} {
         }]]]\n
 }
 
-# ---------------------------------------------------------------- the supply apart, and its short
-# The kit's LVS (deep mode, top ports checked) on a GDS against a CDL: match or not; an error
-# when the deck gives no verdict (it exits 0 either way).
-proc ring::lvs {gds cdl top dir} {
-    file mkdir $dir
-    set deck [file join [kit] libs.tech klayout tech lvs run_lvs.py]
-    set py [env PYTHON_EXE ""]
-    if {$py eq ""} { error "nokit: PYTHON_EXE is not set (a Python with the klayout module, for the kit's decks)" }
-    catch {exec $py $deck --layout=$gds --netlist=$cdl --topcell=$top --run_dir=$dir --run_mode=deep \
-        > [file join $dir lvs.out] 2>@1}
-    set text [slurp [file join $dir lvs.out]]
-    if {[string first "Congratulations! Netlists match." $text] >= 0} { return 1 }
-    if {[string first "Netlists don't match" $text] >= 0} { return 0 }
-    error "run_lvs.py on $gds gave no verdict; see $dir/lvs.out"
-}
-
+# ---------------------------------------------------------------- the supply apart
 # The supply in the LVS's extracted layout netlist (TOP_extracted.cir of the block's LVS run):
 # a port of the top circuit apart from VDD; on the supply pin of every stage and on no pin of
 # any other instance; every stage's VDD pin on VDD.
@@ -478,33 +460,6 @@ proc ring::apart {spec lvs_dir top} {
         stages_wrong $bad others $others]
 }
 
-proc ring::short {spec gds cdl top lvs_dir out} {
-    variable root
-    kit
-    file mkdir $out
-    set a [apart $spec $lvs_dir $top]
-    set map [file join [file dirname $gds] sg13g2.map]
-    set damaged [file join $out $top.vdda_short.gds]
-    set py [env PYTHON_EXE ""]
-    if {$py eq ""} { error "nokit: PYTHON_EXE is not set (a Python with the klayout module, for the kit's decks)" }
-    set rules [file join [kit] libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
-    if {[catch {exec $py [file join $root flow block vdda_short.py] --gds $gds --top $top --map $map \
-            --supply [dict get $spec ring supply pin] --rail VDD --rules $rules --out $damaged 2>@1} via]} {
-        error "vdda_short.py: $via"
-    }
-    set v [json::json2dict $via]
-    set match [lvs $damaged $cdl $top [file join $out lvs]]
-    set s json::write::string
-    spit [file join $out short.json] [json::write object \
-        apart [json::write object extracted [$s [file tail [dict get $a file]]] \
-            ports_apart [expr {[dict get $a port] ? "true" : "false"}] stages_on_supply [dict get $a stages] \
-            stages_wrong [json::write array {*}[lmap x [dict get $a stages_wrong] {$s $x}]] \
-            others_on_supply [json::write array {*}[lmap x [dict get $a others] {$s $x}]]] \
-        short [json::write object via [$s [dict get $v via]] between [json::write array {*}[lmap x [dict get $v between] {$s $x}]] \
-            nets [json::write array {*}[lmap x [dict get $v nets] {$s $x}]] box_um [json::write array {*}[dict get $v box_um]] \
-            gds [$s [file tail $damaged]] lvs_match [expr {$match ? "true" : "false"}]]]\n
-}
-
 # ---------------------------------------------------------------- report
 # The cell bench's frequency of a code (ring.bench), or "" when its JSON is missing.
 proc ring::bench_f {spec code} {
@@ -519,9 +474,9 @@ proc ring::bench_f {spec code} {
     return [dict get $d {*}$keys]
 }
 
-proc ring::report {spec sim_json short_json provisional} {
+proc ring::report {spec sim_json apart_json provisional} {
     set r [json_file $sim_json]
-    set sh [json_file $short_json]
+    set a [json_file $apart_json]
     set rg [dict get $spec ring]
     set stages [dict get $rg stages]
     set b [dict get $rg bench json]
@@ -536,8 +491,6 @@ proc ring::report {spec sim_json short_json provisional} {
         flow/block/block_spec.tcl): the loop opened at [dict get $rg sta_break inst]\
         [dict get $rg sta_break from] -> [dict get $rg sta_break to] (set_disable_timing), the trim ports held at\
         code [dict get $rg sta_code] (set_case_analysis)." ""
-    set a [dict get $sh apart]
-    set v [dict get $sh short]
     set sup [dict get $rg supply pin]
     set ok [expr {[dict get $a ports_apart] && [dict get $a stages_on_supply] == [llength $stages] \
         && ![llength [dict get $a stages_wrong]] && ![llength [dict get $a others_on_supply]]}]
@@ -545,11 +498,7 @@ proc ring::report {spec sim_json short_json provisional} {
         "| $sup in the block LVS's extracted layout netlist ([dict get $a extracted]) | [expr {$ok ? "a net of its own:\
             a top port apart from VDD, on the $sup pins of the [dict get $a stages_on_supply] stages (their VDD pins on VDD)\
             and on no other instance" : "NOT APART: [dict get $a stages_on_supply] stages on $sup, wrong\
-            [dict get $a stages_wrong], others [dict get $a others_on_supply]"}] |" \
-        "| LVS of a damaged copy with $sup joined to VDD (a [dict get $v via] at\
-            [join [lmap x [dict get $v box_um] {format %g $x}] {, }] um, where the [lindex [dict get $v between] 0] wire\
-            of $sup crosses the [lindex [dict get $v between] 1] wire of VDD) | [expr {[dict get $v lvs_match] ?\
-            "MATCH (short not caught)" : "mismatch (caught)"}] |" ""
+            [dict get $a stages_wrong], others [dict get $a others_on_supply]"}] |" ""
     lappend L "[dict get $r corner], [dict get $r temp_c] C, [dict get $rg supply pin] [format %g [dict get $r vdda_v]] V,\
         VDD [format %g [dict get $r vdd_v]] V, trim bits at VDD or 0 V, [format %g [dict get $r load_ff]] fF on\
         `[dict get $r port]`; Magic C extraction of the routed GDS (flow/block/dco_tran.sp). Frequency: the mean of\
@@ -588,24 +537,21 @@ proc ring::main {argv} {
             if {[llength $argv] != 6} { error "usage: dco_ring.tcl sim SPEC NETLIST BLOCK_SPICE TOP OUT" }
             sim $spec [check $spec [lindex $argv 2]] [lindex $argv 2] {*}[lrange $argv 3 end]
         }
-        short {
-            if {[llength $argv] != 7} { error "usage: dco_ring.tcl short SPEC GDS CDL TOP LVS_DIR OUT" }
-            short $spec {*}[lrange $argv 2 end]
-        }
         apart {
             if {[llength $argv] != 4} { error "usage: dco_ring.tcl apart SPEC LVS_DIR TOP" }
             set a [apart $spec [lindex $argv 2] [lindex $argv 3]]
             set s json::write::string
-            puts [json::write object ports_apart [expr {[dict get $a port] ? "true" : "false"}] \
+            puts [json::write object extracted [$s [file tail [dict get $a file]]] \
+                ports_apart [expr {[dict get $a port] ? "true" : "false"}] \
                 stages_on_supply [dict get $a stages] \
                 stages_wrong [json::write array {*}[lmap x [dict get $a stages_wrong] {$s $x}]] \
                 others_on_supply [json::write array {*}[lmap x [dict get $a others] {$s $x}]]]
         }
         report {
-            if {[llength $argv] ni {4 5}} { error "usage: dco_ring.tcl report SPEC SIM_JSON SHORT_JSON \[provisional\]" }
+            if {[llength $argv] ni {4 5}} { error "usage: dco_ring.tcl report SPEC SIM_JSON APART_JSON \[provisional\]" }
             puts [report $spec [lindex $argv 2] [lindex $argv 3] [expr {[lindex $argv 4] eq "provisional"}]]
         }
-        default { error "dco_ring.tcl: unknown command '$cmd' (check, pnr, sim, apart, short, report)" }
+        default { error "dco_ring.tcl: unknown command '$cmd' (check, pnr, sim, apart, report)" }
     }
 }
 

@@ -1,15 +1,14 @@
 # The routed block of CI's first stage (specification, section 8.1): a block of the central
 # cells only, built from their views before any other cell exists. Its spec
 # (block/thr_row.spec.tcl) names the netlist, the cells, the floorplan counts, the tap and
-# fillers and the planted LVS fault; the library views of those cells are merged on their
-# own (flow/views.py lib), then the block goes through the routed blocks' steps
-# (flow/block/run.py signoff: OpenROAD place and route, GDS, the kit's DRC with density off,
-# LVS, the planted fault's LVS).
+# the fillers; the library views of those cells are merged on their own (flow/views.py lib),
+# then the block goes through the routed blocks' steps (flow/block/run.py signoff: OpenROAD
+# place and route, GDS, the kit's DRC with density off, LVS).
 #
 #   tclsh flow/block/row_block.tcl SPEC OUT [--views DIR]
 #       OUT/lib/ (the cells' merged LEF, CDL, Verilog, GDS), OUT/signoff/ (the run),
-#       OUT/row_block.json (the verdict). A miss (DRC markers, an LVS mismatch, a planted
-#       fault LVS matches, routing violations, no tap or filler placed) stops it with exit 1
+#       OUT/row_block.json (the verdict). A miss (DRC markers, an LVS mismatch, routing
+#       violations, no tap or filler placed) stops it with exit 1
 #       and a message naming the check (and for DRC the rule and place); a broken spec with
 #       exit 2 naming its file, line and field.
 #       --views: the folder of the cells' views (default cells/)
@@ -43,10 +42,6 @@ proc rowblk::among {names pool} {
     expr {[llength $names] > 0}
 }
 
-proc rowblk::has_instance {netlist name} {
-    regexp -line "^\\s*\\S+\\s+[string map {. \\.} $name]\\s*\\(" [thr::slurp $netlist]
-}
-
 # The spec, checked field by field; an error names the file, the line and the field (flow/spec.tcl's
 # spec::need and spec::where, as the other block specs').
 proc rowblk::load {file} {
@@ -57,7 +52,7 @@ proc rowblk::load {file} {
     set spec {}
     if {[catch {source $file} msg opts]} { error "$file:[dict get $opts -errorline]: $msg" }
     spec::need $spec block {[regexp {^[A-Za-z_]\w*$} $v]} "must be a name"
-    set nl [spec::need $spec netlist {[file isfile $v]} "must be a netlist file"]
+    spec::need $spec netlist {[file isfile $v]} "must be a netlist file"
     set cells [spec::need $spec cells {[rowblk::are_cells $v]} "must be cells under cells/ (NAME/NAME.spec.tcl)"]
     foreach f {tap fillers} {
         spec::need $spec $f "\[rowblk::among \$v [list $cells]\]" "must be of the block's cells"
@@ -68,7 +63,6 @@ proc rowblk::load {file} {
     }
     set core [dict get $spec floorplan core_sites]
     spec::need $spec floorplan.strap_offset_sites "\$v < $core - 4" "leaves no room in core_sites ($core)"
-    spec::need $spec fault_instance "\[rowblk::has_instance [list $nl] \$v\]" "must be an instance of $nl"
     spec::need $spec pin_sides {[llength $v] % 2 == 0} "must be a list of pin side pairs"
     return $spec
 }
@@ -84,7 +78,6 @@ proc rowblk::block_json {spec out} {
         margin_sites [dict get $fp margin_sites] margin_rows [dict get $fp margin_rows] \
         tap_master [json::write string [dict get $spec tap]] \
         strap_pitch_sites [expr {2 * ($core - 4)}] strap_offset_sites [dict get $fp strap_offset_sites] \
-        fault_instance [json::write string [dict get $spec fault_instance]] \
         pin_sides [json::write object {*}$sides] \
         fillers [json::write array {*}[lmap f [dict get $spec fillers] {json::write string $f}]] \
         drc_threads 1
@@ -105,7 +98,6 @@ proc rowblk::misses {so} {
         }
     }
     if {![dict get $so lvs match]} { lappend out "LVS does not match the block's CDL" }
-    if {[dict get $so lvs_fault match]} { lappend out "LVS matches the planted fault" }
     set pnr [dict get $so pnr]
     if {[dict get $pnr drvs] != 0} { lappend out "[dict get $pnr drvs] routing violations" }
     if {[dict get $pnr taps_inserted] < 1} { lappend out "no tap placed" }
@@ -145,12 +137,11 @@ proc rowblk::main {argv} {
         taps_inserted [dict get $pnr taps_inserted] drvs [dict get $pnr drvs] \
         drc_clean [expr {[dict get $so drc clean] ? "true" : "false"}] \
         lvs_match [expr {[dict get $so lvs match] ? "true" : "false"}] \
-        lvs_fault_match [expr {[dict get $so lvs_fault match] ? "true" : "false"}] \
         misses [json::write array {*}[lmap m $bad {json::write string $m}]]]\n
     if {[llength $bad]} { die 1 "[dict get $spec block]: [join $bad {; }] (see [thr::rel $out/signoff])" }
-    puts "row_block: [dict get $spec block] routed and signed off: DRC clean, LVS match, planted fault caught,\
+    puts "row_block: [dict get $spec block] routed and signed off: DRC clean, LVS match,\
           [dict get $pnr taps_inserted] taps"
 }
 
-# Sourced, it defines the procs only (the tests judge planted sign-offs with rowblk::misses).
+# Sourced, it defines the procs only (the tests judge sign-offs of their own with rowblk::misses).
 if {[file normalize $::argv0] eq [file normalize [info script]]} { rowblk::main $argv }

@@ -10,7 +10,7 @@ them with provisional views (development only: the report then says so).
 Writes OUT/block.json (every figure), OUT/* (runs) and the report. Settings:
 flow/block/settings.py. Steps: flow/block/pnr.tcl (OpenROAD), stream.py, density.py (KLayout
 Python), seal_fill.py (klayout binary, $KLAYOUT: the kit's filler macros), chain_tran.sp (ngspice).
-route_and_signoff() (place and route, GDS, DRC, LVS with its planted fault) takes any block of
+route_and_signoff() (place and route, GDS, DRC, LVS) takes any block of
 settings.py: the TDC line (flow/block/tdc_line.py) is built by it too, and so is a block another
 flow describes in a JSON file (the synthesized block, flow/synth/synth_block.tcl):
 
@@ -338,27 +338,6 @@ def block_cdl(raw: Path, lib_cdl: Path, dst: Path, masters=None) -> str:
     return m.group(0)
 
 
-def planted_fault(cdl: Path, dst: Path, inst: str) -> dict:
-    """The same CDL with the nets on pins A and Y of one instance swapped (pin positions from
-    the master's .SUBCKT line in the same CDL)."""
-    text = cdl.read_text()
-    lines = text.splitlines()
-    for i, ln in enumerate(lines):
-        f = ln.split()
-        if f and f[0] == f"X{inst}":
-            master = f[-1]
-            m = re.search(rf"^\.SUBCKT\s+{re.escape(master)}\s+(.*)$", text, re.M | re.I)
-            if not m:
-                fail(f"{cdl}: no .SUBCKT {master}")
-            pins = m.group(1).split()
-            a, y = 1 + pins.index("A"), 1 + pins.index("Y")
-            f[a], f[y] = f[y], f[a]
-            lines[i] = " ".join(f)
-            dst.write_text("\n".join(lines) + "\n")
-            return {"instance": inst, "master": master, "swapped": {"A": f[y], "Y": f[a]}}
-    fail(f"{cdl}: no instance X{inst}")
-
-
 # ---------------------------------------------------------------- simulation
 def subckt_pins(netlist: Path, cell: str) -> list:
     try:
@@ -551,8 +530,8 @@ def route_and_signoff(block: dict, t: dict, views: dict, out: Path, defines: dic
     """Steps shared by every block (block: a dict of flow/block/settings.py, CHAIN or LINE;
     t: its grid, S.template() or S.kit_grid()): place and route with pnr.tcl, the placed rows
     checked, the GDS streamed with the cells' GDS merged in, DRC (full deck, density off),
-    LVS (deep, top ports checked) against the block CDL and against a planted fault.
-    Writes OUT/TOP.{def,odb,v,gds,cdl}; returns {pnr, def, drc, lvs, lvs_fault}."""
+    LVS (deep, top ports checked) against the block CDL.
+    Writes OUT/TOP.{def,odb,v,gds,cdl}; returns {pnr, def, drc, lvs}."""
     top = block["top"]
     res = {}
     # 1. place and route
@@ -596,13 +575,11 @@ def route_and_signoff(block: dict, t: dict, views: dict, out: Path, defines: dic
     # 3. DRC (full deck, extra rules on, density off) on the routed GDS
     res["drc"] = signoff.drc(gds, top, out / "drc", threads=block.get("drc_threads", 1))
 
-    # 4. LVS against the block CDL, and a planted fault
+    # 4. LVS against the block CDL
     cdl = out / f"{top}.cdl"
     # placed_cdl_only: the cells' CDL holds many more cells than the block places (the kit's)
     block_cdl(out / f"{top}.raw.cdl", views["cdl"], cdl, pnr["masters"] if placed_cdl_only else None)
     res["lvs"] = signoff.lvs(gds, cdl, top, out / "lvs", deep=True)
-    fault = planted_fault(cdl, out / f"{top}.fault.cdl", block["fault_instance"])
-    res["lvs_fault"] = {**fault, **signoff.lvs(gds, out / f"{top}.fault.cdl", top, out / "lvs_fault", deep=True)}
     return res
 
 
@@ -686,7 +663,7 @@ def main():
                                        "signal_layers": S.SIGNAL_LAYERS, "strap_layer": S.STRAP_LAYER,
                                        "strap_w_um": S.STRAP_W, "seed": S.SEED}}
 
-    # 1-4. place and route, GDS, DRC, LVS and its planted fault
+    # 1-4. place and route, GDS, DRC, LVS
     res.update(route_and_signoff(S.CHAIN, t, views, out))
     die = res["pnr"]["die_um"]
     gds, cdl = out / f"{top}.gds", out / f"{top}.cdl"
@@ -729,18 +706,17 @@ def main():
     res["wire_c_ff"] = wire_caps(block_spice, top)
     res["sim"] = simulate(block_spice, cell_spice, chain, out / "sim", top)
 
-    # 7. the DCO ring (flow/block/dco_ring.tcl): its supply apart from VDD in the layout LVS
-    #    extracted and a planted VDDA-VDD short that LVS must catch; its post-route runs at each
-    #    code of the spec; its report section, beside the cell bench (required but with
-    #    provisional views)
+    # 7. the DCO ring (flow/block/dco_ring.tcl): its supply apart from VDD in the netlist the
+    #    block LVS extracted from the layout; its post-route runs at each code of the spec; its
+    #    report section, beside the cell bench (required but with provisional views)
     if chain["ring"]:
-        ring_tcl("short", gds, cdl, top, out / "lvs", out / "ring_short")
+        apart = out / "ring_apart.json"
+        apart.write_text(ring_tcl("apart", out / "lvs", top))
         ring_tcl("sim", S.NETLIST, block_spice, top, out / "ring_sim")
-        res["ring"] = {"short": json.loads((out / "ring_short" / "short.json").read_text()),
+        res["ring"] = {"apart": json.loads(apart.read_text()),
                        "sim": json.loads((out / "ring_sim" / "ring_sim.json").read_text()),
                        "placed": res["pnr"]["ring"],
-                       "section": ring_tcl("report", out / "ring_sim" / "ring_sim.json",
-                                           out / "ring_short" / "short.json",
+                       "section": ring_tcl("report", out / "ring_sim" / "ring_sim.json", apart,
                                            *(["provisional"] if provisional else []))}
 
     (out / "block.json").write_text(json.dumps(res, indent=1) + "\n")
@@ -782,7 +758,6 @@ def report(r: dict, path: Path):
           "| check | verdict |", "|---|---|",
           f"| DRC, full deck with extra rules, routed GDS | {'clean' if r['drc']['clean'] else 'FAIL ' + json.dumps(r['drc']['violations'])} |",
           f"| LVS (deep, top ports checked) against the block CDL | {'match' if r['lvs']['match'] else 'MISMATCH'} |",
-          f"| LVS of the planted fault ({r['lvs_fault']['instance']}: nets on A and Y swapped) | {'mismatch (caught)' if not r['lvs_fault']['match'] else 'MATCH (fault not caught)'} |",
           f"| LVS of the filled GDS | {'match' if r['lvs_filled']['match'] else 'MISMATCH'} |",
           f"| DRC of the filled GDS, non-density rules | {'clean' if not r['drc_filled_non_density'] else 'FAIL ' + json.dumps(r['drc_filled_non_density'])} |",
           "", "## Density after fill", "",

@@ -7,7 +7,7 @@ cells (kit_grid), never retyped here.
 Two blocks are built by the same scripts (flow/block/run.py, pnr.tcl, stream.py): thr_chain
 (make block; the module-level names below, CHAIN) and the TDC delay line thr_tdc_line (make
 tdc_line; LINE, built once from our cells and once from the kit's, flow/block/tdc_line.py).
-A block is a dict of its own: top, netlist, floorplan counts, tap master, planted fault."""
+A block is a dict of its own: top, netlist, floorplan counts, tap master, fillers."""
 import functools
 import json
 import math
@@ -84,14 +84,12 @@ THREADS = 2              # openroad threads (at most 3 cores for the whole run)
 # its own, each reading the layout again; on the routed block that took 192 CPU-s against 48
 # in one process, and longer on the clock too (193 s against 121 s on a busy machine).
 DRC_MP = 1
-FAULT_INSTANCE = "u3"    # the planted LVS fault: this instance's A and Y nets swapped in the CDL
 CORNER = "mos_tt"
 
 # thr_chain as a block dict (what pnr.tcl and the sign-off steps of run.py take).
 CHAIN = {"top": TOP, "netlist": NETLIST, "core_sites": CORE_SITES, "core_rows": CORE_ROWS,
          "margin_sites": MARGIN_SITES, "margin_rows": MARGIN_ROWS, "tap_master": TAP_MASTER,
          "strap_pitch_sites": STRAP_PITCH_SITES, "strap_offset_sites": STRAP_OFFSET_SITES,
-         "fault_instance": FAULT_INSTANCE,
          # the decap too: the block holds every cell of the library (specification, section 8.5)
          "fillers": [DECAP] + FILLERS,
          # The PFD's pins on the top edge, so that the chain does not cross it (with every pin
@@ -118,7 +116,7 @@ LINE = {"top": "thr_tdc_line", "netlist": ROOT / "block/thr_tdc_line.v",
         # No taps: every stage carries its own ties (each cell is DRC clean alone, LU.*
         # included); tapcell put its one tap of this row in the line's way (first run: stage
         # 8 was pushed between stages 3 and 4).
-        "tap_master": "", "fault_instance": "s4", "fillers": FILLERS,
+        "tap_master": "", "fillers": FILLERS,
         # Metal2 straps at the two ends of the row only (line_block). Detailed placement
         # keeps cells from under a strap, so straps inside the row would split the line
         # into groups with longer wires between them, an uneven tap load.

@@ -978,7 +978,8 @@ def report(r: dict, spec: dict, path: Path):
     L += [
          "## Conditions STA applied", "",
          "Each value is read back from OpenSTA's own output (report_checks, report_net, report_check_types,",
-         "write_sdc) and equals the spec's; tests/test_block_timing.py checks it again and plants a changed SDC.", "",
+         "write_sdc) and equals the spec's; tests/test_block_timing.py checks it again, and runs STA on copies of",
+         "the SDC with one value changed, which its comparison must flag.", "",
          "| field | spec | SDC command |", "|---|---|---|",
          f"| clock | {spec['clock']['name']}, period {spec['clock']['period_ns']:g} ns (virtual: no source pin) | create_clock |",
          f"| input delay on {spec['input']['port']} | {spec['input']['delay_ns']:g} ns | set_input_delay |",

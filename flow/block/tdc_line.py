@@ -1,10 +1,10 @@
 """The TDC delay line (make tdc_line): block/thr_tdc_line.v built twice, of our stage cell and
 of the kit's, by the block flow's own steps (flow/block/run.py: route_and_signoff with
-pnr.tcl and stream.py, the kit's DRC with density off and the block LVS with its planted
-fault), extracted with Magic (flow/extract.py), each tap loaded with the capture-flop load
-in the deck flow/block/tdc_line_tran.sp, one rising and one falling edge through it at
-every corner of block/thr_tdc_line.spec.tcl; beside them the physical floor, the FO1 stage
-delay of the kit's inverter post-layout.
+pnr.tcl and stream.py, the kit's DRC with density off and the block LVS), extracted with
+Magic (flow/extract.py), each tap loaded with the capture-flop load in the deck
+flow/block/tdc_line_tran.sp, one rising and one falling edge through it at every corner of
+block/thr_tdc_line.spec.tcl; beside them the physical floor, the FO1 stage delay of the
+kit's inverter post-layout.
 
     python3 flow/block/tdc_line.py line --which ours --out build/tdc_line/ours
     python3 flow/block/tdc_line.py line --which kit --out build/tdc_line/kit
@@ -313,8 +313,6 @@ def report(r: dict, path: Path):
           both(lambda x: "clean" if x["drc"]["clean"] else "FAIL " + json.dumps(x["drc"]["violations"])),
           "| LVS (deep, top ports checked) against the block CDL " +
           both(lambda x: "match" if x["lvs"]["match"] else "MISMATCH"),
-          f"| LVS of the planted fault ({ours['lvs_fault']['instance']}: nets on A and Y swapped) " +
-          both(lambda x: "mismatch (caught)" if not x["lvs_fault"]["match"] else "MATCH (fault not caught)"),
           "", "## Placement and routing", "",
           f"| figure | ours ({ours['stage']}) | kit ({kl['stage']}) |", "|---|---|---|",
           "| cells " + both(lambda x: ", ".join(f"{m} {c}" for m, c in sorted(x["pnr"]["masters"].items()))),

@@ -108,10 +108,6 @@ filler_placement put in the rows' gaps (LEF CLASS CORE SPACER) apart." ""
     lappend L [row "LVS (deep, top ports checked) against the block CDL" {*}[sb::each_run {
         expr {[dict get $r signoff lvs match] ? "match" : "MISMATCH"}
     }]]
-    lappend L [row "LVS of the planted fault (an inverter's A and Y swapped)" {*}[sb::each_run {
-        set f [dict get $r signoff lvs_fault]
-        string cat [expr {[dict get $f match] ? "MATCH (fault not caught)" : "mismatch (caught)"}] " ([dict get $f instance])"
-    }]]
     lappend L ""
 
     set c [dict get $spec clock]

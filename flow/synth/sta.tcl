@@ -2,7 +2,7 @@
 # written from the block's spec. Reports what STA applied and the worst path.
 #   sta -no_splash -exit flow/synth/sta.tcl     with THR_STA_SETTINGS=<dir>/sta_settings.tcl
 # The settings file (written by flow/synth/synth_block.tcl) sets cfg(*): liberty, netlist,
-# top, spef ("": none), rc_name, scene, sdc, digits, report, sdc_out.
+# top, spef, rc_name, scene, sdc, digits, report, sdc_out.
 # The report is one file of sections, each opened by a line `### NAME`; flow/synth/sta_check.tcl
 # reads it (and so do the tests): every figure there is STA's own output.
 
@@ -14,12 +14,8 @@ read_verilog $cfg(netlist)
 link_design $cfg(top)
 # The scene pairs the corner's Liberty with its RC set's SPEF; the SDC after it (set_load read
 # before define_scene stays with the default scene and is lost).
-if {$cfg(spef) ne ""} {
-    read_spef -name $cfg(rc_name) $cfg(spef)
-    define_scene $cfg(scene) -mode default -liberty $cfg(liberty) -spef $cfg(rc_name)
-} else {
-    define_scene $cfg(scene) -mode default -liberty $cfg(liberty)
-}
+read_spef -name $cfg(rc_name) $cfg(spef)
+define_scene $cfg(scene) -mode default -liberty $cfg(liberty) -spef $cfg(rc_name)
 read_sdc $cfg(sdc)
 
 set rpt [open $cfg(report) w]
@@ -49,7 +45,7 @@ foreach lib [get_libs *] {
     put "liberty [get_name $lib] [get_property $lib filename]"
 }
 section spef
-if {$cfg(spef) ne ""} { put "spef $cfg(rc_name)" }
+put "spef $cfg(rc_name)"
 section ports
 foreach p [all_inputs] { put "input [get_full_name $p]" }
 foreach p [all_outputs] { put "output [get_full_name $p]" }

@@ -1,7 +1,8 @@
 # What OpenSTA applied to a synthesized block, read from its own report (flow/synth/sta.tcl),
 # against the block's spec: the SDC's clock, input and output delays, input transitions and
 # loads on every port, the derates and limits, and the corner's Liberty and RC set. A check of
-# the flow (flow/synth/synth_block.tcl stops on any difference) and of the tests' planted SDCs.
+# the flow (flow/synth/synth_block.tcl stops on any difference), which the tests also run on
+# copies of the SDC with a value changed.
 #   tclsh flow/synth/sta_check.tcl SPEC REPORT      the differences as JSON, [] when none
 # or `source flow/synth/sta_check.tcl` and call stachk::compare from Tcl.
 package require json::write

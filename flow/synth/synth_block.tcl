@@ -9,10 +9,8 @@
 #   tclsh flow/synth/synth_block.tcl equiv  SPEC NETLIST OUT         the proof, OUT/equiv.json
 #   tclsh flow/synth/synth_block.tcl run    SPEC RUN SYNTH OUT [-lef F -cdl F -gds F]
 #                                                                     one placement run, OUT/run.json
-#   tclsh flow/synth/synth_block.tcl sta    SPEC RUNDIR SDC OUT [-liberty F] [-spef F]
-#                                                                     STA of a routed run with an SDC (or
-#                                                                     Liberty, SPEF); prints what differs
-#                                                                     from the spec
+#   tclsh flow/synth/synth_block.tcl sta    SPEC RUNDIR SDC OUT       STA of a routed run with an SDC;
+#                                                                     prints what differs from the spec
 #   tclsh flow/synth/synth_block.tcl report SPEC BUILD REPORT        BUILD/synth_block.json, the report
 #
 # SPEC: block/NAME.spec.tcl (flow/synth/synth_spec.tcl). -lef/-cdl/-gds: provisional library
@@ -205,25 +203,13 @@ proc sb::core {area util} {
     return [list $sites $rows]
 }
 
-# The planted LVS fault's instance: the first inverter of the mapped netlist (its A and Y
-# swapped in the CDL; route_and_signoff).
-proc sb::fault_instance {netlist} {
-    set names [lmap {- n} [regexp -all -line -inline {^\s*thr_inv_x1\s+(\S+)\s*\(} [sb::slurp $netlist]] {set n}]
-    if {![llength $names]} { sb::fail "$netlist: no thr_inv_x1 for the planted LVS fault" }
-    return [lindex [lsort -dictionary $names] 0]
-}
-
-# Run STA with an SDC on a routed run's netlist and SPEF; returns the parsed report.
-# over: another liberty or spef ("" for none) than the spec's corner pairs (a test's plants).
-proc sb::sta_run {spec rundir sdc out {over {}}} {
+# Run STA with an SDC on a routed run's netlist and its SPEF, at the spec's corner (its
+# Liberty, the SPEF of its RC set); returns the parsed report.
+proc sb::sta_run {spec rundir sdc out} {
     set top [dict get $spec block]
     set rc [dict get $spec corners tt rc]
     set liberty [sb::fresh [dict get $spec corners tt liberty]]
     set spef [file normalize $rundir/rc/$rc/$top.spef]
-    if {[dict exists $over liberty]} { set liberty [file normalize [dict get $over liberty]] }
-    if {[dict exists $over spef]} {
-        set spef [expr {[dict get $over spef] eq "" ? "" : [file normalize [dict get $over spef]]}]
-    }
     file mkdir $out
     sb::cfg_file $out/sta_settings.tcl [list liberty $liberty \
         netlist [file normalize $rundir/signoff/$top.v] top $top spef $spef \
@@ -249,7 +235,7 @@ proc sb::run {spec_file name synth out views} {
     file mkdir $out
     set times [dict create]
 
-    # 1-4. place, fill, route, GDS, DRC, LVS and its planted fault: the chain block's steps
+    # 1-4. place, fill, route, GDS, DRC, LVS: the chain block's steps
     lassign [sb::core [dict get $syn area_um2] [dict get $r utilisation]] sites rows
     set fp [dict get $spec floorplan]
     set block [sb::j obj [list top [sb::j str $top] netlist [sb::j str $netlist] \
@@ -257,7 +243,7 @@ proc sb::run {spec_file name synth out views} {
         margin_sites [sb::j num [dict get $fp margin_sites]] margin_rows [sb::j num [dict get $fp margin_rows]] \
         tap_master [sb::j str [dict get $spec tap]] strap_pitch_sites [sb::j num [dict get $fp strap_pitch_sites]] \
         strap_offset_sites [sb::j num [dict get $fp strap_offset_sites]] \
-        fault_instance [sb::j str [sb::fault_instance $netlist]] pin_sides [sb::j obj {}] \
+        pin_sides [sb::j obj {}] \
         fillers [sb::j arr [lmap f [dict get $spec fillers] {sb::j str $f}]] \
         place_density [sb::j num [dict get $r place_density]] drc_threads 1]]
     sb::spit $out/block.json $block
@@ -317,16 +303,12 @@ proc sb::run {spec_file name synth out views} {
         worst path [dict get $p start] -> [dict get $p end] [dict get $p delay] ns ($times)"
 }
 
-# STA of a routed run with any SDC (the tests' planted ones), or with another Liberty or
-# SPEF (-liberty F, -spef F; -spef "" for none): prints the differences from the spec.
+# STA of a routed run (RUNDIR: its signoff/ netlist, its rc/ SPEF) with any SDC: prints the
+# differences from the spec.
 proc sb::sta_cli {spec_file rundir sdc out args} {
+    if {[llength $args]} { error "usage: synth_block.tcl sta SPEC RUNDIR SDC OUT" }
     set spec [sspec::load $spec_file]
-    set over {}
-    foreach {k v} $args {
-        if {$k ni {-liberty -spef}} { error "sta: unknown option $k (-liberty, -spef)" }
-        dict set over [string range $k 1 end] $v
-    }
-    lassign [sb::sta_run $spec $rundir $sdc $out $over] rep -
+    lassign [sb::sta_run $spec $rundir $sdc $out] rep -
     puts [stachk::json [stachk::compare $rep $spec $::root]]
 }
 

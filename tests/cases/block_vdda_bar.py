@@ -2,7 +2,7 @@
 DCO ring's VDDA wire (Metal3, under its pin label) down to the nearest VDD rail (Metal1), a
 Via2 at its top and a Via1 at its bottom, at the first place along the wire where the bar
 touches no other Metal2 (of any cell or of the routing); each via inside its wire.
-Written for the test; shares nothing with flow/block/ (the flow plants its own short, a Via2
+Written for the test; shares nothing with tests/faults/vdda_short.py (the other short: a Via2
 where the VDDA wire crosses a VDD strap). Runs under $PYTHON_EXE (the klayout module):
 
     block_vdda_bar.py --gds B.gds --top TOP --map KIT/sg13g2.map --out D.gds

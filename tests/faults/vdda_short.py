@@ -1,15 +1,19 @@
+# Deliberate test bug: a copy of the routed block's GDS with the DCO ring's analog supply VDDA joined to VDD by one via.
+# Caught by: the block LVS (flow/signoff.py lvs, deep, top ports checked), which must not match.
 """A damaged copy of the routed block's GDS with its analog supply joined to VDD: one via
 where the supply's wire crosses a VDD wire of the next metal (the DCO ring's VDDA stripe on
 Metal3 over the Metal2 VDD strap: a Via2 of the via's minimum size at the centre of their
-crossing). LVS must fail on it (flow/block/dco_ring.tcl short). Runs under $PYTHON_EXE (the
-klayout module):
+crossing). LVS of the block against its CDL must fail on it (tests/test_block_dco.py). Runs
+under $PYTHON_EXE (the klayout module):
 
-    vdda_short.py --gds B.gds --top TOP --map sg13g2.map --supply VDDA --rail VDD --out D.gds
+    vdda_short.py --gds B.gds --top TOP --map sg13g2.map --rules sg13g2_tech_default.json
+                  --supply VDDA --rail VDD --out D.gds
 
-Layers by name from the kit's layer map (a run-time copy of sg13g2.map): each metal's
-drawing layer (NET; a cut's VIA) and its label layer (NAME MetalN/PIN). The two wires are the top cell's
-own shapes under the supply's and the rail's pin labels. The via's size: the kit's rule table
-(Vn.a, V2's minimum width). Prints the via as JSON."""
+Layers by name from the kit's layer map (libs.tech/klayout/tech/sg13g2.map): each metal's
+drawing layer (NET; a cut's VIA) and its label layer (NAME MetalN/PIN). The two wires are the
+top cell's own shapes under the supply's and the rail's pin labels. The via's size: the kit's
+rule table (Vn.a, V2's minimum width). Prints the via as JSON; exits 1 naming what it found
+when no wire of the supply crosses a wire of the rail on adjacent metals (nothing to damage)."""
 import argparse
 import json
 import os

@@ -42,7 +42,6 @@ build/lib/thrumline.gds merged in. Written by flow/block/run.py; figures in buil
 |---|---|
 | DRC, full deck with extra rules, routed GDS | clean |
 | LVS (deep, top ports checked) against the block CDL | match |
-| LVS of the planted fault (u3: nets on A and Y swapped) | mismatch (caught) |
 | LVS of the filled GDS | match |
 | DRC of the filled GDS, non-density rules | clean |
 
@@ -118,7 +117,6 @@ Outputs before each measured edge and at the end of the run (the reset clears bo
 | check | verdict |
 |---|---|
 | VDDA in the block LVS's extracted layout netlist (thr_chain_extracted.cir) | a net of its own: a top port apart from VDD, on the VDDA pins of the 5 stages (their VDD pins on VDD) and on no other instance |
-| LVS of a damaged copy with VDDA joined to VDD (a Via2 at 44.065, 8.935, 44.255, 9.125 um, where the Metal3 wire of VDDA crosses the Metal2 wire of VDD) | mismatch (caught) |
 
 mos_tt, 27 C, VDDA 1.2 V, VDD 1.2 V, trim bits at VDD or 0 V, 2 fF on `dco_out`; Magic C extraction of the routed GDS (flow/block/dco_tran.sp). Frequency: the mean of 4 periods of `dco_out` rising through VDD / 2, after 6 settle periods. Cell bench: a ring of 5 of the stage's own extracted netlist, no wires (build/thr_dco_stage/signoff.json).
 

@@ -7,7 +7,8 @@ file). Written by flow/block/sta.py; figures in build/block_sta/block_sta.json.
 ## Conditions STA applied
 
 Each value is read back from OpenSTA's own output (report_checks, report_net, report_check_types,
-write_sdc) and equals the spec's; tests/test_block_timing.py checks it again and plants a changed SDC.
+write_sdc) and equals the spec's; tests/test_block_timing.py checks it again, and runs STA on copies of
+the SDC with one value changed, which its comparison must flag.
 
 | field | spec | SDC command |
 |---|---|---|

@@ -48,7 +48,6 @@ Logic cells and taps as the mapped netlist holds them and as each run placed the
 |---|---|---|
 | DRC, full deck with extra rules, no density, routed GDS | clean | clean |
 | LVS (deep, top ports checked) against the block CDL | match | match |
-| LVS of the planted fault (an inverter's A and Y swapped) | mismatch (caught) (_298_) | mismatch (caught) (_298_) |
 
 ## Timing
 

@@ -16,7 +16,6 @@ Edges: one rising and, 1000 ps later, one falling edge on `in`, 20-80 % 84 ps; 2
 |---|---|---|
 | DRC, full deck with extra rules, density off, routed GDS | clean | clean |
 | LVS (deep, top ports checked) against the block CDL | match | match |
-| LVS of the planted fault (s4: nets on A and Y swapped) | mismatch (caught) | mismatch (caught) |
 
 ## Placement and routing
 
