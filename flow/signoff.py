@@ -170,3 +170,25 @@ def beside_miss(cell: str, beside: dict, run_dir) -> str:
     return (f"{cell} beside the edge classes: DRC fails {rules} in {beside['failing']} of "
             f"{beside['configurations']} configurations, first '{beside['first_failing']}' "
             f"(every configuration in {Path(run_dir) / 'edges.json'})")
+
+
+def lvs_ties(gds, cdl, cell, run_dir) -> dict:
+    """The tie LVS of a cell without devices (a tap, a filler): a copy of its GDS with the
+    kit's tap marks on each of its ties (flow/lvs_ties.py: an ntap1 on every NWell tie, a
+    ptap1 on every substrate tie), compared by the kit's LVS (flat, top ports checked)
+    against the cell's ties view (cells/NAME/NAME.ties.cdl). The kit's LVS drops a circuit
+    without devices; with its ties made devices a floating tie, a cut tie strap, a missing
+    pin label or a rail short shows on the cell alone. The cell's own GDS stays unmarked.
+    Returns {"match": bool, "ties": {"ntap1": [..], "ptap1": [..]}} (what was marked, as
+    lvs_ties.py prints it); raises if the marks or the deck gave no result."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    marked = run_dir / f"{cell}.ties.gds"
+    marked.unlink(missing_ok=True)
+    proc = _run([kit.klayout_python(), str(HERE / "lvs_ties.py"), "--gds", str(gds), "--cell", cell,
+                 "--out", str(marked)], run_dir / "lvs_ties.out")
+    if proc.returncode != 0 or not marked.is_file():
+        raise RuntimeError(f"lvs_ties.py on {gds} did not finish (exit {proc.returncode}): "
+                           f"{(proc.stderr or proc.stdout).strip()}")
+    ties = json.loads(proc.stdout.strip().splitlines()[-1])
+    return {"match": lvs(marked, cdl, cell, run_dir / "lvs")["match"], "ties": ties}
