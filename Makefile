@@ -71,7 +71,7 @@ ABUT := flow/abut/placements.tcl flow/abut/place.py flow/rules.tcl template/thr_
 # against them, its DRC alone and beside them.
 EDGES := flow/abut/edges.tcl flow/abut/bands.py flow/abut/classes.tcl flow/gen/layout.tcl flow/layout_svg.py $(ABUT)
 EDGE_CLASSES := build/edge_classes/classes.json
-SIGNOFF := flow/signoff.py $(EDGES) $(EDGE_CLASSES)
+SIGNOFF := flow/signoff.py flow/lvs_ties.py $(EDGES) $(EDGE_CLASSES)
 DECAP_BENCH := flow/decap.tcl flow/bench/decap_ac.sp flow/gates.py
 DCO_BENCH := flow/dco.tcl flow/bench/dco_ring.sp
 VIEWS := flow/views.py flow/liberty_read.py template/thr_template.tcl
@@ -125,7 +125,8 @@ define cell_rules
 cell-$(1): build/$(1)/views.done build/$(1)/datasheet.done $(if $(filter $(1),$(SIZED)),$(FRESH)/reports/$(1).md build/$(1)/loop/loop.json) \
           $(if $(filter $(1),$(DECAP)),$(FRESH)/reports/$(1).md)
 
-build/$(1)/signoff.json: cells/$(1)/$(1).spec.tcl cells/$(1)/$(1).tcl cells/$(1)/$(1).cdl $(CELLFLOW) $(SIGNOFF) $(call lvs_context,$(1)) \
+build/$(1)/signoff.json: cells/$(1)/$(1).spec.tcl cells/$(1)/$(1).tcl cells/$(1)/$(1).cdl $(wildcard cells/$(1)/$(1).ties.cdl) \
+                         $(CELLFLOW) $(SIGNOFF) $(call lvs_context,$(1)) \
                          $(if $(filter $(1),$(DECAP)),$(DECAP_BENCH)) $(if $(filter $(1),$(DCO)),$(DCO_BENCH)) | kit
 	$(PY) flow/cellflow.py signoff --cell $(1) --out build/$(1)
 
@@ -380,8 +381,11 @@ PYTEST := $(VENV)/bin/python -m pytest -q -rxXs
 # Test workers of the last stage: its files run at once, each file in one worker (its
 # module fixtures and run folders stay its own).
 TEST_JOBS ?= 2
-PERCELL_TESTS := tests/test_signoff.py tests/test_views.py
-STAGE1_TESTS := tests/test_stages.py tests/test_kitcheck.py tests/test_template.py tests/test_rules.py tests/test_row_block.py
+# The per-cell test files (each test id carries its cell's name): sign-off and views, and the
+# planted faults and damaged copies of each cell (tests/faults/), each in its cell's stage.
+PERCELL_TESTS := tests/test_signoff.py tests/test_views.py tests/test_faults.py tests/test_lvs_damage.py tests/test_ties_lvs.py
+STAGE1_TESTS := tests/test_stages.py tests/test_kitcheck.py tests/test_template.py tests/test_rules.py tests/test_row_block.py \
+                tests/test_faults_list.py
 STAGE2_TESTS := tests/test_sequential.py
 empty :=
 space := $(empty) $(empty)
@@ -408,14 +412,17 @@ stage-3-build: all block block_timing tdc_line synth_block
 
 stage-1: stage-1-build
 	$(PYTEST) $(STAGE1_TESTS)
-	$(PYTEST) $(PERCELL_TESTS) -k "$(call cells_k,$(CENTRAL))"
+	$(PYTEST) -n $(TEST_JOBS) --dist loadfile $(PERCELL_TESTS) -k "$(call cells_k,$(CENTRAL))"
 
 stage-2: stage-2-build
 	$(PYTEST) $(STAGE2_TESTS)
-	$(PYTEST) $(PERCELL_TESTS) -k "$(call cells_k,$(SEQUENTIAL))"
+	$(PYTEST) -n $(TEST_JOBS) --dist loadfile $(PERCELL_TESTS) -k "$(call cells_k,$(SEQUENTIAL))"
 
+# The last stage: every other test file, then the per-cell files on the cells the first two
+# stages did not test.
 stage-3: stage-3-build
-	$(PYTEST) -n $(TEST_JOBS) --dist loadfile tests $(foreach f,$(STAGE1_TESTS) $(STAGE2_TESTS),--ignore=$(f))
+	$(PYTEST) -n $(TEST_JOBS) --dist loadfile tests $(foreach f,$(STAGE1_TESTS) $(STAGE2_TESTS) $(PERCELL_TESTS),--ignore=$(f))
+	$(PYTEST) -n $(TEST_JOBS) --dist loadfile $(PERCELL_TESTS) -k "not ($(call cells_k,$(CENTRAL) $(SEQUENTIAL)))"
 
 test:
 	+$(TCLSH) flow/stages.tcl run --make "$(MAKE)"

@@ -187,6 +187,20 @@ def cdl_view(cell) -> Path:
     return src
 
 
+def ties_view(cell) -> Path:
+    """The committed ties view of a cell without devices (its ties as the kit's ntap1 and
+    ptap1 devices, for signoff.lvs_ties), its pins the spec's in order."""
+    src = cell_dir(cell) / f"{cell}.ties.cdl"
+    if not src.is_file():
+        raise SystemExit(f"{src}: the ties view of a cell without devices does not exist")
+    pins = [p["name"] for p in load_spec(cell)["pins"]]
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*)$", src.read_text(), re.M | re.I)
+    if not m or m.group(1).split() != pins:
+        raise SystemExit(f"{src}: .SUBCKT {cell} pins {m.group(1).split() if m else 'missing'} "
+                         f"are not the spec's pins in order ({' '.join(pins)})")
+    return src
+
+
 # The figures of one arc the loop weighs and targets, flat: at the target load by name, at
 # FO4 with the prefix fo4_.
 LOOP_FIGURES = ("tplh_ps", "tphl_ps", "energy_fj", "ipeak_ua")
@@ -312,8 +326,10 @@ def lvs_step(cell, gds, cdl, run_dir) -> dict:
     matches, the cell as blocks see it, an instance in a one-instance wrapper whose ports
     follow the spec's pin order and bind the CDL's .SUBCKT ports by position (signoff.lvs_placed):
     two ports swapped in the .SUBCKT line fail there. A cell without devices (the kit's compare
-    drops a circuit without devices): in a row beside its spec's lvs_context cell, where a short
-    or open of the rails shows on that cell's nets."""
+    drops a circuit without devices): its ties made the kit's tap devices on a marked copy
+    against its ties view cells/C/C.ties.cdl (signoff.lvs_ties: a floating tie, a cut tie strap,
+    a missing pin label show there), then in a row beside its spec's lvs_context cell, where a
+    short or open of the rails shows on that cell's nets."""
     spec = load_spec(cell)
     run_dir = Path(run_dir)
     pins = [p["name"] for p in spec["pins"]]
@@ -326,7 +342,10 @@ def lvs_step(cell, gds, cdl, run_dir) -> dict:
             return {"match": False, "miss": f"the cell placed by position ({' '.join(pins)}) does not match", **res}
         return {"match": True, "miss": "", **res}
     ctx = spec["lvs_context"]
-    res = {"context": ctx, "in_row": lvs_in_context(cell, gds, cdl, ctx, run_dir / "in_row")}
+    res = {"ties": signoff.lvs_ties(gds, ties_view(cell), cell, run_dir / "ties")}
+    if not res["ties"]["match"]:
+        return {"match": False, "miss": f"its ties do not match cells/{cell}/{cell}.ties.cdl", **res}
+    res.update({"context": ctx, "in_row": lvs_in_context(cell, gds, cdl, ctx, run_dir / "in_row")})
     if not res["in_row"]["match"]:
         return {"match": False, "miss": f"the cell in a row beside {ctx} does not match", **res}
     return {"match": True, "miss": "", **res}

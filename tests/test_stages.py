@@ -14,9 +14,9 @@ STAGES = [(1, "central"), (2, "sequential"), (3, "library")]
 
 def makefile_list(name):
     text = (ROOT / "Makefile").read_text()
-    m = re.search(rf"^{name} := (.*)$", text, re.M)
+    m = re.search(rf"^{name} := ((?:.*\\\n)*.*)$", text, re.M)
     assert m, f"Makefile: no {name}"
-    return m.group(1).split()
+    return m.group(1).replace("\\\n", " ").split()
 
 
 def fake_make(tmp_path, fail_at=None):
@@ -66,12 +66,15 @@ def test_failing_stage_stops_the_run(tmp_path, fail_at):
 
 
 def test_stage_test_files_exist():
-    """Every test file a stage names exists; a stage's own files run in no later stage."""
+    """Every test file a stage names exists; a stage's own files run in no later stage, and a
+    per-cell file's tests of a cell run in that cell's stage alone."""
     for var in ("STAGE1_TESTS", "STAGE2_TESTS", "PERCELL_TESTS"):
         for f in makefile_list(var):
             assert (ROOT / f).is_file(), f"Makefile {var}: {f} does not exist"
-    stage3 = re.search(r"^stage-3: stage-3-build\n\t(.*)$", (ROOT / "Makefile").read_text(), re.M).group(1)
-    assert "--ignore=$(f)" in stage3 and "$(STAGE1_TESTS) $(STAGE2_TESTS)" in stage3
+    stage3 = re.search(r"^stage-3: stage-3-build\n\t(.*)\n\t(.*)$", (ROOT / "Makefile").read_text(), re.M)
+    assert "--ignore=$(f)" in stage3.group(1) and "$(STAGE1_TESTS) $(STAGE2_TESTS) $(PERCELL_TESTS)" in stage3.group(1)
+    # the per-cell files run once a cell: in the last stage on the cells the first two did not test
+    assert stage3.group(2).endswith('$(PERCELL_TESTS) -k "not ($(call cells_k,$(CENTRAL) $(SEQUENTIAL)))"'), stage3.group(2)
 
 
 def test_broken_spec_stops_stage_1(tmp_path):

@@ -1,18 +1,18 @@
 """The tie LVS of the cells without devices (the tap, the fillers): flow/signoff.py lvs_ties,
 the kit's LVS on a copy of the cell's GDS that carries the kit's tap marks (flow/lvs_ties.py),
-against the cell's ties view (cells/NAME/NAME.ties.cdl). The true cell passes; damaged copies
-that the row-context check (flow/cellflow.py lvs_in_context, the cell beside its lvs_context
-cell) lets through fail it: a tie's only contact deleted, the NWell tie's strap to VDD cut,
-the pin labels deleted; and the rails joined. The ties views' A and P are computed here from
+against the cell's ties view (cells/NAME/NAME.ties.cdl), the first run of the sign-off's LVS
+step for such a cell (flow/cellflow.py lvs_step). The true cell passes (its sign-off); damaged
+copies fail the LVS step: a tie's only contact deleted, the NWell tie's strap to VDD cut, the
+pin labels deleted (each of which the row-context check alone, the cell beside its
+lvs_context cell, let through when it was the only LVS of these cells); and the rails joined. The ties views' A and P are computed here from
 the template and the drawing procs, not from an extraction. Every test id carries the cell's
 name."""
 import re
 import subprocess
 import sys
-import time
 
 import pytest
-from conftest import BUILD, CELLS, ROOT, klayout_python, spec
+from conftest import BUILD, CELLS, ROOT, build_json, klayout_python, spec
 
 sys.path.insert(0, str(ROOT / "flow"))
 import cellflow  # noqa: E402
@@ -29,8 +29,7 @@ if not TIE_CELLS:
 # filler's substrate-tie contact, under the VSS rail.
 NTIE_CONT = "0.14,2.67"
 PTIE_CONT_FILL_1 = "0.16,-0.08"
-# Damaged copies, (cell, what, tie_damage.py options): each passed the row-context LVS when
-# measured (test_damaged_copy_fails records its verdict on every run).
+# Damaged copies, (cell, what, tie_damage.py options).
 DAMAGED = [(c, "ntie_contact", ["--delete-cont", NTIE_CONT]) for c in TIE_CELLS] + \
           [("thr_fill_1", "ptie_contact", ["--delete-cont", PTIE_CONT_FILL_1])] + \
           [(c, "strap_cut", ["--cut-strap"]) for c in TIE_CELLS] + \
@@ -49,14 +48,6 @@ def view(cell):
     if not path.is_file():
         pytest.fail(f"cells/{cell}/{cell}.ties.cdl does not exist")
     return path
-
-
-def timed_lvs_ties(gds_file, cdl, cell, run_dir) -> dict:
-    """signoff.lvs_ties, its wall time printed."""
-    t0 = time.monotonic()
-    res = signoff.lvs_ties(gds_file, cdl, cell, run_dir)
-    print(f"lvs_ties {cell} {gds_file}: match {res['match']}, {time.monotonic() - t0:.1f} s")
-    return res
 
 
 def damaged_copy(cell, opts, tmp_path):
@@ -81,48 +72,32 @@ def test_ties_view_pins_are_the_specs(cell):
     assert m and m.group(1).split() == [p["name"] for p in spec(cell)["pins"]], m and m.group(0)
 
 
-@pytest.fixture(scope="module")
-def true_runs(tmp_path_factory):
-    """lvs_ties of each true cell (build/NAME/NAME.gds against its ties view), run once."""
-    runs = {}
-
-    def run(cell):
-        if cell not in runs:
-            runs[cell] = timed_lvs_ties(gds(cell), view(cell), cell, tmp_path_factory.mktemp(f"true_{cell}"))
-        return runs[cell]
-    return run
-
-
 @pytest.mark.parametrize("cell", TIE_CELLS)
-def test_true_cell_passes(cell, true_runs):
-    r = true_runs(cell)
-    assert r["match"] is True, f"{cell}: the tie LVS of build/{cell}/{cell}.gds does not match its ties view"
+def test_true_cell_passes(cell):
+    """The sign-off's LVS step on the true cell: its ties and the row beside its context match."""
+    r = build_json(cell, "signoff.json")["lvs"]
+    assert r["match"] is True and r["ties"]["match"] is True and r["in_row"]["match"] is True, r
     # one NWell tie and one substrate tie marked (the ptap ring is one polygon)
-    assert [len(r["ties"]["ntap1"]), len(r["ties"]["ptap1"])] == [1, 1], r["ties"]
+    assert [len(r["ties"]["ties"]["ntap1"]), len(r["ties"]["ties"]["ptap1"])] == [1, 1], r["ties"]
 
 
 @pytest.mark.parametrize("cell,what,opts", DAMAGED, ids=[f"{c}-{w}" for c, w, _ in DAMAGED])
-def test_damaged_copy_fails(cell, what, opts, tmp_path, record_property):
-    """A damaged copy fails the tie LVS; the row-context check's verdict on the same copy is
-    recorded (row_context_match), not asserted."""
+def test_damaged_copy_fails(cell, what, opts, tmp_path):
+    """A damaged copy fails the sign-off's LVS step, at its tie LVS."""
     damaged, did = damaged_copy(cell, opts, tmp_path)
-    r = timed_lvs_ties(damaged, view(cell), cell, tmp_path / "ties")
-    ctx = spec(cell)["lvs_context"]
-    row = cellflow.lvs_in_context(cell, damaged, ctx, tmp_path / "row")
-    record_property("row_context_match", row["match"])
-    print(f"{cell} {what} ({did}): lvs_ties match {r['match']}, beside {ctx} match {row['match']}")
-    assert r["match"] is False, f"{cell} {what} ({did}): the tie LVS matches the damaged copy"
+    r = cellflow.lvs_step(cell, damaged, cellflow.cdl_view(cell), tmp_path / "lvs")
+    assert r["match"] is False and r["ties"]["match"] is False, f"{cell} {what} ({did}): {r}"
 
 
 @pytest.mark.parametrize("cell", TIE_CELLS)
 def test_rail_short_fails(cell, tmp_path):
     damaged, did = damaged_copy(cell, ["--rail-short"], tmp_path)
-    r = timed_lvs_ties(damaged, view(cell), cell, tmp_path / "ties")
-    assert r["match"] is False, f"{cell} ({did}): the tie LVS matches VSS joined to VDD"
+    r = cellflow.lvs_step(cell, damaged, cellflow.cdl_view(cell), tmp_path / "lvs")
+    assert r["match"] is False, f"{cell} ({did}): the LVS step matches VSS joined to VDD"
 
 
 @pytest.mark.parametrize("cell", ["thr_tap"])
-def test_area_one_grid_step_off_fails(cell, tmp_path, true_runs):
+def test_area_one_grid_step_off_fails(cell, tmp_path):
     """The deck compares the ties' A (measured: an ntap1 A of 0.288p in the view, against the
     layout's 0.288p, fails at 0.2880003p and matches at 0.28800003p): a view whose NWell tie
     is one grid step (5 nm) wider fails; the true view passes (test_true_cell_passes)."""
@@ -135,8 +110,8 @@ def test_area_one_grid_step_off_fails(cell, tmp_path, true_runs):
     assert m and abs(float(m.group(2)) - a) < 1e-9, f"{cell}: the view's ntap1 A is not the template's {a}"
     bad = tmp_path / f"{cell}.ties.cdl"
     bad.write_text(text.replace(m.group(0), f"{m.group(1)}{wider:.6g}p"))
-    assert true_runs(cell)["match"] is True
-    r = timed_lvs_ties(gds(cell), bad, cell, tmp_path / "ties")
+    assert build_json(cell, "signoff.json")["lvs"]["ties"]["match"] is True
+    r = signoff.lvs_ties(gds(cell), bad, cell, tmp_path / "ties")
     assert r["match"] is False, f"{cell}: the tie LVS matches an ntap1 A of {wider:.6g}p (layout {a}p)"
 
 

@@ -33,4 +33,4 @@ Sizes (the spec's chosen, from the sizing loop, reports/loop/thr_buf_x2.tsv): MN
 | mos_ss | FO4 | peak I(VDD) (uA) | 256.04 | 272.91 | 0.938 | - | - |
 | mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 3.57 | 3.86 | 0.926 | - | - |
 
-Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (open_drain) LVS mismatch, as it must.
+Sign-off: DRC alone clean, DRC abutted clean, LVS match (alone and as an instance bound by position).

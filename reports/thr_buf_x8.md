@@ -33,4 +33,4 @@ Sizes (the spec's chosen, from the sizing loop, reports/loop/thr_buf_x8.tsv): MN
 | mos_ss | FO4 | peak I(VDD) (uA) | 951.72 | 1013.11 | 0.939 | - | - |
 | mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 11.63 | 11.99 | 0.970 | - | - |
 
-Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (open_drain) LVS mismatch, as it must.
+Sign-off: DRC alone clean, DRC abutted clean, LVS match (alone and as an instance bound by position).

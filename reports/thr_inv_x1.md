@@ -33,4 +33,4 @@ Sizes (the spec's chosen, from the sizing loop, reports/loop/thr_inv_x1.tsv): MN
 | mos_ss | FO4 | peak I(VDD) (uA) | 169.28 | 177.57 | 0.953 | - | - |
 | mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 3.98 | 4.03 | 0.988 | - | - |
 
-Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (open_drain) LVS mismatch, as it must.
+Sign-off: DRC alone clean, DRC abutted clean, LVS match (alone and as an instance bound by position).

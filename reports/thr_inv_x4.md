@@ -33,4 +33,4 @@ Sizes (the spec's chosen, from the sizing loop, reports/loop/thr_inv_x4.tsv): MN
 | mos_ss | FO4 | peak I(VDD) (uA) | 677.56 | 712.99 | 0.950 | - | - |
 | mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 15.25 | 15.96 | 0.956 | - | - |
 
-Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (open_drain) LVS mismatch, as it must.
+Sign-off: DRC alone clean, DRC abutted clean, LVS match (alone and as an instance bound by position).

@@ -78,4 +78,4 @@ Worst arc of each figure (the largest over the arcs), ours beside the kit cell's
 | mos_ss | FO4 | peak I(VDD) (uA) | 175.04 | A->Y | 179.40 | B->Y | 0.976 |
 | mos_ss | FO4 | Cin (charge, Miller incl.) (fF) | 4.21 | A->Y | 4.24 | A->Y | 0.992 |
 
-Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (open_drain) LVS mismatch, as it must.
+Sign-off: DRC alone clean, DRC abutted clean, LVS match (alone and as an instance bound by position).

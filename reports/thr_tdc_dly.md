@@ -40,4 +40,4 @@ Rise/fall mismatch at the target load, |tpLH - tpHL| / their mean (a target of i
 | mos_tt | A->Y | 1.59 | 6.59 | <= 2.00 | yes |
 | mos_ss | A->Y | 2.95 | 7.58 | <= 2.00 | no |
 
-Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (open_drain) LVS mismatch, as it must.
+Sign-off: DRC alone clean, DRC abutted clean, LVS match (alone and as an instance bound by position).

@@ -19,4 +19,4 @@ Sizes (the spec's chosen, from the sizing loop, reports/loop/thr_tiehi.tsv): MN0
 | mos_ss | output resistance (kOhm) | 1.9641 | 1.9723 | 0.996 |
 | mos_ss | leakage (pW) | 16.06 | 15.98 | 1.005 |
 
-Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (open_drain) LVS mismatch, as it must.
+Sign-off: DRC alone clean, DRC abutted clean, LVS match (alone and as an instance bound by position).

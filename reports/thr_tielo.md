@@ -19,4 +19,4 @@ Sizes (the spec's chosen, from the sizing loop, reports/loop/thr_tielo.tsv): MN0
 | mos_ss | output resistance (kOhm) | 0.9036 | 0.8579 | 1.053 |
 | mos_ss | leakage (pW) | 14.80 | 15.28 | 0.969 |
 
-Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (open_drain) LVS mismatch, as it must.
+Sign-off: DRC alone clean, DRC abutted clean, LVS match (alone and as an instance bound by position).
