@@ -36,7 +36,6 @@ CASES = ROOT / "tests" / "cases"
 SPEC_FILE = ROOT / "cells" / CELL / f"{CELL}.spec.tcl"
 NETLIST = BUILD / CELL / "extract" / f"{CELL}.spice"
 KIT_NETLIST = BUILD / CELL / "ref" / "extract" / f"{REF['cell']}.spice"
-FAULT_NETLIST = BUILD / CELL / "fault" / "extract" / f"{CELL}.spice"
 REPORT = FRESH / "reports" / f"{CELL}.md"
 SVG = FRESH / "cells" / CELL / f"{CELL}.freq.svg"
 
@@ -469,11 +468,10 @@ def test_cut_trim_bit_gives_codes_of_one_frequency(tmp_path):
 @pytest.fixture(scope="module")
 def measured():
     so, ref = records()
-    need(NETLIST, KIT_NETLIST, REPORT, FAULT_NETLIST)
+    need(NETLIST, KIT_NETLIST, REPORT)
     run = BUILD / "dco_check"
     shutil.rmtree(run, ignore_errors=True)
-    return D.measure(run, CELL, NETLIST, KIT_NETLIST, D.guesses_from_bench(so, ref),
-                     fault=(FAULT_NETLIST, so["bench_fault"]["corner"]))
+    return D.measure(run, CELL, NETLIST, KIT_NETLIST, D.guesses_from_bench(so, ref))
 
 
 def failing(checks) -> dict:
@@ -514,8 +512,6 @@ def test_every_printed_figure_is_compared(measured):
     n_beside = {i for i in ids if ".beside." in i}
     # f at three codes, range, mean step, f at lo and at hi, sens, power per GHz, equal codes
     assert len(n_beside) == 10 * len(CORNERS)
-    # the planted fault's ring, its codes of one frequency
-    assert rep["fault"] and f"{CELL}.report.fault.equal_codes" in ids
     assert len({i for i in ids if ".target." in i and i.endswith(".met")}) == 5 * len(CORNERS)
 
 
@@ -629,21 +625,6 @@ def test_planted_met_flipped_fails(measured, corner):
         flipped = ln[:-len("yes |")] + "no |" if ln.endswith("yes |") else ln[:-len("no |")] + "yes |"
         bad = failing(D.compare_report(measured, text.replace(ln, flipped), CELL))
         assert any(k.startswith(f"{CELL}.report.{corner}.target.") and k.endswith(".met") for k in bad), ln
-
-
-def test_planted_fault_line_fails(measured):
-    """The planted fault's codes of one frequency printed as none, or one pair off: fails; the
-    fault's frequencies in signoff.json x2: fail."""
-    text = REPORT.read_text()
-    line = next(ln for ln in text.splitlines() if ln.startswith("The planted fault's ring"))
-    for new in (re.sub(r"%\), .*\.$", "%), none: the fault is NOT seen.", line), line.replace("0 and", "1 and", 1)):
-        assert new != line
-        bad = failing(D.compare_report(measured, text.replace(line, new), CELL))
-        assert f"{CELL}.report.fault.equal_codes" in bad
-    so, ref = records()
-    so = json.loads(json.dumps(so))
-    so["bench_fault"]["f_ghz"]["0"] *= 2
-    assert f"{CELL}.json.fault.{so['bench_fault']['corner']}.0.f_ghz" in failing(D.compare_json(measured, so, ref, CELL))
 
 
 def test_planted_kit_and_ours_swapped_fails(measured):

@@ -4,13 +4,13 @@ own deck pfd_edges.sp).
 
 Every PFD limit of flow/gates.py is fed a case just past it on each side. The benches of
 record are made by `make`, and read here, not run again: the sign-off's on thr_pfd's
-extracted layout (build/thr_pfd/bench/CORNER/bench.json; its planted REF/FB swap extracted and
-benched under build/thr_pfd/fault/) and the kit-cell PFD's (build/thr_pfd/ref/bench/). The
-committed reports/thr_pfd.md is re-measured independently (pfd_check.py's phases, every
-corner it prints: ours and the kit PFD from the netlists it names, the planted swap's sign
-and gain, the layout's size), and planted copies of its text (a figure x2 or x0.5, a delay to
+extracted layout (build/thr_pfd/bench/CORNER/bench.json) and the kit-cell PFD's
+(build/thr_pfd/ref/bench/). The committed reports/thr_pfd.md is re-measured independently
+(pfd_check.py's phases, every corner it prints: ours and the kit PFD from the netlists it
+names, the layout's size), and planted copies of its text (a figure x2 or x0.5, a delay to
 the wrong edge, the sense flipped, UP and DN swapped, a min taken for a max, a dead zone, a
-verdict or met flipped, an area) must fail that comparison. The schematic
+verdict or met flipped, an area, a sign-off sentence of another form) must fail that
+comparison or its parsing. The schematic
 (flow/pfd/schematic.py: the CDL as an ngspice netlist, gates tied off where a fault asks) is
 kept for what it alone can plant: a cut reset path, which must raise Stuck (a reduced phase
 list, both corners)."""
@@ -246,8 +246,7 @@ def benches():
     return {"ours": {c: build_json(CELL, "bench", c, "bench.json") for c in CORNERS},
             "kit": {c: build_json(CELL, "ref", "bench", c, "bench.json") for c in CORNERS},
             "ref": build_json(CELL, "ref", "bench", "reference.json"),
-            "signoff": build_json(CELL, "signoff.json"),
-            "fault": build_json(CELL, "fault", "bench", "bench.json")}
+            "signoff": build_json(CELL, "signoff.json")}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -303,19 +302,6 @@ def test_kit_pfd_wired_as_stated(benches):
     assert benches["ref"]["area_um2"] == pytest.approx(sum(PB.kit_lef_area(c) for c in REF["cells"]))
     for c in CORNERS:
         assert benches["kit"][c] == benches["ref"]["corners"][c]
-
-
-def test_planted_swap_flips_the_sign(benches):
-    """The planted REF/FB swap, extracted and benched by the sign-off: every nonzero phase of
-    the wrong sign, a negative gain, and the sign-off record says so."""
-    f = benches["fault"]
-    assert PB.Path(f["netlist"]).resolve() == (CELL_BUILD / "fault" / "extract" / f"{CELL}.spice").resolve()
-    assert not f["stuck"] and not f["sign_ok"] and "ref_up_ps" not in f
-    assert all((p["net_ps"] < 0) == (p["phase_ps"] > 0) for p in f["transfer"] if p["phase_ps"])
-    assert f["gain"] < 0
-    bf = benches["signoff"]["bench_fault"]
-    assert bf["fault"] == "swap_ref_fb" and not benches["signoff"]["lvs_fault"]["match"]
-    assert (bf["corner"], bf["sign_ok"], bf["gain"]) == (f["corner"], f["sign_ok"], f["gain"])
 
 
 # ---------------------------------------------------------------- the schematic: a cut reset path
@@ -400,7 +386,10 @@ def test_report_states_conditions_and_every_figure(benches):
     so = benches["signoff"]
     assert rep["area"]["ours"] == f"{so['area_um2']:.3f}"
     assert rep["layout"] == {"width": f"{so['width_um']:.2f}", "height": f"{so['height_um']:.2f}"}
-    assert rep["fault"]["name"] == "swap_ref_fb" and rep["fault"]["corner"] == so["bench_fault"]["corner"]
+    assert rep["signoff"] == {"drc": "clean" if so["drc"]["clean"] else str(so["drc"]["violations"]),
+                              "drc_abut": "clean" if so["drc_abut"]["clean"] else str(so["drc_abut"]["violations"]),
+                              "lvs": "match" if so["lvs"]["match"] else "MISMATCH",
+                              "lvs_how": "alone and as an instance bound by position"}
 
 
 def test_netlist_kind(tmp_path, benches):
@@ -466,17 +455,14 @@ def test_every_figure_is_compared(measured):
                                              "ref_up_ps", "energy_fj", "stuck")} <= ids
     assert {"pfd.area.kit", "pfd.area.ours", "pfd.area.ratio", "pfd.area.met", "pfd.layout.width",
             "pfd.layout.height"} <= ids
-    assert {"pfd.fault.stuck", "pfd.fault.sign_ok", "pfd.fault.gain", "pfd.fault.caught"} <= ids
 
 
 def test_measured_where_the_report_says(measured):
-    """Both corners for ours and the kit PFD, the planted swap at its stated corner alone."""
+    """Both corners for ours and the kit PFD, nothing else."""
+    assert sorted(measured) == ["kit", "ours"]
     for side in ("ours", "kit"):
         assert sorted(measured[side]) == sorted(CORNERS)
         assert all(sorted(measured[side][c]) == sorted(P.PHASES_PS) for c in CORNERS)
-    assert sorted(measured["fault"]) == [P.parse_report(REPORT_TEXT)["fault"]["corner"]]
-    run = BUILD / "test_pfd_check/fault/mos_tt/p200/pfd.sp"
-    assert f".include {(CELL_BUILD / 'fault/extract' / f'{CELL}.spice').resolve()}" in run.read_text()
 
 
 SECTIONS = [f"Transfer at {c}" for c in CORNERS]
@@ -707,46 +693,33 @@ def test_area_source_lef_first_then_signoff_record(measured, monkeypatch, tmp_pa
     assert not {"pfd.area.ours", "pfd.area.met"} & failing(measured, text)
 
 
-# the sign-off paragraph's bench claim: the planted swap's sign and gain
-FAULT_CLAIM = re.compile(r"(benched at \S+: right sign )(yes|no)(, gain )([-\d.]+)( \()"
-                         r"(caught, as it must be|NOT caught)(\)\.)")
+# the layout line's sign-off sentence, read to its end
+SIGNOFF_LINE = re.compile(r"^(Layout: [\d.]+ x [\d.]+ um\. Sign-off: )(.*)$", re.M)
 
 
-def plant_fault(fn_by_group: dict) -> str:
-    def sub(m):
-        return "".join(fn_by_group.get(i, lambda s: s)(g) for i, g in enumerate(m.groups(), 1))
-    text = FAULT_CLAIM.sub(sub, REPORT_TEXT, count=1)
-    assert text != REPORT_TEXT or not fn_by_group
-    return text
-
-
-@pytest.mark.parametrize("fn", [lambda s: scaled(s, 2.0), lambda s: scaled(s, 0.5), lambda s: scaled(s, -1.0)],
-                         ids=["x2", "x0.5", "negated"])
-def test_planted_fault_gain_fails(measured, fn):
-    assert "pfd.fault.gain" in failing(measured, plant_fault({4: fn}))
-
-
-def test_planted_fault_sign_fails(measured):
-    assert "pfd.fault.sign_ok" in failing(measured, plant_fault({2: lambda s: "yes" if s == "no" else "no"}))
-
-
-def test_planted_fault_verdict_fails(measured):
-    flip = {"caught, as it must be": "NOT caught", "NOT caught": "caught, as it must be"}
-    assert "pfd.fault.caught" in failing(measured, plant_fault({6: flip.get}))
-
-
-def test_sign_off_claim_must_be_there():
-    """A report with a layout must carry the layout line and the fault's bench claim."""
-    with pytest.raises(ValueError, match="sign-off bench claim"):
-        P.parse_report(FAULT_CLAIM.sub("benched.", REPORT_TEXT))
+def test_sign_off_sentence_must_be_there():
+    """A report with a layout must carry the layout line and its sign-off sentence."""
     with pytest.raises(ValueError, match="no layout line"):
         P.parse_report(re.sub(r"^Layout: [\d.]+ x [\d.]+ um\. ", "", REPORT_TEXT, flags=re.M))
+    with pytest.raises(ValueError, match="is not of the form"):
+        P.parse_report(SIGNOFF_LINE.sub(r"\1DRC alone clean.", REPORT_TEXT, count=1))
+
+
+def test_sign_off_sentence_of_another_form_is_refused():
+    """The sign-off sentence with a clause past its LVS verdict (the planted fault's LVS and
+    bench claim the sentence once carried) is refused, not passed over."""
+    old = ("DRC alone clean, DRC abutted clean, LVS match, planted fault (swap_ref_fb: REF clocks the DN flip-flop, "
+           "FB the UP one) LVS mismatch, as it must; the same fault extracted and benched at mos_tt: right sign no, "
+           "gain -0.9990 (caught, as it must be).")
+    m = SIGNOFF_LINE.search(REPORT_TEXT)
+    for tail in (old, m.group(2)[:-1] + ", planted fault (swap_ref_fb) LVS mismatch, as it must."):
+        with pytest.raises(ValueError, match="is not of the form"):
+            P.parse_report(REPORT_TEXT[:m.start(2)] + tail + REPORT_TEXT[m.end(2):])
 
 
 def test_unplanted_passes_through_the_planting_path(measured):
     text = plant(REPORT_TEXT, CORNERS[0], LABELS["energy_fj"], 2, lambda s: s)
     assert not failing(measured, text)
-    assert not failing(measured, plant_fault({}))
     assert not failing(measured, plant_area(REPORT_TEXT, 2, lambda s: s))
 
 

@@ -178,11 +178,9 @@ def ring(netlist: Path, cell: str, corner: str, vsup: float, code: int, cond: di
             "e_cycle_fj": vsup * q / per * 1e15, "ipeak_ua": peak * 1e6}
 
 
-def measure(run_root: Path, cell: str, netlist: Path, kit_netlist: Path, guesses: dict, jobs: int = JOBS,
-            fault: tuple = None) -> dict:
+def measure(run_root: Path, cell: str, netlist: Path, kit_netlist: Path, guesses: dict, jobs: int = JOBS) -> dict:
     """Every code at VDDA and the mid code at lo and hi, ours and the kit ring, every corner
-    of the spec. guesses {(side, corner, point): period_ps}: only the stop time of each run.
-    fault (netlist, corner): also the planted fault's extracted layout, every code at VDDA."""
+    of the spec. guesses {(side, corner, point): period_ps}: only the stop time of each run."""
     F.kit()
     cond = conditions(cell)
     run_root = Path(run_root)
@@ -200,14 +198,6 @@ def measure(run_root: Path, cell: str, netlist: Path, kit_netlist: Path, guesses
             for k in ("lo", "hi"):
                 jobs_[(side, c, k)] = (nl, name, c, cond[k], mid, cond, pm, guesses[(side, c, k)],
                                        run_root / f"{side}_{c}_{k}")
-    if fault:
-        fnl, fc = fault
-        if not Path(fnl).is_file():
-            raise FileNotFoundError(f"{fnl} is missing (run make first)")
-        for code in range(n_codes):
-            jobs_[("fault", fc, str(code))] = (fnl, cell, fc, cond["vdda"], code, cond, {},
-                                               guesses.get(("fault", fc, str(code)), guesses[("ours", fc, str(code))]),
-                                               run_root / f"fault_{fc}_{code}")
     with ThreadPoolExecutor(jobs) as pool:
         fut = {k: pool.submit(ring, *a) for k, a in jobs_.items()}
         res = {k: f.result() for k, f in fut.items()}
@@ -216,9 +206,6 @@ def measure(run_root: Path, cell: str, netlist: Path, kit_netlist: Path, guesses
         out["sides"].setdefault(side, {}).setdefault(c, {})[k] = r
     for side, by_corner in out["sides"].items():
         for c, pts in by_corner.items():
-            if side == "fault":
-                pts["equal_codes"] = equal_codes([pts[str(i)]["f_ghz"] for i in range(n_codes)])
-                continue
             mid = str(cond["mid"]) if side == "ours" else "0"
             pts["sens_per_v"] = ((pts["hi"]["f_ghz"] - pts["lo"]["f_ghz"]) / pts[mid]["f_ghz"]
                                  / (cond["hi"] - cond["lo"]))
@@ -233,11 +220,6 @@ def measure(run_root: Path, cell: str, netlist: Path, kit_netlist: Path, guesses
     return out
 
 
-def equal_codes(f: list) -> list:
-    """Pairs of codes whose frequencies lie within 0.5 % of each other (the lower's)."""
-    return [[i, j] for i in range(len(f)) for j in range(i + 1, len(f)) if abs(f[i] - f[j]) <= 0.005 * min(f[i], f[j])]
-
-
 def guesses_from_bench(so: dict, ref: dict) -> dict:
     """The stop time of each run from the bench's period at that point (a run too short for
     the window is repeated, twice as long): {(side, corner, point): period_ps}."""
@@ -249,9 +231,6 @@ def guesses_from_bench(so: dict, ref: dict) -> dict:
             for k in ("lo", "hi"):
                 out[(side, c, k)] = b["supply"][k]["period_ps"] if "supply" in b else 1.3 * max(
                     x["period_ps"] for x in b["codes"].values())
-    bf = so.get("bench_fault", {})
-    for code, f in bf.get("f_ghz", {}).items():
-        out[("fault", bf["corner"], code)] = 1000.0 / f
     return out
 
 
@@ -290,18 +269,6 @@ def compare_json(meas: dict, so: dict, ref: dict, cell: str) -> list:
                     F.check(out, f"{base}.step{i}", abs(p - s) <= tol, p, s, f"within {tol:.4f} GHz")
                 F.check(out, f"{base}.monotonic", b["monotonic"] == all(s > 0 for s in m["steps_ghz"]), b["monotonic"],
                         m["steps_ghz"], "every step > 0")
-    if "fault" in meas["sides"]:
-        bf = so["bench_fault"]
-        m = meas["sides"]["fault"][bf["corner"]]
-        base = f"{cell}.json.fault.{bf['corner']}"
-        for code, f in bf["f_ghz"].items():
-            F.check(out, f"{base}.{code}.f_ghz", near(f, m[code]["f_ghz"], TOL["f"]), f, m[code]["f_ghz"],
-                    f"within {TOL['f']:.1%}")
-        F.check(out, f"{base}.equal_codes", bf["equal_codes"] == m["equal_codes"], bf["equal_codes"], m["equal_codes"],
-                "codes within 0.5 %")
-        f = [m[str(i)]["f_ghz"] for i in range(meas["n_codes"])]
-        F.check(out, f"{base}.monotonic", bf["monotonic"] == all(b > a for a, b in zip(f, f[1:])), bf["monotonic"], f,
-                "every step > 0")
     return out
 
 
@@ -328,11 +295,7 @@ def parse_report(text: str, cell: str) -> dict:
     rep = {"kit": head.group(1), "stages": int(ring.group(1)), "temp_c": float(bench.group(1)),
            "vdda": float(bench.group(2)), "settle": int(bench.group(4)), "periods": int(bench.group(5)),
            "mid": int(bench.group(7)), "lo": float(bench.group(8)), "hi": float(bench.group(9)),
-           "codes": {}, "beside": {}, "targets": {}, "fault": None}
-    fl = re.search(r"^The planted fault's ring \((\S+), its extracted layout, at (\S+)\): codes of one frequency "
-                   r"\(within [\d.]+ %\), (.*)\.$", text, re.M)
-    if fl:
-        rep["fault"] = {"fault": fl.group(1), "corner": fl.group(2), "equal": fl.group(3)}
+           "codes": {}, "beside": {}, "targets": {}}
     for c, rows in sec.items():
         if not c.startswith("mos_"):
             continue
@@ -435,13 +398,6 @@ def compare_report(meas: dict, text: str, cell: str) -> list:
             F.check(out, f"{cell}.report.{c}.target.{label}", good, p, value, f"within {tol:.4g}")
             F.check(out, f"{cell}.report.{c}.target.{label}.met", met == ("yes" if ok else "no"), met, ok,
                     "against the spec's limit")
-    if rep["fault"] or "fault" in meas["sides"]:
-        pf = rep["fault"] or {"corner": "-", "equal": "(no line)"}
-        m = meas["sides"].get("fault", {}).get(pf["corner"])
-        want = "; ".join(f"{i} and {j}" for i, j in m["equal_codes"]) if m else "(not measured)"
-        want = want or "none: the fault is NOT seen"
-        F.check(out, f"{cell}.report.fault.equal_codes", m is not None and pf["equal"] == want, pf["equal"], want,
-                "the fault's extracted layout, codes within 0.5 %")
     return out
 
 

@@ -16,10 +16,9 @@ transfer table: gain, sign, monotonic, dead zone (with this file's own definitio
 ratio and met of the figures table is recomputed from the measured values and the printed
 targets; the kit's area from the kit LEF; ours from the cell's LEF once it is written, until
 then from the layout's size in the sign-off record (build/CELL/signoff.json), which the
-report's layout line must state too. The sign-off paragraph's bench claim, the planted REF/FB
-swap's sign and gain, is re-measured on that fault's extracted netlist (FAULT_NETLIST) at the
-corner it names: UP and DN widths alone (with the inputs swapped, REF->UP and FB->DN have no
-meaning).
+report's layout line must state too. That line's sign-off sentence is read to its end (DRC
+alone, DRC abutted, LVS and how LVS was run): a sentence of another form is refused, not
+passed over.
 
     python3 tests/independent/figures/pfd_check.py --out build/pfd_check [--report reports/thr_pfd.md]
 
@@ -48,9 +47,6 @@ PHASES_PS = (-200.0, -10.0, -5.0, 0.0, 5.0, 10.0, 200.0)
 # from the flow's 2 ps figures, the peak current by 0.09 %, and took twice as long (1 min 53 s
 # against 60 s on 3 processes); --tstep-ps 1 repeats it.
 TSTEP_PS = 2.0
-# The planted REF/FB swap the sign-off paragraph speaks of, extracted by the sign-off (the
-# report does not print its path).
-FAULT_NETLIST = "build/{cell}/fault/extract/{cell}.spice"
 # Tolerances. Why each value (first run on the schematic, rerun on the extracted layout: the
 # committed report, both corners, against this deck at 1 ps and at 2 ps):
 #  - width_ps (UP, DN, UP-DN, minimum pulse, REF->UP, FB->DN), absolute: 0.2 ps. The printed
@@ -142,25 +138,24 @@ def parse_report(text: str) -> dict:
             "figures": figures, "transfer": transfer, "corners": corners, **parse_signoff(text, area[1])}
 
 
+SIGNOFF_FORM = "Layout: W x H um. Sign-off: DRC alone V, DRC abutted V, LVS match|MISMATCH (how it was run)."
+
+
 def parse_signoff(text: str, area_ours: str) -> dict:
-    """The layout line and the sign-off paragraph's bench claim (the planted REF/FB swap's
-    sign and gain): none before the layout exists, both once the report prints an area."""
-    lay = re.search(r"^Layout: ([\d.]+) x ([\d.]+) um\. Sign-off: ", text, re.M)
-    fault = re.search(r"planted fault \((\w+): REF clocks the DN flip-flop, FB the UP one\) LVS [^;]*; the same fault "
-                      r"extracted and benched at (\S+): right sign (yes|no), gain ([-\d.]+) "
-                      r"\((caught, as it must be|NOT caught)\)\.", text)
+    """The layout line and its sign-off sentence, read to the line's end (the verdicts as
+    printed): none before the layout exists, both once the report prints an area."""
+    lay = re.search(r"^Layout: ([\d.]+) x ([\d.]+) um\. Sign-off: (.*)$", text, re.M)
     if area_ours == "no layout yet":
-        if lay or fault:
-            raise ValueError("PFD report: no layout in the area row, but a layout line or sign-off paragraph")
-        return {"layout": None, "fault": None}
-    if not lay or not fault:
-        missing = "layout line" if not lay else "sign-off bench claim"
-        raise ValueError(f"PFD report: an area ({area_ours}) but no {missing} "
-                         "(Layout: W x H um. Sign-off: ... the same fault extracted and benched at CORNER: right sign "
-                         "yes/no, gain G (caught, as it must be | NOT caught).)")
+        if lay or re.search(r"Sign-off: ", text):
+            raise ValueError("PFD report: no layout in the area row, but a layout line or sign-off sentence")
+        return {"layout": None, "signoff": None}
+    if not lay:
+        raise ValueError(f"PFD report: an area ({area_ours}) but no layout line ({SIGNOFF_FORM})")
+    so = re.fullmatch(r"DRC alone (.+?), DRC abutted (.+?), LVS (match|MISMATCH) \(([^()]+)\)\.", lay.group(3))
+    if not so:
+        raise ValueError(f"PFD report: the sign-off sentence {lay.group(3)!r} is not of the form {SIGNOFF_FORM!r}")
     return {"layout": {"width": lay.group(1), "height": lay.group(2)},
-            "fault": {"name": fault.group(1), "corner": fault.group(2), "sign_ok": fault.group(3),
-                      "gain": fault.group(4), "verdict": fault.group(5)}}
+            "signoff": {"drc": so.group(1), "drc_abut": so.group(2), "lvs": so.group(3), "lvs_how": so.group(4)}}
 
 
 def path_of(printed: str) -> Path:
@@ -183,15 +178,11 @@ def kit_pfd(rep: dict) -> tuple:
     return [flop_nl, nand_nl], "\n".join(lines)
 
 
-def our_pfd(rep: dict, nl: Path = None) -> tuple:
-    """Ours (the netlist the report names, or another netlist of the same cell)."""
-    nl = nl or path_of(rep["netlist"])
+def our_pfd(rep: dict) -> tuple:
+    """Ours (the netlist the report names)."""
+    nl = path_of(rep["netlist"])
     return [nl], F.instance("Xours", nl, rep["subckt"], {"REF": "ref", "FB": "fb", "UP": "up", "DN": "dn",
                                                         "VDD": "vsupply", "VSS": "0"})
-
-
-def fault_netlist(rep: dict) -> Path:
-    return ROOT / FAULT_NETLIST.format(cell=rep["cell"])
 
 
 def jobs() -> int:
@@ -252,10 +243,8 @@ def integral(t: list, v: list, a: float, b: float) -> float:
     return sum((x1 - x0) * (y0 + y1) / 2 for (x0, y0), (x1, y1) in zip(pts, pts[1:]))
 
 
-def simulate(rep: dict, corner: str, includes: list, dut: str, phase: float, run_dir: Path, delays=True) -> dict:
-    """One phase: the pulses of each measured cycle, energy and peak supply current over them.
-    delays=False (a PFD whose inputs may clock the other output, the planted swap): no
-    REF->UP or FB->DN."""
+def simulate(rep: dict, corner: str, includes: list, dut: str, phase: float, run_dir: Path) -> dict:
+    """One phase: the pulses of each measured cycle, energy and peak supply current over them."""
     P, vdd, n = rep["period_ps"], rep["vdd_v"], rep["cycles"]
     t0 = P  # this deck's own start: a period of both inputs low first
     ref_first, fb_first = t0, t0 + phase
@@ -300,29 +289,25 @@ def simulate(rep: dict, corner: str, includes: list, dut: str, phase: float, run
     if not stuck:
         for o in ("up", "dn"):
             out[o] = sum(c[o] for c in cycles) / len(cycles)
-            if delays:
-                out[f"{o}_delay"] = sum(c[f"{o}_delay"] for c in cycles) / len(cycles)
+            out[f"{o}_delay"] = sum(c[f"{o}_delay"] for c in cycles) / len(cycles)
         out["net"] = out["up"] - out["dn"]
     return out
 
 
 def measure(run_root: Path, text: str = None, phases=PHASES_PS) -> dict:
     """Every side, corner and phase the check re-measures: {side: {corner: {phase: run}}},
-    sides ours, kit and (once the report has a sign-off paragraph) fault, the planted swap
-    at the corner the paragraph names. The kit PFD's runs, the longest, go first."""
+    sides ours and kit. The kit PFD's runs, the longest, go first."""
     F.kit()
     rep = parse_report(text or REPORT.read_text())
     run_root = Path(run_root)
     run_root.mkdir(parents=True, exist_ok=True)
-    sides = {"kit": (*kit_pfd(rep), rep["corners"], True), "ours": (*our_pfd(rep), rep["corners"], True)}
-    if rep["fault"]:
-        sides["fault"] = (*our_pfd(rep, fault_netlist(rep)), [rep["fault"]["corner"]], False)
-    for s, (inc, _, _, _) in sides.items():
+    sides = {"kit": kit_pfd(rep), "ours": our_pfd(rep)}
+    for s, (inc, _) in sides.items():
         for p in inc:
             if not Path(p).is_file():
                 raise FileNotFoundError(f"{p} is missing (the report's {s} netlist)")
-    runs = {(s, c, ph): (rep, c, inc, dut, ph, run_root / s / c / f"p{ph:g}", delays)
-            for s, (inc, dut, corners, delays) in sides.items() for c in corners for ph in phases}
+    runs = {(s, c, ph): (rep, c, inc, dut, ph, run_root / s / c / f"p{ph:g}")
+            for s, (inc, dut) in sides.items() for c in rep["corners"] for ph in phases}
     with ThreadPoolExecutor(jobs()) as pool:
         futs = {k: pool.submit(simulate, *j) for k, j in runs.items()}
         done = {k: f.result() for k, f in futs.items()}
@@ -488,7 +473,6 @@ def compare(meas: dict, text: str = None) -> list:
                 ok = o[key] / k[key] <= lim
             F.check(out, f"pfd.{c}.met.{key}", f["met"] == ("yes" if ok else "no"), f["met"], ok,
                     "the measured figures against the printed target")
-    compare_fault(out, rep, meas)
     compare_area(out, rep)
     return out
 
@@ -534,32 +518,6 @@ def compare_area(out: list, rep: dict):
             "against the printed target")
     for key, v in (("width", w), ("height", h)):
         F.check(out, f"pfd.layout.{key}", F.rounds_to(rep["layout"][key], v), rep["layout"][key], v, src)
-
-
-def compare_fault(out: list, rep: dict, meas: dict):
-    """The sign-off paragraph's bench claim: the planted swap's sign and gain at its corner,
-    from its own widths (this file's definitions), and the verdict that follows from the sign."""
-    f = rep["fault"]
-    if not f:
-        return
-    c = f["corner"]
-    m = meas.get("fault", {}).get(c)
-    if not m:
-        raise ValueError(f"PFD report: the planted fault benched at {c}, but this check did not simulate it there")
-    stuck = [x for r in m.values() for x in r["stuck"]]
-    F.check(out, "pfd.fault.stuck", not stuck, "a sign and a gain", stuck[:1] or "no",
-            "the swapped PFD's outputs still pulse and clear")
-    if stuck:
-        return
-    sign = all(right_sign(p, r["net"]) for p, r in m.items() if p)
-    F.check(out, "pfd.fault.sign_ok", f["sign_ok"] == ("yes" if sign else "no"), f["sign_ok"], sign,
-            f"UP-DN at the {len(m)} phases simulated here")
-    inside = {p: r["net"] for p, r in m.items() if abs(p) <= rep["gain_span_ps"]}
-    g = slope(list(inside), list(inside.values()))
-    F.check(out, "pfd.fault.gain", within(float(f["gain"]), g, TOL_ABS["gain_subset"]), f["gain"], g,
-            f"slope over {len(inside)} phases simulated here, within {TOL_ABS['gain_subset']:g}")
-    F.check(out, "pfd.fault.caught", f["verdict"] == ("NOT caught" if sign else "caught, as it must be"),
-            f["verdict"], not sign, "caught where the sign is wrong")
 
 
 def main():

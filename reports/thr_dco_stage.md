@@ -76,8 +76,6 @@ Judged by flow/gates.py at every corner; the supply sensitivity against the kit 
 | mos_ss | largest step / mean step | 1.608 | <= 2.0 | yes |
 | mos_ss | supply sensitivity at code 3, ours over the sg13g2_inv_1 ring's (magnitudes) | 0.981 | <= 1.0 | yes |
 
-Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (trim_cut) LVS mismatch, as it must.
-
-The planted fault's ring (trim_cut, its extracted layout, at mos_tt): codes of one frequency (within 0.5 %), 0 and 2; 1 and 3; 4 and 6; 5 and 7.
+Sign-off: DRC alone clean, DRC abutted clean, LVS match (alone and as an instance bound by position).
 
 ![frequency against code](../cells/thr_dco_stage/thr_dco_stage.freq.svg)

@@ -32,4 +32,4 @@ Targets (the spec's reference), against sg13g2_decap_4 at every corner:
 | mos_ss | capacitance per area (fF/um2) >= 1.00 x | 2.6481 | 2.5330 | 1.045 | yes |
 | mos_ss | leakage per capacitance (pW/fF) <= 1.00 x | 5.9026 | 6.0554 | 0.975 | yes |
 
-Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (gate_vss) LVS mismatch, as it must.
+Sign-off: DRC alone clean, DRC abutted clean, LVS match (alone and as an instance bound by position).

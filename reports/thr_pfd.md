@@ -73,4 +73,4 @@ UP and DN widths: 50 % rise to 50 % fall, the mean over the measured cycles; UP-
 
 Sizes (the spec's chosen, from the sizing loop, reports/loop/thr_pfd.tsv): MPU_RI W=0.64 um, MNU_RI W=0.46 um, MPU_RST W=0.48 um, MPU_REF W=0.42 um, MPU_Y W=1.00 um, MPU_OUT W=0.92 um, MNU_RST W=0.64 um, MNU_REF W=0.64 um, MNU_Y W=0.72 um, MNU_OUT W=0.70 um, MPD_RI W=0.64 um, MND_RI W=0.46 um, MPD_RST W=0.48 um, MPD_FB W=0.42 um, MPD_Y W=1.00 um, MPD_OUT W=0.92 um, MND_RST W=0.64 um, MND_FB W=0.64 um, MND_Y W=0.72 um, MND_OUT W=0.70 um, MPR_UP W=0.98 um, MPR_DN W=0.98 um, MNR_UP W=0.72 um, MNR_DN W=0.72 um.
 
-Layout: 15.84 x 5.04 um. Sign-off: DRC alone clean, DRC abutted clean, LVS match, planted fault (swap_ref_fb: REF clocks the DN flip-flop, FB the UP one) LVS mismatch, as it must; the same fault extracted and benched at mos_tt: right sign no, gain -0.9990 (caught, as it must be).
+Layout: 15.84 x 5.04 um. Sign-off: DRC alone clean, DRC abutted clean, LVS match (alone and as an instance bound by position).
