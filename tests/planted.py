@@ -27,6 +27,15 @@ FAULTS = {
     "decap_gate_vss": ["tests/test_faults.py"],
     "pfd_swap_ref_fb": ["tests/test_faults.py"],
     "cdl_damage": ["tests/test_lvs_damage.py"],
+    "tie_damage": ["tests/test_ties_lvs.py"],
+    "cdl_swap_pins": ["tests/test_row_block.py", "tests/test_block.py", "tests/test_tdc_line.py",
+                      "tests/test_synth_block.py"],
+    "vdda_short": ["tests/test_block_dco.py"],
+    "spef_drop_nets": ["tests/test_synth_block.py"],
+    "synth_sta_ss_liberty": ["tests/test_synth_block.py"],
+    "damage_gds": ["tests/test_damaged_copies.py"],
+    "vdda_bar": ["tests/test_block_dco.py"],
+    "old_edges_beside": ["tests/test_synth_block.py"],
 }
 HEADER = "# Deliberate test bug: "
 CAUGHT = "# Caught by: "

@@ -2,7 +2,7 @@
 specification, sections 3.8 and 5.2), from build/block/ written by `make block`
 (flow/block/run.py, flow/block/dco_ring.tcl, flow/block/vdda.tcl): its placement and its own
 supply VDDA, VDDA apart from VDD in LVS, and a short between them in a damaged copy of the GDS
-(tests/faults/vdda_short.py; tests/cases/block_vdda_bar.py) failing the block's LVS, its
+(tests/faults/vdda_short.py; tests/faults/vdda_bar.py) failing the block's LVS, its
 post-route frequencies beside the cell bench's and re-measured by a deck of this test's own
 (tests/cases/block_dco_ring.sp), the STA loop break, and the ring's checks of bad input."""
 import json
@@ -296,10 +296,10 @@ def lvs(gds: Path, cdl: Path, run_dir: Path) -> bool:
 @pytest.mark.parametrize("top_via,match", [(False, True), (True, False)])
 def test_own_vdda_bar_fails_lvs(tmp_path, top_via, match):
     """This test's own damaged copy: a Metal2 bar from the VDDA wire to a VDD rail, a Via1 on the
-    rail and a Via2 under the wire (tests/cases/block_vdda_bar.py), fails LVS; without the Via2
+    rail and a Via2 under the wire (tests/faults/vdda_bar.py), fails LVS; without the Via2
     (a stub on VDD alone, the control) LVS still matches, so the mismatch is the short."""
     gds = tmp_path / "bar.gds"
-    p = subprocess.run([os.environ["PYTHON_EXE"], str(ROOT / "tests/cases/block_vdda_bar.py"),
+    p = subprocess.run([os.environ["PYTHON_EXE"], str(ROOT / "tests/faults/vdda_bar.py"),
                         "--gds", str(BLOCK / f"{TOP}.gds"), "--top", TOP, "--out", str(gds),
                         "--map", str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map")]
                        + ([] if top_via else ["--no-top-via"]), capture_output=True, text=True)

@@ -1,5 +1,5 @@
 """Damaged copies that the sign-off checks must each catch (specification, section 8.7), on
-copies of the signed-off thr_nand2_x1 (tests/cases/damage_gds.py writes them), each copy
+copies of the signed-off thr_nand2_x1 (tests/faults/damage_gds.py writes them), each copy
 with one fault, each judged by the flow's own checks (flow/signoff.py: drc(), the kit's
 run_drc.py with the full deck and --no_density; lvs(), the kit's run_lvs.py against the
 committed CDL view). The undamaged copy goes through the same path and passes, so that the
@@ -53,7 +53,7 @@ import signoff  # noqa: E402
 CELL = "thr_nand2_x1"
 GDS = BUILD / CELL / f"{CELL}.gds"
 CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
-DAMAGE = ROOT / "tests/cases/damage_gds.py"
+DAMAGE = ROOT / "tests/faults/damage_gds.py"
 OUT = BUILD / "damaged_copies"
 TOP = "thr_damaged_drc"
 # Tiles farther apart than any spacing rule reaches between the layers a core cell draws.

@@ -441,7 +441,7 @@ def test_old_edges_fail_the_blocks_drc(tmp_path, res):
     gds = tmp_path / "planted.gds"
     # the run of the smallest die (the highest utilisation): the DRC run takes its time from the area
     small = max(RUNS, key=lambda r: res["runs"][r]["utilisation_asked"])
-    p = subprocess.run([kit.klayout_python(), str(ROOT / "tests/plant_old_edges.py"), "--case", str(OLD_EDGES),
+    p = subprocess.run([kit.klayout_python(), str(ROOT / "tests/faults/old_edges_beside.py"), "--case", str(OLD_EDGES),
                         "--cells", str(BUILD / "lib/thrumline.gds"),
                         "--block", str(RUN / small / "signoff" / f"{TOP}.gds"), "--top", TOP,
                         "--edges", "old", "new", "--site-um", str(t), "--out", str(gds)],

@@ -1,5 +1,5 @@
 # Deliberate test bug: a tap or filler GDS copy with a tie contact deleted, its NWell tie's strap to VDD cut, its pin labels deleted or its rails joined.
-# Caught by: the tie LVS, flow/signoff.py lvs_ties (tests/test_ties_lvs.py)
+# Caught by: the sign-off's LVS step of a cell without devices (flow/cellflow.py lvs_step), at its tie LVS (flow/signoff.py lvs_ties).
 """Damages a copy of a cell's GDS (a KLayout script, run by $PYTHON_EXE with the klayout
 module); the test then runs the tie LVS on the copy, which must fail.
 

@@ -1,8 +1,10 @@
+# Deliberate test bug: a copy of a signed-off cell's GDS with one thing damaged (a spacing cut below its rule, the only contact of a node removed, two inputs swapped, an inner node cut, a shape moved or copied).
+# Caught by: the cell's DRC or LVS, each damage by the check tests/test_damaged_copies.py names for it (specification, section 8.7).
 """Damaged copies of a signed-off cell for the checks that must catch them (specification,
 section 8.7). A KLayout script, run by $PYTHON_EXE with the klayout module:
 
-    $PYTHON_EXE tests/cases/damage_gds.py --gds IN.gds --cell TOP --out OUT.gds --fault FAULT [options]
-    $PYTHON_EXE tests/cases/damage_gds.py --tile OUT.gds --top NAME --pitch UM IN.gds ...
+    $PYTHON_EXE tests/faults/damage_gds.py --gds IN.gds --cell TOP --out OUT.gds --fault FAULT [options]
+    $PYTHON_EXE tests/faults/damage_gds.py --tile OUT.gds --top NAME --pitch UM IN.gds ...
 
 The copy keeps the cell name TOP (LVS matches it against the schematic of that name) and
 damages one thing; it prints a JSON line saying what it changed, measured on the copy (for

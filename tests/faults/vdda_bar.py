@@ -1,3 +1,5 @@
+# Deliberate test bug: a copy of the routed block's GDS with a Metal2 bar and two vias joining the DCO ring's VDDA wire to a VDD rail.
+# Caught by: the block LVS (flow/signoff.py lvs, deep, top ports checked), which must not match; the bar without its Via2 (a stub on VDD) is the control that matches.
 """A damaged copy of the routed block's GDS for tests/test_block_dco.py: a Metal2 bar from the
 DCO ring's VDDA wire (Metal3, under its pin label) down to the nearest VDD rail (Metal1), a
 Via2 at its top and a Via1 at its bottom, at the first place along the wire where the bar
@@ -5,7 +7,7 @@ touches no other Metal2 (of any cell or of the routing); each via inside its wir
 Written for the test; shares nothing with tests/faults/vdda_short.py (the other short: a Via2
 where the VDDA wire crosses a VDD strap). Runs under $PYTHON_EXE (the klayout module):
 
-    block_vdda_bar.py --gds B.gds --top TOP --map KIT/sg13g2.map --out D.gds
+    vdda_bar.py --gds B.gds --top TOP --map KIT/sg13g2.map --out D.gds
 
 --no-top-via: the control, the same bar and Via1 without the Via2 (a stub on VDD: LVS still
 matches). Prints the bar as JSON. Layers by name from the kit's layer map."""

@@ -1,3 +1,5 @@
+# Deliberate test bug: two copies of a library cell drawn with the library's old cell edges, placed diagonally across a shared rail beside the routed synthesized block.
+# Caught by: the kit's DRC of the block with them (NWell markers of the placement); the same placement of the cell as drawn now is the control that passes.
 """A planted placement for the synthesized block's DRC: two copies of a library cell placed
 diagonally across a shared rail, overlapping by a SITE, beside the routed block, with the
 cell's edges as tests/cases/old_edges.json states them ("old": NWell stopped at the cell box,
@@ -5,7 +7,7 @@ the tie ring's Activ and pSD past the side edges, the library's edges before the
 redrawn) and as the library draws them now ("new", the same placement as a control).
 Runs under $PYTHON_EXE (the klayout module):
 
-    plant_old_edges.py --case tests/cases/old_edges.json --cells build/lib/thrumline.gds \\
+    old_edges_beside.py --case tests/cases/old_edges.json --cells build/lib/thrumline.gds \\
         --block B.gds --top TOP --edges old new --site-um 0.48 --out OUT.gds
 
 One pair per kind of edges named, left to right, gap_from_die_um apart. Layers are found by

@@ -60,8 +60,10 @@ A sign-off miss stops `make` at the cell, before any of its views is written: a 
 (alone or beside an edge class; the error names the cell, the rule and the place of its first
 marker, `cellflow signoff: thr_inv_x1 alone: DRC fails M1.b x1 at (-2.600, 2.000)..(-2.425, 2.400) um`),
 an edge that matches no edge class of the template (naming the edge and the first shape that
-differs), an LVS mismatch, a planted fault that LVS matches, a cell whose Activ, GatPoly and Metal1
-equal a kit cell's, a kit off its targets, a Liberty the independent check fails.
+differs), an LVS mismatch, a cell whose Activ, GatPoly and Metal1 equal a kit cell's, a kit off
+its targets, a Liberty the independent check fails. `make` builds and signs off the library as it
+is: no fault, fault option or planted instance lives in `cells/`, `flow/`, `template/`, `block/`
+or the Makefile (see "Planted faults" below).
 
 `make` never writes into the committed tree. Every file the repository keeps that `make`
 writes (cell LEF, Verilog and datasheet with its pictures, `lib/`, `reports/`) is written under
@@ -275,9 +277,8 @@ has both with the specification's targets (strictly monotonic, fmax/fmin >= 1.5,
 0.5x to 2x the mean, sensitivity at most the kit ring's) at mos_tt and mos_ss, and
 `cells/thr_dco_stage/thr_dco_stage.freq.svg` the frequency per code. The loop (its `ratio`
 field keeps the trim devices at 1:2:4) weighs energy per cycle, area and peak current against
-those targets. Its planted fault `trim_cut` (the row generator's `cut_drain:MNT1`: MNT1's own
-drain stripe loses its contacts) must fail LVS, and its extracted ring must run codes 0 and 2
-at one frequency.
+those targets. Its planted fault (`tests/faults/dco_trim_cut.patch`: MNT1's own drain stripe
+loses its contacts) must fail LVS, and its extracted ring must run codes 0 and 2 at one frequency.
 
 The decap (`thr_decap`, spec `bench kind decap`; `flow/decap.tcl` runs `flow/bench/decap_ac.sp`):
 an NMOS with its gate on VDD and a PMOS with its gate on VSS, drawn by `spacer::decap`
@@ -287,8 +288,8 @@ layout at every corner of its spec, beside the kit's `sg13g2_decap_4` and `sg13g
 extracted by the same recipe: the capacitance between the rails at 1.2 V (small-signal, 1 MHz),
 the leakage (DC), the capacitance per um2 of cell area and the leakage per fF.
 `reports/thr_decap.md` has them with its targets (capacitance per um2 at least, leakage per fF
-at most, `sg13g2_decap_4`'s, each judged by `flow/gates.py`). Its planted fault is the NMOS
-gate strapped to VSS (LVS must fail). No sizing loop: at a fixed cell there is nothing to
+at most, `sg13g2_decap_4`'s, each judged by `flow/gates.py`). Its planted fault
+(`tests/faults/decap_gate_vss.patch`) is the NMOS gate strapped to VSS (LVS must fail). No sizing loop: at a fixed cell there is nothing to
 trade; its spec says why its lengths and widths.
 
 `tests/independent/liberty/check.py` proves the files against simulation that shares no
@@ -359,9 +360,10 @@ report, ours and the kit decaps', and the Liberty leakage of the decap and the f
   ptap contacts on the ring's top strip over VSS stripes), each strapped on Metal1. The
   plan (order, slack, contact places) is searched at the spec's seed sizes and replayed at
   every size the loop tries, so the candidates differ in widths only; plans are kept under
-  `build/plans/` (a stored plan is what the deterministic search finds). Planted faults:
-  `open_drain` (the output's NMOS drain stripes, or PMOS ones in a cell with none, lose
-  their contacts) and `no_ties` (tie columns left out; the latch-up test).
+  `build/plans/` (a stored plan is what the deterministic search finds). Its planted faults
+  are patches under `tests/faults/`: `row_open_drain` (the output's NMOS drain stripes, or
+  PMOS ones in a cell with none, lose their contacts) and `row_no_ties` (tie columns left
+  out; the latch-up test).
   A dense cell (thr_pfd's 24 devices in one row pair) asks for more in its given orders:
   `tie` (a break wide enough for the tie columns' Metal1, where the ties go instead of beside
   rail stripes, whose neighbours' gate contacts a tie column would block), `spread 1` (every
@@ -374,8 +376,7 @@ report, ours and the kit decaps', and the Liberty leakage of the decap and the f
   (`pmos {MP0 tie}`): a PMOS row whose sources are on a second supply has no VDD stripe to
   tie the ntap strip beside. A second supply (a power pin other than VDD) is no routed net:
   its PMOS source stripes are contacted and stacked to the template's Metal3 supply track,
-  which is its pin. Planted fault `cut_drain:DEV`: DEV's own drain stripes lose their
-  contacts (refused where a stripe is shared).
+  which is its pin.
 - `flow/gen/layout.tcl`: drawing procs, one thing each. `flow/magic/build.tcl`,
   `flow/magic/extract.tcl`, `flow/bench/arc_tran.sp` (one timing arc) and `flow/bench/tie_dc.sp`
   (a tie's output), run by `flow/bench.py`; `flow/logic.py` (arcs from a spec's function), `flow/kitcheck/*.sp`.
@@ -400,14 +401,23 @@ report, ours and the kit decaps', and the Liberty leakage of the decap and the f
    to `reports/loop/NAME.tsv`; a test holds its choice equal to the spec's `chosen`;
    matched devices (the spec's `loop match`, e.g. the PFD's DN half to its UP half) take
    their leader's draw;
-3. sign-off of the chosen sizes: KLayout LVS against the committed CDL view, and of a
-   planted fault (must fail); its edge bands against the template's edge classes and, in one
+3. sign-off of the chosen sizes: KLayout LVS against the committed CDL view
+   (`cellflow.lvs_step`), of the cell alone and of the cell as blocks see it (one instance in a
+   wrapper whose ports follow the spec's pin order and bind the `.SUBCKT` ports by position,
+   `signoff.lvs_placed`: a lone cell's LVS pairs its pins by name and cannot see their order);
+   its edge bands against the template's edge classes and, in one
    run, KLayout DRC (full deck with extra rules, density off: a block property after fill) of
    the cell alone and beside each class in every placement (the placement check, below);
    Magic extraction and the bench at every
-   corner of the spec. A cell without devices (the tap) is LVS-checked in a row beside the
-   cell its spec names (`lvs_context`): the kit's LVS drops a circuit without devices. A miss
-   stops `make` here, before any view of the cell;
+   corner of the spec. A cell without devices (the tap, the fillers), whose circuit the kit's
+   LVS drops, is LVS-checked twice: its ties as the kit's `ntap1`/`ptap1` devices, on a copy
+   of its GDS that carries the kit's tap marks (`flow/lvs_ties.py`: a `well` text in the NWell
+   of each NWell tie, a Substrate box and a `sub!` text on each substrate tie), against its ties
+   view `cells/NAME/NAME.ties.cdl` (the devices with the area and perimeter the template
+   draws), so that a floating tie, a cut tie strap or a missing pin label fails; then in a row
+   beside the cell its spec names (`lvs_context`). The marks stay out of the library's GDS: in
+   a row the NWell is one polygon, and a `well` text would make every neighbour's tie a device.
+   A miss stops `make` here, before any view of the cell;
 4. the cell against every kit cell (`flow/lookalike/xor_kit.py`): Activ, GatPoly and Metal1
    XORed in each of its mirror images; an empty XOR stops `make`;
 5. its Liberty entries at every corner (`build/liberty/NAME/`, and its own Liberty files
@@ -425,8 +435,8 @@ Per phase: the mean UP and DN widths and UP-DN; per corner: the gain (slope over
 <= 200 ps), the sign and monotony at every point, the dead zone, the minimum pulse at 0 ps,
 REF->UP and FB->DN (at +-200 ps), energy per reference cycle and peak supply current at
 0 ps. An output its reset does not clear (the reset path cut) stops the bench. Its planted
-fault is REF and FB swapped by the generator: LVS must fail, and the fault's extracted
-transfer curve, benched at mos_tt, must show the wrong sign. `reports/thr_pfd.md` has both
+fault (`tests/faults/pfd_swap_ref_fb.patch`) swaps REF and FB on the clocked devices: LVS must
+fail, and the fault's extracted transfer curve, benched at mos_tt, must show the wrong sign. `reports/thr_pfd.md` has both
 PFDs side by side and `reports/thr_pfd.transfer.svg` their transfer curves.
 Its datasheet (`cells/thr_pfd/thr_pfd.datasheet.md`, flow/datasheet.py's `pfd_page`) says
 what the cell is and why its flip-flops are TSPC, its pins with their capacitances, its size
@@ -532,7 +542,8 @@ folded order (no stage output passes more than one stage), dont_touch, so that t
 supply strips join; one Metal3 special wire of VDDA over them, die edge to die edge, is the
 block's VDDA pin (pdngen drops a stripe with no via to another layer of its grid; a voltage
 domain would put VDDA on the rows' Metal1 rails, which these cells keep for VDD). LVS keeps
-VDDA a net of its own, and a damaged copy with a Via2 joining it to a VDD strap must fail LVS.
+VDDA a net of its own, and a damaged copy with a Via2 joining it to a VDD strap
+(`tests/faults/vdda_short.py`, run by `tests/test_block_dco.py`) must fail LVS.
 After the chain's runs (the ring held still, VDDA at 0 V), the ring runs post-route at mos_tt
 at codes 0 and 7 (`flow/block/dco_tran.sp`), its frequencies beside the cell bench's in
 `reports/block.md`; STA holds the trim ports at code 0 and opens the loop at one stage.
@@ -544,8 +555,8 @@ counted apart from the cell area),
 with OpenROAD from `lib/thrumline.lef` and the kit's tech
 LEF, merges our cell GDS, and signs it off: KLayout DRC; fill by the kit's own filler macros (inside an EdgeSeal
 marker drawn around the die for the fill and removed after), then the densities and LVS
-of the filled block; LVS against OpenROAD's CDL of the block (and a planted swap that must
-fail); Magic extraction and one edge through the chain in ngspice (the chain walked from the
+of the filled block; LVS against OpenROAD's CDL of the block (a test swaps an inverter's A and Y
+in a copy of the CDL, `tests/faults/cdl_swap_pins.py`, and that LVS must fail); Magic extraction and one edge through the chain in ngspice (the chain walked from the
 netlist: each stage's arc from its cell's function, each side input held by a tie at the state
 that lets the arc through), beside the cells' own netlists on the same nets; in the same runs,
 once the chain has settled, the PFD's two set edges (each clock rising with the other low, both
@@ -602,7 +613,7 @@ name file, line and field), by `flow/synth/synth_block.tcl` (tclsh), one make ta
 3. per run of the spec (utilisation 0.5 and 0.7, one folder each, `make -j` runs them at once):
    the core sized for the mapped cells' area at the utilisation, then the block flow's own
    steps (`flow/block/run.py signoff`: OpenROAD placement, tapcell, fillers, routing, the GDS
-   with the cells' GDS, the kit's DRC and LVS and its planted fault), OpenRCX with the platform's
+   with the cells' GDS, the kit's DRC and LVS), OpenRCX with the platform's
    rules, the SDC written from the spec, OpenSTA (`flow/synth/sta.tcl`) at the typical Liberty,
    and what STA applied (the SDC on every port, derates, limits, the corner's Liberty and RC
    set) compared with the spec (`flow/synth/sta_check.tcl`; the run stops on a difference);
@@ -611,8 +622,12 @@ name file, line and field), by `flow/synth/synth_block.tcl` (tclsh), one make ta
    worst path per run (each step's run time goes to `build/synth_block/synth_block.json`).
 
 `tests/test_synth_block.py` reads the report and the build, and plants past each check: an
-inverted output (the proof fails), an SDC value changed by 0.001 (the comparison names it), and
-two copies of `thr_inv_x1` with the library's old cell edges (`tests/plant_old_edges.py`, case
+inverted output (the proof fails), an SDC value changed by 0.001 (the comparison names it), an
+inverter's A and Y swapped in a copy of each run's CDL (`tests/faults/cdl_swap_pins.py`: LVS
+fails), STA on a copy whose STA step reads the slow Liberty (`tests/faults/synth_sta_ss_liberty.patch`)
+or whose SPEF keeps one net (`tests/faults/spef_drop_nets.py`; the comparison names the corner's
+Liberty, or the unannotated drivers), and
+two copies of `thr_inv_x1` with the library's old cell edges (`tests/faults/old_edges_beside.py`, case
 `tests/cases/old_edges.json`) placed diagonally across a shared VDD rail, overlapping by a SITE,
 beside the routed block (its DRC fails with the placement's NWell markers; the same placement
 of the cell as drawn now is clean).
@@ -623,19 +638,56 @@ synthesis and the proof under a second each; `tests/test_synth_block.py` about 1
 of the block with the planted cells, and STA once per planted SDC). The build's JSON holds
 every step's time as measured in its own run.
 
+## Planted faults
+
+A planted fault is a file under `tests/faults/`, never an option of the product: a unified diff
+against product files (`NAME.patch`), which a test applies by `patch -p1` to a copy of the
+repository (`tests/planted.py`) before it runs the copy's own flow step, or a small script that
+damages a copy of a built view (`NAME.py`). Each file's first line says that it is a deliberate
+test bug and what it damages, its second names the check that must catch it; a patch that no
+longer applies fails its test. The fixed list (`tests/planted.py` `FAULTS`, held to the folder
+by `tests/test_faults_list.py`) runs on every cell or block it names, in that cell's or block's
+CI stage:
+
+| fault | damages | caught by | test |
+|---|---|---|---|
+| `row_open_drain.patch` | the output's drain stripes lose their contacts, every cell of the row generator | the copy's sign-off stops at LVS | `test_faults.py` |
+| `row_no_ties.patch` | the row generator's tie contacts left out (the wide fixture cell) | the kit's latch-up rule LU.d | `test_row_generator.py` |
+| `dco_trim_cut.patch` | MNT1's drain off the starved node | LVS; the extracted ring runs two codes at one frequency | `test_faults.py` |
+| `pfd_swap_ref_fb.patch` | REF and FB swapped on the PFD's clocked devices | LVS; the extracted transfer curve takes the wrong sign | `test_faults.py` |
+| `decap_gate_vss.patch` | the decap's NMOS gate on VSS | LVS | `test_faults.py` |
+| `tie_rail_short.patch` | VSS joined to VDD in the tap and every filler | the tie LVS and the LVS in a row | `test_faults.py` |
+| `tie_damage.py` | a tap's or filler's tie contact deleted, its NWell tie's strap cut, its pin labels deleted, its rails joined | the tie LVS | `test_ties_lvs.py` |
+| `cdl_damage.py` | two ports swapped in a cell's `.SUBCKT` line; one device's w, or l, one grid step larger | LVS of the cell placed by position; LVS of the cell alone | `test_lvs_damage.py` |
+| `damage_gds.py` | the damaged copies of the specification's section 8.7 | DRC or LVS, each named | `test_damaged_copies.py` |
+| `cdl_swap_pins.py` | an inverter's A and Y swapped in a copy of a block's CDL | the block LVS | `test_row_block.py`, `test_block.py`, `test_tdc_line.py`, `test_synth_block.py` |
+| `vdda_short.py`, `vdda_bar.py` | the DCO ring's VDDA joined to VDD in a copy of the block's GDS | the block LVS | `test_block_dco.py` |
+| `synth_sta_ss_liberty.patch`, `spef_drop_nets.py` | STA reads the slow Liberty; a SPEF with one net | the STA comparison with the spec | `test_synth_block.py` |
+| `old_edges_beside.py` | cells with the library's old edges beside the synthesized block | the block's DRC | `test_synth_block.py` |
+
+The cells' LVS (`cellflow.lvs_step`) sees what a lone cell's LVS cannot: two ports swapped in
+the `.SUBCKT` line (the body unchanged) fail only where the cell is bound by position, so the
+sign-off also checks each cell with devices as one instance of a wrapper whose ports follow the
+spec's pin order; one device's w or l one grid step (5 nm, the kit's grid from its rule table)
+off fails, because the kit's deck sets no tolerance on MOS w and l (its MOS classes are plain
+`DeviceClassMOS4Transistor`, tolerances are set only for inductors and diodes:
+`tests/test_lvs_damage.py` reads that from the deck); a tap's or filler's floating tie, cut tie
+strap or missing labels fail the tie LVS.
+
 ## Adding a cell
 
 1. `cells/NAME/NAME.spec.tcl`: copy a cell's spec of the same kind; set the pins (in
    `.SUBCKT` order), class, function; for a cell with devices: devices with seed widths
    and ranges, the bench load, the loop budget and seed, the kit reference cell and its
    targets, and for now `chosen` = the seed widths.
-2. `cells/NAME/NAME.tcl`: `proc NAME::draw {spec sizes {fault ""}}` returning
-   `[row::cell $spec $sizes {DEV {g NET s NET d NET} ...} {} $fault]`: the devices' nets
+2. `cells/NAME/NAME.tcl`: `proc NAME::draw {spec sizes}` returning
+   `[row::cell $spec $sizes {DEV {g NET s NET d NET} ...} {}]`: the devices' nets
    only (optionally the rows' order, e.g. `{nmos {MN0 MN1:f} pmos {MP0 MP1}}`, `:f` for a
-   flipped device). The row generator draws the planted `open_drain` fault itself. Widths
+   flipped device). The planted faults of `tests/faults/` reach a new row cell by themselves
+   (`tests/test_faults.py` runs `row_open_drain` on every cell of the row generator). Widths
    a finger must be ones Magic's device generator draws (whole 0.01 um: `w_step` a multiple
    of fingers x 0.01 um); the build stops naming the device otherwise. A cell without
-   devices (the tap) draws with the `gen::` procs (its fault: `rail_short`).
+   devices (the tap) draws with the `gen::` procs, and keeps a ties view `NAME.ties.cdl`.
 3. `cells/NAME/NAME.cdl`: the schematic, pins in the spec's order, widths = `chosen`.
 4. `make cell CELL=NAME`; read `build/fresh/reports/loop/NAME.tsv`, put the chosen row's
    widths into the spec's `chosen` and the CDL, `make` again (sign-off, views, Liberty and
