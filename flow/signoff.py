@@ -25,7 +25,7 @@ def _run(cmd, log: Path):
 def drc(gds, top, run_dir, density=False, threads=1, flat=False) -> dict:
     """The full deck with its extra rules; density off for cells (a block property after
     fill), on for a filled block. threads > 1 runs the deck's --mp. flat: the deck's flat mode
-    (every marker in the top cell's coordinates; on a block with planted edge faults beside it
+    (every marker in the top cell's coordinates; on a block with cells whose edges break rules
     the extra rules' deep mode ran over 15 CPU minutes where flat mode took 6 s).
     Returns {"clean": bool, "violations": {rule: count}, "marker_ratio_pct": {rule: [..]},
     "first_marker_um": {rule: [l, b, r, t]}} (the ratio each density marker states; the

@@ -274,14 +274,19 @@ LYRDB = """<?xml version="1.0" encoding="utf-8"?>
 ITEM = """  <item><category>'X.test'</category><cell>{top}</cell><values><value>{value}</value></values></item>"""
 
 
+MARKERS = ROOT / "tests/cases/abut_markers.tcl"
+
+
 def edges_cell(out, gds, markers=None):
-    """edges.tcl cell on the given cells, its markers read from a database holding the given
-    values (no DRC run)."""
+    """The procs of `edges.tcl cell` on the given cells (tests/cases/abut_markers.tcl: bands and
+    configurations by edges::cell_setup, tiles by abut::layout, abut::map_markers, the
+    verdicts by edges::cell_write), its markers read from a planted marker database holding
+    the given values (no DRC run)."""
     out.mkdir(parents=True, exist_ok=True)
     db = out / "given.lyrdb"
     top = "thr_edge_cells"
     db.write_text(LYRDB.format(top=top, items="\n".join(ITEM.format(top=top, value=v) for v in (markers or []))))
-    cmd = [TCLSH, str(EDGES), "cell", "--classes", str(CLASSES), "--out", str(out), "--lyrdb", str(db)]
+    cmd = [TCLSH, str(MARKERS), "cell", "--markers", str(db), "--classes", str(CLASSES), "--out", str(out)]
     for g in gds:
         cmd += ["--gds", str(g)]
     proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)

@@ -313,15 +313,19 @@ ITEM = """  <item><tags/><category>'X.test'</category><cell>{top}</cell><visited
    <multiplicity>1</multiplicity><comment/><image/><values><value>{value}</value></values></item>"""
 
 
+MARKERS = ROOT / "tests/cases/abut_markers.tcl"
+
+
 def verdict_with(markers, out):
-    """placements.tcl on one cell's configurations, its markers read from a marker database
-    holding the given values (no DRC run)."""
+    """The check's procs on one cell's configurations (tests/cases/abut_markers.tcl: set up and
+    laid out by flow/abut/placements.tcl, then abut::map_markers), its markers read from a
+    planted marker database holding the given values (no DRC run)."""
     top = "thr_abut_verdict"
     out.mkdir(parents=True, exist_ok=True)
     db = out / "planted.lyrdb"
     db.write_text(LYRDB.format(top=top, items="\n".join(ITEM.format(top=top, value=v) for v in markers)))
-    proc = subprocess.run([os.environ.get("TCLSH", "tclsh"), str(PLACEMENTS), "--out", str(out), "--top", top,
-                           "--gds", str(BUILD / BASE / f"{BASE}.gds"), "--lyrdb", str(db)],
+    proc = subprocess.run([os.environ.get("TCLSH", "tclsh"), str(MARKERS), "placements", "--markers", str(db),
+                           "--out", str(out), "--top", top, "--gds", str(BUILD / BASE / f"{BASE}.gds")],
                           cwd=ROOT, capture_output=True, text=True)
     assert proc.returncode == 0, proc.stderr
     return json.loads((out / "placements.json").read_text())

@@ -11,9 +11,9 @@ corner it prints: ours and the kit PFD from the netlists it names, the planted s
 and gain, the layout's size), and planted copies of its text (a figure x2 or x0.5, a delay to
 the wrong edge, the sense flipped, UP and DN swapped, a min taken for a max, a dead zone, a
 verdict or met flipped, an area) must fail that comparison. The schematic
-(flow/pfd/schematic.py: the CDL as an ngspice netlist, gates tied off where a fault asks) is
-kept for what it alone can plant: a cut reset path, which must raise Stuck (a reduced phase
-list, both corners)."""
+(flow/pfd/schematic.py: the CDL as an ngspice netlist) is kept for what it alone can plant:
+a cut reset path (tests/faults/pfd_cut_*.patch, gates tied off in a copy of the CDL), which
+must raise Stuck (a reduced phase list, both corners)."""
 import importlib.util
 import json
 import re
@@ -206,11 +206,6 @@ def test_netlist_without_the_pins_is_refused(tmp_path):
         PB.bench(nl, CELL, "mos_tt", tmp_path / "b", SPEC)
 
 
-def test_unknown_gate_device_is_refused(tmp_path):
-    with pytest.raises(ValueError, match="no device MXX"):
-        SCH.cdl_to_spice(ROOT / "cells/thr_pfd/thr_pfd.cdl", CELL, tmp_path / "x.spice", {"MXX": "VSS"})
-
-
 def test_deck_fill(tmp_path):
     """One .meas block per measured cycle, one thread, the ramps from the slew, FB delayed by
     the phase, the load on both outputs, the pins by name."""
@@ -321,31 +316,46 @@ def test_planted_swap_flips_the_sign(benches):
 # ---------------------------------------------------------------- the schematic: a cut reset path
 # A reduced sweep (the bench needs 0 and +-200 ps): a stuck output shows at every phase.
 FEW = {**SPEC, "bench": {**SPEC["bench"], "phases_ps": [-200.0, 0.0, 200.0]}}
-# Planted cuts (device -> the net its gate is tied to instead of its own) and the output
-# they leave high. Each flip-flop's reset is its own inverter's output (ru, rd) of the NAND's
-# rstb.
+# Planted cuts (tests/faults/NAME.patch, applied to a copy of thr_pfd's CDL), the gates each
+# ties (device -> the net its gate is tied to instead of its own) and the output they leave
+# high. Each flip-flop's reset is its own inverter's output (ru, rd) of the NAND's rstb.
 CUTS = {
     # the DN flip-flop's reset devices: NMOS held off, PMOS held on
-    "dn_reset_devices": ({"MND_RST": "VSS", "MPD_RST": "VSS"}, "DN"),
+    "dn_reset_devices": ("pfd_cut_dn_reset_devices", {"MND_RST": "VSS", "MPD_RST": "VSS"}, "DN"),
     # the same in the UP flip-flop
-    "up_reset_devices": ({"MNU_RST": "VSS", "MPU_RST": "VSS"}, "UP"),
+    "up_reset_devices": ("pfd_cut_up_reset_devices", {"MNU_RST": "VSS", "MPU_RST": "VSS"}, "UP"),
     # the NAND cut off the DN flip-flop's reset inverter: rd held low, DN's reset never asserts
-    "dn_reset_inverter": ({"MPD_RI": "VDD", "MND_RI": "VDD"}, "DN"),
+    "dn_reset_inverter": ("pfd_cut_dn_reset_inverter", {"MPD_RI": "VDD", "MND_RI": "VDD"}, "DN"),
 }
 
 
-def cut_netlist(path, gate):
-    nl = SCH.cdl_to_spice(CDL, CELL, path, gate)
-    lines = {w[0]: w for w in (ln.split() for ln in nl.read_text().splitlines()) if w and w[0].startswith("X")}
-    for dev, net in gate.items():
-        assert lines["X" + dev][2] == net, lines["X" + dev]
+def cut_netlist(tmp, fault, gate):
+    """The schematic netlist (flow/pfd/schematic.py) of a copy of thr_pfd's CDL with
+    tests/faults/FAULT.patch applied (None: the copy as it is). Every line is the true CDL's
+    netlist's but for the gates named in gate, each on its net."""
+    import planted
+    copy = tmp / "copy"
+    (copy / "cells" / CELL).mkdir(parents=True)
+    shutil.copy2(CDL, copy / "cells" / CELL / CDL.name)
+    if fault:
+        planted.apply_patch(fault, copy)
+    nl = SCH.cdl_to_spice(copy / "cells" / CELL / CDL.name, CELL, tmp / f"{CELL}.spice")
+    true = SCH.cdl_to_spice(CDL, CELL, tmp / "true" / f"{CELL}.spice")
+    got = [ln.split() for ln in nl.read_text().splitlines()]
+    want = [ln.split() for ln in true.read_text().splitlines()]
+    tied = set()
+    for w in want:
+        if w and w[0][0] == "X" and w[0][1:] in gate:
+            w[2] = gate[w[0][1:]]
+            tied.add(w[0][1:])
+    assert tied == set(gate) and got == want
     return nl
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_schematic_without_a_cut_is_not_stuck(tmp_path, corner):
     """The control: the same schematic and sweep uncut clears both outputs."""
-    r = PB.bench(cut_netlist(tmp_path / f"{CELL}.spice", {}), CELL, corner, tmp_path / "b", FEW)
+    r = PB.bench(cut_netlist(tmp_path, None, {}), CELL, corner, tmp_path / "b", FEW)
     assert not r["stuck"] and r["sign_ok"] and r["monotonic"]
 
 
@@ -354,8 +364,8 @@ def test_schematic_without_a_cut_is_not_stuck(tmp_path, corner):
 def test_cut_reset_is_stuck(tmp_path, cut, corner):
     """A cut reset path raises Stuck naming the output left high, and bench.json records it
     (that output alone, at every phase) with no figures."""
-    gate, out = CUTS[cut]
-    nl = cut_netlist(tmp_path / "cut" / f"{CELL}.spice", gate)
+    fault, gate, out = CUTS[cut]
+    nl = cut_netlist(tmp_path / "cut", fault, gate)
     with pytest.raises(PB.Stuck, match=rf"^thr_pfd at {corner}: stuck output, the reset does not clear it: "
                                        rf"{out} at phase"):
         PB.bench(nl, CELL, corner, tmp_path / "b", FEW)

@@ -26,19 +26,19 @@
 #   tclsh flow/abut/edges.tcl draw --out DIR
 #       the class cells (DIR/cells/thr_edge_CLASS_SITES.gds) and DIR/classes.json: the classes,
 #       each layer's reach and band depth with the rules they come from
-#   tclsh flow/abut/edges.tcl pairs --classes DIR --out PDIR [--mp N] [--lyrdb FILE]
+#   tclsh flow/abut/edges.tcl pairs --classes DIR --out PDIR [--mp N]
 #       every pair of class cells in every placement: PDIR/placements.json (as
 #       flow/abut/placements.tcl writes it)
-#   tclsh flow/abut/edges.tcl cell --classes DIR --out ODIR --gds CELL.gds [--gds ..] [--mp N] [--lyrdb FILE]
+#   tclsh flow/abut/edges.tcl cell --classes DIR --out ODIR --gds CELL.gds [--gds ..] [--mp N]
 #       each cell's bands, and each cell alone and beside each class in every placement, in one
 #       DRC run: ODIR/edges.json, per cell its bands, its lone verdict and its verdict beside
 #       the classes (a cell whose band matches no class fails, naming the edge and the first
 #       shape that differs)
 #   tclsh flow/abut/edges.tcl library --classes DIR --pairs PDIR/placements.json --cell NAME=FILE ... --out FILE
 #       the library's verdict: the class pairs and every cell's edges.json (FILE its folder's)
-# --lyrdb reads an existing marker database instead of running the deck. A run that cannot
-# finish (a tool, a file or a field missing) exits 2 naming what; a verdict that fails is
-# written, and `library` exits 1.
+# A run that cannot finish (a tool, a file or a field missing) exits 2 naming what; a verdict
+# that fails is written, and `library` exits 1. Sourced, it runs nothing: its procs are the
+# check's steps (cmd_cell: cell_setup, abut::judge, cell_write).
 package require json
 package require json::write
 
@@ -252,7 +252,7 @@ proc edges::jviol {d} { return [json::write object {*}[dict map {k v} $d {set v}
 proc edges::cmd_pairs {argv} {
     variable pair_cells
     variable filler_sites
-    set opt [options $argv {--classes "" --out "" --mp 1 --lyrdb ""}]
+    set opt [options $argv {--classes "" --out "" --mp 1}]
     need $opt {--classes --out}
     lassign [class_cells [dict get $opt --classes]] info sources
     set cells [lmap p $pair_cells {name {*}$p}]
@@ -263,7 +263,7 @@ proc edges::cmd_pairs {argv} {
     set filled {-2 -1 0 1 2 3}
     set gaps {1 2 3}
     lassign [abut::configurations [abut::all_pairs $cells] $fillers $sizes $site $h $bare $filled $gaps] confs skipped
-    set r [abut::judge $confs $sources $sizes $fillers $out thr_edge_pairs "" 0 [dict get $opt --lyrdb] [dict get $opt --mp]]
+    set r [abut::judge $confs $sources $sizes $fillers $out thr_edge_pairs [dict get $opt --mp]]
     json::write indented 0
     lassign [abut::conf_items $confs $skipped $r] items failing ninst by_kind
     set stray [dict get $r stray]
@@ -318,11 +318,22 @@ proc edges::surround {a k o shift sizes site h} {
 
 # cell: each cell's bands, and the cell alone and beside each class, in one DRC run.
 proc edges::cmd_cell {argv} {
+    set run [cell_setup $argv]
+    dict with run {}
+    cell_write $run [abut::judge $confs $sources $sizes $fillers $out thr_edge_cells [dict get $opt --mp]]
+}
+
+# The cells' bands and their configurations (alone, and beside each class), from the command
+# line: a dict of opt (the options), out, cells, sources (name -> GDS, the class cells' too),
+# sizes, fillers, bands (per cell, bands.py's), groups (per cell: the index of its alone
+# configuration, the classes it is placed beside and the indices of those configurations),
+# confs and skipped.
+proc edges::cell_setup {argv} {
     global here
     variable classes
     variable beside_sites
     variable filler_sites
-    set opt [options $argv {--classes "" --out "" --gds "" --mp 1 --lyrdb ""}]
+    set opt [options $argv {--classes "" --out "" --gds "" --mp 1}]
     need $opt {--classes --out --gds}
     set classdir [dict get $opt --classes]
     set out [dict get $opt --out]
@@ -383,7 +394,14 @@ proc edges::cmd_cell {argv} {
         dict set groups $n beside $idx
         lappend confs {*}$c
     }
-    set r [abut::judge $confs $sources $sizes $fillers $out thr_edge_cells "" 0 [dict get $opt --lyrdb] [dict get $opt --mp]]
+    return [dict create opt $opt out $out cells $cells sources $sources sizes $sizes fillers $fillers \
+                bands $bands groups $groups confs $confs skipped $skipped]
+}
+
+# ODIR/edges.json of a run (edges::cell_setup) from its configurations' verdicts r
+# (abut::judge), and a line on stdout.
+proc edges::cell_write {run r} {
+    dict with run {}
     set hits [dict get $r hits]
     set first [dict get $r first]
     json::write indented 0
@@ -491,11 +509,13 @@ proc edges::cmd_library {argv} {
     if {!$clean} { exit 1 }
 }
 
-set sub [lindex $argv 0]
-switch -- $sub {
-    draw { edges::cmd_draw [lrange $argv 1 end] }
-    pairs { edges::cmd_pairs [lrange $argv 1 end] }
-    cell { edges::cmd_cell [lrange $argv 1 end] }
-    library { edges::cmd_library [lrange $argv 1 end] }
-    default { edges::die "usage: edges.tcl draw|pairs|cell|library ... (see the file's header)" }
+# Run as a script (not sourced).
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    switch -- [lindex $argv 0] {
+        draw { edges::cmd_draw [lrange $argv 1 end] }
+        pairs { edges::cmd_pairs [lrange $argv 1 end] }
+        cell { edges::cmd_cell [lrange $argv 1 end] }
+        library { edges::cmd_library [lrange $argv 1 end] }
+        default { edges::die "usage: edges.tcl draw|pairs|cell|library ... (see the file's header)" }
+    }
 }

@@ -6,7 +6,6 @@
 #   tclsh flow/abut/placements.tcl --out DIR [--top NAME] [--gds CELL.gds ...] [--filler-gds F.gds ...]
 #         [--lib LIB.gds --cells "A B .." --fillers "F4 F2 F1"] [--site-lef FILE.lef --site NAME]
 #         [--mp N] [--bare-dx "-2 -1 0 1"] [--fill-dx "-2 -1 0 1 2 3"] [--gaps "1 2 3"]
-#         [--lyrdb FILE] [--no-drc --gds-out FILE]
 #
 # --gds: a cell under test, one flat cell named as its file; --filler-gds: a filler cell the
 # same way. --lib with --cells and --fillers: cells by name from one library GDS (the kit's).
@@ -26,12 +25,12 @@
 # one run of the kit's run_drc.py (--no_density, extra rules on, --mp N) in its flat mode,
 # in which every marker comes back in the top cell's coordinates (the deep mode reports some
 # inside cell variants, whose every instance the report does not list); every marker of its
-# *_full.lyrdb is mapped to the tile that holds it. Writes DIR/placements.json: per configuration its name,
-# verdict and the rules of the markers in its tile; the configurations not built (a gap the
-# fillers cannot fill) with the reason; markers no tile holds; totals; the run time.
+# *_full.lyrdb is mapped to the tile that holds it (abut::map_markers). Writes
+# DIR/placements.json: per configuration its name, verdict and the rules of the markers in its
+# tile; the configurations not built (a gap the fillers cannot fill) with the reason; markers
+# no tile holds; totals; the run time.
 # The verdict is clean only when every configuration is clean and every marker has a tile.
-# --lyrdb maps an existing marker database instead of running the deck; --no-drc writes
-# the GDS (--gds-out) and stops.
+# Sourced (flow/abut/edges.tcl), it runs nothing: its procs are the check's steps.
 package require json
 package require json::write
 
@@ -455,35 +454,28 @@ proc abut::jstr {s} { return [json::write string $s] }
 proc abut::jlist {items} { return [json::write array {*}[lmap s $items {jstr $s}]] }
 proc abut::jrules {d} { return [json::write object {*}[dict map {k v} $d {set v}]] }
 
-# Configurations drawn (one of each set of mirror images), packed in tiles, placed in one
-# GDS (flow/abut/place.py), and unless no_drc run through the kit's deck once (or a given
-# marker database read), every marker mapped to its tile. Returns a dict: drawn (indices of
-# confs drawn), twin (index -> drawn twin), tiles and hits per configuration (its own where
-# drawn, else its twin's; hits: index -> {rule count}), first (index -> {rule box}: each
-# rule's first marker, nm), placed (index of a drawn configuration -> {ox oy}, where its A's
-# lower-left landed), stray (markers no tile holds), markers, lyrdb, rc and seconds (empty
-# when read from a given database).
-proc abut::judge {confs sources sizes fillers out top gds_out no_drc lyrdb mp} {
-    global here
+# The tiles of a set of configurations: one of each set of mirror images drawn, packed in
+# tiles. Returns a dict: drawn (indices of confs drawn), twin (index -> drawn twin), tiles
+# (one per drawn configuration, absolute {x0 y0 x1 y1}), offsets (one per drawn
+# configuration, {ox oy}: where its A's lower-left lands).
+proc abut::layout {confs sizes fillers} {
     lassign [mirror_twins $confs $fillers $sizes] drawn twin
-    set drawn_confs [lmap i $drawn {lindex $confs $i}]
-    lassign [pack $drawn_confs $sizes] drawn_tiles offsets
-    file mkdir $out
-    set listing [file join $out $top.placements]
-    write_list $listing $sources $drawn_confs $offsets
-    if {$gds_out eq ""} { set gds_out [file join $out $top.gds] }
-    if {[catch {exec [klayout_python] [file join $here place.py] --placements $listing --out $gds_out --top $top 2>@1} msg]} {
-        die "place.py: $msg"
-    }
-    if {$no_drc} {
-        return [dict create drawn $drawn twin $twin gds $gds_out]
-    }
-    if {$lyrdb ne ""} {
-        set rc ""
-        set seconds ""
-    } else {
-        lassign [run_drc $gds_out $top [file join $out drc] $mp] lyrdb rc seconds
-    }
+    lassign [pack [lmap i $drawn {lindex $confs $i}] $sizes] tiles offsets
+    return [dict create drawn $drawn twin $twin tiles $tiles offsets $offsets]
+}
+
+# The markers of a marker database mapped onto the configurations laid out by abut::layout
+# (lay): each marker to the drawn configuration whose tile holds it, and every configuration
+# given its drawn twin's tile and markers. Returns a dict: drawn, twin, tiles and hits per
+# configuration (its own where drawn, else its twin's; hits: index -> {rule count}), first
+# (index -> {rule box}: each rule's first marker, nm), placed (index of a drawn configuration
+# -> {ox oy}, where its A's lower-left landed), stray (markers no tile holds), markers and
+# lyrdb (the database read).
+proc abut::map_markers {confs lay lyrdb top} {
+    set drawn [dict get $lay drawn]
+    set twin [dict get $lay twin]
+    set drawn_tiles [dict get $lay tiles]
+    set offsets [dict get $lay offsets]
     set markers [read_lyrdb $lyrdb]
     lassign [assign $markers $drawn_tiles $top] drawn_hits stray drawn_first
     # Every configuration's tile and markers: its own where drawn, else its twin's.
@@ -501,11 +493,30 @@ proc abut::judge {confs sources sizes fillers out top gds_out no_drc lyrdb mp} {
         if {[dict exists $drawn_first $k]} { dict set first $i [dict get $drawn_first $k] }
         if {![dict exists $twin $i]} { dict set placed $i [lindex $offsets $k] }
     }
-    if {$rc ne "" && ($rc == 0) != ([llength $markers] == 0)} {
-        die "run_drc.py exit $rc disagrees with $lyrdb ([llength $markers] markers)"
+    return [dict create drawn $drawn twin $twin tiles $tiles hits $hits stray $stray \
+                markers $markers lyrdb $lyrdb first $first placed $placed]
+}
+
+# Configurations laid out in tiles (abut::layout), placed in one GDS (flow/abut/place.py),
+# run through the kit's deck once and every marker mapped to its tile (abut::map_markers).
+# Returns map_markers' dict with gds, rc (the deck's exit) and seconds.
+proc abut::judge {confs sources sizes fillers out top mp} {
+    global here
+    set lay [layout $confs $sizes $fillers]
+    file mkdir $out
+    set listing [file join $out $top.placements]
+    write_list $listing $sources [lmap i [dict get $lay drawn] {lindex $confs $i}] [dict get $lay offsets]
+    set gds [file join $out $top.gds]
+    if {[catch {exec [klayout_python] [file join $here place.py] --placements $listing --out $gds --top $top 2>@1} msg]} {
+        die "place.py: $msg"
     }
-    return [dict create drawn $drawn twin $twin gds $gds_out tiles $tiles hits $hits stray $stray \
-                markers $markers lyrdb $lyrdb rc $rc seconds $seconds first $first placed $placed]
+    lassign [run_drc $gds $top [file join $out drc] $mp] lyrdb rc seconds
+    set r [map_markers $confs $lay $lyrdb $top]
+    set n [llength [dict get $r markers]]
+    if {($rc == 0) != ($n == 0)} {
+        die "run_drc.py exit $rc disagrees with $lyrdb ($n markers)"
+    }
+    return [dict merge $r [dict create gds $gds rc $rc seconds $seconds]]
 }
 
 # The per-configuration JSON objects (one a line), the count failing, the instances drawn
@@ -577,17 +588,16 @@ proc abut::write_json {file fields items} {
     close $fh
 }
 
-proc abut::main {argv} {
-    variable tile_gap
-    global here
+# A run's options, cells and configurations, from the command line: a dict of opt (the
+# options), out, top, sources (name -> GDS), cells, fillers (the widest first), site and h
+# (nm), sizes (abut::read_sizes), confs and skipped (abut::configurations).
+proc abut::setup {argv} {
     set opt [dict create --out "" --top thr_abut --lib "" --cells "" --fillers "" --site-lef "" --site "" \
-                 --mp 1 --bare-dx {-2 -1 0 1} --fill-dx {-2 -1 0 1 2 3} --gaps {1 2 3} --lyrdb "" --gds-out ""]
+                 --mp 1 --bare-dx {-2 -1 0 1} --fill-dx {-2 -1 0 1 2 3} --gaps {1 2 3}]
     set gds {}
     set filler_gds {}
-    set no_drc 0
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set k [lindex $argv $i]
-        if {$k eq "--no-drc"} { set no_drc 1; continue }
         if {$i + 1 >= [llength $argv]} { die "$k needs a value" }
         set v [lindex $argv [incr i]]
         switch -- $k {
@@ -648,13 +658,18 @@ proc abut::main {argv} {
 
     lassign [configurations [all_pairs $cells] $fillers $sizes $site $h \
                  [dict get $opt --bare-dx] [dict get $opt --fill-dx] [dict get $opt --gaps]] confs skipped
-    set r [judge $confs $sources $sizes $fillers $out $top [dict get $opt --gds-out] $no_drc [dict get $opt --lyrdb] \
-               [dict get $opt --mp]]
-    if {$no_drc} {
-        puts $top
-        return
-    }
-    dict with r {}
+    return [dict create opt $opt out $out top $top sources $sources cells $cells fillers $fillers \
+                site $site h $h sizes $sizes confs $confs skipped $skipped]
+}
+
+# DIR/placements.json of a run (abut::setup) from its configurations' verdicts r (abut::judge),
+# and a line on stdout.
+proc abut::write_placements {run r} {
+    variable tile_gap
+    dict with run {}
+    set drawn [dict get $r drawn]
+    set stray [dict get $r stray]
+    set seconds [dict get $r seconds]
     json::write indented 0
     lassign [conf_items $confs $skipped $r] items failing ninst by_kind
     set clean [expr {$failing == 0 && [llength $stray] == 0}]
@@ -673,6 +688,12 @@ proc abut::main {argv} {
     write_json [file join $out placements.json] $fields $items
     puts "placements: [llength $confs] configurations ([llength $drawn] drawn, the others their mirror images), $failing failing, [llength $skipped] not built,\
           [llength $stray] markers without a tile[expr {$seconds eq "" ? "" : ", DRC $seconds s"}]"
+}
+
+proc abut::main {argv} {
+    set run [setup $argv]
+    dict with run {}
+    write_placements $run [judge $confs $sources $sizes $fillers $out $top [dict get $opt --mp]]
 }
 
 # Run as a script (not sourced by flow/abut/edges.tcl, which reuses the procs above).
