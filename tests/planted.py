@@ -36,6 +36,10 @@ FAULTS = {
     "damage_gds": ["tests/test_damaged_copies.py"],
     "vdda_bar": ["tests/test_block_dco.py"],
     "old_edges_beside": ["tests/test_synth_block.py"],
+    "pfd_cut_up_reset_devices": ["tests/test_pfd_bench.py"],
+    "pfd_cut_dn_reset_devices": ["tests/test_pfd_bench.py"],
+    "pfd_cut_dn_reset_inverter": ["tests/test_pfd_bench.py"],
+    "abut_edge_damage": ["tests/test_abut_placements.py"],
 }
 HEADER = "# Deliberate test bug: "
 CAUGHT = "# Caught by: "

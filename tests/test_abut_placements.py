@@ -87,7 +87,7 @@ def fault_cell(fault):
 @pytest.fixture(scope="module")
 def planted():
     """Copies of a signed-off cell with one template edge moved one grid step on the cell's
-    own right side (tests/cases/abut_faults.py), placed with the clean cell and the fillers
+    own right side (tests/faults/abut_edge_damage.py), placed with the clean cell and the fillers
     in every configuration: one DRC run."""
     base = BUILD / BASE / f"{BASE}.gds"
     if not base.is_file():
@@ -98,7 +98,7 @@ def planted():
            "--gds", str(base)]
     for f in FAULTS:
         gds = out / "gds" / f"{fault_cell(f)}.gds"
-        subprocess.run([klayout_python(), str(ROOT / "tests/cases/abut_faults.py"), "--gds", str(base),
+        subprocess.run([klayout_python(), str(ROOT / "tests/faults/abut_edge_damage.py"), "--gds", str(base),
                         "--fault", f, "--step", str(step), "--out", str(gds)], check=True)
         cmd += ["--gds", str(gds)]
     for f in FILLERS:
@@ -227,14 +227,14 @@ CLASSES = BUILD / "edge_classes"
 
 @pytest.fixture(scope="module")
 def planted_edges():
-    """The edge faults of tests/cases/abut_faults.py (one grid step on a copy's right side),
+    """The edge faults of tests/faults/abut_edge_damage.py (one grid step on a copy's right side),
     through the check by classes: one run."""
     out = BUILD / "abut_faults_edges"
     step = rules.um("grid")
     gds = []
     for f in FAULTS:
         g = out / "gds" / f"thr_fault_{f}.gds"
-        subprocess.run([klayout_python(), str(ROOT / "tests/cases/abut_faults.py"), "--gds", str(BUILD / BASE / f"{BASE}.gds"),
+        subprocess.run([klayout_python(), str(ROOT / "tests/faults/abut_edge_damage.py"), "--gds", str(BUILD / BASE / f"{BASE}.gds"),
                         "--fault", f, "--step", str(step), "--out", str(g)], check=True)
         gds.append(g)
     proc = subprocess.run([os.environ.get("TCLSH", "tclsh"), str(EDGES), "cell", "--classes", str(CLASSES), "--out", str(out)]

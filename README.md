@@ -517,7 +517,7 @@ configurations, whatever the number of cells.
 The tests (`tests/test_abut_edges.py`, `tests/test_abut_placements.py`) hold each band's depth
 and the wide-metal clause one grid step either side of their limits, on every layer and every
 edge; a marker in one cell's tile failing that cell alone; a library verdict failing on one cell
-or on the pairs; and plant edge faults in copies of a signed-off cell (`tests/cases/abut_faults.py`:
+or on the pairs; and plant edge faults in copies of a signed-off cell (`tests/faults/abut_edge_damage.py`:
 the NWell one grid step short of its side extension, the ring's tie Activ one step past the edge,
 the ring's pSD one step further out). The all-pairs check on them fails exactly the configurations
 the kit's rules predict; the check by classes fails the same cells by DRC (NWell short: alone,
@@ -664,6 +664,8 @@ CI stage:
 | `vdda_short.py`, `vdda_bar.py` | the DCO ring's VDDA joined to VDD in a copy of the block's GDS | the block LVS | `test_block_dco.py` |
 | `synth_sta_ss_liberty.patch`, `spef_drop_nets.py` | STA reads the slow Liberty; a SPEF with one net | the STA comparison with the spec | `test_synth_block.py` |
 | `old_edges_beside.py` | cells with the library's old edges beside the synthesized block | the block's DRC | `test_synth_block.py` |
+| `abut_edge_damage.py` | a cell's NWell, tie Activ or pSD one grid step off at its right edge | the placement check (all pairs; by edge classes) | `test_abut_placements.py` |
+| `pfd_cut_*_reset_*.patch` | the PFD's reset path cut in a copy of its CDL | its bench stops: an output is stuck | `test_pfd_bench.py` |
 
 The cells' LVS (`cellflow.lvs_step`) sees what a lone cell's LVS cannot: two ports swapped in
 the `.SUBCKT` line (the body unchanged) fail only where the cell is bound by position, so the
