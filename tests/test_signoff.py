@@ -162,3 +162,30 @@ def test_each_miss_stops_the_signoff(monkeypatch, tmp_path, miss, said):
         cellflow.run_signoff("thr_inv_x1", tmp_path)
     assert said in str(e.value)
     assert not (tmp_path / "signoff.json").exists()
+
+
+@pytest.mark.parametrize("miss, said", [
+    ({"ties": False}, "thr_tap: LVS does not match cells/thr_tap/thr_tap.cdl (its ties do not match "
+                      "cells/thr_tap/thr_tap.ties.cdl"),
+    ({"in_row": False}, "thr_tap: LVS does not match cells/thr_tap/thr_tap.cdl (the cell in a row beside "
+                        "thr_inv_x1 does not match"),
+])
+def test_a_tie_cells_lvs_miss_stops_the_signoff(monkeypatch, tmp_path, miss, said):
+    """A cell without devices: its tie LVS or its row-context LVS failing alone stops the
+    sign-off, naming which, before any DRC or signoff.json."""
+    import cellflow
+    import signoff
+
+    def layout(cell, sizes, gds, **kw):
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        gds.write_text("")
+        return 0.96
+
+    monkeypatch.setattr(cellflow, "build_layout", layout)
+    monkeypatch.setattr(signoff, "lvs_ties", lambda *a, **kw: {"match": miss.get("ties", True), "ties": {}})
+    monkeypatch.setattr(cellflow, "lvs_in_context", lambda *a, **kw: {"match": miss.get("in_row", True)})
+    monkeypatch.setattr(signoff, "edges", lambda *a, **kw: pytest.fail("DRC ran after an LVS miss"))
+    with pytest.raises(cellflow.SignoffMiss) as e:
+        cellflow.run_signoff("thr_tap", tmp_path)
+    assert said in str(e.value)
+    assert not (tmp_path / "signoff.json").exists()
