@@ -377,7 +377,7 @@ CENTRAL := $(filter thr_inv_x1 thr_tap $(FILLERS),$(CELLS))
 # Stage 2, sequential: the sequential cells (a PFD: spec bench kind pfd) through sign-off, their
 # Liberty arcs, and the independent check of those arcs alone (build/libcheck_seq/).
 SEQUENTIAL := $(foreach c,$(CELLS),$(if $(shell grep -l '^dict set spec bench *{kind pfd' cells/$c/$c.spec.tcl),$c))
-PYTEST := $(VENV)/bin/python -m pytest -q -rxXs
+PYTEST := $(VENV)/bin/python -m pytest -q -rxXs --durations=10
 # Test workers of the last stage: its files run at once, each file in one worker (its
 # module fixtures and run folders stay its own).
 TEST_JOBS ?= 2

@@ -40,6 +40,8 @@ FAULTS = {
     "pfd_cut_dn_reset_devices": ["tests/test_pfd_bench.py"],
     "pfd_cut_dn_reset_inverter": ["tests/test_pfd_bench.py"],
     "abut_edge_damage": ["tests/test_abut_placements.py"],
+    "inv_m1_spacing_cut": ["tests/test_make.py"],
+    "inv_cdl_drain_gate": ["tests/test_make.py"],
 }
 HEADER = "# Deliberate test bug: "
 CAUGHT = "# Caught by: "

@@ -7,6 +7,7 @@ import subprocess
 
 import pytest
 from conftest import CELLS, ROOT, repo_copy
+from planted import apply_patch
 
 
 def dry_run(*args):
@@ -35,18 +36,10 @@ def test_changed_spec_rebuilds_that_cell_alone(cell):
 
 
 # ---------------------------------------------------------------- a sign-off miss stops make
-M1_SPACING_CUT = '''
-    # planted: two Metal1 boxes 0.175 um apart, one grid under M1.b, left of the cell
-    box -3um 2um -2.6um 2.4um
-    paint metal1
-    box -2.425um 2um -2.025um 2.4um
-    paint metal1
-'''
-
-
-def make_cell_in_copy(tmp_path, damage):
-    repo = repo_copy(tmp_path / "repo")
-    damage(repo)
+def make_cell_in_copy(tmp_path, fault):
+    """`make cell CELL=thr_inv_x1` in a copy of the repository with tests/faults/FAULT.patch
+    applied: (the copy, make's result)."""
+    repo = apply_patch(fault, repo_copy(tmp_path / "repo"))
     env = {k: v for k, v in os.environ.items() if not k.startswith("MAKE") and k != "MFLAGS"}
     p = subprocess.run(["make", "--no-print-directory", "cell", "CELL=thr_inv_x1"], cwd=repo, env=env,
                        capture_output=True, text=True, timeout=900)
@@ -63,13 +56,7 @@ def no_view_written(repo):
 def test_drc_miss_stops_make(tmp_path):
     """thr_inv_x1 with a Metal1 spacing one grid under M1.b: `make cell` stops at its sign-off
     with an error naming the cell, the rule and the place, and writes no view of it."""
-    def damage(repo):
-        f = repo / "cells/thr_inv_x1/thr_inv_x1.tcl"
-        text = f.read_text()
-        f.write_text(text.replace("    return [row::cell", "    set width [row::cell", 1)
-                     .replace("} {} $fault]\n}", "} {} $fault]\n" + M1_SPACING_CUT + "    return $width\n}", 1))
-        assert "paint metal1" in f.read_text()
-    repo, p = make_cell_in_copy(tmp_path, damage)
+    repo, p = make_cell_in_copy(tmp_path, "inv_m1_spacing_cut")
     assert p.returncode != 0
     assert "cellflow signoff: thr_inv_x1 alone: DRC fails M1.b x1 at (-2.600, 2.000)..(-2.425, 2.400) um" \
         in p.stderr, p.stdout + p.stderr
@@ -79,13 +66,7 @@ def test_drc_miss_stops_make(tmp_path):
 def test_lvs_miss_stops_make(tmp_path):
     """thr_inv_x1's schematic with its NMOS drain and gate swapped: LVS does not match, and
     `make cell` stops naming the cell and the schematic, with no view written."""
-    def damage(repo):
-        f = repo / "cells/thr_inv_x1/thr_inv_x1.cdl"
-        text = f.read_text()
-        bad = re.sub(r"^(MN0\s+)Y\s+A\s+", r"\1A Y ", text, count=1, flags=re.M)
-        assert bad != text
-        f.write_text(bad)
-    repo, p = make_cell_in_copy(tmp_path, damage)
+    repo, p = make_cell_in_copy(tmp_path, "inv_cdl_drain_gate")
     assert p.returncode != 0
     assert "cellflow signoff: thr_inv_x1: LVS does not match cells/thr_inv_x1/thr_inv_x1.cdl" in p.stderr, \
         p.stdout + p.stderr
