@@ -10,9 +10,10 @@ The kit's LVS extracts a tie as a device only where the kit's tap marks are draw
 shape over the pwell holds a TEXT label `sub!` (the tie: p-type Activ in that shape). A
 cell without devices and without marks extracts to a circuit without devices, which the
 compare drops. The marks are never drawn into the cell's own GDS: in a row the NWell is one
-merged polygon, and a `well` label in one cell would make every neighbour's NWell tie an
-ntap1 device and break every row and block LVS. So they go on a copy, for the cell's own
-check alone.
+merged polygon, and a `well` label in one cell makes every neighbour's NWell tie part of an
+ntap1 device (seen: thr_tap's marked copy in a row beside thr_inv_x1 extracts one ntap1 over
+both cells' ties, A 0.864 um2, with the inverter's PMOS bulk on the well's own net, and the
+row's LVS fails). So they go on a copy, for the cell's own check alone.
 
 The ties, from the cell's own layers (numbers by name from the kit's sg13g2.lyp):
   NWell tie      Activ in NWell outside pSD (the deck's n-type Activ in the well): a TEXT
