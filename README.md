@@ -660,6 +660,7 @@ CI stage:
 | `tie_damage.py` | a tap's or filler's tie contact deleted, its NWell tie's strap cut, its pin labels deleted, its rails joined | the tie LVS | `test_ties_lvs.py` |
 | `cdl_damage.py` | two ports swapped in a cell's `.SUBCKT` line; one device's w, or l, one grid step larger | LVS of the cell placed by position; LVS of the cell alone | `test_lvs_damage.py` |
 | `damage_gds.py` | the damaged copies of the specification's section 8.7 | DRC or LVS, each named | `test_damaged_copies.py` |
+| `inv_m1_spacing_cut.patch`, `inv_cdl_drain_gate.patch` | a Metal1 spacing one grid step under M1.b by thr_inv_x1's generator; its NMOS drain and gate swapped in its CDL | `make cell` stops at the sign-off's DRC, or LVS, with no view written | `test_make.py` |
 | `cdl_swap_pins.py` | an inverter's A and Y swapped in a copy of a block's CDL | the block LVS | `test_row_block.py`, `test_block.py`, `test_tdc_line.py`, `test_synth_block.py` |
 | `vdda_short.py`, `vdda_bar.py` | the DCO ring's VDDA joined to VDD in a copy of the block's GDS | the block LVS | `test_block_dco.py` |
 | `synth_sta_ss_liberty.patch`, `spef_drop_nets.py` | STA reads the slow Liberty; a SPEF with one net | the STA comparison with the spec | `test_synth_block.py` |
