@@ -46,7 +46,10 @@ def test_a_patch_that_no_longer_applies_fails(tmp_path, clean_copy):
     import shutil
     copy = tmp_path / "repo"
     shutil.copytree(clean_copy, copy)
-    row = copy / "flow/gen/row.tcl"
-    row.write_text(row.read_text().replace("    draw_ties $m $ties\n", "    draw_ties $m $ties ;# moved\n"))
+    build = copy / "flow/magic/build.tcl"
+    text = build.read_text()
+    assert "source [file join $here .. gen spacer.tcl]\n" in text
+    build.write_text(text.replace("source [file join $here .. gen spacer.tcl]\n",
+                                  "source [file join $here .. gen spacer.tcl] ;# moved\n"))
     with pytest.raises(pytest.fail.Exception, match="row_no_ties.patch does not apply"):
         apply_patch("row_no_ties", copy)

@@ -4,7 +4,8 @@ against the cell's ties view (cells/NAME/NAME.ties.cdl), the first run of the si
 step for such a cell (flow/cellflow.py lvs_step). The true cell passes (its sign-off); damaged
 copies fail the LVS step: a tie's only contact deleted, the NWell tie's strap to VDD cut, the
 pin labels deleted (each of which the row-context check alone, the cell beside its
-lvs_context cell, let through when it was the only LVS of these cells); and the rails joined. The ties views' A and P are computed here from
+lvs_context cell, let through when it was the only LVS of these cells). The rails joined is
+tests/faults/tie_rail_short.patch (tests/test_faults.py). The ties views' A and P are computed here from
 the template and the drawing procs, not from an extraction. Every test id carries the cell's
 name."""
 import re
@@ -87,13 +88,6 @@ def test_damaged_copy_fails(cell, what, opts, tmp_path):
     damaged, did = damaged_copy(cell, opts, tmp_path)
     r = cellflow.lvs_step(cell, damaged, cellflow.cdl_view(cell), tmp_path / "lvs")
     assert r["match"] is False and r["ties"]["match"] is False, f"{cell} {what} ({did}): {r}"
-
-
-@pytest.mark.parametrize("cell", TIE_CELLS)
-def test_rail_short_fails(cell, tmp_path):
-    damaged, did = damaged_copy(cell, ["--rail-short"], tmp_path)
-    r = cellflow.lvs_step(cell, damaged, cellflow.cdl_view(cell), tmp_path / "lvs")
-    assert r["match"] is False, f"{cell} ({did}): the LVS step matches VSS joined to VDD"
 
 
 @pytest.mark.parametrize("cell", ["thr_tap"])

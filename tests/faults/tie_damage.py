@@ -1,17 +1,15 @@
-# Deliberate test bug: a tap or filler GDS copy with a tie contact deleted, its NWell tie's strap to VDD cut, its pin labels deleted or its rails joined.
+# Deliberate test bug: a tap or filler GDS copy with a tie contact deleted, its NWell tie's strap to VDD cut, or its pin labels deleted (its rails joined is tests/faults/tie_rail_short.patch).
 # Caught by: the sign-off's LVS step of a cell without devices (flow/cellflow.py lvs_step), at its tie LVS (flow/signoff.py lvs_ties).
 """Damages a copy of a cell's GDS (a KLayout script, run by $PYTHON_EXE with the klayout
 module); the test then runs the tie LVS on the copy, which must fail.
 
     $PYTHON_EXE tests/faults/tie_damage.py --gds CELL.gds --cell NAME --out DAMAGED.gds
-        [--delete-cont X,Y] [--cut-strap] [--delete-labels] [--rail-short]
+        [--delete-cont X,Y] [--cut-strap] [--delete-labels]
 
 --delete-cont X,Y  the one Cont shape at the point (um; its edges count);
 --cut-strap        the Metal1 that joins the NWell tie's contact to the VDD rail, cut across
                    its width just below the rail by a gap of M1.b (the kit's rule table);
---delete-labels    the VDD and VSS pin labels (Metal1.text);
---rail-short       a Metal1 box of M1.a width along the cell's right edge from the VSS rail
-                   to the VDD rail.
+--delete-labels    the VDD and VSS pin labels (Metal1.text).
 Layers by name from the kit's sg13g2.lyp. Each option that finds nothing to damage (no
 contact at the point, no strap, no label, a cut that leaves the contact joined to VDD) exits
 non-zero: a copy that is not damaged proves nothing. Prints what it did, one line each."""
@@ -47,9 +45,8 @@ def main():
     ap.add_argument("--delete-cont")
     ap.add_argument("--cut-strap", action="store_true")
     ap.add_argument("--delete-labels", action="store_true")
-    ap.add_argument("--rail-short", action="store_true")
     a = ap.parse_args()
-    if not (a.delete_cont or a.cut_strap or a.delete_labels or a.rail_short):
+    if not (a.delete_cont or a.cut_strap or a.delete_labels):
         fail("no damage asked for")
     known = kit_layers()
     ly = db.Layout()
@@ -121,13 +118,6 @@ def main():
             for s in labels(name):
                 top.shapes(li("Metal1.text")).erase(s)
             print(f"deleted the {name} pin label")
-
-    if a.rail_short:
-        w = round(rule("M1.a") / dbu)
-        box = db.Box(bnd.right - w, bnd.bottom, bnd.right, bnd.top)
-        top.shapes(li("Metal1.drawing")).insert(box)
-        print(f"joined VSS to VDD: Metal1 ({box.left * dbu:g}, {box.bottom * dbu:g})..({box.right * dbu:g}, "
-              f"{box.top * dbu:g}) um")
 
     ly.write(a.out)
 
