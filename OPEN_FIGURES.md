@@ -38,4 +38,4 @@ figure is met, its test passes unexpectedly and fails the run until the row is r
 | lose_nothing.thr_nand2_x1 | every figure beside sg13g2_nand2_1 at most 1 % worse than before the template's new edges | A->Y tpHL 4 fF mos_tt: 69.95 -> 71.72 ps; B->Y tpLH 4 fF mos_tt: 63.78 -> 65.09 ps; B->Y tpHL 4 fF mos_tt: 72.88 -> 74.91 ps; A->Y tpHL FO4 mos_tt: 108.43 -> 110.06 ps; B->Y tpHL FO4 mos_tt: 111.89 -> 113.36 ps; A->Y tpHL 4 fF mos_ss: 79.54 -> 81.75 ps; B->Y tpLH 4 fF mos_ss: 73.57 -> 74.97 ps; B->Y tpHL 4 fF mos_ss: 84.77 -> 87.19 ps; A->Y tpHL FO4 mos_ss: 122.66 -> 124.59 ps; B->Y tpHL FO4 mos_ss: 128.66 -> 130.49 ps | on the regenerated layout the sizing loop (its spec's weights: delay 1.0, energy 1.0, area 0.25, peak current 0.25) chooses smaller devices (MN0 0.70 MN1 0.70 MP0 1.10 MP1 1.04, candidate 1 of reports/loop/thr_nand2_x1.tsv, cost 2.487 against 2.498): energy 1 to 2 % and peak current 2 to 6 % lower, delays 1.3 to 2.8 % longer, every kit target met (the worst, FO4 A->Y tpHL, 1.048x); at the previous sizes (candidate 3) its delays and energy stand within 0.2 % of before |
 | thr_nand2_x1.mos_ss.fo4.A->Y.tphl_ps | tpHL <= 1.05 x sg13g2_nand2_1 at FO4, A->Y, mos_ss | 1.051x | as lose_nothing.thr_nand2_x1: the loop sizes at mos_tt only (there 1.048x); at the previous sizes 1.035x |
 | thr_nand2_x1.mos_ss.fo4.B->Y.tphl_ps | tpHL <= 1.05 x sg13g2_nand2_1 at FO4, B->Y, mos_ss | 1.050x | as thr_nand2_x1.mos_ss.fo4.A->Y.tphl_ps (1.0504x; mos_tt 1.047x) |
-| spec.ci.time | `make test` from a fresh clone under 45 minutes on 2 cores (the specification's limit for the run, section 8.8: 60 minutes) | 3300 s (55.0 min) with `.ci/run` held to two cores on a fresh clone of 8fe2d2f, nothing else running (README): stage 1 181 s, stage 2 717 s, stage 3 2400 s (its tests 900 s on two workers); within the specification's 60 minutes; before the placement check by edge classes, the batched ngspice runs and run_drc.py in one process, 6148 s (8395a12, with other work on the machine) | CPU, not waiting: 6353 CPU-s in all, of which the Liberty characterization 1506, the independent Liberty check 1108 (the PFD's 2 x 410 of it in stage 2, where the two corners run side by side on the two cores), sign-off 800, the sizing loops and kit references 531, the blocks 465, the tests 1808. Both ngspice steps are simulation-bound: sharing a process among the points of one input slew took 10-20 % off (ngspice's start and model loading cost about 0.15 s a process here); a step that follows each point's load would cut more but moved internal power by up to 1.35 %, past the 1 % a regenerated Liberty must hold |
+| spec.ci.time | `make test` from a fresh clone under 45 minutes on 2 cores (the specification's limit for the run, section 8.8: 60 minutes) | 3339 s (55.7 min) with `.ci/run` held to two cores on a fresh clone of 240778e, nothing else running (README): stage 1 262 s, stage 2 655 s, stage 3 2422 s (its tests 1062 s on two workers); within the specification's 60 minutes; 3300 s at 8fe2d2f, before the planted faults moved from `make` into the tests; before the placement check by edge classes, the batched ngspice runs and run_drc.py in one process, 6148 s (8395a12, with other work on the machine) | CPU, not waiting (measured step by step at 8fe2d2f): 6353 CPU-s in all, of which the Liberty characterization 1506, the independent Liberty check 1108 (the PFD's 2 x 410 of it in stage 2, where the two corners run side by side on the two cores), sign-off 800, the sizing loops and kit references 531, the blocks 465, the tests 1808. Both ngspice steps are simulation-bound: sharing a process among the points of one input slew took 10-20 % off (ngspice's start and model loading cost about 0.15 s a process here); a step that follows each point's load would cut more but moved internal power by up to 1.35 %, past the 1 % a regenerated Liberty must hold |

@@ -76,12 +76,16 @@ nanometre, Verilog and CDL equal but the specify delays, every Liberty figure wi
 `.ci/run` (what CI runs) installs the missing Debian packages, then `make -j$(nproc) test`
 (`TEST_JOBS` test workers, one per core), prints each stage's time and `OPEN_FIGURES.md`. It
 passes with an empty `HOME`. `make test` from a fresh clone held to two cores (`taskset -c 0,1`)
-takes just under an hour (3300 s measured with `.ci/run` held to two cores on a fresh clone of
-commit 8fe2d2f, nothing else running: stage 1 181 s, stage 2 717 s, stage 3 2400 s of which its
-tests 900 s; it prints the time it took), within the specification's 60 minutes and over the 45
-the project aims at (row `spec.ci.time` of `OPEN_FIGURES.md`). The same run of commit 8395a12,
-before the changes below, took 6148 s (434, 1076, 4638 s; tests 1304 s) while other work ran on
-the machine's other six cores; commit 5544392 (the same flow as 8fe2d2f, two committed files not
+takes 3339 s (measured with `.ci/run` held to two cores on a fresh clone of commit 240778e,
+nothing else running: stage 1 262 s, stage 2 655 s, stage 3 2422 s of which its tests 1062 s;
+it prints the time it took), within the specification's 60 minutes and over the 45 the project
+aims at (row `spec.ci.time` of `OPEN_FIGURES.md`). The planted faults moved from `make` into the
+tests then (section "Planted faults"): against 8fe2d2f's 3300 s (181, 717, 2400 s; tests 900 s),
+stage 1 took 81 s more (its cells' faults, damaged CDL copies and tie LVS, now tests), stage 2
+62 s less (the PFD's sign-off no longer builds, extracts and benches a fault copy), stage 3
+22 s more (its tests 162 s more, its builds 140 s less). The same run of commit 8395a12, before
+the changes below, took 6148 s (434, 1076, 4638 s; tests 1304 s) while other work ran on the
+machine's other six cores; commit 5544392 (the same flow as 8fe2d2f, two committed files not
 yet regenerated), run so too, 3634 s (212, 744, 2675 s; tests 994 s).
 
 ### Where the time goes, and what a cell adds
@@ -101,18 +105,20 @@ ran on the machine's other cores, and 8fe2d2f alone on the machine:
 | tests (2 workers) | 2595 | 2001 | 1808 | the old-edge DRC of the synthesized block in one process (211 s, now 20 s) |
 | all | 11214 | 7030 | 6353 | |
 
-The ten slowest tests on two cores (8fe2d2f, wall seconds with two workers; what each runs):
-the probe cell wider than twice LU.d built twice, with and without its tie columns, each through
-the kit's DRC (`test_row_generator.py`, 193 s; before, 274 s); every figure of the cell and block
-reports re-measured by `tests/independent/figures/` (128 s); the PFD bench's figures by its own
-decks (114 s); the DCO loop and the PFD loop run again with their seeds (section 6: the same seed
-reproduces the same table; 85 and 73 s); the DCO ring bench re-measured (81 s); the routed ring's
-frequencies by the test's own deck (70 s) and two ring runs either side of the run's end (51 s);
-the all-pairs check of the planted edge faults with the clean cell and the fillers (53 s; the
-check by classes on the same copies, 18 s); a repository copy in which `make cell` stops at a
-damaged inverter's sign-off (45 s). None repeats another's run: each re-measures with its own
-decks, or runs a copy no other test reads. The old-edge DRC of the synthesized block (211 s
-before, with `--mp=2`) now takes 20 s.
+The ten slowest tests of the last stage on two cores (240778e, wall seconds with two workers,
+as `make test` lists them; what each runs): the probe cell wider than twice LU.d built twice,
+the second time by a copy with `tests/faults/row_no_ties.patch`, each through the kit's DRC
+(`test_row_generator.py`, 202 s; 193 s at 8fe2d2f); every figure of the cell and block reports
+re-measured by `tests/independent/figures/` (117 s); the PFD bench's figures by its own decks
+(103 s); the routed ring's frequencies by the test's own deck (99 s); the DCO loop and the PFD
+loop run again with their seeds (section 6: the same seed reproduces the same table; 86 and
+85 s); the DCO ring bench re-measured (60 s); the all-pairs check of the planted edge faults
+with the clean cell and the fillers (55 s); a repository copy in which `make cell` stops at a
+damaged inverter's sign-off (45 s); the kit's DRC one grid step either side of each width rule
+(38 s). None repeats another's run: each re-measures with its own decks, or runs a copy no
+other test reads. The planted faults of the cells take 6 to 24 s each (a copy's sign-off up to
+its LVS; the DCO's trim cut also its ring bench, the PFD's swap its transfer curve), the damaged
+CDL copies 5 to 10 s each (one or two LVS runs), the tie LVS of a damaged tap or filler about 6 s.
 
 What a cell adds (8fe2d2f, CPU-s, both corners): an inverter (thr_inv_x1) about 120 (sign-off
 43 with its placement check, characterization 45, loop 8, its independent check about 12, the
