@@ -164,6 +164,15 @@ def height() -> float:
     return float(out)
 
 
+def subckt_pins_are_specs(src, text, cell, spec):
+    """A view's .SUBCKT CELL line names the spec's pins in order, or the view is a broken input."""
+    pins = [p["name"] for p in spec["pins"]]
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not m or m.group(1).split() != pins:
+        raise SystemExit(f"{src}: .SUBCKT {cell} pins {m.group(1).split() if m else 'missing'} "
+                         f"are not the spec's pins in order ({' '.join(pins)})")
+
+
 def cdl_view(cell) -> Path:
     """The committed CDL view, checked to carry the spec's chosen sizes before any run
     relies on it (a view that disagrees with its spec is a broken input, not a result)."""
@@ -172,11 +181,7 @@ def cdl_view(cell) -> Path:
     if not src.is_file():
         raise SystemExit(f"{src}: the CDL view does not exist")
     text = src.read_text()
-    pins = [p["name"] for p in spec["pins"]]
-    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not m or m.group(1).split() != pins:
-        raise SystemExit(f"{src}: .SUBCKT {cell} pins {m.group(1).split() if m else 'missing'} "
-                         f"are not the spec's pins in order ({' '.join(pins)})")
+    subckt_pins_are_specs(src, text, cell, spec)
     for dev, w in spec.get("chosen", {}).items():
         d = re.search(rf"^{dev}\s.*\bw=([\d.]+)u.*\bl=([\d.]+)u", text, re.M)
         if not d:
@@ -193,11 +198,7 @@ def ties_view(cell) -> Path:
     src = cell_dir(cell) / f"{cell}.ties.cdl"
     if not src.is_file():
         raise SystemExit(f"{src}: the ties view of a cell without devices does not exist")
-    pins = [p["name"] for p in load_spec(cell)["pins"]]
-    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*)$", src.read_text(), re.M | re.I)
-    if not m or m.group(1).split() != pins:
-        raise SystemExit(f"{src}: .SUBCKT {cell} pins {m.group(1).split() if m else 'missing'} "
-                         f"are not the spec's pins in order ({' '.join(pins)})")
+    subckt_pins_are_specs(src, src.read_text(), cell, load_spec(cell))
     return src
 
 

@@ -21,6 +21,8 @@ DECAP = [c for c in CELLS if re.search(r"^dict set spec bench *\{kind decap\b",
 # The other cells with devices (reference bench, sizing loop); the rest carry ties only.
 SIZED = [c for c in CELLS if "\ndict set spec devices" in (ROOT / "cells" / c / f"{c}.spec.tcl").read_text()
          and c not in DECAP]
+# The cells without devices (the tap, the fillers): ties only.
+TIE_CELLS = [c for c in CELLS if c not in SIZED and c not in DECAP]
 # Fillers (CLASS CORE SPACER, no devices).
 FILLERS = [c for c in CELLS if re.search(r"^dict set spec class *\{CORE SPACER\}",
                                          (ROOT / "cells" / c / f"{c}.spec.tcl").read_text(), re.M) and c not in DECAP]

@@ -115,3 +115,41 @@ def flow_call(copy: Path, code: str):
     if proc.returncode != 0:
         pytest.fail(f"in the copy {copy}: {proc.stderr.strip()[-2000:]}")
     return json.loads(proc.stdout.strip().splitlines()[-1])
+
+
+def swap_pins(cdl: Path, inst: str, out: Path):
+    """tests/faults/cdl_swap_pins.py on a CDL: (its exit code, what it swapped as JSON or its
+    error)."""
+    import json
+    import sys
+    fault = fault_file("cdl_swap_pins")
+    header(fault)
+    p = subprocess.run([sys.executable, str(fault), "--cdl", str(cdl), "--inst", inst, "--out", str(out)],
+                       capture_output=True, text=True)
+    return p.returncode, json.loads(p.stdout) if p.returncode == 0 else p.stderr
+
+
+def built_copy(src_dir: Path, top: str, dst: Path, target: str, exts=("gds", "cdl")) -> Path:
+    """A built block's TOP.gds and TOP.cdl (from make's target) copied into dst, to be damaged
+    there; a missing one fails the test."""
+    for ext in exts:
+        src = Path(src_dir) / f"{top}.{ext}"
+        if not src.is_file():
+            pytest.fail(f"{src} is missing: run `make {target}` first")
+        shutil.copy2(src, Path(dst) / src.name)
+    return Path(dst)
+
+
+def swapped_block_lvs(src_dir: Path, top: str, inst: str, tmp_path: Path, target: str):
+    """The built block's GDS against a copy of its CDL with INST's A and Y swapped
+    (tests/faults/cdl_swap_pins.py), judged by the flow's own block LVS step (flow/signoff.py
+    lvs, deep, top ports checked): (what was swapped, LVS's verdict)."""
+    import sys
+    sys.path.insert(0, str(ROOT / "flow"))
+    import signoff
+    built_copy(src_dir, top, tmp_path, target)
+    bad = Path(tmp_path) / f"{top}.swapped.cdl"
+    rc, swapped = swap_pins(Path(tmp_path) / f"{top}.cdl", inst, bad)
+    if rc != 0:
+        pytest.fail(f"cdl_swap_pins.py --inst {inst}: {swapped}")
+    return swapped, signoff.lvs(Path(tmp_path) / f"{top}.gds", bad, top, Path(tmp_path) / "lvs", deep=True)

@@ -3,13 +3,11 @@ written by `make block` (flow/block/run.py); a copy of its CDL with one inverter
 swapped (tests/faults/cdl_swap_pins.py) fails its LVS."""
 import json
 import re
-import shutil
-import subprocess
 import sys
 
 import pytest
 from conftest import BUILD, CELLS, ROOT, build_json, mark_open, tcl
-from planted import fault_file, header
+from planted import swap_pins, swapped_block_lvs
 
 # Importing flow/block/run.py must not write flow/block/__pycache__: the Makefile lists
 # flow/block/* as prerequisites of the block.
@@ -211,29 +209,13 @@ def test_lvs_of_filled_block_matches(blk):
     assert blk["lvs_filled"]["match"] is True
 
 
-def swap_pins(cdl, inst, out):
-    """tests/faults/cdl_swap_pins.py on a copy of a CDL: (exit code, what it swapped or its message)."""
-    fault = fault_file("cdl_swap_pins")
-    header(fault)
-    p = subprocess.run([sys.executable, str(fault), "--cdl", str(cdl), "--inst", inst, "--out", str(out)],
-                       capture_output=True, text=True)
-    return p.returncode, json.loads(p.stdout) if p.returncode == 0 else p.stderr
-
-
 def test_swapped_pins_fail_lvs(tmp_path, blk):
     """The block's GDS against a copy of its CDL with u3's A and Y swapped: the flow's own LVS
     step (deep, top ports checked) does not match; against the true CDL it matched (the
     flow's verdict, block.json)."""
     assert blk["lvs"]["match"] is True
-    for ext in ("gds", "cdl"):
-        src = BUILD / "block" / f"{TOP}.{ext}"
-        if not src.is_file():
-            pytest.fail(f"{src} is missing: run `make block` first")
-        shutil.copy2(src, tmp_path / src.name)
-    rc, swapped = swap_pins(tmp_path / f"{TOP}.cdl", SWAP_INSTANCE, tmp_path / f"{TOP}.swapped.cdl")
-    assert rc == 0, swapped
+    swapped, r = swapped_block_lvs(BUILD / "block", TOP, SWAP_INSTANCE, tmp_path, "block")
     assert swapped["master"] == "thr_inv_x1" and swapped["swapped"]["A"] != swapped["swapped"]["Y"]
-    r = signoff.lvs(tmp_path / f"{TOP}.gds", tmp_path / f"{TOP}.swapped.cdl", TOP, tmp_path / "lvs", deep=True)
     assert r["match"] is False, f"LVS did not catch {SWAP_INSTANCE} with A and Y swapped"
 
 

@@ -16,7 +16,7 @@ from string import Template
 
 import pytest
 from conftest import BUILD, FRESH, ROOT, build_json, kit_path, klayout_python, tcl
-from planted import fault_file, header
+from planted import built_copy, fault_file, header
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "flow"))
@@ -245,11 +245,7 @@ def test_vdda_short_fails_lvs(tmp_path, blk):
     (tests/faults/vdda_short.py) against the block's CDL: the flow's own LVS step (deep, top
     ports checked) does not match; the GDS as it is matched (the flow's verdict, block.json)."""
     assert blk["lvs"]["match"] is True
-    for ext in ("gds", "cdl"):
-        src = BLOCK / f"{TOP}.{ext}"
-        if not src.is_file():
-            pytest.fail(f"{src} is missing: run `make block` first")
-        shutil.copy2(src, tmp_path / src.name)
+    built_copy(BLOCK, TOP, tmp_path, "block")
     fault = fault_file("vdda_short")
     header(fault)
     gds = tmp_path / f"{TOP}.vdda_short.gds"

@@ -9,10 +9,9 @@ import subprocess
 import sys
 
 import pytest
-from conftest import BUILD, CELLS, DECAP, ROOT, build_json, spec
+from conftest import BUILD, CELLS, DECAP, ROOT, TIE_CELLS, build_json, spec
 from planted import flow_call, patched_copy
 
-TIE_CELLS = [c for c in CELLS if not spec(c).get("devices")]
 ROW_CELLS = [c for c in CELLS if "row::cell" in (ROOT / "cells" / c / f"{c}.tcl").read_text()]
 KIND = {c: spec(c).get("bench", {}).get("kind") for c in CELLS}
 PFDS = [c for c in ROW_CELLS if KIND[c] == "pfd"]

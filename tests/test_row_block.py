@@ -5,13 +5,12 @@ fails its LVS; its gates each fed a planted miss; its spec's errors name the fil
 field."""
 import json
 import re
-import shutil
 import subprocess
 import sys
 
 import pytest
 from conftest import BUILD, ROOT, build_json
-from planted import fault_file, header
+from planted import fault_file, header, swapped_block_lvs
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "flow"))
@@ -43,20 +42,10 @@ def test_swapped_pins_fail_lvs(tmp_path, row):
     step (deep, top ports checked) does not match; against the true CDL it matched (the
     flow's verdict, row_block.json)."""
     assert row["lvs_match"] is True
-    fault = fault_file("cdl_swap_pins")
-    assert "LVS" in header(fault)["caught_by"]
-    run = BUILD / "row_block" / "signoff"
-    for ext in ("gds", "cdl"):
-        if not (run / f"{TOP}.{ext}").is_file():
-            pytest.fail(f"{run / f'{TOP}.{ext}'} is missing: run `make row_block` first")
-        shutil.copy2(run / f"{TOP}.{ext}", tmp_path / f"{TOP}.{ext}")
-    bad = tmp_path / f"{TOP}.swapped.cdl"
-    p = subprocess.run([sys.executable, str(fault), "--cdl", str(tmp_path / f"{TOP}.cdl"), "--inst", SWAP_INSTANCE,
-                        "--out", str(bad)], capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
-    swapped = json.loads(p.stdout)
+    assert "LVS" in header(fault_file("cdl_swap_pins"))["caught_by"]
+    swapped, r = swapped_block_lvs(BUILD / "row_block" / "signoff", TOP, SWAP_INSTANCE, tmp_path, "row_block")
     assert swapped["instance"] == SWAP_INSTANCE and swapped["master"] == "thr_inv_x1"
-    assert signoff.lvs(tmp_path / f"{TOP}.gds", bad, TOP, tmp_path / "lvs", deep=True)["match"] is False
+    assert r["match"] is False
 
 
 def test_made_of_the_central_cells(row):

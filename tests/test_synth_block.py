@@ -17,7 +17,7 @@ from pathlib import Path
 
 import pytest
 from conftest import BUILD, FRESH, ROOT, build_json, tcl
-from planted import fault_file, header, patched_copy
+from planted import fault_file, header, patched_copy, swapped_block_lvs
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "flow"))
@@ -209,20 +209,8 @@ def test_swapped_pins_fail_lvs(tmp_path, run, res):
     matched (the flow's verdict, run.json)."""
     assert run["signoff"]["lvs"]["match"] is True
     inst = first_inverter(ROOT / res["synth"]["netlist"])
-    for ext in ("gds", "cdl"):
-        src = RUN / run["run"] / "signoff" / f"{TOP}.{ext}"
-        if not src.is_file():
-            pytest.fail(f"{src} is missing: run `make synth_block` first")
-        shutil.copy2(src, tmp_path / src.name)
-    fault = fault_file("cdl_swap_pins")
-    header(fault)
-    bad = tmp_path / f"{TOP}.swapped.cdl"
-    p = subprocess.run([sys.executable, str(fault), "--cdl", str(tmp_path / f"{TOP}.cdl"), "--inst", inst,
-                        "--out", str(bad)], capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
-    swapped = json.loads(p.stdout)
+    swapped, r = swapped_block_lvs(RUN / run["run"] / "signoff", TOP, inst, tmp_path, "synth_block")
     assert swapped["master"] == "thr_inv_x1" and swapped["swapped"]["A"] != swapped["swapped"]["Y"]
-    r = signoff.lvs(tmp_path / f"{TOP}.gds", bad, TOP, tmp_path / "lvs", deep=True)
     assert r["match"] is False, f"LVS did not catch {inst} with A and Y swapped"
 
 

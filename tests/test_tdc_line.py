@@ -15,7 +15,7 @@ import sys
 
 import pytest
 from conftest import BUILD, FRESH, ROOT, build_json, mark_open
-from planted import fault_file, header
+from planted import swapped_block_lvs
 
 sys.path.insert(0, str(ROOT / "flow"))
 sys.path.insert(0, str(ROOT / "flow/block"))
@@ -91,20 +91,8 @@ def test_swapped_pins_fail_lvs(tmp_path, line, side):
     step (deep, top ports checked) does not match; against the true CDL it matched (the
     flow's verdict, tdc_line.json)."""
     assert line[side]["lvs"]["match"] is True
-    for ext in ("gds", "cdl"):
-        src = BUILD / "tdc_line" / side / f"{TOP}.{ext}"
-        if not src.is_file():
-            pytest.fail(f"{src} is missing: run `make tdc_line` first")
-        shutil.copy2(src, tmp_path / src.name)
-    fault = fault_file("cdl_swap_pins")
-    header(fault)
-    bad = tmp_path / f"{TOP}.swapped.cdl"
-    p = subprocess.run([sys.executable, str(fault), "--cdl", str(tmp_path / f"{TOP}.cdl"), "--inst", SWAP_INSTANCE,
-                        "--out", str(bad)], capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
-    swapped = json.loads(p.stdout)
+    swapped, r = swapped_block_lvs(BUILD / "tdc_line" / side, TOP, SWAP_INSTANCE, tmp_path, "tdc_line")
     assert swapped["master"] == line[side]["stage"] and swapped["swapped"]["A"] != swapped["swapped"]["Y"]
-    r = signoff.lvs(tmp_path / f"{TOP}.gds", bad, TOP, tmp_path / "lvs", deep=True)
     assert r["match"] is False, f"LVS did not catch {SWAP_INSTANCE} with A and Y swapped"
 
 

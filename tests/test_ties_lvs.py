@@ -13,15 +13,13 @@ import subprocess
 import sys
 
 import pytest
-from conftest import BUILD, CELLS, ROOT, build_json, klayout_python, spec
+from conftest import BUILD, ROOT, TIE_CELLS, build_json, klayout_python, spec
 
 sys.path.insert(0, str(ROOT / "flow"))
 import cellflow  # noqa: E402
 import signoff  # noqa: E402
 
 DAMAGE = ROOT / "tests" / "faults" / "tie_damage.py"
-# The cells without devices: their spec names no devices.
-TIE_CELLS = [c for c in CELLS if "\ndict set spec devices" not in (ROOT / "cells" / c / f"{c}.spec.tcl").read_text()]
 if not TIE_CELLS:
     raise RuntimeError("no cell under cells/ without devices: the tie LVS has nothing to check")
 
