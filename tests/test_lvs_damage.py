@@ -4,7 +4,8 @@ no check of the CDL in front of it) on the cell's signed-off GDS against damaged
 CDL view (tests/faults/cdl_damage.py):
 - the first two ports of the spec swapped in the .SUBCKT line: the cell alone still matches
   (the deck pairs a lone cell's pins by name), the cell placed by position must not;
-- the spec's first device's w, and separately its l, one step of the kit's grid larger: the
+- the spec's first device's w, and separately its l, one step of the kit's grid larger, and
+  one smaller: the
   deck sets no tolerance on MOS w and l (read below from the deck itself), so one step is just
   past it.
 The passing twin is the cell's own sign-off: the same step on the same GDS against the true
@@ -82,11 +83,13 @@ def test_two_ports_swapped_fail_placed(tmp_path, cell):
     assert r["placed"]["match"] is False and r["match"] is False, r
 
 
+@pytest.mark.parametrize("side", [1, -1], ids=["larger", "smaller"])
 @pytest.mark.parametrize("param", ["w", "l"])
 @pytest.mark.parametrize("cell", DEVICE_CELLS)
-def test_one_device_one_step_off_fails(tmp_path, cell, param):
+def test_one_device_one_step_off_fails(tmp_path, cell, param, side):
+    """One grid step past the deck's tolerance on either side: larger and smaller both fail."""
     dev = next(iter(spec(cell)["devices"]))
-    step = grid_um()
+    step = side * grid_um()
     cdl, info = damaged(tmp_path, cell, "--param", param, "--device", dev, "--step", step)
     assert info["to_um"] == pytest.approx(info["from_um"] + step)
     r = lvs_step(cell, cdl, tmp_path / "lvs")

@@ -189,3 +189,25 @@ def test_a_tie_cells_lvs_miss_stops_the_signoff(monkeypatch, tmp_path, miss, sai
         cellflow.run_signoff("thr_tap", tmp_path)
     assert said in str(e.value)
     assert not (tmp_path / "signoff.json").exists()
+
+
+def test_a_missing_ties_view_stops_the_lvs_step(monkeypatch, tmp_path):
+    """A cell without devices whose ties view is not there: the LVS step stops, naming the
+    file, before any LVS runs (never a match)."""
+    import cellflow
+    monkeypatch.setattr(cellflow, "cell_dir", lambda cell: tmp_path)
+    (tmp_path / "thr_tap.spec.tcl").write_text((ROOT / "cells/thr_tap/thr_tap.spec.tcl").read_text())
+    with pytest.raises(SystemExit, match=r"thr_tap\.ties\.cdl: the ties view of a cell without devices does not exist"):
+        cellflow.lvs_step("thr_tap", tmp_path / "thr_tap.gds", ROOT / "cells/thr_tap/thr_tap.cdl", tmp_path / "lvs")
+
+
+@pytest.mark.parametrize("content", [None, b"", b"not a layout"], ids=["missing", "empty", "garbled"])
+def test_placed_lvs_of_no_layout_raises(tmp_path, content):
+    """The placed LVS of a GDS that is missing, empty or garbled raises: no verdict, never a match."""
+    import signoff
+    gds = tmp_path / "thr_inv_x1.gds"
+    if content is not None:
+        gds.write_bytes(content)
+    with pytest.raises(RuntimeError):
+        signoff.lvs_placed(gds, ROOT / "cells/thr_inv_x1/thr_inv_x1.cdl", "thr_inv_x1", ["A", "Y", "VDD", "VSS"],
+                           tmp_path / "lvs")

@@ -88,16 +88,18 @@ def test_damaged_copy_fails(cell, what, opts, tmp_path):
     assert r["match"] is False and r["ties"]["match"] is False, f"{cell} {what} ({did}): {r}"
 
 
+@pytest.mark.parametrize("side", [1, -1], ids=["wider", "narrower"])
 @pytest.mark.parametrize("cell", ["thr_tap"])
-def test_area_one_grid_step_off_fails(cell, tmp_path):
+def test_area_one_grid_step_off_fails(cell, side, tmp_path):
     """The deck compares the ties' A (measured: an ntap1 A of 0.288p in the view, against the
     layout's 0.288p, fails at 0.2880003p and matches at 0.28800003p): a view whose NWell tie
-    is one grid step (5 nm) wider fails; the true view passes (test_true_cell_passes)."""
+    is one grid step (5 nm) wider, or narrower, fails; the true view passes
+    (test_true_cell_passes)."""
     text = view(cell).read_text()
     ties = template_ties(cell)
     a = ties["ntap1"][0][0]
     grid = ties["grid"]
-    wider = a + grid * ntap_w()
+    wider = a + side * grid * ntap_w()
     m = re.search(r"^(R\S*\s+VDD\s+\S+\s+ntap1\s+A=)(\S+)p", text, re.M)
     assert m and abs(float(m.group(2)) - a) < 1e-9, f"{cell}: the view's ntap1 A is not the template's {a}"
     bad = tmp_path / f"{cell}.ties.cdl"

@@ -1,11 +1,12 @@
-# Deliberate test bug: a copy of a cell's CDL view with two ports swapped in its .SUBCKT line (the body unchanged), or one device's w or l one step larger.
+# Deliberate test bug: a copy of a cell's CDL view with two ports swapped in its .SUBCKT line (the body unchanged), or one device's w or l one step larger or smaller.
 # Caught by: the cell's LVS step (flow/cellflow.py lvs_step): the cell placed by position for the ports; the kit's MOS compare, which sets no tolerance on w and l, for a device.
 """A damaged copy of a cell's CDL view (tests/test_lvs_damage.py runs it):
 
     python3 tests/faults/cdl_damage.py --cdl IN.cdl --cell NAME --out OUT.cdl --swap P Q
         ports P and Q change places in the .SUBCKT NAME line; nothing else changes
     python3 tests/faults/cdl_damage.py --cdl IN.cdl --cell NAME --out OUT.cdl --param w|l --device DEV --step UM
-        device DEV's w (or l) grows by UM micrometres (one line of the body changes)
+        device DEV's w (or l) grows by UM micrometres, shrinks for a negative UM (one line of the
+        body changes)
 
 Prints what it changed as JSON. Stops with an error when there is nothing to change: no
 .SUBCKT NAME line, a port or device it does not hold, or a value it cannot read."""
