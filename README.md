@@ -664,7 +664,7 @@ CI stage:
 | `decap_gate_vss.patch` | the decap's NMOS gate on VSS | LVS | `test_faults.py` |
 | `tie_rail_short.patch` | VSS joined to VDD in the tap and every filler | the tie LVS and the LVS in a row | `test_faults.py` |
 | `tie_damage.py` | a tap's or filler's tie contact deleted, its NWell tie's strap cut, its pin labels deleted | the tie LVS | `test_ties_lvs.py` |
-| `cdl_damage.py` | two ports swapped in a cell's `.SUBCKT` line; one device's w, or l, one grid step larger | LVS of the cell placed by position; LVS of the cell alone | `test_lvs_damage.py` |
+| `cdl_damage.py` | two ports swapped in a cell's `.SUBCKT` line; one device's w, or l, one grid step larger or smaller | LVS of the cell placed by position; LVS of the cell alone | `test_lvs_damage.py` |
 | `damage_gds.py` | the damaged copies of the specification's section 8.7 | DRC or LVS, each named | `test_damaged_copies.py` |
 | `inv_m1_spacing_cut.patch`, `inv_cdl_drain_gate.patch` | a Metal1 spacing one grid step under M1.b by thr_inv_x1's generator; its NMOS drain and gate swapped in its CDL | `make cell` stops at the sign-off's DRC, or LVS, with no view written | `test_make.py` |
 | `cdl_swap_pins.py` | an inverter's A and Y swapped in a copy of a block's CDL | the block LVS | `test_row_block.py`, `test_block.py`, `test_tdc_line.py`, `test_synth_block.py` |
